@@ -1,0 +1,136 @@
+"""DRC: the kit's KLayout deck (sky130A_mr.drc, feol/beol/offgrid/floating_met on) and
+Magic ``drc(full)``.  A layout passes only with zero results on both decks; a run that
+loaded no rules or no layout is a failure, not a pass."""
+from __future__ import annotations
+
+import re
+import time
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .tools import magic, pdk_root, run
+
+MIN_KLAYOUT_CATEGORIES = 50   # the _mr deck with all groups on defines ~240 rule categories
+# one category from each rule group that must be on: feol, beol, offgrid, floating_met
+REQUIRED_CATEGORIES = ("poly.1a", "m1.1", "poly_OFFGRID", "m1.x")
+
+
+@dataclass
+class DeckResult:
+    deck: str
+    count: int                    # total violations (-1 if the run was invalid)
+    by_rule: dict[str, int] = field(default_factory=dict)
+    valid: bool = True            # rules loaded and layout read
+    note: str = ""
+    seconds: float = 0.0
+    markers: list = field(default_factory=list)   # (rule, x_um, y_um) of first points
+
+    @property
+    def clean(self) -> bool:
+        return self.valid and self.count == 0
+
+
+@dataclass
+class DrcResult:
+    klayout: DeckResult
+    magic: DeckResult
+
+    @property
+    def clean(self) -> bool:
+        return self.klayout.clean and self.magic.clean
+
+    def summary(self) -> dict:
+        return {"clean": self.clean,
+                **{d.deck: {"count": d.count, "valid": d.valid, "by_rule": d.by_rule,
+                            "note": d.note, "seconds": round(d.seconds, 2)}
+                   for d in (self.klayout, self.magic)}}
+
+
+def klayout_drc(gds: Path, top: str, work: Path, threads: int = 2) -> DeckResult:
+    work.mkdir(parents=True, exist_ok=True)
+    deck = pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
+    rpt = work / "klayout_drc.lyrdb"
+    if rpt.exists():
+        rpt.unlink()
+    t0 = time.time()
+    run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+         "-rd", f"report={rpt}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+         "-rd", "floating_met=1", "-rd", f"thr={threads}"], work, work / "klayout_drc.log")
+    dt = time.time() - t0
+    if not rpt.exists():
+        return DeckResult("klayout", -1, valid=False, note="no report written", seconds=dt)
+    root = ET.parse(rpt).getroot()
+    cats = [c.findtext("name") for c in root.iter("category")]
+    by: dict[str, int] = {}
+    markers = []
+    for it in root.iter("item"):
+        cat = (it.findtext("category") or "?").strip("'")
+        by[cat] = by.get(cat, 0) + 1
+        v = it.find("values")
+        txt = v[0].text if v is not None and len(v) else ""
+        m = re.search(r"\(?(-?[\d.]+),(-?[\d.]+)", txt or "")
+        if m and len(markers) < 200:
+            markers.append((cat, float(m.group(1)), float(m.group(2))))
+    cell_ok = any((c.findtext("name") or "") == top for c in root.iter("cell")) or \
+        (root.findtext("top-cell") or "") == top
+    res = DeckResult("klayout", sum(by.values()), by, seconds=dt, markers=markers)
+    if len(cats) < MIN_KLAYOUT_CATEGORIES:
+        res.valid, res.note = False, f"only {len(cats)} rule categories in report: rule groups not loaded"
+    elif any(c not in cats for c in REQUIRED_CATEGORIES):
+        res.valid, res.note = False, "rule group missing: " + ",".join(c for c in REQUIRED_CATEGORIES if c not in cats)
+    elif not cell_ok:
+        res.valid, res.note = False, f"top cell {top} not in report"
+    return res
+
+
+MAGIC_DRC = """
+drc off
+gds read {gds}
+load {top}
+select top cell
+set bb [box values]
+puts "SOMNI_BBOX $bb"
+drc style drc(full)
+drc euclidean on
+drc on
+drc check
+drc catchup
+set n [drc list count total]
+puts "SOMNI_COUNT $n"
+foreach {{msg boxes}} [drc listall why] {{
+    set b [lindex $boxes 0]
+    puts "SOMNI_WHY [llength $boxes] $b $msg"
+}}
+"""
+
+
+def magic_drc(gds: Path, top: str, work: Path) -> DeckResult:
+    t0 = time.time()
+    out = magic(MAGIC_DRC.format(gds=gds, top=top), work, "magic_drc")
+    dt = time.time() - t0
+    m = re.search(r"SOMNI_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", out)
+    if not m:
+        return DeckResult("magic", -1, valid=False, note="cell not loaded", seconds=dt)
+    x0, y0, x1, y1 = map(int, m.groups())
+    if x1 <= x0 or y1 <= y0:
+        return DeckResult("magic", -1, valid=False, note=f"cell {top} empty/not loaded", seconds=dt)
+    mc = re.search(r"SOMNI_COUNT\s*(\S*)", out)
+    if not mc:
+        return DeckResult("magic", -1, valid=False, note="no DRC count", seconds=dt)
+    by: dict[str, int] = {}
+    markers = []
+    for line in out.splitlines():
+        w = re.match(r"SOMNI_WHY (\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (.*)", line)
+        if w:
+            n, bx0, by0 = int(w.group(1)), int(w.group(2)), int(w.group(3))
+            msg = w.group(6).strip()
+            by[msg] = by.get(msg, 0) + n
+            # magic internal units with the kit rc: 5 nm ("coordinates in 5 nm units")
+            markers.append((msg, bx0 * 0.005, by0 * 0.005))
+    cnt = sum(by.values())
+    return DeckResult("magic", cnt, by, seconds=dt, markers=markers)
+
+
+def drc(gds: Path, top: str, work: Path, threads: int = 2) -> DrcResult:
+    return DrcResult(klayout_drc(gds, top, work, threads), magic_drc(gds, top, work))
