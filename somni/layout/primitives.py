@@ -20,7 +20,9 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .routing import Box, Drawer, snap, um
-from .rules import r
+from .rules import GRID_NM, r
+
+GRID_STEP_M4 = 5 * GRID_NM   # track widening beyond m4.1 (keeps tracks off the minimum)
 
 MOS_KINDS = {"nfet_01v8": "n", "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
 
@@ -211,3 +213,214 @@ def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int =
     bbox = Box(min(b.x0 for b in bb), min(b.y0 for b in bb), max(b.x1 for b in bb), max(b.y1 for b in bb))
     return Prim(cell, name, pins, "\n".join(lines) + "\n", bbox,
                 dict(kind=kind, w=w, l=l, nf=nf, m=m, dummies=dummies, tap=tap))
+
+
+# --------------------------------------------------------------------------- MiM
+def _mim_unit(d: Drawer, x0: int, y0: int, W: int, L: int) -> tuple[Box, Box]:
+    """capm plate at (x0, y0) with a via3 array and its met4 top plate (no met3).
+    Returns (capm box, met4 box)."""
+    cap = d.rect("capm", Box(x0, y0, x0 + W, y0 + L))
+    e = r("capm.4")
+    cuts = d.cut_array("via3", cap.grow(-e))
+    assert cuts, "MiM plate too small for one via3"
+    cb = Box(min(c.x0 for c in cuts), min(c.y0 for c in cuts), max(c.x1 for c in cuts), max(c.y1 for c in cuts))
+    m4 = d.rect("met4", cb.grow(r("m4.3")))
+    return cap, m4
+
+
+def _mim_line(name: str, top: str, bot: str, W: int, L: int) -> str:
+    return f"{name} {top} {bot} sky130_fd_pr__cap_mim_m3_1 W={_fmt(W / 1000)} L={_fmt(L / 1000)}"
+
+
+def mim(layout: kdb.Layout, w: float, l: float, name: str | None = None) -> Prim:
+    """cap_mim_m3_1 of w x l um (capm plate).  Top plate: capm -> via3 array -> met4 (pin TOP).
+    Bottom plate: met3 enclosing capm by capm.3, extended below the plate into an access
+    strip carrying pin BOT (met3)."""
+    W, L = um(w), um(l)
+    if min(W, L) < r("capm.1"):
+        raise ValueError("MiM plate below capm.1")
+    name = _unique(layout, name or f"mim_w{w:g}_l{l:g}".replace(".", "p"))
+    cell = layout.create_cell(name)
+    d = Drawer(layout, cell)
+    cap, m4 = _mim_unit(d, 0, 0, W, L)
+    e3 = r("capm.3")
+    strip = 2 * r("m3.1")
+    m3 = d.rect("met3", Box(-e3, -e3 - strip, W + e3, L + e3))
+    botpin = Box(m3.x0, m3.y0, m3.x1, m3.y0 + strip)
+    d.pin("met4", m4, "TOP")
+    d.pin("met3", botpin, "BOT")
+    spice = f".subckt {name} TOP BOT\n{_mim_line('XC0', 'TOP', 'BOT', W, L)}\n.ends\n"
+    return Prim(cell, name, {"TOP": ("met4", m4), "BOT": ("met3", botpin)}, spice, m3,
+                dict(w=w, l=l))
+
+
+def common_centroid(counts: dict[str, int], rows: int | None = None, cols: int | None = None,
+                    dummy_ring: bool = True) -> list[list[str]]:
+    """Assign unit capacitors to groups on a grid so that each group's centroid sits at the
+    grid centre: positions are taken in point-symmetric pairs, nearest the centre first,
+    each pair going to the group with the largest remaining share.  '.' marks a dummy.
+    With dummy_ring a ring of dummies surrounds the active grid."""
+    n = sum(counts.values())
+    if cols is None:
+        cols = 1
+        while cols * cols < n:
+            cols += 1
+    if rows is None:
+        rows = -(-n // cols)
+    grid = [["." for _ in range(cols)] for _ in range(rows)]
+    cx, cy = (cols - 1) / 2, (rows - 1) / 2
+    pos = sorted(((i, j) for j in range(rows) for i in range(cols)),
+                 key=lambda p: ((p[0] - cx) ** 2 + (p[1] - cy) ** 2, p[1], p[0]))
+    left = dict(counts)
+    done = set()
+    for (i, j) in pos:
+        if (i, j) in done:
+            continue
+        mate = (cols - 1 - i, rows - 1 - j)
+        done.add((i, j))
+        done.add(mate)
+        cells = [(i, j)] if mate == (i, j) else [(i, j), mate]
+        need = len(cells)
+        cands = [g for g in left if left[g] >= need] or ([g for g in left if left[g] >= 1] if need == 1 else [])
+        if not cands:
+            # odd leftovers: fill singly, best effort
+            for c in cells:
+                rem = [g for g in left if left[g] > 0]
+                if rem:
+                    g = max(rem, key=lambda g: left[g] / counts[g])
+                    grid[c[1]][c[0]] = g
+                    left[g] -= 1
+            continue
+        if need == 1:
+            odd = [g for g in cands if left[g] % 2 == 1]
+            cands = odd or cands
+        g = max(cands, key=lambda g: (left[g] / counts[g], left[g]))
+        for c in cells:
+            grid[c[1]][c[0]] = g
+        left[g] -= need
+    assert all(v == 0 for v in left.values()), left
+    if dummy_ring:
+        grid = [["."] * (cols + 2)] + [["."] + row + ["."] for row in grid] + [["."] * (cols + 2)]
+    return grid
+
+
+def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
+              dummy_ring: bool = True, assignment: list[list[str]] | None = None,
+              gap: float | None = None, name: str | None = None) -> Prim:
+    """Ratioed MiM capacitors from w x l unit caps on one common met3 bottom plate (pin BOT).
+
+    counts: units per group, at most two groups (e.g. {"A": 4, "B": 8}); each group's
+    top plates join on met4: the first group's per-row track runs above each row and
+    leaves to a bus on the left (pin = group name), the second group's below each row to a
+    bus on the right.  Dummy units ('.') have their top plate tied to the bottom plate
+    through a via3 in the column gap.  assignment: explicit grid (row 0 = bottom), else
+    :func:`common_centroid`.  gap: plate spacing in um (default capm.2a).
+    """
+    groups = list(counts)
+    if not 1 <= len(groups) <= 2:
+        raise ValueError("mim_array routes one or two groups")
+    grid = assignment or common_centroid(counts, dummy_ring=dummy_ring)
+    W, L = um(w), um(l)
+    G = um(gap) if gap is not None else r("capm.2a")
+    name = _unique(layout, name or ("mimarr_" + "_".join(f"{g}{counts[g]}" for g in groups)
+                                    + f"_w{w:g}_l{l:g}").replace(".", "p"))
+    cell = layout.create_cell(name)
+    d = Drawer(layout, cell)
+    rows, cols = len(grid), len(grid[0])
+    m4s = r("m4.5ab")            # plates are wider than 3 um: wide-metal spacing
+    trk = r("m4.1") + 2 * GRID_STEP_M4
+    # inset of the met4 plate inside the capm edge (via array centring), measured on a unit
+    probe = Drawer(layout, layout.create_cell("_probe"))
+    _, pm4 = _mim_unit(probe, 0, 0, W, L)
+    inset_lo, inset_hi = pm4.y0, L - pm4.y1
+    layout.delete_cell(probe.cell.cell_index())
+    # row gap holds: [row r plates] A-track(row r) , B-track(row r+1) [row r+1 plates]
+    rowgap = max(r("capm.2a"), -inset_hi - inset_lo + 3 * m4s + 2 * trk)
+    rowgap = snap(rowgap, up=True)
+    px, py = W + G, L + rowgap
+    # first row's B track is below row 0 / last row's A track above the last row
+    tracks = {}
+    plates = {}
+    units_by_group: dict[str, int] = {g: 0 for g in groups}
+    lines = []
+    k = 0
+    ndum = 0
+    for j in range(rows):
+        for i in range(cols):
+            x0, y0 = i * px, j * py
+            cap, m4 = _mim_unit(d, x0, y0, W, L)
+            plates[(i, j)] = (cap, m4)
+            g = grid[j][i]
+            if g == ".":
+                # tie top plate to the bottom plate: met4 tab into the gap, via3 onto met3
+                side = 1 if i < cols - 1 or cols == 1 else -1
+                vs = r("via3.1")
+                vx0 = cap.x1 + r("capm.5") if side > 0 else cap.x0 - r("capm.5") - vs
+                # tabs entering the same gap from both sides sit at different heights
+                tabh = vs + 2 * r("m4.3")
+                off = snap((tabh + r("m4.2")) / 2, up=True) * side
+                vy0 = snap(cap.cy + off - vs // 2)
+                if not (m4.y0 <= vy0 - r("m4.3") and vy0 + vs + r("m4.3") <= m4.y1):
+                    raise ValueError("unit plate too short for the dummy tie tab; use l >= 2 um")
+                via = d.rect("via3", Box(vx0, vy0, vx0 + vs, vy0 + vs))
+                tab = Box(min(m4.x1 - 2 * GRID_NM, via.x0 - r("m4.3")) if side > 0 else via.x0 - r("m4.3"),
+                          via.y0 - r("m4.3"),
+                          via.x1 + r("m4.3") if side > 0 else max(m4.x0 + 2 * GRID_NM, via.x1 + r("m4.3")),
+                          via.y1 + r("m4.3"))
+                tab = Box(snap(tab.x0), tab.y0, snap(tab.x1, up=True), tab.y1)
+                d.metal("met4", tab)
+                lines.append(_mim_line(f"XD{ndum}", "BOT", "BOT", W, L))
+                ndum += 1
+            else:
+                if g not in units_by_group:
+                    raise ValueError(f"assignment uses unknown group {g}")
+                units_by_group[g] += 1
+                lines.append(_mim_line(f"XC{k}", g, "BOT", W, L))
+                k += 1
+    for g in groups:
+        if units_by_group[g] != counts[g]:
+            raise ValueError(f"assignment has {units_by_group[g]} units of {g}, counts say {counts[g]}")
+    # tracks and stubs
+    x_lo = -G // 2 - m4s - trk          # left bus (group 0) x0
+    x_hi = (cols - 1) * px + W + G // 2 + m4s   # right bus x0 (group 1)
+    xa_bus = Box(x_lo, 0, x_lo + trk, 0)
+    xb_bus = Box(x_hi, 0, x_hi + trk, 0)
+    ys = {g: [] for g in groups}
+    for j in range(rows):
+        y0 = j * py
+        m4_top = y0 + L - inset_hi
+        m4_bot = y0 + inset_lo
+        ta = Box(xa_bus.x0, m4_top + m4s, (cols - 1) * px + W, m4_top + m4s + trk)
+        tb = Box(0, m4_bot - m4s - trk, xb_bus.x1, m4_bot - m4s)
+        for gi, (g, t) in enumerate(zip(groups, (ta, tb))):
+            members = [i for i in range(cols) if grid[j][i] == g]
+            if not members:
+                continue
+            d.rect("met4", t)
+            ys[g].append(t)
+            for i in members:
+                cap, m4 = plates[(i, j)]
+                sw = snap(min(m4.w, max(r("m4.1"), m4.w // 3)))
+                sx0 = snap(m4.cx - sw // 2)
+                if gi == 0:
+                    d.rect("met4", Box(sx0, m4.y1 - 2 * GRID_NM, sx0 + sw, t.y0 + 2 * GRID_NM))
+                else:
+                    d.rect("met4", Box(sx0, t.y1 - 2 * GRID_NM, sx0 + sw, m4.y0 + 2 * GRID_NM))
+    pins = {}
+    for gi, g in enumerate(groups):
+        if not ys[g]:
+            continue
+        bx = xa_bus if gi == 0 else xb_bus
+        bus = d.rect("met4", Box(bx.x0, min(t.y0 for t in ys[g]), bx.x1, max(t.y1 for t in ys[g])))
+        d.pin("met4", bus, g)
+        pins[g] = ("met4", bus)
+    e3 = r("capm.3")
+    strip = 2 * r("m3.1")
+    m3 = d.rect("met3", Box(-e3, -e3 - strip, (cols - 1) * px + W + e3, (rows - 1) * py + L + e3))
+    botpin = Box(m3.x0, m3.y0, m3.x1, m3.y0 + strip)
+    d.pin("met3", botpin, "BOT")
+    pins["BOT"] = ("met3", botpin)
+    spice = f".subckt {name} {' '.join(pins)}\n" + "\n".join(lines) + "\n.ends\n"
+    bb = cell.bbox()
+    return Prim(cell, name, pins, spice, Box(bb.left, bb.bottom, bb.right, bb.top),
+                dict(counts=counts, w=w, l=l, grid=grid))
