@@ -424,3 +424,166 @@ def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
     bb = cell.bbox()
     return Prim(cell, name, pins, spice, Box(bb.left, bb.bottom, bb.right, bb.top),
                 dict(counts=counts, w=w, l=l, grid=grid))
+
+
+# --------------------------------------------------------------------------- guard rings
+def _ring_rects(b: Box, wd: int) -> list[Box]:
+    """Four rectangles of width wd whose outer edge is box b (bottom, top, left, right)."""
+    return [Box(b.x0, b.y0, b.x1, b.y0 + wd), Box(b.x0, b.y1 - wd, b.x1, b.y1),
+            Box(b.x0, b.y0 + wd, b.x0 + wd, b.y1 - wd), Box(b.x1 - wd, b.y0 + wd, b.x1, b.y1 - wd)]
+
+
+def _tap_ring(d: Drawer, inner: Box, ptype: bool) -> tuple[Box, Box]:
+    """Contacted tap ring whose tap inner edge is ``inner``.  Returns (tap outer box,
+    met1 ring outer box)."""
+    tw = r("tap.ring")
+    outer = inner.grow(tw)
+    for b in _ring_rects(outer, tw):
+        d.rect("tap", b)
+    e = r("sdm.enc")
+    imp = "psdm" if ptype else "nsdm"
+    for b in _ring_rects(outer.grow(e), tw + 2 * e):
+        d.rect(imp, b)
+    lic = r("licon.1")
+    c = (tw - lic) // 2          # licon offset from the outer tap edge (centred in the ring)
+    cc = outer.grow(-c)           # box through the licon outer edges
+    # contacts: bottom/top full length, left/right between the corner contacts
+    # li/met1 rings are centred on the contacts
+    li_w = lic + 2 * r("li.5")
+    m1_w = lic + 2 * r("m1.4")
+    for b in _ring_rects(cc, lic):
+        reg = b
+        if b.h > b.w:   # vertical side: keep clear of the corner contacts
+            reg = Box(b.x0, b.y0 + r("licon.2"), b.x1, b.y1 - r("licon.2"))
+        d.cut_array("licon1", reg)
+        d.cut_array("mcon", Box(reg.x0, reg.y0 + (r("ct.2") if b.h > b.w else 0), reg.x1,
+                                reg.y1 - (r("ct.2") if b.h > b.w else 0)))
+    for b in _ring_rects(cc.grow(r("li.5")), li_w):
+        d.rect("li1", b)
+    m1o = cc.grow(r("m1.4"))
+    for b in _ring_rects(m1o, m1_w):
+        d.rect("met1", b)
+    return outer, m1o
+
+
+def _place(layout: kdb.Layout, cell: kdb.Cell, content: Prim, dx: int, dy: int) -> None:
+    """Copy content's shapes flat into cell, shifted by (dx, dy) (labels become ports)."""
+    cell.insert(kdb.CellInstArray(content.cell.cell_index(), kdb.Trans(dx, dy)))
+    cell.flatten(1, False)
+
+
+def _rename_body(spice: str, old_name: str, new_name: str, body_net: str, pins: list[str]) -> tuple[str, list[str]]:
+    lines = spice.strip().splitlines()
+    body = []
+    for ln in lines[1:-1]:
+        t = ln.split()
+        if t[0].startswith("XM"):
+            t[4] = body_net
+        body.append(" ".join(t))
+    return "\n".join(body), pins
+
+
+def guard_ring(layout: kdb.Layout, kind: str, inner_w: float = 2.0, inner_h: float = 2.0,
+               content: Prim | None = None, name: str | None = None) -> Prim:
+    """Tap guard ring.
+
+    kind "p": p-tap ring (psdm) -- pin B (the substrate / body of nMOS inside);
+    kind "n": n-tap ring in an n-well ring (nwell.1 wide at least) -- pin NW.
+    The ring's tap inner edge surrounds an inner_w x inner_h um clear area, or, with
+    ``content`` (a MOS Prim drawn with tap=False), the content's bbox plus clearances; the
+    content is copied flat into the ring cell and its body terminal becomes the ring net.
+    """
+    ptype = kind == "p"
+    if kind not in ("p", "n"):
+        raise ValueError("kind is 'p' or 'n'")
+    pin = "B" if ptype else "NW"
+    clear = r("difftap.3") + r("sdm.enc")    # content diff to ring tap, with room for implants
+    if content is not None:
+        cb = content.bbox
+        ib = cb.grow(clear)
+        W, H = ib.w, ib.h
+    else:
+        W, H = um(inner_w), um(inner_h)
+    base = name or (f"{kind}ring_w{W / 1000:g}_h{H / 1000:g}" if content is None
+                    else f"{kind}ring_{content.name}").replace(".", "p")
+    name = _unique(layout, base)
+    cell = layout.create_cell(name)
+    d = Drawer(layout, cell)
+    inner = Box(0, 0, W, H)
+    outer, m1o = _tap_ring(d, inner, ptype)
+    if not ptype:
+        e = r("difftap.10")
+        nw_out = outer.grow(e)
+        nw_w = max(r("nwell.1"), r("tap.ring") + 2 * e)
+        if content is not None:      # pMOS body: one n-well under ring and content
+            d.rect("nwell", nw_out)
+        else:
+            for b in _ring_rects(nw_out, nw_w):
+                d.rect("nwell", b)
+    ring_pin = Box(m1o.x0, m1o.y0, m1o.x1, m1o.y0 + r("licon.1") + 2 * r("m1.4"))
+    d.pin("met1", ring_pin, pin)
+    pins = {pin: ("met1", ring_pin)}
+    lines = []
+    if content is not None:
+        _place(layout, cell, content, clear - content.bbox.x0, clear - content.bbox.y0)
+        for p, v in content.pins.items():
+            if p != "B" and v[0]:
+                pins[p] = v
+        body, _ = _rename_body(content.spice, content.name, name, pin, [])
+        lines.append(body)
+    spice = f".subckt {name} {' '.join(pins)}\n" + ("\n".join(lines) + "\n" if lines else "") + ".ends\n"
+    bb = cell.bbox()
+    return Prim(cell, name, pins, spice, Box(bb.left, bb.bottom, bb.right, bb.top),
+                dict(kind=kind, content=content.name if content else None))
+
+
+def dnw_pwell(layout: kdb.Layout, inner_w: float = 2.0, inner_h: float = 2.0,
+              content: Prim | None = None, name: str | None = None) -> Prim:
+    """Deep-n-well isolated p-well for an nMOS whose body is not ground.
+
+    From inside out: the content (an nMOS drawn with tap=False) or an inner_w x inner_h um
+    clear area; a p-tap ring (pin PW, the isolated p-well = nMOS body); the n-well ring
+    (overlapping the dnwell edge by nwell.5a_in inside and nwell.5a_out outside) with an
+    n-tap ring (pin NW, biases n-well and deep n-well); dnwell under all of it.
+    """
+    clear = r("difftap.3") + r("sdm.enc")
+    if content is not None:
+        W, H = content.bbox.w + 2 * clear, content.bbox.h + 2 * clear
+    else:
+        W, H = um(inner_w), um(inner_h)
+    name = _unique(layout, (name or (f"dnw_w{W / 1000:g}_h{H / 1000:g}" if content is None
+                                      else f"dnw_{content.name}")).replace(".", "p"))
+    cell = layout.create_cell(name)
+    d = Drawer(layout, cell)
+    inner = Box(0, 0, W, H)
+    pouter, pm1 = _tap_ring(d, inner, True)
+    # n-well ring: inner edge at ptap-to-nwell spacing (implant included) from the p-tap ring
+    nw_in = pouter.grow(max(r("difftap.11"), r("sdm.enc")))
+    nw_w = max(r("nwell.5a_in") + r("nwell.5a_out"), r("tap.ring") + 2 * r("difftap.10"))
+    nw_out = nw_in.grow(nw_w)
+    for b in _ring_rects(nw_out, nw_w):
+        d.rect("nwell", b)
+    dnw = nw_in.grow(r("nwell.5a_in"))
+    if min(dnw.w, dnw.h) < r("dnwell.2"):
+        dnw = dnw.grow(snap((r("dnwell.2") - min(dnw.w, dnw.h)) / 2, up=True))
+    d.rect("dnwell", dnw)
+    # n-tap ring centred in the n-well ring
+    ninner = nw_in.grow(snap((nw_w - r("tap.ring")) / 2))
+    nouter, nm1 = _tap_ring(d, ninner, False)
+    pw_pin = Box(pm1.x0, pm1.y0, pm1.x1, pm1.y0 + r("licon.1") + 2 * r("m1.4"))
+    nw_pin = Box(nm1.x0, nm1.y0, nm1.x1, nm1.y0 + r("licon.1") + 2 * r("m1.4"))
+    d.pin("met1", pw_pin, "PW")
+    d.pin("met1", nw_pin, "NW")
+    pins = {"PW": ("met1", pw_pin), "NW": ("met1", nw_pin)}
+    lines = []
+    if content is not None:
+        _place(layout, cell, content, clear - content.bbox.x0, clear - content.bbox.y0)
+        for p, v in content.pins.items():
+            if p != "B" and v[0]:
+                pins[p] = v
+        body, _ = _rename_body(content.spice, content.name, name, "PW", [])
+        lines.append(body)
+    spice = f".subckt {name} {' '.join(pins)}\n" + ("\n".join(lines) + "\n" if lines else "") + ".ends\n"
+    bb = cell.bbox()
+    return Prim(cell, name, pins, spice, Box(bb.left, bb.bottom, bb.right, bb.top),
+                dict(content=content.name if content else None))
