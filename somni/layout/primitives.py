@@ -525,10 +525,11 @@ def guard_ring(layout: kdb.Layout, kind: str, inner_w: float = 2.0, inner_h: flo
     pins = {pin: ("met1", ring_pin)}
     lines = []
     if content is not None:
-        _place(layout, cell, content, clear - content.bbox.x0, clear - content.bbox.y0)
-        for p, v in content.pins.items():
-            if p != "B" and v[0]:
-                pins[p] = v
+        dx, dy = clear - content.bbox.x0, clear - content.bbox.y0
+        _place(layout, cell, content, dx, dy)
+        for p, (mt, b) in content.pins.items():
+            if p != "B" and mt:
+                pins[p] = (mt, Box(b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy))
         body, _ = _rename_body(content.spice, content.name, name, pin, [])
         lines.append(body)
     spice = f".subckt {name} {' '.join(pins)}\n" + ("\n".join(lines) + "\n" if lines else "") + ".ends\n"
@@ -577,13 +578,64 @@ def dnw_pwell(layout: kdb.Layout, inner_w: float = 2.0, inner_h: float = 2.0,
     pins = {"PW": ("met1", pw_pin), "NW": ("met1", nw_pin)}
     lines = []
     if content is not None:
-        _place(layout, cell, content, clear - content.bbox.x0, clear - content.bbox.y0)
-        for p, v in content.pins.items():
-            if p != "B" and v[0]:
-                pins[p] = v
+        dx, dy = clear - content.bbox.x0, clear - content.bbox.y0
+        _place(layout, cell, content, dx, dy)
+        for p, (mt, b) in content.pins.items():
+            if p != "B" and mt:
+                pins[p] = (mt, Box(b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy))
         body, _ = _rename_body(content.spice, content.name, name, "PW", [])
         lines.append(body)
     spice = f".subckt {name} {' '.join(pins)}\n" + ("\n".join(lines) + "\n" if lines else "") + ".ends\n"
     bb = cell.bbox()
     return Prim(cell, name, pins, spice, Box(bb.left, bb.bottom, bb.right, bb.top),
                 dict(content=content.name if content else None))
+
+
+# --------------------------------------------------------------------------- assembly
+def subckt_header(spice: str) -> tuple[str, list[str]]:
+    """(name, pins) of the first .subckt line of a SPICE text."""
+    for ln in spice.splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            return t[1], [x for x in t[2:] if "=" not in x]
+    raise ValueError("no .subckt")
+
+
+def assemble(layout: kdb.Layout, name: str, prims: list[Prim], gap: float = 3.0,
+             prefixes: list[str] | None = None, join: dict[str, str] | None = None
+             ) -> tuple[kdb.Cell, str]:
+    """Place primitives in a row in a new top cell, bring every pin up as a top-level port
+    named ``<prefix>_<pin>`` (a pin shape + label drawn in the top cell over the sub-cell's
+    pin), and return (top cell, hierarchical reference SPICE: the primitives' subckts plus
+    the top subckt instantiating them).  ``join`` renames ports (e.g. every substrate
+    tap {"P0_B": "VSUB", "P1_B": "VSUB"}): nets the layout connects anyway, such as nMOS
+    bodies through the p-substrate, must share one name."""
+    join = join or {}
+    top = layout.create_cell(name)
+    d = Drawer(layout, top)
+    prefixes = prefixes or [f"P{i}" for i in range(len(prims))]
+    x = 0
+    ports: list[str] = []
+    inst: list[str] = []
+    subckts: list[str] = []
+    G = um(gap)
+    for pfx, p in zip(prefixes, prims):
+        dx, dy = x - p.bbox.x0, -p.bbox.y0
+        top.insert(kdb.CellInstArray(p.cell.cell_index(), kdb.Trans(dx, dy)))
+        x += p.bbox.w + G
+        sname, spins = subckt_header(p.spice)
+        nets = []
+        for pin in spins:
+            metal, b = p.pins.get(pin, ("", None))
+            if not metal:
+                raise ValueError(f"{p.name}: pin {pin} has no shape; cannot bring it up")
+            nb = Box(b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy)
+            d.rect(metal, nb)
+            net = join.get(f"{pfx}_{pin}", f"{pfx}_{pin}")
+            d.pin(metal, nb, net)
+            nets.append(net)
+        ports += [n for n in nets if n not in ports]
+        inst.append(f"X{pfx} {' '.join(nets)} {sname}")
+        subckts.append(p.spice.strip())
+    spice = "\n".join(subckts) + f"\n.subckt {name} {' '.join(ports)}\n" + "\n".join(inst) + "\n.ends\n"
+    return top, spice

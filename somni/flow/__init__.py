@@ -1,0 +1,1 @@
+"""SOMNI sign-off flow: DRC (KLayout + Magic), LVS (Magic + netgen), PEX (Magic)."""

@@ -1,0 +1,118 @@
+"""Parasitic extraction with Magic: C-only (ext2spice cthresh 0) and RC (extresist).
+
+The outputs are rewritten into bench-ready subcircuits: the top subckt gets the
+reference subckt's name and pin order (so a bench can .include it in place of the
+schematic netlist), and Magic's implicit substrate node VSUBS is tied to the global
+ground node 0 (the p-substrate is ground on this chip).
+"""
+from __future__ import annotations
+
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .tools import magic
+
+PEX_C = """
+gds read {gds}
+load {top}
+select top cell
+set bb [box values]
+puts "SOMNI_BBOX $bb"
+extract path .
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {out}
+"""
+
+PEX_RC = """
+gds read {gds}
+load {top}
+select top cell
+set bb [box values]
+puts "SOMNI_BBOX $bb"
+extract path .
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o {out}
+"""
+
+SUBSTRATE_NODES = ("VSUBS",)
+
+
+@dataclass
+class PexResult:
+    mode: str              # "c" or "rc"
+    raw: Path              # Magic's output
+    netlist: Path          # bench-ready subckt
+    n_caps: int
+    n_res: int
+    seconds: float
+
+    def summary(self) -> dict:
+        return {"mode": self.mode, "netlist": str(self.netlist), "raw": str(self.raw),
+                "caps": self.n_caps, "resistors": self.n_res, "seconds": round(self.seconds, 2)}
+
+
+def _subckt_pins(text: str, name: str) -> list[str]:
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)", joined, re.M | re.I)
+    if not m:
+        raise ValueError(f"subckt {name} not found")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def bench_ready(raw: Path, top: str, ref: Path, ref_top: str, out: Path) -> Path:
+    """Rewrite Magic's netlist: top subckt renamed to ref_top, pins in the reference order,
+    substrate node tied to 0."""
+    text = raw.read_text()
+    text = re.sub(r"\n\+", " ", text)
+    ref_pins = _subckt_pins(ref.read_text(), ref_top)
+    ext_pins = _subckt_pins(text, top)
+    missing = [p for p in ref_pins if p not in ext_pins]
+    if missing:
+        raise ValueError(f"extracted {top} lacks reference pins {missing}")
+    lines = []
+    in_top = False
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt" and t[1] == top:
+            in_top = True
+            extra = [p for p in ext_pins if p not in ref_pins]
+            ln = f".subckt {ref_top} " + " ".join(ref_pins)
+            if extra:
+                ln = "* pins not in the reference, kept internal: " + " ".join(extra) + "\n" + ln
+        elif t and t[0].lower() == ".ends":
+            in_top = False
+        elif in_top and t:
+            t = ["0" if x in SUBSTRATE_NODES else x for x in t]
+            ln = " ".join(t)
+        lines.append(ln)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def pex(gds: Path, top: str, ref: Path, ref_top: str, work: Path, mode: str = "rc") -> PexResult:
+    work.mkdir(parents=True, exist_ok=True)
+    raw = work / f"{top}.pex_{mode}.raw.spice"
+    if raw.exists():
+        raw.unlink()
+    t0 = time.time()
+    tmpl = PEX_RC if mode == "rc" else PEX_C
+    log = magic(tmpl.format(gds=gds, top=top, out=raw.name), work, f"pex_{mode}")
+    m = re.search(r"SOMNI_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", log)
+    if not m or int(m.group(3)) <= int(m.group(1)) or not raw.exists():
+        raise RuntimeError(f"magic could not load/extract {top} from {gds}")
+    net = bench_ready(raw, top, ref, ref_top, work / f"{ref_top}.pex_{mode}.spice")
+    txt = net.read_text()
+    ncap = len(re.findall(r"^C\S*\s", txt, re.M))
+    nres = len(re.findall(r"^R\S*\s", txt, re.M))
+    return PexResult(mode, raw, net, ncap, nres, time.time() - t0)
