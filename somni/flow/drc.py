@@ -87,7 +87,9 @@ def klayout_drc(gds: Path, top: str, work: Path, threads: int = 2) -> DeckResult
 MAGIC_DRC = """
 drc off
 gds read {gds}
+if {{[lsearch -exact [cellname list allcells] {top}] < 0}} {{ puts "SOMNI_NOCELL" }} else {{
 load {top}
+}}
 select top cell
 set bb [box values]
 puts "SOMNI_BBOX $bb"
@@ -110,7 +112,7 @@ def magic_drc(gds: Path, top: str, work: Path) -> DeckResult:
     out = magic(MAGIC_DRC.format(gds=gds, top=top), work, "magic_drc")
     dt = time.time() - t0
     m = re.search(r"SOMNI_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", out)
-    if not m:
+    if not m or "SOMNI_NOCELL" in out:
         return DeckResult("magic", -1, valid=False, note="cell not loaded", seconds=dt)
     x0, y0, x1, y1 = map(int, m.groups())
     if x1 <= x0 or y1 <= y0:

@@ -14,7 +14,9 @@ from .tools import magic, pdk_root, run
 
 EXTRACT = """
 gds read {gds}
+if {{[lsearch -exact [cellname list allcells] {top}] < 0}} {{ puts "SOMNI_NOCELL" }} else {{
 load {top}
+}}
 select top cell
 set bb [box values]
 puts "SOMNI_BBOX $bb"
@@ -54,7 +56,7 @@ def extract(gds: Path, top: str, work: Path) -> Path:
         out.unlink()
     log = magic(EXTRACT.format(gds=gds, top=top, work=work, out=out), work, "extract")
     m = re.search(r"SOMNI_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", log)
-    if not m or int(m.group(3)) <= int(m.group(1)) or not out.exists():
+    if not m or "SOMNI_NOCELL" in log or int(m.group(3)) <= int(m.group(1)) or not out.exists():
         raise RuntimeError(f"magic could not load/extract {top} from {gds}")
     return out
 

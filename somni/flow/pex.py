@@ -16,7 +16,9 @@ from .tools import magic
 
 PEX_C = """
 gds read {gds}
+if {{[lsearch -exact [cellname list allcells] {top}] < 0}} {{ puts "SOMNI_NOCELL" }} else {{
 load {top}
+}}
 select top cell
 set bb [box values]
 puts "SOMNI_BBOX $bb"
@@ -29,7 +31,9 @@ ext2spice -o {out}
 
 PEX_RC = """
 gds read {gds}
+if {{[lsearch -exact [cellname list allcells] {top}] < 0}} {{ puts "SOMNI_NOCELL" }} else {{
 load {top}
+}}
 select top cell
 set bb [box values]
 puts "SOMNI_BBOX $bb"
@@ -109,7 +113,7 @@ def pex(gds: Path, top: str, ref: Path, ref_top: str, work: Path, mode: str = "r
     tmpl = PEX_RC if mode == "rc" else PEX_C
     log = magic(tmpl.format(gds=gds, top=top, out=raw.name), work, f"pex_{mode}")
     m = re.search(r"SOMNI_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", log)
-    if not m or int(m.group(3)) <= int(m.group(1)) or not raw.exists():
+    if not m or "SOMNI_NOCELL" in log or int(m.group(3)) <= int(m.group(1)) or not raw.exists():
         raise RuntimeError(f"magic could not load/extract {top} from {gds}")
     net = bench_ready(raw, top, ref, ref_top, work / f"{ref_top}.pex_{mode}.spice")
     txt = net.read_text()

@@ -381,8 +381,8 @@ def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
         if units_by_group[g] != counts[g]:
             raise ValueError(f"assignment has {units_by_group[g]} units of {g}, counts say {counts[g]}")
     # tracks and stubs
-    x_lo = -G // 2 - m4s - trk          # left bus (group 0) x0
-    x_hi = (cols - 1) * px + W + G // 2 + m4s   # right bus x0 (group 1)
+    x_lo = -snap(G / 2, up=True) - m4s - trk          # left bus (group 0) x0
+    x_hi = (cols - 1) * px + W + snap(G / 2, up=True) + m4s   # right bus x0 (group 1)
     xa_bus = Box(x_lo, 0, x_lo + trk, 0)
     xb_bus = Box(x_hi, 0, x_hi + trk, 0)
     ys = {g: [] for g in groups}
