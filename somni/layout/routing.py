@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from .rules import GRID_NM, LAYERS, r
+from .rules import GRID_NM, LAYERS, area_nm2, r
 
 # cut layer -> (lower metal, upper metal, size rule, space rule, lower encl, lower encl adj, upper encl, upper encl adj)
 CUTS: dict[str, tuple] = {
@@ -21,6 +21,7 @@ CUTS: dict[str, tuple] = {
 }
 METALS = ["li1", "met1", "met2", "met3", "met4"]
 WIDTH_RULE = {"li1": "li.1", "met1": "m1.1", "met2": "m2.1", "met3": "m3.1", "met4": "m4.1"}
+AREA_RULE = {"li1": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met4": "m4.4a"}
 SPACE_RULE = {"li1": "li.3", "met1": "m1.2", "met2": "m2.2", "met3": "m3.2", "met4": "m4.2"}
 CUT_BETWEEN = {("li1", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2",
                ("met3", "met4"): "via3"}
@@ -120,7 +121,7 @@ class Drawer:
                  max(c.x1 for c in cuts), max(c.y1 for c in cuts))
         out = cb
         if lower and lo is not None:
-            e = r(lo_ea)
+            e = r(lo_ea) if lo_ea else 0
             out = self.metal(lo, cb.grow(e))
         if upper and up is not None:
             e = r(up_ea)
@@ -141,16 +142,28 @@ class Drawer:
 
     def via_stack(self, x: int, y: int, bottom: str, top: str) -> Box:
         """Single-cut via stack centred at (x, y) from metal ``bottom`` up to ``top``
-        (li1..met4).  Each metal gets enough area for its min-area rule."""
+        (li1..met4).  Each metal pad is a square meeting its enclosure and min-area rules.
+        Returns the top-metal pad."""
         i0, i1 = METALS.index(bottom), METALS.index(top)
         assert i0 < i1
-        boxes = []
+        half: dict[str, int] = {}
         for k in range(i0, i1):
             cut = CUT_BETWEEN[(METALS[k], METALS[k + 1])]
-            s = r(CUTS[cut][2])
-            h = s // 2
-            boxes.append(self.via(cut, Box(x - h, y - h, x - h + s, y - h + s)))
-        return boxes[-1]
+            lo, up, size_r, _, _, lo_ea, _, up_ea = CUTS[cut]
+            s = r(size_r)
+            self.rect(cut, Box(x - s // 2, y - s // 2, x - s // 2 + s, y - s // 2 + s))
+            for m, e in ((lo, lo_ea), (up, up_ea)):
+                h = s // 2 + (r(e) if e else 0)
+                half[m] = max(half.get(m, 0), h)
+        pad = None
+        for m, h in half.items():
+            a = area_nm2(AREA_RULE[m])
+            side = max(2 * h, r(WIDTH_RULE[m]))
+            while side * side < a:
+                side += 2 * GRID_NM
+            h = snap(side / 2, up=True)
+            pad = self.rect(m, Box(x - h, y - h, x + h, y + h))
+        return pad
 
     def wire(self, name: str, x0: int, y0: int, x1: int, y1: int, width: int | None = None) -> Box:
         """Manhattan wire segment (horizontal or vertical) of at least minimum width."""
