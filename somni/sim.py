@@ -91,10 +91,15 @@ def jobs() -> int:
     return os.cpu_count() or 2
 
 
+# ngspice's default GMIN (1e-12 S) across every junction swamps picoamp currents: it made the
+# two-nMOS reference look 50x worse in TC and line sensitivity (docs/hand_analysis.md).
+GMIN = 1e-18
+
+
 def deck_text(title: str, netlist: str, control: str, cond: Cond, params: dict | None = None,
               includes: Sequence[Path | str] = ()) -> str:
     lines = [f"* {title} @ {cond.label}", lib_line(cond.corner, f"deck {title}: corner"),
-             f".temp {cond.temp:g}", f".param vdd={cond.vdd:g}"]
+             f".temp {cond.temp:g}", f".option gmin={GMIN:g}", f".param vdd={cond.vdd:g}"]
     for k, v in (params or {}).items():
         lines.append(f".param {k}={v}")
     lines += [f'.include "{Path(p).resolve()}"' for p in includes]
@@ -110,6 +115,14 @@ def _read_table(path: Path) -> dict[str, np.ndarray]:
     if data.shape[1] != len(header):
         raise SimError(f"{path}: {len(header)} names but {data.shape[1]} columns")
     return {name.lower(): data[:, i] for i, name in enumerate(header)}
+
+
+def _context(log: str, m: re.Match) -> str:
+    """The failing line plus the next non-empty one (ngspice splits its messages)."""
+    lines = [l.strip() for l in log[m.start():].splitlines() if l.strip()]
+    line = log[:m.start()].rsplit("\n", 1)[-1] + (lines[0] if lines else "")
+    more = lines[1] if len(lines) > 1 else ""
+    return f"{line.strip()} {more[:160]}".strip()
 
 
 def run(title: str, netlist: str, control: str, cond: Cond = Cond(), *, block: str = "sim",
@@ -137,8 +150,7 @@ def run(title: str, netlist: str, control: str, cond: Cond = Cond(), *, block: s
     bad = _FAIL.search(log)
     if proc.returncode != 0 or bad:
         why = bad.group(0).strip() if bad else f"exit code {proc.returncode}"
-        line = next((l.strip() for l in log.splitlines() if bad and bad.group(0) in l), why)
-        raise SimError(f"{deck}: ngspice failed: {line}")
+        raise SimError(f"{deck}: ngspice failed: {_context(log, bad) if bad else why}")
     res = Result(deck=deck, log=log)
     for name, num in _SCALAR.findall(proc.stdout):
         res.scalars.setdefault(name.lower(), []).append(float(num))

@@ -1,0 +1,101 @@
+"""Spec checker: measure a block's rows, hold them against the table, write signoff.json.
+
+A block takes part by providing blocks/<block>/check.py with
+    measure(rows: list[Row], source: str, full: bool) -> {row_id: {cond_label: value}}
+where cond_label is Cond.label for each of row.conds(full).  A missing value is a FAIL.
+"""
+from __future__ import annotations
+
+import importlib
+import math
+from dataclasses import dataclass
+
+from . import BLOCKS
+from .errors import SpecError
+from .signoff import load as load_signoff, update_section
+from .spec import Row
+
+SOURCES = ("schematic", "pex")
+
+
+@dataclass
+class RowResult:
+    row: Row
+    measured: dict[str, float]
+    worst: float
+    ok: bool
+    source: str
+
+    def as_json(self) -> dict:
+        r = self.row
+        return {"param": r.param, "id": r.id, "unit": r.unit, "brief": r.brief or None, "origin": r.origin,
+                "limit": r.limit_text(), "revised": r.revised, "reason": r.reason or None,
+                "measured": {k: _num(v) for k, v in self.measured.items()}, "worst": _num(self.worst),
+                "pass": self.ok, "source": self.source}
+
+
+def _num(v):
+    return None if v is None or (isinstance(v, float) and math.isnan(v)) else v
+
+
+def has_bench(block: str) -> bool:
+    return (BLOCKS / block / "check.py").exists()
+
+
+def measure_block(block: str, rows: list[Row], source: str = "schematic", full: bool = False,
+                  typical_only: bool = False) -> list[RowResult]:
+    if source not in SOURCES:
+        raise SpecError(f"check: SOURCE='{source}' must be one of {SOURCES}")
+    if not has_bench(block):
+        raise SpecError(f"blocks/{block}/check.py: no bench for block '{block}' (rows: "
+                        f"{', '.join(r.id for r in rows)})")
+    if typical_only:
+        rows = [_typical(r) for r in rows]
+    mod = importlib.import_module(f"blocks.{block}.check")
+    got = mod.measure(rows, source=source, full=full)
+    out = []
+    for r in rows:
+        vals = got.get(r.id, {})
+        measured = {c.label: vals.get(c.label, float("nan")) for c in r.conds(full)}
+        worst = r.worst(list(measured.values()))
+        out.append(RowResult(r, measured, worst, r.passes(worst), source))
+    return out
+
+
+def _typical(r: Row) -> Row:
+    from dataclasses import replace
+    return replace(r, corners=tuple(c for c in r.corners if c == "tt") or r.corners[:1], full_corners=())
+
+
+def record(block: str, results: list[RowResult], source: str) -> None:
+    update_section(block, "source", source)
+    update_section(block, "rows", [x.as_json() for x in results])
+
+
+def fmt(v: float) -> str:
+    if v is None or v != v:
+        return "n/a"
+    return f"{v:.4g}"
+
+
+def report(block: str, results: list[RowResult]) -> str:
+    lines = [f"== {block} =="]
+    for x in results:
+        r = x.row
+        meas = "  ".join(f"{k}={fmt(v)}" for k, v in x.measured.items())
+        brief = f"brief: {r.brief}" if r.brief else "project row"
+        rev = " (revised)" if r.revised else ""
+        lines.append(f"{'PASS' if x.ok else 'FAIL'}  {r.id:<18} {r.param} [{r.unit}]  limit {r.limit_text()}{rev}"
+                     f"  | {brief}\n      measured: {meas}\n      worst {fmt(x.worst)}")
+    return "\n".join(lines)
+
+
+def layout_verdict(block: str) -> list[str]:
+    """Failures recorded by the layout flow in signoff.json (drc/lvs/pex sections), if any."""
+    doc = load_signoff(block)
+    bad = []
+    for key in ("drc", "lvs"):
+        sec = doc.get(key)
+        if isinstance(sec, dict) and sec.get("pass") is False:
+            bad.append(f"{block}: {key} failed")
+    return bad
