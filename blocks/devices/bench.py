@@ -45,10 +45,12 @@ def vth_many(key: str, conds: list[Cond], w: float = 1.0, l: float = 1.0) -> dic
     return {c.label: v for c, v in zip(conds, vals)}
 
 
-def _inv(tag: str, wn: float, wp: float, l: float, inp: str, out: str) -> str:
+def _inv(tag: str, wn: float, wp: float, l: float | tuple[float, float], inp: str, out: str) -> str:
+    """An lvt inverter; l is one length for both devices or (Ln, Lp)."""
     n, p = DEVICES["nlvt"][0], DEVICES["plvt"][0]
-    return (f"XN{tag} {out} {inp} 0 0 {n} w={wn:.4f} l={l}\n"
-            f"XP{tag} {out} {inp} vdd vdd {p} w={wp:.4f} l={l}")
+    ln, lp = (l, l) if isinstance(l, (int, float)) else l
+    return (f"XN{tag} {out} {inp} 0 0 {n} w={wn:.4f} l={ln}\n"
+            f"XP{tag} {out} {inp} vdd vdd {p} w={wp:.4f} l={lp}")
 
 
 WMIN = 0.42  # um, narrowest device the kit models bin for both lvt flavours
@@ -60,7 +62,7 @@ def widths(ratio: float, wmin: float = WMIN) -> tuple[float, float]:
     return wn, ratio * wn
 
 
-def inverter_trip(ratios: list[float], cond: Cond, wmin: float = WMIN, l: float = 0.5) -> dict[float, float]:
+def inverter_trip(ratios: list[float], cond: Cond, wmin: float = WMIN, l: float | tuple[float, float] = 0.5) -> dict[float, float]:
     """Trip point (Vout = Vin) of lvt inverters with Wp/Wn = ratio (narrower device at wmin), at cond (V)."""
     net = "Vdd vdd 0 {vdd}\nVin in 0 0\n" + "\n".join(_inv(str(i), *widths(r, wmin), l, "in", f"o{i}")
                                                        for i, r in enumerate(ratios))
@@ -69,7 +71,7 @@ def inverter_trip(ratios: list[float], cond: Cond, wmin: float = WMIN, l: float 
     return {r: res.value(f"trip{i}") for i, r in enumerate(ratios)}
 
 
-def balance_ratio(cond: Cond, wmin: float = WMIN, l: float = 0.5, lo: float = 0.02, hi: float = 8.0) -> float:
+def balance_ratio(cond: Cond, wmin: float = WMIN, l: float | tuple[float, float] = 0.5, lo: float = 0.02, hi: float = 8.0) -> float:
     """Wp/Wn that puts the inverter trip point at VDD/2 (log-interpolated on a grid)."""
     grid = list(np.geomspace(lo, hi, 41))
     trips = inverter_trip(grid, cond, wmin, l)
@@ -81,7 +83,7 @@ def balance_ratio(cond: Cond, wmin: float = WMIN, l: float = 0.5, lo: float = 0.
     return float(np.exp(np.interp(0.0, t[i:i + 2], np.log(grid[i:i + 2]))))
 
 
-def inverter_amp(cond: Cond, wn: float, wp: float, l: float = 0.5) -> dict:
+def inverter_amp(cond: Cond, wn: float, wp: float, l: float | tuple[float, float] = 0.5) -> dict:
     """Small-signal figures of an inverter biased at its trip point (self-biased, as in an integrator).
 
     gain: max |dVout/dVin| of the open-output transfer; gm: d(Iout)/dVin with the output held at the

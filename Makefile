@@ -1,0 +1,56 @@
+# SOMNI: thin front door.  `make` = sign-off at typical; `make test` = the test suite.  `make help` lists all.
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BLOCK ?=
+SOURCE ?= schematic
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex datasheets clean
+
+all: signoff ## sign-off of every block with a bench at typical; datasheets and reports under build/
+
+help: ## list the targets
+	@grep -E '^[a-zA-Z_ -]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
+
+$(VENV)/.stamp: requirements.txt
+	@test -x $(PY) || $(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+venv: $(VENV)/.stamp ## create the Python venv from requirements.txt (pinned)
+
+tools: ## check that the EDA tools are on PATH (one line per missing tool)
+	@ok=1; for t in ngspice xschem klayout magic netgen; do command -v $$t >/dev/null || { echo "error: required tool '$$t' is not on PATH"; ok=0; }; done; test $$ok = 1
+
+spec: venv ## print the specification table, brief figure beside limit
+	$(PY) -m somni spec
+
+signoff: venv tools ## sign-off at typical (all blocks with a bench)
+	$(PY) -m somni signoff
+
+check: venv tools ## measure BLOCK's rows (all blocks if empty) at typical and extreme corners; SOURCE=schematic|pex
+	$(PY) -m somni check $(if $(BLOCK),--block $(BLOCK)) --source $(SOURCE)
+
+check-full: venv tools ## as check, over each row's full corner set
+	$(PY) -m somni check $(if $(BLOCK),--block $(BLOCK)) --source $(SOURCE) --full
+
+hand: venv tools ## re-run the hand analysis; rewrites docs/hand_analysis.md
+	$(PY) -m somni.hand
+
+drc lvs pex: venv tools ## layout sign-off step for BLOCK (make drc BLOCK=prim)
+	@test -n "$(BLOCK)" || { echo "error: BLOCK=<name> is required for make $@"; exit 2; }
+	$(PY) -m somni.flow $@ --block $(BLOCK)
+
+datasheets: venv ## publish build/<block>/datasheet.md into docs/datasheets/
+	@for f in build/*/signoff.json; do b=$$(basename $$(dirname $$f)); $(PY) -m somni datasheet --block $$b --publish; done
+
+test: venv tools ## the test suite (CI short forms)
+	$(PY) -m pytest
+
+test-all: venv tools ## the test suite including the slow long forms
+	$(PY) -m pytest --runslow
+
+clean: ## remove build/
+	rm -rf build

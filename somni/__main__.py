@@ -1,0 +1,99 @@
+"""Command-line front end: python -m somni {spec,check,signoff,datasheet}.
+
+Errors from bad input, missing tools or failed simulations print one line and exit 2.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from . import check as chk
+from . import datasheet, spec
+from .errors import SomniError
+
+
+def cmd_spec(args) -> int:
+    rows = spec.load(args.table)
+    print(f"{'id':<12} {'block':<8} {'limit':<16} {'unit':<7} brief figure")
+    for r in rows:
+        lim = r.limit_text() + (" *" if r.revised else "")
+        print(f"{r.id:<12} {r.block:<8} {lim:<16} {r.unit:<7} {r.brief or '(project row)'}")
+    print("* revised at the first milestone; reason in spec/table.toml and docs/hand_analysis.md")
+    return 0
+
+
+def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
+    failed, pending = [], []
+    for block in blocks:
+        rows = rows_by_block[block]
+        if not chk.has_bench(block):
+            pending.append(block)
+            print(f"== {block} ==\nPENDING  no bench yet (blocks/{block}/check.py); rows not measured: "
+                  f"{', '.join(r.id for r in rows)}")
+            if args.block:
+                failed.append(block)
+            continue
+        results = chk.measure_block(block, rows, args.source, args.full, typical_only)
+        chk.record(block, results, args.source)
+        datasheet.write(block, publish=getattr(args, "publish", False))
+        print(chk.report(block, results))
+        failed += [f"{block}.{x.row.id}" for x in results if not x.ok]
+        failed += chk.layout_verdict(block)
+    print()
+    if failed:
+        print(f"FAIL: {', '.join(failed)}")
+        return 1
+    print(f"PASS: {len(blocks) - len(pending)} block(s) measured" + (f"; pending: {', '.join(pending)}" if pending else ""))
+    return 0
+
+
+def cmd_check(args, typical_only: bool = False) -> int:
+    rows = spec.load(args.table)
+    by = spec.by_block(rows)
+    if args.block:
+        if args.block not in by:
+            raise SomniError(f"{args.table}: no rows for block '{args.block}' (blocks: {', '.join(by)})")
+        blocks = [args.block]
+    else:
+        blocks = list(by)
+    return _run(blocks, by, args, typical_only)
+
+
+def cmd_signoff(args) -> int:
+    cmd_spec(args)
+    print()
+    return cmd_check(args, typical_only=True)
+
+
+def cmd_datasheet(args) -> int:
+    print(datasheet.write(args.block, publish=args.publish))
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m somni")
+    ap.add_argument("--table", default=str(spec.TABLE), help="specification table (TOML)")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("spec", help="print the specification table, brief figure beside limit")
+    for name in ("check", "signoff"):
+        p = sub.add_parser(name, help="measure rows against the table" if name == "check" else
+                           "sign-off at typical of every block with a bench")
+        p.add_argument("--block", default="")
+        p.add_argument("--source", default="schematic", help="schematic | pex")
+        p.add_argument("--full", action="store_true", help="use each row's full corner set")
+        p.add_argument("--publish", action="store_true", help="also write docs/datasheets/<block>.md")
+    p = sub.add_parser("datasheet", help="render a block's datasheet from its signoff.json")
+    p.add_argument("--block", required=True)
+    p.add_argument("--publish", action="store_true")
+    args = ap.parse_args(argv)
+    from pathlib import Path
+    args.table = Path(args.table)
+    try:
+        return {"spec": cmd_spec, "check": cmd_check, "signoff": cmd_signoff, "datasheet": cmd_datasheet}[args.cmd](args)
+    except SomniError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

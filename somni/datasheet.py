@@ -1,0 +1,63 @@
+"""Markdown datasheet of a block, generated from build/<block>/signoff.json (never typed by hand)."""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+from . import BLOCKS, BUILD, ROOT
+from .signoff import load
+
+
+def _fmt(v) -> str:
+    if v is None:
+        return "n/a"
+    if isinstance(v, float):
+        return f"{v:.4g}"
+    return str(v)
+
+
+def render(block: str) -> str:
+    doc = load(block)
+    rows = doc.get("rows", [])
+    out = [f"# {block}: datasheet", "",
+           f"Generated from `build/{block}/signoff.json` by `python -m somni datasheet --block {block}`. "
+           f"Source netlist: {doc.get('source', 'n/a')}.", "",
+           "| parameter | unit | brief | limit | worst | pass | measured |", "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        lim = r["limit"] + (" (revised)" if r.get("revised") else "")
+        meas = "; ".join(f"{k}: {_fmt(v)}" for k, v in r["measured"].items())
+        out.append(f"| {r['param']} | {r['unit']} | {r['brief'] or 'project row'} | {lim} | {_fmt(r['worst'])} | "
+                   f"{'PASS' if r['pass'] else 'FAIL'} | {meas} |")
+    revised = [r for r in rows if r.get("revised")]
+    if revised:
+        out += ["", "## Revised limits", ""] + [f"- **{r['param']}**: {r['reason']}" for r in revised]
+    for key in ("drc", "lvs", "pex"):
+        if key in doc:
+            out += ["", f"## {key.upper()}", "", "```", _pretty(doc[key]), "```"]
+    plots = sorted((BLOCKS / block).glob("*.png")) + sorted((BUILD / block).glob("plots/*.png"))
+    if plots:
+        out += ["", "## Plots", ""] + [f"![{p.stem}]({p.name})" for p in plots]
+    return "\n".join(out) + "\n"
+
+
+def _pretty(d) -> str:
+    import json
+    return json.dumps(d, indent=1)
+
+
+def write(block: str, publish: bool = False) -> Path:
+    text = render(block)
+    p = BUILD / block / "datasheet.md"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    plots = sorted((BLOCKS / block).glob("*.png")) + sorted((BUILD / block).glob("plots/*.png"))
+    for q in plots:
+        shutil.copyfile(q, p.parent / q.name) if q.parent != p.parent else None
+    if publish:
+        dest = ROOT / "docs" / "datasheets"
+        dest.mkdir(parents=True, exist_ok=True)
+        (dest / f"{block}.md").write_text(text)
+        for q in plots:
+            shutil.copyfile(q, dest / q.name)
+        return dest / f"{block}.md"
+    return p
