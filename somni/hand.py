@@ -274,10 +274,8 @@ def render(a: dict) -> str:
       "across each junction and made the picoamp reference look 50x worse in TC and line sensitivity.\n")
     w("## Verdicts\n")
     w("| brief row | brief figure | limit in force | verdict |\n|---|---|---|---|")
-    brief = {"supply": "0.6 V nominal, 0.55 to 0.8 V", "bandwidth": "1 kHz", "osr": "128",
-             "sndr": "at least 70 dB at -6 dBFS", "power": "at most 5 uW", "iref": "at most 1 nA at 27 C",
-             "tc_trim": "at most 150 ppm/C after trim, 0 to 120 C", "line_sens": "at most 1 %/V from 0.55 to 1.8 V",
-             "vref_trim": "within 1 % over 30 Monte Carlo samples", "area": "at most 0.15 mm2"}
+    from .spec import load as load_spec
+    brief = {r.id: r.brief for r in load_spec()}
     for k, (text, ok) in v.items():
         w(f"| {k} | {brief[k]} | {LIMITS[k]:g} | {text} |")
     w("")

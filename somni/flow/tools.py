@@ -7,19 +7,13 @@ import subprocess
 from pathlib import Path
 
 
-class ToolMissing(RuntimeError):
-    """A required executable is not on PATH."""
+from ..corners import pdk_root as _kit_root
+from ..errors import ToolMissing, require_tool as need  # noqa: F401  (one definition, project-wide)
 
 
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-
-
-def need(tool: str) -> str:
-    p = shutil.which(tool)
-    if p is None:
-        raise ToolMissing(f"{tool} not found on PATH")
-    return p
+    """The sky130A kit folder ($PDK_ROOT/$PDK)."""
+    return _kit_root() / os.environ.get("PDK", "sky130A")
 
 
 def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 1800) -> subprocess.CompletedProcess:

@@ -1,0 +1,182 @@
+"""Foundation: simulation harness, corner map, spec table, checker, CLI: on real ngspice runs."""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from somni import ROOT, check, corners, spec
+from somni.errors import SimError, SpecError, ToolMissing, require_tool
+from somni.sim import Cond, mc_values, monte_carlo, run
+
+CASES = Path(__file__).parent / "cases"
+
+
+def rows_of(block):
+    return [r for r in spec.load() if r.block == block]
+
+
+# ----------------------------------------------------------------- corners ---
+def test_corner_map_known_and_unknown():
+    assert corners.section("tt") == "tt" and corners.section("ss_mm") == "ss_mm" and corners.section("mc") == "mc"
+    with pytest.raises(SpecError, match="unknown corner 'typ'"):
+        corners.section("typ")
+    with pytest.raises(SpecError, match="unknown corner"):
+        run("bad_corner", "R1 a 0 1k\nV1 a 0 1", "op\nprint v(a)", Cond("slow", 27, 0.6), block="test")
+
+
+# --------------------------------------------------------- checker on ngspice ---
+def test_vth_rows_pass_at_tt_ss_ff_and_are_ordered():
+    res = check.measure_block("devices", rows_of("devices"))
+    assert all(x.ok for x in res), check.report("devices", res)
+    nlvt = next(x for x in res if x.row.id == "vth_nlvt").measured
+    # physics the check must see: ss slower (higher Vth) than tt, tt than ff
+    assert nlvt["ss/27C/0.60V"] > nlvt["tt/27C/0.60V"] > nlvt["ff/27C/0.60V"]
+    check.record("devices", res, "schematic")
+    doc = json.loads((ROOT / "build" / "devices" / "signoff.json").read_text())
+    row = doc["rows"][0]
+    for key in ("param", "unit", "brief", "limit", "measured", "worst", "pass", "source"):
+        assert key in row
+    assert set(row["measured"]) == {"tt/27C/0.60V", "ss/27C/0.60V", "ff/27C/0.60V"}
+
+
+def test_planted_wrong_limit_fails_the_checker():
+    rows = rows_of("devices")
+    bad = [replace(r, limit=(0.50, 0.60)) if r.id == "vth_nlvt" else r for r in rows]
+    res = {x.row.id: x for x in check.measure_block("devices", bad)}
+    assert not res["vth_nlvt"].ok           # tt 455 mV is outside 0.50..0.60
+    assert res["vth_nstd"].ok
+
+
+def test_missing_measurement_is_a_fail():
+    r = rows_of("devices")[0]
+    assert not r.passes(float("nan"))
+    assert np.isnan(r.worst([0.45, float("nan")]))
+
+
+def test_check_cli_exits_nonzero_on_fail(tmp_path):
+    text = (ROOT / "spec" / "table.toml").read_text()
+    text = text.replace("limit = [0.40, 0.52]", "limit = [0.50, 0.60]")
+    t = tmp_path / "table.toml"
+    t.write_text(text)
+    p = subprocess.run([sys.executable, "-m", "somni", "--table", str(t), "check", "--block", "devices"],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert re.search(r"FAIL\s+vth_nlvt", p.stdout)
+    assert "brief" in p.stdout or "project row" in p.stdout
+
+
+# ------------------------------------------------------------- sim failures ---
+def test_ngspice_error_is_a_failed_check():
+    with pytest.raises(SimError, match=r"deck\.spice: ngspice failed"):
+        run("bad_model", "X1 d g 0 0 no_such_fet w=1 l=1\nVd d 0 0.1\nVg g 0 0.5", "op\nprint i(Vd)",
+            block="test")
+
+
+def test_failed_measure_is_a_failed_check():
+    with pytest.raises(SimError, match="failed"):
+        run("bad_meas", "R1 a 0 1k\nV1 a 0 dc 0", "dc V1 0 1 0.1\nmeas dc x find v(a) when v(a)=5", block="test")
+
+
+def test_missing_value_is_a_failed_check():
+    r = run("ok_deck", "R1 a 0 1k\nV1 a 0 1", "op\nprint v(a)", block="test")
+    assert r.value("v(a)") == pytest.approx(1.0)
+    with pytest.raises(SimError, match="no value 'v\\(b\\)'"):
+        r.value("v(b)")
+
+
+def test_timeout_is_a_failed_check():
+    with pytest.raises(SimError, match="timed out"):
+        run("slow_deck", "R1 a 0 1k\nC1 a 0 1u\nV1 a 0 sin(0 1 1k)", "tran 1n 100m", block="test", timeout=1.0)
+
+
+# ------------------------------------------------------------- Monte Carlo ---
+MC_NET = "X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1\nVd d 0 0.1\nVg g 0 0.4"
+
+
+def test_monte_carlo_reproducible_and_varies():
+    a = mc_values(monte_carlo("mc_rep", MC_NET, "op\nprint i(Vd)", Cond("tt_mm"), seed=7, count=12, block="test"), "i(vd)")
+    b = mc_values(monte_carlo("mc_rep", MC_NET, "op\nprint i(Vd)", Cond("tt_mm"), seed=7, count=12, block="test"), "i(vd)")
+    c = mc_values(monte_carlo("mc_rep", MC_NET, "op\nprint i(Vd)", Cond("tt_mm"), seed=8, count=12, block="test"), "i(vd)")
+    assert a.size == 12
+    assert np.array_equal(a, b)
+    assert not np.array_equal(a, c)
+    assert np.std(a) / abs(np.mean(a)) > 0.02      # mismatch is really drawn
+
+
+def test_monte_carlo_bad_inputs():
+    with pytest.raises(SpecError, match="count=-3"):
+        monte_carlo("mc_bad", MC_NET, "op", Cond("tt_mm"), seed=1, count=-3)
+    with pytest.raises(SpecError, match="seed"):
+        monte_carlo("mc_bad", MC_NET, "op", Cond("tt_mm"), seed=-1, count=3)
+    with pytest.raises(SpecError, match="has no variation"):
+        monte_carlo("mc_bad", MC_NET, "op", Cond("tt"), seed=1, count=3)
+
+
+# ------------------------------------------------------------ spec table ---
+def _table_without(tmp_path, pattern, repl=""):
+    text = (ROOT / "spec" / "table.toml").read_text()
+    new = re.sub(pattern, repl, text, count=1, flags=re.M)
+    assert new != text
+    p = tmp_path / "table.toml"
+    p.write_text(new)
+    return p
+
+
+def test_spec_missing_field_names_file_and_field(tmp_path):
+    p = _table_without(tmp_path, r'^unit = "V"\n')
+    with pytest.raises(SpecError, match=r"table\.toml: row 1 \(supply\): field 'unit' is missing"):
+        spec.load(p)
+
+
+def test_spec_unknown_corner_names_file_and_field(tmp_path):
+    p = _table_without(tmp_path, r'^corners = \["tt", "ss", "ff"\]', 'corners = ["tt", "slow"]')
+    with pytest.raises(SpecError, match=r"table\.toml: row 1 \(supply\): field 'corners': unknown corner 'slow'"):
+        spec.load(p)
+
+
+def test_spec_revised_row_needs_reason(tmp_path):
+    p = _table_without(tmp_path, r'^reason = ".*"\n')
+    with pytest.raises(SpecError, match="field 'reason' is required"):
+        spec.load(p)
+
+
+def test_spec_bad_kind_and_limit(tmp_path):
+    with pytest.raises(SpecError, match="field 'kind'"):
+        spec.load(_table_without(tmp_path, r'^kind = "max"', 'kind = "most"'))
+    with pytest.raises(SpecError, match="field 'limit'"):
+        spec.load(_table_without(tmp_path, r'^limit = 0\.55', 'limit = "low"'))
+
+
+def test_cli_bad_table_is_one_line_error(tmp_path):
+    p = _table_without(tmp_path, r'^unit = "V"\n')
+    out = subprocess.run([sys.executable, "-m", "somni", "--table", str(p), "spec"], capture_output=True, text=True,
+                         cwd=ROOT)
+    assert out.returncode == 2
+    lines = out.stderr.strip().splitlines()
+    assert len(lines) == 1 and "field 'unit' is missing" in lines[0] and "Traceback" not in out.stderr
+
+
+def test_every_brief_row_is_in_the_table():
+    ids = {r.id: r for r in spec.load()}
+    for rid in ("supply", "bandwidth", "osr", "sndr", "power", "iref", "tc_trim", "line_sens", "vref_trim", "area"):
+        assert rid in ids and ids[rid].origin == "brief" and ids[rid].brief
+    for r in ids.values():
+        assert r.origin == "brief" or r.brief == ""
+
+
+def test_missing_tool_is_one_line_error(tmp_path):
+    with pytest.raises(ToolMissing, match="required tool 'no-such-tool' is not on PATH"):
+        require_tool("no-such-tool")
+    env = dict(os.environ, PATH=str(tmp_path))
+    out = subprocess.run([sys.executable, "-m", "somni", "check", "--block", "devices"], capture_output=True, text=True,
+                         cwd=ROOT, env=env)
+    assert out.returncode == 2
+    assert out.stderr.strip() == "error: required tool 'ngspice' is not on PATH (see README: Tools)"
