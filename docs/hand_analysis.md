@@ -6,16 +6,16 @@ Every kit number here comes from an ngspice sweep of the sky130A models (`blocks
 
 | brief row | brief figure | limit in force | verdict |
 |---|---|---|---|
-| supply | 0.6 V nominal, 0.55 to 0.8 V | 0.55 | confirm 0.55..0.8 V: inverter gain >= 32.8 dB at 0.55 V (tt/ss/ff) |
-| bandwidth | 1 kHz | 1000 | confirm 1 kHz: fs = 2 x 128 x 1 kHz = 256 kHz, half period 1.95 us |
-| osr | 128 | 128 | confirm 128: ideal 2nd-order loop gives 84.2 dB at -6 dBFS |
-| sndr | at least 70 dB at -6 dBFS | 70 | confirm 70 dB: 75.6 dB with the lowest measured gain (32.8 dB) and kT/C of Cs1 = 0.5 pF |
-| power | at most 5 uW | 5 | confirm 5 uW at 0.6 V: budget 3.54 uW at the worst corner |
-| iref | at most 1 nA at 27 C | 1 | confirm 1 nA: 20.9 pA at ff/27 C |
-| tc_trim | at most 150 ppm/C after trim, 0 to 120 C | 150 | confirm 150 ppm/C: 19.5 ppm/C worst corner after trim |
-| line_sens | at most 1 %/V from 0.55 to 1.8 V | 6.5 | revise 1 -> 6.5 %/V: 5.75 %/V worst corner |
-| vref_trim | within 1 % over 30 Monte Carlo samples | 1 | confirm 1 %: 3-bit LSB 1.21 mV, residual +-0.64 % |
-| area | at most 0.15 mm2 | 0.15 | confirm 0.15 mm2: budget 0.033 mm2 |
+| supply | supply: 0.6 V nominal, 0.55 to 0.8 V | 0.55 | confirm 0.55..0.8 V: inverter gain >= 32.8 dB at 0.55 V (tt/ss/ff) |
+| bandwidth | signal bandwidth: 1 kHz | 1000 | confirm 1 kHz: fs = 2 x 128 x 1 kHz = 256 kHz, half period 1.95 us |
+| osr | OSR: 128 | 128 | confirm 128: ideal 2nd-order loop gives 84.2 dB at -6 dBFS |
+| sndr | SNDR: at least 70 dB at -6 dBFS | 70 | confirm 70 dB: 75.6 dB with the lowest measured gain (32.8 dB) and kT/C of Cs1 = 0.5 pF |
+| power | modulator power: at most 5 uW | 5 | confirm 5 uW at 0.6 V: budget 3.54 uW at the worst corner |
+| iref | reference current: at most 1 nA at 27 C | 1 | confirm 1 nA: 20.9 pA at ff/27 C |
+| tc_trim | reference TC: at most 150 ppm/C after trim, 0 to 120 C | 150 | confirm 150 ppm/C: 19.5 ppm/C worst corner after trim |
+| line_sens | line sensitivity: at most 1 %/V from 0.55 to 1.8 V | 6.5 | revise 1 -> 6.5 %/V: 5.75 %/V worst corner |
+| vref_trim | VREF after trim: within 1 % over 30 Monte Carlo samples | 1 | confirm 1 %: 3-bit LSB 1.21 mV, residual +-0.64 % |
+| area | tile area: at most 0.15 mm2 | 0.15 | confirm 0.15 mm2: budget 0.033 mm2 |
 
 **Revision, line_sens:** Brief 1 %/V is below what the two-nMOS cell can reach in sky130: the kit's nfet_01v8_lvt off-current rises by d(ln I)/dVds = 0.154/V, the same at L = 4 and 20 um (not DIBL, so a longer ML does not help), giving LS = 100 nH VT g_L / VREF = 5.97 %/V at VREF = 94.5 mV; simulated 5.63 %/V at tt and 5.75 %/V at the worst corner.  Limit = worst corner x 1.1 (mismatch margin), rounded up to 0.5 %/V.
 
@@ -35,7 +35,7 @@ Integrator inverter nfet_01v8_lvt / pfet_01v8_lvt, L = 1 / 1 um. Trip point at V
 | ss/27C/0.80V | 0.348 | 34.3 | 405.7 | 16.78 |
 | ff/27C/0.80V | 0.407 | 34.8 | 5118.8 | 281.81 |
 
-The trip point moves with corner and supply (fs vs sf at 0.6 V: 0.332 V); the 3-bit trip-point trim of each integrator inverter recentres it after fabrication.
+The trip point spans 0.241 .. 0.407 V over these corners and supplies; the 3-bit trip-point trim of each integrator inverter recentres it after fabrication.
 
 Settling of integrator 1 (CIFF, Cs1 = 0.5 pF, Ci1 = 2.5 pF): feedback factor beta = Ci1/(Ci1+Cs1) = 0.83; load CsCi/(Cs+Ci) + Cf1 + Cs2 = 0.72 pF; 5 time constants in T/2 = 1.95 us need gm = 5 C / (beta T/2) = 2.20 uS at the slowest CI condition (ss, 0.55 V): 107.6 unit inverters, Wn = 195 um, Wp = 45.2 um.
 
