@@ -8,6 +8,10 @@ from . import BLOCKS, BUILD, ROOT
 from .signoff import load
 
 
+def _cell(text: str) -> str:
+    return str(text).replace("|", "\\|")
+
+
 def _fmt(v) -> str:
     if v is None:
         return "n/a"
@@ -26,7 +30,7 @@ def render(block: str) -> str:
     for r in rows:
         lim = r["limit"] + (" (revised)" if r.get("revised") else "")
         meas = "; ".join(f"{k}: {_fmt(v)}" for k, v in r["measured"].items())
-        out.append(f"| {r['param']} | {r['unit']} | {r['brief'] or 'project row'} | {lim} | {_fmt(r['worst'])} | "
+        out.append(f"| {_cell(r['param'])} | {r['unit']} | {_cell(r['brief'] or 'project row')} | {lim} | {_fmt(r['worst'])} | "
                    f"{'PASS' if r['pass'] else 'FAIL'} | {meas} |")
     revised = [r for r in rows if r.get("revised")]
     if revised:

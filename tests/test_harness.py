@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from somni import ROOT, check, corners, spec
+from somni import ROOT, check, corners, signoff, spec
 from somni.errors import SimError, SpecError, ToolMissing, require_tool
 from somni.sim import Cond, mc_values, monte_carlo, run
 
@@ -40,7 +40,7 @@ def test_vth_rows_pass_at_tt_ss_ff_and_are_ordered():
     # physics the check must see: ss slower (higher Vth) than tt, tt than ff
     assert nlvt["ss/27C/0.60V"] > nlvt["tt/27C/0.60V"] > nlvt["ff/27C/0.60V"]
     check.record("devices", res, "schematic")
-    doc = json.loads((ROOT / "build" / "devices" / "signoff.json").read_text())
+    doc = json.loads(signoff.path("devices").read_text())
     row = doc["rows"][0]
     for key in ("param", "unit", "brief", "limit", "measured", "worst", "pass", "source"):
         assert key in row
@@ -66,8 +66,9 @@ def test_check_cli_exits_nonzero_on_fail(tmp_path):
     text = text.replace("limit = [0.40, 0.52]", "limit = [0.50, 0.60]")
     t = tmp_path / "table.toml"
     t.write_text(text)
+    env = dict(os.environ, SOMNI_BUILD=str(tmp_path / "build"))   # a planted fault never touches build/
     p = subprocess.run([sys.executable, "-m", "somni", "--table", str(t), "check", "--block", "devices"],
-                       capture_output=True, text=True, cwd=ROOT)
+                       capture_output=True, text=True, cwd=ROOT, env=env)
     assert p.returncode == 1, p.stdout + p.stderr
     assert re.search(r"FAIL\s+vth_nlvt", p.stdout)
     assert "brief" in p.stdout or "project row" in p.stdout
