@@ -20,6 +20,7 @@ from somni.sim import Cond, parallel, run
 K_Q = 8.617333e-5            # Boltzmann constant / q (V/K)
 ML = "sky130_fd_pr__nfet_01v8_lvt"
 MH = "sky130_fd_pr__nfet_01v8"
+PC = "sky130_fd_pr__pfet_01v8_lvt"
 T_RANGE = (0.0, 120.0)       # brief: TC over 0 to 120 C
 T_STEP = 5.0
 VDD_LS = (0.55, 1.8)         # brief: line sensitivity range
@@ -135,3 +136,181 @@ def device_params(s: Sizing, cond: Cond, block: str = "vref") -> dict:
     out["vref_eq11"] = (out["vth_H_27"] + abs(out["kappa_H"]) * t0
                         - nh / nl * (out["vth_L_27"] + abs(out["kappa_L"]) * t0))
     return out
+
+
+# =============================================================================== trimmed reference
+# The block (blocks/vref/vref.sch) is one reference built from unit devices:
+#   ML : nb_l copies of nfet_01v8_lvt wl/ll, gate = source = body = VREF, drain = VDD (isolated p-well)
+#   MH : nb copies of nfet_01v8 wu/lh, diode-connected (gate = drain = VREF, source = body = VSS)
+#   trim segment k (k = 0, 1, 2): 2^k copies of nfet_01v8 wu/lseg, gate = VREF, source = body = VSS,
+#        drain through a switch nfet_01v8 sw_w/sw_l (drain VREF, gate Tk, source = segment drain).
+# A trim bit at VDD adds 2^k segment units to MH (VREF falls by about one LSB per unit); code 0
+# gives the highest VREF.  The switch sits on the drain side: off, its source rises to the segment
+# drain (a fraction of a mV) so Vgs < 0 and the segment is cut; on, Vgs = VDD - VREF and the
+# picoamp segment current drops well under a mV across it (switch_effect() shows both).
+BITS = 3
+CODES = 2 ** BITS
+TRIM_PINS = tuple(f"T{k}" for k in range(BITS))
+PINS = ("VDD", "VREF") + TRIM_PINS + ("VSS",)
+SUBCKT = "vref"
+
+
+@dataclass(frozen=True)
+class TrimSizing:
+    wl: float = 20.0          # ML unit (um, total over nf_l fingers)
+    ll: float = 8.0           # L = 8 not 20: junction leakage of the drain (VDD -> VREF) is per W, channel
+    nl: int = 8               #   current per W/L; at L = 20 the junction ruins TC above 90 C (design notes)
+    nf_l: int = 2             # ML fingers (two fingers share one drain: half the VDD-to-VREF junction)
+    wu: float = 1.12          # MH unit width (um); corner scan with wc (W >= 1.05: narrow-W bins shift Vth)
+    lh: float = 2.0
+    nb: int = 28              # MH base copies (four replicas of seven)
+    lseg: float = 2.0         # trim segment length (= lh: segments are MH units; L = 3 or 4 costs 60+ ppm/C curvature)
+    sw_w: float = 1.0         # switch nfet_01v8
+    sw_l: float = 1.0
+    wc: float = 20.0          # junction-leakage compensator pfet_01v8_lvt (D=G=S=VSS, B=VREF); 0 = none
+    lc: float = 0.35
+    nf_c: int = 1
+
+    def units(self, code: int) -> float:
+        """MH strength in MH units (W/L of one base copy) at a trim code."""
+        return self.nb + sum((1 << k) for k in range(BITS) if code >> k & 1) * self.lh / self.lseg
+
+    def ratio(self, code: int) -> float:
+        """(W/L)_L / (W/L)_H of the whole block at a code (the paper's width ratio)."""
+        return (self.nl * self.wl / self.ll) / (self.units(code) * self.wu / self.lh)
+
+    def lsb_frac(self) -> float:
+        """Width step of one LSB relative to the mid-code MH."""
+        return (self.lh / self.lseg) / self.units_mid()
+
+    def units_mid(self) -> float:
+        return self.nb + (CODES - 1) / 2 * self.lh / self.lseg
+
+    def area_um2(self) -> float:
+        seg = (CODES - 1) * self.wu * self.lseg
+        return self.nl * self.wl * self.ll + self.nb * self.wu * self.lh + seg + BITS * self.sw_w * self.sw_l
+
+    def with_wu(self, wu: float) -> "TrimSizing":
+        from dataclasses import replace
+        return replace(self, wu=round(wu / 0.005) * 0.005)
+
+
+# Frozen design point (from trim_zero_tc() at tt; `python -m blocks.vref.design` re-derives it).
+DESIGN = TrimSizing()
+# The trim target: the silicon trim search aims every die at this VREF (mid-range of the tt codes).
+TARGET_V = 0.0928
+
+
+def devices(ts: TrimSizing = DESIGN) -> list[tuple]:
+    """(name, model, d, g, s, b, w, l, m, nf) of every device (w = total width over nf fingers) of the block: the one source of truth for the
+    schematic generator (schematic.py) and the reference netlist."""
+    out = [("ML", ML, "VDD", "VREF", "VREF", "VREF", ts.wl, ts.ll, ts.nl, ts.nf_l),
+           ("MH", MH, "VREF", "VREF", "VSS", "VSS", ts.wu, ts.lh, ts.nb, 1)]
+    for k in range(BITS):
+        out.append((f"MS{k}", MH, f"D{k}", "VREF", "VSS", "VSS", ts.wu, ts.lseg, 1 << k, 1))
+        out.append((f"MW{k}", MH, "VREF", f"T{k}", f"D{k}", "VSS", ts.sw_w, ts.sw_l, 1, 1))
+    if ts.wc > 0:
+        out.append(("MC", PC, "VSS", "VSS", "VSS", "VREF", ts.wc, ts.lc, 1, ts.nf_c))
+    return out
+
+
+def junctions(w: float, nf: int = 1) -> str:
+    """Source/drain junction geometry of a one-finger device, as the kit's xschem symbol writes it
+    (0.29 um diffusion beyond the gate).  The junctions matter: a drain junction on VREF leaks to the
+    substrate and bends VREF down above ~90 C (device_params() and sweep() leave them out)."""
+    ad = int((nf + 1) / 2) * w / nf * 0.29
+    pd = 2 * int((nf + 1) / 2) * (w / nf + 0.29)
+    as_ = int((nf + 2) / 2) * w / nf * 0.29
+    ps = 2 * int((nf + 2) / 2) * (w / nf + 0.29)
+    return f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}"
+
+
+def trim_netlist(ts: TrimSizing = DESIGN, name: str = SUBCKT) -> str:
+    """The block as a .subckt (same devices and nets as the xschem schematic)."""
+    lines = [f".subckt {name} {' '.join(PINS)}"]
+    for n, model, d, g, s, b, w, l, m, nf in devices(ts):
+        lines.append(f"X{n} {d} {g} {s} {b} {model} w={w:.4f} l={l:.4f} nf={nf} {junctions(w, nf)} "
+                     f"mult={m} m={m}")
+    return "\n".join(lines + [".ends"])
+
+
+def code_bits(code: int) -> list[int]:
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} outside 0..{CODES - 1}")
+    return [code >> k & 1 for k in range(BITS)]
+
+
+def trim_search(vref_of_code, target: float = TARGET_V) -> tuple[int, float]:
+    """The trim search the measurement plan runs on silicon: measure VREF at every code, pick the code
+    whose VREF is closest to the target.  vref_of_code: a callable code -> V or a sequence of 8 values.
+    Returns (code, VREF at that code)."""
+    vals = [vref_of_code(c) for c in range(CODES)] if callable(vref_of_code) else list(vref_of_code)
+    if len(vals) != CODES or any(v != v for v in vals):
+        raise ValueError(f"trim search needs {CODES} measured values, got {vals}")
+    code = min(range(CODES), key=lambda c: abs(vals[c] - target))
+    return code, vals[code]
+
+
+def _bench_block(ts_list: list[TrimSizing], codes: list[int]) -> tuple[str, list[str]]:
+    """Bench text with one block instance per (sizing, code); bits tied to vdd or 0."""
+    subs, inst, outs = [], [], []
+    for i, (ts, code) in enumerate(zip(ts_list, codes)):
+        subs.append(trim_netlist(ts, f"vref_s{i}"))
+        bits = " ".join("vdd" if b else "0" for b in code_bits(code))
+        inst.append(f"XB{i} vdd r{i} {bits} 0 vref_s{i}")
+        outs.append(f"v(r{i})")
+    return "\n".join(subs + inst), outs
+
+
+def trim_zero_tc(base: TrimSizing, cond: Cond, wus=None, block: str = "vref") -> dict:
+    """Zero-TC sizing of the trimmed block: sweep the MH unit width, box TC at the two mid codes
+    (3 and 4, which straddle the target at tt); pick the width with the smallest mean TC."""
+    if wus is None:
+        wus = np.arange(0.6, 1.0001, 0.01)
+    items = [(base.with_wu(w), c) for w in wus for c in (3, 4)]
+    body, outs = _bench_block([i[0] for i in items], [i[1] for i in items])
+    ctl = f"dc temp {T_RANGE[0]} {T_RANGE[1]} {T_STEP}\nwrdata t.txt {' '.join(outs)}"
+    res = run("trim_zero_tc", f"Vdd vdd 0 {cond.vdd}\n{body}", ctl, cond, block=block)
+    t = res.table("t.txt")
+    tt = t["temp-sweep"]
+    rows = []
+    for j, w in enumerate(wus):
+        v3, v4 = t[f"v(r{2 * j})"], t[f"v(r{2 * j + 1})"]
+        ts = base.with_wu(w)
+        rows.append({"wu": ts.wu, "ratio_mid": (ts.ratio(3) * ts.ratio(4)) ** 0.5,
+                     "tc3": box_tc_ppm(tt, v3), "tc4": box_tc_ppm(tt, v4),
+                     "vref3_27": float(np.interp(27, tt, v3)), "vref4_27": float(np.interp(27, tt, v4)),
+                     "slope_uV_per_C": float(np.polyfit(tt, 0.5 * (v3 + v4), 1)[0] * 1e6)})
+    best = min(rows, key=lambda r: r["tc3"] + r["tc4"])
+    return {"best": best, "rows": rows}
+
+
+def switch_effect(ts: TrimSizing = DESIGN, conds=None, block: str = "vref") -> list[dict]:
+    """Does the switch spoil VREF?  For the largest segment (bit 2, four units):
+    off_err = VREF(switch off) - VREF(segment removed)   (switch and segment leakage)
+    on_err  = VREF(switch on)  - VREF(segment drain tied to VREF directly)   (on-resistance)
+    both in mV, at the corners and temperatures given."""
+    if conds is None:
+        conds = [Cond(c, t, 0.6) for c in ("tt", "ss", "ff") for t in (0, 27, 120)]
+    m = f"mult={ts.nb} m={ts.nb}"
+    seg = f"{MH} w={ts.wu:.4f} l={ts.lseg:.4f} mult=4 m=4"
+    sw = f"{MH} w={ts.sw_w:.4f} l={ts.sw_l:.4f}"
+    core = "XL{i} vdd r{i} r{i} r{i} " + f"{ML} w={ts.wl} l={ts.ll} mult={ts.nl} m={ts.nl}\n" + \
+           "XH{i} r{i} r{i} 0 0 " + f"{MH} w={ts.wu:.4f} l={ts.lh:.4f} {m}\n"
+    net = "Vdd vdd 0 0.6\n" + "".join(core.format(i=i) for i in range(4))
+    net += f"XS1 d1 r1 0 0 {seg}\nXW1 r1 0 d1 0 {sw}\n"          # switch off
+    net += f"XS2 d2 r2 0 0 {seg}\nXW2 r2 vdd d2 0 {sw}\n"        # switch on
+    net += f"XS3 r3 r3 0 0 {seg}\n"                               # ideal on
+    ctl = "op\nprint v(r0) v(r1) v(r2) v(r3) v(d2)"
+
+    def one(c):
+        r = run("switch_effect", net, ctl, c, block=block)
+        v = {k: r.value(f"v({k})") for k in ("r0", "r1", "r2", "r3", "d2")}
+        return {"cond": c.label, "off_err_mV": 1e3 * (v["r1"] - v["r0"]), "on_err_mV": 1e3 * (v["r2"] - v["r3"]),
+                "step4_mV": 1e3 * (v["r0"] - v["r3"]), "drop_on_mV": 1e3 * (v["r2"] - v["d2"])}
+    return parallel(one, conds)
+
+
+def mismatch_area(sigma_v: float, a_vt_mv_um: float) -> float:
+    """Gate area (um2) for a target sigma(Vth) from Pelgrom: sigma = A / sqrt(WL)."""
+    return (a_vt_mv_um / (sigma_v * 1e3)) ** 2
