@@ -1,0 +1,284 @@
+"""Transistor-level SOMNI modulator: sizing as code and the xschem schematics it writes.
+
+``python -m blocks.dsm.circuit`` (re)writes blocks/dsm/xschem/*.sch|*.sym; ``netlist()``
+netlists the top with xschem into build/dsm/netlist/.
+
+Architecture (single-ended, all voltages around the on-chip common mode ``vcm``)
+------------------------------------------------------------------------------
+Two-phase, non-overlapping clocks p1/p2 (and complements) from the cell-set clock
+generator.  Both integrators are inverter-based, with the swapped-plate
+(non-inverting) SC branch, so that the loop is exactly the behavioural CIFF model:
+
+* integrator 1: Cs1 left plate = vin in p1, VREFP/VSS (bit 1/0) in p2 (DAC);
+  right plate = vcm in p1, virtual ground vx1 in p2.  Ci1 from vx1 to x1.
+  x1 += Cs1/Ci1 * (vin - vdac)  (non-inverting, like model.simulate).
+* integrator 2: Cs2 left plate = x1 in p1, vcm in p2; right plate vcm / vx2.
+  x2 += Cs2/Ci2 * (x1 - vcm).
+* comparator: passive summer Cf0/Cf1/Cf2 (plates at vin/x1/x2 in p1, at vcm in p2) onto
+  node y; in p2 y is shorted to the output of an INV cell (auto-zero: the cell's trip
+  point, mismatch offset included, is stored on the summer), in p1 the INV and a second
+  INV amplify y, and a DFF cell (clocked by p1b, i.e. at the end of p1) latches the bit.
+* DAC switch drivers: NAND2(p2, q) / NAND2(p2, qb) and INV cells give the enables of the
+  VREFP and VSS transmission gates.
+* vcm: a replica of integrator 2's inverter with input tied to output (self-biased at its
+  trip point, trimmed by integrator 1's code so that it tracks vx1), decoupled by a MiM.
+* trip trim: each integrator inverter has a base N/P pair plus three binary N segments
+  and three binary P segments.  Bit k enables P segment k and disables N segment k
+  (source switches; the bit's complement comes from an INV cell), so code c gives
+  Wp/Wn = r0 (1 + c s) / (1 + (7 - c) s): the trip (~ n VT/2 ln(Wp/Wn) in weak
+  inversion) moves in nearly equal steps, mid-code 3.5 = the cell-set balance r0.
+
+Every switch is a transmission gate (nfet_01v8_lvt + pfet_01v8_lvt, L = 0.35 um); every
+capacitor is cap_mim_m3_1 built from a 0.1 pF unit (Cf0 from a 20 fF unit).
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from somni import BUILD, ROOT
+
+from . import design as dsn
+from . import xsch
+
+HERE = Path(__file__).resolve().parent
+XDIR = HERE / "xschem"
+STANDIN = BUILD / "dsm" / "standin"          # transistor-level stand-ins while the cell set is missing
+NETDIR = BUILD / "dsm" / "netlist"
+
+N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
+L_INT = 1.0          # integrator inverter length (gain ~33 dB, hand analysis 1)
+L_SW = 0.35          # switches
+S_TRIM = 0.69        # trim segment unit (fraction of the base width)
+WN1_MID = 195.0      # um, integrator 1 nMOS width at mid-code (5 tau at ss/0.55 V, hand analysis 1)
+WN2_MID = 32.0       # um, integrator 2 (1/6: it drives Ci2 || Cs2 and Cf2 only)
+W_TG1 = 4.0          # um, Cs1 / DAC switches
+W_TG2 = 1.0          # um, Cs2 switches
+W_TGF = 0.84         # um, summer switches
+W_TGAZ = 0.42        # um, auto-zero switch
+CU = 0.1e-12         # unit MiM
+CU0 = 20e-15         # Cf0 unit
+C_CM = 1.0e-12       # vcm decoupling
+
+CELLS = {"inv": "somni_inv_x1", "nand2": "somni_nand2_x1", "nor2": "somni_nor2_x1", "dff": "somni_dff_x1"}
+CELL_DIR = ROOT / "blocks" / "cells" / "xschem"
+
+
+def cells_present() -> bool:
+    return all((CELL_DIR / f"{c}.sym").exists() and (CELL_DIR / f"{c}.sch").exists() for c in CELLS.values())
+
+
+R0 = 0.66            # Wp/Wn for a mid-rail trip at L = 1 um and WIDE devices (balance_ratio(); tt/27C/0.6V)
+
+
+def balance_ratio(cond=None, w: float = 10.0) -> float:
+    """Wp/Wn putting an L = 1 um lvt inverter's trip point at VDD/2, with the narrower device
+    at ``w`` um: the same search as the cell set's integrator_inverter() (blocks/devices/bench),
+    but at the integrator's widths.  At the 0.42 um minimum (cell set, hand analysis: 0.231)
+    the pMOS narrow-width effect moves the balance; at >= 10 um it is ~0.66, which is what the
+    integrator inverters (tens to hundreds of um) need (trip 279 mV at 0.231, measured)."""
+    import numpy as np
+    from blocks.devices import bench as dev
+    from somni.sim import Cond
+    cond = cond or Cond("tt", 27.0, 0.6)
+    grid = list(np.geomspace(0.3, 1.5, 17))
+    t = dev.inverter_trip(grid, cond, wmin=w, l=L_INT)
+    y = np.array([t[r] for r in grid]) - cond.vdd / 2
+    return float(np.exp(np.interp(0.0, y, np.log(grid))))
+
+
+def pn_ratio() -> tuple[float, str]:
+    """Integrator inverter Wp/Wn at mid-code (the constant R0; tests re-derive it)."""
+    return R0, "blocks/dsm/circuit.balance_ratio() at W >= 10 um, L = 1 um, tt/27C/0.6V"
+
+
+def g5(w: float) -> float:
+    return round(round(w / 0.005) * 0.005, 3)
+
+
+@dataclass(frozen=True)
+class InvSize:
+    wn0: float
+    wp0: float
+    wn_seg: tuple[float, float, float]
+    wp_seg: tuple[float, float, float]
+
+    def ratio(self, code: int) -> float:
+        wp = self.wp0 + sum(w for k, w in enumerate(self.wp_seg) if code >> k & 1)
+        wn = self.wn0 + sum(w for k, w in enumerate(self.wn_seg) if not code >> k & 1)
+        return wp / wn
+
+
+def inv_size(wn_mid: float, r0: float | None = None, s: float = S_TRIM) -> InvSize:
+    r0 = r0 or pn_ratio()[0]
+    wn0 = wn_mid / (1 + 3.5 * s)
+    wp0 = r0 * wn0
+    return InvSize(g5(wn0), g5(wp0), tuple(g5(wn0 * s * 2 ** k) for k in range(3)),
+                   tuple(g5(wp0 * s * 2 ** k) for k in range(3)))
+
+
+def mim_side(c: float) -> float:
+    return round(math.sqrt(c / 2e-15) - 0.15, 3)
+
+
+# ----------------------------------------------------------------- writers ---
+def mos(s: xsch.Sch, name, pol, d, g, src, b, w, l, m=1):
+    s.inst(f"sky130_fd_pr/{N if pol == 'n' else P}.sym",
+           dict(name=name, L=l, W=w, nf=1, mult=m, model=N if pol == "n" else P, spiceprefix="X"),
+           dict(D=d, G=g, S=src, B=b))
+
+
+def mim(s: xsch.Sch, name, top, bot, unit=CU, m=1):
+    side = mim_side(unit)
+    s.inst("sky130_fd_pr/cap_mim_m3_1.sym", dict(name=name, model="cap_mim_m3_1", W=side, L=side, MF=m,
+                                                  spiceprefix="X"), dict(c0=top, c1=bot))
+
+
+def tg(s: xsch.Sch, name, a, b, en, enb, w, vdd="vdda", vss="vss"):
+    mos(s, f"MN{name}", "n", a, en, b, vss, w, L_SW)
+    mos(s, f"MP{name}", "p", a, enb, b, vdd, w, L_SW)
+
+
+def cell(s: xsch.Sch, kind, name, **pins):
+    s.inst(f"cells/xschem/{CELLS[kind]}.sym", dict(name=name), pins)
+
+
+INV_PINS = [("IN", "in"), ("OUT", "out"), ("T0", "in"), ("T1", "in"), ("T2", "in"), ("VDD", "inout"),
+            ("VSS", "inout")]
+TOP_PINS = [("vin", "in"), ("clk", "in"), ("rstn", "in"), ("t1_0", "in"), ("t1_1", "in"), ("t1_2", "in"),
+            ("t2_0", "in"), ("t2_1", "in"), ("t2_2", "in"), ("dout", "out"), ("x1", "out"), ("x2", "out"),
+            ("vcm", "out"), ("vdda", "inout"), ("vddd", "inout"), ("vrefp", "inout"), ("vss", "inout")]
+
+
+def _extra():
+    return () if cells_present() else (STANDIN,)
+
+
+def inv_sch(name: str, sz: InvSize) -> xsch.Sch:
+    s = xsch.Sch(f"{name}: integrator inverter, L = {L_INT} um, 3-bit trip trim "
+                 f"(bit k: +P segment k, -N segment k)", sym_extra=_extra())
+    for p, d in INV_PINS:
+        s.port(p, {"in": "ipin", "out": "opin"}.get(d, "iopin"))
+    mos(s, "MN0", "n", "OUT", "IN", "VSS", "VSS", sz.wn0, L_INT)
+    mos(s, "MP0", "p", "OUT", "IN", "VDD", "VDD", sz.wp0, L_INT)
+    for k in range(3):
+        cell(s, "inv", f"xTB{k}", A=f"T{k}", Y=f"TB{k}", VDD="VDD", VSS="VSS")
+        mos(s, f"MNS{k}", "n", "OUT", "IN", f"sn{k}", "VSS", sz.wn_seg[k], L_INT)
+        mos(s, f"MNW{k}", "n", f"sn{k}", f"TB{k}", "VSS", "VSS", g5(max(0.42, sz.wn_seg[k] / 4)), L_SW)
+        mos(s, f"MPS{k}", "p", "OUT", "IN", f"sp{k}", "VDD", sz.wp_seg[k], L_INT)
+        mos(s, f"MPW{k}", "p", f"sp{k}", f"TB{k}", "VDD", "VDD", g5(max(0.42, sz.wp_seg[k] / 2)), L_SW)
+    return s
+
+
+def top_sch(caps) -> xsch.Sch:
+    s = xsch.Sch("dsm: SOMNI 2nd-order CIFF single-bit SC modulator, inverter integrators", sym_extra=_extra())
+    for p, d in TOP_PINS:
+        s.port(p, {"in": "ipin", "out": "opin"}.get(d, "iopin"))
+    D = dict(VDD="vddd", VSS="vss")
+    # --- non-overlapping clock generator (cells): p1 while clk = 1, p2 while clk = 0
+    cell(s, "inv", "xCK0", A="clk", Y="clkb", **D)
+    cell(s, "nor2", "xCK1", A="clkb", B="d2", Y="a1", **D)
+    cell(s, "inv", "xCK2", A="a1", Y="p1b", **D)
+    cell(s, "inv", "xCK3", A="p1b", Y="p1", **D)
+    cell(s, "inv", "xCK4", A="p1", Y="d1a", **D)
+    cell(s, "inv", "xCK5", A="d1a", Y="d1", **D)
+    cell(s, "nor2", "xCK6", A="clk", B="d1", Y="a2", **D)
+    cell(s, "inv", "xCK7", A="a2", Y="p2b", **D)
+    cell(s, "inv", "xCK8", A="p2b", Y="p2", **D)
+    cell(s, "inv", "xCK9", A="p2", Y="d2a", **D)
+    cell(s, "inv", "xCK10", A="d2a", Y="d2", **D)
+    # --- comparator: auto-zeroed INV, INV, DFF (latched at the end of p1)
+    cell(s, "inv", "xCP1", A="y", Y="c1", **D)
+    cell(s, "inv", "xCP2", A="c1", Y="c2", **D)
+    tg(s, "AZ", "y", "c1", "p2", "p2b", W_TGAZ, vdd="vddd")
+    cell(s, "dff", "xFF", D="c2", CLK="p1b", RN="rstn", Q="q", **D)
+    cell(s, "inv", "xQB", A="q", Y="qb", **D)
+    cell(s, "inv", "xQO", A="qb", Y="dout", **D)
+    # --- DAC switch drivers
+    cell(s, "nand2", "xDH", A="p2", B="q", Y="ehb", **D)
+    cell(s, "inv", "xDH1", A="ehb", Y="eh", **D)
+    cell(s, "nand2", "xDL", A="p2", B="qb", Y="elb", **D)
+    cell(s, "inv", "xDL1", A="elb", Y="el", **D)
+    # --- integrator 1
+    tg(s, "S1I", "vin", "s1l", "p1", "p1b", W_TG1)
+    tg(s, "S1H", "vrefp", "s1l", "eh", "ehb", W_TG1)
+    tg(s, "S1L", "vss", "s1l", "el", "elb", W_TG1)
+    tg(s, "S1C", "vcm", "s1r", "p1", "p1b", W_TG1)
+    tg(s, "S1V", "vx1", "s1r", "p2", "p2b", W_TG1)
+    mim(s, "Cs1", "s1r", "s1l", m=round(caps.cs1 / CU))
+    mim(s, "Ci1", "vx1", "x1", m=round(caps.ci1 / CU))
+    s.inst("dsm/xschem/dsm_int1inv.sym", dict(name="xI1"),
+           dict(IN="vx1", OUT="x1", T0="t1_0", T1="t1_1", T2="t1_2", VDD="vdda", VSS="vss"))
+    # --- integrator 2
+    tg(s, "S2I", "x1", "s2l", "p1", "p1b", W_TG2)
+    tg(s, "S2C", "vcm", "s2l", "p2", "p2b", W_TG2)
+    tg(s, "S2R", "vcm", "s2r", "p1", "p1b", W_TG2)
+    tg(s, "S2V", "vx2", "s2r", "p2", "p2b", W_TG2)
+    mim(s, "Cs2", "s2r", "s2l", m=round(caps.cs2 / CU))
+    mim(s, "Ci2", "vx2", "x2", m=round(caps.ci2 / CU))
+    s.inst("dsm/xschem/dsm_int2inv.sym", dict(name="xI2"),
+           dict(IN="vx2", OUT="x2", T0="t2_0", T1="t2_1", T2="t2_2", VDD="vdda", VSS="vss"))
+    # --- summer
+    for k, (src, c, unit) in enumerate((("vin", caps.cf0, CU0), ("x1", caps.cf1, CU), ("x2", caps.cf2, CU))):
+        tg(s, f"F{k}I", src, f"f{k}", "p1", "p1b", W_TGF)
+        tg(s, f"F{k}C", "vcm", f"f{k}", "p2", "p2b", W_TGF)
+        mim(s, f"XCf{k}", "y", f"f{k}", unit=unit, m=round(c / unit))
+    # --- common mode: self-biased replica of integrator 2's inverter, integrator 1's trim code
+    s.inst("dsm/xschem/dsm_int2inv.sym", dict(name="xCM"),
+           dict(IN="vcm", OUT="vcm", T0="t1_0", T1="t1_1", T2="t1_2", VDD="vdda", VSS="vss"))
+    mim(s, "Ccm", "vcm", "vss", m=round(C_CM / CU))
+    return s
+
+
+# ----------------------------------------------------------- stand-ins -------
+def write_standins(ratio: float = 0.5) -> Path:
+    """Transistor-level stand-ins of the cell set (same topologies as blocks/cells/topology.py)
+    under build/, used ONLY to netlist while blocks/cells/xschem/ is missing."""
+    from blocks.cells import topology as topo
+    d = STANDIN / "cells" / "xschem"
+    for kind, cname in CELLS.items():
+        t = topo.TOPOS[kind]
+        wn, wp = topo.widths(ratio)
+        s = xsch.Sch(f"{cname} STAND-IN (not the cell set)")
+        for p in t.pins:
+            s.port(p, "opin" if p == t.output else ("iopin" if p in ("VDD", "VSS") else "ipin"))
+        for dv in t.devs:
+            mos(s, dv.name, dv.pol, dv.d, dv.g, dv.s, "VSS" if dv.pol == "n" else "VDD",
+                wn if dv.pol == "n" else wp, topo.LEN)
+        s.write(d / f"{cname}.sch")
+        xsch.symbol(d / f"{cname}.sym", [(p, "out" if p == t.output else ("inout" if p in ("VDD", "VSS") else "in"))
+                                         for p in t.pins], cname)
+    return d
+
+
+def generate(caps=None) -> dict:
+    """Write blocks/dsm/xschem/*.sch and *.sym.  Returns the sizing used."""
+    caps = caps or dsn.design()
+    if not cells_present():
+        write_standins()
+    r0, src = pn_ratio()
+    s1, s2 = inv_size(WN1_MID, r0), inv_size(WN2_MID, r0)
+    for name, sz in (("dsm_int1inv", s1), ("dsm_int2inv", s2)):
+        inv_sch(name, sz).write(XDIR / f"{name}.sch")
+        xsch.symbol(XDIR / f"{name}.sym", INV_PINS, name)
+    top_sch(caps).write(XDIR / "dsm.sch")
+    xsch.symbol(XDIR / "dsm.sym", TOP_PINS, "dsm")
+    info = {"pn_ratio": r0, "pn_ratio_source": src, "int1": s1.__dict__, "int2": s2.__dict__,
+            "caps": caps.as_dict(), "cells": "blocks/cells/xschem" if cells_present() else "STAND-INS"}
+    return info
+
+
+def netlist(sch: Path | None = None, out: Path | None = None) -> Path:
+    """xschem netlist of the top as a .subckt (build/dsm/netlist/dsm.spice)."""
+    sch = sch or XDIR / "dsm.sch"
+    out = out or NETDIR / "dsm.spice"
+    if not cells_present():
+        write_standins()
+    return xsch.netlist(sch, out, lib_dirs=_extra(), top_subckt=True)
+
+
+if __name__ == "__main__":
+    print(json.dumps(generate(), indent=1))
+    print(netlist())
