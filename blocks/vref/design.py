@@ -314,3 +314,49 @@ def switch_effect(ts: TrimSizing = DESIGN, conds=None, block: str = "vref") -> l
 def mismatch_area(sigma_v: float, a_vt_mv_um: float) -> float:
     """Gate area (um2) for a target sigma(Vth) from Pelgrom: sigma = A / sqrt(WL)."""
     return (a_vt_mv_um / (sigma_v * 1e3)) ** 2
+
+
+def report(cond: Cond = Cond("tt", 27, 0.6)) -> dict:
+    """The sizing story with numbers: eq. 10/11 from extracted device parameters vs the simulated
+    optimum, the trimmed block's zero-TC search, switch effects, mismatch areas."""
+    ts = DESIGN
+    units = ts.units_mid()
+    # two-device equivalent of the block at mid code: 8 ML copies, MH width per copy = units/8 * wu
+    s = Sizing(wl=ts.wl, ll=ts.ll, wh=round(units / ts.nl * ts.wu, 3), lh=ts.lh, m=ts.nl)
+    p = device_params(Sizing(wl=ts.wl, ll=ts.ll, wh=ts.wu, lh=ts.lh), cond)
+    opt = zero_tc_ratio(s, cond, ratios=np.geomspace(0.6, 2.4, 73))
+    tz = trim_zero_tc(ts, cond)
+    sw = switch_effect(ts)
+    # Pelgrom: sigma(Vth) = A / sqrt(WL); A from TOOLCHAIN.md (W = L = 1 um, tt_mm)
+    a_l, a_h = 5.9, 5.0
+    sig_l = a_l / math.sqrt(ts.nl * ts.wl * ts.ll)
+    sig_h = a_h / math.sqrt(units * ts.wu * ts.lh)
+    nh_nl = p["n_H"] / p["n_L"]
+    sig_v = math.hypot(sig_h, nh_nl * sig_l)
+    return {"params": p, "ratio_eq10": p["ratio_eq10"], "vref_eq11": p["vref_eq11"],
+            "ratio_sim_best": opt["best"]["ratio"], "ratio_zero_slope": opt["zero_slope_ratio"],
+            "tc_sim_best": opt["best"]["tc_ppm"], "vref_sim_best": opt["best"]["vref_27"],
+            "block_ratio_mid": (ts.ratio(3) * ts.ratio(4)) ** 0.5, "trim_zero_tc": tz["best"],
+            "switch": sw, "sigma_vth_L_mV": sig_l, "sigma_vth_H_mV": sig_h, "sigma_vref_mV": sig_v,
+            "area_um2": ts.area_um2(), "lsb_frac": ts.lsb_frac()}
+
+
+if __name__ == "__main__":
+    r = report()
+    p = r["params"]
+    print(f"device params (ML {DESIGN.wl}/{DESIGN.ll}, MH unit {DESIGN.wu}/{DESIGN.lh}): "
+          f"VTH_L {1e3 * p['vth_L_27']:.1f} mV kappa_L {1e3 * p['kappa_L']:.3f} mV/C n_L {p['n_L']:.3f}; "
+          f"VTH_H {1e3 * p['vth_H_27']:.1f} mV kappa_H {1e3 * p['kappa_H']:.3f} mV/C n_H {p['n_H']:.3f}")
+    print(f"zero-TC ratio: eq. 10 predicts {r['ratio_eq10']:.3f}; simulated two-device optimum "
+          f"{r['ratio_sim_best']:.3f} (box TC {r['tc_sim_best']:.1f} ppm/C, zero slope at {r['ratio_zero_slope']:.3f}); "
+          f"block with junctions+trim devices: ratio {r['block_ratio_mid']:.3f} at mid code "
+          f"[paper: 1.67 predicted, 1.85 simulated]")
+    print(f"predicted VREF (eq. 11) {1e3 * r['vref_eq11']:.1f} mV; simulated two-device {1e3 * r['vref_sim_best']:.1f} mV; "
+          f"block code 3/4: {1e3 * r['trim_zero_tc']['vref3_27']:.2f}/{1e3 * r['trim_zero_tc']['vref4_27']:.2f} mV "
+          f"(wu search best {r['trim_zero_tc']['wu']} um, TC {r['trim_zero_tc']['tc3']:.1f}/{r['trim_zero_tc']['tc4']:.1f} ppm/C)")
+    print(f"mismatch (Pelgrom, A_L 5.9 / A_H 5.0 mV um): sigma Vth_L {r['sigma_vth_L_mV']:.3f} mV, "
+          f"sigma Vth_H {r['sigma_vth_H_mV']:.3f} mV -> sigma VREF {r['sigma_vref_mV']:.3f} mV; "
+          f"LSB {100 * r['lsb_frac']:.2f} % of MH; device area {r['area_um2']:.0f} um2")
+    for x in r["switch"]:
+        print(f"  switch {x['cond']}: off err {x['off_err_mV']:+.3f} mV, on err {x['on_err_mV']:+.3f} mV, "
+              f"4-unit step {x['step4_mV']:.2f} mV, drop across on switch {x['drop_on_mV']:.3f} mV")

@@ -1,0 +1,61 @@
+# vref: two-nMOS picowatt reference with 3-bit trim (issue 5)
+
+Files: `design.py` (sizing as code; `python -m blocks.vref.design` prints the numbers below),
+`schematic.py` (writes `vref.sch`/`vref.sym` from `design.devices()` and netlists them with xschem),
+`bench.py` (decks; same for schematic and extracted netlists), `check.py` (`measure()`), `mc.py`
+(`python -m blocks.vref.mc --count 500`), `plot_trim.py` (`trim_vs_code.png`).
+
+## Circuit (design.DESIGN)
+- ML: nfet_01v8_lvt W/L = 20/8, nf = 2 (shared drain), 8 copies; gate = source = body = VREF, drain = VDD.
+- MH: nfet_01v8 W/L = 1.12/2, 28 base copies, diode-connected, source = body = VSS.
+- Trim: segments of 1, 2, 4 MH units (same W/L as MH), each with its drain switched to VREF by an
+  nfet_01v8 1/1 whose gate is the trim bit (at VDD = on). Code 0 = highest VREF; LSB = 3.2 % of MH
+  (about 1.1 mV). Drain-side switch: off, its source sits at the segment drain (< 1 mV) so Vgs < 0.
+- MC: pfet_01v8_lvt W/L = 20/0.35, D = G = S = VSS, body = VREF: a junction-leakage compensator (see below).
+- Trim search (`design.trim_search`): measure VREF at all 8 codes, pick the one closest to
+  `TARGET_V` = 92.8 mV (the mean of codes 3 and 4 at tt).
+
+## Findings that changed the milestone sizing (ML 16/20, 16 MH copies of 1.366/2)
+1. **Narrow-width bins.** MH units narrower than about 1.05 um have a strongly different Vth (VREF *rose*
+   with MH width below 1 um). Segments are therefore whole MH units, W >= 1.05 um.
+2. **Segment length.** Segments at L = 3 or 4 um (to make a finer LSB) add 60-80 ppm/C curvature; L = 2 for all units.
+3. **Junction leakage.** With the drain/source junctions xschem's symbol writes (ad/as/pd/ps), ML's
+   drain junction (VDD -> VREF through the p-well) made the 16/20 design 900-3500 ppm/C (VREF turns
+   up above 90 C). The hand analysis (`design.sweep`, no ad/pd) does not see it. ML was shortened to
+   L = 8 (more channel current per junction width), nf = 2 halves the drain area, and the pfet
+   compensator leaks VREF -> VSS through its p+/n-well junction. 
+4. **Trim moves TC.** Changing the ratio to move VREF by one LSB moves the slope by LSB/(T VREF), about
+   40 ppm/C per code. At ss and ff the VREF-closest code is 2 LSB away from the TC-best code, in opposite
+   directions (plot `trim_vs_code.png`), so **tc_trim fails at ss (191 ppm/C) and ff (162 ppm/C)**.
+   No (wu, compensator) pair in the scan met 150 at both; see the report.
+
+## Numbers (schematic, `make check BLOCK=vref`, 33 s)
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| iref (pA) | 15.6 | 8.4 | 29.0 | <= 1000 |
+| tc_trim (ppm/C), code | 19.8 (3) | **190.8** (2) | **161.6** (5) | <= 150 |
+| line_sens (%/V) | 5.67 | 5.68 | 5.72 | <= 6.5 |
+| vref_value mid code 4 (mV) | 92.18 | 90.87 | 93.68 | 85..105 |
+| PSRR 20 Hz / 10 kHz (dB) | -31.7 / -11.0 | -26.6 / -11.1 | -36.9 / -11.2 | <= -20 / -6 |
+| vdd_min 0 C / 120 C (V) | 0.20 / 0.22 | 0.20 / 0.24 | 0.15 / 0.16 | <= 0.55 |
+| VTP (%) | 6.10 | 7.32 | 7.22 | <= 8 |
+| power (pW) | 9.4 | 5.1 | 17.4 | <= 600 |
+
+vref_trim (30 samples, seed 5): tt_mm 0.81 %, mc 0.63 %. 500 samples (`mc.py`): tt_mm sigma/mu 0.511 %
+before trim, 0.387 % after, max error 0.82 %; mc 0.514 % -> 0.349 %, max 0.66 %.
+
+Zero-TC (tt, `python -m blocks.vref.design`): eq. 10 predicts ratio 0.929 from extracted parameters
+(n_L 1.214, n_H 1.422, kappa_L -0.748, kappa_H -0.867 mV/C); the simulated two-device optimum
+(no junctions, no trim devices) is 1.200 (zero slope 1.209); the block runs at 1.134 at mid code
+(paper: 1.67 predicted, 1.85 simulated). VREF eq. 11: 76.9 mV; simulated two-device 80.6 mV; block 92.2 mV.
+Mismatch (Pelgrom, A = 5.9 / 5.0 mV um): sigma Vth_L 0.165 mV (1280 um2), sigma Vth_H 0.595 mV
+(70.6 um2 at mid code) -> sigma VREF 0.63 mV predicted, 0.47 mV simulated (tt_mm).
+Device area 1361 um2.
+
+Switches (`design.switch_effect`, 4-unit segment): off error -0.07..-0.31 mV, on error 0..-0.56 mV
+(largest at ss 0 C), voltage across an on switch <= 0.07 mV: under half an LSB everywhere.
+
+## Not done
+Layout (`layout.py`), DRC/LVS/PEX and the guard-ring/dummy layout check were not started; the
+deep-n-well choice was not implemented. `source="pex"` in `check.py` expects
+`build/vref/layout/pex_rc/vref.pex_rc.spice` and is therefore untested.
