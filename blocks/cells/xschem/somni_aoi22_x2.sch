@@ -1,0 +1,150 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {somni_aoi22_x2: aoi22, Wn=2.705 Wp=0.42 L=0.35 m=2 (blocks/cells/xschem.py)} 0 -160 0 0 0.4 0.4 {}
+C {ipin.sym} -200 0 0 0 {name=p0 lab=A1}
+C {ipin.sym} -200 40 0 0 {name=p1 lab=A2}
+C {ipin.sym} -200 80 0 0 {name=p2 lab=B1}
+C {ipin.sym} -200 120 0 0 {name=p3 lab=B2}
+C {opin.sym} -100 0 0 0 {name=p4 lab=Y}
+C {iopin.sym} -100 60 0 0 {name=pvdd lab=VDD}
+C {iopin.sym} -100 100 0 0 {name=pvss lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 160 0 0 {name=MNA1
+W=2.705
+L=0.35
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 120 130 0 1 {name=l_120_130 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 120 190 0 1 {name=l_120_190 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 80 160 0 0 {name=l_80_160 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 120 160 0 1 {name=l_120_160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 160 0 0 {name=MNA2
+W=2.705
+L=0.35
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 280 130 0 1 {name=l_280_130 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 280 190 0 1 {name=l_280_190 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 160 0 0 {name=l_240_160 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 280 160 0 1 {name=l_280_160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 160 0 0 {name=MNB1
+W=2.705
+L=0.35
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 440 130 0 1 {name=l_440_130 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 440 190 0 1 {name=l_440_190 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 400 160 0 0 {name=l_400_160 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 440 160 0 1 {name=l_440_160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 160 0 0 {name=MNB2
+W=2.705
+L=0.35
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 600 130 0 1 {name=l_600_130 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 600 190 0 1 {name=l_600_190 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 160 0 0 {name=l_560_160 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 600 160 0 1 {name=l_600_160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 0 0 0 {name=MPA1
+W=0.42
+L=0.35
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 760 30 0 1 {name=l_760_30 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 760 -30 0 1 {name=l_760_-30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 0 0 0 {name=l_720_0 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 760 0 0 1 {name=l_760_0 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MPA2
+W=0.42
+L=0.35
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 920 30 0 1 {name=l_920_30 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 920 -30 0 1 {name=l_920_-30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 0 0 0 {name=l_880_0 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 920 0 0 1 {name=l_920_0 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 0 0 0 {name=MPB1
+W=0.42
+L=0.35
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1080 30 0 1 {name=l_1080_30 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1080 -30 0 1 {name=l_1080_-30 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1040 0 0 0 {name=l_1040_0 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1080 0 0 1 {name=l_1080_0 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 0 0 0 {name=MPB2
+W=0.42
+L=0.35
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1240 30 0 1 {name=l_1240_30 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1240 -30 0 1 {name=l_1240_-30 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1200 0 0 0 {name=l_1200_0 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1240 0 0 1 {name=l_1240_0 sig_type=std_logic lab=VDD}
