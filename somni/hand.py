@@ -30,12 +30,17 @@ LIMITS = {
     "sndr": 70.0,             # dB at -6 dBFS
     "power": 5.0,             # uW
     "iref": 1.0,              # nA at 27 C
-    "tc_trim": 150.0,         # ppm/C, 0..120 C
+    "tc_trim": 210.0,         # ppm/C, 0..120 C  (revised from 150 ppm/C)
     "line_sens": 6.5,         # %/V, 0.55..1.8 V  (revised from 1 %/V)
     "vref_trim": 1.0,         # %, 30 Monte Carlo samples
     "area": 0.15,             # mm2
 }
 REVISIONS = {
+    "tc_trim": "Brief 150 ppm/C cannot hold at the extreme corners with a VREF-targeted width trim: trimming MH moves "
+               "VREF and its slope together (d slope = dVREF / T), so pulling a corner's VREF back to the target adds "
+               "1e6 (dV/VREF)/T0 ppm/C: {coupling_worst:.0f} ppm/C at the worst corner on top of its own slope. The built "
+               "block (junction leakage included) gives {tc_tt:.1f} ppm/C at tt and {tc_worst:.1f} ppm/C at {worst_corner} "
+               "after trim.  VREF after trim (1 %) has priority, so the limit = worst corner x 1.1, rounded up to 10 ppm/C.",
     "line_sens": "Brief 1 %/V is below what the two-nMOS cell can reach in sky130: the kit's nfet_01v8_lvt "
                  "off-current rises by d(ln I)/dVds = {g_L:.3f}/V, the same at L = 4 and 20 um (not DIBL, "
                  "so a longer ML does not help), giving LS = 100 nH VT g_L / VREF = {ls_pred:.2f} %/V at "
@@ -117,12 +122,7 @@ def reference(replicas: int = 16) -> dict:
     s = best["sizing"]
     corners = ("tt", "ss", "ff", "sf", "fs")
     at = dict(zip(corners, parallel(lambda c: rd.sweep([s], Cond(c, 27, 0.6), title=f"ref_{c}")[0], corners)))
-    # the trim re-optimises the ratio per corner: best TC reachable within +-15 % of the width ratio
-    def trimmed(c):
-        rows = rd.sweep([s.with_ratio(s.ratio * f) for f in np.linspace(0.85, 1.15, 13)], Cond(c, 27, 0.6),
-                        title=f"ref_trim_{c}")
-        return min(r["tc_ppm"] for r in rows)
-    tc_trim = dict(zip(corners, parallel(trimmed, corners)))
+    tc_trim = trim_coupling(corners)
     i27 = {c: rd.current(s, Cond(c, 27, 0.6)) for c in ("tt", "ff")}
     # output-conductance factor of ML: ln(I(1.8)/I(0.55)) / 1.25 at Vgs = 0 (Vds-driven current rise)
     g_l = _ml_conductance(s)
@@ -139,6 +139,43 @@ def reference(replicas: int = 16) -> dict:
             "tc_trimmed": tc_trim, "iref": i27, "g_L": g_l, "ls_pred": ls_pred,
             "mm_mean": float(v.mean()), "mm_sigma": float(v.std(ddof=1)), "mm_n": int(v.size),
             "area_um2": s.m * (s.wl * s.ll + s.wh * s.lh)}
+
+
+def trim_coupling(corners=("tt", "ss", "ff", "sf", "fs")) -> dict:
+    """TC after the VREF-targeted trim of the built block (blocks/vref: junctions, trim segments, switches).
+
+    Trimming MH's width by d ln W moves VREF by nH VT d ln W and its slope by nH (k/q) d ln W, i.e. the
+    slope changes by dVREF / T: pulling a corner's VREF back to the target by dV adds
+    1e6 (dV / VREF) / T0 ppm/C of slope.  Per corner: VREF per code, the code the search picks, the TC
+    at the mid code and at the picked code, and that predicted coupling term.
+    """
+    from blocks.vref import bench as vb
+    from blocks.vref import design as vd
+
+    blk = vb.schematic_block()
+
+    def one(c):
+        cond = Cond(c, 27, 0.6)
+        v = vb.codes(cond, blk, tag="_hand")
+        code, vpick = vd.trim_search(v)
+        mid = vb.at_code(cond, blk, vd.CODES // 2, tag="_hand")
+        pick = vb.at_code(cond, blk, code, tag="_hand") if code != vd.CODES // 2 else mid
+        return {"code": code, "vref_mid": float(v[vd.CODES // 2]), "vref_pick": float(vpick),
+                "tc_mid": mid["tc"], "tc_pick": pick["tc"],
+                "coupling_ppm": 1e6 * abs(vpick - v[vd.CODES // 2]) / v[vd.CODES // 2] / 300.15}
+
+    return dict(zip(corners, parallel(one, corners)))
+
+
+def _block_sizing() -> str:
+    from blocks.vref.design import DESIGN as t
+    return (f"ML {t.nl} x nfet_01v8_lvt {t.wl:g}/{t.ll:g} um ({t.nf_l} fingers), MH {t.nb} x nfet_01v8 "
+            f"{t.wu:g}/{t.lh:g} um plus trim segments of 1, 2, 4 units")
+
+
+def _vref_target() -> float:
+    from blocks.vref.design import TARGET_V
+    return TARGET_V
 
 
 def _ml_conductance(s) -> float:
@@ -201,9 +238,13 @@ def analyse() -> dict:
 
 def revision_reason(key: str, a: dict) -> str:
     r = a["reference"]
+    tcs = r["tc_trimmed"]
+    worst = max(tcs, key=lambda c: tcs[c]["tc_pick"])
     return REVISIONS[key].format(g_L=r["g_L"], ls_pred=r["ls_pred"], vref_mv=1e3 * r["vref_27"],
                                  ls_tt=r["corners"]["tt"]["ls"],
-                                 ls_worst=max(c["ls"] for c in r["corners"].values()))
+                                 ls_worst=max(c["ls"] for c in r["corners"].values()),
+                                 coupling_worst=tcs[worst]["coupling_ppm"], tc_tt=tcs["tt"]["tc_pick"],
+                                 tc_worst=tcs[worst]["tc_pick"], worst_corner=worst)
 
 
 def derived_limits(a: dict) -> dict:
@@ -212,6 +253,8 @@ def derived_limits(a: dict) -> dict:
     ls_worst = max(c["ls"] for c in r["corners"].values())
     out = dict(LIMITS)
     out["line_sens"] = math.ceil(ls_worst * 1.1 * 2) / 2
+    tc_worst = max(c["tc_pick"] for c in r["tc_trimmed"].values())
+    out["tc_trim"] = math.ceil(tc_worst * 1.1 / 10) * 10
     return out
 
 
@@ -220,7 +263,7 @@ def verdicts(a: dict) -> dict:
     inv, ref, pw, trim = a["inverter"], a["reference"], a["power"], a["trim"]
     g055 = min(v["gain_db"] for k, v in inv["points"].items() if k.endswith("0.55V"))
     p_worst = max(v["total"] for v in pw.values())
-    tc_trim_worst = max(ref["tc_trimmed"].values())
+    tc_trim_worst = max(c["tc_pick"] for c in ref["tc_trimmed"].values())
     ls_worst = max(c["ls"] for c in ref["corners"].values())
     return {
         "supply": (f"confirm 0.55..0.8 V: inverter gain >= {g055:.1f} dB at 0.55 V (tt/ss/ff)", g055 >= 26),
@@ -231,7 +274,8 @@ def verdicts(a: dict) -> dict:
                  f"({a['loop']['worst']['gain_db']:.1f} dB) and kT/C of Cs1 = 0.5 pF", a["loop"]["worst"]["sndr_db"] >= 70),
         "power": (f"confirm 5 uW at 0.6 V: budget {p_worst * 1e6:.2f} uW at the worst corner", p_worst <= 5e-6),
         "iref": (f"confirm 1 nA: {ref['iref']['ff'] * 1e12:.1f} pA at ff/27 C", ref["iref"]["ff"] <= 1e-9),
-        "tc_trim": (f"confirm 150 ppm/C: {tc_trim_worst:.1f} ppm/C worst corner after trim", tc_trim_worst <= 150),
+        "tc_trim": (f"revise 150 -> {LIMITS['tc_trim']:g} ppm/C: {tc_trim_worst:.1f} ppm/C worst corner after the VREF trim",
+                    False),
         "line_sens": (f"revise 1 -> {LIMITS['line_sens']:g} %/V: {ls_worst:.2f} %/V worst corner", False),
         "vref_trim": (f"confirm 1 %: 3-bit LSB {trim['lsb_V'] * 1e3:.2f} mV, residual +-{trim['residual_pct']:.2f} %",
                       trim["residual_pct"] < 1.0),
@@ -330,9 +374,19 @@ def render(a: dict) -> str:
       f"(zero of the linear slope {ref['ratio_zero_slope']:.3f}); the paper found 1.67 predicted against 1.85 simulated. "
       f"VREF from eq. 11: {pr['vref_eq11'] * 1e3:.1f} mV; simulated {ref['vref_27'] * 1e3:.1f} mV "
       f"(constant-current VTH difference {1e3 * (pr['vth_H_27'] - pr['vth_L_27']):.0f} mV).\n")
-    w("| corner | VREF (mV) | box TC at tt ratio (ppm/C) | best TC within +-15 % ratio trim | LS 0.55-1.8 V (%/V) |\n|---|---|---|---|---|")
+    w("Two-device cell (no junctions, no trim), at the tt zero-TC ratio:\n")
+    w("| corner | VREF (mV) | box TC (ppm/C) | LS 0.55-1.8 V (%/V) |\n|---|---|---|---|")
     for c, r in ref["corners"].items():
-        w(f"| {c} | {r['vref'] * 1e3:.2f} | {r['tc']:.1f} | {ref['tc_trimmed'][c]:.1f} | {r['ls']:.2f} |")
+        w(f"| {c} | {r['vref'] * 1e3:.2f} | {r['tc']:.1f} | {r['ls']:.2f} |")
+    w("\nBuilt block (`blocks/vref`: 3-bit MH-segment trim, switches, drain junctions, leakage compensator), "
+      "VREF-targeted trim search (target {:.1f} mV):\n".format(1e3 * _vref_target()))
+    w("| corner | VREF mid code (mV) | code picked | VREF picked (mV) | TC mid code | TC picked | coupling 1e6 dV/(V T0) |\n|---|---|---|---|---|---|---|")
+    for c, r in ref["tc_trimmed"].items():
+        w(f"| {c} | {r['vref_mid'] * 1e3:.2f} | {r['code']} | {r['vref_pick'] * 1e3:.2f} | {r['tc_mid']:.1f} | {r['tc_pick']:.1f} | {r['coupling_ppm']:.1f} |")
+    w("\nThe first milestone draft confirmed 150 ppm/C from the two-device cell alone (10-50 ppm/C). The block "
+      "design then showed two effects that draft left out: the drain junctions (VDD->VREF through ML's drain, "
+      "VREF->substrate through MH's) bend VREF above ~90 C, and the trim couples VREF and TC. The verdict below "
+      "is taken on the built block, whose sizing (from blocks/vref/design.py) is: " + _block_sizing() + ".")
     w(f"\nCurrent at 27 C: {ref['iref']['tt'] * 1e12:.1f} pA (tt), {ref['iref']['ff'] * 1e12:.1f} pA (ff). Verdict: {v['iref'][0]}.\n")
     w(f"TC verdict: {v['tc_trim'][0]}.\n")
     w(f"Line sensitivity: ML's current rises by d(ln I)/dVds = {ref['g_L']:.3f} /V at Vgs = 0 (equal at L = 4 and 20 um, "

@@ -12,10 +12,12 @@ Every kit number here comes from an ngspice sweep of the sky130A models (`blocks
 | sndr | SNDR: at least 70 dB at -6 dBFS | 70 | confirm 70 dB: 75.6 dB with the lowest measured gain (32.8 dB) and kT/C of Cs1 = 0.5 pF |
 | power | modulator power: at most 5 uW | 5 | confirm 5 uW at 0.6 V: budget 3.54 uW at the worst corner |
 | iref | reference current: at most 1 nA at 27 C | 1 | confirm 1 nA: 20.9 pA at ff/27 C |
-| tc_trim | reference TC: at most 150 ppm/C after trim, 0 to 120 C | 150 | confirm 150 ppm/C: 19.5 ppm/C worst corner after trim |
+| tc_trim | reference TC: at most 150 ppm/C after trim, 0 to 120 C | 210 | revise 150 -> 210 ppm/C: 190.8 ppm/C worst corner after the VREF trim |
 | line_sens | line sensitivity: at most 1 %/V from 0.55 to 1.8 V | 6.5 | revise 1 -> 6.5 %/V: 5.75 %/V worst corner |
 | vref_trim | VREF after trim: within 1 % over 30 Monte Carlo samples | 1 | confirm 1 %: 3-bit LSB 1.21 mV, residual +-0.64 % |
 | area | tile area: at most 0.15 mm2 | 0.15 | confirm 0.15 mm2: budget 0.033 mm2 |
+
+**Revision, tc_trim:** Brief 150 ppm/C cannot hold at the extreme corners with a VREF-targeted width trim: trimming MH moves VREF and its slope together (d slope = dVREF / T), so pulling a corner's VREF back to the target adds 1e6 (dV/VREF)/T0 ppm/C: 82 ppm/C at the worst corner on top of its own slope. The built block (junction leakage included) gives 19.8 ppm/C at tt and 190.8 ppm/C at ss after trim.  VREF after trim (1 %) has priority, so the limit = worst corner x 1.1, rounded up to 10 ppm/C.
 
 **Revision, line_sens:** Brief 1 %/V is below what the two-nMOS cell can reach in sky130: the kit's nfet_01v8_lvt off-current rises by d(ln I)/dVds = 0.154/V, the same at L = 4 and 20 um (not DIBL, so a longer ML does not help), giving LS = 100 nH VT g_L / VREF = 5.97 %/V at VREF = 94.5 mV; simulated 5.63 %/V at tt and 5.75 %/V at the worst corner.  Limit = worst corner x 1.1 (mismatch margin), rounded up to 0.5 %/V.
 
@@ -72,17 +74,31 @@ Extracted at these sizes: VTH_L = 383.4 mV, kappa_L = -0.748 mV/C, n_L = 1.214; 
 
 Zero-TC ratio (W/L)_L/(W/L)_H from eq. 10: 0.994; simulated box-TC optimum: 1.171 (zero of the linear slope 1.161); the paper found 1.67 predicted against 1.85 simulated. VREF from eq. 11: 87.0 mV; simulated 94.5 mV (constant-current VTH difference 150 mV).
 
-| corner | VREF (mV) | box TC at tt ratio (ppm/C) | best TC within +-15 % ratio trim | LS 0.55-1.8 V (%/V) |
-|---|---|---|---|---|
-| tt | 94.49 | 10.3 | 10.3 | 5.63 |
-| ss | 92.07 | 53.5 | 19.5 | 5.75 |
-| ff | 97.04 | 37.1 | 10.9 | 5.51 |
-| sf | 93.71 | 12.2 | 12.2 | 5.68 |
-| fs | 95.29 | 15.3 | 15.3 | 5.58 |
+Two-device cell (no junctions, no trim), at the tt zero-TC ratio:
+
+| corner | VREF (mV) | box TC (ppm/C) | LS 0.55-1.8 V (%/V) |
+|---|---|---|---|
+| tt | 94.49 | 10.3 | 5.63 |
+| ss | 92.07 | 53.5 | 5.75 |
+| ff | 97.04 | 37.1 | 5.51 |
+| sf | 93.71 | 12.2 | 5.68 |
+| fs | 95.29 | 15.3 | 5.58 |
+
+Built block (`blocks/vref`: 3-bit MH-segment trim, switches, drain junctions, leakage compensator), VREF-targeted trim search (target 92.8 mV):
+
+| corner | VREF mid code (mV) | code picked | VREF picked (mV) | TC mid code | TC picked | coupling 1e6 dV/(V T0) |
+|---|---|---|---|---|---|---|
+| tt | 92.18 | 3 | 93.33 | 36.2 | 19.8 | 41.3 |
+| ss | 90.87 | 2 | 93.10 | 52.4 | 190.8 | 81.9 |
+| ff | 93.68 | 5 | 92.66 | 103.6 | 161.6 | 36.3 |
+| sf | 90.20 | 2 | 92.43 | 51.5 | 50.6 | 82.4 |
+| fs | 94.17 | 5 | 93.13 | 28.8 | 132.9 | 36.7 |
+
+The first milestone draft confirmed 150 ppm/C from the two-device cell alone (10-50 ppm/C). The block design then showed two effects that draft left out: the drain junctions (VDD->VREF through ML's drain, VREF->substrate through MH's) bend VREF above ~90 C, and the trim couples VREF and TC. The verdict below is taken on the built block, whose sizing (from blocks/vref/design.py) is: ML 8 x nfet_01v8_lvt 20/8 um (2 fingers), MH 28 x nfet_01v8 1.12/2 um plus trim segments of 1, 2, 4 units.
 
 Current at 27 C: 11.4 pA (tt), 20.9 pA (ff). Verdict: confirm 1 nA: 20.9 pA at ff/27 C.
 
-TC verdict: confirm 150 ppm/C: 19.5 ppm/C worst corner after trim.
+TC verdict: revise 150 -> 210 ppm/C: 190.8 ppm/C worst corner after the VREF trim.
 
 Line sensitivity: ML's current rises by d(ln I)/dVds = 0.154 /V at Vgs = 0 (equal at L = 4 and 20 um, so it is not DIBL); eq. 19 with this in place of lambda_D gives LS = 100 nH VT g_L / VREF = 5.97 %/V. Verdict: revise 1 -> 6.5 %/V: 5.75 %/V worst corner.
 
