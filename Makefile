@@ -7,7 +7,7 @@ BLOCK ?=
 SOURCE ?= schematic
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex datasheets clean
+.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch datasheets clean
 
 all: signoff ## sign-off of every block with a bench at typical; datasheets and reports under build/
 
@@ -42,6 +42,18 @@ hand: venv tools ## re-run the hand analysis; rewrites docs/hand_analysis.md
 drc lvs pex: venv tools ## layout sign-off step for BLOCK (make drc BLOCK=prim)
 	@test -n "$(BLOCK)" || { echo "error: BLOCK=<name> is required for make $@"; exit 2; }
 	$(PY) -m somni.flow $@ --block $(BLOCK)
+
+mc: venv tools ## 500-run Monte Carlo of the reference, per-sample trim (sigma/mu before and after)
+	$(PY) -m blocks.vref.mc --count 500
+
+vref-design: venv tools ## reference sizing as code: predicted vs simulated zero-TC ratio, switch effects
+	$(PY) -m blocks.vref.design
+
+vref-plot: venv tools ## rewrite blocks/vref/trim_vs_code.png (VREF and TC against trim code, tt/ss/ff)
+	$(PY) -m blocks.vref.plot_trim
+
+vref-sch: venv ## regenerate blocks/vref/vref.sch and .sym from the sizing code
+	$(PY) -m blocks.vref.schematic
 
 datasheets: venv ## publish build/<block>/datasheet.md into docs/datasheets/
 	@for f in build/*/signoff.json; do b=$$(basename $$(dirname $$f)); $(PY) -m somni datasheet --block $$b --publish; done
