@@ -456,7 +456,11 @@ def _tap_ring(d: Drawer, inner: Box, ptype: bool) -> tuple[Box, Box]:
         if b.h > b.w:   # vertical side: keep clear of the corner contacts
             reg = Box(b.x0, b.y0 + r("licon.2"), b.x1, b.y1 - r("licon.2"))
         d.cut_array("licon1", reg)
-        d.cut_array("mcon", Box(reg.x0, reg.y0 + (r("ct.2") if b.h > b.w else 0), reg.x1,
+        # horizontal sides: the end mcons need met1 enclosure m1.5 along the side (the ring
+        # met1 is only m1.4 beyond the contact row); cut_array centres, so this only
+        # changes rings whose end mcon came within m1.5 of the corner (a met1.5 error)
+        ex = 0 if b.h > b.w else r("m1.5") - r("m1.4")
+        d.cut_array("mcon", Box(reg.x0 + ex, reg.y0 + (r("ct.2") if b.h > b.w else 0), reg.x1 - ex,
                                 reg.y1 - (r("ct.2") if b.h > b.w else 0)))
     for b in _ring_rects(cc.grow(r("li.5")), li_w):
         d.rect("li1", b)
