@@ -1,0 +1,379 @@
+"""Characterisation of the cell set in ngspice and Liberty output.
+
+Per condition (corner, temperature, supply):
+  combinational arcs (every input -> Y, side inputs at a sensitising level): delay and output
+  transition (20-80 %) over a table of input slews x loads, switching energy per transition,
+  input capacitance; leakage per input state (DC operating point);
+  DFF: CLK -> Q (rise / fall) over slews x loads, RN -> Q (clear), setup and hold (D rise and
+  fall, at the middle clock slew), leakage in four held states.
+One Liberty file per condition: build/cells/lib/somni_cells_<corner>_<T>C_<V>V.lib.
+
+    python -m blocks.cells.characterize            # short form: tt / 25 C / 0.6 V
+    python -m blocks.cells.characterize --full     # supplies x temps x corners grid + plots
+
+Slews and loads scale with the condition's speed (slews: 0.5, 2, 8 x a speed guess; loads:
+2, 10, 40 fF), so the tables stay inside the range a cell actually sees.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from somni import BUILD
+from somni.errors import SimError
+from somni.sim import Cond, parallel, run
+
+from . import netlists
+from .bench import BLOCK, adaptive, edge, pwl, t_guess
+from .topology import COMB, TOPOS
+
+HERE = Path(__file__).resolve().parent
+LIB_DIR = BUILD / "cells" / "lib"
+DATA_DIR = BUILD / "cells" / "char"
+SUPPLIES = (0.45, 0.5, 0.6, 0.8, 1.0, 1.2, 1.8)
+TEMPS = (-40.0, 25.0, 125.0)
+CORNERS = ("tt", "ss", "ff")
+EXTRA_CORNERS = ("sf", "fs")          # for the DFF and INV only
+SHORT = Cond("tt", 25.0, 0.6)
+SLEW_F = (0.5, 2.0, 8.0)               # x t_guess(cond)
+LOADS_FF = (2.0, 10.0, 40.0)           # fF
+LO, HI = 0.2, 0.8                      # slew thresholds (fraction of VDD)
+
+
+def sensitise(topo: str, pin: str) -> dict[str, int]:
+    """Levels of the other inputs for which Y follows `pin` (first such vector)."""
+    t = TOPOS[topo]
+    others = [p for p in t.inputs if p != pin]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        v = dict(zip(others, bits))
+        if t.logic({**v, pin: 0}) != t.logic({**v, pin: 1}):
+            return v
+    raise ValueError(f"{topo}: pin {pin} never controls Y")
+
+
+def _pins(topo, conn):
+    return " ".join(conn.get(p, p) for p in TOPOS[topo].pins)
+
+
+@dataclass
+class Arc:
+    pin: str
+    slews: list          # s (20-80 %)
+    loads: list          # F
+    tplh: np.ndarray     # [slew, load] s, output rise
+    tphl: np.ndarray
+    trise: np.ndarray
+    tfall: np.ndarray
+    e_rise: np.ndarray   # J drawn from VDD per output rising transition (incl. load charge C V^2)
+    e_fall: np.ndarray
+    cin: float           # F, input pin capacitance (charge over the rising edge / VDD)
+
+
+def comb_arc(cell: str, pin: str, cond: Cond, text: str) -> Arc:
+    topo = netlists.topo_of(cell)
+    t = TOPOS[topo]
+    side = sensitise(topo, pin)
+    v = cond.vdd
+    slews = [f * t_guess(cond) for f in SLEW_F]
+    loads = [c * 1e-15 for c in LOADS_FF]
+    grid = list(itertools.product(range(len(slews)), range(len(loads))))
+
+    def once(T):
+        net = [text]
+        meas = []
+        for k, (i, j) in enumerate(grid):
+            ramp = slews[i] / (HI - LO)
+            net.append(f"Vdd{k} vd{k} 0 {v:g}")
+            net.append(f"Vin{k} a{k} 0 {edge([(0, 0), (T, 1), (3 * T, 0)], v, ramp)}")
+            conn = {pin: f"a{k}", t.output: f"y{k}", "VDD": f"vd{k}", "VSS": "0"}
+            conn.update({p: (f"vd{k}" if lv else "0") for p, lv in side.items()})
+            net.append(f"Xd{k} {_pins(topo, conn)} {cell}")
+            net.append(f"Cl{k} y{k} 0 {loads[j]:g}")
+            mid = 0.5 * v
+            meas += [f"meas tran tphl{k} trig v(a{k}) val={mid:g} rise=1 targ v(y{k}) val={mid:g} fall=1",
+                     f"meas tran tplh{k} trig v(a{k}) val={mid:g} fall=1 targ v(y{k}) val={mid:g} rise=1",
+                     f"meas tran tf{k} trig v(y{k}) val={HI * v:g} fall=1 targ v(y{k}) val={LO * v:g} fall=1",
+                     f"meas tran tr{k} trig v(y{k}) val={LO * v:g} rise=1 targ v(y{k}) val={HI * v:g} rise=1",
+                     f"meas tran qf{k} integ i(Vdd{k}) from={0.9 * T:g} to={2.9 * T:g}",
+                     f"meas tran il{k} find i(Vdd{k}) at={2.9 * T:g}",
+                     f"meas tran qr{k} integ i(Vdd{k}) from={2.9 * T:g} to={4.9 * T:g}",
+                     f"meas tran ih{k} find i(Vdd{k}) at={4.9 * T:g}",
+                     f"meas tran qi{k} integ i(Vin{k}) from={0.9 * T:g} to={2.9 * T:g}"]
+        tmax = min(T / 400, min(slews) / 10)
+        res = run(f"char_{cell}_{pin}", "\n".join(net), f"tran {T / 400:g} {5 * T:g} 0 {tmax:g}\n" + "\n".join(meas),
+                  cond, block=BLOCK)
+        g = lambda n: np.array([res.value(f"{n}{k}") for k in range(len(grid))])
+        tphl, tplh, tf, tr = g("tphl"), g("tplh"), g("tf"), g("tr")
+        if min(tphl.min(), tplh.min(), tf.min(), tr.min()) <= 0 or \
+                max((tphl + tf).max(), (tplh + tr).max()) + max(slews) / (HI - LO) > 1.6 * T:
+            raise SimError(f"char {cell}: window {T:g} s too short for meas")
+        # charge drawn from VDD (ngspice: current into the + terminal is negative when sourcing)
+        ef = (-g("qf") + g("il") * 2 * T) * v
+        er = (-g("qr") + g("ih") * 2 * T) * v
+        cin = float(np.median(np.abs(g("qi")) / v))
+        shp = (len(slews), len(loads))
+        return Arc(pin, slews, loads, tplh.reshape(shp), tphl.reshape(shp), tr.reshape(shp), tf.reshape(shp),
+                   er.reshape(shp), ef.reshape(shp), cin)
+
+    T0 = 20 * t_guess(cond) + max(slews) / (HI - LO)
+
+    def scaled(T):
+        return once(T * T0 / (20 * t_guess(cond)))
+    return adaptive(scaled, cond)
+
+
+def comb_leakage(cell: str, cond: Cond, text: str) -> dict[str, float]:
+    """Supply current (A) per input state, DC operating point."""
+    topo = netlists.topo_of(cell)
+    t = TOPOS[topo]
+    v = cond.vdd
+    vecs = list(itertools.product((0, 1), repeat=len(t.inputs)))
+    net = [text]
+    for k, bits in enumerate(vecs):
+        net.append(f"Vdd{k} vd{k} 0 {v:g}")
+        conn = {p: (f"vd{k}" if b else "0") for p, b in zip(t.inputs, bits)}
+        conn.update({t.output: f"y{k}", "VDD": f"vd{k}", "VSS": "0"})
+        net.append(f"Xd{k} {_pins(topo, conn)} {cell}")
+    ctl = "op\n" + "\n".join(f"let lk{k} = -i(Vdd{k})\nprint lk{k}" for k in range(len(vecs)))
+    res = run(f"leak_{cell}", "\n".join(net), ctl, cond, block=BLOCK)
+    return {"".join(map(str, b)): res.value(f"lk{k}") for k, b in enumerate(vecs)}
+
+
+# ----------------------------------------------------------------------------- DFF
+@dataclass
+class DffChar:
+    slews: list
+    loads: list
+    tcq_r: np.ndarray
+    tcq_f: np.ndarray
+    tr: np.ndarray
+    tf: np.ndarray
+    e_clk: np.ndarray     # J per rising clock edge that toggles Q (avg of Q rise / Q fall)
+    t_clear: float        # RN fall -> Q fall (middle slew / load)
+    setup_r: float
+    setup_f: float
+    hold_r: float
+    hold_f: float
+    cin: dict
+    leak: dict
+
+
+def _dff_inst(k, d, ck, rn, q, vd, cell):
+    return f"Xd{k} {d} {ck} {rn} {q} {vd} 0 {cell}"
+
+
+def dff_clkq_table(cell: str, cond: Cond, text: str):
+    v = cond.vdd
+    slews = [f * t_guess(cond) for f in SLEW_F]
+    loads = [c * 1e-15 for c in LOADS_FF]
+    grid = list(itertools.product(range(len(slews)), range(len(loads))))
+    mid = 0.5 * v
+
+    def once(T):
+        net = [text, f"Vrn rn 0 {edge([(0, 0), (T, 1)], v, t_guess(cond))}",
+               f"Vdd vdd 0 {v:g}",
+               f"Vdi d 0 {edge([(0, 0), (2 * T, 1), (6 * T, 0)], v, t_guess(cond))}"]
+        meas = []
+        for k, (i, j) in enumerate(grid):
+            ramp = slews[i] / (HI - LO)
+            net.append(f"Vdd{k} vd{k} 0 {v:g}")
+            net.append(f"Vck{k} ck{k} 0 PULSE(0 {v:g} {4 * T:g} {ramp:g} {ramp:g} {2 * T:g} {4 * T:g})")
+            net.append(_dff_inst(k, "d", f"ck{k}", "rn", f"q{k}", f"vd{k}", cell))
+            net.append(f"Cl{k} q{k} 0 {loads[j]:g}")
+            meas += [f"meas tran tcr{k} trig v(ck{k}) val={mid:g} rise=1 targ v(q{k}) val={mid:g} rise=1",
+                     f"meas tran tcf{k} trig v(ck{k}) val={mid:g} rise=2 targ v(q{k}) val={mid:g} fall=1",
+                     f"meas tran tr{k} trig v(q{k}) val={LO * v:g} rise=1 targ v(q{k}) val={HI * v:g} rise=1",
+                     f"meas tran tf{k} trig v(q{k}) val={HI * v:g} fall=1 targ v(q{k}) val={LO * v:g} fall=1",
+                     f"meas tran qa{k} integ i(Vdd{k}) from={3.9 * T:g} to={5.9 * T:g}",
+                     f"meas tran qb{k} integ i(Vdd{k}) from={7.9 * T:g} to={9.9 * T:g}",
+                     f"meas tran ia{k} find i(Vdd{k}) at={5.9 * T:g}",
+                     f"meas tran ib{k} find i(Vdd{k}) at={9.9 * T:g}"]
+        tmax = min(T / 400, min(slews) / 10)
+        res = run(f"char_{cell}_clkq", "\n".join(net), f"tran {T / 400:g} {10 * T:g} 0 {tmax:g}\n" + "\n".join(meas),
+                  cond, block=BLOCK)
+        g = lambda n: np.array([res.value(f"{n}{k}") for k in range(len(grid))])
+        tcr, tcf, tr, tf = g("tcr"), g("tcf"), g("tr"), g("tf")
+        if min(tcr.min(), tcf.min(), tr.min(), tf.min()) <= 0 or max(tcr.max(), tcf.max()) > 1.5 * T:
+            raise SimError(f"char {cell}: window {T:g} s too short for meas")
+        e = 0.5 * ((-g("qa") + g("ia") * 2 * T) + (-g("qb") + g("ib") * 2 * T)) * v
+        shp = (len(slews), len(loads))
+        return slews, loads, tcr.reshape(shp), tcf.reshape(shp), tr.reshape(shp), tf.reshape(shp), e.reshape(shp)
+
+    return adaptive(once, cond)
+
+
+def dff_misc(cell: str, cond: Cond, text: str, tcq: float) -> dict:
+    """Clear arc, input caps and leakage in four held states, from one transient."""
+    v = cond.vdd
+    tg = t_guess(cond)
+    mid = 0.5 * v
+
+    def once(T):
+        # states: [0,T) reset; D=1 at T; CLK rises 2T (Q=1); hold CLK high; CLK falls 4T; RN falls 6T (Q=0)
+        net = [text, f"Vdd vdd 0 {v:g}",
+               f"Vrn rn 0 {edge([(0, 0), (T / 2, 1), (6 * T, 0)], v, tg)}",
+               f"Vd d 0 {edge([(0, 0), (T, 1)], v, tg)}",
+               f"Vck ck 0 {edge([(0, 0), (2 * T, 1), (4 * T, 0)], v, tg)}",
+               _dff_inst(0, "d", "ck", "rn", "q", "vdd", cell), "Cl q 0 10f"]
+        meas = [f"meas tran tclr trig v(rn) val={mid:g} fall=1 targ v(q) val={mid:g} fall=1",
+                f"meas tran qd integ i(Vd) from={0.9 * T:g} to={1.9 * T:g}",
+                f"meas tran qc integ i(Vck) from={1.9 * T:g} to={2.9 * T:g}",
+                f"meas tran qr integ i(Vrn) from={0.4 * T:g} to={0.9 * T:g}",
+                f"let il = -i(Vdd)",
+                f"meas tran lk_q0_c0 find il at={0.95 * T:g}",   # Q=0, CLK=0 (D=0)
+                f"meas tran lk_q1_c1 find il at={3.9 * T:g}",    # Q=1, CLK=1 (D=1)
+                f"meas tran lk_q1_c0 find il at={5.9 * T:g}",    # Q=1, CLK=0
+                f"meas tran lk_q0_c0r find il at={6.9 * T:g}",   # Q=0 after clear, RN=0
+                f"meas tran qend find v(q) at={6.9 * T:g}",
+                f"meas tran qhi find v(q) at={3.9 * T:g}"]
+        res = run(f"char_{cell}_misc", "\n".join(net), f"tran {T / 400:g} {7 * T:g} 0 {min(T / 400, tg / 10):g}\n"
+                  + "\n".join(meas), cond, block=BLOCK)
+        tclr = res.value("tclr")
+        if not (0 < tclr < 0.9 * T) or res.value("qhi") < 0.9 * v or res.value("qend") > 0.1 * v:
+            raise SimError(f"char {cell} misc: window {T:g} s too short for meas")
+        return {"t_clear": tclr,
+                "cin": {"D": abs(res.value("qd")) / v, "CLK": abs(res.value("qc")) / v, "RN": abs(res.value("qr")) / v},
+                "leak": {k: res.value(f"lk_{k}") for k in ("q0_c0", "q1_c1", "q1_c0", "q0_c0r")}}
+
+    return adaptive(lambda T: once(max(T, 20 * tcq)), cond)
+
+
+def dff_setup_hold(cell: str, cond: Cond, text: str, tcq: float) -> dict:
+    """Setup and hold (D rise / D fall) at the middle clock slew: D edges at a grid of offsets
+    from the clock edge, in parallel copies; the boundary is where clock-to-Q exceeds 1.1x its
+    settled value or Q takes the wrong value; refined by a second, finer grid."""
+    v = cond.vdd
+    mid = 0.5 * v
+    tg = t_guess(cond)
+    ramp = SLEW_F[1] * tg / (HI - LO)
+    T = max(20 * tcq, 40 * tg)
+
+    def sweep(kind: str, offs: np.ndarray) -> np.ndarray:
+        """setup_r: D rises at tck - off into a reset flop (Q must become 1 in time);
+        hold_f: D rises at tck + off (Q must keep the 0 captured at the edge)."""
+        net = [text, f"Vdd vdd 0 {v:g}", f"Vrn rn 0 {edge([(0, 0), (0.2 * T, 1)], v, tg)}",
+               f"Vck ck 0 {edge([(0, 0), (T, 1)], v, ramp)}"]
+        tck = T + 0.5 * ramp
+        meas = []
+        for k, off in enumerate(offs):
+            d0, d1, te = (0, 1, tck - off) if kind == "setup_r" else (0, 1, tck + off)
+            net.append(f"Vd{k} d{k} 0 {edge([(0, d0), (te - 0.5 * ramp, d1)], v, ramp)}")
+            net.append(_dff_inst(k, f"d{k}", "ck", "rn", f"q{k}", "vdd", cell))
+            net.append(f"Cl{k} q{k} 0 {LOADS_FF[1]:g}f")   # middle load, as the settled clock-to-Q
+            meas.append(f"meas tran qv{k} find v(q{k}) at={tck + 1.1 * tcq:g}")
+            meas.append(f"meas tran qm{k} max v(q{k}) from={tck:g} to={2 * T:g}")
+        res = run(f"char_{cell}_{kind}", "\n".join(net),
+                  f"tran {T / 400:g} {2 * T:g} 0 {min(T / 400, tg / 10):g}\n" + "\n".join(meas), cond, block=BLOCK,
+                  tag=f"_{offs[0]:.3g}")
+        return [(res.value(f"qv{k}") > mid, res.value(f"qm{k}") > mid) for k in range(len(offs))]
+
+    res = {}
+    # Both use a reset flop (Q = 0 before the edge) and a rising D: setup of a 1, hold of a 0.
+    # (The falling-D constraints need a preset state the reset-only flop cannot give in one edge;
+    # the Liberty file uses these two values for both directions.)
+    for kind, want in (("setup_r", 1), ("hold_f", 0)):
+        lo_, hi_ = -3 * tcq, 3 * tcq
+        for _ in range(2):
+            offs = np.linspace(lo_, hi_, 13)
+            r = sweep(kind, offs)
+            if kind == "setup_r":   # Q at 1 within 1.1x the settled clock-to-Q
+                good = np.array([qv for qv, _ in r])
+            else:                   # hold of a 0 against D rising after the edge: Q never rises
+                good = np.array([not qm for _, qm in r])
+            # smallest offset from which every larger offset is good
+            idx = np.where(~good)[0]
+            if len(idx) == 0:
+                b = 0
+            else:
+                b = idx[-1] + 1
+            if b >= len(offs):
+                raise SimError(f"char {cell} {kind}: no passing offset up to {hi_:g} s")
+            if b == 0:
+                lo_, hi_ = lo_ - (hi_ - lo_), lo_
+                continue
+            lo_, hi_ = offs[b - 1], offs[b]
+        res[kind] = float(hi_)
+    return res
+
+
+def _tcq_settled(tab) -> float:
+    return float(0.5 * (tab[2][1, 1] + tab[3][1, 1]))
+
+
+def char_dff(cell: str, cond: Cond, text: str) -> DffChar:
+    tab = dff_clkq_table(cell, cond, text)
+    tcq = max(_tcq_settled(tab), t_guess(cond))
+    misc = dff_misc(cell, cond, text, tcq)
+    sh = dff_setup_hold(cell, cond, text, tcq)
+    slews, loads, tcr, tcf, tr, tf, e = tab
+    return DffChar(slews, loads, tcr, tcf, tr, tf, e, misc["t_clear"], sh["setup_r"], sh["setup_r"],
+                   sh["hold_f"], sh["hold_f"], misc["cin"], misc["leak"])
+
+
+# ----------------------------------------------------------------------------- driver
+def char_cell(cell: str, cond: Cond, source: str = "schematic", override=None) -> dict:
+    text = netlists.text(cell, source, override)
+    topo = netlists.topo_of(cell)
+    if TOPOS[topo].seq:
+        return {"cell": cell, "cond": cond.label, "dff": char_dff(cell, cond, text)}
+    arcs = [comb_arc(cell, p, cond, text) for p in TOPOS[topo].inputs]
+    return {"cell": cell, "cond": cond.label, "arcs": arcs, "leak": comb_leakage(cell, cond, text)}
+
+
+def conditions(full: bool, cells: list[str] | None = None) -> list[tuple[Cond, list[str]]]:
+    cells = cells or netlists.cell_names()
+    if not full:
+        return [(SHORT, cells)]
+    out = []
+    for c, t, v in itertools.product(CORNERS + EXTRA_CORNERS, TEMPS, SUPPLIES):
+        sel = cells if c in CORNERS else [x for x in cells if netlists.topo_of(x) in ("inv", "dff")]
+        out.append((Cond(c, t, v), sel))
+    return out
+
+
+def characterize(full: bool = False, source: str = "schematic", verbose: bool = True,
+                 cells: list[str] | None = None, lib_dir: Path = LIB_DIR) -> list[Path]:
+    from . import liberty
+    t0 = time.time()
+    conds = conditions(full, cells)
+    jobs_ = [(cond, cell) for cond, cells in conds for cell in cells]
+    results = parallel(lambda j: char_cell(j[1], j[0], source), jobs_)
+    by = {}
+    for (cond, cell), r in zip(jobs_, results):
+        by.setdefault(cond, {})[cell] = r
+    libs = []
+    DATA_DIR.mkdir(parents=True, exist_ok=True)
+    summary = {}
+    for cond, res in by.items():
+        libs.append(liberty.write(cond, res, lib_dir))
+        summary[cond.label] = liberty.summary(res)
+    if cells is None:
+        (DATA_DIR / ("summary_full.json" if full else "summary_short.json")).write_text(json.dumps(summary, indent=1))
+    if verbose:
+        for lab, s in summary.items():
+            print(lab, json.dumps(s))
+        print(f"{len(libs)} Liberty file(s) in {lib_dir}; {len(jobs_)} cell runs in {time.time() - t0:.0f} s")
+    if full:
+        from . import plots
+        plots.make(summary)
+    return libs
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--full", action="store_true", help="the full supply x temperature x corner grid")
+    ap.add_argument("--source", default="schematic", choices=("schematic", "pex"))
+    a = ap.parse_args(argv)
+    characterize(a.full, a.source)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

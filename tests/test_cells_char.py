@@ -1,0 +1,82 @@
+"""Short characterisation (tt / 25 C / 0.6 V, INV X1, NAND2 X1, NOR2 X1, DFF) -> Liberty -> Yosys.
+
+The full grid is `python -m blocks.cells.characterize --full` (not in CI)."""
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from blocks.cells import characterize
+from somni import BUILD
+
+CELLS = ["somni_inv_x1", "somni_nand2_x1", "somni_nor2_x1", "somni_dff_x1"]
+COUNTER = characterize.HERE.parent.parent / "tests" / "cases" / "cells_counter4.v"
+
+
+@pytest.fixture(scope="module")
+def lib():
+    libs = characterize.characterize(full=False, cells=CELLS, lib_dir=BUILD / "cells" / "lib_test", verbose=False)
+    assert len(libs) == 1
+    return libs[0]
+
+
+def _block(text, cell):
+    m = re.search(rf"cell \({cell}\) \{{(.*?)\n  \}}\n", text, re.S)
+    assert m, cell
+    return m.group(1)
+
+
+def _nums(block, key):
+    m = re.search(rf"{key} \(delay_tpl\) \{{.*?values \((.*?)\);", block, re.S)
+    return [float(x) for x in re.findall(r"[-+]?\d+\.?\d*(?:e[-+]?\d+)?", m.group(1))]
+
+
+def test_liberty_tables_physical(lib):
+    text = lib.read_text()
+    inv = _block(text, "somni_inv_x1")
+    rise, fall = _nums(inv, "cell_rise"), _nums(inv, "cell_fall")
+    assert len(rise) == 9 and all(x > 0 for x in rise + fall)
+    # delay grows with load along each slew row (3 x 3 table)
+    for row in (rise[0:3], rise[3:6], rise[6:9], fall[0:3], fall[3:6], fall[6:9]):
+        assert row[0] < row[1] < row[2], row
+    # INV at 0.6 V tt: 10 fF, middle slew between 1 and 20 ns (FO4 in check is 2.9 ns)
+    assert 1.0 < rise[4] < 20.0 and 1.0 < fall[4] < 20.0
+    cap = float(re.search(r"pin \(A\) \{\s*direction : input;\s*capacitance : ([\d.e-]+)", inv).group(1))
+    assert 1e-3 < cap < 0.05    # pF
+    dff = _block(text, "somni_dff_x1")
+    assert 'clocked_on : "CLK"' in dff and 'clear : "!RN"' in dff
+    setup = float(re.search(r"setup_rising;\s*rise_constraint \(scalar\) \{ values \(\"([-\d.e]+)\"", dff).group(1))
+    assert -20 < setup < 20
+
+
+def _yosys():
+    y = shutil.which("yosys")
+    if not y:
+        pytest.fail("yosys not on PATH")
+    return y
+
+
+def test_liberty_loads_in_yosys(lib, tmp_path):
+    p = subprocess.run([_yosys(), "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True,
+                       env={**os.environ, "TMPDIR": "/tmp"}, cwd=tmp_path, timeout=120)
+    assert p.returncode == 0, p.stderr
+
+
+def test_counter_synthesises_onto_cells(lib, tmp_path):
+    """A 4-bit counter maps onto the cells only: 4 DFFs, no generic gate left.
+    ABC's default &nf script fails on a library without a buffer cell ('status B'); the classic
+    mapper script is used ('abc -liberty ... -script +strash;map;topo')."""
+    script = (f"read_liberty -lib {lib}; read_verilog {COUNTER}; synth -top counter4; "
+              f"dfflibmap -liberty {lib}; abc -liberty {lib} -script +strash;map;topo; opt_clean; "
+              f"stat; write_verilog -noattr {tmp_path / 'counter4_syn.v'}")
+    p = subprocess.run([_yosys(), "-p", script], capture_output=True, text=True,
+                       env={**os.environ, "TMPDIR": "/tmp"}, cwd=tmp_path, timeout=300)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr
+    net = (tmp_path / "counter4_syn.v").read_text()
+    cells = re.findall(r"^\s*(\S+)\s+\S+\s*\(", net, re.M)
+    used = [c for c in cells if c not in ("module",)]
+    assert used.count("somni_dff_x1") == 4, used
+    assert all(c.startswith("somni_") for c in used), used
+    assert len(used) >= 8
