@@ -101,3 +101,32 @@ def functional(topo: str, sub: str, cell_text: str, inv_text: str, inv_sub: str,
             errors += 1
             detail.append(f"{what[k]}: Q/Y = {vy * v:.3f} V, expected {expect[k]}")
     return Func(errors, margin, n, detail)
+
+
+def lowest_functional_supply(corner: str = "ss", temp: float = -40.0, start: float = 0.45, step: float = 0.025,
+                             stop: float = 0.1) -> tuple[float, dict]:
+    """Step the supply down from `start` until some cell fails its functional bench; returns the
+    lowest supply at which every cell passed and the per-cell margins there (schematic netlists)."""
+    from somni.sim import parallel
+
+    from . import netlists
+    inv = "somni_inv_x1"
+    cells = netlists.cell_names()
+    last_ok, last = None, {}
+    v = start
+    while v >= stop - 1e-9:
+        cond = Cond(corner, temp, round(v, 4))
+        res = parallel(lambda c: functional(netlists.topo_of(c), c, netlists.text(c),
+                                            netlists.text(inv) if c != inv else "", inv, cond), cells)
+        if not all(f.ok for f in res):
+            break
+        last_ok, last = cond.vdd, {c: round(f.margin, 4) for c, f in zip(cells, res)}
+        v -= step
+    return last_ok, last
+
+
+if __name__ == "__main__":
+    import sys
+    vmin, m = lowest_functional_supply()
+    print(f"lowest supply with every cell functional at ss/-40 C: {vmin} V; margins {m}")
+    sys.exit(0)
