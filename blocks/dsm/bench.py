@@ -31,8 +31,9 @@ TR = 5e-9              # bench clock edge
 SUPPLIES = ("vdda", "vddd", "vrefp")
 
 
-def _bits(prefix: str, code: int, vdd: str = "{vdd}") -> str:
-    return "\n".join(f"V{prefix}_{k} {prefix}_{k} 0 {vdd if code >> k & 1 else 0}" for k in range(3))
+def _bits(prefix: str, code: int, vdd: str = "{vdd}", ramp: str = "") -> str:
+    lev = (lambda on: f"PWL(0 0 {ramp} {vdd})" if on else "0") if ramp else (lambda on: vdd if on else "0")
+    return "\n".join(f"V{prefix}_{k} {prefix}_{k} 0 {lev(code >> k & 1)}" for k in range(3))
 
 
 # ------------------------------------------------------------------ trim ---
@@ -119,20 +120,20 @@ def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes
     tstop = (skip + n) * T
     sub = 16                    # output points per clock cycle (linearize)
     net = f"""
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
-Vrefp vrefp 0 {{vdd}}
+Vdda vdda 0 PWL(0 0 {T:g} {{vdd}})
+Vddd vddd 0 PWL(0 0 {T:g} {{vdd}})
+Vrefp vrefp 0 PWL(0 0 {T:g} {{vdd}})
 Vss vss 0 0
-Vclk clk 0 PULSE(0 {{vdd}} 0 {TR:g} {TR:g} {T / 2 - TR:g} {T:g})
-Vrst rstn 0 PULSE(0 {{vdd}} {T / 4:g} {TR:g} {TR:g} 1 2)
+Vclk clk 0 PULSE(0 {{vdd}} {T:g} {TR:g} {TR:g} {T / 2 - TR:g} {T:g})
+Vrst rstn 0 PULSE(0 {{vdd}} {2 * T:g} {TR:g} {TR:g} 1 2)
 Vin vin 0 SIN({{vdd/2}} {a:.6g} {f:.8g} {t0:g} 0 0)
-{_bits('t1', codes[0])}
-{_bits('t2', codes[1])}
+{_bits('t1', codes[0], ramp=f'{T:g}')}
+{_bits('t2', codes[1], ramp=f'{T:g}')}
 X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vcm vdda vddd vrefp vss {subckt}
 """
     meas = "\n".join(f"meas tran i_{s} avg i(V{s[1:]}) from={t0:g} to={tstop:g}" for s in SUPPLIES)
     ctl = f"""set num_threads={threads}
-tran {T / sub:g} {tstop:g} 0 {tmax:g}
+tran {T / sub:g} {tstop:g} 0 {tmax:g} uic
 rusage totiter traniter tranpoints tranaccept tranrejected trantime
 {meas}
 meas tran tp1a when v(x1.p1)={cond.vdd / 2:g} rise=2
@@ -164,8 +165,52 @@ wrdata loop.txt v(dout) v(x1) v(x2) v(vcm)
 
 
 # ------------------------------------------------------------ comparator ---
-def comparator_deck(netlist: Path, cond: Cond, n: int = 64, span: float = 0.06) -> tuple[str, str]:
-    """The modulator with its integrators' outputs forced: x1 = x2 = vin = vcm_ext + ramp
-    through the summer (the loop is opened by driving the summer plates from one ramp, via
-    a copy of the top netlist whose x1/x2 nets are bench-driven)."""
-    raise NotImplementedError
+HOLD = 4        # cycles at the low end before the ramp (the first decision precedes any auto-zero)
+
+
+def comparator_net(n: int, span: float) -> tuple[str, float]:
+    """dsm_comp alone: bench clocks p1/p2 (ideal, non-overlapping, bench only), vcm = VDD/2,
+    vin = x1 = x2 = vcm + a ramp from -span to +span over n cycles (so y moves by the full
+    ramp through the summer).  Returns (netlist, ramp slope V/s)."""
+    g = 0.05 * T            # non-overlap gap
+    tstop = (n + HOLD) * T
+    slope = 2 * span / (n * T)
+    net = f"""
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vdd}}
+Vss vss 0 0
+Vcm vcm 0 {{vdd/2}}
+Vp1 p1 0 PULSE(0 {{vdd}} {g:g} {TR:g} {TR:g} {T / 2 - 2 * g - TR:g} {T:g})
+Vp1b p1b 0 PULSE({{vdd}} 0 {g:g} {TR:g} {TR:g} {T / 2 - 2 * g - TR:g} {T:g})
+Vp2 p2 0 PULSE(0 {{vdd}} {T / 2 + g:g} {TR:g} {TR:g} {T / 2 - 2 * g - TR:g} {T:g})
+Vp2b p2b 0 PULSE({{vdd}} 0 {T / 2 + g:g} {TR:g} {TR:g} {T / 2 - 2 * g - TR:g} {T:g})
+Vrst rstn 0 PULSE(0 {{vdd}} {T / 4:g} {TR:g} {TR:g} 1 2)
+Vin vin 0 PWL(0 {{vdd/2-{span:g}}} {HOLD * T:g} {{vdd/2-{span:g}}} {tstop:g} {{vdd/2+{span:g}}})
+XC vin vin vin vcm p1 p1b p2 p2b rstn q vdda vddd vss dsm_comp
+"""
+    return net, slope
+
+
+def comparator_offset(netlist: Path, cond: Cond, seed: int = 1, count: int = 10, n: int = 32,
+                      span: float = 0.008) -> np.ndarray:
+    """Input-referred comparator offsets (V) of ``count`` mismatch samples (cond.corner *_mm).
+    The bit for cycle k is latched at the end of p1 (t = kT + T/2); the first cycle whose bit
+    is 1 gives the threshold: offset = ramp(t_k) - 0, resolution 2*span/n."""
+    net, slope = comparator_net(n, span)
+    ctl = (f"tran {T / 8:g} {(n + HOLD) * T:g} 0 {T / 20:g}\n"
+           f"meas tran tflip when v(q)={cond.vdd / 2:g} rise=1 td={(HOLD - 0.5) * T:g}")
+    res = monte_carlo("comp_offset", net, ctl, cond, seed=seed, count=count, block=BLOCK, includes=[netlist])
+    tf = mc_values(res, "tflip")
+    k = np.floor((tf - 0.5 * T) / T)               # the cycle whose p1 end latched the flip
+    t_latch = k * T + 0.5 * T
+    return -span + slope * (t_latch - HOLD * T)
+
+
+def comparator_offset_nominal(netlist: Path, cond: Cond, n: int = 32, span: float = 0.008) -> float:
+    net, slope = comparator_net(n, span)
+    ctl = (f"tran {T / 8:g} {(n + HOLD) * T:g} 0 {T / 20:g}\n"
+           f"meas tran tflip when v(q)={cond.vdd / 2:g} rise=1 td={(HOLD - 0.5) * T:g}")
+    r = run("comp_nom", net, ctl, cond, block=BLOCK, includes=[netlist])
+    tf = r.value("tflip")
+    k = np.floor((tf - 0.5 * T) / T)
+    return float(-span + slope * (k * T + 0.5 * T - HOLD * T))

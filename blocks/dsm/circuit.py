@@ -172,6 +172,29 @@ def inv_sch(name: str, sz: InvSize) -> xsch.Sch:
     return s
 
 
+CMP_PINS = [("vin", "in"), ("x1", "in"), ("x2", "in"), ("vcm", "in"), ("p1", "in"), ("p1b", "in"), ("p2", "in"),
+            ("p2b", "in"), ("rstn", "in"), ("q", "out"), ("vdda", "inout"), ("vddd", "inout"), ("vss", "inout")]
+
+
+def comp_sch(caps) -> xsch.Sch:
+    """Summer Cf0/Cf1/Cf2 on node y (plates at vin/x1/x2 in p1, vcm in p2), INV cell
+    auto-zeroed in p2 (y shorted to its output), second INV, DFF cell clocked by p1b."""
+    s = xsch.Sch("dsm_comp: passive summer + auto-zeroed inverter comparator + DFF latch (cells)",
+                 sym_extra=_extra())
+    for p, d in CMP_PINS:
+        s.port(p, {"in": "ipin", "out": "opin"}.get(d, "iopin"))
+    D = dict(VDD="vddd", VSS="vss")
+    for k, (src, c, unit) in enumerate((("vin", caps.cf0, CU0), ("x1", caps.cf1, CU), ("x2", caps.cf2, CU))):
+        tg(s, f"F{k}I", src, f"f{k}", "p1", "p1b", W_TGF)
+        tg(s, f"F{k}C", "vcm", f"f{k}", "p2", "p2b", W_TGF)
+        mim(s, f"Cf{k}", "y", f"f{k}", unit=unit, m=round(c / unit))
+    cell(s, "inv", "xCP1", A="y", Y="c1", **D)
+    cell(s, "inv", "xCP2", A="c1", Y="c2", **D)
+    tg(s, "AZ", "y", "c1", "p2", "p2b", W_TGAZ, vdd="vddd")
+    cell(s, "dff", "xFF", D="c2", CLK="p1b", RN="rstn", Q="q", **D)
+    return s
+
+
 def top_sch(caps) -> xsch.Sch:
     s = xsch.Sch("dsm: SOMNI 2nd-order CIFF single-bit SC modulator, inverter integrators", sym_extra=_extra())
     for p, d in TOP_PINS:
@@ -182,6 +205,10 @@ def top_sch(caps) -> xsch.Sch:
     cell(s, "nor2", "xCK1", A="clkb", B="d2", Y="a1", **D)
     cell(s, "inv", "xCK2", A="a1", Y="p1b", **D)
     cell(s, "inv", "xCK3", A="p1b", Y="p1", **D)
+    # d1 = p1 two cell delays later (d1a its complement, one delay): the late phase of the
+    # input-side switches.  Bottom-plate sampling: the vcm-side switches (p1) open first, so
+    # the input switch's signal-dependent charge (exponential in Vgs in weak inversion:
+    # odd-order distortion) finds no path into Cs1/Cs2.
     cell(s, "inv", "xCK4", A="p1", Y="d1a", **D)
     cell(s, "inv", "xCK5", A="d1a", Y="d1", **D)
     cell(s, "nor2", "xCK6", A="clk", B="d1", Y="a2", **D)
@@ -189,11 +216,10 @@ def top_sch(caps) -> xsch.Sch:
     cell(s, "inv", "xCK8", A="p2b", Y="p2", **D)
     cell(s, "inv", "xCK9", A="p2", Y="d2a", **D)
     cell(s, "inv", "xCK10", A="d2a", Y="d2", **D)
-    # --- comparator: auto-zeroed INV, INV, DFF (latched at the end of p1)
-    cell(s, "inv", "xCP1", A="y", Y="c1", **D)
-    cell(s, "inv", "xCP2", A="c1", Y="c2", **D)
-    tg(s, "AZ", "y", "c1", "p2", "p2b", W_TGAZ, vdd="vddd")
-    cell(s, "dff", "xFF", D="c2", CLK="p1b", RN="rstn", Q="q", **D)
+    # --- comparator (summer + auto-zeroed INV + INV + DFF), its own schematic
+    s.inst("dsm/xschem/dsm_comp.sym", dict(name="xCMP"),
+           dict(vin="vin", x1="x1", x2="x2", vcm="vcm", p1="p1", p1b="p1b", p2="p2", p2b="p2b", rstn="rstn",
+                q="q", vdda="vdda", vddd="vddd", vss="vss"))
     cell(s, "inv", "xQB", A="q", Y="qb", **D)
     cell(s, "inv", "xQO", A="qb", Y="dout", **D)
     # --- DAC switch drivers
@@ -202,7 +228,7 @@ def top_sch(caps) -> xsch.Sch:
     cell(s, "nand2", "xDL", A="p2", B="qb", Y="elb", **D)
     cell(s, "inv", "xDL1", A="elb", Y="el", **D)
     # --- integrator 1
-    tg(s, "S1I", "vin", "s1l", "p1", "p1b", W_TG1)
+    tg(s, "S1I", "vin", "s1l", "d1", "d1a", W_TG1)        # late p1: opens after S1C
     tg(s, "S1H", "vrefp", "s1l", "eh", "ehb", W_TG1)
     tg(s, "S1L", "vss", "s1l", "el", "elb", W_TG1)
     tg(s, "S1C", "vcm", "s1r", "p1", "p1b", W_TG1)
@@ -212,7 +238,7 @@ def top_sch(caps) -> xsch.Sch:
     s.inst("dsm/xschem/dsm_int1inv.sym", dict(name="xI1"),
            dict(IN="vx1", OUT="x1", T0="t1_0", T1="t1_1", T2="t1_2", VDD="vdda", VSS="vss"))
     # --- integrator 2
-    tg(s, "S2I", "x1", "s2l", "p1", "p1b", W_TG2)
+    tg(s, "S2I", "x1", "s2l", "d1", "d1a", W_TG2)
     tg(s, "S2C", "vcm", "s2l", "p2", "p2b", W_TG2)
     tg(s, "S2R", "vcm", "s2r", "p1", "p1b", W_TG2)
     tg(s, "S2V", "vx2", "s2r", "p2", "p2b", W_TG2)
@@ -220,11 +246,6 @@ def top_sch(caps) -> xsch.Sch:
     mim(s, "Ci2", "vx2", "x2", m=round(caps.ci2 / CU))
     s.inst("dsm/xschem/dsm_int2inv.sym", dict(name="xI2"),
            dict(IN="vx2", OUT="x2", T0="t2_0", T1="t2_1", T2="t2_2", VDD="vdda", VSS="vss"))
-    # --- summer
-    for k, (src, c, unit) in enumerate((("vin", caps.cf0, CU0), ("x1", caps.cf1, CU), ("x2", caps.cf2, CU))):
-        tg(s, f"F{k}I", src, f"f{k}", "p1", "p1b", W_TGF)
-        tg(s, f"F{k}C", "vcm", f"f{k}", "p2", "p2b", W_TGF)
-        mim(s, f"XCf{k}", "y", f"f{k}", unit=unit, m=round(c / unit))
     # --- common mode: self-biased replica of integrator 2's inverter, integrator 1's trim code
     s.inst("dsm/xschem/dsm_int2inv.sym", dict(name="xCM"),
            dict(IN="vcm", OUT="vcm", T0="t1_0", T1="t1_1", T2="t1_2", VDD="vdda", VSS="vss"))
@@ -253,21 +274,33 @@ def write_standins(ratio: float = 0.5) -> Path:
     return d
 
 
-def generate(caps=None) -> dict:
-    """Write blocks/dsm/xschem/*.sch and *.sym.  Returns the sizing used."""
+def texts(caps=None) -> dict[str, str]:
+    """File name -> text of every schematic and symbol of the block (blocks/dsm/xschem/)."""
     caps = caps or dsn.design()
     if not cells_present():
         write_standins()
+    r0, _ = pn_ratio()
+    out = {}
+    for name, sz in (("dsm_int1inv", inv_size(WN1_MID, r0)), ("dsm_int2inv", inv_size(WN2_MID, r0))):
+        out[f"{name}.sch"] = inv_sch(name, sz).text()
+        out[f"{name}.sym"] = xsch.symbol_text(INV_PINS, name)
+    out["dsm_comp.sch"] = comp_sch(caps).text()
+    out["dsm_comp.sym"] = xsch.symbol_text(CMP_PINS, "dsm_comp")
+    out["dsm.sch"] = top_sch(caps).text()
+    out["dsm.sym"] = xsch.symbol_text(TOP_PINS, "dsm")
+    return out
+
+
+def generate(caps=None) -> dict:
+    """Write blocks/dsm/xschem/*.sch and *.sym.  Returns the sizing used."""
+    caps = caps or dsn.design()
+    XDIR.mkdir(parents=True, exist_ok=True)
+    for f, t in texts(caps).items():
+        (XDIR / f).write_text(t)
     r0, src = pn_ratio()
-    s1, s2 = inv_size(WN1_MID, r0), inv_size(WN2_MID, r0)
-    for name, sz in (("dsm_int1inv", s1), ("dsm_int2inv", s2)):
-        inv_sch(name, sz).write(XDIR / f"{name}.sch")
-        xsch.symbol(XDIR / f"{name}.sym", INV_PINS, name)
-    top_sch(caps).write(XDIR / "dsm.sch")
-    xsch.symbol(XDIR / "dsm.sym", TOP_PINS, "dsm")
-    info = {"pn_ratio": r0, "pn_ratio_source": src, "int1": s1.__dict__, "int2": s2.__dict__,
-            "caps": caps.as_dict(), "cells": "blocks/cells/xschem" if cells_present() else "STAND-INS"}
-    return info
+    return {"pn_ratio": r0, "pn_ratio_source": src, "int1": inv_size(WN1_MID, r0).__dict__,
+            "int2": inv_size(WN2_MID, r0).__dict__, "caps": caps.as_dict(),
+            "cells": "blocks/cells/xschem" if cells_present() else "STAND-INS"}
 
 
 def netlist(sch: Path | None = None, out: Path | None = None) -> Path:

@@ -107,7 +107,13 @@ class Sch:
 
 
 def symbol(path: Path, pins: list[tuple[str, str]], label: str) -> Path:
-    """A box symbol of a subcircuit; pins = [(name, dir)] with dir in in/out/inout."""
+    """Write a box symbol of a subcircuit; pins = [(name, dir)] with dir in in/out/inout."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(symbol_text(pins, label))
+    return path
+
+
+def symbol_text(pins: list[tuple[str, str]], label: str) -> str:
     n = len(pins)
     h = 20 * max(n, 2)
     lines = [HEADER.rstrip(), "G {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
@@ -119,9 +125,7 @@ def symbol(path: Path, pins: list[tuple[str, str]], label: str) -> Path:
         lines.append(f"L 4 {x} {y} {-60 if x < 0 else 60} {y} {{}}")
         lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={p} dir={d}}}")
         lines.append(f"T {{{p}}} {x + (5 if x < 0 else -5)} {y - 8} 0 {0 if x < 0 else 1} 0.15 0.15 {{}}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return "\n".join(lines) + "\n"
 
 
 def netlist(sch: Path, out: Path, lib_dirs=(), lvs: bool = False, top_subckt: bool = False) -> Path:

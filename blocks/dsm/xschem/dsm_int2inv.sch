@@ -35,10 +35,10 @@ C {lab_pin.sym} 2060 0 0 0 {name=l14 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 2100 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {cells/xschem/somni_inv_x1.sym} 2340 0 0 0 {name=xTB0}
-C {lab_pin.sym} 2260 0 0 0 {name=l18 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 2420 20 0 0 {name=l19 sig_type=std_logic lab=TB0}
-C {lab_pin.sym} 2420 40 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 60 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 0 0 0 {name=l18 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 2400 0 0 0 {name=l19 sig_type=std_logic lab=TB0}
+C {lab_pin.sym} 2340 -50 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2340 50 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MNS0
 L=1.0
 W=6.465
@@ -84,10 +84,10 @@ C {lab_pin.sym} 760 260 0 0 {name=l39 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 800 230 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 260 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {cells/xschem/somni_inv_x1.sym} 1040 260 0 0 {name=xTB1}
-C {lab_pin.sym} 960 260 0 0 {name=l43 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 1120 280 0 0 {name=l44 sig_type=std_logic lab=TB1}
-C {lab_pin.sym} 1120 300 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 320 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 260 0 0 {name=l43 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1100 260 0 0 {name=l44 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 1040 210 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1040 310 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 260 0 0 {name=MNS1
 L=1.0
 W=12.93
@@ -133,10 +133,10 @@ C {lab_pin.sym} 2060 260 0 0 {name=l64 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 2100 230 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 260 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {cells/xschem/somni_inv_x1.sym} 2340 260 0 0 {name=xTB2}
-C {lab_pin.sym} 2260 260 0 0 {name=l68 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 2420 280 0 0 {name=l69 sig_type=std_logic lab=TB2}
-C {lab_pin.sym} 2420 300 0 0 {name=l70 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 320 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 260 0 0 {name=l68 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 2400 260 0 0 {name=l69 sig_type=std_logic lab=TB2}
+C {lab_pin.sym} 2340 210 0 0 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2340 310 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 520 0 0 {name=MNS2
 L=1.0
 W=25.86

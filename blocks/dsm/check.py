@@ -1,0 +1,177 @@
+"""Spec measurements of block dsm (somni/check.py contract).
+
+measure(rows, source, full) -> {row_id: {Cond.label: value}} for each row.conds(full).
+
+* int_trip / int_gain: DC sweep of both integrator inverters at all 8 trim codes
+  (bench.trim_search); the code nearest mid-rail is the trim result; trip = worst
+  |trip - VDD/2| of the two inverters (mV), gain = the lower DC gain at that trip (dB).
+* sndr, power, int_swing, bandwidth, osr, supply: one transistor-level transient of the
+  whole modulator per condition (bench.loop) with the trim codes found above, a -6 dBFS
+  coherent tone, ``n`` clock cycles recorded after 32 settling cycles.
+  - sndr: somni.spectrum.analyze of the bitstream (Hann, in-band 0..fs/2/OSR);
+  - power: VDD x (average current of vdda + vddd + vrefp) over the record (uW);
+  - int_swing: largest |x1|, |x2| from VDD/2 at the end of each phase (mV);
+  - bandwidth: fs/(2 OSR) with fs from the simulated p1 period (Hz);
+  - osr: fs / (2 x 1 kHz), the FFT band the SNDR is taken over;
+  - supply: at the row's supply (0.55 V): that supply if SNDR there meets the sndr row's
+    limit, else the lowest of 0.6 / 0.8 V that does (nan if none).
+* comp_offset: fixed-seed mismatch Monte Carlo (tt_mm) of the comparator alone
+  (bench.comparator_offset), |mean| + 3 sigma (mV).
+
+Record length: DSM_N (environment, default 4096 cycles); results are cached under
+build/dsm/cache keyed by the netlist text and the run parameters.
+``source="pex"`` raises SomniError until an extracted netlist of the block exists.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from somni import BUILD
+from somni.errors import SomniError
+from somni.sim import Cond, parallel
+
+from . import bench, circuit
+
+N_DEFAULT = 4096
+SEED = 1
+MC_COUNT = 10
+LOOP_ROWS = ("sndr", "power", "int_swing", "bandwidth", "osr", "supply")
+TRIM_ROWS = ("int_trip", "int_gain")
+CACHE = BUILD / "dsm" / "cache"
+PEX_NETLIST = BUILD / "dsm" / "pex" / "dsm_pex.spice"
+
+
+def record_length() -> int:
+    try:
+        return int(os.environ.get("DSM_N", N_DEFAULT))
+    except ValueError:
+        raise SomniError(f"environment: DSM_N='{os.environ['DSM_N']}' is not an integer") from None
+
+
+def _key(netlist: Path, *parts) -> str:
+    h = hashlib.sha1(Path(netlist).read_bytes())
+    h.update(repr(parts).encode())
+    return h.hexdigest()[:16]
+
+
+def cached_loop(netlist: Path, cond: Cond, n: int, codes, amp_dbfs: float = -6.0, use_cache: bool = True,
+                **kw) -> bench.LoopRun:
+    key = _key(netlist, cond.label, n, tuple(codes), amp_dbfs, sorted(kw.items()))
+    f = CACHE / f"loop_{key}.npz"
+    if use_cache and f.exists():
+        z = np.load(f, allow_pickle=False)
+        meta = json.loads(str(z["meta"]))
+        r = bench.LoopRun(cond, n, amp_dbfs, z["bits"], z["x1"], z["x2"], meta["vcm"], meta["period"],
+                          meta["currents"], meta["seconds"], meta["signal_bin"], tuple(codes))
+        r.spectrum = bench.sp.analyze(r.bits, r.fs, r.fs / (2 * bench.OSR), signal_bin=r.signal_bin)
+        return r
+    r = bench.loop(netlist, cond, n=n, amp_dbfs=amp_dbfs, codes=codes, tag=f"_n{n}_a{amp_dbfs:g}", **kw)
+    CACHE.mkdir(parents=True, exist_ok=True)
+    meta = dict(vcm=r.vcm, period=r.period, currents=r.currents, seconds=r.seconds, signal_bin=r.signal_bin)
+    np.savez(f, bits=r.bits, x1=r.x1, x2=r.x2, meta=json.dumps(meta))
+    return r
+
+
+def _netlist(source: str, netlist: Path | None) -> Path:
+    if source == "pex":
+        if netlist is None and not PEX_NETLIST.exists():
+            raise SomniError("dsm: no extracted netlist exists (blocks/dsm has no layout yet, so there is "
+                             f"nothing at {PEX_NETLIST}); run make pex BLOCK=dsm once blocks/dsm/layout.py exists")
+        return Path(netlist or PEX_NETLIST)
+    if source != "schematic":
+        raise SomniError(f"dsm: unknown source '{source}' (schematic|pex)")
+    return Path(netlist) if netlist is not None else circuit.netlist()
+
+
+def _sndr_limit(rows) -> float:
+    for r in rows:
+        if r.id == "sndr":
+            return r.limit
+    from somni import spec
+    return next(r for r in spec.load() if r.id == "sndr").limit
+
+
+def measure(rows, source: str = "schematic", full: bool = False, netlist: Path | None = None,
+            n: int | None = None, log=None) -> dict:
+    """Measure the dsm rows.  ``netlist``: a (possibly faulted) netlist to measure instead of
+    the xschem netlist of blocks/dsm/xschem/dsm.sch (same path otherwise).  ``log``: a dict
+    that receives the raw runs (trim results, LoopRuns, MC offsets)."""
+    nl = _netlist(source, netlist)
+    n = n or record_length()
+    rows = [r for r in rows if r.block == "dsm"]
+    want = {r.id: r.conds(full) for r in rows}
+    loop_conds = sorted({c for rid in LOOP_ROWS for c in want.get(rid, [])}, key=lambda c: c.label)
+    if "supply" in want:  # fall-back supplies for the lowest-supply search are measured only if needed
+        pass
+    trim_conds = sorted({c for rid in TRIM_ROWS for c in want.get(rid, [])} | set(loop_conds),
+                        key=lambda c: c.label)
+    trims = dict(zip(trim_conds, parallel(lambda c: bench.trim_search(nl, c), trim_conds)))
+
+    def do_loop(c):
+        t = trims[c]
+        return cached_loop(nl, c, n, (t.code[1], t.code[2]))
+
+    jobs = [("loop", c) for c in loop_conds]
+    if "comp_offset" in want:
+        jobs += [("mc", c) for c in want["comp_offset"]]
+
+    def run_job(job):
+        kind, c = job
+        if kind == "loop":
+            return do_loop(c)
+        return bench.comparator_offset(nl, c, seed=SEED, count=MC_COUNT)
+
+    # the long transients first so that the pool stays busy
+    done = dict(zip(jobs, parallel(run_job, jobs)))
+    loops = {c: done[("loop", c)] for c in loop_conds}
+    out: dict[str, dict[str, float]] = {r.id: {} for r in rows}
+    for rid in TRIM_ROWS:
+        for c in want.get(rid, []):
+            t = trims[c]
+            out[rid][c.label] = max(t.trip_err_mv.values()) if rid == "int_trip" else min(t.gain_db.values())
+    for c, r in loops.items():
+        lab = c.label
+        if c in want.get("sndr", []):
+            out["sndr"][lab] = r.spectrum.sndr_db
+        if c in want.get("power", []):
+            out["power"][lab] = r.power_w * 1e6
+        if c in want.get("int_swing", []):
+            out["int_swing"][lab] = r.swing_mv()
+        if c in want.get("bandwidth", []):
+            out["bandwidth"][lab] = r.fs / (2 * bench.OSR)
+        if c in want.get("osr", []):
+            out["osr"][lab] = r.fs / (2 * bench.BW)
+    if "supply" in want:
+        lim = _sndr_limit(rows)
+        for c in want["supply"]:
+            val = float("nan")
+            for v in sorted({c.vdd, 0.6, 0.8}):
+                if v < c.vdd:
+                    continue
+                cc = replace(c, vdd=v)
+                r = loops.get(cc)
+                if r is None:
+                    t = bench.trim_search(nl, cc)
+                    r = cached_loop(nl, cc, n, (t.code[1], t.code[2]))
+                    loops[cc] = r
+                if r.spectrum.sndr_db >= lim:
+                    val = v
+                    break
+            out["supply"][c.label] = val
+    if "comp_offset" in want:
+        for c in want["comp_offset"]:
+            o = done[("mc", c)]
+            out["comp_offset"][c.label] = 1e3 * (abs(float(np.mean(o))) + 3 * float(np.std(o, ddof=1)))
+            if log is not None:
+                log.setdefault("mc", {})[c.label] = o
+    if log is not None:
+        log["trims"] = trims
+        log["loops"] = loops
+        log["netlist"] = nl
+    return out

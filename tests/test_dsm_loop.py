@@ -1,0 +1,106 @@
+"""Transistor-level modulator loop: spec rows at tt/ss/ff, behavioural agreement, planted
+faults, comparator mismatch Monte Carlo.
+
+CI form: 4096-cycle records at 0.6 V (tt, ss, ff) + the Ci1-halved fault (4096) + the
+shorted-integrator fault (2048).  The 0.8 V / 0.55 V rows and the full corner set are
+marked slow (make test-all, or make check BLOCK=dsm).
+"""
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from blocks.dsm import behav, check, circuit, faults
+from somni import spec
+from somni.sim import Cond
+
+ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
+LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr")
+
+
+def at_06(r):
+    """The row at its own corners, 0.6 V only (CI short form; limits unchanged)."""
+    return replace(r, supplies=tuple(v for v in r.supplies if v == 0.6) or r.supplies)
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return circuit.netlist()
+
+
+@pytest.fixture(scope="module")
+def nominal(netlist):
+    rows = [at_06(ROWS[i]) for i in LOOP_IDS] + [ROWS["comp_offset"]]
+    log = {}
+    got = check.measure(rows, netlist=netlist, log=log)
+    return rows, got, log
+
+
+def _fails(row, got):
+    vals = [got[row.id].get(c.label, float("nan")) for c in row.conds()]
+    return not row.passes(row.worst(vals))
+
+
+def test_loop_rows_meet_spec(nominal):
+    rows, got, _ = nominal
+    bad = []
+    for r in rows:
+        for c in r.conds():
+            v = got[r.id].get(c.label, float("nan"))
+            if not r.passes(v):
+                bad.append(f"{r.id} {c.label}: {v:.4g} vs {r.limit_text()}")
+    assert not bad, bad
+
+
+def test_record_is_long_enough(nominal):
+    _, _, log = nominal
+    tt = next(r for c, r in log["loops"].items() if c.corner == "tt")
+    assert tt.n >= 4096 and tt.bits.size == tt.n
+
+
+def test_behavioural_agrees(nominal, netlist):
+    """2^16-sample behavioural loop with the netlist's caps and the measured inverter gain
+    agrees with the transistor-level SNDR at tt within behav.MARGIN_DB."""
+    _, got, log = nominal
+    c = Cond("tt", 27.0, 0.6)
+    gain = min(log["trims"][c].gain_db.values())
+    res = behav.compare(netlist, got["sndr"][c.label], gain_db=gain)
+    assert res["agree"], res
+
+
+def test_comparator_mc_reproducible(nominal, netlist):
+    """Fixed seed: the Monte Carlo offsets are the same numbers on a re-run."""
+    from blocks.dsm import bench
+    _, _, log = nominal
+    lab, first = next(iter(log["mc"].items()))
+    again = bench.comparator_offset(netlist, Cond("tt_mm", 27.0, 0.6), seed=check.SEED, count=check.MC_COUNT)
+    assert lab == Cond("tt_mm", 27.0, 0.6).label
+    assert np.allclose(again, first)
+
+
+def test_fault_ci1_halved_drops_sndr(nominal, netlist):
+    """Ci1 halved: SNDR at tt drops below nominal and the dsm check fails."""
+    _, got0, _ = nominal
+    rows = [at_06(ROWS["sndr"]), at_06(ROWS["int_swing"])]
+    rows = [replace(r, corners=("tt",)) for r in rows]
+    got = check.measure(rows, netlist=faults.ci1_halved(netlist))
+    lab = Cond("tt", 27.0, 0.6).label
+    assert got["sndr"][lab] < got0["sndr"][lab] - 3.0, (got["sndr"][lab], got0["sndr"][lab])
+    assert _fails(rows[0], got) or _fails(rows[1], got)
+
+
+def test_fault_x1_shorted(netlist):
+    """Integrator 1's output shorted to its virtual ground: no integration, SNDR fails."""
+    row = replace(at_06(ROWS["sndr"]), corners=("tt",))
+    got = check.measure([row], netlist=faults.x1_shorted(netlist), n=2048)
+    assert _fails(row, got), got
+
+
+@pytest.mark.slow
+def test_all_rows_full():
+    """Every dsm row at every condition of the table (with --full corners: make dsm-full)."""
+    rows = list(ROWS.values())
+    got = check.measure(rows)
+    bad = [f"{r.id} {c.label}: {got[r.id].get(c.label)}" for r in rows for c in r.conds()
+           if not r.passes(got[r.id].get(c.label, float("nan")))]
+    assert not bad, bad
