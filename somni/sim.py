@@ -88,7 +88,10 @@ def jobs() -> int:
         if n < 1:
             raise SpecError(f"environment: SOMNI_JOBS={n} must be >= 1")
         return n
-    return os.cpu_count() or 2
+    try:
+        return max(1, len(os.sched_getaffinity(0)))   # the cores this process may use (CI may pin 2)
+    except AttributeError:
+        return os.cpu_count() or 2
 
 
 # ngspice's default GMIN (1e-12 S) across every junction swamps picoamp currents: it made the
