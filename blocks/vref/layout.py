@@ -136,7 +136,7 @@ def ml_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dic
     """Two rows of 4 ML copies (nf_l fingers each), tap-less (body from the dnw p-well ring)."""
     per_row = ts.nl // 2
     row = mos(ly, "nfet_01v8_lvt", ts.wl / ts.nf_l, ts.ll, nf=ts.nf_l, m=per_row, tap=False,
-              dummies=dummies, name="vref_ml_row")
+              dummies=dummies, dummy_tie=True, name="vref_ml_row")
     cell = ly.create_cell("vref_ml")
     dr = Drawer(ly, cell)
     g, s, dd = row.pins["G"][1], row.pins["S"][1], row.pins["D"][1]
@@ -187,7 +187,8 @@ def mh_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dic
     net_of = {"A": "VREF", "B": "VREF", "C": "VREF", "D": "VREF", "S0": "D0", "S1": "D1", "S2": "D2"}
     # left buses (met2, vertical): VREF nearest the array, then D0, D1, D2
     L = ts.lh
-    gx0 = _bbox(ly, unit.cell, "poly")     # poly of the unit (finger + strap)
+    upoly = _bbox(ly, unit.cell, "poly")   # poly of the unit (finger + strap)
+    ustrap_y0 = upoly.y1 - r("licon.1") - 2 * r("licon.8a")
     finger_x0 = udiff.x0 + (udiff.w - round(L * NM)) // 2
     dummy_left = finger_x0 - P
     bus_x = {"VREF": dummy_left - 700, "D0": dummy_left - 1400, "D1": dummy_left - 2100, "D2": dummy_left - 2800}
@@ -237,9 +238,11 @@ def mh_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dic
             dr.rect("met3", Box(bus_x[n] - 200, y0 + ty - tw // 2, right_of[n] + 200, y0 + ty + tw // 2))
             _via2(dr, bus_x[n], y0 + ty)
             span(n, y0 + ty)
-        if dummies:                     # floating poly, same L, at the island pitch beyond each row end
-            for x in (finger_x0 - P, xr + finger_x0 + P):
-                dr.rect("poly", Box(x, y0 - r("poly.8"), x + round(L * NM), y0 + udiff.y1 + r("poly.8")))
+        if dummies:     # dummy poly, same L, at the island pitch beyond each row end, joined to the
+            for x, xs in ((finger_x0 - P, 0), (xr + finger_x0 + P, xr)):    # end island's gate strap
+                dr.rect("poly", Box(x, y0 - r("poly.8"), x + round(L * NM), y0 + upoly.y1))
+                dr.rect("poly", Box(min(x, xs + finger_x0), y0 + ustrap_y0, max(x + round(L * NM), xs + finger_x0 + 10),
+                                    y0 + upoly.y1))
     # ---- trim switches below the grid: MW_k drain VREF, gate T_k, source D_k
     sdiff = _bbox(ly, sw.cell, "diff")
     stap = _bbox(ly, sw.cell, "tap")
@@ -426,12 +429,58 @@ def area_um2(built: Built) -> tuple[float, float, float]:
     return b.width(), b.height(), b.width() * b.height()
 
 
+# ----------------------------------------------------------------------------- deep-n-well junctions
+def dnw_junctions(gds: Path) -> dict:
+    """Area (um2) and perimeter (um) of the deep n-well, from the GDS."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    t = ly.top_cell()
+    reg = kdb.Region(t.begin_shapes_rec(ly.layer(*LAYERS["dnwell"]))).merged()
+    return {"area": reg.area() / 1e6, "perim": reg.perimeter() / 1e3}
+
+
+def dnw_wrapper(netlist: Path, gds: Path, tie: str, out: Path):
+    """A bench block = the extracted netlist plus the deep-n-well junction Magic does not extract
+    (kit models sky130_fd_pr__model__parasitic__diode_ps2dn / _pw2dn, area and perimeter of the
+    drawn dnwell): tie VREF -> psub/DNW diode from VSS to VREF; tie VDD -> p-well/DNW diode from
+    VREF (p-well) to VDD.  Returns a bench.Block."""
+    from . import bench as bb
+    j = dnw_junctions(gds)
+    # (a 0 V probe in series: without it ngspice's op converged to a false VREF = 0 with the pw2dn line)
+    if tie == "VREF":
+        dline = (f"VDNW VREF dnw 0\n"
+                 f"XDNW VSS dnw sky130_fd_pr__model__parasitic__diode_ps2dn area={j['area']:.4g} perim={j['perim']:.4g}")
+    else:
+        dline = (f"VDNW VREF pw 0\n"
+                 f"XDNW pw VDD sky130_fd_pr__model__parasitic__diode_pw2dn area={j['area']:.4g} perim={j['perim']:.4g}")
+    pins = " ".join(d.PINS)
+    out.write_text(f".include {netlist}\n.subckt vref_dnw {pins}\nXB {pins} {d.SUBCKT}\n{dline}\n.ends\n")
+    return bb.Block(out, "vref_dnw", d.PINS)
+
+
+def save_png(gds: Path, png: Path, width: int = 900, height: int = 600) -> Path:
+    """Datasheet picture of the layout (kit layer colours)."""
+    import os
+    import klayout.lay as lay
+    lv = lay.LayoutView()
+    lv.load_layout(str(gds), True)
+    lv.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    lv.max_hier()
+    lv.set_config("background-color", "#ffffff")
+    lv.set_config("grid-visible", "false")
+    lv.zoom_fit()
+    lv.save_image(str(png), width, height)
+    return png
+
+
 if __name__ == "__main__":
     import sys
     from somni import BUILD
     bt = build(BUILD / "vref" / "layout")
     w, h, a = area_um2(bt)
-    print(f"{bt.gds}: {w:.2f} x {h:.2f} um = {a:.0f} um2")
+    print(f"{bt.gds}: {w:.2f} x {h:.2f} um = {a:.0f} um2; dnwell {dnw_junctions(bt.gds)}")
+    if "--png" in sys.argv:
+        print(save_png(bt.gds, Path(__file__).resolve().parent / "layout.png"))
     for row in reversed(mh_map()):
         print(" ".join(f"{c:>2}" for c in row))
     sys.exit(0)

@@ -56,12 +56,15 @@ def _unique(layout: kdb.Layout, base: str) -> str:
 
 
 def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int = 1,
-        dummies: bool = False, tap: bool = True, name: str | None = None) -> Prim:
+        dummies: bool = False, tap: bool = True, name: str | None = None,
+        dummy_tie: bool = False) -> Prim:
     """Multi-finger MOSFET.
 
     kind: nfet_01v8 | nfet_01v8_lvt | pfet_01v8_lvt.  w, l in um (w per finger).
     nf*m fingers share source/drain diffusion; even S/D columns are source, odd drain.
     dummies: a floating dummy poly line at each end of the row (same L).
+    dummy_tie: join the dummy lines to the gate strap (they then sit at the gate potential,
+    not a floating node a DC simulation of the extracted netlist cannot solve).
     tap: draw a body tap strap (p-tap for nMOS, n-tap in the n-well for pMOS) with pin B;
     without it the body is left to the enclosing cell (B is still a subckt pin).
     """
@@ -192,7 +195,11 @@ def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int =
     if dummies:
         dy1 = strap_y0 - r("poly.2")
         for x in (diff.x0 - r("poly.4") - L, diff.x1 + r("poly.4")):
-            bb.append(d.rect("poly", Box(x, -r("poly.8"), x + L, dy1)))
+            if dummy_tie:   # dummy joined to the gate strap: no floating poly node
+                bb.append(d.rect("poly", Box(x, -r("poly.8"), x + L, strap_y1)))
+                d.rect("poly", Box(min(x, strap.x0), strap_y0, max(x + L, strap.x1), strap_y1))
+            else:
+                bb.append(d.rect("poly", Box(x, -r("poly.8"), x + L, dy1)))
 
     d.pin("met1", gm1, "G")
     pins["G"] = ("met1", gm1)
@@ -212,7 +219,7 @@ def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int =
     lines.append(".ends")
     bbox = Box(min(b.x0 for b in bb), min(b.y0 for b in bb), max(b.x1 for b in bb), max(b.y1 for b in bb))
     return Prim(cell, name, pins, "\n".join(lines) + "\n", bbox,
-                dict(kind=kind, w=w, l=l, nf=nf, m=m, dummies=dummies, tap=tap))
+                dict(kind=kind, w=w, l=l, nf=nf, m=m, dummies=dummies, tap=tap, dummy_tie=dummy_tie))
 
 
 # --------------------------------------------------------------------------- MiM

@@ -1,0 +1,181 @@
+"""vref layout (issue 5, item 7): guard ring and dummies present in the GDS (and the check rejects
+layouts built without them), DRC/LVS clean, extracted netlist re-simulated at tt.
+
+The layout check works on the GDS alone:
+  * guard ring: every transistor gate (poly over diff) lies in the hole of a closed tap ring;
+  * dummies: every matched row (>= 4 gates of one length side by side) has, beyond its first and
+    last gate, a poly line of the same length running over the full gate height and over no diff.
+"""
+from __future__ import annotations
+
+import shutil
+from collections import defaultdict
+
+import klayout.db as kdb
+import numpy as np
+import pytest
+
+from blocks.vref import bench as b
+from blocks.vref import design as d
+from blocks.vref import layout as vl
+from somni import BUILD
+from somni.layout.rules import LAYERS
+from somni.sim import Cond
+
+OUT = BUILD / "tests" / "vref_layout"
+
+
+def _regions(gds):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    reg = {n: kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS[n]))).merged()
+           for n in ("tap", "diff", "poly", "licon1")}
+    return reg, top.dbbox()
+
+
+def gates_outside_rings(reg) -> int:
+    """Gates not inside the hole of a closed, contacted tap ring."""
+    holes = kdb.Region()
+    for poly in reg["tap"].each():
+        if poly.holes() and not (kdb.Region(poly) & reg["licon1"]).is_empty():
+            for h in range(poly.holes()):
+                holes.insert(kdb.Polygon(list(poly.each_point_hole(h))))
+    gates = (reg["poly"] & reg["diff"]).merged()
+    return gates.count() - gates.inside(holes).count()
+
+
+def rows_without_dummies(reg, min_gates: int = 4) -> list[str]:
+    """Matched rows (>= min_gates gates of one L at one height) lacking an end dummy on either side."""
+    gates = (reg["poly"] & reg["diff"]).merged()
+    rows = defaultdict(list)
+    for g in gates.each():
+        bb = g.bbox()
+        rows[(bb.bottom, bb.top, bb.width())].append(bb)
+    free_poly = reg["poly"] - reg["diff"]
+    bad = []
+    for (y0, y1, w), gs in rows.items():
+        if len(gs) < min_gates:
+            continue
+        gs.sort(key=lambda bb: bb.left)
+        pitch = min(b2.left - b1.left for b1, b2 in zip(gs, gs[1:]))
+        for side, edge in (("left", gs[0].left), ("right", gs[-1].right)):
+            win = (kdb.Box(edge - pitch - w, y0, edge, y1) if side == "left"
+                   else kdb.Box(edge, y0, edge + pitch + w, y1))
+            strip = (free_poly & kdb.Region(win)).merged()
+            ok = any(p.bbox().height() == y1 - y0 and p.bbox().width() >= w
+                     and p.area() == p.bbox().area() for p in strip.each())
+            if not ok:
+                bad.append(f"row y={y0 / 1000:.2f} L={w / 1000:g}: no {side} dummy")
+    return bad
+
+
+@pytest.fixture(scope="module")
+def variants():
+    out = {}
+    for tag, kw in (("full", {}), ("noring", {"guard": False}), ("nodummy", {"dummies": False})):
+        built = vl.build(OUT / tag, **kw)
+        out[tag] = _regions(built.gds)
+    yield out
+    shutil.rmtree(OUT, ignore_errors=True)
+
+
+def test_guard_ring_and_dummies_present(variants):
+    reg, bbox = variants["full"]
+    assert gates_outside_rings(reg) == 0
+    assert rows_without_dummies(reg) == []
+    # matched rows found: 2 ML rows + 5 MH/segment rows
+    gates = (reg["poly"] & reg["diff"]).merged()
+    per = defaultdict(int)
+    for g in gates.each():
+        bb = g.bbox()
+        per[(bb.bottom, bb.top, bb.width())] += 1
+    assert sorted(n for n in per.values() if n >= 4) == [7] * 5 + [8] * 2
+    area = bbox.width() * bbox.height()
+    print(f"vref layout bbox {bbox.width():.2f} x {bbox.height():.2f} um = {area:.0f} um2")
+    assert area < 0.15e6 / 10          # well inside a tenth of the tile budget
+
+
+def test_check_rejects_layout_without_guard_ring(variants):
+    reg, _ = variants["noring"]
+    assert gates_outside_rings(reg) == 38           # the 35 MH/segment units and 3 switches
+
+
+def test_check_rejects_layout_without_dummies(variants):
+    reg, _ = variants["nodummy"]
+    assert len(rows_without_dummies(reg)) == 2 * 7  # both ends of all seven matched rows
+
+
+def test_replicas_common_centroid():
+    grid = vl.mh_map()
+    for lab in "ABCD":
+        pts = np.array([(x, y) for y, row in enumerate(grid) for x, c in enumerate(row) if c == lab])
+        assert len(pts) == 7
+        assert np.allclose(pts.mean(axis=0), [(vl.GRID_COLS - 1) / 2, (vl.GRID_ROWS - 1) / 2])
+    for a, b_ in zip(vl.ML_MAP[0], vl.ML_MAP[1][::-1]):
+        assert a == b_
+
+
+def _resim(tag):
+    """tt/27 C/0.6 V: VREF at all codes, then the trimmed code's figures; schematic vs extracted.
+    The C-only extraction is used: at picoamps the wiring resistance is irrelevant (all 8 codes of the
+    RC netlist were within 0.09 mV of the C netlist) and the RC netlist simulates 3x slower."""
+    cond = Cond("tt", 27.0, 0.6)
+    out = {}
+    for src, blk in (("sch", b.schematic_block()), ("pex", b.pex_block("c"))):
+        v = b.codes(cond, blk, tag=f"_{tag}_{src}")
+        code = d.trim_search(v)[0]
+        out[src] = (v, code, b.at_code(cond, blk, code, tag=f"_{tag}_{src}"))
+    return out
+
+
+@pytest.fixture(scope="module")
+def signoff():
+    """DRC (both decks), LVS (pins, sizes, no property errors) and PEX through the flow CLI."""
+    import subprocess
+    import sys
+    res = {}
+    for step in ("drc", "lvs", "pex"):
+        r = subprocess.run([sys.executable, "-m", "somni.flow", step, "--block", "vref"],
+                           capture_output=True, text=True)
+        res[step] = (r.returncode, r.stdout + r.stderr)
+    return res
+
+
+def test_drc_lvs_pex_clean(signoff):
+    for step, (rc, out) in signoff.items():
+        assert rc == 0 and f"{step} vref: PASS" in out, out
+    assert "klayout=0 magic=0" in signoff["drc"][1]
+    assert "property_errors=0 pin_errors=0" in signoff["lvs"][1]
+
+
+@pytest.fixture(scope="module")
+def resim(signoff):
+    assert signoff["pex"][0] == 0, signoff["pex"][1]
+    return _resim("lt")
+
+
+def test_pex_resim_tt(resim):
+    (vs, cs, ms), (vp, cp, mp) = resim["sch"], resim["pex"]
+    print(f"pex vs schematic at tt: codes {cp}/{cs}, VREF {1e3 * mp['vref']:.2f}/{1e3 * ms['vref']:.2f} mV, "
+          f"TC {mp['tc']:.1f}/{ms['tc']:.1f} ppm/C, I {1e12 * mp['iref']:.2f}/{1e12 * ms['iref']:.2f} pA, "
+          f"LS {mp['ls']:.2f}/{ms['ls']:.2f} %/V")
+    assert np.max(np.abs(vp - vs)) < 1.0e-3          # VREF at every code within 1 mV of the schematic
+    assert abs(mp["iref"] / ms["iref"] - 1) < 0.05
+    assert abs(mp["ls"] - ms["ls"]) < 0.3
+    from somni.spec import load
+    lim = {r_.id: r_.limit for r_ in load() if r_.block == "vref"}
+    assert mp["ls"] <= lim["line_sens"] and mp["iref"] * 1e9 <= lim["iref"]
+    assert lim["vref_value"][0] <= 1e3 * vp[4] <= lim["vref_value"][1]
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "Magic assigns the VSS node's p+ substrate-tap area (86 um2) to the only p-type terminal on VSS, "
+    "the compensator MC's source (drawn 5.7 um2): the extracted MC leaks 15x too much and VREF falls "
+    "13 mV by 120 C (TC 1227 ppm/C; with the drawn area 31.6 ppm/C). Needs a fix in the extraction "
+    "post-processing (somni/flow/pex.py), not in the layout."))
+def test_pex_resim_tc_tt(resim):
+    (_, _, ms), (_, _, mp) = resim["sch"], resim["pex"]
+    from somni.spec import load
+    lim = {r_.id: r_.limit for r_ in load() if r_.block == "vref"}
+    assert mp["tc"] <= lim["tc_trim"] and abs(mp["tc"] - ms["tc"]) < 30.0

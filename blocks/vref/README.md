@@ -59,3 +59,49 @@ Switches (`design.switch_effect`, 4-unit segment): off error -0.07..-0.31 mV, on
 Layout (`layout.py`), DRC/LVS/PEX and the guard-ring/dummy layout check were not started; the
 deep-n-well choice was not implemented. `source="pex"` in `check.py` expects
 `build/vref/layout/pex_rc/vref.pex_rc.spice` and is therefore untested.
+
+## Layout (issue 5, item 7: `layout.py`, `layout.png`, `tests/test_vref_layout.py`)
+`python -m blocks.vref.layout [--png]` writes `build/vref/layout/vref.gds`; `make drc|lvs|pex BLOCK=vref`.
+Bounding box **87.41 x 57.14 um = 4995 um2** (3.3 % of the 0.15 mm2 tile budget); deep n-well 2222 um2.
+- **ML** (top): two rows of four nf = 2 copies (W 10 um/finger, L 8), replicas A B C D / D C B A (every
+  replica's centroid at the array centre), a dummy poly line (L = 8) at each row end joined to the gate
+  strap (`mos(..., dummy_tie=True)`: a floating poly node made the extracted netlist singular in DC), in
+  `dnw_pwell`: p-tap ring = p-well = body = VREF; n-tap ring (n-well + deep n-well) **tied to VREF** as
+  intended here (p-well/DNW junction at zero bias, DNW never below the p-well). `build(dnw_tie="VDD")`
+  ties it to VDD instead; that variant is also DRC/LVS clean.
+- **MH + trim segments**: 35 single-finger islands (1.12/2) on a 5 x 7 grid (`mh_map()`): seg1 at the centre,
+  seg2 and seg4 on point-symmetric pairs, each MH replica (7 units) = two point-symmetric pairs + one
+  zero-sum triple, so all seven groups share the grid centre as centroid (asserted). Dummy poly (L = 2) at
+  both ends of every row, on the island pitch, tied to the end gate. The three switches (1/1) below the
+  grid; all inside a p-tap guard ring (VSS). Drains of the segments run on met3 tracks to met2 buses.
+- **MC** (pfet_01v8_lvt 20/0.35, one finger as in the schematic so its junction area matches) in an n-tap
+  ring = its body (VREF).
+- Ports VDD, VREF, T0-T2 on met2, VSS on met1 (pin purpose + text).
+- Primitive changes (compatible, `tests/test_layout_*.py` 16 passed): `mos(dummy_tie=False)` new option;
+  `_tap_ring` keeps the end mcons of the horizontal sides m1.5 from the corner (rings of some lengths
+  had a met1.5 error; rings that were clean are unchanged, `cut_array` centres).
+
+Sign-off (this machine, shared load): DRC klayout 0 / magic 0 (6-15 s); LVS "Circuits match uniquely",
+0 property errors, 0 pin errors against `design.trim_netlist()` (1-3 s; netgen merges the 16 ML fingers /
+8 m-copies by W); PEX c + rc 3-7 s (rc: 18034 R, 8529 C).
+
+Re-simulation at tt (27 C, 0.6 V), `pex_c` netlist vs schematic (`tests/test_vref_layout.py`):
+VREF 93.22 / 93.33 mV at the trimmed code 3 (every code within 0.11 mV), current 15.62 / 15.62 pA,
+LS 5.69 / 5.67 %/V, **TC 1227 / 19.8 ppm/C: FAILS**. Cause: Magic gives the node's leftover p+ area
+(the 86 um2 of p-substrate taps on VSS) to the only p-type terminal on VSS, MC's source (`as=86.05` vs
+5.7 drawn), so the extracted compensator leaks 15x too much. With MC's drawn area restored in the
+netlist: TC 31.6 ppm/C tt, 153.7 ppm/C ss (schematic 190.8). This needs a fix in the extraction
+post-processing (`somni/flow/pex.py`); the test carries it as a strict xfail.
+`python -m somni check --block vref --source pex` (RC netlist) did **not** complete: an at_code deck hit
+ngspice's 600 s timeout (RC simulates ~3x slower than C; all 8 codes agree with C within 0.09 mV).
+
+**Deep-n-well junction (not extracted by Magic).** Kit models `..._diode_ps2dn` / `_pw2dn` with the drawn
+DNW (2222 um2, 224.5 um), added to the corrected pex_c netlist (`layout.dnw_wrapper`):
+| tt, trimmed | VREF 0 C | VREF 120 C | TC (ppm/C) |
+|---|---|---|---|
+| no DNW diode | 93.15 | 93.02 | 31.6 |
+| DNW tied to VREF (DNW/psub leaks VREF -> VSS, 8.3 nA at 120 C) | 93.12 | 7.06 | 10806 |
+| DNW tied to VDD (p-well/DNW leaks VDD -> VREF, 0.9 nA at 120 C) | 92.12 | 116.75 | 2129 |
+At ss: 12102 (VREF tie), 3100 (VDD tie). With either tie the isolated p-well's junction leakage (nA at
+120 C against a 15 pA reference) ruins the high-temperature end if the kit's diode model holds: ML with
+body = VREF in a deep n-well is a design question for the sizing owner, not fixable in the layout.
