@@ -56,9 +56,9 @@ Switches (`design.switch_effect`, 4-unit segment): off error -0.07..-0.31 mV, on
 (largest at ss 0 C), voltage across an on switch <= 0.07 mV: under half an LSB everywhere.
 
 ## Not done
-Layout (`layout.py`), DRC/LVS/PEX and the guard-ring/dummy layout check were not started; the
-deep-n-well choice was not implemented. `source="pex"` in `check.py` expects
-`build/vref/layout/pex_rc/vref.pex_rc.spice` and is therefore untested.
+Layout, DRC/LVS/PEX and the guard-ring/dummy check: see "Layout" below. Open: the pex re-simulation
+TC (Magic tap-area lumping onto MC) and `check --source pex` on the RC netlist (ngspice timeout), and the
+deep-n-well junction leakage question.
 
 ## Layout (issue 5, item 7: `layout.py`, `layout.png`, `tests/test_vref_layout.py`)
 `python -m blocks.vref.layout [--png]` writes `build/vref/layout/vref.gds`; `make drc|lvs|pex BLOCK=vref`.
