@@ -76,14 +76,42 @@ MEASURES = {
 }
 
 
+# rows measured per cell and reduced over the cell set (one flat job list: no nested thread pools)
+PER_CELL = {
+    "cells_rf_tt": (lambda cell, c, s, o: 100 * _mismatch_one(cell, c, s, o), max),
+    "cells_rf_corners": (lambda cell, c, s, o: 100 * _mismatch_one(cell, c, s, o), max),
+    "cells_func": (lambda cell, c, s, o: _func_one(cell, c, s, o), min),
+}
+
+
+def _mismatch_one(cell, cond, source, override):
+    if TOPOS[netlists.topo_of(cell)].seq:
+        return abs(float(clkq(cond, source, override).mismatch[0]))
+    return abs(float(fo4(cell, cond, source, override).mismatch[0]))
+
+
+def _func_one(cell, cond, source, override):
+    inv = _text(INV, source, override) if cell != INV else ""
+    return 100 * functional(netlists.topo_of(cell), cell, _text(cell, source, override), inv, INV, cond).margin
+
+
 def measure(rows, source: str = "schematic", full: bool = False, override: dict | None = None):
     jobs = []
+    cells = netlists.cell_names()
     for r in rows:
         if r.id not in MEASURES:
             raise KeyError(f"blocks/cells/check.py: no measurement for row '{r.id}'")
-        jobs += [(r.id, c) for c in r.conds(full)]
-    vals = parallel(lambda j: MEASURES[j[0]](j[1], source, override), jobs)
-    out: dict = {}
-    for (rid, c), v in zip(jobs, vals):
-        out.setdefault(rid, {})[c.label] = v
-    return out
+        for c in r.conds(full):
+            jobs += [(r.id, c, cell) for cell in cells] if r.id in PER_CELL else [(r.id, c, None)]
+
+    def one(j):
+        rid, c, cell = j
+        if cell is None:
+            return MEASURES[rid](c, source, override)
+        return PER_CELL[rid][0](cell, c, source, override)
+    vals = parallel(one, jobs)
+    acc: dict = {}
+    for (rid, c, cell), v in zip(jobs, vals):
+        acc.setdefault(rid, {}).setdefault(c.label, []).append(v)
+    return {rid: {lab: (PER_CELL[rid][1](vs) if rid in PER_CELL else vs[0]) for lab, vs in d.items()}
+            for rid, d in acc.items()}
