@@ -53,9 +53,10 @@ def trim_search(netlist: Path, cond: Cond, tag: str = "") -> Trim:
             lines.append(f"Vb{k}_{kk} b{k}_{kk} 0 {'{vdd}' if k >> kk & 1 else 0}")
         for i in (1, 2):
             lines.append(f"xI{i}c{k} in o{i}_{k} b{k}_0 b{k}_1 b{k}_2 vdd 0 dsm_int{i}inv")
-    step = 0.25e-3
+    step, half = 0.5e-3, 0.09      # the trim range is about +-36 mV around mid-rail
     vecs = " ".join(f"v(o{i}_{k})" for i in (1, 2) for k in range(8))
-    ctl = f"dc Vin {0.1 * cond.vdd:.4f} {0.9 * cond.vdd:.4f} {step}\nwrdata trim.txt {vecs}"
+    ctl = (f"set num_threads=1\ndc Vin {cond.vdd / 2 - half:.4f} {cond.vdd / 2 + half:.4f} {step}\n"
+           f"wrdata trim.txt {vecs}")
     res = run("trim", "\n".join(lines), ctl, cond, block=BLOCK, includes=[netlist], tag=tag)
     t = res.table("trim.txt")
     vin = t["v-sweep"] if "v-sweep" in t else t[next(iter(t))]
@@ -65,7 +66,11 @@ def trim_search(netlist: Path, cond: Cond, tag: str = "") -> Trim:
         for k in range(8):
             vo = t[f"v(o{i}_{k})"]
             d = vo - vin
-            j = int(np.where(np.diff(np.sign(d)) != 0)[0][0])
+            cross = np.where(np.diff(np.sign(d)) != 0)[0]
+            if not cross.size:      # trip outside the window: report the window edge it lies beyond
+                tr.append(float(vin[0] if d[0] < 0 else vin[-1]))
+                continue
+            j = int(cross[0])
             tr.append(float(vin[j] - d[j] * (vin[j + 1] - vin[j]) / (d[j + 1] - d[j])))
         best = int(np.argmin([abs(x - cond.vdd / 2) for x in tr]))
         vo = t[f"v(o{i}_{best})"]
@@ -197,7 +202,7 @@ def comparator_offset(netlist: Path, cond: Cond, seed: int = 1, count: int = 10,
     The bit for cycle k is latched at the end of p1 (t = kT + T/2); the first cycle whose bit
     is 1 gives the threshold: offset = ramp(t_k) - 0, resolution 2*span/n."""
     net, slope = comparator_net(n, span)
-    ctl = (f"tran {T / 8:g} {(n + HOLD) * T:g} 0 {T / 20:g}\n"
+    ctl = (f"set num_threads=1\ntran {T / 8:g} {(n + HOLD) * T:g} 0 {T / 20:g}\n"
            f"meas tran tflip when v(q)={cond.vdd / 2:g} rise=1 td={(HOLD - 0.5) * T:g}")
     res = monte_carlo("comp_offset", net, ctl, cond, seed=seed, count=count, block=BLOCK, includes=[netlist])
     tf = mc_values(res, "tflip")
@@ -208,7 +213,7 @@ def comparator_offset(netlist: Path, cond: Cond, seed: int = 1, count: int = 10,
 
 def comparator_offset_nominal(netlist: Path, cond: Cond, n: int = 32, span: float = 0.008) -> float:
     net, slope = comparator_net(n, span)
-    ctl = (f"tran {T / 8:g} {(n + HOLD) * T:g} 0 {T / 20:g}\n"
+    ctl = (f"set num_threads=1\ntran {T / 8:g} {(n + HOLD) * T:g} 0 {T / 20:g}\n"
            f"meas tran tflip when v(q)={cond.vdd / 2:g} rise=1 td={(HOLD - 0.5) * T:g}")
     r = run("comp_nom", net, ctl, cond, block=BLOCK, includes=[netlist])
     tf = r.value("tflip")
