@@ -23,6 +23,11 @@ def test_table_limits_equal_hand_analysis_limits():
         assert rows[rid].revised == (rid in hand.REVISIONS), rid
 
 
+def test_only_the_analysed_rows_are_revised():
+    revised = {r.id for r in spec.load() if r.revised}
+    assert revised == set(hand.REVISIONS)
+
+
 def test_brief_figures_are_verbatim():
     brief = (ROOT.parent / "shared" / "BRIEF.md")
     if not brief.exists():
