@@ -49,19 +49,32 @@ def from_file(path: Path) -> Block:
     raise ValueError(f"{path}: no .subckt {d.SUBCKT}")
 
 
-def schematic_block() -> Block:
+def with_dnw(blk: Block, tie: str | None = None, tag: str = "") -> Block:
+    """The block plus its deep-n-well junction diodes (design.bench_subckt): Magic does not extract
+    the p-well/DNW and DNW/substrate junctions and the LVS reference leaves them out, so every bench
+    adds them, with the area/perimeter layout.ml_dnw draws for design.DESIGN."""
+    out = blk.path.with_name(blk.path.stem + f"_dnw{tag}.spice")
+    out.write_text(d.bench_subckt(str(blk.path), blk.name, "vref_dnw", tie=tie,
+                                  inner_pins=[p.upper() for p in blk.pins]) + "\n")
+    return Block(out, "vref_dnw", d.PINS)
+
+
+def schematic_block(dnw: bool = True) -> Block:
     from .schematic import netlist
-    return from_file(netlist())
+    blk = from_file(netlist())
+    return with_dnw(blk) if dnw else blk
 
 
-def pex_block(mode: str = "rc") -> Block:
-    """The extracted netlist written by `python -m somni.flow pex --block vref` (run it if absent)."""
+def pex_block(mode: str = "c", dnw: bool = True) -> Block:
+    """The extracted netlist written by `python -m somni.flow pex --block vref` (run it if absent),
+    plus the DNW junctions.  Default C-only: see README (RC agrees within 0.1 mV per code)."""
     path = BUILD / BLOCK / "layout" / f"pex_{mode}" / f"{d.SUBCKT}.pex_{mode}.spice"
     if not path.exists():
         import subprocess
         import sys
-        subprocess.run([sys.executable, "-m", "somni.flow", "pex", "--block", BLOCK], check=True)
-    return from_file(path)
+        subprocess.run([sys.executable, "-m", "somni.flow", "pex", "--block", BLOCK, "--mode", mode], check=True)
+    blk = from_file(path)
+    return with_dnw(blk) if dnw else blk
 
 
 def _code_ops(vdd: float) -> str:

@@ -12,6 +12,8 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
 
 import numpy as np
 
@@ -157,19 +159,19 @@ SUBCKT = "vref"
 
 @dataclass(frozen=True)
 class TrimSizing:
-    wl: float = 20.0          # ML unit (um, total over nf_l fingers)
-    ll: float = 8.0           # L = 8 not 20: junction leakage of the drain (VDD -> VREF) is per W, channel
-    nl: int = 8               #   current per W/L; at L = 20 the junction ruins TC above 90 C (design notes)
-    nf_l: int = 2             # ML fingers (two fingers share one drain: half the VDD-to-VREF junction)
-    wu: float = 1.12          # MH unit width (um); corner scan with wc (W >= 1.05: narrow-W bins shift Vth)
-    lh: float = 2.0
+    wl: float = 45.0          # ML unit (um, total over nf_l fingers)
+    ll: float = 0.75          # short ML: the DNW junctions (p-well area ~ W L) against the channel
+    nl: int = 8               #   current (~ W/L) scale as L^2; at L = 8 they were 54 % of I at 120 C
+    nf_l: int = 2             # ML fingers (two fingers share one drain)
+    wu: float = 6.89          # MH unit width (um); zero-TC search at tt (trim_zero_tc)
+    lh: float = 0.375         # short MH: its higher Vth lifts VREF back into 85..105 mV with the short ML
     nb: int = 28              # MH base copies (four replicas of seven)
-    lseg: float = 2.0         # trim segment length (= lh: segments are MH units; L = 3 or 4 costs 60+ ppm/C curvature)
+    lseg: float = 0.375       # trim segment length (= lh: segments are MH units)
     sw_w: float = 1.0         # switch nfet_01v8
     sw_l: float = 1.0
-    wc: float = 20.0          # junction-leakage compensator pfet_01v8_lvt (D=G=S=VSS, B=VREF); 0 = none
-    lc: float = 0.35
-    nf_c: int = 1
+    wc: float = 0.0           # junction-leakage compensator pfet_01v8_lvt (D=G=S=VSS, B=VREF); 0 = none
+    lc: float = 0.35          #   (dropped with the short ML: its n-well on VREF was itself an unmodelled
+    nf_c: int = 1             #   leak to the substrate, and Magic lumped the VSS tap area onto it)
 
     def units(self, code: int) -> float:
         """MH strength in MH units (W/L of one base copy) at a trim code."""
@@ -198,7 +200,7 @@ class TrimSizing:
 # Frozen design point (from trim_zero_tc() at tt; `python -m blocks.vref.design` re-derives it).
 DESIGN = TrimSizing()
 # The trim target: the silicon trim search aims every die at this VREF (mid-range of the tt codes).
-TARGET_V = 0.0928
+TARGET_V = 0.09525
 
 
 def devices(ts: TrimSizing = DESIGN) -> list[tuple]:
@@ -234,6 +236,78 @@ def trim_netlist(ts: TrimSizing = DESIGN, name: str = SUBCKT) -> str:
     return "\n".join(lines + [".ends"])
 
 
+# =============================================================================== deep-n-well junctions
+# ML's body (VREF) is an isolated p-well in a deep n-well.  Magic does not extract the p-well/DNW
+# and DNW/substrate junctions, so they are NOT in the LVS reference (trim_netlist) nor in the
+# extracted netlist; every bench adds them (bench_subckt) with the geometry the layout draws.
+PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+PS2DN = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+DNW_TIE = "VDD"
+
+
+DIODE_FILE = "sky130A/libs.tech/combined/continuous/models_diodes.spice"
+
+
+@lru_cache(maxsize=None)
+def dnw_models() -> str:
+    """The kit's pw2dn and ps2dn diode subckts, copied from the kit file unchanged except for the
+    series resistance: the kit writes rs = 900e-12 ohm, which with the area scaling is a ~1e-21 ohm
+    internal branch, numerically a short: ngspice's KCL at the anode then carries ~1e-5 A of round-off
+    (a bare diode's reverse current came out as +-6e-5 A quantised noise and the block found false
+    operating points, VREF = 0.527 V or 0 V).  rs = 0 removes the internal node; at picoamps the series
+    drop is nil.  Corner parameters (sw_*) still come from the loaded .lib section."""
+    import os
+    import re
+    text = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / DIODE_FILE).read_text()
+    out = []
+    for kit in (PW2DN, PS2DN):
+        m = re.search(rf"^\.subckt\s+{kit}\s+a c.*?^\.ends\s+{kit}\s*$", text, re.M | re.S)
+        if not m:
+            raise ValueError(f"{kit} not found in the kit's {DIODE_FILE}")
+        body, n = re.subn(r"^\+\s*rs\s*=\s*\{[^}]*\}", "+ rs = 0", m.group(0), flags=re.M)
+        if n != 1:
+            raise ValueError(f"{kit}: expected one rs line, found {n}")
+        out.append(body.replace(kit, kit + "_rs0"))
+    return "\n".join(out)
+
+
+@lru_cache(maxsize=None)
+def dnw_geometry(ts: TrimSizing = None) -> dict:
+    """Deep n-well area (um2) / perimeter (um) and isolated p-well area / perimeter of the ML well as
+    blocks/vref/layout.ml_dnw draws it for sizing ts (the same drawing code the layout uses)."""
+    from .layout import dnw_geometry_of
+    return dnw_geometry_of(ts if ts is not None else DESIGN)
+
+
+def dnw_diodes(ts: TrimSizing = None, tie: str = None, vdd: str = "VDD", vref: str = "VREF",
+               vss: str = "VSS", tag: str = "") -> str:
+    """The two DNW junctions as kit diode subckts (anode cathode).
+    tie VDD: p-well (VREF) / DNW (VDD) reverse biased -> leaks VDD -> VREF (pw2dn, p-well area);
+             DNW (VDD) / p-substrate (VSS) -> a supply load only (ps2dn, DNW area).
+    tie VREF: p-well/DNW at zero bias (no current); DNW (VREF) / p-substrate leaks VREF -> VSS (ps2dn)."""
+    ts = ts if ts is not None else DESIGN
+    tie = tie or DNW_TIE
+    g = dnw_geometry(ts)
+    dn = f"{PS2DN}_rs0 area={g['area']:.5g} perim={g['perim']:.5g}"
+    if tie == "VDD":
+        return (f"XDPW{tag} {vref} {vdd} {PW2DN}_rs0 area={g['pw_area']:.5g} perim={g['pw_perim']:.5g}\n"
+                f"XDSUB{tag} {vss} {vdd} {dn}")
+    if tie == "VREF":
+        return f"XDSUB{tag} {vss} {vref} {dn}"
+    raise ValueError("DNW tie is VDD or VREF")
+
+
+def bench_subckt(inner: str, inner_name: str = SUBCKT, name: str = "vref_dnw", ts: TrimSizing = None,
+                 tie: str = None, models: bool = True, inner_pins=None) -> str:
+    """Bench-level subckt: the block netlist (inner: file path to .include, or subckt text) plus the
+    DNW junction diodes.  Pins as PINS."""
+    pins = " ".join(PINS)
+    head = f".include {inner}" if "\n" not in inner else inner
+    head += f"\n{dnw_models()}" if models else ""
+    ipins = " ".join(inner_pins) if inner_pins else pins
+    return f"{head}\n.subckt {name} {pins}\nXB {ipins} {inner_name}\n{dnw_diodes(ts, tie)}\n.ends"
+
+
 def code_bits(code: int) -> list[int]:
     if not 0 <= code < CODES:
         raise ValueError(f"trim code {code} outside 0..{CODES - 1}")
@@ -255,7 +329,8 @@ def _bench_block(ts_list: list[TrimSizing], codes: list[int]) -> tuple[str, list
     """Bench text with one block instance per (sizing, code); bits tied to vdd or 0."""
     subs, inst, outs = [], [], []
     for i, (ts, code) in enumerate(zip(ts_list, codes)):
-        subs.append(trim_netlist(ts, f"vref_s{i}"))
+        subs.append(trim_netlist(ts, f"vref_c{i}"))
+        subs.append(bench_subckt(subs.pop(), f"vref_c{i}", f"vref_s{i}", ts, models=i == 0))
         bits = " ".join("vdd" if b else "0" for b in code_bits(code))
         inst.append(f"XB{i} vdd r{i} {bits} 0 vref_s{i}")
         outs.append(f"v(r{i})")

@@ -182,7 +182,7 @@ def mh_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dic
     utap = _bbox(ly, unit.cell, "tap")
     G, D, S, B = (unit.pins[k][1] for k in ("G", "D", "S", "B"))
     P = udiff.w + 400                     # island pitch (diff space 0.4 um)
-    H = 2800                              # row pitch
+    H = max(2800, (unit.bbox.h + 400 + 4) // 5 * 5)   # row pitch: unit (diff + tap strap + gate strap) + 0.4 um
     xr = (GRID_COLS - 1) * P              # x of the last island
     net_of = {"A": "VREF", "B": "VREF", "C": "VREF", "D": "VREF", "S0": "D0", "S1": "D1", "S2": "D2"}
     # left buses (met2, vertical): VREF nearest the array, then D0, D1, D2
@@ -273,7 +273,7 @@ def mh_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dic
     xs1 = sx[-1]
     dr.rect("met1", Box(sx[0] + sS.x0, ys + sB.y0, xs1 + sB.x1, ys + sB.y1))
     dr.rect("tap", Box(sx[0] + stap.x0, ys + stap.y0, xs1 + stap.x1, ys + stap.y1))
-    dr.rect("psdm", Box(sx[0] + stap.x0 - 125, ys + stap.y0 - 125, xs1 + stap.x1 + 125, ys - 125))
+    sw_psdm = dr.rect("psdm", Box(sx[0] + stap.x0 - 125, ys + stap.y0 - 125, xs1 + stap.x1 + 125, ys - 125))
     for n, y in ch.items():
         right = max(sx) + sD.cx if n == "VREF" else sx[int(n[1])] - 600
         dr.rect("met3", Box(bus_x[n] - 200, y - tw // 2, right + 200, y + tw // 2))
@@ -292,23 +292,14 @@ def mh_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dic
     for t, (x, y) in tpins.items():
         pins[t] = ("met2", Box(x - 130, ch["D2"] - 600, x + 130, y))
     info = {"H": H, "xr": xr, "S": S, "B": B, "ys": ys, "sB": sB, "sx": sx, "grid": grid,
-            "right_x": xr + udiff.x1, "tstub_y0": ch["D2"] - 600}
+            "right_x": xr + udiff.x1, "tstub_y0": ch["D2"] - 600, "sw_psdm": sw_psdm}
     return _prim(cell, pins, lines, "vref_mh"), info
 
 
-# ----------------------------------------------------------------------------- block
-def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str = "VREF",
-          ts: d.TrimSizing = d.DESIGN) -> Built:
-    if dnw_tie not in ("VREF", "VDD"):
-        raise ValueError("dnw_tie is VREF or VDD")
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(TOP)
-    dr = Drawer(ly, top)
-
-    # ---- ML in the isolated p-well
+# ----------------------------------------------------------------------------- ML + deep n-well
+def ml_dnw(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool = True, dnw_tie: str = "VDD"):
+    """ML array inside the deep-n-well isolated p-well (p-tap ring = VREF), n-tap ring tied to
+    dnw_tie.  Also what design.dnw_geometry() measures: the bench's DNW diodes come from this cell."""
     ml, mli = ml_array(ly, ts, dummies)
     dnw = dnw_pwell(ly, content=ml, name="vref_dnw")
     dd = Drawer(ly, dnw.cell)
@@ -324,6 +315,37 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
     vdd_strip = dd.rect("met2", Box(vd.x0, vd.y0, vd.x1, dtop + 1000))    # VDD up out of the rings
     if dnw_tie == "VDD":                                                    # VDD met2 -> via1 on the n-tap ring (top side)
         dd.via_stack(vd.cx, _ring_top_m1(ly, dnw), "met1", "met2")
+    return dnw, mli, pw, vdd_strip
+
+
+def dnw_geometry_of(ts: d.TrimSizing) -> dict:
+    """Deep n-well (area um2, perimeter um) and isolated p-well (inside the n-well ring) that
+    ml_dnw() draws for sizing ts (called by design.dnw_geometry)."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    dnw, *_ = ml_dnw(ly, ts, True, "VDD")
+    rr = lambda n: kdb.Region(dnw.cell.begin_shapes_rec(_li(ly, n))).merged()  # noqa: E731
+    dn = rr("dnwell")
+    pwell = (dn - rr("nwell")).merged()
+    return {"area": dn.area() / 1e6, "perim": dn.perimeter() / 1e3,
+            "pw_area": pwell.area() / 1e6, "pw_perim": pwell.perimeter() / 1e3}
+
+
+# ----------------------------------------------------------------------------- block
+def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str = d.DNW_TIE,
+          ts: d.TrimSizing = d.DESIGN) -> Built:
+    if dnw_tie not in ("VREF", "VDD"):
+        raise ValueError("dnw_tie is VREF or VDD")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(TOP)
+    dr = Drawer(ly, top)
+
+    # ---- ML in the isolated p-well
+    dnw, mli, pw, vdd_strip = ml_dnw(ly, ts, dummies, dnw_tie)
+    clear = r("difftap.3") + r("sdm.enc")
 
     # ---- MH array, switches and guard ring
     mh, mhi = mh_array(ly, ts, dummies)
@@ -346,13 +368,18 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
             rd.rect("met1", Box(mhi["xr"] + mhi["S"].x1 + cdx - 10, y0 + mhi["B"].y0, inner_r, y0 + mhi["S"].y1))
         y0 = mhi["ys"] + cdy
         rd.rect("met1", Box(mhi["sx"][-1] + mhi["sB"].x1 + cdx - 10, y0 + mhi["sB"].y0, inner_r, y0 + mhi["sB"].y1))
+        if guard:   # switch-row tap implant joined to the ring's (a narrow psdm gap is a psdm.1 error)
+            sp_ = _mv(mhi["sw_psdm"], cdx, cdy)
+            rd.rect("psdm", Box(sp_.x0, sp_.y0, rb.x1 - r("tap.ring") // 2, sp_.y1))
 
-    # ---- MC in an n-tap ring (ring = its body = VREF)
-    mcd = mos(ly, "pfet_01v8_lvt", ts.wc / ts.nf_c, ts.lc, nf=ts.nf_c, tap=False, name="vref_mc_dev")
-    mcc = Drawer(ly, mcd.cell)
-    mg, ms = mcd.pins["G"][1], mcd.pins["S"][1]
-    mcc.rect("met1", Box(max(mg.x0, ms.x0), ms.y0, min(mg.x1, ms.x1), mg.y1))   # D = G = S = VSS: one plate
-    mc = guard_ring(ly, "n", content=mcd, name="vref_mcring")
+    # ---- MC in an n-tap ring (ring = its body = VREF): only when the sizing has one (wc > 0)
+    mc = None
+    if ts.wc > 0:
+        mcd = mos(ly, "pfet_01v8_lvt", ts.wc / ts.nf_c, ts.lc, nf=ts.nf_c, tap=False, name="vref_mc_dev")
+        mcc = Drawer(ly, mcd.cell)
+        mg, ms = mcd.pins["G"][1], mcd.pins["S"][1]
+        mcc.rect("met1", Box(max(mg.x0, ms.x0), ms.y0, min(mg.x1, ms.x1), mg.y1))   # D = G = S = VSS: one plate
+        mc = guard_ring(ly, "n", content=mcd, name="vref_mcring")
 
     # ---- placement: MH ring bottom-left, DNW on top (its p-tap ring over the MH VREF bus), MC bottom-right
     gap_y = 2500
@@ -364,9 +391,10 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
     dnw_dy = mh_top + gap_y - dnw.bbox.y0
     _put(top, dnw, dnw_dx, dnw_dy)
     dnw_bot = dnw_dy + dnw.bbox.y0
-    mc_dx = rb.w + 1500 - mc.bbox.x0
-    mc_dy = min(-mc.bbox.y0, dnw_bot - r("nwell.7") - 1000 - mc.bbox.y1)
-    _put(top, mc, mc_dx, mc_dy)
+    if mc is not None:
+        mc_dx = rb.w + 1500 - mc.bbox.x0
+        mc_dy = min(-mc.bbox.y0, dnw_bot - r("nwell.7") - 1000 - mc.bbox.y1)
+        _put(top, mc, mc_dx, mc_dy)
 
     # ---- top-level routing
     # VREF: MH VREF bus up to the dnw p-tap ring's bottom met1 (via1 there)
@@ -375,24 +403,25 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
     dr.rect("met2", Box(vb.x0, vb.y1 - 10, vb.x1, pwb.cy + 200))
     dr.via_stack(vb.cx, pwb.cy, "met1", "met2")
     vref_pin = Box(vb.x0, mh_top + 200, vb.x1, mh_top + gap_y - 200)
-    # MC body (n-tap ring, bottom met1, right end) -> VREF: via1 + met2 up to the p-tap ring
-    mcnw = _mv(mc.pins["NW"][1], mc_dx, mc_dy)
-    xb = mcnw.x1 - mcnw.h // 2                                              # ring corner
-    assert xb < pwb.x1 - 500
-    dr.via_stack(xb, mcnw.cy, "met1", "met2")
-    dr.rect("met2", Box(xb - 150, mcnw.cy, xb + 150, pwb.cy + 200))
-    dr.via_stack(xb, pwb.cy, "met1", "met2")
-    # MC D/G/S (VSS): met2 from its drain pad left, down/up to a row VSS band, via1 there
-    mcd_b = _mv(mc.pins["D"][1], mc_dx, mc_dy)
-    j = min(range(GRID_ROWS), key=lambda j: abs(j * mhi["H"] + mh_dy + cdy + mhi["S"].cy - mcd_b.cy))
-    by = j * mhi["H"] + mh_dy + cdy + (mhi["B"].y0 + mhi["S"].y1) // 2
-    bx = mh_dx + inner_r - 300 - (r("tap.ring") if guard else 0)
-    dr.via_stack(bx, by, "met1", "met2")
-    xv = mcd_b.x0 + 150
-    dr.rect("met2", Box(bx, by - 150, xv + 150, by + 150))
-    dr.rect("met2", Box(xv - 150, min(by, mcd_b.cy) - 150, xv + 150, max(by, mcd_b.cy) + 150))
+    if mc is not None:
+        # MC body (n-tap ring, bottom met1, right end) -> VREF: via1 + met2 up to the p-tap ring
+        mcnw = _mv(mc.pins["NW"][1], mc_dx, mc_dy)
+        xb = mcnw.x1 - mcnw.h // 2                                              # ring corner
+        assert xb < pwb.x1 - 500
+        dr.via_stack(xb, mcnw.cy, "met1", "met2")
+        dr.rect("met2", Box(xb - 150, mcnw.cy, xb + 150, pwb.cy + 200))
+        dr.via_stack(xb, pwb.cy, "met1", "met2")
+        # MC D/G/S (VSS): met2 from its drain pad left, down/up to a row VSS band, via1 there
+        mcd_b = _mv(mc.pins["D"][1], mc_dx, mc_dy)
+        j = min(range(GRID_ROWS), key=lambda j: abs(j * mhi["H"] + mh_dy + cdy + mhi["S"].cy - mcd_b.cy))
+        by = j * mhi["H"] + mh_dy + cdy + (mhi["B"].y0 + mhi["S"].y1) // 2
+        bx = mh_dx + inner_r - 300 - (r("tap.ring") if guard else 0)
+        dr.via_stack(bx, by, "met1", "met2")
+        xv = mcd_b.x0 + 150
+        dr.rect("met2", Box(bx, by - 150, xv + 150, by + 150))
+        dr.rect("met2", Box(xv - 150, min(by, mcd_b.cy) - 150, xv + 150, max(by, mcd_b.cy) + 150))
     # trim inputs: stubs down out of the ring
-    ybot = min(0, mc_dy + mc.bbox.y0) - 1500
+    ybot = (min(0, mc_dy + mc.bbox.y0) if mc is not None else 0) - 1500
     tp = {}
     for t in d.TRIM_PINS:
         b = _mv(mh.pins[t][1], mh_dx + cdx, mh_dy + cdy)
@@ -406,7 +435,11 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
     dr.pin("met2", vref_pin, "VREF")
     for t, b in tp.items():
         dr.pin("met2", Box(b.x0, b.y0, b.x1, b.y0 + 600), t)
-    vss = _mv(ring.pins["B"][1], mh_dx, mh_dy) if guard else Box(bx - 150, by - 150, bx + 150, by + 150)
+    if guard:
+        vss = _mv(ring.pins["B"][1], mh_dx, mh_dy)
+    else:       # no ring: a VSS pin on the first row's source/tap band
+        sb = _mv(mh.pins["VSS"][1], mh_dx + cdx, mh_dy + cdy)
+        vss = Box(sb.x0, sb.y0, sb.x0 + 600, sb.y1)
     dr.pin("met1", vss, "VSS")
     gds = out_dir / f"{TOP}.gds"
     ly.write(str(gds))
