@@ -119,7 +119,8 @@ def test_replicas_common_centroid():
 def _resim(tag):
     """tt/27 C/0.6 V: VREF at all codes, then the trimmed code's figures; schematic vs extracted.
     The C-only extraction is used: at picoamps the wiring resistance is irrelevant (all 8 codes of the
-    RC netlist were within 0.09 mV of the C netlist) and the RC netlist simulates 3x slower."""
+    RC netlist within 0.005 mV of the C netlist at tt) and the RC netlist simulates slower.  Both
+    sources carry the DNW junction diodes (bench.with_dnw)."""
     cond = Cond("tt", 27.0, 0.6)
     out = {}
     for src, blk in (("sch", b.schematic_block()), ("pex", b.pex_block("c"))):
@@ -169,13 +170,17 @@ def test_pex_resim_tt(resim):
     assert lim["vref_value"][0] <= 1e3 * vp[4] <= lim["vref_value"][1]
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "Magic assigns the VSS node's p+ substrate-tap area (86 um2) to the only p-type terminal on VSS, "
-    "the compensator MC's source (drawn 5.7 um2): the extracted MC leaks 15x too much and VREF falls "
-    "13 mV by 120 C (TC 1227 ppm/C; with the drawn area 31.6 ppm/C). Needs a fix in the extraction "
-    "post-processing (somni/flow/pex.py), not in the layout."))
 def test_pex_resim_tc_tt(resim):
     (_, _, ms), (_, _, mp) = resim["sch"], resim["pex"]
     from somni.spec import load
     lim = {r_.id: r_.limit for r_ in load() if r_.block == "vref"}
+    print(f"extracted TC {mp['tc']:.1f} ppm/C, schematic {ms['tc']:.1f} ppm/C (DNW diodes in both)")
     assert mp["tc"] <= lim["tc_trim"] and abs(mp["tc"] - ms["tc"]) < 30.0
+
+
+def test_bench_dnw_diodes_match_drawn_dnw(signoff):
+    """The bench's DNW diode geometry (design.dnw_geometry) equals the dnwell drawn in the block GDS."""
+    g = d.dnw_geometry(d.DESIGN)
+    drawn = vl.dnw_junctions(BUILD / "vref" / "layout" / "vref.gds")
+    assert abs(drawn["area"] - g["area"]) < 0.01 and abs(drawn["perim"] - g["perim"]) < 0.01
+    assert f"area={g['area']:.5g}" in b.schematic_block().path.read_text()

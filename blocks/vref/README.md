@@ -5,6 +5,43 @@ Files: `design.py` (sizing as code; `python -m blocks.vref.design` prints the nu
 `bench.py` (decks; same for schematic and extracted netlists), `check.py` (`measure()`), `mc.py`
 (`python -m blocks.vref.mc --count 500`), `plot_trim.py` (`trim_vs_code.png`).
 
+## STATUS (DNW-junction redesign, in progress): line sensitivity FAILS
+Sign-off found two defects in the L = 8 design: (A) the deep-n-well junctions (not extracted by Magic)
+were 54 % of ML's current at 120 C (TC 2129 / 10806 ppm/C); (B) Magic lumped the VSS tap area onto MC.
+Redesign (design.DESIGN): **ML nfet_01v8_lvt 45/0.75 (nf 2) x 8; MH nfet_01v8 6.89/0.375 x 28 + trim
+1/2/4 units; no MC; DNW tied to VDD; TARGET_V 95.25 mV.** Junction leakage / ML current at 120 C
+(pw2dn, VDD tie): 1.75 % tt, 2.84 % ss, 1.06 % ff (was 54 / 77 / 37 %). The short MH (0.375) lifts VREF
+back into 85..105 mV (the short ML alone gave ~78 mV at zero TC).
+- **DNW tie = VDD**: p-well/DNW reverse biased leaks VDD -> VREF through pw2dn (2.2e-14 A at 27 C,
+  9.9e-10 A at 120 C for 2222 um2); DNW/substrate (ps2dn, 8x larger per area) then only loads VDD. A VREF
+  tie puts the ps2dn leak on VREF (VREF -> VSS); a VSS tie forward-biases the p-well/DNW junction by VREF.
+- **DNW diodes in every bench**: `design.dnw_geometry(ts)` measures the DNW/p-well that `layout.ml_dnw`
+  draws for the sizing (one drawing code for layout and bench: 715.5 um2 / 129.6 um DNW); `bench.with_dnw`
+  wraps the schematic AND the extracted netlist with pw2dn (p-well area/perimeter) and ps2dn (DNW area/
+  perimeter). The LVS reference (`trim_netlist`, vref.sch) has no diodes: Magic does not extract them.
+- **Kit diode rs**: the kit's pw2dn/ps2dn write rs = 900e-12 ohm (area-scaled: ~1e-21 ohm), a numerical
+  short: a bare diode's current came out as +-6e-5 A quantised round-off and the block found false
+  operating points (VREF 0.527 V / 0 V). `design.dnw_models()` copies the two kit subckts unchanged except
+  rs = 0 (the earlier 0 V-probe workaround only hid this).
+- **B fixed by the redesign**: MC dropped (its n-well on VREF was itself an unmodelled VREF -> substrate
+  leak); no p-type terminal is left on VSS, the extracted netlist has no pfet. Extracted (pex_c + DNW) vs
+  schematic at tt, code 3: VREF 95.77 / 95.77 mV, TC 28.7 / 29.2 ppm/C, I 180.5 / 180.5 pA, LS 10.57 / 10.57 %/V.
+- **RC vs C**: all 8 codes of pex_rc within 0.005 mV of pex_c at tt: `check --source pex` uses pex_c
+  (`bench.pex_block("c")`), 2 min 45 s.
+- Layout: 19.1 x 112.3 um (2147 um2), DRC klayout 0 / magic 0, LVS match, 0 property/pin errors.
+
+`make check BLOCK=vref` (schematic, DNW diodes in): iref 0.18 / 0.092 / 0.35 nA (tt/ss/ff); tc_trim 29.2 /
+179.2 / 169.6 ppm/C (codes 3 / 0 / 7: ss and ff at the ends of the trim range); vref_value 94.65 / 87.52 /
+101.9 mV; vref_trim 0.65 % tt_mm, 0.60 % mc; PSRR 20 Hz -35.6 dB; power 0.11 nW. **FAIL: line_sens
+10.6-10.9 %/V (limit 6.5), psrr_10khz -5.3..-6.4 dB (limit -6), vdd_min 0.60-0.64 V (limit 0.55),
+vtp 12-14 % (limit 8)** -- all from ML's drain-induced barrier lowering at L = 0.75: the off-current's
+Vds dependence, LS vs L (two-device sweep): 10.1 %/V at 0.75, 7.8 at 2, 5.8 at 3, 4.6 at 4 um. The
+DNW leakage fraction grows ~L^2, so one ML length cannot meet both; next step (not done): shield ML's
+drain with a cascode whose source sits at a VDD-independent potential (e.g. a native nMOS, gate = VREF)
+and keep ML short. `check --source pex`: same four rows fail, the others pass (tc_trim 28.7/173.7/170.9).
+
+The sections below describe the previous (L = 8) design and are superseded where they differ.
+
 ## Circuit (design.DESIGN)
 - ML: nfet_01v8_lvt W/L = 20/8, nf = 2 (shared drain), 8 copies; gate = source = body = VREF, drain = VDD.
 - MH: nfet_01v8 W/L = 1.12/2, 28 base copies, diode-connected, source = body = VSS.
