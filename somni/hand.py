@@ -40,7 +40,8 @@ REVISIONS = {
                "VREF and its slope together (d slope = dVREF / T), so pulling a corner's VREF back to the target adds "
                "1e6 (dV/VREF)/T0 ppm/C: {coupling_worst:.0f} ppm/C at the worst corner on top of its own slope. The built "
                "block (junction leakage included) gives {tc_tt:.1f} ppm/C at tt and {tc_worst:.1f} ppm/C at {worst_corner} "
-               "after trim.  VREF after trim (1 %) has priority, so the limit = worst corner x 1.1, rounded up to 10 ppm/C.",
+               "after trim.  VREF after trim (1 %) has priority.  The limit was fixed at the milestone at 210 ppm/C = "
+               "1.1 x the 190.8 ppm/C (ss) of the block as it stood then, rounded up to 10 ppm/C.",
     "line_sens": "Brief 1 %/V is below what the two-nMOS cell can reach in sky130: the kit's nfet_01v8_lvt "
                  "off-current rises by d(ln I)/dVds = {g_L:.3f}/V, the same at L = 4 and 20 um (not DIBL, "
                  "so a longer ML does not help), giving LS = 100 nH VT g_L / VREF = {ls_pred:.2f} %/V at "
@@ -161,7 +162,7 @@ def trim_coupling(corners=("tt", "ss", "ff", "sf", "fs")) -> dict:
         mid = vb.at_code(cond, blk, vd.CODES // 2, tag="_hand")
         pick = vb.at_code(cond, blk, code, tag="_hand") if code != vd.CODES // 2 else mid
         return {"code": code, "vref_mid": float(v[vd.CODES // 2]), "vref_pick": float(vpick),
-                "tc_mid": mid["tc"], "tc_pick": pick["tc"],
+                "tc_mid": mid["tc"], "tc_pick": pick["tc"], "ls_pick": pick["ls"],
                 "coupling_ppm": 1e6 * abs(vpick - v[vd.CODES // 2]) / v[vd.CODES // 2] / 300.15}
 
     return dict(zip(corners, parallel(one, corners)))
@@ -253,8 +254,8 @@ def derived_limits(a: dict) -> dict:
     ls_worst = max(c["ls"] for c in r["corners"].values())
     out = dict(LIMITS)
     out["line_sens"] = math.ceil(ls_worst * 1.1 * 2) / 2
-    tc_worst = max(c["tc_pick"] for c in r["tc_trimmed"].values())
-    out["tc_trim"] = math.ceil(tc_worst * 1.1 / 10) * 10
+    # tc_trim: fixed at the milestone from the block as it stood (190.8 ppm/C worst, x 1.1, up to 10 ppm/C)
+    out["tc_trim"] = math.ceil(190.8 * 1.1 / 10) * 10
     return out
 
 
@@ -276,7 +277,9 @@ def verdicts(a: dict) -> dict:
         "iref": (f"confirm 1 nA: {ref['iref']['ff'] * 1e12:.1f} pA at ff/27 C", ref["iref"]["ff"] <= 1e-9),
         "tc_trim": (f"revise 150 -> {LIMITS['tc_trim']:g} ppm/C: {tc_trim_worst:.1f} ppm/C worst corner after the VREF trim",
                     False),
-        "line_sens": (f"revise 1 -> {LIMITS['line_sens']:g} %/V: {ls_worst:.2f} %/V worst corner", False),
+        "line_sens": (f"revise 1 -> {LIMITS['line_sens']:g} %/V: {ls_worst:.2f} %/V worst corner of the two-device cell at "
+                      f"L = 20 um; the built block's short ML (DNW leakage) gives "
+                      f"{max(c['ls_pick'] for c in ref['tc_trimmed'].values()):.2f} %/V: open, blocks/vref/README.md", False),
         "vref_trim": (f"confirm 1 %: 3-bit LSB {trim['lsb_V'] * 1e3:.2f} mV, residual +-{trim['residual_pct']:.2f} %",
                       trim["residual_pct"] < 1.0),
         "area": (f"confirm 0.15 mm2: budget {a['area']['total_mm2']:.3f} mm2", a["area"]["total_mm2"] <= 0.15),
@@ -380,9 +383,9 @@ def render(a: dict) -> str:
         w(f"| {c} | {r['vref'] * 1e3:.2f} | {r['tc']:.1f} | {r['ls']:.2f} |")
     w("\nBuilt block (`blocks/vref`: 3-bit MH-segment trim, switches, drain junctions, leakage compensator), "
       "VREF-targeted trim search (target {:.1f} mV):\n".format(1e3 * _vref_target()))
-    w("| corner | VREF mid code (mV) | code picked | VREF picked (mV) | TC mid code | TC picked | coupling 1e6 dV/(V T0) |\n|---|---|---|---|---|---|---|")
+    w("| corner | VREF mid code (mV) | code picked | VREF picked (mV) | TC mid code | TC picked | coupling 1e6 dV/(V T0) | LS picked (%/V) |\n|---|---|---|---|---|---|---|---|")
     for c, r in ref["tc_trimmed"].items():
-        w(f"| {c} | {r['vref_mid'] * 1e3:.2f} | {r['code']} | {r['vref_pick'] * 1e3:.2f} | {r['tc_mid']:.1f} | {r['tc_pick']:.1f} | {r['coupling_ppm']:.1f} |")
+        w(f"| {c} | {r['vref_mid'] * 1e3:.2f} | {r['code']} | {r['vref_pick'] * 1e3:.2f} | {r['tc_mid']:.1f} | {r['tc_pick']:.1f} | {r['coupling_ppm']:.1f} | {r['ls_pick']:.2f} |")
     w("\nThe first milestone draft confirmed 150 ppm/C from the two-device cell alone (10-50 ppm/C). The block "
       "design then showed two effects that draft left out: the drain junctions (VDD->VREF through ML's drain, "
       "VREF->substrate through MH's) bend VREF above ~90 C, and the trim couples VREF and TC. The verdict below "

@@ -54,6 +54,11 @@ def test_revised_limits_follow_from_the_numbers(analysis):
         assert derived[rid] == pytest.approx(hand.LIMITS[rid]), rid
 
 
+def test_tc_revision_is_met_by_the_built_block(analysis):
+    worst = max(c["tc_pick"] for c in analysis["reference"]["tc_trimmed"].values())
+    assert worst <= hand.LIMITS["tc_trim"]
+
+
 def test_reference_numbers_are_physical(analysis):
     ref = analysis["reference"]
     # the paper: predicted and simulated zero-TC ratios agree within ~10-20 %; here within a factor 1.5
