@@ -165,8 +165,16 @@ wrdata loop.txt v(dout) v(x1) v(x2) v(vcm)
     r = LoopRun(cond, n, amp_dbfs, bits, xs["x1"], xs["x2"], float(np.mean(tab["v(vcm)"][i_bit])), period, cur,
                 secs, j, tuple(codes), res.deck)
     if n >= 2048:
-        r.spectrum = sp.analyze(bits, 1.0 / period, (1.0 / period) / (2 * OSR), signal_bin=j)
+        r.spectrum = analyze(bits, 1.0 / period, j)
     return r
+
+
+def analyze(bits: np.ndarray, fs: float, j: int) -> sp.Spectrum:
+    """In-band SNDR of a bitstream; a stuck (constant) bitstream has no signal: -inf dB."""
+    if np.all(bits == bits[0]):
+        inf = float("-inf")
+        return sp.Spectrum(inf, inf, float("nan"), j, 0.0, 0.0, 0.0, bits.size, fs, fs / (2 * OSR), "hann", 1)
+    return sp.analyze(bits, fs, fs / (2 * OSR), signal_bin=j)
 
 
 # ------------------------------------------------------------ comparator ---

@@ -10,6 +10,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from somni import ROOT
@@ -137,11 +138,12 @@ def netlist(sch: Path, out: Path, lib_dirs=(), lvs: bool = False, top_subckt: bo
         tcl += "set lvs_netlist 1; "
     if top_subckt:
         tcl += "set top_is_subckt 1; "
+    tmp = out.with_name(f".{out.stem}.{os.getpid()}.{threading.get_ident()}.spice")   # atomic: runs share build/
     cmd = [xs, "-n", "-s", "-x", "-q", "--rcfile", str(XSCHEMRC), "--tcl", tcl, "-o", str(out.parent),
-           "-N", out.name, "-l", str(out.with_suffix(".log")), str(sch)]
-    if out.exists():
-        out.unlink()
+           "-N", tmp.name, "-l", str(tmp.with_suffix(".log")), str(sch)]
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
-    if not out.exists() or p.returncode not in (0, 10):
+    if not tmp.exists() or p.returncode not in (0, 10):
         raise SomniError(f"xschem netlisting of {sch} failed (exit {p.returncode}): {p.stderr[-400:]}")
+    os.replace(tmp, out)
+    os.replace(tmp.with_suffix(".log"), out.with_suffix(".log"))
     return out

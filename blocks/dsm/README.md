@@ -85,3 +85,103 @@ Cp = 0.19 fF/µm) is available as `model="rescap"`.
 - noise_factor and A(x) are assumed. Fit them to the transistor-level integrator once it
   exists.
 - Settling is not modelled: there is no finite-bandwidth term for the inverter.
+
+# Transistor level (issue 6)
+
+Files: `circuit.py` (sizing as code; writes `xschem/*.sch|*.sym`, netlists with xschem),
+`xsch.py` (label-per-pin xschem writer), `bench.py` (trim DC, loop transient, comparator
+Monte Carlo), `check.py` (`measure()` for the dsm rows), `faults.py` (planted faults),
+`behav.py` (behavioural loop on the netlist's caps), `plots.py` (datasheet PNGs).
+Tests: `tests/test_dsm_circuit.py` (fast), `tests/test_dsm_loop.py` (transistor records).
+Regenerate the schematics with `python -m blocks.dsm.circuit` (a test checks that the
+committed files match).
+
+## Circuit (blocks/dsm/xschem/dsm.sch)
+- Single-ended CIFF loop of `model.py`. Both SC branches swap plates, so they are
+  non-inverting. Cs1 samples vin in p1 and the DAC level (VREFP or VSS) in p2, with its
+  right plate going from vcm to vx1. Cs2 samples x1 and then vcm, with its right plate going
+  from vcm to vx2. The summer (Cf0/1/2) plates are at vin/x1/x2 in p1 and at vcm in p2.
+- Integrators: lvt inverters at L = 1 um. Mid-code widths are Wn = 195 um for integrator 1
+  and 32 um for integrator 2, from the settling figure in the hand analysis.
+  - The P/N ratio is `circuit.R0 = 0.66`. It comes from the same balance search the cell set
+    uses (`blocks/devices/bench`), run with devices >= 10 um wide.
+  - The cell set's 0.231 is right at the 0.42 um minimum width. At 195/45 um it puts the
+    trip at 279 mV (measured), because the pMOS narrow-width effect vanishes at these widths.
+- Trip trim, 3 bits: a base N/P pair plus binary N and P segments switched at their
+  sources. Bit k adds P segment k and removes N segment k, so Wp/Wn = R0(1+cs)/(1+(7-c)s)
+  with s = 0.69.
+  - Measured at tt: 265 to 335 mV over codes 0 to 7, in steps of 8 to 13 mV. The slope is
+    about 20.5 mV per e-fold of Wp/Wn.
+  - The bits' complements come from INV cells.
+- No auto-zero or CLS on the integrators. The inverter offset (its trip error) only shifts
+  the integrators' DC operating point: vcm comes from a replica of the inverter, and any
+  residual offset at the input of a DSM integrator is a DC input offset, outside the band.
+  The trim keeps the trip within 25 mV of mid-rail. The measured DC gain of 34-36 dB at every
+  corner gives the behavioural loop 76 dB, so the extra switches and phases of CLS or
+  auto-zero would not buy anything the spec needs.
+- Comparator (`dsm_comp.sch`): the passive summer drives an INV cell that is auto-zeroed in
+  p2, so the cell's trip point and its mismatch are stored on the summer. A second INV cell
+  follows, then a DFF cell clocked by p1b, which latches at the end of p1. All three are
+  cells.
+- Clock: a non-overlapping generator built from cells (INV, NOR2, INV delay chains). The late
+  phase d1 drives the input-side switches, so the vcm-side switches open first (bottom-plate
+  sampling). Without this, the input TG's channel charge, which is exponential in Vgs in weak
+  inversion, gave -42 dB THD. That was measured at ff on a 4096-cycle record, before the fix.
+- DAC drivers: NAND2(p2, q) and NAND2(p2, qb) with INV cells enable the VREFP and VSS
+  transmission gates.
+- vcm: a self-biased replica of integrator 2's inverter (input tied to output) on
+  integrator 1's trim code, with a 1 pF MiM decoupling cap.
+- Switches are all transmission gates, lvt, L = 0.35 um, sized 4 / 1 / 0.84 / 0.42 um.
+  Caps are cap_mim_m3_1 built from 0.1 pF units (6.92 um square), with Cf0 a 20 fF unit.
+- Supply pins: vdda (integrators and vcm), vddd (cells), vrefp (DAC level) and vss. Power is
+  the sum over the three supplies, and the split by pin is the "power by sub-block" plot.
+
+## Benches and check
+See the docstrings of `bench.py` and `check.py`. The bench sources are the supplies, the
+clock, the input, and the trim and reset levels. They start from 0 with `uic` and ramp over
+one clock period. A plain OP failed ("dynamic gmin stepping failed") with the integrators'
+floating virtual grounds. `source="pex"` raises SomniError while no extracted netlist
+exists.
+
+Record length comes from `DSM_N` (default 4096). Loop results are cached in
+`build/dsm/cache` under a hash of the netlist and the run parameters.
+
+## Results (measured, CI form: 4096-cycle records, -6 dBFS, 27 C, 0.6 V, cell-set netlist)
+Wall times were taken with this machine heavily loaded by other jobs (load average 25 to 38 on
+8 cores).
+
+| condition | SNDR (dB) | THD (dB) | power (uW) | swing (mV) | trim codes | wall time |
+|---|---|---|---|---|---|---|
+| tt | 43.1 | -43.1 | 0.56 (vdda 0.46, vddd 0.083, vrefp 0.012) | 83 | 3/3 | 1727 s |
+| ss | 27.0 | -27.0 | 0.15 | 108 | 6/6 | 1741 s |
+| ff | 42.6 | -42.6 | 1.83 | 91 | 1/1 | 1664 s |
+
+- Bandwidth from the simulated clock is 1000.0 Hz and OSR is 128.0.
+- Comparator offset (tt_mm, seed 1, 10 samples) is |mean| + 3 sigma = 3.7 mV.
+- Trim at 0.55/0.6/0.8 V and tt/ss/ff: the trimmed trip is within 5 mV of mid-rail and the
+  DC gain is 34-36 dB.
+- **The transistor-level loop FAILS the 70 dB SNDR row.** It is limited by a third harmonic
+  at about -43 dBc (-27 dBc at ss). Noise alone (SNR) is 69 dB at ff.
+- The behavioural loop on the same netlist caps and the measured gain (34.1 dB) gives
+  76.0 dB (2^16) and 75.6 dB (2^18). That is 33 dB apart, far outside `behav.MARGIN_DB`, and
+  `test_behavioural_agrees` fails on it.
+- Diagnosis, not yet verified:
+  - In the records, the integrators carry little signal (x1 at -72 dB), and x2's HD3 is at
+    the same level as the output's.
+  - At ss the error is worse and the signal gain rises (+1.4 dB). That points to incomplete
+    settling with memory in the comparator path or in vcm, not to the input switch.
+  - Suspect 1: the auto-zero of the minimum-size INV cell. 1/gm of about 1-5 MOhm against
+    the 0.42 pF summer gives tau comparable to T/2.
+  - Suspect 2: the 0.84 um summer TGs.
+  - Suspect 3: the vcm replica (1 pF decap, int2-sized gm). It absorbs signal-dependent charge
+    from Cf0, Cs2 and the summer every cycle, and Cs1's right plate samples that vcm.
+  - The behavioural model shows that 50 mV of comparator hysteresis (memory) costs about 20 dB.
+  - Next steps: a wider reset and summer TGs (or reset y to vcm with the INV offset accepted,
+    20 mV costs nothing), a quieter vcm (larger decap or a separate replica for the sampling
+    reference), then re-run.
+- Planted faults, seen through `check.measure()`:
+  - pn_skew (nMOS x30 in integrator 1): int_trip is 33 mV at tt (limit 25), so it FAILS.
+  - x1_short: the bitstream is stuck and SNDR = -inf, so it FAILS.
+  - ci1_half: int_swing is 155 mV (limit 150), so it FAILS. SNDR stayed at 43.2 dB because
+    the nominal design is distortion-limited, so "SNDR drops" is not shown at transistor
+    level yet, and the test that asserts it fails.
