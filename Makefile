@@ -7,7 +7,7 @@ BLOCK ?=
 SOURCE ?= schematic
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch datasheets clean
+.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize dsm-long dsm-full dsm-plots datasheets clean
 
 all: signoff ## sign-off of every block with a bench at typical; datasheets and reports under build/
 
@@ -54,6 +54,18 @@ vref-plot: venv tools ## rewrite blocks/vref/trim_vs_code.png (VREF and TC again
 
 vref-sch: venv ## regenerate blocks/vref/vref.sch and .sym from the sizing code
 	$(PY) -m blocks.vref.schematic
+
+characterize: venv tools ## full cell characterisation grid (0.45..1.8 V, -40/25/125 C, corners) and Liberty files
+	$(PY) -m blocks.cells.characterize --full
+
+dsm-long: venv tools ## modulator check with 16384-cycle transistor-level records
+	DSM_N=16384 $(PY) -m somni check --block dsm
+
+dsm-full: venv tools ## every dsm row at every condition of the table (slow)
+	$(PY) -m pytest --runslow tests/test_dsm_loop.py::test_all_rows_full
+
+dsm-plots: venv tools ## rewrite the modulator datasheet plots in blocks/dsm/
+	$(PY) -m blocks.dsm.plots
 
 datasheets: venv ## publish build/<block>/datasheet.md into docs/datasheets/
 	@for f in build/*/signoff.json; do b=$$(basename $$(dirname $$f)); $(PY) -m somni datasheet --block $$b --publish; done

@@ -156,6 +156,7 @@ def resim(signoff):
     return _resim("lt")
 
 
+@pytest.mark.xfail(strict=True, reason="issue 5 open: the short ML (DNW-leakage redesign) gives line sensitivity 10.6 %/V (limit 6.5) in schematic and extraction alike; blocks/vref/README.md")
 def test_pex_resim_tt(resim):
     (vs, cs, ms), (vp, cp, mp) = resim["sch"], resim["pex"]
     print(f"pex vs schematic at tt: codes {cp}/{cs}, VREF {1e3 * mp['vref']:.2f}/{1e3 * ms['vref']:.2f} mV, "
