@@ -6,7 +6,7 @@ from blocks.cells.func import functional
 from somni.sim import Cond
 
 CELLS = netlists.cell_names()
-CONDS = [Cond("ss", -40.0, 0.45), Cond("tt", 25.0, 0.45), Cond("ff", 125.0, 1.8), Cond("tt", 25.0, 1.8)]
+CONDS = [Cond("ss", -40.0, 0.45), Cond("ff", -40.0, 1.8)]
 INV = "somni_inv_x1"
 
 

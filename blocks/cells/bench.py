@@ -28,7 +28,10 @@ def t_guess(cond: Cond) -> float:
     v = cond.vdd
     base = 1.5e-9 * np.exp(-(v - 0.6) / 0.06) if v < 0.7 else 0.3e-9 / v
     corner = {"ss": 5, "ff": 0.3, "sf": 2, "fs": 2}.get(cond.corner.split("_")[0], 1)
-    temp = np.exp(-(cond.temp - 25) / 40) if v < 0.8 else 1.0
+    # cold slows subthreshold logic strongly (ss/-40 C is 2.6x ss/25 C at 0.6 V); hot speeds it
+    # only a little (tt/125 C is 0.66x tt/25 C): guess on the slow side when hot
+    dt = cond.temp - 25
+    temp = (np.exp(-dt / 40) if dt < 0 else np.exp(-dt / 250)) if v < 0.8 else 1.0
     return float(max(base * corner * temp, 2e-11))
 
 

@@ -72,6 +72,7 @@ MEASURES = {
     "cells_inv_energy": lambda c, s, o: 1e15 * float(fo4(INV, c, s, o).energy[0]),
     "cells_dff_clkq": lambda c, s, o: 1e9 * float(np.mean(_both(clkq(c, s, o)))),
     "cells_func": lambda c, s, o: func_margin(c, s, o),
+    "cells_func_045": lambda c, s, o: func_margin(c, s, o),
     "cells_inv_leak": lambda c, s, o: inv_leak(c, s, o),
 }
 
@@ -81,6 +82,7 @@ PER_CELL = {
     "cells_rf_tt": (lambda cell, c, s, o: 100 * _mismatch_one(cell, c, s, o), max),
     "cells_rf_corners": (lambda cell, c, s, o: 100 * _mismatch_one(cell, c, s, o), max),
     "cells_func": (lambda cell, c, s, o: _func_one(cell, c, s, o), min),
+    "cells_func_045": (lambda cell, c, s, o: _func_one(cell, c, s, o), min),
 }
 
 

@@ -65,7 +65,9 @@ def functional(topo: str, sub: str, cell_text: str, inv_text: str, inv_sub: str,
     """Run the functional bench of one cell (subckt `sub` in cell_text; pins per topology)."""
     t = TOPOS[topo]
     v = cond.vdd
-    S = step or 60 * t_guess(cond)
+    # a step holds ~50 FO4 delays: the last few % of a transition through a stack, or against
+    # hot ff leakage, settle slowly and the sample must see the settled level
+    S = step or 200 * t_guess(cond)
     tr = min(S / 20, t_guess(cond))
     if t.seq:
         script = DFF_SCRIPT

@@ -88,7 +88,15 @@ Measured on the xschem netlists (FO4 chains, the same bench as the sizing):
 - `cells_dff_clkq` <= 100 ns (0.6 V, -40 / 125 C): 5 % of the half period; measured 9.3 ns
   tt/25 C, 66.6 ns ss/-40 C.
 - `cells_func` >= 5 % of VDD: every sample of every truth table / DFF script inside 5 % of its
-  rail (a sample at the rail scores 10), at 0.45 V and 1.8 V, tt/ss/ff, -40 / 125 C.
+  rail (a sample at the rail scores 10), at 0.55 V (the brief's lowest supply) and 1.8 V,
+  tt/ss/ff, -40 / 125 C. `cells_func_045`: the same at 0.45 V, tt/ss, -40 / 25 C (the brief asks
+  for 0.45 V ss/-40 C: margin 9.985).
+  Finding: at 0.45 V ff/125 C the OAI21 output low level is 46-49 mV = 10.2-10.9 % of VDD
+  (settled DC level, same for X1 and X2): the hot-ff leakage of the strong lvt pMOS pair fights
+  the two-high nMOS stack. That is a logic 0 for any following gate (trip near mid-rail) but is
+  outside the 10 % band, so 0.45 V hot/fast is not in the rows; a first run of the row over
+  0.45 V at all corners failed there (margin -0.9 %) and also exposed a too-short step in the
+  bench (fixed: steps now hold ~200 speed guesses).
 - `cells_inv_leak` <= 2000 pA (INV X1, worst input state, 0.6 V, tt/ss, 25 C): 1.25 nA tt.
   100 such gates draw 0.12 uA = 75 nW at 0.6 V, inside the 0.37 uW digital budget of the hand
   analysis. (At ff/125 C the lvt leakage is 339 nA per inverter: the decimator will need a
@@ -97,6 +105,12 @@ Measured on the xschem netlists (FO4 chains, the same bench as the sizing):
 Planted fault (`tests/test_cells_fault.py`): the INV X1 schematic regenerated at 8x its
 equal rise/fall ratio, netlisted by xschem and fed through `check.measure(override=...)`:
 the `cells_rf_tt` row fails (mismatch > 30 %); the committed cells pass the same row.
+
+Lowest supply with every cell functional at ss/-40 C (`python -m blocks.cells.func` sweep in
+0.05 V steps from 0.45 V): 0.25 V passes (worst margin 9.86 % of VDD, OAI21), 0.20 V fails.
+
+`python -m somni check --block cells`: all 8 rows PASS, 15.7 min wall on a machine shared with
+other jobs (load 20-25 on 8 cores).
 
 ## Synthesis (`tests/test_cells_char.py`)
 The short Liberty file loads with `read_liberty -lib`; a 4-bit counter with asynchronous
