@@ -75,7 +75,7 @@ def test_counter_synthesises_onto_cells(lib, tmp_path):
                        env={**os.environ, "TMPDIR": "/tmp"}, cwd=tmp_path, timeout=300)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr
     net = (tmp_path / "counter4_syn.v").read_text()
-    cells = re.findall(r"^[ \t]*(\S+)[ \t]+\S+[ \t]*\($", net, re.M)
+    cells = re.findall(r"^[ \t]*([A-Za-z_]\w*)[ \t]+\S+[ \t]*\([ \t]*$", net, re.M)
     used = [c for c in cells if c not in ("module",)]
     assert used.count("somni_dff_x1") == 4, used
     assert all(c.startswith("somni_") for c in used), used
