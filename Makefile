@@ -7,7 +7,7 @@ BLOCK ?=
 SOURCE ?= schematic
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize dsm-long dsm-full dsm-plots datasheets clean
+.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin dsm-long dsm-full dsm-plots datasheets clean
 
 all: signoff ## sign-off of every block with a bench at typical; datasheets and reports under build/
 
@@ -57,6 +57,12 @@ vref-sch: venv ## regenerate blocks/vref/vref.sch and .sym from the sizing code
 
 characterize: venv tools ## full cell characterisation grid (0.45..1.8 V, -40/25/125 C, corners) and Liberty files
 	$(PY) -m blocks.cells.characterize --full
+
+cells-sizing: venv tools ## re-run the equal rise/fall sizing and regenerate the cell schematics
+	$(PY) -m blocks.cells.sizing && $(PY) -m blocks.cells.xschem
+
+cells-vmin: venv tools ## lowest supply with every cell functional at ss/-40 C
+	$(PY) -m blocks.cells.func
 
 dsm-long: venv tools ## modulator check with 16384-cycle transistor-level records
 	DSM_N=16384 $(PY) -m somni check --block dsm
