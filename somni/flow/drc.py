@@ -9,7 +9,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .tools import magic, pdk_root, run
+from .tools import LOAD_TOP, magic, pdk_root, run
 
 MIN_KLAYOUT_CATEGORIES = 50   # the _mr deck with all groups on defines ~240 rule categories
 # one category from each rule group that must be on: feol, beol, offgrid, floating_met
@@ -86,14 +86,7 @@ def klayout_drc(gds: Path, top: str, work: Path, threads: int = 2) -> DeckResult
 
 MAGIC_DRC = """
 drc off
-gds read {gds}
-if {{[lsearch -exact [cellname list allcells] {top}] < 0}} {{ puts "SOMNI_NOCELL" }} else {{
-load {top}
-}}
-select top cell
-set bb [box values]
-puts "SOMNI_BBOX $bb"
-drc style drc(full)
+""" + LOAD_TOP + """drc style drc(full)
 drc euclidean on
 drc on
 drc check

@@ -10,17 +10,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .tools import magic, pdk_root, run
+from .tools import LOAD_TOP, magic, pdk_root, run
 
 EXTRACT = """
-gds read {gds}
-if {{[lsearch -exact [cellname list allcells] {top}] < 0}} {{ puts "SOMNI_NOCELL" }} else {{
-load {top}
-}}
-select top cell
-set bb [box values]
-puts "SOMNI_BBOX $bb"
-extract path {work}
+""" + LOAD_TOP + """extract path {work}
 extract all
 ext2spice lvs
 ext2spice -o {out}

@@ -12,17 +12,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tools import magic
+from .tools import LOAD_TOP, magic
 
 PEX_C = """
-gds read {gds}
-if {{[lsearch -exact [cellname list allcells] {top}] < 0}} {{ puts "SOMNI_NOCELL" }} else {{
-load {top}
-}}
-select top cell
-set bb [box values]
-puts "SOMNI_BBOX $bb"
-extract path .
+""" + LOAD_TOP + """extract path .
 extract all
 ext2spice lvs
 ext2spice cthresh 0
@@ -30,14 +23,7 @@ ext2spice -o {out}
 """
 
 PEX_RC = """
-gds read {gds}
-if {{[lsearch -exact [cellname list allcells] {top}] < 0}} {{ puts "SOMNI_NOCELL" }} else {{
-load {top}
-}}
-select top cell
-set bb [box values]
-puts "SOMNI_BBOX $bb"
-extract path .
+""" + LOAD_TOP + """extract path .
 extract all
 ext2sim labels on
 ext2sim

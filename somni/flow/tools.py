@@ -33,3 +33,15 @@ def magic(script: str, cwd: Path, name: str, timeout: int = 1800) -> str:
     p = run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)], cwd,
             cwd / f"{name}.log", timeout)
     return p.stdout
+
+
+# Magic preamble shared by DRC, extraction and PEX scripts (formatted with gds=, top=): read the GDS,
+# report a missing cell (Magic's `load` would silently keep the previous one) and the top bbox.
+LOAD_TOP = """gds read {gds}
+if {{[lsearch -exact [cellname list allcells] {top}] < 0}} {{ puts "SOMNI_NOCELL" }} else {{
+load {top}
+}}
+select top cell
+set bb [box values]
+puts "SOMNI_BBOX $bb"
+"""
