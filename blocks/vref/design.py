@@ -163,15 +163,24 @@ class TrimSizing:
     ll: float = 0.75          # short ML: the DNW junctions (p-well area ~ W L) against the channel
     nl: int = 8               #   current (~ W/L) scale as L^2; at L = 8 they were 54 % of I at 120 C
     nf_l: int = 2             # ML fingers (two fingers share one drain)
-    wu: float = 6.89          # MH unit width (um); zero-TC search at tt (trim_zero_tc)
-    lh: float = 0.375         # short MH: its higher Vth lifts VREF back into 85..105 mV with the short ML
+    wu: float = 6.6           # MH unit width (um); zero-TC search at tt (trim_zero_tc)
+    lh: float = 0.35          # short MH: its higher Vth lifts VREF back into 85..105 mV with the short ML
     nb: int = 28              # MH base copies (four replicas of seven)
-    lseg: float = 0.375       # trim segment length (= lh: segments are MH units)
+    lseg: float = 0.35        # trim segment length (= lh: segments are MH units)
     sw_w: float = 1.0         # switch nfet_01v8
     sw_l: float = 1.0
     wc: float = 0.0           # junction-leakage compensator pfet_01v8_lvt (D=G=S=VSS, B=VREF); 0 = none
     lc: float = 0.35          #   (dropped with the short ML: its n-well on VREF was itself an unmodelled
     nf_c: int = 1             #   leak to the substrate, and Magic lumped the VSS tap area onto it)
+    # DIBL shield (see README): ML's drain is the node VX, held a few VT above VREF, not VDD.
+    wk: float = 45.0          # MK nfet_01v8_lvt (total width over nf_k fingers), nk copies: drain VDD,
+    lk: float = 0.5           #   gate = source = body = VX in its own deep-n-well p-well (DNW at VDD);
+    nk: int = 8               #   a zero-Vgs leaker like ML but stronger (L 0.5 < 0.75): it feeds ML
+    nf_k: int = 2             #   and the clamp; drawn by the same code as ML (layout.ml_dnw)
+    wq: float = 1.0           # MQ nfet_01v8, diode G = D = VX, S = B = VSS: sinks MK's surplus, so VX
+    lq: float = 1.0           #   sits at its Vgs (~0.3 V) whatever VDD; 0 = no shield (ML drain = VDD)
+    cx_w: float = 12.0        # CX cap_mim_m3_1 VX -> VSS (um): VX's supply coupling at 10 kHz
+    cx_l: float = 12.0
 
     def units(self, code: int) -> float:
         """MH strength in MH units (W/L of one base copy) at a trim code."""
@@ -200,20 +209,32 @@ class TrimSizing:
 # Frozen design point (from trim_zero_tc() at tt; `python -m blocks.vref.design` re-derives it).
 DESIGN = TrimSizing()
 # The trim target: the silicon trim search aims every die at this VREF (mid-range of the tt codes).
-TARGET_V = 0.09525
+TARGET_V = 0.0933
 
 
 def devices(ts: TrimSizing = DESIGN) -> list[tuple]:
     """(name, model, d, g, s, b, w, l, m, nf) of every device (w = total width over nf fingers) of the block: the one source of truth for the
     schematic generator (schematic.py) and the reference netlist."""
-    out = [("ML", ML, "VDD", "VREF", "VREF", "VREF", ts.wl, ts.ll, ts.nl, ts.nf_l),
+    top = "VX" if ts.wq > 0 else "VDD"
+    out = [("ML", ML, top, "VREF", "VREF", "VREF", ts.wl, ts.ll, ts.nl, ts.nf_l),
            ("MH", MH, "VREF", "VREF", "VSS", "VSS", ts.wu, ts.lh, ts.nb, 1)]
     for k in range(BITS):
         out.append((f"MS{k}", MH, f"D{k}", "VREF", "VSS", "VSS", ts.wu, ts.lseg, 1 << k, 1))
         out.append((f"MW{k}", MH, "VREF", f"T{k}", f"D{k}", "VSS", ts.sw_w, ts.sw_l, 1, 1))
+    if ts.wq > 0:
+        out.append(("MK", ML, "VDD", "VX", "VX", "VX", ts.wk, ts.lk, ts.nk, ts.nf_k))
+        out.append(("MQ", MH, "VX", "VX", "VSS", "VSS", ts.wq, ts.lq, 1, 1))
     if ts.wc > 0:
         out.append(("MC", PC, "VSS", "VSS", "VSS", "VREF", ts.wc, ts.lc, 1, ts.nf_c))
     return out
+
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def caps(ts: TrimSizing = DESIGN) -> list[tuple]:
+    """(name, model, top, bottom, w, l) of the block's MiM capacitors."""
+    return [("CX", MIM, "VX", "VSS", ts.cx_w, ts.cx_l)] if ts.wq > 0 and ts.cx_w > 0 else []
 
 
 def junctions(w: float, nf: int = 1) -> str:
@@ -233,6 +254,8 @@ def trim_netlist(ts: TrimSizing = DESIGN, name: str = SUBCKT) -> str:
     for n, model, d, g, s, b, w, l, m, nf in devices(ts):
         lines.append(f"X{n} {d} {g} {s} {b} {model} w={w:.4f} l={l:.4f} nf={nf} {junctions(w, nf)} "
                      f"mult={m} m={m}")
+    for n, model, top, bot, w, l in caps(ts):
+        lines.append(f"X{n} {top} {bot} {model} W={w:g} L={l:g} m=1")
     return "\n".join(lines + [".ends"])
 
 
@@ -271,41 +294,98 @@ def dnw_models() -> str:
     return "\n".join(out)
 
 
+def mk_sizing(ts: TrimSizing) -> TrimSizing:
+    """MK's array as an ML-shaped sizing (layout.ml_dnw draws both wells with one code)."""
+    from dataclasses import replace
+    return replace(ts, wl=ts.wk, ll=ts.lk, nl=ts.nk, nf_l=ts.nf_k)
+
+
 @lru_cache(maxsize=None)
-def dnw_geometry(ts: TrimSizing = None) -> dict:
-    """Deep n-well area (um2) / perimeter (um) and isolated p-well area / perimeter of the ML well as
-    blocks/vref/layout.ml_dnw draws it for sizing ts (the same drawing code the layout uses)."""
+def dnw_geometry(ts: TrimSizing = None, well: str = "ML") -> dict:
+    """Deep n-well area (um2) / perimeter (um) and isolated p-well area / perimeter of the ML (or MK)
+    well as blocks/vref/layout.ml_dnw draws it for sizing ts (the same drawing code the layout uses)."""
     from .layout import dnw_geometry_of
-    return dnw_geometry_of(ts if ts is not None else DESIGN)
+    ts = ts if ts is not None else DESIGN
+    return dnw_geometry_of(ts if well == "ML" else mk_sizing(ts))
 
 
 def dnw_diodes(ts: TrimSizing = None, tie: str = None, vdd: str = "VDD", vref: str = "VREF",
-               vss: str = "VSS", tag: str = "") -> str:
-    """The two DNW junctions as kit diode subckts (anode cathode).
-    tie VDD: p-well (VREF) / DNW (VDD) reverse biased -> leaks VDD -> VREF (pw2dn, p-well area);
+               vss: str = "VSS", vx: str = "VX", tag: str = "") -> str:
+    """The DNW junctions as kit diode subckts (anode cathode), both deep n-wells tied to VDD:
+    ML well: p-well (VREF) / DNW (VDD) reverse biased -> leaks VDD -> VREF (pw2dn, p-well area);
              DNW (VDD) / p-substrate (VSS) -> a supply load only (ps2dn, DNW area).
-    tie VREF: p-well/DNW at zero bias (no current); DNW (VREF) / p-substrate leaks VREF -> VSS (ps2dn)."""
+    MK well (shielded design): p-well (VX) / DNW (VDD) leaks VDD -> VX (feeds VX, harmless);
+             DNW / p-substrate: supply load.
+    tie VREF (ML well, unshielded only): DNW (VREF) / p-substrate leaks VREF -> VSS (ps2dn)."""
     ts = ts if ts is not None else DESIGN
     tie = tie or DNW_TIE
-    g = dnw_geometry(ts)
-    dn = f"{PS2DN}_rs0 area={g['area']:.5g} perim={g['perim']:.5g}"
-    if tie == "VDD":
-        return (f"XDPW{tag} {vref} {vdd} {PW2DN}_rs0 area={g['pw_area']:.5g} perim={g['pw_perim']:.5g}\n"
-                f"XDSUB{tag} {vss} {vdd} {dn}")
-    if tie == "VREF":
-        return f"XDSUB{tag} {vss} {vref} {dn}"
-    raise ValueError("DNW tie is VDD or VREF")
+    out = []
+    for well, pw in (("ML", vref), ("MK", vx)):
+        if well == "MK" and ts.wq <= 0:
+            continue
+        g = dnw_geometry(ts, well)
+        k = "" if well == "ML" else "K"
+        dn = f"{PS2DN}_rs0 area={g['area']:.5g} perim={g['perim']:.5g}"
+        if tie == "VDD" or well == "MK":
+            out += [f"XDPW{k}{tag} {pw} {vdd} {PW2DN}_rs0 area={g['pw_area']:.5g} perim={g['pw_perim']:.5g}",
+                    f"XDSUB{k}{tag} {vss} {vdd} {dn}"]
+        elif tie == "VREF":
+            out.append(f"XDSUB{k}{tag} {vss} {vref} {dn}")
+        else:
+            raise ValueError("DNW tie is VDD or VREF")
+    return "\n".join(out)
+
+
+def _subckt_span(text: str, name: str) -> tuple[int, int, list[str]]:
+    """(start of the .subckt line, start of its .ends line, pin tokens) of subckt name in text."""
+    import re
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {name}")
+    pins = []
+    for ln in text[m.start():].splitlines()[0:]:
+        pass
+    head = m.group(1)
+    rest = text[m.end():]
+    # continuation lines
+    cont = re.match(r"(\n\+[^\n]*)*", rest).group(0)
+    pins = [t for t in (head + " " + cont.replace("\n+", " ")).split() if "=" not in t]
+    e = re.search(r"^\.ends\b", text[m.end():], re.M | re.I)
+    if not e:
+        raise ValueError(f"no .ends for {name}")
+    return m.start(), m.end() + e.start(), pins
+
+
+def with_dnw_text(text: str, name: str = SUBCKT, ts: TrimSizing = None, tie: str = None,
+                  models: bool = True) -> str:
+    """The block netlist text with the DNW junction diodes inserted inside subckt name (they need the
+    internal node VX), preceded by the diode models.  Node names are taken from the subckt's pins
+    (any case); VX must appear in the subckt (schematic label / layout label)."""
+    import re
+    a, e, pins = _subckt_span(text, name)
+    by = {p.upper(): p for p in pins}
+    body = text[a:e]
+    ts = ts if ts is not None else DESIGN
+    vx = "VX"
+    if ts.wq > 0:
+        m = re.search(r"(?<![\w.])(vx)(?![\w.])", body, re.I)
+        if not m:
+            raise ValueError(f"subckt {name}: no node VX for the MK-well diodes")
+        vx = m.group(1)
+    di = dnw_diodes(ts, tie, vdd=by["VDD"], vref=by["VREF"], vss=by["VSS"], vx=vx)
+    out = text[:e] + di + "\n" + text[e:]
+    return (dnw_models() + "\n" if models else "") + out
 
 
 def bench_subckt(inner: str, inner_name: str = SUBCKT, name: str = "vref_dnw", ts: TrimSizing = None,
                  tie: str = None, models: bool = True, inner_pins=None) -> str:
-    """Bench-level subckt: the block netlist (inner: file path to .include, or subckt text) plus the
-    DNW junction diodes.  Pins as PINS."""
+    """Bench-level subckt: the block netlist (inner: file path, or subckt text) with the DNW junction
+    diodes inside it, wrapped as subckt name with pins PINS."""
     pins = " ".join(PINS)
-    head = f".include {inner}" if "\n" not in inner else inner
-    head += f"\n{dnw_models()}" if models else ""
+    text = Path(inner).read_text() if "\n" not in inner else inner
+    head = with_dnw_text(text, inner_name, ts, tie, models)
     ipins = " ".join(inner_pins) if inner_pins else pins
-    return f"{head}\n.subckt {name} {pins}\nXB {ipins} {inner_name}\n{dnw_diodes(ts, tie)}\n.ends"
+    return f"{head}\n.subckt {name} {pins}\nXB {ipins} {inner_name}\n.ends"
 
 
 def code_bits(code: int) -> list[int]:

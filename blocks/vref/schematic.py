@@ -50,6 +50,14 @@ def sch_text(ts: d.TrimSizing = d.DESIGN) -> str:
             k += 1
             out.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {0 if pin != 'G' else 0} "
                        f"{{name=n{k} sig_type=std_logic lab={net}}}")
+    for j, (n, model, top, bot, w, l) in enumerate(d.caps(ts), start=len(d.devices(ts))):
+        x, y = 120 * j, 0
+        sym = model.replace("sky130_fd_pr__", "")
+        out.append(f"C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 {{name={n}\nW={w:g}\nL={l:g}\nMF=1\n"
+                   f"model={sym}\nspiceprefix=X\n}}")
+        for dy, net in ((-30, top), (30, bot)):          # c0 (top plate) above, c1 below
+            k += 1
+            out.append(f"C {{devices/lab_pin.sym}} {x} {y + dy} 0 0 {{name=n{k} sig_type=std_logic lab={net}}}")
     return "\n".join(out) + "\n"
 
 
