@@ -84,13 +84,13 @@ def test_guard_ring_and_dummies_present(variants):
     reg, bbox = variants["full"]
     assert gates_outside_rings(reg) == 0
     assert rows_without_dummies(reg) == []
-    # matched rows found: 2 ML rows + 5 MH/segment rows
+    # matched rows found: 2 ML rows + 2 MK rows + 5 MH/segment rows
     gates = (reg["poly"] & reg["diff"]).merged()
     per = defaultdict(int)
     for g in gates.each():
         bb = g.bbox()
         per[(bb.bottom, bb.top, bb.width())] += 1
-    assert sorted(n for n in per.values() if n >= 4) == [7] * 5 + [8] * 2
+    assert sorted(n for n in per.values() if n >= 4) == [7] * 5 + [8] * 4
     area = bbox.width() * bbox.height()
     print(f"vref layout bbox {bbox.width():.2f} x {bbox.height():.2f} um = {area:.0f} um2")
     assert area < 0.15e6 / 10          # well inside a tenth of the tile budget
@@ -98,12 +98,12 @@ def test_guard_ring_and_dummies_present(variants):
 
 def test_check_rejects_layout_without_guard_ring(variants):
     reg, _ = variants["noring"]
-    assert gates_outside_rings(reg) == 38           # the 35 MH/segment units and 3 switches
+    assert gates_outside_rings(reg) == 39           # the 35 MH/segment units, 3 switches and MQ
 
 
 def test_check_rejects_layout_without_dummies(variants):
     reg, _ = variants["nodummy"]
-    assert len(rows_without_dummies(reg)) == 2 * 7  # both ends of all seven matched rows
+    assert len(rows_without_dummies(reg)) == 2 * 9  # both ends of all nine matched rows
 
 
 def test_replicas_common_centroid():
@@ -156,7 +156,6 @@ def resim(signoff):
     return _resim("lt")
 
 
-@pytest.mark.xfail(strict=True, reason="issue 5 open: the short ML (DNW-leakage redesign) gives line sensitivity 10.6 %/V (limit 6.5) in schematic and extraction alike; blocks/vref/README.md")
 def test_pex_resim_tt(resim):
     (vs, cs, ms), (vp, cp, mp) = resim["sch"], resim["pex"]
     print(f"pex vs schematic at tt: codes {cp}/{cs}, VREF {1e3 * mp['vref']:.2f}/{1e3 * ms['vref']:.2f} mV, "
@@ -180,8 +179,11 @@ def test_pex_resim_tc_tt(resim):
 
 
 def test_bench_dnw_diodes_match_drawn_dnw(signoff):
-    """The bench's DNW diode geometry (design.dnw_geometry) equals the dnwell drawn in the block GDS."""
-    g = d.dnw_geometry(d.DESIGN)
+    """The bench's DNW diode geometry (design.dnw_geometry, ML and MK wells) equals the dnwell drawn
+    in the block GDS, and both wells' diodes are in the bench netlist."""
+    g, gk = d.dnw_geometry(d.DESIGN), d.dnw_geometry(d.DESIGN, "MK")
     drawn = vl.dnw_junctions(BUILD / "vref" / "layout" / "vref.gds")
-    assert abs(drawn["area"] - g["area"]) < 0.01 and abs(drawn["perim"] - g["perim"]) < 0.01
-    assert f"area={g['area']:.5g}" in b.schematic_block().path.read_text()
+    assert abs(drawn["area"] - g["area"] - gk["area"]) < 0.01
+    assert abs(drawn["perim"] - g["perim"] - gk["perim"]) < 0.01
+    text = b.schematic_block().path.read_text()
+    assert f"area={g['area']:.5g}" in text and f"area={gk['area']:.5g}" in text

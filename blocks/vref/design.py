@@ -178,9 +178,9 @@ class TrimSizing:
     nk: int = 8               #   a zero-Vgs leaker like ML but stronger (L 0.5 < 0.75): it feeds ML
     nf_k: int = 2             #   and the clamp; drawn by the same code as ML (layout.ml_dnw)
     wq: float = 1.0           # MQ nfet_01v8, diode G = D = VX, S = B = VSS: sinks MK's surplus, so VX
-    lq: float = 1.0           #   sits at its Vgs (~0.3 V) whatever VDD; 0 = no shield (ML drain = VDD)
-    cx_w: float = 12.0        # CX cap_mim_m3_1 VX -> VSS (um): VX's supply coupling at 10 kHz
-    cx_l: float = 12.0
+    lq: float = 2.0           #   sits at its Vgs (~0.3 V) whatever VDD; 0 = no shield (ML drain = VDD)
+    cx_w: float = 16.0        # CX cap_mim_m3_1 VX -> VSS (um): VX's supply coupling at 10 kHz
+    cx_l: float = 16.0
 
     def units(self, code: int) -> float:
         """MH strength in MH units (W/L of one base copy) at a trim code."""

@@ -27,7 +27,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from somni.layout import Built
-from somni.layout.primitives import Prim, dnw_pwell, guard_ring, mos
+from somni.layout.primitives import Prim, dnw_pwell, guard_ring, mim, mos
 from somni.layout.routing import Box, Drawer
 from somni.layout.rules import LAYERS, r
 
@@ -132,12 +132,14 @@ def _prim(cell: kdb.Cell, pins: dict, lines: list[str], name: str) -> Prim:
 
 
 # ----------------------------------------------------------------------------- ML in DNW
-def ml_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dict]:
-    """Two rows of 4 ML copies (nf_l fingers each), tap-less (body from the dnw p-well ring)."""
+def ml_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool, tag: str = "ml",
+             nets: tuple[str, str] = ("VX", "VREF")) -> tuple[Prim, dict]:
+    """Two rows of 4 ML copies (nf_l fingers each), tap-less (body from the dnw p-well ring).
+    Also MK's array (tag "mk", sizing design.mk_sizing): nets = (drain, gate = source = body)."""
     per_row = ts.nl // 2
     row = mos(ly, "nfet_01v8_lvt", ts.wl / ts.nf_l, ts.ll, nf=ts.nf_l, m=per_row, tap=False,
-              dummies=dummies, dummy_tie=True, name="vref_ml_row")
-    cell = ly.create_cell("vref_ml")
+              dummies=dummies, dummy_tie=True, name=f"vref_{tag}_row")
+    cell = ly.create_cell(f"vref_{tag}")
     dr = Drawer(ly, cell)
     g, s, dd = row.pins["G"][1], row.pins["S"][1], row.pins["D"][1]
     top = max(row.bbox.y1, _bbox(ly, row.cell, "poly").y1)
@@ -162,12 +164,13 @@ def ml_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dic
     for rr in range(2):
         for c in range(per_row):
             for f in range(ts.nf_l):
-                lines.append(f"XM{k} VDD VREF VREF B sky130_fd_pr__nfet_01v8_lvt W={ts.wl / ts.nf_l:g} L={ts.ll:g}")
+                lines.append(f"XM{k} {nets[0]} {nets[1]} {nets[1]} B sky130_fd_pr__nfet_01v8_lvt "
+                             f"W={ts.wl / ts.nf_l:g} L={ts.ll:g}")
                 k += 1
     pins = {"VDD": ("met2", vd), "G": ("met1", Box(g.x0, g.y0, g.x1, g.y1)), "S": ("met1", s),
             "B": ("", Box(0, 0, 0, 0))}
     info = {"row_dy": dy1, "s": s, "g1": _mv(g, 0, dy1), "vd": vd}
-    return _prim(cell, pins, lines, "vref_ml"), info
+    return _prim(cell, pins, lines, f"vref_{tag}"), info
 
 
 # ----------------------------------------------------------------------------- MH grid + switches
@@ -270,10 +273,23 @@ def mh_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dic
         dr.rect("met2", Box(gx - 130, ch["D2"] - 600, gx + 130, ys + sG.cy))
         lines.append(f"XM{k} VREF T{kk} D{kk} B sky130_fd_pr__nfet_01v8 W={ts.sw_w:g} L={ts.sw_l:g}")
         k += 1
-    xs1 = sx[-1]
-    dr.rect("met1", Box(sx[0] + sS.x0, ys + sB.y0, xs1 + sB.x1, ys + sB.y1))
-    dr.rect("tap", Box(sx[0] + stap.x0, ys + stap.y0, xs1 + stap.x1, ys + stap.y1))
-    sw_psdm = dr.rect("psdm", Box(sx[0] + stap.x0 - 125, ys + stap.y0 - 125, xs1 + stap.x1 + 125, ys - 125))
+    # MQ: the VX clamp (nfet_01v8 wq/lq diode, G = D = VX, S = B = VSS), right of the switches
+    # (its L differs from the switches': the row is not a matched row that needs end dummies)
+    assert ts.wq == ts.sw_w and ts.lq != ts.sw_l, "MQ shares the switch row's diff/tap heights"
+    mq = mos(ly, "nfet_01v8", ts.wq, ts.lq, nf=1, tap=True, name="vref_mq_unit")
+    qG, qD, qS, qB = (mq.pins[k][1] for k in ("G", "D", "S", "B"))
+    assert (qB.y0, qB.y1, qS.y0, qS.y1) == (sB.y0, sB.y1, sS.y0, sS.y1)
+    xq = sx[-1] + sp
+    _put(cell, mq, xq, ys)
+    dr.rect("met1", Box(xq + qS.x0, ys + qB.y1 - 10, xq + qS.x1, ys + qS.y0 + 10))   # S = B (VSS)
+    qv = dr.via_stack(xq + qD.cx, ys + qG.cy + 60, "met1", "met2")                   # G = D (VX)
+    vx_stub = dr.rect("met2", Box(xq + qD.x0, ch["D2"] - 600, xq + qD.x1, max(qv.y1, ys + qD.y1)))
+    lines.append(f"XM{k} VX VX VSS B sky130_fd_pr__nfet_01v8 W={ts.wq:g} L={ts.lq:g}")
+    k += 1
+    qtap = _bbox(ly, mq.cell, "tap")
+    dr.rect("met1", Box(sx[0] + sS.x0, ys + sB.y0, xq + qB.x1, ys + sB.y1))
+    dr.rect("tap", Box(sx[0] + stap.x0, ys + stap.y0, xq + qtap.x1, ys + stap.y1))
+    sw_psdm = dr.rect("psdm", Box(sx[0] + stap.x0 - 125, ys + stap.y0 - 125, xq + qtap.x1 + 125, ys - 125))
     for n, y in ch.items():
         right = max(sx) + sD.cx if n == "VREF" else sx[int(n[1])] - 600
         dr.rect("met3", Box(bus_x[n] - 200, y - tw // 2, right + 200, y + tw // 2))
@@ -291,17 +307,21 @@ def mh_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dic
     pins = {"VREF": ("met2", vb), "VSS": ("met1", Box(S.x0, B.y0, xr + S.x1, S.y1)), "B": ("", Box(0, 0, 0, 0))}
     for t, (x, y) in tpins.items():
         pins[t] = ("met2", Box(x - 130, ch["D2"] - 600, x + 130, y))
-    info = {"H": H, "xr": xr, "S": S, "B": B, "ys": ys, "sB": sB, "sx": sx, "grid": grid,
+    pins["VX"] = ("met2", vx_stub)
+    info = {"H": H, "xr": xr, "S": S, "B": B, "ys": ys, "sB": qB, "sx": sx + [xq], "grid": grid,
             "right_x": xr + udiff.x1, "tstub_y0": ch["D2"] - 600, "sw_psdm": sw_psdm}
     return _prim(cell, pins, lines, "vref_mh"), info
 
 
 # ----------------------------------------------------------------------------- ML + deep n-well
-def ml_dnw(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool = True, dnw_tie: str = "VDD"):
-    """ML array inside the deep-n-well isolated p-well (p-tap ring = VREF), n-tap ring tied to
-    dnw_tie.  Also what design.dnw_geometry() measures: the bench's DNW diodes come from this cell."""
-    ml, mli = ml_array(ly, ts, dummies)
-    dnw = dnw_pwell(ly, content=ml, name="vref_dnw")
+def ml_dnw(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool = True, dnw_tie: str = "VDD",
+           tag: str = "ml", drain_tie: bool = False):
+    """ML (or MK) array inside a deep-n-well isolated p-well (p-tap ring = body = gate = source),
+    n-tap ring tied to VREF (dnw_tie "VREF") or, when drain_tie, to the array's drain strip (MK: VDD);
+    otherwise left for the caller (ML, shielded: its drain is VX, its DNW goes to VDD by a strap).
+    Also what design.dnw_geometry() measures: the bench's DNW diodes come from this cell."""
+    ml, mli = ml_array(ly, ts, dummies, tag)
+    dnw = dnw_pwell(ly, content=ml, name=f"vref_dnw_{tag}")
     dd = Drawer(ly, dnw.cell)
     clear = r("difftap.3") + r("sdm.enc")
     ox, oy = clear - ml.bbox.x0, clear - ml.bbox.y0          # content offset inside the dnw cell
@@ -312,8 +332,8 @@ def ml_dnw(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool = True, dnw_tie: str 
         dd.rect("met1", Box(pw.x0 + 2000, nw.y1 - 10, pw.x0 + 6000, pw.y0 + 10))
     vd = _mv(mli["vd"], ox, oy)
     dtop = dnw.bbox.y1
-    vdd_strip = dd.rect("met2", Box(vd.x0, vd.y0, vd.x1, dtop + 1000))    # VDD up out of the rings
-    if dnw_tie == "VDD":                                                    # VDD met2 -> via1 on the n-tap ring (top side)
+    vdd_strip = dd.rect("met2", Box(vd.x0, vd.y0, vd.x1, dtop + 1000))    # drain up out of the rings
+    if dnw_tie == "VDD" and drain_tie:                                      # drain (VDD) met2 -> via1 on the n-tap ring (top side)
         dd.via_stack(vd.cx, _ring_top_m1(ly, dnw), "met1", "met2")
     return dnw, mli, pw, vdd_strip
 
@@ -343,8 +363,10 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
     top = ly.create_cell(TOP)
     dr = Drawer(ly, top)
 
-    # ---- ML in the isolated p-well
-    dnw, mli, pw, vdd_strip = ml_dnw(ly, ts, dummies, dnw_tie)
+    # ---- ML in the isolated p-well (drain strip = VX), MK in its own (drain strip = VDD)
+    assert ts.wq > 0, "layout draws the shielded design (ML drain = VX)"
+    dnw, mli, pw, vx_strip = ml_dnw(ly, ts, dummies, dnw_tie, "ml", drain_tie=False)
+    mk, mki, mkpw, vdd_strip = ml_dnw(ly, d.mk_sizing(ts), dummies, "VDD", "mk", drain_tie=True)
     clear = r("difftap.3") + r("sdm.enc")
 
     # ---- MH array, switches and guard ring
@@ -391,6 +413,9 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
     dnw_dy = mh_top + gap_y - dnw.bbox.y0
     _put(top, dnw, dnw_dx, dnw_dy)
     dnw_bot = dnw_dy + dnw.bbox.y0
+    gap_dnw = r("dnwell.3") + 200                      # cell boxes include the n-well beyond the dnwell
+    mk_dx, mk_dy = dnw_dx, dnw_dy + dnw.bbox.y1 + gap_dnw - mk.bbox.y0
+    _put(top, mk, mk_dx, mk_dy)
     if mc is not None:
         mc_dx = rb.w + 1500 - mc.bbox.x0
         mc_dy = min(-mc.bbox.y0, dnw_bot - r("nwell.7") - 1000 - mc.bbox.y1)
@@ -420,17 +445,57 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
         xv = mcd_b.x0 + 150
         dr.rect("met2", Box(bx, by - 150, xv + 150, by + 150))
         dr.rect("met2", Box(xv - 150, min(by, mcd_b.cy) - 150, xv + 150, max(by, mcd_b.cy) + 150))
+    # VX: ML drain strip up to MK's p-tap ring (MK body = gate = source = VX)
+    vx = _mv(vx_strip, dnw_dx, dnw_dy)
+    mkp = _mv(mkpw, mk_dx, mk_dy)
+    assert mkp.x0 + 500 < vx.cx < mkp.x1 - 500
+    dr.rect("met2", Box(vx.x0, vx.y1 - 10, vx.x1, mkp.cy + 200))
+    dr.via_stack(vx.cx, mkp.cy, "met1", "met2")
+    # ML's deep n-well to VDD: met2 strap from ML's n-tap ring (top side) to MK's (bottom side, VDD)
+    mkn = _mv(mk.pins["NW"][1], mk_dx, mk_dy)
+    xs = min(dnw_dx + dnw.bbox.x1, mk_dx + mk.bbox.x1) - 1500
+    y_ml = dnw_dy + _ring_top_m1(ly, dnw)
+    dr.via_stack(xs, y_ml, "met1", "met2")
+    dr.via_stack(xs, mkn.cy, "met1", "met2")
+    dr.rect("met2", Box(xs - 150, y_ml, xs + 150, mkn.cy))
+    y_gap = (dnw_dy + dnw.bbox.y1 + mk_dy + mk.bbox.y0) // 2
     # trim inputs: stubs down out of the ring
     ybot = (min(0, mc_dy + mc.bbox.y0) if mc is not None else 0) - 1500
     tp = {}
     for t in d.TRIM_PINS:
         b = _mv(mh.pins[t][1], mh_dx + cdx, mh_dy + cdy)
         tp[t] = dr.rect("met2", Box(b.x0, ybot, b.x1, b.y0 + 10))
+    # CX (MiM, VX -> VSS) right of the MH ring; MQ's VX stub -> met4 -> CX top plate -> up to VX strip
+    qs = _mv(mh.pins["VX"][1], mh_dx + cdx, mh_dy + cdy)
+    y_vx = ybot + 300
+    dr.rect("met2", Box(qs.x0, y_vx - 150, qs.x1, qs.y0 + 10))
+    qpad = dr.via_stack(qs.cx, y_vx, "met2", "met4")
+    cx = mim(ly, ts.cx_w, ts.cx_l, name="vref_cx")
+    ctop, cbot = cx.pins["TOP"][1], cx.pins["BOT"][1]
+    cx_dx = mh_dx + rb.x1 + 2000 - cx.bbox.x0
+    cx_dy = y_vx - 150 - ctop.y0
+    _put(top, cx, cx_dx, cx_dy)
+    ct = _mv(ctop, cx_dx, cx_dy)
+    cb = _mv(cx.bbox, cx_dx, cx_dy)
+    dr.rect("met4", Box(qpad.x0, y_vx - 150, ct.x0 + 10, y_vx + 150))
+    xm4 = ct.cx
+    dr.rect("met4", Box(xm4 - 200, ct.y1 - 10, xm4 + 200, y_gap + 200))
+    dr.rect("met4", Box(vx.cx - 200, y_gap - 200, xm4 + 200, y_gap + 200))
+    dr.via_stack(vx.cx, y_gap, "met2", "met4")
+    # CX bottom plate (met3) -> VSS: met3 from the plate to a via stack on the ring's right side
+    if guard:
+        xr_ring = mh_dx + rb.x1 - r("tap.ring") // 2
+    else:
+        xr_ring = mh_dx + cdx + mhi["right_x"] - 300
+    y_ss = (cb.y0 + cb.y1) // 2 + 1500
+    dr.via_stack(xr_ring, y_ss, "met1", "met3")
+    dr.rect("met3", Box(xr_ring - 200, y_ss - 200, cb.x0 + 10, y_ss + 200))
     _strip_pins(ly, top)
     for c in [c for c in ly.top_cells() if c.cell_index() != top.cell_index()]:
         c.delete()
     # ---- ports (pin purpose + text)
-    vdd_b = _mv(vdd_strip, dnw_dx, dnw_dy)
+    vdd_b = _mv(vdd_strip, mk_dx, mk_dy)
+    top.shapes(_li(ly, "met2.label")).insert(kdb.Text("VX", kdb.Trans(vx.cx, y_gap)))
     dr.pin("met2", Box(vdd_b.x0, vdd_b.y1 - 600, vdd_b.x1, vdd_b.y1), "VDD")
     dr.pin("met2", vref_pin, "VREF")
     for t, b in tp.items():
