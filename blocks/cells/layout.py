@@ -1,0 +1,836 @@
+"""Layouts of the SOMNI near-threshold cell set on one row template (issue 4, item 4).
+
+Row template (y up, every cell the same height ``H``; see README "Layout"):
+  * VSS rail (met1, ``RAIL`` tall) at the bottom over a full-width p-tap strip; VDD rail at the top
+    over a full-width n-tap strip in the n-well.  Cells abut left/right: rails, taps, wells and
+    implant bands are full-width bands, so they merge.
+  * n row: nMOS fingers (poly vertical) on diffusion starting ``difftap.3`` above the p-tap; a finger
+    is at most ``WNF`` wide, wider devices are folded into equal-as-possible fingers whose widths
+    sum exactly to the schematic W (they differ by at most one 5 nm grid step).  Gate contacts sit
+    in one row above the tallest n finger.  p row mirrored below the n-tap, gate contacts below it.
+  * Vertical grid of "slots" at pitch ``PITCH`` (= mcon size + spacing): every S/D contact column
+    and every gate sits on a slot; each device contacts its terminals with one vertical li1 line
+    per slot.  Nets run on horizontal met1 tracks (pitch ``TRACK``) between the rails; an mcon joins
+    a li1 line to its net's track.  Rail terminals run their li1 line into the tap strip.
+  * Devices are diffusion islands; neighbouring islands whose touching S/D nets are equal share
+    the column (merged diffusion).
+  * Pins: signal pins on the net's met1 track segment (pin purpose + label), VDD/VSS on the rails.
+
+Placement is a greedy diffusion chaining per row; the p row is shifted against the n row and the
+tracks are assigned by a small backtracking search (same-slot n/p li1 lines must not overlap, same
+track segments keep met1 spacing); the narrowest feasible arrangement is kept.
+
+Public functions: :func:`cell_spec` (devices of a cell from topology + sizing.json),
+:func:`plan` (placement and routing, pure), :func:`draw` (klayout.db cell), :func:`cell_area`,
+:func:`build` (flow entry: all cells abutted in one row ``somni_cells``), :func:`write_cells`
+(one GDS per cell), :func:`lvs_cells`, :func:`pex_cells`.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import klayout.db as kdb
+
+from somni import BUILD
+from somni.layout import Built
+from somni.layout.routing import Box, Drawer, snap, um
+from somni.layout.rules import GRID_NM, r
+
+from .topology import LEN, NMOS, PMOS, TOPOS, cell_name
+
+HERE = Path(__file__).resolve().parent
+SIZING_JSON = HERE / "sizing.json"
+LAYOUT_DIR = BUILD / "cells" / "layout"
+TOP = "somni_cells"
+
+# ----------------------------------------------------------------------------- template (nm)
+L_NM = um(LEN)
+LIC = r("licon.1")
+PITCH = max(r("ct.1") + r("ct.2"), r("li.1") + r("li.3"), L_NM // 2 + LIC // 2 + r("licon.11"))
+RAIL = 480                      # rail width: design choice (3.4x m1.1), not a rule
+WNF = 2710                      # widest n finger (design choice: sets the cell height; only NAND2 folds)
+PTOP = 5                        # extra met1 tracks above the p row (room for the DFF's p-side nets)
+CHANNEL = 0                     # extra met1 tracks between the n and p gate-contact rows (the DFF needs 3)
+TAP_H = r("tap.ring")           # tap strip height: licon + 2 x licon.7
+TRACK_W = r("ct.1") + 2 * r("m1.4")      # met1 track: mcon + enclosure
+TRACK = TRACK_W + r("m1.2")              # track pitch
+M1_END = r("ct.1") // 2 + r("m1.5")      # met1 beyond an mcon centre along a track
+LI_PAD = r("li.5")              # li1 beyond a licon, vertical direction
+SITE = PITCH
+
+
+def _y_template() -> dict[str, int]:
+    y: dict[str, int] = {}
+    y["tap_n0"] = (RAIL - TAP_H) // 2 // GRID_NM * GRID_NM          # p-tap under VSS
+    y["tap_n1"] = y["tap_n0"] + TAP_H
+    y["nd0"] = y["tap_n1"] + r("difftap.3")                         # n diffusion bottom
+    y["nd1"] = y["nd0"] + WNF                                       # tallest n diffusion top
+    y["ng0"] = y["nd1"] + r("licon.14")                             # n gate licon bottom
+    y["ng1"] = y["ng0"] + LIC
+    pad_n1 = y["ng1"] + r("licon.8a")
+    yp0 = max(y["nd1"] + r("difftap.9") + r("difftap.8"),
+              pad_n1 + r("poly.2") + CHANNEL * (TRACK_W + r("m1.2")) + r("licon.8a") + LIC + r("licon.9"))
+    y["pd0"] = snap(yp0, up=True)                                   # p diffusion bottom
+    y["pg1"] = y["pd0"] - r("licon.9")                              # p gate licon top
+    y["pg0"] = y["pg1"] - LIC
+    y["pd1"] = y["pd0"] + um(0.48)                                  # widest p diffusion top
+    y["tap_p0"] = y["pd1"] + r("difftap.3") + PTOP * TRACK
+    y["tap_p1"] = y["tap_p0"] + TAP_H
+    H = y["tap_p1"] + y["tap_n0"]                                   # tap centred in the VDD rail
+    y["H"] = snap(H, up=True)
+    y["nw0"] = y["pd0"] - r("difftap.8")
+    return y
+
+
+Y = _y_template()
+H = Y["H"]
+TRACK_Y0 = RAIL + r("m1.2") + TRACK_W // 2 + GRID_NM
+TRACKS = [TRACK_Y0 + k * TRACK for k in range(64) if TRACK_Y0 + k * TRACK + TRACK_W // 2 + r("m1.2") <= H - RAIL]
+
+
+# ----------------------------------------------------------------------------- devices
+@dataclass(frozen=True)
+class Device:
+    name: str
+    pol: str                # "n" | "p"
+    d: str
+    g: str
+    s: str
+    w: float                # um, one device (schematic W)
+    m: int                  # schematic multiplier
+
+    def fingers(self) -> list[int]:
+        """Finger widths (nm): W folded into ceil(W / WNF) fingers (n only) whose widths sum
+        exactly to W, repeated m times."""
+        W = um(self.w)
+        k = max(1, math.ceil(W / WNF)) if self.pol == "n" else 1
+        base = (W // k) // GRID_NM * GRID_NM
+        extra = (W - base * k) // GRID_NM
+        one = [base + GRID_NM if i < extra else base for i in range(k)]
+        assert sum(one) == W and min(one) >= r("difftap.2")
+        return one * self.m
+
+
+def _sizing() -> dict:
+    return json.loads(SIZING_JSON.read_text())
+
+
+def all_cell_names() -> list[str]:
+    """Every cell of sizing.json, e.g. somni_inv_x1."""
+    return [cell_name(c["topo"], c["drive"]) for c in _sizing()["cells"].values()]
+
+
+def cell_spec(cell: str) -> tuple[str, list[Device]]:
+    """(topology, devices) of cell ``somni_<topo>_x<n>`` from topology.py and sizing.json."""
+    key = cell.removeprefix("somni_")
+    c = _sizing()["cells"][key]
+    t = TOPOS[c["topo"]]
+    out = []
+    for dv in t.devs:
+        if dv.grp == "out" and "wn_out" in c:
+            w = c["wn_out"] if dv.pol == "n" else c["wp_out"]
+        else:
+            w = c["wn"] if dv.pol == "n" else c["wp"]
+        out.append(Device(dv.name, dv.pol, dv.d, dv.g, dv.s, float(w), int(c["m"])))
+    return c["topo"], out
+
+
+# ----------------------------------------------------------------------------- placement
+@dataclass
+class Island:
+    """Diffusion island of one row: columns (S/D nets) and gates between them."""
+    cols: list[str]                         # net of each S/D column (len = gates + 1)
+    gates: list[tuple[str, str, int]]       # (device name, gate net, finger width nm) per gate
+    slot0: int = 0                          # slot of the first column
+
+    def slots(self) -> int:
+        return 2 * len(self.gates) + 1
+
+
+def _device_island(dv: Device, flip: bool) -> Island:
+    fw = dv.fingers()
+    a, b = (dv.d, dv.s) if flip else (dv.s, dv.d)
+    cols = [a if i % 2 == 0 else b for i in range(len(fw) + 1)]
+    return Island(cols, [(dv.name, dv.g, w) for w in fw])
+
+
+def _chain(devs: list[Device], first: int = 0) -> list[Island]:
+    """Greedy diffusion chaining: starting from device ``first``, append the device (and
+    orientation) whose first column net equals the current last column net; otherwise start
+    a new island (next device in list order)."""
+    left = list(devs)
+    out: list[Island] = []
+    start = left.pop(first)
+    out.append(_device_island(start, flip=start.d in RAILS))
+    while left:
+        end = out[-1].cols[-1]
+        pick = None
+        for dv in left:
+            for flip in (False, True):
+                isl = _device_island(dv, flip)
+                if isl.cols[0] == end:
+                    pick = (dv, isl)
+                    break
+            if pick:
+                break
+        if pick:
+            dv, isl = pick
+            out[-1].cols += isl.cols[1:]
+            out[-1].gates += isl.gates
+            left.remove(dv)
+            continue
+        dv = left.pop(0)
+        out.append(_device_island(dv, flip=dv.d in RAILS))
+    return out
+
+
+def _aligned(devs: list[Device], n: list[Island]) -> list[Island]:
+    """p row placed against a placed n row: each p device goes where its gate slot meets an
+    n gate of the same net (if it can), merging diffusion with the previous p device when the
+    touching nets agree and the positions allow it."""
+    gate_slot: dict[str, list[int]] = {}
+    for isl in n:
+        for j, (_, g, _) in enumerate(isl.gates):
+            gate_slot.setdefault(g, []).append(isl.slot0 + 2 * j + 1)
+
+    def want(dv: Device) -> int:
+        return min(gate_slot.get(dv.g, [10 ** 6]))
+    out: list[Island] = []
+    last = -2
+    for dv in sorted(devs, key=want):
+        best = None
+        for flip in (False, True):
+            isl = _device_island(dv, flip)
+            wish = want(dv) - 1 if want(dv) < 10 ** 6 else -10
+            merge = bool(out) and isl.cols[0] == out[-1].cols[-1]
+            for s0 in ([last] if merge else []) + [last + 2]:
+                s = max(s0, wish) if s0 == last + 2 else s0
+                if s != last and s < last + 2:
+                    continue
+                cost = (abs(s + 1 - want(dv)) if want(dv) < 10 ** 6 else 0, s)
+                if best is None or cost < best[0]:
+                    best = (cost, isl, s)
+        _, isl, s = best
+        if out and s == last:
+            out[-1].cols += isl.cols[1:]
+            out[-1].gates += isl.gates
+        else:
+            isl.slot0 = s
+            out.append(isl)
+        last = out[-1].slot0 + out[-1].slots() - 1
+    return out
+
+
+def _place_row(islands: list[Island], offset: int) -> int:
+    """Assign slots (islands 2 slots apart, first at ``offset``); returns the last used slot."""
+    s = offset
+    last = offset
+    for isl in islands:
+        isl.slot0 = s
+        last = s + isl.slots() - 1
+        s = last + 2
+    return last
+
+
+@dataclass
+class Term:
+    net: str
+    lo: int      # li1 extent of the terminal itself (nm)
+    hi: int
+    kind: str    # "sd" | "g"
+
+
+@dataclass(frozen=True)
+class Route:
+    """Tracks of one net: n-side terminals on ``yn``, p-side on ``yp`` (nm); when they differ a
+    vertical li1 line in slot ``join`` (free, or a slot the net holds in both rows) ties them."""
+    yn: int
+    yp: int
+    join: int | None = None
+
+
+@dataclass
+class Plan:
+    cell: str
+    topo: str
+    pins: list[str]
+    n: list[Island]
+    p: list[Island]
+    nslots: int
+    terms: dict[tuple[int, str], Term]      # (slot, row) -> terminal
+    route: dict[str, "Route"] = field(default_factory=dict)   # net -> its track(s)
+    note: str = ""
+    width: int = 0
+
+    @property
+    def track(self) -> dict[str, int]:
+        """net -> track y of its n-side terminals (nm)."""
+        return {k: v.yn for k, v in self.route.items()}
+
+    @property
+    def area_um2(self) -> float:
+        return self.width * H * 1e-6
+
+
+def slot_x(s: int) -> int:
+    """Centre x (nm) of slot s (slot 0 one pitch in from the left cell edge)."""
+    return (s + 1) * PITCH
+
+
+def _terms(n: list[Island], p: list[Island]) -> dict[tuple[int, str], Term]:
+    t: dict[tuple[int, str], Term] = {}
+    for row, isls in (("n", n), ("p", p)):
+        for isl in isls:
+            for i, net in enumerate(isl.cols):
+                ws = [isl.gates[j][2] for j in (i - 1, i) if 0 <= j < len(isl.gates)]
+                wmin = min(ws)
+                if row == "n":
+                    lo, hi = Y["nd1"] - wmin + r("licon.5a") - LI_PAD, Y["nd1"] - r("licon.5a") + LI_PAD
+                else:
+                    lo, hi = Y["pd0"] + r("licon.5a") - LI_PAD, Y["pd0"] + wmin - r("licon.5a") + LI_PAD
+                t[(isl.slot0 + 2 * i, row)] = Term(net, lo, hi, "sd")
+            seen = set()
+            for j, (dname, g, w) in enumerate(isl.gates):
+                if dname in seen:
+                    continue      # one gate contact per device (its fingers share a poly strap)
+                seen.add(dname)
+                if row == "n":
+                    lo, hi = Y["ng0"] - LI_PAD, Y["ng1"] + LI_PAD
+                else:
+                    lo, hi = Y["pg0"] - LI_PAD, Y["pg1"] + LI_PAD
+                t[(isl.slot0 + 2 * j + 1, row)] = Term(g, lo, hi, "g")
+    # an n and a p gate of one net on one slot share the n contact: the poly runs straight through
+    for (s, row), tt in list(t.items()):
+        if row == "p" and tt.kind == "g":
+            o = t.get((s, "n"))
+            if o is not None and o.kind == "g" and o.net == tt.net:
+                del t[(s, row)]
+    return t
+
+
+RAILS = ("VDD", "VSS")
+
+
+def _m1_min_len() -> int:
+    """Shortest met1 track segment meeting m1.6 (area) at the track width (nm)."""
+    from somni.layout.rules import area_nm2
+    return -(-(-(-area_nm2("m1.6") // TRACK_W)) // GRID_NM) * GRID_NM + 2 * GRID_NM
+
+
+def _line(term: Term, row: str, y: int | None) -> tuple[int, int]:
+    """li1 extent of a terminal's vertical line, given its track y (None for a rail net)."""
+    lo, hi = term.lo, term.hi
+    if term.net == "VSS" and row == "n":
+        lo = Y["tap_n0"]
+    elif term.net == "VDD" and row == "p":
+        hi = Y["tap_p1"]
+    if y is not None:
+        lo, hi = min(lo, y - r("ct.1") // 2), max(hi, y + r("ct.1") // 2)
+    return lo, hi
+
+
+def segments(pl: Plan, net: str, rt: Route | None = None) -> list[tuple[int, int, int]]:
+    """Met1 track segments (y, x0, x1) of a routed net (nm), at least m1.6 in area."""
+    rt = rt or pl.route[net]
+    ns = [s for (s, row), t in pl.terms.items() if t.net == net and row == "n"]
+    ps = [s for (s, row), t in pl.terms.items() if t.net == net and row == "p"]
+    j = [rt.join] if rt.join is not None else []
+    groups = [(rt.yn, ns + ps + j)] if rt.yn == rt.yp else [(rt.yn, ns + j), (rt.yp, ps + j)]
+    out = []
+    amin = _m1_min_len()
+    for y, ss in groups:
+        if not ss:
+            continue
+        x0, x1 = slot_x(min(ss)) - M1_END, slot_x(max(ss)) + M1_END
+        if x1 - x0 < amin:
+            c = (x0 + x1) // 2
+            x0, x1 = c - amin // 2 - GRID_NM, c + amin // 2 + GRID_NM
+        out.append((y, snap(x0), snap(x1, up=True)))
+    return out
+
+
+def _route(pl: Plan, split: bool = False, extra: int = 0) -> bool:
+    """Backtracking track assignment; fills pl.route.  With ``split`` a net may take one track
+    for its n-side and one for its p-side terminals, joined in a free slot (``extra`` free
+    slots may be added at the right end).  False if no assignment exists within the budget."""
+    nets: dict[str, list[tuple[int, str]]] = {}
+    for (s, row), t in pl.terms.items():
+        if t.net not in RAILS:
+            nets.setdefault(t.net, []).append((s, row))
+    for pn in pl.pins:
+        if pn not in RAILS and pn not in nets:
+            return False
+    used = {s for s, _ in pl.terms}
+    free = [s for s in range(pl.nslots + extra) if s not in used and s - 1 not in used and s + 1 not in used
+            or (s not in used and s >= pl.nslots)]
+    free = [s for s in range(pl.nslots + extra) if s not in used]
+    pairs = [(pl.terms.get((s, "n")), pl.terms.get((s, "p"))) for s in sorted(used)]
+    pairs = [(a, b) for a, b in pairs if a and b and a.net != b.net]
+    order = sorted(nets, key=lambda n: -len(nets[n]))
+    sp = r("li.3")
+    m1s = r("m1.2")
+    segs: dict[str, list[tuple[int, int, int]]] = {}
+    joins: dict[int, str] = {}
+
+    def pref(net: str, row: str | None) -> float:
+        ys = [(t.lo + t.hi) / 2 for (_, rw), t in pl.terms.items() if t.net == net and (row is None or rw == row)]
+        return sorted(ys)[len(ys) // 2]
+
+    cands: dict[str, list[Route]] = {}
+    for net, st in nets.items():
+        c = [Route(y, y) for y in sorted(TRACKS, key=lambda t: (abs(t - pref(net, None)), t))]
+        rows = {rw for _, rw in st}
+        if split and rows == {"n", "p"}:
+            both = sorted({s for s, rw in st if (s, "n") in pl.terms and (s, "p") in pl.terms
+                           and pl.terms[(s, "n")].net == net == pl.terms[(s, "p")].net})
+            mid = sum(s for s, _ in st) / len(st)
+            js = both + sorted(free, key=lambda s: abs(s - mid))[:3]
+            pn, pp = pref(net, "n"), pref(net, "p")
+            sc = []
+            for yn in TRACKS:
+                for yp in TRACKS:
+                    if yn < yp:
+                        for k, j in enumerate(js):
+                            sc.append((abs(yn - pn) + abs(yp - pp) + 200 * k, Route(yn, yp, j)))
+            c += [rt for _, rt in sorted(sc, key=lambda v: v[0])]
+        cands[net] = c
+
+    def y_of(t: Term, row: str, net: str, rt: Route, optimistic: int) -> int | None:
+        if t.net in RAILS:
+            return None
+        q = rt if t.net == net else pl.route.get(t.net)
+        if q is None:
+            return optimistic
+        return q.yn if row == "n" else q.yp
+
+    def ok(net: str, rt: Route) -> bool:
+        if rt.join is not None and rt.join in joins and rt.join not in {s for s, _ in nets[net]}:
+            return False
+        mine = segments(pl, net, rt)
+        for other, so in segs.items():
+            for (y, x0, x1) in mine:
+                for (yo, a0, a1) in so:
+                    if yo == y and not (x1 + m1s <= a0 or a1 + m1s <= x0):
+                        return False
+        for a, b in pairs:
+            if net not in (a.net, b.net):
+                continue
+            ya = y_of(a, "n", net, rt, TRACKS[0])
+            yb = y_of(b, "p", net, rt, TRACKS[-1])
+            _, ahi = _line(a, "n", ya)
+            blo, _ = _line(b, "p", yb)
+            if ahi + sp > blo:
+                return False
+        return True
+
+    budget = [20000]    # search nodes; an arrangement that needs more is dropped
+
+    def rec(i: int) -> bool:
+        if i == len(order):
+            return True
+        budget[0] -= 1
+        if budget[0] < 0:
+            return False
+        net = order[i]
+        for rt in cands[net]:
+            if ok(net, rt):
+                pl.route[net] = rt
+                segs[net] = segments(pl, net, rt)
+                if rt.join is not None:
+                    joins[rt.join] = net
+                if rec(i + 1):
+                    return True
+                del pl.route[net], segs[net]
+                if rt.join is not None and joins.get(rt.join) == net:
+                    del joins[rt.join]
+        return False
+
+    return rec(0)
+
+
+def _route_bands(pl: Plan) -> bool:
+    """Two-band routing: every net's n-side terminals go to a track below the n gate contacts,
+    its p-side terminals to a track above the p gate contacts (then no n/p li1 lines of one slot
+    can collide), the two parts joined by a li1 line in a slot the net holds in both rows or in a
+    free slot (added at the right end if needed).  Tracks by left-edge interval packing."""
+    half = r("ct.1") // 2
+    lo_band = [y for y in TRACKS if y + half <= Y["ng1"] + LI_PAD]     # n lines stay below the n pad top
+    hi_band = [y for y in TRACKS if y - half >= Y["pg0"] - LI_PAD]     # p lines stay above the p pad bottom
+    nets: dict[str, dict[str, list[int]]] = {}
+    for (s, row), t in pl.terms.items():
+        if t.net not in RAILS:
+            nets.setdefault(t.net, {"n": [], "p": []})[row].append(s)
+    used = {s for s, _ in pl.terms}
+    free = [s for s in range(pl.nslots) if s not in used]
+    extra = pl.nslots
+    joins: dict[str, int | None] = {}
+    for net in sorted(nets, key=lambda k: -len(nets[k]["n"] + nets[k]["p"])):
+        ns, ps = nets[net]["n"], nets[net]["p"]
+        if not ns or not ps:
+            joins[net] = None
+            continue
+        both = sorted(set(ns) & set(ps))
+        both = [s for s in both if pl.terms[(s, "n")].net == pl.terms[(s, "p")].net == net]
+        if both:
+            joins[net] = both[0]
+            continue
+        mid = sum(ns + ps) / len(ns + ps)
+        if free:
+            j = min(free, key=lambda s: abs(s - mid))
+            free.remove(j)
+        else:
+            j = extra
+            extra += 1
+        joins[net] = j
+    pl.nslots = max(pl.nslots, extra)
+    parts: list[tuple[str, str, int, int]] = []       # (net, band, x0, x1)
+    for net, st in nets.items():
+        j = [joins[net]] if joins[net] is not None else []
+        for band, ss in (("n", st["n"]), ("p", st["p"])):
+            if ss:
+                rt = Route(0, 0)
+                tmp = [slot_x(x) for x in ss + j]
+                parts.append((net, band, min(tmp), max(tmp)))
+    amin = _m1_min_len()
+    got: dict[tuple[str, str], int] = {}
+    for band, ys in (("n", lo_band), ("p", hi_band)):
+        ends = {y: -10 ** 9 for y in ys}
+        for net, b, x0, x1 in sorted((q for q in parts if q[1] == band), key=lambda q: q[2]):
+            a0, a1 = x0 - M1_END, x1 + M1_END
+            if a1 - a0 < amin:
+                c = (a0 + a1) // 2
+                a0, a1 = c - amin // 2 - GRID_NM, c + amin // 2 + GRID_NM
+            # band n: nearest the gate row first (top of the band); band p: bottom first
+            for y in (sorted(ys, reverse=True) if band == "n" else sorted(ys)):
+                if ends[y] + r("m1.2") <= a0:
+                    ends[y] = a1
+                    got[(net, band)] = y
+                    break
+            else:
+                pl.note = f"band {band} full at {net} ({len(ys)} tracks)"
+                return False
+    for net, st in nets.items():
+        yn = got.get((net, "n"), got.get((net, "p")))
+        yp = got.get((net, "p"), yn)
+        pl.route[net] = Route(yn, yp, joins[net])
+    return True
+
+
+@lru_cache(maxsize=None)
+def plan(cell: str) -> Plan:
+    """Placement and track routing of one cell (pure; cached).  Tries p-row offsets against
+    the n row and keeps the narrowest routable arrangement."""
+    topo, devs = cell_spec(cell)
+    pins = TOPOS[topo].pins
+    nd = [d for d in devs if d.pol == "n"]
+    pd = [d for d in devs if d.pol == "p"]
+    best = None
+
+    def consider(n: list[Island], p: list[Island]) -> None:
+        nonlocal best
+        ends = [i.slot0 + i.slots() - 1 for i in n + p]
+        starts = [i.slot0 for i in n + p]
+        if min(starts) < 0:
+            return
+        nslots = max(ends) + 1
+        if best is not None and nslots >= best.nslots:
+            return
+        pl = Plan(cell, topo, pins, n, p, nslots, _terms(n, p))
+        if _route(pl):
+            pl.width = (nslots + 1) * PITCH
+            best = pl
+    for first in range(len(nd)):
+        n = _chain(nd, first)
+        _place_row(n, 0)
+        consider(n, _aligned(pd, n))
+        for off_n in range(0, 6):
+            for off_p in range(0, 6):
+                if off_n and off_p:
+                    continue
+                n = _chain(nd, first)
+                p = _chain(pd)
+                _place_row(n, off_n)
+                _place_row(p, off_p)
+                consider(n, p)
+    if best is None:     # no single-track routing: two-band routing (n-side / p-side tracks)
+        for first in range(len(nd)):
+            for off_p in range(0, 2):
+                n = _chain(nd, first)
+                p = _chain(pd)
+                _place_row(n, 0)
+                _place_row(p, off_p)
+                ends = [i.slot0 + i.slots() - 1 for i in n + p]
+                pl = Plan(cell, topo, pins, n, p, max(ends) + 1, _terms(n, p))
+                if _route_bands(pl) and (best is None or pl.nslots < best.nslots):
+                    pl.width = (pl.nslots + 1) * PITCH
+                    best = pl
+    if best is None:
+        raise RuntimeError(f"{cell}: no routable placement")
+    return best
+
+
+def cell_area(cell: str) -> float:
+    """Cell area in um2 (width x row height), from the layout plan."""
+    return plan(cell).area_um2
+
+
+# ----------------------------------------------------------------------------- drawing
+def _fill_x(d: Drawer, cut: str, x0: int, x1: int, yc: int) -> None:
+    """One row of cuts of layer ``cut`` centred on each slot between x0 and x1 (inclusive of
+    slots whose cut fits), at height yc."""
+    s = r("ct.1") if cut == "mcon" else LIC
+    k = 0
+    while True:
+        x = k * PITCH + PITCH // 2
+        if x + s // 2 > x1:
+            break
+        if x - s // 2 >= x0:
+            d.rect(cut, Box(x - s // 2, yc - s // 2, x - s // 2 + s, yc - s // 2 + s))
+        k += 1
+
+
+def draw(layout: kdb.Layout, cell: str) -> kdb.Cell:
+    """Draw one cell from its :func:`plan` into a new klayout.db cell named ``cell``."""
+    pl = plan(cell)
+    W = pl.width
+    c = layout.create_cell(cell)
+    d = Drawer(layout, c)
+    e = r("sdm.enc")
+    # rails, taps, wells, implant bands
+    d.rect("prBoundary", Box(0, 0, W, H))
+    vss = d.rect("met1", Box(0, 0, W, RAIL))
+    vdd = d.rect("met1", Box(0, H - RAIL, W, H))
+    for (t0, t1, imp) in ((Y["tap_n0"], Y["tap_n1"], "psdm"), (Y["tap_p0"], Y["tap_p1"], "nsdm")):
+        d.rect("tap", Box(0, t0, W, t1))
+        yc = (t0 + t1) // 2
+        d.rect("li1", Box(0, yc - LIC // 2 - LI_PAD, W, yc + LIC // 2 + LI_PAD))
+        _fill_x(d, "licon1", r("licon.7"), W - r("licon.7"), yc)
+        _fill_x(d, "mcon", r("m1.5"), W - r("m1.5"), yc)
+    mid_n = snap((Y["tap_n1"] + Y["nd0"]) / 2)
+    mid_p = snap((Y["pd1"] + Y["tap_p0"]) / 2)
+    d.rect("psdm", Box(-e, Y["tap_n0"] - e, W + e, mid_n))
+    d.rect("nsdm", Box(0, mid_n, W, Y["nd1"] + e))
+    d.rect("psdm", Box(0, Y["pd0"] - e, W, mid_p))
+    d.rect("nsdm", Box(-e, mid_p, W + e, Y["tap_p1"] + e))
+    d.rect("nwell", Box(-r("difftap.10"), Y["nw0"], W + r("difftap.10"), Y["tap_p1"] + r("difftap.10")))
+    d.rect("lvtn", Box(0, Y["nd0"] - r("lvtn.4b"), W, Y["pd1"] + r("lvtn.4b")))
+    npc = r("licon.15")
+    if Y["pg0"] - Y["ng1"] - 2 * npc < r("npc.2"):      # the two contact rows share one npc band
+        d.rect("npc", Box(0, Y["ng0"] - npc, W, Y["pg1"] + npc))
+    else:
+        d.rect("npc", Box(0, Y["ng0"] - npc, W, Y["ng1"] + npc))
+        d.rect("npc", Box(0, Y["pg0"] - npc, W, Y["pg1"] + npc))
+
+    half_l = L_NM // 2
+    # devices
+    for row, isls in (("n", pl.n), ("p", pl.p)):
+        for isl in isls:
+            ng = len(isl.gates)
+            for j, (_, _, w) in enumerate(isl.gates):
+                xg = slot_x(isl.slot0 + 2 * j + 1)
+                xl = slot_x(isl.slot0 + 2 * j) - (LIC // 2 + r("licon.5c") if j == 0 else 0)
+                xr = slot_x(isl.slot0 + 2 * j + 2) + (LIC // 2 + r("licon.5c") if j == ng - 1 else 0)
+                if row == "n":
+                    d.rect("diff", Box(xl, Y["nd1"] - w, xr, Y["nd1"]))
+                    d.rect("poly", Box(xg - half_l, Y["nd1"] - w - r("poly.8"), xg + half_l, Y["ng1"] + r("licon.8a")))
+                else:
+                    d.rect("diff", Box(xl, Y["pd0"], xr, Y["pd0"] + w))
+                    o = pl.terms.get((isl.slot0 + 2 * j + 1, "n"))
+                    shared = (o is not None and o.kind == "g" and o.net == isl.gates[j][1]
+                              and (isl.slot0 + 2 * j + 1, "p") not in pl.terms)
+                    yb = Y["ng1"] if shared else Y["pg0"] - r("licon.8a")
+                    d.rect("poly", Box(xg - half_l, yb, xg + half_l, Y["pd0"] + w + r("poly.8")))
+            # poly straps joining the fingers of one device
+            j = 0
+            while j < ng:
+                k = j
+                while k + 1 < ng and isl.gates[k + 1][0] == isl.gates[j][0]:
+                    k += 1
+                if k > j:
+                    x0, x1 = slot_x(isl.slot0 + 2 * j + 1) - half_l, slot_x(isl.slot0 + 2 * k + 1) + half_l
+                    if row == "n":
+                        d.rect("poly", Box(x0, Y["ng0"] - r("licon.8a"), x1, Y["ng1"] + r("licon.8a")))
+                    else:
+                        d.rect("poly", Box(x0, Y["pg0"] - r("licon.8a"), x1, Y["pg1"] + r("licon.8a")))
+                j = k + 1
+    # terminals: contacts and li1 lines; mcons to the tracks
+    for (s, row), t in pl.terms.items():
+        x = slot_x(s)
+        rt = pl.route.get(t.net)
+        y = None if rt is None else (rt.yn if row == "n" else rt.yp)
+        lo, hi = _line(t, row, y)
+        orow = "p" if row == "n" else "n"
+        other = pl.terms.get((s, orow))
+        if other is not None and other.net == t.net:      # one merged line for both rows
+            oy = None if rt is None else (rt.yn if orow == "n" else rt.yp)
+            olo, ohi = _line(other, orow, oy)
+            lo, hi = min(lo, olo), max(hi, ohi)
+        d.rect("li1", Box(x - LIC // 2, lo, x + LIC // 2, hi))
+        if t.kind == "sd":
+            cl, ch = t.lo + LI_PAD, t.hi - LI_PAD
+            cuts = d.cut_array("licon1", Box(x - LIC // 2, cl, x + LIC // 2, ch))
+            assert cuts, (pl.cell, s, row)
+        else:
+            yl = Y["ng0"] if row == "n" else Y["pg0"]
+            d.rect("licon1", Box(x - LIC // 2, yl, x + LIC // 2, yl + LIC))
+            d.rect("poly", Box(x - LIC // 2 - r("licon.8"), yl - r("licon.8a"), x + LIC // 2 + r("licon.8"),
+                               yl + LIC + r("licon.8a")))
+        if y is not None and not (other is not None and other.net == t.net and row == "p" and rt.yn == rt.yp):
+            cs = r("ct.1")
+            d.rect("mcon", Box(x - cs // 2, y - cs // 2, x - cs // 2 + cs, y - cs // 2 + cs))
+    # joins of split nets, tracks and pins
+    cs = r("ct.1")
+    for net, rt in pl.route.items():
+        if rt.join is not None and rt.yn != rt.yp and (rt.join, "n") not in pl.terms:
+            x = slot_x(rt.join)
+            d.rect("li1", Box(x - LIC // 2, min(rt.yn, rt.yp) - cs // 2, x + LIC // 2, max(rt.yn, rt.yp) + cs // 2))
+            for y in (rt.yn, rt.yp):
+                d.rect("mcon", Box(x - cs // 2, y - cs // 2, x - cs // 2 + cs, y - cs // 2 + cs))
+        for k, (y, x0, x1) in enumerate(segments(pl, net)):
+            b = d.rect("met1", Box(x0, y - TRACK_W // 2, x1, y + TRACK_W - TRACK_W // 2))
+            if net in pl.pins and k == 0:
+                d.pin("met1", b, net)
+    d.pin("met1", vss, "VSS")
+    d.pin("met1", vdd, "VDD")
+    return c
+
+
+# ----------------------------------------------------------------------------- GDS, reference, flow
+def reference(cell: str) -> Path:
+    """xschem LVS netlist (no ad/as/pd/ps) of the cell's committed schematic."""
+    from . import xschem
+    return xschem.netlist(xschem.SCH_DIR / f"{cell}.sch", lvs=True)
+
+
+def write_cell(cell: str, out_dir: Path) -> Path:
+    """One GDS holding only ``cell``; returns its path."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    draw(ly, cell)
+    p = out_dir / f"{cell}.gds"
+    ly.write(str(p))
+    return p
+
+
+def write_cells(out_dir: Path = LAYOUT_DIR / "cells", cells: list[str] | None = None) -> dict[str, Path]:
+    return {c: write_cell(c, out_dir) for c in (cells or all_cell_names())}
+
+
+def build(out_dir: Path) -> Built:
+    """Flow entry (python -m somni.flow drc|lvs|pex --block cells): every cell placed once,
+    abutted left to right in one row (top ``somni_cells``, shared rails; pins ``<cell>_<pin>``,
+    VDD, VSS).  The reference is the cells' xschem LVS subckts plus the row subckt."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(TOP)
+    dtop = Drawer(ly, top)
+    x = 0
+    subs, inst, ports = [], [], ["VDD", "VSS"]
+    from . import xschem
+    for cell in all_cell_names():
+        c = draw(ly, cell)
+        top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(x, 0)))
+        pl = plan(cell)
+        txt = xschem.subckt_of(reference(cell))
+        subs.append(txt.strip())
+        nets = []
+        for p in pl.pins:
+            if p in RAILS:
+                nets.append(p)
+                continue
+            net = f"{cell.removeprefix('somni_')}_{p}"
+            y, x0, _ = segments(pl, p)[0]
+            cx = x + x0 + M1_END
+            dtop.pin("met1", Box(cx - M1_END, y - TRACK_W // 2, cx + M1_END, y + TRACK_W - TRACK_W // 2), net)
+            nets.append(net)
+            ports.append(net)
+        inst.append(f"X{cell} {' '.join(nets)} {cell}")
+        x += pl.width
+    dtop.pin("met1", Box(0, 0, PITCH, RAIL), "VSS")
+    dtop.pin("met1", Box(0, H - RAIL, PITCH, H), "VDD")
+    gds = out_dir / f"{TOP}.gds"
+    ly.write(str(gds))
+    ref = out_dir / f"{TOP}.ref.spice"
+    ref.write_text("* reference for blocks/cells (xschem LVS netlists + the row)\n" + "\n".join(subs)
+                   + f"\n.subckt {TOP} {' '.join(ports)}\n" + "\n".join(inst) + "\n.ends\n")
+    return Built(gds=gds, top=TOP, ref_spice=ref, ref_subckt=TOP)
+
+
+def lvs_cells(cells: list[str] | None = None, out_dir: Path = LAYOUT_DIR / "cells") -> dict:
+    """LVS of every cell on its own GDS against its xschem LVS netlist: {cell: LvsResult}."""
+    from somni.flow.lvs import lvs
+    from somni.sim import parallel
+    cells = cells or all_cell_names()
+    gds = write_cells(out_dir, cells)
+    refs = {c: reference(c) for c in cells}
+    res = parallel(lambda c: lvs(gds[c], c, refs[c], c, out_dir / "lvs" / c), cells)
+    return dict(zip(cells, res))
+
+
+def drc_cells(cells: list[str] | None = None, out_dir: Path = LAYOUT_DIR / "cells") -> dict:
+    """KLayout + Magic DRC of every cell on its own GDS: {cell: DrcResult}."""
+    from somni.flow.drc import drc
+    from somni.sim import parallel
+    cells = cells or all_cell_names()
+    gds = write_cells(out_dir, cells)
+    res = parallel(lambda c: drc(gds[c], c, out_dir / "drc" / c, 1), cells)
+    return dict(zip(cells, res))
+
+
+def pex_cells(cells: list[str] | None = None, mode: str = "c") -> dict[str, Path]:
+    """C-only (or RC) extraction of every cell into build/cells/layout/cells_pex/<cell>.pex_<mode>.spice
+    (the path blocks/cells/netlists.pex() reads)."""
+    from somni.flow.pex import pex
+    from somni.sim import parallel
+    cells = cells or all_cell_names()
+    gds = write_cells(LAYOUT_DIR / "cells", cells)
+    work = LAYOUT_DIR / "cells_pex"
+    refs = {c: reference(c) for c in cells}
+    res = parallel(lambda c: pex(gds[c], c, refs[c], c, work / c, mode), cells)
+    out = {}
+    for c, rr in zip(cells, res):
+        dst = work / f"{c}.pex_{mode}.spice"
+        dst.write_text(rr.netlist.read_text())
+        out[c] = dst
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m blocks.cells.layout")
+    ap.add_argument("--drc", action="store_true")
+    ap.add_argument("--lvs", action="store_true")
+    ap.add_argument("--pex", action="store_true")
+    ap.add_argument("--cells", nargs="*")
+    a = ap.parse_args(argv)
+    cells = a.cells or all_cell_names()
+    print(f"row height {H / 1000:.3f} um, slot pitch {PITCH / 1000:.3f} um, {len(TRACKS)} tracks")
+    for c in cells:
+        pl = plan(c)
+        print(f"{c:16s} width {pl.width / 1000:6.3f} um  area {pl.area_um2:7.3f} um2  tracks {pl.track}")
+    rc = 0
+    if a.drc:
+        for c, res in drc_cells(cells).items():
+            print(f"drc {c}: klayout={res.klayout.count} magic={res.magic.count} valid={res.klayout.valid and res.magic.valid} "
+                  f"{res.klayout.by_rule} {res.magic.by_rule}")
+            rc |= not res.clean
+    if a.lvs:
+        for c, res in lvs_cells(cells).items():
+            print(f"lvs {c}: match={res.match} property_errors={res.property_errors} pin_errors={res.pin_errors} {res.notes}")
+            rc |= not res.clean
+    if a.pex:
+        for c, p in pex_cells(cells).items():
+            print(f"pex {c}: {p}")
+    return int(rc)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
