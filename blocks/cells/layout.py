@@ -804,11 +804,87 @@ def pex_cells(cells: list[str] | None = None, mode: str = "c") -> dict[str, Path
     return out
 
 
+def png(path: Path = HERE / "layout.png", width: int = 1800) -> Path:
+    """Picture of the cell row (``build`` output) with the kit's layer colours."""
+    import os
+    import klayout.lay as lay
+    built = build(LAYOUT_DIR)
+    v = lay.LayoutView()
+    v.load_layout(str(built.gds), True)
+    lyp = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / "libs.tech/klayout/tech/sky130A.lyp"
+    if lyp.exists():
+        v.load_layer_props(str(lyp))
+    v.max_hier()
+    v.zoom_fit()
+    ly = kdb.Layout()
+    ly.read(str(built.gds))
+    bb = ly.top_cell().dbbox()
+    v.save_image(str(path), width, int(width * bb.height() / bb.width()) + 40)
+    return path
+
+
+PEX_TOL = 0.15        # extracted delay within 15 % of the schematic (issue 4)
+
+
+def recharacterise(cells: list[str] | None = None, cond=None) -> dict:
+    """Re-characterise cells from the C-extracted netlist against the xschem netlist at
+    tt / 25 C / 0.6 V.  Per cell and source: the characterisation arc of the cell's switched
+    input (characterize.comb_arc: 3 slews x 3 loads, rise and fall), its input capacitance, and
+    the FO4 delays (bench.fo4_delays, loads of the same netlist; DFF: clock-to-Q into 4 INV X1).
+    Returns {cell: {...}}; ``worst_arc`` is the largest |pex / schematic - 1| over the 18 arc
+    delays (the criterion), ``fo4`` the same for the FO4 rise/fall (reported, includes the extracted
+    input capacitance of the four loads).  Needs pex_cells() first."""
+    from somni.sim import Cond, parallel
+    from . import check, characterize, netlists
+    cond = cond or Cond("tt", 25.0, 0.6)
+    cells = cells or ["somni_inv_x1", "somni_nand2_x1", "somni_nor2_x1"]
+    jobs = [(c, src, kind) for c in cells for src in ("schematic", "pex") for kind in ("arc", "fo4")]
+
+    def one(j):
+        c, src, kind = j
+        topo = netlists.topo_of(c)
+        if TOPOS[topo].seq:
+            if kind == "arc":
+                return None
+            q = check.clkq(cond, src)
+            return [float(q.tplh[0]), float(q.tphl[0])]
+        if kind == "arc":
+            a = characterize.comb_arc(c, TOPOS[topo].switch, cond, netlists.text(c, src))
+            return {"tplh": a.tplh.tolist(), "tphl": a.tphl.tolist(), "cin": a.cin}
+        d = check.fo4(c, cond, src)
+        return [float(d.tplh[0]), float(d.tphl[0])]
+    res = dict(zip(jobs, parallel(one, jobs)))
+    out = {}
+    for c in cells:
+        rec: dict = {"cond": cond.label}
+        s_f, p_f = res[(c, "schematic", "fo4")], res[(c, "pex", "fo4")]
+        rec["fo4_ns"] = {"schematic": [x * 1e9 for x in s_f], "pex": [x * 1e9 for x in p_f]}
+        rec["fo4"] = max(abs(b / a - 1) for a, b in zip(s_f, p_f))
+        s_a, p_a = res[(c, "schematic", "arc")], res[(c, "pex", "arc")]
+        if s_a is not None:
+            import numpy as np
+            ds = np.array(s_a["tplh"] + s_a["tphl"])
+            dp = np.array(p_a["tplh"] + p_a["tphl"])
+            rec["arc_mid_ns"] = {"schematic": [s_a["tplh"][1][1] * 1e9, s_a["tphl"][1][1] * 1e9],
+                                 "pex": [p_a["tplh"][1][1] * 1e9, p_a["tphl"][1][1] * 1e9]}
+            rec["worst_arc"] = float(np.max(np.abs(dp / ds - 1)))
+            rec["cin_ff"] = {"schematic": s_a["cin"] * 1e15, "pex": p_a["cin"] * 1e15}
+        else:
+            rec["worst_arc"] = rec["fo4"]
+        rec["pass"] = rec["worst_arc"] <= PEX_TOL
+        out[c] = rec
+    LAYOUT_DIR.mkdir(parents=True, exist_ok=True)
+    (LAYOUT_DIR / "pex_char.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m blocks.cells.layout")
     ap.add_argument("--drc", action="store_true")
     ap.add_argument("--lvs", action="store_true")
     ap.add_argument("--pex", action="store_true")
+    ap.add_argument("--char", action="store_true", help="re-characterise from the extracted netlists")
+    ap.add_argument("--png", action="store_true", help="write blocks/cells/layout.png")
     ap.add_argument("--cells", nargs="*")
     a = ap.parse_args(argv)
     cells = a.cells or all_cell_names()
@@ -817,6 +893,8 @@ def main(argv: list[str] | None = None) -> int:
         pl = plan(c)
         print(f"{c:16s} width {pl.width / 1000:6.3f} um  area {pl.area_um2:7.3f} um2  tracks {pl.track}")
     rc = 0
+    if a.png:
+        print(f"png: {png()}")
     if a.drc:
         for c, res in drc_cells(cells).items():
             print(f"drc {c}: klayout={res.klayout.count} magic={res.magic.count} valid={res.klayout.valid and res.magic.valid} "
@@ -829,6 +907,11 @@ def main(argv: list[str] | None = None) -> int:
     if a.pex:
         for c, p in pex_cells(cells).items():
             print(f"pex {c}: {p}")
+    if a.char:
+        for c, v in recharacterise(a.cells).items():
+            print(f"char {c}: worst arc delay change {100 * v['worst_arc']:+.1f} % (limit {100 * PEX_TOL:.0f} %), "
+                  f"FO4 change {100 * v['fo4']:.1f} %, {json.dumps({k: v[k] for k in v if k.endswith(('_ns', '_ff'))})}")
+            rc |= not v["pass"]
     return int(rc)
 
 

@@ -1,0 +1,62 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+SITE somni_core
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.360 BY 7.605 ;
+END somni_core
+
+MACRO somni_inv_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN somni_inv_x1 0 0 ;
+  SIZE 1.440 BY 7.605 ;
+  SYMMETRY X Y ;
+  SITE somni_core ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.530 3.585 0.915 3.815 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.890 4.695 1.275 4.925 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 7.125 1.440 7.605 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 0.000 1.440 0.480 ;
+    END
+  END VSS
+  OBS
+    LAYER li1 ;
+      RECT 0.000 0.480 1.440 7.125 ;
+    LAYER met1 ;
+  END
+END somni_inv_x1
+
+END LIBRARY

@@ -1,0 +1,71 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+SITE somni_core
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.360 BY 7.605 ;
+END somni_core
+
+MACRO somni_nand2_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN somni_nand2_x2 0 0 ;
+  SIZE 6.480 BY 7.605 ;
+  SYMMETRY X Y ;
+  SITE somni_core ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.530 3.585 0.915 3.815 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 3.410 3.585 3.795 3.815 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.935 4.695 4.105 4.925 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 7.125 6.480 7.605 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 0.000 6.480 0.480 ;
+    END
+  END VSS
+  OBS
+    LAYER li1 ;
+      RECT 0.000 0.480 6.480 7.125 ;
+    LAYER met1 ;
+      RECT 0.215 2.105 6.265 2.335 ;
+  END
+END somni_nand2_x2
+
+END LIBRARY

@@ -1,0 +1,116 @@
+"""Cell layouts (issue 4, item 4): one row template, DRC clean on both decks, LVS against the xschem
+schematics (pins and sizes), LEF per cell, Liberty area from the layout, and re-characterisation
+from the C-extracted netlist at tt / 25 C / 0.6 V (delay within 15 % of the schematic).
+
+About 1 min on 2 cores (DRC of the abutted row, LVS of 11 cells, PEX + 12 transient runs).
+"""
+from __future__ import annotations
+
+import re
+
+import klayout.db as kdb
+import pytest
+
+from blocks.cells import layout as L
+from blocks.cells import lef, liberty
+from somni import BUILD
+from somni.flow.drc import drc
+from somni.flow.lvs import lvs
+from somni.layout.rules import LAYERS
+
+OUT = BUILD / "tests" / "cells_layout"
+CELLS = L.all_cell_names()
+
+
+@pytest.fixture(scope="module")
+def row():
+    return L.build(OUT / "row")
+
+
+def test_template_and_exact_widths():
+    for c in CELLS:
+        pl = L.plan(c)
+        assert pl.width % L.SITE == 0 and pl.width > 0
+        assert abs(L.cell_area(c) - pl.width * L.H * 1e-6) < 1e-9
+        # liberty takes the layout area (not its 2 um2-per-device placeholder)
+        assert liberty.area_of(c) == pytest.approx(L.cell_area(c))
+        _, devs = L.cell_spec(c)
+        for dv in devs:
+            f = dv.fingers()
+            assert sum(f) == round(dv.w * 1000) * dv.m
+            assert max(f) <= L.WNF and max(f) - min(f) <= 5
+
+
+def test_gds_geometry(tmp_path):
+    """Every cell: prBoundary = width x H, rails on met1 over the full width, pins labelled."""
+    for c in CELLS:
+        g = L.write_cell(c, tmp_path)
+        ly = kdb.Layout()
+        ly.read(str(g))
+        top = ly.top_cell()
+        assert top.name == c
+        bnd = kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS["prBoundary"])))
+        assert bnd.bbox() == kdb.Box(0, 0, L.plan(c).width, L.H)
+        labels = {s.text.string for s in top.shapes(ly.layer(*LAYERS["met1.pin"])).each() if s.is_text()}
+        topo = L.plan(c).topo
+        assert labels == set(L.TOPOS[topo].pins)
+
+
+def test_drc_row_both_decks(row):
+    """All cells abutted in one row (shared rails and wells): zero on KLayout and Magic."""
+    res = drc(row.gds, row.top, OUT / "drc", 2)
+    assert res.klayout.valid and res.magic.valid, (res.klayout.note, res.magic.note)
+    assert res.klayout.count == 0, res.klayout.by_rule
+    assert res.magic.count == 0, res.magic.by_rule
+
+
+def test_lvs_every_cell():
+    res = L.lvs_cells(CELLS, OUT / "cells")
+    bad = {c: r.notes for c, r in res.items() if not r.clean}
+    assert not bad, bad
+    # the extracted devices carry the schematic sizes (netgen merges the fingers)
+    ext = res["somni_nand2_x1"].extracted.read_text()
+    ws = sorted(float(w) for w in re.findall(r"\bw=([\d.]+)", ext) if float(w) > 1)
+    assert abs(sum(ws) - 2 * 4.195) < 1e-6
+
+
+def test_lvs_row(row):
+    r = lvs(row.gds, row.top, row.ref_spice, row.ref_subckt, OUT / "lvs_row")
+    assert r.clean, r.notes
+
+
+def test_lvs_catches_a_size_error(tmp_path):
+    """A reference with one device 20 % wider must not pass (property error)."""
+    c = "somni_inv_x1"
+    g = L.write_cell(c, tmp_path)
+    ref = L.reference(c).read_text().replace("W=2.59", "W=3.108")
+    p = tmp_path / "ref.spice"
+    p.write_text(ref)
+    r = lvs(g, c, p, c, tmp_path / "lvs")
+    assert not r.clean and r.property_errors > 0
+
+
+def test_lef_committed_and_current():
+    for c in CELLS:
+        f = lef.LEF_DIR / f"{c}.lef"
+        assert f.exists(), f"{f} missing: run python -m blocks.cells.lef"
+        txt = f.read_text()
+        assert txt == lef.lef_text(c), f"{f} is stale: run python -m blocks.cells.lef"
+        pl = L.plan(c)
+        assert f"SIZE {pl.width / 1000:.3f} BY {L.H / 1000:.3f} ;" in txt
+        for p in L.TOPOS[pl.topo].pins:
+            assert f"  PIN {p}\n" in txt
+
+
+def test_pex_recharacterisation():
+    cells = ["somni_inv_x1", "somni_nand2_x1", "somni_nor2_x1"]
+    nets = L.pex_cells(cells)
+    for c, p in nets.items():
+        assert len(re.findall(r"^C\S*\s", p.read_text(), re.M)) > 3
+    res = L.recharacterise(cells)
+    for c, v in res.items():
+        # parasitics were extracted and simulated: the input capacitance grows, delays do not shrink
+        assert v["cin_ff"]["pex"] > v["cin_ff"]["schematic"] * 1.02, (c, v["cin_ff"])
+        assert min(v["arc_mid_ns"]["pex"][k] / v["arc_mid_ns"]["schematic"][k] for k in (0, 1)) > 0.98, (c, v)
+        assert v["worst_arc"] <= L.PEX_TOL, (c, v)
+        assert v["fo4"] <= 0.25, (c, v["fo4_ns"])
