@@ -7,7 +7,7 @@ BLOCK ?=
 SOURCE ?= schematic
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin dsm-long dsm-full dsm-plots datasheets clean
+.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin cells-layout dsm-long dsm-full dsm-plots datasheets clean
 
 all: signoff ## sign-off of every block with a bench at typical; datasheets and reports under build/
 
@@ -63,6 +63,9 @@ cells-sizing: venv tools ## re-run the equal rise/fall sizing and regenerate the
 
 cells-vmin: venv tools ## lowest supply with every cell functional at ss/-40 C
 	$(PY) -m blocks.cells.func
+
+cells-layout: venv tools ## cell layouts: per-cell DRC/LVS, extraction, re-characterisation at tt/25C/0.6V, LEF, picture
+	$(PY) -m blocks.cells.layout --drc --lvs --pex --char --png && $(PY) -m blocks.cells.lef
 
 dsm-long: venv tools ## modulator check with 16384-cycle transistor-level records
 	DSM_N=16384 $(PY) -m somni check --block dsm
