@@ -7,6 +7,11 @@ feeds MH = diode-connected nfet_01v8 (gate = drain = VREF, source = body = 0):
     dVREF/dT = -|k_H| + (n_H/n_L)|k_L| + n_H (k/q) ln(ratio) = 0
     ratio0 = exp[(q / (n_H k)) (|k_H| - (n_H/n_L)|k_L|)]                     (eq. 10)
 All device parameters come from ngspice sweeps of the kit models at the chosen L.
+
+The built block (DESIGN, devices()) shields ML's drain from VDD: ML's drain is the node VX, fed by MK
+(a stronger zero-Vgs lvt leaker in its own p-well, gate = source = body = VX) and clamped by the diode MQ
+(nfet_01v8, VX to VSS), with CX (MiM) on VX; VX sits ~0.18 V above VREF, moving ~32 mV per volt of VDD,
+so ML's DIBL no longer sets the line sensitivity (blocks/vref/README.md, hand analysis).
 """
 from __future__ import annotations
 
@@ -142,7 +147,9 @@ def device_params(s: Sizing, cond: Cond, block: str = "vref") -> dict:
 
 # =============================================================================== trimmed reference
 # The block (blocks/vref/vref.sch) is one reference built from unit devices:
-#   ML : nb_l copies of nfet_01v8_lvt wl/ll, gate = source = body = VREF, drain = VDD (isolated p-well)
+#   ML : nl copies of nfet_01v8_lvt wl/ll, gate = source = body = VREF, drain = VX (isolated p-well)
+#   MK : nk copies of nfet_01v8_lvt wk/lk, drain = VDD, gate = source = body = VX (own isolated p-well)
+#   MQ : nfet_01v8 wq/lq diode, gate = drain = VX, source = body = VSS;  CX: MiM VX -> VSS
 #   MH : nb copies of nfet_01v8 wu/lh, diode-connected (gate = drain = VREF, source = body = VSS)
 #   trim segment k (k = 0, 1, 2): 2^k copies of nfet_01v8 wu/lseg, gate = VREF, source = body = VSS,
 #        drain through a switch nfet_01v8 sw_w/sw_l (drain VREF, gate Tk, source = segment drain).
@@ -421,7 +428,7 @@ def trim_zero_tc(base: TrimSizing, cond: Cond, wus=None, block: str = "vref") ->
     """Zero-TC sizing of the trimmed block: sweep the MH unit width, box TC at the two mid codes
     (3 and 4, which straddle the target at tt); pick the width with the smallest mean TC."""
     if wus is None:
-        wus = np.arange(0.6, 1.0001, 0.01)
+        wus = np.round(np.arange(base.wu - 0.5, base.wu + 0.5001, 0.05), 3)
     items = [(base.with_wu(w), c) for w in wus for c in (3, 4)]
     body, outs = _bench_block([i[0] for i in items], [i[1] for i in items])
     ctl = f"dc temp {T_RANGE[0]} {T_RANGE[1]} {T_STEP}\nwrdata t.txt {' '.join(outs)}"

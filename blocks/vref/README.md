@@ -1,144 +1,150 @@
 # vref: two-nMOS picowatt reference with 3-bit trim (issue 5)
 
-Files: `design.py` (sizing as code; `python -m blocks.vref.design` prints the numbers below),
-`schematic.py` (writes `vref.sch`/`vref.sym` from `design.devices()` and netlists them with xschem),
-`bench.py` (decks; same for schematic and extracted netlists), `check.py` (`measure()`), `mc.py`
-(`python -m blocks.vref.mc --count 500`), `plot_trim.py` (`trim_vs_code.png`).
+Files: `design.py` (sizing as code; `python -m blocks.vref.design` prints the device parameters and
+zero-TC numbers), `schematic.py` (writes `vref.sch`/`vref.sym` from `design.devices()`/`design.caps()` and
+netlists them with xschem), `bench.py` (decks; same for schematic and extracted netlists), `check.py`
+(`measure()`), `mc.py` (`python -m blocks.vref.mc --count 500`), `layout.py`, `plot_trim.py`.
 
-## STATUS (DNW-junction redesign, in progress): line sensitivity FAILS
-Sign-off found two defects in the L = 8 design: (A) the deep-n-well junctions (not extracted by Magic)
-were 54 % of ML's current at 120 C (TC 2129 / 10806 ppm/C); (B) Magic lumped the VSS tap area onto MC.
-Redesign (design.DESIGN): **ML nfet_01v8_lvt 45/0.75 (nf 2) x 8; MH nfet_01v8 6.89/0.375 x 28 + trim
-1/2/4 units; no MC; DNW tied to VDD; TARGET_V 95.25 mV.** Junction leakage / ML current at 120 C
-(pw2dn, VDD tie): 1.75 % tt, 2.84 % ss, 1.06 % ff (was 54 / 77 / 37 %). The short MH (0.375) lifts VREF
-back into 85..105 mV (the short ML alone gave ~78 mV at zero TC).
-- **DNW tie = VDD**: p-well/DNW reverse biased leaks VDD -> VREF through pw2dn (2.2e-14 A at 27 C,
-  9.9e-10 A at 120 C for 2222 um2); DNW/substrate (ps2dn, 8x larger per area) then only loads VDD. A VREF
-  tie puts the ps2dn leak on VREF (VREF -> VSS); a VSS tie forward-biases the p-well/DNW junction by VREF.
-- **DNW diodes in every bench**: `design.dnw_geometry(ts)` measures the DNW/p-well that `layout.ml_dnw`
-  draws for the sizing (one drawing code for layout and bench: 715.5 um2 / 129.6 um DNW); `bench.with_dnw`
-  wraps the schematic AND the extracted netlist with pw2dn (p-well area/perimeter) and ps2dn (DNW area/
-  perimeter). The LVS reference (`trim_netlist`, vref.sch) has no diodes: Magic does not extract them.
-- **Kit diode rs**: the kit's pw2dn/ps2dn write rs = 900e-12 ohm (area-scaled: ~1e-21 ohm), a numerical
-  short: a bare diode's current came out as +-6e-5 A quantised round-off and the block found false
-  operating points (VREF 0.527 V / 0 V). `design.dnw_models()` copies the two kit subckts unchanged except
-  rs = 0 (the earlier 0 V-probe workaround only hid this).
-- **B fixed by the redesign**: MC dropped (its n-well on VREF was itself an unmodelled VREF -> substrate
-  leak); no p-type terminal is left on VSS, the extracted netlist has no pfet. Extracted (pex_c + DNW) vs
-  schematic at tt, code 3: VREF 95.77 / 95.77 mV, TC 28.7 / 29.2 ppm/C, I 180.5 / 180.5 pA, LS 10.57 / 10.57 %/V.
-- **RC vs C**: all 8 codes of pex_rc within 0.005 mV of pex_c at tt: `check --source pex` uses pex_c
-  (`bench.pex_block("c")`), 2 min 45 s.
-- Layout: 19.1 x 112.3 um (2147 um2), DRC klayout 0 / magic 0, LVS match, 0 property/pin errors.
-
-`make check BLOCK=vref` (schematic, DNW diodes in): iref 0.18 / 0.092 / 0.35 nA (tt/ss/ff); tc_trim 29.2 /
-179.2 / 169.6 ppm/C (codes 3 / 0 / 7: ss and ff at the ends of the trim range); vref_value 94.65 / 87.52 /
-101.9 mV; vref_trim 0.65 % tt_mm, 0.60 % mc; PSRR 20 Hz -35.6 dB; power 0.11 nW. **FAIL: line_sens
-10.6-10.9 %/V (limit 6.5), psrr_10khz -5.3..-6.4 dB (limit -6), vdd_min 0.60-0.64 V (limit 0.55),
-vtp 12-14 % (limit 8)** -- all from ML's drain-induced barrier lowering at L = 0.75: the off-current's
-Vds dependence, LS vs L (two-device sweep): 10.1 %/V at 0.75, 7.8 at 2, 5.8 at 3, 4.6 at 4 um. The
-DNW leakage fraction grows ~L^2, so one ML length cannot meet both; next step (not done): shield ML's
-drain with a cascode whose source sits at a VDD-independent potential (e.g. a native nMOS, gate = VREF)
-and keep ML short. `check --source pex`: same four rows fail, the others pass (tc_trim 28.7/173.7/170.9).
-
-The sections below describe the previous (L = 8) design and are superseded where they differ.
+## STATUS: `make check BLOCK=vref` passes on the schematic and on the extracted netlist (tt/ss/ff, and sf/fs with `--full`)
+The line-sensitivity failure of the short-ML design (LS 10.6-10.9 %/V, psrr_10khz, vdd_min 0.60-0.64 V and
+VTP all failing from ML's drain-induced barrier lowering) is fixed by a circuit change, the **DIBL shield**:
+ML's drain no longer sits on VDD but on an internal node VX that a second leaker (MK) feeds and a diode
+(MQ) clamps a few VT above VREF, nearly independent of VDD. Thin margins that remain (all measured below):
+tc_trim at ss 200.8 ppm/C (limit 210), vref_value at ss 85.56 mV (limit 85..105), psrr_10khz at ss
+-6.8 dB extracted (limit -6). What is not done is listed at the end.
 
 ## Circuit (design.DESIGN)
-- ML: nfet_01v8_lvt W/L = 20/8, nf = 2 (shared drain), 8 copies; gate = source = body = VREF, drain = VDD.
-- MH: nfet_01v8 W/L = 1.12/2, 28 base copies, diode-connected, source = body = VSS.
-- Trim: segments of 1, 2, 4 MH units (same W/L as MH), each with its drain switched to VREF by an
-  nfet_01v8 1/1 whose gate is the trim bit (at VDD = on). Code 0 = highest VREF; LSB = 3.2 % of MH
-  (about 1.1 mV). Drain-side switch: off, its source sits at the segment drain (< 1 mV) so Vgs < 0.
-- MC: pfet_01v8_lvt W/L = 20/0.35, D = G = S = VSS, body = VREF: a junction-leakage compensator (see below).
-- Trim search (`design.trim_search`): measure VREF at all 8 codes, pick the one closest to
-  `TARGET_V` = 92.8 mV (the mean of codes 3 and 4 at tt).
+- **ML** nfet_01v8_lvt 45/0.75 (nf 2) x 8: gate = source = body = VREF (isolated p-well in deep n-well,
+  DNW tied to VDD), **drain = VX**.
+- **MK** nfet_01v8_lvt 45/0.5 (nf 2) x 8: drain = VDD, gate = source = body = VX, in its own p-well in
+  its own deep n-well (DNW tied to VDD). A zero-Vgs leaker like ML, stronger (shorter L, no body effect):
+  it supplies ML and the clamp.
+- **MQ** nfet_01v8 1/2, diode (gate = drain = VX, source = body = VSS): sinks MK's surplus current, so
+  VX = Vgs(MQ) at that surplus, logarithmic in it.
+- **CX** cap_mim_m3_1 16 x 16 um (about 0.5 pF) VX -> VSS: VX's supply coupling at 10 kHz.
+- **MH** nfet_01v8 6.6/0.35 x 28, diode-connected (source = body = VSS), plus trim segments of 1, 2, 4 MH
+  units, each switched on the drain side by an nfet_01v8 1/1 whose gate is the trim bit (code 0 = highest
+  VREF, LSB 3.2 % of MH, about 1.1 mV). Trim search (`design.trim_search`): the code whose VREF is
+  closest to `TARGET_V` = 93.3 mV (mean of codes 3 and 4 at tt).
+- DNW junctions (Magic does not extract them) are added in every bench **inside** the block subckt
+  (`design.with_dnw_text`, they need the internal node VX), with the area/perimeter `layout.ml_dnw` draws:
+  ML well pw2dn VREF->VDD (586 um2 p-well) and ps2dn VSS->VDD (715.5 um2 DNW); MK well pw2dn VX->VDD
+  (465 um2, feeds VX) and ps2dn VSS->VDD (588.7 um2). The kit diodes are copied with rs = 0 (`dnw_models`:
+  the kit's 900e-12 ohm made a numerical short and false operating points).
 
-## Findings that changed the milestone sizing (ML 16/20, 16 MH copies of 1.366/2)
-1. **Narrow-width bins.** MH units narrower than about 1.05 um have a strongly different Vth (VREF *rose*
-   with MH width below 1 um). Segments are therefore whole MH units, W >= 1.05 um.
-2. **Segment length.** Segments at L = 3 or 4 um (to make a finer LSB) add 60-80 ppm/C curvature; L = 2 for all units.
-3. **Junction leakage.** With the drain/source junctions xschem's symbol writes (ad/as/pd/ps), ML's
-   drain junction (VDD -> VREF through the p-well) made the 16/20 design 900-3500 ppm/C (VREF turns
-   up above 90 C). The hand analysis (`design.sweep`, no ad/pd) does not see it. ML was shortened to
-   L = 8 (more channel current per junction width), nf = 2 halves the drain area, and the pfet
-   compensator leaks VREF -> VSS through its p+/n-well junction. 
-4. **Trim moves TC.** Changing the ratio to move VREF by one LSB moves the slope by LSB/(T VREF), about
-   40 ppm/C per code. At ss and ff the VREF-closest code is 2 LSB away from the TC-best code, in opposite
-   directions (plot `trim_vs_code.png`), so **tc_trim fails at ss (191 ppm/C) and ff (162 ppm/C)**.
-   No (wu, compensator) pair in the scan met 150 at both; see the report.
+## Hand analysis of the shield (numbers from `ngspice` sweeps of the block netlist at code 4, 27 C)
+Unshielded, LS = 100 n_H VT g_L / VREF with g_L = d ln I_ML / dVDD. The old block's 10.57 %/V at
+VREF 94.8 mV, n_H 1.42 gives **g_L = 0.27 /V** (ML at L = 0.75, Vds = VDD - VREF).
 
-## Numbers (schematic, `make check BLOCK=vref`, 33 s)
-| row | tt | ss | ff | limit |
+With the shield, KCL at VX: I_MK(VDD - VX) = I_ML(VX - VREF) + I_Q(VX), and VX = V_Q0 + n_Q VT ln I_Q.
+MK's current rises with VDD by g_K = d ln I_K / dVDD; ML takes a nearly fixed share, so the rise lands
+in MQ, amplified by I_K/I_Q:
+
+    dVX/dVDD = n_Q VT g_K (I_K / I_Q)
+
+At tt: I_VDD 217.7 pA, I_ML 159.5 pA -> I_Q = 58 pA, I_K/I_Q = 3.7; g_K = ln(I_VDD(1.8)/I_VDD(0.55))/1.25
+= 0.35 /V; n_Q = 1.47 (n of nfet_01v8 at this L, `design.device_params`) -> **predicted 49 mV/V,
+simulated 31.8 mV/V** (VX 266.6 mV at 0.55 V, 306.3 mV at 1.8 V; the prediction counts all of I_VDD's
+rise as MK channel current). ML's current then changes by only ln(159.5/156.3)/1.25 = **0.0162 /V**
+(17x less than 0.27 /V; ML's Vds-sensitivity at Vds = 0.17 V is steeper than at 0.5 V, so the product
+g_L dVX/dVDD = 0.009 /V underestimates it), giving
+
+    LS = 100 n_H VT g / VREF = 100 x 1.474 x 25.9 mV x 0.0162 / 92.8 mV = 0.67 %/V   (simulated 0.63 %/V)
+
+ML stays saturated: VX - VREF = 161 / 177 / 196 / 235 mV at 0 / 27 / 60 / 120 C (tt; 6.8-7.0 VT, nearly
+PTAT, so (1 - exp(-Vds/VT)) > 0.999 and its temperature variation does not bend VREF); ss and ff within
+1 mV of these. MK/ML current ratio holds over corners because both are zero-Vgs lvt devices: I_VDD/I_ML
+= 1.36 tt, 1.32 ss, 1.41 ff at 27 C, 0.6 V.
+
+Why this topology (each alternative simulated with the same at_code benches at the picked trim code,
+during the exploration, with MQ 1/1 and the old MH 6.89/0.375 unless stated):
+- **Stacked zero-Vgs nMOS with body on VSS** (MK gate = source = VX, body = p-substrate, the body effect
+  holding VX): LS 1.08 %/V, but it needs a wide MK (200 x 10/0.35 um) and MK's VX -> substrate source
+  junction pulls VX down above 80 C (VX 320 mV at 80 C, 255 mV at 120 C; without that junction 385 mV):
+  the best TC over the MH width was 143 ppm/C at tt, 242 ppm/C at ss after trim.
+- **pMOS clamp** (pfet_01v8_lvt S = B = VX, G = VREF, D = VSS): fails at fs (VREF 34 mV, LS 35.8 %/V:
+  the clamp's Vsg collapses and ML goes into triode). The nMOS diode is referred to VSS, not VREF, but
+  VX - VREF stays >= 160 mV at all five corners.
+- **ML's DNW tied to VX** instead of VDD (removes the VDD -> VREF p-well capacitance): psrr_10khz -10.9 dB,
+  but the DNW/substrate leak (715 um2) loads VX at 120 C beyond MK's surplus: TC 601 ppm/C ss, 1130 fs.
+- **No CX**: psrr_10khz -6.3 tt / -5.8 ss (VX follows VDD through MK's drain overlap and its p-well/DNW
+  capacitance, and reaches VREF through ML's drain overlap). Ideal 0.3 pF on VX: -7.8 / -7.1 dB; 1 pF:
+  -9.2 / -8.4 dB; chosen 16 x 16 um MiM (about 0.5 pF).
+
+Zero-TC re-sizing with the shield (ML's lower Vds lowered VREF by about 5 mV at the old MH): MH 6.6/0.35
+(was 6.89/0.375; the shorter MH raises VREF back, keeping ss's mid code above 85 mV). `python -m
+blocks.vref.design` (tt): n_L 1.334, kappa_L -0.720 mV/C, n_H 1.474, kappa_H -0.768 mV/C; zero-TC ratio
+eq. 10 **0.804**, simulated two-device optimum **0.816** (zero slope 0.822), block at mid code 0.808
+[paper: 1.67 predicted, 1.85 simulated]; VREF eq. 11 88.6 mV, two-device 97.9 mV, block codes 3/4
+93.93/92.82 mV at TC 25.4/34.3 ppm/C. Mismatch (Pelgrom A 5.9/5.0 mV um): sigma VREF 0.71 mV predicted.
+(`design.sweep`, `zero_tc_ratio` and `switch_effect` are two-device/ML-on-VDD analyses without the
+shield; the trimmed-block numbers come from `trim_zero_tc` and the benches.)
+
+## Measured (this machine, shared load; DNW diodes in every bench)
+`python -m somni check --block vref` (schematic, 27 s) and `python -m somni check --block vref --source
+pex` (C-extracted netlist + DNW diodes, 31 s); trimmed code per corner 4 (tt), 0 (ss), 7 (ff):
+
+| row | tt sch / pex | ss sch / pex | ff sch / pex | limit |
 |---|---|---|---|---|
-| iref (pA) | 15.6 | 8.4 | 29.0 | <= 1000 |
-| tc_trim (ppm/C), code | 19.8 (3) | **190.8** (2) | **161.6** (5) | <= 150 |
-| line_sens (%/V) | 5.67 | 5.68 | 5.72 | <= 6.5 |
-| vref_value mid code 4 (mV) | 92.18 | 90.87 | 93.68 | 85..105 |
-| PSRR 20 Hz / 10 kHz (dB) | -31.7 / -11.0 | -26.6 / -11.1 | -36.9 / -11.2 | <= -20 / -6 |
-| vdd_min 0 C / 120 C (V) | 0.20 / 0.22 | 0.20 / 0.24 | 0.15 / 0.16 | <= 0.55 |
-| VTP (%) | 6.10 | 7.32 | 7.22 | <= 8 |
-| power (pW) | 9.4 | 5.1 | 17.4 | <= 600 |
+| iref (nA) | 0.218 / 0.218 | 0.108 / 0.107 | 0.439 / 0.440 | <= 1 |
+| tc_trim (ppm/C) | 34.3 / 37.4 | 200.8 / 194.8 | 176.4 / 177.9 | <= 210 |
+| line_sens (%/V) | 0.634 / 0.633 | 0.681 / 0.682 | 0.589 / 0.588 | <= 6.5 (brief 1) |
+| vref_value mid code (mV) | 92.82 / 92.82 | 85.56 / 85.47 | 100.3 / 100.4 | 85..105 |
+| PSRR 20 Hz (dB) | -43.0 / -40.3 | -35.7 / -33.4 | -50.0 / -47.1 | <= -20 |
+| PSRR 10 kHz (dB) | -8.21 / -7.49 | -7.38 / -6.82 | -9.17 / -8.12 | <= -6 |
+| vdd_min 0 C / 120 C (V) | 0.19 / 0.21 both | 0.28 / 0.37 both | 0.17 / 0.29 both | <= 0.55 |
+| VTP (%) | 0.95 / 0.96 | 2.87 / 2.84 | 2.20 / 2.20 | <= 8 |
+| power (nW) | 0.131 / 0.131 | 0.065 / 0.064 | 0.263 / 0.264 | <= 0.6 |
 
-vref_trim (30 samples, seed 5): tt_mm 0.81 %, mc 0.63 %. 500 samples (`mc.py`): tt_mm sigma/mu 0.511 %
-before trim, 0.387 % after, max error 0.82 %; mc 0.514 % -> 0.349 %, max 0.66 %.
+vref_trim (30 samples, seed 5): 0.60 % tt_mm, 0.58 % mc (schematic); 0.86 % / 0.57 % (pex).
+500 samples (`python -m blocks.vref.mc --count 500`, tt_mm, 74 s): sigma/mu 0.564 % before trim, 0.363 %
+after, max |error| 0.858 %, codes used 2..5. `trim_vs_code.png` (`.venv/bin/python -m blocks.vref.plot_trim`,
+54 s): VREF and box TC at every code, tt/ss/ff: the TC minimum sits at codes 3-4 at every corner, so ss
+and ff, trimmed to codes 0 and 7 for VREF, pay the trim-TC coupling.
+`--full` (schematic, 41 s) adds sf / fs: iref 0.578 / 0.082 nA, tc_trim 43.0 / 45.6, LS 0.60 / 0.68,
+vref_value 95.5 / 90.1 mV, PSRR 10 kHz -9.8 / -7.2 dB, vdd_min <= 0.36 V, VTP 0.98 / 1.37 %: all pass.
+`tests/test_vref_layout.py::test_pex_resim_tt` (tt, pex vs schematic): codes 4/4, VREF 92.82/92.82 mV,
+TC 37.4/34.3 ppm/C, I 217.70/217.70 pA, LS 0.63/0.63 %/V (no longer an xfail).
 
-Zero-TC (tt, `python -m blocks.vref.design`): eq. 10 predicts ratio 0.929 from extracted parameters
-(n_L 1.214, n_H 1.422, kappa_L -0.748, kappa_H -0.867 mV/C); the simulated two-device optimum
-(no junctions, no trim devices) is 1.200 (zero slope 1.209); the block runs at 1.134 at mid code
-(paper: 1.67 predicted, 1.85 simulated). VREF eq. 11: 76.9 mV; simulated two-device 80.6 mV; block 92.2 mV.
-Mismatch (Pelgrom, A = 5.9 / 5.0 mV um): sigma Vth_L 0.165 mV (1280 um2), sigma Vth_H 0.595 mV
-(70.6 um2 at mid code) -> sigma VREF 0.63 mV predicted, 0.47 mV simulated (tt_mm).
-Device area 1361 um2.
+Supply current above room temperature is dominated by junctions, not by the reference: tt I_VDD 33 pA at
+0 C, 218 pA at 27 C, 1.45 nA at 60 C, 29.6 nA at 120 C (ML 15.3 nA; the rest is the two DNW/substrate
+junctions and MK's drain junction, VDD -> VSS). The iref row is specified at 27 C only.
 
-Switches (`design.switch_effect`, 4-unit segment): off error -0.07..-0.31 mV, on error 0..-0.56 mV
-(largest at ss 0 C), voltage across an on switch <= 0.07 mV: under half an LSB everywhere.
+## Findings that still hold (from the earlier designs)
+1. **Narrow-width bins.** MH units narrower than about 1.05 um have a strongly different Vth; segments
+   are whole MH units.
+2. **Junction leakage.** ML's junctions into its p-well and the p-well/DNW junction feed VREF; at L = 8
+   the DNW junctions were 54 % of ML's current at 120 C (TC 2129 ppm/C), hence the short ML (p-well area
+   ~ W L against channel current ~ W/L). Shielded, ML's drain junction sees VX - VREF (about 0.18 V), and
+   only the ML well's pw2dn still leaks VDD -> VREF.
+3. **Trim moves TC.** Moving VREF by one LSB moves the slope by LSB/(T VREF), about 40 ppm/C per code; ss
+   and ff trim to the ends of the range (codes 0 and 7), which is why their tc_trim is near the 210 limit
+   while tt is 34 ppm/C. MH width 6.6 balances ss (200.8) against ff (176.4); with MQ 1/1, 6.7 um gave ss 162.6 /
+   ff 210.8 and put ss's mid-code VREF at 84.95 mV (below 85).
+4. **Magic tap-area lumping** (old MC compensator) no longer applies: there is no p-type terminal on VSS.
+
+## Layout (`layout.py`, `layout.png`; `python -m blocks.vref.layout [--png]`, `make drc|lvs|pex BLOCK=vref`)
+**43.37 x 169.31 um = 7343 um2** (4.9 % of the 0.15 mm2 tile budget; was 2147 um2 before the shield).
+Bottom to top: MH grid + switches + MQ in a p-tap guard ring (VSS), CX to its right; the ML well (two rows
+of four nf = 2 copies, replicas A B C D / D C B A, dummy poly at each row end); the MK well (same drawing
+code, `ml_dnw(..., tag="mk")`), 6.5 um above (cell boxes; DNW spacing 6.3 um). ML's drain met2 strip (VX) runs up to MK's p-tap ring; ML's
+n-tap ring is strapped (met2) to MK's (VDD); MQ's gate/drain stub -> met4 -> CX top plate -> met4 up to the
+VX strip between the two wells (labelled VX, so the extracted netlist names the node). MQ is 1/2 (not 1/1
+like the switches) so the switch row is not a matched row needing end dummies.
+Sign-off: DRC klayout 0 / magic 0 (8 s), LVS "Circuits match uniquely", 0 property and 0 pin errors
+(1.5 s), PEX c + rc 4.5 s; deep n-well 1304 um2 drawn = 715.5 (ML) + 588.7 (MK) in the benches (tested).
+netgen treats cap_mim_m3_1 as a black box (no W/L comparison); the extracted netlist has
+`sky130_fd_pr__cap_mim_m3_1 l=16 w=16` on VX/VSS.
+Layout check (`tests/test_vref_layout.py`): every gate inside a contacted tap ring; nine matched rows
+(2 ML, 2 MK, 5 MH/segment) with end dummies; the no-ring variant leaves 39 gates outside rings, the
+no-dummy variant 18 row ends without dummies.
+
+## Test run times (this machine, `SOMNI_JOBS=3`, shared load)
+`.venv/bin/pytest tests/test_vref_design.py tests/test_vref_trim.py tests/test_vref_fault.py
+tests/test_vref_layout.py`: 14 passed in 55 s (pex re-simulation setup 16.4 s, MH-half-width fault 15.3 s,
+DRC/LVS/PEX setup 12.9 s, trim convergence 9.1 s, the rest < 0.5 s each).
 
 ## Not done
-Layout, DRC/LVS/PEX and the guard-ring/dummy check: see "Layout" below. Open: the pex re-simulation
-TC (Magic tap-area lumping onto MC) and `check --source pex` on the RC netlist (ngspice timeout), and the
-deep-n-well junction leakage question.
-
-## Layout (issue 5, item 7: `layout.py`, `layout.png`, `tests/test_vref_layout.py`)
-`python -m blocks.vref.layout [--png]` writes `build/vref/layout/vref.gds`; `make drc|lvs|pex BLOCK=vref`.
-Bounding box **87.41 x 57.14 um = 4995 um2** (3.3 % of the 0.15 mm2 tile budget); deep n-well 2222 um2.
-- **ML** (top): two rows of four nf = 2 copies (W 10 um/finger, L 8), replicas A B C D / D C B A (every
-  replica's centroid at the array centre), a dummy poly line (L = 8) at each row end joined to the gate
-  strap (`mos(..., dummy_tie=True)`: a floating poly node made the extracted netlist singular in DC), in
-  `dnw_pwell`: p-tap ring = p-well = body = VREF; n-tap ring (n-well + deep n-well) **tied to VREF** as
-  intended here (p-well/DNW junction at zero bias, DNW never below the p-well). `build(dnw_tie="VDD")`
-  ties it to VDD instead; that variant is also DRC/LVS clean.
-- **MH + trim segments**: 35 single-finger islands (1.12/2) on a 5 x 7 grid (`mh_map()`): seg1 at the centre,
-  seg2 and seg4 on point-symmetric pairs, each MH replica (7 units) = two point-symmetric pairs + one
-  zero-sum triple, so all seven groups share the grid centre as centroid (asserted). Dummy poly (L = 2) at
-  both ends of every row, on the island pitch, tied to the end gate. The three switches (1/1) below the
-  grid; all inside a p-tap guard ring (VSS). Drains of the segments run on met3 tracks to met2 buses.
-- **MC** (pfet_01v8_lvt 20/0.35, one finger as in the schematic so its junction area matches) in an n-tap
-  ring = its body (VREF).
-- Ports VDD, VREF, T0-T2 on met2, VSS on met1 (pin purpose + text).
-- Primitive changes (compatible, `tests/test_layout_*.py` 16 passed): `mos(dummy_tie=False)` new option;
-  `_tap_ring` keeps the end mcons of the horizontal sides m1.5 from the corner (rings of some lengths
-  had a met1.5 error; rings that were clean are unchanged, `cut_array` centres).
-
-Sign-off (this machine, shared load): DRC klayout 0 / magic 0 (6-15 s); LVS "Circuits match uniquely",
-0 property errors, 0 pin errors against `design.trim_netlist()` (1-3 s; netgen merges the 16 ML fingers /
-8 m-copies by W); PEX c + rc 3-7 s (rc: 18034 R, 8529 C).
-
-Re-simulation at tt (27 C, 0.6 V), `pex_c` netlist vs schematic (`tests/test_vref_layout.py`):
-VREF 93.22 / 93.33 mV at the trimmed code 3 (every code within 0.11 mV), current 15.62 / 15.62 pA,
-LS 5.69 / 5.67 %/V, **TC 1227 / 19.8 ppm/C: FAILS**. Cause: Magic gives the node's leftover p+ area
-(the 86 um2 of p-substrate taps on VSS) to the only p-type terminal on VSS, MC's source (`as=86.05` vs
-5.7 drawn), so the extracted compensator leaks 15x too much. With MC's drawn area restored in the
-netlist: TC 31.6 ppm/C tt, 153.7 ppm/C ss (schematic 190.8). This needs a fix in the extraction
-post-processing (`somni/flow/pex.py`); the test carries it as a strict xfail.
-`python -m somni check --block vref --source pex` (RC netlist) did **not** complete: an at_code deck hit
-ngspice's 600 s timeout (RC simulates ~3x slower than C; all 8 codes agree with C within 0.09 mV).
-
-**Deep-n-well junction (not extracted by Magic).** Kit models `..._diode_ps2dn` / `_pw2dn` with the drawn
-DNW (2222 um2, 224.5 um), added to the corrected pex_c netlist (`layout.dnw_wrapper`):
-| tt, trimmed | VREF 0 C | VREF 120 C | TC (ppm/C) |
-|---|---|---|---|
-| no DNW diode | 93.15 | 93.02 | 31.6 |
-| DNW tied to VREF (DNW/psub leaks VREF -> VSS, 8.3 nA at 120 C) | 93.12 | 7.06 | 10806 |
-| DNW tied to VDD (p-well/DNW leaks VDD -> VREF, 0.9 nA at 120 C) | 92.12 | 116.75 | 2129 |
-At ss: 12102 (VREF tie), 3100 (VDD tie). With either tie the isolated p-well's junction leakage (nA at
-120 C against a 15 pA reference) ruins the high-temperature end if the kit's diode model holds: ML with
-body = VREF in a deep n-well is a design question for the sizing owner, not fixable in the layout.
+- `check --source pex` on the RC netlist (C only; the earlier design's RC and C agreed within 0.1 mV).
+- The datasheet (`--publish`) and `docs/hand_analysis.md` were not regenerated; `somni/hand.py`'s
+  `_block_sizing()` text names ML and MH only (no MK/MQ/CX) and its LS line still points here as open.
