@@ -146,5 +146,7 @@ DRC/LVS/PEX setup 12.9 s, trim convergence 9.1 s, the rest < 0.5 s each).
 
 ## Not done
 - `check --source pex` on the RC netlist (C only; the earlier design's RC and C agreed within 0.1 mV).
-- The datasheet (`--publish`) and `docs/hand_analysis.md` were not regenerated; `somni/hand.py`'s
-  `_block_sizing()` text names ML and MH only (no MK/MQ/CX) and its LS line still points here as open.
+- The datasheet (`--publish`) was not regenerated. `docs/hand_analysis.md` was regenerated (its test
+  failed on the new built-block numbers), but `somni/hand.py`'s wording is stale: `_block_sizing()` names
+  ML and MH only (no MK/MQ/CX), the LS line calls the built block's 0.68 %/V "short ML (DNW leakage) ...
+  open", and the block description still mentions the removed leakage compensator.
