@@ -61,6 +61,15 @@ W_TGAZ = 0.42        # um, auto-zero switch
 CU = 0.1e-12         # unit MiM
 CU0 = 20e-15         # Cf0 unit
 C_CM = 1.0e-12       # vcm decoupling
+# Clock boosters (see boost_sch): the nMOS of every signal-path switch gets a gate swinging
+# 0 -> ~2 VDD.  Unboosted, a 4 um lvt TG at 0.6 V is 0.72 MOhm at 0.25 V (tt), 4.3 MOhm (ss):
+# the input sampling network (TG + Cs1 + TG) settled only 5.4 tau (tt) / ~1 tau (ss) in a
+# half period, a signal-dependent error that gave HD3 -43 dBc (tt) and -27 dBc (ss).
+CB_UNITS = 3         # booster capacitor, 0.1 pF units (load: <= ~10 um of switch gates)
+W_KN, W_KP = 4.0, 2.0      # kick inverter driving Cb
+W_PRE = 2.0                # cross-coupled precharge nMOS
+W_DRN, W_DRP = 3.0, 2.0    # boosted-gate driver
+CH_UNITS = 3               # H-node kick capacitor, 20 fF units
 
 CELLS = {"inv": "somni_inv_x1", "nand2": "somni_nand2_x1", "nor2": "somni_nor2_x1", "dff": "somni_dff_x1"}
 CELL_DIR = ROOT / "blocks" / "cells" / "xschem"
@@ -136,8 +145,9 @@ def mim(s: xsch.Sch, name, top, bot, unit=CU, m=1):
                                                   spiceprefix="X"), dict(c0=top, c1=bot))
 
 
-def tg(s: xsch.Sch, name, a, b, en, enb, w, vdd="vdda", vss="vss"):
-    mos(s, f"MN{name}", "n", a, en, b, vss, w, L_SW)
+def tg(s: xsch.Sch, name, a, b, en, enb, w, vdd="vdda", vss="vss", enh=None):
+    """Transmission gate; ``enh`` (boosted enable, 0..~2 VDD) drives the nMOS gate if given."""
+    mos(s, f"MN{name}", "n", a, enh or en, b, vss, w, L_SW)
     mos(s, f"MP{name}", "p", a, enb, b, vdd, w, L_SW)
 
 
@@ -172,8 +182,37 @@ def inv_sch(name: str, sz: InvSize) -> xsch.Sch:
     return s
 
 
+BOOST_PINS = [("IN", "in"), ("OUT", "out"), ("VDD", "inout"), ("VSS", "inout")]
+
+
+def boost_sch() -> xsch.Sch:
+    """Clock booster: OUT = IN with its high level lifted to ~2 VDD (VDD (1 + Cb/(Cb + Cload))).
+
+    Cross-coupled charge pump: node G is kicked by IN (through an inverter K) via Cb, node H
+    by INB via Ch; each is precharged to VDD by an nMOS gated by the other, so G = VDD while
+    IN is low and ~2 VDD while IN is high, and H the opposite.  Driver: nMOS gate INB, pMOS
+    (source and n-well on G) gate H, so the pMOS turns off as H is kicked up, before G falls
+    (with its gate on INB it fought the pull-down until K fell: 155 ns fall at ss/-40 C).
+    Measured alone (10 um gate load, 0.35 um): high level 1.09 V tt/27 C/0.6 V, 1.01 V
+    ss/27 C/0.55 V; fall 44 ns, rise 19 ns at ss/27 C/0.55 V.  No device sees more than 2 VDD (1.6 V at
+    0.8 V), inside the 1.8 V rating."""
+    s = xsch.Sch("dsm_boost: clock booster (cross-coupled precharge, boosted-gate driver)", sym_extra=_extra())
+    for p, d in BOOST_PINS:
+        s.port(p, {"in": "ipin", "out": "opin"}.get(d, "iopin"))
+    cell(s, "inv", "xIB", A="IN", Y="INB", VDD="VDD", VSS="VSS")
+    mos(s, "MKN", "n", "K", "INB", "VSS", "VSS", W_KN, L_SW)
+    mos(s, "MKP", "p", "K", "INB", "VDD", "VDD", W_KP, L_SW)
+    mim(s, "Cb", "G", "K", m=CB_UNITS)
+    mim(s, "Ch", "H", "INB", unit=CU0, m=CH_UNITS)
+    mos(s, "MPG", "n", "VDD", "H", "G", "VSS", W_PRE, L_SW)
+    mos(s, "MPH", "n", "VDD", "G", "H", "VSS", W_PRE, L_SW)
+    mos(s, "MDN", "n", "OUT", "INB", "VSS", "VSS", W_DRN, L_SW)
+    mos(s, "MDP", "p", "OUT", "H", "G", "G", W_DRP, L_SW)
+    return s
+
+
 CMP_PINS = [("vin", "in"), ("x1", "in"), ("x2", "in"), ("vcm", "in"), ("p1", "in"), ("p1b", "in"), ("p2", "in"),
-            ("p2b", "in"), ("rstn", "in"), ("q", "out"), ("vdda", "inout"), ("vddd", "inout"), ("vss", "inout")]
+            ("p2b", "in"), ("p1h", "in"), ("p2h", "in"), ("rstn", "in"), ("q", "out"), ("vdda", "inout"), ("vddd", "inout"), ("vss", "inout")]
 
 
 def comp_sch(caps) -> xsch.Sch:
@@ -185,12 +224,12 @@ def comp_sch(caps) -> xsch.Sch:
         s.port(p, {"in": "ipin", "out": "opin"}.get(d, "iopin"))
     D = dict(VDD="vddd", VSS="vss")
     for k, (src, c, unit) in enumerate((("vin", caps.cf0, CU0), ("x1", caps.cf1, CU), ("x2", caps.cf2, CU))):
-        tg(s, f"F{k}I", src, f"f{k}", "p1", "p1b", W_TGF)
-        tg(s, f"F{k}C", "vcm", f"f{k}", "p2", "p2b", W_TGF)
+        tg(s, f"F{k}I", src, f"f{k}", "p1", "p1b", W_TGF, enh="p1h")
+        tg(s, f"F{k}C", "vcm", f"f{k}", "p2", "p2b", W_TGF, enh="p2h")
         mim(s, f"Cf{k}", "y", f"f{k}", unit=unit, m=round(c / unit))
     cell(s, "inv", "xCP1", A="y", Y="c1", **D)
     cell(s, "inv", "xCP2", A="c1", Y="c2", **D)
-    tg(s, "AZ", "y", "c1", "p2", "p2b", W_TGAZ, vdd="vddd")
+    tg(s, "AZ", "y", "c1", "p2", "p2b", W_TGAZ, vdd="vddd", enh="p2h")
     cell(s, "dff", "xFF", D="c2", CLK="p1b", RN="rstn", Q="q", **D)
     return s
 
@@ -216,9 +255,12 @@ def top_sch(caps) -> xsch.Sch:
     cell(s, "inv", "xCK8", A="p2b", Y="p2", **D)
     cell(s, "inv", "xCK9", A="p2", Y="d2a", **D)
     cell(s, "inv", "xCK10", A="d2a", Y="d2", **D)
+    # --- clock boosters: boosted nMOS gates of every signal-path switch (boost_sch)
+    for ph in ("p1", "p2", "d1"):
+        s.inst("dsm/xschem/dsm_boost.sym", dict(name=f"xB{ph}"), dict(IN=ph, OUT=f"{ph}h", VDD="vddd", VSS="vss"))
     # --- comparator (summer + auto-zeroed INV + INV + DFF), its own schematic
     s.inst("dsm/xschem/dsm_comp.sym", dict(name="xCMP"),
-           dict(vin="vin", x1="x1", x2="x2", vcm="vcm", p1="p1", p1b="p1b", p2="p2", p2b="p2b", rstn="rstn",
+           dict(vin="vin", x1="x1", x2="x2", vcm="vcm", p1="p1", p1b="p1b", p2="p2", p2b="p2b", p1h="p1h", p2h="p2h", rstn="rstn",
                 q="q", vdda="vdda", vddd="vddd", vss="vss"))
     cell(s, "inv", "xQB", A="q", Y="qb", **D)
     cell(s, "inv", "xQO", A="qb", Y="dout", **D)
@@ -228,20 +270,20 @@ def top_sch(caps) -> xsch.Sch:
     cell(s, "nand2", "xDL", A="p2", B="qb", Y="elb", **D)
     cell(s, "inv", "xDL1", A="elb", Y="el", **D)
     # --- integrator 1
-    tg(s, "S1I", "vin", "s1l", "d1", "d1a", W_TG1)        # late p1: opens after S1C
+    tg(s, "S1I", "vin", "s1l", "d1", "d1a", W_TG1, enh="d1h")        # late p1: opens after S1C
     tg(s, "S1H", "vrefp", "s1l", "eh", "ehb", W_TG1)
     tg(s, "S1L", "vss", "s1l", "el", "elb", W_TG1)
-    tg(s, "S1C", "vcm", "s1r", "p1", "p1b", W_TG1)
-    tg(s, "S1V", "vx1", "s1r", "p2", "p2b", W_TG1)
+    tg(s, "S1C", "vcm", "s1r", "p1", "p1b", W_TG1, enh="p1h")
+    tg(s, "S1V", "vx1", "s1r", "p2", "p2b", W_TG1, enh="p2h")
     mim(s, "Cs1", "s1r", "s1l", m=round(caps.cs1 / CU))
     mim(s, "Ci1", "vx1", "x1", m=round(caps.ci1 / CU))
     s.inst("dsm/xschem/dsm_int1inv.sym", dict(name="xI1"),
            dict(IN="vx1", OUT="x1", T0="t1_0", T1="t1_1", T2="t1_2", VDD="vdda", VSS="vss"))
     # --- integrator 2
-    tg(s, "S2I", "x1", "s2l", "d1", "d1a", W_TG2)
-    tg(s, "S2C", "vcm", "s2l", "p2", "p2b", W_TG2)
-    tg(s, "S2R", "vcm", "s2r", "p1", "p1b", W_TG2)
-    tg(s, "S2V", "vx2", "s2r", "p2", "p2b", W_TG2)
+    tg(s, "S2I", "x1", "s2l", "d1", "d1a", W_TG2, enh="d1h")
+    tg(s, "S2C", "vcm", "s2l", "p2", "p2b", W_TG2, enh="p2h")
+    tg(s, "S2R", "vcm", "s2r", "p1", "p1b", W_TG2, enh="p1h")
+    tg(s, "S2V", "vx2", "s2r", "p2", "p2b", W_TG2, enh="p2h")
     mim(s, "Cs2", "s2r", "s2l", m=round(caps.cs2 / CU))
     mim(s, "Ci2", "vx2", "x2", m=round(caps.ci2 / CU))
     s.inst("dsm/xschem/dsm_int2inv.sym", dict(name="xI2"),
@@ -284,6 +326,8 @@ def texts(caps=None) -> dict[str, str]:
     for name, sz in (("dsm_int1inv", inv_size(WN1_MID, r0)), ("dsm_int2inv", inv_size(WN2_MID, r0))):
         out[f"{name}.sch"] = inv_sch(name, sz).text()
         out[f"{name}.sym"] = xsch.symbol_text(INV_PINS, name)
+    out["dsm_boost.sch"] = boost_sch().text()
+    out["dsm_boost.sym"] = xsch.symbol_text(BOOST_PINS, "dsm_boost")
     out["dsm_comp.sch"] = comp_sch(caps).text()
     out["dsm_comp.sym"] = xsch.symbol_text(CMP_PINS, "dsm_comp")
     out["dsm.sch"] = top_sch(caps).text()
@@ -295,6 +339,8 @@ def generate(caps=None) -> dict:
     """Write blocks/dsm/xschem/*.sch and *.sym.  Returns the sizing used."""
     caps = caps or dsn.design()
     XDIR.mkdir(parents=True, exist_ok=True)
+    for name, pins in (("dsm_boost", BOOST_PINS), ("dsm_comp", CMP_PINS)):   # symbols the top instances
+        (XDIR / f"{name}.sym").write_text(xsch.symbol_text(pins, name))
     for f, t in texts(caps).items():
         (XDIR / f).write_text(t)
     r0, src = pn_ratio()
