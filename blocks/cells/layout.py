@@ -55,7 +55,7 @@ LIC = r("licon.1")
 PITCH = max(r("ct.1") + r("ct.2"), r("li.1") + r("li.3"), L_NM // 2 + LIC // 2 + r("licon.11"))
 RAIL = 480                      # rail width: design choice (3.4x m1.1), not a rule
 WNF = 2710                      # widest n finger (design choice: sets the cell height; only NAND2 folds)
-PTOP = 5                        # extra met1 tracks above the p row (room for the DFF's p-side nets)
+PTOP = 2                        # extra met1 tracks above the p row (room for the DFF's p-side nets)
 CHANNEL = 0                     # extra met1 tracks between the n and p gate-contact rows (the DFF needs 3)
 TAP_H = r("tap.ring")           # tap strip height: licon + 2 x licon.7
 TRACK_W = r("ct.1") + 2 * r("m1.4")      # met1 track: mcon + enclosure
@@ -225,6 +225,63 @@ def _aligned(devs: list[Device], n: list[Island]) -> list[Island]:
             out.append(isl)
         last = out[-1].slot0 + out[-1].slots() - 1
     return out
+
+
+def _paired(nd: list[Device], pd: list[Device], start: int = 0) -> tuple[list[Island], list[Island]] | None:
+    """Complementary pairs (MNx with MPx) on the same slots, so their S/D and gate lines line up;
+    a pair abuts the previous one (shared columns in both rows) when both rows' touching nets
+    agree, else it starts two slots on.  Greedy chaining from pair ``start``.  None if the
+    devices do not pair up one to one with single fingers."""
+    pm = {d.name: d for d in pd}
+    pairs = []
+    for d in nd:
+        q = pm.get("MP" + d.name[2:])
+        if q is None or len(d.fingers()) != 1 or len(q.fingers()) != 1:
+            return None
+        pairs.append((d, q))
+    if len(pairs) != len(pd):
+        return None
+    left = list(pairs)
+    first = left.pop(start)
+    n_out: list[Island] = []
+    p_out: list[Island] = []
+
+    def orient(pair, end_n=None, end_p=None):
+        best = None
+        for fn in (False, True):
+            for fp in (False, True):
+                a, b = _device_island(pair[0], fn), _device_island(pair[1], fp)
+                score = (a.cols[0] == end_n) + (b.cols[0] == end_p) + 0.5 * (a.cols[-1] == b.cols[-1])
+                if best is None or score > best[0]:
+                    best = (score, a, b)
+        return best
+    _, a, b = orient(first)
+    a.slot0 = b.slot0 = 0
+    n_out.append(a)
+    p_out.append(b)
+    while left:
+        en, ep = n_out[-1].cols[-1], p_out[-1].cols[-1]
+        pick = None
+        for pair in left:
+            sc, a, b = orient(pair, en, ep)
+            if a.cols[0] == en and b.cols[0] == ep:
+                pick = (pair, a, b)
+                break
+        if pick:
+            pair, a, b = pick
+            n_out[-1].cols += a.cols[1:]
+            n_out[-1].gates += a.gates
+            p_out[-1].cols += b.cols[1:]
+            p_out[-1].gates += b.gates
+        else:
+            pair = left[0]
+            _, a, b = orient(pair, en, ep)
+            s0 = n_out[-1].slot0 + n_out[-1].slots() + 1
+            a.slot0 = b.slot0 = s0
+            n_out.append(a)
+            p_out.append(b)
+        left.remove(pair)
+    return n_out, p_out
 
 
 def _place_row(islands: list[Island], offset: int) -> int:
@@ -522,6 +579,25 @@ def _route_bands(pl: Plan) -> bool:
     return True
 
 
+BAND_TRIALS = 600     # seeded random device orders tried by the two-band router (the DFF)
+
+
+def _wire_cost(pl: Plan) -> int:
+    """Wiring figure of a routed plan (nm): met1 segment lengths plus li1 line lengths beyond
+    the terminals (track stubs and joins), plus the cell width."""
+    c = pl.width
+    for net, rt in pl.route.items():
+        c += sum(x1 - x0 for _, x0, x1 in segments(pl, net))
+        if rt.join is not None:
+            c += abs(rt.yn - rt.yp)
+    for (s, row), t in pl.terms.items():
+        rt = pl.route.get(t.net)
+        if rt is not None:
+            y = rt.yn if row == "n" else rt.yp
+            c += max(0, t.lo - y, y - t.hi)
+    return c
+
+
 @lru_cache(maxsize=None)
 def plan(cell: str) -> Plan:
     """Placement and track routing of one cell (pure; cached).  Tries p-row offsets against
@@ -559,17 +635,44 @@ def plan(cell: str) -> Plan:
                 _place_row(p, off_p)
                 consider(n, p)
     if best is None:     # no single-track routing: two-band routing (n-side / p-side tracks)
-        for first in range(len(nd)):
-            for off_p in range(0, 2):
-                n = _chain(nd, first)
-                p = _chain(pd)
+        import random
+        rng = random.Random(1)          # fixed seed: the same layout every run
+        orders = [(list(nd), list(pd))]
+        for _ in range(BAND_TRIALS):
+            nn, pp = list(nd), list(pd)
+            rng.shuffle(nn)
+            rng.shuffle(pp)
+            orders.append((nn, pp))
+        best_cost = None
+        for k in range(len(nd)):
+            pr = _paired(nd, pd, k)
+            if pr is None:
+                break
+            n, p = pr
+            ends = [i.slot0 + i.slots() - 1 for i in n + p]
+            pl = Plan(cell, topo, pins, n, p, max(ends) + 1, _terms(n, p))
+            if _route_bands(pl):
+                pl.width = (pl.nslots + 1) * PITCH
+                cost = _wire_cost(pl)
+                if best_cost is None or cost < best_cost:
+                    best, best_cost = pl, cost
+        for nn, pp in orders:
+            for variant in range(3):
+                n = _chain(nn, 0)
                 _place_row(n, 0)
-                _place_row(p, off_p)
+                if variant == 2:
+                    p = _aligned(pp, n)
+                else:
+                    p = _chain(pp, 0)
+                    _place_row(p, variant)
                 ends = [i.slot0 + i.slots() - 1 for i in n + p]
                 pl = Plan(cell, topo, pins, n, p, max(ends) + 1, _terms(n, p))
-                if _route_bands(pl) and (best is None or pl.nslots < best.nslots):
-                    pl.width = (pl.nslots + 1) * PITCH
-                    best = pl
+                if not _route_bands(pl):
+                    continue
+                pl.width = (pl.nslots + 1) * PITCH
+                cost = _wire_cost(pl)
+                if best_cost is None or cost < best_cost:
+                    best, best_cost = pl, cost
     if best is None:
         raise RuntimeError(f"{cell}: no routable placement")
     return best
@@ -847,7 +950,7 @@ def recharacterise(cells: list[str] | None = None, cond=None) -> dict:
             if kind == "arc":
                 return None
             q = check.clkq(cond, src)
-            return [float(q.tplh[0]), float(q.tphl[0])]
+            return [float(q.tcq_r[0]), float(q.tcq_f[0])]
         if kind == "arc":
             a = characterize.comb_arc(c, TOPOS[topo].switch, cond, netlists.text(c, src))
             return {"tplh": a.tplh.tolist(), "tphl": a.tphl.tolist(), "cin": a.cin}

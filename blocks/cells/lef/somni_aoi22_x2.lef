@@ -8,14 +8,14 @@ END UNITS
 SITE somni_core
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.360 BY 7.605 ;
+  SIZE 0.360 BY 6.495 ;
 END somni_core
 
 MACRO somni_aoi22_x2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN somni_aoi22_x2 0 0 ;
-  SIZE 7.200 BY 7.605 ;
+  SIZE 7.200 BY 6.495 ;
   SYMMETRY X Y ;
   SITE somni_core ;
   PIN A1
@@ -64,7 +64,7 @@ MACRO somni_aoi22_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 7.125 7.200 7.605 ;
+        RECT 0.000 6.015 7.200 6.495 ;
     END
   END VDD
   PIN VSS
@@ -78,7 +78,7 @@ MACRO somni_aoi22_x2
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.480 7.200 7.125 ;
+      RECT 0.000 0.480 7.200 6.015 ;
     LAYER met1 ;
       RECT 0.935 4.695 6.985 4.925 ;
       RECT 0.215 2.105 3.385 2.335 ;

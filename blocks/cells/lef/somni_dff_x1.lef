@@ -8,14 +8,14 @@ END UNITS
 SITE somni_core
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.360 BY 7.605 ;
+  SIZE 0.360 BY 6.495 ;
 END somni_core
 
 MACRO somni_dff_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN somni_dff_x1 0 0 ;
-  SIZE 14.400 BY 7.605 ;
+  SIZE 12.960 BY 6.495 ;
   SYMMETRY X Y ;
   SITE somni_core ;
   PIN D
@@ -23,8 +23,8 @@ MACRO somni_dff_x1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.770 1.735 4.155 1.965 ;
-        RECT 3.770 6.175 4.155 6.405 ;
+        RECT 2.330 2.105 2.715 2.335 ;
+        RECT 2.330 4.325 2.715 4.555 ;
     END
   END D
   PIN CLK
@@ -32,7 +32,7 @@ MACRO somni_dff_x1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.530 3.585 0.915 3.815 ;
+        RECT 3.410 2.105 3.795 2.335 ;
     END
   END CLK
   PIN RN
@@ -40,8 +40,7 @@ MACRO somni_dff_x1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4.175 1.365 8.785 1.595 ;
-        RECT 4.175 6.545 12.385 6.775 ;
+        RECT 9.215 2.475 10.945 2.705 ;
     END
   END RN
   PIN Q
@@ -49,8 +48,8 @@ MACRO somni_dff_x1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 7.055 3.215 13.105 3.445 ;
-        RECT 10.295 4.325 13.105 4.555 ;
+        RECT 8.495 2.845 12.745 3.075 ;
+        RECT 12.410 4.325 12.795 4.555 ;
     END
   END Q
   PIN VDD
@@ -59,7 +58,7 @@ MACRO somni_dff_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 7.125 14.400 7.605 ;
+        RECT 0.000 6.015 12.960 6.495 ;
     END
   END VDD
   PIN VSS
@@ -68,29 +67,29 @@ MACRO somni_dff_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 14.400 0.480 ;
+        RECT 0.000 0.000 12.960 0.480 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.480 14.400 7.125 ;
+      RECT 0.000 0.480 12.960 6.015 ;
     LAYER met1 ;
-      RECT 0.935 3.215 6.625 3.445 ;
-      RECT 0.935 4.325 8.785 4.555 ;
-      RECT 2.375 2.845 10.945 3.075 ;
-      RECT 2.375 5.065 13.825 5.295 ;
-      RECT 3.095 2.105 11.305 2.335 ;
-      RECT 3.095 5.805 7.705 6.035 ;
-      RECT 4.535 1.735 9.145 1.965 ;
-      RECT 5.255 0.995 10.225 1.225 ;
-      RECT 5.255 6.175 9.145 6.405 ;
-      RECT 5.975 0.625 12.385 0.855 ;
-      RECT 8.135 4.695 13.465 4.925 ;
-      RECT 2.735 2.475 6.985 2.705 ;
-      RECT 2.735 5.435 14.185 5.665 ;
-      RECT 7.370 2.475 7.755 2.705 ;
-      RECT 1.295 3.585 10.585 3.815 ;
-      RECT 1.295 4.695 6.985 4.925 ;
+      RECT 0.890 3.215 1.275 3.445 ;
+      RECT 0.890 4.325 1.275 4.555 ;
+      RECT 1.655 3.215 6.625 3.445 ;
+      RECT 1.610 4.325 1.995 4.555 ;
+      RECT 0.575 3.585 6.985 3.815 ;
+      RECT 6.695 4.325 11.305 4.555 ;
+      RECT 1.295 2.845 7.345 3.075 ;
+      RECT 2.015 5.065 8.065 5.295 ;
+      RECT 2.015 2.475 8.065 2.705 ;
+      RECT 1.295 4.695 7.345 4.925 ;
+      RECT 5.975 2.105 11.305 2.335 ;
+      RECT 7.415 3.585 12.385 3.815 ;
+      RECT 7.370 5.435 7.755 5.665 ;
+      RECT 8.090 3.215 8.475 3.445 ;
+      RECT 8.135 4.695 9.865 4.925 ;
+      RECT 8.810 3.215 9.195 3.445 ;
   END
 END somni_dff_x1
 

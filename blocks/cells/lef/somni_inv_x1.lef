@@ -8,14 +8,14 @@ END UNITS
 SITE somni_core
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.360 BY 7.605 ;
+  SIZE 0.360 BY 6.495 ;
 END somni_core
 
 MACRO somni_inv_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN somni_inv_x1 0 0 ;
-  SIZE 1.440 BY 7.605 ;
+  SIZE 1.440 BY 6.495 ;
   SYMMETRY X Y ;
   SITE somni_core ;
   PIN A
@@ -40,7 +40,7 @@ MACRO somni_inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 7.125 1.440 7.605 ;
+        RECT 0.000 6.015 1.440 6.495 ;
     END
   END VDD
   PIN VSS
@@ -54,7 +54,7 @@ MACRO somni_inv_x1
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.480 1.440 7.125 ;
+      RECT 0.000 0.480 1.440 6.015 ;
     LAYER met1 ;
   END
 END somni_inv_x1

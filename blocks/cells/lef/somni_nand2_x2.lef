@@ -8,14 +8,14 @@ END UNITS
 SITE somni_core
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.360 BY 7.605 ;
+  SIZE 0.360 BY 6.495 ;
 END somni_core
 
 MACRO somni_nand2_x2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN somni_nand2_x2 0 0 ;
-  SIZE 6.480 BY 7.605 ;
+  SIZE 6.480 BY 6.495 ;
   SYMMETRY X Y ;
   SITE somni_core ;
   PIN A
@@ -48,7 +48,7 @@ MACRO somni_nand2_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 7.125 6.480 7.605 ;
+        RECT 0.000 6.015 6.480 6.495 ;
     END
   END VDD
   PIN VSS
@@ -62,7 +62,7 @@ MACRO somni_nand2_x2
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.480 6.480 7.125 ;
+      RECT 0.000 0.480 6.480 6.015 ;
     LAYER met1 ;
       RECT 0.215 2.105 6.265 2.335 ;
   END

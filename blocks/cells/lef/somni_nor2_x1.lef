@@ -8,14 +8,14 @@ END UNITS
 SITE somni_core
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.360 BY 7.605 ;
+  SIZE 0.360 BY 6.495 ;
 END somni_core
 
 MACRO somni_nor2_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN somni_nor2_x1 0 0 ;
-  SIZE 2.160 BY 7.605 ;
+  SIZE 2.160 BY 6.495 ;
   SYMMETRY X Y ;
   SITE somni_core ;
   PIN A
@@ -48,7 +48,7 @@ MACRO somni_nor2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 7.125 2.160 7.605 ;
+        RECT 0.000 6.015 2.160 6.495 ;
     END
   END VDD
   PIN VSS
@@ -62,7 +62,7 @@ MACRO somni_nor2_x1
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.480 2.160 7.125 ;
+      RECT 0.000 0.480 2.160 6.015 ;
     LAYER met1 ;
       RECT 0.890 4.695 1.275 4.925 ;
   END

@@ -8,14 +8,14 @@ END UNITS
 SITE somni_core
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.360 BY 7.605 ;
+  SIZE 0.360 BY 6.495 ;
 END somni_core
 
 MACRO somni_nor2_x2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN somni_nor2_x2 0 0 ;
-  SIZE 3.600 BY 7.605 ;
+  SIZE 3.600 BY 6.495 ;
   SYMMETRY X Y ;
   SITE somni_core ;
   PIN A
@@ -48,7 +48,7 @@ MACRO somni_nor2_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 7.125 3.600 7.605 ;
+        RECT 0.000 6.015 3.600 6.495 ;
     END
   END VDD
   PIN VSS
@@ -62,7 +62,7 @@ MACRO somni_nor2_x2
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.480 3.600 7.125 ;
+      RECT 0.000 0.480 3.600 6.015 ;
     LAYER met1 ;
       RECT 0.215 4.695 3.385 4.925 ;
   END

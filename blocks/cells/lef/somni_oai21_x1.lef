@@ -8,14 +8,14 @@ END UNITS
 SITE somni_core
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.360 BY 7.605 ;
+  SIZE 0.360 BY 6.495 ;
 END somni_core
 
 MACRO somni_oai21_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN somni_oai21_x1 0 0 ;
-  SIZE 3.600 BY 7.605 ;
+  SIZE 3.600 BY 6.495 ;
   SYMMETRY X Y ;
   SITE somni_core ;
   PIN A1
@@ -56,7 +56,7 @@ MACRO somni_oai21_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 7.125 3.600 7.605 ;
+        RECT 0.000 6.015 3.600 6.495 ;
     END
   END VDD
   PIN VSS
@@ -70,7 +70,7 @@ MACRO somni_oai21_x1
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.480 3.600 7.125 ;
+      RECT 0.000 0.480 3.600 6.015 ;
     LAYER met1 ;
       RECT 0.215 2.105 2.665 2.335 ;
       RECT 2.330 4.325 2.715 4.555 ;
