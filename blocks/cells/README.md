@@ -18,6 +18,7 @@ Wp/Wn well below 1.
 | `func.py` | functional benches (truth tables; DFF capture/hold/reset script); lowest functional supply |
 | `characterize.py`, `liberty.py` | delay / transition / energy tables, Cin, leakage, DFF setup/hold/clear -> Liberty |
 | `check.py` | `measure()` for the `cells_*` rows of spec/table.toml (`override=` feeds another netlist) |
+| `layout.py`, `lef.py`, `lef/`, `layout.png` | cell layouts on one row template, DRC/LVS/PEX helpers, re-characterisation from extraction, LEF views |
 
 Commands: `python -m blocks.cells.sizing` (about 3-4 min on 8 cores), `python -m blocks.cells.xschem`
 (schematics + xschem netlists), `python -m blocks.cells.characterize [--full]`,
@@ -118,10 +119,99 @@ reset (`tests/cases/cells_counter4.v`) maps to 4 `somni_dff_x1` plus INV/NAND2/N
 ABC's default script (`&nf`) fails with "ABC failed with status B" on this library (ABC warns
 that it finds no buffer gate); the classic mapper works: `abc -liberty LIB -script +strash;map;topo`.
 
+## Layout (`layout.py`, `lef.py`; `make cells-layout`)
+
+![cells](layout.png)
+
+All eleven cells, drawn from scratch with klayout.db on one row template (`layout.py`, rule values
+by name from `somni/layout/rules.py`, drawing through `somni.layout.routing.Drawer`). The MOS
+primitive `mos()` draws a stand-alone device with its own tap and buses, too large for a cell row,
+so the cells draw their diffusion, poly and contacts directly with the same rules.
+
+Row template (all cells; numbers from `python -m blocks.cells.layout`):
+- height **6.495 um**, site 0.360 um x 6.495 um (`somni_core`); widths are whole sites.
+- met1 rails 0.48 um: VSS at the bottom over a full-width p-tap strip, VDD at the top over a
+  full-width n-tap strip in the n-well; wells, implant bands (nsdm/psdm abutting) and lvtn are
+  full-width bands, so abutted cells merge them (the DRC run is on all cells abutted in one row).
+- vertical slot grid at 0.36 um (mcon 0.17 + spacing 0.19): each S/D contact column and each
+  gate sits on a slot and reaches its net with one vertical li1 line; nets run on horizontal
+  met1 tracks (pitch 0.37 um, 14 tracks); an mcon joins a li1 line to its track.
+- n row: diffusion top-aligned under one gate-contact row (short gate poly for narrow devices);
+  a finger is at most 2.71 um, so only NAND2 folds (4.195 um = 2.1 + 2.095 um: finger widths sum
+  exactly to the schematic W, differ by at most one 5 nm step). p row: single 0.42 / 0.48 um
+  fingers above their own gate-contact row, two spare tracks above it. An n and a p gate of one
+  net on one slot share the n contact (poly straight through).
+- X2 = the X1 devices twice (m = 2) as extra fingers; series stacks share diffusion.
+- Routing: a small backtracking search assigns one track per net so that no two li1 lines of one
+  slot collide; the DFF needs more: complementary pairs on the same slots and "two-band" routing
+  (each net's n-side terminals on a track below the n contacts, its p-side ones above the p
+  contacts, the two joined by li1 in a shared or free slot), chosen by least wiring.
+- Pins: signal pins on their met1 track segment (pin purpose 68/16 + label), VDD/VSS on the rails.
+
+| cell | width (um) | area (um2) |
+|---|---|---|
+| INV X1 / X2 | 1.44 / 2.16 | 9.35 / 14.03 |
+| NAND2 X1 / X2 | 3.60 / 6.48 | 23.38 / 42.09 |
+| NOR2 X1 / X2 | 2.16 / 3.60 | 14.03 / 23.38 |
+| OAI21 X1 / X2 | 3.60 / 5.76 | 23.38 / 37.41 |
+| AOI22 X1 / X2 | 3.60 / 7.20 | 23.38 / 46.76 |
+| DFF X1 | 12.96 | 84.18 |
+
+The Liberty `area` is now the layout area (`liberty.area_of` -> `layout.cell_area`).
+
+Sign-off (`python -m blocks.cells.layout --drc --lvs`, one GDS per cell under
+`build/cells/layout/cells/`; `python -m somni.flow drc|lvs|pex --block cells` runs the row
+`somni_cells` with every cell abutted): KLayout `sky130A_mr.drc` (feol, beol, offgrid,
+floating_met) **0** and Magic `drc(full)` **0** for every cell and for the row; netgen LVS
+against the xschem LVS netlists: **"Circuits match uniquely", 0 property errors, 0 pin errors**
+for all 11 cells and the row (a reference with one W 20 % wider gives a property error: test).
+
+LEF: `blocks/cells/lef/<cell>.lef` (`python -m blocks.cells.lef`; SITE, SIZE, met1 pins,
+li1/met1 OBS); all eleven load in OpenROAD (`read_lef` after the kit's
+`sky130_fd_sc_hd__nom.tlef` for the layer definitions) without warnings.
+
+Re-characterisation from the C-extracted netlists (`python -m blocks.cells.layout --pex --char
+--cells ...`; tt / 25 C / 0.6 V; results in `build/cells/layout/pex_char.json`). Criterion: the
+characterisation arc of the switched input (`characterize.comb_arc`, 3 slews x 3 loads, rise and
+fall: 18 delays) within 15 % of the schematic at every point. Also reported: FO4 delay in the
+sizing bench, where the four loads are extracted cells too (so the extracted input capacitance
+counts four times), and Cin.
+
+| cell | worst arc change | tpd rise/fall 10 fF, mid slew: sch -> pex (ns) | FO4 rise/fall: sch -> pex (ns) | FO4 change | Cin sch -> pex (fF) |
+|---|---|---|---|---|---|
+| INV X1 | +10.9 % | 3.05/2.71 -> 3.12/2.74 | 2.88/2.87 -> 3.21/3.22 | +12.2 % | 5.75 -> 6.35 |
+| INV X2 | +3.2 % | 2.45/2.48 -> 2.43/2.48 | 2.88/2.87 -> 3.06/3.00 | +6.1 % | 11.49 -> 12.58 |
+| NAND2 X1 | +11.7 % | 3.37/2.83 -> 3.39/2.97 | 4.46/4.44 -> 4.85/5.08 | +14.4 % | 9.02 -> 9.80 |
+| NAND2 X2 | +10.2 % | 2.76/2.55 -> 2.76/2.63 | 4.46/4.44 -> 4.78/4.98 | +12.3 % | 18.03 -> 19.51 |
+| NOR2 X1 | +4.4 % | 4.69/3.38 -> 4.74/3.41 | 4.06/4.05 -> 4.71/4.59 | **+16.0 %** | 3.18 -> 3.84 |
+| NOR2 X2 | +1.7 % | 3.34/2.88 -> 3.31/2.89 | 4.06/4.05 -> 4.48/4.36 | +10.3 % | 6.36 -> 7.36 |
+| OAI21 X1 | +6.8 % | 6.51/4.38 -> 6.70/4.47 | 7.17/6.93 -> 7.96/7.72 | +11.3 % | 4.81 -> 5.43 |
+| OAI21 X2 | +0.9 % | 5.08/3.79 -> 5.10/3.80 | 7.17/6.93 -> 7.64/7.29 | +6.5 % | 9.61 -> 10.71 |
+| AOI22 X1 | +2.8 % | 5.07/3.67 -> 4.98/3.65 | 6.15/6.13 -> 6.51/6.36 | +5.8 % | 5.98 -> 6.63 |
+| AOI22 X2 | +1.1 % | 3.99/3.20 -> 3.98/3.20 | 6.15/6.13 -> 6.52/6.40 | +6.0 % | 11.95 -> 13.14 |
+| DFF X1 (CLK->Q into 4 INV X1) | **+31.6 %** | | 9.27/9.28 -> 12.20/10.41 | **+31.6 %** | |
+
+Findings:
+- Without the extracted capacitors the extracted devices give the schematic delays (INV FO4 2.86
+  vs 2.88 ns): the whole change is wiring capacitance. These cells have only 3-18 fF of input
+  capacitance, so 0.6-1 fF of gate wiring per input is 10-20 %.
+- Folding costs current in these models: at 0.6 V, tt, nfet_01v8_lvt L = 0.35 carries 7.25 uA at
+  W = 2.59 but 6.41 uA as 2 x 1.295 (-12 %), and 13.0 uA at 4.195 vs 10.6 uA as 3 x 1.4 (-18 %).
+  A first template (1.4 um fingers, bottom-aligned n row, a 3-track channel between the contact
+  rows) had INV/NAND2/NOR2 FO4 +22/+32/+37 %; the 2.71 um finger
+  limit (only NAND2 folds, 2.1 um fingers) is why the row is 6.5 um tall.
+- The DFF misses the 15 % bound: its 13 internal nets cross the cell on two tracks each (n side and
+  p side); rise (sa falling through the 0.42 um TG3 nMOS) is hit hardest.
+
+Tests (`tests/test_cells_layout.py`, about 45 s on 2 cores): template and exact finger widths,
+GDS boundary and pin labels, DRC of the row on both decks, LVS of every cell and of the row, LVS
+catching a 20 % W error, committed LEF equal to the generated one, and PEX re-characterisation of
+INV/NAND2/NOR2 X1 (arc within 15 %, extracted Cin above the schematic's, FO4 within 25 %).
+
 ## Not done in this issue
-- Layouts (`layout.py`, row template, LEF, DRC/LVS/PEX, re-characterisation from extraction).
-  `netlists.pex()` and `check.measure(source="pex")` expect `build/cells/layout/cells_pex/<cell>.pex_c.spice`.
+- DFF X1 after extraction: clock-to-Q +31.6 % (bound 15 %); the NOR2 X1 FO4 (all-extracted
+  chain) is +16.0 % although its characterisation arcs are within +4.4 %. `check.measure(source="pex")`
+  (the spec rows on extracted netlists) was not run.
 - The full characterisation grid and the delay/energy-vs-supply PNGs (`--full` calls
   `plots.make`, which is not written yet).
-- Liberty `area` is a placeholder (2 um2 per device) until the layouts exist.
 - Falling-D setup/hold (needs a preset state).
