@@ -18,7 +18,10 @@ Row template (y up, every cell the same height ``H``; see README "Layout"):
 
 Placement is a greedy diffusion chaining per row; the p row is shifted against the n row and the
 tracks are assigned by a small backtracking search (same-slot n/p li1 lines must not overlap, same
-track segments keep met1 spacing); the narrowest feasible arrangement is kept.
+track segments keep met1 spacing); the narrowest feasible arrangement is kept.  Where no such
+arrangement exists (the DFF), complementary pairs go on the same slots and each net gets an
+n-side and a p-side track joined by li1 ("two-band" routing); the arrangement with the least
+wiring is kept.
 
 Public functions: :func:`cell_spec` (devices of a cell from topology + sizing.json),
 :func:`plan` (placement and routing, pure), :func:`draw` (klayout.db cell), :func:`cell_area`,
@@ -42,7 +45,7 @@ from somni.layout import Built
 from somni.layout.routing import Box, Drawer, snap, um
 from somni.layout.rules import GRID_NM, r
 
-from .topology import LEN, NMOS, PMOS, TOPOS, cell_name
+from .topology import LEN, TOPOS, cell_name
 
 HERE = Path(__file__).resolve().parent
 SIZING_JSON = HERE / "sizing.json"
@@ -424,8 +427,6 @@ def _route(pl: Plan, split: bool = False, extra: int = 0) -> bool:
         if pn not in RAILS and pn not in nets:
             return False
     used = {s for s, _ in pl.terms}
-    free = [s for s in range(pl.nslots + extra) if s not in used and s - 1 not in used and s + 1 not in used
-            or (s not in used and s >= pl.nslots)]
     free = [s for s in range(pl.nslots + extra) if s not in used]
     pairs = [(pl.terms.get((s, "n")), pl.terms.get((s, "p"))) for s in sorted(used)]
     pairs = [(a, b) for a, b in pairs if a and b and a.net != b.net]
@@ -551,7 +552,6 @@ def _route_bands(pl: Plan) -> bool:
         j = [joins[net]] if joins[net] is not None else []
         for band, ss in (("n", st["n"]), ("p", st["p"])):
             if ss:
-                rt = Route(0, 0)
                 tmp = [slot_x(x) for x in ss + j]
                 parts.append((net, band, min(tmp), max(tmp)))
     amin = _m1_min_len()
@@ -579,7 +579,7 @@ def _route_bands(pl: Plan) -> bool:
     return True
 
 
-BAND_TRIALS = 600     # seeded random device orders tried by the two-band router (the DFF)
+BAND_TRIALS = 200     # seeded random device orders tried by the two-band router (the DFF)
 
 
 def _wire_cost(pl: Plan) -> int:
