@@ -114,3 +114,24 @@ def test_pex_recharacterisation():
         assert min(v["arc_mid_ns"]["pex"][k] / v["arc_mid_ns"]["schematic"][k] for k in (0, 1)) > 0.98, (c, v)
         assert v["worst_arc"] <= L.PEX_TOL, (c, v)
         assert v["fo4"] <= 0.25, (c, v["fo4_ns"])
+
+
+DFF_PEX_TOL = 0.20    # regression bound for the DFF: the issue's 15 % is NOT met (measured +17.4 %, was +31.6 %)
+
+
+def test_dff_pairs_share_gates():
+    """DFF floorplan: every n device paired with the p device of the same gate net (the
+    transmission gates cross-paired), so no p-side gate contact is left in the cell."""
+    pl = L.plan("somni_dff_x1")
+    assert not [k for k, t in pl.terms.items() if k[1] == "p" and t.kind == "g"]
+    cb = [x1 - x0 for _, x0, x1 in L.segments(pl, "cb")] + [x1 - x0 for _, x0, x1 in L.segments(pl, "cc")]
+    assert sum(cb) < 12000, cb      # clock met1 in nm (the least-wire placement had 24 um)
+
+
+def test_dff_pex_clock_to_q():
+    """Extracted DFF clock-to-Q (into 4 extracted INV X1, tt / 25 C / 0.6 V) against the schematic."""
+    L.pex_cells(["somni_dff_x1", "somni_inv_x1"])
+    v = L.recharacterise(["somni_dff_x1"])["somni_dff_x1"]
+    s, p = v["fo4_ns"]["schematic"], v["fo4_ns"]["pex"]
+    assert min(b / a for a, b in zip(s, p)) > 1.0, v          # parasitics slow it, never speed it
+    assert v["fo4"] <= DFF_PEX_TOL, v

@@ -20,8 +20,9 @@ Placement is a greedy diffusion chaining per row; the p row is shifted against t
 tracks are assigned by a small backtracking search (same-slot n/p li1 lines must not overlap, same
 track segments keep met1 spacing); the narrowest feasible arrangement is kept.  Where no such
 arrangement exists (the DFF), complementary pairs go on the same slots and each net gets an
-n-side and a p-side track joined by li1 ("two-band" routing); the arrangement with the least
-wiring is kept.
+n-side and a p-side track joined by li1 ("two-band" routing).  The DFF uses a floorplan chosen by
+simulating the extracted clock-to-Q (``FLOORPLANS``: pairs of one gate net, transmission gates
+cross-paired); other two-band cells keep the arrangement with the least weighted wiring.
 
 Public functions: :func:`cell_spec` (devices of a cell from topology + sizing.json),
 :func:`plan` (placement and routing, pure), :func:`draw` (klayout.db cell), :func:`cell_area`,
@@ -230,15 +231,37 @@ def _aligned(devs: list[Device], n: list[Island]) -> list[Island]:
     return out
 
 
-def _paired(nd: list[Device], pd: list[Device], start: int = 0) -> tuple[list[Island], list[Island]] | None:
-    """Complementary pairs (MNx with MPx) on the same slots, so their S/D and gate lines line up;
+def _gate_pairs(nd: list[Device], pd: list[Device]) -> dict[str, str] | None:
+    """n device -> p device with the same gate net (ties: the one sharing most S/D nets, then
+    name order), one to one; None if some n device finds no partner.  For a transmission gate
+    (n gate cb, p gate cc) the partner is the p device of the *other* gate that has cb on its gate,
+    so every pair's poly runs straight through both rows on one gate contact."""
+    left = {d.name: d for d in pd}
+    out = {}
+    for d in nd:
+        c = [q for q in left.values() if q.g == d.g]
+        if not c:
+            return None
+        q = max(c, key=lambda q: (len({q.d, q.s} & {d.d, d.s}), q.name == "MP" + d.name[2:], -ord(q.name[-1])))
+        out[d.name] = q.name
+        del left[q.name]
+    return out
+
+
+def _paired(nd: list[Device], pd: list[Device], start: int = 0,
+            by_gate: bool = False) -> tuple[list[Island], list[Island]] | None:
+    """Complementary pairs (MNx with MPx; with ``by_gate`` the p device of the same gate net,
+    see :func:`_gate_pairs`) on the same slots, so their S/D and gate lines line up;
     a pair abuts the previous one (shared columns in both rows) when both rows' touching nets
     agree, else it starts two slots on.  Greedy chaining from pair ``start``.  None if the
     devices do not pair up one to one with single fingers."""
     pm = {d.name: d for d in pd}
+    gm = _gate_pairs(nd, pd) if by_gate else None
+    if by_gate and gm is None:
+        return None
     pairs = []
     for d in nd:
-        q = pm.get("MP" + d.name[2:])
+        q = pm.get(gm[d.name] if gm else "MP" + d.name[2:])
         if q is None or len(d.fingers()) != 1 or len(q.fingers()) != 1:
             return None
         pairs.append((d, q))
@@ -551,27 +574,59 @@ def _route_bands(pl: Plan) -> bool:
     for net, st in nets.items():
         j = [joins[net]] if joins[net] is not None else []
         for band, ss in (("n", st["n"]), ("p", st["p"])):
+            if band == "p" and st["n"] and set(ss) <= set(j):
+                continue      # p side only in the joining slot: its li1 line already reaches the n track
             if ss:
                 tmp = [slot_x(x) for x in ss + j]
                 parts.append((net, band, min(tmp), max(tmp)))
     amin = _m1_min_len()
     got: dict[tuple[str, str], int] = {}
+    placed: dict[int, list[tuple[str, int, int]]] = {}      # track y -> (net, x0, x1)
+    opp = _opposed(pl)
+    gates: dict[str, int] = {}
+    for (s, row), t in pl.terms.items():
+        if t.kind == "g":
+            gates[t.net] = gates.get(t.net, 0) + 1
+
+    def quiet(net: str, y: int, a0: int, a1: int) -> bool:
+        """No net switching against ``net`` on a neighbouring track over the same x range."""
+        for yy in (y - TRACK, y + TRACK):
+            for o, b0, b1 in placed.get(yy, []):
+                if (net, o) in opp and b0 < a1 and a0 < b1:
+                    return False
+        return True
     for band, ys in (("n", lo_band), ("p", hi_band)):
-        ends = {y: -10 ** 9 for y in ys}
-        for net, b, x0, x1 in sorted((q for q in parts if q[1] == band), key=lambda q: q[2]):
+        mine = [q for q in parts if q[1] == band]
+        # nets with the most gate loads first (the clocks), each on the free track nearest its
+        # gate row; then the others by left edge
+        mine.sort(key=lambda q: (-gates.get(q[0], 0) if gates.get(q[0], 0) >= FIRST_GATES else 0, q[2]))
+        for net, b, x0, x1 in mine:
             a0, a1 = x0 - M1_END, x1 + M1_END
             if a1 - a0 < amin:
                 c = (a0 + a1) // 2
                 a0, a1 = c - amin // 2 - GRID_NM, c + amin // 2 + GRID_NM
-            # band n: nearest the gate row first (top of the band); band p: bottom first
-            for y in (sorted(ys, reverse=True) if band == "n" else sorted(ys)):
-                if ends[y] + r("m1.2") <= a0:
-                    ends[y] = a1
-                    got[(net, band)] = y
-                    break
-            else:
+            # band n: nearest the gate row first (top of the band); band p: bottom first;
+            # a track beside an opposed net's segment only if there is no other
+            order = sorted(ys, reverse=True) if band == "n" else sorted(ys)
+            free_y = [y for y in order
+                      if all(b1 + r("m1.2") <= a0 or a1 + r("m1.2") <= b0 for _, b0, b1 in placed.get(y, []))]
+            if not free_y:
                 pl.note = f"band {band} full at {net} ({len(ys)} tracks)"
                 return False
+            first = gates.get(net, 0) >= FIRST_GATES
+            y = None
+            if first and SPACED:      # a clock net: neighbouring tracks kept empty over its span
+                for yy in free_y:
+                    if all(all(b1 + r("m1.2") <= a0 or a1 + r("m1.2") <= b0 for _, b0, b1 in placed.get(y2, []))
+                           for y2 in (yy - TRACK, yy + TRACK)):
+                        y = yy
+                        for y2 in (yy - TRACK, yy + TRACK):
+                            placed.setdefault(y2, []).append(("", a0, a1))
+                        break
+            if y is None:
+                y = next((y for y in free_y if quiet(net, y, a0, a1)), free_y[0])
+            got[(net, band)] = y
+            placed.setdefault(y, []).append((net, a0, a1))
     for net, st in nets.items():
         yn = got.get((net, "n"), got.get((net, "p")))
         yp = got.get((net, "p"), yn)
@@ -579,22 +634,49 @@ def _route_bands(pl: Plan) -> bool:
     return True
 
 
+def _opposed(pl: Plan) -> set[tuple[str, str]]:
+    """Net pairs that switch against each other: the input and output of an inverting stage
+    (a device pair of one gate net whose n and p drains meet on one net), both orders.  Their
+    coupling counts about twice (Miller), so the router keeps them off neighbouring tracks."""
+    out = set()
+    devs = cell_spec(pl.cell)[1]
+    for a in devs:
+        for b in devs:
+            if a.pol == "n" and b.pol == "p" and a.g == b.g and a.g not in RAILS:
+                for x in {a.d, a.s} & {b.d, b.s}:
+                    if x not in RAILS and {a.d, a.s} - {x} == {"VSS"} and {b.d, b.s} - {x} == {"VDD"}:
+                        out |= {(a.g, x), (x, a.g)}
+    return out
+
+
+SPACED = False        # two-band router: keep the tracks beside a clock net empty (measured: no gain)
+# Floorplans (n devices left to right; each with the p device of the same gate net, see _gate_pairs):
+# DFF = master latch, master transmission gates, clock inverters, slave transmission gates, slave
+# latch, so the clocks cb / cc span only the gates between the two TG pairs.  Chosen by simulation
+# (extracted clock-to-Q, tt / 25 C / 0.6 V, into 4 extracted INV X1) over 60 orders of these groups
+# and ~50 searched placements: 10.89 / 10.24 ns rise / fall; the least-wire search gave 11.0-11.6 ns.
+FLOORPLANS = {"dff": "MNM3 MNM2 MNM1 MNT1 MNT2 MNC1 MNC2 MNT3 MNT4 MNS1 MNS2 MNS3"}
+FIRST_GATES = 3       # nets with at least this many gate contacts are packed first (two-band router)
 BAND_TRIALS = 200     # seeded random device orders tried by the two-band router (the DFF)
 
 
 def _wire_cost(pl: Plan) -> int:
     """Wiring figure of a routed plan (nm): met1 segment lengths plus li1 line lengths beyond
-    the terminals (track stubs and joins), plus the cell width."""
+    the terminals (track stubs and joins), each net's weighted by 1 + its number of gate
+    contacts (a clock net's capacitance is what slows the cell), plus the cell width."""
+    wt: dict[str, int] = {}
+    for t in pl.terms.values():
+        wt[t.net] = wt.get(t.net, 1) + (t.kind == "g")
     c = pl.width
     for net, rt in pl.route.items():
-        c += sum(x1 - x0 for _, x0, x1 in segments(pl, net))
+        c += wt.get(net, 1) * sum(x1 - x0 for _, x0, x1 in segments(pl, net))
         if rt.join is not None:
-            c += abs(rt.yn - rt.yp)
+            c += wt.get(net, 1) * abs(rt.yn - rt.yp)
     for (s, row), t in pl.terms.items():
         rt = pl.route.get(t.net)
         if rt is not None:
             y = rt.yn if row == "n" else rt.yp
-            c += max(0, t.lo - y, y - t.hi)
+            c += wt.get(t.net, 1) * max(0, t.lo - y, y - t.hi)
     return c
 
 
@@ -634,6 +716,16 @@ def plan(cell: str) -> Plan:
                 _place_row(n, off_n)
                 _place_row(p, off_p)
                 consider(n, p)
+    if best is None and topo in FLOORPLANS:     # a measured floorplan (two-band routing)
+        order = {d.name: d for d in nd}
+        pr = _paired([order[x] for x in FLOORPLANS[topo].split()], pd, 0, by_gate=True)
+        if pr is not None:
+            n, p = pr
+            ends = [i.slot0 + i.slots() - 1 for i in n + p]
+            pl = Plan(cell, topo, pins, n, p, max(ends) + 1, _terms(n, p))
+            if _route_bands(pl):
+                pl.width = (pl.nslots + 1) * PITCH
+                best = pl
     if best is None:     # no single-track routing: two-band routing (n-side / p-side tracks)
         import random
         rng = random.Random(1)          # fixed seed: the same layout every run
@@ -644,10 +736,11 @@ def plan(cell: str) -> Plan:
             rng.shuffle(pp)
             orders.append((nn, pp))
         best_cost = None
-        for k in range(len(nd)):
-            pr = _paired(nd, pd, k)
+        tries = [(nd, k, g) for g in (False, True) for k in range(len(nd))] + [(nn, 0, True) for nn, _ in orders]
+        for nn, k, by_gate in tries:
+            pr = _paired(nn, pd, k, by_gate)
             if pr is None:
-                break
+                continue
             n, p = pr
             ends = [i.slot0 + i.slots() - 1 for i in n + p]
             pl = Plan(cell, topo, pins, n, p, max(ends) + 1, _terms(n, p))
@@ -947,8 +1040,9 @@ def recharacterise(cells: list[str] | None = None, cond=None) -> dict:
         c, src, kind = j
         topo = netlists.topo_of(c)
         if TOPOS[topo].seq:
-            if kind == "arc":
-                return None
+            if kind == "arc":      # the DFF's characterisation arc: CLK -> Q, 3 slews x 3 loads
+                tab = characterize.dff_clkq_table(c, cond, netlists.text(c, src))
+                return {"tplh": tab[2].tolist(), "tphl": tab[3].tolist(), "cin": None}
             q = check.clkq(cond, src)
             return [float(q.tcq_r[0]), float(q.tcq_f[0])]
         if kind == "arc":
@@ -971,10 +1065,12 @@ def recharacterise(cells: list[str] | None = None, cond=None) -> dict:
             rec["arc_mid_ns"] = {"schematic": [s_a["tplh"][1][1] * 1e9, s_a["tphl"][1][1] * 1e9],
                                  "pex": [p_a["tplh"][1][1] * 1e9, p_a["tphl"][1][1] * 1e9]}
             rec["worst_arc"] = float(np.max(np.abs(dp / ds - 1)))
-            rec["cin_ff"] = {"schematic": s_a["cin"] * 1e15, "pex": p_a["cin"] * 1e15}
+            if s_a["cin"] is not None:
+                rec["cin_ff"] = {"schematic": s_a["cin"] * 1e15, "pex": p_a["cin"] * 1e15}
         else:
             rec["worst_arc"] = rec["fo4"]
-        rec["pass"] = rec["worst_arc"] <= PEX_TOL
+        # the DFF: its clock-to-Q into 4 INV X1 (the spec row's bench) must hold the bound too
+        rec["pass"] = rec["worst_arc"] <= PEX_TOL and (not TOPOS[netlists.topo_of(c)].seq or rec["fo4"] <= PEX_TOL)
         out[c] = rec
     LAYOUT_DIR.mkdir(parents=True, exist_ok=True)
     (LAYOUT_DIR / "pex_char.json").write_text(json.dumps(out, indent=1))
