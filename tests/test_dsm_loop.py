@@ -2,21 +2,23 @@
 faults, comparator mismatch Monte Carlo.
 
 CI form: 4096-cycle records at 0.6 V (tt, ss, ff) + the Ci1-halved fault (4096) + the
-shorted-integrator fault (2048).  The 0.8 V / 0.55 V rows and the full corner set are
-marked slow (make test-all, or make check BLOCK=dsm).
+shorted-integrator fault (2048), all five transients in ONE pool (the `primed` fixture
+fills check.cached_loop's cache, the tests then read it), so that 2 cores stay busy.
+The 0.8 V / 0.55 V rows and the full corner set are marked slow (make test-all, or
+make check BLOCK=dsm).
 """
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from blocks.dsm import behav, check, circuit, faults
+from blocks.dsm import behav, bench, check, circuit, faults
 from somni import spec
-from somni.sim import Cond
+from somni.sim import Cond, parallel
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr")
-KNOWN = pytest.mark.xfail(strict=True, reason="issue 6 open: transistor-level SNDR at -6 dBFS is 43.1 dB tt / 27.0 dB ss / 42.6 dB ff (limit 70), a -43 dBc third harmonic of unknown cause; blocks/dsm/README.md")
+KNOWN = pytest.mark.xfail(strict=True, reason="issue 6 open: transistor-level SNDR at -6 dBFS is 56-59 dB at tt/ss after clock boosting and rail-referenced sampling (limit 70): an in-band error floor (SNR ~62 dB) and HD2/HD3 ~ -60 dBc remain; blocks/dsm/README.md")
 
 
 def at_06(r):
@@ -29,8 +31,28 @@ def netlist():
     return circuit.netlist()
 
 
+TT = Cond("tt", 27.0, 0.6)
+N_SHORT = 2048
+
+
 @pytest.fixture(scope="module")
-def nominal(netlist):
+def primed(netlist):
+    """Every CI transient of this file in one parallel pool (results land in the cache)."""
+    ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
+    jobs = [(netlist, Cond(c, 27.0, 0.6), check.record_length()) for c in ROWS["sndr"].corners]
+    jobs += [(ci1, TT, check.record_length()), (x1s, TT, N_SHORT)]
+
+    def one(job):
+        nl, c, n = job
+        t = bench.trim_search(nl, c)
+        return check.cached_loop(nl, c, n, (t.code[1], t.code[2]))
+
+    parallel(one, jobs)
+    return {"ci1": ci1, "x1": x1s}
+
+
+@pytest.fixture(scope="module")
+def nominal(netlist, primed):
     rows = [at_06(ROWS[i]) for i in LOOP_IDS] + [ROWS["comp_offset"]]
     log = {}
     got = check.measure(rows, netlist=netlist, log=log)
@@ -82,21 +104,21 @@ def test_comparator_mc_reproducible(nominal, netlist):
 
 
 @KNOWN
-def test_fault_ci1_halved_drops_sndr(nominal, netlist):
+def test_fault_ci1_halved_drops_sndr(nominal, primed):
     """Ci1 halved: SNDR at tt drops below nominal and the dsm check fails."""
     _, got0, _ = nominal
     rows = [at_06(ROWS["sndr"]), at_06(ROWS["int_swing"])]
     rows = [replace(r, corners=("tt",)) for r in rows]
-    got = check.measure(rows, netlist=faults.ci1_halved(netlist))
+    got = check.measure(rows, netlist=primed["ci1"])
     lab = Cond("tt", 27.0, 0.6).label
     assert got["sndr"][lab] < got0["sndr"][lab] - 3.0, (got["sndr"][lab], got0["sndr"][lab])
     assert _fails(rows[0], got) or _fails(rows[1], got)
 
 
-def test_fault_x1_shorted(netlist):
+def test_fault_x1_shorted(primed):
     """Integrator 1's output shorted to its virtual ground: no integration, SNDR fails."""
     row = replace(at_06(ROWS["sndr"]), corners=("tt",))
-    got = check.measure([row], netlist=faults.x1_shorted(netlist), n=2048)
+    got = check.measure([row], netlist=primed["x1"], n=N_SHORT)
     assert _fails(row, got), got
 
 

@@ -27,7 +27,14 @@ MARGIN_DB = 6.0
 
 
 def caps_from_netlist(netlist: Path) -> m.Caps:
-    c = m.read_caps(netlist, CAP_NAMES)
+    """Loop caps of the netlist; a capacitor split in halves (Cs1A + Cs1B, ...) is their sum."""
+    c = m.read_caps(netlist)
+    for k in CAP_NAMES:
+        if k not in c and f"{k}a" in c and f"{k}b" in c:
+            c[k] = c[f"{k}a"] + c[f"{k}b"]
+    missing = [k for k in CAP_NAMES if k not in c]
+    if missing:
+        raise KeyError(f"{netlist}: no capacitor instance(s) {missing}")
     return m.Caps(**{k: c[k] for k in CAP_NAMES})
 
 

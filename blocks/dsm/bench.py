@@ -90,7 +90,6 @@ class LoopRun:
     bits: np.ndarray
     x1: np.ndarray           # from mid-rail, samples at the end of each phase
     x2: np.ndarray
-    vcm: float               # mean vcm (V)
     period: float            # measured clock period (s)
     currents: dict           # supply -> average current (A)
     seconds: float
@@ -134,7 +133,7 @@ Vrst rstn 0 PULSE(0 {{vdd}} {2 * T:g} {TR:g} {TR:g} 1 2)
 Vin vin 0 SIN({{vdd/2}} {a:.6g} {f:.8g} {t0:g} 0 0)
 {_bits('t1', codes[0], ramp=f'{T:g}')}
 {_bits('t2', codes[1], ramp=f'{T:g}')}
-X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vcm vdda vddd vrefp vss {subckt}
+X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vdda vddd vrefp vss {subckt}
 """
     meas = "\n".join(f"meas tran i_{s} avg i(V{s[1:]}) from={t0:g} to={tstop:g}" for s in SUPPLIES)
     ctl = f"""set num_threads={threads}
@@ -143,8 +142,8 @@ rusage totiter traniter tranpoints tranaccept tranrejected trantime
 {meas}
 meas tran tp1a when v(x1.p1)={cond.vdd / 2:g} rise=2
 meas tran tp1b when v(x1.p1)={cond.vdd / 2:g} rise={skip + n - 2}
-linearize v(dout) v(x1) v(x2) v(vcm)
-wrdata loop.txt v(dout) v(x1) v(x2) v(vcm)
+linearize v(dout) v(x1) v(x2)
+wrdata loop.txt v(dout) v(x1) v(x2)
 """
     w0 = time.perf_counter()
     res = run("loop", net, ctl, cond, block=BLOCK, includes=[netlist], tag=tag, timeout=timeout)
@@ -162,7 +161,7 @@ wrdata loop.txt v(dout) v(x1) v(x2) v(vcm)
         xs[x] = np.concatenate([v[idx(7 / 16)], v[i_bit]]) - mid
     period = (res.value("tp1b") - res.value("tp1a")) / (skip + n - 4)
     cur = {s: -res.value(f"i_{s}") for s in SUPPLIES}
-    r = LoopRun(cond, n, amp_dbfs, bits, xs["x1"], xs["x2"], float(np.mean(tab["v(vcm)"][i_bit])), period, cur,
+    r = LoopRun(cond, n, amp_dbfs, bits, xs["x1"], xs["x2"], period, cur,
                 secs, j, tuple(codes), res.deck)
     if n >= 2048:
         r.spectrum = analyze(bits, 1.0 / period, j)
@@ -182,8 +181,8 @@ HOLD = 4        # cycles at the low end before the ramp (the first decision prec
 
 
 def comparator_net(n: int, span: float) -> tuple[str, float]:
-    """dsm_comp alone: bench clocks p1/p2 (ideal, non-overlapping, bench only), vcm = VDD/2,
-    vin = x1 = x2 = vcm + a ramp from -span to +span over n cycles (so y moves by the full
+    """dsm_comp alone: bench clocks p1/p2 and their boosted versions p1h/p2h at 2 VDD (ideal,
+    non-overlapping, bench only), vin = x1 = x2 = VDD/2 + a ramp from -span to +span over n cycles (so y moves by the full
     ramp through the summer).  Returns (netlist, ramp slope V/s)."""
     g = 0.05 * T            # non-overlap gap
     tstop = (n + HOLD) * T
@@ -192,14 +191,15 @@ def comparator_net(n: int, span: float) -> tuple[str, float]:
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vdd}}
 Vss vss 0 0
-Vcm vcm 0 {{vdd/2}}
 Vp1 p1 0 PULSE(0 {{vdd}} {g:g} {TR:g} {TR:g} {T / 2 - 2 * g - TR:g} {T:g})
 Vp1b p1b 0 PULSE({{vdd}} 0 {g:g} {TR:g} {TR:g} {T / 2 - 2 * g - TR:g} {T:g})
 Vp2 p2 0 PULSE(0 {{vdd}} {T / 2 + g:g} {TR:g} {TR:g} {T / 2 - 2 * g - TR:g} {T:g})
 Vp2b p2b 0 PULSE({{vdd}} 0 {T / 2 + g:g} {TR:g} {TR:g} {T / 2 - 2 * g - TR:g} {T:g})
+Vp1h p1h 0 PULSE(0 {{2*vdd}} {g:g} {TR:g} {TR:g} {T / 2 - 2 * g - TR:g} {T:g})
+Vp2h p2h 0 PULSE(0 {{2*vdd}} {T / 2 + g:g} {TR:g} {TR:g} {T / 2 - 2 * g - TR:g} {T:g})
 Vrst rstn 0 PULSE(0 {{vdd}} {T / 4:g} {TR:g} {TR:g} 1 2)
 Vin vin 0 PWL(0 {{vdd/2-{span:g}}} {HOLD * T:g} {{vdd/2-{span:g}}} {tstop:g} {{vdd/2+{span:g}}})
-XC vin vin vin vcm p1 p1b p2 p2b rstn q vdda vddd vss dsm_comp
+XC vin vin vin p1 p1b p2 p2b p1h p2h rstn q vdda vddd vss dsm_comp
 """
     return net, slope
 

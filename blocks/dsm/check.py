@@ -67,13 +67,13 @@ def cached_loop(netlist: Path, cond: Cond, n: int, codes, amp_dbfs: float = -6.0
     if use_cache and f.exists():
         z = np.load(f, allow_pickle=False)
         meta = json.loads(str(z["meta"]))
-        r = bench.LoopRun(cond, n, amp_dbfs, z["bits"], z["x1"], z["x2"], meta["vcm"], meta["period"],
+        r = bench.LoopRun(cond, n, amp_dbfs, z["bits"], z["x1"], z["x2"], meta["period"],
                           meta["currents"], meta["seconds"], meta["signal_bin"], tuple(codes))
         r.spectrum = bench.analyze(r.bits, r.fs, r.signal_bin)
         return r
     r = bench.loop(netlist, cond, n=n, amp_dbfs=amp_dbfs, codes=codes, tag=f"_n{n}_a{amp_dbfs:g}", **kw)
     CACHE.mkdir(parents=True, exist_ok=True)
-    meta = dict(vcm=r.vcm, period=r.period, currents=r.currents, seconds=r.seconds, signal_bin=r.signal_bin)
+    meta = dict(period=r.period, currents=r.currents, seconds=r.seconds, signal_bin=r.signal_bin)
     np.savez(f, bits=r.bits, x1=r.x1, x2=r.x2, meta=json.dumps(meta))
     return r
 

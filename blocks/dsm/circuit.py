@@ -3,25 +3,28 @@
 ``python -m blocks.dsm.circuit`` (re)writes blocks/dsm/xschem/*.sch|*.sym; ``netlist()``
 netlists the top with xschem into build/dsm/netlist/.
 
-Architecture (single-ended, all voltages around the on-chip common mode ``vcm``)
-------------------------------------------------------------------------------
+Architecture (single-ended, all voltages around mid-rail VDD/2)
+--------------------------------------------------------------
 Two-phase, non-overlapping clocks p1/p2 (and complements) from the cell-set clock
-generator.  Both integrators are inverter-based, with the swapped-plate
-(non-inverting) SC branch, so that the loop is exactly the behavioural CIFF model:
+generator; clock boosters (dsm_boost) give the nMOS of the signal-path switches gates at
+~2 VDD.  Both integrators are inverter-based, with the swapped-plate (non-inverting) SC
+branch, so that the loop is exactly the behavioural CIFF model.  There is no common-mode
+node: every mid-rail reference is made from the rails by splitting a capacitor in two
+halves whose reference plates go to vdda and to vss (the mean is VDD/2, exactly, from
+low-impedance nodes).
 
-* integrator 1: Cs1 left plate = vin in p1, VREFP/VSS (bit 1/0) in p2 (DAC);
-  right plate = vcm in p1, virtual ground vx1 in p2.  Ci1 from vx1 to x1.
-  x1 += Cs1/Ci1 * (vin - vdac)  (non-inverting, like model.simulate).
-* integrator 2: Cs2 left plate = x1 in p1, vcm in p2; right plate vcm / vx2.
-  x2 += Cs2/Ci2 * (x1 - vcm).
-* comparator: passive summer Cf0/Cf1/Cf2 (plates at vin/x1/x2 in p1, at vcm in p2) onto
-  node y; in p2 y is shorted to the output of an INV cell (auto-zero: the cell's trip
-  point, mismatch offset included, is stored on the summer), in p1 the INV and a second
-  INV amplify y, and a DFF cell (clocked by p1b, i.e. at the end of p1) latches the bit.
+* integrator 1: Cs1 = Cs1A + Cs1B, left plate = vin in p1, VREFP/VSS (bit 1/0) in p2 (DAC);
+  right plates = vdda (A) / vss (B) in p1, virtual ground vx1 in p2.  Ci1 from vx1 to x1.
+  x1 += Cs1/Ci1 * (vin - VDD/2 - vdac + vx1)  (non-inverting, like model.simulate).
+* integrator 2: Cs2 = Cs2A + Cs2B, left plates = x1 in p1, vss (A) / vdda (B) in p2; right
+  plates vdda (A) / vss (B) in p1, vx2 in p2: x2 += Cs2/Ci2 * (x1 - VDD + vx2).
+* comparator: passive summer Cf0/Cf1/Cf2, each in halves (plates at vin/x1/x2 in p1, at
+  vdda/vss in p2) onto node y; in p2 y is shorted to the output of an INV cell (auto-zero:
+  the cell's trip point, mismatch offset included, is stored on the summer), in p1 the INV
+  and a second INV amplify y, and a DFF cell (clocked by p1b, i.e. at the end of p1)
+  latches the bit.
 * DAC switch drivers: NAND2(p2, q) / NAND2(p2, qb) and INV cells give the enables of the
   VREFP and VSS transmission gates.
-* vcm: a replica of integrator 2's inverter with input tied to output (self-biased at its
-  trip point, trimmed by integrator 1's code so that it tracks vx1), decoupled by a MiM.
 * trip trim: each integrator inverter has a base N/P pair plus three binary N segments
   and three binary P segments.  Bit k enables P segment k and disables N segment k
   (source switches; the bit's complement comes from an INV cell), so code c gives
@@ -60,7 +63,10 @@ W_TGF = 0.84         # um, summer switches
 W_TGAZ = 0.42        # um, auto-zero switch
 CU = 0.1e-12         # unit MiM
 CU0 = 20e-15         # Cf0 unit
-C_CM = 1.0e-12       # vcm decoupling
+W_RP1, W_RN1 = 1.1, 1.4   # um, Cs1 rail switches (equal channel charge, unboosted)
+W_TGV = 1.0          # um, Cs1 halves to vx1 (boosted TG)
+W_MIN = 0.42         # um, Cs2 / summer rail switches
+CU1 = 50e-15         # Cs1 half-cap unit (Cs1 = 2 x 5 units)
 # Clock boosters (see boost_sch): the nMOS of every signal-path switch gets a gate swinging
 # 0 -> ~2 VDD.  Unboosted, a 4 um lvt TG at 0.6 V is 0.72 MOhm at 0.25 V (tt), 4.3 MOhm (ss):
 # the input sampling network (TG + Cs1 + TG) settled only 5.4 tau (tt) / ~1 tau (ss) in a
@@ -159,7 +165,7 @@ INV_PINS = [("IN", "in"), ("OUT", "out"), ("T0", "in"), ("T1", "in"), ("T2", "in
             ("VSS", "inout")]
 TOP_PINS = [("vin", "in"), ("clk", "in"), ("rstn", "in"), ("t1_0", "in"), ("t1_1", "in"), ("t1_2", "in"),
             ("t2_0", "in"), ("t2_1", "in"), ("t2_2", "in"), ("dout", "out"), ("x1", "out"), ("x2", "out"),
-            ("vcm", "out"), ("vdda", "inout"), ("vddd", "inout"), ("vrefp", "inout"), ("vss", "inout")]
+            ("vdda", "inout"), ("vddd", "inout"), ("vrefp", "inout"), ("vss", "inout")]
 
 
 def _extra():
@@ -211,22 +217,25 @@ def boost_sch() -> xsch.Sch:
     return s
 
 
-CMP_PINS = [("vin", "in"), ("x1", "in"), ("x2", "in"), ("vcm", "in"), ("p1", "in"), ("p1b", "in"), ("p2", "in"),
+CMP_PINS = [("vin", "in"), ("x1", "in"), ("x2", "in"), ("p1", "in"), ("p1b", "in"), ("p2", "in"),
             ("p2b", "in"), ("p1h", "in"), ("p2h", "in"), ("rstn", "in"), ("q", "out"), ("vdda", "inout"), ("vddd", "inout"), ("vss", "inout")]
 
 
 def comp_sch(caps) -> xsch.Sch:
-    """Summer Cf0/Cf1/Cf2 on node y (plates at vin/x1/x2 in p1, vcm in p2), INV cell
+    """Summer Cf0/Cf1/Cf2 on node y, each in two halves (plates at vin/x1/x2 in p1, at vdda
+    and vss in p2: a mid-rail reference from the rails), INV cell
     auto-zeroed in p2 (y shorted to its output), second INV, DFF cell clocked by p1b."""
     s = xsch.Sch("dsm_comp: passive summer + auto-zeroed inverter comparator + DFF latch (cells)",
                  sym_extra=_extra())
     for p, d in CMP_PINS:
         s.port(p, {"in": "ipin", "out": "opin"}.get(d, "iopin"))
     D = dict(VDD="vddd", VSS="vss")
-    for k, (src, c, unit) in enumerate((("vin", caps.cf0, CU0), ("x1", caps.cf1, CU), ("x2", caps.cf2, CU))):
-        tg(s, f"F{k}I", src, f"f{k}", "p1", "p1b", W_TGF, enh="p1h")
-        tg(s, f"F{k}C", "vcm", f"f{k}", "p2", "p2b", W_TGF, enh="p2h")
-        mim(s, f"Cf{k}", "y", f"f{k}", unit=unit, m=round(c / unit))
+    for k, (src, c, unit) in enumerate((("vin", caps.cf0, CU0 / 2), ("x1", caps.cf1, CU), ("x2", caps.cf2, CU))):
+        for h in "AB":
+            tg(s, f"F{k}{h}I", src, f"f{k}{h.lower()}", "p1", "p1b", W_TGF / 2, enh="p1h")
+            mim(s, f"Cf{k}{h}", "y", f"f{k}{h.lower()}", unit=unit, m=round(c / 2 / unit))
+        mos(s, f"MPF{k}A", "p", "vdda", "p2b", f"f{k}a", "vdda", W_MIN, L_SW)     # half A: vdda in p2
+        mos(s, f"MNF{k}B", "n", "vss", "p2", f"f{k}b", "vss", W_MIN, L_SW)        # half B: vss in p2
     cell(s, "inv", "xCP1", A="y", Y="c1", **D)
     cell(s, "inv", "xCP2", A="c1", Y="c2", **D)
     tg(s, "AZ", "y", "c1", "p2", "p2b", W_TGAZ, vdd="vddd", enh="p2h")
@@ -260,7 +269,7 @@ def top_sch(caps) -> xsch.Sch:
         s.inst("dsm/xschem/dsm_boost.sym", dict(name=f"xB{ph}"), dict(IN=ph, OUT=f"{ph}h", VDD="vddd", VSS="vss"))
     # --- comparator (summer + auto-zeroed INV + INV + DFF), its own schematic
     s.inst("dsm/xschem/dsm_comp.sym", dict(name="xCMP"),
-           dict(vin="vin", x1="x1", x2="x2", vcm="vcm", p1="p1", p1b="p1b", p2="p2", p2b="p2b", p1h="p1h", p2h="p2h", rstn="rstn",
+           dict(vin="vin", x1="x1", x2="x2", p1="p1", p1b="p1b", p2="p2", p2b="p2b", p1h="p1h", p2h="p2h", rstn="rstn",
                 q="q", vdda="vdda", vddd="vddd", vss="vss"))
     cell(s, "inv", "xQB", A="q", Y="qb", **D)
     cell(s, "inv", "xQO", A="qb", Y="dout", **D)
@@ -273,25 +282,38 @@ def top_sch(caps) -> xsch.Sch:
     tg(s, "S1I", "vin", "s1l", "d1", "d1a", W_TG1, enh="d1h")        # late p1: opens after S1C
     tg(s, "S1H", "vrefp", "s1l", "eh", "ehb", W_TG1)
     tg(s, "S1L", "vss", "s1l", "el", "elb", W_TG1)
-    tg(s, "S1C", "vcm", "s1r", "p1", "p1b", W_TG1, enh="p1h")
-    tg(s, "S1V", "vx1", "s1r", "p2", "p2b", W_TG1, enh="p2h")
-    mim(s, "Cs1", "s1r", "s1l", m=round(caps.cs1 / CU))
+    # Cs1 in two halves whose right plates sample the RAILS in p1 (A: vdda through a pMOS,
+    # B: vss through a boosted nMOS): the mean is mid-rail, and the 0.5 pF sampling charge no
+    # longer flows through vcm, whose replica recovered it non-linearly (HD2/HD3 ~ -61 dBc
+    # with vcm as the p1 plate, gone with an ideal vcm; 10 pF of decap only gave 1.5 dB).
+    # Rail switches unboosted and sized for equal channel charge (their injection shifts the
+    # two half-references in opposite directions and cancels): p 1.1 um at |Vgs|-|Vt| ~ 0.2 V,
+    # n 1.4 um at ~0.15 V.  Boosted 4 um nMOS gave a ~40 mV input offset (DC bin -11 dB).
+    mos(s, "MPS1A", "p", "vdda", "p1b", "s1ra", "vdda", W_RP1, L_SW)
+    mos(s, "MNS1B", "n", "vss", "p1", "s1rb", "vss", W_RN1, L_SW)
+    tg(s, "S1VA", "vx1", "s1ra", "p2", "p2b", W_TGV, enh="p2h")
+    tg(s, "S1VB", "vx1", "s1rb", "p2", "p2b", W_TGV, enh="p2h")
+    mim(s, "Cs1A", "s1ra", "s1l", unit=CU1, m=round(caps.cs1 / 2 / CU1))
+    mim(s, "Cs1B", "s1rb", "s1l", unit=CU1, m=round(caps.cs1 / 2 / CU1))
     mim(s, "Ci1", "vx1", "x1", m=round(caps.ci1 / CU))
     s.inst("dsm/xschem/dsm_int1inv.sym", dict(name="xI1"),
            dict(IN="vx1", OUT="x1", T0="t1_0", T1="t1_1", T2="t1_2", VDD="vdda", VSS="vss"))
     # --- integrator 2
-    tg(s, "S2I", "x1", "s2l", "d1", "d1a", W_TG2, enh="d1h")
-    tg(s, "S2C", "vcm", "s2l", "p2", "p2b", W_TG2, enh="p2h")
-    tg(s, "S2R", "vcm", "s2r", "p1", "p1b", W_TG2, enh="p1h")
-    tg(s, "S2V", "vx2", "s2r", "p2", "p2b", W_TG2, enh="p2h")
-    mim(s, "Cs2", "s2r", "s2l", m=round(caps.cs2 / CU))
+    # Cs2 in two halves, references from the rails: A samples x1 against vdda (p1) and
+    # dumps from vss (p2), B the other way round: q = Cs2 (x1 - VDD + vx2) = Cs2 (x1 - vx2')
+    # around mid-rail.  No vcm node is left in the block (see Cs1).
+    for h, r1, r2 in (("A", "vdda", "vss"), ("B", "vss", "vdda")):
+        lo, ro = f"s2l{h.lower()}", f"s2r{h.lower()}"
+        tg(s, f"S2I{h}", "x1", lo, "d1", "d1a", W_TG2 / 2, enh="d1h")
+        mos(s, f"M{'P' if r2 == 'vdda' else 'N'}S2C{h}", "p" if r2 == "vdda" else "n", r2,
+            "p2b" if r2 == "vdda" else "p2", lo, r2, W_MIN, L_SW)
+        mos(s, f"M{'P' if r1 == 'vdda' else 'N'}S2R{h}", "p" if r1 == "vdda" else "n", r1,
+            "p1b" if r1 == "vdda" else "p1", ro, r1, W_MIN, L_SW)
+        tg(s, f"S2V{h}", "vx2", ro, "p2", "p2b", W_TG2 / 2, enh="p2h")
+        mim(s, f"Cs2{h}", ro, lo, unit=CU1, m=round(caps.cs2 / 2 / CU1))
     mim(s, "Ci2", "vx2", "x2", m=round(caps.ci2 / CU))
     s.inst("dsm/xschem/dsm_int2inv.sym", dict(name="xI2"),
            dict(IN="vx2", OUT="x2", T0="t2_0", T1="t2_1", T2="t2_2", VDD="vdda", VSS="vss"))
-    # --- common mode: self-biased replica of integrator 2's inverter, integrator 1's trim code
-    s.inst("dsm/xschem/dsm_int2inv.sym", dict(name="xCM"),
-           dict(IN="vcm", OUT="vcm", T0="t1_0", T1="t1_1", T2="t1_2", VDD="vdda", VSS="vss"))
-    mim(s, "Ccm", "vcm", "vss", m=round(C_CM / CU))
     return s
 
 

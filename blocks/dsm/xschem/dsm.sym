@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 340 {}
+B 4 -60 -10 60 320 {}
 T {dsm} -50 -30 0 0 0.25 0.25 {}
 T {@name} -50 -50 0 0 0.2 0.2 {}
 L 4 -80 0 -60 0 {}
@@ -47,17 +47,14 @@ L 4 80 220 60 220 {}
 B 5 77.5 217.5 82.5 222.5 {name=x2 dir=out}
 T {x2} 75 212 0 1 0.15 0.15 {}
 L 4 80 240 60 240 {}
-B 5 77.5 237.5 82.5 242.5 {name=vcm dir=out}
-T {vcm} 75 232 0 1 0.15 0.15 {}
+B 5 77.5 237.5 82.5 242.5 {name=vdda dir=inout}
+T {vdda} 75 232 0 1 0.15 0.15 {}
 L 4 80 260 60 260 {}
-B 5 77.5 257.5 82.5 262.5 {name=vdda dir=inout}
-T {vdda} 75 252 0 1 0.15 0.15 {}
+B 5 77.5 257.5 82.5 262.5 {name=vddd dir=inout}
+T {vddd} 75 252 0 1 0.15 0.15 {}
 L 4 80 280 60 280 {}
-B 5 77.5 277.5 82.5 282.5 {name=vddd dir=inout}
-T {vddd} 75 272 0 1 0.15 0.15 {}
+B 5 77.5 277.5 82.5 282.5 {name=vrefp dir=inout}
+T {vrefp} 75 272 0 1 0.15 0.15 {}
 L 4 80 300 60 300 {}
-B 5 77.5 297.5 82.5 302.5 {name=vrefp dir=inout}
-T {vrefp} 75 292 0 1 0.15 0.15 {}
-L 4 80 320 60 320 {}
-B 5 77.5 317.5 82.5 322.5 {name=vss dir=inout}
-T {vss} 75 312 0 1 0.15 0.15 {}
+B 5 77.5 297.5 82.5 302.5 {name=vss dir=inout}
+T {vss} 75 292 0 1 0.15 0.15 {}
