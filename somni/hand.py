@@ -171,7 +171,9 @@ def trim_coupling(corners=("tt", "ss", "ff", "sf", "fs")) -> dict:
 def _block_sizing() -> str:
     from blocks.vref.design import DESIGN as t
     return (f"ML {t.nl} x nfet_01v8_lvt {t.wl:g}/{t.ll:g} um ({t.nf_l} fingers), MH {t.nb} x nfet_01v8 "
-            f"{t.wu:g}/{t.lh:g} um plus trim segments of 1, 2, 4 units")
+            f"{t.wu:g}/{t.lh:g} um plus trim segments of 1, 2, 4 units; DIBL shield on ML's drain: MK {t.nk} x "
+            f"nfet_01v8_lvt {t.wk:g}/{t.lk:g} um (G = S = B = VX), MQ nfet_01v8 {t.wq:g}/{t.lq:g} um diode, "
+            f"CX {t.cx_w:g} x {t.cx_l:g} um MiM")
 
 
 def _vref_target() -> float:
@@ -278,8 +280,8 @@ def verdicts(a: dict) -> dict:
         "tc_trim": (f"revise 150 -> {LIMITS['tc_trim']:g} ppm/C: {tc_trim_worst:.1f} ppm/C worst corner after the VREF trim",
                     False),
         "line_sens": (f"revise 1 -> {LIMITS['line_sens']:g} %/V: {ls_worst:.2f} %/V worst corner of the two-device cell at "
-                      f"L = 20 um; the built block's short ML (DNW leakage) gives "
-                      f"{max(c['ls_pick'] for c in ref['tc_trimmed'].values()):.2f} %/V: open, blocks/vref/README.md", False),
+                      f"L = 20 um; the built block (short ML behind the MK/MQ DIBL shield, added after the milestone) gives "
+                      f"{max(c['ls_pick'] for c in ref['tc_trimmed'].values()):.2f} %/V: blocks/vref/README.md", False),
         "vref_trim": (f"confirm 1 %: 3-bit LSB {trim['lsb_V'] * 1e3:.2f} mV, residual +-{trim['residual_pct']:.2f} %",
                       trim["residual_pct"] < 1.0),
         "area": (f"confirm 0.15 mm2: budget {a['area']['total_mm2']:.3f} mm2", a["area"]["total_mm2"] <= 0.15),
@@ -381,7 +383,7 @@ def render(a: dict) -> str:
     w("| corner | VREF (mV) | box TC (ppm/C) | LS 0.55-1.8 V (%/V) |\n|---|---|---|---|")
     for c, r in ref["corners"].items():
         w(f"| {c} | {r['vref'] * 1e3:.2f} | {r['tc']:.1f} | {r['ls']:.2f} |")
-    w("\nBuilt block (`blocks/vref`: 3-bit MH-segment trim, switches, drain junctions, leakage compensator), "
+    w("\nBuilt block (`blocks/vref`: 3-bit MH-segment trim, switches, drain and deep-n-well junctions, DIBL shield), "
       "VREF-targeted trim search (target {:.1f} mV):\n".format(1e3 * _vref_target()))
     w("| corner | VREF mid code (mV) | code picked | VREF picked (mV) | TC mid code | TC picked | coupling 1e6 dV/(V T0) | LS picked (%/V) |\n|---|---|---|---|---|---|---|---|")
     for c, r in ref["tc_trimmed"].items():

@@ -13,7 +13,7 @@ Every kit number here comes from an ngspice sweep of the sky130A models (`blocks
 | power | modulator power: at most 5 uW | 5 | confirm 5 uW at 0.6 V: budget 3.54 uW at the worst corner |
 | iref | reference current: at most 1 nA at 27 C | 1 | confirm 1 nA: 20.9 pA at ff/27 C |
 | tc_trim | reference TC: at most 150 ppm/C after trim, 0 to 120 C | 210 | revise 150 -> 210 ppm/C: 200.8 ppm/C worst corner after the VREF trim |
-| line_sens | line sensitivity: at most 1 %/V from 0.55 to 1.8 V | 6.5 | revise 1 -> 6.5 %/V: 5.75 %/V worst corner of the two-device cell at L = 20 um; the built block's short ML (DNW leakage) gives 0.68 %/V: open, blocks/vref/README.md |
+| line_sens | line sensitivity: at most 1 %/V from 0.55 to 1.8 V | 6.5 | revise 1 -> 6.5 %/V: 5.75 %/V worst corner of the two-device cell at L = 20 um; the built block (short ML behind the MK/MQ DIBL shield, added after the milestone) gives 0.68 %/V: blocks/vref/README.md |
 | vref_trim | VREF after trim: within 1 % over 30 Monte Carlo samples | 1 | confirm 1 %: 3-bit LSB 1.21 mV, residual +-0.64 % |
 | area | tile area: at most 0.15 mm2 | 0.15 | confirm 0.15 mm2: budget 0.033 mm2 |
 
@@ -84,7 +84,7 @@ Two-device cell (no junctions, no trim), at the tt zero-TC ratio:
 | sf | 93.71 | 12.2 | 5.68 |
 | fs | 95.29 | 15.3 | 5.58 |
 
-Built block (`blocks/vref`: 3-bit MH-segment trim, switches, drain junctions, leakage compensator), VREF-targeted trim search (target 93.3 mV):
+Built block (`blocks/vref`: 3-bit MH-segment trim, switches, drain and deep-n-well junctions, DIBL shield), VREF-targeted trim search (target 93.3 mV):
 
 | corner | VREF mid code (mV) | code picked | VREF picked (mV) | TC mid code | TC picked | coupling 1e6 dV/(V T0) | LS picked (%/V) |
 |---|---|---|---|---|---|---|---|
@@ -94,13 +94,13 @@ Built block (`blocks/vref`: 3-bit MH-segment trim, switches, drain junctions, le
 | sf | 95.50 | 6 | 93.39 | 37.3 | 43.0 | 73.5 | 0.60 |
 | fs | 90.13 | 1 | 93.56 | 153.3 | 45.6 | 126.7 | 0.68 |
 
-The first milestone draft confirmed 150 ppm/C from the two-device cell alone (10-50 ppm/C). The block design then showed two effects that draft left out: the drain junctions (VDD->VREF through ML's drain, VREF->substrate through MH's) bend VREF above ~90 C, and the trim couples VREF and TC. The verdict below is taken on the built block, whose sizing (from blocks/vref/design.py) is: ML 8 x nfet_01v8_lvt 45/0.75 um (2 fingers), MH 28 x nfet_01v8 6.6/0.35 um plus trim segments of 1, 2, 4 units.
+The first milestone draft confirmed 150 ppm/C from the two-device cell alone (10-50 ppm/C). The block design then showed two effects that draft left out: the drain junctions (VDD->VREF through ML's drain, VREF->substrate through MH's) bend VREF above ~90 C, and the trim couples VREF and TC. The verdict below is taken on the built block, whose sizing (from blocks/vref/design.py) is: ML 8 x nfet_01v8_lvt 45/0.75 um (2 fingers), MH 28 x nfet_01v8 6.6/0.35 um plus trim segments of 1, 2, 4 units; DIBL shield on ML's drain: MK 8 x nfet_01v8_lvt 45/0.5 um (G = S = B = VX), MQ nfet_01v8 1/2 um diode, CX 16 x 16 um MiM.
 
 Current at 27 C: 11.4 pA (tt), 20.9 pA (ff). Verdict: confirm 1 nA: 20.9 pA at ff/27 C.
 
 TC verdict: revise 150 -> 210 ppm/C: 200.8 ppm/C worst corner after the VREF trim.
 
-Line sensitivity: ML's current rises by d(ln I)/dVds = 0.154 /V at Vgs = 0 (equal at L = 4 and 20 um, so it is not DIBL); eq. 19 with this in place of lambda_D gives LS = 100 nH VT g_L / VREF = 5.97 %/V. Verdict: revise 1 -> 6.5 %/V: 5.75 %/V worst corner of the two-device cell at L = 20 um; the built block's short ML (DNW leakage) gives 0.68 %/V: open, blocks/vref/README.md.
+Line sensitivity: ML's current rises by d(ln I)/dVds = 0.154 /V at Vgs = 0 (equal at L = 4 and 20 um, so it is not DIBL); eq. 19 with this in place of lambda_D gives LS = 100 nH VT g_L / VREF = 5.97 %/V. Verdict: revise 1 -> 6.5 %/V: 5.75 %/V worst corner of the two-device cell at L = 20 um; the built block (short ML behind the MK/MQ DIBL shield, added after the milestone) gives 0.68 %/V: blocks/vref/README.md.
 
 Mismatch (tt_mm, 30 runs, seed 1): VREF = 94.53 mV, sigma = 0.563 mV (0.60 %). Trim: range +-4.24 mV covers the corner spread plus 3 sigma; 3 bits give an LSB of 1.21 mV (a width step of 3.4 % of MH), residual +-0.64 %. Verdict: confirm 1 %: 3-bit LSB 1.21 mV, residual +-0.64 %.
 
