@@ -80,3 +80,18 @@ def test_counter_synthesises_onto_cells(lib, tmp_path):
     assert used.count("somni_dff_x1") == 4, used
     assert all(c.startswith("somni_") for c in used), used
     assert len(used) >= 8
+
+
+@pytest.mark.slow
+def test_grid_edges_measure():
+    """Two grid conditions that the full run first failed on: INV X1 at 0.45 V (tt / 25 C), whose
+    slow-ramp rising delay is negative (the pMOS-strong trip point is above mid-rail: Y crosses
+    VDD/2 before A does), and the DFF at 1.0 V, whose setup search judged Q rising against the
+    rise/fall mean (rise is >10 % slower there)."""
+    from blocks.cells import netlists
+    from somni.sim import Cond
+    a = characterize.comb_arc("somni_inv_x1", "A", Cond("tt", 25.0, 0.45), netlists.text("somni_inv_x1"))
+    assert a.tplh[2, 0] < 0 < a.tplh[0, 0] and a.trise.min() > 0 and a.tfall.min() > 0
+    assert a.tplh[2, 0] > -max(a.slews) / (characterize.HI - characterize.LO)
+    r = characterize.char_cell("somni_dff_x1", Cond("tt", 25.0, 1.0))["dff"]
+    assert 0 < r.setup_r < 3 * float(r.tcq_r[1, 1]), (r.setup_r, r.tcq_r[1, 1])

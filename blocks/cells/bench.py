@@ -116,8 +116,10 @@ def fo4_delays(title: str, subckts: str, chains: list[tuple[str, str]], topo: st
             # -> a rises when in falls: the pulse starts low, so first a falls, y rises)
             meas += [f"meas tran tplh{tag} trig v(a{tag}) val={mid:g} fall=1 targ v(y{tag}) val={mid:g} rise=1",
                      f"meas tran tphl{tag} trig v(a{tag}) val={mid:g} rise=1 targ v(y{tag}) val={mid:g} fall=1",
-                     f"meas tran tr{tag} trig v(y{tag}) val={lo:g} rise=1 targ v(y{tag}) val={hi:g} rise=1",
-                     f"meas tran tf{tag} trig v(y{tag}) val={hi:g} fall=1 targ v(y{tag}) val={lo:g} fall=1",
+                     # LAST: an extracted output may wiggle across 0.8 VDD while rising (AOI22 X1 pex,
+                     # ss/125C); fall=1 then took that wiggle for the falling edge and the window grew
+                     f"meas tran tr{tag} trig v(y{tag}) val={lo:g} rise=1 targ v(y{tag}) val={hi:g} rise=LAST",
+                     f"meas tran tf{tag} trig v(y{tag}) val={hi:g} fall=LAST targ v(y{tag}) val={lo:g} fall=LAST",
                      f"meas tran q{tag} integ i(Vdut{tag}) from={0.5 * T:g} to={4.9 * T:g}",
                      f"meas tran ia{tag} find i(Vdut{tag}) at={2.9 * T:g}",
                      f"meas tran ib{tag} find i(Vdut{tag}) at={4.9 * T:g}"]

@@ -17,10 +17,12 @@ Slews and loads scale with the condition's speed (slews: 0.5, 2, 8 x a speed gue
 from __future__ import annotations
 
 import argparse
+import pickle
 import itertools
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,7 +30,7 @@ import numpy as np
 
 from somni import BUILD
 from somni.errors import SimError
-from somni.sim import Cond, parallel, run
+from somni.sim import Cond, jobs, parallel, run
 
 from . import netlists
 from .bench import BLOCK, adaptive, edge, pwl, t_guess
@@ -111,7 +113,9 @@ def comb_arc(cell: str, pin: str, cond: Cond, text: str) -> Arc:
                   cond, block=BLOCK)
         g = lambda n: np.array([res.value(f"{n}{k}") for k in range(len(grid))])
         tphl, tplh, tf, tr = g("tphl"), g("tplh"), g("tf"), g("tr")
-        if min(tphl.min(), tplh.min(), tf.min(), tr.min()) <= 0 or \
+        # a delay may be negative (slow input ramp, trip point away from mid-rail: the output
+        # crosses VDD/2 before the input does, e.g. INV at 0.45 V); transitions may not
+        if min(tf.min(), tr.min()) <= 0 or min(tphl.min(), tplh.min()) < -max(slews) / (HI - LO) or \
                 max((tphl + tf).max(), (tplh + tr).max()) + max(slews) / (HI - LO) > 1.6 * T:
             raise SimError(f"char {cell}: window {T:g} s too short for meas")
         # charge drawn from VDD (ngspice: current into the + terminal is negative when sourcing)
@@ -311,7 +315,9 @@ def char_dff(cell: str, cond: Cond, text: str) -> DffChar:
     tab = dff_clkq_table(cell, cond, text)
     tcq = max(_tcq_settled(tab), t_guess(cond))
     misc = dff_misc(cell, cond, text, tcq)
-    sh = dff_setup_hold(cell, cond, text, tcq)
+    # setup of a 1 is judged on Q rising: against the rising clock-to-Q (away from 0.6 V the two
+    # edges differ by more than the 10 % margin, e.g. tt/25C/1.0V)
+    sh = dff_setup_hold(cell, cond, text, max(tcq, float(tab[2][1, 1])))
     slews, loads, tcr, tcf, tr, tf, e = tab
     return DffChar(slews, loads, tcr, tcf, tr, tf, e, misc["t_clear"], sh["setup_r"], sh["setup_r"],
                    sh["hold_f"], sh["hold_f"], misc["cin"], misc["leak"])
@@ -338,16 +344,70 @@ def conditions(full: bool, cells: list[str] | None = None) -> list[tuple[Cond, l
     return out
 
 
+RUNS_DIR = DATA_DIR / "runs"
+
+
+def _order(conds: list[tuple[Cond, list[str]]]) -> list[tuple[Cond, list[str]]]:
+    """Full grid order: tt / 25 C first (the plots), then the other conditions; nothing dropped."""
+    return sorted(conds, key=lambda cc: (cc[0].corner != "tt" or cc[0].temp != 25.0,))
+
+
+def _cached_run(cond: Cond, cell: str, source: str) -> dict:
+    """One (condition, cell) run, cached under build/cells/char/runs/ so an interrupted full grid
+    resumes; the wall time of the run is kept with it."""
+    f = RUNS_DIR / source / cond.label.replace("/", "_") / f"{cell}.pkl"
+    if f.exists():
+        return pickle.loads(f.read_bytes())
+    t0 = time.time()
+    r = char_cell(cell, cond, source)
+    r["seconds"] = time.time() - t0
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_bytes(pickle.dumps(r))
+    return r
+
+
 def characterize(full: bool = False, source: str = "schematic", verbose: bool = True,
                  cells: list[str] | None = None, lib_dir: Path = LIB_DIR) -> list[Path]:
     from . import liberty
     t0 = time.time()
     conds = conditions(full, cells)
-    jobs_ = [(cond, cell) for cond, cells in conds for cell in cells]
-    results = parallel(lambda j: char_cell(j[1], j[0], source), jobs_)
-    by = {}
-    for (cond, cell), r in zip(jobs_, results):
-        by.setdefault(cond, {})[cell] = r
+    if not full:
+        jobs_ = [(cond, cell) for cond, cells in conds for cell in cells]
+        results = parallel(lambda j: char_cell(j[1], j[0], source), jobs_)
+        by = {}
+        for (cond, cell), r in zip(jobs_, results):
+            by.setdefault(cond, {})[cell] = r
+    else:
+        # full grid: runs complete and are cached one by one; a condition's Liberty file and summary
+        # line are written as soon as all its cells are in (progress in summary_full.json / timing)
+        conds = _order(conds)
+        jobs_ = [(cond, cell) for cond, cells in conds for cell in cells]
+        need = {cond: set(cs) for cond, cs in conds}
+        by = {}
+        DATA_DIR.mkdir(parents=True, exist_ok=True)
+        summary, timing = {}, {}
+        with ThreadPoolExecutor(max_workers=jobs()) as pool:
+            futs = {pool.submit(_cached_run, cond, cell, source): (cond, cell) for cond, cell in jobs_}
+            for fu in as_completed(futs):
+                cond, cell = futs[fu]
+                try:
+                    by.setdefault(cond, {})[cell] = fu.result()
+                except SimError as e:
+                    print(f"{cond.label} {cell}: FAILED {str(e).splitlines()[0]}", flush=True)
+                    continue
+                if set(by[cond]) == need[cond]:
+                    liberty.write(cond, by[cond], lib_dir)
+                    summary[cond.label] = liberty.summary(by[cond])
+                    timing[cond.label] = {"cells": len(need[cond]),
+                                          "run_s_sum": sum(r.get("seconds", 0.0) for r in by[cond].values()),
+                                          "run_s_max": max(r.get("seconds", 0.0) for r in by[cond].values()),
+                                          "done_at_s": time.time() - t0}
+                    (DATA_DIR / "summary_full.json").write_text(json.dumps(summary, indent=1))
+                    (DATA_DIR / "timing_full.json").write_text(json.dumps(timing, indent=1))
+                    if verbose:
+                        print(f"[{len(summary)}/{len(conds)} conditions, {time.time() - t0:.0f} s] {cond.label} "
+                              f"{json.dumps(timing[cond.label])}", flush=True)
+        by = {c: r for c, r in by.items() if set(r) == need[c]}
     libs = []
     DATA_DIR.mkdir(parents=True, exist_ok=True)
     summary = {}

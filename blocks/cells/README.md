@@ -68,7 +68,59 @@ weak-inversion currents at Vgs = VDD/2.
 (`python -m blocks.cells.characterize`, 11 cells in 433 s on a loaded 8-core machine.)
 Setup/hold are measured for a rising D into a reset flop (setup of a 1, hold of a 0); the
 Liberty file uses them for both D edges. The `--full` grid (7 supplies x 3 temperatures x
-tt/ss/ff, plus sf/fs for INV and DFF) was NOT run in this issue (see below).
+tt/ss/ff, plus sf/fs for INV and DFF) is below: only its tt third finished.
+
+## Full characterisation grid (`make characterize`, SOMNI_JOBS=3): partial
+
+105 conditions (tt/ss/ff x -40/25/125 C x 7 supplies, 11 cells; sf/fs for INV X1/X2 and DFF).
+Run for 60 min of wall time on a machine shared with other agents (load 12-15 on 8 cores), then
+stopped: **21 of 105 conditions done, all of tt** (3 temperatures x 7 supplies); ss, ff, sf, fs
+(84 conditions) not run. Run time per condition (11 cells): 180-1350 s of summed ngspice time,
+median 340 s, i.e. about 2.2 min wall per condition at 3 jobs (the longest single run: the DFF,
+up to 440 s at tt/-40C/0.8V). At that rate the rest needs 3+ hours, ss more (5x slower cells).
+Runs are cached per (condition, cell) under `build/cells/char/runs/`, so `make characterize`
+resumes where it stopped; each finished condition writes its Liberty file and a line of
+`build/cells/char/summary_full.json` / `timing_full.json` at once.
+
+Two grid bugs found and fixed on the way (`tests/test_cells_char.py::test_grid_edges_measure`, slow):
+- INV at 0.45 V: with the slowest input ramp the rising delay is negative (the pMOS-strong cell
+  trips above mid-rail, so Y crosses VDD/2 before A does: -11.6 ns at tt/25C); the window check
+  rejected any delay <= 0 and grew the window 10x three times (3 ms decks), then failed. Now a
+  delay may be negative down to minus the ramp; transitions must stay positive.
+- DFF at 1.0 / 1.2 V: the setup-of-a-1 search asked Q to rise within 1.1x the *mean* clock-to-Q;
+  rise is more than 10 % slower than fall there, so no offset passed. Now judged against the
+  rising clock-to-Q.
+Both change no value at 0.6 V (the short characterisation above is unchanged).
+
+The 21 Liberty files are committed as views in `lib/` (about 54 kB each; all load in Yosys
+`read_liberty -lib`). Negative entries occur in slow-slew rows (see above).
+
+tt / 25 C (10 fF, middle slew; the slews scale with the condition's speed, 0.5/2/8 x a speed guess):
+
+| VDD (V) | INV X1 tpd (ns) / E (fJ) | NAND2 X1 | NOR2 X1 | OAI21 X1 | AOI22 X1 | DFF CLK->Q (ns) / E (fJ) | DFF setup / hold (ns) | INV X1 leak (nA) |
+|---|---|---|---|---|---|---|---|---|
+| 0.45 | 26.2 / 1.32 | 30.7 | 35.4 | 40.4 | 39.1 | 80.7 / 5.13 | 13.4 / 3.36 | 0.506 |
+| 0.50 | 12.0 / 1.64 | 13.9 | 15.8 | 17.6 | 17.3 | 35.8 / 6.4 | 5.97 / 0 | 0.545 |
+| 0.60 | 2.88 / 2.41 | 3.47 | 4.11 | 4.66 | 4.59 | 9.91 / 9.51 | 2.48 / -1.24 | 0.624 |
+| 0.80 | 0.871 / 4.32 | 1.17 | 1.39 | 1.64 | 1.59 | 3.13 / 17.8 | 0.782 / -0.261 | 0.78 |
+| 1.00 | 0.55 / 6.69 | 0.751 | 0.862 | 1.04 | 0.998 | 1.79 / 28.6 | 0.165 / 0 | 0.935 |
+| 1.20 | 0.386 / 9.7 | 0.535 | 0.6 | 0.74 | 0.7 | 1.2 / 42.3 | 0.0572 / 0 | 1.09 |
+| 1.80 | 0.194 / 23.5 | 0.28 | 0.303 | 0.382 | 0.357 | 0.586 / 104 | 0.0299 / 0 | 1.56 |
+
+tt, three temperatures:
+
+| VDD (V) | INV X1 tpd -40 / 25 / 125 C (ns) | DFF CLK->Q -40 / 25 / 125 C (ns) | INV X1 leak -40 / 25 / 125 C (nA) |
+|---|---|---|---|
+| 0.45 | 151 / 26.2 / 8.63 | 454 / 80.7 / 29.5 | 0.0031 / 0.506 / 27.3 |
+| 0.50 | 60.9 / 12.0 / 5.0 | 150 / 35.8 / 15.7 | 0.00336 / 0.545 / 29.0 |
+| 0.60 | 11.8 / 2.88 / 1.66 | 26.0 / 9.91 / 5.89 | 0.00387 / 0.624 / 32.3 |
+| 0.80 | 1.03 / 0.871 / 0.719 | 3.72 / 3.13 / 2.63 | 0.00491 / 0.78 / 38.7 |
+| 1.00 | 0.60 / 0.55 / 0.493 | 1.88 / 1.79 / 1.69 | 0.00594 / 0.935 / 45.1 |
+| 1.20 | 0.401 / 0.386 / 0.366 | 1.18 / 1.2 / 1.21 | 0.00696 / 1.09 / 51.5 |
+| 1.80 | 0.188 / 0.194 / 0.201 | 0.537 / 0.586 / 0.648 | 0.01 / 1.56 / 70.5 |
+
+A hold of exactly 0 is where the hold search's bracket closed on 0 (its resolution there; not
+looked into). Plots (tt / 25 C, every cell): ![delay](delay_vs_vdd.png) ![energy](energy_vs_vdd.png)
 
 ## Spec rows (spec/table.toml, block "cells") and their limits
 
@@ -143,9 +195,16 @@ Row template (all cells; numbers from `python -m blocks.cells.layout`):
   net on one slot share the n contact (poly straight through).
 - X2 = the X1 devices twice (m = 2) as extra fingers; series stacks share diffusion.
 - Routing: a small backtracking search assigns one track per net so that no two li1 lines of one
-  slot collide; the DFF needs more: complementary pairs on the same slots and "two-band" routing
+  slot collide; the DFF needs more: n/p pairs on the same slots and "two-band" routing
   (each net's n-side terminals on a track below the n contacts, its p-side ones above the p
-  contacts, the two joined by li1 in a shared or free slot), chosen by least wiring.
+  contacts, the two joined by li1 in a shared or free slot).
+- DFF floorplan (`FLOORPLANS` in `layout.py`): every nMOS is paired with the pMOS of the *same gate
+  net*; for the transmission gates that crosses the pairs (MNT1 with MPT2, MNT2 with MPT1, MNT3 with
+  MPT4, MNT4 with MPT3), so each pair's poly runs straight through both rows on one gate contact and
+  the cell has no p-side gate contact at all. Order: master latch, master TGs, the two clock
+  inverters, slave TGs, slave latch, so the clocks cb / cc only span the gates between the TG pairs.
+  The clocks are packed first, on the tracks nearest the gate row, off tracks beside each other's
+  segments; a net whose p side is only its joining slot gets no p-side track.
 - Pins: signal pins on their met1 track segment (pin purpose 68/16 + label), VDD/VSS on the rails.
 
 | cell | width (um) | area (um2) |
@@ -155,7 +214,7 @@ Row template (all cells; numbers from `python -m blocks.cells.layout`):
 | NOR2 X1 / X2 | 2.16 / 3.60 | 14.03 / 23.38 |
 | OAI21 X1 / X2 | 3.60 / 5.76 | 23.38 / 37.41 |
 | AOI22 X1 / X2 | 3.60 / 7.20 | 23.38 / 46.76 |
-| DFF X1 | 12.96 | 84.18 |
+| DFF X1 | 15.12 | 98.20 (was 12.96 / 84.18 before the clock-to-Q rework) |
 
 The Liberty `area` is now the layout area (`liberty.area_of` -> `layout.cell_area`).
 
@@ -189,7 +248,7 @@ counts four times), and Cin.
 | OAI21 X2 | +0.9 % | 5.08/3.79 -> 5.10/3.80 | 7.17/6.93 -> 7.64/7.29 | +6.5 % | 9.61 -> 10.71 |
 | AOI22 X1 | +2.8 % | 5.07/3.67 -> 4.98/3.65 | 6.15/6.13 -> 6.51/6.36 | +5.8 % | 5.98 -> 6.63 |
 | AOI22 X2 | +1.1 % | 3.99/3.20 -> 3.98/3.20 | 6.15/6.13 -> 6.52/6.40 | +6.0 % | 11.95 -> 13.14 |
-| DFF X1 (CLK->Q into 4 INV X1) | **+31.6 %** | | 9.27/9.28 -> 12.20/10.41 | **+31.6 %** | |
+| DFF X1 (CLK->Q into 4 INV X1) | **+19.1 %** (CLK->Q arc) | 9.96/9.86 -> 11.36/10.64 | 9.27/9.28 -> 10.89/10.24 | **+17.4 %** (was +31.6 %) | |
 
 Findings:
 - Without the extracted capacitors the extracted devices give the schematic delays (INV FO4 2.86
@@ -200,18 +259,58 @@ Findings:
   A first template (1.4 um fingers, bottom-aligned n row, a 3-track channel between the contact
   rows) had INV/NAND2/NOR2 FO4 +22/+32/+37 %; the 2.71 um finger
   limit (only NAND2 folds, 2.1 um fingers) is why the row is 6.5 um tall.
-- The DFF misses the 15 % bound: its 13 internal nets cross the cell on two tracks each (n side and
-  p side); rise (sa falling through the 0.42 um TG3 nMOS) is hit hardest.
+- The DFF still misses the 15 % bound, now by less: clock-to-Q into 4 INV X1 +17.4 % rise / +10.4 %
+  fall (was +31.6 % / +12.2 %); its characterisation arc (CLK -> Q, 3 slews x 3 loads, as the
+  combinational cells' criterion) is +19.1 % at worst (small load), +14.0 % / +8.0 % at 10 fF, middle slew.
+  What was done, measured with `build`-only scripts (extract, then clock-to-Q at tt / 25 C / 0.6 V):
+  the old layout ran cb and cc side by side on two tracks each across the cell (cb-cc coupling
+  1.79 fF, switching against each other); removing all cb/cc wiring capacitance alone gave
+  12.20 -> 10.07 ns, removing sa/Q's 12.20 -> 11.07 ns. Pairing by gate net (above) took rise to
+  11.35 ns; a router rule keeping opposed nets (an inverting stage's input and output) off
+  neighbouring tracks, weighted-wire random placement (3000+ orders, best 20 simulated) 10.97-11.6;
+  60 orders of the floorplan groups simulated: 10.89-11.3; shielding the clock tracks with empty
+  neighbours: no gain (10.99). In the chosen layout the remaining wiring is spread: removing cc's
+  capacitance gives -0.80 ns, sa's -0.66, cb's -0.47, Q's -0.26; cc's 2.6 fF is mostly to the
+  substrate (0.81: its drain li1 spans both rows, the TG polys cross the gap between them) and
+  to the adjacent ma / cb lines. The rising edge is the sensitive one because sa falls through
+  the 0.42 um TG3 nMOS (gate cc, driven up by the 0.42 um C2 pMOS). Going further needs larger
+  TG3 / clock devices (a schematic change: the equal rise/fall sizing) or a second metal for the
+  clocks; neither was done.
+- NOR2 X1's FO4 (+16.0 %, all-extracted chain) was looked at and left: its inputs already have one
+  gate contact each and a 0.4 um track; the extracted input capacitance (+0.66 fF) is the poly run
+  between the rows and the A-Y coupling, fixed by the row template, and counts four times in that
+  bench. Its characterisation arcs are within +4.4 %.
 
 Tests (`tests/test_cells_layout.py`, about 45 s on 2 cores): template and exact finger widths,
 GDS boundary and pin labels, DRC of the row on both decks, LVS of every cell and of the row, LVS
 catching a 20 % W error, committed LEF equal to the generated one, and PEX re-characterisation of
-INV/NAND2/NOR2 X1 (arc within 15 %, extracted Cin above the schematic's, FO4 within 25 %).
+INV/NAND2/NOR2 X1 (arc within 15 %, extracted Cin above the schematic's, FO4 within 25 %); DFF:
+no p-side gate contact left and clock met1 under 12 um (`test_dff_pairs_share_gates`), extracted
+clock-to-Q slower than the schematic and within 20 % (`test_dff_pex_clock_to_q`: a regression
+bound, NOT the issue's 15 %; the old layout's +31.6 % fails it). 10 tests in 139 s on a loaded machine.
+
+## Spec rows on the extracted netlists (`python -m somni check --block cells --source pex`)
+
+`check.measure(source="pex")` reads every cell from `build/cells/layout/cells_pex/` (C-only
+extraction, `python -m blocks.cells.layout --pex`), loads extracted too; every row's conditions,
+not only tt. 16.1 min wall at SOMNI_JOBS=3 on the shared machine. **7 of 8 rows pass; `cells_rf_tt`
+FAILS: 6.09 % (limit 5 %)**, the DFF's extracted clock-to-Q skew (10.89 / 10.24 ns). Schematic ->
+pex, worst of each row: INV FO4 15.0 -> 17.29 ns (ss/-40C; tt/25C 2.87 -> 3.21); rf corners 36.4 ->
+39.38 % (ss/-40C); INV energy 4.85 -> 5.42 fJ tt (worst 5.68 ff); DFF clock-to-Q 66.6 -> 75.1 ns
+(ss/-40C; tt/25C is not a condition of this row: 9.28 -> 10.57 ns in the layout re-characterisation); func margin worst 7.60 % (ff/125C/0.55V), func 0.45 V 9.85 %;
+INV leakage 1246 pA tt (extraction adds no leakage).
+A first run stopped on a timeout: AOI22 X1 extracted, ss/125C, FO4 bench. Its output rose through
+0.8 VDD with a small wiggle, `meas ... val=0.8VDD fall=1` took the wiggle for the falling edge
+(tf = 2 us), the window check grew the window 10x twice to a 500 us deck that timed out. The bench
+now measures the output transitions with `rise=LAST` / `fall=LAST` (same values where the edge is
+monotonic).
 
 ## Not done in this issue
-- DFF X1 after extraction: clock-to-Q +31.6 % (bound 15 %); the NOR2 X1 FO4 (all-extracted
-  chain) is +16.0 % although its characterisation arcs are within +4.4 %. `check.measure(source="pex")`
-  (the spec rows on extracted netlists) was not run.
-- The full characterisation grid and the delay/energy-vs-supply PNGs (`--full` calls
-  `plots.make`, which is not written yet).
+- DFF X1 after extraction: clock-to-Q +17.4 % rise (bound 15 %; was +31.6 %), CLK->Q arc +19.1 %
+  worst; see the Layout findings for what was tried and what would close it. The NOR2 X1 FO4
+  (all-extracted chain) stays +16.0 % (its characterisation arcs are within +4.4 %).
+- On the extracted netlists `cells_rf_tt` fails (6.09 %, limit 5 %: the DFF's extracted skew); the
+  other 7 rows pass.
+- The full characterisation grid beyond tt: ss, ff, sf, fs (84 of 105 conditions) not run (see
+  "Full characterisation grid"); the plots are tt / 25 C only.
 - Falling-D setup/hold (needs a preset state).
