@@ -98,43 +98,61 @@ committed files match).
 
 ## Circuit (blocks/dsm/xschem/dsm.sch)
 - Single-ended CIFF loop of `model.py`. Both SC branches swap plates, so they are
-  non-inverting. Cs1 samples vin in p1 and the DAC level (VREFP or VSS) in p2, with its
-  right plate going from vcm to vx1. Cs2 samples x1 and then vcm, with its right plate going
-  from vcm to vx2. The summer (Cf0/1/2) plates are at vin/x1/x2 in p1 and at vcm in p2.
+  non-inverting. **There is no common-mode node**: every mid-rail reference is made from the
+  rails by splitting the capacitor in two equal halves whose reference plates go to vdda and
+  to vss (mean exactly VDD/2, from low-impedance nodes):
+  - Cs1 = Cs1A + Cs1B (2 x 5 units of 50 fF): left plate vin in p1 (late phase d1), DAC level
+    (VREFP or VSS) in p2; right plates vdda (A, pMOS 1.1 um) / vss (B, nMOS 1.4 um) in p1, vx1
+    in p2. Transferred charge Cs1 (vin - VDD/2 - vdac + vx1).
+  - Cs2 = Cs2A + Cs2B (2 x 50 fF): left plates x1 in p1, vss (A) / vdda (B) in p2; right plates
+    vdda (A) / vss (B) in p1, vx2 in p2: charge Cs2 (x1 - VDD + vx2).
+  - Summer Cf0/Cf1/Cf2, each in halves: plates at vin/x1/x2 in p1, vdda/vss in p2.
+- **Clock boosters** (`dsm_boost.sch`, one per phase p1, p2, d1): cross-coupled charge pump
+  (G kicked by IN through 0.3 pF, H by INB through 60 fF, each precharged by an nMOS gated by
+  the other) and a driver whose pMOS (source and n-well on G) is gated by H. The nMOS of every
+  signal-path switch gets a gate at ~2 VDD: measured alone with a 10 um gate load, 1.09 V high
+  at tt/27 C/0.6 V and 1.01 V at ss/27 C/0.55 V; rise 19 ns, fall 44 ns at ss/0.55 V. No device
+  sees more than 2 VDD (1.6 V at 0.8 V).
 - Integrators: lvt inverters at L = 1 um. Mid-code widths are Wn = 195 um for integrator 1
-  and 32 um for integrator 2, from the settling figure in the hand analysis.
-  - The P/N ratio is `circuit.R0 = 0.66`. It comes from the same balance search the cell set
-    uses (`blocks/devices/bench`), run with devices >= 10 um wide.
-  - The cell set's 0.231 is right at the 0.42 um minimum width. At 195/45 um it puts the
-    trip at 279 mV (measured), because the pMOS narrow-width effect vanishes at these widths.
-- Trip trim, 3 bits: a base N/P pair plus binary N and P segments switched at their
-  sources. Bit k adds P segment k and removes N segment k, so Wp/Wn = R0(1+cs)/(1+(7-c)s)
-  with s = 0.69.
-  - Measured at tt: 265 to 335 mV over codes 0 to 7, in steps of 8 to 13 mV. The slope is
-    about 20.5 mV per e-fold of Wp/Wn.
-  - The bits' complements come from INV cells.
-- No auto-zero or CLS on the integrators. The inverter offset (its trip error) only shifts
-  the integrators' DC operating point: vcm comes from a replica of the inverter, and any
-  residual offset at the input of a DSM integrator is a DC input offset, outside the band.
-  The trim keeps the trip within 25 mV of mid-rail. The measured DC gain of 34-36 dB at every
-  corner gives the behavioural loop 76 dB, so the extra switches and phases of CLS or
-  auto-zero would not buy anything the spec needs.
-- Comparator (`dsm_comp.sch`): the passive summer drives an INV cell that is auto-zeroed in
-  p2, so the cell's trip point and its mismatch are stored on the summer. A second INV cell
-  follows, then a DFF cell clocked by p1b, which latches at the end of p1. All three are
-  cells.
-- Clock: a non-overlapping generator built from cells (INV, NOR2, INV delay chains). The late
-  phase d1 drives the input-side switches, so the vcm-side switches open first (bottom-plate
-  sampling). Without this, the input TG's channel charge, which is exponential in Vgs in weak
-  inversion, gave -42 dB THD. That was measured at ff on a 4096-cycle record, before the fix.
-- DAC drivers: NAND2(p2, q) and NAND2(p2, qb) with INV cells enable the VREFP and VSS
-  transmission gates.
-- vcm: a self-biased replica of integrator 2's inverter (input tied to output) on
-  integrator 1's trim code, with a 1 pF MiM decoupling cap.
-- Switches are all transmission gates, lvt, L = 0.35 um, sized 4 / 1 / 0.84 / 0.42 um.
-  Caps are cap_mim_m3_1 built from 0.1 pF units (6.92 um square), with Cf0 a 20 fF unit.
-- Supply pins: vdda (integrators and vcm), vddd (cells), vrefp (DAC level) and vss. Power is
-  the sum over the three supplies, and the split by pin is the "power by sub-block" plot.
+  and 32 um for integrator 2, from the settling figure in the hand analysis. P/N ratio
+  `circuit.R0 = 0.66` from the balance search of the cell set (`blocks/devices/bench`) at
+  widths >= 10 um (the cell set's 0.231 is at the 0.42 um minimum width, where the pMOS
+  narrow-width effect moves the balance). DC gain vs output (tt/27 C/0.6 V, code 3):
+  30.5 / 34.0 / 34.1 / 32.5 / 24.7 dB at 0.10 / 0.20 / 0.30 / 0.40 / 0.50 V.
+- Trip trim, 3 bits: base N/P pair plus binary N and P segments switched at their sources;
+  bit k adds P segment k and removes N segment k. 265 to 335 mV over codes 0..7 at tt.
+- Comparator (`dsm_comp.sch`): passive summer, INV cell auto-zeroed in p2, second INV, DFF
+  cell clocked by p1b. Clock: non-overlapping generator from cells (INV, NOR2), late phase d1
+  for the input-side switches (bottom-plate sampling). DAC drivers: NAND2/INV cells.
+- Switches: boosted-nMOS transmission gates, lvt, L = 0.35 um, 4 um (input, DAC), 1 um
+  (to vx1, Cs2 input), 0.42 um (summer, auto-zero); rail switches unboosted (above).
+- Supply pins: vdda (integrators, rail references), vddd (cells, boosters), vrefp (DAC level), vss.
+
+### Why the boosters and the rail references (measured, 4096-cycle tt/27 C/0.6 V records)
+1. With plain TGs, **SNDR 43.1 dB tt / 27.0 dB ss, HD3 -43 / -27 dBc**. Cause: TG on-resistance
+   at mid-rail. A 4 um lvt TG at 0.6 V is 0.72 MOhm (tt) / 4.3 MOhm (ss) at 0.25 V and
+   38 kOhm at 0.10 V (DC sweep); the input sampling path (TG + Cs1 0.5 pF + TG) then settles
+   only ~5.4 tau (tt) / ~1 tau (ss) in the ~1.9 us half period, a strongly signal-dependent
+   error. Boosted gates (Vgs ~ 0.8 V) make the switches kOhm-class.
+   -> **56.7 dB tt (THD -60.6, SNR 58.9), 47.5 dB ss.**
+2. Debug runs (bench-only, not part of the block): an ideal source on vcm removed the
+   harmonics (THD below the floor, SNDR 60.6); 10 pF instead of 1 pF of vcm decap gave only
+   58.2 dB. The vcm replica recovered the 0.5 pF sampling charge every cycle non-linearly
+   (kicks of ~150 mV on 1 pF, subthreshold replica). Hence no vcm node at all (above).
+   First version (boosted 4 um rail switches): 56.2 dB tt, **58.6 dB ss** (THD -60.4), but a
+   ~40 mV input offset (bitstream DC bin at -11 dB) from unequal channel charge of the
+   boosted nMOS and the pMOS rail switches, and x1/x2 swing 118 mV: the rail switches were
+   then made unboosted and sized for equal channel charge.
+3. Still open: an in-band error floor, SNR 62-63 dB, with the behavioural loop at 75-77 dB on
+   the same caps and gain (4096-sample records, 4 seeds: 75.0 / 75.0 / 75.7 / 76.8 dB). A
+   least-squares fit of the simulated integrator-1 update x1[n+1] - x1[n] to
+   (x1, u, v, 1) leaves a 176 uV rms residual (77 uV in band, input-referred: -63 dB of the
+   signal), not explained by x1^2, x1^3, (u-v)^2, the previous bit, x2 or x1*v terms. The
+   static gain curve (above) is too flat to explain it: in the behavioural model a gain knee
+   of vknee = 0.06 V would be needed (0.17 V fits the DC curve). Next suspects: ngspice
+   Newton tolerance (reltol 1e-3 of 0.3 V = 300 uV per step, the same order as the residual;
+   a reltol 1e-4 record did not finish in the 3000 s timeout), charge injection of the
+   vx1 switches and settling of integrator 1 in p2.
 
 ## Benches and check
 See the docstrings of `bench.py` and `check.py`. The bench sources are the supplies, the
@@ -146,42 +164,25 @@ exists.
 Record length comes from `DSM_N` (default 4096). Loop results are cached in
 `build/dsm/cache` under a hash of the netlist and the run parameters.
 
-## Results (measured, CI form: 4096-cycle records, -6 dBFS, 27 C, 0.6 V, cell-set netlist)
-Wall times were taken with this machine heavily loaded by other jobs (load average 25 to 38 on
-8 cores).
+## Results (measured, 4096-cycle records, -6 dBFS, 27 C, 0.6 V)
+Debug runs of `bench.loop` on the netlist of each stage (the CI check was not re-run this
+session); wall times with this machine loaded 10-15 on 8 cores.
 
-| condition | SNDR (dB) | THD (dB) | power (uW) | swing (mV) | trim codes | wall time |
-|---|---|---|---|---|---|---|
-| tt | 43.1 | -43.1 | 0.56 (vdda 0.46, vddd 0.083, vrefp 0.012) | 83 | 3/3 | 1727 s |
-| ss | 27.0 | -27.0 | 0.15 | 108 | 6/6 | 1741 s |
-| ff | 42.6 | -42.6 | 1.83 | 91 | 1/1 | 1664 s |
+| netlist | tt SNDR / SNR / THD (dB) | ss SNDR / THD (dB) | tt power (uW) | tt swing (mV) | ngspice time tt |
+|---|---|---|---|---|---|
+| plain TGs, vcm replica (previous session) | 43.1 / - / -43.1 | 27.0 / -27.0 | 0.56 | 83 | 1727 s wall |
+| + clock boosters | 56.7 / 58.9 / -60.6 | 47.5 / -47.6 | 0.59 | 92 | 1221 s |
+| + rail references, boosted 4 um rail switches | 56.2 / 62.8 / -57.3 | 58.6 / -60.4 | 0.55 | 118 | 1636 s |
+| + rail switches for equal channel charge (committed) | **60.7 / 60.7 / below floor** | see below | **0.544** (vdda 0.42, vddd 0.11, vrefp 0.011) | 119 | 1069 s |
 
-- Bandwidth from the simulated clock is 1000.0 Hz and OSR is 128.0.
-- Comparator offset (tt_mm, seed 1, 10 samples) is |mean| + 3 sigma = 3.7 mV.
-- Trim at 0.55/0.6/0.8 V and tt/ss/ff: the trimmed trip is within 5 mV of mid-rail and the
-  DC gain is 34-36 dB.
-- **The transistor-level loop FAILS the 70 dB SNDR row.** It is limited by a third harmonic
-  at about -43 dBc (-27 dBc at ss). Noise alone (SNR) is 69 dB at ff.
-- The behavioural loop on the same netlist caps and the measured gain (34.1 dB) gives
-  76.0 dB (2^16) and 75.6 dB (2^18). That is 33 dB apart, far outside `behav.MARGIN_DB`, and
-  `test_behavioural_agrees` fails on it.
-- Diagnosis, not yet verified:
-  - In the records, the integrators carry little signal (x1 at -72 dB), and x2's HD3 is at
-    the same level as the output's.
-  - At ss the error is worse and the signal gain rises (+1.4 dB). That points to incomplete
-    settling with memory in the comparator path or in vcm, not to the input switch.
-  - Suspect 1: the auto-zero of the minimum-size INV cell. 1/gm of about 1-5 MOhm against
-    the 0.42 pF summer gives tau comparable to T/2.
-  - Suspect 2: the 0.84 um summer TGs.
-  - Suspect 3: the vcm replica (1 pF decap, int2-sized gm). It absorbs signal-dependent charge
-    from Cf0, Cs2 and the summer every cycle, and Cs1's right plate samples that vcm.
-  - The behavioural model shows that 50 mV of comparator hysteresis (memory) costs about 20 dB.
-  - Next steps: a wider reset and summer TGs (or reset y to vcm with the INV offset accepted,
-    20 mV costs nothing), a quieter vcm (larger decap or a separate replica for the sampling
-    reference), then re-run.
-- Planted faults, seen through `check.measure()`:
-  - pn_skew (nMOS x30 in integrator 1): int_trip is 33 mV at tt (limit 25), so it FAILS.
-  - x1_short: the bitstream is stuck and SNDR = -inf, so it FAILS.
-  - ci1_half: int_swing is 155 mV (limit 150), so it FAILS. SNDR stayed at 43.2 dB because
-    the nominal design is distortion-limited, so "SNDR drops" is not shown at transistor
-    level yet, and the test that asserts it fails.
+- **The transistor-level loop still FAILS the 70 dB SNDR row** (60.7 dB at tt). Harmonics are
+  now below the noise floor; what limits it is the in-band error floor of item 3 above.
+- Comparator offset (tt_mm, seed 1, 10 samples, new comparator with boosted summer switches):
+  |mean| + 3 sigma = 9.8 mV (limit 20; was 3.7 mV).
+- Behavioural loop on the same caps and gain: 75-77 dB (4096 samples), 76.0 dB (2^16):
+  `test_behavioural_agrees` still fails (margin 6 dB).
+- Planted faults (previous session, through `check.measure()`): pn_skew fails int_trip (33 mV
+  vs 25); x1_short gives a stuck bitstream (SNDR -inf); ci1_half fails int_swing (155 mV vs
+  150) but "SNDR drops" is not shown while the nominal loop is floor-limited.
+- CI: `tests/test_dsm_loop.py` runs the five transients (tt/ss/ff, ci1-halved, x1-shorted)
+  in one pool (`primed` fixture); on 2 cores that is about 2.25 record times.
