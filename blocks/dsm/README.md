@@ -173,9 +173,11 @@ session); wall times with this machine loaded 10-15 on 8 cores.
 | plain TGs, vcm replica (previous session) | 43.1 / - / -43.1 | 27.0 / -27.0 | 0.56 | 83 | 1727 s wall |
 | + clock boosters | 56.7 / 58.9 / -60.6 | 47.5 / -47.6 | 0.59 | 92 | 1221 s |
 | + rail references, boosted 4 um rail switches | 56.2 / 62.8 / -57.3 | 58.6 / -60.4 | 0.55 | 118 | 1636 s |
-| + rail switches for equal channel charge (committed) | **60.7 / 60.7 / below floor** | see below | **0.544** (vdda 0.42, vddd 0.11, vrefp 0.011) | 119 | 1069 s |
+| + rail switches for equal channel charge (committed) | **60.7 / 60.7 / below floor** | **64.5 / -68.4** (SNR 66.8; 0.184 uW; swing 85 mV) | **0.544** (vdda 0.42, vddd 0.11, vrefp 0.011) | 119 | 1069 s |
 
-- **The transistor-level loop still FAILS the 70 dB SNDR row** (60.7 dB at tt). Harmonics are
+- **The transistor-level loop still FAILS the 70 dB SNDR row** (60.7 dB tt, 64.5 dB ss; ff not
+  run). That the slow corner is 4 dB better hints that the floor scales with device speed
+  (leakage or a dynamic effect), not with settling time. Harmonics are
   now below the noise floor; what limits it is the in-band error floor of item 3 above.
 - Comparator offset (tt_mm, seed 1, 10 samples, new comparator with boosted summer switches):
   |mean| + 3 sigma = 9.8 mV (limit 20; was 3.7 mV).
