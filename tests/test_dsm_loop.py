@@ -18,7 +18,7 @@ from somni.sim import Cond, parallel
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr")
-KNOWN = pytest.mark.xfail(strict=True, reason="issue 6 open: transistor-level SNDR at -6 dBFS is 56-59 dB at tt/ss after clock boosting and rail-referenced sampling (limit 70): an in-band error floor (SNR ~62 dB) and HD2/HD3 ~ -60 dBc remain; blocks/dsm/README.md")
+KNOWN = pytest.mark.xfail(strict=True, reason="issue 6 open: transistor-level SNDR at -6 dBFS is 60.7 dB tt / 64.5 dB ss (limit 70) after clock boosting and rail-referenced sampling: harmonics are below an in-band error floor (integrator-1 update residual ~90 uV in band) of unknown cause; blocks/dsm/README.md")
 
 
 def at_06(r):
