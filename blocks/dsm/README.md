@@ -188,3 +188,6 @@ session); wall times with this machine loaded 10-15 on 8 cores.
   150) but "SNDR drops" is not shown while the nominal loop is floor-limited.
 - CI: `tests/test_dsm_loop.py` runs the five transients (tt/ss/ff, ci1-halved, x1-shorted)
   in one pool (`primed` fixture); on 2 cores that is about 2.25 record times.
+- The committed datasheet PNGs (`spectrum.png`, `dynamic_range.png`, `swing_hist.png`,
+  `power.png`) are from the previous session's netlist (plain TGs, vcm replica): stale until
+  `make dsm-plots` is re-run on the current netlist.
