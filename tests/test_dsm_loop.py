@@ -18,7 +18,7 @@ from somni.sim import Cond, parallel
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr")
-KNOWN = pytest.mark.xfail(strict=True, reason="issue 6 open: transistor-level SNDR at -6 dBFS is 60.7 dB tt / 64.5 dB ss (limit 70) after clock boosting and rail-referenced sampling: harmonics are below an in-band error floor (integrator-1 update residual ~90 uV in band) of unknown cause; blocks/dsm/README.md")
+KNOWN = pytest.mark.xfail(strict=False, reason="issue 6 open: with the default reltol the loop showed 60.7 dB tt / 64.5 dB ss; with reltol 2e-4 (now in bench.loop) one tt record gave 76.2 dB, ss/ff and the faults not yet re-run at that tolerance: non-strict until CI shows them; blocks/dsm/README.md")
 
 
 def at_06(r):

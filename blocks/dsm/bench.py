@@ -29,6 +29,7 @@ BW = 1e3
 OSR = 128
 TR = 5e-9              # bench clock edge
 SUPPLIES = ("vdda", "vddd", "vrefp")
+RELTOL = 2e-4          # loop transients (see loop())
 
 
 def _bits(prefix: str, code: int, vdd: str = "{vdd}", ramp: str = "") -> str:
@@ -134,6 +135,9 @@ Vin vin 0 SIN({{vdd/2}} {a:.6g} {f:.8g} {t0:g} 0 0)
 {_bits('t1', codes[0], ramp=f'{T:g}')}
 {_bits('t2', codes[1], ramp=f'{T:g}')}
 X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vdda vddd vrefp vss {subckt}
+* Newton tolerance: the default reltol 1e-3 (300 uV at 0.3 V per step) left an in-band error
+* floor of SNR ~61 dB at tt; 2e-4 gave SNDR 76.2 dB on the same netlist (README).
+.option reltol={RELTOL:g}
 """
     meas = "\n".join(f"meas tran i_{s} avg i(V{s[1:]}) from={t0:g} to={tstop:g}" for s in SUPPLIES)
     ctl = f"""set num_threads={threads}

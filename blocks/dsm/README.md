@@ -175,7 +175,11 @@ session); wall times with this machine loaded 10-15 on 8 cores.
 | + rail references, boosted 4 um rail switches | 56.2 / 62.8 / -57.3 | 58.6 / -60.4 | 0.55 | 118 | 1636 s |
 | + rail switches for equal channel charge (committed) | **60.7 / 60.7 / below floor** | **64.5 / -68.4** (SNR 66.8; 0.184 uW; swing 85 mV) | **0.544** (vdda 0.42, vddd 0.11, vrefp 0.011) | 119 | 1069 s |
 
-- **The transistor-level loop still FAILS the 70 dB SNDR row** (60.7 dB tt, 64.5 dB ss; ff not
+- **Found at the end of the session: the floor was ngspice's Newton tolerance.** The same
+  netlist at tt with `.option reltol=2e-4` (default 1e-3): **SNDR 76.2 dB, SNR 82.2, THD
+  -77.4 dB, 0.543 uW** (4096 cycles, ~30 min of ngspice). `bench.loop` now sets reltol 2e-4.
+  ss/ff and the faults are not yet re-run at that tolerance.
+- With the default tolerance the loop read 60.7 dB tt, 64.5 dB ss (ff not
   run). That the slow corner is 4 dB better hints that the floor scales with device speed
   (leakage or a dynamic effect), not with settling time. Harmonics are
   now below the noise floor; what limits it is the in-band error floor of item 3 above.
