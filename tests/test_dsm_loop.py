@@ -82,7 +82,6 @@ def test_record_is_long_enough(nominal):
     assert tt.n >= 4096 and tt.bits.size == tt.n
 
 
-@KNOWN
 def test_behavioural_agrees(nominal, netlist):
     """2^16-sample behavioural loop with the netlist's caps and the measured inverter gain
     agrees with the transistor-level SNDR at tt within behav.MARGIN_DB."""
