@@ -365,7 +365,7 @@ def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
                 vx0 = cap.x1 + r("capm.5") if side > 0 else cap.x0 - r("capm.5") - vs
                 # tabs entering the same gap from both sides sit at different heights
                 tabh = vs + 2 * r("m4.3")
-                off = snap((tabh + r("m4.2")) / 2, up=True) * side
+                off = snap((tabh + r("m4.5ab")) / 2, up=True) * side   # tabs hang on >3 um plates: wide-metal spacing
                 vy0 = snap(cap.cy + off - vs // 2)
                 if not (m4.y0 <= vy0 - r("m4.3") and vy0 + vs + r("m4.3") <= m4.y1):
                     raise ValueError("unit plate too short for the dummy tie tab; use l >= 2 um")

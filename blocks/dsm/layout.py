@@ -1,0 +1,691 @@
+"""Layout of the whole modulator (issue 7), generated from the xschem LVS netlist with the
+project's primitives.
+
+Netlist-driven: ``blocks.dsm.circuit`` netlists dsm.sch (LVS form) into build/dsm/netlist/;
+:func:`devices` flattens the block's own subckts (dsm_boost, dsm_comp, dsm_int1inv,
+dsm_int2inv: internal nets get the instance name as prefix, e.g. ``Bp1_G``) and keeps every
+cell-set instance (somni_inv_x1, somni_nand2_x1, somni_nor2_x1, somni_dff_x1) as an instance of
+the cell layout from blocks/cells/layout.py, so LVS matches hierarchically through the cells.
+netgen flattens the reference's dsm_* subckts (unmatched in the layout) itself.
+
+Drawing:
+  * MOS: :func:`somni.layout.primitives.mos` with its own body tap (nMOS p-tap, pMOS n-tap in its
+    own n-well, so every pMOS body net - vdda, vddd, the boosters' G nodes - is separate).  W above
+    ``WMAX`` is folded into fingers whose widths sum exactly to the schematic W (two primitives
+    when the equal split is off the 5 nm grid).
+  * MiM: :func:`mim_array` per (bottom net, unit size) with at most two top nets (common centroid,
+    e.g. Cs1A/Cs1B) and a ring of dummy units whose plates are tied to the bottom plate.
+  * Cells: instances of ``blocks.cells.layout.draw`` cells, 2.2 um apart (separate n-wells: the
+    integrator trim inverters are on vdda, the rest on vddd).
+Floorplan: slots (one device, array or cell) packed left to right into rows of at most
+``ROW_W``; above each row a routing channel of horizontal met2 tracks (left-edge packed); every
+terminal reaches its net's track by a vertical met3 stub from a via stack on the terminal
+(MOS: D on the met2 bus, G/S/B on their met1 bands extended into a pin field right of the device;
+cells: on the pin's met1 track where the via pad clears the other nets; MiM: BOT from the met3
+plate, TOP by a via3 on the met4 bus extended above the array).  A net in more than one channel
+gets a vertical met3 trunk in the zone left or right of the rows.  Ports are met2 pin shapes on a
+track of the net; internal nets carry a met2 label (the benches probe e.g. ``x1.p1``).
+
+LVS reference: the xschem LVS netlist plus one shorted MiM line per dummy unit (layout-only
+devices, both plates on the array's bottom-plate net; ``dummies=False`` draws no dummies and adds
+none).
+"""
+from __future__ import annotations
+
+import math
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from somni import BUILD
+from somni.layout import Built
+from somni.layout.primitives import common_centroid, mim_array, mos
+from somni.layout.routing import Box, Drawer, snap, um
+from somni.layout.rules import GRID_NM, LAYERS, r
+
+TOP = "dsm"
+HERE = Path(__file__).resolve().parent
+CELL_SET = ("somni_inv_x1", "somni_nand2_x1", "somni_nor2_x1", "somni_dff_x1")
+OWN = ("dsm_boost", "dsm_comp", "dsm_int1inv", "dsm_int2inv")
+
+# ----------------------------------------------------------------------------- geometry (nm)
+# cut sizes / enclosures by rule name; pitches are the rule sums (design margins named)
+V1 = r("via.1a")
+V2 = r("via2.1a")
+V3 = r("via3.1")
+M1PX = V1 + 2 * r("via.5a")                   # met1 pad along x (adjacent-edge enclosure)
+M1PY = V1 + 2 * r("via.4a")                   # met1 pad along y
+M2P = V2 + 2 * r("via2.5")                    # met2 pad / track width (via2 adjacent enclosure)
+M3W = snap(max(r("m3.1"), V3 + 2 * r("via3.5")), up=True)   # met3 stub width (holds a via2 or via3 pad)
+M4P = V3 + 2 * r("via3.5")                    # met4 pad over a via3
+TRACK_W = M2P
+TRACK_P = TRACK_W + r("m2.2") + 2 * GRID_NM   # channel track pitch
+COL_P = snap(M3W + r("m3.2") + 8 * GRID_NM, up=True)        # stub column pitch
+FIELD0 = um(0.6)        # pin field starts this far right of a MOS primitive (design margin)
+GAP = um(1.5)           # slot to slot (> nwell.2a between separate n-wells; design margin)
+GAP_CAP = snap(r("capm.11") + um(0.7), up=True)   # around MiM arrays (capm to unrelated met3)
+CELL_GAP = um(2.2)      # cell to cell: n-wells apart (2 x difftap.10 + nwell.2a) + 2 rail columns
+CH_MARGIN = um(1.0)     # row top / next row bottom to the nearest channel track
+ROW_W = um(170)         # row length budget (design choice: near-square block)
+WMAX = {0.35: 4.0, 1.0: 8.0}   # widest finger (um) by L: sets the row height
+
+
+# ----------------------------------------------------------------------------- netlist
+@dataclass
+class Dev:
+    kind: str            # "mos" | "cap" | "cell"
+    name: str
+    model: str = ""
+    nets: dict = field(default_factory=dict)    # terminal -> net
+    w: float = 0.0
+    l: float = 0.0
+    m: int = 1
+    group: str = ""      # floorplan group
+
+
+def _joined(text: str) -> list[str]:
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
+def _params(toks):
+    return {k.lower(): v for k, v in (t.split("=", 1) for t in toks if "=" in t)}
+
+
+def parse_subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
+    subs, cur = {}, None
+    for ln in _joined(text):
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            cur = t[1]
+            subs[cur] = ([x for x in t[2:] if "=" not in x], [])
+        elif t[0].lower() == ".ends":
+            cur = None
+        elif cur:
+            subs[cur][1].append(t)
+    return subs
+
+
+def devices(netlist_text: str) -> list[Dev]:
+    """Flat device list of subckt dsm: MOS and MiM lines, cell-set instances kept whole."""
+    subs = parse_subckts(netlist_text)
+    out: list[Dev] = []
+
+    def walk(sub: str, nets: dict[str, str], prefix: str, group: str):
+        pins, lines = subs[sub]
+
+        def n(x):
+            return nets.get(x, f"{prefix}{x}" if prefix else x)
+        for t in lines:
+            nm = t[0]
+            model = [x for x in t[1:] if "=" not in x][-1]
+            args = [x for x in t[1:] if "=" not in x][:-1]
+            p = _params(t)
+            full = f"{prefix}{nm}"
+            if model.startswith("sky130_fd_pr__cap_mim"):
+                out.append(Dev("cap", full, model, {"TOP": n(args[0]), "BOT": n(args[1])},
+                               float(p["w"]), float(p["l"]), int(float(p.get("m", 1))), group))
+            elif model.startswith("sky130_fd_pr__"):
+                out.append(Dev("mos", full, model, dict(zip("DGSB", map(n, args))), float(p["w"]),
+                               float(p["l"]), int(float(p.get("m", 1))), group))
+            elif model in CELL_SET:
+                out.append(Dev("cell", full, model, dict(zip(subs[model][0], map(n, args))), group=group))
+            elif model in OWN:
+                inner = dict(zip(subs[model][0], map(n, args)))
+                walk(model, inner, f"{nm[1:]}_", nm[1:])
+            else:
+                raise ValueError(f"unknown model {model} in {sub}")
+    walk(TOP, {}, "", "top")
+    return out
+
+
+def reference_netlist(out: Path) -> Path:
+    """The xschem LVS netlist of dsm.sch (no ad/as/pd/ps)."""
+    from . import circuit, xsch
+    return xsch.netlist(circuit.XDIR / "dsm.sch", out, lib_dirs=circuit._extra(), lvs=True, top_subckt=True)
+
+
+# ----------------------------------------------------------------------------- helpers
+def _li(ly, name):
+    return ly.layer(*LAYERS[name])
+
+
+def _mv(b: Box, dx: int, dy: int) -> Box:
+    return Box(b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy)
+
+
+def _kbox(ly, cell, layer) -> Box:
+    b = cell.bbox_per_layer(_li(ly, layer))
+    return Box(b.left, b.bottom, b.right, b.top)
+
+
+def _sq(x, y, s):
+    h = s // 2
+    return Box(x - h, y - h, x - h + s, y - h + s)
+
+
+@dataclass
+class Access:
+    net: str
+    x: int
+    y: int
+    layer: str          # layer of the terminal at (x, y): met1 | met2 | met3 | met4
+    grow: int = 0       # met1 pad: +1 grow up from the band's bottom, -1 down from its top, 0 centred
+    band: Box | None = None
+
+    def __post_init__(self):
+        self.x, self.y = snap(self.x), snap(self.y)
+
+
+@dataclass
+class Slot:
+    kind: str
+    name: str
+    w: int
+    h: int
+    place: object = None        # callable(dx, dy) -> list[Access]
+    x: int = 0
+    y: int = 0
+    acc: list = field(default_factory=list)
+
+
+_OK_W: dict = {}
+
+
+def _finger_ok(kind: str, fw: float, l: float) -> bool:
+    """mos() draws some finger widths with an mcon outside the li1 bar (ct.4, e.g. nfet W = 3.28
+    L = 0.35); such widths are avoided by the folding."""
+    key = (kind, fw, l)
+    if key not in _OK_W:
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        p = mos(ly, kind, fw, l, nf=1)
+        li = kdb.Region(p.cell.begin_shapes_rec(_li(ly, "li1"))).merged()
+        mc = kdb.Region(p.cell.begin_shapes_rec(_li(ly, "mcon")))
+        _OK_W[key] = (mc - li).is_empty()
+    return _OK_W[key]
+
+
+def fold(w: float, l: float, kind: str = "nfet_01v8_lvt") -> list[tuple[float, int]]:
+    """[(finger width um, fingers)] summing exactly to w (5 nm grid), every finger width one
+    that mos() draws cleanly; fewest fingers first."""
+    wmax = WMAX.get(l, 4.0)
+    W = um(w)
+    assert abs(W - w * 1000) < 1, f"W={w} off the 5 nm grid"
+    k0 = max(1, math.ceil(W / um(wmax)))
+    for k in range(k0, k0 + 12):
+        base = (W // k) // GRID_NM * GRID_NM
+        extra = (W - base * k) // GRID_NM
+        for sh in range(0, 6):        # move part of the width between the two finger sizes
+            b0 = base - sh * GRID_NM
+            rest = W - b0 * (k - 1)   # last finger takes the remainder
+            parts = [(b0 / 1000, k - 1), (rest / 1000, 1)] if sh or extra else [(base / 1000, k)]
+            parts = [(fw, n) for fw, n in parts if n > 0]
+            if all(fw >= 0.42 and fw <= wmax * 1.2 and _finger_ok(kind, fw, l) for fw, _ in parts):
+                return parts
+    raise RuntimeError(f"no clean folding of W={w} L={l}")
+
+
+# ----------------------------------------------------------------------------- slots
+def mos_slots(ly, top: Drawer, d: Dev) -> list[Slot]:
+    kind = d.model.removeprefix("sky130_fd_pr__")
+    out = []
+    for k, (fw, nf) in enumerate(fold(d.w * d.m, d.l, kind)):
+        p = mos(ly, kind, fw, d.l, nf=nf, tap=True, name=f"{d.name}_{k}".replace(".", "_"))
+        cb = p.cell.bbox()
+        bb = Box(cb.left, cb.bottom, cb.right, cb.top)
+        xr = bb.x1 + FIELD0
+        w = (xr - bb.x0) + 2 * COL_P + M1PX + GAP
+        h = bb.h + 2 * (M1PY - r("m1.4") * 2)
+
+        def place(dx, dy, p=p, bb=bb, d=d, xr=xr):
+            ox, oy = dx - bb.x0, dy - bb.y0 + (M1PY - 2 * r("m1.4"))
+            top.cell.insert(kdb.CellInstArray(p.cell.cell_index(), kdb.Trans(ox, oy)))
+            G, S, D, B = (_mv(p.pins[t][1], ox, oy) for t in "GSDB")
+            acc = [Access(d.nets["D"], D.cx, D.cy, "met2")]
+            fx = dx + (xr - bb.x0)
+            for i, (t, band, g) in enumerate((("G", G, 1), ("S", S, 0), ("B", B, -1))):
+                x = fx + i * COL_P
+                top.rect("met1", Box(band.x1 - 2 * GRID_NM, band.y0, x + M1PX // 2, band.y1))
+                acc.append(Access(d.nets[t], x, band.cy, "met1", g, band))
+            return acc
+        out.append(Slot("mos", p.name, w, h, place))
+    return out
+
+
+def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[str]) -> list[Slot]:
+    """One mim_array per (bottom net, unit size); at most two top nets per array."""
+    groups: dict[tuple, list[Dev]] = {}
+    for c in caps:
+        groups.setdefault((c.nets["BOT"], c.w, c.l), []).append(c)
+    out = []
+    for (bot, w, l), cs in groups.items():
+        tops = {}
+        for c in cs:
+            tops[c.nets["TOP"]] = tops.get(c.nets["TOP"], 0) + c.m
+        assert len(tops) <= 2, (bot, tops)
+        names = list(tops)
+        counts = {f"G{i}": tops[nm] for i, nm in enumerate(names)}
+        grid = common_centroid(counts, dummy_ring=dummies)
+        if not dummies:
+            grid = [[g for g in row] for row in grid]
+        p = mim_array(ly, counts, w, l, dummy_ring=dummies, assignment=grid,
+                      name=f"dsm_mim_{bot}".replace(".", "_"))
+        ndum = sum(row.count(".") for row in grid)
+        for k in range(ndum):
+            dum_lines.append(f"XDUM_{bot}_{k} {bot} {bot} sky130_fd_pr__cap_mim_m3_1 W={um(w) / 1000:g} L={um(l) / 1000:g}")
+        bb = p.bbox
+        lift = snap(r("capm.11") + um(0.3), up=True)      # via3 of a TOP bus this far above the array
+        w_ = bb.w + GAP_CAP
+        h_ = bb.h + lift + M4P
+
+        def place(dx, dy, p=p, bb=bb, names=names, bot=bot, lift=lift):
+            bb = bb
+            ox, oy = dx - bb.x0, dy - bb.y0
+            top.cell.insert(kdb.CellInstArray(p.cell.cell_index(), kdb.Trans(ox, oy)))
+            acc = []
+            ytop = dy + bb.h
+            m3 = _mv(_kbox(ly, p.cell, "met3"), ox, oy)
+            for i, nm in enumerate(names):
+                bus = _mv(p.pins[f"G{i}"][1], ox, oy)
+                yv = ytop + lift
+                top.rect("met4", Box(bus.x0, bus.y1 - 2 * GRID_NM, bus.x1, yv + M4P // 2))
+                acc.append(Access(nm, bus.cx, yv, "met4"))
+            # bottom plate: stub from the plate's top edge, at the plate centre
+            acc.append(Access(bot, m3.cx, m3.y1 - M3W, "met3"))
+            return acc
+        out.append(Slot("cap", p.name, w_, h_, place))
+    return out
+
+
+def cell_slots(ly, top: Drawer, cells: list[Dev], cell_of) -> list[Slot]:
+    out = []
+    for c in cells:
+        cc = cell_of(c.model)
+        plan = _cell_plan(ly, cc)
+        w = max(CELL_GAP + cc.bbox().right, plan["w"])
+
+        def place(dx, dy, c=c, cc=cc, plan=plan):
+            ox, oy = dx + CELL_GAP, dy - cc.bbox().bottom
+            top.cell.insert(kdb.CellInstArray(cc.cell_index(), kdb.Trans(ox, oy)))
+            acc = []
+            for pin, (vx, vy, kind, cx, shapes) in plan["pins"].items():
+                for layer, b in shapes:
+                    top.rect(layer, _mv(b, dx, oy))
+                acc.append(Access(c.nets[pin], cx + dx, vy + oy, "met2" if kind == "sig" else "met1"))
+            return acc
+        out.append(Slot("cell", c.name, w, cc.bbox().height(), place))
+    return out
+
+
+_PLAN_CACHE: dict = {}
+
+
+def _cell_plan(ly, cc) -> dict:
+    """Pin access of a cell-set cell, relative to its slot (x from the slot's left edge, the cell
+    at x = CELL_GAP; y in cell coordinates).  Rails: met1 extended left into the gap, via stack
+    on a column each.  Signal pins: via1 on the pin's met1 track where the pad keeps met1 spacing
+    to the cell's other met1 (pad centred on the track, or grown up / down), a met2 jog along the
+    track's y to a free stub column (met2 spacing checked against the pads and jogs already drawn)."""
+    if cc.name in _PLAN_CACHE:
+        return _PLAN_CACHE[cc.name]
+    ox = CELL_GAP
+    m1 = kdb.Region(cc.begin_shapes_rec(_li(ly, "met1"))).merged()
+    boxes = [sh.bbox() for sh in cc.shapes(_li(ly, "met1.pin")).each() if not sh.is_text()]
+    texts = {sh.text.string: (sh.text.x, sh.text.y) for sh in cc.shapes(_li(ly, "met1.pin")).each() if sh.is_text()}
+    pins = {}
+    cols: list[int] = []
+    m2 = kdb.Region()
+    col0 = COL_P // 2 + M2P // 2
+    for i, rail in enumerate(("VSS", "VDD")):
+        tx, ty = texts[rail]
+        pb = [b for b in boxes if b.contains(kdb.Point(tx, ty))][0]
+        x = col0 + i * COL_P
+        cols.append(x)
+        shapes = [("met1", Box(x - M1PX // 2, pb.bottom, pb.left + ox + 2 * GRID_NM, pb.top))]
+        pins[rail] = (x, pb.center().y, "rail", x, shapes)
+        m2.insert(_sq(x, pb.center().y, M2P).kbox())
+        m2.insert(Box(x - M1PX // 2, pb.bottom, pb.left + ox, pb.top).kbox())
+    sig = []
+    for name, (tx, ty) in texts.items():
+        if name in ("VDD", "VSS"):
+            continue
+        pb = [b for b in boxes if b.contains(kdb.Point(tx, ty))][0]
+        own = m1.interacting(kdb.Region(pb))
+        other = m1 - own
+        cands = []
+        yc0 = pb.center().y
+        for yc in (yc0, pb.bottom + M1PY // 2, pb.top - M1PY // 2):
+            x = pb.left + M1PX // 2
+            while x + M1PX // 2 <= pb.right:
+                pad = kdb.Box(x - M1PX // 2, yc - M1PY // 2, x + M1PX // 2, yc + M1PY // 2)
+                if (other & kdb.Region(pad.enlarged(r("m1.2") - 1, r("m1.2") - 1))).is_empty():
+                    cands.append((x + ox, yc))
+                x += 4 * GRID_NM
+        if not cands:
+            raise RuntimeError(f"{cc.name}: no via position on pin {name}")
+        sig.append((name, cands, pb))
+    sp = r("m2.2")
+
+    def score(name, x):
+        d = []
+        for q, _, qb in sig:
+            if q != name:
+                d.append(max(0, qb.left + ox - x, x - qb.right - ox))
+        return min(d) if d else 0
+
+    order = sorted(sig, key=lambda t: len(t[1]))
+
+    def options(name, cands, m2r, cols_):
+        for vx, vy in sorted(cands, key=lambda c: (-score(name, c[0]), c[0])):
+            pad = Box(vx - M1PX // 2, vy - M1PY // 2, vx + M1PX // 2, vy + M1PY // 2)
+            if not (m2r & kdb.Region(pad.kbox()).sized(sp - 1)).is_empty():
+                continue
+            for k in range(60):
+                cx = col0 + k * COL_P
+                if any(abs(cx - c) < COL_P for c in cols_):
+                    continue
+                jog = Box(min(cx, vx) - M1PX // 2, vy - M1PY // 2, max(cx, vx) + M1PX // 2, vy + M1PY // 2)
+                reg = kdb.Region(jog.kbox()) + kdb.Region(_sq(cx, vy, M2P).kbox())
+                if not (m2r & reg.sized(sp - 1)).is_empty():
+                    continue
+                yield vx, vy, cx, pad, jog, reg
+                break
+
+    def solve(i, m2r, cols_, acc):
+        if i == len(order):
+            return acc
+        name, cands, pb = order[i]
+        for vx, vy, cx, pad, jog, reg in options(name, cands, m2r, cols_):
+            shapes = [("via", _sq(vx, vy, V1)), ("met1", pad), ("met2", pad), ("met2", jog)]
+            res = solve(i + 1, m2r + reg, cols_ + [cx], {**acc, name: (vx, vy, "sig", cx, shapes)})
+            if res is not None:
+                return res
+        return None
+    res = solve(0, m2, cols, {})
+    if res is None:
+        raise RuntimeError(f"{cc.name}: no via/column arrangement for the pins")
+    pins.update(res)
+    cols = cols + [v[3] for v in res.values()]
+    w = max(cols) + COL_P // 2 + M2P // 2 + GAP
+    plan = {"pins": pins, "w": w}
+    _PLAN_CACHE[cc.name] = plan
+    return plan
+
+
+# ----------------------------------------------------------------------------- drawing of stacks
+def _stack(top: Drawer, a: Access) -> None:
+    """Via stack from the terminal's layer up to met3 at (a.x, a.y) (met3 pad left to the stub)."""
+    x, y = a.x, a.y
+    if a.layer == "met1":
+        if a.grow == 0:
+            yc = y
+        elif a.grow > 0:      # pad grows up from the band bottom
+            yc = a.band.y0 + M1PY // 2
+        else:
+            yc = a.band.y1 - M1PY // 2
+        a.y = yc
+        top.rect("via", _sq(x, yc, V1))
+        top.rect("met1", Box(x - M1PX // 2, yc - M1PY // 2, x + M1PX // 2, yc + M1PY // 2))
+        top.rect("met2", _sq(x, yc, M2P))
+        top.rect("via2", _sq(x, yc, V2))
+    elif a.layer == "met2":
+        top.rect("met2", _sq(x, y, M2P))
+        top.rect("via2", _sq(x, y, V2))
+    elif a.layer == "met4":
+        top.rect("via3", _sq(x, y, V3))
+        top.rect("met4", _sq(x, y, M4P))
+
+
+# ----------------------------------------------------------------------------- build
+def build(out_dir: Path, dummies: bool = True, fault: str | None = None) -> Built:
+    """Write build/.../dsm.gds and the reference.  ``fault`` plants a layout fault for the tests:
+    "mim_space" (two MiM plates at less than capm.2a), "mos_size" (one switch drawn 20 % wide),
+    "short" (two nets joined by a met2 bar), "open" (one stub missing)."""
+    t0 = time.time()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    refnet = reference_netlist(out_dir / "dsm.lvs.spice")
+    devs = devices(refnet.read_text())
+    if fault == "mos_size":
+        for d in devs:
+            if d.kind == "mos" and d.name == "XMNS1I":
+                d.w = round(d.w * 1.2, 3)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(TOP)
+    dr = Drawer(ly, top)
+    from blocks.cells import layout as cl
+    cells_drawn: dict[str, kdb.Cell] = {}
+
+    def cell_of(name):
+        if name not in cells_drawn:
+            cells_drawn[name] = cl.draw(ly, name)
+        return cells_drawn[name]
+
+    dum_lines: list[str] = []
+    # ---- slots by floorplan group
+    cells = [d for d in devs if d.kind == "cell"]
+    caps = [d for d in devs if d.kind == "cap"]
+    mosd = [d for d in devs if d.kind == "mos"]
+    big = [d for d in mosd if d.l >= 1.0]
+    small = [d for d in mosd if d.l < 1.0]
+    rows_spec = [
+        ("caps", cap_slots(ly, dr, caps, dummies, dum_lines)),
+        ("int", [s for d in big for s in mos_slots(ly, dr, d)]),
+        ("sw", [s for d in small for s in mos_slots(ly, dr, d)]),
+        ("cells", cell_slots(ly, dr, cells, cell_of)),
+    ]
+    rows: list[list[Slot]] = []
+    for _, slots in rows_spec:
+        if slots and slots[0].kind == "cap":
+            slots = sorted(slots, key=lambda s: -s.h)
+        cur, x = [], 0
+        for s in slots:
+            if cur and x + s.w > ROW_W:
+                rows.append(cur)
+                cur, x = [], 0
+            cur.append(s)
+            x += s.w
+        if cur:
+            rows.append(cur)
+    # ---- place rows (y grows), channels in between
+    y = 0
+    row_y: list[tuple[int, int]] = []
+    chans: list[dict] = []
+    for ri, row in enumerate(rows):
+        h = max(s.h for s in row)
+        x = 0
+        for s in row:
+            s.x, s.y = x, y
+            s.acc = s.place(x, y)
+            x += s.w
+        row_y.append((y, y + h))
+        # channel: tracks for the nets of this row
+        xs: dict[str, list[int]] = {}
+        for s in row:
+            for a in s.acc:
+                xs.setdefault(a.net, []).append(a.x)
+        chans.append({"nets": xs, "y0": y + h + CH_MARGIN})
+        y = y + h  # provisional; fixed after track assignment
+        # track assignment needs trunk x: done below, after all rows are known
+        row_y[-1] = (row_y[-1][0], y)
+        y += CH_MARGIN  # placeholder; rows re-placed below
+    # rows were placed with zero channel height: re-place with the channel heights
+    # (two passes: first count tracks per channel, then shift)
+    width = max(sum(s.w for s in row) for row in rows)
+    net_rows: dict[str, set] = {}
+    for ci, ch in enumerate(chans):
+        for n in ch["nets"]:
+            net_rows.setdefault(n, set()).add(ci)
+    from . import circuit
+    ports = [p for p, _ in circuit.TOP_PINS]
+    trunk_nets = sorted(n for n, rs in net_rows.items() if len(rs) > 1)
+    left, right = [], []
+    for n in trunk_nets:
+        mx = sum(x for ch in chans for x in ch["nets"].get(n, [])) / sum(len(ch["nets"].get(n, [])) for ch in chans)
+        (left if mx < width / 2 else right).append(n)
+    trunk_x = {}
+    for k, n in enumerate(left):
+        trunk_x[n] = -GAP - k * COL_P
+    for k, n in enumerate(right):
+        trunk_x[n] = width + GAP + k * COL_P
+    # track intervals and left-edge packing per channel
+    for ch in chans:
+        iv = []
+        for n, xs in ch["nets"].items():
+            lo, hi = min(xs), max(xs)
+            if n in trunk_x:
+                lo, hi = min(lo, trunk_x[n]), max(hi, trunk_x[n])
+            if n in ports and n not in trunk_x:
+                lo = min(lo, hi - um(2))
+            iv.append((lo - M2P // 2, hi + M2P // 2, n))
+        iv.sort()
+        ends: list[int] = []
+        assign = {}
+        for lo, hi, n in iv:
+            for t, e in enumerate(ends):
+                if e + r("m2.2") + 20 * GRID_NM <= lo:
+                    ends[t] = hi
+                    assign[n] = (t, lo, hi)
+                    break
+            else:
+                ends.append(hi)
+                assign[n] = (len(ends) - 1, lo, hi)
+        ch["assign"] = assign
+        ch["ntr"] = len(ends)
+    # ---- final vertical placement: shift each row by the channels below it
+    # rows were drawn at provisional y; rebuild the top cell with the final offsets is simplest:
+    for inst in list(top.each_inst()):
+        inst.delete()
+    top.clear()
+    y = 0
+    for ri, row in enumerate(rows):
+        h = row_y[ri][1] - row_y[ri][0]
+        x = 0
+        for s in row:
+            s.x, s.y = x, y
+            s.acc = s.place(x, y)
+            x += s.w
+        chans[ri]["ty0"] = y + h + CH_MARGIN + TRACK_W // 2
+        y = y + h + 2 * CH_MARGIN + chans[ri]["ntr"] * TRACK_P
+    # ---- channels, stubs, trunks
+    track_y: dict[str, list[int]] = {}
+    open_done = False
+    for ri, row in enumerate(rows):
+        ch = chans[ri]
+        for n, (t, lo, hi) in ch["assign"].items():
+            ty = ch["ty0"] + t * TRACK_P
+            b = dr.rect("met2", Box(snap(lo), ty - TRACK_W // 2, snap(hi, up=True), ty + TRACK_W - TRACK_W // 2))
+            track_y.setdefault(n, []).append(ty)
+            ch.setdefault("ty", {})[n] = ty
+            if n in ports:
+                if not ch.get("pinned", set()) & {n} and not any(n in c.get("pinned", set()) for c in chans):
+                    dr.pin("met2", Box(b.x0, b.y0, b.x0 + um(1), b.y1), n)
+                    ch.setdefault("pinned", set()).add(n)
+            elif not any(n in c.get("labelled", set()) for c in chans):
+                top.shapes(_li(ly, "met2.label")).insert(kdb.Text(n, kdb.Trans(b.x0 + M2P // 2, b.cy)))
+                ch.setdefault("labelled", set()).add(n)
+        xs_used = []
+        for s in row:
+            for a in s.acc:
+                _stack(dr, a)
+                if fault == "open" and not open_done and a.net == "x2" and s.kind == "mos":
+                    open_done = True
+                    continue
+                ty = ch["ty"][a.net]
+                dr.rect("met3", Box(a.x - M3W // 2, a.y - M3W // 2, a.x + M3W // 2, ty + M3W // 2))
+                dr.rect("via2", _sq(a.x, ty, V2))
+                xs_used.append(a.x)
+        xs_used.sort()
+        for u, v in zip(xs_used, xs_used[1:]):
+            assert v - u >= COL_P, f"row {ri}: stub columns {u} {v} too close"
+    for n, x in trunk_x.items():
+        ys = track_y[n]
+        dr.rect("met3", Box(x - M3W // 2, min(ys) - M3W // 2, x + M3W // 2, max(ys) + M3W // 2))
+        for ty in ys:
+            dr.rect("via2", _sq(x, ty, V2))
+    if fault == "short":       # x1 and vx1 tracks joined by a met2 bar at the left trunk zone
+        a, b = track_y["x1"][0], track_y["vx1"][0]
+        xb = min(trunk_x.values()) - um(3)
+        dr.rect("met2", Box(xb, min(a, b) - TRACK_W // 2, xb + TRACK_W, max(a, b) + TRACK_W // 2))
+        for yy in (a, b):
+            dr.rect("met2", Box(xb, yy - TRACK_W // 2, min(trunk_x.get("x1", 0), trunk_x.get("vx1", 0)) + 10, yy + TRACK_W // 2))
+    if fault == "mim_space":
+        _mim_space_fault(ly, dr)
+    gds = out_dir / f"{TOP}.gds"
+    ly.write(str(gds))
+    ref = out_dir / f"{TOP}.ref.spice"
+    txt = refnet.read_text()
+    txt = add_dummies(txt, dum_lines)
+    ref.write_text(txt)
+    build.seconds = time.time() - t0
+    return Built(gds=gds, top=TOP, ref_spice=ref, ref_subckt=TOP)
+
+
+def add_dummies(txt: str, dum_lines: list[str]) -> str:
+    """Insert the dummy MiM lines into the subckt that owns their net: a net ``<inst>_<local>`` of a
+    flattened own-subckt instance goes into that subckt (local name; the three boosters share
+    dsm_boost and have identical arrays, so its lines are taken from one instance only)."""
+    subs = parse_subckts(txt)
+    inst_of = {}
+    for t in subs[TOP][1]:
+        model = [x for x in t[1:] if "=" not in x][-1]
+        if model in OWN:
+            inst_of[t[0][1:]] = model
+    per: dict[str, list[str]] = {}
+    seen_model: dict[str, str] = {}
+    for ln in dum_lines:
+        t = ln.split()
+        net = t[1]
+        sub, local = TOP, net
+        for inst, model in inst_of.items():
+            if net.startswith(inst + "_"):
+                sub, local = model, net[len(inst) + 1:]
+                if seen_model.setdefault(model, inst) != inst:
+                    sub = None
+                break
+        if sub is None:
+            continue
+        per.setdefault(sub, []).append(" ".join([t[0].replace(net, local), local, local] + t[3:]))
+    for sub, lines in per.items():
+        txt = re.sub(rf"(^\.subckt {sub} .*?)(^\.ends)", lambda m: m.group(1) + "* layout dummy MiM units (shorted)\n"
+                     + "\n".join(lines) + "\n" + m.group(2), txt, count=1, flags=re.S | re.M)
+    return txt
+
+
+def _mim_space_fault(ly, dr: Drawer) -> None:
+    """Cut MiM spacing: an extra capm plate capm.2a - 0.2 um from a plate of the first array."""
+    arr = next(c for c in ly.each_cell() if c.name.startswith("dsm_mim_"))
+    cap = kdb.Region(arr.begin_shapes_rec(_li(ly, "capm"))).merged()
+    top = dr.cell
+    inst = next(i for i in top.each_inst() if i.cell.name == arr.name)
+    b = list(cap.each())[0].bbox().transformed(inst.trans)
+    g = r("capm.2a") - um(0.2)
+    # the extra plate sits inside the array's met3 (enclosure kept), left of the first plate
+    dr.rect("capm", Box(b.left - g - um(1.0), b.bottom, b.left - g, b.bottom + um(1.0)))
+
+
+def area_um2(built: Built) -> tuple[float, float, float]:
+    ly = kdb.Layout()
+    ly.read(str(built.gds))
+    b = ly.cell(built.top).dbbox()
+    return b.width(), b.height(), b.width() * b.height()
+
+
+def save_png(gds: Path, png: Path, width: int = 900, height: int = 700) -> Path:
+    from blocks.vref.layout import save_png as sp
+    return sp(gds, png, width, height)
+
+
+if __name__ == "__main__":
+    import sys
+    bt = build(BUILD / "dsm" / "layout")
+    w, h, a = area_um2(bt)
+    print(f"{bt.gds}: {w:.1f} x {h:.1f} um = {a:.0f} um2 ({a / 1e6:.4f} mm2) in {build.seconds:.1f} s")
+    if "--png" in sys.argv:
+        print(save_png(bt.gds, HERE / "layout.png"))
