@@ -70,6 +70,7 @@ GAP_CAP = snap(r("capm.11") + um(0.7), up=True)   # around MiM arrays (capm to u
 CELL_GAP = um(2.2)      # cell to cell: n-wells apart (2 x difftap.10 + nwell.2a) + 2 rail columns
 CH_MARGIN = um(1.0)     # row top / next row bottom to the nearest channel track
 ROW_W = um(170)         # row length budget (design choice: near-square block)
+ROW_W_SUB = um(90)      # the same inside the own sub-blocks
 WMAX = {0.35: 4.0, 1.0: 8.0}   # widest finger (um) by L: sets the row height
 
 
@@ -110,36 +111,27 @@ def parse_subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
     return subs
 
 
-def devices(netlist_text: str) -> list[Dev]:
-    """Flat device list of subckt dsm: MOS and MiM lines, cell-set instances kept whole."""
-    subs = parse_subckts(netlist_text)
+def block_devices(subs: dict, sub: str) -> list[Dev]:
+    """Devices of one subckt: MOS and MiM lines, cell-set instances ("cell") and instances of
+    the block's own subckts ("sub", laid out as their own cells)."""
     out: list[Dev] = []
-
-    def walk(sub: str, nets: dict[str, str], prefix: str, group: str):
-        pins, lines = subs[sub]
-
-        def n(x):
-            return nets.get(x, f"{prefix}{x}" if prefix else x)
-        for t in lines:
-            nm = t[0]
-            model = [x for x in t[1:] if "=" not in x][-1]
-            args = [x for x in t[1:] if "=" not in x][:-1]
-            p = _params(t)
-            full = f"{prefix}{nm}"
-            if model.startswith("sky130_fd_pr__cap_mim"):
-                out.append(Dev("cap", full, model, {"TOP": n(args[0]), "BOT": n(args[1])},
-                               float(p["w"]), float(p["l"]), int(float(p.get("m", 1))), group))
-            elif model.startswith("sky130_fd_pr__"):
-                out.append(Dev("mos", full, model, dict(zip("DGSB", map(n, args))), float(p["w"]),
-                               float(p["l"]), int(float(p.get("m", 1))), group))
-            elif model in CELL_SET:
-                out.append(Dev("cell", full, model, dict(zip(subs[model][0], map(n, args))), group=group))
-            elif model in OWN:
-                inner = dict(zip(subs[model][0], map(n, args)))
-                walk(model, inner, f"{nm[1:]}_", nm[1:])
-            else:
-                raise ValueError(f"unknown model {model} in {sub}")
-    walk(TOP, {}, "", "top")
+    for t in subs[sub][1]:
+        nm = t[0]
+        model = [x for x in t[1:] if "=" not in x][-1]
+        args = [x for x in t[1:] if "=" not in x][:-1]
+        p = _params(t)
+        if model.startswith("sky130_fd_pr__cap_mim"):
+            out.append(Dev("cap", nm, model, {"TOP": args[0], "BOT": args[1]},
+                           float(p["w"]), float(p["l"]), int(float(p.get("m", 1)))))
+        elif model.startswith("sky130_fd_pr__"):
+            out.append(Dev("mos", nm, model, dict(zip("DGSB", args)), float(p["w"]),
+                           float(p["l"]), int(float(p.get("m", 1)))))
+        elif model in CELL_SET:
+            out.append(Dev("cell", nm, model, dict(zip(subs[model][0], args))))
+        elif model in OWN:
+            out.append(Dev("sub", nm, model, dict(zip(subs[model][0], args))))
+        else:
+            raise ValueError(f"unknown model {model} in {sub}")
     return out
 
 
@@ -231,11 +223,11 @@ def fold(w: float, l: float, kind: str = "nfet_01v8_lvt") -> list[tuple[float, i
 
 
 # ----------------------------------------------------------------------------- slots
-def mos_slots(ly, top: Drawer, d: Dev) -> list[Slot]:
+def mos_slots(ly, top: Drawer, d: Dev, block: str = TOP) -> list[Slot]:
     kind = d.model.removeprefix("sky130_fd_pr__")
     out = []
     for k, (fw, nf) in enumerate(fold(d.w * d.m, d.l, kind)):
-        p = mos(ly, kind, fw, d.l, nf=nf, tap=True, name=f"{d.name}_{k}".replace(".", "_"))
+        p = mos(ly, kind, fw, d.l, nf=nf, tap=True, name=f"{block}_{d.name}_{k}".replace(".", "_"))
         cb = p.cell.bbox()
         bb = Box(cb.left, cb.bottom, cb.right, cb.top)
         xr = bb.x1 + FIELD0
@@ -257,7 +249,7 @@ def mos_slots(ly, top: Drawer, d: Dev) -> list[Slot]:
     return out
 
 
-def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[str]) -> list[Slot]:
+def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[str], block: str) -> list[Slot]:
     """One mim_array per (bottom net, unit size); at most two top nets per array."""
     groups: dict[tuple, list[Dev]] = {}
     for c in caps:
@@ -274,7 +266,7 @@ def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[s
         if not dummies:
             grid = [[g for g in row] for row in grid]
         p = mim_array(ly, counts, w, l, dummy_ring=dummies, assignment=grid,
-                      name=f"dsm_mim_{bot}".replace(".", "_"))
+                      name=f"{block}_mim_{bot}".replace(".", "_"))
         ndum = sum(row.count(".") for row in grid)
         for k in range(ndum):
             dum_lines.append(f"XDUM_{bot}_{k} {bot} {bot} sky130_fd_pr__cap_mim_m3_1 W={um(w) / 1000:g} L={um(l) / 1000:g}")
@@ -442,106 +434,119 @@ def _stack(top: Drawer, a: Access) -> None:
 
 
 # ----------------------------------------------------------------------------- build
-def build(out_dir: Path, dummies: bool = True, fault: str | None = None) -> Built:
-    """Write build/.../dsm.gds and the reference.  ``fault`` plants a layout fault for the tests:
-    "mim_space" (two MiM plates at less than capm.2a), "mos_size" (one switch drawn 20 % wide),
-    "short" (two nets joined by a met2 bar), "open" (one stub missing)."""
-    t0 = time.time()
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    refnet = reference_netlist(out_dir / "dsm.lvs.spice")
-    devs = devices(refnet.read_text())
-    if fault == "mos_size":
+@dataclass
+class Ctx:
+    ly: kdb.Layout
+    subs: dict
+    dummies: bool
+    fault: str | None
+    cells: dict = field(default_factory=dict)
+    blocks: dict = field(default_factory=dict)      # own subckt -> (cell, ports {pin: (x, y)}, bbox)
+    dum: dict = field(default_factory=dict)         # subckt -> dummy MiM lines
+    done: set = field(default_factory=set)
+
+    def cell_of(self, name):
+        if name not in self.cells:
+            from blocks.cells import layout as cl
+            self.cells[name] = cl.draw(self.ly, name)
+        return self.cells[name]
+
+
+def sub_slots(ctx: Ctx, top: Drawer, subs_: list[Dev]) -> list[Slot]:
+    out = []
+    for d in subs_:
+        if d.model not in ctx.blocks:
+            ctx.blocks[d.model] = assemble(ctx, d.model)
+        cell, ports, bb = ctx.blocks[d.model]
+
+        def place(dx, dy, cell=cell, ports=ports, bb=bb, d=d):
+            ox, oy = dx - bb.x0, dy - bb.y0
+            top.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(ox, oy)))
+            return [Access(d.nets[p], x + ox, y + oy, "met3") for p, (x, y) in ports.items()]
+        out.append(Slot("sub", d.name, bb.w + GAP, bb.h, place))
+    return out
+
+
+def assemble(ctx: Ctx, name: str):
+    """Lay out subckt ``name`` as cell ``name``: returns (cell, ports, bbox).  For an own subckt
+    every port net gets a met3 trunk run up to the block's top edge (the parent's stub lands
+    there; port = met3 pin shape + text, written in the subckt's pin order); for the top, ports
+    are met2 pin shapes on a track."""
+    ly, fault = ctx.ly, ctx.fault
+    is_top = name == TOP
+    ports = ctx.subs[name][0]
+    devs = block_devices(ctx.subs, name)
+    if fault == "mos_size" and is_top:
         for d in devs:
             if d.kind == "mos" and d.name == "XMNS1I":
                 d.w = round(d.w * 1.2, 3)
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(TOP)
+    top = ly.create_cell(name)
     dr = Drawer(ly, top)
-    from blocks.cells import layout as cl
-    cells_drawn: dict[str, kdb.Cell] = {}
-
-    def cell_of(name):
-        if name not in cells_drawn:
-            cells_drawn[name] = cl.draw(ly, name)
-        return cells_drawn[name]
-
-    dum_lines: list[str] = []
-    # ---- slots by floorplan group
+    dum_lines = ctx.dum.setdefault(name, [])
     cells = [d for d in devs if d.kind == "cell"]
     caps = [d for d in devs if d.kind == "cap"]
     mosd = [d for d in devs if d.kind == "mos"]
     big = [d for d in mosd if d.l >= 1.0]
     small = [d for d in mosd if d.l < 1.0]
+    subs_ = [d for d in devs if d.kind == "sub"]
     rows_spec = [
-        ("caps", cap_slots(ly, dr, caps, dummies, dum_lines)),
-        ("int", [s for d in big for s in mos_slots(ly, dr, d)]),
-        ("sw", [s for d in small for s in mos_slots(ly, dr, d)]),
-        ("cells", cell_slots(ly, dr, cells, cell_of)),
+        ("subs", sorted(sub_slots(ctx, dr, subs_), key=lambda s: -s.h)),
+        ("caps", sorted(cap_slots(ly, dr, caps, ctx.dummies, dum_lines, name), key=lambda s: -s.h)),
+        ("int", [s for d in big for s in mos_slots(ly, dr, d, name)]),
+        ("sw", [s for d in small for s in mos_slots(ly, dr, d, name)]),
+        ("cells", cell_slots(ly, dr, cells, ctx.cell_of)),
     ]
+    row_w = ROW_W if is_top else ROW_W_SUB
     rows: list[list[Slot]] = []
     for _, slots in rows_spec:
-        if slots and slots[0].kind == "cap":
-            slots = sorted(slots, key=lambda s: -s.h)
         cur, x = [], 0
         for s in slots:
-            if cur and x + s.w > ROW_W:
+            if cur and x + s.w > row_w:
                 rows.append(cur)
                 cur, x = [], 0
             cur.append(s)
             x += s.w
         if cur:
             rows.append(cur)
-    # ---- place rows (y grows), channels in between
-    y = 0
-    row_y: list[tuple[int, int]] = []
-    chans: list[dict] = []
-    for ri, row in enumerate(rows):
-        h = max(s.h for s in row)
+    # ---- pass 1: stub x positions (independent of y)
+    for row in rows:
         x = 0
         for s in row:
-            s.x, s.y = x, y
-            s.acc = s.place(x, y)
+            s.x = x
             x += s.w
-        row_y.append((y, y + h))
-        # channel: tracks for the nets of this row
+    chans = []
+    for row in rows:
         xs: dict[str, list[int]] = {}
         for s in row:
-            for a in s.acc:
+            for a in s.place(s.x, 0):
                 xs.setdefault(a.net, []).append(a.x)
-        chans.append({"nets": xs, "y0": y + h + CH_MARGIN})
-        y = y + h  # provisional; fixed after track assignment
-        # track assignment needs trunk x: done below, after all rows are known
-        row_y[-1] = (row_y[-1][0], y)
-        y += CH_MARGIN  # placeholder; rows re-placed below
-    # rows were placed with zero channel height: re-place with the channel heights
-    # (two passes: first count tracks per channel, then shift)
+        chans.append({"nets": xs})
+    for inst in list(top.each_inst()):
+        inst.delete()
+    top.clear()
     width = max(sum(s.w for s in row) for row in rows)
     net_rows: dict[str, set] = {}
     for ci, ch in enumerate(chans):
         for n in ch["nets"]:
             net_rows.setdefault(n, set()).add(ci)
-    from . import circuit
-    ports = [p for p, _ in circuit.TOP_PINS]
-    trunk_nets = sorted(n for n, rs in net_rows.items() if len(rs) > 1)
+    top_ports = [p for p, _ in __import__("blocks.dsm.circuit", fromlist=["TOP_PINS"]).TOP_PINS] if is_top else []
+    trunk_nets = sorted(n for n, rs in net_rows.items() if len(rs) > 1 or (not is_top and n in ports))
     left, right = [], []
     for n in trunk_nets:
-        mx = sum(x for ch in chans for x in ch["nets"].get(n, [])) / sum(len(ch["nets"].get(n, [])) for ch in chans)
-        (left if mx < width / 2 else right).append(n)
+        allx = [x for ch in chans for x in ch["nets"].get(n, [])]
+        (left if sum(allx) / len(allx) < width / 2 else right).append(n)
     trunk_x = {}
     for k, n in enumerate(left):
         trunk_x[n] = -GAP - k * COL_P
     for k, n in enumerate(right):
         trunk_x[n] = width + GAP + k * COL_P
-    # track intervals and left-edge packing per channel
     for ch in chans:
         iv = []
         for n, xs in ch["nets"].items():
             lo, hi = min(xs), max(xs)
             if n in trunk_x:
                 lo, hi = min(lo, trunk_x[n]), max(hi, trunk_x[n])
-            if n in ports and n not in trunk_x:
+            if n in top_ports and n not in trunk_x:
                 lo = min(lo, hi - um(2))
             iv.append((lo - M2P // 2, hi + M2P // 2, n))
         iv.sort()
@@ -558,43 +563,38 @@ def build(out_dir: Path, dummies: bool = True, fault: str | None = None) -> Buil
                 assign[n] = (len(ends) - 1, lo, hi)
         ch["assign"] = assign
         ch["ntr"] = len(ends)
-    # ---- final vertical placement: shift each row by the channels below it
-    # rows were drawn at provisional y; rebuild the top cell with the final offsets is simplest:
-    for inst in list(top.each_inst()):
-        inst.delete()
-    top.clear()
+    # ---- pass 2: final placement with the channel heights
     y = 0
     for ri, row in enumerate(rows):
-        h = row_y[ri][1] - row_y[ri][0]
-        x = 0
+        h = max(s.h for s in row)
         for s in row:
-            s.x, s.y = x, y
-            s.acc = s.place(x, y)
-            x += s.w
+            s.y = y
+            s.acc = s.place(s.x, y)
         chans[ri]["ty0"] = y + h + CH_MARGIN + TRACK_W // 2
         y = y + h + 2 * CH_MARGIN + chans[ri]["ntr"] * TRACK_P
-    # ---- channels, stubs, trunks
+    y_top = y
     track_y: dict[str, list[int]] = {}
     open_done = False
+    labelled, pinned = set(), set()
     for ri, row in enumerate(rows):
         ch = chans[ri]
+        ch["ty"] = {}
         for n, (t, lo, hi) in ch["assign"].items():
             ty = ch["ty0"] + t * TRACK_P
             b = dr.rect("met2", Box(snap(lo), ty - TRACK_W // 2, snap(hi, up=True), ty + TRACK_W - TRACK_W // 2))
             track_y.setdefault(n, []).append(ty)
-            ch.setdefault("ty", {})[n] = ty
-            if n in ports:
-                if not ch.get("pinned", set()) & {n} and not any(n in c.get("pinned", set()) for c in chans):
-                    dr.pin("met2", Box(b.x0, b.y0, b.x0 + um(1), b.y1), n)
-                    ch.setdefault("pinned", set()).add(n)
-            elif not any(n in c.get("labelled", set()) for c in chans):
+            ch["ty"][n] = ty
+            if n in top_ports and n not in pinned:
+                dr.pin("met2", Box(b.x0, b.y0, b.x0 + um(1), b.y1), n)
+                pinned.add(n)
+            elif n not in top_ports and n not in labelled and n not in ports:
                 top.shapes(_li(ly, "met2.label")).insert(kdb.Text(n, kdb.Trans(b.x0 + M2P // 2, b.cy)))
-                ch.setdefault("labelled", set()).add(n)
+                labelled.add(n)
         xs_used = []
         for s in row:
             for a in s.acc:
                 _stack(dr, a)
-                if fault == "open" and not open_done and a.net == "x2" and s.kind == "mos":
+                if fault == "open" and is_top and not open_done and a.net == "x2" and s.kind == "mos":
                     open_done = True
                     continue
                 ty = ch["ty"][a.net]
@@ -603,64 +603,74 @@ def build(out_dir: Path, dummies: bool = True, fault: str | None = None) -> Buil
                 xs_used.append(a.x)
         xs_used.sort()
         for u, v in zip(xs_used, xs_used[1:]):
-            assert v - u >= COL_P, f"row {ri}: stub columns {u} {v} too close"
+            assert v - u >= COL_P, f"{name} row {ri}: stub columns {u} {v} too close"
+    port_xy = {}
     for n, x in trunk_x.items():
         ys = track_y[n]
-        dr.rect("met3", Box(x - M3W // 2, min(ys) - M3W // 2, x + M3W // 2, max(ys) + M3W // 2))
+        y1 = max(ys) + M3W // 2
+        if not is_top and n in ports:
+            y1 = y_top
+        dr.rect("met3", Box(x - M3W // 2, min(ys) - M3W // 2, x + M3W // 2, y1))
         for ty in ys:
             dr.rect("via2", _sq(x, ty, V2))
-    if fault == "short":       # x1 and vx1 tracks joined by a met2 bar at the left trunk zone
+    if not is_top:
+        for n in ports:           # pin texts in the subckt's pin order
+            if n not in trunk_x:      # a pin the subckt does not use (dsm_comp p1): a met3 stub
+                x = width + GAP + len(right) * COL_P       # beyond the right trunks, joined by the parent
+                right.append(n)
+                dr.rect("met3", Box(x - M3W // 2, y_top - um(1), x + M3W // 2, y_top))
+            else:
+                x = trunk_x[n]
+            dr.pin("met3", Box(x - M3W // 2, y_top - M3W, x + M3W // 2, y_top), n)
+            port_xy[n] = (x, y_top - M3W // 2)
+    if fault == "short" and is_top:       # x1 and vx1 tracks joined by a met2 bar left of the trunks
         a, b = track_y["x1"][0], track_y["vx1"][0]
         xb = min(trunk_x.values()) - um(3)
+        x1s = min(trunk_x.get("x1", 0), trunk_x.get("vx1", 0))
         dr.rect("met2", Box(xb, min(a, b) - TRACK_W // 2, xb + TRACK_W, max(a, b) + TRACK_W // 2))
         for yy in (a, b):
-            dr.rect("met2", Box(xb, yy - TRACK_W // 2, min(trunk_x.get("x1", 0), trunk_x.get("vx1", 0)) + 10, yy + TRACK_W // 2))
-    if fault == "mim_space":
-        _mim_space_fault(ly, dr)
+            dr.rect("met2", Box(xb, yy - TRACK_W // 2, x1s + TRACK_W, yy + TRACK_W // 2))
+    if fault == "mim_space" and is_top:
+        _mim_space_fault(ly, dr, name)
+    bb = top.bbox()
+    return top, port_xy, Box(bb.left, bb.bottom, bb.right, bb.top)
+
+
+def build(out_dir: Path, dummies: bool = True, fault: str | None = None) -> Built:
+    """Write <out_dir>/dsm.gds and the LVS reference.  ``fault`` plants a layout fault for the
+    tests: "mim_space" (a capm plate less than capm.2a from a unit plate), "mos_size" (switch
+    XMNS1I drawn 20 % wide), "short" (x1 and vx1 joined by a met2 bar), "open" (one x2 stub
+    missing)."""
+    t0 = time.time()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    refnet = reference_netlist(out_dir / "dsm.lvs.spice")
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    ctx = Ctx(ly, parse_subckts(refnet.read_text()), dummies, fault)
+    assemble(ctx, TOP)
     gds = out_dir / f"{TOP}.gds"
     ly.write(str(gds))
     ref = out_dir / f"{TOP}.ref.spice"
-    txt = refnet.read_text()
-    txt = add_dummies(txt, dum_lines)
-    ref.write_text(txt)
+    ref.write_text(add_dummies(refnet.read_text(), ctx.dum))
     build.seconds = time.time() - t0
     return Built(gds=gds, top=TOP, ref_spice=ref, ref_subckt=TOP)
 
 
-def add_dummies(txt: str, dum_lines: list[str]) -> str:
-    """Insert the dummy MiM lines into the subckt that owns their net: a net ``<inst>_<local>`` of a
-    flattened own-subckt instance goes into that subckt (local name; the three boosters share
-    dsm_boost and have identical arrays, so its lines are taken from one instance only)."""
-    subs = parse_subckts(txt)
-    inst_of = {}
-    for t in subs[TOP][1]:
-        model = [x for x in t[1:] if "=" not in x][-1]
-        if model in OWN:
-            inst_of[t[0][1:]] = model
-    per: dict[str, list[str]] = {}
-    seen_model: dict[str, str] = {}
-    for ln in dum_lines:
-        t = ln.split()
-        net = t[1]
-        sub, local = TOP, net
-        for inst, model in inst_of.items():
-            if net.startswith(inst + "_"):
-                sub, local = model, net[len(inst) + 1:]
-                if seen_model.setdefault(model, inst) != inst:
-                    sub = None
-                break
-        if sub is None:
+def add_dummies(txt: str, dum: dict[str, list[str]]) -> str:
+    """Insert each block's dummy MiM lines (both plates on the array's bottom-plate net) into
+    that block's subckt of the reference."""
+    for sub, lines in dum.items():
+        if not lines:
             continue
-        per.setdefault(sub, []).append(" ".join([t[0].replace(net, local), local, local] + t[3:]))
-    for sub, lines in per.items():
         txt = re.sub(rf"(^\.subckt {sub} .*?)(^\.ends)", lambda m: m.group(1) + "* layout dummy MiM units (shorted)\n"
                      + "\n".join(lines) + "\n" + m.group(2), txt, count=1, flags=re.S | re.M)
     return txt
 
 
-def _mim_space_fault(ly, dr: Drawer) -> None:
+def _mim_space_fault(ly, dr: Drawer, block: str) -> None:
     """Cut MiM spacing: an extra capm plate capm.2a - 0.2 um from a plate of the first array."""
-    arr = next(c for c in ly.each_cell() if c.name.startswith("dsm_mim_"))
+    arr = next(c for c in ly.each_cell() if c.name.startswith(f"{block}_mim_"))
     cap = kdb.Region(arr.begin_shapes_rec(_li(ly, "capm"))).merged()
     top = dr.cell
     inst = next(i for i in top.each_inst() if i.cell.name == arr.name)
@@ -668,6 +678,56 @@ def _mim_space_fault(ly, dr: Drawer) -> None:
     g = r("capm.2a") - um(0.2)
     # the extra plate sits inside the array's met3 (enclosure kept), left of the first plate
     dr.rect("capm", Box(b.left - g - um(1.0), b.bottom, b.left - g, b.bottom + um(1.0)))
+
+
+# ----------------------------------------------------------------------------- PEX netlist for the benches
+PEX_OUT = BUILD / "dsm" / "pex" / "dsm_pex.spice"     # = blocks/dsm/check.py PEX_NETLIST
+BENCH_SUBS = ("dsm_int1inv", "dsm_int2inv", "dsm_comp")   # subckts the dsm benches instantiate alone
+
+
+def _subckt_names(text: str) -> list[str]:
+    return re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+
+
+def _rename_subckts(text: str, mapping: dict[str, str]) -> str:
+    """Rename subckt definitions and the instance lines that use them (model = last non-parameter token)."""
+    out = []
+    for ln in re.sub(r"\n\+", " ", text).splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt" and t[1] in mapping:
+            t[1] = mapping[t[1]]
+            ln = " ".join(t)
+        elif t and t[0][0] in "xX":
+            idx = max(i for i, x in enumerate(t) if "=" not in x)
+            if t[idx] in mapping:
+                t[idx] = mapping[t[idx]]
+                ln = " ".join(t)
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def post_pex(built: Built, netlists: dict[str, Path], work: Path) -> Path:
+    """Called by ``python -m somni.flow pex`` after extraction: the bench netlist at PEX_OUT.
+
+    The extracted top (``dsm``, reference pin order) is used as is, but Magic gives the
+    in-context sub-blocks extra ports (nodes coupled to the parent) and its own pin order, so
+    they are renamed ``<name>_ctx``.  The benches that instantiate dsm_int1inv / dsm_int2inv /
+    dsm_comp alone (trim search, comparator offset) get each block extracted on its own
+    (same mode, reference pin order, its inner subckts suffixed ``__<block>``)."""
+    from somni.flow.pex import pex
+    mode = "rc" if "rc" in netlists else "c"
+    main = Path(netlists[mode]).read_text()
+    names = set(_subckt_names(main))
+    text = _rename_subckts(main, {n: f"{n}_ctx" for n in OWN if n in names})
+    parts = [f"* dsm extracted ({mode}) from {built.gds}; in-context own sub-blocks renamed *_ctx\n", text]
+    for sub in BENCH_SUBS:
+        rr = pex(built.gds, sub, built.ref_spice, sub, work / f"pex_{mode}_{sub}", mode)
+        t = rr.netlist.read_text()
+        inner = [n for n in _subckt_names(t) if n != sub]
+        parts.append(f"* {sub} extracted alone ({mode})\n" + _rename_subckts(t, {n: f"{n}__{sub}" for n in inner}))
+    PEX_OUT.parent.mkdir(parents=True, exist_ok=True)
+    PEX_OUT.write_text("\n".join(parts))
+    return PEX_OUT
 
 
 def area_um2(built: Built) -> tuple[float, float, float]:

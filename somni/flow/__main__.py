@@ -70,6 +70,9 @@ def main(argv: list[str] | None = None) -> int:
                 r = pex(built.gds, built.top, built.ref_spice, built.ref_subckt, work / f"pex_{m}", m)
                 out[m] = r.summary()
             s = {"netlist": out[modes[-1]]["netlist"], **out}
+            post = getattr(mod, "post_pex", None)     # block hook: bench netlist from the extraction
+            if post is not None:
+                s["bench_netlist"] = str(post(built, {m: v["netlist"] for m, v in out.items()}, work))
             update_section(a.block, "pex", s)
             ok = all(v["caps"] > 0 for v in out.values())
             print(f"pex {a.block}: {'PASS' if ok else 'FAIL'} "
