@@ -70,7 +70,9 @@ GAP_CAP = snap(r("capm.11") + um(0.7), up=True)   # around MiM arrays (capm to u
 CELL_GAP = um(2.2)      # cell to cell: n-wells apart (2 x difftap.10 + nwell.2a) + 2 rail columns
 CH_MARGIN = um(1.0)     # row top / next row bottom to the nearest channel track
 ROW_W = um(170)         # row length budget (design choice: near-square block)
-ROW_W_SUB = um(90)      # the same inside the own sub-blocks
+# row length per block (nm), chosen by `python -m blocks.dsm.layout --search` (smallest bbox area)
+ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(60), "dsm_comp": um(160), "dsm_int1inv": um(50),
+                              "dsm_int2inv": um(70), "dsm": um(190)}
 WMAX = {0.35: 4.0, 1.0: 8.0}   # widest finger (um) by L: sets the row height
 
 
@@ -299,7 +301,7 @@ def cell_slots(ly, top: Drawer, cells: list[Dev], cell_of) -> list[Slot]:
     for c in cells:
         cc = cell_of(c.model)
         plan = _cell_plan(ly, cc)
-        w = max(CELL_GAP + cc.bbox().right, plan["w"])
+        w = max(CELL_GAP + cc.bbox().right + GAP, plan["w"])
 
         def place(dx, dy, c=c, cc=cc, plan=plan):
             ox, oy = dx + CELL_GAP, dy - cc.bbox().bottom
@@ -444,6 +446,7 @@ class Ctx:
     blocks: dict = field(default_factory=dict)      # own subckt -> (cell, ports {pin: (x, y)}, bbox)
     dum: dict = field(default_factory=dict)         # subckt -> dummy MiM lines
     done: set = field(default_factory=set)
+    row_w: dict = field(default_factory=dict)       # block -> row length (nm), overrides ROW_WIDTHS
 
     def cell_of(self, name):
         if name not in self.cells:
@@ -496,18 +499,16 @@ def assemble(ctx: Ctx, name: str):
         ("sw", [s for d in small for s in mos_slots(ly, dr, d, name)]),
         ("cells", cell_slots(ly, dr, cells, ctx.cell_of)),
     ]
-    row_w = ROW_W if is_top else ROW_W_SUB
+    row_w = ctx.row_w.get(name, ROW_WIDTHS.get(name, ROW_W))
+    # first-fit decreasing height: slots sorted by height, each into the first row it fits
     rows: list[list[Slot]] = []
-    for _, slots in rows_spec:
-        cur, x = [], 0
-        for s in slots:
-            if cur and x + s.w > row_w:
-                rows.append(cur)
-                cur, x = [], 0
-            cur.append(s)
-            x += s.w
-        if cur:
-            rows.append(cur)
+    for s in sorted((s for _, sl in rows_spec for s in sl), key=lambda s: -s.h):
+        for row in rows:
+            if sum(x.w for x in row) + s.w <= row_w:
+                row.append(s)
+                break
+        else:
+            rows.append([s])
     # ---- pass 1: stub x positions (independent of y)
     for row in rows:
         x = 0
@@ -742,8 +743,33 @@ def save_png(gds: Path, png: Path, width: int = 900, height: int = 700) -> Path:
     return sp(gds, png, width, height)
 
 
+def search(cands=None) -> dict[str, int]:
+    """Row length per block giving the smallest bounding box (sub-blocks first, then the top)."""
+    refnet = reference_netlist(BUILD / "dsm" / "layout" / "search" / "dsm.lvs.spice")
+    subs = parse_subckts(refnet.read_text())
+    best: dict[str, int] = {}
+    for name in (*OWN, TOP):
+        res = []
+        for w in (cands or {}).get(name, range(40, 241, 10)):
+            ly = kdb.Layout()
+            ly.dbu = 0.001
+            ctx = Ctx(ly, subs, True, None, row_w={**best, name: um(w)})
+            try:
+                _, _, bb = assemble(ctx, name)
+            except RuntimeError:
+                continue
+            res.append((bb.w * bb.h, um(w), bb))
+        a, w, bb = min(res, key=lambda t: t[0])
+        best[name] = w
+        print(f"{name}: row {w / 1000:g} um -> {bb.w / 1000:.1f} x {bb.h / 1000:.1f} um = {a / 1e6:.0f} um2", flush=True)
+    return best
+
+
 if __name__ == "__main__":
     import sys
+    if "--search" in sys.argv:
+        print(search())
+        sys.exit(0)
     bt = build(BUILD / "dsm" / "layout")
     w, h, a = area_um2(bt)
     print(f"{bt.gds}: {w:.1f} x {h:.1f} um = {a:.0f} um2 ({a / 1e6:.4f} mm2) in {build.seconds:.1f} s")
