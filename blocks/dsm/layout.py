@@ -251,7 +251,8 @@ def mos_slots(ly, top: Drawer, d: Dev, block: str = TOP) -> list[Slot]:
     return out
 
 
-def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[str], block: str) -> list[Slot]:
+def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[str], block: str,
+              cut: str | None = None) -> list[Slot]:
     """One mim_array per (bottom net, unit size); at most two top nets per array."""
     groups: dict[tuple, list[Dev]] = {}
     for c in caps:
@@ -267,7 +268,8 @@ def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[s
         grid = common_centroid(counts, dummy_ring=dummies)
         if not dummies:
             grid = [[g for g in row] for row in grid]
-        p = mim_array(ly, counts, w, l, dummy_ring=dummies, assignment=grid,
+        gap = (r("capm.2a") - GRID_NM) / 1000 if bot == cut else None     # planted fault: plates one grid step too close
+        p = mim_array(ly, counts, w, l, dummy_ring=dummies, assignment=grid, gap=gap,
                       name=f"{block}_mim_{bot}".replace(".", "_"))
         ndum = sum(row.count(".") for row in grid)
         for k in range(ndum):
@@ -494,7 +496,8 @@ def assemble(ctx: Ctx, name: str):
     subs_ = [d for d in devs if d.kind == "sub"]
     rows_spec = [
         ("subs", sorted(sub_slots(ctx, dr, subs_), key=lambda s: -s.h)),
-        ("caps", sorted(cap_slots(ly, dr, caps, ctx.dummies, dum_lines, name), key=lambda s: -s.h)),
+        ("caps", sorted(cap_slots(ly, dr, caps, ctx.dummies, dum_lines, name,
+                                   "s1l" if fault == "mim_space" and is_top else None), key=lambda s: -s.h)),
         ("int", [s for d in big for s in mos_slots(ly, dr, d, name)]),
         ("sw", [s for d in small for s in mos_slots(ly, dr, d, name)]),
         ("cells", cell_slots(ly, dr, cells, ctx.cell_of)),
@@ -595,7 +598,8 @@ def assemble(ctx: Ctx, name: str):
         for s in row:
             for a in s.acc:
                 _stack(dr, a)
-                if fault == "open" and is_top and not open_done and a.net == "x2" and s.kind == "mos":
+                if fault == "open" and is_top and not open_done and a.net == "x1" and s.kind == "mos":
+                    ctx.done.add(f"open {a.net} at {s.name}")
                     open_done = True
                     continue
                 ty = ch["ty"][a.net]
@@ -624,24 +628,28 @@ def assemble(ctx: Ctx, name: str):
                 x = trunk_x[n]
             dr.pin("met3", Box(x - M3W // 2, y_top - M3W, x + M3W // 2, y_top), n)
             port_xy[n] = (x, y_top - M3W // 2)
-    if fault == "short" and is_top:       # x1 and vx1 tracks joined by a met2 bar left of the trunks
-        a, b = track_y["x1"][0], track_y["vx1"][0]
-        xb = min(trunk_x.values()) - um(3)
-        x1s = min(trunk_x.get("x1", 0), trunk_x.get("vx1", 0))
-        dr.rect("met2", Box(xb, min(a, b) - TRACK_W // 2, xb + TRACK_W, max(a, b) + TRACK_W // 2))
-        for yy in (a, b):
-            dr.rect("met2", Box(xb, yy - TRACK_W // 2, x1s + TRACK_W, yy + TRACK_W // 2))
-    if fault == "mim_space" and is_top:
-        _mim_space_fault(ly, dr, name)
+    if fault == "short" and is_top:       # two nets on neighbouring tracks of one channel joined by a met2 bar
+        for ch in chans:
+            by_t = {t: (lo, hi, n) for n, (t, lo, hi) in ch["assign"].items()}
+            pair = next(((by_t[t], by_t[t + 1]) for t in sorted(by_t) if t + 1 in by_t
+                         and min(by_t[t][1], by_t[t + 1][1]) - max(by_t[t][0], by_t[t + 1][0]) > um(3)), None)
+            if pair:
+                (lo0, hi0, n0), (lo1, hi1, n1) = pair
+                xm = snap((max(lo0, lo1) + min(hi0, hi1)) / 2)
+                y0, y1 = ch["ty"][n0], ch["ty"][n1]
+                dr.rect("met2", Box(xm - M2P // 2, y0, xm + M2P // 2, y1))
+                ctx.done.add(f"short {n0}-{n1}")
+                break
     bb = top.bbox()
     return top, port_xy, Box(bb.left, bb.bottom, bb.right, bb.top)
 
 
 def build(out_dir: Path, dummies: bool = True, fault: str | None = None) -> Built:
     """Write <out_dir>/dsm.gds and the LVS reference.  ``fault`` plants a layout fault for the
-    tests: "mim_space" (a capm plate less than capm.2a from a unit plate), "mos_size" (switch
-    XMNS1I drawn 20 % wide), "short" (x1 and vx1 joined by a met2 bar), "open" (one x2 stub
-    missing)."""
+    tests: "mim_space" (the Cs1 array drawn with its plates capm.2a - 5 nm apart), "mos_size"
+    (switch XMNS1I drawn 20 % wide), "short" (two nets on neighbouring tracks of a channel joined
+    by a met2 bar), "open" (the stub of one MOS terminal on x1 left out).  ``build.planted``
+    names the short and the open."""
     t0 = time.time()
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -650,6 +658,10 @@ def build(out_dir: Path, dummies: bool = True, fault: str | None = None) -> Buil
     ly.dbu = 0.001
     ctx = Ctx(ly, parse_subckts(refnet.read_text()), dummies, fault)
     assemble(ctx, TOP)
+    if fault:
+        assert ctx.done or fault in ("mos_size", "mim_space"), f"fault {fault} not planted"
+    build.planted = sorted(ctx.done)
+    (out_dir / "planted.txt").write_text("".join(f"{x}\n" for x in sorted(ctx.done)))
     gds = out_dir / f"{TOP}.gds"
     ly.write(str(gds))
     ref = out_dir / f"{TOP}.ref.spice"
@@ -667,18 +679,6 @@ def add_dummies(txt: str, dum: dict[str, list[str]]) -> str:
         txt = re.sub(rf"(^\.subckt {sub} .*?)(^\.ends)", lambda m: m.group(1) + "* layout dummy MiM units (shorted)\n"
                      + "\n".join(lines) + "\n" + m.group(2), txt, count=1, flags=re.S | re.M)
     return txt
-
-
-def _mim_space_fault(ly, dr: Drawer, block: str) -> None:
-    """Cut MiM spacing: an extra capm plate capm.2a - 0.2 um from a plate of the first array."""
-    arr = next(c for c in ly.each_cell() if c.name.startswith(f"{block}_mim_"))
-    cap = kdb.Region(arr.begin_shapes_rec(_li(ly, "capm"))).merged()
-    top = dr.cell
-    inst = next(i for i in top.each_inst() if i.cell.name == arr.name)
-    b = list(cap.each())[0].bbox().transformed(inst.trans)
-    g = r("capm.2a") - um(0.2)
-    # the extra plate sits inside the array's met3 (enclosure kept), left of the first plate
-    dr.rect("capm", Box(b.left - g - um(1.0), b.bottom, b.left - g, b.bottom + um(1.0)))
 
 
 # ----------------------------------------------------------------------------- PEX netlist for the benches

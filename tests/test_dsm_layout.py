@@ -1,0 +1,98 @@
+"""Modulator layout (issue 7): the whole dsm block is DRC clean on both decks (KLayout with every
+rule group, Magic drc(full)), matches its xschem netlist in LVS hierarchically through the cell-set
+cells and its own sub-blocks, fits the area budget, and planted layout faults fail the check that
+must catch them: a cut MiM spacing (DRC), a mis-sized device (LVS property error), a short and an
+open (LVS).  Each build + check is one job; two run at a time."""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import shutil
+
+import pytest
+
+from blocks.dsm import layout as dl
+from somni import BUILD
+from somni.flow.drc import drc
+from somni.flow.lvs import lvs
+
+OUT = BUILD / "tests" / "dsm_layout"
+AREA_BUDGET_UM2 = 60000.0      # issue 7: the modulator well under the 0.15 mm2 tile, aim < 0.06 mm2
+
+JOBS = {  # tag: (fault, check)
+    "clean_drc": (None, "drc"),
+    "clean_lvs": (None, "lvs"),
+    "mim_space": ("mim_space", "drc"),
+    "mos_size": ("mos_size", "lvs"),
+    "short": ("short", "lvs"),
+    "open": ("open", "lvs"),
+}
+
+
+def _job(tag):
+    fault, check = JOBS[tag]
+    work = OUT / tag
+    built = dl.build(work, fault=fault)
+    planted = (work / "planted.txt").read_text().split("\n")[:-1]
+    if check == "drc":
+        res = drc(built.gds, built.top, work / "drc", threads=1)
+    else:
+        res = lvs(built.gds, built.top, built.ref_spice, built.ref_subckt, work / "lvs")
+    return tag, (built, res, planted)
+
+
+@pytest.fixture(scope="module")
+def results():
+    OUT.mkdir(parents=True, exist_ok=True)
+    with cf.ThreadPoolExecutor(2) as ex:
+        out = dict(ex.map(_job, list(JOBS)))
+    yield out
+    shutil.rmtree(OUT, ignore_errors=True)
+
+
+def test_drc_clean_both_decks(results):
+    _, res, _ = results["clean_drc"]
+    assert res.klayout.valid and res.magic.valid, (res.klayout.note, res.magic.note)
+    assert res.klayout.count == 0, res.klayout.by_rule
+    assert res.magic.count == 0, res.magic.by_rule
+
+
+def test_lvs_clean_hierarchical(results):
+    built, res, _ = results["clean_lvs"]
+    assert res.match and res.property_errors == 0 and res.pin_errors == 0, res.summary()
+    text = res.report.read_text()
+    # compared as subcircuits, not flattened: the cells and the block's own sub-blocks
+    for sub in ("somni_inv_x1", "somni_nand2_x1", "somni_nor2_x1", "somni_dff_x1",
+                "dsm_boost", "dsm_comp", "dsm_int1inv", "dsm_int2inv"):
+        assert f"Circuit 1: {sub} " in text, sub
+        assert f"Flattening unmatched subcell {sub} in" not in text, sub
+
+
+def test_area_under_budget(results):
+    built, _, _ = results["clean_lvs"]
+    w, h, a = dl.area_um2(built)
+    assert 0 < a < AREA_BUDGET_UM2, (w, h, a)
+
+
+def test_fault_mim_spacing_cut_fails_drc(results):
+    _, res, _ = results["mim_space"]
+    assert not res.clean
+    assert res.klayout.by_rule.get("capm.2a", 0) > 0, res.klayout.by_rule
+    assert any("capm.2a" in k for k in res.magic.by_rule), res.magic.by_rule
+
+
+def test_fault_missized_device_property_error(results):
+    _, res, _ = results["mos_size"]
+    assert not res.clean
+    assert res.property_errors > 0, res.summary()
+
+
+def test_fault_short_fails_lvs(results):
+    _, res, planted = results["short"]
+    assert planted and planted[0].startswith("short")
+    assert not res.match, res.summary()
+
+
+def test_fault_open_fails_lvs(results):
+    _, res, planted = results["open"]
+    assert planted and planted[0].startswith("open")
+    assert not res.match, res.summary()
