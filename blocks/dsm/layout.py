@@ -707,17 +707,14 @@ def _rename_subckts(text: str, mapping: dict[str, str]) -> str:
     return "\n".join(out) + "\n"
 
 
-def post_pex(built: Built, netlists: dict[str, Path], work: Path) -> Path:
-    """Called by ``python -m somni.flow pex`` after extraction: the bench netlist at PEX_OUT.
-
-    The extracted top (``dsm``, reference pin order) is used as is, but Magic gives the
-    in-context sub-blocks extra ports (nodes coupled to the parent) and its own pin order, so
-    they are renamed ``<name>_ctx``.  The benches that instantiate dsm_int1inv / dsm_int2inv /
-    dsm_comp alone (trim search, comparator offset) get each block extracted on its own
-    (same mode, reference pin order, its inner subckts suffixed ``__<block>``)."""
+def bench_netlist(built: Built, netlist: Path, mode: str, work: Path, out: Path) -> Path:
+    """One bench netlist from an extraction of ``mode`` ("c" | "rc"): the extracted top
+    (``dsm``, reference pin order) as is; Magic gives the in-context sub-blocks extra ports (nodes
+    coupled to the parent) and its own pin order, so they are renamed ``<name>_ctx``; the
+    sub-blocks the benches instantiate alone (trim search, comparator offset) are extracted on
+    their own (same mode, reference pin order, inner subckts suffixed ``__<block>``)."""
     from somni.flow.pex import pex
-    mode = "rc" if "rc" in netlists else "c"
-    main = Path(netlists[mode]).read_text()
+    main = Path(netlist).read_text()
     names = set(_subckt_names(main))
     text = _rename_subckts(main, {n: f"{n}_ctx" for n in OWN if n in names})
     parts = [f"* dsm extracted ({mode}) from {built.gds}; in-context own sub-blocks renamed *_ctx\n", text]
@@ -726,9 +723,22 @@ def post_pex(built: Built, netlists: dict[str, Path], work: Path) -> Path:
         t = rr.netlist.read_text()
         inner = [n for n in _subckt_names(t) if n != sub]
         parts.append(f"* {sub} extracted alone ({mode})\n" + _rename_subckts(t, {n: f"{n}__{sub}" for n in inner}))
-    PEX_OUT.parent.mkdir(parents=True, exist_ok=True)
-    PEX_OUT.write_text("\n".join(parts))
-    return PEX_OUT
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(parts))
+    return out
+
+
+def post_pex(built: Built, netlists: dict[str, Path], work: Path) -> Path:
+    """Hook of ``python -m somni.flow pex``: bench netlists under build/dsm/pex/.  PEX_OUT
+    (= check.py PEX_NETLIST) is the C-only extraction (2.2 k capacitors): a 256-cycle tt loop
+    took 686 s against 197 s on the schematic; the RC extraction (14 k C, 20 k R) is written
+    beside it as dsm_pex_rc.spice (its 256-cycle loop and the trim DC sweep were far slower,
+    see README)."""
+    outs = {}
+    for mode, nl in netlists.items():
+        out = PEX_OUT if mode == "c" else PEX_OUT.with_name(f"dsm_pex_{mode}.spice")
+        outs[mode] = bench_netlist(built, Path(nl), mode, work, out)
+    return outs.get("c") or next(iter(outs.values()))
 
 
 def area_um2(built: Built) -> tuple[float, float, float]:

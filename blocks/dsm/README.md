@@ -195,3 +195,113 @@ session); wall times with this machine loaded 10-15 on 8 cores.
 - The committed datasheet PNGs (`spectrum.png`, `dynamic_range.png`, `swing_hist.png`,
   `power.png`) are from the previous session's netlist (plain TGs, vcm replica): stale until
   `make dsm-plots` is re-run on the current netlist.
+
+# Layout (issue 7)
+
+Files: `layout.py` (generator, `build(out_dir) -> Built`, `post_pex` hook, `search()`), `layout.png`,
+tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m blocks.dsm.layout [--png|--search]`.
+
+![layout](layout.png)
+
+## How it is built
+- **Netlist-driven.** The generator netlists `xschem/dsm.sch` in LVS form (no ad/as/pd/ps) and draws
+  every line of it: MOS with `somni.layout.primitives.mos` (own body tap; every pMOS in its own
+  n-well, so the vdda, vddd and booster-G bodies stay separate), MiM with `mim_array`, cell-set
+  instances as instances of `blocks/cells/layout.draw` cells. Device sizes come from the netlist,
+  never retyped.
+- **Hierarchy.** `dsm_boost` (one cell, three instances), `dsm_comp`, `dsm_int1inv`, `dsm_int2inv` are
+  layout cells of the same names, and so are the cells `somni_inv_x1`, `somni_nand2_x1`,
+  `somni_nor2_x1` and `somni_dff_x1`. netgen therefore compares all eight as subcircuits; none is
+  a black box or flattened.
+- **Folding.** MOS wider than 4 um (L = 0.35) or 8 um (L = 1) are split into fingers. The finger
+  widths add up exactly to the schematic W. `mos()` puts an mcon outside the li1 bar at some
+  finger widths (ct.4, e.g. 3.28 / 3.285 / 3.94 um at L = 0.35, found by the first DRC run). The
+  folding skips those widths and checks each finger geometrically.
+- **MiM.** There is one `mim_array` per (bottom-plate net, unit size), with at most two top nets,
+  common-centroid by `common_centroid` and a ring of dummy units whose plates are tied to the
+  bottom plate. **Cs1A/Cs1B** share one array: 2 x 5 units of 4.85 um, with a centroid common to
+  both halves. **Ci1** is 25 units of 6.92 um in a 5 x 5 array inside a dummy ring. Cs2A, Cs2B
+  and Ci2, the summer halves, Cb and Ch are each their own array with a ring.
+- **Dummies in LVS.** netgen does not drop shorted dummy caps. The LVS reference is therefore the
+  xschem netlist plus one shorted `cap_mim_m3_1` line per dummy unit, placed in the subckt that
+  owns it (70 in `dsm`, 26 in `dsm_boost`, 48 in `dsm_comp`). `build(dummies=False)` draws no
+  dummies and adds no lines.
+- **Placement.** Slots (a device with its pin field, an array, a cell, a sub-block) are placed by
+  first-fit-decreasing height into rows. Each block has its own row length, chosen by
+  `python -m blocks.dsm.layout --search` for the smallest bounding box.
+- **Routing.**
+  - Above each row is a channel of horizontal met2 tracks, one per net, packed left-edge.
+  - Every terminal reaches its net's track by a vertical met3 stub from a via stack:
+    - MOS: D from the met2 bus; G, S and B from their met1 bands, extended into a pin field.
+    - Cells: a via1 on the pin track where the pad clears the other nets, then a met2 jog to a
+      free stub column.
+    - MiM: BOT from the plate; TOP by a via3 on the met4 bus, lifted capm.11 above the array.
+  - A net in more than one channel gets a vertical met3 trunk left or right of the rows.
+  - Sub-block ports are trunks run up to the block's top edge, with pins in subckt order.
+  - Top ports are met2 pins. Internal top nets carry met2 labels, so the bench probe `x1.p1`
+    exists in the extracted netlist.
+- **A fix in the shared primitive.** `mim_array` put its dummy tie tabs m4.2 apart. At 6.92 um
+  units the plates are wide met4, and Magic flagged met4.5a (0.4 um), 4 errors per array. The
+  tabs are now m4.5ab apart. `tests/test_layout_mimcap.py`, `test_layout_grid.py` and
+  `test_layout_faults.py` still pass (15 tests, 40 s).
+
+## Floorplan and area (measured from the GDS)
+| cell | w x h (um) | area (um2) |
+|---|---|---|
+| **dsm (whole modulator)** | **212.0 x 234.9** | **49 802 = 0.0498 mm2** |
+| dsm_comp (summer, switches, 3 cells) | 173.2 x 43.7 | 7 574 |
+| dsm_int1inv (integrator 1 inverter + trim) | 62.9 x 66.0 | 4 152 |
+| dsm_boost (x3) | 64.5 x 52.2 | 3 367 |
+| dsm_int2inv | 78.2 x 27.2 | 2 124 |
+
+The modulator takes 33 % of the 0.15 mm2 tile budget (target < 0.06 mm2). capm covers
+8 586 um2 (259 plates, dummies included). Most of the rest is routing: the one-track-per-net
+channels and the trunks.
+
+## Sign-off (this session, `make drc|lvs|pex BLOCK=dsm`, shared machine)
+- **DRC:** KLayout `sky130A_mr.drc` with feol, beol, offgrid and floating_met gives 0. Magic
+  `drc(full)` gives 0. No rule is waived. Run time 21-26 s, 30 s through make.
+- **LVS:** "Circuits match uniquely" for dsm, the four own sub-blocks and the four cells, with 0
+  property errors and 0 pin errors. Run time 9-11 s, 14.5 s through make.
+- **PEX:** C-only has 2 240 caps; RC has 14 008 caps and 20 390 resistors. Extraction plus the
+  bench netlists takes 42 s.
+  - The flow hook `post_pex` (called by `python -m somni.flow pex` when a block defines it) writes
+    `build/dsm/pex/dsm_pex.spice`, which is check.py `PEX_NETLIST`, from the **C-only**
+    extraction. The RC version goes to `build/dsm/pex/dsm_pex_rc.spice`.
+  - In both files the extracted top keeps the reference pin order. The in-context sub-blocks are
+    renamed `*_ctx`, because Magic gives them extra ports and its own pin order.
+  - dsm_int1inv, dsm_int2inv and dsm_comp are also extracted alone in reference pin order, for the
+    trim and comparator benches.
+- **Extracted-netlist sanity (C-only, tt / 27 C / 0.6 V, 256 cycles, codes 3/3, `bench.loop`):**
+
+  | | extracted | schematic |
+  |---|---|---|
+  | run time | 686 s | 197 s |
+  | ones / 256 | 129 | 124 |
+  | bit toggles | 127 | 160 |
+  | power | 0.749 uW | 0.543 uW |
+  | integrator swing | 211.9 mV | 112.9 mV |
+
+  The bitstream toggles, so the modulator runs. 256 cycles is too short for an SNDR figure.
+  Power and swing differ clearly and are not explained yet.
+- **`bench.trim_search` on the extracted netlist** finds codes int1 3 / int2 2 in 350 s, against
+  3 / 3 in 46 s on the schematic. On the RC netlist it timed out at the 600 s bench limit.
+- **Tests** (`tests/test_dsm_layout.py`, 7 tests, 72 s with two jobs in parallel):
+  - DRC is 0 on both decks.
+  - LVS is clean, with hierarchical subcircuit comparisons.
+  - Area is < 0.06 mm2.
+  - The planted faults fail:
+    - Cs1 array plates capm.2a - 5 nm apart: capm.2a on both decks.
+    - XMNS1I drawn 20 % wide: property error.
+    - A met2 bar between neighbouring tracks (vddd-p1): no match.
+    - One x1 stub left out: no match.
+
+## Open
+- Cs1 and Ci1 are not in one common-centroid array: they have different bottom-plate nets and
+  unit sizes (50 fF and 100 fF). Nor is the summer, whose caps share the top net, not the bottom.
+  `mim_array` makes common-bottom arrays only. A mixed-net common-centroid array would need a new
+  primitive.
+- No guard rings around the integrators or the comparator. Each device has its own tap.
+- SNDR after extraction needs the lead's 4096-cycle records: `make check BLOCK=dsm SOURCE=pex`.
+  On this evidence such a record will run about 3.5 x longer than on the schematic.
+- The extracted swing (212 mV) and power (+38 %) are not explained yet.
