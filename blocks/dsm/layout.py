@@ -70,6 +70,11 @@ GAP_CAP = snap(r("capm.11") + um(0.7), up=True)   # around MiM arrays (capm to u
 CELL_GAP = um(2.2)      # cell to cell: n-wells apart (2 x difftap.10 + nwell.2a) + 2 rail columns
 CH_MARGIN = um(1.0)     # row top / next row bottom to the nearest channel track
 ROW_W = um(170)         # row length budget (design choice: near-square block)
+# nets kept off their neighbours: own channel line with empty lines beside it, empty trunk columns
+# beside their trunk (the comparator's summing node y picked up 15.6 fF from p1b on a neighbouring
+# track: 21 mV extracted comparator offset)
+SENSITIVE = {"dsm_comp": {"y"}, "dsm_int1inv": {"IN"}, "dsm_int2inv": {"IN"}, "dsm": {"vx1", "vx2"}}
+GUARD = {"dsm_comp": "vss", "dsm_int1inv": "VSS", "dsm_int2inv": "VSS", "dsm": "vss"}   # guard-line net
 # row length per block (nm), chosen by `python -m blocks.dsm.layout --search` (smallest bbox area)
 ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(60), "dsm_comp": um(160), "dsm_int1inv": um(50),
                               "dsm_int2inv": um(70), "dsm": um(190)}
@@ -539,11 +544,15 @@ def assemble(ctx: Ctx, name: str):
     for n in trunk_nets:
         allx = [x for ch in chans for x in ch["nets"].get(n, [])]
         (left if sum(allx) / len(allx) < width / 2 else right).append(n)
+    quiet = SENSITIVE.get(name, set())
     trunk_x = {}
-    for k, n in enumerate(left):
-        trunk_x[n] = -GAP - k * COL_P
-    for k, n in enumerate(right):
-        trunk_x[n] = width + GAP + k * COL_P
+    kk = {"l": 0, "r": 0}
+    for side, lst in (("l", left), ("r", right)):
+        for n in lst:
+            if n in quiet:                 # an empty column on each side of a sensitive trunk
+                kk[side] += 1
+            trunk_x[n] = (-GAP - kk[side] * COL_P) if side == "l" else (width + GAP + kk[side] * COL_P)
+            kk[side] += 1 + (n in quiet)
     for ch in chans:
         iv = []
         for n, xs in ch["nets"].items():
@@ -556,7 +565,7 @@ def assemble(ctx: Ctx, name: str):
         iv.sort()
         ends: list[int] = []
         assign = {}
-        for lo, hi, n in iv:
+        for lo, hi, n in [v for v in iv if v[2] not in quiet]:
             for t, e in enumerate(ends):
                 if e + r("m2.2") + 20 * GRID_NM <= lo:
                     ends[t] = hi
@@ -565,6 +574,21 @@ def assemble(ctx: Ctx, name: str):
             else:
                 ends.append(hi)
                 assign[n] = (len(ends) - 1, lo, hi)
+        guard = GUARD.get(name)
+        ch["guards"] = []
+        sens = [v for v in iv if v[2] in quiet]
+        for lo, hi, n in sens:     # own line between two guard lines (the guard net, via2 on its trunk)
+            if guard in trunk_x:
+                lo, hi = min(lo, trunk_x[guard] - M2P // 2), max(hi, trunk_x[guard] + M2P // 2)
+            if not ch["guards"] or ch["guards"][-1][0] != len(ends) - 1:
+                ends.append(hi)
+                ch["guards"].append((len(ends) - 1, lo, hi))
+            ends.append(hi)
+            assign[n] = (len(ends) - 1, *[v[:2] for v in iv if v[2] == n][0])
+            ends.append(hi)
+            ch["guards"].append((len(ends) - 1, lo, hi))
+        if guard not in trunk_x:
+            ch["guards"] = []
         ch["assign"] = assign
         ch["ntr"] = len(ends)
     # ---- pass 2: final placement with the channel heights
@@ -594,6 +618,10 @@ def assemble(ctx: Ctx, name: str):
             elif n not in top_ports and n not in labelled and n not in ports:
                 top.shapes(_li(ly, "met2.label")).insert(kdb.Text(n, kdb.Trans(b.x0 + M2P // 2, b.cy)))
                 labelled.add(n)
+        for t, lo, hi in ch["guards"]:       # guard lines beside a sensitive net's track
+            ty = ch["ty0"] + t * TRACK_P
+            dr.rect("met2", Box(snap(lo), ty - TRACK_W // 2, snap(hi, up=True), ty + TRACK_W - TRACK_W // 2))
+            track_y.setdefault(GUARD[name], []).append(ty)
         xs_used = []
         for s in row:
             for a in s.acc:
@@ -621,8 +649,8 @@ def assemble(ctx: Ctx, name: str):
     if not is_top:
         for n in ports:           # pin texts in the subckt's pin order
             if n not in trunk_x:      # a pin the subckt does not use (dsm_comp p1): a met3 stub
-                x = width + GAP + len(right) * COL_P       # beyond the right trunks, joined by the parent
-                right.append(n)
+                x = width + GAP + kk["r"] * COL_P       # beyond the right trunks, joined by the parent
+                kk["r"] += 1
                 dr.rect("met3", Box(x - M3W // 2, y_top - um(1), x + M3W // 2, y_top))
             else:
                 x = trunk_x[n]
