@@ -117,7 +117,7 @@ def tone(n: int, amp_dbfs: float, vfs: float, f_target: float = 1000 / 3):
 
 
 def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes=(3, 3), skip: int = 32,
-         tmax: float = 60e-9, subckt: str = "dsm", tag: str = "", timeout: float = 3000,
+         tmax: float = 60e-9, subckt: str = "dsm", tag: str = "", timeout: float = 4500,
          threads: int = 1) -> LoopRun:
     vfs = cond.vdd / 2
     f, j, a = tone(n, amp_dbfs, vfs)
