@@ -60,8 +60,9 @@ def test_balance_ratio_rederived():
     assert circuit.balance_ratio() == pytest.approx(circuit.R0, rel=0.05)
 
 
-def test_pex_source_not_yet():
-    with pytest.raises(SomniError, match="no extracted netlist"):
+def test_pex_source_missing_netlist_is_one_line_error(monkeypatch, tmp_path):
+    monkeypatch.setattr(check, "PEX_NETLIST", tmp_path / "absent.spice")
+    with pytest.raises(SomniError, match="no extracted netlist at .*absent.spice: run make pex BLOCK=dsm"):
         check.measure([ROWS["int_trip"]], source="pex")
 
 

@@ -20,7 +20,7 @@ measure(rows, source, full) -> {row_id: {Cond.label: value}} for each row.conds(
 
 Record length: DSM_N (environment, default 4096 cycles); results are cached under
 build/dsm/cache keyed by the netlist text and the run parameters.
-``source="pex"`` raises SomniError until an extracted netlist of the block exists.
+``source="pex"`` reads build/dsm/pex/dsm_pex.spice (make pex BLOCK=dsm); SomniError if it is missing.
 """
 from __future__ import annotations
 
@@ -81,8 +81,7 @@ def cached_loop(netlist: Path, cond: Cond, n: int, codes, amp_dbfs: float = -6.0
 def _netlist(source: str, netlist: Path | None) -> Path:
     if source == "pex":
         if netlist is None and not PEX_NETLIST.exists():
-            raise SomniError("dsm: no extracted netlist exists (blocks/dsm has no layout yet, so there is "
-                             f"nothing at {PEX_NETLIST}); run make pex BLOCK=dsm once blocks/dsm/layout.py exists")
+            raise SomniError(f"dsm: no extracted netlist at {PEX_NETLIST}: run make pex BLOCK=dsm first")
         return Path(netlist or PEX_NETLIST)
     if source != "schematic":
         raise SomniError(f"dsm: unknown source '{source}' (schematic|pex)")
