@@ -2,7 +2,7 @@
 rule group, Magic drc(full)), matches its xschem netlist in LVS hierarchically through the cell-set
 cells and its own sub-blocks, fits the area budget, and planted layout faults fail the check that
 must catch them: a cut MiM spacing (DRC), a mis-sized device (LVS property error), a short and an
-open (LVS).  Each build + check is one job; two run at a time."""
+open (LVS).  Each build + check is one job; two run at a time (processes)."""
 from __future__ import annotations
 
 import concurrent.futures as cf
@@ -14,6 +14,7 @@ from blocks.dsm import layout as dl
 from somni import BUILD
 from somni.flow.drc import drc
 from somni.flow.lvs import lvs
+from somni.flow.pex import pex
 
 OUT = BUILD / "tests" / "dsm_layout"
 AREA_BUDGET_UM2 = 60000.0      # issue 7: the modulator well under the 0.15 mm2 tile, aim < 0.06 mm2
@@ -25,6 +26,7 @@ JOBS = {  # tag: (fault, check)
     "mos_size": ("mos_size", "lvs"),
     "short": ("short", "lvs"),
     "open": ("open", "lvs"),
+    "pex": (None, "pex"),
 }
 
 
@@ -33,7 +35,10 @@ def _job(tag):
     work = OUT / tag
     built = dl.build(work, fault=fault)
     planted = (work / "planted.txt").read_text().split("\n")[:-1]
-    if check == "drc":
+    if check == "pex":
+        c = pex(built.gds, built.top, built.ref_spice, built.ref_subckt, work / "pex_c", "c")
+        res = dl.bench_netlist(built, c.netlist, "c", work, work / "dsm_pex.spice")
+    elif check == "drc":
         res = drc(built.gds, built.top, work / "drc", threads=1)
     else:
         res = lvs(built.gds, built.top, built.ref_spice, built.ref_subckt, work / "lvs")
@@ -43,7 +48,7 @@ def _job(tag):
 @pytest.fixture(scope="module")
 def results():
     OUT.mkdir(parents=True, exist_ok=True)
-    with cf.ThreadPoolExecutor(2) as ex:
+    with cf.ProcessPoolExecutor(2) as ex:      # processes: the cell planner is not thread-safe
         out = dict(ex.map(_job, list(JOBS)))
     yield out
     shutil.rmtree(OUT, ignore_errors=True)
@@ -96,3 +101,19 @@ def test_fault_open_fails_lvs(results):
     _, res, planted = results["open"]
     assert planted and planted[0].startswith("open")
     assert not res.match, res.summary()
+
+
+def test_pex_bench_netlist_pins(results):
+    """The bench netlist (what post_pex writes for check --source pex): dsm and the sub-blocks the
+    benches instantiate alone carry the reference pin order; the bench probe node p1 exists."""
+    from blocks.dsm import check
+    assert dl.PEX_OUT == check.PEX_NETLIST          # make pex writes where check --source pex reads
+    built, path, _ = results["pex"]
+    text = path.read_text()
+    ref = dl.parse_subckts(built.ref_spice.read_text())
+    got = dl.parse_subckts(text)
+    for sub in ("dsm", *dl.BENCH_SUBS):
+        assert got[sub][0] == ref[sub][0], (sub, got[sub][0])
+    top_lines = [t for t in got["dsm"][1]]
+    assert any("p1" in t[1:3] for t in top_lines if t[0].startswith("C")), "no node p1 in the extracted top"
+    assert sum(1 for t in top_lines if t[0].startswith("C")) > 100

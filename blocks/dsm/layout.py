@@ -340,7 +340,9 @@ def _cell_plan(ly, cc) -> dict:
     texts = {sh.text.string: (sh.text.x, sh.text.y) for sh in cc.shapes(_li(ly, "met1.pin")).each() if sh.is_text()}
     pins = {}
     cols: list[int] = []
-    m2 = kdb.Region()
+    # the cell's own met2 (if any) is an obstacle for the pads and jogs; met3 above a cell is ours
+    m2 = kdb.Region(cc.begin_shapes_rec(_li(ly, "met2"))).moved(ox, 0)
+    assert kdb.Region(cc.begin_shapes_rec(_li(ly, "met3"))).is_empty(), f"{cc.name} uses met3"
     col0 = COL_P // 2 + M2P // 2
     for i, rail in enumerate(("VSS", "VDD")):
         tx, ty = texts[rail]
@@ -365,8 +367,25 @@ def _cell_plan(ly, cc) -> dict:
             while x + M1PX // 2 <= pb.right:
                 pad = kdb.Box(x - M1PX // 2, yc - M1PY // 2, x + M1PX // 2, yc + M1PY // 2)
                 if (other & kdb.Region(pad.enlarged(r("m1.2") - 1, r("m1.2") - 1))).is_empty():
-                    cands.append((x + ox, yc))
+                    cands.append((x + ox, yc, False))
                 x += 4 * GRID_NM
+        if not cands:
+            # the pin's track is boxed in by neighbouring tracks: land on the net's li1 instead
+            # (mcon + met1 pad + via1 where the pad keeps met1 spacing and the mcon ct.2 spacing)
+            li1 = kdb.Region(cc.begin_shapes_rec(_li(ly, "li1"))).merged()
+            mc = kdb.Region(cc.begin_shapes_rec(_li(ly, "mcon")))
+            own_li = li1.interacting(mc.interacting(kdb.Region(pb)))
+            cs = r("ct.1")
+            for poly in own_li.each():
+                b = poly.bbox()
+                for x in range(b.left + cs // 2, b.right - cs // 2 + 1, GRID_NM):
+                    for yc in range(b.bottom + cs // 2, b.top - cs // 2 + 1, 4 * GRID_NM):
+                        cut = kdb.Box(x - cs // 2, yc - cs // 2, x + cs // 2, yc + cs // 2)
+                        pad = kdb.Box(x - M1PX // 2, yc - M1PY // 2, x + M1PX // 2, yc + M1PY // 2)
+                        if ((own_li & kdb.Region(cut)).area() == cut.area()
+                                and (other & kdb.Region(pad.enlarged(r("m1.2") - 1, r("m1.2") - 1))).is_empty()
+                                and (mc & kdb.Region(cut.enlarged(r("ct.2") - 1, r("ct.2") - 1))).is_empty()):
+                            cands.append((x + ox, yc, True))
         if not cands:
             raise RuntimeError(f"{cc.name}: no via position on pin {name}")
         sig.append((name, cands, pb))
@@ -382,7 +401,7 @@ def _cell_plan(ly, cc) -> dict:
     order = sorted(sig, key=lambda t: len(t[1]))
 
     def options(name, cands, m2r, cols_):
-        for vx, vy in sorted(cands, key=lambda c: (-score(name, c[0]), c[0])):
+        for vx, vy, li in sorted(cands, key=lambda c: (c[2], -score(name, c[0]), c[0])):
             pad = Box(vx - M1PX // 2, vy - M1PY // 2, vx + M1PX // 2, vy + M1PY // 2)
             if not (m2r & kdb.Region(pad.kbox()).sized(sp - 1)).is_empty():
                 continue
@@ -394,15 +413,17 @@ def _cell_plan(ly, cc) -> dict:
                 reg = kdb.Region(jog.kbox()) + kdb.Region(_sq(cx, vy, M2P).kbox())
                 if not (m2r & reg.sized(sp - 1)).is_empty():
                     continue
-                yield vx, vy, cx, pad, jog, reg
+                yield vx, vy, li, cx, pad, jog, reg
                 break
 
     def solve(i, m2r, cols_, acc):
         if i == len(order):
             return acc
         name, cands, pb = order[i]
-        for vx, vy, cx, pad, jog, reg in options(name, cands, m2r, cols_):
+        for vx, vy, li, cx, pad, jog, reg in options(name, cands, m2r, cols_):
             shapes = [("via", _sq(vx, vy, V1)), ("met1", pad), ("met2", pad), ("met2", jog)]
+            if li:
+                shapes.append(("mcon", _sq(vx, vy, r("ct.1"))))
             res = solve(i + 1, m2r + reg, cols_ + [cx], {**acc, name: (vx, vy, "sig", cx, shapes)})
             if res is not None:
                 return res

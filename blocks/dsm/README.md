@@ -248,22 +248,48 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
 ## Floorplan and area (measured from the GDS)
 | cell | w x h (um) | area (um2) |
 |---|---|---|
-| **dsm (whole modulator)** | **212.0 x 234.9** | **49 802 = 0.0498 mm2** |
-| dsm_comp (summer, switches, 3 cells) | 173.2 x 43.7 | 7 574 |
-| dsm_int1inv (integrator 1 inverter + trim) | 62.9 x 66.0 | 4 152 |
+| **dsm (whole modulator)** | **214.9 x 246.3** | **52 937 = 0.0529 mm2** |
+| dsm_comp (summer, switches, 3 cells) | 173.9 x 45.8 | 7 967 |
+| dsm_int1inv (integrator 1 inverter + trim) | 64.3 x 69.1 | 4 447 |
 | dsm_boost (x3) | 64.5 x 52.2 | 3 367 |
-| dsm_int2inv | 78.2 x 27.2 | 2 124 |
+| dsm_int2inv | 79.6 x 29.2 | 2 328 |
 
-The modulator takes 33 % of the 0.15 mm2 tile budget (target < 0.06 mm2). capm covers
+The modulator takes 35 % of the 0.15 mm2 tile budget (target < 0.06 mm2). capm covers
 8 586 um2 (259 plates, dummies included). Most of the rest is routing: the one-track-per-net
-channels and the trunks.
+channels and the trunks. The rows were sized by `--search` before the guard lines (next
+section) were added; a new search would change the figure.
+
+## Sensitive nets: guard lines (found on the extracted comparator)
+The first extraction gave the comparator alone (`bench.comparator_offset_nominal`, ramp widened
+to +-50 mV, 64 steps, 1.6 mV resolution, tt / 27 C / 0.6 V) a nominal offset of **21.1 mV**,
+against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flipped.
+
+- **Cause:** the summing node y was high-impedance in p1 and took 15.6 fF from p1b on a
+  neighbouring channel track. The p1b edge then stepped y by about 0.6 V x 15.6 fF / 0.45 pF, which
+  is about 21 mV.
+- **First fix:** y on its own line with empty lines beside it, and empty trunk columns beside it.
+  The offset fell to 7.0 mV.
+- **What remained:** a 10 fF y-f0a coupling with no counterpart on f0b. Removing that one
+  capacitor from the netlist gave 0.78 mV.
+- **Now:** each sensitive net (`SENSITIVE`: y in dsm_comp, IN in the integrator blocks,
+  vx1 / vx2 in the top) has its own channel line between two **vss guard lines**, tied by via2
+  to the vss trunk, and empty trunk columns beside it.
+- **Result:**
+  - Nominal offset **0.78 mV**.
+  - y couples 0.84 fF to p1b and 1.34 fF to f0a, and 60.7 fF to vss (the guards). The guards
+    attenuate the summer signal at y by about 12 %.
+  - Mismatch MC (`bench.comparator_offset`, tt_mm, seed 1, 10 samples), |mean| + 3 sigma:
+    3.27 mV extracted and 9.77 mV schematic; the limit is 20 mV.
+- **Parasitics at the virtual grounds (C-only extraction):** vx1 has 58 fF in the top (38 fF of
+  it to vss) plus 50 fF inside dsm_int1inv. vx2 has 71 fF in the top plus 42 fF inside
+  dsm_int2inv, against Ci2 = 0.2 pF and Cs2 = 0.1 pF.
 
 ## Sign-off (this session, `make drc|lvs|pex BLOCK=dsm`, shared machine)
 - **DRC:** KLayout `sky130A_mr.drc` with feol, beol, offgrid and floating_met gives 0. Magic
   `drc(full)` gives 0. No rule is waived. Run time 21-26 s, 30 s through make.
 - **LVS:** "Circuits match uniquely" for dsm, the four own sub-blocks and the four cells, with 0
   property errors and 0 pin errors. Run time 9-11 s, 14.5 s through make.
-- **PEX:** C-only has 2 240 caps; RC has 14 008 caps and 20 390 resistors. Extraction plus the
+- **PEX:** C-only has 2 209 caps; RC has 14 007 caps and 20 428 resistors. Extraction plus the
   bench netlists takes 42 s.
   - The flow hook `post_pex` (called by `python -m somni.flow pex` when a block defines it) writes
     `build/dsm/pex/dsm_pex.spice`, which is check.py `PEX_NETLIST`, from the **C-only**
@@ -272,7 +298,8 @@ channels and the trunks.
     renamed `*_ctx`, because Magic gives them extra ports and its own pin order.
   - dsm_int1inv, dsm_int2inv and dsm_comp are also extracted alone in reference pin order, for the
     trim and comparator benches.
-- **Extracted-netlist sanity (C-only, tt / 27 C / 0.6 V, 256 cycles, codes 3/3, `bench.loop`):**
+- **Extracted-netlist sanity (tt / 27 C / 0.6 V, 256 cycles, codes 3/3, `bench.loop`):** the
+  C-only netlist comes from the layout *before* the guard lines.
 
   | | extracted | schematic |
   |---|---|---|
@@ -283,18 +310,33 @@ channels and the trunks.
   | integrator swing | 211.9 mV | 112.9 mV |
 
   The bitstream toggles, so the modulator runs. 256 cycles is too short for an SNDR figure.
-  Power and swing differ clearly and are not explained yet.
-- **`bench.trim_search` on the extracted netlist** finds codes int1 3 / int2 2 in 350 s, against
-  3 / 3 in 46 s on the schematic. On the RC netlist it timed out at the 600 s bench limit.
-- **Tests** (`tests/test_dsm_layout.py`, 7 tests, 72 s with two jobs in parallel):
+  Power and swing differ clearly. The loop ran with the 21 mV comparator offset that the guard
+  lines later removed, and the boosted clock nodes carry extra wiring load (p2h 101 fF, d1h 65 fF
+  in the top).
+  - The RC netlist did not finish 256 cycles within 50 min.
+- **`bench.trim_search` on the extracted C-only netlist** (before the guard lines) finds codes
+  int1 3 / int2 2 in 350 s, against 3 / 3 in 46 s on the schematic. On the RC netlist it timed
+  out at the 600 s bench limit.
+- **Tests** (`tests/test_dsm_layout.py`, 8 tests, 82 s, two processes):
   - DRC is 0 on both decks.
-  - LVS is clean, with hierarchical subcircuit comparisons.
+  - LVS is clean, with hierarchical subcircuit comparisons (none of the eight subckts flattened).
   - Area is < 0.06 mm2.
+  - The C-only bench netlist has the reference pin order for dsm, dsm_int1inv, dsm_int2inv and
+    dsm_comp, and node p1 exists; `PEX_OUT` is check.py `PEX_NETLIST`.
   - The planted faults fail:
     - Cs1 array plates capm.2a - 5 nm apart: capm.2a on both decks.
     - XMNS1I drawn 20 % wide: property error.
     - A met2 bar between neighbouring tracks (vddd-p1): no match.
     - One x1 stub left out: no match.
+  - The jobs run in processes: with threads the cell planner (blocks/cells) produced a clean LVS
+    failure on one run.
+- **Cell-set changes under the generator.** The DFF in the working tree (another engineer's
+  uncommitted change, this session) routes its cc net on met2 and boxes D in between two tracks.
+  The pin planner therefore:
+  - treats a cell's own met2 as an obstacle for its pads and jogs (a met2 jog shorted cc to Q
+    before this);
+  - lands on the pin net's li1 (mcon + pad) where no via fits on the pin track.
+  DRC 0/0 and LVS clean hold with that DFF too.
 
 ## Open
 - Cs1 and Ci1 are not in one common-centroid array: they have different bottom-plate nets and
@@ -304,4 +346,5 @@ channels and the trunks.
 - No guard rings around the integrators or the comparator. Each device has its own tap.
 - SNDR after extraction needs the lead's 4096-cycle records: `make check BLOCK=dsm SOURCE=pex`.
   On this evidence such a record will run about 3.5 x longer than on the schematic.
-- The extracted swing (212 mV) and power (+38 %) are not explained yet.
+- The extracted swing (212 mV) and power (+38 %) were measured before the guard lines. Re-run
+  with the current layout (see the issue note).
