@@ -116,7 +116,8 @@ def test_pex_recharacterisation():
         assert v["fo4"] <= 0.25, (c, v["fo4_ns"])
 
 
-DFF_PEX_TOL = 0.20    # regression bound for the DFF: the issue's 15 % is NOT met (measured +17.4 %, was +31.6 %)
+DFF_PEX_TOL = L.PEX_TOL   # the issue's 15 %: measured +14.0 % / +8.7 % (clock-to-Q), CLK->Q arc +14.9 % worst
+DFF_SKEW_MAX = 0.05        # cells_rf_tt limit: extracted rise/fall skew 4.66 % (was 6.09 %)
 
 
 def test_dff_pairs_share_gates():
@@ -135,3 +136,40 @@ def test_dff_pex_clock_to_q():
     s, p = v["fo4_ns"]["schematic"], v["fo4_ns"]["pex"]
     assert min(b / a for a, b in zip(s, p)) > 1.0, v          # parasitics slow it, never speed it
     assert v["fo4"] <= DFF_PEX_TOL, v
+    assert v["worst_arc"] <= DFF_PEX_TOL, v                   # CLK -> Q, 3 slews x 3 loads
+    assert abs(p[0] - p[1]) / (0.5 * (p[0] + p[1])) <= DFF_SKEW_MAX, v
+
+
+def test_dff_low_p_template_and_met2_clock():
+    """The DFF on the low-p template variant (p diffusion right above the n gate contacts; rails,
+    taps, height and the p-row / n-tap implant boundary those of the standard template) with its
+    cc clock on met2: no route conflicts, and the template keeps abutting (row DRC: test above)."""
+    pl = L.plan("somni_dff_x1")
+    assert not L.route_errors(pl)
+    assert pl.route["cc"].m2 and not any(pl.route[p].m2 for p in pl.pins if p in pl.route)
+    for k in ("tap_n0", "tap_n1", "tap_p0", "tap_p1", "H", "mid_p", "nd0", "nd1", "ng0", "ng1"):
+        assert L.Y_LOW[k] == L.Y_STD[k], k
+    assert L.Y_LOW["pd0"] < L.Y_STD["pd0"] - 400
+    assert all(L.plan(c).route and not any(rt.m2 for rt in L.plan(c).route.values())
+               for c in CELLS if c != "somni_dff_x1")
+
+
+def test_dff_abuts_both_sides(tmp_path):
+    """The low-p DFF between standard cells on both sides, plain and mirrored, DRC clean on both decks."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("dff_abut")
+    seq = [("somni_inv_x1", False), ("somni_dff_x1", False), ("somni_nand2_x1", False),
+           ("somni_dff_x1", True), ("somni_dff_x1", False), ("somni_nor2_x1", True)]
+    cells = {c: L.draw(ly, c) for c in {c for c, _ in seq}}
+    x = 0
+    for c, mirror in seq:
+        w = L.plan(c).width
+        t = kdb.Trans(kdb.Trans.M90, x + w, 0) if mirror else kdb.Trans(x, 0)
+        top.insert(kdb.CellInstArray(cells[c].cell_index(), t))
+        x += w
+    g = tmp_path / "dff_abut.gds"
+    ly.write(str(g))
+    res = drc(g, "dff_abut", tmp_path / "drc", 1)
+    assert res.klayout.valid and res.magic.valid
+    assert res.klayout.count == 0 and res.magic.count == 0, (res.klayout.by_rule, res.magic.by_rule)

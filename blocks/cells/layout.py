@@ -22,7 +22,10 @@ track segments keep met1 spacing); the narrowest feasible arrangement is kept.  
 arrangement exists (the DFF), complementary pairs go on the same slots and each net gets an
 n-side and a p-side track joined by li1 ("two-band" routing).  The DFF uses a floorplan chosen by
 simulating the extracted clock-to-Q (``FLOORPLANS``: pairs of one gate net, transmission gates
-cross-paired); other two-band cells keep the arrangement with the least weighted wiring.
+cross-paired); other two-band cells keep the arrangement with the least weighted wiring.  The DFF
+is drawn on a template variant with its p diffusion right above the n gate contacts (``Y_LOW``;
+rails, taps, height and implant boundaries unchanged) and with a measured track choice (``ROUTES``)
+that puts its clock cc on met2.
 
 Public functions: :func:`cell_spec` (devices of a cell from topology + sizing.json),
 :func:`plan` (placement and routing, pure), :func:`draw` (klayout.db cell), :func:`cell_area`,
@@ -69,7 +72,13 @@ LI_PAD = r("li.5")              # li1 beyond a licon, vertical direction
 SITE = PITCH
 
 
-def _y_template() -> dict[str, int]:
+def _y_template(low_p: bool = False) -> dict[str, int]:
+    """y coordinates (nm) of the row template.  ``low_p``: the variant for a cell without p-side
+    gate contacts (the DFF, whose every n and p gate of one net share the n contact): its p
+    diffusion starts as low as the n gate contacts allow (licon.9 from the gate licon, difftap.9 +
+    difftap.8 from the n diffusion), which shortens every poly and li1 line crossing between the
+    rows.  Height, rails, taps and the implant boundary between the p row and the n-tap stay those
+    of the standard template, so the variant abuts any cell of the row."""
     y: dict[str, int] = {}
     y["tap_n0"] = (RAIL - TAP_H) // 2 // GRID_NM * GRID_NM          # p-tap under VSS
     y["tap_n1"] = y["tap_n0"] + TAP_H
@@ -88,12 +97,45 @@ def _y_template() -> dict[str, int]:
     y["tap_p1"] = y["tap_p0"] + TAP_H
     H = y["tap_p1"] + y["tap_n0"]                                   # tap centred in the VDD rail
     y["H"] = snap(H, up=True)
+    y["mid_p"] = snap((y["pd1"] + y["tap_p0"]) / 2)                 # psdm (p row) / nsdm (n-tap) boundary
+    y["p_contacts"] = 1
+    if low_p:
+        y["pd0"] = snap(max(y["nd1"] + r("difftap.9") + r("difftap.8"), y["ng1"] + r("licon.9")), up=True)
+        y["pg1"] = y["pd0"] - r("licon.9")
+        y["pg0"] = y["pg1"] - LIC
+        y["pd1"] = y["pd0"] + um(0.48)
+        y["p_contacts"] = 0
     y["nw0"] = y["pd0"] - r("difftap.8")
+    # two-band routing: the highest n-side track top and the lowest p-side track bottom (li1 lines
+    # of one slot keep li.3 apart: n lines below the n gate pads / the p contacts, p lines above
+    # the p gate pads / the n contacts)
+    y["nband_top"] = min(y["ng1"] + LI_PAD, y["pd0"] + r("licon.5a") - LI_PAD - r("li.3"))
+    y["pband_bot"] = (y["pg0"] - LI_PAD) if y["p_contacts"] else (y["nd1"] - r("licon.5a") + LI_PAD + r("li.3"))
     return y
 
 
-Y = _y_template()
+Y_STD = _y_template()
+Y_LOW = _y_template(low_p=True)
+LOW_P = ("dff",)      # topologies drawn on the low-p template variant (no p-side gate contacts)
+Y = Y_STD             # the template in use (switched by _template while a cell is planned / drawn)
 H = Y["H"]
+
+
+class _template:
+    """Context: module template ``Y`` set for topology ``topo`` (plan / draw of one cell)."""
+
+    def __init__(self, topo: str):
+        self.y = Y_LOW if topo in LOW_P else Y_STD
+
+    def __enter__(self):
+        global Y
+        self.old, Y = Y, self.y
+
+    def __exit__(self, *exc):
+        global Y
+        Y = self.old
+
+
 TRACK_Y0 = RAIL + r("m1.2") + TRACK_W // 2 + GRID_NM
 TRACKS = [TRACK_Y0 + k * TRACK for k in range(64) if TRACK_Y0 + k * TRACK + TRACK_W // 2 + r("m1.2") <= H - RAIL]
 
@@ -336,6 +378,7 @@ class Route:
     yn: int
     yp: int
     join: int | None = None
+    m2: bool = False        # the net runs on met2 at y = yn (= yp): met1 only as via pads (see segments)
 
 
 @dataclass
@@ -418,11 +461,43 @@ def _line(term: Term, row: str, y: int | None) -> tuple[int, int]:
     return lo, hi
 
 
-def segments(pl: Plan, net: str, rt: Route | None = None) -> list[tuple[int, int, int]]:
-    """Met1 track segments (y, x0, x1) of a routed net (nm), at least m1.6 in area."""
-    rt = rt or pl.route[net]
+def _slots_of(pl: Plan, net: str) -> tuple[list[int], list[int]]:
     ns = [s for (s, row), t in pl.terms.items() if t.net == net and row == "n"]
     ps = [s for (s, row), t in pl.terms.items() if t.net == net and row == "p"]
+    return ns, ps
+
+
+def m2_pads(pl: Plan, net: str) -> list[tuple[int, int, int]]:
+    """Met1 via pads (y, x0, x1) of a met2-routed net: one per terminal slot, PAD_H tall (via1
+    enclosure), long enough for m1.6; pads closer than m1.2 merged."""
+    rt = pl.route[net]
+    ns, ps = _slots_of(pl, net)
+    half = max(_m1_min_area_w(PAD_H), r("via.1a") + 2 * r("via.5a")) // 2
+    out: list[list[int]] = []
+    for s in sorted(set(ns + ps)):
+        x0, x1 = snap(slot_x(s) - half), snap(slot_x(s) + half, up=True)
+        if out and x0 - out[-1][2] < r("m1.2"):
+            out[-1][2] = x1
+        else:
+            out.append([rt.yn, x0, x1])
+    return [tuple(v) for v in out]
+
+
+def m2_wire(pl: Plan, net: str) -> tuple[int, int, int]:
+    """Met2 centre line (y, x0, x1) of a met2-routed net, between its outermost via centres."""
+    ns, ps = _slots_of(pl, net)
+    ss = ns + ps
+    return pl.route[net].yn, slot_x(min(ss)), slot_x(max(ss))
+
+
+def segments(pl: Plan, net: str, rt: Route | None = None) -> list[tuple[int, int, int]]:
+    """Met1 track segments (y, x0, x1) of a routed net (nm), at least m1.6 in area.  A met2-routed
+    net's met1 is its via pads (PAD_H tall, see :func:`m2_pads`)."""
+    rt = rt or pl.route[net]
+    if rt.m2:
+        q = Plan(pl.cell, pl.topo, pl.pins, pl.n, pl.p, pl.nslots, pl.terms, {**pl.route, net: rt})
+        return m2_pads(q, net)
+    ns, ps = _slots_of(pl, net)
     j = [rt.join] if rt.join is not None else []
     groups = [(rt.yn, ns + ps + j)] if rt.yn == rt.yp else [(rt.yn, ns + j), (rt.yp, ps + j)]
     out = []
@@ -436,6 +511,14 @@ def segments(pl: Plan, net: str, rt: Route | None = None) -> list[tuple[int, int
             x0, x1 = c - amin // 2 - GRID_NM, c + amin // 2 + GRID_NM
         out.append((y, snap(x0), snap(x1, up=True)))
     return out
+
+
+PAD_H = r("via.1a") + 2 * r("via.4a")      # met1 via pad height (via1 enclosure across the track)
+
+
+def _m1_min_area_w(h: int) -> int:
+    from somni.layout.rules import area_nm2
+    return -(-(-(-area_nm2("m1.6") // h)) // GRID_NM) * GRID_NM + 2 * GRID_NM
 
 
 def _route(pl: Plan, split: bool = False, extra: int = 0) -> bool:
@@ -541,8 +624,8 @@ def _route_bands(pl: Plan) -> bool:
     can collide), the two parts joined by a li1 line in a slot the net holds in both rows or in a
     free slot (added at the right end if needed).  Tracks by left-edge interval packing."""
     half = r("ct.1") // 2
-    lo_band = [y for y in TRACKS if y + half <= Y["ng1"] + LI_PAD]     # n lines stay below the n pad top
-    hi_band = [y for y in TRACKS if y - half >= Y["pg0"] - LI_PAD]     # p lines stay above the p pad bottom
+    lo_band = [y for y in TRACKS if y + half <= Y["nband_top"]]     # n lines below the n pads / p contacts
+    hi_band = [y for y in TRACKS if y - half >= Y["pband_bot"]]     # p lines above the p pads / n contacts
     nets: dict[str, dict[str, list[int]]] = {}
     for (s, row), t in pl.terms.items():
         if t.net not in RAILS:
@@ -634,6 +717,48 @@ def _route_bands(pl: Plan) -> bool:
     return True
 
 
+def route_errors(pl: Plan) -> list[str]:
+    """Geometric conflicts of a plan's routes: met1 shapes of two nets closer than m1.2 (tracks
+    TRACK_W tall, via pads PAD_H tall), met2 lines of two nets on one y overlapping, li1 lines of one
+    slot (n side, p side) closer than li.3, two joins in one slot or a join in a slot another net
+    holds.  Empty if none."""
+    out = []
+    sp = r("m1.2")
+    rects = []
+    for net, rt in pl.route.items():
+        h = PAD_H if rt.m2 else TRACK_W
+        rects += [(net, x0, y - h // 2, x1, y + h - h // 2) for (y, x0, x1) in segments(pl, net)]
+    for i, a in enumerate(rects):
+        for b in rects[i + 1:]:
+            if a[0] != b[0] and a[1] - sp < b[3] and b[1] - sp < a[3] and a[2] - sp < b[4] and b[2] - sp < a[4]:
+                out.append(f"met1 {a[0]}/{b[0]}")
+    m2 = [(net,) + m2_wire(pl, net) for net, rt in pl.route.items() if rt.m2]
+    for i, a in enumerate(m2):
+        for b in m2[i + 1:]:
+            if a[1] == b[1] and not (a[3] + 2 * PITCH <= b[2] or b[3] + 2 * PITCH <= a[2]):
+                out.append(f"met2 {a[0]}/{b[0]}")
+    for (s, row), t in pl.terms.items():
+        o = pl.terms.get((s, "p"))
+        if row != "n" or o is None or o.net == t.net:
+            continue
+        rt, ro = pl.route.get(t.net), pl.route.get(o.net)
+        _, hi = _line(t, "n", None if rt is None else rt.yn)
+        lo, _ = _line(o, "p", None if ro is None else ro.yp)
+        if hi + r("li.3") > lo:
+            out.append(f"li1 slot {s} {t.net}/{o.net}")
+    joins: dict[int, str] = {}
+    for net, rt in pl.route.items():
+        if rt.join is not None and rt.yn != rt.yp:
+            if rt.join in joins:
+                out.append(f"join {rt.join} {joins[rt.join]}/{net}")
+            joins[rt.join] = net
+            for row in "np":
+                t = pl.terms.get((rt.join, row))
+                if t is not None and t.net != net:
+                    out.append(f"join {rt.join} {net} over {t.net}")
+    return out
+
+
 def _opposed(pl: Plan) -> set[tuple[str, str]]:
     """Net pairs that switch against each other: the input and output of an inverting stage
     (a device pair of one gate net whose n and p drains meet on one net), both orders.  Their
@@ -656,6 +781,12 @@ SPACED = False        # two-band router: keep the tracks beside a clock net empt
 # (extracted clock-to-Q, tt / 25 C / 0.6 V, into 4 extracted INV X1) over 60 orders of these groups
 # and ~50 searched placements: 10.89 / 10.24 ns rise / fall; the least-wire search gave 11.0-11.6 ns.
 FLOORPLANS = {"dff": "MNM3 MNM2 MNM1 MNT1 MNT2 MNC1 MNC2 MNT3 MNT4 MNS1 MNS2 MNS3"}
+# Measured track choice (topology -> net -> (n-side y, p-side y[, on met2]), nm), replacing the packed
+# tracks of the floorplan: cc (the clock that only the rising clock-to-Q waits for) on met2 over
+# short li1 stubs; the rest by a simulated local search (random one- to three-net moves, 12 per
+# batch, kept when the worse of the two margins, rise/fall vs schematic against 15 % and the
+# rise/fall skew against 5 %, improved), on the low-p template.  Extracted clock-to-Q 10.57 / 10.09 ns.
+ROUTES: dict[str, dict[str, tuple]] = {"dff": {"mf": (2220, 4440), "mb": (1480, 5550), "x1": (1850, 1850), "RN": (1110, 1110), "ma": (740, 740), "D": (1850, 4070), "cb": (5180, 5180), "cc": (3330, 3330, True), "CLK": (4440, 4440), "sa": (4070, 4070), "sf": (1480, 4440), "Q": (3330, 3330), "x2": (740, 740)}}
 FIRST_GATES = 3       # nets with at least this many gate contacts are packed first (two-band router)
 BAND_TRIALS = 200     # seeded random device orders tried by the two-band router (the DFF)
 
@@ -684,6 +815,11 @@ def _wire_cost(pl: Plan) -> int:
 def plan(cell: str) -> Plan:
     """Placement and track routing of one cell (pure; cached).  Tries p-row offsets against
     the n row and keeps the narrowest routable arrangement."""
+    with _template(cell_spec(cell)[0]):
+        return _plan(cell)
+
+
+def _plan(cell: str) -> Plan:
     topo, devs = cell_spec(cell)
     pins = TOPOS[topo].pins
     nd = [d for d in devs if d.pol == "n"]
@@ -725,6 +861,12 @@ def plan(cell: str) -> Plan:
             pl = Plan(cell, topo, pins, n, p, max(ends) + 1, _terms(n, p))
             if _route_bands(pl):
                 pl.width = (pl.nslots + 1) * PITCH
+                if topo in ROUTES:      # measured track choice replaces the packed one (joins kept)
+                    pl.route = {k: Route(*ROUTES[topo][k][:2], v.join, *ROUTES[topo][k][2:]) if k in ROUTES[topo] else v
+                                for k, v in pl.route.items()}
+                    bad = route_errors(pl)
+                    assert not bad, (cell, bad)
+                    pl.note = "measured routes"
                 best = pl
     if best is None:     # no single-track routing: two-band routing (n-side / p-side tracks)
         import random
@@ -794,6 +936,11 @@ def _fill_x(d: Drawer, cut: str, x0: int, x1: int, yc: int) -> None:
 def draw(layout: kdb.Layout, cell: str) -> kdb.Cell:
     """Draw one cell from its :func:`plan` into a new klayout.db cell named ``cell``."""
     pl = plan(cell)
+    with _template(pl.topo):
+        return _draw(layout, cell, pl)
+
+
+def _draw(layout: kdb.Layout, cell: str, pl: Plan) -> kdb.Cell:
     W = pl.width
     c = layout.create_cell(cell)
     d = Drawer(layout, c)
@@ -809,7 +956,7 @@ def draw(layout: kdb.Layout, cell: str) -> kdb.Cell:
         _fill_x(d, "licon1", r("licon.7"), W - r("licon.7"), yc)
         _fill_x(d, "mcon", r("m1.5"), W - r("m1.5"), yc)
     mid_n = snap((Y["tap_n1"] + Y["nd0"]) / 2)
-    mid_p = snap((Y["pd1"] + Y["tap_p0"]) / 2)
+    mid_p = Y["mid_p"]
     d.rect("psdm", Box(-e, Y["tap_n0"] - e, W + e, mid_n))
     d.rect("nsdm", Box(0, mid_n, W, Y["nd1"] + e))
     d.rect("psdm", Box(0, Y["pd0"] - e, W, mid_p))
@@ -817,7 +964,9 @@ def draw(layout: kdb.Layout, cell: str) -> kdb.Cell:
     d.rect("nwell", Box(-r("difftap.10"), Y["nw0"], W + r("difftap.10"), Y["tap_p1"] + r("difftap.10")))
     d.rect("lvtn", Box(0, Y["nd0"] - r("lvtn.4b"), W, Y["pd1"] + r("lvtn.4b")))
     npc = r("licon.15")
-    if Y["pg0"] - Y["ng1"] - 2 * npc < r("npc.2"):      # the two contact rows share one npc band
+    if not Y["p_contacts"]:
+        d.rect("npc", Box(0, Y["ng0"] - npc, W, Y["ng1"] + npc))
+    elif Y["pg0"] - Y["ng1"] - 2 * npc < r("npc.2"):      # the two contact rows share one npc band
         d.rect("npc", Box(0, Y["ng0"] - npc, W, Y["pg1"] + npc))
     else:
         d.rect("npc", Box(0, Y["ng0"] - npc, W, Y["ng1"] + npc))
@@ -888,6 +1037,21 @@ def draw(layout: kdb.Layout, cell: str) -> kdb.Cell:
             d.rect("li1", Box(x - LIC // 2, min(rt.yn, rt.yp) - cs // 2, x + LIC // 2, max(rt.yn, rt.yp) + cs // 2))
             for y in (rt.yn, rt.yp):
                 d.rect("mcon", Box(x - cs // 2, y - cs // 2, x - cs // 2 + cs, y - cs // 2 + cs))
+        if rt.m2:       # via pads, via1 at every terminal slot, a met2 line between them
+            assert net not in pl.pins and rt.yn == rt.yp, (pl.cell, net)
+            for (y, x0, x1) in segments(pl, net):
+                d.rect("met1", Box(x0, y - PAD_H // 2, x1, y + PAD_H - PAD_H // 2))
+            y, xa, xb = m2_wire(pl, net)
+            v1 = r("via.1a")
+            ex, ey = v1 // 2 + r("m2.5"), v1 // 2 + r("m2.4")
+            for s in sorted({s for (s, _), t in pl.terms.items() if t.net == net}):
+                x = slot_x(s)
+                d.rect("via", Box(x - v1 // 2, y - v1 // 2, x - v1 // 2 + v1, y - v1 // 2 + v1))
+                d.rect("met2", Box(x - ex, y - ey, x + ex, y + ey))
+            if xb > xa:
+                w2 = r("m2.1")
+                d.rect("met2", Box(xa, y - w2 // 2, xb, y + w2 - w2 // 2))
+            continue
         for k, (y, x0, x1) in enumerate(segments(pl, net)):
             b = d.rect("met1", Box(x0, y - TRACK_W // 2, x1, y + TRACK_W - TRACK_W // 2))
             if net in pl.pins and k == 0:

@@ -2,8 +2,8 @@
 
 One file per cell in blocks/cells/lef/<cell>.lef: the placement site ``somni_core`` (slot pitch x
 row height) and the MACRO (CLASS CORE, SIZE, SYMMETRY X Y, pins on met1: signal pins on their
-track segments, VDD/VSS on the rails; OBS: the li1 layer over the cell core and every met1 track
-segment that is not a pin shape).  Coordinates in um, origin at the cell's lower-left corner.
+track segments, VDD/VSS on the rails; OBS: the li1 layer over the cell core, every met1 track
+segment that is not a pin shape (the via pads of a met2-routed net) and the met2 lines).  Coordinates in um, origin at the cell's lower-left corner.
 
     python -m blocks.cells.lef          # rewrite blocks/cells/lef/*.lef
 """
@@ -56,10 +56,17 @@ def lef_text(cell: str) -> str:
         out += [f"  PIN {p}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;", "    PORT",
                 "      LAYER met1 ;", "        " + _rect(0, y0, W, y1), "    END", f"  END {p}"]
     out += ["  OBS", "    LAYER li1 ;", "      " + _rect(0, L.RAIL, W, L.H - L.RAIL), "    LAYER met1 ;"]
-    for net in pl.route:
+    for net, rt in pl.route.items():
+        h = L.PAD_H if rt.m2 else L.TRACK_W       # a met2-routed net's met1 is its via pads
         for (y, x0, x1) in L.segments(pl, net):
             if (y, x0, x1) not in pin_shapes:
-                out.append("      " + _rect(x0, y - hw, x1, y + L.TRACK_W - hw))
+                out.append("      " + _rect(x0, y - h // 2, x1, y + h - h // 2))
+    m2 = [L.m2_wire(pl, net) for net, rt in pl.route.items() if rt.m2]
+    if m2:
+        out.append("    LAYER met2 ;")
+        e = L.r("via.1a") // 2 + L.r("m2.5")
+        for (y, xa, xb) in m2:
+            out.append("      " + _rect(xa - e, y - e, xb + e, y + e))
     out += ["  END", f"END {cell}", "", "END LIBRARY", ""]
     return "\n".join(out)
 

@@ -24,7 +24,7 @@ MACRO somni_dff_x1
     PORT
       LAYER met1 ;
         RECT 3.455 1.735 4.105 1.965 ;
-        RECT 3.455 4.695 5.545 4.925 ;
+        RECT 3.455 3.955 5.545 4.185 ;
     END
   END D
   PIN CLK
@@ -32,7 +32,7 @@ MACRO somni_dff_x1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.290 2.475 6.675 2.705 ;
+        RECT 6.290 4.325 6.675 4.555 ;
     END
   END CLK
   PIN RN
@@ -40,7 +40,7 @@ MACRO somni_dff_x1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.015 2.845 14.545 3.075 ;
+        RECT 2.015 0.995 14.545 1.225 ;
     END
   END RN
   PIN Q
@@ -48,7 +48,7 @@ MACRO somni_dff_x1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 11.735 3.585 13.105 3.815 ;
+        RECT 11.735 3.215 13.105 3.445 ;
     END
   END Q
   PIN VDD
@@ -73,18 +73,22 @@ MACRO somni_dff_x1
     LAYER li1 ;
       RECT 0.000 0.480 15.120 6.015 ;
     LAYER met1 ;
-      RECT 0.935 2.475 5.545 2.705 ;
+      RECT 0.935 2.105 5.545 2.335 ;
       RECT 0.935 4.325 4.105 4.555 ;
-      RECT 0.575 3.215 9.145 3.445 ;
-      RECT 2.375 5.065 10.585 5.295 ;
-      RECT 2.330 3.585 2.715 3.815 ;
-      RECT 2.735 2.105 4.825 2.335 ;
-      RECT 4.175 3.585 10.225 3.815 ;
-      RECT 4.895 1.735 9.505 1.965 ;
-      RECT 9.575 3.215 11.665 3.445 ;
-      RECT 10.295 2.475 13.465 2.705 ;
+      RECT 0.575 1.365 9.145 1.595 ;
+      RECT 2.375 5.435 10.585 5.665 ;
+      RECT 2.330 1.735 2.715 1.965 ;
+      RECT 2.735 0.625 4.825 0.855 ;
+      RECT 4.175 5.065 10.225 5.295 ;
+      RECT 4.875 3.200 5.205 3.460 ;
+      RECT 8.115 3.200 8.445 3.460 ;
+      RECT 9.195 3.200 9.525 3.460 ;
+      RECT 9.575 3.955 11.665 4.185 ;
+      RECT 10.295 1.365 13.465 1.595 ;
       RECT 8.855 4.325 14.185 4.555 ;
-      RECT 12.455 3.215 14.905 3.445 ;
+      RECT 12.455 0.625 14.905 0.855 ;
+    LAYER met2 ;
+      RECT 4.880 3.170 9.520 3.490 ;
   END
 END somni_dff_x1
 
