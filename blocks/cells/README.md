@@ -205,6 +205,18 @@ Row template (all cells; numbers from `python -m blocks.cells.layout`):
   inverters, slave TGs, slave latch, so the clocks cb / cc only span the gates between the TG pairs.
   The clocks are packed first, on the tracks nearest the gate row, off tracks beside each other's
   segments; a net whose p side is only its joining slot gets no p-side track.
+- DFF template variant (`Y_LOW`, `LOW_P` in `layout.py`): the DFF has no p-side gate contact, so its
+  p diffusion starts right above the n gate contacts (licon.9 from the gate licon): p diffusion
+  bottom 3.975 um instead of 4.56 um, n-well edge 3.795 instead of 4.38. Rails, taps, height, the n
+  row, the n gate-contact row and the p-row / n-tap implant boundary are those of the standard
+  template, so it abuts any cell (DRC of INV | DFF | NAND2 | DFF mirrored | DFF | NOR2 mirrored:
+  0 / 0, `test_dff_abuts_both_sides`). Every poly and li1 line crossing between the rows is
+  0.585 um shorter.
+- DFF tracks (`ROUTES`): a measured track choice replaces the packed one; the clock cc (only the
+  rising clock-to-Q waits for it) runs on **met2** at y = 3.33 um (via1 pads on its three
+  terminals, li1 stubs of 0.3 um from the gate contacts); `route_errors()` checks every route set
+  (met1 spacing with the taller via pads, met2 overlap, li1 lines of one slot, joins). LEF: the
+  met2 line is a met2 OBS.
 - Pins: signal pins on their met1 track segment (pin purpose 68/16 + label), VDD/VSS on the rails.
 
 | cell | width (um) | area (um2) |
@@ -248,7 +260,7 @@ counts four times), and Cin.
 | OAI21 X2 | +0.9 % | 5.08/3.79 -> 5.10/3.80 | 7.17/6.93 -> 7.64/7.29 | +6.5 % | 9.61 -> 10.71 |
 | AOI22 X1 | +2.8 % | 5.07/3.67 -> 4.98/3.65 | 6.15/6.13 -> 6.51/6.36 | +5.8 % | 5.98 -> 6.63 |
 | AOI22 X2 | +1.1 % | 3.99/3.20 -> 3.98/3.20 | 6.15/6.13 -> 6.52/6.40 | +6.0 % | 11.95 -> 13.14 |
-| DFF X1 (CLK->Q into 4 INV X1) | **+19.1 %** (CLK->Q arc) | 9.96/9.86 -> 11.36/10.64 | 9.27/9.28 -> 10.89/10.24 | **+17.4 %** (was +31.6 %) | |
+| DFF X1 (CLK->Q into 4 INV X1) | +14.9 % (CLK->Q arc; was +19.1 %) | 9.96/9.86 -> 11.04/10.48 | 9.27/9.28 -> 10.57/10.09 | +14.0 % (was +17.4 %, +31.6 % before that) | |
 
 Findings:
 - Without the extracted capacitors the extracted devices give the schematic delays (INV FO4 2.86
@@ -259,23 +271,29 @@ Findings:
   A first template (1.4 um fingers, bottom-aligned n row, a 3-track channel between the contact
   rows) had INV/NAND2/NOR2 FO4 +22/+32/+37 %; the 2.71 um finger
   limit (only NAND2 folds, 2.1 um fingers) is why the row is 6.5 um tall.
-- The DFF still misses the 15 % bound, now by less: clock-to-Q into 4 INV X1 +17.4 % rise / +10.4 %
-  fall (was +31.6 % / +12.2 %); its characterisation arc (CLK -> Q, 3 slews x 3 loads, as the
-  combinational cells' criterion) is +19.1 % at worst (small load), +14.0 % / +8.0 % at 10 fF, middle slew.
-  What was done, measured with `build`-only scripts (extract, then clock-to-Q at tt / 25 C / 0.6 V):
-  the old layout ran cb and cc side by side on two tracks each across the cell (cb-cc coupling
-  1.79 fF, switching against each other); removing all cb/cc wiring capacitance alone gave
-  12.20 -> 10.07 ns, removing sa/Q's 12.20 -> 11.07 ns. Pairing by gate net (above) took rise to
-  11.35 ns; a router rule keeping opposed nets (an inverting stage's input and output) off
-  neighbouring tracks, weighted-wire random placement (3000+ orders, best 20 simulated) 10.97-11.6;
-  60 orders of the floorplan groups simulated: 10.89-11.3; shielding the clock tracks with empty
-  neighbours: no gain (10.99). In the chosen layout the remaining wiring is spread: removing cc's
-  capacitance gives -0.80 ns, sa's -0.66, cb's -0.47, Q's -0.26; cc's 2.6 fF is mostly to the
-  substrate (0.81: its drain li1 spans both rows, the TG polys cross the gap between them) and
-  to the adjacent ma / cb lines. The rising edge is the sensitive one because sa falls through
-  the 0.42 um TG3 nMOS (gate cc, driven up by the 0.42 um C2 pMOS). Going further needs larger
-  TG3 / clock devices (a schematic change: the equal rise/fall sizing) or a second metal for the
-  clocks; neither was done.
+- DFF, second pass (this session): clock-to-Q into 4 INV X1 10.89 / 10.24 -> **10.57 / 10.09 ns**
+  (+14.0 % / +8.7 %, rise/fall skew 6.09 -> 4.66 %); CLK -> Q arc worst +19.1 -> +14.9 % (at the
+  small load). Measured with `build`-only scripts (extract the DFF, clock-to-Q at tt / 25 C / 0.6 V
+  into 4 extracted INV X1, many DFF variants per ngspice deck). Sensitivity of the old layout to
+  one extracted capacitor at a time (removed): cc-VSS (0.81 fF) -0.20 ns rise, cc-cb (0.39 fF,
+  opposed) -0.19, cc-sa (0.12 fF) -0.13, each about 0 on the fall; all of cc's wiring -0.78 rise /
+  +0.09 fall: cc is the rise-only net, so it sets the skew. Steps:
+  - track moves only (~150 simulated variants of the old template, one to three nets moved): best
+    10.82 / 10.11, the skew stays above 6 %;
+  - cc on met2 alone (6 heights): 10.84-10.93 rise; cc's wiring fell only 2.5 -> 2.1 fF, because
+    most of it is the poly crossing between the rows and the li1 drain line (Magic: cc's 0.81 fF
+    to substrate is poly and li1 area / perimeter, not the met1 track);
+  - the low-p template variant (above): 10.71 / 10.14 with the old track packing (a first try with
+    the p diffusion licon.14 from the gate licon failed Magic's licon.9 + psdm.5a, 0.235 um);
+  - then cc on met2 at 3.33 um: 10.60 / 10.10, and a simulated local search of all tracks (the
+    worse of the two normalised margins as the objective, 17 batches of 12): 10.57 / 10.09.
+  Extracted wiring on the clocks now: cc 1.83 fF (was 2.51), cb 3.53 fF (was 3.25: its track is
+  the 5.18 um p-side one, 0.99 fF to VDD, chosen by the search), sa 1.12 (1.38), Q 1.09 (1.30).
+  Margins are small (rise 1 % under the bound, skew 0.34 % under 5 %, arc 0.1 %); no transistor
+  size was changed. Also measured, not kept (circuit changes, netlist-edited W in both netlists):
+  C2 pMOS 0.84 um gives +14.6 % rise but a 10.5 % schematic skew; TG3 nMOS 0.63 / 0.84 no gain
+  (+17.5 %); the feedback TG nMOS at 0.42 um makes the schematic faster and the ratio worse
+  (+17.8 .. +21.9 %); a pMOS above 0.48 um would also need p-finger folding in the template.
 - NOR2 X1's FO4 (+16.0 %, all-extracted chain) was looked at and left: its inputs already have one
   gate contact each and a 0.4 um track; the extracted input capacitance (+0.66 fF) is the poly run
   between the rows and the A-Y coupling, fixed by the row template, and counts four times in that
@@ -286,15 +304,19 @@ GDS boundary and pin labels, DRC of the row on both decks, LVS of every cell and
 catching a 20 % W error, committed LEF equal to the generated one, and PEX re-characterisation of
 INV/NAND2/NOR2 X1 (arc within 15 %, extracted Cin above the schematic's, FO4 within 25 %); DFF:
 no p-side gate contact left and clock met1 under 12 um (`test_dff_pairs_share_gates`), extracted
-clock-to-Q slower than the schematic and within 20 % (`test_dff_pex_clock_to_q`: a regression
-bound, NOT the issue's 15 %; the old layout's +31.6 % fails it). 10 tests in 139 s on a loaded machine.
+clock-to-Q slower than the schematic and within the issue's 15 % on both edges and on the CLK->Q
+arc, extracted rise/fall skew within 5 % (`test_dff_pex_clock_to_q`), low-p template and met2 clock
+(`test_dff_low_p_template_and_met2_clock`), abutment DRC (`test_dff_abuts_both_sides`).
+12 tests in 128 s on a loaded machine (SOMNI_JOBS=2).
 
 ## Spec rows on the extracted netlists (`python -m somni check --block cells --source pex`)
 
 `check.measure(source="pex")` reads every cell from `build/cells/layout/cells_pex/` (C-only
 extraction, `python -m blocks.cells.layout --pex`), loads extracted too; every row's conditions,
 not only tt. 16.1 min wall at SOMNI_JOBS=3 on the shared machine. **7 of 8 rows pass; `cells_rf_tt`
-FAILS: 6.09 % (limit 5 %)**, the DFF's extracted clock-to-Q skew (10.89 / 10.24 ns). Schematic ->
+FAILS: 6.09 % (limit 5 %)**, the DFF's extracted clock-to-Q skew (10.89 / 10.24 ns). (After the DFF's second layout pass
+`cells_rf_tt` on pex measures **4.66 %**, `check.worst_mismatch` at tt / 25 C / 0.6 V; the other rows
+below are from the full run on the old DFF layout.) Schematic ->
 pex, worst of each row: INV FO4 15.0 -> 17.29 ns (ss/-40C; tt/25C 2.87 -> 3.21); rf corners 36.4 ->
 39.38 % (ss/-40C); INV energy 4.85 -> 5.42 fJ tt (worst 5.68 ff); DFF clock-to-Q 66.6 -> 75.1 ns
 (ss/-40C; tt/25C is not a condition of this row: 9.28 -> 10.57 ns in the layout re-characterisation); func margin worst 7.60 % (ff/125C/0.55V), func 0.45 V 9.85 %;
@@ -306,11 +328,12 @@ now measures the output transitions with `rise=LAST` / `fall=LAST` (same values 
 monotonic).
 
 ## Not done in this issue
-- DFF X1 after extraction: clock-to-Q +17.4 % rise (bound 15 %; was +31.6 %), CLK->Q arc +19.1 %
-  worst; see the Layout findings for what was tried and what would close it. The NOR2 X1 FO4
-  (all-extracted chain) stays +16.0 % (its characterisation arcs are within +4.4 %).
-- On the extracted netlists `cells_rf_tt` fails (6.09 %, limit 5 %: the DFF's extracted skew); the
-  other 7 rows pass.
+- DFF X1 after extraction now meets 15 % (+14.0 % / +8.7 %, arc +14.9 %) and the skew 5 % (4.66 %),
+  with small margins (see the Layout findings). The NOR2 X1 FO4 (all-extracted chain) stays
+  +16.0 % (its characterisation arcs are within +4.4 %).
+- `cells_rf_tt` on the extracted netlists: 4.66 % (limit 5 %) measured with
+  `check.worst_mismatch(Cond("tt", 25, 0.6), "pex")`; the whole `check --block cells --source pex`
+  was not re-run after the DFF change (the other rows' DFF figures there are from the old layout).
 - The full characterisation grid beyond tt: ss, ff, sf, fs (84 of 105 conditions) not run (see
   "Full characterisation grid"); the plots are tt / 25 C only.
 - Falling-D setup/hold (needs a preset state).
