@@ -298,21 +298,23 @@ against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flip
     renamed `*_ctx`, because Magic gives them extra ports and its own pin order.
   - dsm_int1inv, dsm_int2inv and dsm_comp are also extracted alone in reference pin order, for the
     trim and comparator benches.
-- **Extracted-netlist sanity (tt / 27 C / 0.6 V, 256 cycles, codes 3/3, `bench.loop`):** the
-  C-only netlist comes from the layout *before* the guard lines.
+- **Extracted-netlist sanity (tt / 27 C / 0.6 V, 256 cycles, codes 3/3, `bench.loop`).** The
+  current layout has the guard lines and a C-only netlist:
 
   | | extracted | schematic |
   |---|---|---|
-  | run time | 686 s | 197 s |
+  | run time (shared machine) | 921 s | 197 s |
   | ones / 256 | 129 | 124 |
-  | bit toggles | 127 | 160 |
-  | power | 0.749 uW | 0.543 uW |
-  | integrator swing | 211.9 mV | 112.9 mV |
+  | bit toggles | 170 | 160 |
+  | power | 0.757 uW | 0.543 uW |
+  | integrator swing | 173.8 mV | 112.9 mV |
 
-  The bitstream toggles, so the modulator runs. 256 cycles is too short for an SNDR figure.
-  Power and swing differ clearly. The loop ran with the 21 mV comparator offset that the guard
-  lines later removed, and the boosted clock nodes carry extra wiring load (p2h 101 fF, d1h 65 fF
-  in the top).
+  - The bitstream toggles, so the modulator runs. 256 cycles is too short for an SNDR figure.
+  - Before the guard lines (21 mV comparator offset) the same run gave 686 s, 127 toggles,
+    0.749 uW and 211.9 mV.
+  - The extracted swing is above the 150 mV int_swing limit in this short record. Power is +39 %
+    but within the 5 uW limit. Both remain to be explained; the boosted clock nodes carry extra
+    wiring load (p2h 101 fF, d1h 65 fF in the top).
   - The RC netlist did not finish 256 cycles within 50 min.
 - **`bench.trim_search` on the extracted C-only netlist** (before the guard lines) finds codes
   int1 3 / int2 2 in 350 s, against 3 / 3 in 46 s on the schematic. On the RC netlist it timed
@@ -345,6 +347,6 @@ against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flip
   primitive.
 - No guard rings around the integrators or the comparator. Each device has its own tap.
 - SNDR after extraction needs the lead's 4096-cycle records: `make check BLOCK=dsm SOURCE=pex`.
-  On this evidence such a record will run about 3.5 x longer than on the schematic.
-- The extracted swing (212 mV) and power (+38 %) were measured before the guard lines. Re-run
-  with the current layout (see the issue note).
+  On the 256-cycle runs such a record will take about 3.5 to 4.7 x as long as on the schematic.
+- Extracted swing 173.8 mV, against the 150 mV limit and 112.9 mV on the schematic, and power +39 %
+  (256-cycle runs): the cause is not found yet.
