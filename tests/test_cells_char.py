@@ -51,6 +51,25 @@ def test_liberty_tables_physical(lib):
     assert -20 < setup < 20
 
 
+def _constraint(dff, kind, edge):
+    m = re.search(rf"{kind}_rising;.*?{edge}_constraint \(scalar\) \{{ values \(\"([-\d.e]+)\"", dff, re.S)
+    assert m, (kind, edge)
+    return float(m.group(1))
+
+
+def test_dff_falling_d_constraints(lib):
+    """Setup / hold for a falling D (a flop preset by a first clock edge) and a rising D, both in the
+    Liberty file: at tt / 25 C / 0.6 V each lies within +-2 clock-to-Q (about 10 ns) and each edge's
+    capture window (setup + hold) has a positive width.  Measured: setup 2.49 / 2.49 ns, hold
+    -1.25 / -0.83 ns (D rise / D fall; search resolution 0.42 ns)."""
+    dff = _block(lib.read_text(), "somni_dff_x1")
+    su_r, su_f = _constraint(dff, "setup", "rise"), _constraint(dff, "setup", "fall")
+    ho_r, ho_f = _constraint(dff, "hold", "rise"), _constraint(dff, "hold", "fall")
+    for v in (su_r, su_f, ho_r, ho_f):
+        assert -20 < v < 20, (su_r, su_f, ho_r, ho_f)
+    assert su_f + ho_f > 0 and su_r + ho_r > 0, (su_r, su_f, ho_r, ho_f)    # a capture window of positive width
+
+
 def _yosys():
     y = shutil.which("yosys")
     if not y:

@@ -5,7 +5,7 @@ Per condition (corner, temperature, supply):
   transition (20-80 %) over a table of input slews x loads, switching energy per transition,
   input capacitance; leakage per input state (DC operating point);
   DFF: CLK -> Q (rise / fall) over slews x loads, RN -> Q (clear), setup and hold (D rise and
-  fall, at the middle clock slew), leakage in four held states.
+  D fall, the latter after a first edge that captures a 1; at the middle clock slew), leakage in four held states.
 One Liberty file per condition: build/cells/lib/somni_cells_<corner>_<T>C_<V>V.lib.
 
     python -m blocks.cells.characterize            # short form: tt / 25 C / 0.6 V
@@ -161,8 +161,8 @@ class DffChar:
     tf: np.ndarray
     e_clk: np.ndarray     # J per rising clock edge that toggles Q (avg of Q rise / Q fall)
     t_clear: float        # RN fall -> Q fall (middle slew / load)
-    setup_r: float
-    setup_f: float
+    setup_r: float        # setup / hold by D's edge (Liberty rise_ / fall_constraint): _r D rises
+    setup_f: float        # (a 1 captured / a 0 kept), _f D falls (a 0 captured / a 1 kept)
     hold_r: float
     hold_f: float
     cin: dict
@@ -249,48 +249,71 @@ def dff_misc(cell: str, cond: Cond, text: str, tcq: float) -> dict:
     return adaptive(lambda T: once(max(T, 20 * tcq)), cond)
 
 
-def dff_setup_hold(cell: str, cond: Cond, text: str, tcq: float) -> dict:
-    """Setup and hold (D rise / D fall) at the middle clock slew: D edges at a grid of offsets
-    from the clock edge, in parallel copies; the boundary is where clock-to-Q exceeds 1.1x its
-    settled value or Q takes the wrong value; refined by a second, finer grid."""
+def dff_setup_hold(cell: str, cond: Cond, text: str, tcq_r: float, tcq_f: float | None = None) -> dict:
+    """Setup and hold for a rising and for a falling D at the middle clock slew: D edges at a grid
+    of offsets from the clock edge, in parallel copies; the boundary is where clock-to-Q exceeds
+    1.1x its settled value (setup) or Q takes the wrong value (hold); refined by a second, finer grid.
+
+    Keys (D's edge, as Liberty's rise_constraint / fall_constraint of the D pin):
+      setup_r  D rises at tck - off into a reset flop: Q must be 1 by tck + 1.1 x tcq_r;
+      hold_r   D rises at tck + off into a reset flop: Q must keep its 0 (never rises);
+      setup_f  the flop first captures a 1 (an earlier clock edge with D = 1), then D falls at
+               tck - off: Q must be 0 by tck + 1.1 x tcq_f;
+      hold_f   as setup_f's preset, D falls at tck + off: Q must keep its 1 (never falls)."""
+    tcq_f = tcq_r if tcq_f is None else tcq_f
     v = cond.vdd
     mid = 0.5 * v
     tg = t_guess(cond)
     ramp = SLEW_F[1] * tg / (HI - LO)
+    tcq = max(tcq_r, tcq_f)
     T = max(20 * tcq, 40 * tg)
 
-    def sweep(kind: str, offs: np.ndarray) -> np.ndarray:
-        """setup_r: D rises at tck - off into a reset flop (Q must become 1 in time);
-        hold_f: D rises at tck + off (Q must keep the 0 captured at the edge)."""
-        net = [text, f"Vdd vdd 0 {v:g}", f"Vrn rn 0 {edge([(0, 0), (0.2 * T, 1)], v, tg)}",
-               f"Vck ck 0 {edge([(0, 0), (T, 1)], v, ramp)}"]
+    def sweep(kind: str, offs: np.ndarray) -> list[tuple[bool, bool]]:
+        """(Q past mid at tck + 1.1 x clock-to-Q, Q crossed mid after tck) per offset."""
+        rising = kind.endswith("_r")
         tck = T + 0.5 * ramp
+        if rising:      # reset flop, Q = 0 before the edge
+            ck = edge([(0, 0), (T, 1)], v, ramp)
+        else:           # preset by a first edge at 0.4 T with D = 1 (Q = 1 before the edge at T)
+            ck = edge([(0, 0), (0.4 * T, 1), (0.6 * T, 0), (T, 1)], v, ramp)
+        net = [text, f"Vdd vdd 0 {v:g}", f"Vrn rn 0 {edge([(0, 0), (0.2 * T, 1)], v, tg)}", f"Vck ck 0 {ck}"]
         meas = []
+        t_judge = tck + 1.1 * (tcq_r if rising else tcq_f)
         for k, off in enumerate(offs):
-            d0, d1, te = (0, 1, tck - off) if kind == "setup_r" else (0, 1, tck + off)
-            net.append(f"Vd{k} d{k} 0 {edge([(0, d0), (te - 0.5 * ramp, d1)], v, ramp)}")
+            te = tck - off if kind.startswith("setup") else tck + off
+            if rising:
+                wave = [(0, 0), (te - 0.5 * ramp, 1)]
+            else:
+                wave = [(0, 0), (0.25 * T, 1), (te - 0.5 * ramp, 0)]
+            net.append(f"Vd{k} d{k} 0 {edge(wave, v, ramp)}")
             net.append(_dff_inst(k, f"d{k}", "ck", "rn", f"q{k}", "vdd", cell))
             net.append(f"Cl{k} q{k} 0 {LOADS_FF[1]:g}f")   # middle load, as the settled clock-to-Q
-            meas.append(f"meas tran qv{k} find v(q{k}) at={tck + 1.1 * tcq:g}")
-            meas.append(f"meas tran qm{k} max v(q{k}) from={tck:g} to={2 * T:g}")
+            meas.append(f"meas tran qv{k} find v(q{k}) at={t_judge:g}")
+            meas.append(f"meas tran qb{k} find v(q{k}) at={0.95 * T:g}")
+            meas.append(f"meas tran qm{k} {'max' if rising else 'min'} v(q{k}) from={tck:g} to={2 * T:g}")
         res = run(f"char_{cell}_{kind}", "\n".join(net),
                   f"tran {T / 400:g} {2 * T:g} 0 {min(T / 400, tg / 10):g}\n" + "\n".join(meas), cond, block=BLOCK,
                   tag=f"_{offs[0]:.3g}")
-        return [(res.value(f"qv{k}") > mid, res.value(f"qm{k}") > mid) for k in range(len(offs))]
+        out = []
+        for k in range(len(offs)):
+            before = res.value(f"qb{k}") > mid
+            if before == rising:
+                raise SimError(f"char {cell} {kind}: Q is {int(before)} before the edge (window {T:g} s)")
+            new = res.value(f"qv{k}") > mid
+            crossed = (res.value(f"qm{k}") > mid) if rising else (res.value(f"qm{k}") < mid)
+            out.append((new == rising, crossed))
+        return out
 
     res = {}
-    # Both use a reset flop (Q = 0 before the edge) and a rising D: setup of a 1, hold of a 0.
-    # (The falling-D constraints need a preset state the reset-only flop cannot give in one edge;
-    # the Liberty file uses these two values for both directions.)
-    for kind, want in (("setup_r", 1), ("hold_f", 0)):
+    for kind in ("setup_r", "hold_r", "setup_f", "hold_f"):
         lo_, hi_ = -3 * tcq, 3 * tcq
         for _ in range(2):
             offs = np.linspace(lo_, hi_, 13)
             r = sweep(kind, offs)
-            if kind == "setup_r":   # Q at 1 within 1.1x the settled clock-to-Q
-                good = np.array([qv for qv, _ in r])
-            else:                   # hold of a 0 against D rising after the edge: Q never rises
-                good = np.array([not qm for _, qm in r])
+            if kind.startswith("setup"):   # Q takes the new value within 1.1x the settled clock-to-Q
+                good = np.array([ok for ok, _ in r])
+            else:                          # hold: Q never leaves the value captured at the edge
+                good = np.array([not crossed for _, crossed in r])
             # smallest offset from which every larger offset is good
             idx = np.where(~good)[0]
             if len(idx) == 0:
@@ -317,10 +340,11 @@ def char_dff(cell: str, cond: Cond, text: str) -> DffChar:
     misc = dff_misc(cell, cond, text, tcq)
     # setup of a 1 is judged on Q rising: against the rising clock-to-Q (away from 0.6 V the two
     # edges differ by more than the 10 % margin, e.g. tt/25C/1.0V)
-    sh = dff_setup_hold(cell, cond, text, max(tcq, float(tab[2][1, 1])))
+    # (and setup of a 0 on Q falling, against the falling clock-to-Q)
+    sh = dff_setup_hold(cell, cond, text, max(tcq, float(tab[2][1, 1])), max(tcq, float(tab[3][1, 1])))
     slews, loads, tcr, tcf, tr, tf, e = tab
-    return DffChar(slews, loads, tcr, tcf, tr, tf, e, misc["t_clear"], sh["setup_r"], sh["setup_r"],
-                   sh["hold_f"], sh["hold_f"], misc["cin"], misc["leak"])
+    return DffChar(slews, loads, tcr, tcf, tr, tf, e, misc["t_clear"], sh["setup_r"], sh["setup_f"],
+                   sh["hold_r"], sh["hold_f"], misc["cin"], misc["leak"])
 
 
 # ----------------------------------------------------------------------------- driver
@@ -328,7 +352,7 @@ def char_cell(cell: str, cond: Cond, source: str = "schematic", override=None) -
     text = netlists.text(cell, source, override)
     topo = netlists.topo_of(cell)
     if TOPOS[topo].seq:
-        return {"cell": cell, "cond": cond.label, "dff": char_dff(cell, cond, text)}
+        return {"cell": cell, "cond": cond.label, "dff": char_dff(cell, cond, text), "v": DFF_VERSION}
     arcs = [comb_arc(cell, p, cond, text) for p in TOPOS[topo].inputs]
     return {"cell": cell, "cond": cond.label, "arcs": arcs, "leak": comb_leakage(cell, cond, text)}
 
@@ -345,6 +369,7 @@ def conditions(full: bool, cells: list[str] | None = None) -> list[tuple[Cond, l
 
 
 RUNS_DIR = DATA_DIR / "runs"
+DFF_VERSION = 2       # 2: setup / hold for a falling D measured (cached DFF runs before it are redone)
 
 
 def _order(conds: list[tuple[Cond, list[str]]]) -> list[tuple[Cond, list[str]]]:
@@ -357,7 +382,9 @@ def _cached_run(cond: Cond, cell: str, source: str) -> dict:
     resumes; the wall time of the run is kept with it."""
     f = RUNS_DIR / source / cond.label.replace("/", "_") / f"{cell}.pkl"
     if f.exists():
-        return pickle.loads(f.read_bytes())
+        r = pickle.loads(f.read_bytes())
+        if "dff" not in r or r.get("v") == DFF_VERSION:
+            return r
     t0 = time.time()
     r = char_cell(cell, cond, source)
     r["seconds"] = time.time() - t0

@@ -181,7 +181,8 @@ def summary(results: dict) -> dict:
         if "dff" in r:
             d = r["dff"]
             out[cell] = {"tcq_ns": float(0.5 * (d.tcq_r[1, 1] + d.tcq_f[1, 1]) * NS),
-                         "setup_ns": d.setup_r * NS, "hold_ns": d.hold_f * NS, "clear_ns": d.t_clear * NS,
+                         "setup_ns": d.setup_r * NS, "hold_ns": d.hold_r * NS,
+                         "setup_f_ns": d.setup_f * NS, "hold_f_ns": d.hold_f * NS, "clear_ns": d.t_clear * NS,
                          "energy_fj": float(d.e_clk[1, 1] * 1e15), "leak_na": float(np.mean(list(d.leak.values())) * 1e9)}
         else:
             a = r["arcs"][0]

@@ -66,8 +66,14 @@ weak-inversion currents at Vgs = VDD/2.
 | DFF X1 | CLK->Q 9.91, setup 2.48, hold -1.24, clear 9.34 | 9.51 per Q toggle | D 15.0 / CLK 5.7 / RN 10.2 | 7.0 |
 
 (`python -m blocks.cells.characterize`, 11 cells in 433 s on a loaded 8-core machine.)
-Setup/hold are measured for a rising D into a reset flop (setup of a 1, hold of a 0); the
-Liberty file uses them for both D edges. The `--full` grid (7 supplies x 3 temperatures x
+Setup/hold are measured for both D edges (`characterize.dff_setup_hold`): a rising D into a reset
+flop (setup of a 1, hold of a 0) and a falling D into a flop preset to 1 by a first clock edge with
+D = 1 (setup of a 0, judged against the falling clock-to-Q; hold of a 1). Liberty: setup_rising /
+hold_rising with rise_constraint = D rising, fall_constraint = D falling. tt / 25 C / 0.6 V
+(schematic): setup 2.49 / 2.49 ns, hold -1.25 / -0.83 ns (D rise / D fall; the search's final
+resolution is 0.42 ns, 2 x 13 offsets, so the two setups landing in one bin is within it); the four
+searches take about 3.5 min on 2 cores. Cached full-grid DFF runs from before this (`v` < 2 in the
+run pickle) are redone. The `--full` grid (7 supplies x 3 temperatures x
 tt/ss/ff, plus sf/fs for INV and DFF) is below: only its tt third finished.
 
 ## Full characterisation grid (`make characterize`, SOMNI_JOBS=3): partial
@@ -336,4 +342,5 @@ monotonic).
   was not re-run after the DFF change (the other rows' DFF figures there are from the old layout).
 - The full characterisation grid beyond tt: ss, ff, sf, fs (84 of 105 conditions) not run (see
   "Full characterisation grid"); the plots are tt / 25 C only.
-- Falling-D setup/hold (needs a preset state).
+- The committed Liberty views (`lib/`, tt only) predate the falling-D measurement: their
+  fall_constraint values are the rising-D ones, until the grid is re-run (see the grid section).
