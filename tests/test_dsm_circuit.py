@@ -68,7 +68,7 @@ def test_pex_source_missing_netlist_is_one_line_error(monkeypatch, tmp_path):
 
 @pytest.fixture(scope="module")
 def trim_rows():
-    return [ROWS["int_trip"], ROWS["int_gain"]]
+    return [ROWS["int_trip"], ROWS["int_gain"], ROWS["int_trip_mc"]]
 
 
 def test_trim_and_gain_meet_spec(netlist, trim_rows):

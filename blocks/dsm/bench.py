@@ -82,6 +82,35 @@ def trim_search(netlist: Path, cond: Cond, tag: str = "") -> Trim:
     return Trim(cond, trips, code, err, gain)
 
 
+def trim_mc(netlist: Path, cond: Cond, seed: int = 1, count: int = 10, half: float = 0.12,
+            step: float = 1e-3) -> np.ndarray:
+    """Trip points (V) of both integrator inverters at all 8 trim codes over ``count``
+    mismatch samples (cond.corner *_mm or mc): shape (count, 2, 8).
+
+    Unlike :func:`trim_search` (one instance per code, fine without variation), each
+    integrator is ONE instance whose trim bits are switched by ``alter`` between DC sweeps,
+    so that every code of a sample sees the same mismatched devices, as on silicon."""
+    v = cond.vdd
+    lines = ["Vdd vdd 0 {vdd}", "Vin in 0 0"]
+    lines += [f"Vb_{k} b_{k} 0 0" for k in range(3)]
+    lines += [f"xI{i} in o{i} b_0 b_1 b_2 vdd 0 dsm_int{i}inv" for i in (1, 2)]
+    body = []
+    for code in range(8):
+        body += [f"alter Vb_{k} = {v if code >> k & 1 else 0:g}" for k in range(3)]
+        body.append(f"dc Vin {v / 2 - half:.4f} {v / 2 + half:.4f} {step:g}")
+        body += [f"meas dc trip{i}_{code} when v(o{i})=v(in)" for i in (1, 2)]
+    ctl = "set num_threads=1\n" + "\n".join(body)
+    res = monte_carlo("trim_mc", "\n".join(lines), ctl, cond, seed=seed, count=count, block=BLOCK,
+                      includes=[netlist])
+    out = np.array([[mc_values(res, f"trip{i}_{code}") for code in range(8)] for i in (1, 2)])
+    return np.transpose(out, (2, 0, 1))
+
+
+def trimmed_error_mv(trips: np.ndarray, vdd: float) -> np.ndarray:
+    """Per sample and integrator: |trip - VDD/2| at the best code (mV); trips (..., 8)."""
+    return 1e3 * np.abs(trips - vdd / 2).min(axis=-1)
+
+
 # ------------------------------------------------------------------ loop ---
 @dataclass
 class LoopRun:

@@ -15,6 +15,9 @@ measure(rows, source, full) -> {row_id: {Cond.label: value}} for each row.conds(
   - osr: fs / (2 x 1 kHz), the FFT band the SNDR is taken over;
   - supply: at the row's supply (0.55 V): that supply if SNDR there meets the sndr row's
     limit, else the lowest of 0.6 / 0.8 V that does (nan if none).
+* int_trip_mc: fixed-seed mismatch Monte Carlo (tt_mm, MC_TRIM_COUNT samples) of both
+  integrator inverters at all 8 codes (bench.trim_mc); per sample the best code's
+  |trip - VDD/2|, worst sample and integrator (mV).
 * comp_offset: fixed-seed mismatch Monte Carlo (tt_mm) of the comparator alone
   (bench.comparator_offset), |mean| + 3 sigma (mV).
 
@@ -43,6 +46,7 @@ SEED = 1
 MC_COUNT = 10
 LOOP_ROWS = ("sndr", "power", "int_swing", "bandwidth", "osr", "supply")
 TRIM_ROWS = ("int_trip", "int_gain")
+MC_TRIM_COUNT = 10
 CACHE = BUILD / "dsm" / "cache"
 PEX_NETLIST = BUILD / "dsm" / "pex" / "dsm_pex.spice"
 
@@ -119,11 +123,14 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
     jobs = [("loop", c) for c in loop_conds]
     if "comp_offset" in want:
         jobs += [("mc", c) for c in want["comp_offset"]]
+    jobs += [("trim_mc", c) for c in want.get("int_trip_mc", [])]
 
     def run_job(job):
         kind, c = job
         if kind == "loop":
             return do_loop(c)
+        if kind == "trim_mc":
+            return bench.trim_mc(nl, c, seed=SEED, count=MC_TRIM_COUNT)
         return bench.comparator_offset(nl, c, seed=SEED, count=MC_COUNT)
 
     # the long transients first so that the pool stays busy
@@ -163,6 +170,11 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
                     val = v
                     break
             out["supply"][c.label] = val
+    for c in want.get("int_trip_mc", []):
+        err = bench.trimmed_error_mv(done[("trim_mc", c)], c.vdd)
+        out["int_trip_mc"][c.label] = float(err.max())
+        if log is not None:
+            log.setdefault("trim_mc", {})[c.label] = err
     if "comp_offset" in want:
         for c in want["comp_offset"]:
             o = done[("mc", c)]
