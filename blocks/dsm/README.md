@@ -316,6 +316,22 @@ against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flip
     but within the 5 uW limit. Both remain to be explained; the boosted clock nodes carry extra
     wiring load (p2h 101 fF, d1h 65 fF in the top).
   - The RC netlist did not finish 256 cycles within 50 min.
+  - Split by integrator and supply (256 cycles; extracted with the extracted trim codes 3/2,
+    schematic with its codes 3/3):
+
+    | | extracted (3/2) | schematic (3/3) |
+    |---|---|---|
+    | max \|x1\| / \|x2\| | 196.7 / 153.7 mV | 112.9 / 70.7 mV |
+    | mean x1 / x2 from mid-rail | +107.4 / -102.8 mV | +33.3 / -35.8 mV |
+    | I(vdda) | 743 nA | 703 nA |
+    | I(vddd) | 476 nA | 183 nA |
+    | I(vrefp) | 28 nA | 19 nA |
+
+  - The swing excess is mostly a DC shift of both integrator outputs.
+  - The power excess is on vddd: the clock generator, boosters and cells. 293 nA more at 0.6 V
+    and 256 kHz is about 1.9 pF of extra switched capacitance, which matches wiring on the clock
+    and boosted-clock nets. The top-level extracted C of p1, p2, p1b, p2b, d1, d1a, p1h, p2h and
+    d1h alone sums to about 0.6 pF; the boosted ones swing 2 VDD.
 - **`bench.trim_search` on the extracted C-only netlist** (before the guard lines) finds codes
   int1 3 / int2 2 in 350 s, against 3 / 3 in 46 s on the schematic. On the RC netlist it timed
   out at the 600 s bench limit.
@@ -348,5 +364,7 @@ against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flip
 - No guard rings around the integrators or the comparator. Each device has its own tap.
 - SNDR after extraction needs the lead's 4096-cycle records: `make check BLOCK=dsm SOURCE=pex`.
   On the 256-cycle runs such a record will take about 3.5 to 4.7 x as long as on the schematic.
-- Extracted swing 173.8 mV, against the 150 mV limit and 112.9 mV on the schematic, and power +39 %
-  (256-cycle runs): the cause is not found yet.
+- Extracted swing, against the 150 mV limit: 173.8 mV at codes 3/3 and 196.7 mV at codes 3/2,
+  mostly DC shifts of x1 / x2 of about +-100 mV. Power is +38 to 39 %, on vddd. Both are measured
+  but not yet traced to particular parasitics: the next step is a layout pass on the clock wiring
+  and the Cs1/Cs2 plate nets.
