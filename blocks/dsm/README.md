@@ -289,8 +289,8 @@ against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flip
   `drc(full)` gives 0. No rule is waived. Run time 21-26 s, 30 s through make.
 - **LVS:** "Circuits match uniquely" for dsm, the four own sub-blocks and the four cells, with 0
   property errors and 0 pin errors. Run time 9-11 s, 14.5 s through make.
-- **PEX:** C-only has 2 209 caps; RC has 14 007 caps and 20 428 resistors. Extraction plus the
-  bench netlists takes 42 s.
+- **PEX:** C-only has 2 221 caps; RC has 13 994 caps and 20 409 resistors (with the committed DFF, 48af1b6). Extraction plus the
+  bench netlists takes 41 s through make.
   - The flow hook `post_pex` (called by `python -m somni.flow pex` when a block defines it) writes
     `build/dsm/pex/dsm_pex.spice`, which is check.py `PEX_NETLIST`, from the **C-only**
     extraction. The RC version goes to `build/dsm/pex/dsm_pex_rc.spice`.
