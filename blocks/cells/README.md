@@ -320,9 +320,12 @@ arc, extracted rise/fall skew within 5 % (`test_dff_pex_clock_to_q`), low-p temp
 `check.measure(source="pex")` reads every cell from `build/cells/layout/cells_pex/` (C-only
 extraction, `python -m blocks.cells.layout --pex`), loads extracted too; every row's conditions,
 not only tt. 16.1 min wall at SOMNI_JOBS=3 on the shared machine. **7 of 8 rows pass; `cells_rf_tt`
-FAILS: 6.09 % (limit 5 %)**, the DFF's extracted clock-to-Q skew (10.89 / 10.24 ns). (After the DFF's second layout pass
-`cells_rf_tt` on pex measures **4.66 %**, `check.worst_mismatch` at tt / 25 C / 0.6 V; the other rows
-below are from the full run on the old DFF layout.) Schematic ->
+FAILS: 6.09 % (limit 5 %)**, the DFF's extracted clock-to-Q skew (10.89 / 10.24 ns). **After the DFF's second layout pass
+all 8 rows pass on the extracted netlists** (`python -m somni check --block cells --source pex`,
+SOMNI_JOBS=2, about 20 min wall): `cells_rf_tt` **4.657 %** (limit 5 %), DFF clock-to-Q worst 73.21 ns
+ss/-40C (was 75.1), tt/-40C 21.5, tt/125C 6.263; the other rows' figures equal those below (INV
+FO4 17.29 ns ss/-40C, rf corners 39.38 %, INV energy 5.677 fJ ff, func 7.601 %, func 0.45 V 9.853 %,
+INV leakage 1246 pA). The old-layout figures: Schematic ->
 pex, worst of each row: INV FO4 15.0 -> 17.29 ns (ss/-40C; tt/25C 2.87 -> 3.21); rf corners 36.4 ->
 39.38 % (ss/-40C); INV energy 4.85 -> 5.42 fJ tt (worst 5.68 ff); DFF clock-to-Q 66.6 -> 75.1 ns
 (ss/-40C; tt/25C is not a condition of this row: 9.28 -> 10.57 ns in the layout re-characterisation); func margin worst 7.60 % (ff/125C/0.55V), func 0.45 V 9.85 %;
@@ -337,9 +340,7 @@ monotonic).
 - DFF X1 after extraction now meets 15 % (+14.0 % / +8.7 %, arc +14.9 %) and the skew 5 % (4.66 %),
   with small margins (see the Layout findings). The NOR2 X1 FO4 (all-extracted chain) stays
   +16.0 % (its characterisation arcs are within +4.4 %).
-- `cells_rf_tt` on the extracted netlists: 4.66 % (limit 5 %) measured with
-  `check.worst_mismatch(Cond("tt", 25, 0.6), "pex")`; the whole `check --block cells --source pex`
-  was not re-run after the DFF change (the other rows' DFF figures there are from the old layout).
+- `cells_rf_tt` on the extracted netlists passes at 4.657 % (limit 5 %), with little margin.
 - The full characterisation grid beyond tt: ss, ff, sf, fs (84 of 105 conditions) not run (see
   "Full characterisation grid"); the plots are tt / 25 C only.
 - The committed Liberty views (`lib/`, tt only) predate the falling-D measurement: their
