@@ -183,6 +183,11 @@ session); wall times with this machine loaded 10-15 on 8 cores.
   run). That the slow corner is 4 dB better hints that the floor scales with device speed
   (leakage or a dynamic effect), not with settling time. Harmonics are
   now below the noise floor; what limits it is the in-band error floor of item 3 above.
+- Trip trim under mismatch (row `int_trip_mc`, `bench.trim_mc`, tt_mm, seed 1, 10 samples; one
+  inverter per integrator whose code is switched by `alter`, so every code of a sample sees the
+  same devices): the best code's |trip - VDD/2| was at most 4.3 mV (int 1) and 3.5 mV (int 2)
+  (limit 25 mV) in the first run (0.5 mV sweep step; the committed bench uses 1 mV). Mismatch
+  moves the trips by ~1 mV only: the inverters are 195 / 32 um wide at L = 1 um.
 - Comparator offset (tt_mm, seed 1, 10 samples, new comparator with boosted summer switches):
   |mean| + 3 sigma = 9.8 mV (limit 20; was 3.7 mV).
 - Behavioural loop on the same caps and gain: 75-77 dB (4096 samples), 76.0 dB (2^16):
