@@ -18,7 +18,8 @@ from somni.sim import Cond, parallel
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr")
-KNOWN = pytest.mark.xfail(strict=False, reason="issue 6 open: with the default reltol the loop showed 60.7 dB tt / 64.5 dB ss; with reltol 2e-4 (now in bench.loop) one tt record gave 76.2 dB, ss/ff and the faults not yet re-run at that tolerance: non-strict until CI shows them; blocks/dsm/README.md")
+KNOWN = pytest.mark.xfail(strict=True, reason="issue 6 open: 4096-cycle records at reltol 2e-4, 27 C, 0.6 V (this machine, 2026-12-16): tt 76.16 dB / 0.543 uW / swing 119 mV and ss 80.09 dB / 0.183 uW / 88 mV pass (plain tests), but ff latches: x1 at +0.29 V and x2 at -0.30 V from mid-rail (both rails), SNDR 12.3 dB, swing 300 mV; blocks/dsm/README.md")
+CI1_DROP = pytest.mark.xfail(strict=True, reason="issue 6 open: Ci1 halved measured 73.74 dB against 76.16 dB nominal at tt (a 2.4 dB drop, the behavioural model predicts 6.3 dB); the check still fails it on swing (191 mV vs 150)")
 
 
 def at_06(r):
@@ -64,15 +65,19 @@ def _fails(row, got):
     return not row.passes(row.worst(vals))
 
 
-@KNOWN
-def test_loop_rows_meet_spec(nominal):
+@pytest.mark.parametrize("corner", ["tt", "ss", pytest.param("ff", marks=KNOWN)])
+def test_loop_rows_meet_spec(nominal, corner):
     rows, got, _ = nominal
-    bad = []
+    bad, seen = [], 0
     for r in rows:
         for c in r.conds():
+            if c.corner != corner and not (corner == "tt" and c.corner == "tt_mm"):
+                continue
+            seen += 1
             v = got[r.id].get(c.label, float("nan"))
             if not r.passes(v):
                 bad.append(f"{r.id} {c.label}: {v:.4g} vs {r.limit_text()}")
+    assert seen >= 3, f"no loop rows at {corner}"
     assert not bad, bad
 
 
@@ -102,16 +107,25 @@ def test_comparator_mc_reproducible(nominal, netlist):
     assert np.allclose(again, first)
 
 
-@KNOWN
-def test_fault_ci1_halved_drops_sndr(nominal, primed):
-    """Ci1 halved: SNDR at tt drops below nominal and the dsm check fails."""
+def _ci1(nominal, primed):
     _, got0, _ = nominal
     rows = [at_06(ROWS["sndr"]), at_06(ROWS["int_swing"])]
     rows = [replace(r, corners=("tt",)) for r in rows]
-    got = check.measure(rows, netlist=primed["ci1"])
+    return rows, check.measure(rows, netlist=primed["ci1"]), got0
+
+
+def test_fault_ci1_halved_fails_check(nominal, primed):
+    """Ci1 halved: the dsm check fails (SNDR or integrator swing out of limit)."""
+    rows, got, _ = _ci1(nominal, primed)
+    assert _fails(rows[0], got) or _fails(rows[1], got), got
+
+
+@CI1_DROP
+def test_fault_ci1_halved_drops_sndr(nominal, primed):
+    """Ci1 halved: SNDR at tt drops by more than 3 dB below nominal."""
+    _, got, got0 = _ci1(nominal, primed)
     lab = Cond("tt", 27.0, 0.6).label
     assert got["sndr"][lab] < got0["sndr"][lab] - 3.0, (got["sndr"][lab], got0["sndr"][lab])
-    assert _fails(rows[0], got) or _fails(rows[1], got)
 
 
 def test_fault_x1_shorted(primed):
