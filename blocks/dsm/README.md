@@ -175,6 +175,27 @@ session); wall times with this machine loaded 10-15 on 8 cores.
 | + rail references, boosted 4 um rail switches | 56.2 / 62.8 / -57.3 | 58.6 / -60.4 | 0.55 | 118 | 1636 s |
 | + rail switches for equal channel charge (committed) | **60.7 / 60.7 / below floor** | **64.5 / -68.4** (SNR 66.8; 0.184 uW; swing 85 mV) | **0.544** (vdda 0.42, vddd 0.11, vrefp 0.011) | 119 | 1069 s |
 
+- **Records at reltol 2e-4 (2026-12-16, committed netlist, 4096 cycles, -6 dBFS, 27 C, 0.6 V;
+  the CI pool of `tests/test_dsm_loop.py`, ~2960 s wall each, 4 at once at load ~8 on 8 cores):**
+
+  | corner | trim codes | SNDR / SNR / THD (dB) | power (uW) | swing (mV) |
+  |---|---|---|---|---|
+  | tt | 3 / 3 | **76.16** / 82.24 / -77.40 | 0.543 | 119.3 |
+  | ss | 6 / 6 | **80.09** / 80.09 / below floor | 0.183 | 87.9 |
+  | ff | 1 / 1 | **12.30** / 56.84 / -12.30 (FAILS) | 1.003 | 299.8 (FAILS) |
+  | tt, Ci1 halved | 3 / 3 | 73.74 / 83.75 / -74.19 | 0.539 | 191.4 (fails the check) |
+
+  Schreier FOM at tt: 76.16 + 10 log10(1 kHz / 0.543 uW) = 168.8 dB.
+  **ff latches from start-up:** a 192-cycle ff record (`bench.loop(..., skip=0)`) shows x2 at the
+  bottom rail (-0.30 V from mid-rail) after the first two cycles and x1 climbing ~0.09 V per cycle to
+  the top rail by cycle 8, the bits mostly -1 after that, and the loop never leaves that state.
+  Setting `.ic` of x1, x2, vx1, vx2 at mid-rail did not change it (x2 at the rail in cycle 2), so it is
+  not only the supply ramp. With x1 at +0.3 and x2 at -0.3 the summer sees y ~ mid-rail, a latched
+  balance. Next steps: find why integrator 2 does not integrate x1 > 0 back up at ff (vx2 and the
+  Cs2 branch in the first cycles, switch leakage of the unboosted 0.42 um rail switches at ff), and
+  add an integrator reset (x to vx, held while rstn is low) as start-up and overload recovery.
+  The Ci1-halved fault drops SNDR by 2.4 dB only (the behavioural model predicts 6.3 dB); the
+  check still catches it on swing.
 - **Found at the end of the session: the floor was ngspice's Newton tolerance.** The same
   netlist at tt with `.option reltol=2e-4` (default 1e-3): **SNDR 76.2 dB, SNR 82.2, THD
   -77.4 dB, 0.543 uW** (4096 cycles, ~30 min of ngspice). `bench.loop` now sets reltol 2e-4.
