@@ -343,5 +343,10 @@ monotonic).
 - `cells_rf_tt` on the extracted netlists passes at 4.657 % (limit 5 %), with little margin.
 - The full characterisation grid beyond tt: ss, ff, sf, fs (84 of 105 conditions) not run (see
   "Full characterisation grid"); the plots are tt / 25 C only.
-- The committed Liberty views (`lib/`, tt only) predate the falling-D measurement: their
-  fall_constraint values are the rising-D ones, until the grid is re-run (see the grid section).
+- Liberty views with the falling-D setup/hold: the 7 tt / 25 C files in `lib/` were re-run
+  (`make characterize`, SOMNI_JOBS=2, 7 conditions in 21 min, then stopped; they load in Yosys
+  `read_liberty -lib`). The 14 tt / -40 C and tt / 125 C files still carry the rising-D values in
+  fall_constraint. Only the DFF constraints changed in the re-run files; the rising-D ones moved within
+  the search resolution (the offset grid now spans 3 x the larger of the two clock-to-Q), e.g.
+  0.45 V setup 13.44 -> 13.73 ns. tt / 25 C setup / hold, D rise | D fall (ns): 0.45 V 13.73 / 3.43 |
+  10.30 / 0; 0.6 V 2.49 / -1.25 | 2.49 / -0.83; 1.8 V see `lib/`. ss, ff, sf, fs still not run.
