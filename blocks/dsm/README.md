@@ -194,6 +194,10 @@ session); wall times with this machine loaded 10-15 on 8 cores.
   balance. Next steps: find why integrator 2 does not integrate x1 > 0 back up at ff (vx2 and the
   Cs2 branch in the first cycles, switch leakage of the unboosted 0.42 um rail switches at ff), and
   add an integrator reset (x to vx, held while rstn is low) as start-up and overload recovery.
+  Same at ff with codes 3/3 (192 cycles): x1 +0.10 -> +0.21 V while x2 goes +0.01 -> -0.26 V in
+  cycles 0-2, i.e. integrator 2 moves AGAINST x1 at ff (at tt it follows x1): a sign/charge error of
+  the Cs2 branch at ff (phase overlap of the faster clock path, or charge injection of the unboosted
+  0.42 um rail switches) is the first suspect, before any reset scheme.
   The Ci1-halved fault drops SNDR by 2.4 dB only (the behavioural model predicts 6.3 dB); the
   check still catches it on swing.
 - **Found at the end of the session: the floor was ngspice's Newton tolerance.** The same
