@@ -82,7 +82,8 @@ def test_trim_and_gain_meet_spec(netlist, trim_rows):
 def test_fault_pn_skew_fails_trip(netlist, trim_rows):
     """One integrator inverter's P/N ratio skewed past the trim range: int_trip fails."""
     bad = faults.pn_skewed(netlist)
-    row = ROWS["int_trip"]
-    got = check.measure([row], netlist=bad)
-    vals = [got["int_trip"][c.label] for c in row.conds()]
-    assert not row.passes(row.worst(vals)), vals
+    rows = [ROWS["int_trip"], ROWS["int_trip_mc"]]     # corners and the mismatch MC both catch it
+    got = check.measure(rows, netlist=bad)
+    for row in rows:
+        vals = [got[row.id][c.label] for c in row.conds()]
+        assert not row.passes(row.worst(vals)), (row.id, vals)

@@ -213,6 +213,8 @@ session); wall times with this machine loaded 10-15 on 8 cores.
   same devices): the best code's |trip - VDD/2| was at most 4.3 mV (int 1) and 3.5 mV (int 2)
   (limit 25 mV) in the first run (0.5 mV sweep step; the committed bench uses 1 mV). Mismatch
   moves the trips by ~1 mV only: the inverters are 195 / 32 um wide at L = 1 um.
+  The committed bench (1 mV step) through `check.measure`: 4.26 mV worst; the planted P/N-skew
+  fault gives 33.6 mV and fails the row (`test_fault_pn_skew_fails_trip`).
 - Comparator offset (tt_mm, seed 1, 10 samples, new comparator with boosted summer switches):
   |mean| + 3 sigma = 9.8 mV (limit 20; was 3.7 mV).
 - Behavioural loop on the same caps and gain: 75-77 dB (4096 samples), 76.0 dB (2^16):
