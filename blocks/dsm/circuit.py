@@ -66,6 +66,17 @@ CU0 = 20e-15         # Cf0 unit
 W_RP1, W_RN1 = 1.1, 1.4   # um, Cs1 rail switches (equal channel charge, unboosted)
 W_TGV = 1.0          # um, Cs1 halves to vx1 (boosted TG)
 W_MIN = 0.42         # um, Cs2 / summer rail switches
+# Switches on charge-holding nodes (the virtual grounds vx1/vx2 through the Cs right plates,
+# the comparator's summing node y).  pfet_01v8_lvt at L = 0.35 um leaks badly when "off" at
+# Vsg = 0: W = 0.42 um, |Vds| = 0.3 V gives 0.86 nA (tt) / 16 nA (ff) / 26 pA (ss), 27 C; at
+# L = 1 um 3.2 pA (tt) / 69 pA (ff); nfet_01v8_lvt at L = 0.35 um leaks 0.5 pA (tt) / 1 pA (ff).
+# With L = 0.35 um pMOS on those nodes, ~10 nA flowed into vx2 at ff (x2 drifted 195 mV per
+# clock cycle with Ci2 = 0.2 pF and the loop latched at both rails; ~20 mV/cycle at tt).
+# Hence: the switches to vx1/vx2/y are boosted nMOS only (vx, y sit near VDD/2, so a gate at
+# ~2 VDD passes them without a pMOS), and the rail switches of the Cs right plates (the plate
+# is on vx in p2) have L = L_HOLD; both rail switches of a pair get the same L so that their
+# channel charges still cancel.
+L_HOLD = 1.0
 CU1 = 50e-15         # Cs1 half-cap unit (Cs1 = 2 x 5 units)
 # Clock boosters (see boost_sch): the nMOS of every signal-path switch gets a gate swinging
 # 0 -> ~2 VDD.  Unboosted, a 4 um lvt TG at 0.6 V is 0.72 MOhm at 0.25 V (tt), 4.3 MOhm (ss):
@@ -149,6 +160,11 @@ def mim(s: xsch.Sch, name, top, bot, unit=CU, m=1):
     side = mim_side(unit)
     s.inst("sky130_fd_pr/cap_mim_m3_1.sym", dict(name=name, model="cap_mim_m3_1", W=side, L=side, MF=m,
                                                   spiceprefix="X"), dict(c0=top, c1=bot))
+
+
+def nsw(s: xsch.Sch, name, a, b, enh, w, vss="vss"):
+    """nMOS-only switch with a boosted gate (0..~2 VDD) for nodes that sit near VDD/2."""
+    mos(s, f"MN{name}", "n", a, enh, b, vss, w, L_SW)
 
 
 def tg(s: xsch.Sch, name, a, b, en, enb, w, vdd="vdda", vss="vss", enh=None):
@@ -238,7 +254,7 @@ def comp_sch(caps) -> xsch.Sch:
         mos(s, f"MNF{k}B", "n", "vss", "p2", f"f{k}b", "vss", W_MIN, L_SW)        # half B: vss in p2
     cell(s, "inv", "xCP1", A="y", Y="c1", **D)
     cell(s, "inv", "xCP2", A="c1", Y="c2", **D)
-    tg(s, "AZ", "y", "c1", "p2", "p2b", W_TGAZ, vdd="vddd", enh="p2h")
+    nsw(s, "AZ", "y", "c1", "p2h", W_TGAZ)
     cell(s, "dff", "xFF", D="c2", CLK="p1b", RN="rstn", Q="q", **D)
     return s
 
@@ -289,10 +305,10 @@ def top_sch(caps) -> xsch.Sch:
     # Rail switches unboosted and sized for equal channel charge (their injection shifts the
     # two half-references in opposite directions and cancels): p 1.1 um at |Vgs|-|Vt| ~ 0.2 V,
     # n 1.4 um at ~0.15 V.  Boosted 4 um nMOS gave a ~40 mV input offset (DC bin -11 dB).
-    mos(s, "MPS1A", "p", "vdda", "p1b", "s1ra", "vdda", W_RP1, L_SW)
-    mos(s, "MNS1B", "n", "vss", "p1", "s1rb", "vss", W_RN1, L_SW)
-    tg(s, "S1VA", "vx1", "s1ra", "p2", "p2b", W_TGV, enh="p2h")
-    tg(s, "S1VB", "vx1", "s1rb", "p2", "p2b", W_TGV, enh="p2h")
+    mos(s, "MPS1A", "p", "vdda", "p1b", "s1ra", "vdda", W_RP1, L_HOLD)
+    mos(s, "MNS1B", "n", "vss", "p1", "s1rb", "vss", W_RN1, L_HOLD)
+    nsw(s, "S1VA", "vx1", "s1ra", "p2h", W_TGV)
+    nsw(s, "S1VB", "vx1", "s1rb", "p2h", W_TGV)
     mim(s, "Cs1A", "s1ra", "s1l", unit=CU1, m=round(caps.cs1 / 2 / CU1))
     mim(s, "Cs1B", "s1rb", "s1l", unit=CU1, m=round(caps.cs1 / 2 / CU1))
     mim(s, "Ci1", "vx1", "x1", m=round(caps.ci1 / CU))
@@ -308,8 +324,8 @@ def top_sch(caps) -> xsch.Sch:
         mos(s, f"M{'P' if r2 == 'vdda' else 'N'}S2C{h}", "p" if r2 == "vdda" else "n", r2,
             "p2b" if r2 == "vdda" else "p2", lo, r2, W_MIN, L_SW)
         mos(s, f"M{'P' if r1 == 'vdda' else 'N'}S2R{h}", "p" if r1 == "vdda" else "n", r1,
-            "p1b" if r1 == "vdda" else "p1", ro, r1, W_MIN, L_SW)
-        tg(s, f"S2V{h}", "vx2", ro, "p2", "p2b", W_TG2 / 2, enh="p2h")
+            "p1b" if r1 == "vdda" else "p1", ro, r1, W_MIN, L_HOLD)
+        nsw(s, f"S2V{h}", "vx2", ro, "p2h", W_TG2 / 2)
         mim(s, f"Cs2{h}", ro, lo, unit=CU1, m=round(caps.cs2 / 2 / CU1))
     mim(s, "Ci2", "vx2", "x2", m=round(caps.ci2 / CU))
     s.inst("dsm/xschem/dsm_int2inv.sym", dict(name="xI2"),
