@@ -79,6 +79,10 @@ GUARD = {"dsm_comp": "vss", "dsm_int1inv": "VSS", "dsm_int2inv": "VSS", "dsm": "
 ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(60), "dsm_comp": um(160), "dsm_int1inv": um(50),
                               "dsm_int2inv": um(70), "dsm": um(190)}
 WMAX = {0.35: 4.0, 1.0: 8.0}   # widest finger (um) by L: sets the row height
+# C-only extraction flat with parallel fingers merged (somni.flow.pex): 173 devices as in the
+# schematic instead of 305 fingers, 1158 caps and no negative hierarchical corrections (the
+# hierarchical extraction gave 58 negative caps to vss, down to -8.5 fF on vdda).
+PEX_FLAT = True
 
 
 # ----------------------------------------------------------------------------- netlist
@@ -768,7 +772,7 @@ def bench_netlist(built: Built, netlist: Path, mode: str, work: Path, out: Path)
     text = _rename_subckts(main, {n: f"{n}_ctx" for n in OWN if n in names})
     parts = [f"* dsm extracted ({mode}) from {built.gds}; in-context own sub-blocks renamed *_ctx\n", text]
     for sub in BENCH_SUBS:
-        rr = pex(built.gds, sub, built.ref_spice, sub, work / f"pex_{mode}_{sub}", mode)
+        rr = pex(built.gds, sub, built.ref_spice, sub, work / f"pex_{mode}_{sub}", mode, flat=PEX_FLAT and mode == "c")
         t = rr.netlist.read_text()
         inner = [n for n in _subckt_names(t) if n != sub]
         parts.append(f"* {sub} extracted alone ({mode})\n" + _rename_subckts(t, {n: f"{n}__{sub}" for n in inner}))

@@ -67,7 +67,8 @@ def main(argv: list[str] | None = None) -> int:
             modes = ["c", "rc"] if a.mode == "both" else [a.mode]
             out = {}
             for m in modes:
-                r = pex(built.gds, built.top, built.ref_spice, built.ref_subckt, work / f"pex_{m}", m)
+                flat = m == "c" and getattr(mod, "PEX_FLAT", False)     # block opts in to a flat C extraction
+                r = pex(built.gds, built.top, built.ref_spice, built.ref_subckt, work / f"pex_{m}", m, flat=flat)
                 out[m] = r.summary()
             s = {"netlist": out[modes[-1]]["netlist"], **out}
             post = getattr(mod, "post_pex", None)     # block hook: bench netlist from the extraction

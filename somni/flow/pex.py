@@ -15,12 +15,18 @@ from pathlib import Path
 from .tools import LOAD_TOP, magic
 
 PEX_C = """
-""" + LOAD_TOP + """extract path .
+""" + LOAD_TOP + """{flatten}extract path .
 extract all
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice -o {out}
+{merge}ext2spice -o {out}
 """
+
+# flat=True: the top is flattened in Magic before extraction (one cell: every coupling cap is
+# between two real nets, no negative hierarchical corrections) and parallel fingers are merged
+# into one device with m (a 195 um integrator device drawn as 8 um fingers is one instance).
+FLATTEN = "flatten {top}_flat\nload {top}_flat\nselect top cell\n"
+MERGE = "ext2spice merge aggressive\n"
 
 PEX_RC = """
 """ + LOAD_TOP + """extract path .
@@ -60,13 +66,21 @@ def _subckt_pins(text: str, name: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
+def _body_nets(text: str, top: str) -> set[str]:
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    return {t for ln in (m.group(1).splitlines() if m else []) for t in ln.split()[1:] if "=" not in t}
+
+
 def bench_ready(raw: Path, top: str, ref: Path, ref_top: str, out: Path) -> Path:
     """Rewrite Magic's netlist: top subckt renamed to ref_top, pins in the reference order,
-    substrate node tied to 0."""
+    substrate node tied to 0.  A reference pin that Magic left out of the port list but that
+    is a net of the top (a flattened top can lose a port flag) is made a pin."""
     text = raw.read_text()
     text = re.sub(r"\n\+", " ", text)
     ref_pins = _subckt_pins(ref.read_text(), ref_top)
     ext_pins = _subckt_pins(text, top)
+    nets = _body_nets(text, top)
+    ext_pins += [p for p in ref_pins if p not in ext_pins and p in nets]
     missing = [p for p in ref_pins if p not in ext_pins]
     if missing:
         raise ValueError(f"extracted {top} lacks reference pins {missing}")
@@ -90,18 +104,22 @@ def bench_ready(raw: Path, top: str, ref: Path, ref_top: str, out: Path) -> Path
     return out
 
 
-def pex(gds: Path, top: str, ref: Path, ref_top: str, work: Path, mode: str = "rc") -> PexResult:
+def pex(gds: Path, top: str, ref: Path, ref_top: str, work: Path, mode: str = "rc", flat: bool = False) -> PexResult:
+    if flat and mode != "c":
+        raise ValueError(f"pex {top}: flat extraction is only wired for mode 'c', not '{mode}'")
     work.mkdir(parents=True, exist_ok=True)
     raw = work / f"{top}.pex_{mode}.raw.spice"
     if raw.exists():
         raw.unlink()
     t0 = time.time()
     tmpl = PEX_RC if mode == "rc" else PEX_C
-    log = magic(tmpl.format(gds=gds, top=top, out=raw.name), work, f"pex_{mode}")
+    fl = FLATTEN.format(top=top) if flat else ""
+    log = magic(tmpl.format(gds=gds, top=top, out=raw.name, flatten=fl, merge=MERGE if flat else ""),
+                work, f"pex_{mode}")
     m = re.search(r"SOMNI_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", log)
     if not m or "SOMNI_NOCELL" in log or int(m.group(3)) <= int(m.group(1)) or not raw.exists():
         raise RuntimeError(f"magic could not load/extract {top} from {gds}")
-    net = bench_ready(raw, top, ref, ref_top, work / f"{ref_top}.pex_{mode}.spice")
+    net = bench_ready(raw, f"{top}_flat" if flat else top, ref, ref_top, work / f"{ref_top}.pex_{mode}.spice")
     txt = net.read_text()
     ncap = len(re.findall(r"^C\S*\s", txt, re.M))
     nres = len(re.findall(r"^R\S*\s", txt, re.M))
