@@ -36,7 +36,7 @@ def _job(tag):
     built = dl.build(work, fault=fault)
     planted = (work / "planted.txt").read_text().split("\n")[:-1]
     if check == "pex":
-        c = pex(built.gds, built.top, built.ref_spice, built.ref_subckt, work / "pex_c", "c")
+        c = pex(built.gds, built.top, built.ref_spice, built.ref_subckt, work / "pex_c", "c", flat=dl.PEX_FLAT)
         res = dl.bench_netlist(built, c.netlist, "c", work, work / "dsm_pex.spice")
     elif check == "drc":
         res = drc(built.gds, built.top, work / "drc", threads=1)
