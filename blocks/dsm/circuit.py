@@ -72,11 +72,14 @@ W_MIN = 0.42         # um, Cs2 / summer rail switches
 # L = 1 um 3.2 pA (tt) / 69 pA (ff); nfet_01v8_lvt at L = 0.35 um leaks 0.5 pA (tt) / 1 pA (ff).
 # With L = 0.35 um pMOS on those nodes, ~10 nA flowed into vx2 at ff (x2 drifted 195 mV per
 # clock cycle with Ci2 = 0.2 pF and the loop latched at both rails; ~20 mV/cycle at tt).
-# Hence: the switches to vx1/vx2/y are boosted nMOS only (vx, y sit near VDD/2, so a gate at
-# ~2 VDD passes them without a pMOS), and the rail switches of the Cs right plates (the plate
-# is on vx in p2) have L = L_HOLD; both rail switches of a pair get the same L so that their
-# channel charges still cancel.
+# Hence every pMOS touching those nodes has L = L_HOLD: the pMOS half of the switches to
+# vx1/vx2/y (vx_tg) and the rail switches of the Cs right plates (the plate is on vx in p2);
+# both rail switches of a pair get the same L so that their channel charges still cancel.
+# The pMOS half is kept (gate p2b, on before the boosted nMOS): with nMOS-only switches the
+# integrator-1 update of a 256-cycle tt record had HD2 -66 dB (fit of x1[n+1] - x1[n]), with
+# the L = 1 um pMOS -86 dB, as with the old L = 0.35 um TG (-86 dB).
 L_HOLD = 1.0
+DAC_EN = "p2h"       # phase that enables the DAC switch drivers (see top_sch)
 CU1 = 50e-15         # Cs1 half-cap unit (Cs1 = 2 x 5 units)
 # Clock boosters (see boost_sch): the nMOS of every signal-path switch gets a gate swinging
 # 0 -> ~2 VDD.  Unboosted, a 4 um lvt TG at 0.6 V is 0.72 MOhm at 0.25 V (tt), 4.3 MOhm (ss):
@@ -162,9 +165,10 @@ def mim(s: xsch.Sch, name, top, bot, unit=CU, m=1):
                                                   spiceprefix="X"), dict(c0=top, c1=bot))
 
 
-def nsw(s: xsch.Sch, name, a, b, enh, w, vss="vss"):
-    """nMOS-only switch with a boosted gate (0..~2 VDD) for nodes that sit near VDD/2."""
-    mos(s, f"MN{name}", "n", a, enh, b, vss, w, L_SW)
+def vx_tg(s: xsch.Sch, name, a, b, w, vdd="vdda", vss="vss"):
+    """p2 switch onto a charge-holding node: boosted nMOS (p2h) at L_SW, pMOS (p2b) at L_HOLD."""
+    mos(s, f"MN{name}", "n", a, "p2h", b, vss, w, L_SW)
+    mos(s, f"MP{name}", "p", a, "p2b", b, vdd, w, L_HOLD)
 
 
 def tg(s: xsch.Sch, name, a, b, en, enb, w, vdd="vdda", vss="vss", enh=None):
@@ -254,7 +258,7 @@ def comp_sch(caps) -> xsch.Sch:
         mos(s, f"MNF{k}B", "n", "vss", "p2", f"f{k}b", "vss", W_MIN, L_SW)        # half B: vss in p2
     cell(s, "inv", "xCP1", A="y", Y="c1", **D)
     cell(s, "inv", "xCP2", A="c1", Y="c2", **D)
-    nsw(s, "AZ", "y", "c1", "p2h", W_TGAZ)
+    vx_tg(s, "AZ", "y", "c1", W_TGAZ, vdd="vddd")
     cell(s, "dff", "xFF", D="c2", CLK="p1b", RN="rstn", Q="q", **D)
     return s
 
@@ -290,9 +294,16 @@ def top_sch(caps) -> xsch.Sch:
     cell(s, "inv", "xQB", A="q", Y="qb", **D)
     cell(s, "inv", "xQO", A="qb", Y="dout", **D)
     # --- DAC switch drivers
-    cell(s, "nand2", "xDH", A="p2", B="q", Y="ehb", **D)
+    # Enabled by the BOOSTED p2h, not p2, so that the DAC moves the left plate of Cs1 only
+    # after the vx1 switches conduct (with p2 it moved 3 ns before p2h at tt, and the right
+    # plates kicked outside the rails).  Integrator-1 update fit (256-cycle records, L = 1 um
+    # pMOS in vx_tg): HD2 -86 dB tt / -83 ff with p2h, -77 / -74 with p2.  The price: at the end
+    # of p2 the DAC opens only ~7 ns (tt) / 1 ns (ff, 0.8 V) before d1h closes the input switch
+    # (harmless: the input then overwrites the left plate during p1).  p2h (0..~2 VDD) on a gate
+    # input stays below the 1.8 V rating; above VDD it only turns the NAND's pMOS off harder.
+    cell(s, "nand2", "xDH", A=DAC_EN, B="q", Y="ehb", **D)
     cell(s, "inv", "xDH1", A="ehb", Y="eh", **D)
-    cell(s, "nand2", "xDL", A="p2", B="qb", Y="elb", **D)
+    cell(s, "nand2", "xDL", A=DAC_EN, B="qb", Y="elb", **D)
     cell(s, "inv", "xDL1", A="elb", Y="el", **D)
     # --- integrator 1
     tg(s, "S1I", "vin", "s1l", "d1", "d1a", W_TG1, enh="d1h")        # late p1: opens after S1C
@@ -307,8 +318,8 @@ def top_sch(caps) -> xsch.Sch:
     # n 1.4 um at ~0.15 V.  Boosted 4 um nMOS gave a ~40 mV input offset (DC bin -11 dB).
     mos(s, "MPS1A", "p", "vdda", "p1b", "s1ra", "vdda", W_RP1, L_HOLD)
     mos(s, "MNS1B", "n", "vss", "p1", "s1rb", "vss", W_RN1, L_HOLD)
-    nsw(s, "S1VA", "vx1", "s1ra", "p2h", W_TGV)
-    nsw(s, "S1VB", "vx1", "s1rb", "p2h", W_TGV)
+    vx_tg(s, "S1VA", "vx1", "s1ra", W_TGV)
+    vx_tg(s, "S1VB", "vx1", "s1rb", W_TGV)
     mim(s, "Cs1A", "s1ra", "s1l", unit=CU1, m=round(caps.cs1 / 2 / CU1))
     mim(s, "Cs1B", "s1rb", "s1l", unit=CU1, m=round(caps.cs1 / 2 / CU1))
     mim(s, "Ci1", "vx1", "x1", m=round(caps.ci1 / CU))
@@ -325,7 +336,7 @@ def top_sch(caps) -> xsch.Sch:
             "p2b" if r2 == "vdda" else "p2", lo, r2, W_MIN, L_SW)
         mos(s, f"M{'P' if r1 == 'vdda' else 'N'}S2R{h}", "p" if r1 == "vdda" else "n", r1,
             "p1b" if r1 == "vdda" else "p1", ro, r1, W_MIN, L_HOLD)
-        nsw(s, f"S2V{h}", "vx2", ro, "p2h", W_TG2 / 2)
+        vx_tg(s, f"S2V{h}", "vx2", ro, W_TG2 / 2)
         mim(s, f"Cs2{h}", ro, lo, unit=CU1, m=round(caps.cs2 / 2 / CU1))
     mim(s, "Ci2", "vx2", "x2", m=round(caps.ci2 / CU))
     s.inst("dsm/xschem/dsm_int2inv.sym", dict(name="xI2"),

@@ -119,7 +119,7 @@ C {lab_pin.sym} 580 780 0 0 {name=l110 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 520 730 0 0 {name=l111 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 520 830 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {cells/xschem/somni_nand2_x1.sym} 780 780 0 0 {name=xDH}
-C {lab_pin.sym} 720 770 0 0 {name=l114 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 720 770 0 0 {name=l114 sig_type=std_logic lab=p2h}
 C {lab_pin.sym} 720 790 0 0 {name=l115 sig_type=std_logic lab=q}
 C {lab_pin.sym} 840 780 0 0 {name=l116 sig_type=std_logic lab=ehb}
 C {lab_pin.sym} 780 730 0 0 {name=l117 sig_type=std_logic lab=vddd}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 1100 780 0 0 {name=l121 sig_type=std_logic lab=eh}
 C {lab_pin.sym} 1040 730 0 0 {name=l122 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1040 830 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {cells/xschem/somni_nand2_x1.sym} 1300 780 0 0 {name=xDL}
-C {lab_pin.sym} 1240 770 0 0 {name=l125 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1240 770 0 0 {name=l125 sig_type=std_logic lab=p2h}
 C {lab_pin.sym} 1240 790 0 0 {name=l126 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1360 780 0 0 {name=l127 sig_type=std_logic lab=elb}
 C {lab_pin.sym} 1300 730 0 0 {name=l128 sig_type=std_logic lab=vddd}
@@ -239,188 +239,232 @@ C {lab_pin.sym} 1320 1010 0 0 {name=l176 sig_type=std_logic lab=vx1}
 C {lab_pin.sym} 1280 1040 0 0 {name=l177 sig_type=std_logic lab=p2h}
 C {lab_pin.sym} 1320 1070 0 0 {name=l178 sig_type=std_logic lab=s1ra}
 C {lab_pin.sym} 1320 1040 0 0 {name=l179 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1040 0 0 {name=MNS1VB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1040 0 0 {name=MPS1VA
+L=1.0
+W=1.0
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1580 1070 0 0 {name=l181 sig_type=std_logic lab=vx1}
+C {lab_pin.sym} 1540 1040 0 0 {name=l182 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 1580 1010 0 0 {name=l183 sig_type=std_logic lab=s1ra}
+C {lab_pin.sym} 1580 1040 0 0 {name=l184 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1040 0 0 {name=MNS1VB
 L=0.35
 W=1.0
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1580 1010 0 0 {name=l181 sig_type=std_logic lab=vx1}
-C {lab_pin.sym} 1540 1040 0 0 {name=l182 sig_type=std_logic lab=p2h}
-C {lab_pin.sym} 1580 1070 0 0 {name=l183 sig_type=std_logic lab=s1rb}
-C {lab_pin.sym} 1580 1040 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 1040 0 0 {name=Cs1A
+C {lab_pin.sym} 1840 1010 0 0 {name=l186 sig_type=std_logic lab=vx1}
+C {lab_pin.sym} 1800 1040 0 0 {name=l187 sig_type=std_logic lab=p2h}
+C {lab_pin.sym} 1840 1070 0 0 {name=l188 sig_type=std_logic lab=s1rb}
+C {lab_pin.sym} 1840 1040 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1040 0 0 {name=MPS1VB
+L=1.0
+W=1.0
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 2100 1070 0 0 {name=l191 sig_type=std_logic lab=vx1}
+C {lab_pin.sym} 2060 1040 0 0 {name=l192 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 2100 1010 0 0 {name=l193 sig_type=std_logic lab=s1rb}
+C {lab_pin.sym} 2100 1040 0 0 {name=l194 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 1040 0 0 {name=Cs1A
 model=cap_mim_m3_1
 W=4.85
 L=4.85
 MF=5
 spiceprefix=X}
-C {lab_pin.sym} 1820 1010 0 0 {name=l186 sig_type=std_logic lab=s1ra}
-C {lab_pin.sym} 1820 1070 0 0 {name=l187 sig_type=std_logic lab=s1l}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1040 0 0 {name=Cs1B
+C {lab_pin.sym} 2340 1010 0 0 {name=l196 sig_type=std_logic lab=s1ra}
+C {lab_pin.sym} 2340 1070 0 0 {name=l197 sig_type=std_logic lab=s1l}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=Cs1B
 model=cap_mim_m3_1
 W=4.85
 L=4.85
 MF=5
 spiceprefix=X}
-C {lab_pin.sym} 2080 1010 0 0 {name=l189 sig_type=std_logic lab=s1rb}
-C {lab_pin.sym} 2080 1070 0 0 {name=l190 sig_type=std_logic lab=s1l}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 1040 0 0 {name=Ci1
+C {lab_pin.sym} 0 1270 0 0 {name=l199 sig_type=std_logic lab=s1rb}
+C {lab_pin.sym} 0 1330 0 0 {name=l200 sig_type=std_logic lab=s1l}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1300 0 0 {name=Ci1
 model=cap_mim_m3_1
 W=6.921
 L=6.921
 MF=25
 spiceprefix=X}
-C {lab_pin.sym} 2340 1010 0 0 {name=l192 sig_type=std_logic lab=vx1}
-C {lab_pin.sym} 2340 1070 0 0 {name=l193 sig_type=std_logic lab=x1}
-C {dsm/xschem/dsm_int1inv.sym} 0 1300 0 0 {name=xI1}
-C {lab_pin.sym} -80 1300 0 0 {name=l195 sig_type=std_logic lab=vx1}
-C {lab_pin.sym} 80 1320 0 0 {name=l196 sig_type=std_logic lab=x1}
-C {lab_pin.sym} -80 1340 0 0 {name=l197 sig_type=std_logic lab=t1_0}
-C {lab_pin.sym} -80 1360 0 0 {name=l198 sig_type=std_logic lab=t1_1}
-C {lab_pin.sym} -80 1380 0 0 {name=l199 sig_type=std_logic lab=t1_2}
-C {lab_pin.sym} 80 1400 0 0 {name=l200 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 80 1420 0 0 {name=l201 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1300 0 0 {name=MNS2IA
+C {lab_pin.sym} 260 1270 0 0 {name=l202 sig_type=std_logic lab=vx1}
+C {lab_pin.sym} 260 1330 0 0 {name=l203 sig_type=std_logic lab=x1}
+C {dsm/xschem/dsm_int1inv.sym} 520 1300 0 0 {name=xI1}
+C {lab_pin.sym} 440 1300 0 0 {name=l205 sig_type=std_logic lab=vx1}
+C {lab_pin.sym} 600 1320 0 0 {name=l206 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 440 1340 0 0 {name=l207 sig_type=std_logic lab=t1_0}
+C {lab_pin.sym} 440 1360 0 0 {name=l208 sig_type=std_logic lab=t1_1}
+C {lab_pin.sym} 440 1380 0 0 {name=l209 sig_type=std_logic lab=t1_2}
+C {lab_pin.sym} 600 1400 0 0 {name=l210 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 600 1420 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1300 0 0 {name=MNS2IA
 L=0.35
 W=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 280 1270 0 0 {name=l203 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 240 1300 0 0 {name=l204 sig_type=std_logic lab=d1h}
-C {lab_pin.sym} 280 1330 0 0 {name=l205 sig_type=std_logic lab=s2la}
-C {lab_pin.sym} 280 1300 0 0 {name=l206 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1300 0 0 {name=MPS2IA
-L=0.35
-W=0.5
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 540 1330 0 0 {name=l208 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 500 1300 0 0 {name=l209 sig_type=std_logic lab=d1a}
-C {lab_pin.sym} 540 1270 0 0 {name=l210 sig_type=std_logic lab=s2la}
-C {lab_pin.sym} 540 1300 0 0 {name=l211 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1300 0 0 {name=MNS2CA
-L=0.35
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 800 1270 0 0 {name=l213 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 1300 0 0 {name=l214 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 800 1270 0 0 {name=l213 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 760 1300 0 0 {name=l214 sig_type=std_logic lab=d1h}
 C {lab_pin.sym} 800 1330 0 0 {name=l215 sig_type=std_logic lab=s2la}
 C {lab_pin.sym} 800 1300 0 0 {name=l216 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1300 0 0 {name=MPS2RA
-L=1.0
-W=0.42
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1300 0 0 {name=MPS2IA
+L=0.35
+W=0.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1060 1330 0 0 {name=l218 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1020 1300 0 0 {name=l219 sig_type=std_logic lab=p1b}
-C {lab_pin.sym} 1060 1270 0 0 {name=l220 sig_type=std_logic lab=s2ra}
+C {lab_pin.sym} 1060 1330 0 0 {name=l218 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1020 1300 0 0 {name=l219 sig_type=std_logic lab=d1a}
+C {lab_pin.sym} 1060 1270 0 0 {name=l220 sig_type=std_logic lab=s2la}
 C {lab_pin.sym} 1060 1300 0 0 {name=l221 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1300 0 0 {name=MNS2VA
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1300 0 0 {name=MNS2CA
+L=0.35
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1320 1270 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1300 0 0 {name=l224 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1320 1330 0 0 {name=l225 sig_type=std_logic lab=s2la}
+C {lab_pin.sym} 1320 1300 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1300 0 0 {name=MPS2RA
+L=1.0
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1580 1330 0 0 {name=l228 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1540 1300 0 0 {name=l229 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 1580 1270 0 0 {name=l230 sig_type=std_logic lab=s2ra}
+C {lab_pin.sym} 1580 1300 0 0 {name=l231 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1300 0 0 {name=MNS2VA
 L=0.35
 W=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1320 1270 0 0 {name=l223 sig_type=std_logic lab=vx2}
-C {lab_pin.sym} 1280 1300 0 0 {name=l224 sig_type=std_logic lab=p2h}
-C {lab_pin.sym} 1320 1330 0 0 {name=l225 sig_type=std_logic lab=s2ra}
-C {lab_pin.sym} 1320 1300 0 0 {name=l226 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1300 0 0 {name=Cs2A
+C {lab_pin.sym} 1840 1270 0 0 {name=l233 sig_type=std_logic lab=vx2}
+C {lab_pin.sym} 1800 1300 0 0 {name=l234 sig_type=std_logic lab=p2h}
+C {lab_pin.sym} 1840 1330 0 0 {name=l235 sig_type=std_logic lab=s2ra}
+C {lab_pin.sym} 1840 1300 0 0 {name=l236 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1300 0 0 {name=MPS2VA
+L=1.0
+W=0.5
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 2100 1330 0 0 {name=l238 sig_type=std_logic lab=vx2}
+C {lab_pin.sym} 2060 1300 0 0 {name=l239 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 2100 1270 0 0 {name=l240 sig_type=std_logic lab=s2ra}
+C {lab_pin.sym} 2100 1300 0 0 {name=l241 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 1300 0 0 {name=Cs2A
 model=cap_mim_m3_1
 W=4.85
 L=4.85
 MF=1
 spiceprefix=X}
-C {lab_pin.sym} 1560 1270 0 0 {name=l228 sig_type=std_logic lab=s2ra}
-C {lab_pin.sym} 1560 1330 0 0 {name=l229 sig_type=std_logic lab=s2la}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1300 0 0 {name=MNS2IB
+C {lab_pin.sym} 2340 1270 0 0 {name=l243 sig_type=std_logic lab=s2ra}
+C {lab_pin.sym} 2340 1330 0 0 {name=l244 sig_type=std_logic lab=s2la}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=MNS2IB
 L=0.35
 W=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1840 1270 0 0 {name=l231 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1800 1300 0 0 {name=l232 sig_type=std_logic lab=d1h}
-C {lab_pin.sym} 1840 1330 0 0 {name=l233 sig_type=std_logic lab=s2lb}
-C {lab_pin.sym} 1840 1300 0 0 {name=l234 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1300 0 0 {name=MPS2IB
+C {lab_pin.sym} 20 1530 0 0 {name=l246 sig_type=std_logic lab=x1}
+C {lab_pin.sym} -20 1560 0 0 {name=l247 sig_type=std_logic lab=d1h}
+C {lab_pin.sym} 20 1590 0 0 {name=l248 sig_type=std_logic lab=s2lb}
+C {lab_pin.sym} 20 1560 0 0 {name=l249 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1560 0 0 {name=MPS2IB
 L=0.35
 W=0.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 2100 1330 0 0 {name=l236 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 2060 1300 0 0 {name=l237 sig_type=std_logic lab=d1a}
-C {lab_pin.sym} 2100 1270 0 0 {name=l238 sig_type=std_logic lab=s2lb}
-C {lab_pin.sym} 2100 1300 0 0 {name=l239 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 1300 0 0 {name=MPS2CB
+C {lab_pin.sym} 280 1590 0 0 {name=l251 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 240 1560 0 0 {name=l252 sig_type=std_logic lab=d1a}
+C {lab_pin.sym} 280 1530 0 0 {name=l253 sig_type=std_logic lab=s2lb}
+C {lab_pin.sym} 280 1560 0 0 {name=l254 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1560 0 0 {name=MPS2CB
 L=0.35
 W=0.42
 nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 2360 1330 0 0 {name=l241 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2320 1300 0 0 {name=l242 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 2360 1270 0 0 {name=l243 sig_type=std_logic lab=s2lb}
-C {lab_pin.sym} 2360 1300 0 0 {name=l244 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=MNS2RB
+C {lab_pin.sym} 540 1590 0 0 {name=l256 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 500 1560 0 0 {name=l257 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 540 1530 0 0 {name=l258 sig_type=std_logic lab=s2lb}
+C {lab_pin.sym} 540 1560 0 0 {name=l259 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1560 0 0 {name=MNS2RB
 L=1.0
 W=0.42
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=l246 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 1560 0 0 {name=l247 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 20 1590 0 0 {name=l248 sig_type=std_logic lab=s2rb}
-C {lab_pin.sym} 20 1560 0 0 {name=l249 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1560 0 0 {name=MNS2VB
+C {lab_pin.sym} 800 1530 0 0 {name=l261 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 1560 0 0 {name=l262 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 800 1590 0 0 {name=l263 sig_type=std_logic lab=s2rb}
+C {lab_pin.sym} 800 1560 0 0 {name=l264 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1560 0 0 {name=MNS2VB
 L=0.35
 W=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 280 1530 0 0 {name=l251 sig_type=std_logic lab=vx2}
-C {lab_pin.sym} 240 1560 0 0 {name=l252 sig_type=std_logic lab=p2h}
-C {lab_pin.sym} 280 1590 0 0 {name=l253 sig_type=std_logic lab=s2rb}
-C {lab_pin.sym} 280 1560 0 0 {name=l254 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1560 0 0 {name=Cs2B
+C {lab_pin.sym} 1060 1530 0 0 {name=l266 sig_type=std_logic lab=vx2}
+C {lab_pin.sym} 1020 1560 0 0 {name=l267 sig_type=std_logic lab=p2h}
+C {lab_pin.sym} 1060 1590 0 0 {name=l268 sig_type=std_logic lab=s2rb}
+C {lab_pin.sym} 1060 1560 0 0 {name=l269 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1560 0 0 {name=MPS2VB
+L=1.0
+W=0.5
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1320 1590 0 0 {name=l271 sig_type=std_logic lab=vx2}
+C {lab_pin.sym} 1280 1560 0 0 {name=l272 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 1320 1530 0 0 {name=l273 sig_type=std_logic lab=s2rb}
+C {lab_pin.sym} 1320 1560 0 0 {name=l274 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1560 0 0 {name=Cs2B
 model=cap_mim_m3_1
 W=4.85
 L=4.85
 MF=1
 spiceprefix=X}
-C {lab_pin.sym} 520 1530 0 0 {name=l256 sig_type=std_logic lab=s2rb}
-C {lab_pin.sym} 520 1590 0 0 {name=l257 sig_type=std_logic lab=s2lb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1560 0 0 {name=Ci2
+C {lab_pin.sym} 1560 1530 0 0 {name=l276 sig_type=std_logic lab=s2rb}
+C {lab_pin.sym} 1560 1590 0 0 {name=l277 sig_type=std_logic lab=s2lb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 1560 0 0 {name=Ci2
 model=cap_mim_m3_1
 W=6.921
 L=6.921
 MF=2
 spiceprefix=X}
-C {lab_pin.sym} 780 1530 0 0 {name=l259 sig_type=std_logic lab=vx2}
-C {lab_pin.sym} 780 1590 0 0 {name=l260 sig_type=std_logic lab=x2}
-C {dsm/xschem/dsm_int2inv.sym} 1040 1560 0 0 {name=xI2}
-C {lab_pin.sym} 960 1560 0 0 {name=l262 sig_type=std_logic lab=vx2}
-C {lab_pin.sym} 1120 1580 0 0 {name=l263 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 960 1600 0 0 {name=l264 sig_type=std_logic lab=t2_0}
-C {lab_pin.sym} 960 1620 0 0 {name=l265 sig_type=std_logic lab=t2_1}
-C {lab_pin.sym} 960 1640 0 0 {name=l266 sig_type=std_logic lab=t2_2}
-C {lab_pin.sym} 1120 1660 0 0 {name=l267 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1120 1680 0 0 {name=l268 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1530 0 0 {name=l279 sig_type=std_logic lab=vx2}
+C {lab_pin.sym} 1820 1590 0 0 {name=l280 sig_type=std_logic lab=x2}
+C {dsm/xschem/dsm_int2inv.sym} 2080 1560 0 0 {name=xI2}
+C {lab_pin.sym} 2000 1560 0 0 {name=l282 sig_type=std_logic lab=vx2}
+C {lab_pin.sym} 2160 1580 0 0 {name=l283 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2000 1600 0 0 {name=l284 sig_type=std_logic lab=t2_0}
+C {lab_pin.sym} 2000 1620 0 0 {name=l285 sig_type=std_logic lab=t2_1}
+C {lab_pin.sym} 2000 1640 0 0 {name=l286 sig_type=std_logic lab=t2_2}
+C {lab_pin.sym} 2160 1660 0 0 {name=l287 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2160 1680 0 0 {name=l288 sig_type=std_logic lab=vss}

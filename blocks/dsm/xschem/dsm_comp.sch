@@ -286,10 +286,21 @@ C {lab_pin.sym} 20 1010 0 0 {name=l133 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1040 0 0 {name=l134 sig_type=std_logic lab=p2h}
 C {lab_pin.sym} 20 1070 0 0 {name=l135 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 20 1040 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {cells/xschem/somni_dff_x1.sym} 260 1040 0 0 {name=xFF}
-C {lab_pin.sym} 200 1020 0 0 {name=l138 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 200 1040 0 0 {name=l139 sig_type=std_logic lab=p1b}
-C {lab_pin.sym} 200 1060 0 0 {name=l140 sig_type=std_logic lab=rstn}
-C {lab_pin.sym} 320 1040 0 0 {name=l141 sig_type=std_logic lab=q}
-C {lab_pin.sym} 260 980 0 0 {name=l142 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 260 1100 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1040 0 0 {name=MPAZ
+L=1.0
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 280 1070 0 0 {name=l138 sig_type=std_logic lab=y}
+C {lab_pin.sym} 240 1040 0 0 {name=l139 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 280 1010 0 0 {name=l140 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 280 1040 0 0 {name=l141 sig_type=std_logic lab=vddd}
+C {cells/xschem/somni_dff_x1.sym} 520 1040 0 0 {name=xFF}
+C {lab_pin.sym} 460 1020 0 0 {name=l143 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 460 1040 0 0 {name=l144 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 460 1060 0 0 {name=l145 sig_type=std_logic lab=rstn}
+C {lab_pin.sym} 580 1040 0 0 {name=l146 sig_type=std_logic lab=q}
+C {lab_pin.sym} 520 980 0 0 {name=l147 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 520 1100 0 0 {name=l148 sig_type=std_logic lab=vss}
