@@ -173,3 +173,43 @@ def test_dff_abuts_both_sides(tmp_path):
     res = drc(g, "dff_abut", tmp_path / "drc", 1)
     assert res.klayout.valid and res.magic.valid
     assert res.klayout.count == 0 and res.magic.count == 0, (res.klayout.by_rule, res.magic.by_rule)
+
+
+def _flipped_rows_block(path, rows):
+    """Rows of abutted cells at pitch H; odd rows mirrored about the x-axis (MX / "FS"), so row 0
+    and row 1 share the VDD rail and row 1 and row 2 share the VSS rail.  ``rows``: per row a list
+    of (cell, mirrored about the y-axis).  Returns the GDS path (top ``flipped_rows``)."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("flipped_rows")
+    cells = {c: L.draw(ly, c) for c in {c for row in rows for c, _ in row}}
+    for k, row in enumerate(rows):
+        x = 0
+        for c, my in row:
+            w = L.plan(c).width
+            if k % 2 == 0:      # N (or FN with my): bottom at k*H
+                t = kdb.Trans(kdb.Trans.M90, x + w, k * L.H) if my else kdb.Trans(x, k * L.H)
+            else:               # FS (or S with my): y -> (k+1)*H - y
+                t = kdb.Trans(kdb.Trans.R180, x + w, (k + 1) * L.H) if my else kdb.Trans(kdb.Trans.M0, x, (k + 1) * L.H)
+            top.insert(kdb.CellInstArray(cells[c].cell_index(), t))
+            x += w
+    ly.write(str(path))
+    return path
+
+
+def test_flipped_rows_share_rails(tmp_path):
+    """Standard-cell row arrangement: three rows of different cells, the middle one flipped about
+    the x-axis (MX), abutted at pitch H so rows 0/1 share VDD and rows 1/2 share VSS; cells of one
+    row offset against the next.  DRC clean on both decks."""
+    rows = [
+        [("somni_inv_x1", False), ("somni_nand2_x1", False), ("somni_dff_x1", False), ("somni_nor2_x2", False),
+         ("somni_aoi22_x1", True)],
+        [("somni_oai21_x1", False), ("somni_inv_x2", False), ("somni_dff_x1", True), ("somni_nand2_x2", False),
+         ("somni_nor2_x1", False)],
+        [("somni_aoi22_x2", False), ("somni_dff_x1", False), ("somni_oai21_x2", True), ("somni_inv_x1", False)],
+    ]
+    g = _flipped_rows_block(tmp_path / "flipped_rows.gds", rows)
+    res = drc(g, "flipped_rows", tmp_path / "drc", 2)
+    assert res.klayout.valid and res.magic.valid, (res.klayout.note, res.magic.note)
+    assert res.klayout.count == 0 and res.magic.count == 0, (res.klayout.by_rule, res.magic.by_rule,
+                                                             res.klayout.markers[:20], res.magic.markers[:20])

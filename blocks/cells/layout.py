@@ -453,9 +453,9 @@ def _line(term: Term, row: str, y: int | None) -> tuple[int, int]:
     """li1 extent of a terminal's vertical line, given its track y (None for a rail net)."""
     lo, hi = term.lo, term.hi
     if term.net == "VSS" and row == "n":
-        lo = Y["tap_n0"]
+        lo = 0                  # into the tap strip's li1, which reaches the cell edge
     elif term.net == "VDD" and row == "p":
-        hi = Y["tap_p1"]
+        hi = H
     if y is not None:
         lo, hi = min(lo, y - r("ct.1") // 2), max(hi, y + r("ct.1") // 2)
     return lo, hi
@@ -949,19 +949,24 @@ def _draw(layout: kdb.Layout, cell: str, pl: Plan) -> kdb.Cell:
     d.rect("prBoundary", Box(0, 0, W, H))
     vss = d.rect("met1", Box(0, 0, W, RAIL))
     vdd = d.rect("met1", Box(0, H - RAIL, W, H))
-    for (t0, t1, imp) in ((Y["tap_n0"], Y["tap_n1"], "psdm"), (Y["tap_p0"], Y["tap_p1"], "nsdm")):
-        d.rect("tap", Box(0, t0, W, t1))
+    # The tap strips and their li1 run out to the cell's top / bottom edge (the licons and mcons
+    # stay centred in the rails): a row flipped about the x-axis (FS) and abutted at a shared rail
+    # then merges its tap and li1 strips with this row's; ending at tap_n0 / the licon pad they left
+    # 2 x 0.035 um of tap spacing (difftap.3 0.27) and 2 x 0.075 um of li1 spacing (li.3 0.17).
+    for (t0, t1, bottom) in ((Y["tap_n0"], Y["tap_n1"], True), (Y["tap_p0"], Y["tap_p1"], False)):
         yc = (t0 + t1) // 2
-        d.rect("li1", Box(0, yc - LIC // 2 - LI_PAD, W, yc + LIC // 2 + LI_PAD))
+        l0, l1 = yc - LIC // 2 - LI_PAD, yc + LIC // 2 + LI_PAD
+        d.rect("tap", Box(0, 0, W, t1) if bottom else Box(0, t0, W, H))
+        d.rect("li1", Box(0, 0, W, l1) if bottom else Box(0, l0, W, H))
         _fill_x(d, "licon1", r("licon.7"), W - r("licon.7"), yc)
         _fill_x(d, "mcon", r("m1.5"), W - r("m1.5"), yc)
     mid_n = snap((Y["tap_n1"] + Y["nd0"]) / 2)
     mid_p = Y["mid_p"]
-    d.rect("psdm", Box(-e, Y["tap_n0"] - e, W + e, mid_n))
+    d.rect("psdm", Box(-e, -e, W + e, mid_n))
     d.rect("nsdm", Box(0, mid_n, W, Y["nd1"] + e))
     d.rect("psdm", Box(0, Y["pd0"] - e, W, mid_p))
-    d.rect("nsdm", Box(-e, mid_p, W + e, Y["tap_p1"] + e))
-    d.rect("nwell", Box(-r("difftap.10"), Y["nw0"], W + r("difftap.10"), Y["tap_p1"] + r("difftap.10")))
+    d.rect("nsdm", Box(-e, mid_p, W + e, H + e))
+    d.rect("nwell", Box(-r("difftap.10"), Y["nw0"], W + r("difftap.10"), H + r("difftap.10")))
     d.rect("lvtn", Box(0, Y["nd0"] - r("lvtn.4b"), W, Y["pd1"] + r("lvtn.4b")))
     npc = r("licon.15")
     if not Y["p_contacts"]:
