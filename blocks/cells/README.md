@@ -191,6 +191,15 @@ Row template (all cells; numbers from `python -m blocks.cells.layout`):
 - met1 rails 0.48 um: VSS at the bottom over a full-width p-tap strip, VDD at the top over a
   full-width n-tap strip in the n-well; wells, implant bands (nsdm/psdm abutting) and lvtn are
   full-width bands, so abutted cells merge them (the DRC run is on all cells abutted in one row).
+- Flipped rows: the tap strips and their li1 run out to the cell's bottom / top edge (licons and
+  mcons stay centred in the rails; psdm / nsdm / n-well reach 0.125 / 0.125 / 0.18 um past the
+  edge), so a row flipped about the x-axis (FS) abutted at pitch H merges its rail, tap and li1
+  strips with the next row's. Before, the taps ended 0.035 um and the tap li1 0.075 um inside the
+  edge: two flipped rows left 0.07 um of tap spacing (difftap.3, 0.27) and 0.15 um of li1
+  (li.3, 0.17). `test_flipped_rows_share_rails` (three rows of mixed cells incl. the DFF, row 1
+  FS, so rows 0/1 share VDD and rows 1/2 share VSS): KLayout li.3 130 + difftap.3 2 and Magic
+  li.3 280 + diff/tap.3 290 before, **0 / 0** now. Height, LEF views and the extracted delays
+  below are unchanged.
 - vertical slot grid at 0.36 um (mcon 0.17 + spacing 0.19): each S/D contact column and each
   gate sits on a slot and reaches its net with one vertical li1 line; nets run on horizontal
   met1 tracks (pitch 0.37 um, 14 tracks); an mcon joins a li1 line to its track.
