@@ -18,8 +18,7 @@ from somni.sim import Cond, parallel
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr")
-KNOWN = pytest.mark.xfail(strict=True, reason="issue 6 open: 4096-cycle records at reltol 2e-4, 27 C, 0.6 V (this machine, 2026-12-16): tt 76.16 dB / 0.543 uW / swing 119 mV and ss 80.09 dB / 0.183 uW / 88 mV pass (plain tests), but ff latches: x1 at +0.29 V and x2 at -0.30 V from mid-rail (both rails), SNDR 12.3 dB, swing 300 mV; blocks/dsm/README.md")
-CI1_DROP = pytest.mark.xfail(strict=True, reason="issue 6 open: Ci1 halved measured 73.74 dB against 76.16 dB nominal at tt (a 2.4 dB drop, the behavioural model predicts 6.3 dB); the check still fails it on swing (191 mV vs 150)")
+CI1_DROP = pytest.mark.xfail(strict=True, reason="issue 6 open: Ci1 halved measured 77.62 dB against 80.54 dB nominal at tt/27 C/0.6 V (4096 cycles): a 2.9 dB drop, the behavioural model predicts 6.3 dB; the check fails the fault on swing (162 mV vs 150), not on SNDR")
 
 
 def at_06(r):
@@ -37,10 +36,21 @@ N_SHORT = 2048
 
 
 @pytest.fixture(scope="module")
-def primed(netlist):
-    """Every CI transient of this file in one parallel pool (results land in the cache)."""
+def pex_netlist():
+    """The C-only extraction of the modulator layout, made as `make pex BLOCK=dsm --mode c` does."""
+    from somni.flow.__main__ import main
+    assert main(["pex", "--block", "dsm", "--mode", "c"]) == 0
+    assert check.PEX_NETLIST.exists()
+    return check.PEX_NETLIST
+
+
+@pytest.fixture(scope="module")
+def primed(netlist, pex_netlist):
+    """Every CI transient of this file in one parallel pool (results land in the cache):
+    the schematic at tt/ss/ff, the extracted layout at tt, and the two loop faults."""
     ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
-    jobs = [(netlist, Cond(c, 27.0, 0.6), check.record_length()) for c in ROWS["sndr"].corners]
+    jobs = [(pex_netlist, TT, check.record_length())]          # the slowest first
+    jobs += [(netlist, Cond(c, 27.0, 0.6), check.record_length()) for c in ROWS["sndr"].corners]
     jobs += [(ci1, TT, check.record_length()), (x1s, TT, N_SHORT)]
 
     def one(job):
@@ -65,7 +75,7 @@ def _fails(row, got):
     return not row.passes(row.worst(vals))
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", pytest.param("ff", marks=KNOWN)])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_loop_rows_meet_spec(nominal, corner):
     rows, got, _ = nominal
     bad, seen = [], 0
@@ -133,6 +143,16 @@ def test_fault_x1_shorted(primed):
     row = replace(at_06(ROWS["sndr"]), corners=("tt",))
     got = check.measure([row], netlist=primed["x1"], n=N_SHORT)
     assert _fails(row, got), got
+
+
+def test_pex_rows_meet_spec_tt(primed):
+    """make check BLOCK=dsm SOURCE=pex at tt/27 C/0.6 V: the loop rows on the extracted layout
+    (same benches, record length and limits as the schematic)."""
+    rows = [replace(at_06(ROWS[i]), corners=("tt",)) for i in LOOP_IDS]
+    got = check.measure(rows, source="pex")
+    bad = [f"{r.id}: {got[r.id].get(c.label)} vs {r.limit_text()}" for r in rows for c in r.conds()
+           if not r.passes(got[r.id].get(c.label, float("nan")))]
+    assert len(got["sndr"]) == 1 and not bad, bad
 
 
 @pytest.mark.slow

@@ -86,8 +86,8 @@ def swing_png(r: bench.LoopRun, path: Path) -> Path:
 
 def power_png(runs: dict, path: Path) -> Path:
     plt = _plt()
-    names = {"vdda": "integrators + vcm", "vddd": "clock gen, comparator,\nDAC drivers (cells)",
-             "vrefp": "DAC reference"}
+    names = {"vdda": "integrators, rail references\n(vdda)", "vddd": "clock gen, boosters, comparator,\nDAC drivers (vddd)",
+             "vrefp": "DAC reference (vrefp)"}
     fig, ax = plt.subplots(figsize=(6, 3.2))
     labs = list(runs)
     bottom = np.zeros(len(labs))
@@ -104,7 +104,20 @@ def power_png(runs: dict, path: Path) -> Path:
     return path
 
 
-def main() -> None:
+TL_AMPS = (-40.0, -20.0, -6.0, -3.0, -1.0)     # transistor-level dynamic-range points (dBFS)
+
+
+def transistor_dr(nl, cond: Cond = Cond("tt", 27, 0.6), amps=TL_AMPS) -> list[tuple[float, float]]:
+    """SNDR of transistor-level records (check.record_length() cycles) at ``amps``, in parallel;
+    cached like every loop record.  Returns [(amp_dbfs, sndr_db)]."""
+    from somni.sim import parallel
+    t = bench.trim_search(nl, cond)
+    runs = parallel(lambda a: check.cached_loop(nl, cond, check.record_length(), (t.code[1], t.code[2]),
+                                                amp_dbfs=a), list(amps))
+    return [(r.amp_dbfs, r.spectrum.sndr_db) for r in runs]
+
+
+def main(dr: bool = False) -> None:
     nl = circuit.netlist()
     runs = {}
     for c in (Cond("tt", 27, 0.6), Cond("ss", 27, 0.6), Cond("ff", 27, 0.6)):
@@ -116,8 +129,12 @@ def main() -> None:
     power_png(runs, HERE / "power.png")
     caps = behav.caps_from_netlist(nl)
     rows = behav.dynamic_range(caps, n=2 ** 15)
-    dr_png(rows, [(r.amp_dbfs, r.spectrum.sndr_db)], HERE / "dynamic_range.png")
+    tl = transistor_dr(nl) if dr else [(r.amp_dbfs, r.spectrum.sndr_db)]
+    for a, v in tl:
+        print(f"transistor level tt/27C/0.6V {a:g} dBFS: SNDR {v:.2f} dB")
+    dr_png(rows, tl, HERE / "dynamic_range.png")
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    main(dr="--dr" in sys.argv[1:])
