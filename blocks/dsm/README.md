@@ -126,6 +126,19 @@ committed files match).
   for the input-side switches (bottom-plate sampling). DAC drivers: NAND2/INV cells.
 - Switches: boosted-nMOS transmission gates, lvt, L = 0.35 um, 4 um (input, DAC), 1 um
   (to vx1, Cs2 input), 0.42 um (summer, auto-zero); rail switches unboosted (above).
+  **Every pMOS touching a charge-holding node has L = 1 um** (`circuit.L_HOLD`): the pMOS half of
+  the p2 switches onto vx1, vx2 and the comparator node y (`vx_tg`), and the Cs1/Cs2 right-plate
+  rail switches (their plates sit on vx in p2; the nMOS partner of each pair gets L = 1 um too,
+  so the channel charges still cancel). Why: an "off" pfet_01v8_lvt at L = 0.35 um (W 0.42 um,
+  Vsg = 0, |Vds| 0.3 V, 27 C) leaks 0.86 nA tt / 16 nA ff / 26 pA ss; at L = 1 um 3.2 pA tt /
+  69 pA ff; the nfet_01v8_lvt at L = 0.35 um 0.5 pA tt / 1 pA ff. With L = 0.35 um, ~10 nA flowed
+  into vx2 at ff: x2 drifted ~195 mV per cycle (Ci2 = 0.2 pF) and the loop latched at both
+  rails (12.3 dB); at tt the drift was ~20 mV per cycle (the DC-shifted integrator outputs).
+- DAC drivers: NAND2(p2h, q) / NAND2(p2h, qb) + INV cells. Enabled by the **boosted** p2h so that
+  the DAC moves the Cs1 left plate only after the vx1 switches conduct (with p2 it moved 3 ns
+  before p2h at tt and kicked the right plates outside the rails). Integrator-1 update fit over a
+  256-cycle record (x1 after p2 minus x1 after p1 against vin, bit, x1, vin^2, vin^3): HD2
+  -86 dB (tt) / -83 dB (ff) with p2h, -77 / -74 dB with p2, -66 dB (tt) with nMOS-only vx switches.
 - Supply pins: vdda (integrators, rail references), vddd (cells, boosters), vrefp (DAC level), vss.
 
 ### Why the boosters and the rail references (measured, 4096-cycle tt/27 C/0.6 V records)
@@ -165,68 +178,39 @@ Record length comes from `DSM_N` (default 4096). Loop results are cached in
 `build/dsm/cache` under a hash of the netlist and the run parameters.
 
 ## Results (measured, 4096-cycle records, -6 dBFS, 27 C, 0.6 V)
-Debug runs of `bench.loop` on the netlist of each stage (the CI check was not re-run this
-session); wall times with this machine loaded 10-15 on 8 cores.
+The CI pool of `tests/test_dsm_loop.py` (`.venv/bin/python -m pytest tests/test_dsm_loop.py`,
+committed netlist, reltol 2e-4, trim codes from `bench.trim_search` at each corner; 2234-2437 s of
+ngspice per record, 5 at once on 8 cores under load ~8-10):
 
-| netlist | tt SNDR / SNR / THD (dB) | ss SNDR / THD (dB) | tt power (uW) | tt swing (mV) | ngspice time tt |
-|---|---|---|---|---|---|
-| plain TGs, vcm replica (previous session) | 43.1 / - / -43.1 | 27.0 / -27.0 | 0.56 | 83 | 1727 s wall |
-| + clock boosters | 56.7 / 58.9 / -60.6 | 47.5 / -47.6 | 0.59 | 92 | 1221 s |
-| + rail references, boosted 4 um rail switches | 56.2 / 62.8 / -57.3 | 58.6 / -60.4 | 0.55 | 118 | 1636 s |
-| + rail switches for equal channel charge (committed) | **60.7 / 60.7 / below floor** | **64.5 / -68.4** (SNR 66.8; 0.184 uW; swing 85 mV) | **0.544** (vdda 0.42, vddd 0.11, vrefp 0.011) | 119 | 1069 s |
+| corner | trim codes | SNDR / SNR / THD (dB) | power (uW): vdda / vddd / vrefp (nA) | swing (mV) |
+|---|---|---|---|---|
+| tt | 3 / 3 | **80.54** / 86.99 / -81.65 | **0.548**: 705 / 189 / 20 | 86.1 |
+| ss | 6 / 6 | **82.57** / 82.95 / -93.28 | 0.187: 201 / 94 / 17 | 84.4 |
+| ff | 1 / 1 | **79.40** / 80.94 / -84.63 | **1.767**: 2016 / 871 / 57 | 86.1 |
+| tt, Ci1 halved (fault) | 3 / 3 | 77.62 / 80.77 / -80.49 | 0.545 | **162.1** (fails int_swing) |
+| tt, x1 shorted to vx1 (fault, 2048 cycles) | 3 / 3 | -inf (stuck bitstream) | 0.517 | 233.9 |
 
-- **Records at reltol 2e-4 (2026-12-16, committed netlist, 4096 cycles, -6 dBFS, 27 C, 0.6 V;
-  the CI pool of `tests/test_dsm_loop.py`, ~2960 s wall each, 4 at once at load ~8 on 8 cores):**
+- Schreier FOM at tt: 80.54 + 10 log10(1 kHz / 0.548 uW) = **173.1 dB**. Worst corner: ff,
+  79.40 dB at 1.767 uW (FOM 167.9 dB).
+- Behavioural loop with the netlist's caps and the measured inverter gain (2^16 samples):
+  `test_behavioural_agrees` passes (within `behav.MARGIN_DB`).
+- Ci1 halved: SNDR drops by 2.9 dB only (the behavioural model predicts 6.3 dB); the check
+  fails the fault on swing. `test_fault_ci1_halved_drops_sndr` (> 3 dB) stays a strict xfail.
+- Trip trim under mismatch (row `int_trip_mc`, tt_mm, seed 1, 10 samples): worst trimmed
+  |trip - VDD/2| 4.26 mV (limit 25); the P/N-skew fault 33.6 mV. Comparator offset (tt_mm,
+  seed 1, 10 samples, `bench.comparator_offset`): |mean| + 3 sigma = 6.48 mV (limit 20 mV).
 
-  | corner | trim codes | SNDR / SNR / THD (dB) | power (uW) | swing (mV) |
-  |---|---|---|---|---|
-  | tt | 3 / 3 | **76.16** / 82.24 / -77.40 | 0.543 | 119.3 |
-  | ss | 6 / 6 | **80.09** / 80.09 / below floor | 0.183 | 87.9 |
-  | ff | 1 / 1 | **12.30** / 56.84 / -12.30 (FAILS) | 1.003 | 299.8 (FAILS) |
-  | tt, Ci1 halved | 3 / 3 | 73.74 / 83.75 / -74.19 | 0.539 | 191.4 (fails the check) |
+History of the loop figures (tt / ss / ff SNDR, dB; same bench):
+1. plain TGs and a vcm replica: 43.1 / 27.0 / - (TG on-resistance at mid-rail, ~1 tau of input
+   settling at ss); clock boosters: 56.7 / 47.5; rail references instead of vcm: 60.7 / 64.5
+   (with ngspice's default reltol 1e-3, whose Newton error was an in-band floor at SNR ~61 dB).
+2. reltol 2e-4: 76.16 / 80.09 / **12.3 (ff latched)**: pMOS switch leakage into vx2 (above).
+3. L = 1 um pMOS on the charge-holding nodes, nMOS-only vx switches: THD -57 dB at every corner
+   (56.96 / 57.24 / 62.05).
+4. TG with L = 1 um pMOS on the vx nodes, DAC enabled by p2h: the table above.
 
-  Schreier FOM at tt: 76.16 + 10 log10(1 kHz / 0.543 uW) = 168.8 dB.
-  **ff latches from start-up:** a 192-cycle ff record (`bench.loop(..., skip=0)`) shows x2 at the
-  bottom rail (-0.30 V from mid-rail) after the first two cycles and x1 climbing ~0.09 V per cycle to
-  the top rail by cycle 8, the bits mostly -1 after that, and the loop never leaves that state.
-  Setting `.ic` of x1, x2, vx1, vx2 at mid-rail did not change it (x2 at the rail in cycle 2), so it is
-  not only the supply ramp. With x1 at +0.3 and x2 at -0.3 the summer sees y ~ mid-rail, a latched
-  balance. Next steps: find why integrator 2 does not integrate x1 > 0 back up at ff (vx2 and the
-  Cs2 branch in the first cycles, switch leakage of the unboosted 0.42 um rail switches at ff), and
-  add an integrator reset (x to vx, held while rstn is low) as start-up and overload recovery.
-  Same at ff with codes 3/3 (192 cycles): x1 +0.10 -> +0.21 V while x2 goes +0.01 -> -0.26 V in
-  cycles 0-2, i.e. integrator 2 moves AGAINST x1 at ff (at tt it follows x1): a sign/charge error of
-  the Cs2 branch at ff (phase overlap of the faster clock path, or charge injection of the unboosted
-  0.42 um rail switches) is the first suspect, before any reset scheme.
-  The Ci1-halved fault drops SNDR by 2.4 dB only (the behavioural model predicts 6.3 dB); the
-  check still catches it on swing.
-- **Found at the end of the session: the floor was ngspice's Newton tolerance.** The same
-  netlist at tt with `.option reltol=2e-4` (default 1e-3): **SNDR 76.2 dB, SNR 82.2, THD
-  -77.4 dB, 0.543 uW** (4096 cycles, ~30 min of ngspice). `bench.loop` now sets reltol 2e-4.
-  ss/ff and the faults are not yet re-run at that tolerance.
-- With the default tolerance the loop read 60.7 dB tt, 64.5 dB ss (ff not
-  run). That the slow corner is 4 dB better hints that the floor scales with device speed
-  (leakage or a dynamic effect), not with settling time. Harmonics are
-  now below the noise floor; what limits it is the in-band error floor of item 3 above.
-- Trip trim under mismatch (row `int_trip_mc`, `bench.trim_mc`, tt_mm, seed 1, 10 samples; one
-  inverter per integrator whose code is switched by `alter`, so every code of a sample sees the
-  same devices): the best code's |trip - VDD/2| was at most 4.3 mV (int 1) and 3.5 mV (int 2)
-  (limit 25 mV) in the first run (0.5 mV sweep step; the committed bench uses 1 mV). Mismatch
-  moves the trips by ~1 mV only: the inverters are 195 / 32 um wide at L = 1 um.
-  The committed bench (1 mV step) through `check.measure`: 4.26 mV worst; the planted P/N-skew
-  fault gives 33.6 mV and fails the row (`test_fault_pn_skew_fails_trip`).
-- Comparator offset (tt_mm, seed 1, 10 samples, new comparator with boosted summer switches):
-  |mean| + 3 sigma = 9.8 mV (limit 20; was 3.7 mV).
-- Behavioural loop on the same caps and gain: 75-77 dB (4096 samples), 76.0 dB (2^16):
-  `test_behavioural_agrees` still fails (margin 6 dB).
-- Planted faults (previous session, through `check.measure()`): pn_skew fails int_trip (33 mV
-  vs 25); x1_short gives a stuck bitstream (SNDR -inf); ci1_half fails int_swing (155 mV vs
-  150) but "SNDR drops" is not shown while the nominal loop is floor-limited.
-- CI: `tests/test_dsm_loop.py` runs the five transients (tt/ss/ff, ci1-halved, x1-shorted)
-  in one pool (`primed` fixture); on 2 cores that is about 2.25 record times.
-- The committed datasheet PNGs (`spectrum.png`, `dynamic_range.png`, `swing_hist.png`,
-  `power.png`) are from the previous session's netlist (plain TGs, vcm replica): stale until
-  `make dsm-plots` is re-run on the current netlist.
+Not done: records at 0.55 / 0.8 V and at sf / fs and the temperature extremes (the rows' full
+conditions, `make dsm-full`); transistor-level peak SNDR (`make dsm-dr`, 5 amplitudes at tt).
 
 # Layout (issue 7)
 
