@@ -7,7 +7,7 @@ BLOCK ?=
 SOURCE ?= schematic
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin cells-layout dsm-long dsm-full dsm-plots dsm-dr datasheets clean
+.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin cells-layout dsm-long dsm-full dsm-plots dsm-pex dsm-dr datasheets clean
 
 all: signoff ## sign-off of every block with a bench at typical; datasheets and reports under build/
 
@@ -75,6 +75,9 @@ dsm-full: venv tools ## every dsm row at every condition of the table (slow)
 
 dsm-plots: venv tools ## rewrite the modulator datasheet plots in blocks/dsm/
 	$(PY) -m blocks.dsm.plots
+
+dsm-pex: venv tools ## extracted modulator, 4096-cycle record at tt (about 1.5-2 h of ngspice)
+	DSM_THREADS=2 $(PY) -m pytest --runslow tests/test_dsm_loop.py::test_pex_rows_meet_spec_tt
 
 dsm-dr: venv tools ## transistor-level dynamic range (5 amplitudes, tt) into the datasheet plot (long)
 	$(PY) -m blocks.dsm.plots --dr

@@ -33,6 +33,7 @@ def netlist():
 
 TT = Cond("tt", 27.0, 0.6)
 N_SHORT = 2048
+N_PEX_CI = 512      # extracted-layout record in CI: power and swing only (too short for SNDR)
 
 
 @pytest.fixture(scope="module")
@@ -47,10 +48,12 @@ def pex_netlist():
 @pytest.fixture(scope="module")
 def primed(netlist, pex_netlist):
     """Every CI transient of this file in one parallel pool (results land in the cache):
-    the schematic at tt/ss/ff, the extracted layout at tt, and the two loop faults."""
+    the schematic at tt/ss/ff, a short record of the extracted layout at tt, the two loop faults.
+    The 4096-cycle extracted record does not fit the CI budget: it ran past 4500 s of wall time
+    here (load ~10 on 8 cores); it is test_pex_rows_meet_spec_tt, behind `make dsm-pex`."""
     ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
-    jobs = [(pex_netlist, TT, check.record_length())]          # the slowest first
-    jobs += [(netlist, Cond(c, 27.0, 0.6), check.record_length()) for c in ROWS["sndr"].corners]
+    jobs = [(netlist, Cond(c, 27.0, 0.6), check.record_length()) for c in ROWS["sndr"].corners]
+    jobs += [(pex_netlist, TT, N_PEX_CI)]
     jobs += [(ci1, TT, check.record_length()), (x1s, TT, N_SHORT)]
 
     def one(job):
@@ -145,8 +148,22 @@ def test_fault_x1_shorted(primed):
     assert _fails(row, got), got
 
 
-def test_pex_rows_meet_spec_tt(primed):
-    """make check BLOCK=dsm SOURCE=pex at tt/27 C/0.6 V: the loop rows on the extracted layout
+def test_pex_short_record_tt(primed):
+    """Extracted layout, tt/27 C/0.6 V, N_PEX_CI cycles (CI form): the loop runs (the bitstream
+    toggles), power and integrator swing meet their rows."""
+    rows = [replace(at_06(ROWS[i]), corners=("tt",)) for i in ("power", "int_swing")]
+    log = {}
+    got = check.measure(rows, source="pex", n=N_PEX_CI, log=log)
+    run = next(iter(log["loops"].values()))
+    assert np.count_nonzero(np.diff(run.bits)) > N_PEX_CI // 8, "extracted loop does not toggle"
+    bad = [f"{r.id}: {got[r.id].get(c.label)} vs {r.limit_text()}" for r in rows for c in r.conds()
+           if not r.passes(got[r.id].get(c.label, float("nan")))]
+    assert not bad, bad
+
+
+@pytest.mark.slow
+def test_pex_rows_meet_spec_tt(pex_netlist):
+    """make dsm-pex: the loop rows on the extracted layout at tt/27 C/0.6 V with the full record
     (same benches, record length and limits as the schematic)."""
     rows = [replace(at_06(ROWS[i]), corners=("tt",)) for i in LOOP_IDS]
     got = check.measure(rows, source="pex")

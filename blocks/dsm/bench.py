@@ -12,6 +12,7 @@
 from __future__ import annotations
 
 import math
+import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -140,6 +141,15 @@ class LoopRun:
         return 1e3 * float(max(np.abs(self.x1).max(), np.abs(self.x2).max()))
 
 
+def ngspice_threads() -> int:
+    """OpenMP threads of one loop transient: DSM_THREADS (environment), default 1.  Not part of
+    a record's cache key: it changes the run time (about -20 % with 2 threads), not the result."""
+    try:
+        return max(1, int(os.environ.get("DSM_THREADS", "1")))
+    except ValueError:
+        raise SimError(f"environment: DSM_THREADS='{os.environ['DSM_THREADS']}' is not an integer") from None
+
+
 def tone(n: int, amp_dbfs: float, vfs: float, f_target: float = 1000 / 3):
     f, j = sp.coherent_tone(f_target, FS, n)
     return f, j, vfs * 10 ** (amp_dbfs / 20)
@@ -147,7 +157,8 @@ def tone(n: int, amp_dbfs: float, vfs: float, f_target: float = 1000 / 3):
 
 def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes=(3, 3), skip: int = 32,
          tmax: float = 60e-9, subckt: str = "dsm", tag: str = "", timeout: float = 4500,
-         threads: int = 1, trtol: float | None = None) -> LoopRun:
+         threads: int | None = None, trtol: float | None = None) -> LoopRun:
+    threads = threads or ngspice_threads()
     vfs = cond.vdd / 2
     f, j, a = tone(n, amp_dbfs, vfs)
     t0 = skip * T               # the record starts here; tone phase 0 at t0
