@@ -264,13 +264,13 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
 ## Floorplan and area (measured from the GDS)
 | cell | w x h (um) | area (um2) |
 |---|---|---|
-| **dsm (whole modulator)** | **214.9 x 246.3** | **52 937 = 0.0529 mm2** |
-| dsm_comp (summer, switches, 3 cells) | 173.9 x 45.8 | 7 967 |
-| dsm_int1inv (integrator 1 inverter + trim) | 64.3 x 69.1 | 4 447 |
+| **dsm (whole modulator)** | **214.9 x 247.5** | **53 191 = 0.0532 mm2** |
+| dsm_comp (summer, switches, 3 cells) | 173.9 x 46.9 | 8 148 |
+| dsm_int1inv (integrator 1 inverter + trim) | 64.3 x 69.2 | 4 452 |
 | dsm_boost (x3) | 64.5 x 52.2 | 3 367 |
 | dsm_int2inv | 79.6 x 29.2 | 2 328 |
 
-The modulator takes 35 % of the 0.15 mm2 tile budget (target < 0.06 mm2). capm covers
+The modulator takes 35.5 % of the 0.15 mm2 tile budget (target < 0.06 mm2). capm covers
 8 586 um2 (259 plates, dummies included). Most of the rest is routing: the one-track-per-net
 channels and the trunks. The rows were sized by `--search` before the guard lines (next
 section) were added; a new search would change the figure.
@@ -305,52 +305,23 @@ against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flip
   `drc(full)` gives 0. No rule is waived. Run time 21-26 s, 30 s through make.
 - **LVS:** "Circuits match uniquely" for dsm, the four own sub-blocks and the four cells, with 0
   property errors and 0 pin errors. Run time 9-11 s, 14.5 s through make.
-- **PEX:** C-only has 2 221 caps; RC has 13 994 caps and 20 409 resistors (with the committed DFF, 48af1b6). Extraction plus the
-  bench netlists takes 41 s through make.
-  - The flow hook `post_pex` (called by `python -m somni.flow pex` when a block defines it) writes
-    `build/dsm/pex/dsm_pex.spice`, which is check.py `PEX_NETLIST`, from the **C-only**
-    extraction. The RC version goes to `build/dsm/pex/dsm_pex_rc.spice`.
-  - In both files the extracted top keeps the reference pin order. The in-context sub-blocks are
-    renamed `*_ctx`, because Magic gives them extra ports and its own pin order.
-  - dsm_int1inv, dsm_int2inv and dsm_comp are also extracted alone in reference pin order, for the
-    trim and comparator benches.
-- **Extracted-netlist sanity (tt / 27 C / 0.6 V, 256 cycles, codes 3/3, `bench.loop`).** The
-  current layout has the guard lines and a C-only netlist:
-
-  | | extracted | schematic |
-  |---|---|---|
-  | run time (shared machine) | 921 s | 197 s |
-  | ones / 256 | 129 | 124 |
-  | bit toggles | 170 | 160 |
-  | power | 0.757 uW | 0.543 uW |
-  | integrator swing | 173.8 mV | 112.9 mV |
-
-  - The bitstream toggles, so the modulator runs. 256 cycles is too short for an SNDR figure.
-  - Before the guard lines (21 mV comparator offset) the same run gave 686 s, 127 toggles,
-    0.749 uW and 211.9 mV.
-  - The extracted swing is above the 150 mV int_swing limit in this short record. Power is +39 %
-    but within the 5 uW limit. Both remain to be explained; the boosted clock nodes carry extra
-    wiring load (p2h 101 fF, d1h 65 fF in the top).
-  - The RC netlist did not finish 256 cycles within 50 min.
-  - Split by integrator and supply (256 cycles; extracted with the extracted trim codes 3/2,
-    schematic with its codes 3/3):
-
-    | | extracted (3/2) | schematic (3/3) |
-    |---|---|---|
-    | max \|x1\| / \|x2\| | 196.7 / 153.7 mV | 112.9 / 70.7 mV |
-    | mean x1 / x2 from mid-rail | +107.4 / -102.8 mV | +33.3 / -35.8 mV |
-    | I(vdda) | 743 nA | 703 nA |
-    | I(vddd) | 476 nA | 183 nA |
-    | I(vrefp) | 28 nA | 19 nA |
-
-  - The swing excess is mostly a DC shift of both integrator outputs.
-  - The power excess is on vddd: the clock generator, boosters and cells. 293 nA more at 0.6 V
-    and 256 kHz is about 1.9 pF of extra switched capacitance, which matches wiring on the clock
-    and boosted-clock nets. The top-level extracted C of p1, p2, p1b, p2b, d1, d1a, p1h, p2h and
-    d1h alone sums to about 0.6 pF; the boosted ones swing 2 VDD.
-- **`bench.trim_search` on the extracted C-only netlist** (before the guard lines) finds codes
-  int1 3 / int2 2 in 350 s, against 3 / 3 in 46 s on the schematic. On the RC netlist it timed
-  out at the 600 s bench limit.
+- **PEX:** the C-only extraction is **flat with merged parallel fingers** (`PEX_FLAT`,
+  `somni.flow.pex(flat=True)`: Magic `flatten`, `extract all`, `ext2spice merge aggressive`):
+  173 devices (as in the schematic; the hierarchical extraction had 305 fingers), 1161 caps, none
+  negative (the hierarchical one had 58 negative caps to vss, down to -8.5 fF on vdda, from
+  Magic's parent/child corrections). The RC extraction stays hierarchical (14 195 C, 20 765 R).
+  - The flow hook `post_pex` writes `build/dsm/pex/dsm_pex.spice` (check.py `PEX_NETLIST`) from the
+    C-only extraction, the RC one beside it as `dsm_pex_rc.spice`. The top keeps the reference pin
+    order; dsm_int1inv, dsm_int2inv and dsm_comp are also extracted alone for the trim and
+    comparator benches.
+  - 256-cycle tt loop (same bench, codes 3/2, loaded machine): flat + merged 279 s, hierarchical
+    578-642 s, schematic 205 s.
+- **Extracted power (256 cycles, tt / 27 C / 0.6 V):** 0.750 uW against 0.538 uW on the schematic;
+  the excess is on vddd (471 vs 182 nA). 289 nA at 0.6 V and 256 kHz is 1.9 pF switched per cycle,
+  and the flat extraction shows it: p2 168 fF, p1b 132, p2h 99, p1 93, p2b 91, p1h 81, d1h 74,
+  q 73, qb 64, d1a 55, d1 52 fF, each booster's K 67 fF and INB 49 fF (wiring in the met2
+  channels and met3 trunks; the schematic has only gate caps there). The power row (5 uW) still
+  passes; shorter clock wiring (clock generator next to the switches) is the fix if needed.
 - **Tests** (`tests/test_dsm_layout.py`, 8 tests, 82 s, two processes):
   - DRC is 0 on both decks.
   - LVS is clean, with hierarchical subcircuit comparisons (none of the eight subckts flattened).
