@@ -1,8 +1,8 @@
 """Transistor-level modulator loop: spec rows at tt/ss/ff, behavioural agreement, planted
 faults, comparator mismatch Monte Carlo.
 
-CI form: 4096-cycle records at 0.6 V (tt, ss, ff) + the Ci1-halved fault (4096) + the
-shorted-integrator fault (2048), all five transients in ONE pool (the `primed` fixture
+CI form: 4096-cycle records at 0.6 V (tt, ss, ff) + the Ci1-halved and shorted-integrator
+faults (2048 each) + a 512-cycle record of the extracted layout, all in ONE pool (the `primed` fixture
 fills check.cached_loop's cache, the tests then read it), so that 2 cores stay busy.
 The 0.8 V / 0.55 V rows and the full corner set are marked slow (make test-all, or
 make check BLOCK=dsm).
@@ -54,7 +54,7 @@ def primed(netlist, pex_netlist):
     ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
     jobs = [(netlist, Cond(c, 27.0, 0.6), check.record_length()) for c in ROWS["sndr"].corners]
     jobs += [(pex_netlist, TT, N_PEX_CI)]
-    jobs += [(ci1, TT, check.record_length()), (x1s, TT, N_SHORT)]
+    jobs += [(ci1, TT, N_SHORT), (x1s, TT, N_SHORT)]
 
     def one(job):
         nl, c, n = job
@@ -120,23 +120,26 @@ def test_comparator_mc_reproducible(nominal, netlist):
     assert np.allclose(again, first)
 
 
-def _ci1(nominal, primed):
-    _, got0, _ = nominal
+def _ci1(ci1_netlist, n):
     rows = [at_06(ROWS["sndr"]), at_06(ROWS["int_swing"])]
     rows = [replace(r, corners=("tt",)) for r in rows]
-    return rows, check.measure(rows, netlist=primed["ci1"]), got0
+    return rows, check.measure(rows, netlist=ci1_netlist, n=n)
 
 
-def test_fault_ci1_halved_fails_check(nominal, primed):
-    """Ci1 halved: the dsm check fails (SNDR or integrator swing out of limit)."""
-    rows, got, _ = _ci1(nominal, primed)
+def test_fault_ci1_halved_fails_check(primed):
+    """Ci1 halved: the dsm check fails (SNDR or integrator swing out of limit).  CI form: a
+    N_SHORT-cycle record (the 4096-cycle record swung 162.1 mV; its first and last 2048 cycles
+    160.6-162.1 mV, against the 150 mV row)."""
+    rows, got = _ci1(primed["ci1"], N_SHORT)
     assert _fails(rows[0], got) or _fails(rows[1], got), got
 
 
+@pytest.mark.slow
 @CI1_DROP
-def test_fault_ci1_halved_drops_sndr(nominal, primed):
-    """Ci1 halved: SNDR at tt drops by more than 3 dB below nominal."""
-    _, got, got0 = _ci1(nominal, primed)
+def test_fault_ci1_halved_drops_sndr(nominal, netlist):
+    """Ci1 halved: SNDR at tt drops by more than 3 dB below nominal (both full records)."""
+    _, got0, _ = nominal
+    _, got = _ci1(faults.ci1_halved(netlist), check.record_length())
     lab = Cond("tt", 27.0, 0.6).label
     assert got["sndr"][lab] < got0["sndr"][lab] - 3.0, (got["sndr"][lab], got0["sndr"][lab])
 
