@@ -85,6 +85,7 @@ def bench_ready(raw: Path, top: str, ref: Path, ref_top: str, out: Path) -> Path
     if missing:
         raise ValueError(f"extracted {top} lacks reference pins {missing}")
     lines = []
+    caps: list[list[str]] = []
     in_top = False
     for ln in text.splitlines():
         t = ln.split()
@@ -94,10 +95,18 @@ def bench_ready(raw: Path, top: str, ref: Path, ref_top: str, out: Path) -> Path
             ln = f".subckt {ref_top} " + " ".join(ref_pins)
             if extra:
                 ln = "* pins not in the reference, kept internal: " + " ".join(extra) + "\n" + ln
-        elif t and t[0].lower() == ".ends":
+        elif t and t[0].lower() == ".ends" and in_top:
             in_top = False
+            # Magic writes the parasitic caps in hash order (two extractions of one GDS differ in
+            # line order only): sorted and renumbered, the netlist - and the cache key of every
+            # record simulated on it - is the same for the same layout
+            caps.sort(key=lambda c: (c[1], c[2], c[3]))
+            lines += [" ".join([f"C{k}", *c[1:]]) for k, c in enumerate(caps)]
         elif in_top and t:
             t = ["0" if x in SUBSTRATE_NODES else x for x in t]
+            if t[0][0] in "Cc" and len(t) == 4:
+                caps.append(t)
+                continue
             ln = " ".join(t)
         lines.append(ln)
     out.write_text("\n".join(lines) + "\n")
