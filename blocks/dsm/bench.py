@@ -31,6 +31,7 @@ OSR = 128
 TR = 5e-9              # bench clock edge
 SUPPLIES = ("vdda", "vddd", "vrefp")
 RELTOL = 2e-4          # loop transients (see loop())
+SPECTRUM_MIN_N = 2048  # shortest record given an SNDR (8 in-band bins at OSR 128)
 
 
 def _bits(prefix: str, code: int, vdd: str = "{vdd}", ramp: str = "") -> str:
@@ -207,7 +208,7 @@ wrdata loop.txt v(dout) v(x1) v(x2)
     cur = {s: -res.value(f"i_{s}") for s in SUPPLIES}
     r = LoopRun(cond, n, amp_dbfs, bits, xs["x1"], xs["x2"], period, cur,
                 secs, j, tuple(codes), res.deck)
-    if n >= 2048:
+    if n >= SPECTRUM_MIN_N:
         r.spectrum = analyze(bits, 1.0 / period, j)
     return r
 

@@ -76,7 +76,8 @@ def cached_loop(netlist: Path, cond: Cond, n: int, codes, amp_dbfs: float = -6.0
         meta = json.loads(str(z["meta"]))
         r = bench.LoopRun(cond, n, amp_dbfs, z["bits"], z["x1"], z["x2"], meta["period"],
                           meta["currents"], meta["seconds"], meta["signal_bin"], tuple(codes))
-        r.spectrum = bench.analyze(r.bits, r.fs, r.signal_bin)
+        if n >= bench.SPECTRUM_MIN_N:
+            r.spectrum = bench.analyze(r.bits, r.fs, r.signal_bin)
         return r
     r = bench.loop(netlist, cond, n=n, amp_dbfs=amp_dbfs, codes=codes, tag=f"_n{n}_a{amp_dbfs:g}", **kw)
     CACHE.mkdir(parents=True, exist_ok=True)
