@@ -76,20 +76,21 @@ searches take about 3.5 min on 2 cores. Cached full-grid DFF runs from before th
 run pickle) are redone. The `--full` grid (7 supplies x 3 temperatures x
 tt/ss/ff, plus sf/fs for INV and DFF) is below: only its tt third finished.
 
-## Full characterisation grid (`make characterize`): partial, 44 of 105 conditions
+## Full characterisation grid (`make characterize`): partial, 52 of 105 conditions
 
 105 conditions (tt/ss/ff x -40/25/125 C x 7 supplies, 11 cells; sf/fs for INV X1/X2 and DFF).
 Two sittings on a machine shared with modulator transients (SOMNI_JOBS=3 for 60 min, then
 SOMNI_JOBS=2 for 2 h 10 min, load 8-12 on 8 cores): **44 conditions done**: all 21 of tt,
-ss at -40 / 25 / 125 C for 0.45-1.2 V (18), ff/-40 C for 0.45-1.0 V (5). Their Liberty files are
-in `lib/` (all 44 load with Yosys `read_liberty -lib`). The tt/-40 C and tt/125 C files were
+ss at -40 / 25 / 125 C for 0.45-1.2 V (18), ff/-40 C (7) and ff/25 C for 0.45-1.2 V (6), after a
+third sitting (SOMNI_JOBS=3, 45 min). Their Liberty files are in `lib/` (all load with Yosys `read_liberty -lib`). The tt/-40 C and tt/125 C files were
 re-made in this pass with the measured falling-D setup/hold (before, those two temperatures
 carried the rising-D figures in both constraints).
 **ss at 1.8 V failed at all three temperatures**: the DFF run of the grid
 (`char_somni_dff_x1_clkq`) grew its window 10x three times to 15 us and timed out at the 600 s
 run limit, although `cells.check.clkq` measures ss/25 C/1.8 V in its first 16.7 ns window
 (1.36 / 0.64 ns rise / fall): a bench-window bug of the grid's DFF table at fast conditions, not
-found yet. Not run: the rest of ff (16 conditions), sf and fs (42).
+found yet. Not run: ff/25 C/1.8 V, ff/125 C, sf and fs. The writer orders the cells of a file
+by run completion, so a re-written file can differ in cell order only.
 Runs are cached per (condition, cell) under `build/cells/char/runs/`, so `make characterize`
 resumes where it stopped; each finished condition writes its Liberty file and a line of
 `build/cells/char/summary_full.json` / `timing_full.json` at once.
