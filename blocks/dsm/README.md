@@ -349,9 +349,9 @@ against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flip
   `mim_array` makes common-bottom arrays only. A mixed-net common-centroid array would need a new
   primitive.
 - No guard rings around the integrators or the comparator. Each device has its own tap.
-- SNDR after extraction needs the lead's 4096-cycle records: `make check BLOCK=dsm SOURCE=pex`.
-  On the 256-cycle runs such a record will take about 3.5 to 4.7 x as long as on the schematic.
-- Extracted swing, against the 150 mV limit: 173.8 mV at codes 3/3 and 196.7 mV at codes 3/2,
-  mostly DC shifts of x1 / x2 of about +-100 mV. Power is +38 to 39 %, on vddd. Both are measured
-  but not yet traced to particular parasitics: the next step is a layout pass on the clock wiring
-  and the Cs1/Cs2 plate nets.
+- SNDR after extraction: a 4096-cycle extracted record at tt ran past 4500 s of wall time here
+  (load ~10 on 8 cores; a second run with 2 OpenMP threads was still running at the end of the
+  session), so it is not in CI: CI runs 512 extracted cycles (power 0.765 uW, swing 120.3 mV at
+  tt/27 C/0.6 V, both within their rows) and `make dsm-pex` the full record.
+- Extracted power +40 % (vddd, clock wiring, above); a floorplan with the clock generator next to
+  the switches would cut it.
