@@ -351,7 +351,8 @@ against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flip
 - No guard rings around the integrators or the comparator. Each device has its own tap.
 - SNDR after extraction: a 4096-cycle extracted record at tt ran past 4500 s of wall time here
   (load ~10 on 8 cores; a second run with 2 OpenMP threads was still running at the end of the
-  session), so it is not in CI: CI runs 512 extracted cycles (power 0.765 uW, swing 120.3 mV at
-  tt/27 C/0.6 V, both within their rows) and `make dsm-pex` the full record.
+  session), so it is not in CI: CI runs 512 extracted cycles (power 0.765 uW, swing 114.4 mV at
+  tt/27 C/0.6 V, both within their rows; 120.3 mV on the same layout with the caps in another
+  order: the loop is chaotic) and `make dsm-pex` the full record.
 - Extracted power +40 % (vddd, clock wiring, above); a floorplan with the clock generator next to
   the switches would cut it.
