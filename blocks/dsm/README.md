@@ -349,10 +349,13 @@ against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flip
   `mim_array` makes common-bottom arrays only. A mixed-net common-centroid array would need a new
   primitive.
 - No guard rings around the integrators or the comparator. Each device has its own tap.
-- SNDR after extraction: a 4096-cycle extracted record at tt ran past 4500 s of wall time here
-  (load ~10 on 8 cores; a second run with 2 OpenMP threads was still running at the end of the
-  session), so it is not in CI: CI runs 512 extracted cycles (power 0.765 uW, swing 114.4 mV at
-  tt/27 C/0.6 V, both within their rows; 120.3 mV on the same layout with the caps in another
-  order: the loop is chaotic) and `make dsm-pex` the full record.
+- **SNDR after extraction fails.** 4096-cycle extracted record at tt/27 C/0.6 V (2 OpenMP threads,
+  3449 s; the same call as `make dsm-pex`): **SNDR 66.89 dB (SNR 79.19, THD -67.15)** against
+  80.54 dB on the schematic and the 70 dB row; power 0.765 uW, swing 120.7 mV, codes 3/2,
+  integrator means x1 -30.5 / x2 +36.9 mV from mid-rail (schematic +1.7 / -5.2). Distortion with
+  DC-shifted integrators; cause not traced yet (clock coupling into the Cs plate nets and vx are
+  the suspects). The record is too long for CI (a single-thread run passed 4500 s under load): CI
+  runs 512 extracted cycles (power 0.765 uW, swing 114.4 mV, within their rows; 120.3 mV with the
+  caps in another order: the loop is chaotic), `make dsm-pex` the full record.
 - Extracted power +40 % (vddd, clock wiring, above); a floorplan with the clock generator next to
   the switches would cut it.
