@@ -158,7 +158,7 @@ def tone(n: int, amp_dbfs: float, vfs: float, f_target: float = 1000 / 3):
 
 def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes=(3, 3), skip: int = 32,
          tmax: float = 60e-9, subckt: str = "dsm", tag: str = "", timeout: float = 4500,
-         threads: int | None = None, trtol: float | None = None) -> LoopRun:
+         threads: int | None = None) -> LoopRun:
     threads = threads or ngspice_threads()
     vfs = cond.vdd / 2
     f, j, a = tone(n, amp_dbfs, vfs)
@@ -178,7 +178,7 @@ Vin vin 0 SIN({{vdd/2}} {a:.6g} {f:.8g} {t0:g} 0 0)
 X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vdda vddd vrefp vss {subckt}
 * Newton tolerance: the default reltol 1e-3 (300 uV at 0.3 V per step) left an in-band error
 * floor of SNR ~61 dB at tt; 2e-4 gave SNDR 76.2 dB on the same netlist (README).
-.option reltol={RELTOL:g}{f" trtol={trtol:g}" if trtol else ""}
+.option reltol={RELTOL:g}
 """
     meas = "\n".join(f"meas tran i_{s} avg i(V{s[1:]}) from={t0:g} to={tstop:g}" for s in SUPPLIES)
     ctl = f"""set num_threads={threads}
