@@ -114,3 +114,23 @@ def test_grid_edges_measure():
     assert a.tplh[2, 0] > -max(a.slews) / (characterize.HI - characterize.LO)
     r = characterize.char_cell("somni_dff_x1", Cond("tt", 25.0, 1.0))["dff"]
     assert 0 < r.setup_r < 3 * float(r.tcq_r[1, 1]), (r.setup_r, r.tcq_r[1, 1])
+
+
+def test_dff_clkq_table_negative_at_slow_clock(monkeypatch):
+    """ss / 25 C / 1.8 V: with the slowest clock ramp (11.1 ns) Q falls before CLK crosses VDD/2
+    (the flop's clock trip point is below mid-rail), a negative clock-to-Q.  The grid's DFF table
+    once rejected any delay <= 0 and grew its window 10x three times to a 15 us deck that timed
+    out; now it measures in its first window (one ngspice run, about 7 s)."""
+    from blocks.cells import netlists
+    from somni.sim import Cond
+    calls = []
+    real = characterize.run
+    monkeypatch.setattr(characterize, "run", lambda *a, **k: calls.append(a[0]) or real(*a, **k))
+    slews, loads, tcr, tcf, tr, tf, e = characterize.dff_clkq_table("somni_dff_x1", Cond("ss", 25.0, 1.8),
+                                                                    netlists.text("somni_dff_x1"))
+    assert len(calls) == 1, calls
+    ramp = max(slews) / (characterize.HI - characterize.LO)
+    assert tcf[2, 0] < 0 and min(tcr.min(), tcf.min()) > -ramp, (tcr, tcf)
+    # middle slew and load: the spec-bench figures (check.clkq 1.36 / 0.64 ns into 4 INV X1)
+    assert 0.3e-9 < tcr[1, 1] < 3e-9 and 0.2e-9 < tcf[1, 1] < 2e-9, (tcr[1, 1], tcf[1, 1])
+    assert tr.min() > 0 and tf.min() > 0

@@ -10,6 +10,8 @@ One Liberty file per condition: build/cells/lib/somni_cells_<corner>_<T>C_<V>V.l
 
     python -m blocks.cells.characterize            # short form: tt / 25 C / 0.6 V
     python -m blocks.cells.characterize --full     # supplies x temps x corners grid + plots
+    python -m blocks.cells.characterize --full --missing            # only conditions without a view in lib/
+    python -m blocks.cells.characterize --full --only 'ss/*/1.80V'  # only these labels (glob, repeatable)
 
 Slews and loads scale with the condition's speed (slews: 0.5, 2, 8 x a speed guess; loads:
 2, 10, 40 fF), so the tables stay inside the range a cell actually sees.
@@ -17,6 +19,7 @@ Slews and loads scale with the condition's speed (slews: 0.5, 2, 8 x a speed gue
 from __future__ import annotations
 
 import argparse
+import fnmatch
 import pickle
 import itertools
 import json
@@ -38,6 +41,7 @@ from .topology import COMB, TOPOS
 
 HERE = Path(__file__).resolve().parent
 LIB_DIR = BUILD / "cells" / "lib"
+VIEWS_DIR = HERE / "lib"               # committed Liberty views (copied from LIB_DIR)
 DATA_DIR = BUILD / "cells" / "char"
 SUPPLIES = (0.45, 0.5, 0.6, 0.8, 1.0, 1.2, 1.8)
 TEMPS = (-40.0, 25.0, 125.0)
@@ -204,7 +208,12 @@ def dff_clkq_table(cell: str, cond: Cond, text: str):
                   cond, block=BLOCK)
         g = lambda n: np.array([res.value(f"{n}{k}") for k in range(len(grid))])
         tcr, tcf, tr, tf = g("tcr"), g("tcf"), g("tr"), g("tf")
-        if min(tcr.min(), tcf.min(), tr.min(), tf.min()) <= 0 or max(tcr.max(), tcf.max()) > 1.5 * T:
+        # a clock-to-Q may be negative (slowest clock ramp, the flop's clock trip point below
+        # mid-rail: Q moves before CLK crosses VDD/2, e.g. ss/1.8 V: -0.067 ns with an 11.1 ns
+        # ramp); the window cannot cure that, so only a delay below minus the ramp (or a
+        # non-positive transition) means a missed edge, as in comb_arc
+        if min(tr.min(), tf.min()) <= 0 or min(tcr.min(), tcf.min()) < -max(slews) / (HI - LO) or \
+                max(tcr.max(), tcf.max()) > 1.5 * T:
             raise SimError(f"char {cell}: window {T:g} s too short for meas")
         e = 0.5 * ((-g("qa") + g("ia") * 2 * T) + (-g("qb") + g("ib") * 2 * T)) * v
         shp = (len(slews), len(loads))
@@ -357,7 +366,11 @@ def char_cell(cell: str, cond: Cond, source: str = "schematic", override=None) -
     return {"cell": cell, "cond": cond.label, "arcs": arcs, "leak": comb_leakage(cell, cond, text)}
 
 
-def conditions(full: bool, cells: list[str] | None = None) -> list[tuple[Cond, list[str]]]:
+def conditions(full: bool, cells: list[str] | None = None, only: list[str] | None = None,
+               missing: bool = False) -> list[tuple[Cond, list[str]]]:
+    """The conditions of a run. Full grid selections: `only` keeps the labels matching any of its
+    globs (e.g. 'ss/*/1.80V', 'ff/125C/*'); `missing` drops the conditions whose Liberty view is
+    already committed in blocks/cells/lib/."""
     cells = cells or netlists.cell_names()
     if not full:
         return [(SHORT, cells)]
@@ -365,6 +378,11 @@ def conditions(full: bool, cells: list[str] | None = None) -> list[tuple[Cond, l
     for c, t, v in itertools.product(CORNERS + EXTRA_CORNERS, TEMPS, SUPPLIES):
         sel = cells if c in CORNERS else [x for x in cells if netlists.topo_of(x) in ("inv", "dff")]
         out.append((Cond(c, t, v), sel))
+    if only:
+        out = [(c, s) for c, s in out if any(fnmatch.fnmatchcase(c.label, g) for g in only)]
+    if missing:
+        from .liberty import lib_name
+        out = [(c, s) for c, s in out if not (VIEWS_DIR / f"{lib_name(c)}.lib").exists()]
     return out
 
 
@@ -394,10 +412,14 @@ def _cached_run(cond: Cond, cell: str, source: str) -> dict:
 
 
 def characterize(full: bool = False, source: str = "schematic", verbose: bool = True,
-                 cells: list[str] | None = None, lib_dir: Path = LIB_DIR) -> list[Path]:
+                 cells: list[str] | None = None, lib_dir: Path = LIB_DIR, only: list[str] | None = None,
+                 missing: bool = False) -> list[Path]:
     from . import liberty
     t0 = time.time()
-    conds = conditions(full, cells)
+    conds = conditions(full, cells, only, missing)
+    part = bool(only or missing)    # a part of the grid: summaries are merged, plots left alone
+    if verbose and part:
+        print(f"{len(conds)} condition(s): {', '.join(c.label for c, _ in conds)}", flush=True)
     if not full:
         jobs_ = [(cond, cell) for cond, cells in conds for cell in cells]
         results = parallel(lambda j: char_cell(j[1], j[0], source), jobs_)
@@ -413,6 +435,8 @@ def characterize(full: bool = False, source: str = "schematic", verbose: bool = 
         by = {}
         DATA_DIR.mkdir(parents=True, exist_ok=True)
         summary, timing = {}, {}
+        if part:
+            summary, timing = (_load(DATA_DIR / f) for f in ("summary_full.json", "timing_full.json"))
         with ThreadPoolExecutor(max_workers=jobs()) as pool:
             futs = {pool.submit(_cached_run, cond, cell, source): (cond, cell) for cond, cell in jobs_}
             for fu in as_completed(futs):
@@ -432,12 +456,12 @@ def characterize(full: bool = False, source: str = "schematic", verbose: bool = 
                     (DATA_DIR / "summary_full.json").write_text(json.dumps(summary, indent=1))
                     (DATA_DIR / "timing_full.json").write_text(json.dumps(timing, indent=1))
                     if verbose:
-                        print(f"[{len(summary)}/{len(conds)} conditions, {time.time() - t0:.0f} s] {cond.label} "
+                        print(f"[{sum(c.label in summary for c, _ in conds)}/{len(conds)} conditions, {time.time() - t0:.0f} s] {cond.label} "
                               f"{json.dumps(timing[cond.label])}", flush=True)
         by = {c: r for c, r in by.items() if set(r) == need[c]}
     libs = []
     DATA_DIR.mkdir(parents=True, exist_ok=True)
-    summary = {}
+    summary = _load(DATA_DIR / "summary_full.json") if (full and part) else {}
     for cond, res in by.items():
         libs.append(liberty.write(cond, res, lib_dir))
         summary[cond.label] = liberty.summary(res)
@@ -445,20 +469,32 @@ def characterize(full: bool = False, source: str = "schematic", verbose: bool = 
         (DATA_DIR / ("summary_full.json" if full else "summary_short.json")).write_text(json.dumps(summary, indent=1))
     if verbose:
         for lab, s in summary.items():
-            print(lab, json.dumps(s))
+            if not part or any(c.label == lab for c in by):
+                print(lab, json.dumps(s))
         print(f"{len(libs)} Liberty file(s) in {lib_dir}; {len(jobs_)} cell runs in {time.time() - t0:.0f} s")
-    if full:
+    if full and not part:
         from . import plots
         plots.make(summary)
     return libs
+
+
+def _load(f: Path) -> dict:
+    return json.loads(f.read_text()) if f.exists() else {}
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--full", action="store_true", help="the full supply x temperature x corner grid")
     ap.add_argument("--source", default="schematic", choices=("schematic", "pex"))
+    ap.add_argument("--only", action="append", metavar="GLOB",
+                    help="with --full: only conditions whose label (corner/TC/VDDV, e.g. 'ss/25C/1.80V') "
+                         "matches GLOB, e.g. 'ss/*/1.80V' or 'sf/*'; repeatable")
+    ap.add_argument("--missing", action="store_true",
+                    help="with --full: skip conditions whose Liberty view is already in blocks/cells/lib/")
     a = ap.parse_args(argv)
-    characterize(a.full, a.source)
+    if (a.only or a.missing) and not a.full:
+        ap.error("--only / --missing select conditions of the --full grid")
+    characterize(a.full, a.source, only=a.only, missing=a.missing)
     return 0
 
 
