@@ -129,6 +129,7 @@ class LoopRun:
     codes: tuple
     deck: Path = None
     spectrum: sp.Spectrum = None
+    table: dict = None       # the linearized waveforms (time + probes) when loop(probes=...) asked for them
 
     @property
     def fs(self) -> float:
@@ -158,8 +159,11 @@ def tone(n: int, amp_dbfs: float, vfs: float, f_target: float = 1000 / 3):
 
 def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes=(3, 3), skip: int = 32,
          tmax: float = 60e-9, subckt: str = "dsm", tag: str = "", timeout: float = 4500,
-         threads: int | None = None) -> LoopRun:
+         threads: int | None = None, probes: tuple = ()) -> LoopRun:
+    """``probes``: extra node voltages (e.g. ``("x1.vx1",)``) to keep; the run then returns its
+    waveforms (16 points per cycle) in ``LoopRun.table`` (diagnostics, blocks/dsm/diag.py)."""
     threads = threads or ngspice_threads()
+    extra = "".join(f" v({p})" for p in probes)
     vfs = cond.vdd / 2
     f, j, a = tone(n, amp_dbfs, vfs)
     t0 = skip * T               # the record starts here; tone phase 0 at t0
@@ -187,8 +191,8 @@ rusage totiter traniter tranpoints tranaccept tranrejected trantime
 {meas}
 meas tran tp1a when v(x1.p1)={cond.vdd / 2:g} rise=2
 meas tran tp1b when v(x1.p1)={cond.vdd / 2:g} rise={skip + n - 2}
-linearize v(dout) v(x1) v(x2)
-wrdata loop.txt v(dout) v(x1) v(x2)
+linearize v(dout) v(x1) v(x2){extra}
+wrdata loop.txt v(dout) v(x1) v(x2){extra}
 """
     w0 = time.perf_counter()
     res = run("loop", net, ctl, cond, block=BLOCK, includes=[netlist], tag=tag, timeout=timeout)
@@ -207,7 +211,7 @@ wrdata loop.txt v(dout) v(x1) v(x2)
     period = (res.value("tp1b") - res.value("tp1a")) / (skip + n - 4)
     cur = {s: -res.value(f"i_{s}") for s in SUPPLIES}
     r = LoopRun(cond, n, amp_dbfs, bits, xs["x1"], xs["x2"], period, cur,
-                secs, j, tuple(codes), res.deck)
+                secs, j, tuple(codes), res.deck, table=tab if probes else None)
     if n >= SPECTRUM_MIN_N:
         r.spectrum = analyze(bits, 1.0 / period, j)
     return r

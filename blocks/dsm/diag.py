@@ -1,0 +1,146 @@
+"""Diagnostics of the transistor-level loop: where does distortion enter?
+
+The first integrator takes the input, so its per-cycle update carries any input-referred
+nonlinearity unshaped.  :func:`stage1_fit` regresses the update of x1 over one clock cycle on
+(vin, bit, x1, 1) plus vin^2 and vin^3 and returns the input-referred harmonic levels the
+polynomial terms give at the record's amplitude.  Pure: waveforms in, figures out.
+
+    python -m blocks.dsm.diag [--n 512] [--corner tt] [--netlist PATH ...]
+
+runs short records of the schematic and of the extracted netlist (build/dsm/pex/dsm_pex.spice),
+or of the given netlists, and prints the fit of each.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from somni.sim import Cond, parallel
+
+from . import bench
+
+PROBES = ("x1.vx1", "x1.vx2")
+
+
+@dataclass
+class Fit:
+    coef: dict              # term -> coefficient (V per V^k for vin terms, V for the others)
+    resid_uv: float         # rms residual of the update (uV)
+    hd2_db: float           # input-referred 2nd harmonic from the vin^2 term (dBc)
+    hd3_db: float           # input-referred 3rd harmonic from the vin^3 term (dBc)
+    means_mv: dict          # mean of each sampled node from mid-rail (mV)
+
+
+def _at(t: np.ndarray, v: np.ndarray, when: np.ndarray) -> np.ndarray:
+    return np.interp(when, t, v)
+
+
+def stage1_fit(table: dict, *, vdd: float, period: float, skip: int, n: int, amp: float, freq: float) -> Fit:
+    """Least-squares fit of x1's change over cycle m, x1((m+1+7/16)T) - x1((m+7/16)T), on
+    vin((m+1/2)T), the cycle's bit, x1 itself, a constant, vin^2 and vin^3.  ``table``: the
+    loop's waveforms (``time``, ``v(x1)``, ``v(dout)``, probes); vin is the bench tone
+    ``amp sin(2 pi freq (t - skip T))`` around mid-rail."""
+    t = table["time"]
+    mid = vdd / 2
+    m = np.arange(skip, skip + n - 1)
+    end_p1 = (m + 7 / 16) * period
+    x1 = _at(t, table["v(x1)"], end_p1) - mid
+    dx1 = _at(t, table["v(x1)"], end_p1 + period) - mid - x1
+    bit = np.where(_at(t, table["v(dout)"], (m + 15 / 16) * period) > mid, 1.0, -1.0)
+    vin = amp * np.sin(2 * np.pi * freq * ((m + 0.5) * period - skip * period))
+    terms = {"vin": vin, "bit": bit, "x1": x1, "1": np.ones_like(vin), "vin2": vin ** 2, "vin3": vin ** 3}
+    a = np.column_stack(list(terms.values()))
+    c, *_ = np.linalg.lstsq(a, dx1, rcond=None)
+    coef = dict(zip(terms, c))
+    resid = dx1 - a @ c
+    lin = abs(coef["vin"]) * amp
+    db = lambda x: 20 * math.log10(max(abs(x), 1e-30) / lin)
+    means = {k[2:-1]: 1e3 * (float(np.mean(_at(t, v, end_p1))) - mid) for k, v in table.items() if k.startswith("v(")
+             and k != "v(dout)"}
+    return Fit(coef, 1e6 * float(np.sqrt(np.mean(resid ** 2))), db(coef["vin2"] * amp ** 2 / 2),
+               db(coef["vin3"] * amp ** 3 / 4), means)
+
+
+CLOCKS = {"clk", "clkb", "a1", "a2", "p1", "p1b", "p2", "p2b", "p1h", "p2h", "d1", "d1a", "d1h", "d2", "d2a",
+          "q", "qb", "eh", "ehb", "el", "elb"}
+
+
+def is_clock(net: str) -> bool:
+    """A net that switches every cycle: the clock tree, its boosters and the DAC drivers."""
+    return net in CLOCKS or net.startswith("dsm_boost_")
+
+
+def filter_caps(text: str, keep, subckt: str = "dsm") -> str:
+    """The netlist text with the parasitic C lines of ``subckt`` kept only where keep(a, b) is
+    true (a, b: the two nets).  Devices and other subckts are unchanged.  Pure."""
+    out, inside = [], False
+    for line in text.splitlines():
+        w = line.split()
+        if w[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and w[:1] == [".ends"]:
+            inside = False
+        if inside and w and w[0][0] in "Cc" and len(w) >= 4 and not keep(w[1], w[2]):
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def add_caps(text: str, caps, subckt: str = "dsm") -> str:
+    """The netlist text with extra C lines (a, b, farads) appended to ``subckt``.  Pure."""
+    lines, out, inside = text.splitlines(), [], False
+    for line in lines:
+        w = line.split()
+        if w[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and w[:1] == [".ends"]:
+            out += [f"Cdiag{k} {a} {b} {c:g}" for k, (a, b, c) in enumerate(caps)]
+            inside = False
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run_fit(netlist: Path, cond: Cond, n: int, codes=None, tag: str = "") -> tuple[bench.LoopRun, Fit]:
+    """A short loop record of ``netlist`` with probes, and its stage-1 fit; ``codes`` None: the
+    trim codes bench.trim_search finds for this netlist (as the check does)."""
+    if codes is None:
+        t = bench.trim_search(Path(netlist), cond, tag=tag)
+        codes = (t.code[1], t.code[2])
+    skip = 32
+    r = bench.loop(Path(netlist), cond, n=n, codes=codes, skip=skip, probes=PROBES, tag=f"_diag{tag}_n{n}",
+                   timeout=12000)
+    f, _, a = bench.tone(n, -6.0, cond.vdd / 2)
+    return r, stage1_fit(r.table, vdd=cond.vdd, period=bench.T, skip=skip, n=n, amp=a, freq=f)
+
+
+def report(name: str, r: bench.LoopRun, fit: Fit) -> str:
+    c = fit.coef
+    return (f"{name}: codes {r.codes}, {r.seconds:.0f} s, power {r.power_w * 1e6:.3f} uW | update = {c['vin']:.5f} vin "
+            f"{c['bit'] * 1e3:+.3f} mV bit {c['x1']:+.5f} x1 {c['1'] * 1e3:+.3f} mV; resid {fit.resid_uv:.1f} uV "
+            f"HD2 {fit.hd2_db:.1f} HD3 {fit.hd3_db:.1f} dBc | means (mV) "
+            + " ".join(f"{k} {v:+.1f}" for k, v in fit.means_mv.items()))
+
+
+def main(argv=None) -> int:
+    from . import check, circuit
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--n", type=int, default=512)
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--codes", help="trim codes of integrators 1,2 (default: trim search per netlist)")
+    ap.add_argument("--netlist", nargs="*", help="netlists to run (default: schematic and extracted)")
+    a = ap.parse_args(argv)
+    cond = Cond(a.corner, 27.0, 0.6)
+    nets = [Path(p) for p in a.netlist] if a.netlist else [circuit.netlist(), check.PEX_NETLIST]
+    codes = tuple(int(x) for x in a.codes.split(",")) if a.codes else None
+    out = parallel(lambda p: run_fit(p, cond, a.n, codes, tag=p.stem), nets)
+    for p, (r, fit) in zip(nets, out):
+        print(report(p.name, r, fit))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
