@@ -104,7 +104,37 @@ def add_caps(text: str, caps, subckt: str = "dsm") -> str:
     return "\n".join(out) + "\n"
 
 
-def run_fit(netlist: Path, cond: Cond, n: int, codes=None, tag: str = "") -> tuple[bench.LoopRun, Fit]:
+_UNIT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def _farads(tok: str) -> float:
+    return float(tok[:-1]) * _UNIT[tok[-1].lower()] if tok[-1].lower() in _UNIT else float(tok)
+
+
+def clock_coupling(text: str, subckt: str = "dsm") -> dict:
+    """Parasitic C from switching nets (is_clock) to every other net of ``subckt`` except the
+    supplies: {net: {clock net: farads}}.  Pure."""
+    out: dict = {}
+    inside = False
+    for line in text.splitlines():
+        w = line.split()
+        if w[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and w[:1] == [".ends"]:
+            break
+        if inside and w and w[0][0] in "Cc" and len(w) >= 4:
+            a, b = w[1], w[2]
+            if is_clock(a) == is_clock(b):
+                continue
+            clk, other = (a, b) if is_clock(a) else (b, a)
+            if other in ("vss", "vdda", "vddd", "vrefp"):
+                continue
+            d = out.setdefault(other, {})
+            d[clk] = d.get(clk, 0.0) + _farads(w[3])
+    return out
+
+
+def run_fit(netlist: Path, cond: Cond, n: int, codes=None, tag: str = "", **kw) -> tuple[bench.LoopRun, Fit]:
     """A short loop record of ``netlist`` with probes, and its stage-1 fit; ``codes`` None: the
     trim codes bench.trim_search finds for this netlist (as the check does)."""
     if codes is None:
@@ -112,7 +142,7 @@ def run_fit(netlist: Path, cond: Cond, n: int, codes=None, tag: str = "") -> tup
         codes = (t.code[1], t.code[2])
     skip = 32
     r = bench.loop(Path(netlist), cond, n=n, codes=codes, skip=skip, probes=PROBES, tag=f"_diag{tag}_n{n}",
-                   timeout=12000)
+                   timeout=12000, **kw)
     f, _, a = bench.tone(n, -6.0, cond.vdd / 2)
     return r, stage1_fit(r.table, vdd=cond.vdd, period=bench.T, skip=skip, n=n, amp=a, freq=f)
 
@@ -131,12 +161,13 @@ def main(argv=None) -> int:
     ap.add_argument("--n", type=int, default=512)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--codes", help="trim codes of integrators 1,2 (default: trim search per netlist)")
+    ap.add_argument("--tmax", type=float, default=60e-9, help="largest transient step (s)")
     ap.add_argument("--netlist", nargs="*", help="netlists to run (default: schematic and extracted)")
     a = ap.parse_args(argv)
     cond = Cond(a.corner, 27.0, 0.6)
     nets = [Path(p) for p in a.netlist] if a.netlist else [circuit.netlist(), check.PEX_NETLIST]
     codes = tuple(int(x) for x in a.codes.split(",")) if a.codes else None
-    out = parallel(lambda p: run_fit(p, cond, a.n, codes, tag=p.stem), nets)
+    out = parallel(lambda p: run_fit(p, cond, a.n, codes, tag=f"{p.stem}_tmax{a.tmax:g}", tmax=a.tmax), nets)
     for p, (r, fit) in zip(nets, out):
         print(report(p.name, r, fit))
     return 0

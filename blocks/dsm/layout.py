@@ -73,7 +73,8 @@ ROW_W = um(170)         # row length budget (design choice: near-square block)
 # nets kept off their neighbours: own channel line with empty lines beside it, empty trunk columns
 # beside their trunk (the comparator's summing node y picked up 15.6 fF from p1b on a neighbouring
 # track: 21 mV extracted comparator offset)
-SENSITIVE = {"dsm_comp": {"y"}, "dsm_int1inv": {"IN"}, "dsm_int2inv": {"IN"}, "dsm": {"vx1", "vx2"}}
+SENSITIVE = {"dsm_comp": {"y"}, "dsm_int1inv": {"IN"}, "dsm_int2inv": {"IN"},
+             "dsm": {"vx1", "vx2", "s1l", "s1ra", "s1rb", "s2la", "s2lb", "s2ra", "s2rb", "x1", "x2"}}
 GUARD = {"dsm_comp": "vss", "dsm_int1inv": "VSS", "dsm_int2inv": "VSS", "dsm": "vss"}   # guard-line net
 # row length per block (nm), chosen by `python -m blocks.dsm.layout --search` (smallest bbox area)
 ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(60), "dsm_comp": um(160), "dsm_int1inv": um(50),
@@ -570,14 +571,28 @@ def assemble(ctx: Ctx, name: str):
         allx = [x for ch in chans for x in ch["nets"].get(n, [])]
         (left if sum(allx) / len(allx) < width / 2 else right).append(n)
     quiet = SENSITIVE.get(name, set())
+    guard = GUARD.get(name)
     trunk_x = {}
+    guard_cols: dict[int, set] = {}    # guard trunk column x -> the sensitive nets it flanks
     kk = {"l": 0, "r": 0}
+    col = lambda side: (-GAP - kk[side] * COL_P) if side == "l" else (width + GAP + kk[side] * COL_P)
     for side, lst in (("l", left), ("r", right)):
+        prev_quiet = None
         for n in lst:
-            if n in quiet:                 # an empty column on each side of a sensitive trunk
+            # a sensitive trunk runs between two guard-net columns (an empty column beside it still
+            # let s1rb take 3.3 fF from the q trunk over 65 um of met3); neighbours share one
+            q = n in quiet and guard in trunk_nets
+            if q and prev_quiet is None:
+                guard_cols.setdefault(col(side), set()).add(n)
                 kk[side] += 1
-            trunk_x[n] = (-GAP - kk[side] * COL_P) if side == "l" else (width + GAP + kk[side] * COL_P)
-            kk[side] += 1 + (n in quiet)
+            elif q:
+                guard_cols[col(side) + (COL_P if side == "l" else -COL_P)].add(n)
+            trunk_x[n] = col(side)
+            kk[side] += 1
+            if q:
+                guard_cols.setdefault(col(side), set()).add(n)
+                kk[side] += 1
+            prev_quiet = n if q else None
     for ch in chans:
         iv = []
         for n, xs in ch["nets"].items():
@@ -599,12 +614,13 @@ def assemble(ctx: Ctx, name: str):
             else:
                 ends.append(hi)
                 assign[n] = (len(ends) - 1, lo, hi)
-        guard = GUARD.get(name)
         ch["guards"] = []
         sens = [v for v in iv if v[2] in quiet]
         for lo, hi, n in sens:     # own line between two guard lines (the guard net, via2 on its trunk)
             if guard in trunk_x:
                 lo, hi = min(lo, trunk_x[guard] - M2P // 2), max(hi, trunk_x[guard] + M2P // 2)
+            for gx in (gx for gx, ns in guard_cols.items() if n in ns):     # and on its guard columns
+                lo, hi = min(lo, gx - M2P // 2), max(hi, gx + M2P // 2)
             if not ch["guards"] or ch["guards"][-1][0] != len(ends) - 1:
                 ends.append(hi)
                 ch["guards"].append((len(ends) - 1, lo, hi))
@@ -662,6 +678,15 @@ def assemble(ctx: Ctx, name: str):
         xs_used.sort()
         for u, v in zip(xs_used, xs_used[1:]):
             assert v - u >= COL_P, f"{name} row {ri}: stub columns {u} {v} too close"
+    guard_lines = [(ch["ty0"] + t * TRACK_P, lo, hi) for ch in chans for t, lo, hi in ch["guards"]]
+    for gx, ns in guard_cols.items():      # guard columns: met3 over the flanked trunks' span, via2 on guard lines
+        ys = [y for n in ns for y in track_y[n]]
+        y0, y1 = min(ys) - M3W // 2, max(ys) + M3W // 2
+        dr.rect("met3", Box(gx - M3W // 2, y0, gx + M3W // 2, y1))
+        taps = [ty for ty, lo, hi in guard_lines if lo <= gx - M2P // 2 and gx + M2P // 2 <= hi and y0 <= ty <= y1]
+        assert taps, f"{name}: guard column at {gx} reaches no guard line"
+        for ty in taps:
+            dr.rect("via2", _sq(gx, ty, V2))
     port_xy = {}
     for n, x in trunk_x.items():
         ys = track_y[n]
