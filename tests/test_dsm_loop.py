@@ -1,9 +1,11 @@
 """Transistor-level modulator loop: spec rows at tt/ss/ff, behavioural agreement, planted
 faults, comparator mismatch Monte Carlo.
 
-CI form: 4096-cycle records at 0.6 V (tt, ss, ff) + the Ci1-halved and shorted-integrator
-faults (2048 each) + a 512-cycle record of the extracted layout, all in ONE pool (the `primed` fixture
-fills check.cached_loop's cache, the tests then read it), so that 2 cores stay busy.
+CI form: 4096-cycle records at 0.6 V (tt, ss, ff) + the Ci1-halved (N_CI1 cycles) and
+shorted-integrator (N_X1 cycles) faults + a 512-cycle record of the extracted layout, all in ONE pool
+(the `primed` fixture fills check.cached_loop's cache, the tests then read it), so that 2 cores stay
+busy.  The fault records are as short as their failing row allows (CI budget: the whole suite on 2
+cores within 60 min; with 2048-cycle fault records the loop pool alone ran past 60 min here).
 The 0.8 V / 0.55 V rows and the full corner set are marked slow (make test-all, or
 make check BLOCK=dsm).
 """
@@ -32,7 +34,8 @@ def netlist():
 
 
 TT = Cond("tt", 27.0, 0.6)
-N_SHORT = 2048
+N_CI1 = 1024        # Ci1 halved: caught on integrator swing (no spectrum below bench.SPECTRUM_MIN_N)
+N_X1 = 512          # x1 shorted to vx1: caught on swing and a stuck bitstream
 N_PEX_CI = 512      # extracted-layout record in CI: power and swing only (too short for SNDR)
 
 
@@ -54,7 +57,7 @@ def primed(netlist, pex_netlist):
     ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
     jobs = [(netlist, Cond(c, 27.0, 0.6), check.record_length()) for c in ROWS["sndr"].corners]
     jobs += [(pex_netlist, TT, N_PEX_CI)]
-    jobs += [(ci1, TT, N_SHORT), (x1s, TT, N_SHORT)]
+    jobs += [(ci1, TT, N_CI1), (x1s, TT, N_X1)]
 
     def one(job):
         nl, c, n = job
@@ -127,11 +130,12 @@ def _ci1(ci1_netlist, n):
 
 
 def test_fault_ci1_halved_fails_check(primed):
-    """Ci1 halved: the dsm check fails (SNDR or integrator swing out of limit).  CI form: a
-    N_SHORT-cycle record (the 4096-cycle record swung 162.1 mV; its first and last 2048 cycles
-    160.6-162.1 mV, against the 150 mV row)."""
-    rows, got = _ci1(primed["ci1"], N_SHORT)
-    assert _fails(rows[0], got) or _fails(rows[1], got), got
+    """Ci1 halved: the dsm check fails on the integrator swing row.  CI form: an N_CI1-cycle
+    record (the 4096-cycle record swung 162.1 mV against the 150 mV row)."""
+    row = replace(at_06(ROWS["int_swing"]), corners=("tt",))
+    got = check.measure([row], netlist=primed["ci1"], n=N_CI1)
+    val = got[row.id][TT.label]
+    assert np.isfinite(val) and not row.passes(val), got
 
 
 @pytest.mark.slow
@@ -145,10 +149,16 @@ def test_fault_ci1_halved_drops_sndr(nominal, netlist):
 
 
 def test_fault_x1_shorted(primed):
-    """Integrator 1's output shorted to its virtual ground: no integration, SNDR fails."""
-    row = replace(at_06(ROWS["sndr"]), corners=("tt",))
-    got = check.measure([row], netlist=primed["x1"], n=N_SHORT)
-    assert _fails(row, got), got
+    """Integrator 1's output shorted to its virtual ground: no integration; the loop sticks at
+    one rail (the 2048-cycle record gave SNDR -inf, swing 233.9 mV), so the swing row fails and the
+    bitstream stops toggling (a good loop toggles on about half its cycles)."""
+    row = replace(at_06(ROWS["int_swing"]), corners=("tt",))
+    log = {}
+    got = check.measure([row], netlist=primed["x1"], n=N_X1, log=log)
+    val = got[row.id][TT.label]
+    run = next(iter(log["loops"].values()))
+    assert np.isfinite(val) and not row.passes(val), got
+    assert np.count_nonzero(np.diff(run.bits)) < N_X1 // 8, "shorted integrator still toggles"
 
 
 def test_pex_short_record_tt(primed):
