@@ -300,6 +300,56 @@ against 0.25 mV on the schematic. With the bench's own +-8 mV ramp it never flip
   it to vss) plus 50 fF inside dsm_int1inv. vx2 has 71 fF in the top plus 42 fF inside
   dsm_int2inv, against Ci2 = 0.2 pF and Cs2 = 0.1 pF.
 
+## Extracted distortion: clock coupling into the switched-capacitor plates (`diag.py`)
+The 4096-cycle extracted record of the earlier layout read SNDR 66.89 dB (THD -67.15 dB) against
+80.54 dB on the schematic. `python -m blocks.dsm.diag [--netlist ...]` runs 512-cycle records
+(tt / 27 C / 0.6 V, trim codes from `bench.trim_search` per netlist) with vx1 and vx2 probed and
+fits integrator 1's update over one cycle, x1[n+1] - x1[n], on vin, the bit, x1, 1, vin^2 and
+vin^3 (`diag.stage1_fit`, tested on synthetic data in `tests/test_dsm_diag.py`). The input enters
+integrator 1 unshaped, so the vin^2 / vin^3 terms are input-referred HD2 / HD3 at the record's
+-6 dBFS amplitude. Variants of the extracted netlist keep or drop groups of parasitic
+capacitors (`diag.filter_caps`); clock nets are `diag.CLOCKS` and the booster internals.
+
+| netlist (512 cycles) | residual (uV rms) | x1 term | HD2 / HD3 (dBc) | x1 / x2 mean (mV) |
+|---|---|---|---|---|
+| schematic | 108.7 | -0.0040 | -84.4 / -91.8 | +1.8 / -3.4 |
+| extracted (old layout) | 387.2 | -0.0149 | -79.4 / -70.9 | -30.3 / +30.9 |
+| ... no parasitic C at all | 106.1 | -0.0040 | -88.9 / -92.6 | +2.3 / -2.8 |
+| ... without clock-net C | 77.2 | -0.0009 | -89.0 / -91.3 | +19.0 / -22.2 |
+| ... clock-net C only | 403.5 | -0.0223 | -80.2 / -62.0 | -55.4 / +54.0 |
+| ... non-clock C + clock C onto s1l, s1ra, s1rb, vx1, x1 | 384.8 | -0.0135 | -72.4 / -81.7 | +18.2 / -18.3 |
+| ... non-clock C + clock C onto the Cs2 plates, x2, vx2 | 154.8 | -0.0012 | -105.2 / -82.7 | -27.2 / +23.6 |
+| ... non-clock C + clock C onto supplies and clocks (edge load) | 76.3 | -0.0009 | -81.5 / -83.5 | +17.8 / -18.4 |
+
+So the merged devices and the junction areas of the extraction change nothing; the loss is clock
+charge coupled onto the Cs1 plates and the integrator-1 virtual ground (37.9 fF of clock nets on
+s1rb: p1 15.7, p2h 10.1, q 5.6 fF; 28.7 fF on s1l), and the DC shift of the integrators is clock
+charge onto the Cs2 plates (Cs2A / Cs2B are 50 fF each; s2rb took 26.6 fF, s2la 16.0 fF). Where: the
+channel tracks (one per net, packed left-edge) put clock tracks next to the plate nets.
+
+**Fix (layout.py `SENSITIVE`)**: s1l, s1ra, s1rb, s2la, s2lb, s2ra, s2rb, x1 and x2 join vx1 / vx2 as
+guarded nets (own channel line between two vss guard lines). Then the q trunk still gave s1rb 3.3 fF
+over 65 um of parallel met3 one empty column away (found with a KLayout net-to-net proximity check
+of the GDS): sensitive trunks now run between two **vss guard columns** (met3, via2 onto the guard
+lines; neighbouring sensitive trunks share one) instead of empty columns. Clock-net C after both
+steps (fF, old -> new): s1rb 37.9 -> 4.4, s1l 28.7 -> 7.2, s1ra 9.0 -> 5.2, x1 17.6 -> 8.3,
+s2rb 26.6 -> 4.5, s2la 16.0 -> 4.6, s2ra 21.1 -> 4.8; what is left is the switches' own pin fields
+(gate stubs beside drain stubs, 1-2 fF each). DRC 0 / 0, LVS clean, 222.1 x 263.1 um.
+
+| layout (512 cycles, extracted) | residual | x1 term | HD2 / HD3 | x1 / x2 mean |
+|---|---|---|---|---|
+| guard lines only | 245.5 | -0.0131 | -98.7 / -80.9 | +5.3 / -7.9 |
+| ... without the remaining clock C onto s1ra, s1rb, vx1 | 92.2 | -0.0034 | -84.9 / -99.9 | +5.4 / -8.4 |
+| guard lines + guard columns (committed) | 64.9 | -0.0066 | -102.9 / -73.0 | +39.8 / -41.1 |
+
+**The integrator DC shift now comes from the guards.** With no common-mode node, the Cs2 right
+plates sit at vdda (A) and vss (B) in p1 and at vx2 in p2, so any static parasitic on them dumps
+(Cp_A - Cp_B) x VDD/2 into integrator 2 every cycle, which the loop cancels by moving x1 by that
+charge over Cs2 (0.1 pF). The guards give the right plates 59-67 fF to vss: s2ra 86.0 fF total
+against s2rb 75.1 fF, 11 fF x 0.3 V = 3.3 fC, about 33 mV (measured +39.8 mV); with the guard lines
+only the two were within 2 fF (+5 mV). x1 + x2 stays near zero (the summer weights them equally).
+Matching the right-plate parasitics of the A and B halves (mirrored routes) is the open fix.
+
 ## Sign-off (this session, `make drc|lvs|pex BLOCK=dsm`, shared machine)
 - **DRC:** KLayout `sky130A_mr.drc` with feol, beol, offgrid and floating_met gives 0. Magic
   `drc(full)` gives 0. No rule is waived. Run time 21-26 s, 30 s through make.
