@@ -76,26 +76,39 @@ searches take about 3.5 min on 2 cores. Cached full-grid DFF runs from before th
 run pickle) are redone. The `--full` grid (7 supplies x 3 temperatures x
 tt/ss/ff, plus sf/fs for INV and DFF) is below: only its tt third finished.
 
-## Full characterisation grid (`make characterize`): partial, 52 of 105 conditions
+## Full characterisation grid (`make characterize`): 101 of 105 conditions
 
 105 conditions (tt/ss/ff x -40/25/125 C x 7 supplies, 11 cells; sf/fs for INV X1/X2 and DFF).
-Two sittings on a machine shared with modulator transients (SOMNI_JOBS=3 for 60 min, then
-SOMNI_JOBS=2 for 2 h 10 min, load 8-12 on 8 cores): **44 conditions done**: all 21 of tt,
-ss at -40 / 25 / 125 C for 0.45-1.2 V (18), ff/-40 C (7) and ff/25 C for 0.45-1.2 V (6), after a
-third sitting (SOMNI_JOBS=3, 45 min). Their Liberty files are in `lib/` (all load with Yosys `read_liberty -lib`). The tt/-40 C and tt/125 C files were
-re-made in this pass with the measured falling-D setup/hold (before, those two temperatures
-carried the rising-D figures in both constraints).
-**ss at 1.8 V failed at all three temperatures**: the DFF run of the grid
-(`char_somni_dff_x1_clkq`) grew its window 10x three times to 15 us and timed out at the 600 s
-run limit, although `cells.check.clkq` measures ss/25 C/1.8 V in its first 16.7 ns window
-(1.36 / 0.64 ns rise / fall): a bench-window bug of the grid's DFF table at fast conditions, not
-found yet. Not run: ff/25 C/1.8 V, ff/125 C, sf and fs. The writer orders the cells of a file
-by run completion, so a re-written file can differ in cell order only.
-Runs are cached per (condition, cell) under `build/cells/char/runs/`, so `make characterize`
-resumes where it stopped; each finished condition writes its Liberty file and a line of
-`build/cells/char/summary_full.json` / `timing_full.json` at once.
+**101 are done, their Liberty files are in `lib/`, and all 101 load with Yosys `read_liberty -lib`.**
+The other four are fs/-40 C/0.45 V, fs/25 C/0.45 V, fs/125 C/0.45 V and fs/125 C/0.50 V. At these
+conditions the DFF does not work (see below), so no Liberty file was written for them.
 
-Two grid bugs found and fixed on the way (`tests/test_cells_char.py::test_grid_edges_measure`, slow):
+The grid was run over four sittings. The first three (tt, most of ss and ff: 52 conditions, on a
+machine shared with modulator transients) are described in the git history. In the fourth sitting the
+DFF clock-to-Q fix below was in place, and the run was
+`SOMNI_JOBS=2 python -m blocks.cells.characterize --full --missing`. It ran the 53 conditions
+that had no view in `lib/`: ss/1.8 V at -40 / 25 / 125 C, ff/25 C/1.8 V, ff/125 C at all 7
+supplies, and all of sf and fs. This took 95 min wall on a fresh machine with an empty run cache,
+at a load of 5-10 on 8 cores. 49 conditions finished, and the 4 fs conditions above failed. The finished
+runs add up to 114 min of run time. An 11-cell condition took 2.6-6.6 min of run time and a 3-cell sf/fs
+condition 1.2-3.7 min (per condition: `build/cells/char/timing_full.json`). Each of the 4 failures
+held one worker for 18-20 min: three windows that missed their measures, then a fourth that timed out
+at 600 s. A repeat of `--missing` would spend that time again.
+
+Selecting conditions: runs are cached per (condition, cell) under `build/cells/char/runs/`, so an
+interrupted `make characterize` resumes where it stopped. The cache lives in `build/`, though: on a
+fresh machine a plain `--full` redoes all 105 conditions, because it does not look at `lib/`.
+`--missing` skips every condition whose view is already committed in `lib/`. `--only GLOB`
+(repeatable) keeps the condition labels that match, e.g. `--only 'ss/*/1.80V' --only 'ff/125C/*'`.
+With either option, `summary_full.json` / `timing_full.json` are merged rather than overwritten,
+and the tt/25 C plots are left alone. Each finished condition writes its Liberty file to
+`build/cells/lib/` and its line in `build/cells/char/summary_full.json` / `timing_full.json` right away.
+The committed views in `lib/` are copies of those files. The writer orders the cells of a file by run
+completion, so a file that is written again can differ in cell order only.
+
+Three grid bugs were found and fixed on the way (the first two are tested by
+`tests/test_cells_char.py::test_grid_edges_measure`, which is slow; the third by
+`test_dff_clkq_table_negative_at_slow_clock`, about 7 s):
 - INV at 0.45 V: with the slowest input ramp the rising delay is negative (the pMOS-strong cell
   trips above mid-rail, so Y crosses VDD/2 before A does: -11.6 ns at tt/25C); the window check
   rejected any delay <= 0 and grew the window 10x three times (3 ms decks), then failed. Now a
@@ -103,10 +116,25 @@ Two grid bugs found and fixed on the way (`tests/test_cells_char.py::test_grid_e
 - DFF at 1.0 / 1.2 V: the setup-of-a-1 search asked Q to rise within 1.1x the *mean* clock-to-Q;
   rise is more than 10 % slower than fall there, so no offset passed. Now judged against the
   rising clock-to-Q.
-Both change no value at 0.6 V (the short characterisation above is unchanged).
+- DFF clock-to-Q table at ss/1.8 V (all three temperatures): the grid's `char_somni_dff_x1_clkq`
+  grew its window 10x three times, to a 15 us deck that timed out at the 600 s run limit.
+  The cause was in the first window's deck (16.7 ns, `build/cells/sim/char_somni_dff_x1_clkq/ss_25C_1.800V_*`).
+  All 36 measurements were there, but at the slowest clock slew (6.67 ns 20-80 %, an 11.1 ns ramp)
+  the falling clock-to-Q is negative: -0.067 ns at 2 fF and -0.027 ns at 10 fF. The flop's clock
+  trip point is below mid-rail, so Q falls before CLK crosses VDD/2. The table rejected any delay
+  <= 0, and a longer window cannot change that, because the slews are set by the condition and not
+  by the window. The slews scale with the speed guess, which takes ss as 5x slower than tt. At 1.8 V the INV X1
+  delay is only 2.1x tt's (0.408 / 0.194 ns), so the slow ramp is long compared with the flop's delay.
+  `check.clkq` uses a 0.83 ns ramp and never saw the problem. The fix is the same as for the INV
+  arcs: a clock-to-Q may be negative down to minus the ramp, and the transitions must stay positive.
+  ss/25 C/1.8 V now measures in its first window, at 10 fF and the middle slew: 0.85 / 0.53 ns rise / fall.
+- None of the three changes any value at 0.6 V. For the clock-to-Q fix, the tt/25 C/0.6 V DFF table
+  (clock-to-Q, transitions, energy; all 9 entries each) was run before and after and is identical
+  bit for bit. It also equals the committed `lib/` file (e.g. CLK->Q rise at 3 ns / 10 fF:
+  9.96068 ns).
 
-The 21 Liberty files are committed as views in `lib/` (about 54 kB each; all load in Yosys
-`read_liberty -lib`). Negative entries occur in slow-slew rows (see above).
+The Liberty files are committed as views in `lib/` (about 54 kB for an 11-cell file, 13 kB for a
+3-cell sf/fs file). Negative entries occur in slow-slew rows (see above).
 
 tt / 25 C (10 fF, middle slew; the slews scale with the condition's speed, 0.5/2/8 x a speed guess):
 
@@ -131,6 +159,76 @@ tt, three temperatures:
 | 1.00 | 0.60 / 0.55 / 0.493 | 1.88 / 1.79 / 1.69 | 0.00594 / 0.935 / 45.1 |
 | 1.20 | 0.401 / 0.386 / 0.366 | 1.18 / 1.2 / 1.21 | 0.00696 / 1.09 / 51.5 |
 | 1.80 | 0.188 / 0.194 / 0.201 | 0.537 / 0.586 / 0.648 | 0.01 / 1.56 / 70.5 |
+
+The fourth sitting's conditions are below (10 fF, middle slew). DFF setup / hold are given for a
+rising D and then for a falling D. Leakage is the mean supply current over the input states.
+
+ff / 125 C:
+
+| VDD (V) | INV X1 tpd (ns) / E (fJ) | NAND2 X1 | NOR2 X1 | OAI21 X1 | AOI22 X1 | DFF CLK->Q (ns) / E (fJ) | DFF setup / hold, D rise; D fall (ns) | INV X1 leak (nA) |
+|---|---|---|---|---|---|---|---|---|
+| 0.45 | 3.1 / 0.862 | 3.75 | 4.28 | 5.25 | 5.26 | 13 / 7.69 | 3.74 / -1.87; -2.49 / 6.23 | 146 |
+| 0.50 | 1.91 / 1.44 | 2.36 | 2.62 | 3.06 | 3.14 | 7.53 / 8.72 | 1.79 / -0.716; 0.716 / 1.07 | 154 |
+| 0.60 | 0.745 / 2.43 | 1.01 | 1.19 | 1.41 | 1.43 | 3.46 / 11.8 | 1.09 / -0.625; 0.937 / -0.312 | 170 |
+| 0.80 | 0.39 / 4.47 | 0.574 | 0.677 | 0.818 | 0.814 | 1.76 / 19.4 | 0.453 / -0.227; 0.68 / -0.151 | 199 |
+| 1.00 | 0.285 / 6.96 | 0.43 | 0.496 | 0.615 | 0.599 | 1.2 / 32.2 | 0.164 / 0; 0.438 / -0.11 | 228 |
+| 1.20 | 0.221 / 10 | 0.34 | 0.388 | 0.489 | 0.471 | 0.898 / 47.9 | 0.0428 / 0.0428; 0.3 / -0.0856 | 257 |
+| 1.80 | 0.133 / 22.6 | 0.21 | 0.233 | 0.301 | 0.285 | 0.524 / 113 | 0 / 0.0266; 0.0799 / -0.0533 | 343 |
+
+1.8 V, the conditions that timed out before the fix:
+
+| condition | INV X1 tpd (ns) / E (fJ) | NAND2 X1 | NOR2 X1 | OAI21 X1 | AOI22 X1 | DFF CLK->Q (ns) / E (fJ) | DFF setup / hold, D rise; D fall (ns) | INV X1 leak (nA) |
+|---|---|---|---|---|---|---|---|---|
+| ss/-40C/1.80V | 0.412 / 27.5 | 0.54 | 0.572 | 0.663 | 0.642 | 0.648 / 99.7 | 0.174 / -0.139; 0.625 / -0.59 | 8.67e-05 |
+| ss/25C/1.80V | 0.408 / 30.8 | 0.541 | 0.574 | 0.672 | 0.65 | 0.691 / 107 | 0.177 / -0.106; 0.673 / -0.637 | 0.0405 |
+| ss/125C/1.80V | 0.4 / 36.4 | 0.539 | 0.573 | 0.677 | 0.654 | 0.741 / 120 | 0.19 / -0.114; 0.723 / -0.685 | 7.32 |
+| ff/25C/1.80V | 0.125 / 22.1 | 0.196 | 0.215 | 0.28 | 0.261 | 0.469 / 106 | 0 / 0.0239; 0.0957 / -0.0478 | 31.1 |
+
+sf (INV X1 / X2 and DFF only):
+
+| VDD (V) | INV X1 tpd -40 / 25 / 125 C (ns) | DFF CLK->Q -40 / 25 / 125 C (ns) | DFF setup D rise -40 / 25 / 125 C (ns) | INV X1 leak -40 / 25 / 125 C (nA) |
+|---|---|---|---|---|
+| 0.45 | 506 / 64.4 / 20.8 | 1.8e+03 / 159 / 42.3 | 339 / 27.3 / 7.08 | 1.53e-05 / 0.00385 / 1.03 |
+| 0.50 | 194 / 29 / 11 | 616 / 73.7 / 23 | 113 / 12.5 / 3.86 | 1.59e-05 / 0.00404 / 1.1 |
+| 0.60 | 33.8 / 6.78 / 3.08 | 95.4 / 20.2 / 8.46 | 12.4 / 3.4 / 1.1 | 1.69e-05 / 0.00441 / 1.22 |
+| 0.80 | 2.38 / 1.64 / 1.17 | 7.82 / 4.92 / 3.44 | 0.686 / 0.445 / 0.314 | 1.91e-05 / 0.00515 / 1.46 |
+| 1.00 | 1.07 / 0.908 / 0.748 | 2.81 / 2.4 / 2.05 | 0.263 / 0.227 / 0.194 | 2.12e-05 / 0.00588 / 1.7 |
+| 1.20 | 0.652 / 0.595 / 0.529 | 1.55 / 1.47 / 1.39 | 0.15 / 0.144 / 0.136 | 2.33e-05 / 0.00661 / 1.94 |
+| 1.80 | 0.271 / 0.271 / 0.269 | 0.619 / 0.653 / 0.693 | 0.0661 / 0.0692 / 0.0728 | 2.96e-05 / 0.0088 / 2.66 |
+
+fs (INV X1 / X2 and DFF only):
+
+| VDD (V) | INV X1 tpd -40 / 25 / 125 C (ns) | DFF CLK->Q -40 / 25 / 125 C (ns) | DFF setup D rise -40 / 25 / 125 C (ns) | INV X1 leak -40 / 25 / 125 C (nA) |
+|---|---|---|---|---|
+| 0.45 | - / - / - | - / - / - | - / - / - | - / - / - |
+| 0.50 | 66.9 / 12.6 / - | 252 / 54.3 / - | 23.6 / 12.4 / - | 2.69 / 36.4 / - |
+| 0.60 | 13.1 / 3.42 / 1.83 | 37.8 / 11.8 / 7.23 | 1.63 / 1.63 / 1.74 | 3.12 / 41 / 283 |
+| 0.80 | 1.18 / 1.04 / 0.861 | 3.61 / 3.24 / 2.88 | 0.755 / 0.683 / 0.613 | 3.93 / 49.5 / 318 |
+| 1.00 | 0.741 / 0.678 / 0.6 | 1.96 / 1.91 / 1.84 | 0.342 / 0.333 / 0.401 | 4.74 / 57.9 / 351 |
+| 1.20 | 0.506 / 0.48 / 0.447 | 1.25 / 1.28 / 1.3 | 0.227 / 0.232 / 0.236 | 5.56 / 66.3 / 384 |
+| 1.80 | 0.227 / 0.233 / 0.239 | 0.523 / 0.574 / 0.641 | 0.0765 / 0.0841 / 0.094 | 7.99 / 91.3 / 481 |
+
+fs at 0.45 V (all temperatures) and at 125 C / 0.5 V: **the DFF does not work, so there are no Liberty
+files.** The grid's clock-to-Q table fails by growing its window. Its first windows show Q falling long
+before the second clock edge (fs/-40 C/0.45 V: "clock-to-Q" of -13.7 us), which means Q does not keep
+a captured 1. The functional bench (`func.functional`) confirms this at all four conditions:
+6-17 errors and a margin of -71 to -86 % of VDD. Q never reaches a 1. The same bench passes at
+fs/-40 C/0.5 V (margin 9.44 %), fs/25 C/0.5 V (7.73 %) and fs/125 C/0.6 V (7.98 %), and sf/-40 C/0.45 V
+passes at 10.0 %. The cause is the master's NAND, mb = NAND(ma, RN): with ma = RN = 1 it cannot pull
+mb low. Measured in a transient at fs/25 C/0.45 V, mb is 0.41 V, and 0.34 V at fs/-40 C/0.45 V;
+at tt/25 C/0.45 V it is 0.001 V.
+
+In the kit's `fs` section the lvt devices measure as a weak nMOS and a strong, leaky pMOS (0.45 V, 25 C):
+- pMOS W 0.42 um: off current (Vgs = 0) 69 nA, against 1.0 nA at tt; on current 2.88 uA, against 1.03 uA at tt.
+- nMOS W 2.59 um: on current 100 nA, against 278 nA at tt.
+
+So the two off pMOS of the NAND together leak more than its two-nMOS stack conducts. At fs/-40 C the
+figures are 5.0 nA pMOS off against 12.4 nA nMOS on, and at fs/125 C 515 nA against 604 nA. `sf` is
+the mirror case: nMOS on 735 nA, pMOS on 111 nA. The INV X1 / X2 runs at these four conditions
+finished; only the DFF failed. This is a limit of the DFF's sizing at fs at 0.45 V (and at 0.5 V when hot), not a bench fault.
+The `cells_func*` rows do not cover fs at 0.45 / 0.5 V. The fs INV leaks a lot, which matches the
+leaky pMOS: at -40 C it draws 2.7-8 nA, against 0.003-0.01 nA at tt, and the current is mostly in
+the A = 1 state, where the pMOS is off.
 
 A hold of exactly 0 is where the hold search's bracket closed on 0 (its resolution there; not
 looked into). Plots (tt / 25 C, every cell): ![delay](delay_vs_vdd.png) ![energy](energy_vs_vdd.png)
@@ -357,12 +455,19 @@ monotonic).
   with small margins (see the Layout findings). The NOR2 X1 FO4 (all-extracted chain) stays
   +16.0 % (its characterisation arcs are within +4.4 %).
 - `cells_rf_tt` on the extracted netlists passes at 4.657 % (limit 5 %), with little margin.
-- The full characterisation grid beyond tt: ss, ff, sf, fs (84 of 105 conditions) not run (see
-  "Full characterisation grid"); the plots are tt / 25 C only.
-- Liberty views with the falling-D setup/hold: the 7 tt / 25 C files in `lib/` were re-run
-  (`make characterize`, SOMNI_JOBS=2, 7 conditions in 21 min, then stopped; they load in Yosys
-  `read_liberty -lib`). The 14 tt / -40 C and tt / 125 C files still carry the rising-D values in
-  fall_constraint. Only the DFF constraints changed in the re-run files; the rising-D ones moved within
-  the search resolution (the offset grid now spans 3 x the larger of the two clock-to-Q), e.g.
-  0.45 V setup 13.44 -> 13.73 ns. tt / 25 C setup / hold, D rise | D fall (ns): 0.45 V 13.73 / 3.43 |
-  10.30 / 0; 0.6 V 2.49 / -1.25 | 2.49 / -0.83; 1.8 V see `lib/`. ss, ff, sf, fs still not run.
+- Full characterisation grid: 101 of 105 conditions are done (see "Full characterisation grid").
+  The four left out are fs/-40, 25 and 125 C at 0.45 V and fs/125 C at 0.5 V, where the DFF does not
+  work: the master's NAND cannot pull low against the leaky pMOS of the kit's fs section. Getting
+  them would need a DFF change (e.g. a stronger nMOS stack or a longer-L pMOS in mb = NAND(ma, RN)),
+  which is outside this issue. Until then, the flop is not specified there. The plots are tt / 25 C only.
+- DFF leakage in the grid comes from a transient: `dff_misc` reads the supply current at fixed times
+  after the edges. In cold conditions the reading is probably dominated by nodes that are still
+  settling, not by leakage (not verified). Some committed files carry a negative DFF
+  `cell_leakage_power`, e.g. tt/-40 C/1.8 V -38.8 nW and tt/-40 C/0.6 V -2.2 nW, and ss/-40 C/1.8 V
+  has states of -0.28 nA and 13.9 nA. A DC operating point per held state, as `comb_leakage`
+  uses, would likely avoid this. It was not changed here, because every condition would have to be re-run.
+- Liberty views with the falling-D setup/hold: all 101 files were written by DFF runs made after
+  the falling-D measurement went in (`DFF_VERSION` 2), so fall_constraint is measured in each of
+  them. The tt / -40 C and tt / 125 C files were re-made in the third sitting. Examples, tt / 25 C setup / hold, D rise | D fall (ns): 0.45 V 13.73 / 3.43 | 10.30 / 0;
+  0.6 V 2.49 / -1.25 | 2.49 / -0.83. ff/125 C/0.45 V has a long falling-D hold: 6.23 ns, with
+  setup -2.49 ns (the window is 3.7 ns wide). This was not looked into.
