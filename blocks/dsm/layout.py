@@ -76,6 +76,11 @@ ROW_W = um(170)         # row length budget (design choice: near-square block)
 SENSITIVE = {"dsm_comp": {"y"}, "dsm_int1inv": {"IN"}, "dsm_int2inv": {"IN"},
              "dsm": {"vx1", "vx2", "s1l", "s1ra", "s1rb", "s2la", "s2lb", "s2ra", "s2rb", "x1", "x2"}}
 GUARD = {"dsm_comp": "vss", "dsm_int1inv": "VSS", "dsm_int2inv": "VSS", "dsm": "vss"}   # guard-line net
+# Guard-net met3 columns beside sensitive trunks instead of empty columns.  They cut the clock C onto
+# s1rb from 8.9 to 4.4 fF (the q trunk ran 65 um beside it), but gave the Cs2 right plates unequal
+# static C (s2ra 86.0 / s2rb 75.1 fF): x1 moved +40 mV and the extracted 4096-cycle SNDR at
+# tt/27 C/0.6 V fell from 77.87 to 74.36 dB (README).  Off until the A/B plate routes are matched.
+GUARD_COLUMNS = False
 # row length per block (nm), chosen by `python -m blocks.dsm.layout --search` (smallest bbox area)
 ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(60), "dsm_comp": um(160), "dsm_int1inv": um(50),
                               "dsm_int2inv": um(70), "dsm": um(190)}
@@ -579,10 +584,10 @@ def assemble(ctx: Ctx, name: str):
     for side, lst in (("l", left), ("r", right)):
         prev_quiet = None
         for n in lst:
-            # a sensitive trunk runs between two guard-net columns (an empty column beside it still
-            # let s1rb take 3.3 fF from the q trunk over 65 um of met3); neighbours share one
-            q = n in quiet and guard in trunk_nets
-            if q and prev_quiet is None:
+            q = GUARD_COLUMNS and n in quiet and guard in trunk_nets
+            if n in quiet and not q:           # an empty column on each side of a sensitive trunk
+                kk[side] += 1
+            elif q and prev_quiet is None:     # or a guard-net column (neighbours share one)
                 guard_cols.setdefault(col(side), set()).add(n)
                 kk[side] += 1
             elif q:
@@ -591,6 +596,7 @@ def assemble(ctx: Ctx, name: str):
             kk[side] += 1
             if q:
                 guard_cols.setdefault(col(side), set()).add(n)
+            if n in quiet:
                 kk[side] += 1
             prev_quiet = n if q else None
     for ch in chans:

@@ -178,9 +178,15 @@ Record length comes from `DSM_N` (default 4096). Loop results are cached in
 `build/dsm/cache` under a hash of the netlist and the run parameters.
 
 ## Results (measured, 4096-cycle records, -6 dBFS, 27 C, 0.6 V)
-The CI pool of `tests/test_dsm_loop.py` (`.venv/bin/python -m pytest tests/test_dsm_loop.py`,
-committed netlist, reltol 2e-4, trim codes from `bench.trim_search` at each corner; 2234-2437 s of
-ngspice per record, 5 at once on 8 cores under load ~8-10):
+4096-cycle records (`make check BLOCK=dsm`, the same `check.cached_loop` path; committed netlist,
+reltol 2e-4, trim codes from `bench.trim_search` at each corner; 2234-2437 s of ngspice per record,
+5 at once on 8 cores under load ~8-10). **CI form** (`tests/test_dsm_loop.py`, for the 60-minute,
+2-core budget): 4096 cycles at tt, 2048 at ss and ff, Ci1 halved 1024, x1 shorted 512, extracted
+layout 512. A 2-core run (`taskset -c 0,1 .ci/run` on a clean clone, this session) reached the loop
+pool after 26 min (a third simulation thread shared the two cores, so ~17 min alone), and one
+4096-cycle schematic record takes ~1300-1400 s of one core (169 s for 544 cycles unloaded): three of
+them, the extracted record and two 2048-cycle faults on two cores come to ~45 min more, past the
+budget. Hence the shorter ss/ff and fault records in CI; the 4096-cycle ones stay in the make targets.
 
 | corner | trim codes | SNDR / SNR / THD (dB) | power (uW): vdda / vddd / vrefp (nA) | swing (mV) |
 |---|---|---|---|---|
@@ -264,13 +270,13 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
 ## Floorplan and area (measured from the GDS)
 | cell | w x h (um) | area (um2) |
 |---|---|---|
-| **dsm (whole modulator)** | **214.9 x 247.5** | **53 191 = 0.0532 mm2** |
+| **dsm (whole modulator)** | **227.2 x 263.1** | **59 764 = 0.0598 mm2** |
 | dsm_comp (summer, switches, 3 cells) | 173.9 x 46.9 | 8 148 |
 | dsm_int1inv (integrator 1 inverter + trim) | 64.3 x 69.2 | 4 452 |
 | dsm_boost (x3) | 64.5 x 52.2 | 3 367 |
 | dsm_int2inv | 79.6 x 29.2 | 2 328 |
 
-The modulator takes 35.5 % of the 0.15 mm2 tile budget (target < 0.06 mm2). capm covers
+The modulator takes 39.8 % of the 0.15 mm2 tile budget (target < 0.06 mm2; the plate guards added 6 573 um2). capm covers
 8 586 um2 (259 plates, dummies included). Most of the rest is routing: the one-track-per-net
 channels and the trunks. The rows were sized by `--search` before the guard lines (next
 section) were added; a new search would change the figure.
@@ -327,28 +333,43 @@ s1rb: p1 15.7, p2h 10.1, q 5.6 fF; 28.7 fF on s1l), and the DC shift of the inte
 charge onto the Cs2 plates (Cs2A / Cs2B are 50 fF each; s2rb took 26.6 fF, s2la 16.0 fF). Where: the
 channel tracks (one per net, packed left-edge) put clock tracks next to the plate nets.
 
-**Fix (layout.py `SENSITIVE`)**: s1l, s1ra, s1rb, s2la, s2lb, s2ra, s2rb, x1 and x2 join vx1 / vx2 as
-guarded nets (own channel line between two vss guard lines). Then the q trunk still gave s1rb 3.3 fF
-over 65 um of parallel met3 one empty column away (found with a KLayout net-to-net proximity check
-of the GDS): sensitive trunks now run between two **vss guard columns** (met3, via2 onto the guard
-lines; neighbouring sensitive trunks share one) instead of empty columns. Clock-net C after both
-steps (fF, old -> new): s1rb 37.9 -> 4.4, s1l 28.7 -> 7.2, s1ra 9.0 -> 5.2, x1 17.6 -> 8.3,
-s2rb 26.6 -> 4.5, s2la 16.0 -> 4.6, s2ra 21.1 -> 4.8; what is left is the switches' own pin fields
-(gate stubs beside drain stubs, 1-2 fF each). DRC 0 / 0, LVS clean, 222.1 x 263.1 um.
+**Fix (layout.py `SENSITIVE`, committed)**: s1l, s1ra, s1rb, s2la, s2lb, s2ra, s2rb, x1 and x2 join
+vx1 / vx2 as guarded nets (own channel line between two vss guard lines). Clock-net C (fF, old ->
+new): s1rb 37.9 -> 8.9, s1l 28.7 -> 11.4, x1 17.6 -> 8.3, s2rb 26.6 -> 4.6, s2la 16.0 -> 4.6,
+s2ra 21.1 -> 4.8. DRC 0 / 0, LVS clean, 227.2 x 263.1 um = 0.0598 mm2.
+A second step, **vss guard columns** beside the sensitive trunks instead of empty columns (the q
+trunk gave s1rb 3.3 fF over 65 um of parallel met3 one empty column away, found with a KLayout
+net-to-net proximity check of the GDS), took s1rb to 4.4 fF and s1l to 7.2 fF, but measured worse
+(below) and is switched off (`GUARD_COLUMNS = False`; the code stays).
 
-| layout (512 cycles, extracted) | residual | x1 term | HD2 / HD3 | x1 / x2 mean |
+| layout, extracted (512 cycles) | residual | x1 term | HD2 / HD3 | x1 / x2 mean |
 |---|---|---|---|---|
-| guard lines only | 245.5 | -0.0131 | -98.7 / -80.9 | +5.3 / -7.9 |
+| guard lines (committed) | 245.5 | -0.0131 | -98.7 / -80.9 | +5.3 / -7.9 |
 | ... without the remaining clock C onto s1ra, s1rb, vx1 | 92.2 | -0.0034 | -84.9 / -99.9 | +5.4 / -8.4 |
-| guard lines + guard columns (committed) | 64.9 | -0.0066 | -102.9 / -73.0 | +39.8 / -41.1 |
+| guard lines + guard columns | 64.9 | -0.0066 | -102.9 / -73.0 | +39.8 / -41.1 |
 
-**The integrator DC shift now comes from the guards.** With no common-mode node, the Cs2 right
+(At 512 cycles the fit resolves HD3 only down to about -75 dBc: the residual over sqrt(N/2) against
+the linear term.) **4096-cycle extracted records, tt / 27 C / 0.6 V, codes 3 / 2** (the call of
+`make dsm-pex`, 2 OpenMP threads, loaded machine):
+
+| layout | SNDR / SNR / THD (dB) | power (uW) | swing (mV) | x1 / x2 mean (mV) | wall (s) |
+|---|---|---|---|---|---|
+| before (no plate guards) | 66.89 / 79.19 / -67.15 | 0.765 | 120.7 | -30.5 / +36.9 | 3449 |
+| **guard lines (committed)** | **77.87 / 83.75 / -79.17** | **0.763** | **92.6** | +5.2 / -6.1 | 4517 |
+| guard lines + guard columns | 74.36 / 79.77 / -75.83 | 0.763 | 128.2 | +39.9 / -39.3 | 3814 |
+
+Against the schematic (80.54 dB, 0.548 uW) the extracted layout loses 2.7 dB and takes 39 % more
+power (clock wiring on vddd, below).
+
+**Why the guard columns lost 3.5 dB: the integrator DC shift.** With no common-mode node, the Cs2 right
 plates sit at vdda (A) and vss (B) in p1 and at vx2 in p2, so any static parasitic on them dumps
 (Cp_A - Cp_B) x VDD/2 into integrator 2 every cycle, which the loop cancels by moving x1 by that
 charge over Cs2 (0.1 pF). The guards give the right plates 59-67 fF to vss: s2ra 86.0 fF total
 against s2rb 75.1 fF, 11 fF x 0.3 V = 3.3 fC, about 33 mV (measured +39.8 mV); with the guard lines
 only the two were within 2 fF (+5 mV). x1 + x2 stays near zero (the summer weights them equally).
-Matching the right-plate parasitics of the A and B halves (mirrored routes) is the open fix.
+A 512-cycle record with the missing C added to s2rb and s1rb (`diag.add_caps`) brought x1 to
++12.7 mV. Matching the right-plate parasitics of the A and B halves (mirrored routes) is the open
+fix; the committed layout is balanced within 2 fF by the placement, not by construction.
 
 ## Sign-off (this session, `make drc|lvs|pex BLOCK=dsm`, shared machine)
 - **DRC:** KLayout `sky130A_mr.drc` with feol, beol, offgrid and floating_met gives 0. Magic
@@ -399,13 +420,12 @@ Matching the right-plate parasitics of the A and B halves (mirrored routes) is t
   `mim_array` makes common-bottom arrays only. A mixed-net common-centroid array would need a new
   primitive.
 - No guard rings around the integrators or the comparator. Each device has its own tap.
-- **SNDR after extraction fails.** 4096-cycle extracted record at tt/27 C/0.6 V (2 OpenMP threads,
-  3449 s; the same call as `make dsm-pex`): **SNDR 66.89 dB (SNR 79.19, THD -67.15)** against
-  80.54 dB on the schematic and the 70 dB row; power 0.765 uW, swing 120.7 mV, codes 3/2,
-  integrator means x1 -30.5 / x2 +36.9 mV from mid-rail (schematic +1.7 / -5.2). Distortion with
-  DC-shifted integrators; cause not traced yet (clock coupling into the Cs plate nets and vx are
-  the suspects). The record is too long for CI (a single-thread run passed 4500 s under load): CI
-  runs 512 extracted cycles (power 0.765 uW, swing 114.4 mV, within their rows; 120.3 mV with the
-  caps in another order: the loop is chaotic), `make dsm-pex` the full record.
+- **Extracted SNDR at tt: 77.87 dB** with the plate guards (was 66.89 dB; section "Extracted
+  distortion" above). The 4096-cycle extracted record (~3800-4500 s with 2 threads) does not fit
+  CI: CI runs 512 extracted cycles (power and swing rows, toggling), `make dsm-pex` the full record.
+  Not run after extraction: ss / ff, 0.55 / 0.8 V.
+- The Cs1 / Cs2 right-plate parasitics of the A and B halves are not matched by construction (a
+  static imbalance moves the integrator DC by (Cp_A - Cp_B) VDD/2 / Cs); mirrored A / B routes
+  would let the guard columns back in.
 - Extracted power +40 % (vddd, clock wiring, above); a floorplan with the clock generator next to
   the switches would cut it.
