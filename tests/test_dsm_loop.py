@@ -1,11 +1,13 @@
 """Transistor-level modulator loop: spec rows at tt/ss/ff, behavioural agreement, planted
 faults, comparator mismatch Monte Carlo.
 
-CI form: 4096-cycle records at 0.6 V (tt, ss, ff) + the Ci1-halved (N_CI1 cycles) and
+CI form: a 4096-cycle record at tt and N_CORNER-cycle records at ss and ff (0.6 V; 4096 at every
+corner in `make check BLOCK=dsm`) + the Ci1-halved (N_CI1 cycles) and
 shorted-integrator (N_X1 cycles) faults + a 512-cycle record of the extracted layout, all in ONE pool
 (the `primed` fixture fills check.cached_loop's cache, the tests then read it), so that 2 cores stay
-busy.  The fault records are as short as their failing row allows (CI budget: the whole suite on 2
-cores within 60 min; with 2048-cycle fault records the loop pool alone ran past 60 min here).
+busy.  The corner and fault records are as short as their rows allow (CI budget: the whole suite on
+2 cores within 60 min; with 4096-cycle ss/ff and 2048-cycle fault records a 2-core run here needed
+~17 min before the loop pool and ~45 min in it: blocks/dsm/README.md).
 The 0.8 V / 0.55 V rows and the full corner set are marked slow (make test-all, or
 make check BLOCK=dsm).
 """
@@ -34,6 +36,7 @@ def netlist():
 
 
 TT = Cond("tt", 27.0, 0.6)
+N_CORNER = 2048     # ss, ff in CI: 8 in-band bins, SNDR still from a coherent FFT (bench.SPECTRUM_MIN_N)
 N_CI1 = 1024        # Ci1 halved: caught on integrator swing (no spectrum below bench.SPECTRUM_MIN_N)
 N_X1 = 512          # x1 shorted to vx1: caught on swing and a stuck bitstream
 N_PEX_CI = 512      # extracted-layout record in CI: power and swing only (too short for SNDR)
@@ -55,7 +58,7 @@ def primed(netlist, pex_netlist):
     The 4096-cycle extracted record does not fit the CI budget: it ran past 4500 s of wall time
     here (load ~10 on 8 cores); it is test_pex_rows_meet_spec_tt, behind `make dsm-pex`."""
     ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
-    jobs = [(netlist, Cond(c, 27.0, 0.6), check.record_length()) for c in ROWS["sndr"].corners]
+    jobs = [(netlist, Cond(c, 27.0, 0.6), _n(c)) for c in ROWS["sndr"].corners]
     jobs += [(pex_netlist, TT, N_PEX_CI)]
     jobs += [(ci1, TT, N_CI1), (x1s, TT, N_X1)]
 
@@ -68,11 +71,25 @@ def primed(netlist, pex_netlist):
     return {"ci1": ci1, "x1": x1s}
 
 
+def _n(corner: str) -> int:
+    return check.record_length() if corner.startswith("tt") else N_CORNER
+
+
 @pytest.fixture(scope="module")
 def nominal(netlist, primed):
+    """The loop rows at 0.6 V and the comparator MC, measured per corner with that corner's
+    record length (the records come from primed's cache)."""
     rows = [at_06(ROWS[i]) for i in LOOP_IDS] + [ROWS["comp_offset"]]
-    log = {}
-    got = check.measure(rows, netlist=netlist, log=log)
+    got, log = {r.id: {} for r in rows}, {}
+    for group in (("tt", "tt_mm"), ("ss",), ("ff",)):
+        sub = [replace(r, corners=tuple(c for c in r.corners if c in group)) for r in rows]
+        sub = [r for r in sub if r.corners]
+        lg = {}
+        g = check.measure(sub, netlist=netlist, n=_n(group[0]), log=lg)
+        for rid, vals in g.items():
+            got[rid].update(vals)
+        for k in ("loops", "trims", "mc"):
+            log.setdefault(k, {}).update(lg.get(k, {}))
     return rows, got, log
 
 

@@ -11,7 +11,7 @@ measure(rows, source, full) -> {row_id: {Cond.label: value}} for each row.conds(
   - sndr: somni.spectrum.analyze of the bitstream (Hann, in-band 0..fs/2/OSR);
   - power: VDD x (average current of vdda + vddd + vrefp) over the record (uW);
   - int_swing: largest |x1|, |x2| from VDD/2 at the end of each phase (mV);
-  - bandwidth: fs/(2 OSR) with fs from the simulated p1 period (Hz);
+  - bandwidth: fs/(2 OSR) with fs from the simulated p1 period (Hz, to 1 ppm: _ppm);
   - osr: fs / (2 x 1 kHz), the FFT band the SNDR is taken over;
   - supply: at the row's supply (0.55 V): that supply if SNDR there meets the sndr row's
     limit, else the lowest of 0.6 / 0.8 V that does (nan if none).
@@ -96,6 +96,14 @@ def _netlist(source: str, netlist: Path | None) -> Path:
     return Path(netlist) if netlist is not None else circuit.netlist()
 
 
+def _ppm(x: float) -> float:
+    """A figure from the measured clock period, to 6 significant digits (1 ppm).  The period comes
+    from two p1 crossings (ngspice `meas when`) over the record; their interpolation error of some
+    10 ps is ~1e-8 of a 2048-cycle record: the ff record read 999.9999958 Hz for the exact
+    256 kHz / 256 = 1000 Hz of the bench clock."""
+    return float(f"{x:.6g}")
+
+
 def _sndr_limit(rows) -> float:
     for r in rows:
         if r.id == "sndr":
@@ -154,9 +162,9 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
         if c in want.get("int_swing", []):
             out["int_swing"][lab] = r.swing_mv()
         if c in want.get("bandwidth", []):
-            out["bandwidth"][lab] = r.fs / (2 * bench.OSR)
+            out["bandwidth"][lab] = _ppm(r.fs / (2 * bench.OSR))
         if c in want.get("osr", []):
-            out["osr"][lab] = r.fs / (2 * bench.BW)
+            out["osr"][lab] = _ppm(r.fs / (2 * bench.BW))
     if "supply" in want:
         lim = _sndr_limit(rows)
         for c in want["supply"]:
