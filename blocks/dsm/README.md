@@ -187,6 +187,9 @@ pool after 26 min (a third simulation thread shared the two cores, so ~17 min al
 4096-cycle schematic record takes ~1300-1400 s of one core (169 s for 544 cycles unloaded): three of
 them, the extracted record and two 2048-cycle faults on two cores come to ~45 min more, past the
 budget. Hence the shorter ss/ff and fault records in CI; the 4096-cycle ones stay in the make targets.
+CI-form figures (this session, 27 C, 0.6 V): ss 2048 cycles 82.29 dB, 0.187 uW, 85.3 mV (codes 6/6);
+ff 2048 cycles 76.41 dB, 1.766 uW, 87.1 mV (codes 1/1); Ci1 halved 1024 cycles swing 157.8 mV;
+x1 shorted 512 cycles swing 233.0 mV, 0 toggles; extracted 512 cycles 0.762 uW, 83.8 mV.
 
 | corner | trim codes | SNDR / SNR / THD (dB) | power (uW): vdda / vddd / vrefp (nA) | swing (mV) |
 |---|---|---|---|---|
