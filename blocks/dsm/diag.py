@@ -22,6 +22,7 @@ import numpy as np
 from somni.sim import Cond, parallel
 
 from . import bench
+from .model import spice_number
 
 PROBES = ("x1.vx1", "x1.vx2")
 
@@ -74,63 +75,56 @@ def is_clock(net: str) -> bool:
     return net in CLOCKS or net.startswith("dsm_boost_")
 
 
-def filter_caps(text: str, keep, subckt: str = "dsm") -> str:
-    """The netlist text with the parasitic C lines of ``subckt`` kept only where keep(a, b) is
-    true (a, b: the two nets).  Devices and other subckts are unchanged.  Pure."""
-    out, inside = [], False
-    for line in text.splitlines():
-        w = line.split()
-        if w[:2] == [".subckt", subckt]:
-            inside = True
-        elif inside and w[:1] == [".ends"]:
-            inside = False
-        if inside and w and w[0][0] in "Cc" and len(w) >= 4 and not keep(w[1], w[2]):
-            continue
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
-def add_caps(text: str, caps, subckt: str = "dsm") -> str:
-    """The netlist text with extra C lines (a, b, farads) appended to ``subckt``.  Pure."""
-    lines, out, inside = text.splitlines(), [], False
-    for line in lines:
-        w = line.split()
-        if w[:2] == [".subckt", subckt]:
-            inside = True
-        elif inside and w[:1] == [".ends"]:
-            out += [f"Cdiag{k} {a} {b} {c:g}" for k, (a, b, c) in enumerate(caps)]
-            inside = False
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
-_UNIT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-
-
-def _farads(tok: str) -> float:
-    return float(tok[:-1]) * _UNIT[tok[-1].lower()] if tok[-1].lower() in _UNIT else float(tok)
-
-
-def clock_coupling(text: str, subckt: str = "dsm") -> dict:
-    """Parasitic C from switching nets (is_clock) to every other net of ``subckt`` except the
-    supplies: {net: {clock net: farads}}.  Pure."""
-    out: dict = {}
+def _subckt_lines(text: str, subckt: str):
+    """Each line of the netlist text with a flag: is it inside ``.subckt <subckt>``?"""
     inside = False
     for line in text.splitlines():
         w = line.split()
         if w[:2] == [".subckt", subckt]:
             inside = True
         elif inside and w[:1] == [".ends"]:
-            break
-        if inside and w and w[0][0] in "Cc" and len(w) >= 4:
-            a, b = w[1], w[2]
-            if is_clock(a) == is_clock(b):
-                continue
-            clk, other = (a, b) if is_clock(a) else (b, a)
-            if other in ("vss", "vdda", "vddd", "vrefp"):
-                continue
+            yield line, False
+            inside = False
+            continue
+        yield line, inside
+
+
+def _cap(line: str):
+    """(a, b, farads) of a C element line, else None."""
+    w = line.split()
+    return (w[1], w[2], spice_number(w[3])) if w and w[0][0] in "Cc" and len(w) >= 4 else None
+
+
+def filter_caps(text: str, keep, subckt: str = "dsm") -> str:
+    """The netlist text with the parasitic C lines of ``subckt`` kept only where keep(a, b) is
+    true (a, b: the two nets).  Devices and other subckts are unchanged.  Pure."""
+    out = [l for l, inside in _subckt_lines(text, subckt)
+           if not (inside and _cap(l) and not keep(*_cap(l)[:2]))]
+    return "\n".join(out) + "\n"
+
+
+def add_caps(text: str, caps, subckt: str = "dsm") -> str:
+    """The netlist text with extra C lines (a, b, farads) appended to ``subckt``.  Pure."""
+    out = []
+    for line, inside in _subckt_lines(text, subckt):
+        if not inside and line.split()[:1] == [".ends"] and out and out[-1][1]:
+            out += [(f"Cdiag{k} {a} {b} {c:g}", True) for k, (a, b, c) in enumerate(caps)]
+        out.append((line, inside))
+    return "\n".join(l for l, _ in out) + "\n"
+
+
+def clock_coupling(text: str, subckt: str = "dsm") -> dict:
+    """Parasitic C from switching nets (is_clock) to every other net of ``subckt`` except the
+    supplies: {net: {clock net: farads}}.  Pure."""
+    out: dict = {}
+    for line, inside in _subckt_lines(text, subckt):
+        c = _cap(line) if inside else None
+        if not c or is_clock(c[0]) == is_clock(c[1]):
+            continue
+        clk, other = (c[0], c[1]) if is_clock(c[0]) else (c[1], c[0])
+        if other not in ("vss", "vdda", "vddd", "vrefp"):
             d = out.setdefault(other, {})
-            d[clk] = d.get(clk, 0.0) + _farads(w[3])
+            d[clk] = d.get(clk, 0.0) + c[2]
     return out
 
 
