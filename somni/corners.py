@@ -1,8 +1,10 @@
 """The one place where corner names map to the kit's .lib sections.
 
 Process corners: tt ss ff sf fs (no variation).  '<corner>_mm' adds per-instance
-mismatch (MC_MM_SWITCH=1) on top of that corner; 'mc' is global process variation
-plus mismatch.  An unknown name is an error, never a default.
+mismatch (MC_MM_SWITCH=1) on top of that corner.  'mc' is the kit's global process section: it
+sets MC_MM_SWITCH = 0 (no mismatch) and its threshold-variation lines for the devices used here
+are commented out, so it hardly varies them (VREF sigma/mu 0.22 % against +-8 % from ss to ff):
+process coverage comes from the corner sections.  An unknown name is an error, never a default.
 """
 from __future__ import annotations
 
@@ -20,9 +22,15 @@ EXTREMES = ("ss", "ff")          # the two extreme corners every CI check includ
 STATISTICAL = set(MISMATCH) | set(GLOBAL_MC)
 
 
+KIT = "sky130A"
+
+
 def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root)
+    """$PDK_ROOT (default /opt/pdk); SpecError naming the variable if it holds no sky130A kit."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / KIT / "libs.tech").is_dir():
+        raise SpecError(f"environment: PDK_ROOT='{root}' holds no {KIT} kit ({root / KIT / 'libs.tech'} is missing)")
+    return root
 
 
 def model_lib() -> Path:

@@ -5,15 +5,18 @@ the caller's netlist and the caller's .control body.  Results come back from
   - scalars: every `name = number` line ngspice prints (print, meas, echo),
   - tables:  every `wrdata <file>` written in the run folder (header = vector names).
 Anything that looks like a failed simulation (error, failed measure, missing vector,
-non-convergence, timeout, non-zero exit) raises SimError naming the deck: a failed
-simulation is a failed check, never a pass and never a skip.
+non-convergence, a transient stopped at its point bound, non-zero exit) raises SimError
+naming the deck: a failed simulation is a failed check, never a pass and never a skip.
+
+Every run is bounded by counts, never by seconds: one OpenMP thread (`set num_threads=1` in
+the run folder's .spiceinit), Newton iterations per operating point / timepoint (ITL1, ITL4),
+and, for a transient given ``max_points``, ngspice's `stop after N` accepted timepoints.
 """
 from __future__ import annotations
 
 import hashlib
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -22,7 +25,7 @@ from typing import Callable, Iterable, Sequence
 
 import numpy as np
 
-from . import BUILD
+from . import BUILD, budget
 from .corners import STATISTICAL, TYPICAL, lib_line, spinit
 from .errors import SimError, SpecError, require_tool
 
@@ -33,6 +36,7 @@ _FAIL = re.compile(
     r"doanalyses:|could not find|unknown subckt|unknown model|fatal)",
     re.IGNORECASE | re.MULTILINE,
 )
+_STOPPED = re.compile(r"condition met: stop|^\s*tran simulation interrupted", re.IGNORECASE | re.MULTILINE)
 _SCALAR = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#:]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.MULTILINE)
 
 
@@ -94,6 +98,11 @@ def jobs() -> int:
         return os.cpu_count() or 2
 
 
+# Newton iteration bounds (ngspice's defaults, written into every deck so that the bound is stated).
+ITL1 = 100   # DC operating point
+ITL4 = 10    # one transient timepoint
+THREADS = 1  # OpenMP threads per ngspice run: the harness runs one process per core
+
 # ngspice's default GMIN (1e-12 S) across every junction swamps picoamp currents: it made the
 # two-nMOS reference look 50x worse in TC and line sensitivity (docs/hand_analysis.md).
 GMIN = 1e-18
@@ -102,7 +111,7 @@ GMIN = 1e-18
 def deck_text(title: str, netlist: str, control: str, cond: Cond, params: dict | None = None,
               includes: Sequence[Path | str] = ()) -> str:
     lines = [f"* {title} @ {cond.label}", lib_line(cond.corner, f"deck {title}: corner"),
-             f".temp {cond.temp:g}", f".option gmin={GMIN:g}", f".param vdd={cond.vdd:g}"]
+             f".temp {cond.temp:g}", f".option gmin={GMIN:g} itl1={ITL1} itl4={ITL4}", f".param vdd={cond.vdd:g}"]
     for k, v in (params or {}).items():
         lines.append(f".param {k}={v}")
     lines += [f'.include "{Path(p).resolve()}"' for p in includes]
@@ -129,27 +138,35 @@ def _context(log: str, m: re.Match) -> str:
 
 
 def run(title: str, netlist: str, control: str, cond: Cond = Cond(), *, block: str = "sim",
-        params: dict | None = None, includes: Sequence[Path | str] = (), timeout: float = 600,
+        params: dict | None = None, includes: Sequence[Path | str] = (), max_points: int | None = None,
         tag: str = "") -> Result:
-    """Write the deck into build/<block>/sim/<title>/<cond>[tag]/ and run it; raise SimError on failure."""
+    """Write the deck into build/<block>/sim/<title>/<cond>[tag]/ and run it; raise SimError on failure.
+
+    ``max_points``: the transient of this deck stops after that many accepted timepoints
+    (`stop after N`), and a run that reaches the bound is a failed check naming deck and count."""
     exe = require_tool("ngspice")
+    if max_points is not None:
+        if not isinstance(max_points, int) or max_points < 1:
+            raise SpecError(f"run({title}): max_points={max_points!r} must be a positive integer")
+        control = f"stop after {max_points}\n{control.strip()}"
     text = deck_text(title, netlist, control, cond, params, includes)
     slug = re.sub(r"[^\w.-]+", "_", f"{cond.corner}_{cond.temp:g}C_{cond.vdd:.3f}V{tag}")
     digest = hashlib.sha1(text.encode()).hexdigest()[:8]
     rundir = BUILD / block / "sim" / title / f"{slug}_{digest}"
     rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spinit(), rundir / ".spiceinit")
+    write_spiceinit(rundir)
     for old in rundir.glob("*.txt"):
         old.unlink()
     deck = rundir / "deck.spice"
     deck.write_text(text)
-    try:
-        proc = subprocess.run([exe, "-b", deck.name], cwd=rundir, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{deck}: ngspice timed out after {timeout:g} s") from None
+    budget.add("ngspice runs", 1)
+    proc = subprocess.run([exe, "-b", deck.name], cwd=rundir, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     log = proc.stdout + "\n" + proc.stderr
     (rundir / "ngspice.log").write_text(log)
+    if max_points is not None and _STOPPED.search(log):
+        raise SimError(f"{deck}: transient stopped at its bound of {max_points} accepted timepoints "
+                       f"(stop after {max_points}) before tstop")
     bad = _FAIL.search(log)
     if proc.returncode != 0 or bad:
         why = bad.group(0).strip() if bad else f"exit code {proc.returncode}"
@@ -160,6 +177,13 @@ def run(title: str, netlist: str, control: str, cond: Cond = Cond(), *, block: s
     for t in rundir.glob("*.txt"):
         res.tables[t.name] = _read_table(t)
     return res
+
+
+def write_spiceinit(rundir: Path) -> Path:
+    """The kit's spinit (ngbehavior=hsa) plus one OpenMP thread: the .spiceinit of every run folder."""
+    f = Path(rundir) / ".spiceinit"
+    f.write_text(spinit().read_text().rstrip() + f"\n* SOMNI: one thread per ngspice run\nset num_threads={THREADS}\n")
+    return f
 
 
 def parallel(fn: Callable, items: Iterable, workers: int | None = None) -> list:
@@ -173,8 +197,7 @@ MC_CHUNK = 10  # samples per ngspice process; fixed so that a seed gives the sam
 
 
 def monte_carlo(title: str, netlist: str, control: str, cond: Cond, *, seed: int, count: int,
-                block: str = "sim", params: dict | None = None, includes: Sequence[Path | str] = (),
-                timeout: float = 900) -> list[Result]:
+                block: str = "sim", params: dict | None = None, includes: Sequence[Path | str] = ()) -> list[Result]:
     """Run `count` Monte Carlo samples (cond.corner must be a *_mm or mc section).
 
     The control body runs once per sample after `mc_source` re-draws every AGAUSS.
@@ -189,6 +212,7 @@ def monte_carlo(title: str, netlist: str, control: str, cond: Cond, *, seed: int
     if cond.corner not in STATISTICAL:
         raise SpecError(f"monte_carlo({title}): corner '{cond.corner}' has no variation "
                         f"(use one of {', '.join(sorted(STATISTICAL))})")
+    budget.add("Monte Carlo samples", count)
     chunks = [(k, min(MC_CHUNK, count - k * MC_CHUNK)) for k in range((count + MC_CHUNK - 1) // MC_CHUNK)]
 
     def one(chunk):
@@ -196,7 +220,7 @@ def monte_carlo(title: str, netlist: str, control: str, cond: Cond, *, seed: int
         body = (f"setseed {seed * 100003 + k}\nlet mc_run = 0\nwhile mc_run < {n}\n mc_source\n"
                 f"{control.strip()}\n let mc_run = mc_run + 1\nend")
         return run(title, netlist, body, cond, block=block, params=params, includes=includes,
-                   timeout=timeout, tag=f"_mc{seed}_{k}")
+                   tag=f"_mc{seed}_{k}")
 
     return parallel(one, chunks)
 

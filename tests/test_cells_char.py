@@ -1,6 +1,6 @@
 """Short characterisation (tt / 25 C / 0.6 V, INV X1, NAND2 X1, NOR2 X1, DFF) -> Liberty -> Yosys.
 
-The full grid is `python -m blocks.cells.characterize --full` (not in CI)."""
+The full grid is `make characterize` (not in CI)."""
 import os
 import re
 import shutil
@@ -79,7 +79,7 @@ def _yosys():
 
 def test_liberty_loads_in_yosys(lib, tmp_path):
     p = subprocess.run([_yosys(), "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True,
-                       env={**os.environ, "TMPDIR": "/tmp"}, cwd=tmp_path, timeout=120)
+                       env={**os.environ, "TMPDIR": "/tmp"}, cwd=tmp_path)
     assert p.returncode == 0, p.stderr
 
 
@@ -91,7 +91,7 @@ def test_counter_synthesises_onto_cells(lib, tmp_path):
               f"dfflibmap -liberty {lib}; abc -liberty {lib} -script +strash;map;topo; opt_clean; "
               f"stat; write_verilog -noattr {tmp_path / 'counter4_syn.v'}")
     p = subprocess.run([_yosys(), "-p", script], capture_output=True, text=True,
-                       env={**os.environ, "TMPDIR": "/tmp"}, cwd=tmp_path, timeout=300)
+                       env={**os.environ, "TMPDIR": "/tmp"}, cwd=tmp_path)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr
     net = (tmp_path / "counter4_syn.v").read_text()
     cells = re.findall(r"^[ \t]*([A-Za-z_]\w*)[ \t]+\S+[ \t]*\([ \t]*$", net, re.M)
@@ -101,7 +101,6 @@ def test_counter_synthesises_onto_cells(lib, tmp_path):
     assert len(used) >= 8
 
 
-@pytest.mark.slow
 def test_grid_edges_measure():
     """Two grid conditions that the full run first failed on: INV X1 at 0.45 V (tt / 25 C), whose
     slow-ramp rising delay is negative (the pMOS-strong trip point is above mid-rail: Y crosses

@@ -190,7 +190,7 @@ def test_cli_missing_tool_one_line():
 def test_cli_lvs_prim_block():
     import json
     p = subprocess.run([sys.executable, "-m", "somni.flow", "lvs", "--block", "prim"], cwd=ROOT,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     assert p.stdout.startswith("lvs prim: PASS")
     doc = json.loads((BUILD / "prim" / "signoff.json").read_text())

@@ -3,9 +3,7 @@ cap_mim_m3_1 model, C = ca*(W+dw)*(L+dw), with ca and dw read from the kit: with
 A double-counted plate overlap would add ~100 % and fail."""
 from __future__ import annotations
 
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -15,6 +13,7 @@ from somni import BUILD
 from somni.flow.pex import pex
 from somni.flow.tools import pdk_root
 from somni.layout.primitives import mim
+from somni.sim import write_spiceinit
 
 OUT = BUILD / "tests" / "layout_mimcap"
 SIZES = [(2.0, 2.0), (10.0, 10.0), (5.0, 20.0)]
@@ -54,9 +53,8 @@ def test_extracted_mim_capacitance():
     deck += [f"let c{i} = abs(imag(i(vb{i})))/(2*pi*1e6)" for i in range(len(prims))]
     deck += [f"echo SOMNI_C{i} $&c{i}" for i in range(len(prims))] + [".endc", ".end"]
     (OUT / "bench.spice").write_text("\n".join(deck) + "\n")
-    shutil.copy(pdk_root() / "libs.tech/ngspice/spinit", OUT / ".spiceinit")
-    p = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=OUT, capture_output=True, text=True,
-                       timeout=300)
+    write_spiceinit(OUT)            # the kit's spinit plus one OpenMP thread, as every harness run
+    p = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=OUT, capture_output=True, text=True)
     (OUT / "ngspice.log").write_text(p.stdout + p.stderr)
     ca, dw = kit_mim_coeffs()
     for i, (w, l) in enumerate(SIZES):

@@ -1176,7 +1176,8 @@ def png(path: Path = HERE / "layout.png", width: int = 1800) -> Path:
     built = build(LAYOUT_DIR)
     v = lay.LayoutView()
     v.load_layout(str(built.gds), True)
-    lyp = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / "libs.tech/klayout/tech/sky130A.lyp"
+    from somni.corners import pdk_root
+    lyp = pdk_root() / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if lyp.exists():
         v.load_layer_props(str(lyp))
     v.max_hier()

@@ -139,7 +139,7 @@ def netlist(sch: Path, out_dir: Path | None = None, lvs: bool = False) -> Path:
     log = out_dir / f"{name}.log"
     cmd = [exe, "-n", "-s", "-x", "-q", "--rcfile", str(rc), "--tcl", tcl, "-o", str(out_dir), "-N",
            out.name, "-l", str(log), str(sch)]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=60, cwd=sch.parent)
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=sch.parent, stdin=subprocess.DEVNULL)
     if proc.returncode != 0 or not out.exists():
         raise SimError(f"{sch}: xschem netlisting failed (exit {proc.returncode}): "
                        f"{(proc.stderr or proc.stdout).strip()[:300]}")

@@ -12,15 +12,13 @@
 from __future__ import annotations
 
 import math
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from somni import spectrum as sp
-from somni.errors import SimError
+from somni import budget, spectrum as sp
 from somni.sim import Cond, run, monte_carlo, mc_values
 
 BLOCK = "dsm"
@@ -32,6 +30,10 @@ TR = 5e-9              # bench clock edge
 SUPPLIES = ("vdda", "vddd", "vrefp")
 RELTOL = 2e-4          # loop transients (see loop())
 SPECTRUM_MIN_N = 2048  # shortest record given an SNDR (8 in-band bins at OSR 128)
+# Bound of a loop transient, in accepted timepoints per clock cycle: a 96-cycle tt record took
+# 16658 (173 a cycle, 20431 with the rejected ones); 1000 leaves room for the extracted netlist
+# and the corners, and a loop that crawls fails its check instead of running on.
+POINTS_PER_CYCLE = 1000
 
 
 def _bits(prefix: str, code: int, vdd: str = "{vdd}", ramp: str = "") -> str:
@@ -58,7 +60,7 @@ def trim_search(netlist: Path, cond: Cond, tag: str = "") -> Trim:
             lines.append(f"xI{i}c{k} in o{i}_{k} b{k}_0 b{k}_1 b{k}_2 vdd 0 dsm_int{i}inv")
     step, half = 0.5e-3, 0.09      # the trim range is about +-36 mV around mid-rail
     vecs = " ".join(f"v(o{i}_{k})" for i in (1, 2) for k in range(8))
-    ctl = (f"set num_threads=1\ndc Vin {cond.vdd / 2 - half:.4f} {cond.vdd / 2 + half:.4f} {step}\n"
+    ctl = (f"dc Vin {cond.vdd / 2 - half:.4f} {cond.vdd / 2 + half:.4f} {step}\n"
            f"wrdata trim.txt {vecs}")
     res = run("trim", "\n".join(lines), ctl, cond, block=BLOCK, includes=[netlist], tag=tag)
     t = res.table("trim.txt")
@@ -101,7 +103,7 @@ def trim_mc(netlist: Path, cond: Cond, seed: int = 1, count: int = 10, half: flo
         body += [f"alter Vb_{k} = {v if code >> k & 1 else 0:g}" for k in range(3)]
         body.append(f"dc Vin {v / 2 - half:.4f} {v / 2 + half:.4f} {step:g}")
         body += [f"meas dc trip{i}_{code} when v(o{i})=v(in)" for i in (1, 2)]
-    ctl = "set num_threads=1\n" + "\n".join(body)
+    ctl = "\n".join(body)
     res = monte_carlo("trim_mc", "\n".join(lines), ctl, cond, seed=seed, count=count, block=BLOCK,
                       includes=[netlist])
     out = np.array([[mc_values(res, f"trip{i}_{code}") for code in range(8)] for i in (1, 2)])
@@ -143,26 +145,16 @@ class LoopRun:
         return 1e3 * float(max(np.abs(self.x1).max(), np.abs(self.x2).max()))
 
 
-def ngspice_threads() -> int:
-    """OpenMP threads of one loop transient: DSM_THREADS (environment), default 1.  Not part of
-    a record's cache key: it changes the run time (about -20 % with 2 threads), not the result."""
-    try:
-        return max(1, int(os.environ.get("DSM_THREADS", "1")))
-    except ValueError:
-        raise SimError(f"environment: DSM_THREADS='{os.environ['DSM_THREADS']}' is not an integer") from None
-
-
 def tone(n: int, amp_dbfs: float, vfs: float, f_target: float = 1000 / 3):
     f, j = sp.coherent_tone(f_target, FS, n)
     return f, j, vfs * 10 ** (amp_dbfs / 20)
 
 
 def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes=(3, 3), skip: int = 32,
-         tmax: float = 60e-9, subckt: str = "dsm", tag: str = "", timeout: float = 4500,
-         threads: int | None = None, probes: tuple = ()) -> LoopRun:
+         tmax: float = 60e-9, subckt: str = "dsm", tag: str = "", probes: tuple = ()) -> LoopRun:
     """``probes``: extra node voltages (e.g. ``("x1.vx1",)``) to keep; the run then returns its
-    waveforms (16 points per cycle) in ``LoopRun.table`` (diagnostics, blocks/dsm/diag.py)."""
-    threads = threads or ngspice_threads()
+    waveforms (16 points per cycle) in ``LoopRun.table`` (diagnostics, blocks/dsm/diag.py).
+    The transient is bounded by count: POINTS_PER_CYCLE x (skip + n) accepted timepoints."""
     extra = "".join(f" v({p})" for p in probes)
     vfs = cond.vdd / 2
     f, j, a = tone(n, amp_dbfs, vfs)
@@ -185,8 +177,7 @@ X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vdda vddd vrefp vss {su
 .option reltol={RELTOL:g}
 """
     meas = "\n".join(f"meas tran i_{s} avg i(V{s[1:]}) from={t0:g} to={tstop:g}" for s in SUPPLIES)
-    ctl = f"""set num_threads={threads}
-tran {T / sub:g} {tstop:g} 0 {tmax:g} uic
+    ctl = f"""tran {T / sub:g} {tstop:g} 0 {tmax:g} uic
 rusage totiter traniter tranpoints tranaccept tranrejected trantime
 {meas}
 meas tran tp1a when v(x1.p1)={cond.vdd / 2:g} rise=2
@@ -195,7 +186,9 @@ linearize v(dout) v(x1) v(x2){extra}
 wrdata loop.txt v(dout) v(x1) v(x2){extra}
 """
     w0 = time.perf_counter()
-    res = run("loop", net, ctl, cond, block=BLOCK, includes=[netlist], tag=tag, timeout=timeout)
+    res = run("loop", net, ctl, cond, block=BLOCK, includes=[netlist], tag=tag,
+              max_points=POINTS_PER_CYCLE * (skip + n))
+    budget.add("modulator cycles", skip + n)
     secs = time.perf_counter() - w0
     tab = res.table("loop.txt")
     tt = tab["time"]
@@ -259,7 +252,7 @@ def comparator_offset(netlist: Path, cond: Cond, seed: int = 1, count: int = 10,
     The bit for cycle k is latched at the end of p1 (t = kT + T/2); the first cycle whose bit
     is 1 gives the threshold: offset = ramp(t_k) - 0, resolution 2*span/n."""
     net, slope = comparator_net(n, span)
-    ctl = (f"set num_threads=1\ntran {T / 8:g} {(n + HOLD) * T:g} 0 {T / 20:g}\n"
+    ctl = (f"tran {T / 8:g} {(n + HOLD) * T:g} 0 {T / 20:g}\n"
            f"meas tran tflip when v(q)={cond.vdd / 2:g} rise=1 td={(HOLD - 0.5) * T:g}")
     res = monte_carlo("comp_offset", net, ctl, cond, seed=seed, count=count, block=BLOCK, includes=[netlist])
     tf = mc_values(res, "tflip")
@@ -270,7 +263,7 @@ def comparator_offset(netlist: Path, cond: Cond, seed: int = 1, count: int = 10,
 
 def comparator_offset_nominal(netlist: Path, cond: Cond, n: int = 32, span: float = 0.008) -> float:
     net, slope = comparator_net(n, span)
-    ctl = (f"set num_threads=1\ntran {T / 8:g} {(n + HOLD) * T:g} 0 {T / 20:g}\n"
+    ctl = (f"tran {T / 8:g} {(n + HOLD) * T:g} 0 {T / 20:g}\n"
            f"meas tran tflip when v(q)={cond.vdd / 2:g} rise=1 td={(HOLD - 0.5) * T:g}")
     r = run("comp_nom", net, ctl, cond, block=BLOCK, includes=[netlist])
     tf = r.value("tflip")

@@ -48,8 +48,6 @@ LOOP_ROWS = ("sndr", "power", "int_swing", "bandwidth", "osr", "supply")
 TRIM_ROWS = ("int_trip", "int_gain")
 MC_TRIM_COUNT = 10
 CACHE = BUILD / "dsm" / "cache"
-# ngspice wall-time limit of one loop record (s): the extracted netlist runs ~1.5-2x slower
-LOOP_TIMEOUT = {"schematic": 4500, "pex": 12000}
 PEX_NETLIST = BUILD / "dsm" / "pex" / "dsm_pex.spice"
 
 
@@ -68,8 +66,7 @@ def _key(netlist: Path, *parts) -> str:
 
 def cached_loop(netlist: Path, cond: Cond, n: int, codes, amp_dbfs: float = -6.0, use_cache: bool = True,
                 **kw) -> bench.LoopRun:
-    run_only = ("timeout", "threads")       # change how long a run may take, not its result
-    key = _key(netlist, cond.label, n, tuple(codes), amp_dbfs, sorted((k, v) for k, v in kw.items() if k not in run_only))
+    key = _key(netlist, cond.label, n, tuple(codes), amp_dbfs, sorted(kw.items()))
     f = CACHE / f"loop_{key}.npz"
     if use_cache and f.exists():
         z = np.load(f, allow_pickle=False)
@@ -130,7 +127,7 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
 
     def do_loop(c):
         t = trims[c]
-        return cached_loop(nl, c, n, (t.code[1], t.code[2]), timeout=LOOP_TIMEOUT[source])
+        return cached_loop(nl, c, n, (t.code[1], t.code[2]))
 
     jobs = [("loop", c) for c in loop_conds]
     if "comp_offset" in want:

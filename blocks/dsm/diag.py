@@ -135,8 +135,7 @@ def run_fit(netlist: Path, cond: Cond, n: int, codes=None, tag: str = "", **kw) 
         t = bench.trim_search(Path(netlist), cond, tag=tag)
         codes = (t.code[1], t.code[2])
     skip = 32
-    r = bench.loop(Path(netlist), cond, n=n, codes=codes, skip=skip, probes=PROBES, tag=f"_diag{tag}_n{n}",
-                   timeout=12000, **kw)
+    r = bench.loop(Path(netlist), cond, n=n, codes=codes, skip=skip, probes=PROBES, tag=f"_diag{tag}_n{n}", **kw)
     f, _, a = bench.tone(n, -6.0, cond.vdd / 2)
     return r, stage1_fit(r.table, vdd=cond.vdd, period=bench.T, skip=skip, n=n, amp=a, freq=f)
 

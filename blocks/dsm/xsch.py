@@ -14,14 +14,16 @@ import threading
 from pathlib import Path
 
 from somni import ROOT
+from somni.corners import pdk_root
 from somni.errors import SomniError, require_tool
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\n"
-XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
+def _xschemrc() -> Path:
+    return pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
 
 
 def _sym_dirs(extra=()) -> list[Path]:
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem"
+    pdk = pdk_root() / "sky130A/libs.tech/xschem"
     xs = require_tool("xschem")
     share = Path(xs).resolve().parent.parent / "share/xschem/xschem_library"
     return [*map(Path, extra), ROOT / "blocks", pdk, share / "devices", share]
@@ -139,9 +141,9 @@ def netlist(sch: Path, out: Path, lib_dirs=(), lvs: bool = False, top_subckt: bo
     if top_subckt:
         tcl += "set top_is_subckt 1; "
     tmp = out.with_name(f".{out.stem}.{os.getpid()}.{threading.get_ident()}.spice")   # atomic: runs share build/
-    cmd = [xs, "-n", "-s", "-x", "-q", "--rcfile", str(XSCHEMRC), "--tcl", tcl, "-o", str(out.parent),
+    cmd = [xs, "-n", "-s", "-x", "-q", "--rcfile", str(_xschemrc()), "--tcl", tcl, "-o", str(out.parent),
            "-N", tmp.name, "-l", str(tmp.with_suffix(".log")), str(sch)]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
+    p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if not tmp.exists() or p.returncode not in (0, 10):
         raise SomniError(f"xschem netlisting of {sch} failed (exit {p.returncode}): {p.stderr[-400:]}")
     os.replace(tmp, out)

@@ -286,9 +286,9 @@ def dnw_models() -> str:
     (a bare diode's reverse current came out as +-6e-5 A quantised noise and the block found false
     operating points, VREF = 0.527 V or 0 V).  rs = 0 removes the internal node; at picoamps the series
     drop is nil.  Corner parameters (sw_*) still come from the loaded .lib section."""
-    import os
     import re
-    text = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / DIODE_FILE).read_text()
+    from somni.corners import pdk_root
+    text = (pdk_root() / DIODE_FILE).read_text()
     out = []
     for kit in (PW2DN, PS2DN):
         m = re.search(rf"^\.subckt\s+{kit}\s+a c.*?^\.ends\s+{kit}\s*$", text, re.M | re.S)

@@ -562,7 +562,8 @@ def save_png(gds: Path, png: Path, width: int = 900, height: int = 600) -> Path:
     import klayout.lay as lay
     lv = lay.LayoutView()
     lv.load_layout(str(gds), True)
-    lv.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    from somni.corners import pdk_root
+    lv.load_layer_props(str(pdk_root() / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     lv.max_hier()
     lv.set_config("background-color", "#ffffff")
     lv.set_config("grid-visible", "false")

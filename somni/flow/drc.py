@@ -128,4 +128,6 @@ def magic_drc(gds: Path, top: str, work: Path) -> DeckResult:
 
 
 def drc(gds: Path, top: str, work: Path, threads: int = 2) -> DrcResult:
+    from .. import budget
+    budget.add("layouts DRC-checked", 1)
     return DrcResult(klayout_drc(gds, top, work, threads), magic_drc(gds, top, work))

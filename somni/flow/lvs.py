@@ -95,6 +95,8 @@ def netgen_compare(ext: Path, ext_top: str, ref: Path, ref_top: str, work: Path)
 
 
 def lvs(gds: Path, top: str, ref: Path, ref_top: str, work: Path) -> LvsResult:
+    from .. import budget
+    budget.add("layouts LVS-checked", 1)
     t0 = time.time()
     ext = extract(gds, top, work)
     res = netgen_compare(ext, top, ref, ref_top, work)

@@ -116,6 +116,8 @@ def bench_ready(raw: Path, top: str, ref: Path, ref_top: str, out: Path) -> Path
 def pex(gds: Path, top: str, ref: Path, ref_top: str, work: Path, mode: str = "rc", flat: bool = False) -> PexResult:
     if flat and mode != "c":
         raise ValueError(f"pex {top}: flat extraction is only wired for mode 'c', not '{mode}'")
+    from .. import budget
+    budget.add("layouts extracted", 1)
     work.mkdir(parents=True, exist_ok=True)
     raw = work / f"{top}.pex_{mode}.raw.spice"
     if raw.exists():
