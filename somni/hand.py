@@ -31,7 +31,7 @@ LIMITS = {
     "power": 5.0,             # uW
     "iref": 1.0,              # nA at 27 C
     "tc_trim": 210.0,         # ppm/C, 0..120 C  (revised from 150 ppm/C)
-    "line_sens": 6.5,         # %/V, 0.55..1.8 V  (revised from 1 %/V)
+    "line_sens": 1.0,         # %/V, 0.55..1.8 V  (the brief's figure: the built block's DIBL shield meets it)
     "vref_trim": 1.0,         # %, 30 Monte Carlo samples
     "area": 0.15,             # mm2
 }
@@ -42,12 +42,9 @@ REVISIONS = {
                "block (junction leakage included) gives {tc_tt:.1f} ppm/C at tt and {tc_worst:.1f} ppm/C at {worst_corner} "
                "after trim.  VREF after trim (1 %) has priority.  The limit was fixed at the milestone at 210 ppm/C = "
                "1.1 x the 190.8 ppm/C (ss) of the block as it stood then, rounded up to 10 ppm/C.",
-    "line_sens": "Brief 1 %/V is below what the two-nMOS cell can reach in sky130: the kit's nfet_01v8_lvt "
-                 "off-current rises by d(ln I)/dVds = {g_L:.3f}/V, the same at L = 4 and 20 um (not DIBL, "
-                 "so a longer ML does not help), giving LS = 100 nH VT g_L / VREF = {ls_pred:.2f} %/V at "
-                 "VREF = {vref_mv:.1f} mV; simulated {ls_tt:.2f} %/V at tt and {ls_worst:.2f} %/V at the worst "
-                 "corner.  Limit = worst corner x 1.1 (mismatch margin), rounded up to 0.5 %/V.",
 }
+# A revised limit stays within a factor of 2 of the brief's figure (tests/test_hand_analysis.py).
+MAX_REVISION_FACTOR = 2.0
 
 
 # ------------------------------------------------------------- the pieces ---
@@ -253,9 +250,7 @@ def revision_reason(key: str, a: dict) -> str:
 def derived_limits(a: dict) -> dict:
     """Limits as the analysis derives them (the test holds LIMITS against these)."""
     r = a["reference"]
-    ls_worst = max(c["ls"] for c in r["corners"].values())
     out = dict(LIMITS)
-    out["line_sens"] = math.ceil(ls_worst * 1.1 * 2) / 2
     # tc_trim: fixed at the milestone from the block as it stood (190.8 ppm/C worst, x 1.1, up to 10 ppm/C)
     out["tc_trim"] = math.ceil(190.8 * 1.1 / 10) * 10
     return out
@@ -268,6 +263,7 @@ def verdicts(a: dict) -> dict:
     p_worst = max(v["total"] for v in pw.values())
     tc_trim_worst = max(c["tc_pick"] for c in ref["tc_trimmed"].values())
     ls_worst = max(c["ls"] for c in ref["corners"].values())
+    ls_block = max(c["ls_pick"] for c in ref["tc_trimmed"].values())
     return {
         "supply": (f"confirm 0.55..0.8 V: inverter gain >= {g055:.1f} dB at 0.55 V (tt/ss/ff)", g055 >= 26),
         "bandwidth": ("confirm 1 kHz: fs = 2 x 128 x 1 kHz = 256 kHz, half period 1.95 us", True),
@@ -279,9 +275,9 @@ def verdicts(a: dict) -> dict:
         "iref": (f"confirm 1 nA: {ref['iref']['ff'] * 1e12:.1f} pA at ff/27 C", ref["iref"]["ff"] <= 1e-9),
         "tc_trim": (f"revise 150 -> {LIMITS['tc_trim']:g} ppm/C: {tc_trim_worst:.1f} ppm/C worst corner after the VREF trim",
                     False),
-        "line_sens": (f"revise 1 -> {LIMITS['line_sens']:g} %/V: {ls_worst:.2f} %/V worst corner of the two-device cell at "
-                      f"L = 20 um; the built block (short ML behind the MK/MQ DIBL shield, added after the milestone) gives "
-                      f"{max(c['ls_pick'] for c in ref['tc_trimmed'].values()):.2f} %/V: blocks/vref/README.md", False),
+        "line_sens": (f"confirm 1 %/V: the built block (ML behind the MK/MQ DIBL shield) gives {ls_block:.2f} %/V at the "
+                      f"worst corner after trim; the bare two-device cell would give {ls_worst:.2f} %/V: blocks/vref/README.md",
+                      ls_block <= LIMITS["line_sens"]),
         "vref_trim": (f"confirm 1 %: 3-bit LSB {trim['lsb_V'] * 1e3:.2f} mV, residual +-{trim['residual_pct']:.2f} %",
                       trim["residual_pct"] < 1.0),
         "area": (f"confirm 0.15 mm2: budget {a['area']['total_mm2']:.3f} mm2", a["area"]["total_mm2"] <= 0.15),
@@ -395,8 +391,9 @@ def render(a: dict) -> str:
     w(f"\nCurrent at 27 C: {ref['iref']['tt'] * 1e12:.1f} pA (tt), {ref['iref']['ff'] * 1e12:.1f} pA (ff). Verdict: {v['iref'][0]}.\n")
     w(f"TC verdict: {v['tc_trim'][0]}.\n")
     w(f"Line sensitivity: ML's current rises by d(ln I)/dVds = {ref['g_L']:.3f} /V at Vgs = 0 (equal at L = 4 and 20 um, "
-      f"so it is not DIBL); eq. 19 with this in place of lambda_D gives LS = 100 nH VT g_L / VREF = {ref['ls_pred']:.2f} %/V. "
-      f"Verdict: {v['line_sens'][0]}.\n")
+      f"so it is not DIBL); eq. 19 with this in place of lambda_D gives LS = 100 nH VT g_L / VREF = {ref['ls_pred']:.2f} %/V "
+      f"for the bare cell. The built block holds ML's drain at VX behind the MK/MQ DIBL shield, so VDD reaches ML only "
+      f"through dVX/dVDD (column 'LS picked' above). Verdict: {v['line_sens'][0]}.\n")
     w(f"Mismatch (tt_mm, 30 runs, seed 1): VREF = {ref['mm_mean'] * 1e3:.2f} mV, sigma = {ref['mm_sigma'] * 1e3:.3f} mV "
       f"({100 * ref['mm_sigma'] / ref['mm_mean']:.2f} %). Trim: range +-{trim['half_range_V'] * 1e3:.2f} mV covers the corner "
       f"spread plus 3 sigma; 3 bits give an LSB of {trim['lsb_V'] * 1e3:.2f} mV (a width step of {100 * trim['lsb_width_step']:.1f} % of MH), "

@@ -8,7 +8,8 @@ Each [[row]] has:
   brief     the brief's figure verbatim (brief rows; "" for project rows)
   kind      "min" (measured >= limit), "max" (measured <= limit) or "range" ([lo, hi])
   limit     number, or [lo, hi] for kind = "range"
-  revised   true if the limit differs from the brief's figure; then `reason` is required
+  revised   true if the limit differs from the brief's figure; then `reason` is required, and the
+            limit stays within MAX_REVISION of the brief's figure (the first number after its colon)
   reason    the engineering reason for a revision (hand analysis, with numbers)
   corners   process corners the CI check covers (typical plus at least two extremes)
   temps     temperatures in C;  supplies: supply voltages in V
@@ -17,6 +18,7 @@ Each [[row]] has:
 from __future__ import annotations
 
 import itertools
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +29,7 @@ from .errors import SpecError
 from .sim import Cond
 
 TABLE = ROOT / "spec" / "table.toml"
+MAX_REVISION = 2.0      # a limit changes once, for a written reason, by a factor of 2 at most
 KINDS = ("min", "max", "range")
 REQUIRED = ("id", "block", "param", "unit", "origin", "brief", "kind", "limit", "corners", "temps", "supplies")
 
@@ -84,6 +87,13 @@ class Row:
         return f"{self.limit[0]:g} .. {self.limit[1]:g}"
 
 
+def brief_figure(brief: str) -> float | None:
+    """The brief's number for a row: the first number after the colon ("reference TC: at most 150
+    ppm/C ..." -> 150); None if there is none."""
+    m = re.search(r":\s*(?:at most|at least|within)?\s*(-?\d+(?:\.\d+)?)", brief)
+    return float(m.group(1)) if m else None
+
+
 def _bad(path: Path, i: int, rid: str, field_: str, why: str) -> SpecError:
     return SpecError(f"{path}: row {i} ({rid}): field '{field_}' {why}")
 
@@ -126,6 +136,13 @@ def load(path: Path = TABLE) -> list[Row]:
             lim = float(lim)
         if r.get("revised", False) and not str(r.get("reason", "")).strip():
             raise _bad(path, i, rid, "reason", "is required for a revised row")
+        if r.get("revised", False) and r["kind"] != "range":
+            fig = brief_figure(str(r["brief"]))
+            if fig is None or fig == 0:
+                raise _bad(path, i, rid, "brief", "has no figure to hold a revised limit against")
+            if not (1 / MAX_REVISION <= lim / fig <= MAX_REVISION):
+                raise _bad(path, i, rid, "limit", f"{lim:g} is {max(lim / fig, fig / lim):.2f}x the brief's "
+                           f"{fig:g}: a revision may change a limit by a factor of {MAX_REVISION:g} at most")
         for f in ("corners", "full_corners"):
             for c in r.get(f, []):
                 section(c, f"{path}: row {i} ({rid}): field '{f}'")

@@ -7,6 +7,7 @@ import re
 import pytest
 
 from somni import ROOT, hand, spec
+from somni.errors import SpecError
 
 BRIEF_IDS = ("supply", "bandwidth", "osr", "sndr", "power", "iref", "tc_trim", "line_sens", "vref_trim", "area")
 
@@ -30,8 +31,7 @@ def test_only_the_analysed_rows_are_revised():
 
 def test_brief_figures_are_verbatim():
     brief = (ROOT.parent / "shared" / "BRIEF.md")
-    if not brief.exists():
-        pytest.skip("shared/BRIEF.md is not beside this checkout")
+    assert brief.exists(), f"{brief} is missing: clone the project beside shared/ (README)"
     text = brief.read_text()
     for r in spec.load():
         if r.origin == "brief":
@@ -72,3 +72,47 @@ def test_committed_document_matches_analysis(analysis):
     fresh = hand.render(analysis)
     table = lambda t: [l for l in t.splitlines() if re.match(r"\| (supply|bandwidth|osr|sndr|power|iref|tc_trim|line_sens|vref_trim|area) \|", l)]
     assert table(doc) == table(fresh), "docs/hand_analysis.md is stale: run make hand"
+
+
+def test_revised_limits_within_a_factor_of_two(tmp_path):
+    """Every revised brief row stays within 2x of the brief's figure; a planted 2.1x revision fails."""
+    for r in spec.load():
+        if r.revised:
+            fig = spec.brief_figure(r.brief)
+            assert 0.5 <= r.limit / fig <= 2.0, (r.id, r.limit, fig)
+    text = spec.TABLE.read_text()
+    planted = text.replace('brief = "line sensitivity: at most 1 %/V from 0.55 to 1.8 V"\nkind = "max"\nlimit = 1\n',
+                           'brief = "line sensitivity: at most 1 %/V from 0.55 to 1.8 V"\nkind = "max"\nlimit = 2.1\n'
+                           'revised = true\nreason = "planted"\n')
+    assert planted != text
+    p = tmp_path / "table.toml"
+    p.write_text(planted)
+    with pytest.raises(SpecError, match=r"row \d+ \(line_sens\): field 'limit' 2.1 is 2.10x the brief's 1"):
+        spec.load(p)
+    p.write_text(planted.replace("limit = 2.1\n", "limit = 2\n"))          # at the factor: allowed
+    assert next(r for r in spec.load(p) if r.id == "line_sens").limit == 2.0
+
+
+def test_revision_reasons_quote_the_hand_analysis():
+    """Every figure a revised row's reason quotes appears in docs/hand_analysis.md."""
+    doc = (ROOT / "docs" / "hand_analysis.md").read_text()
+    for r in spec.load():
+        if r.revised:
+            figures = re.findall(r"(?<![\w.])\d+\.\d+|(?<![\w.])\d{2,}(?![\w.])", r.reason)
+            assert figures, r.id
+            missing = [x for x in figures if not re.search(rf"(?<![\d.]){re.escape(x)}(?![\d])", doc)]
+            assert not missing, f"{r.id}: reason quotes {missing}, not in docs/hand_analysis.md"
+
+
+def test_line_sensitivity_holds_the_brief_figure():
+    rows = {r.id: r for r in spec.load()}
+    assert rows["line_sens"].limit == 1.0 and not rows["line_sens"].revised
+    # vref_vtp is derived, not typed: line_sens x 1 V + tc_trim x 100 C (ppm/C -> %)
+    assert rows["vref_vtp"].limit == pytest.approx(rows["line_sens"].limit * 1.0 + rows["tc_trim"].limit * 100 / 1e4)
+
+
+def test_readme_counts_the_revised_rows():
+    revised = [r.id for r in spec.load() if r.revised]
+    m = re.search(r"Revised brief rows: (\d+) \(([^)]*)\)", (ROOT / "README.md").read_text())
+    assert m and int(m.group(1)) == len(revised), "README: 'Revised brief rows: N (ids ...)' is stale"
+    assert all(rid in m.group(2) for rid in revised)
