@@ -7,7 +7,7 @@ BLOCK ?=
 SOURCE ?= schematic
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all help venv tools spec signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin cells-layout dsm-long dsm-full dsm-plots dsm-pex dsm-dr datasheets clean
+.PHONY: all help venv tools spec gaps signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin cells-layout dsm-long dsm-full dsm-plots dsm-pex dsm-ci1 dsm-dr datasheets clean
 
 all: signoff ## sign-off of every block with a bench at typical; datasheets and reports under build/
 
@@ -22,12 +22,15 @@ $(VENV)/.stamp: requirements.txt
 venv: $(VENV)/.stamp ## create the Python venv from requirements.txt (pinned)
 
 tools: ## check that the EDA tools are on PATH (one line per missing tool)
-	@ok=1; for t in ngspice xschem klayout magic netgen; do command -v $$t >/dev/null || { echo "error: required tool '$$t' is not on PATH"; ok=0; }; done; test $$ok = 1
+	@ok=1; for t in ngspice xschem klayout magic netgen yosys sta; do command -v $$t >/dev/null || { echo "error: required tool '$$t' is not on PATH"; ok=0; }; done; test $$ok = 1
 
 spec: venv ## print the specification table, brief figure beside limit
 	$(PY) -m somni spec
 
-signoff: venv tools ## sign-off at typical (all blocks with a bench)
+gaps: venv ## print spec/gaps.toml, the one list of figures not yet met
+	$(PY) -m somni gaps
+
+signoff: venv tools ## sign-off at typical (all blocks with a bench), then the list of unmet figures
 	$(PY) -m somni signoff
 
 check: venv tools ## measure BLOCK's rows (all blocks if empty) at typical and extreme corners; SOURCE=schematic|pex
@@ -70,14 +73,18 @@ cells-layout: venv tools ## cell layouts: per-cell DRC/LVS, extraction, re-chara
 dsm-long: venv tools ## modulator check with 16384-cycle transistor-level records
 	DSM_N=16384 $(PY) -m somni check --block dsm
 
-dsm-full: venv tools ## every dsm row at every condition of the table (slow)
-	$(PY) -m pytest --runslow tests/test_dsm_loop.py::test_all_rows_full
+dsm-full: venv tools ## every dsm row at every condition of the table, full corners (slow)
+	$(PY) -m somni check --block dsm --full
 
 dsm-plots: venv tools ## rewrite the modulator datasheet plots in blocks/dsm/
 	$(PY) -m blocks.dsm.plots
 
-dsm-pex: venv tools ## extracted modulator, 4096-cycle record at tt (about 1.5-2 h of ngspice)
-	DSM_THREADS=2 $(PY) -m pytest --runslow tests/test_dsm_loop.py::test_pex_rows_meet_spec_tt
+dsm-pex: venv tools ## extracted modulator, 4096-cycle record at tt/27C/0.6V (about 75 min of one core)
+	$(PY) -m somni.flow pex --block dsm --mode c
+	$(PY) -m blocks.dsm.longform pex
+
+dsm-ci1: venv tools ## planted fault Ci1 halved: SNDR drop against nominal, 4096-cycle records at tt
+	$(PY) -m blocks.dsm.longform ci1
 
 dsm-dr: venv tools ## transistor-level dynamic range (5 amplitudes, tt) into the datasheet plot (long)
 	$(PY) -m blocks.dsm.plots --dr
@@ -88,8 +95,7 @@ datasheets: venv ## publish build/<block>/datasheet.md into docs/datasheets/
 test: venv tools ## the test suite (CI short forms)
 	$(PY) -m pytest
 
-test-all: venv tools ## the test suite including the slow long forms
-	$(PY) -m pytest --runslow
+test-all: test check-full dsm-pex dsm-ci1 mc ## the suite, then every long form (many hours)
 
 clean: ## remove build/
 	rm -rf build

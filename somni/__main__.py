@@ -1,4 +1,4 @@
-"""Command-line front end: python -m somni {spec,check,signoff,datasheet}.
+"""Command-line front end: python -m somni {spec,gaps,check,signoff,datasheet}.
 
 Errors from bad input, missing tools or failed simulations print one line and exit 2.
 """
@@ -8,7 +8,7 @@ import argparse
 import sys
 
 from . import check as chk
-from . import datasheet, spec
+from . import datasheet, gaps, spec
 from .errors import SomniError
 
 
@@ -22,28 +22,42 @@ def cmd_spec(args) -> int:
     return 0
 
 
+def cmd_gaps(args) -> int:
+    print(gaps.render(gaps.load(table=args.table), table=args.table))
+    return 0
+
+
 def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
-    failed, pending = [], []
+    failed = []
+    listed = gaps.load(table=args.table)
+
+    def gap_note(r) -> str:
+        g = next((g for c in r.conds(args.full) if (g := gaps.listed(r.id, c.label, args.source, listed))), None)
+        return f"listed in spec/gaps.toml (issue {g.issue})" if g else "NOT listed in spec/gaps.toml"
+
     for block in blocks:
         rows = rows_by_block[block]
-        if not chk.has_bench(block):
-            pending.append(block)
-            print(f"== {block} ==\nPENDING  no bench yet (blocks/{block}/check.py); rows not measured: "
-                  f"{', '.join(r.id for r in rows)}")
-            if args.block:
-                failed.append(block)
+        if not chk.has_bench(block):          # not measured is a FAIL
+            print(f"== {block} ==")
+            for r in rows:
+                print(f"FAIL  {r.id:<18} {r.param} [{r.unit}]  limit {r.limit_text()}: not measured, no bench "
+                      f"(blocks/{block}/check.py); {gap_note(r)}")
+                failed.append(f"{block}.{r.id}")
             continue
         results = chk.measure_block(block, rows, args.source, args.full, typical_only)
         chk.record(block, results, args.source)
         datasheet.write(block, publish=getattr(args, "publish", False))
         print(chk.report(block, results))
+        for x in results:
+            if not x.ok:
+                print(f"      {x.row.id}: {gap_note(x.row)}")
         failed += [f"{block}.{x.row.id}" for x in results if not x.ok]
         failed += chk.layout_verdict(block)
     print()
     if failed:
         print(f"FAIL: {', '.join(failed)}")
         return 1
-    print(f"PASS: {len(blocks) - len(pending)} block(s) measured" + (f"; pending: {', '.join(pending)}" if pending else ""))
+    print(f"PASS: {len(blocks)} block(s) measured")
     return 0
 
 
@@ -62,7 +76,10 @@ def cmd_check(args, typical_only: bool = False) -> int:
 def cmd_signoff(args) -> int:
     cmd_spec(args)
     print()
-    return cmd_check(args, typical_only=True)
+    rc = cmd_check(args, typical_only=True)
+    print()
+    cmd_gaps(args)
+    return rc
 
 
 def cmd_datasheet(args) -> int:
@@ -75,6 +92,7 @@ def main(argv=None) -> int:
     ap.add_argument("--table", default=str(spec.TABLE), help="specification table (TOML)")
     sub = ap.add_subparsers(dest="cmd", required=True)
     sub.add_parser("spec", help="print the specification table, brief figure beside limit")
+    sub.add_parser("gaps", help="print spec/gaps.toml, the one list of figures not yet met")
     for name in ("check", "signoff"):
         p = sub.add_parser(name, help="measure rows against the table" if name == "check" else
                            "sign-off at typical of every block with a bench")
@@ -89,7 +107,8 @@ def main(argv=None) -> int:
     from pathlib import Path
     args.table = Path(args.table)
     try:
-        return {"spec": cmd_spec, "check": cmd_check, "signoff": cmd_signoff, "datasheet": cmd_datasheet}[args.cmd](args)
+        return {"spec": cmd_spec, "gaps": cmd_gaps, "check": cmd_check, "signoff": cmd_signoff,
+                "datasheet": cmd_datasheet}[args.cmd](args)
     except SomniError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

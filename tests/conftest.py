@@ -1,14 +1,36 @@
-import pytest
+"""Session hooks: spec/gaps.toml (the one list of unmet figures) at the start and the end of every
+run, and the run's transistor-level budget as counts.  Nothing is skipped: long forms are make
+targets (`make help`), not skipped tests."""
+from somni import budget, gaps
+from somni.errors import SomniError
+
+_START = {}
 
 
-def pytest_addoption(parser):
-    parser.addoption("--runslow", action="store_true", default=False, help="also run tests marked slow (long forms)")
+def _gaps_text() -> str:
+    try:
+        return gaps.render()
+    except SomniError as e:          # a malformed list is shown here and fails tests/test_gaps.py
+        return f"error: {e}"
 
 
-def pytest_collection_modifyitems(config, items):
-    if config.getoption("--runslow"):
-        return
-    skip = pytest.mark.skip(reason="long form: run with make test-all")
-    for item in items:
-        if "slow" in item.keywords:
-            item.add_marker(skip)
+def pytest_report_header(config):
+    return _gaps_text().splitlines()
+
+
+def pytest_sessionstart(session):
+    _START["budget"] = budget.mark()
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    tr = terminalreporter
+    tr.section("transistor-level budget of this run (counts, this machine's cache aside)")
+    got = budget.since(_START.get("budget", 0))
+    for kind in ("modulator cycles", "Monte Carlo samples", "ngspice runs", "layouts DRC-checked",
+                 "layouts LVS-checked", "layouts extracted"):
+        tr.write_line(f"{kind:<22} {got.pop(kind, 0)}")
+    for kind, n in sorted(got.items()):
+        tr.write_line(f"{kind:<22} {n}")
+    tr.section("unmet figures (spec/gaps.toml)")
+    for line in _gaps_text().splitlines():
+        tr.write_line(line)

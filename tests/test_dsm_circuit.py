@@ -41,9 +41,7 @@ def test_cells_from_cell_set(netlist):
     text = netlist.read_text()
     for c in circuit.CELLS.values():
         assert f".subckt {c} " in text
-    if not circuit.cells_present():
-        pytest.skip("blocks/cells/xschem has not landed: the netlist uses build/dsm/standin transistor-level "
-                    "copies of blocks/cells/topology.py, NOT the cell set")
+    assert circuit.cells_present(), "blocks/cells/xschem is missing: the netlist would use stand-ins, not the cell set"
     assert "standin" not in text
 
 

@@ -26,10 +26,10 @@ def rows_of(block):
 # ----------------------------------------------------------------- corners ---
 def test_corner_map_known_and_unknown():
     assert corners.section("tt") == "tt" and corners.section("ss_mm") == "ss_mm" and corners.section("mc") == "mc"
-    with pytest.raises(SpecError, match="unknown corner 'typ'"):
-        corners.section("typ")
+    with pytest.raises(SpecError, match="unknown corner 'nocorner'"):
+        corners.section("nocorner")
     with pytest.raises(SpecError, match="unknown corner"):
-        run("bad_corner", "R1 a 0 1k\nV1 a 0 1", "op\nprint v(a)", Cond("slow", 27, 0.6), block="test")
+        run("bad_corner", "R1 a 0 1k\nV1 a 0 1", "op\nprint v(a)", Cond("nocorner", 27, 0.6), block="test")
 
 
 # --------------------------------------------------------- checker on ngspice ---
@@ -93,9 +93,51 @@ def test_missing_value_is_a_failed_check():
         r.value("v(b)")
 
 
-def test_timeout_is_a_failed_check():
-    with pytest.raises(SimError, match="timed out"):
-        run("slow_deck", "R1 a 0 1k\nC1 a 0 1u\nV1 a 0 sin(0 1 1k)", "tran 1n 100m", block="test", timeout=1.0)
+BOUND_NET = "R1 a 0 1k\nC1 a 0 1u\nV1 a 0 sin(0 1 1k)"
+
+
+def test_transient_bound_is_a_failed_check():
+    """A transient that reaches its count of accepted timepoints is a failed check naming deck and count."""
+    with pytest.raises(SimError, match=r"deck\.spice: transient stopped at its bound of 50 accepted timepoints"):
+        run("bounded_deck", BOUND_NET, "tran 1u 10m", block="test", max_points=50)
+
+
+def test_transient_inside_its_bound_passes():
+    """The same deck with room to finish: the bound is a count, not a verdict on speed."""
+    r = run("bounded_deck_ok", BOUND_NET, "tran 10u 1m\nmeas tran vend find v(a) at=1m", block="test", max_points=5000)
+    assert r.value("vend") == pytest.approx(0.0, abs=0.05)
+    with pytest.raises(SpecError, match="max_points"):
+        run("bounded_deck_bad", BOUND_NET, "op", block="test", max_points=0)
+
+
+def test_one_thread_and_iteration_bounds_in_every_run():
+    """Every run folder's .spiceinit asks for one OpenMP thread; every deck states ITL1/ITL4."""
+    r = run("threads_deck", "R1 a 0 1k\nV1 a 0 1", "op\nprint v(a)", block="test")
+    init = (r.deck.parent / ".spiceinit").read_text()
+    assert "set num_threads=1" in init and "ngbehavior=hsa" in init
+    assert re.search(r"^\.option gmin=\S+ itl1=\d+ itl4=\d+$", r.deck.read_text(), re.M)
+
+
+def test_missing_kit_is_one_line_error(tmp_path, monkeypatch):
+    with monkeypatch.context() as m:
+        m.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+        with pytest.raises(SpecError, match=r"environment: PDK_ROOT='\S*nokit' holds no sky130A kit"):
+            corners.pdk_root()
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"), SOMNI_BUILD=str(tmp_path / "build"))
+    out = subprocess.run([sys.executable, "-m", "somni", "check", "--block", "devices"], capture_output=True,
+                         text=True, cwd=ROOT, env=env)
+    assert out.returncode == 2, out.stdout + out.stderr
+    lines = out.stderr.strip().splitlines()
+    assert len(lines) == 1 and "PDK_ROOT=" in lines[0] and "nokit" in lines[0] and "Traceback" not in out.stderr
+
+
+def test_negative_monte_carlo_count_is_one_line_error(tmp_path):
+    env = dict(os.environ, SOMNI_BUILD=str(tmp_path / "build"))
+    out = subprocess.run([sys.executable, "-m", "blocks.vref.mc", "--count", "-3"], capture_output=True,
+                         text=True, cwd=ROOT, env=env)
+    assert out.returncode == 2, out.stdout + out.stderr
+    lines = out.stderr.strip().splitlines()
+    assert len(lines) == 1 and "--count=-3" in lines[0] and "Traceback" not in out.stderr
 
 
 # ------------------------------------------------------------- Monte Carlo ---
@@ -138,8 +180,8 @@ def test_spec_missing_field_names_file_and_field(tmp_path):
 
 
 def test_spec_unknown_corner_names_file_and_field(tmp_path):
-    p = _table_without(tmp_path, r'^corners = \["tt", "ss", "ff"\]', 'corners = ["tt", "slow"]')
-    with pytest.raises(SpecError, match=r"table\.toml: row 1 \(supply\): field 'corners': unknown corner 'slow'"):
+    p = _table_without(tmp_path, r'^corners = \["tt", "ss", "ff"\]', 'corners = ["tt", "nocorner"]')
+    with pytest.raises(SpecError, match=r"table\.toml: row 1 \(supply\): field 'corners': unknown corner 'nocorner'"):
         spec.load(p)
 
 

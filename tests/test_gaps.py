@@ -1,0 +1,108 @@
+"""spec/gaps.toml, the one list of unmet figures: it loads, it is held true in both directions, bad
+entries are one-line errors, and nothing in the suite is skipped or xfailed instead."""
+from __future__ import annotations
+
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from somni import ROOT, gaps, spec
+from somni.errors import SpecError
+
+ROWS = {r.id: r for r in spec.load()}
+
+
+def test_list_loads_and_prints():
+    listed = gaps.load()
+    assert listed, "spec/gaps.toml is empty: remove this assertion together with the last entry"
+    text = gaps.render(listed)
+    assert text.startswith(f"spec/gaps.toml: {len(listed)} figure(s) not yet met")
+    # a spec row's limit is printed from the table, beside the brief's figure
+    assert "sndr >= 70 dB (brief: SNDR: at least 70 dB at -6 dBFS)" in text
+
+
+def test_judge_both_directions():
+    """A failing figure that is not listed fails; a listed figure that meets its limit fails too."""
+    row = ROWS["sndr"]                       # min 70 dB
+    listed = [gaps.Gap(("sndr",), ("tt/27C/0.80V",), "69.61 dB", "why", 23, "make check BLOCK=dsm")]
+    assert gaps.judge(row, {"tt/27C/0.80V": 69.61}, gaps=listed) == []               # listed and failing
+    assert gaps.judge(row, {"tt/27C/0.60V": 80.5}, gaps=listed) == []                # met, not listed
+    got = gaps.judge(row, {"tt/27C/0.80V": 70.0}, gaps=listed)                       # listed, met now
+    assert len(got) == 1 and "remove it from spec/gaps.toml" in got[0]
+    got = gaps.judge(row, {"ss/27C/0.60V": 69.99}, gaps=listed)                      # failing, not listed
+    assert len(got) == 1 and got[0].startswith("FAIL sndr ss/27C/0.60V")
+    got = gaps.judge(row, {"ss/27C/0.60V": float("nan")}, gaps=listed)              # not measured
+    assert len(got) == 1 and got[0].startswith("FAIL")
+    # the source matters: a pex entry does not cover the schematic
+    pex = [replace(listed[0], source="pex", conds=("*",))]
+    assert gaps.judge(row, {"tt/27C/0.80V": 69.61}, gaps=pex)
+    assert gaps.judge(row, {"tt/27C/0.80V": 69.61}, source="pex", gaps=pex) == []
+
+
+def test_judge_named_both_directions():
+    listed = [gaps.Gap(("fault_x",), ("tt/27C/0.60V",), "2.9 dB", "why", 6, "make dsm-ci1", limit="> 3 dB")]
+    assert gaps.judge_named("fault_x", "tt/27C/0.60V", False, "2.9 dB", listed) == []
+    assert "remove it" in gaps.judge_named("fault_x", "tt/27C/0.60V", True, "3.1 dB", listed)[0]
+    assert gaps.judge_named("fault_y", "tt/27C/0.60V", False, "1 dB", listed)[0].startswith("FAIL")
+    assert gaps.judge_named("fault_y", "tt/27C/0.60V", True, "4 dB", listed) == []
+
+
+def _bad(tmp_path, text: str) -> Path:
+    p = tmp_path / "gaps.toml"
+    p.write_text(text)
+    return p
+
+
+GOOD = '''[[gap]]
+row = "sndr"
+conds = ["tt/27C/0.80V"]
+measured = "69.61 dB"
+why = "swing"
+issue = 23
+make = "make check BLOCK=dsm"
+'''
+
+
+def test_bad_entries_are_one_line_errors(tmp_path):
+    assert len(gaps.load(_bad(tmp_path, GOOD))) == 1
+    cases = {
+        GOOD.replace('why = "swing"\n', ""): r"gap 1 \(sndr\): field 'why' is missing",
+        GOOD.replace('issue = 23', 'issue = "x"'): r"field 'issue' must be an issue number",
+        GOOD.replace('"tt/27C/0.80V"', '"nocorner/27C/0.80V"'): r"field 'conds' 'nocorner/27C/0.80V' matches no condition",
+        GOOD.replace('row = "sndr"', 'row = "named_thing"'): r"field 'limit' is required for a named entry",
+        GOOD + 'limit = "70"\n': r"field 'limit' is read from the specification table",
+        GOOD + 'source = "nosource"\n': r"field 'source' must be one of",
+        GOOD.replace('row = "sndr"', 'row = ["sndr", "named_thing"]'): r"mixes spec rows and named entries",
+        GOOD.replace('measured = "69.61 dB"', 'measured = ""'): r"field 'measured' is empty",
+    }
+    for text, msg in cases.items():
+        with pytest.raises(SpecError, match=msg):
+            gaps.load(_bad(tmp_path, text))
+    with pytest.raises(SpecError, match="not valid TOML"):
+        gaps.load(_bad(tmp_path, "[[gap]\n"))
+
+
+def test_liberty_grid_gap_is_exactly_the_missing_views():
+    """Both directions on the committed Liberty views: every grid condition without a view is
+    listed under liberty_grid, and every listed condition still has none."""
+    from blocks.cells import characterize
+    missing = {c.label for c, _ in characterize.conditions(full=True, missing=True)}
+    listed = {p for g in gaps.load() if "liberty_grid" in g.rows for p in g.conds}
+    assert missing == listed, (f"views missing but not listed: {sorted(missing - listed)}; "
+                               f"listed but present (remove from spec/gaps.toml): {sorted(listed - missing)}")
+
+
+def test_unmeasured_block_rows_are_listed():
+    """A block without a bench (the tile) has every row listed; `make` would otherwise hide it."""
+    from somni import check
+    for r in spec.load():
+        if not check.has_bench(r.block):
+            assert all(gaps.listed(r.id, c.label) for c in r.conds()), f"{r.id}: no bench and not in spec/gaps.toml"
+
+
+def test_gaps_cli_prints_the_list():
+    out = subprocess.run([sys.executable, "-m", "somni", "gaps"], capture_output=True, text=True, cwd=ROOT)
+    assert out.returncode == 0 and out.stdout.startswith("spec/gaps.toml:"), out.stderr
