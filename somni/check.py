@@ -3,6 +3,8 @@
 A block takes part by providing blocks/<block>/check.py with
     measure(rows: list[Row], source: str, full: bool) -> {row_id: {cond_label: value}}
 where cond_label is Cond.label for each of row.conds(full).  A missing value is a FAIL.
+A row measured by Monte Carlo is named in the module's MONTE_CARLO = {row_id: (seed, samples)}:
+its seed and sample count go into signoff.json and the datasheet beside the figure.
 """
 from __future__ import annotations
 
@@ -25,13 +27,17 @@ class RowResult:
     worst: float
     ok: bool
     source: str
+    monte_carlo: tuple[int, int] | None = None      # (seed, samples) of a Monte Carlo figure
 
     def as_json(self) -> dict:
         r = self.row
-        return {"param": r.param, "id": r.id, "unit": r.unit, "brief": r.brief or None, "origin": r.origin,
-                "limit": r.limit_text(), "revised": r.revised, "reason": r.reason or None,
-                "measured": {k: _num(v) for k, v in self.measured.items()}, "worst": _num(self.worst),
-                "pass": self.ok, "source": self.source}
+        out = {"param": r.param, "id": r.id, "unit": r.unit, "brief": r.brief or None, "origin": r.origin,
+               "limit": r.limit_text(), "revised": r.revised, "reason": r.reason or None,
+               "measured": {k: _num(v) for k, v in self.measured.items()}, "worst": _num(self.worst),
+               "pass": self.ok, "source": self.source}
+        if self.monte_carlo is not None:
+            out["monte_carlo"] = {"seed": self.monte_carlo[0], "samples": self.monte_carlo[1]}
+        return out
 
 
 def _num(v):
@@ -53,12 +59,13 @@ def measure_block(block: str, rows: list[Row], source: str = "schematic", full: 
         rows = [_typical(r) for r in rows]
     mod = importlib.import_module(f"blocks.{block}.check")
     got = mod.measure(rows, source=source, full=full)
+    mc = getattr(mod, "MONTE_CARLO", {})
     out = []
     for r in rows:
         vals = got.get(r.id, {})
         measured = {c.label: vals.get(c.label, float("nan")) for c in r.conds(full)}
         worst = r.worst(list(measured.values()))
-        out.append(RowResult(r, measured, worst, r.passes(worst), source))
+        out.append(RowResult(r, measured, worst, r.passes(worst), source, mc.get(r.id)))
     return out
 
 
@@ -85,8 +92,9 @@ def report(block: str, results: list[RowResult]) -> str:
         meas = "  ".join(f"{k}={fmt(v)}" for k, v in x.measured.items())
         brief = f"brief: {r.brief}" if r.brief else "project row"
         rev = " (revised)" if r.revised else ""
+        mc = f" (Monte Carlo: seed {x.monte_carlo[0]}, {x.monte_carlo[1]} samples)" if x.monte_carlo else ""
         lines.append(f"{'PASS' if x.ok else 'FAIL'}  {r.id:<18} {r.param} [{r.unit}]  limit {r.limit_text()}{rev}"
-                     f"  | {brief}\n      measured: {meas}\n      worst {fmt(x.worst)}")
+                     f"  | {brief}\n      measured: {meas}{mc}\n      worst {fmt(x.worst)}")
     return "\n".join(lines)
 
 

@@ -30,6 +30,8 @@ def render(block: str) -> str:
     for r in rows:
         lim = r["limit"] + (" (revised)" if r.get("revised") else "")
         meas = "; ".join(f"{k}: {_fmt(v)}" for k, v in r["measured"].items())
+        if r.get("monte_carlo"):
+            meas += f" (Monte Carlo: seed {r['monte_carlo']['seed']}, {r['monte_carlo']['samples']} samples)"
         out.append(f"| {_cell(r['param'])} | {r['unit']} | {_cell(r['brief'] or 'project row')} | {lim} | {_fmt(r['worst'])} | "
                    f"{'PASS' if r['pass'] else 'FAIL'} | {meas} |")
     revised = [r for r in rows if r.get("revised")]

@@ -31,6 +31,16 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         tr.write_line(f"{kind:<22} {got.pop(kind, 0)}")
     for kind, n in sorted(got.items()):
         tr.write_line(f"{kind:<22} {n}")
+    n = {k: len(tr.stats.get(k, [])) for k in ("skipped", "xfailed", "xpassed")}
+    tr.write_line(f"{'skipped / xfailed':<22} {n['skipped']} / {n['xfailed'] + n['xpassed']}"
+                  "  (must be 0 / 0: long forms are make targets, unmet figures are in spec/gaps.toml)")
     tr.section("unmet figures (spec/gaps.toml)")
     for line in _gaps_text().splitlines():
         tr.write_line(line)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """A skipped or xfailed test fails the run: nothing may hide outside spec/gaps.toml."""
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    if tr is not None and exitstatus == 0 and any(tr.stats.get(k) for k in ("skipped", "xfailed", "xpassed")):
+        session.exitstatus = 1

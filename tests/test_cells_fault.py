@@ -4,7 +4,7 @@ from dataclasses import replace
 
 from blocks.cells import check, sizing, xschem
 from blocks.cells.topology import widths
-from somni import spec
+from somni import gaps, spec
 from somni.check import measure_block
 
 ROW = next(r for r in spec.load() if r.id == "cells_rf_tt")
@@ -29,4 +29,4 @@ def test_skewed_inverter_caught(tmp_path):
 def test_good_cells_pass_rf_row():
     """Control: the committed cells pass the same row (through somni.check's measure_block)."""
     res = measure_block("cells", [ROW])
-    assert res[0].ok, res[0].measured
+    assert not gaps.judge(ROW, res[0].measured), res[0].measured

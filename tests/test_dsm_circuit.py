@@ -4,7 +4,7 @@ from dataclasses import replace
 import pytest
 
 from blocks.dsm import behav, check, circuit, design, faults, model
-from somni import spec
+from somni import gaps, spec
 from somni.errors import SomniError
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
@@ -71,10 +71,9 @@ def trim_rows():
 
 def test_trim_and_gain_meet_spec(netlist, trim_rows):
     got = check.measure(trim_rows, netlist=netlist)
-    for r in trim_rows:
-        for c in r.conds():
-            v = got[r.id][c.label]
-            assert r.passes(v), f"{r.id} {c.label}: {v:.3g} vs {r.limit_text()}"
+    bad = [p for r in trim_rows for p in gaps.judge(r, {c.label: got[r.id].get(c.label, float("nan"))
+                                                          for c in r.conds()})]
+    assert not bad, bad
 
 
 def test_fault_pn_skew_fails_trip(netlist, trim_rows):

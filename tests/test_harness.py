@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from somni import ROOT, check, corners, signoff, spec
+from somni import ROOT, check, corners, gaps, signoff, spec
 from somni.errors import SimError, SpecError, ToolMissing, require_tool
 from somni.sim import Cond, mc_values, monte_carlo, run
 
@@ -35,7 +35,7 @@ def test_corner_map_known_and_unknown():
 # --------------------------------------------------------- checker on ngspice ---
 def test_vth_rows_pass_at_tt_ss_ff_and_are_ordered():
     res = check.measure_block("devices", rows_of("devices"))
-    assert all(x.ok for x in res), check.report("devices", res)
+    assert not [p for x in res for p in gaps.judge(x.row, x.measured)], check.report("devices", res)
     nlvt = next(x for x in res if x.row.id == "vth_nlvt").measured
     # physics the check must see: ss slower (higher Vth) than tt, tt than ff
     assert nlvt["ss/27C/0.60V"] > nlvt["tt/27C/0.60V"] > nlvt["ff/27C/0.60V"]

@@ -47,6 +47,7 @@ MC_COUNT = 10
 LOOP_ROWS = ("sndr", "power", "int_swing", "bandwidth", "osr", "supply")
 TRIM_ROWS = ("int_trip", "int_gain")
 MC_TRIM_COUNT = 10
+MONTE_CARLO = {"comp_offset": (SEED, MC_COUNT), "int_trip_mc": (SEED, MC_TRIM_COUNT)}   # somni.check contract
 CACHE = BUILD / "dsm" / "cache"
 PEX_NETLIST = BUILD / "dsm" / "pex" / "dsm_pex.spice"
 

@@ -18,6 +18,7 @@ from . import design as d
 MC_SEED = 5
 MC_COUNT = 30
 MID_CODE = 4
+MONTE_CARLO = {"vref_trim": (MC_SEED, MC_COUNT)}       # somni.check contract: seed, samples into signoff.json
 
 ROWS = {"iref", "tc_trim", "line_sens", "vref_trim", "vref_value", "vref_psrr_20hz", "vref_psrr_10khz",
         "vref_vdd_min", "vref_vtp", "vref_power"}

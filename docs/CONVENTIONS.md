@@ -9,20 +9,26 @@
   `spec.py`, `check.py`, `signoff.py`, `datasheet.py`, `spectrum.py`, `layout/` (rules, primitives, routing),
   `flow/` (DRC, LVS, PEX).
 - `tests/`: pytest; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
-  Mark long runs `@pytest.mark.slow` (skipped by `make test`, run by `make test-all`).
+  Nothing is skipped or xfailed: a figure not yet met goes into `spec/gaps.toml` (row, conditions, measured,
+  why, owning issue, the make target that measures it) and the test holds it with `somni.gaps.judge`; a long
+  form (long record, full corner grid, 500-run Monte Carlo) is a make target, not a skipped test.
 - Generated output goes under `build/` only (git-ignored). Never commit GDS, .raw, .ext, .mag, extracted netlists.
 
 ## Simulation (somni/sim.py)
 - `Cond(corner, temp, vdd)`; `Cond.label` like `tt/27C/0.60V` is the key measured values are stored under.
-- `run(title, netlist, control, cond, block=..., params=None, includes=(), timeout=600, tag="") -> Result`
+- `run(title, netlist, control, cond, block=..., params=None, includes=(), max_points=None, tag="") -> Result`
   writes `build/<block>/sim/<title>/...`, runs ngspice in batch with the kit's `.lib` section for `cond.corner`,
-  `.temp`, `.option gmin=1e-18` and `.param vdd=<cond.vdd>`. Result: `.value(name)` (a printed `name = x`
+  `.temp`, `.option gmin=1e-18 itl1=100 itl4=10` and `.param vdd=<cond.vdd>`, one OpenMP thread (the run
+  folder's `.spiceinit`). Bounds are counts, never seconds: `max_points=N` stops a transient after N accepted
+  timepoints (`stop after N`) and reaching it is a failed check naming the deck and N. Result: `.value(name)` (a printed `name = x`
   line: `print`, `meas`), `.values(name)`, `.table("file.txt")` (from `wrdata file.txt ...`; columns keyed by
   lower-case vector name, `set wr_singlescale`/`wr_vecnames` are on).
-- Any ngspice error, failed `meas`, missing vector, non-convergence or timeout raises `SimError` naming the deck.
+- Any ngspice error, failed `meas`, missing vector, non-convergence or a reached point bound raises `SimError`
+  naming the deck.
 - `parallel(fn, items)` maps over a thread pool (one ngspice per item; SOMNI_JOBS overrides the core count).
 - `monte_carlo(title, netlist, control, cond, seed=, count=)` with `cond.corner` in `*_mm` or `mc`;
-  `mc_values(results, name)` gives the per-sample array. Same seed + count -> same numbers.
+  `mc_values(results, name)` gives the per-sample array. Same seed + count -> same numbers. A check module
+  names its Monte Carlo rows in `MONTE_CARLO = {row_id: (seed, samples)}`; both go into signoff.json.
 - xschem netlisting: `xschem -n -s -x -q --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc -o OUTDIR -N out.spice
   file.sch` (see ../shared/TOOLCHAIN.md). Use ipin/opin/iopin for ports.
 

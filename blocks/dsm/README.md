@@ -204,7 +204,8 @@ x1 shorted 512 cycles swing 233.0 mV, 0 toggles; extracted 512 cycles 0.762 uW, 
 - Behavioural loop with the netlist's caps and the measured inverter gain (2^16 samples):
   `test_behavioural_agrees` passes (within `behav.MARGIN_DB`).
 - Ci1 halved: SNDR drops by 2.9 dB only (the behavioural model predicts 6.3 dB); the check
-  fails the fault on swing. `test_fault_ci1_halved_drops_sndr` (> 3 dB) stays a strict xfail.
+  fails the fault on swing. The > 3 dB drop is listed in `spec/gaps.toml` (fault_ci1_sndr_drop);
+  `make dsm-ci1` measures it.
 - Trip trim under mismatch (row `int_trip_mc`, tt_mm, seed 1, 10 samples): worst trimmed
   |trip - VDD/2| 4.26 mV (limit 25); the P/N-skew fault 33.6 mV. Comparator offset (tt_mm,
   seed 1, 10 samples, `bench.comparator_offset`): |mean| + 3 sigma = 6.48 mV (limit 20 mV).

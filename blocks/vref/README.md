@@ -88,12 +88,12 @@ pex` (C-extracted netlist + DNW diodes, 31 s); trimmed code per corner 4 (tt), 0
 |---|---|---|---|---|
 | iref (nA) | 0.218 / 0.218 | 0.108 / 0.107 | 0.439 / 0.440 | <= 1 |
 | tc_trim (ppm/C) | 34.3 / 37.4 | 200.8 / 194.8 | 176.4 / 177.9 | <= 210 |
-| line_sens (%/V) | 0.634 / 0.633 | 0.681 / 0.682 | 0.589 / 0.588 | <= 6.5 (brief 1) |
+| line_sens (%/V) | 0.634 / 0.633 | 0.681 / 0.682 | 0.589 / 0.588 | <= 1 (brief 1) |
 | vref_value mid code (mV) | 92.82 / 92.82 | 85.56 / 85.47 | 100.3 / 100.4 | 85..105 |
 | PSRR 20 Hz (dB) | -43.0 / -40.3 | -35.7 / -33.4 | -50.0 / -47.1 | <= -20 |
 | PSRR 10 kHz (dB) | -8.21 / -7.49 | -7.38 / -6.82 | -9.17 / -8.12 | <= -6 |
 | vdd_min 0 C / 120 C (V) | 0.19 / 0.21 both | 0.28 / 0.37 both | 0.17 / 0.29 both | <= 0.55 |
-| VTP (%) | 0.95 / 0.96 | 2.87 / 2.84 | 2.20 / 2.20 | <= 8 |
+| VTP (%) | 0.95 / 0.96 | 2.87 / 2.84 | 2.20 / 2.20 | <= 3.1 |
 | power (nW) | 0.131 / 0.131 | 0.065 / 0.064 | 0.263 / 0.264 | <= 0.6 |
 
 vref_trim (30 samples, seed 5): 0.60 % tt_mm, 0.58 % mc (schematic); 0.86 % / 0.57 % (pex).
@@ -104,7 +104,7 @@ and ff, trimmed to codes 0 and 7 for VREF, pay the trim-TC coupling.
 `--full` (schematic, 41 s) adds sf / fs: iref 0.578 / 0.082 nA, tc_trim 43.0 / 45.6, LS 0.60 / 0.68,
 vref_value 95.5 / 90.1 mV, PSRR 10 kHz -9.8 / -7.2 dB, vdd_min <= 0.36 V, VTP 0.98 / 1.37 %: all pass.
 `tests/test_vref_layout.py::test_pex_resim_tt` (tt, pex vs schematic): codes 4/4, VREF 92.82/92.82 mV,
-TC 37.4/34.3 ppm/C, I 217.70/217.70 pA, LS 0.63/0.63 %/V (no longer an xfail).
+TC 37.4/34.3 ppm/C, I 217.70/217.70 pA, LS 0.63/0.63 %/V.
 
 Supply current above room temperature is dominated by junctions, not by the reference: tt I_VDD 33 pA at
 0 C, 218 pA at 27 C, 1.45 nA at 60 C, 29.6 nA at 120 C (ML 15.3 nA; the rest is the two DNW/substrate
