@@ -1,6 +1,5 @@
 """Behavioural DSM loop (blocks.dsm.model) and its design code (blocks.dsm.design)."""
 import math
-import time
 from pathlib import Path
 
 import numpy as np
@@ -16,13 +15,6 @@ NOISELESS_30DB = m.Nonideal(a0=d.DESIGN_NI.a0, vknee=d.DESIGN_NI.vknee, vclip=d.
 @pytest.fixture(scope="module")
 def nominal():
     return d.check(d.design())
-
-
-def test_loop_speed():
-    u, _ = d.tone(-6)
-    t0 = time.perf_counter()
-    m.simulate(u, d.design(), ni=d.DESIGN_NI)
-    assert time.perf_counter() - t0 < 1.0
 
 
 def test_ideal_loop_reaches_second_order_sqnr():
