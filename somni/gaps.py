@@ -18,7 +18,6 @@ failure too ("remove it from spec/gaps.toml").  No release while the list holds 
 from __future__ import annotations
 
 import fnmatch
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -50,12 +49,7 @@ def load(path: Path = GAPS, table: Path | None = None) -> list[Gap]:
     """Read and validate the list; a malformed entry is a one-line SpecError naming file, entry and field."""
     from . import spec
 
-    try:
-        doc = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{path}: list of unmet figures not found") from None
-    except tomllib.TOMLDecodeError as e:
-        raise SpecError(f"{path}: not valid TOML ({e})") from None
+    doc = spec.read_toml(path, "list of unmet figures")
     rows = {r.id: r for r in spec.load(table or spec.TABLE)}
     out = []
     for i, g in enumerate(doc.get("gap", []), 1):

@@ -98,14 +98,19 @@ def _bad(path: Path, i: int, rid: str, field_: str, why: str) -> SpecError:
     return SpecError(f"{path}: row {i} ({rid}): field '{field_}' {why}")
 
 
-def load(path: Path = TABLE) -> list[Row]:
-    """Read and validate the table; any malformed row is a one-line SpecError naming file and field."""
+def read_toml(path: Path, what: str) -> dict:
+    """A TOML file as a dict; a missing or malformed file is a one-line SpecError naming it."""
     try:
-        doc = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise SpecError(f"{path}: specification table not found") from None
+        raise SpecError(f"{path}: {what} not found") from None
     except tomllib.TOMLDecodeError as e:
         raise SpecError(f"{path}: not valid TOML ({e})") from None
+
+
+def load(path: Path = TABLE) -> list[Row]:
+    """Read and validate the table; any malformed row is a one-line SpecError naming file and field."""
+    doc = read_toml(path, "specification table")
     rows = doc.get("row")
     if not isinstance(rows, list) or not rows:
         raise SpecError(f"{path}: no [[row]] entries")
