@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 all: signoff ## sign-off of every block with a bench at typical; datasheets and reports under build/
 
 help: ## list the targets
-	@grep -E '^[a-zA-Z_ -]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
+	@grep -E '^[a-zA-Z0-9_ -]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
 $(VENV)/.stamp: requirements.txt
 	@test -x $(PY) || $(PYTHON) -m venv $(VENV)
