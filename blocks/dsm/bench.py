@@ -34,6 +34,10 @@ SPECTRUM_MIN_N = 2048  # shortest record given an SNDR (8 in-band bins at OSR 12
 # 16658 (173 a cycle, 20431 with the rejected ones); 1000 leaves room for the extracted netlist
 # and the corners, and a loop that crawls fails its check instead of running on.
 POINTS_PER_CYCLE = 1000
+# Matrix solver of the loop transient.  KLU against ngspice's default Sparse, 4096-cycle tt/27C/0.6V
+# record, codes 3/3, one thread: SNDR 80.52 / 80.54 dB, power 0.5483 / 0.5482 uW, swing 86.12 / 86.10 mV,
+# 1219 / 1372 s of one core.  Part of a cached record's key (blocks/dsm/check.py).
+SOLVER = "klu"
 
 
 def _bits(prefix: str, code: int, vdd: str = "{vdd}", ramp: str = "") -> str:
@@ -175,6 +179,7 @@ X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vdda vddd vrefp vss {su
 * Newton tolerance: the default reltol 1e-3 (300 uV at 0.3 V per step) left an in-band error
 * floor of SNR ~61 dB at tt; 2e-4 gave SNDR 76.2 dB on the same netlist (README).
 .option reltol={RELTOL:g}
+.options {SOLVER}
 """
     meas = "\n".join(f"meas tran i_{s} avg i(V{s[1:]}) from={t0:g} to={tstop:g}" for s in SUPPLIES)
     ctl = f"""tran {T / sub:g} {tstop:g} 0 {tmax:g} uic

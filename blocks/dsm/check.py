@@ -67,7 +67,7 @@ def _key(netlist: Path, *parts) -> str:
 
 def cached_loop(netlist: Path, cond: Cond, n: int, codes, amp_dbfs: float = -6.0, use_cache: bool = True,
                 **kw) -> bench.LoopRun:
-    key = _key(netlist, cond.label, n, tuple(codes), amp_dbfs, sorted(kw.items()))
+    key = _key(netlist, cond.label, n, tuple(codes), amp_dbfs, sorted(kw.items()), bench.SOLVER)
     f = CACHE / f"loop_{key}.npz"
     if use_cache and f.exists():
         z = np.load(f, allow_pickle=False)
