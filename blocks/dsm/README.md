@@ -175,7 +175,11 @@ floating virtual grounds. `source="pex"` raises SomniError while no extracted ne
 exists.
 
 Record length comes from `DSM_N` (default 4096). Loop results are cached in
-`build/dsm/cache` under a hash of the netlist and the run parameters.
+`build/dsm/cache` under a hash of the netlist, the run parameters and the solver. A loop transient
+runs one ngspice thread with the KLU solver (`bench.SOLVER`: on the 4096-cycle tt record 80.52 dB,
+0.5483 uW against 80.54 dB, 0.5482 uW with Sparse, 11 % less CPU) and is bounded by count, never by
+seconds: `bench.POINTS_PER_CYCLE` x cycles accepted timepoints (`stop after N`; a 96-cycle tt record
+takes 173 a cycle); a record that reaches it is a failed check naming the deck and N.
 
 ## Results (measured, 4096-cycle records, -6 dBFS, 27 C, 0.6 V)
 4096-cycle records (`make check BLOCK=dsm`, the same `check.cached_loop` path; committed netlist,
@@ -186,7 +190,9 @@ layout 512. A 2-core run (`taskset -c 0,1 .ci/run` on a clean clone, this sessio
 pool after 26 min (a third simulation thread shared the two cores, so ~17 min alone), and one
 4096-cycle schematic record takes ~1300-1400 s of one core (169 s for 544 cycles unloaded): three of
 them, the extracted record and two 2048-cycle faults on two cores come to ~45 min more, past the
-budget. Hence the shorter ss/ff and fault records in CI; the 4096-cycle ones stay in the make targets.
+budget. Hence the shorter ss/ff and fault records in CI; the 4096-cycle ones stay in the make targets,
+and what CI does not hold (0.55/0.8 V, sf/fs, the extracted 4096-cycle record, the Ci1-halved SNDR
+drop) is listed in `spec/gaps.toml` with the target that measures it.
 CI-form figures (this session, 27 C, 0.6 V): ss 2048 cycles 82.29 dB, 0.187 uW, 85.3 mV (codes 6/6);
 ff 2048 cycles 76.41 dB, 1.766 uW, 87.1 mV (codes 1/1); Ci1 halved 1024 cycles swing 157.8 mV;
 x1 shorted 512 cycles swing 233.0 mV, 0 toggles; extracted 512 cycles 0.762 uW, 83.8 mV.
