@@ -1,13 +1,9 @@
 """Transistor-level modulator loop: spec rows at tt/ss/ff, behavioural agreement, planted
 faults, comparator mismatch Monte Carlo.
 
-CI form: a 4096-cycle record at tt and N_CORNER-cycle records at ss and ff (0.6 V; 4096 at every
-corner in `make check BLOCK=dsm`) + the Ci1-halved (N_CI1 cycles) and
-shorted-integrator (N_X1 cycles) faults + a 512-cycle record of the extracted layout, all in ONE pool
-(the `primed` fixture fills check.cached_loop's cache, the tests then read it), so that 2 cores stay
-busy.  The corner and fault records are as short as their rows allow (CI budget: the whole suite on
-2 cores within 60 min; with 4096-cycle ss/ff and 2048-cycle fault records a 2-core run here needed
-~17 min before the loop pool and ~45 min in it: blocks/dsm/README.md).
+CI form (tests/dsm_ci.py): 4096-cycle records at tt, ss and ff (0.6 V), the Ci1-halved and
+shorted-integrator faults, started in the background when the session starts, and a 512-cycle record
+of the extracted layout; the tests read them from check.cached_loop's cache.
 The 0.8 V / 0.55 V rows, the full corner set, the 4096-cycle extracted record and the Ci1-halved
 SNDR drop do not fit that budget: they are listed in spec/gaps.toml with the make targets that
 measure them (make check BLOCK=dsm, make dsm-full, make dsm-pex, make dsm-ci1).
@@ -17,9 +13,10 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from blocks.dsm import behav, bench, check, circuit, faults
+import dsm_ci
+from blocks.dsm import behav, bench, check, circuit
 from somni import gaps, spec
-from somni.sim import Cond, parallel
+from somni.sim import Cond
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr")
@@ -35,11 +32,8 @@ def netlist():
     return circuit.netlist()
 
 
-TT = Cond("tt", 27.0, 0.6)
-N_CORNER = 2048     # ss, ff in CI: 8 in-band bins, SNDR still from a coherent FFT (bench.SPECTRUM_MIN_N)
-N_CI1 = 1024        # Ci1 halved: caught on integrator swing (no spectrum below bench.SPECTRUM_MIN_N)
-N_X1 = 512          # x1 shorted to vx1: caught on swing and a stuck bitstream
-N_PEX_CI = 512      # extracted-layout record in CI: power and swing only (too short for SNDR)
+TT = dsm_ci.TT
+N_PEX_CI = dsm_ci.N_PEX
 
 
 @pytest.fixture(scope="module")
@@ -53,26 +47,19 @@ def pex_netlist():
 
 @pytest.fixture(scope="module")
 def primed(netlist, pex_netlist):
-    """Every CI transient of this file in one parallel pool (results land in the cache):
-    the schematic at tt/ss/ff, a short record of the extracted layout at tt, the two loop faults.
-    The 4096-cycle extracted record does not fit the CI budget (about 75 min of one core): it is
-    `make dsm-pex`, listed in spec/gaps.toml."""
-    ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
-    jobs = [(netlist, Cond(c, 27.0, 0.6), _n(c)) for c in ROWS["sndr"].corners]
-    jobs += [(pex_netlist, TT, N_PEX_CI)]
-    jobs += [(ci1, TT, N_CI1), (x1s, TT, N_X1)]
-
-    def one(job):
-        nl, c, n = job
-        t = bench.trim_search(nl, c)
-        return check.cached_loop(nl, c, n, (t.code[1], t.code[2]))
-
-    parallel(one, jobs)
-    return {"ci1": ci1, "x1": x1s}
+    """Every CI transient of this file (results land in the cache): the background records of
+    tests/dsm_ci.py (the schematic at tt/ss/ff, the two loop faults) and, here, a short record of
+    the extracted layout at tt.  The 4096-cycle extracted record does not fit the CI budget (about
+    75 min of one core): it is `make dsm-pex`, listed in spec/gaps.toml."""
+    t = bench.trim_search(pex_netlist, TT)
+    check.cached_loop(pex_netlist, TT, N_PEX_CI, (t.code[1], t.code[2]))
+    done = dsm_ci.wait()
+    assert done["tt"][0][0] == netlist
+    return {"ci1": done["ci1"][0][0], "x1": done["x1"][0][0]}
 
 
 def _n(corner: str) -> int:
-    return check.record_length() if corner.startswith("tt") else N_CORNER
+    return dsm_ci.N_CORNER
 
 
 @pytest.fixture(scope="module")
@@ -140,9 +127,9 @@ def test_comparator_mc_reproducible(nominal, netlist):
 
 def test_fault_ci1_halved_fails_check(primed):
     """Ci1 halved: the dsm check fails on the integrator swing row.  CI form: an N_CI1-cycle
-    record (the 4096-cycle record swung 162.1 mV against the 150 mV row)."""
+    record (dsm_ci.N_CI1; the 4096-cycle record swung 162.1 mV against the 150 mV row)."""
     row = replace(at_06(ROWS["int_swing"]), corners=("tt",))
-    got = check.measure([row], netlist=primed["ci1"], n=N_CI1)
+    got = check.measure([row], netlist=primed["ci1"], n=dsm_ci.N_CI1)
     val = got[row.id][TT.label]
     assert np.isfinite(val) and not row.passes(val), got
 
@@ -153,11 +140,11 @@ def test_fault_x1_shorted(primed):
     bitstream stops toggling (a good loop toggles on about half its cycles)."""
     row = replace(at_06(ROWS["int_swing"]), corners=("tt",))
     log = {}
-    got = check.measure([row], netlist=primed["x1"], n=N_X1, log=log)
+    got = check.measure([row], netlist=primed["x1"], n=dsm_ci.N_X1, log=log)
     val = got[row.id][TT.label]
     run = next(iter(log["loops"].values()))
     assert np.isfinite(val) and not row.passes(val), got
-    assert np.count_nonzero(np.diff(run.bits)) < N_X1 // 8, "shorted integrator still toggles"
+    assert np.count_nonzero(np.diff(run.bits)) < dsm_ci.N_X1 // 8, "shorted integrator still toggles"
 
 
 def test_pex_short_record_tt(primed):
