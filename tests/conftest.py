@@ -22,6 +22,12 @@ def pytest_sessionstart(session):
     _START["budget"] = budget.mark()
 
 
+def pytest_collection_modifyitems(session, config, items):
+    """The modulator loop tests run last: their records (tests/dsm_ci.py) run in the background
+    meanwhile, alongside the rest of the suite, instead of holding it up."""
+    items.sort(key=lambda item: item.nodeid.startswith("tests/test_dsm_loop.py"))
+
+
 def pytest_collection_finish(session):
     """The modulator's loop records (tests/dsm_ci.py) start in the background once collected:
     they fill the cores the rest of the suite leaves idle; tests/test_dsm_loop.py waits for them."""
