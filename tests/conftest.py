@@ -22,21 +22,6 @@ def pytest_sessionstart(session):
     _START["budget"] = budget.mark()
 
 
-def pytest_collection_modifyitems(session, config, items):
-    """The modulator loop tests run last: their records (tests/dsm_ci.py) run in the background
-    meanwhile, alongside the rest of the suite, instead of holding it up."""
-    items.sort(key=lambda item: item.nodeid.startswith("tests/test_dsm_loop.py"))
-
-
-def pytest_collection_finish(session):
-    """The modulator's loop records (tests/dsm_ci.py) start in the background once collected:
-    they fill the cores the rest of the suite leaves idle; tests/test_dsm_loop.py waits for them."""
-    if not session.config.option.collectonly and any(
-            item.nodeid.startswith("tests/test_dsm_loop.py") for item in session.items):
-        import dsm_ci
-        dsm_ci.start()
-
-
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
     tr = terminalreporter
     tr.section("transistor-level budget of this run (counts, this machine's cache aside)")

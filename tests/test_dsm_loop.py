@@ -1,9 +1,12 @@
 """Transistor-level modulator loop: spec rows at tt/ss/ff, behavioural agreement, planted
 faults, comparator mismatch Monte Carlo.
 
-CI form (tests/dsm_ci.py): 4096-cycle records at tt, ss and ff (0.6 V), the Ci1-halved and
-shorted-integrator faults, started in the background when the session starts, and a 512-cycle record
-of the extracted layout; the tests read them from check.cached_loop's cache.
+CI form: a 4096-cycle record at tt and N_CORNER-cycle records at ss and ff (0.6 V), the Ci1-halved
+(N_CI1 cycles) and shorted-integrator (N_X1 cycles) faults and a 512-cycle record of the extracted
+layout, all in ONE pool (the `primed` fixture fills check.cached_loop's cache, the tests then read it)
+so that 2 cores stay busy.  An SNDR needs 4096 cycles (bench.SPECTRUM_MIN_N): at ss and ff CI holds
+power, swing and bandwidth; their SNDR is `make check BLOCK=dsm`, listed in spec/gaps.toml (a
+2-core run with 4096-cycle ss/ff records comes to about 66 min).
 The 0.8 V / 0.55 V rows, the full corner set, the 4096-cycle extracted record and the Ci1-halved
 SNDR drop do not fit that budget: they are listed in spec/gaps.toml with the make targets that
 measure them (make check BLOCK=dsm, make dsm-full, make dsm-pex, make dsm-ci1).
@@ -13,10 +16,9 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-import dsm_ci
-from blocks.dsm import behav, bench, check, circuit
+from blocks.dsm import behav, bench, check, circuit, faults
 from somni import gaps, spec
-from somni.sim import Cond
+from somni.sim import Cond, parallel
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr")
@@ -32,8 +34,11 @@ def netlist():
     return circuit.netlist()
 
 
-TT = dsm_ci.TT
-N_PEX_CI = dsm_ci.N_PEX
+TT = Cond("tt", 27.0, 0.6)
+N_CORNER = 2048     # ss, ff in CI: power, swing and bandwidth; their SNDR needs 4096 cycles (spec/gaps.toml)
+N_CI1 = 1024        # Ci1 halved: caught on integrator swing (157.8 mV vs 150 at 1024 cycles)
+N_X1 = 512          # x1 shorted to vx1: caught on swing and a stuck bitstream
+N_PEX_CI = 512      # extracted-layout record in CI: power and swing only (too short for SNDR)
 
 
 @pytest.fixture(scope="module")
@@ -47,19 +52,26 @@ def pex_netlist():
 
 @pytest.fixture(scope="module")
 def primed(netlist, pex_netlist):
-    """Every CI transient of this file (results land in the cache): the background records of
-    tests/dsm_ci.py (the schematic at tt/ss/ff, the two loop faults) and, here, a short record of
-    the extracted layout at tt.  The 4096-cycle extracted record does not fit the CI budget (about
-    75 min of one core): it is `make dsm-pex`, listed in spec/gaps.toml."""
-    t = bench.trim_search(pex_netlist, TT)
-    check.cached_loop(pex_netlist, TT, N_PEX_CI, (t.code[1], t.code[2]))
-    done = dsm_ci.wait()
-    assert done["tt"][0][0] == netlist
-    return {"ci1": done["ci1"][0][0], "x1": done["x1"][0][0]}
+    """Every CI transient of this file in one parallel pool (results land in the cache):
+    the schematic at tt/ss/ff, a short record of the extracted layout at tt, the two loop faults.
+    The 4096-cycle extracted record does not fit the CI budget (about 75 min of one core): it is
+    `make dsm-pex`, listed in spec/gaps.toml."""
+    ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
+    jobs = [(netlist, Cond(c, 27.0, 0.6), _n(c)) for c in ROWS["sndr"].corners]
+    jobs += [(pex_netlist, TT, N_PEX_CI)]
+    jobs += [(ci1, TT, N_CI1), (x1s, TT, N_X1)]
+
+    def one(job):
+        nl, c, n = job
+        t = bench.trim_search(nl, c)
+        return check.cached_loop(nl, c, n, (t.code[1], t.code[2]))
+
+    parallel(one, jobs)
+    return {"ci1": ci1, "x1": x1s}
 
 
 def _n(corner: str) -> int:
-    return dsm_ci.N_CORNER
+    return check.record_length() if corner.startswith("tt") else N_CORNER
 
 
 @pytest.fixture(scope="module")
@@ -70,7 +82,8 @@ def nominal(netlist, primed):
     got, log = {r.id: {} for r in rows}, {}
     for group in (("tt", "tt_mm"), ("ss",), ("ff",)):
         sub = [replace(r, corners=tuple(c for c in r.corners if c in group)) for r in rows]
-        sub = [r for r in sub if r.corners]
+        # no SNDR from a record too short for one (ss/ff in CI: listed in spec/gaps.toml, NaN here)
+        sub = [r for r in sub if r.corners and not (r.id == "sndr" and _n(group[0]) < bench.SPECTRUM_MIN_N)]
         lg = {}
         g = check.measure(sub, netlist=netlist, n=_n(group[0]), log=lg)
         for rid, vals in g.items():
@@ -87,7 +100,8 @@ def _fails(row, got):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_loop_rows_meet_spec(nominal, corner):
-    """Each figure meets its row, or is listed in spec/gaps.toml and still fails (gaps.judge)."""
+    """Each figure meets its row, or is listed in spec/gaps.toml and still fails or is not measured
+    here (gaps.judge: an unmeasured figure is NaN, a FAIL unless listed)."""
     rows, got, _ = nominal
     bad, seen = [], 0
     for r in rows:
@@ -127,9 +141,9 @@ def test_comparator_mc_reproducible(nominal, netlist):
 
 def test_fault_ci1_halved_fails_check(primed):
     """Ci1 halved: the dsm check fails on the integrator swing row.  CI form: an N_CI1-cycle
-    record (dsm_ci.N_CI1; the 4096-cycle record swung 162.1 mV against the 150 mV row)."""
+    record (the 4096-cycle record swung 162.1 mV against the 150 mV row)."""
     row = replace(at_06(ROWS["int_swing"]), corners=("tt",))
-    got = check.measure([row], netlist=primed["ci1"], n=dsm_ci.N_CI1)
+    got = check.measure([row], netlist=primed["ci1"], n=N_CI1)
     val = got[row.id][TT.label]
     assert np.isfinite(val) and not row.passes(val), got
 
@@ -140,11 +154,11 @@ def test_fault_x1_shorted(primed):
     bitstream stops toggling (a good loop toggles on about half its cycles)."""
     row = replace(at_06(ROWS["int_swing"]), corners=("tt",))
     log = {}
-    got = check.measure([row], netlist=primed["x1"], n=dsm_ci.N_X1, log=log)
+    got = check.measure([row], netlist=primed["x1"], n=N_X1, log=log)
     val = got[row.id][TT.label]
     run = next(iter(log["loops"].values()))
     assert np.isfinite(val) and not row.passes(val), got
-    assert np.count_nonzero(np.diff(run.bits)) < dsm_ci.N_X1 // 8, "shorted integrator still toggles"
+    assert np.count_nonzero(np.diff(run.bits)) < N_X1 // 8, "shorted integrator still toggles"
 
 
 def test_pex_short_record_tt(primed):

@@ -29,7 +29,10 @@ OSR = 128
 TR = 5e-9              # bench clock edge
 SUPPLIES = ("vdda", "vddd", "vrefp")
 RELTOL = 2e-4          # loop transients (see loop())
-SPECTRUM_MIN_N = 2048  # shortest record given an SNDR (8 in-band bins at OSR 128)
+# Shortest record given an SNDR.  At OSR 128 a record of N cycles has N/256 in-band bins; with the
+# Hann window the signal takes 3, DC 2 and the in-band harmonics 3 each, so 2048 cycles leave ONE noise
+# bin (ss read 67.99 dB with KLU against 82.29 dB with Sparse, same circuit) and 4096 leave six.
+SPECTRUM_MIN_N = 4096
 # Bound of a loop transient, in accepted timepoints per clock cycle: a 96-cycle tt record took
 # 16658 (173 a cycle, 20431 with the rejected ones); 1000 leaves room for the extracted netlist
 # and the corners, and a loop that crawls fails its check instead of running on.

@@ -154,6 +154,9 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
     for c, r in loops.items():
         lab = c.label
         if c in want.get("sndr", []):
+            if r.spectrum is None:
+                raise SomniError(f"dsm: a {r.n}-cycle record at {lab} is too short for an SNDR "
+                                 f"(bench.SPECTRUM_MIN_N = {bench.SPECTRUM_MIN_N} cycles)")
             out["sndr"][lab] = r.spectrum.sndr_db
         if c in want.get("power", []):
             out["power"][lab] = r.power_w * 1e6
@@ -176,6 +179,9 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
                     t = bench.trim_search(nl, cc)
                     r = cached_loop(nl, cc, n, (t.code[1], t.code[2]))
                     loops[cc] = r
+                if r.spectrum is None:
+                    raise SomniError(f"dsm: a {r.n}-cycle record at {cc.label} is too short for an SNDR "
+                                     f"(bench.SPECTRUM_MIN_N = {bench.SPECTRUM_MIN_N} cycles)")
                 if r.spectrum.sndr_db >= lim:
                     val = v
                     break

@@ -193,11 +193,13 @@ them, the extracted record and two 2048-cycle faults on two cores come to ~45 mi
 budget. Hence the shorter ss/ff and fault records in CI; the 4096-cycle ones stay in the make targets,
 and what CI does not hold (0.55/0.8 V, sf/fs, the extracted 4096-cycle record, the Ci1-halved SNDR
 drop) is listed in `spec/gaps.toml` with the target that measures it.
-The 2048-cycle ss/ff records did not measure SNDR: after the signal bin and its Hann skirt (bins
+The 2048-cycle ss/ff records do not measure SNDR: after the signal bin and its Hann skirt (bins
 2-4), DC (0-1) and the second harmonic (5-7), one in-band noise bin (8) is left, and ss read
-67.99 dB with KLU against 82.29 dB with Sparse on the same circuit. CI now runs 4096 cycles at tt,
-ss and ff (`tests/dsm_ci.py`), started in the background when the session starts so that the
-records fill the cores the rest of the suite leaves idle.
+67.99 dB with KLU against 82.29 dB with Sparse on the same circuit. `bench.SPECTRUM_MIN_N` is now
+4096 (six noise bins) and the check refuses an SNDR from a shorter record. CI holds power, swing and
+bandwidth at ss/ff from 2048 cycles; their SNDR is listed in `spec/gaps.toml` (`make check BLOCK=dsm`).
+4096-cycle ss/ff records in CI came to about 66 min on 2 cores, run one after the other or (worse,
+cache-thrashing ngspice processes) beside the rest of the suite.
 CI-form figures (this session, 27 C, 0.6 V): ss 2048 cycles 82.29 dB, 0.187 uW, 85.3 mV (codes 6/6);
 ff 2048 cycles 76.41 dB, 1.766 uW, 87.1 mV (codes 1/1); Ci1 halved 1024 cycles swing 157.8 mV;
 x1 shorted 512 cycles swing 233.0 mV, 0 toggles; extracted 512 cycles 0.762 uW, 83.8 mV.
