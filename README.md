@@ -20,7 +20,9 @@ CI (`.ci/run`) installs what it uses (Debian packages only when missing, the pin
 EDA tool the tests call, then runs `make test`; it passes with an empty HOME. The suite runs every ngspice
 deck with one thread (one run per core, `SOMNI_JOBS` to change the count), bounds transients by a count
 of accepted timepoints, never by seconds, and ends with the run's transistor-level budget as counts
-(modulator cycles, Monte Carlo samples, ngspice runs, layouts checked).
+(modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). Measured on a clean clone with an
+empty HOME pinned to two cores (`taskset -c 0,1 bash .ci/run`): 3046 s (50.8 min), 185 passed, 0 skipped;
+10432 modulator cycles, 286 Monte Carlo samples. CI's limit is 60 min on 2 cores.
 
 ## Tools
 
