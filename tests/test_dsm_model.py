@@ -132,3 +132,24 @@ def test_read_caps_netlist():
                                    "cf0": "cf0", "cf1": "cf1", "cf2": "cf2"})
     assert abs(caps.cs1 / caps.ci1 - d.A1) < 0.01
     assert d.check(caps)["pass"]                      # netlist caps drive the loop
+
+
+def test_sndr_needs_a_long_enough_record():
+    """blocks/dsm/check.sndr_of refuses a record one cycle short of bench.SPECTRUM_MIN_N and reads one at it
+    (synthetic bitstream: no simulation)."""
+    from blocks.dsm import bench, check
+    from somni.errors import SomniError
+    from somni.sim import Cond
+
+    def record(n):
+        f, j, a = bench.tone(n, -6.0, 0.3)
+        bits = np.where(np.sin(2 * np.pi * j * np.arange(n) / n) + np.random.default_rng(1).normal(0, 0.3, n) > 0, 1.0, -1.0)
+        r = bench.LoopRun(Cond(), n, -6.0, bits, np.zeros(2 * n), np.zeros(2 * n), bench.T, {}, 0.0, j, (3, 3))
+        if n >= bench.SPECTRUM_MIN_N:
+            r.spectrum = bench.analyze(bits, 1 / bench.T, j)
+        return r
+
+    n = bench.SPECTRUM_MIN_N
+    with pytest.raises(SomniError, match=rf"a {n - 1}-cycle record at tt/27C/0.60V is too short for an SNDR"):
+        check.sndr_of(record(n - 1))
+    assert np.isfinite(check.sndr_of(record(n)))

@@ -91,6 +91,11 @@ def test_revised_limits_within_a_factor_of_two(tmp_path):
         spec.load(p)
     p.write_text(planted.replace("limit = 2.1\n", "limit = 2\n"))          # at the factor: allowed
     assert next(r for r in spec.load(p) if r.id == "line_sens").limit == 2.0
+    p.write_text(planted.replace("limit = 2.1\n", "limit = 0.49\n"))       # the other side: 1/2.04
+    with pytest.raises(SpecError, match=r"\(line_sens\): field 'limit' 0.49 is 2.04x the brief's 1"):
+        spec.load(p)
+    p.write_text(planted.replace("limit = 2.1\n", "limit = 0.5\n"))        # at the factor: allowed
+    assert next(r for r in spec.load(p) if r.id == "line_sens").limit == 0.5
 
 
 def test_revision_reasons_quote_the_hand_analysis():

@@ -3,12 +3,14 @@ from __future__ import annotations
 
 import re
 import subprocess
-from pathlib import Path
 
 from somni import ROOT
 
-FORBIDDEN = re.compile(r"mark\.(skip|xfail)|skipif|runslow|pytest\.skip|pytest\.xfail|importorskip|"
-                       r"num_threads=[2-9]|DSM_THREADS|timeout=")
+# The words the tree must not hold, each written in two halves so that this file does not hold them.
+_WORDS = [("mark\\.(sk", "ip|xf" + "ail)"), ("sk", "ipif"), ("run", "slow"), ("pytest\\.sk", "ip"),
+          ("pytest\\.xf", "ail"), ("importor", "skip"), ("num_thr", "eads=[2-9]"), ("DSM_THR", "EADS"),
+          ("time", "out=")]
+FORBIDDEN = re.compile("|".join(a + b for a, b in _WORDS))
 
 
 def test_nothing_skipped_threaded_or_timed():
@@ -16,8 +18,6 @@ def test_nothing_skipped_threaded_or_timed():
     bad = []
     for folder in ("somni", "blocks", "tests"):
         for f in sorted((ROOT / folder).rglob("*.py")):
-            if f == Path(__file__):
-                continue
             for i, line in enumerate(f.read_text().splitlines(), 1):
                 if FORBIDDEN.search(line):
                     bad.append(f"{f.relative_to(ROOT)}:{i}: {line.strip()}")

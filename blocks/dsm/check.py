@@ -102,6 +102,14 @@ def _ppm(x: float) -> float:
     return float(f"{x:.6g}")
 
 
+def sndr_of(r: bench.LoopRun) -> float:
+    """The record's SNDR (dB); SomniError if the record is too short to give one (bench.SPECTRUM_MIN_N)."""
+    if r.n < bench.SPECTRUM_MIN_N or r.spectrum is None:
+        raise SomniError(f"dsm: a {r.n}-cycle record at {r.cond.label} is too short for an SNDR "
+                         f"(bench.SPECTRUM_MIN_N = {bench.SPECTRUM_MIN_N} cycles)")
+    return r.spectrum.sndr_db
+
+
 def _sndr_limit(rows) -> float:
     for r in rows:
         if r.id == "sndr":
@@ -154,10 +162,7 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
     for c, r in loops.items():
         lab = c.label
         if c in want.get("sndr", []):
-            if r.spectrum is None:
-                raise SomniError(f"dsm: a {r.n}-cycle record at {lab} is too short for an SNDR "
-                                 f"(bench.SPECTRUM_MIN_N = {bench.SPECTRUM_MIN_N} cycles)")
-            out["sndr"][lab] = r.spectrum.sndr_db
+            out["sndr"][lab] = sndr_of(r)
         if c in want.get("power", []):
             out["power"][lab] = r.power_w * 1e6
         if c in want.get("int_swing", []):
@@ -179,10 +184,7 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
                     t = bench.trim_search(nl, cc)
                     r = cached_loop(nl, cc, n, (t.code[1], t.code[2]))
                     loops[cc] = r
-                if r.spectrum is None:
-                    raise SomniError(f"dsm: a {r.n}-cycle record at {cc.label} is too short for an SNDR "
-                                     f"(bench.SPECTRUM_MIN_N = {bench.SPECTRUM_MIN_N} cycles)")
-                if r.spectrum.sndr_db >= lim:
+                if sndr_of(r) >= lim:
                     val = v
                     break
             out["supply"][c.label] = val
