@@ -80,6 +80,8 @@ W_MIN = 0.42         # um, Cs2 / summer rail switches
 # the L = 1 um pMOS -86 dB, as with the old L = 0.35 um TG (-86 dB).
 L_HOLD = 1.0
 DAC_EN = "p2h"       # phase that enables the DAC switch drivers (see top_sch)
+# Non-overlap feedback of the clock generator: phase -> the net whose fall lets it start (top_sch).
+NONOVL_FROM = {"p2": "d1h", "p1": "p2h"}
 CU1 = 50e-15         # Cs1 half-cap unit (Cs1 = 2 x 5 units)
 # Clock boosters (see boost_sch): the nMOS of every signal-path switch gets a gate swinging
 # 0 -> ~2 VDD.  Unboosted, a 4 um lvt TG at 0.6 V is 0.72 MOhm at 0.25 V (tt), 4.3 MOhm (ss):
@@ -279,10 +281,17 @@ def top_sch(caps) -> xsch.Sch:
     # odd-order distortion) finds no path into Cs1/Cs2.
     cell(s, "inv", "xCK4", A="p1", Y="d1a", **D)
     cell(s, "inv", "xCK5", A="d1a", Y="d1", **D)
-    cell(s, "nor2", "xCK6", A="clk", B="d1", Y="a2", **D)
+    # Break before make on the BOOSTED phases (NONOVL_FROM): p2 starts only once d1h, the last
+    # p1-phase gate to fall (booster fall delay), is down, and p1 only once p2h is.  With the
+    # feedback from d1 / p2 the booster's slow fall let the phases overlap: at tt/0.8 V p2b fell
+    # 5.4 ns and the DAC enable eh rose 0.3 ns before d1h (input switch still on, vin shorted to the
+    # DAC level through Cs1's left plate), and p1b fell 2.2 ns before p2h (vdda onto vx1): the
+    # integrator-1 update had HD2 -75.7 dBc and SNDR fell to 69.6 dB.  A boosted level (<= 2 VDD,
+    # 1.6 V at 0.8 V) on a cell's gate input only turns its pMOS off harder.
+    cell(s, "nor2", "xCK6", A="clk", B=NONOVL_FROM["p2"], Y="a2", **D)
     cell(s, "inv", "xCK7", A="a2", Y="p2b", **D)
     cell(s, "inv", "xCK8", A="p2b", Y="p2", **D)
-    cell(s, "inv", "xCK9", A="p2", Y="d2a", **D)
+    cell(s, "inv", "xCK9", A=NONOVL_FROM["p1"], Y="d2a", **D)
     cell(s, "inv", "xCK10", A="d2a", Y="d2", **D)
     # --- clock boosters: boosted nMOS gates of every signal-path switch (boost_sch)
     for ph in ("p1", "p2", "d1"):

@@ -153,16 +153,18 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--n", type=int, default=512)
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--vdd", type=float, nargs="*", default=[0.6], help="supplies (V), one record each")
     ap.add_argument("--codes", help="trim codes of integrators 1,2 (default: trim search per netlist)")
     ap.add_argument("--tmax", type=float, default=60e-9, help="largest transient step (s)")
     ap.add_argument("--netlist", nargs="*", help="netlists to run (default: schematic and extracted)")
     a = ap.parse_args(argv)
-    cond = Cond(a.corner, 27.0, 0.6)
     nets = [Path(p) for p in a.netlist] if a.netlist else [circuit.netlist(), check.PEX_NETLIST]
     codes = tuple(int(x) for x in a.codes.split(",")) if a.codes else None
-    out = parallel(lambda p: run_fit(p, cond, a.n, codes, tag=f"{p.stem}_tmax{a.tmax:g}", tmax=a.tmax), nets)
-    for p, (r, fit) in zip(nets, out):
-        print(report(p.name, r, fit))
+    jobs = [(p, Cond(a.corner, 27.0, v)) for p in nets for v in a.vdd]
+    out = parallel(lambda j: run_fit(j[0], j[1], a.n, codes, tag=f"{j[0].stem}_{j[1].vdd:g}V_tmax{a.tmax:g}",
+                                     tmax=a.tmax), jobs)
+    for (p, c), (r, fit) in zip(jobs, out):
+        print(report(f"{p.name} {c.label}", r, fit))
     return 0
 
 

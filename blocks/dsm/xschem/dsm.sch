@@ -54,7 +54,7 @@ C {lab_pin.sym} 260 470 0 0 {name=l45 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 260 570 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {cells/xschem/somni_nor2_x1.sym} 520 520 0 0 {name=xCK6}
 C {lab_pin.sym} 460 510 0 0 {name=l48 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 460 530 0 0 {name=l49 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 460 530 0 0 {name=l49 sig_type=std_logic lab=d1h}
 C {lab_pin.sym} 580 520 0 0 {name=l50 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 520 470 0 0 {name=l51 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 520 570 0 0 {name=l52 sig_type=std_logic lab=vss}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1100 520 0 0 {name=l60 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1040 470 0 0 {name=l61 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1040 570 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {cells/xschem/somni_inv_x1.sym} 1300 520 0 0 {name=xCK9}
-C {lab_pin.sym} 1240 520 0 0 {name=l64 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1240 520 0 0 {name=l64 sig_type=std_logic lab=p2h}
 C {lab_pin.sym} 1360 520 0 0 {name=l65 sig_type=std_logic lab=d2a}
 C {lab_pin.sym} 1300 470 0 0 {name=l66 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1300 570 0 0 {name=l67 sig_type=std_logic lab=vss}
