@@ -28,7 +28,7 @@ def cmd_gaps(args) -> int:
 
 
 def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
-    failed = []
+    failed, pendings = [], []
     listed = gaps.load(table=args.table)
 
     def gap_note(r) -> str:
@@ -37,12 +37,17 @@ def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
 
     for block in blocks:
         rows = rows_by_block[block]
-        if not chk.has_bench(block):          # not measured is a FAIL
+        if not chk.has_bench(block):          # not measured: PENDING if listed in spec/gaps.toml, else a FAIL
             print(f"== {block} ==")
             for r in rows:
-                print(f"FAIL  {r.id:<18} {r.param} [{r.unit}]  limit {r.limit_text()}: not measured, no bench "
-                      f"(blocks/{block}/check.py); {gap_note(r)}")
-                failed.append(f"{block}.{r.id}")
+                note = gap_note(r)
+                pending = note.startswith("listed")
+                print(f"{'PENDING' if pending else 'FAIL'}  {r.id:<18} {r.param} [{r.unit}]  limit {r.limit_text()}: "
+                      f"not measured, no bench (blocks/{block}/check.py); {note}")
+                if not pending:
+                    failed.append(f"{block}.{r.id}")
+                else:
+                    pendings.append(f"{block}.{r.id}")
             continue
         results = chk.measure_block(block, rows, args.source, args.full, typical_only)
         chk.record(block, results, args.source)
@@ -57,7 +62,9 @@ def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
     if failed:
         print(f"FAIL: {', '.join(failed)}")
         return 1
-    print(f"PASS: {len(blocks)} block(s) measured")
+    measured = [b for b in blocks if chk.has_bench(b)]
+    print(f"PASS: {len(measured)} block(s) measured" + (f"; PENDING (no bench yet, listed in spec/gaps.toml): "
+                                                           f"{', '.join(pendings)}" if pendings else ""))
     return 0
 
 

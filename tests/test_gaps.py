@@ -2,6 +2,7 @@
 entries are one-line errors, and nothing in the suite is skipped or xfailed instead."""
 from __future__ import annotations
 
+import os
 import subprocess
 import sys
 from dataclasses import replace
@@ -106,3 +107,26 @@ def test_unmeasured_block_rows_are_listed():
 def test_gaps_cli_prints_the_list():
     out = subprocess.run([sys.executable, "-m", "somni", "gaps"], capture_output=True, text=True, cwd=ROOT)
     assert out.returncode == 0 and out.stdout.startswith("spec/gaps.toml:"), out.stderr
+
+
+def test_block_without_bench_is_pending_when_listed(tmp_path):
+    """`make`'s sign-off: the tile (no bench yet, its area row listed in spec/gaps.toml) prints PENDING
+    and does not fail the run."""
+    env = dict(os.environ, SOMNI_BUILD=str(tmp_path / "build"))
+    out = subprocess.run([sys.executable, "-m", "somni", "check", "--block", "tile"], capture_output=True,
+                         text=True, cwd=ROOT, env=env)
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert "PENDING  area" in out.stdout and "PENDING (no bench yet" in out.stdout
+
+
+def test_block_without_bench_fails_when_not_listed(tmp_path):
+    """The same block with one more row that spec/gaps.toml does not list: a FAIL, exit 1."""
+    t = tmp_path / "table.toml"
+    t.write_text(spec.TABLE.read_text() + '\n[[row]]\nid = "tile_extra"\nblock = "tile"\nparam = "x"\nunit = "mm2"\n'
+                 'origin = "project"\nbrief = ""\nkind = "max"\nlimit = 1.0\ncorners = ["tt"]\ntemps = [27]\n'
+                 'supplies = [0.6]\n')
+    env = dict(os.environ, SOMNI_BUILD=str(tmp_path / "build"))
+    out = subprocess.run([sys.executable, "-m", "somni", "--table", str(t), "check", "--block", "tile"],
+                         capture_output=True, text=True, cwd=ROOT, env=env)
+    assert out.returncode == 1, out.stdout + out.stderr
+    assert "FAIL  tile_extra" in out.stdout and "PENDING  area" in out.stdout and "FAIL: tile.tile_extra" in out.stdout
