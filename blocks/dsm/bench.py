@@ -183,6 +183,9 @@ X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vdda vddd vrefp vss {su
 * floor of SNR ~61 dB at tt; 2e-4 gave SNDR 76.2 dB on the same netlist (README).
 .option reltol={RELTOL:g}
 .options {SOLVER}
+* keep only what the record reads: all node voltages of a 4096-cycle record took 3-3.7 GB per
+* ngspice process (nine at once ran this 24 GB machine out of memory)
+.save v(dout) v(x1) v(x2) v(x1.p1) {" ".join(f"i(V{s[1:]})" for s in SUPPLIES)}{extra}
 """
     meas = "\n".join(f"meas tran i_{s} avg i(V{s[1:]}) from={t0:g} to={tstop:g}" for s in SUPPLIES)
     ctl = f"""tran {T / sub:g} {tstop:g} 0 {tmax:g} uic
