@@ -1,15 +1,14 @@
 """Transistor-level modulator loop: spec rows at tt/ss/ff, behavioural agreement, planted
 faults, comparator mismatch Monte Carlo.
 
-CI form: a 4096-cycle record at tt and N_CORNER-cycle records at ss and ff (0.6 V), the Ci1-halved
-(N_CI1 cycles) and shorted-integrator (N_X1 cycles) faults and a 512-cycle record of the extracted
-layout, all in ONE pool (the `primed` fixture fills check.cached_loop's cache, the tests then read it)
-so that 2 cores stay busy.  An SNDR needs 4096 cycles (bench.SPECTRUM_MIN_N): at ss and ff CI holds
-power, swing and bandwidth; their SNDR is `make check BLOCK=dsm`, listed in spec/gaps.toml (a
-2-core run with 4096-cycle ss/ff records comes to about 66 min).
-The 0.8 V / 0.55 V rows, the full corner set, the 4096-cycle extracted record and the Ci1-halved
-SNDR drop do not fit that budget: they are listed in spec/gaps.toml with the make targets that
-measure them (make check BLOCK=dsm, make dsm-full, make dsm-pex, make dsm-ci1).
+CI form: 4096-cycle records at tt at every supply the table holds the loop rows at (the SNDR row's
+0.6 and 0.8 V, the supply row's 0.55 V), N_CORNER-cycle records at ss and ff (0.6 V), the Ci1-halved
+(N_CI1 cycles) and shorted-integrator (N_X1 cycles) faults and an N_PEX_CI-cycle record of the
+extracted layout, all in ONE pool (the `primed` fixture fills check.cached_loop's cache, the tests
+then read it) so that 2 cores stay busy.  An SNDR needs 4096 cycles (bench.SPECTRUM_MIN_N): at ss and
+ff CI holds power, swing and bandwidth; their SNDR and lowest supply are `make check BLOCK=dsm`,
+listed in spec/gaps.toml with the full corner set, the 4096-cycle extracted record and the Ci1-halved
+SNDR drop (make dsm-full, make dsm-pex, make dsm-ci1).
 """
 from dataclasses import replace
 
@@ -21,12 +20,23 @@ from somni import gaps, spec
 from somni.sim import Cond, parallel
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
-LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr")
+LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr", "supply")
+SHORT_IDS = ("power", "int_swing", "bandwidth")        # what an N_CORNER-cycle record measures
 
 
-def at_06(r):
-    """The row at its own corners, 0.6 V only (CI short form; limits unchanged)."""
-    return replace(r, supplies=tuple(v for v in r.supplies if v == 0.6) or r.supplies)
+def ci_form(r, corners):
+    """The row at the given corners of its own; at ss/ff only the rows a short record measures,
+    at 0.6 V (limits unchanged; what CI leaves out is listed in spec/gaps.toml)."""
+    cs = tuple(c for c in r.corners if c in corners)
+    if cs and cs[0] != "tt":
+        cs = cs if r.id in SHORT_IDS else ()
+        return replace(r, corners=cs, supplies=tuple(v for v in r.supplies if v == 0.6) or r.supplies)
+    return replace(r, corners=cs)
+
+
+def tt_supplies() -> list[float]:
+    """Every supply the table holds a loop row at, at tt: CI's tt records."""
+    return sorted({v for i in LOOP_IDS for v in ROWS[i].supplies})
 
 
 @pytest.fixture(scope="module")
@@ -35,8 +45,8 @@ def netlist():
 
 
 TT = Cond("tt", 27.0, 0.6)
-N_CORNER = 2048     # ss, ff in CI: power, swing and bandwidth; their SNDR needs 4096 cycles (spec/gaps.toml)
-N_CI1 = 1024        # Ci1 halved: caught on integrator swing (157.8 mV vs 150 at 1024 cycles)
+N_CORNER = 512      # ss, ff in CI: power, swing and bandwidth; their SNDR needs 4096 cycles (spec/gaps.toml)
+N_CI1 = 1024        # Ci1 halved: caught on integrator swing
 N_X1 = 512          # x1 shorted to vx1: caught on swing and a stuck bitstream
 N_PEX_CI = 512      # extracted-layout record in CI: power and swing only (too short for SNDR)
 
@@ -57,9 +67,10 @@ def primed(netlist, pex_netlist):
     The 4096-cycle extracted record does not fit the CI budget (about 75 min of one core): it is
     `make dsm-pex`, listed in spec/gaps.toml."""
     ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
-    jobs = [(netlist, Cond(c, 27.0, 0.6), _n(c)) for c in ROWS["sndr"].corners]
-    jobs += [(pex_netlist, TT, N_PEX_CI)]
-    jobs += [(ci1, TT, N_CI1), (x1s, TT, N_X1)]
+    # longest first, so that the pool's two cores finish together
+    jobs = [(netlist, Cond("tt", 27.0, v), _n("tt")) for v in sorted(tt_supplies(), reverse=True)]
+    jobs += [(pex_netlist, TT, N_PEX_CI), (ci1, TT, N_CI1), (x1s, TT, N_X1)]
+    jobs += [(netlist, Cond(c, 27.0, 0.6), _n(c)) for c in ROWS["sndr"].corners if c != "tt"]
 
     def one(job):
         nl, c, n = job
@@ -76,14 +87,13 @@ def _n(corner: str) -> int:
 
 @pytest.fixture(scope="module")
 def nominal(netlist, primed):
-    """The loop rows at 0.6 V and the comparator MC, measured per corner with that corner's
+    """The loop rows in their CI form and the comparator MC, measured per corner with that corner's
     record length (the records come from primed's cache)."""
-    rows = [at_06(ROWS[i]) for i in LOOP_IDS] + [ROWS["comp_offset"]]
+    rows = [ROWS[i] for i in LOOP_IDS] + [ROWS["comp_offset"]]
     got, log = {r.id: {} for r in rows}, {}
     for group in (("tt", "tt_mm"), ("ss",), ("ff",)):
-        sub = [replace(r, corners=tuple(c for c in r.corners if c in group)) for r in rows]
         # no SNDR from a record too short for one (ss/ff in CI: listed in spec/gaps.toml, NaN here)
-        sub = [r for r in sub if r.corners and not (r.id == "sndr" and _n(group[0]) < bench.SPECTRUM_MIN_N)]
+        sub = [r for r in (ci_form(r, group) for r in rows) if r.corners]
         lg = {}
         g = check.measure(sub, netlist=netlist, n=_n(group[0]), log=lg)
         for rid, vals in g.items():
@@ -142,7 +152,7 @@ def test_comparator_mc_reproducible(nominal, netlist):
 def test_fault_ci1_halved_fails_check(primed):
     """Ci1 halved: the dsm check fails on the integrator swing row.  CI form: an N_CI1-cycle
     record (the 4096-cycle record swung 162.1 mV against the 150 mV row)."""
-    row = replace(at_06(ROWS["int_swing"]), corners=("tt",))
+    row = replace(ROWS["int_swing"], corners=("tt",))
     got = check.measure([row], netlist=primed["ci1"], n=N_CI1)
     val = got[row.id][TT.label]
     assert np.isfinite(val) and not row.passes(val), got
@@ -152,7 +162,7 @@ def test_fault_x1_shorted(primed):
     """Integrator 1's output shorted to its virtual ground: no integration; the loop sticks at
     one rail (the 2048-cycle record gave SNDR -inf, swing 233.9 mV), so the swing row fails and the
     bitstream stops toggling (a good loop toggles on about half its cycles)."""
-    row = replace(at_06(ROWS["int_swing"]), corners=("tt",))
+    row = replace(ROWS["int_swing"], corners=("tt",))
     log = {}
     got = check.measure([row], netlist=primed["x1"], n=N_X1, log=log)
     val = got[row.id][TT.label]
@@ -164,7 +174,7 @@ def test_fault_x1_shorted(primed):
 def test_pex_short_record_tt(primed):
     """Extracted layout, tt/27 C/0.6 V, N_PEX_CI cycles (CI form): the loop runs (the bitstream
     toggles), power and integrator swing meet their rows."""
-    rows = [replace(at_06(ROWS[i]), corners=("tt",)) for i in ("power", "int_swing")]
+    rows = [replace(ROWS[i], corners=("tt",)) for i in ("power", "int_swing")]
     log = {}
     got = check.measure(rows, source="pex", n=N_PEX_CI, log=log)
     run = next(iter(log["loops"].values()))
@@ -172,3 +182,13 @@ def test_pex_short_record_tt(primed):
     bad = [p for r in rows for p in gaps.judge(r, {c.label: got[r.id].get(c.label, float("nan"))
                                                     for c in r.conds()}, source="pex")]
     assert not bad, bad
+
+
+def test_ci_holds_the_supply_range(nominal):
+    """CI measures SNDR at tt at both ends of the brief's supply range (0.55 V through the supply row,
+    0.8 V through the SNDR row), not only at 0.6 V: `make` can no longer fail where CI passes."""
+    _, got, _ = nominal
+    assert tt_supplies() == [0.55, 0.6, 0.8]
+    for v in (0.6, 0.8):
+        assert np.isfinite(got["sndr"][Cond("tt", 27.0, v).label]), got["sndr"]
+    assert np.isfinite(got["supply"][Cond("tt", 27.0, 0.55).label]), got["supply"]

@@ -52,11 +52,18 @@ STANDIN = BUILD / "dsm" / "standin"          # transistor-level stand-ins while 
 NETDIR = BUILD / "dsm" / "netlist"
 
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
-L_INT = 1.0          # integrator inverter length (gain ~33 dB, hand analysis 1)
+# Integrator inverters: L and mid-code width set by settling at ss/0.55 V.  The hand analysis sized
+# integrator 1 for 5 tau with beta = Ci1/(Ci1+Cs1) = 0.83, leaving out the inverter's own gate
+# capacitance: at L = 1 um the gate load on vx1 is ~1.5 pF beside Ci1 = 2.5 pF (beta ~0.6) and
+# tau ~0.5 us, so at ss/27 C/0.55 V x1 still moved 1.8 % of its step in the last 100 ns of p2
+# (SNDR 66.0 dB, HD2 -66.9 dBc; blocks/dsm/README.md).  Gate C goes with W L and subthreshold gm
+# with W / L: L = 0.7 um and 1.5x the width give 0.49 % (L = 0.85 um, 1.3x: 1.0 %) at a DC gain of
+# ~31 dB (int_gain row 30 dB) and 1.4x the integrator current.
+L_INT = 0.7          # integrator inverter length
 L_SW = 0.35          # switches
 S_TRIM = 0.69        # trim segment unit (fraction of the base width)
-WN1_MID = 195.0      # um, integrator 1 nMOS width at mid-code (5 tau at ss/0.55 V, hand analysis 1)
-WN2_MID = 32.0       # um, integrator 2 (1/6: it drives Ci2 || Cs2 and Cf2 only)
+WN1_MID = 290.0      # um, integrator 1 nMOS width at mid-code
+WN2_MID = 48.0       # um, integrator 2 (1/6: it drives Ci2 || Cs2 and Cf2 only)
 W_TG1 = 4.0          # um, Cs1 / DAC switches
 W_TG2 = 1.0          # um, Cs2 switches
 W_TGF = 0.84         # um, summer switches
@@ -101,15 +108,15 @@ def cells_present() -> bool:
     return all((CELL_DIR / f"{c}.sym").exists() and (CELL_DIR / f"{c}.sch").exists() for c in CELLS.values())
 
 
-R0 = 0.66            # Wp/Wn for a mid-rail trip at L = 1 um and WIDE devices (balance_ratio(); tt/27C/0.6V)
+R0 = 0.351           # Wp/Wn for a mid-rail trip at L = L_INT and WIDE devices (balance_ratio(); tt/27C/0.6V)
 
 
 def balance_ratio(cond=None, w: float = 10.0) -> float:
-    """Wp/Wn putting an L = 1 um lvt inverter's trip point at VDD/2, with the narrower device
+    """Wp/Wn putting an L = L_INT lvt inverter's trip point at VDD/2, with the narrower device
     at ``w`` um: the same search as the cell set's integrator_inverter() (blocks/devices/bench),
-    but at the integrator's widths.  At the 0.42 um minimum (cell set, hand analysis: 0.231)
-    the pMOS narrow-width effect moves the balance; at >= 10 um it is ~0.66, which is what the
-    integrator inverters (tens to hundreds of um) need (trip 279 mV at 0.231, measured)."""
+    but at the integrator's widths and length.  At the 0.42 um minimum (cell set, hand analysis:
+    0.231 at L = 1 um) the pMOS narrow-width effect moves the balance; at >= 10 um it is 0.66 at
+    L = 1 um and 0.351 at L = 0.7 um (the lvt pMOS gains more from the shorter channel)."""
     import numpy as np
     from blocks.devices import bench as dev
     from somni.sim import Cond
@@ -122,7 +129,7 @@ def balance_ratio(cond=None, w: float = 10.0) -> float:
 
 def pn_ratio() -> tuple[float, str]:
     """Integrator inverter Wp/Wn at mid-code (the constant R0; tests re-derive it)."""
-    return R0, "blocks/dsm/circuit.balance_ratio() at W >= 10 um, L = 1 um, tt/27C/0.6V"
+    return R0, f"blocks/dsm/circuit.balance_ratio() at W >= 10 um, L = {L_INT} um, tt/27C/0.6V"
 
 
 def g5(w: float) -> float:

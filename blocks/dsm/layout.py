@@ -82,9 +82,9 @@ GUARD = {"dsm_comp": "vss", "dsm_int1inv": "VSS", "dsm_int2inv": "VSS", "dsm": "
 # tt/27 C/0.6 V fell from 77.87 to 74.36 dB (README).  Off until the A/B plate routes are matched.
 GUARD_COLUMNS = False
 # row length per block (nm), chosen by `python -m blocks.dsm.layout --search` (smallest bbox area)
-ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(60), "dsm_comp": um(160), "dsm_int1inv": um(50),
-                              "dsm_int2inv": um(70), "dsm": um(190)}
-WMAX = {0.35: 4.0, 1.0: 8.0}   # widest finger (um) by L: sets the row height
+ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(60), "dsm_comp": um(70), "dsm_int1inv": um(130),
+                              "dsm_int2inv": um(60), "dsm": um(150)}
+WMAX = {0.35: 4.0, 0.7: 8.0, 1.0: 8.0}   # widest finger (um) by L: sets the row height
 # C-only extraction flat with parallel fingers merged (somni.flow.pex): 173 devices as in the
 # schematic instead of 305 fingers, 1158 caps and no negative hierarchical corrections (the
 # hierarchical extraction gave 58 negative caps to vss, down to -8.5 fF on vdda).

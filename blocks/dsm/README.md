@@ -113,17 +113,22 @@ committed files match).
   signal-path switch gets a gate at ~2 VDD: measured alone with a 10 um gate load, 1.09 V high
   at tt/27 C/0.6 V and 1.01 V at ss/27 C/0.55 V; rise 19 ns, fall 44 ns at ss/0.55 V. No device
   sees more than 2 VDD (1.6 V at 0.8 V).
-- Integrators: lvt inverters at L = 1 um. Mid-code widths are Wn = 195 um for integrator 1
-  and 32 um for integrator 2, from the settling figure in the hand analysis. P/N ratio
-  `circuit.R0 = 0.66` from the balance search of the cell set (`blocks/devices/bench`) at
-  widths >= 10 um (the cell set's 0.231 is at the 0.42 um minimum width, where the pMOS
-  narrow-width effect moves the balance). DC gain vs output (tt/27 C/0.6 V, code 3):
-  30.5 / 34.0 / 34.1 / 32.5 / 24.7 dB at 0.10 / 0.20 / 0.30 / 0.40 / 0.50 V.
+- Integrators: lvt inverters at L = 0.7 um. Mid-code widths are Wn = 290 um for integrator 1
+  and 48 um for integrator 2, set by settling at ss/0.55 V (section "Supply range" below; the
+  hand analysis's 195 um at L = 1 um left out the inverter's own gate capacitance). P/N ratio
+  `circuit.R0 = 0.351` from the balance search of the cell set (`blocks/devices/bench`) at
+  widths >= 10 um and L = 0.7 um (the cell set's 0.231 is at the 0.42 um minimum width, where the
+  pMOS narrow-width effect moves the balance). DC gain vs output (tt/27 C, integrator 1):
+  28.0 / 30.9 / 30.7 / 29.2 / 22.5 dB at 0.10 / 0.20 / 0.30 / 0.40 / 0.50 V (0.6 V, code 3);
+  31.6 / 32.0 / 31.8 / 31.3 / 29.4 dB at 0.20 / 0.30 / 0.40 / 0.50 / 0.60 V (0.8 V, code 5).
 - Trip trim, 3 bits: base N/P pair plus binary N and P segments switched at their sources;
   bit k adds P segment k and removes N segment k. 265 to 335 mV over codes 0..7 at tt.
 - Comparator (`dsm_comp.sch`): passive summer, INV cell auto-zeroed in p2, second INV, DFF
   cell clocked by p1b. Clock: non-overlapping generator from cells (INV, NOR2), late phase d1
   for the input-side switches (bottom-plate sampling). DAC drivers: NAND2/INV cells.
+  **Break before make on the boosted phases** (`circuit.NONOVL_FROM`): p2 starts when d1h, the
+  last p1-phase gate to fall, is down, and p1 when p2h is down (the cross-coupled NOR feedback
+  takes the booster outputs, not d1 / p2).
 - Switches: boosted-nMOS transmission gates, lvt, L = 0.35 um, 4 um (input, DAC), 1 um
   (to vx1, Cs2 input), 0.42 um (summer, auto-zero); rail switches unboosted (above).
   **Every pMOS touching a charge-holding node has L = 1 um** (`circuit.L_HOLD`): the pMOS half of
