@@ -58,7 +58,7 @@ N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 # tau ~0.5 us, so at ss/27 C/0.55 V x1 still moved 1.8 % of its step in the last 100 ns of p2
 # (SNDR 66.0 dB, HD2 -66.9 dBc; blocks/dsm/README.md).  Gate C goes with W L and subthreshold gm
 # with W / L: L = 0.7 um and 1.5x the width give 0.49 % (L = 0.85 um, 1.3x: 1.0 %) at a DC gain of
-# ~31 dB (int_gain row 30 dB) and 1.4x the integrator current.
+# ~31 dB (int_gain row 30 dB) and 1.5x the integrator current.
 L_INT = 0.7          # integrator inverter length
 L_SW = 0.35          # switches
 S_TRIM = 0.69        # trim segment unit (fraction of the base width)

@@ -186,47 +186,88 @@ runs one ngspice thread with the KLU solver (`bench.SOLVER`: on the 4096-cycle t
 seconds: `bench.POINTS_PER_CYCLE` x cycles accepted timepoints (`stop after N`; a 96-cycle tt record
 takes 173 a cycle); a record that reaches it is a failed check naming the deck and N.
 
-## Results (measured, 4096-cycle records, -6 dBFS, 27 C, 0.6 V)
+## Results (measured, 4096-cycle records, -6 dBFS, 27 C)
 4096-cycle records (`make check BLOCK=dsm`, the same `check.cached_loop` path; committed netlist,
-reltol 2e-4, trim codes from `bench.trim_search` at each corner; 2234-2437 s of ngspice per record,
-5 at once on 8 cores under load ~8-10). **CI form** (`tests/test_dsm_loop.py`, for the 60-minute,
-2-core budget): 4096 cycles at tt, 2048 at ss and ff, Ci1 halved 1024, x1 shorted 512, extracted
-layout 512. A 2-core run (`taskset -c 0,1 .ci/run` on a clean clone, this session) reached the loop
-pool after 26 min (a third simulation thread shared the two cores, so ~17 min alone), and one
-4096-cycle schematic record takes ~1300-1400 s of one core (169 s for 544 cycles unloaded): three of
-them, the extracted record and two 2048-cycle faults on two cores come to ~45 min more, past the
-budget. Hence the shorter ss/ff and fault records in CI; the 4096-cycle ones stay in the make targets,
-and what CI does not hold (0.55/0.8 V, sf/fs, the extracted 4096-cycle record, the Ci1-halved SNDR
-drop) is listed in `spec/gaps.toml` with the target that measures it.
-The 2048-cycle ss/ff records do not measure SNDR: after the signal bin and its Hann skirt (bins
-2-4), DC (0-1) and the second harmonic (5-7), one in-band noise bin (8) is left, and ss read
-67.99 dB with KLU against 82.29 dB with Sparse on the same circuit. `bench.SPECTRUM_MIN_N` is now
-4096 (six noise bins) and the check refuses an SNDR from a shorter record. CI holds power, swing and
-bandwidth at ss/ff from 2048 cycles; their SNDR is listed in `spec/gaps.toml` (`make check BLOCK=dsm`).
-4096-cycle ss/ff records in CI came to about 66 min on 2 cores, run one after the other or (worse,
-cache-thrashing ngspice processes) beside the rest of the suite.
-CI-form figures (this session, 27 C, 0.6 V): ss 2048 cycles 82.29 dB, 0.187 uW, 85.3 mV (codes 6/6);
-ff 2048 cycles 76.41 dB, 1.766 uW, 87.1 mV (codes 1/1); Ci1 halved 1024 cycles swing 157.8 mV;
-x1 shorted 512 cycles swing 233.0 mV, 0 toggles; extracted 512 cycles 0.762 uW, 83.8 mV.
+reltol 2e-4, KLU, trim codes from `bench.trim_search` at each condition; 1500-1700 s of ngspice per
+record with 7-9 records at once on 8 cores). **CI form** (`tests/test_dsm_loop.py`, for the 60-minute,
+2-core budget): 4096 cycles at tt at 0.55, 0.6 and 0.8 V (the SNDR row's two supplies and the supply
+row's 0.55 V), 512 at ss and ff (0.6 V: power, swing, bandwidth), Ci1 halved 1024, x1 shorted 512,
+extracted layout 512. An SNDR needs 4096 cycles (`bench.SPECTRUM_MIN_N`: a 2048-cycle record leaves one
+in-band noise bin, and ss read 67.99 dB with KLU against 82.29 dB with Sparse on one circuit); the
+ss/ff SNDR and lowest supply stay in `make check BLOCK=dsm`, listed in `spec/gaps.toml`.
 
-| corner | trim codes | SNDR / SNR / THD (dB) | power (uW): vdda / vddd / vrefp (nA) | swing (mV) |
-|---|---|---|---|---|
-| tt | 3 / 3 | **80.54** / 86.99 / -81.65 | **0.548**: 705 / 189 / 20 | 86.1 |
-| ss | 6 / 6 | **82.57** / 82.95 / -93.28 | 0.187: 201 / 94 / 17 | 84.4 |
-| ff | 1 / 1 | **79.40** / 80.94 / -84.63 | **1.767**: 2016 / 871 / 57 | 86.1 |
-| tt, Ci1 halved (fault) | 3 / 3 | 77.62 / 80.77 / -80.49 | 0.545 | **162.1** (fails int_swing) |
-| tt, x1 shorted to vx1 (fault, 2048 cycles) | 3 / 3 | -inf (stuck bitstream) | 0.517 | 233.9 |
+| condition | trim codes | SNDR / SNR / THD (dB) | HD2 (dBc) | power (uW): vdda / vddd / vrefp (nA) | swing x1 / x2 (mV) |
+|---|---|---|---|---|---|
+| tt/0.55 V | 3 / 3 | **76.07** / 81.52 / -77.54 | -77.6 | 0.421: 601 / 147 / 19 | 77.4 / 46.8 |
+| tt/0.60 V | 3 / 3 | **75.23** / 82.10 / -76.23 | -77.3 | **0.771**: 1073 / 192 / 21 | 81.5 / 52.5 |
+| tt/0.80 V | 5 / 5 | **74.31** / 86.23 / -74.60 | -75.2 | 8.499: 9907 / 689 / 27 | 108.5 / 73.9 |
+| ss/0.55 V | 6 / 6 | **79.02** / 87.69 / -79.65 | -80.6 | 0.142: 160 / 83 / 16 | 72.2 / 54.6 |
+| ss/0.60 V | 6 / 6 | **79.50** / 86.08 / -80.58 | -86.4 | 0.237: 280 / 98 / 18 | 82.0 / 46.4 |
+| ss/0.80 V | 7 / 7 | **77.16** / 80.96 / -79.50 | -78.5 | 2.241: 2525 / 253 / 23 | 110.0 / 68.5 |
+| ff/0.55 V | 1 / 0 | **73.56** / 84.10 / -73.96 | -74.1 | 1.375: 1755 / 692 / 54 | 73.6 / 41.8 |
+| ff/0.60 V | 1 / 1 | **73.55** / 80.74 / -74.47 | -75.1 | **2.397**: 3076 / 860 / 58 | 83.5 / 46.4 |
+| ff/0.80 V | 3 / 3 | **79.47** / 83.92 / -81.40 | -90.4 | 23.149: 26633 / 2230 / 73 | 111.8 / 75.9 |
 
-- Schreier FOM at tt: 80.54 + 10 log10(1 kHz / 0.548 uW) = **173.1 dB**. Worst corner: ff,
-  79.40 dB at 1.767 uW (FOM 167.9 dB).
+HD2 from the three Hann bins at twice the signal bin. The power row is held at 0.6 V (its `note` in
+`spec/table.toml` gives the 0.8 V figures): at 0.8 V the integrator inverters leave weak inversion
+and draw ~9x their 0.6 V current. The lowest supply with SNDR >= 70 dB is 0.55 V at tt, ss and ff.
+
+- Schreier FOM at tt/0.6 V: 75.23 + 10 log10(1 kHz / 0.771 uW) = **166.4 dB** (no thermal noise in
+  the transient: issue 18). Worst condition: ff/0.6 V, 73.55 dB at 2.397 uW (FOM 159.8 dB).
 - Behavioural loop with the netlist's caps and the measured inverter gain (2^16 samples):
-  `test_behavioural_agrees` passes (within `behav.MARGIN_DB`).
-- Ci1 halved: SNDR drops by 2.9 dB only (the behavioural model predicts 6.3 dB); the check
+  `test_behavioural_agrees` holds the tt/0.6 V record against it (within `behav.MARGIN_DB`).
+
+## Supply range 0.55-0.8 V (issue 23)
+`make` on a fresh clone failed the SNDR row at tt/0.8 V (69.61 dB, HD2 -72.5 dBc, swings 128.7 /
+98.2 mV, 5.70 uW) while CI held the loop rows at 0.6 V only. Two causes, each found with numbers:
+
+1. **Phases overlapped at 0.8 V.** The non-overlap NORs took d1 and p2, but the switches hang on the
+   boosters' outputs, whose falling edge is slow. Edge times from a 40-cycle tt record (`diag`-style
+   probes of p1, d1h, p2b, p2h, eh, p1b), 0.8 V: p2b fell (vx1 pMOS on) 5.4 ns and the DAC enable eh rose
+   0.3 ns before d1h fell (input switch still on: vin tied to the DAC level through Cs1's left plate),
+   and p1b fell 2.2 ns before p2h (vdda onto vx1 through the Cs1A rail switch). At 0.6 V the DAC
+   still waited for d1h, but p2b led d1h by 4.7 ns and p1b led p2h by 3.1 ns. Integrator-1 update fit
+   (`python -m blocks.dsm.diag --vdd 0.55 0.6 0.8`, 512 cycles) at 0.8 V: HD3 -78.9 dBc, x2 DC
+   shift -30.8 mV; after the fix (`circuit.NONOVL_FROM`: p2 starts from d1h, p1 from p2h) HD3
+   -91.2 dBc, x2 -3.4 mV, and the 4096-cycle tt/0.8 V record reads 74.10 dB (HD2 -74.6).
+2. **Integrator 1 did not settle at ss/0.55 V** (seen once the ss/ff 0.55 V records ran): x1 still
+   moved 1.8 % of its p2 step in the last 100 ns (0.14 % at ss/0.6 V, < 0.01 % at tt), a time
+   constant of ~0.5 us against the hand analysis's ~0.2 us; SNDR 65.97 dB, HD2 -66.9 dBc. The
+   hand analysis took beta = Ci1/(Ci1+Cs1) = 0.83, but the inverter's own gate capacitance on vx1
+   (0.89 pF for one 195 um / L = 1 um inverter at ss/0.55 V; ~1.5 pF with the trim segments) sits
+   beside Ci1 = 2.5 pF. Gate C goes with W L, subthreshold gm with W / L: at L = 0.7 um and 1.5x the
+   width x1 moves 0.49 % (L = 0.85 um, 1.3x: 1.00 %, ss/0.55 V SNDR 72.25 dB; L = 1 um, 2x: 1.23 %)
+   for a DC gain of 30.6-32.8 dB (int_gain row: 30 dB) and 1.5x the integrator current.
+
+Ruled out with numbers: the static gain curve (tt/0.8 V, code 5: 34.9-35.1 dB over x1 = -0.15..+0.10 V
+at L = 1 um), the boosted gate levels (p1h/p2h/d1h 1.43-1.55 V at tt/0.8 V, so the switches are
+stronger than at 0.6 V), settling at tt (x1 moves < 3e-5 of its step in the last 100 ns of p2 at 0.6
+and 0.8 V) and the comparator (its errors are noise-shaped). What remains in the integrator-1
+update at 0.8 V is x1 x bit and x1^2 terms (1024-cycle fit: the residual falls from 242 to 162 and
+176 uV with either term): the off trim segments' gate-channel capacitance between IN and OUT grows
+from 92 fF at x1 = +0.1 V to 326 fF at -0.15 V (AC bench, L = 1 um). Segments switched at their
+drain by a transmission gate flatten it to 33-71 fF, but slowed settling at ss/0.55 V (2.8 % at
+L = 1 um, 3.7 % at L = 0.7 um) and grew the layout: not adopted.
+
+Before / after at tt/27 C (4096-cycle records; "before" is the circuit of issue 23's run):
+
+| supply | SNDR (dB) before / after | HD2 (dBc) before / after | swing x1 / x2 (mV) before / after | power (uW) before / after |
+|---|---|---|---|---|
+| 0.55 V | 80.64 / 76.07 | -82.1 / -77.6 | 78.9 / 77.4, 46.8 | 0.310 / 0.421 |
+| 0.60 V | 80.54 / 75.23 | about -82 / -77.3 | 86.1, 59.9 / 81.5, 52.5 | 0.548 / 0.771 |
+| 0.80 V | 69.61 / 74.31 | -72.5 / -75.2 | 128.7, 98.2 / 108.5, 73.9 | 5.70 / 8.50 |
+
+The 0.55 / 0.6 V figures lost 4.6 / 5.3 dB: the break-before-make alone (still at L = 1 um) read
+78.08 / 77.99 dB (HD2 -79.0 / -78.8), and the shorter integrators' ~3 dB lower DC gain took the rest;
+a 4096-cycle record reads an ideal loop to about +-2.5 dB (issue 18), so the split between the two
+is not resolved. Every condition keeps at least 3.5 dB over the 70 dB row.
+
+Faults and mismatch (figures of the L = 1 um integrators, not re-run since except in CI):
+- Ci1 halved: SNDR dropped by 2.9 dB only (the behavioural model predicts 6.3 dB); the check
   fails the fault on swing. The > 3 dB drop is listed in `spec/gaps.toml` (fault_ci1_sndr_drop);
   `make dsm-ci1` measures it.
-- Trip trim under mismatch (row `int_trip_mc`, tt_mm, seed 1, 10 samples): worst trimmed
-  |trip - VDD/2| 4.26 mV (limit 25); the P/N-skew fault 33.6 mV. Comparator offset (tt_mm,
-  seed 1, 10 samples, `bench.comparator_offset`): |mean| + 3 sigma = 6.48 mV (limit 20 mV).
+- Trip trim under mismatch (row `int_trip_mc`, tt_mm, seed 1, 10 samples) and comparator offset
+  (tt_mm, seed 1, 10 samples): held in CI (`tests/test_dsm_circuit.py`, `tests/test_dsm_loop.py`).
 
 History of the loop figures (tt / ss / ff SNDR, dB; same bench):
 1. plain TGs and a vcm replica: 43.1 / 27.0 / - (TG on-resistance at mid-rail, ~1 tau of input
@@ -235,10 +276,11 @@ History of the loop figures (tt / ss / ff SNDR, dB; same bench):
 2. reltol 2e-4: 76.16 / 80.09 / **12.3 (ff latched)**: pMOS switch leakage into vx2 (above).
 3. L = 1 um pMOS on the charge-holding nodes, nMOS-only vx switches: THD -57 dB at every corner
    (56.96 / 57.24 / 62.05).
-4. TG with L = 1 um pMOS on the vx nodes, DAC enabled by p2h: the table above.
+4. TG with L = 1 um pMOS on the vx nodes, DAC enabled by p2h: 80.54 / 82.57 / 79.40 at 0.6 V.
+5. Break before make on the boosted phases, integrators at L = 0.7 um: the table above.
 
-Not done: records at 0.55 / 0.8 V and at sf / fs and the temperature extremes (the rows' full
-conditions, `make dsm-full`); transistor-level peak SNDR (`make dsm-dr`, 5 amplitudes at tt).
+Not done: records at sf / fs and the temperature extremes (the rows' full conditions,
+`make dsm-full`); transistor-level peak SNDR (`make dsm-dr`, 5 amplitudes at tt).
 
 # Layout (issue 7)
 
