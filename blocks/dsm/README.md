@@ -334,16 +334,16 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
 ## Floorplan and area (measured from the GDS)
 | cell | w x h (um) | area (um2) |
 |---|---|---|
-| **dsm (whole modulator)** | **227.2 x 263.1** | **59 764 = 0.0598 mm2** |
-| dsm_comp (summer, switches, 3 cells) | 173.9 x 46.9 | 8 148 |
-| dsm_int1inv (integrator 1 inverter + trim) | 64.3 x 69.2 | 4 452 |
+| **dsm (whole modulator)** | **185.3 x 342.3** | **63 428 = 0.0634 mm2** |
+| dsm_comp (summer, switches, 3 cells) | 87.4 x 93.1 | 8 134 |
+| dsm_int1inv (integrator 1 inverter + trim, L = 0.7 um) | 138.3 x 33.6 | 4 649 |
 | dsm_boost (x3) | 64.5 x 52.2 | 3 367 |
-| dsm_int2inv | 79.6 x 29.2 | 2 328 |
+| dsm_int2inv | 72.2 x 32.2 | 2 324 |
 
-The modulator takes 39.8 % of the 0.15 mm2 tile budget (target < 0.06 mm2; the plate guards added 6 573 um2). capm covers
-8 586 um2 (259 plates, dummies included). Most of the rest is routing: the one-track-per-net
-channels and the trunks. The rows were sized by `--search` before the guard lines (next
-section) were added; a new search would change the figure.
+The modulator takes 42.3 % of the 0.15 mm2 tile budget (`tests/test_dsm_layout.py` holds it under
+0.07 mm2; it was 0.0598 mm2 before the integrators grew 1.5x for settling at ss/0.55 V). Row lengths
+from `python -m blocks.dsm.layout --search` (smallest bounding box) after that change. capm covers
+about 8 600 um2; most of the rest is routing: the one-track-per-net channels and the trunks.
 
 ## Sensitive nets: guard lines (found on the extracted comparator)
 The first extraction gave the comparator alone (`bench.comparator_offset_nominal`, ramp widened
