@@ -240,8 +240,9 @@ and draw ~9x their 0.6 V current. The lowest supply with SNDR >= 70 dB is 0.55 V
    for a DC gain of 30.6-32.8 dB (int_gain row: 30 dB) and 1.5x the integrator current.
 
 Ruled out with numbers: the static gain curve (tt/0.8 V, code 5: 34.9-35.1 dB over x1 = -0.15..+0.10 V
-at L = 1 um), the boosted gate levels (p1h/p2h/d1h 1.43-1.55 V at tt/0.8 V, so the switches are
-stronger than at 0.6 V), settling at tt (x1 moves < 3e-5 of its step in the last 100 ns of p2 at 0.6
+at L = 1 um), the boosted gate levels (p1h/p2h/d1h 1.43-1.55 V at tt/0.8 V; the 4 um input TG with
+its nMOS gate at 1.86 VDD is 0.5-1.2 kOhm over the 0.2-0.6 V signal range at 0.8 V against 0.9-7.3 kOhm
+over 0.15-0.45 V at 0.6 V, tt DC sweep: 0.6 ns with Cs1), settling at tt (x1 moves < 3e-5 of its step in the last 100 ns of p2 at 0.6
 and 0.8 V) and the comparator (its errors are noise-shaped). What remains in the integrator-1
 update at 0.8 V is x1 x bit and x1^2 terms (1024-cycle fit: the residual falls from 242 to 162 and
 176 uV with either term): the off trim segments' gate-channel capacitance between IN and OUT grows
