@@ -157,6 +157,46 @@ def tone(n: int, amp_dbfs: float, vfs: float, f_target: float = 1000 / 3):
     return f, j, vfs * 10 ** (amp_dbfs / 20)
 
 
+def loop_net(cond: Cond, amp: float, freq: float, t0: float, codes, subckt: str = "dsm") -> str:
+    """The loop bench's sources and the block instance: supplies ramped over one period, the clock,
+    the reset, the input tone (amplitude ``amp`` V, phase 0 at ``t0``) and the trim levels."""
+    return f"""
+Vdda vdda 0 PWL(0 0 {T:g} {{vdd}})
+Vddd vddd 0 PWL(0 0 {T:g} {{vdd}})
+Vrefp vrefp 0 PWL(0 0 {T:g} {{vdd}})
+Vss vss 0 0
+Vclk clk 0 PULSE(0 {{vdd}} {T:g} {TR:g} {TR:g} {T / 2 - TR:g} {T:g})
+Vrst rstn 0 PULSE(0 {{vdd}} {2 * T:g} {TR:g} {TR:g} 1 2)
+Vin vin 0 SIN({{vdd/2}} {amp:.6g} {freq:.8g} {t0:g} 0 0)
+{_bits('t1', codes[0], ramp=f'{T:g}')}
+{_bits('t2', codes[1], ramp=f'{T:g}')}
+X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vdda vddd vrefp vss {subckt}
+* Newton tolerance: the default reltol 1e-3 (300 uV at 0.3 V per step) left an in-band error
+* floor of SNR ~61 dB at tt; 2e-4 gave SNDR 76.2 dB on the same netlist (README).
+.option reltol={RELTOL:g}
+.options {SOLVER}
+"""
+
+
+# Phase nets of the switches (inside the block): their edges are what break-before-make is about
+PHASES = ("p1", "p1b", "p1h", "d1h", "p2", "p2b", "p2h", "eh", "el")
+
+
+def clock_edges(netlist: Path, cond: Cond, n: int = 12, codes=(3, 3), step: float = 0.5e-9,
+                tag: str = "") -> dict:
+    """A short loop transient (``n`` cycles, -6 dBFS tone) that keeps the switch phases of
+    PHASES at every accepted timepoint (step at most ``step`` s): {"time", "p1", ...} for
+    diag.phase_overlaps.  Bounded by count: twice the timepoints the step alone needs."""
+    f, _, a = tone(4096, -6.0, cond.vdd / 2)
+    vecs = " ".join(f"v(x1.{p})" for p in PHASES)
+    net = loop_net(cond, a, f, 0.0, codes) + f".save {vecs}\n"
+    ctl = f"tran {step:g} {n * T:g} 0 {step:g} uic\nwrdata edges.txt {vecs}"
+    res = run("edges", net, ctl, cond, block=BLOCK, includes=[netlist], tag=tag,
+              max_points=int(2 * n * T / step))
+    tab = res.table("edges.txt")
+    return {"time": tab["time"], **{p: tab[f"v(x1.{p})"] for p in PHASES}}
+
+
 def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes=(3, 3), skip: int = 32,
          tmax: float = 60e-9, subckt: str = "dsm", tag: str = "", probes: tuple = ()) -> LoopRun:
     """``probes``: extra node voltages (e.g. ``("x1.vx1",)``) to keep; the run then returns its
@@ -168,21 +208,7 @@ def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes
     t0 = skip * T               # the record starts here; tone phase 0 at t0
     tstop = (skip + n) * T
     sub = 16                    # output points per clock cycle (linearize)
-    net = f"""
-Vdda vdda 0 PWL(0 0 {T:g} {{vdd}})
-Vddd vddd 0 PWL(0 0 {T:g} {{vdd}})
-Vrefp vrefp 0 PWL(0 0 {T:g} {{vdd}})
-Vss vss 0 0
-Vclk clk 0 PULSE(0 {{vdd}} {T:g} {TR:g} {TR:g} {T / 2 - TR:g} {T:g})
-Vrst rstn 0 PULSE(0 {{vdd}} {2 * T:g} {TR:g} {TR:g} 1 2)
-Vin vin 0 SIN({{vdd/2}} {a:.6g} {f:.8g} {t0:g} 0 0)
-{_bits('t1', codes[0], ramp=f'{T:g}')}
-{_bits('t2', codes[1], ramp=f'{T:g}')}
-X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vdda vddd vrefp vss {subckt}
-* Newton tolerance: the default reltol 1e-3 (300 uV at 0.3 V per step) left an in-band error
-* floor of SNR ~61 dB at tt; 2e-4 gave SNDR 76.2 dB on the same netlist (README).
-.option reltol={RELTOL:g}
-.options {SOLVER}
+    net = loop_net(cond, a, f, t0, codes, subckt) + f"""
 * keep only what the record reads: all node voltages of a 4096-cycle record took 3-3.7 GB per
 * ngspice process (nine at once ran this 24 GB machine out of memory)
 .save v(dout) v(x1) v(x2) v(x1.p1) {" ".join(f"i(V{s[1:]})" for s in SUPPLIES)}{extra}

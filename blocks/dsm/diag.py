@@ -66,6 +66,42 @@ def stage1_fit(table: dict, *, vdd: float, period: float, skip: int, n: int, amp
                db(coef["vin3"] * amp ** 3 / 4), means)
 
 
+# Break before make (circuit.NONOVL_FROM): when a switch phase starts to turn its switches on, the
+# phases of the other half-cycle must already be off.  (phase, turning-on crossing) -> phases that
+# must be off then.  A gate is "on" above ON_FRAC x VDD (nMOS) or below (1 - ON_FRAC) x VDD (pMOS,
+# the "b" phases): ON_FRAC = 0.2 is a subthreshold gate drive at these supplies.
+ON_FRAC = 0.2
+BREAK_BEFORE_MAKE = {
+    "p2b": ("d1h", "p1h"),      # vx1/vx2 pMOS and the summer's p2 rail switch: input and summer switches off
+    "p2h": ("d1h", "p1h"),      # vx1/vx2 nMOS, auto-zero
+    "eh": ("d1h",),             # DAC level onto Cs1's left plate: input switch off
+    "el": ("d1h",),
+    "p1b": ("p2h", "p2b"),      # Cs1A / Cs2 rail pMOS: vx switches off
+    "p1": ("p2h", "p2b"),       # Cs1B / Cs2 rail nMOS
+    "d1h": ("eh", "el", "p2h"),  # input switch: DAC and vx switches off
+}
+
+
+def _is_on(name: str, v: np.ndarray, vdd: float) -> np.ndarray:
+    return v < (1 - ON_FRAC) * vdd if name.endswith("b") else v > ON_FRAC * vdd
+
+
+def phase_overlaps(table: dict, vdd: float, t_from: float = 0.0, rules: dict = BREAK_BEFORE_MAKE) -> list[str]:
+    """Every moment after ``t_from`` at which a phase of ``rules`` turns on while a phase it must
+    wait for is still on: ["<t ns>: p2b on while d1h on (0.412 V)", ...].  ``table``: {"time", phase:
+    waveform} (bench.clock_edges).  Pure."""
+    t = table["time"]
+    out = []
+    for make, breaks in rules.items():
+        on = _is_on(make, table[make], vdd)
+        starts = np.where(~on[:-1] & on[1:])[0] + 1
+        for i in starts[t[starts] >= t_from]:
+            for b in breaks:
+                if _is_on(b, table[b][i:i + 1], vdd)[0]:
+                    out.append(f"{t[i] * 1e9:.1f} ns: {make} on while {b} on ({table[b][i]:.3f} V)")
+    return out
+
+
 CLOCKS = {"clk", "clkb", "a1", "a2", "p1", "p1b", "p2", "p2b", "p1h", "p2h", "d1", "d1a", "d1h", "d2", "d2a",
           "q", "qb", "eh", "ehb", "el", "elb"}
 

@@ -77,4 +77,16 @@ def pn_skewed(netlist: Path, factor: int = 30, sub: str = "dsm_int1inv") -> Path
     return _write("pn_skew", "\n".join(lines) + "\n")
 
 
-FAULTS = {"ci1_half": ci1_halved, "x1_short": x1_shorted, "pn_skew": pn_skewed}
+def unboosted_nonoverlap(netlist: Path) -> Path:
+    """The clock generator's non-overlap feedback taken from the unboosted d1 and p2 (the circuit of
+    issue 23's run) instead of the boosted d1h and p2h (circuit.NONOVL_FROM)."""
+    text = Path(netlist).read_text()
+    new, k = re.subn(r"^(xCK6 clk )d1h( a2 )", r"\1d1\2", text, flags=re.M)
+    new, k2 = re.subn(r"^(xCK9 )p2h( d2a )", r"\1p2\2", new, flags=re.M)
+    if k != 1 or k2 != 1:
+        raise SomniError("faults: xCK6 (d1h) / xCK9 (p2h) not found")
+    return _write("nonovl_unboosted", new)
+
+
+FAULTS = {"ci1_half": ci1_halved, "x1_short": x1_shorted, "pn_skew": pn_skewed,
+          "nonovl_unboosted": unboosted_nonoverlap}

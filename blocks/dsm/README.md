@@ -128,7 +128,10 @@ committed files match).
   for the input-side switches (bottom-plate sampling). DAC drivers: NAND2/INV cells.
   **Break before make on the boosted phases** (`circuit.NONOVL_FROM`): p2 starts when d1h, the
   last p1-phase gate to fall, is down, and p1 when p2h is down (the cross-coupled NOR feedback
-  takes the booster outputs, not d1 / p2).
+  takes the booster outputs, not d1 / p2). `tests/test_dsm_clock.py` holds it on 5-cycle records
+  (`bench.clock_edges`, `diag.phase_overlaps`: no phase turns on above 0.2 VDD, or below 0.8 VDD for
+  a "b" phase, while one it must wait for is on) at tt/0.8, ff/0.8 and ss/0.55 V; the planted fault
+  `faults.unboosted_nonoverlap` (the old feedback) overlaps at tt/0.8 V.
 - Switches: boosted-nMOS transmission gates, lvt, L = 0.35 um, 4 um (input, DAC), 1 um
   (to vx1, Cs2 input), 0.42 um (summer, auto-zero); rail switches unboosted (above).
   **Every pMOS touching a charge-holding node has L = 1 um** (`circuit.L_HOLD`): the pMOS half of
