@@ -262,9 +262,12 @@ Before / after at tt/27 C (4096-cycle records; "before" is the circuit of issue 
 | 0.80 V | 69.61 / 74.31 | -72.5 / -75.2 | 128.7, 98.2 / 108.5, 73.9 | 5.70 / 8.50 |
 
 The 0.55 / 0.6 V figures lost 4.6 / 5.3 dB: the break-before-make alone (still at L = 1 um) read
-78.08 / 77.99 dB (HD2 -79.0 / -78.8), and the shorter integrators' ~3 dB lower DC gain took the rest;
-a 4096-cycle record reads an ideal loop to about +-2.5 dB (issue 18), so the split between the two
-is not resolved. Every condition keeps at least 3.5 dB over the 70 dB row.
+78.08 / 77.99 dB (HD2 -79.0 / -78.8), the L = 0.7 um integrators (3 dB less DC gain) the rest. The
+behavioural loop with the netlist's caps and its kT/C noise reads 75.8 dB at 34.0 dB gain and 76.3 dB
+at 30.85 dB (2^16 samples), so its noise floor hides a gain effect, and a 4096-cycle record reads an
+ideal loop to about +-2.5 dB (issue 18): the split of the loss is not resolved. Every condition keeps
+at least 3.5 dB over the 70 dB row; the lowest DC gain, 30.49 dB at tt/0.55 V, is 0.5 dB over the
+int_gain row.
 
 Faults and mismatch (figures of the L = 1 um integrators, not re-run since except in CI):
 - Ci1 halved: SNDR dropped by 2.9 dB only (the behavioural model predicts 6.3 dB); the check
