@@ -62,8 +62,9 @@ def pex_netlist():
 
 @pytest.fixture(scope="module")
 def primed(netlist, pex_netlist):
-    """Every CI transient of this file in one parallel pool (results land in the cache):
-    the schematic at tt/ss/ff, a short record of the extracted layout at tt, the two loop faults.
+    """Every CI transient of this file in one parallel pool (results land in the cache): the
+    schematic at tt at 0.55 / 0.6 / 0.8 V and at ss/ff, a short record of the extracted layout at tt,
+    the two loop faults.
     The 4096-cycle extracted record does not fit the CI budget (about 75 min of one core): it is
     `make dsm-pex`, listed in spec/gaps.toml."""
     ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
