@@ -1,14 +1,15 @@
 """Transistor-level modulator loop: spec rows at tt/ss/ff, behavioural agreement, planted
 faults, comparator mismatch Monte Carlo.
 
-CI form: 4096-cycle records at tt at every supply the table holds the loop rows at (the SNDR row's
-0.6 and 0.8 V, the supply row's 0.55 V), N_CORNER-cycle records at ss and ff (0.6 V), the Ci1-halved
-(N_CI1 cycles) and shorted-integrator (N_X1 cycles) faults and an N_PEX_CI-cycle record of the
-extracted layout, all in ONE pool (the `primed` fixture fills check.cached_loop's cache, the tests
-then read it) so that 2 cores stay busy.  An SNDR needs 4096 cycles (bench.SPECTRUM_MIN_N): at ss and
-ff CI holds power, swing and bandwidth; their SNDR and lowest supply are `make check BLOCK=dsm`,
-listed in spec/gaps.toml with the full corner set, the 4096-cycle extracted record and the Ci1-halved
-SNDR drop (make dsm-full, make dsm-pex, make dsm-ci1).
+CI form: 4096-cycle records at tt at both supplies of the SNDR row (0.6 and 0.8 V, the top of the
+brief's range), N_CORNER-cycle records at ss and ff (0.6 V), the Ci1-halved (N_CI1 cycles) and
+shorted-integrator (N_X1 cycles) faults and an N_PEX_CI-cycle record of the extracted layout, all in
+ONE pool (the `primed` fixture fills check.cached_loop's cache, the tests then read it) so that 2
+cores stay busy.  An SNDR needs 4096 cycles (bench.SPECTRUM_MIN_N): at ss and ff CI holds power,
+swing and bandwidth.  A third 4096-cycle tt record, the supply row's 0.55 V, brought a 2-core run
+past 60 min: it is `make check BLOCK=dsm` (and `make`), listed in spec/gaps.toml with the ss/ff SNDR,
+the full corner set, the 4096-cycle extracted record and the Ci1-halved SNDR drop (make dsm-full,
+make dsm-pex, make dsm-ci1).
 """
 from dataclasses import replace
 
@@ -22,12 +23,13 @@ from somni.sim import Cond, parallel
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr", "supply")
 SHORT_IDS = ("power", "int_swing", "bandwidth")        # what an N_CORNER-cycle record measures
+NOT_IN_CI = ("supply",)     # its 0.55 V record does not fit the 2-core budget (spec/gaps.toml)
 
 
 def ci_form(r, corners):
     """The row at the given corners of its own; at ss/ff only the rows a short record measures,
     at 0.6 V (limits unchanged; what CI leaves out is listed in spec/gaps.toml)."""
-    cs = tuple(c for c in r.corners if c in corners)
+    cs = tuple(c for c in r.corners if c in corners) if r.id not in NOT_IN_CI else ()
     if cs and cs[0] != "tt":
         cs = cs if r.id in SHORT_IDS else ()
         return replace(r, corners=cs, supplies=tuple(v for v in r.supplies if v == 0.6) or r.supplies)
@@ -35,8 +37,8 @@ def ci_form(r, corners):
 
 
 def tt_supplies() -> list[float]:
-    """Every supply the table holds a loop row at, at tt: CI's tt records."""
-    return sorted({v for i in LOOP_IDS for v in ROWS[i].supplies})
+    """Every supply the table holds a loop row at that CI measures, at tt: CI's tt records."""
+    return sorted({v for i in LOOP_IDS if i not in NOT_IN_CI for v in ROWS[i].supplies})
 
 
 @pytest.fixture(scope="module")
@@ -63,8 +65,8 @@ def pex_netlist():
 @pytest.fixture(scope="module")
 def primed(netlist, pex_netlist):
     """Every CI transient of this file in one parallel pool (results land in the cache): the
-    schematic at tt at 0.55 / 0.6 / 0.8 V and at ss/ff, a short record of the extracted layout at tt,
-    the two loop faults.
+    schematic at tt at 0.6 / 0.8 V and at ss/ff, a short record of the extracted layout at tt, the two
+    loop faults.
     The 4096-cycle extracted record does not fit the CI budget (about 75 min of one core): it is
     `make dsm-pex`, listed in spec/gaps.toml."""
     ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
@@ -186,10 +188,13 @@ def test_pex_short_record_tt(primed):
 
 
 def test_ci_holds_the_supply_range(nominal):
-    """CI measures SNDR at tt at both ends of the brief's supply range (0.55 V through the supply row,
-    0.8 V through the SNDR row), not only at 0.6 V: `make` can no longer fail where CI passes."""
+    """CI measures SNDR at tt at both supplies of its row, 0.6 V and the top of the brief's range
+    (0.8 V), not only at 0.6 V: `make` can no longer fail there while CI passes.  The supply row's
+    0.55 V record is not in CI: spec/gaps.toml lists it at every corner with the target that runs it."""
     _, got, _ = nominal
-    assert tt_supplies() == [0.55, 0.6, 0.8]
+    assert tt_supplies() == [0.6, 0.8] == sorted(ROWS["sndr"].supplies)
     for v in (0.6, 0.8):
         assert np.isfinite(got["sndr"][Cond("tt", 27.0, v).label]), got["sndr"]
-    assert np.isfinite(got["supply"][Cond("tt", 27.0, 0.55).label]), got["supply"]
+    for c in ROWS["supply"].conds():
+        g = gaps.listed("supply", c.label)
+        assert g is not None and "make check BLOCK=dsm" in g.make, c.label
