@@ -30,7 +30,7 @@ def ci_form(r, corners):
     """The row at the given corners of its own; at ss/ff only the rows a short record measures,
     at 0.6 V (limits unchanged; what CI leaves out is listed in spec/gaps.toml)."""
     cs = tuple(c for c in r.corners if c in corners) if r.id not in NOT_IN_CI else ()
-    if cs and cs[0] != "tt":
+    if corners[0] != "tt":
         cs = cs if r.id in SHORT_IDS else ()
         return replace(r, corners=cs, supplies=tuple(v for v in r.supplies if v == 0.6) or r.supplies)
     return replace(r, corners=cs)
@@ -47,8 +47,9 @@ def netlist():
 
 
 TT = Cond("tt", 27.0, 0.6)
+TT08 = Cond("tt", 27.0, 0.8)
 N_CORNER = 512      # ss, ff in CI: power, swing and bandwidth; their SNDR needs 4096 cycles (spec/gaps.toml)
-N_CI1 = 1024        # Ci1 halved: caught on integrator swing
+N_CI1 = 512         # Ci1 halved at tt/0.8 V: caught on integrator swing (189.0 mV against the 150 mV row)
 N_X1 = 512          # x1 shorted to vx1: caught on swing and a stuck bitstream
 N_PEX_CI = 512      # extracted-layout record in CI: power and swing only (too short for SNDR)
 
@@ -72,7 +73,7 @@ def primed(netlist, pex_netlist):
     ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
     # longest first, so that the pool's two cores finish together
     jobs = [(netlist, Cond("tt", 27.0, v), _n("tt")) for v in sorted(tt_supplies(), reverse=True)]
-    jobs += [(pex_netlist, TT, N_PEX_CI), (ci1, TT, N_CI1), (x1s, TT, N_X1)]
+    jobs += [(pex_netlist, TT, N_PEX_CI), (ci1, TT08, N_CI1), (x1s, TT, N_X1)]
     jobs += [(netlist, Cond(c, 27.0, 0.6), _n(c)) for c in ROWS["sndr"].corners if c != "tt"]
 
     def one(job):
@@ -153,31 +154,33 @@ def test_comparator_mc_reproducible(nominal, netlist):
 
 
 def test_fault_ci1_halved_fails_check(primed):
-    """Ci1 halved: the dsm check fails on the integrator swing row.  CI form: an N_CI1-cycle
-    record (the 4096-cycle record swung 162.1 mV against the 150 mV row)."""
-    row = replace(ROWS["int_swing"], corners=("tt",))
+    """Ci1 halved: the dsm check fails on the integrator swing row at tt/0.8 V.  CI form: an
+    N_CI1-cycle record.  (At 0.6 V the L = 0.7 um integrators swung 145.1 mV in 1024 cycles, inside the
+    150 mV row: the fault is caught where the row holds at 0.8 V.)"""
+    row = replace(ROWS["int_swing"], corners=("tt",), supplies=(0.8,))
     got = check.measure([row], netlist=primed["ci1"], n=N_CI1)
-    val = got[row.id][TT.label]
+    val = got[row.id][TT08.label]
     assert np.isfinite(val) and not row.passes(val), got
 
 
 def test_fault_x1_shorted(primed):
-    """Integrator 1's output shorted to its virtual ground: no integration; the loop sticks at
-    one rail (the 2048-cycle record gave SNDR -inf, swing 233.9 mV), so the swing row fails and the
-    bitstream stops toggling (a good loop toggles on about half its cycles)."""
-    row = replace(ROWS["int_swing"], corners=("tt",))
+    """Integrator 1's output shorted to its virtual ground: no integration, the DAC no longer reaches
+    the loop and the bitstream sticks at one level (1 toggle in 512 cycles; a good loop toggles on
+    about half its cycles), so the SNDR row reads -inf dB and fails.  (Its swing no longer catches it:
+    x2 saturates at -128.7 mV with the L = 0.7 um integrators, under the 150 mV row.)"""
+    row = replace(ROWS["sndr"], corners=("tt",), supplies=(0.6,))
     log = {}
     got = check.measure([row], netlist=primed["x1"], n=N_X1, log=log)
     val = got[row.id][TT.label]
     run = next(iter(log["loops"].values()))
-    assert np.isfinite(val) and not row.passes(val), got
+    assert val == float("-inf") and not row.passes(val), got
     assert np.count_nonzero(np.diff(run.bits)) < N_X1 // 8, "shorted integrator still toggles"
 
 
 def test_pex_short_record_tt(primed):
     """Extracted layout, tt/27 C/0.6 V, N_PEX_CI cycles (CI form): the loop runs (the bitstream
     toggles), power and integrator swing meet their rows."""
-    rows = [replace(ROWS[i], corners=("tt",)) for i in ("power", "int_swing")]
+    rows = [replace(ROWS[i], corners=("tt",), supplies=(0.6,)) for i in ("power", "int_swing")]
     log = {}
     got = check.measure(rows, source="pex", n=N_PEX_CI, log=log)
     run = next(iter(log["loops"].values()))

@@ -153,3 +153,18 @@ def test_sndr_needs_a_long_enough_record():
     with pytest.raises(SomniError, match=rf"a {n - 1}-cycle record at tt/27C/0.60V is too short for an SNDR"):
         check.sndr_of(record(n - 1))
     assert np.isfinite(check.sndr_of(record(n)))
+
+
+def test_stuck_bitstream_has_no_sndr_at_any_length():
+    """A bitstream stuck at one level (the shorted-integrator fault) reads -inf dB from a record of any
+    length; one toggle in a short record is still refused as too short."""
+    from blocks.dsm import bench, check
+    from somni.errors import SomniError
+    from somni.sim import Cond
+    n = 512
+    mk = lambda bits: bench.LoopRun(Cond(), n, -6.0, bits, np.zeros(2 * n), np.zeros(2 * n), bench.T, {}, 0.0, 5, (3, 3))
+    assert check.sndr_of(mk(-np.ones(n))) == float("-inf")
+    bits = -np.ones(n)
+    bits[n // 2] = 1.0
+    with pytest.raises(SomniError, match="too short for an SNDR"):
+        check.sndr_of(mk(bits))

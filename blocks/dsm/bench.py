@@ -41,6 +41,11 @@ POINTS_PER_CYCLE = 1000
 # record, codes 3/3, one thread: SNDR 80.52 / 80.54 dB, power 0.5483 / 0.5482 uW, swing 86.12 / 86.10 mV,
 # 1219 / 1372 s of one core.  Part of a cached record's key (blocks/dsm/check.py).
 SOLVER = "klu"
+# The clock period is measured between p1's rising edges at cycles `skip` and `skip + n - 2`, after
+# the supply ramp and the reset: from cycle 2 (during the ramp) a 512-cycle record read 999.997 Hz of
+# bandwidth for the bench's exact 1000 Hz, which fails the >= 1000 Hz row at 6 digits.  Part of a
+# cached record's key (blocks/dsm/check.py).
+PERIOD_EDGES = "p1 rise skip .. skip+n-2"
 
 
 def _bits(prefix: str, code: int, vdd: str = "{vdd}", ramp: str = "") -> str:
@@ -217,7 +222,7 @@ def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes
     ctl = f"""tran {T / sub:g} {tstop:g} 0 {tmax:g} uic
 rusage totiter traniter tranpoints tranaccept tranrejected trantime
 {meas}
-meas tran tp1a when v(x1.p1)={cond.vdd / 2:g} rise=2
+meas tran tp1a when v(x1.p1)={cond.vdd / 2:g} rise={skip}
 meas tran tp1b when v(x1.p1)={cond.vdd / 2:g} rise={skip + n - 2}
 linearize v(dout) v(x1) v(x2){extra}
 wrdata loop.txt v(dout) v(x1) v(x2){extra}
@@ -238,7 +243,7 @@ wrdata loop.txt v(dout) v(x1) v(x2){extra}
     for x in ("x1", "x2"):
         v = tab[f"v({x})"]
         xs[x] = np.concatenate([v[idx(7 / 16)], v[i_bit]]) - mid
-    period = (res.value("tp1b") - res.value("tp1a")) / (skip + n - 4)
+    period = (res.value("tp1b") - res.value("tp1a")) / (n - 2)
     cur = {s: -res.value(f"i_{s}") for s in SUPPLIES}
     r = LoopRun(cond, n, amp_dbfs, bits, xs["x1"], xs["x2"], period, cur,
                 secs, j, tuple(codes), res.deck, table=tab if probes else None)

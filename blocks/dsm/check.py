@@ -67,7 +67,7 @@ def _key(netlist: Path, *parts) -> str:
 
 def cached_loop(netlist: Path, cond: Cond, n: int, codes, amp_dbfs: float = -6.0, use_cache: bool = True,
                 **kw) -> bench.LoopRun:
-    key = _key(netlist, cond.label, n, tuple(codes), amp_dbfs, sorted(kw.items()), bench.SOLVER)
+    key = _key(netlist, cond.label, n, tuple(codes), amp_dbfs, sorted(kw.items()), bench.SOLVER, bench.PERIOD_EDGES)
     f = CACHE / f"loop_{key}.npz"
     if use_cache and f.exists():
         z = np.load(f, allow_pickle=False)
@@ -103,7 +103,10 @@ def _ppm(x: float) -> float:
 
 
 def sndr_of(r: bench.LoopRun) -> float:
-    """The record's SNDR (dB); SomniError if the record is too short to give one (bench.SPECTRUM_MIN_N)."""
+    """The record's SNDR (dB); SomniError if the record is too short to give one (bench.SPECTRUM_MIN_N).
+    A bitstream stuck at one level has no signal at any length: -inf dB."""
+    if r.bits.size and np.all(r.bits == r.bits[0]):
+        return float("-inf")
     if r.n < bench.SPECTRUM_MIN_N or r.spectrum is None:
         raise SomniError(f"dsm: a {r.n}-cycle record at {r.cond.label} is too short for an SNDR "
                          f"(bench.SPECTRUM_MIN_N = {bench.SPECTRUM_MIN_N} cycles)")
