@@ -31,8 +31,11 @@ def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
     failed, pendings = [], []
     listed = gaps.load(table=args.table)
 
+    def gap_of(r):
+        return next((g for c in r.conds(args.full) if (g := gaps.listed(r.id, c.label, args.source, listed))), None)
+
     def gap_note(r) -> str:
-        g = next((g for c in r.conds(args.full) if (g := gaps.listed(r.id, c.label, args.source, listed))), None)
+        g = gap_of(r)
         return f"listed in spec/gaps.toml (issue {g.issue})" if g else "NOT listed in spec/gaps.toml"
 
     for block in blocks:
@@ -40,10 +43,9 @@ def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
         if not chk.has_bench(block):          # not measured: PENDING if listed in spec/gaps.toml, else a FAIL
             print(f"== {block} ==")
             for r in rows:
-                note = gap_note(r)
-                pending = note.startswith("listed")
+                pending = gap_of(r) is not None
                 print(f"{'PENDING' if pending else 'FAIL'}  {r.id:<18} {r.param} [{r.unit}]  limit {r.limit_text()}: "
-                      f"not measured, no bench (blocks/{block}/check.py); {note}")
+                      f"not measured, no bench (blocks/{block}/check.py); {gap_note(r)}")
                 if not pending:
                     failed.append(f"{block}.{r.id}")
                 else:
