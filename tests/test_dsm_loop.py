@@ -48,10 +48,10 @@ def netlist():
 
 TT = Cond("tt", 27.0, 0.6)
 TT08 = Cond("tt", 27.0, 0.8)
-N_CORNER = 512      # ss, ff in CI: power, swing and bandwidth; their SNDR needs 4096 cycles (spec/gaps.toml)
-N_CI1 = 512         # Ci1 halved at tt/0.8 V: caught on integrator swing (189.0 mV against the 150 mV row)
-N_X1 = 512          # x1 shorted to vx1: caught on swing and a stuck bitstream
-N_PEX_CI = 512      # extracted-layout record in CI: power and swing only (too short for SNDR)
+N_CORNER = 256      # ss, ff in CI: power, swing and bandwidth; their SNDR needs 4096 cycles (spec/gaps.toml)
+N_CI1 = 256         # Ci1 halved at tt/0.8 V: caught on integrator swing (189.0 mV in 512 cycles, 190.3 in 1024; row 150)
+N_X1 = 128          # x1 shorted to vx1: the bitstream sticks (one toggle 18 cycles in, of 512): SNDR -inf
+N_PEX_CI = 256      # extracted-layout record in CI: power and swing only (too short for SNDR)
 
 
 @pytest.fixture(scope="module")

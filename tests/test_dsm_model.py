@@ -156,8 +156,9 @@ def test_sndr_needs_a_long_enough_record():
 
 
 def test_stuck_bitstream_has_no_sndr_at_any_length():
-    """A bitstream stuck at one level (the shorted-integrator fault) reads -inf dB from a record of any
-    length; one toggle in a short record is still refused as too short."""
+    """A bitstream stuck at one level over the second half of its record (the shorted-integrator fault)
+    reads -inf dB from a record of any length; one toggle in that half of a short record is still
+    refused as too short."""
     from blocks.dsm import bench, check
     from somni.errors import SomniError
     from somni.sim import Cond
@@ -165,6 +166,8 @@ def test_stuck_bitstream_has_no_sndr_at_any_length():
     mk = lambda bits: bench.LoopRun(Cond(), n, -6.0, bits, np.zeros(2 * n), np.zeros(2 * n), bench.T, {}, 0.0, 5, (3, 3))
     assert check.sndr_of(mk(-np.ones(n))) == float("-inf")
     bits = -np.ones(n)
-    bits[n // 2] = 1.0
+    bits[:18] = 1.0                     # flips once early, then stuck
+    assert check.sndr_of(mk(bits)) == float("-inf")
+    bits[n // 2 + 1] = 1.0              # one toggle in the second half
     with pytest.raises(SomniError, match="too short for an SNDR"):
         check.sndr_of(mk(bits))

@@ -104,8 +104,11 @@ def _ppm(x: float) -> float:
 
 def sndr_of(r: bench.LoopRun) -> float:
     """The record's SNDR (dB); SomniError if the record is too short to give one (bench.SPECTRUM_MIN_N).
-    A bitstream stuck at one level has no signal at any length: -inf dB."""
-    if r.bits.size and np.all(r.bits == r.bits[0]):
+    A bitstream stuck at one level over the second half of the record has no signal at any length:
+    -inf dB (a working loop at -6 dBFS toggles on about half its cycles; the shorted-integrator fault
+    toggled once, 18 cycles into its record, then stuck)."""
+    tail = r.bits[r.bits.size // 2:]
+    if tail.size and np.all(tail == tail[0]):
         return float("-inf")
     if r.n < bench.SPECTRUM_MIN_N or r.spectrum is None:
         raise SomniError(f"dsm: a {r.n}-cycle record at {r.cond.label} is too short for an SNDR "

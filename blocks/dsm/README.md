@@ -193,8 +193,8 @@ takes 173 a cycle); a record that reaches it is a failed check naming the deck a
 4096-cycle records (`make check BLOCK=dsm`, the same `check.cached_loop` path; committed netlist,
 reltol 2e-4, KLU, trim codes from `bench.trim_search` at each condition; 1500-1700 s of ngspice per
 record with 7-9 records at once on 8 cores). **CI form** (`tests/test_dsm_loop.py`, for the 60-minute,
-2-core budget): 4096 cycles at tt at 0.6 and 0.8 V (the SNDR row's two supplies), 512 at ss and ff
-(0.6 V: power, swing, bandwidth), Ci1 halved 512 at 0.8 V, x1 shorted 512, extracted layout 512. An SNDR needs
+2-core budget): 4096 cycles at tt at 0.6 and 0.8 V (the SNDR row's two supplies), 256 at ss and ff
+(0.6 V: power, swing, bandwidth), Ci1 halved 256 at 0.8 V, x1 shorted 128, extracted layout 256. An SNDR needs
 4096 cycles (`bench.SPECTRUM_MIN_N`: a 2048-cycle record leaves one in-band noise bin, and ss read
 67.99 dB with KLU against 82.29 dB with Sparse on one circuit); the ss/ff SNDR and the supply row
 (0.55 V at every corner) stay in `make check BLOCK=dsm` (`make` holds tt at 0.55 V), listed in
