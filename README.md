@@ -21,8 +21,12 @@ EDA tool the tests call, then runs `make test`; it passes with an empty HOME. Th
 deck with one thread (one run per core, `SOMNI_JOBS` to change the count), bounds transients by a count
 of accepted timepoints, never by seconds, and ends with the run's transistor-level budget as counts
 (modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). Measured on a clean clone with an
-empty HOME pinned to two cores (`taskset -c 0,1 bash .ci/run`): 3046 s (50.8 min), 185 passed, 0 skipped;
-10432 modulator cycles, 286 Monte Carlo samples. CI's limit is 60 min on 2 cores.
+empty HOME pinned to two cores (`taskset -c 0,1 bash .ci/run`), before the modulator's CI form took its
+0.8 V record (issue 23): 3046 s (50.8 min), 185 passed, 0 skipped. The present form (4096-cycle tt records
+at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) is not yet measured on 2 cores: about 56 min
+estimated from its record times. CI's limit is 60 min on 2 cores.
+`make` prints PENDING (and still passes) for a block without a bench whose rows `spec/gaps.toml` lists:
+today the tile's area.
 
 ## Tools
 
