@@ -32,6 +32,13 @@ def test_overlap_finder_clean_and_planted():
     assert len(bad) == 1 and "p2b on while d1h on" in bad[0], bad
 
 
+def test_overlap_finder_just_past_each_side():
+    """p2b falling 0.1 ns before d1h is down is an overlap; 0.1 ns after it is not."""
+    assert diag.phase_overlaps(_synthetic(shift_ns=9.9), 0.8) == []
+    bad = diag.phase_overlaps(_synthetic(shift_ns=10.1), 0.8)
+    assert len(bad) == 1 and "p2b on while d1h on" in bad[0], bad
+
+
 @pytest.fixture(scope="module")
 def netlist():
     return circuit.netlist()
