@@ -235,10 +235,12 @@ and draw ~9x their 0.6 V current. The lowest supply with SNDR >= 70 dB is 0.55 V
    still waited for d1h, but p2b led d1h by 4.7 ns and p1b led p2h by 3.1 ns. Integrator-1 update fit
    (`python -m blocks.dsm.diag --vdd 0.55 0.6 0.8`, 512 cycles) at 0.8 V: HD3 -78.9 dBc, x2 DC
    shift -30.8 mV; after the fix (`circuit.NONOVL_FROM`: p2 starts from d1h, p1 from p2h) HD3
-   -91.2 dBc, x2 -3.4 mV, and the 4096-cycle tt/0.8 V record reads 74.10 dB (HD2 -74.6).
+   -91.2 dBc, x2 -3.4 mV (a 512-cycle fit resolves harmonics only to about -75 dBc: the HD3 figures
+   are indicative, the DC shift is not), and the 4096-cycle tt/0.8 V record reads 74.10 dB (HD2 -74.6).
 2. **Integrator 1 did not settle at ss/0.55 V** (seen once the ss/ff 0.55 V records ran): x1 still
    moved 1.8 % of its p2 step in the last 100 ns (0.14 % at ss/0.6 V, < 0.01 % at tt), a time
-   constant of ~0.5 us against the hand analysis's ~0.2 us; SNDR 65.97 dB, HD2 -66.9 dBc. The
+   constant of ~0.5 us against the hand analysis's 0.39 us (5 tau in the 1.95 us half period), about
+3.6 tau in the ~1.8 us left of p2 after the non-overlap; SNDR 65.97 dB, HD2 -66.9 dBc. The
    hand analysis took beta = Ci1/(Ci1+Cs1) = 0.83, but the inverter's own gate capacitance on vx1
    (0.89 pF for one 195 um / L = 1 um inverter at ss/0.55 V; ~1.5 pF with the trim segments) sits
    beside Ci1 = 2.5 pF. Gate C goes with W L, subthreshold gm with W / L: at L = 0.7 um and 1.5x the
