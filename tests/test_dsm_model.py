@@ -171,3 +171,26 @@ def test_stuck_bitstream_has_no_sndr_at_any_length():
     bits[n // 2 + 1] = 1.0              # one toggle in the second half
     with pytest.raises(SomniError, match="too short for an SNDR"):
         check.sndr_of(mk(bits))
+
+
+def test_clock_figures_rounded_to_what_the_record_resolves():
+    """blocks/dsm/check.resolved: the bandwidth from the p1 period, rounded to the bound 2 tmax / ((n-2) T)
+    (1 Hz at 256 cycles, 0.01 Hz at 4096).  The ss record's 999.99919 Hz reads 1000; a clock slow by
+    more than the bound (one dropped edge in 256 cycles: 996.1 Hz; 999.4 Hz) fails the >= 1000 Hz row;
+    at 4096 cycles 999.99 Hz still fails."""
+    from blocks.dsm import check
+    from somni import spec
+    from somni.errors import SomniError
+    row = next(r for r in spec.load() if r.id == "bandwidth")
+    assert check.resolved(999.99919, 256) == 1000.0 and row.passes(check.resolved(999.99919, 256))
+    assert check.resolved(1000.0001, 256) == 1000.0
+    assert check.resolved(999.4, 256) == 999.0 and not row.passes(check.resolved(999.4, 256))
+    assert not row.passes(check.resolved(1000 * 255 / 256, 256))
+    assert check.resolved(999.99919, 4096) == 1000.0
+    assert check.resolved(999.99, 4096) == 999.99 and not row.passes(check.resolved(999.99, 4096))
+    assert check.resolved(1000.006, 4096) == 1000.01
+    osr = next(r for r in spec.load() if r.id == "osr")
+    assert check.resolved(127.9999, 4096) == 128.0 and osr.passes(check.resolved(127.9999, 4096))
+    assert not osr.passes(check.resolved(127.99, 4096))
+    with pytest.raises(SomniError, match="2-cycle record"):
+        check.resolved(1000.0, 2)

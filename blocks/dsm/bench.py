@@ -46,6 +46,9 @@ SOLVER = "klu"
 # bandwidth for the bench's exact 1000 Hz, which fails the >= 1000 Hz row at 6 digits.  Part of a
 # cached record's key (blocks/dsm/check.py).
 PERIOD_EDGES = "p1 rise skip .. skip+n-2"
+# Largest transient step of the loop bench (s); it also bounds the error of a p1 crossing time
+# (blocks/dsm/check.py: resolved).
+TMAX = 60e-9
 
 
 def _bits(prefix: str, code: int, vdd: str = "{vdd}", ramp: str = "") -> str:
@@ -203,7 +206,7 @@ def clock_edges(netlist: Path, cond: Cond, n: int = 12, codes=(3, 3), step: floa
 
 
 def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes=(3, 3), skip: int = 32,
-         tmax: float = 60e-9, subckt: str = "dsm", tag: str = "", probes: tuple = ()) -> LoopRun:
+         tmax: float = TMAX, subckt: str = "dsm", tag: str = "", probes: tuple = ()) -> LoopRun:
     """``probes``: extra node voltages (e.g. ``("x1.vx1",)``) to keep; the run then returns its
     waveforms (16 points per cycle) in ``LoopRun.table`` (diagnostics, blocks/dsm/diag.py).
     The transient is bounded by count: POINTS_PER_CYCLE x (skip + n) accepted timepoints."""

@@ -11,7 +11,7 @@ measure(rows, source, full) -> {row_id: {Cond.label: value}} for each row.conds(
   - sndr: somni.spectrum.analyze of the bitstream (Hann, in-band 0..fs/2/OSR);
   - power: VDD x (average current of vdda + vddd + vrefp) over the record (uW);
   - int_swing: largest |x1|, |x2| from VDD/2 at the end of each phase (mV);
-  - bandwidth: fs/(2 OSR) with fs from the simulated p1 period (Hz, to 1 ppm: _ppm);
+  - bandwidth: fs/(2 OSR) with fs from the simulated p1 period (Hz, rounded to what the record resolves: resolved);
   - osr: fs / (2 x 1 kHz), the FFT band the SNDR is taken over;
   - supply: at the row's supply (0.55 V): that supply if SNDR there meets the sndr row's
     limit, else the lowest of 0.6 / 0.8 V that does (nan if none).
@@ -29,6 +29,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import os
 from dataclasses import replace
 from pathlib import Path
@@ -94,12 +95,19 @@ def _netlist(source: str, netlist: Path | None) -> Path:
     return Path(netlist) if netlist is not None else circuit.netlist()
 
 
-def _ppm(x: float) -> float:
-    """A figure from the measured clock period, to 6 significant digits (1 ppm).  The period comes
-    from two p1 crossings (ngspice `meas when`) over the record; their interpolation error of some
-    10 ps is ~1e-8 of a 2048-cycle record: the ff record read 999.9999958 Hz for the exact
-    256 kHz / 256 = 1000 Hz of the bench clock."""
-    return float(f"{x:.6g}")
+def resolved(x: float, n: int, tmax: float = bench.TMAX) -> float:
+    """A figure proportional to the measured clock frequency, rounded to what an n-cycle record
+    resolves.  The period is the time between two p1 crossings n-2 cycles apart (ngspice `meas when`,
+    linear interpolation between accepted points); each crossing is off by less than one time step,
+    at most ``tmax``, so the relative error is below 2 tmax / ((n-2) T): 121 ppm at 256 cycles,
+    7.5 ppm at 4096.  The figure is rounded to the decade step at or above that bound (1 Hz of the
+    bandwidth at 256 cycles, 0.01 Hz at 4096).  Seen at 0.6 V, 256 cycles, for the bench's exact
+    1000 Hz: 999.99919 Hz at ss, 1000.00010 Hz at ff; 6 significant digits failed ss's >= 1000 row
+    on an error 150 times smaller than the bound."""
+    if n < 3 or x <= 0:
+        raise SomniError(f"dsm: cannot resolve a clock figure {x!r} from a {n}-cycle record")
+    e = math.ceil(math.log10(x * 2 * tmax / ((n - 2) * bench.T)))
+    return float(f"{round(x / 10 ** e) * 10 ** e:.{max(0, -e)}f}")
 
 
 def sndr_of(r: bench.LoopRun) -> float:
@@ -174,9 +182,9 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
         if c in want.get("int_swing", []):
             out["int_swing"][lab] = r.swing_mv()
         if c in want.get("bandwidth", []):
-            out["bandwidth"][lab] = _ppm(r.fs / (2 * bench.OSR))
+            out["bandwidth"][lab] = resolved(r.fs / (2 * bench.OSR), r.n)
         if c in want.get("osr", []):
-            out["osr"][lab] = _ppm(r.fs / (2 * bench.BW))
+            out["osr"][lab] = resolved(r.fs / (2 * bench.BW), r.n)
     if "supply" in want:
         lim = _sndr_limit(rows)
         for c in want["supply"]:
