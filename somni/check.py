@@ -99,11 +99,30 @@ def report(block: str, results: list[RowResult]) -> str:
 
 
 def layout_verdict(block: str) -> list[str]:
-    """Failures recorded by the layout flow in signoff.json (drc/lvs/pex sections), if any."""
-    doc = load_signoff(block)
+    """Failures recorded by the layout flow in build/<block>/signoff.json (layout_problems)."""
+    return layout_problems(block, load_signoff(block))
+
+
+def layout_problems(block: str, doc: dict, listed=None) -> list[str]:
+    """Failures in a signoff document's drc/lvs sections (pure).  A DRC deck with violations is a
+    failure unless spec/gaps.toml (or ``listed``) lists it for this block (row ``drc_<deck>``, e.g.
+    drc_lydrc_feol @ dsm); a listed deck that is clean now must leave the list; an invalid deck run
+    is a failure."""
+    from . import gaps
     bad = []
-    for key in ("drc", "lvs"):
-        sec = doc.get(key)
-        if isinstance(sec, dict) and sec.get("pass") is False:
-            bad.append(f"{block}: {key} failed")
+    drc = doc.get("drc")
+    if isinstance(drc, dict) and (drc.get("clean") is False or drc.get("pass") is False):
+        decks = {k: v for k, v in drc.items() if isinstance(v, dict) and "count" in v}
+        if not decks:
+            bad.append(f"{block}: drc failed ({drc.get('error', 'no deck ran')})")
+        for name, d in decks.items():
+            ok = bool(d.get("valid")) and d.get("count") == 0
+            if not d.get("valid"):
+                bad.append(f"{block}: drc deck {name} invalid ({d.get('note')})")
+                continue
+            bad += [f"{block}: {m}" for m in gaps.judge_named(f"drc_{name}", block, ok, f"{d.get('count')} violations",
+                                                             listed)]
+    lvs = doc.get("lvs")
+    if isinstance(lvs, dict) and (lvs.get("clean") is False or lvs.get("pass") is False):
+        bad.append(f"{block}: lvs failed")
     return bad

@@ -1,5 +1,5 @@
-"""Modulator layout (issue 7): the whole dsm block is DRC clean on both decks (KLayout with every
-rule group, Magic drc(full)), matches its xschem netlist in LVS hierarchically through the cell-set
+"""Modulator layout (issue 7): the whole dsm block is DRC clean on sky130A_mr.drc (every rule
+group) and Magic drc(full), sky130A.lydrc with FEOL in spec/gaps.toml, matches its xschem netlist in LVS hierarchically through the cell-set
 cells and its own sub-blocks, fits the area budget, and planted layout faults fail the check that
 must catch them: a cut MiM spacing (DRC), a mis-sized device (LVS property error), a short and an
 open (LVS).  Each build + check is one job; two run at a time (processes)."""
@@ -11,7 +11,7 @@ import shutil
 import pytest
 
 from blocks.dsm import layout as dl
-from somni import BUILD
+from somni import BUILD, gaps
 from somni.flow.drc import drc
 from somni.flow.lvs import lvs
 from somni.flow.pex import pex
@@ -54,11 +54,17 @@ def results():
     shutil.rmtree(OUT, ignore_errors=True)
 
 
-def test_drc_clean_both_decks(results):
+def test_drc_clean_three_decks(results):
+    """Zero on sky130A_mr.drc and Magic drc(full); sky130A.lydrc with FEOL is held by spec/gaps.toml
+    (drc_lydrc_feol @ dsm, issue 16): its count must be zero or listed, and a listed one nonzero."""
     _, res, _ = results["clean_drc"]
-    assert res.klayout.valid and res.magic.valid, (res.klayout.note, res.magic.note)
+    for d in res.decks:
+        assert d.valid, (d.deck, d.note)
     assert res.klayout.count == 0, res.klayout.by_rule
     assert res.magic.count == 0, res.magic.by_rule
+    assert not res.lydrc.by_rule.get("poly.7"), res.lydrc.by_rule        # the cells' poly.7 is gone (issue 14)
+    assert not gaps.judge_named("drc_lydrc_feol", "dsm", res.lydrc.count == 0,
+                                f"{res.lydrc.count} violations {res.lydrc.by_rule}")
 
 
 def test_lvs_clean_hierarchical(results):

@@ -130,3 +130,30 @@ def test_block_without_bench_fails_when_not_listed(tmp_path):
                          capture_output=True, text=True, cwd=ROOT, env=env)
     assert out.returncode == 1, out.stdout + out.stderr
     assert "FAIL  tile_extra" in out.stdout and "PENDING  area" in out.stdout and "FAIL: tile.tile_extra" in out.stdout
+
+
+def test_layout_problems_each_deck_both_directions():
+    """somni.check.layout_problems on synthetic signoff documents: one violation on an unlisted deck
+    fails, the same count on a deck listed for the block does not, a listed deck at zero must leave
+    the list, an invalid deck run and a failed LVS fail."""
+    from somni.check import layout_problems
+    listed = [gaps.Gap(("drc_lydrc_feol",), ("dsm",), "179", "why", 16, "make drc BLOCK=dsm", limit="0")]
+
+    def doc(k=0, y=0, m=0, valid=True, lvs=True):
+        decks = {"klayout": k, "lydrc_feol": y, "magic": m}
+        return {"drc": {"clean": valid and not any(decks.values()),
+                        **{n: {"count": c, "valid": valid, "by_rule": {}, "note": "" if valid else "no report"}
+                           for n, c in decks.items()}},
+                "lvs": {"clean": lvs}}
+
+    assert layout_problems("dsm", doc(), listed) == []
+    assert layout_problems("dsm", doc(y=179), listed) == []                      # listed deck, failing
+    assert layout_problems("vref", doc(y=1), listed)[0].startswith("vref: FAIL drc_lydrc_feol")
+    assert layout_problems("dsm", doc(k=1, y=179), listed)[0].startswith("dsm: FAIL drc_klayout")
+    assert any(p.startswith("dsm: FAIL drc_magic") for p in layout_problems("dsm", doc(m=1, y=179), listed))
+    got = layout_problems("dsm", doc(k=1), listed)                            # listed deck clean now
+    assert len(got) == 2 and "remove it" in got[1]
+    assert any("invalid" in p for p in layout_problems("dsm", doc(valid=False), listed))
+    assert layout_problems("dsm", doc(lvs=False), listed) == ["dsm: lvs failed"]
+    assert layout_problems("dsm", {"drc": {"clean": False, "error": "magic crashed"}}, listed) == \
+        ["dsm: drc failed (magic crashed)"]

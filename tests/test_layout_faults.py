@@ -10,7 +10,7 @@ import klayout.db as kdb
 import pytest
 
 from somni import BUILD, ROOT
-from somni.flow.drc import drc, klayout_drc, magic_drc
+from somni.flow.drc import drc, klayout_drc, lydrc_deck, lydrc_drc, magic_drc
 from somni.flow.lvs import lvs
 from somni.layout.primitives import mim_array, mos
 from somni.layout.routing import Box
@@ -88,13 +88,27 @@ def test_mim_spacing_cut(drc_results):
 
 
 def test_drc_invalid_run_fails():
-    """A run that cannot read the layout (wrong top cell) is invalid on both decks."""
+    """A run that cannot read the layout (wrong top cell) is invalid on the three decks."""
     OUT.mkdir(parents=True, exist_ok=True)
     gds, top = _pair_of_nfets(r("difftap.3"), "inv")
     k = klayout_drc(gds, "no_such_cell", OUT / "drc_inv")
+    y = lydrc_drc(gds, "no_such_cell", OUT / "drc_inv")
     m = magic_drc(gds, "no_such_cell", OUT / "drc_inv")
-    assert not k.valid and not k.clean
-    assert not m.valid and not m.clean
+    for d in (k, y, m):
+        assert not d.valid and not d.clean, d
+
+
+def test_lydrc_copy_has_feol_on(tmp_path):
+    """The run-time copy of sky130A.lydrc switches FEOL on (the kit file keeps FEOL = false); a deck
+    without that line is refused, not run with the group off."""
+    import re
+    deck = lydrc_deck(tmp_path / "a", threads=1).read_text()
+    assert re.search(r"^FEOL\s*=\s*true", deck, re.M) and not re.search(r"^FEOL\s*=\s*false", deck, re.M)
+    assert re.search(r"^threads\(1\)", deck, re.M)
+    bad = tmp_path / "nokit.lydrc"
+    bad.write_text(deck)                       # FEOL already true: no 'false' line to switch
+    with pytest.raises(RuntimeError, match="expected one 'FEOL = false' line"):
+        lydrc_deck(tmp_path / "b", src=bad)
 
 
 # ------------------------------------------------------------------- LVS faults

@@ -1,4 +1,4 @@
-"""Routing helpers: via stacks li1..met4 and min-width wires are DRC-clean on both decks;
+"""Routing helpers: via stacks li1..met4 and min-width wires are DRC-clean on the three decks;
 the same wires one grid step closer than min spacing are not."""
 from __future__ import annotations
 

@@ -8,6 +8,7 @@ The layout check works on the GDS alone:
 """
 from __future__ import annotations
 
+import re
 import shutil
 from collections import defaultdict
 
@@ -18,7 +19,7 @@ import pytest
 from blocks.vref import bench as b
 from blocks.vref import design as d
 from blocks.vref import layout as vl
-from somni import BUILD
+from somni import BUILD, gaps
 from somni.layout.rules import LAYERS
 from somni.sim import Cond
 
@@ -132,7 +133,7 @@ def _resim(tag):
 
 @pytest.fixture(scope="module")
 def signoff():
-    """DRC (both decks), LVS (pins, sizes, no property errors) and PEX through the flow CLI."""
+    """DRC (three decks), LVS (pins, sizes, no property errors) and PEX through the flow CLI."""
     import subprocess
     import sys
     res = {}
@@ -144,10 +145,18 @@ def signoff():
 
 
 def test_drc_lvs_pex_clean(signoff):
-    for step, (rc, out) in signoff.items():
+    """LVS and PEX pass; DRC is zero on sky130A_mr.drc and Magic, and sky130A.lydrc with FEOL is zero
+    or listed in spec/gaps.toml (drc_lydrc_feol @ vref, issue 16), the step failing while it is not zero."""
+    for step in ("lvs", "pex"):
+        rc, out = signoff[step]
         assert rc == 0 and f"{step} vref: PASS" in out, out
-    assert "klayout=0 magic=0" in signoff["drc"][1]
     assert "property_errors=0 pin_errors=0" in signoff["lvs"][1]
+    rc, out = signoff["drc"]
+    counts = dict(re.findall(r"\b(klayout|lydrc_feol|magic)=(\d+)", out))
+    assert counts.get("klayout") == "0" and counts.get("magic") == "0", out
+    n = int(counts["lydrc_feol"])
+    assert (rc == 0) == (n == 0) and ("drc vref: PASS" in out) == (n == 0), out
+    assert not gaps.judge_named("drc_lydrc_feol", "vref", n == 0, out)
 
 
 @pytest.fixture(scope="module")

@@ -48,10 +48,8 @@ def main(argv: list[str] | None = None) -> int:
             s.update(gds=str(built.gds), top=built.top, build_seconds=round(tb, 2))
             update_section(a.block, "drc", s)
             ok = res.clean
-            print(f"drc {a.block}: {'PASS' if ok else 'FAIL'} klayout={res.klayout.count}"
-                  f"{'' if res.klayout.valid else ' (invalid: ' + res.klayout.note + ')'} "
-                  f"magic={res.magic.count}{'' if res.magic.valid else ' (invalid: ' + res.magic.note + ')'}"
-                  f" [{res.klayout.seconds + res.magic.seconds:.1f}s]")
+            print(f"drc {a.block}: {'PASS' if ok else 'FAIL'} {res.line()}"
+                  f" [{sum(d.seconds for d in res.decks):.1f}s]")
         elif a.step == "lvs":
             from .lvs import lvs
             res = lvs(built.gds, built.top, built.ref_spice, built.ref_subckt, work / "lvs")

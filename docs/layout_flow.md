@@ -32,11 +32,18 @@
   nsdm.1 apart (two nfets at difftap.3 spacing leave a 20 nm implant slot = nsdm.1 error).
 
 ## Flow
-- DRC: KLayout `sky130A_mr.drc` with feol, beol, offgrid, floating_met = 1, and Magic
-  `drc(full)`. Pass = zero on both. A KLayout report with < 50 rule categories or missing
-  one of `poly.1a`, `m1.x`, `poly_OFFGRID`, `m1.1` (a rule group off), or not naming the
-  top cell, is invalid; Magic is invalid if the named cell is not in the GDS or has an
-  empty bbox.
+- DRC on three decks: KLayout `sky130A_mr.drc` with feol, beol, offgrid, floating_met = 1;
+  KLayout `sky130A.lydrc` with its FEOL group on (a copy written at run time into the work
+  folder: `FEOL = true`, the run's thread count, `source($input, $top_cell)`); Magic
+  `drc(full)`. Pass = zero on all three: `_mr` has no poly.4-12, licon, difftap.4-11 or lvtn
+  rules, and Magic checks poly.7 on nfet/pfet but not on the lvt devices (a poly.7 fault on an
+  lvt nMOS passes both and fails lydrc: `tests/test_cells_layout.py::test_planted_poly7_fails_drc`).
+  A KLayout report with < 50 rule categories or missing one of `poly.1a`, `m1.x`,
+  `poly_OFFGRID`, `m1.1` (`_mr`) or `poly.7`, `m1.1`, `poly_OFFGRID` (lydrc) (a rule group
+  off), or not naming the top cell, is invalid; Magic is invalid if the named cell is not in
+  the GDS or has an empty bbox. `signoff.json` records each deck's count and the rules that
+  fired; `make` reports a deck with violations as a failure unless `spec/gaps.toml` lists it
+  (`drc_lydrc_feol @ <block>`).
 - LVS: Magic `ext2spice lvs`, netgen with `sky130A_setup.tcl`; verdict from the report:
   "Circuits match uniquely", property-error lines (`w circuit1: … circuit2: …`), and
   `(no matching pin)` / "failed pin matching" counts.
