@@ -1,4 +1,4 @@
-"""Cell layouts (issue 4, item 4): one row template, DRC clean on both decks, LVS against the xschem
+"""Cell layouts (issue 4, item 4): one row template, DRC clean on three decks, LVS against the xschem
 schematics (pins and sizes), LEF per cell, Liberty area from the layout, and re-characterisation
 from the C-extracted netlist at tt / 25 C / 0.6 V (delay within 15 % of the schematic).
 
@@ -6,6 +6,7 @@ About 1 min on 2 cores (DRC of the abutted row, LVS of 11 cells, PEX + 12 transi
 """
 from __future__ import annotations
 
+import concurrent.futures as cf
 import re
 
 import klayout.db as kdb
@@ -56,12 +57,17 @@ def test_gds_geometry(tmp_path):
         assert labels == set(L.TOPOS[topo].pins)
 
 
-def test_drc_row_both_decks(row):
-    """All cells abutted in one row (shared rails and wells): zero on KLayout and Magic."""
-    res = drc(row.gds, row.top, OUT / "drc", 2)
-    assert res.klayout.valid and res.magic.valid, (res.klayout.note, res.magic.note)
-    assert res.klayout.count == 0, res.klayout.by_rule
-    assert res.magic.count == 0, res.magic.by_rule
+def _zero_on_three_decks(res):
+    for d in res.decks:
+        assert d.valid, (d.deck, d.note)
+        assert d.count == 0, (d.deck, d.by_rule, d.markers[:20])
+    assert res.clean
+
+
+def test_drc_row_three_decks(row):
+    """All cells abutted in one row (shared rails and wells): zero on sky130A_mr.drc, sky130A.lydrc
+    with FEOL and Magic drc(full)."""
+    _zero_on_three_decks(drc(row.gds, row.top, OUT / "drc", 2))
 
 
 def test_lvs_every_cell():
@@ -155,7 +161,7 @@ def test_dff_low_p_template_and_met2_clock():
 
 
 def test_dff_abuts_both_sides(tmp_path):
-    """The low-p DFF between standard cells on both sides, plain and mirrored, DRC clean on both decks."""
+    """The low-p DFF between standard cells on both sides, plain and mirrored, DRC clean on the three decks."""
     ly = kdb.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("dff_abut")
@@ -170,9 +176,7 @@ def test_dff_abuts_both_sides(tmp_path):
         x += w
     g = tmp_path / "dff_abut.gds"
     ly.write(str(g))
-    res = drc(g, "dff_abut", tmp_path / "drc", 1)
-    assert res.klayout.valid and res.magic.valid
-    assert res.klayout.count == 0 and res.magic.count == 0, (res.klayout.by_rule, res.magic.by_rule)
+    _zero_on_three_decks(drc(g, "dff_abut", tmp_path / "drc", 1))
 
 
 def _flipped_rows_block(path, rows):
@@ -200,7 +204,7 @@ def _flipped_rows_block(path, rows):
 def test_flipped_rows_share_rails(tmp_path):
     """Standard-cell row arrangement: three rows of different cells, the middle one flipped about
     the x-axis (MX), abutted at pitch H so rows 0/1 share VDD and rows 1/2 share VSS; cells of one
-    row offset against the next.  DRC clean on both decks."""
+    row offset against the next.  DRC clean on the three decks."""
     rows = [
         [("somni_inv_x1", False), ("somni_nand2_x1", False), ("somni_dff_x1", False), ("somni_nor2_x2", False),
          ("somni_aoi22_x1", True)],
@@ -209,7 +213,41 @@ def test_flipped_rows_share_rails(tmp_path):
         [("somni_aoi22_x2", False), ("somni_dff_x1", False), ("somni_oai21_x2", True), ("somni_inv_x1", False)],
     ]
     g = _flipped_rows_block(tmp_path / "flipped_rows.gds", rows)
-    res = drc(g, "flipped_rows", tmp_path / "drc", 2)
-    assert res.klayout.valid and res.magic.valid, (res.klayout.note, res.magic.note)
-    assert res.klayout.count == 0 and res.magic.count == 0, (res.klayout.by_rule, res.magic.by_rule,
-                                                             res.klayout.markers[:20], res.magic.markers[:20])
+    _zero_on_three_decks(drc(g, "flipped_rows", tmp_path / "drc", 2))
+
+
+def _nand2_gds(path, sd_len: int, lvt: bool = True):
+    """somni_nand2_x1 drawn with its fingers' source/drain length ``sd_len`` (nm); ``lvt=False``
+    deletes the lvtn layer, so the same geometry is plain nfet_01v8 / pfet_01v8."""
+    old = L.SD_LEN
+    L.SD_LEN = sd_len
+    try:
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        c = L.draw(ly, "somni_nand2_x1")
+        if not lvt:
+            ly.clear_layer(ly.layer(*LAYERS["lvtn"]))
+        ly.write(str(path))
+    finally:
+        L.SD_LEN = old
+    return path
+
+
+def test_planted_poly7_fails_drc(tmp_path):
+    """poly.7 (source/drain length 0.25 um) one grid step short on the NAND2's folded fingers, whose
+    widths differ by 5 nm: the lvt cell fails on sky130A.lydrc with FEOL although sky130A_mr.drc and
+    Magic pass it (Magic checks poly.7 on nfet/pfet only); the same geometry without lvtn fails on
+    Magic too.  At the rule's exact value the cell is clean on all three decks."""
+    assert L.SD_LEN == 250
+    short = L.SD_LEN - 5
+    gds = {"ok": _nand2_gds(tmp_path / "ok.gds", L.SD_LEN), "lvt": _nand2_gds(tmp_path / "lvt.gds", short),
+           "plain": _nand2_gds(tmp_path / "plain.gds", short, lvt=False)}
+    with cf.ThreadPoolExecutor(2) as ex:        # the decks are subprocesses
+        ok, lvt, plain = ex.map(lambda k: drc(gds[k], "somni_nand2_x1", tmp_path / k, 1), ("ok", "lvt", "plain"))
+    _zero_on_three_decks(ok)
+    assert all(d.valid for d in lvt.decks) and not lvt.clean
+    assert lvt.lydrc.by_rule.get("poly.7", 0) > 0, lvt.lydrc.by_rule
+    assert lvt.klayout.count == 0 and lvt.magic.count == 0, (lvt.klayout.by_rule, lvt.magic.by_rule)
+    assert not plain.clean
+    assert plain.lydrc.by_rule.get("poly.7", 0) > 0, plain.lydrc.by_rule
+    assert any("poly.7" in k for k in plain.magic.by_rule), plain.magic.by_rule

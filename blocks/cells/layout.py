@@ -70,6 +70,9 @@ TRACK = TRACK_W + r("m1.2")              # track pitch
 M1_END = r("ct.1") // 2 + r("m1.5")      # met1 beyond an mcon centre along a track
 LI_PAD = r("li.5")              # li1 beyond a licon, vertical direction
 SITE = PITCH
+# Source/drain length a finger keeps at its own width on each side of its gate (poly.7).  A shared
+# S/D column is only PITCH - L/2 = 0.185 um from the gate; tests plant a shorter value (poly.7 faults).
+SD_LEN = r("poly.7")
 
 
 def _y_template(low_p: bool = False) -> dict[str, int]:
@@ -785,8 +788,11 @@ FLOORPLANS = {"dff": "MNM3 MNM2 MNM1 MNT1 MNT2 MNC1 MNC2 MNT3 MNT4 MNS1 MNS2 MNS
 # tracks of the floorplan: cc (the clock that only the rising clock-to-Q waits for) on met2 over
 # short li1 stubs; the rest by a simulated local search (random one- to three-net moves, 12 per
 # batch, kept when the worse of the two margins, rise/fall vs schematic against 15 % and the
-# rise/fall skew against 5 %, improved), on the low-p template.  Extracted clock-to-Q 10.57 / 10.09 ns.
-ROUTES: dict[str, dict[str, tuple]] = {"dff": {"mf": (2220, 4440), "mb": (1480, 5550), "x1": (1850, 1850), "RN": (1110, 1110), "ma": (740, 740), "D": (1850, 4070), "cb": (5180, 5180), "cc": (3330, 3330, True), "CLK": (4440, 4440), "sa": (4070, 4070), "sf": (1480, 4440), "Q": (3330, 3330), "x2": (740, 740)}}
+# rise/fall skew against 5 %, improved), on the low-p template.  Extracted clock-to-Q 10.57 / 10.09 ns;
+# after the poly.7 fix (SD_LEN: sa's diffusion +0.14 um2) the CLK->Q arc read +15.55 %, and a
+# coordinate search (each net on every free track, kept only where the modulator's pin access
+# still finds via positions) moved sf, CLK, Q and ma: +14.99 %, clock-to-Q 10.58 / 10.12 ns.
+ROUTES: dict[str, dict[str, tuple]] = {"dff": {"mf": (2220, 4440), "mb": (1480, 5550), "x1": (1850, 1850), "RN": (1110, 1110), "ma": (2590, 2590), "D": (1850, 4070), "cb": (5180, 5180), "cc": (3330, 3330, True), "CLK": (4070, 4070), "sa": (4070, 4070), "sf": (1480, 4810), "Q": (3700, 3700), "x2": (740, 740)}}
 FIRST_GATES = 3       # nets with at least this many gate contacts are packed first (two-band router)
 BAND_TRIALS = 200     # seeded random device orders tried by the two-band router (the DFF)
 
@@ -984,8 +990,14 @@ def _draw(layout: kdb.Layout, cell: str, pl: Plan) -> kdb.Cell:
             ng = len(isl.gates)
             for j, (_, _, w) in enumerate(isl.gates):
                 xg = slot_x(isl.slot0 + 2 * j + 1)
-                xl = slot_x(isl.slot0 + 2 * j) - (LIC // 2 + r("licon.5c") if j == 0 else 0)
-                xr = slot_x(isl.slot0 + 2 * j + 2) + (LIC // 2 + r("licon.5c") if j == ng - 1 else 0)
+                # a finger's own width runs poly.7 past its gate on each side: a shared S/D column
+                # is only PITCH - L/2 (0.185 um) from the gate, and where the neighbour finger is
+                # narrower (a folded device's fingers differ by a grid step; series devices of
+                # different W) the step would sit inside the source/drain length (poly.7 0.25)
+                xl = min(slot_x(isl.slot0 + 2 * j) - (LIC // 2 + r("licon.5c") if j == 0 else 0),
+                         xg - half_l - SD_LEN)
+                xr = max(slot_x(isl.slot0 + 2 * j + 2) + (LIC // 2 + r("licon.5c") if j == ng - 1 else 0),
+                         xg + half_l + SD_LEN)
                 if row == "n":
                     d.rect("diff", Box(xl, Y["nd1"] - w, xr, Y["nd1"]))
                     d.rect("poly", Box(xg - half_l, Y["nd1"] - w - r("poly.8"), xg + half_l, Y["ng1"] + r("licon.8a")))
@@ -1142,7 +1154,7 @@ def lvs_cells(cells: list[str] | None = None, out_dir: Path = LAYOUT_DIR / "cell
 
 
 def drc_cells(cells: list[str] | None = None, out_dir: Path = LAYOUT_DIR / "cells") -> dict:
-    """KLayout + Magic DRC of every cell on its own GDS: {cell: DrcResult}."""
+    """DRC of every cell on its own GDS on the three decks (somni.flow.drc): {cell: DrcResult}."""
     from somni.flow.drc import drc
     from somni.sim import parallel
     cells = cells or all_cell_names()
@@ -1266,8 +1278,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"png: {png()}")
     if a.drc:
         for c, res in drc_cells(cells).items():
-            print(f"drc {c}: klayout={res.klayout.count} magic={res.magic.count} valid={res.klayout.valid and res.magic.valid} "
-                  f"{res.klayout.by_rule} {res.magic.by_rule}")
+            print(f"drc {c}: {'PASS' if res.clean else 'FAIL'} {res.line()} "
+                  f"{ {d.deck: d.by_rule for d in res.decks if d.by_rule} }")
             rc |= not res.clean
     if a.lvs:
         for c, res in lvs_cells(cells).items():

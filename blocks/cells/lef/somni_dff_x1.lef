@@ -32,7 +32,7 @@ MACRO somni_dff_x1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.290 4.325 6.675 4.555 ;
+        RECT 6.290 3.955 6.675 4.185 ;
     END
   END CLK
   PIN RN
@@ -48,7 +48,7 @@ MACRO somni_dff_x1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 11.735 3.215 13.105 3.445 ;
+        RECT 11.735 3.585 13.105 3.815 ;
     END
   END Q
   PIN VDD
@@ -78,14 +78,14 @@ MACRO somni_dff_x1
       RECT 0.575 1.365 9.145 1.595 ;
       RECT 2.375 5.435 10.585 5.665 ;
       RECT 2.330 1.735 2.715 1.965 ;
-      RECT 2.735 0.625 4.825 0.855 ;
+      RECT 2.735 2.475 4.825 2.705 ;
       RECT 4.175 5.065 10.225 5.295 ;
       RECT 4.875 3.200 5.205 3.460 ;
       RECT 8.115 3.200 8.445 3.460 ;
       RECT 9.195 3.200 9.525 3.460 ;
       RECT 9.575 3.955 11.665 4.185 ;
       RECT 10.295 1.365 13.465 1.595 ;
-      RECT 8.855 4.325 14.185 4.555 ;
+      RECT 8.855 4.695 14.185 4.925 ;
       RECT 12.455 0.625 14.905 0.855 ;
     LAYER met2 ;
       RECT 4.880 3.170 9.520 3.490 ;

@@ -314,6 +314,14 @@ Row template (all cells; numbers from `python -m blocks.cells.layout`):
   fingers above their own gate-contact row, two spare tracks above it. An n and a p gate of one
   net on one slot share the n contact (poly straight through).
 - X2 = the X1 devices twice (m = 2) as extra fingers; series stacks share diffusion.
+- Source/drain length (`SD_LEN`, poly.7 0.25 um): a finger keeps its own width for 0.25 um past
+  its gate on each side. A shared contact column is only 0.185 um from the gate, so where the
+  neighbouring finger is narrower (NAND2's folded fingers differ by 5 nm; the DFF's slave TG nMOS
+  MNT3 0.42 um and MNT4 2.59 um share `sa`, MPT4 0.42 / MPT3 0.48 likewise) the wider diffusion
+  runs 0.065 um past the column centre. Before this, `sky130A.lydrc` with FEOL found 12 poly.7
+  (NAND2 X1 3, X2 7, DFF 2) that neither `sky130A_mr.drc` nor Magic reports: Magic checks poly.7
+  on nfet/pfet but not on the lvt devices (`test_planted_poly7_fails_drc`: one grid step short
+  fails lydrc on the lvt cell while Magic passes it, and Magic too once lvtn is removed).
 - Routing: a small backtracking search assigns one track per net so that no two li1 lines of one
   slot collide; the DFF needs more: n/p pairs on the same slots and "two-band" routing
   (each net's n-side terminals on a track below the n contacts, its p-side ones above the p
@@ -351,9 +359,11 @@ Row template (all cells; numbers from `python -m blocks.cells.layout`):
 The Liberty `area` is now the layout area (`liberty.area_of` -> `layout.cell_area`).
 
 Sign-off (`python -m blocks.cells.layout --drc --lvs`, one GDS per cell under
-`build/cells/layout/cells/`; `python -m somni.flow drc|lvs|pex --block cells` runs the row
-`somni_cells` with every cell abutted): KLayout `sky130A_mr.drc` (feol, beol, offgrid,
-floating_met) **0** and Magic `drc(full)` **0** for every cell and for the row; netgen LVS
+`build/cells/layout/cells/`; `make drc|lvs|pex BLOCK=cells` runs the row `somni_cells` with every
+cell abutted): three DRC decks, KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met)
+**0**, KLayout `sky130A.lydrc` with FEOL **0** (12 poly.7 before the `SD_LEN` fix) and Magic
+`drc(full)` **0** for every cell, for the row, for the DFF abutment row and for the three
+flipped rows; netgen LVS
 against the xschem LVS netlists: **"Circuits match uniquely", 0 property errors, 0 pin errors**
 for all 11 cells and the row (a reference with one W 20 % wider gives a property error: test).
 
@@ -380,7 +390,7 @@ counts four times), and Cin.
 | OAI21 X2 | +0.9 % | 5.08/3.79 -> 5.10/3.80 | 7.17/6.93 -> 7.64/7.29 | +6.5 % | 9.61 -> 10.71 |
 | AOI22 X1 | +2.8 % | 5.07/3.67 -> 4.98/3.65 | 6.15/6.13 -> 6.51/6.36 | +5.8 % | 5.98 -> 6.63 |
 | AOI22 X2 | +1.1 % | 3.99/3.20 -> 3.98/3.20 | 6.15/6.13 -> 6.52/6.40 | +6.0 % | 11.95 -> 13.14 |
-| DFF X1 (CLK->Q into 4 INV X1) | +14.9 % (CLK->Q arc; was +19.1 %) | 9.96/9.86 -> 11.04/10.48 | 9.27/9.28 -> 10.57/10.09 | +14.0 % (was +17.4 %, +31.6 % before that) | |
+| DFF X1 (CLK->Q into 4 INV X1) | +14.99 % (CLK->Q arc; +14.9 % before the poly.7 fix, +15.55 % with it on the old tracks) | 9.96/9.86 -> 11.05/10.51 | 9.27/9.28 -> 10.58/10.12 | +14.1 % (was +14.0 %, +17.4 %, +31.6 % before that) | |
 
 Findings:
 - Without the extracted capacitors the extracted devices give the schematic delays (INV FO4 2.86
@@ -410,7 +420,19 @@ Findings:
   Extracted wiring on the clocks now: cc 1.83 fF (was 2.51), cb 3.53 fF (was 3.25: its track is
   the 5.18 um p-side one, 0.99 fF to VDD, chosen by the search), sa 1.12 (1.38), Q 1.09 (1.30).
   Margins are small (rise 1 % under the bound, skew 0.34 % under 5 %, arc 0.1 %); no transistor
-  size was changed. Also measured, not kept (circuit changes, netlist-edited W in both netlists):
+  size was changed.
+- DFF, poly.7 (issue 14): the wider diffusion at the slave TGs' shared `sa` column (see "Source/drain
+  length") adds 0.14 um2 of junction on `sa`, the node the rising clock-to-Q waits on: CLK->Q arc
+  +14.9 -> **+15.55 %** on the old tracks (fails the 15 % bound). Moving one net at a time to every
+  free track (`build/` script, 16 s per variant: extract, 9-point CLK->Q table; rounds until no
+  one-net move helps): sa elsewhere +15.9..+19.5 %, sa on met2 +15.12 %; sf (1.48, 4.81 um)
+  +15.06 %, then CLK 4.07 um +15.01 %, Q 3.70 um and ma 2.59 um **+14.99 %**. CLK at 3.70 um reached
+  +14.97 % but leaves the modulator's pin access (a met2 jog from the CLK pin past the cell's cc
+  met2) no via position, so the search keeps only variants `blocks/dsm/layout._cell_plan` accepts.
+  Extracted clock-to-Q into 4 INV X1 10.57 / 10.09 -> **10.58 / 10.12 ns** (+14.1 % / +9.0 %, skew
+  4.46 %). The arc's margin is 0.01 % of the schematic delay: tracks are exhausted, and the next
+  change to this cell needs a sizing look (MNT4, the feedback TG nMOS at 2.59 um, puts most of
+  `sa`'s junction there). Also measured, not kept (circuit changes, netlist-edited W in both netlists):
   C2 pMOS 0.84 um gives +14.6 % rise but a 10.5 % schematic skew; TG3 nMOS 0.63 / 0.84 no gain
   (+17.5 %); the feedback TG nMOS at 0.42 um makes the schematic faster and the ratio worse
   (+17.8 .. +21.9 %); a pMOS above 0.48 um would also need p-finger folding in the template.
@@ -420,7 +442,8 @@ Findings:
   bench. Its characterisation arcs are within +4.4 %.
 
 Tests (`tests/test_cells_layout.py`, about 45 s on 2 cores): template and exact finger widths,
-GDS boundary and pin labels, DRC of the row on both decks, LVS of every cell and of the row, LVS
+GDS boundary and pin labels, DRC of the row on the three decks, planted poly.7 (one grid step
+short) failing lydrc on the lvt NAND2 while Magic passes it and failing Magic too without lvtn, LVS of every cell and of the row, LVS
 catching a 20 % W error, committed LEF equal to the generated one, and PEX re-characterisation of
 INV/NAND2/NOR2 X1 (arc within 15 %, extracted Cin above the schematic's, FO4 within 25 %); DFF:
 no p-side gate contact left and clock met1 under 12 um (`test_dff_pairs_share_gates`), extracted
