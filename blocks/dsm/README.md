@@ -470,7 +470,9 @@ fix; the committed layout is balanced within 2 fF by the placement, not by const
   channels and met3 trunks; the schematic has only gate caps there). The power row (5 uW) still
   passes; shorter clock wiring (clock generator next to the switches) is the fix if needed.
 - **Tests** (`tests/test_dsm_layout.py`, 8 tests, 82 s, two processes):
-  - DRC is 0 on both decks.
+  - DRC is 0 on `sky130A_mr.drc` and Magic; `sky130A.lydrc` with FEOL reads 179 (m4.5ab 161, m3.3ab
+    13, licon.12 5: MiM plate joins and wide source/drain), held in `spec/gaps.toml` (issue 16),
+    with no poly.7 left (the DFF's 5 went with the cell fix of issue 14).
   - LVS is clean, with hierarchical subcircuit comparisons (none of the eight subckts flattened).
   - Area is < 0.06 mm2.
   - The C-only bench netlist has the reference pin order for dsm, dsm_int1inv, dsm_int2inv and
