@@ -84,7 +84,9 @@ GUARD_COLUMNS = False
 # row length per block (nm), chosen by `python -m blocks.dsm.layout --search` (smallest bbox area)
 ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(60), "dsm_comp": um(70), "dsm_int1inv": um(130),
                               "dsm_int2inv": um(60), "dsm": um(150)}
-WMAX = {0.35: 4.0, 0.7: 8.0, 1.0: 8.0}   # widest finger (um) by L: sets the row height
+# widest finger (um) by L: sets the row height.  Below licon.12 (5.7 um): sky130A.lydrc flags a gate's
+# diffusion 5.7 um wide in both directions (8 um fingers of the integrators gave 5 licon.12)
+WMAX = {0.35: 4.0, 0.7: 5.6, 1.0: 5.6}
 # C-only extraction flat with parallel fingers merged (somni.flow.pex): 173 devices as in the
 # schematic instead of 305 fingers, 1158 caps and no negative hierarchical corrections (the
 # hierarchical extraction gave 58 negative caps to vss, down to -8.5 fF on vdda).
@@ -234,7 +236,8 @@ def fold(w: float, l: float, kind: str = "nfet_01v8_lvt") -> list[tuple[float, i
             rest = W - b0 * (k - 1)   # last finger takes the remainder
             parts = [(b0 / 1000, k - 1), (rest / 1000, 1)] if sh or extra else [(base / 1000, k)]
             parts = [(fw, n) for fw, n in parts if n > 0]
-            if all(fw >= 0.42 and fw <= wmax * 1.2 and _finger_ok(kind, fw, l) for fw, _ in parts):
+            if all(0.42 <= fw <= min(wmax * 1.2, (r("licon.12") - GRID_NM) / 1000) and _finger_ok(kind, fw, l)
+                   for fw, _ in parts):
                 return parts
     raise RuntimeError(f"no clean folding of W={w} L={l}")
 
@@ -306,8 +309,12 @@ def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[s
                 yv = ytop + lift
                 top.rect("met4", Box(bus.x0, bus.y1 - 2 * GRID_NM, bus.x1, yv + M4P // 2))
                 acc.append(Access(nm, bus.cx, yv, "met4"))
-            # bottom plate: stub from the plate's top edge, at the plate centre
-            acc.append(Access(bot, m3.cx, m3.y1 - M3W, "met3"))
+            # bottom plate: from the array's via3 pad on it (met4, above the array's met4) up to the
+            # TOP buses' height: no narrow met3 on the wide plate (m3.3ab)
+            pad = _mv(p.params["bot_via"], ox, oy)
+            yv = ytop + lift
+            top.rect("met4", Box(pad.x0, pad.y0, pad.x1, yv + M4P // 2))
+            acc.append(Access(bot, pad.cx, yv, "met4"))
             return acc
         out.append(Slot("cap", p.name, w_, h_, place))
     return out

@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .routing import Box, Drawer, snap, um
-from .rules import GRID_NM, r
+from .rules import GRID_NM, LAYERS, r
 
 GRID_STEP_M4 = 5 * GRID_NM   # track widening beyond m4.1 (keeps tracks off the minimum)
 
@@ -223,16 +223,49 @@ def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int =
 
 
 # --------------------------------------------------------------------------- MiM
+# Widest met4 of a MiM top plate (nm): under the 3 um of the wide-metal rule m4.5ab, whose
+# sky130A.lydrc form (met4 opened by 1.5 um) flags every narrow met4 joined to a wider-than-3-um
+# plate as a zero-distance spacing error; a top plate drawn as a ladder of strips and two spines, no
+# piece wider than this, has no such part (docs/layout_flow.md).
+M4_PLATE_MAX = 2900
+
+
 def _mim_unit(d: Drawer, x0: int, y0: int, W: int, L: int) -> tuple[Box, Box]:
-    """capm plate at (x0, y0) with a via3 array and its met4 top plate (no met3).
-    Returns (capm box, met4 box)."""
+    """capm plate at (x0, y0) with via3 columns and its met4 top plate (no met3): vertical met4
+    strips of at most M4_PLATE_MAX, each over a group of via3 columns (one column left out between
+    strips for met4 spacing), joined by a spine over the top and one over the bottom via row.
+    Returns (capm box, bounding box of the met4)."""
     cap = d.rect("capm", Box(x0, y0, x0 + W, y0 + L))
-    e = r("capm.4")
-    cuts = d.cut_array("via3", cap.grow(-e))
-    assert cuts, "MiM plate too small for one via3"
-    cb = Box(min(c.x0 for c in cuts), min(c.y0 for c in cuts), max(c.x1 for c in cuts), max(c.y1 for c in cuts))
-    m4 = d.rect("met4", cb.grow(r("m4.3")))
-    return cap, m4
+    e, enc = r("capm.4"), r("m4.3")
+    s, sp = r("via3.1"), r("via3.2")
+    inner = cap.grow(-e)
+    pitch = s + sp
+    ncol = (inner.w - s) // pitch + 1 if inner.w >= s else 0
+    nrow = (inner.h - s) // pitch + 1 if inner.h >= s else 0
+    assert ncol > 0 and nrow > 0, "MiM plate too small for one via3"
+    per = max(1, (M4_PLATE_MAX - 2 * enc + sp) // pitch)          # via columns per strip
+    cols = [c for c in range(ncol) if (c % (per + 1)) != per or ncol <= per]
+    ox = snap(inner.x0 + (inner.w - (ncol - 1) * pitch - s) / 2)
+    oy = snap(inner.y0 + (inner.h - (nrow - 1) * pitch - s) / 2)
+    ox, oy = max(ox, inner.x0), max(oy, inner.y0)
+    for c in cols:
+        for j in range(nrow):
+            d.rect("via3", Box(ox + c * pitch, oy + j * pitch, ox + c * pitch + s, oy + j * pitch + s))
+    y_lo, y_hi = oy - enc, oy + (nrow - 1) * pitch + s + enc
+    strips, run = [], []
+    for c in range(ncol + 1):
+        if c < ncol and c in cols:
+            run.append(c)
+        elif run:
+            strips.append(Box(ox + run[0] * pitch - enc, y_lo, ox + run[-1] * pitch + s + enc, y_hi))
+            run = []
+    for b in strips:
+        d.rect("met4", b)
+    x_lo, x_hi = strips[0].x0, strips[-1].x1
+    if len(strips) > 1:            # the spines: one via row high, across the strips
+        d.rect("met4", Box(x_lo, y_lo, x_hi, y_lo + s + 2 * enc))
+        d.rect("met4", Box(x_lo, y_hi - s - 2 * enc, x_hi, y_hi))
+    return cap, Box(x_lo, y_lo, x_hi, y_hi)
 
 
 def _mim_line(name: str, top: str, bot: str, W: int, L: int) -> str:
@@ -250,6 +283,7 @@ def mim(layout: kdb.Layout, w: float, l: float, name: str | None = None) -> Prim
     cell = layout.create_cell(name)
     d = Drawer(layout, cell)
     cap, m4 = _mim_unit(d, 0, 0, W, L)
+    m4 = Box(m4.x0, m4.y1 - r("via3.1") - 2 * r("m4.3"), m4.x1, m4.y1)     # the top spine
     e3 = r("capm.3")
     strip = 2 * r("m3.1")
     m3 = d.rect("met3", Box(-e3, -e3 - strip, W + e3, L + e3))
@@ -407,7 +441,7 @@ def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
             ys[g].append(t)
             for i in members:
                 cap, m4 = plates[(i, j)]
-                sw = snap(min(m4.w, max(r("m4.1"), m4.w // 3)))
+                sw = snap(min(m4.w, M4_PLATE_MAX, max(r("m4.1"), m4.w // 3)))
                 sx0 = snap(m4.cx - sw // 2)
                 if gi == 0:
                     d.rect("met4", Box(sx0, m4.y1 - 2 * GRID_NM, sx0 + sw, t.y0 + 2 * GRID_NM))
@@ -423,14 +457,24 @@ def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
         pins[g] = ("met4", bus)
     e3 = r("capm.3")
     strip = 2 * r("m3.1")
-    m3 = d.rect("met3", Box(-e3, -e3 - strip, (cols - 1) * px + W + e3, (rows - 1) * py + L + e3))
+    # BOT reached from met4: a via3 on the bottom plate above every met4 of the array, so that no
+    # narrow met3 joins the plate (wider than 3 um: m3.3ab, as m4.5ab for the top plates)
+    m4top = cell.bbox_per_layer(layout.layer(*LAYERS["met4"])).top
+    captop = cell.bbox_per_layer(layout.layer(*LAYERS["capm"])).top
+    vs = r("via3.1")
+    vy0 = max(m4top + r("m4.2") + r("m4.3"), captop + r("capm.5"))
+    vx0 = snap(((cols - 1) * px + W) / 2 - vs / 2)
+    d.rect("via3", Box(vx0, vy0, vx0 + vs, vy0 + vs))
+    botv = d.rect("met4", Box(vx0 - r("m4.3"), vy0 - r("m4.3"), vx0 + vs + r("m4.3"), vy0 + vs + r("m4.3")))
+    m3 = d.rect("met3", Box(-e3, -e3 - strip, (cols - 1) * px + W + e3,
+                            max((rows - 1) * py + L + e3, vy0 + vs + r("via3.5"))))
     botpin = Box(m3.x0, m3.y0, m3.x1, m3.y0 + strip)
     d.pin("met3", botpin, "BOT")
     pins["BOT"] = ("met3", botpin)
     spice = f".subckt {name} {' '.join(pins)}\n" + "\n".join(lines) + "\n.ends\n"
     bb = cell.bbox()
     return Prim(cell, name, pins, spice, Box(bb.left, bb.bottom, bb.right, bb.top),
-                dict(counts=counts, w=w, l=l, grid=grid))
+                dict(counts=counts, w=w, l=l, grid=grid, bot_via=botv))
 
 
 # --------------------------------------------------------------------------- guard rings

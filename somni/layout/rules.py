@@ -63,6 +63,7 @@ RULES: dict[str, tuple[float, str]] = {
     "licon.9": (0.235, "M poly licon spacing to pdiff (licon.9 + psdm.5a)"),
     "licon.11": (0.055, "M diff licon spacing to gate"),
     "licon.14": (0.19, "M poly licon spacing to diff"),
+    "licon.12": (5.7, "K max source/drain width without licon (lydrc: no gate diffusion 5.7 um wide both ways)"),
     "licon.4": (0.09, "K diff licon spacing to npc"),
     "licon.15": (0.10, "npc enclosure of poly licon (TOOLCHAIN; K licon.6 is 0.045 in core only)"),
     "npc.1": (0.27, "K npc width"),
