@@ -1,5 +1,5 @@
-"""Modulator layout (issue 7): the whole dsm block is DRC clean on sky130A_mr.drc (every rule
-group) and Magic drc(full), sky130A.lydrc with FEOL in spec/gaps.toml, matches its xschem netlist in LVS hierarchically through the cell-set
+"""Modulator layout (issue 7): the whole dsm block is DRC clean on the three decks (sky130A_mr.drc
+with every rule group, sky130A.lydrc with FEOL, Magic drc(full)), matches its xschem netlist in LVS hierarchically through the cell-set
 cells and its own sub-blocks, fits the area budget, and planted layout faults fail the check that
 must catch them: a cut MiM spacing (DRC), a mis-sized device (LVS property error), a short and an
 open (LVS).  Each build + check is one job; two run at a time (processes)."""
@@ -55,16 +55,13 @@ def results():
 
 
 def test_drc_clean_three_decks(results):
-    """Zero on sky130A_mr.drc and Magic drc(full); sky130A.lydrc with FEOL is held by spec/gaps.toml
-    (drc_lydrc_feol @ dsm, issue 16): its count must be zero or listed, and a listed one nonzero."""
+    """Zero on sky130A_mr.drc, sky130A.lydrc with FEOL and Magic drc(full) (lydrc read 185 before
+    issues 14 and 16: poly.7 in the DFF, m4.5ab / m3.3ab at the MiM plates, licon.12)."""
     _, res, _ = results["clean_drc"]
     for d in res.decks:
         assert d.valid, (d.deck, d.note)
-    assert res.klayout.count == 0, res.klayout.by_rule
-    assert res.magic.count == 0, res.magic.by_rule
-    assert not res.lydrc.by_rule.get("poly.7"), res.lydrc.by_rule        # the cells' poly.7 is gone (issue 14)
-    assert not gaps.judge_named("drc_lydrc_feol", "dsm", res.lydrc.count == 0,
-                                f"{res.lydrc.count} violations {res.lydrc.by_rule}")
+        assert d.count == 0, (d.deck, d.by_rule)
+    assert res.clean
 
 
 def test_lvs_clean_hierarchical(results):
@@ -123,3 +120,30 @@ def test_pex_bench_netlist_pins(results):
     top_lines = [t for t in got["dsm"][1]]
     assert any("p1" in t[1:3] for t in top_lines if t[0].startswith("C")), "no node p1 in the extracted top"
     assert sum(1 for t in top_lines if t[0].startswith("C")) > 100
+
+
+CI1_MIM_LIMIT = 0.02      # issue 16: the plate-to-plate C left beside Ci1's devices, fraction of their C
+
+
+def test_pex_counts_each_mim_once(results):
+    """C extraction takes Magic's duplicate plate-to-plate capacitor off each MiM (somni.flow.mim):
+    on Ci1 (vx1 - x1) the removed part is 25 units' duplicate, and what stays between the plates
+    beside the devices (array wiring over the bottom plate) is held against 2 % of the devices'
+    capacitance (kit model) or listed in spec/gaps.toml (mim_once @ dsm_ci1)."""
+    import json
+    from somni.flow.mim import unit_duplicate
+    from tests.test_layout_mimcap import kit_mim_coeffs
+    rep = json.loads((OUT / "pex" / "pex_c" / "mim_once.json").read_text())
+    ci1 = rep["vx1 x1"]
+    text = (OUT / "pex" / "pex_c" / "dsm.pex_c.spice").read_text()
+    units = [ln for ln in text.splitlines() if "cap_mim_m3_1" in ln and {"vx1", "x1"} == set(ln.split()[1:3])]
+    assert len(units) == 25, len(units)
+    w = float(units[0].split("w=")[1].split()[0])
+    assert abs(ci1["removed_fF"] - 25 * unit_duplicate(w, w) * 1e15) < 0.01, ci1
+    ca, dw = kit_mim_coeffs()
+    c_dev = 25 * ca * (w + dw) ** 2
+    left = (ci1["extracted_fF"] - ci1["removed_fF"]) / c_dev
+    print(f"Ci1: extracted {ci1['extracted_fF']:.2f} fF between the plates, removed {ci1['removed_fF']:.2f}, "
+          f"left {100 * left:.2f} % of {c_dev:.0f} fF")
+    assert 0 <= left
+    assert not gaps.judge_named("mim_once", "dsm_ci1", left <= CI1_MIM_LIMIT, f"{100 * left:.2f} % of Ci1")

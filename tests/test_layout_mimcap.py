@@ -65,3 +65,20 @@ def test_extracted_mim_capacitance():
         err = c_ext / c_kit - 1
         print(f"MiM {w}x{l}: extracted {c_ext:.2f} fF, kit {c_kit:.2f} fF, {100 * err:+.2f} %")
         assert abs(err) < 0.05, (w, l, c_ext, c_kit)
+
+
+def test_remove_duplicates_synthetic():
+    """somni.flow.mim.remove_duplicates on a made-up netlist: each device's duplicate (per unit, times
+    m) leaves the capacitor between its nets, a dummy (both plates one net) takes nothing, a pair
+    extracted below its duplicates is an error naming the nets."""
+    import pytest
+    from somni.flow.mim import parse_caps, remove_duplicates
+    dup = lambda w, l: 1e-15 * w * l / 10          # 1 fF per 10 um2 of unit
+    text = ("X1 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nX2 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2\n"
+            "X3 b b sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nC1 a b 35f\nC2 b 0 7f\n")
+    out, rep = remove_duplicates(text, dup)
+    caps = parse_caps(out)
+    assert abs(caps[("a", "b")] - 5e-15) < 1e-20 and abs(caps[("0", "b")] - 7e-15) < 1e-20
+    assert rep[("a", "b")] == pytest.approx((35e-15, 30e-15))
+    with pytest.raises(ValueError, match="between a and b: extracted 29.00 fF"):
+        remove_duplicates(text.replace("35f", "29f"), dup)

@@ -471,7 +471,7 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
     dr.rect("met2", Box(qs.x0, y_vx - 150, qs.x1, qs.y0 + 10))
     qpad = dr.via_stack(qs.cx, y_vx, "met2", "met4")
     cx = mim(ly, ts.cx_w, ts.cx_l, name="vref_cx")
-    ctop, cbot = cx.pins["TOP"][1], cx.pins["BOT"][1]
+    ctop, cbot = cx.params["m4"], cx.pins["BOT"][1]      # the top plate's met4 (ladder) outline
     cx_dx = mh_dx + rb.x1 + 2000 - cx.bbox.x0
     cx_dy = y_vx - 150 - ctop.y0
     _put(top, cx, cx_dx, cx_dy)
@@ -482,14 +482,20 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
     dr.rect("met4", Box(xm4 - 200, ct.y1 - 10, xm4 + 200, y_gap + 200))
     dr.rect("met4", Box(vx.cx - 200, y_gap - 200, xm4 + 200, y_gap + 200))
     dr.via_stack(vx.cx, y_gap, "met2", "met4")
-    # CX bottom plate (met3) -> VSS: met3 from the plate to a via stack on the ring's right side
+    # CX bottom plate (met3, wider than 3 um) -> VSS: met2 from a via stack on the ring's right side
+    # to a via2 inside the plate's bottom strip (a met3 wire joined to the plate is m3.3ab)
     if guard:
         xr_ring = mh_dx + rb.x1 - r("tap.ring") // 2
     else:
         xr_ring = mh_dx + cdx + mhi["right_x"] - 300
-    y_ss = (cb.y0 + cb.y1) // 2 + 1500
-    dr.via_stack(xr_ring, y_ss, "met1", "met3")
-    dr.rect("met3", Box(xr_ring - 200, y_ss - 200, cb.x0 + 10, y_ss + 200))
+    bp = _mv(cbot, cx_dx, cx_dy)
+    y_ring = (cb.y0 + cb.y1) // 2 + 1500          # on the ring's met1 side; then under the plate
+    y_ss = bp.cy
+    x_in = bp.x0 + 400
+    dr.via_stack(xr_ring, y_ring, "met1", "met2")
+    dr.rect("met2", Box(xr_ring - 200, y_ring - 200, x_in + 200, y_ring + 200))
+    dr.rect("met2", Box(x_in - 200, y_ss - 200, x_in + 200, y_ring + 200))
+    dr.via_stack(x_in, y_ss, "met2", "met3")
     _strip_pins(ly, top)
     for c in [c for c in ly.top_cells() if c.cell_index() != top.cell_index()]:
         c.delete()

@@ -7,6 +7,7 @@ ground node 0 (the p-substrate is ground on this chip).
 """
 from __future__ import annotations
 
+import json
 import re
 import time
 from dataclasses import dataclass
@@ -113,7 +114,10 @@ def bench_ready(raw: Path, top: str, ref: Path, ref_top: str, out: Path) -> Path
     return out
 
 
-def pex(gds: Path, top: str, ref: Path, ref_top: str, work: Path, mode: str = "rc", flat: bool = False) -> PexResult:
+def pex(gds: Path, top: str, ref: Path, ref_top: str, work: Path, mode: str = "rc", flat: bool = False,
+        once: bool = True) -> PexResult:
+    """Magic extraction of ``top``.  C mode with ``once``: each MiM counted once (somni.flow.mim:
+    Magic's duplicate plate-to-plate capacitor taken off; the removed figures in ``mim_once.json``)."""
     if flat and mode != "c":
         raise ValueError(f"pex {top}: flat extraction is only wired for mode 'c', not '{mode}'")
     from .. import budget
@@ -132,6 +136,12 @@ def pex(gds: Path, top: str, ref: Path, ref_top: str, work: Path, mode: str = "r
         raise RuntimeError(f"magic could not load/extract {top} from {gds}")
     net = bench_ready(raw, f"{top}_flat" if flat else top, ref, ref_top, work / f"{ref_top}.pex_{mode}.spice")
     txt = net.read_text()
+    if mode == "c" and once:
+        from .mim import remove_duplicates
+        txt, rep = remove_duplicates(txt)
+        net.write_text(txt)
+        (work / "mim_once.json").write_text(json.dumps(
+            {f"{a} {b}": {"extracted_fF": c * 1e15, "removed_fF": d * 1e15} for (a, b), (c, d) in rep.items()}, indent=1))
     ncap = len(re.findall(r"^C\S*\s", txt, re.M))
     nres = len(re.findall(r"^R\S*\s", txt, re.M))
     return PexResult(mode, raw, net, ncap, nres, time.time() - t0)

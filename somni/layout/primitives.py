@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .routing import Box, Drawer, snap, um
-from .rules import GRID_NM, LAYERS, r
+from .rules import GRID_NM, LAYERS, area_nm2, r
 
 GRID_STEP_M4 = 5 * GRID_NM   # track widening beyond m4.1 (keeps tracks off the minimum)
 
@@ -282,8 +282,8 @@ def mim(layout: kdb.Layout, w: float, l: float, name: str | None = None) -> Prim
     name = _unique(layout, name or f"mim_w{w:g}_l{l:g}".replace(".", "p"))
     cell = layout.create_cell(name)
     d = Drawer(layout, cell)
-    cap, m4 = _mim_unit(d, 0, 0, W, L)
-    m4 = Box(m4.x0, m4.y1 - r("via3.1") - 2 * r("m4.3"), m4.x1, m4.y1)     # the top spine
+    cap, m4all = _mim_unit(d, 0, 0, W, L)
+    m4 = Box(m4all.x0, m4all.y1 - r("via3.1") - 2 * r("m4.3"), m4all.x1, m4all.y1)     # the top spine
     e3 = r("capm.3")
     strip = 2 * r("m3.1")
     m3 = d.rect("met3", Box(-e3, -e3 - strip, W + e3, L + e3))
@@ -292,7 +292,7 @@ def mim(layout: kdb.Layout, w: float, l: float, name: str | None = None) -> Prim
     d.pin("met3", botpin, "BOT")
     spice = f".subckt {name} TOP BOT\n{_mim_line('XC0', 'TOP', 'BOT', W, L)}\n.ends\n"
     return Prim(cell, name, {"TOP": ("met4", m4), "BOT": ("met3", botpin)}, spice, m3,
-                dict(w=w, l=l))
+                dict(w=w, l=l, m4=m4all))
 
 
 def common_centroid(counts: dict[str, int], rows: int | None = None, cols: int | None = None,
@@ -465,7 +465,9 @@ def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
     vy0 = max(m4top + r("m4.2") + r("m4.3"), captop + r("capm.5"))
     vx0 = snap(((cols - 1) * px + W) / 2 - vs / 2)
     d.rect("via3", Box(vx0, vy0, vx0 + vs, vy0 + vs))
-    botv = d.rect("met4", Box(vx0 - r("m4.3"), vy0 - r("m4.3"), vx0 + vs + r("m4.3"), vy0 + vs + r("m4.3")))
+    side = 2 * snap(max(vs + 2 * r("m4.3"), area_nm2("m4.4a") ** 0.5 + GRID_NM) / 2, up=True)
+    botv = d.rect("met4", Box(vx0 + vs // 2 - side // 2, vy0 - r("m4.3"), vx0 + vs // 2 - side // 2 + side,
+                              vy0 - r("m4.3") + side))       # grows up and out: met4 min area (m4.4a)
     m3 = d.rect("met3", Box(-e3, -e3 - strip, (cols - 1) * px + W + e3,
                             max((rows - 1) * py + L + e3, vy0 + vs + r("via3.5"))))
     botpin = Box(m3.x0, m3.y0, m3.x1, m3.y0 + strip)

@@ -24,7 +24,8 @@
   Reference netlist: one `sky130_fd_pr__<kind>` line per finger (netgen merges them).
 - nMOS bodies in the p-substrate are one net: in `assemble` give them one port name
   (`join=`), as `blocks/prim` does with `VSUB`.
-- MiM: pins `TOP` (met4) and `BOT` (met3 strip below the plate). `mim_array`: up to two
+- MiM: pins `TOP` (met4, the top spine of the plate's ladder) and `BOT` (met3 strip below the
+  plate); `params["m4"]` is the whole ladder's outline. `mim_array`: up to two
   groups on one common met3 bottom plate; group 1 on a met4 track above each row to a bus
   on the left, group 2 below each row to a bus on the right; a ring of dummy units with
   their top plate tied to `BOT` (via3 in the column gap; needs l >= 2 um).
@@ -44,6 +45,24 @@
   the GDS or has an empty bbox. `signoff.json` records each deck's count and the rules that
   fired; `make` reports a deck with violations as a failure unless `spec/gaps.toml` lists it
   (`drc_lydrc_feol @ <block>`).
+- What the lydrc rules that fired on this project's layouts mean, and the geometry that meets them:
+  - **m4.5ab / m3.3ab** (0.4 um from met4 / met3 wider than 3 um): the deck takes the wide part as
+    the metal opened by 1.5 um, so a narrow wire joined to a plate wider than 3 um is a zero-distance
+    pair at the join (a 10 um plate with a 0.3, 3.0 or tapered wire: 1 each; a wire 0.4 um away:
+    0). MiM top plates are therefore ladders of met4 strips no wider than 2.9 um
+    (`primitives.M4_PLATE_MAX`, one via3 column left out between strips, a spine over the top and
+    bottom via rows), and a bottom plate (met3, always wider than 3 um) is reached by a via from
+    another layer, never by a met3 wire: `mim_array` puts a via3 and a met4 pad on it above the
+    array; the reference joins its CX plate from met2 by a via2 in the plate's bottom strip.
+  - **licon.12** (source/drain at most 5.7 um from a contact): the deck flags any gate diffusion
+    5.7 um wide in both directions, so no finger is wider than 5.6 um (`blocks/dsm/layout.WMAX`).
+- C extraction counts each MiM once (`somni/flow/mim.py`): Magic adds a met4-over-met3 capacitor
+  between the plates on top of the device, although the capm plate (at the top plate's potential)
+  lies between them. The duplicate of a w x l unit is measured on a lone `mim(w, l)` (4.81 fF for
+  6.92 um, 9.08 fF for 10 um) and taken off, per device, from the capacitor between its nets; the
+  removed figures are in `pex_c/mim_once.json`. What stays is wiring coupling (Ci1: 108.85 fF of
+  229.05, 4.36 % of the devices: the group tracks run over the common bottom plate;
+  `spec/gaps.toml`).
 - LVS: Magic `ext2spice lvs`, netgen with `sky130A_setup.tcl`; verdict from the report:
   "Circuits match uniquely", property-error lines (`w circuit1: … circuit2: …`), and
   `(no matching pin)` / "failed pin matching" counts.
@@ -67,7 +86,9 @@ KLayout DRC time is almost all deck start-up, so the grid (19 cells) is checked 
 
 ## MiM capacitance
 Kit model (`combined/continuous/parameters_cap_nom.spice`): C = 2 fF/um2 x (W+0.15)(L+0.15).
-Magic C extraction simulated in ngspice: 2x2 +4.1 %, 10x10 +4.3 %, 5x20 +4.3 %. The excess
-is a separate TOP–BOT capacitor Magic adds from its met4-over-met3 overlap coefficient
-(84 aF/um2) across the plate, on top of the cap_mim device: a partial double count of the
-plate area the test tolerates within its 5 % bound. A full double count (+100 %) fails it.
+Magic C extraction simulated in ngspice, before the correction: 2x2 +4.1 %, 10x10 +4.3 %, 5x20
++4.3 % (full met4 plates). The excess is a separate TOP–BOT capacitor Magic adds from its
+met4-over-met3 overlap and fringe coefficients (84 aF/um2, 70.5 aF/um) on top of the cap_mim
+device, although capm shields the two. `pex(mode="c")` now takes it off (`somni/flow/mim.py`, above):
+the three lone units read +0.00 %, by construction, since each size is its own calibration; the
+arrays are what the correction is checked on (`tests/test_dsm_layout.py`, Ci1).

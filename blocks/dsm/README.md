@@ -311,7 +311,8 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
   layout cells of the same names, and so are the cells `somni_inv_x1`, `somni_nand2_x1`,
   `somni_nor2_x1` and `somni_dff_x1`. netgen therefore compares all eight as subcircuits; none is
   a black box or flattened.
-- **Folding.** MOS wider than 4 um (L = 0.35) or 8 um (L = 1) are split into fingers. The finger
+- **Folding.** MOS wider than 4 um (L = 0.35) or 5.6 um (L = 0.7 and 1; under licon.12, 5.7 um:
+  `sky130A.lydrc` flagged the 8 um integrator fingers) are split into fingers. The finger
   widths add up exactly to the schematic W. `mos()` puts an mcon outside the li1 bar at some
   finger widths (ct.4, e.g. 3.28 / 3.285 / 3.94 um at L = 0.35, found by the first DRC run). The
   folding skips those widths and checks each finger geometrically.
@@ -333,7 +334,9 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
     - MOS: D from the met2 bus; G, S and B from their met1 bands, extended into a pin field.
     - Cells: a via1 on the pin track where the pad clears the other nets, then a met2 jog to a
       free stub column.
-    - MiM: BOT from the plate; TOP by a via3 on the met4 bus, lifted capm.11 above the array.
+    - MiM: TOP by a via3 on the met4 bus, lifted capm.11 above the array; BOT by the array's own
+      via3 pad on the bottom plate (above the array's met4), carried up on met4 to the same height:
+      a met3 wire joined to the plate (wider than 3 um) is m3.3ab on `sky130A.lydrc`.
   - A net in more than one channel gets a vertical met3 trunk left or right of the rows.
   - Sub-block ports are trunks run up to the block's top edge, with pins in subckt order.
   - Top ports are met2 pins. Internal top nets carry met2 labels, so the bench probe `x1.p1`
@@ -346,13 +349,14 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
 ## Floorplan and area (measured from the GDS)
 | cell | w x h (um) | area (um2) |
 |---|---|---|
-| **dsm (whole modulator)** | **185.3 x 342.3** | **63 428 = 0.0634 mm2** |
-| dsm_comp (summer, switches, 3 cells) | 87.4 x 93.1 | 8 134 |
-| dsm_int1inv (integrator 1 inverter + trim, L = 0.7 um) | 138.3 x 33.6 | 4 649 |
-| dsm_boost (x3) | 64.5 x 52.2 | 3 367 |
-| dsm_int2inv | 72.2 x 32.2 | 2 324 |
+| **dsm (whole modulator)** | **185.7 x 355.6** | **66 027 = 0.0660 mm2** |
+| dsm_comp (summer, switches, 3 cells) | 87.4 x 94.2 | 8 233 |
+| dsm_int1inv (integrator 1 inverter + trim, L = 0.7 um) | 143.7 x 41.1 | 5 905 |
+| dsm_boost (x3) | 64.5 x 52.8 | 3 403 |
+| dsm_int2inv | 71.1 x 36.4 | 2 588 |
 
-The modulator takes 42.3 % of the 0.15 mm2 tile budget (`tests/test_dsm_layout.py` holds it under
+Issue 16 (5.6 um fingers, BOT via pads) grew it from 185.3 x 342.3 um (0.0634 mm2); row lengths
+were not searched again. The modulator takes 44.0 % of the 0.15 mm2 tile budget (`tests/test_dsm_layout.py` holds it under
 0.07 mm2; it was 0.0598 mm2 before the integrators grew 1.5x for settling at ss/0.55 V). Row lengths
 from `python -m blocks.dsm.layout --search` (smallest bounding box) after that change. capm covers
 about 8 600 um2; most of the rest is routing: the one-track-per-net channels and the trunks.
@@ -470,9 +474,9 @@ fix; the committed layout is balanced within 2 fF by the placement, not by const
   channels and met3 trunks; the schematic has only gate caps there). The power row (5 uW) still
   passes; shorter clock wiring (clock generator next to the switches) is the fix if needed.
 - **Tests** (`tests/test_dsm_layout.py`, 8 tests, 82 s, two processes):
-  - DRC is 0 on `sky130A_mr.drc` and Magic; `sky130A.lydrc` with FEOL reads 179 (m4.5ab 161, m3.3ab
-    13, licon.12 5: MiM plate joins and wide source/drain), held in `spec/gaps.toml` (issue 16),
-    with no poly.7 left (the DFF's 5 went with the cell fix of issue 14).
+  - DRC is 0 on the three decks: `sky130A_mr.drc`, `sky130A.lydrc` with FEOL (185 before issues 14
+    and 16: poly.7 5 in the DFF, m4.5ab 161 and m3.3ab 13 at the MiM plates, licon.12 5 on the
+    integrator fingers) and Magic.
   - LVS is clean, with hierarchical subcircuit comparisons (none of the eight subckts flattened).
   - Area is < 0.06 mm2.
   - The C-only bench netlist has the reference pin order for dsm, dsm_int1inv, dsm_int2inv and

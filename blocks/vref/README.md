@@ -131,8 +131,9 @@ code, `ml_dnw(..., tag="mk")`), 6.5 um above (cell boxes; DNW spacing 6.3 um). M
 n-tap ring is strapped (met2) to MK's (VDD); MQ's gate/drain stub -> met4 -> CX top plate -> met4 up to the
 VX strip between the two wells (labelled VX, so the extracted netlist names the node). MQ is 1/2 (not 1/1
 like the switches) so the switch row is not a matched row needing end dummies.
-Sign-off: DRC `sky130A_mr.drc` 0 / Magic 0 (8 s), `sky130A.lydrc` with FEOL 7 (licon.12 4, m4.5ab 2,
-m3.3ab 1; `spec/gaps.toml`, issue 16), LVS "Circuits match uniquely", 0 property and 0 pin errors
+Sign-off: DRC `sky130A_mr.drc` 0 / Magic 0 (8 s), `sky130A.lydrc` with FEOL 4 (licon.12 on the 22.5 um
+ML/MK fingers; `spec/gaps.toml`, issue 16; the m4.5ab 2 and m3.3ab 1 went with the MiM ladder top plate
+and CX's bottom plate joined by a via2 from met2), LVS "Circuits match uniquely", 0 property and 0 pin errors
 (1.5 s), PEX c + rc 4.5 s; deep n-well 1304 um2 drawn = 715.5 (ML) + 588.7 (MK) in the benches (tested).
 netgen treats cap_mim_m3_1 as a black box (no W/L comparison); the extracted netlist has
 `sky130_fd_pr__cap_mim_m3_1 l=16 w=16` on VX/VSS.
