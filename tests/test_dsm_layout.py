@@ -147,3 +147,14 @@ def test_pex_counts_each_mim_once(results):
           f"left {100 * left:.2f} % of {c_dev:.0f} fF")
     assert 0 <= left
     assert not gaps.judge_named("mim_once", "dsm_ci1", left <= CI1_MIM_LIMIT, f"{100 * left:.2f} % of Ci1")
+
+
+def test_gds_common_centroid(results):
+    """Every array of the drawn modulator holding two capacitors (Cs1A/Cs1B) has one centroid,
+    read from the GDS (somni.layout.centroid): within a tenth of a unit pitch (it was 0.74 before
+    common_centroid searched 5 + 5)."""
+    from somni.layout.centroid import check_gds
+    built, _, _ = results["clean_drc"]
+    res = check_gds(built.gds)
+    assert set(res) == {"dsm_mim_s1l"}, res
+    assert all(v["ok"] for v in res.values()), res

@@ -15,6 +15,7 @@ Cell conventions (see docs/layout_flow.md):
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -295,19 +296,29 @@ def mim(layout: kdb.Layout, w: float, l: float, name: str | None = None) -> Prim
                 dict(w=w, l=l, m4=m4all))
 
 
-def common_centroid(counts: dict[str, int], rows: int | None = None, cols: int | None = None,
-                    dummy_ring: bool = True) -> list[list[str]]:
-    """Assign unit capacitors to groups on a grid so that each group's centroid sits at the
-    grid centre: positions are taken in point-symmetric pairs, nearest the centre first,
-    each pair going to the group with the largest remaining share.  '.' marks a dummy.
-    With dummy_ring a ring of dummies surrounds the active grid."""
-    n = sum(counts.values())
-    if cols is None:
-        cols = 1
-        while cols * cols < n:
-            cols += 1
-    if rows is None:
-        rows = -(-n // cols)
+def centroids(grid: list[list[str]]) -> dict[str, tuple[float, float]]:
+    """Centroid (column, row) of each group of an assignment grid ('.' = dummy, not a group)."""
+    acc: dict[str, list[float]] = {}
+    for j, row in enumerate(grid):
+        for i, g in enumerate(row):
+            if g != ".":
+                a = acc.setdefault(g, [0.0, 0.0, 0])
+                a[0] += i
+                a[1] += j
+                a[2] += 1
+    return {g: (a[0] / a[2], a[1] / a[2]) for g, a in acc.items()}
+
+
+def centroid_spread(grid: list[list[str]]) -> float:
+    """Largest distance between two groups' centroids, in unit pitches (0 for one group)."""
+    cs = list(centroids(grid).values())
+    return max((math.dist(a, b) for a in cs for b in cs), default=0.0)
+
+
+def _pairs_assignment(counts: dict[str, int], rows: int, cols: int) -> list[list[str]] | None:
+    """Point-symmetric pairs, nearest the centre first, each to the group with the largest remaining
+    share; the centre cell (odd grids) goes to the group of odd count, else stays a dummy.  None
+    when the counts do not fit that pattern (two odd groups, or an odd group and no centre cell)."""
     grid = [["." for _ in range(cols)] for _ in range(rows)]
     cx, cy = (cols - 1) / 2, (rows - 1) / 2
     pos = sorted(((i, j) for j in range(rows) for i in range(cols)),
@@ -318,29 +329,96 @@ def common_centroid(counts: dict[str, int], rows: int | None = None, cols: int |
         if (i, j) in done:
             continue
         mate = (cols - 1 - i, rows - 1 - j)
-        done.add((i, j))
-        done.add(mate)
-        cells = [(i, j)] if mate == (i, j) else [(i, j), mate]
-        need = len(cells)
-        cands = [g for g in left if left[g] >= need] or ([g for g in left if left[g] >= 1] if need == 1 else [])
-        if not cands:
-            # odd leftovers: fill singly, best effort
-            for c in cells:
-                rem = [g for g in left if left[g] > 0]
-                if rem:
-                    g = max(rem, key=lambda g: left[g] / counts[g])
-                    grid[c[1]][c[0]] = g
-                    left[g] -= 1
+        done |= {(i, j), mate}
+        if mate == (i, j):
+            odd = [g for g in left if left[g] % 2 == 1]
+            if odd:
+                grid[j][i] = odd[0]
+                left[odd[0]] -= 1
             continue
-        if need == 1:
-            odd = [g for g in cands if left[g] % 2 == 1]
-            cands = odd or cands
+        cands = [g for g in left if left[g] >= 2]
+        if not cands:
+            continue
         g = max(cands, key=lambda g: (left[g] / counts[g], left[g]))
-        for c in cells:
-            grid[c[1]][c[0]] = g
-        left[g] -= need
-    assert all(v == 0 for v in left.values()), left
+        grid[j][i] = grid[mate[1]][mate[0]] = g
+        left[g] -= 2
+    return grid if all(v == 0 for v in left.values()) else None
+
+
+def _search_assignment(counts: dict[str, int], rows: int, cols: int) -> list[list[str]] | None:
+    """Two groups: every placement on a small grid (<= 16 cells), kept if both centroids coincide;
+    of those, the nearest the grid centre, then the one with the most A-B neighbours (interleaved)."""
+    import itertools
+    (ga, na), (gb, nb) = counts.items()
+    cells = [(i, j) for j in range(rows) for i in range(cols)]
+    if len(cells) > 16:
+        return None
+    cx, cy = (cols - 1) / 2, (rows - 1) / 2
+    best = None
+    for a in itertools.combinations(range(len(cells)), na):
+        sa = (sum(cells[k][0] for k in a), sum(cells[k][1] for k in a))
+        rest = [k for k in range(len(cells)) if k not in a]
+        for b in itertools.combinations(rest, nb):
+            sb = (sum(cells[k][0] for k in b), sum(cells[k][1] for k in b))
+            if sa[0] * nb != sb[0] * na or sa[1] * nb != sb[1] * na:
+                continue
+            off = math.dist((sa[0] / na, sa[1] / na), (cx, cy))
+            pa, pb = {cells[k] for k in a}, {cells[k] for k in b}
+            mix = sum(1 for (i, j) in pa for d in ((1, 0), (-1, 0), (0, 1), (0, -1)) if (i + d[0], j + d[1]) in pb)
+            key = (round(off, 9), -mix)
+            if best is None or key < best[0]:
+                best = (key, pa, pb)
+    if best is None:
+        return None
+    _, pa, pb = best
+    return [[ga if (i, j) in pa else gb if (i, j) in pb else "." for i in range(cols)] for j in range(rows)]
+
+
+def _fill_nearest(counts: dict[str, int], rows: int, cols: int) -> list[list[str]]:
+    """Positions nearest the centre first, each to the group with the largest remaining share."""
+    grid = [["." for _ in range(cols)] for _ in range(rows)]
+    cx, cy = (cols - 1) / 2, (rows - 1) / 2
+    left = dict(counts)
+    for (i, j) in sorted(((i, j) for j in range(rows) for i in range(cols)),
+                         key=lambda p: ((p[0] - cx) ** 2 + (p[1] - cy) ** 2, p[1], p[0])):
+        rem = [g for g in left if left[g] > 0]
+        if rem:
+            g = max(rem, key=lambda g: left[g] / counts[g])
+            grid[j][i] = g
+            left[g] -= 1
+    return grid
+
+
+def common_centroid(counts: dict[str, int], rows: int | None = None, cols: int | None = None,
+                    dummy_ring: bool = True) -> list[list[str]]:
+    """Assign unit capacitors to groups on a grid so that the groups' centroids coincide: point-
+    symmetric pairs when the counts allow (at most one odd group, on the centre cell), else, for
+    two groups (e.g. 5 + 5), a search of small grids for placements with equal centroids (dummy
+    cells inside the grid where needed).  The smallest grid that gives equal centroids is used.
+    '.' marks a dummy.  With dummy_ring a ring of dummies surrounds the active grid."""
+    n = sum(counts.values())
+    if rows is not None or cols is not None:
+        cols = cols or -(-n // rows)
+        rows = rows or -(-n // cols)
+        shapes = [(rows, cols)]
+    else:
+        side = math.ceil(math.sqrt(n))
+        shapes = sorted({(r_, c_) for c_ in range(1, n + 3) for r_ in range(1, n + 3)
+                         if n <= r_ * c_ <= n + max(2, n // 2) and max(r_, c_) <= side + 1},
+                        key=lambda s: (max(s), s[0] * s[1], -s[1]))
+    grid = None
+    for r_, c_ in shapes:
+        g = _pairs_assignment(counts, r_, c_)
+        if g is None and len(counts) == 2:
+            g = _search_assignment(counts, r_, c_)
+        if g is not None and centroid_spread(g) < 1e-9:
+            grid = g
+            break
+    if grid is None:        # e.g. 1 + 1: two single units never share a centroid; nearest pattern
+        side = math.ceil(math.sqrt(n))
+        grid = _fill_nearest(counts, -(-n // side), side)
     if dummy_ring:
+        cols = len(grid[0])
         grid = [["."] * (cols + 2)] + [["."] + row + ["."] for row in grid] + [["."] * (cols + 2)]
     return grid
 

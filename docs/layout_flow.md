@@ -24,6 +24,12 @@
   Reference netlist: one `sky130_fd_pr__<kind>` line per finger (netgen merges them).
 - nMOS bodies in the p-substrate are one net: in `assemble` give them one port name
   (`join=`), as `blocks/prim` does with `VSUB`.
+- Common centroid: `common_centroid` gives point-symmetric pairs where the counts allow (at most
+  one odd group, on the centre cell; 4 + 4 leaves the centre a dummy), else for two groups (5 + 5,
+  3 + 6) it searches small grids, dummy cells inside allowed, for placements with equal centroids;
+  1 + 1 cannot have one. `somni/layout/centroid.py` reads each group's centroid from the drawn GDS
+  (a unit's group is the pin on the met4 polygon over its capm) and fails a spread above 0.1 unit
+  pitch; a planted swap of one unit fails it (`tests/test_layout_centroid.py`).
 - MiM: pins `TOP` (met4, the top spine of the plate's ladder) and `BOT` (met3 strip below the
   plate); `params["m4"]` is the whole ladder's outline. `mim_array`: up to two
   groups on one common met3 bottom plate; group 1 on a met4 track above each row to a bus

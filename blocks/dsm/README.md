@@ -318,8 +318,10 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
   folding skips those widths and checks each finger geometrically.
 - **MiM.** There is one `mim_array` per (bottom-plate net, unit size), with at most two top nets,
   common-centroid by `common_centroid` and a ring of dummy units whose plates are tied to the
-  bottom plate. **Cs1A/Cs1B** share one array: 2 x 5 units of 4.85 um, with a centroid common to
-  both halves. **Ci1** is 25 units of 6.92 um in a 5 x 5 array inside a dummy ring. Cs2A, Cs2B
+  bottom plate. **Cs1A/Cs1B** share one array: 5 + 5 units of 4.85 um on a 4 x 3 grid with two
+  inner dummies, placed by `common_centroid`'s search so that both halves have one centroid, read
+  back from the GDS by `somni/layout/centroid.py` (`test_gds_common_centroid`; 0.74 unit pitch apart
+  before: point-symmetric pairs cannot split two odd counts). **Ci1** is 25 units of 6.92 um in a 5 x 5 array inside a dummy ring. Cs2A, Cs2B
   and Ci2, the summer halves, Cb and Ch are each their own array with a ring.
 - **Dummies in LVS.** netgen does not drop shorted dummy caps. The LVS reference is therefore the
   xschem netlist plus one shorted `cap_mim_m3_1` line per dummy unit, placed in the subckt that
@@ -349,14 +351,15 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
 ## Floorplan and area (measured from the GDS)
 | cell | w x h (um) | area (um2) |
 |---|---|---|
-| **dsm (whole modulator)** | **185.7 x 355.6** | **66 027 = 0.0660 mm2** |
+| **dsm (whole modulator)** | **185.1 x 358.2** | **66 306 = 0.0663 mm2** |
 | dsm_comp (summer, switches, 3 cells) | 87.4 x 94.2 | 8 233 |
 | dsm_int1inv (integrator 1 inverter + trim, L = 0.7 um) | 143.7 x 41.1 | 5 905 |
-| dsm_boost (x3) | 64.5 x 52.8 | 3 403 |
+| dsm_boost (x3) | 63.9 x 54.1 | 3 456 |
 | dsm_int2inv | 71.1 x 36.4 | 2 588 |
 
-Issue 16 (5.6 um fingers, BOT via pads) grew it from 185.3 x 342.3 um (0.0634 mm2); row lengths
-were not searched again. The modulator takes 44.0 % of the 0.15 mm2 tile budget (`tests/test_dsm_layout.py` holds it under
+Issue 16 (5.6 um fingers, BOT via pads, the 5 + 5 Cs1 array) grew it from 185.3 x 342.3 um
+(0.0634 mm2); row lengths were not searched again. The modulator takes 44.2 % of the 0.15 mm2 tile
+budget (`tests/test_dsm_layout.py` holds it under
 0.07 mm2; it was 0.0598 mm2 before the integrators grew 1.5x for settling at ss/0.55 V). Row lengths
 from `python -m blocks.dsm.layout --search` (smallest bounding box) after that change. capm covers
 about 8 600 um2; most of the rest is routing: the one-track-per-net channels and the trunks.
