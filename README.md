@@ -20,11 +20,12 @@ CI (`.ci/run`) installs what it uses (Debian packages only when missing, the pin
 EDA tool the tests call, then runs `make test`; it passes with an empty HOME. The suite runs every ngspice
 deck with one thread (one run per core, `SOMNI_JOBS` to change the count), bounds transients by a count
 of accepted timepoints, never by seconds, and ends with the run's transistor-level budget as counts
-(modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). Measured on a clean clone with an
-empty HOME pinned to two cores (`taskset -c 0,1 bash .ci/run`), before the modulator's CI form took its
-0.8 V record (issue 23): 3046 s (50.8 min), 185 passed, 0 skipped. The present form (4096-cycle tt records
-at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) is not yet measured on 2 cores: about 56 min
-estimated from its record times. CI's limit is 60 min on 2 cores.
+(modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). The project's CI ran the present
+modulator form (4096-cycle tt records at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) in 3263 s
+(54.4 min) on its two cores (`issues ci`, 193 of 194 passed; the one failure, a clock figure rounded finer
+than its record resolves, is fixed). On this 8-core machine with other work on the remaining six cores,
+a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 5137 s, 195 passed:
+the shared memory system slows it about 1.5x. CI's limit is 60 min on 2 cores.
 `make` prints PENDING (and still passes) for a block without a bench whose rows `spec/gaps.toml` lists:
 today the tile's area.
 
