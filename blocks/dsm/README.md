@@ -508,8 +508,10 @@ fix; the committed layout is balanced within 2 fF by the placement, not by const
 - **Extracted SNDR at tt: 33.60 dB** on the present layout (4096 cycles, `make dsm-pex`, 2026-12-17;
   power 1.074 uW, swing 143.3 mV, x1 / x2 mean -65 / +71 mV, HD2 -33.6 dBc). The A / B halves of Cs2
   lost their parasitic balance when the integrators grew for issue 23 (s2ra 62 vs s2rb 94 fF, s2la
-  98 vs s2lb 61 fF); 77.87 dB was the layout before that, with the plate guards (66.89 dB without;
-  section "Extracted distortion" above). The 4096-cycle extracted record (~3800-4500 s with 2 threads) does not fit
+  98 vs s2lb 61 fF, the difference mostly to vss); 77.87 dB was the layout before that, with the
+  plate guards (66.89 dB without; section "Extracted distortion" above). The layout just before
+  issues 14 and 16 (4eeb1ad) read 44.48 dB, swing 150.07 mV, 0.998 uW in the same record: the split
+  was there; the MiM, finger and Cs1-array changes of issue 16 moved the SNDR a further 10.9 dB down. The 4096-cycle extracted record (~3800-4500 s with 2 threads) does not fit
   CI: CI runs 512 extracted cycles (power and swing rows, toggling), `make dsm-pex` the full record.
   Not run after extraction: ss / ff, 0.55 / 0.8 V.
 - The Cs1 / Cs2 right-plate parasitics of the A and B halves are not matched by construction (a
