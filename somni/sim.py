@@ -81,6 +81,23 @@ class Result:
         return self.tables[fname]
 
 
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+           "meg": 1e6, "g": 1e9, "t": 1e12, "mil": 25.4e-6}
+
+
+def spice_number(tok: str) -> float:
+    """Parse a SPICE number with optional scale suffix ('1.5p', '2meg', '3e-15F')."""
+    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)\s*", tok)
+    if not m:
+        raise ValueError(f"not a SPICE number: {tok!r}")
+    val = float(m.group(1))
+    suf = m.group(2).lower()
+    for s in ("meg", "mil", "f", "p", "n", "u", "m", "k", "g", "t"):
+        if suf.startswith(s):
+            return val * _SUFFIX[s]
+    return val
+
+
 def jobs() -> int:
     """Parallel ngspice runs: SOMNI_JOBS, else the machine's cores."""
     env = os.environ.get("SOMNI_JOBS")

@@ -47,3 +47,16 @@ def test_gds_check_and_planted_swap():
     path, name = _gds(bad, "swap")
     res = check_gds(path)[name]
     assert res["units"] == {"A": 5, "B": 5} and not res["ok"] and res["spread"] > MAX_SPREAD, res
+
+
+def test_spread_just_past_its_limit():
+    """somni.layout.centroid.spread on made-up unit centres (x pitch 5 um): group B's centroid
+    0.09 pitch from A's passes MAX_SPREAD, 0.11 pitch fails, shifted in y and in x."""
+    from somni.layout.centroid import spread
+    for frac, ok in ((0.09, True), (0.11, False)):
+        d = frac * 5.0
+        s, pitch = spread({"A": [(0.0, 0.0), (10.0, 0.0)], "B": [(5.0, 5.0 + d), (5.0, -5.0 + d)]})
+        assert pitch == 5.0 and abs(s - frac) < 1e-9 and (s <= MAX_SPREAD) == ok, (frac, s, pitch)
+        # in x the shifted units also set the pitch (5 - d): the figure still sits on the same side
+        s, pitch = spread({"A": [(0.0, 0.0), (10.0, 0.0)], "B": [(5.0 + d, 5.0), (5.0 + d, -5.0)]})
+        assert abs(pitch - (5.0 - d)) < 1e-9 and (s <= MAX_SPREAD) == ok, (frac, s, pitch)

@@ -22,7 +22,7 @@ import numpy as np
 from somni.sim import Cond, parallel
 
 from . import bench
-from .model import spice_number
+from somni.sim import spice_number
 
 PROBES = ("x1.vx1", "x1.vx2")
 

@@ -40,11 +40,12 @@ Also: :func:`read_caps` takes the cap values from a SPICE netlist.
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass, asdict, replace
 from pathlib import Path
 
 import numpy as np
+
+from somni.sim import spice_number
 
 K_B = 1.380649e-23
 
@@ -212,23 +213,6 @@ def perturb_caps(caps: Caps, sigma_rel: float, rng: np.random.Generator) -> Caps
 
 
 # ---------------------------------------------------------------- netlist ---
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-           "meg": 1e6, "g": 1e9, "t": 1e12, "mil": 25.4e-6}
-
-
-def spice_number(tok: str) -> float:
-    """Parse a SPICE number with optional scale suffix ('1.5p', '2meg', '3e-15F')."""
-    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)\s*", tok)
-    if not m:
-        raise ValueError(f"not a SPICE number: {tok!r}")
-    val = float(m.group(1))
-    suf = m.group(2).lower()
-    for s in ("meg", "mil", "f", "p", "n", "u", "m", "k", "g", "t"):
-        if suf.startswith(s):
-            return val * _SUFFIX[s]
-    return val
-
-
 def mim_cap(w: float, l: float, m: float = 1.0, model: str = "combined") -> float:
     """cap_mim_m3_1 capacitance (F) for W, L in um.  model='combined'
     (kit's current model, Ca*(W+dw)*(L+dw)) or 'rescap' (Ca*W*L + 2*Cp*(W+L))."""

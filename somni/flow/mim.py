@@ -18,21 +18,13 @@ from __future__ import annotations
 
 import hashlib
 import json
-import re
 from pathlib import Path
 
 from .. import BUILD
+from ..sim import spice_number
 
 CACHE = BUILD / "flow" / "mim_duplicate.json"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
-_UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
-
-
-def _value(tok: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([fpna]?)", tok)
-    if not m:
-        raise ValueError(f"capacitor value '{tok}' not understood")
-    return float(m.group(1)) * _UNIT.get(m.group(2), 1.0)
 
 
 def _geometry_key() -> str:
@@ -78,7 +70,7 @@ def parse_caps(text: str) -> dict[tuple[str, str], float]:
         t = ln.split()
         if len(t) == 4 and t[0][0] in "Cc":
             k = tuple(sorted(t[1:3]))
-            out[k] = out.get(k, 0.0) + _value(t[3])
+            out[k] = out.get(k, 0.0) + spice_number(t[3])
     return out
 
 
@@ -121,7 +113,7 @@ def remove_duplicates(text: str, dup=unit_duplicate) -> tuple[str, dict]:
         if len(t) == 4 and t[0][0] in "Cc":
             k = tuple(sorted(t[1:3]))
             if k in left:
-                v = _value(t[3])
+                v = spice_number(t[3])
                 cut = min(v, left[k])
                 left[k] -= cut
                 if v - cut <= 0:

@@ -315,14 +315,19 @@ def centroid_spread(grid: list[list[str]]) -> float:
     return max((math.dist(a, b) for a in cs for b in cs), default=0.0)
 
 
+def _by_distance(rows: int, cols: int) -> list[tuple[int, int]]:
+    """Grid cells (column, row), nearest the grid centre first."""
+    cx, cy = (cols - 1) / 2, (rows - 1) / 2
+    return sorted(((i, j) for j in range(rows) for i in range(cols)),
+                  key=lambda p: ((p[0] - cx) ** 2 + (p[1] - cy) ** 2, p[1], p[0]))
+
+
 def _pairs_assignment(counts: dict[str, int], rows: int, cols: int) -> list[list[str]] | None:
     """Point-symmetric pairs, nearest the centre first, each to the group with the largest remaining
     share; the centre cell (odd grids) goes to the group of odd count, else stays a dummy.  None
     when the counts do not fit that pattern (two odd groups, or an odd group and no centre cell)."""
     grid = [["." for _ in range(cols)] for _ in range(rows)]
-    cx, cy = (cols - 1) / 2, (rows - 1) / 2
-    pos = sorted(((i, j) for j in range(rows) for i in range(cols)),
-                 key=lambda p: ((p[0] - cx) ** 2 + (p[1] - cy) ** 2, p[1], p[0]))
+    pos = _by_distance(rows, cols)
     left = dict(counts)
     done = set()
     for (i, j) in pos:
@@ -377,10 +382,8 @@ def _search_assignment(counts: dict[str, int], rows: int, cols: int) -> list[lis
 def _fill_nearest(counts: dict[str, int], rows: int, cols: int) -> list[list[str]]:
     """Positions nearest the centre first, each to the group with the largest remaining share."""
     grid = [["." for _ in range(cols)] for _ in range(rows)]
-    cx, cy = (cols - 1) / 2, (rows - 1) / 2
     left = dict(counts)
-    for (i, j) in sorted(((i, j) for j in range(rows) for i in range(cols)),
-                         key=lambda p: ((p[0] - cx) ** 2 + (p[1] - cy) ** 2, p[1], p[0])):
+    for (i, j) in _by_distance(rows, cols):
         rem = [g for g in left if left[g] > 0]
         if rem:
             g = max(rem, key=lambda g: left[g] / counts[g])
