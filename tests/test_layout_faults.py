@@ -12,7 +12,7 @@ import pytest
 from somni import BUILD, ROOT
 from somni.flow.drc import drc, klayout_drc, lydrc_deck, lydrc_drc, magic_drc
 from somni.flow.lvs import lvs
-from somni.layout.primitives import mim_array, mos
+from somni.layout.primitives import island_fingers, mim_array, mos
 from somni.layout.routing import Box
 from somni.layout.rules import GRID_NM, LAYERS, r
 
@@ -46,6 +46,16 @@ def _pair_of_nfets(gap_nm: int, tag: str):
     return gds, top.name
 
 
+def _wide_row(island, tag: str):
+    """Seven 6 um fingers (L = 0.5 um): in one diffusion 5.75 um long (just past licon.12's 5.7 um);
+    cut into islands of island_fingers(0.5) = 6 and 1 fingers in the clean case."""
+    ly = _layout()
+    p = mos(ly, "nfet_01v8", 6.0, 0.5, nf=7, island=island, name=f"wide_{tag}")
+    gds = OUT / f"wide_{tag}.gds"
+    ly.write(str(gds))
+    return gds, p.name
+
+
 def _mim_arrays(gap_um: float, tag: str):
     ly = _layout()
     p = mim_array(ly, {"A": 1, "B": 1}, 3.0, 3.0, name=f"mimarr_{tag}", gap=gap_um)
@@ -66,7 +76,9 @@ def drc_results():
     jobs = [(*_pair_of_nfets(r("difftap.3"), "ok"), "space_ok"),
             (*_pair_of_nfets(r("difftap.3") - step, "cut"), "space_cut"),
             (*_mim_arrays(r("capm.2a") / 1000, "ok"), "mim_ok"),
-            (*_mim_arrays((r("capm.2a") - step) / 1000, "cut"), "mim_cut")]
+            (*_mim_arrays((r("capm.2a") - step) / 1000, "cut"), "mim_cut"),
+            (*_wide_row(island_fingers(0.5), "ok"), "licon12_ok"),
+            (*_wide_row(None, "cut"), "licon12_cut")]
     with cf.ThreadPoolExecutor(2) as ex:
         return dict(ex.map(_drc_job, jobs))
 
@@ -85,6 +97,16 @@ def test_mim_spacing_cut(drc_results):
     assert not cut.clean
     assert cut.klayout.by_rule.get("capm.2a", 0) > 0, cut.klayout.by_rule
     assert any("capm.2a" in k for k in cut.magic.by_rule), cut.magic.by_rule
+
+
+def test_wide_fingers_islands(drc_results):
+    """licon.12 (sky130A.lydrc, FEOL): a gate's diffusion more than 5.7 um wide both ways.  Wide
+    fingers cut into islands by mos(island=) are clean on the three decks; one diffusion 50 nm past
+    5.7 um fails."""
+    ok, cut = drc_results["licon12_ok"], drc_results["licon12_cut"]
+    assert island_fingers(0.5) == 6
+    assert ok.clean, ok.summary()
+    assert cut.lydrc.by_rule.get("licon.12", 0) > 0, cut.lydrc.by_rule
 
 
 def test_drc_invalid_run_fails():

@@ -27,7 +27,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from somni.layout import Built
-from somni.layout.primitives import Prim, dnw_pwell, guard_ring, mim, mos
+from somni.layout.primitives import Prim, dnw_pwell, guard_ring, island_fingers, mim, mos
 from somni.layout.routing import Box, Drawer
 from somni.layout.rules import LAYERS, r
 
@@ -137,8 +137,13 @@ def ml_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool, tag: str = "ml",
     """Two rows of 4 ML copies (nf_l fingers each), tap-less (body from the dnw p-well ring).
     Also MK's array (tag "mk", sizing design.mk_sizing): nets = (drain, gate = source = body)."""
     per_row = ts.nl // 2
+    # diffusion islands of whole copies, each shorter than 5.7 um: a row of 22.5 um fingers in one
+    # diffusion is a gate's diffusion wider than 5.7 um both ways (licon.12).  Same fingers, same
+    # netlist; the fewest island gaps keep the p-well (its DNW junction leaks into VREF) small
     row = mos(ly, "nfet_01v8_lvt", ts.wl / ts.nf_l, ts.ll, nf=ts.nf_l, m=per_row, tap=False,
-              dummies=dummies, dummy_tie=True, name=f"vref_{tag}_row")
+              dummies=dummies, dummy_tie=True, name=f"vref_{tag}_row",
+              island=max(k for k in range(ts.nf_l, island_fingers(ts.ll, ts.nf_l) + 1, ts.nf_l)
+                         if (ts.nf_l * per_row) % k == 0))       # equal islands
     cell = ly.create_cell(f"vref_{tag}")
     dr = Drawer(ly, cell)
     g, s, dd = row.pins["G"][1], row.pins["S"][1], row.pins["D"][1]

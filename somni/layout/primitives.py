@@ -58,7 +58,7 @@ def _unique(layout: kdb.Layout, base: str) -> str:
 
 def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int = 1,
         dummies: bool = False, tap: bool = True, name: str | None = None,
-        dummy_tie: bool = False) -> Prim:
+        dummy_tie: bool = False, island: int | None = None) -> Prim:
     """Multi-finger MOSFET.
 
     kind: nfet_01v8 | nfet_01v8_lvt | pfet_01v8_lvt.  w, l in um (w per finger).
@@ -68,6 +68,11 @@ def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int =
     not a floating node a DC simulation of the extracted netlist cannot solve).
     tap: draw a body tap strap (p-tap for nMOS, n-tap in the n-well for pMOS) with pin B;
     without it the body is left to the enclosing cell (B is still a subckt pin).
+    island: fingers per diffusion island (default: all nf*m in one).  Islands are difftap.3
+    apart, each with its own end columns (column parity S, D, S, ... restarts per island), under
+    one gate strap, source bus and drain bus.  Why: sky130A.lydrc licon.12 flags a gate's
+    diffusion wider than 5.7 um in both directions, so a row of wide fingers (W > 5.7 um) must
+    be cut into islands shorter than 5.7 um along x.
     """
     if kind not in MOS_KINDS:
         raise ValueError(f"unknown device {kind}")
@@ -85,13 +90,18 @@ def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int =
     sd_in = 2 * g2c + lic
     sd_end = r("licon.5c") + lic + g2c
     pitch = L + sd_in
-    gx = [sd_end + i * pitch for i in range(nft)]            # gate x0
-    dx1 = gx[-1] + L + sd_end
-    diff = Box(0, 0, dx1, W)
-    d.rect("diff", diff)
-
-    # S/D columns: centre x of each
-    sdx = [sd_end - g2c - lic // 2] + [g + L + g2c + lic // 2 for g in gx]
+    isl = island or nft
+    gx, sdx, is_d, x0 = [], [], [], 0     # gate x0; S/D column centres and which are drains
+    for k in range(0, nft, isl):
+        g0 = [x0 + sd_end + i * pitch for i in range(min(isl, nft - k))]
+        gx += g0
+        sdx += [x0 + sd_end - g2c - lic // 2] + [g + L + g2c + lic // 2 for g in g0]
+        is_d += [j % 2 == 1 for j in range(len(g0) + 1)]
+        x1 = g0[-1] + L + sd_end
+        d.rect("diff", Box(x0, 0, x1, W))
+        x0 = snap(x1 + r("difftap.3"), up=True)
+    dx1 = x1
+    diff = Box(0, 0, dx1, W)        # the row's extent (implants, wells, dummies)
     # gate-contact row height (bottom of the poly licons), see module docstring rules
     lic_top_max = W - r("licon.5a")
     li_top = lic_top_max + r("li.5")
@@ -136,19 +146,19 @@ def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int =
     vy = min(sd_m1[1].cy, mcon_top_max)
     vs = r("via.1a")
     vyy0 = vy - vs // 2
-    for i in range(1, len(sd_m1), 2):
+    for i in (i for i in range(len(sd_m1)) if is_d[i]):
         b = sd_m1[i]
         sd_m1[i] = Box(b.x0, min(b.y0, vyy0 - r("via.5a")), b.x1, max(b.y1, vyy0 + vs + r("via.5a")))
     # source bus (met1) below the device, source straps run down to it
-    d_bot = min(b.y0 for i, b in enumerate(sd_m1) if i % 2 == 1)
+    d_bot = min(b.y0 for i, b in enumerate(sd_m1) if is_d[i])
     sbus = Box(sd_m1[0].x0, d_bot - r("m1.2") - m1w, sd_m1[-1].x1, d_bot - r("m1.2"))
     d.rect("met1", sbus)
     for i, b in enumerate(sd_m1):
-        if i % 2 == 0:
+        if not is_d[i]:
             b = Box(b.x0, sbus.y0, b.x1, b.y1)
         d.rect("met1", b)
     dvias = []
-    for i in range(1, len(sdx), 2):
+    for i in (i for i in range(len(sdx)) if is_d[i]):
         x = sdx[i]
         dvias.append(d.rect("via", Box(x - vs // 2, vyy0, x - vs // 2 + vs, vyy0 + vs)))
     dbus = Box(dvias[0].x0 - r("m2.5"), dvias[0].y0 - r("m2.4"), dvias[-1].x1 + r("m2.5"),
@@ -220,7 +230,19 @@ def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int =
     lines.append(".ends")
     bbox = Box(min(b.x0 for b in bb), min(b.y0 for b in bb), max(b.x1 for b in bb), max(b.y1 for b in bb))
     return Prim(cell, name, pins, "\n".join(lines) + "\n", bbox,
-                dict(kind=kind, w=w, l=l, nf=nf, m=m, dummies=dummies, tap=tap, dummy_tie=dummy_tie))
+                dict(kind=kind, w=w, l=l, nf=nf, m=m, dummies=dummies, tap=tap, dummy_tie=dummy_tie,
+                     island=island))
+
+
+def island_fingers(l: float, step: int = 1) -> int:
+    """Most fingers (a multiple of ``step``) of gate length ``l`` um that one diffusion island of
+    :func:`mos` holds while shorter than licon.12 (5.7 um) along x."""
+    lic, g2c = r("licon.1"), r("licon.11")
+    sd_in, sd_end = 2 * g2c + lic, r("licon.5c") + lic + g2c
+    k = step
+    while 2 * sd_end + (k + step) * um(l) + (k + step - 1) * sd_in < r("licon.12"):
+        k += step
+    return k
 
 
 # --------------------------------------------------------------------------- MiM

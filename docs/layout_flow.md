@@ -61,7 +61,11 @@
     another layer, never by a met3 wire: `mim_array` puts a via3 and a met4 pad on it above the
     array; the reference joins its CX plate from met2 by a via2 in the plate's bottom strip.
   - **licon.12** (source/drain at most 5.7 um from a contact): the deck flags any gate diffusion
-    5.7 um wide in both directions, so no finger is wider than 5.6 um (`blocks/dsm/layout.WMAX`).
+    5.7 um wide in both directions. Either no finger is wider than 5.6 um (`blocks/dsm/layout.WMAX`),
+    or a row of wider fingers is cut into diffusion islands shorter than 5.7 um along x
+    (`primitives.mos(island=)`, `island_fingers(l)`; the reference's 22.5 um ML/MK fingers), which
+    keeps W per finger and so the device model's bin. Test: seven 6 um fingers in one diffusion
+    5.75 um long fail, the same cut 6 + 1 pass (`tests/test_layout_faults.py`).
 - C extraction counts each MiM once (`somni/flow/mim.py`): Magic adds a met4-over-met3 capacitor
   between the plates on top of the device, although the capm plate (at the top plate's potential)
   lies between them. The duplicate of a w x l unit is measured on a lone `mim(w, l)` (4.81 fF for

@@ -11,7 +11,7 @@ VTP all failing from ML's drain-induced barrier lowering) is fixed by a circuit 
 ML's drain no longer sits on VDD but on an internal node VX that a second leaker (MK) feeds and a diode
 (MQ) clamps a few VT above VREF, nearly independent of VDD. Thin margins that remain (all measured below):
 tc_trim at ss 200.8 ppm/C (limit 210), vref_value at ss 85.56 mV (limit 85..105), psrr_10khz at ss
--6.8 dB extracted (limit -6). What is not done is listed at the end.
+-6.6 dB extracted (limit -6). What is not done is listed at the end.
 
 ## Circuit (design.DESIGN)
 - **ML** nfet_01v8_lvt 45/0.75 (nf 2) x 8: gate = source = body = VREF (isolated p-well in deep n-well,
@@ -87,13 +87,13 @@ pex` (C-extracted netlist + DNW diodes, 31 s); trimmed code per corner 4 (tt), 0
 | row | tt sch / pex | ss sch / pex | ff sch / pex | limit |
 |---|---|---|---|---|
 | iref (nA) | 0.218 / 0.218 | 0.108 / 0.107 | 0.439 / 0.440 | <= 1 |
-| tc_trim (ppm/C) | 34.3 / 37.4 | 200.8 / 194.8 | 176.4 / 177.9 | <= 210 |
+| tc_trim (ppm/C) | 34.3 / 34.1 | 200.8 / 200.6 | 176.4 / 175.9 | <= 210 |
 | line_sens (%/V) | 0.634 / 0.633 | 0.681 / 0.682 | 0.589 / 0.588 | <= 1 (brief 1) |
 | vref_value mid code (mV) | 92.82 / 92.82 | 85.56 / 85.47 | 100.3 / 100.4 | 85..105 |
-| PSRR 20 Hz (dB) | -43.0 / -40.3 | -35.7 / -33.4 | -50.0 / -47.1 | <= -20 |
-| PSRR 10 kHz (dB) | -8.21 / -7.49 | -7.38 / -6.82 | -9.17 / -8.12 | <= -6 |
+| PSRR 20 Hz (dB) | -43.0 / -40.0 | -35.7 / -33.0 | -50.0 / -46.8 | <= -20 |
+| PSRR 10 kHz (dB) | -8.21 / -7.27 | -7.38 / -6.61 | -9.17 / -7.90 | <= -6 |
 | vdd_min 0 C / 120 C (V) | 0.19 / 0.21 both | 0.28 / 0.37 both | 0.17 / 0.29 both | <= 0.55 |
-| VTP (%) | 0.95 / 0.96 | 2.87 / 2.84 | 2.20 / 2.20 | <= 3.1 |
+| VTP (%) | 0.95 / 0.95 | 2.87 / 2.86 | 2.20 / 2.20 | <= 3.1 |
 | power (nW) | 0.131 / 0.131 | 0.065 / 0.064 | 0.263 / 0.264 | <= 0.6 |
 
 vref_trim (30 samples, seed 5): 0.60 % tt_mm, 0.58 % mc (schematic); 0.86 % / 0.57 % (pex).
@@ -126,15 +126,18 @@ junctions and MK's drain junction, VDD -> VSS). The iref row is specified at 27 
 ## Layout (`layout.py`, `layout.png`; `python -m blocks.vref.layout [--png]`, `make drc|lvs|pex BLOCK=vref`)
 **43.37 x 169.31 um = 7343 um2** (4.9 % of the 0.15 mm2 tile budget; was 2147 um2 before the shield).
 Bottom to top: MH grid + switches + MQ in a p-tap guard ring (VSS), CX to its right; the ML well (two rows
-of four nf = 2 copies, replicas A B C D / D C B A, dummy poly at each row end); the MK well (same drawing
-code, `ml_dnw(..., tag="mk")`), 6.5 um above (cell boxes; DNW spacing 6.3 um). ML's drain met2 strip (VX) runs up to MK's p-tap ring; ML's
+of four nf = 2 copies, replicas A B C D / D C B A, dummy poly at each row end; each row two diffusion
+islands of two copies, 4.41 um long, because a 22.5 um finger row in one diffusion is a gate diffusion wider
+than 5.7 um both ways, licon.12); the MK well (same drawing code, `ml_dnw(..., tag="mk")`), 6.5 um above
+(cell boxes; DNW spacing 6.3 um). ML's drain met2 strip (VX) runs up to MK's p-tap ring; ML's
 n-tap ring is strapped (met2) to MK's (VDD); MQ's gate/drain stub -> met4 -> CX top plate -> met4 up to the
 VX strip between the two wells (labelled VX, so the extracted netlist names the node). MQ is 1/2 (not 1/1
 like the switches) so the switch row is not a matched row needing end dummies.
-Sign-off: DRC `sky130A_mr.drc` 0 / Magic 0 (8 s), `sky130A.lydrc` with FEOL 4 (licon.12 on the 22.5 um
-ML/MK fingers; `spec/gaps.toml`, issue 16; the m4.5ab 2 and m3.3ab 1 went with the MiM ladder top plate
-and CX's bottom plate joined by a via2 from met2), LVS "Circuits match uniquely", 0 property and 0 pin errors
-(1.5 s), PEX c + rc 4.5 s; deep n-well 1304 um2 drawn = 715.5 (ML) + 588.7 (MK) in the benches (tested).
+Sign-off: DRC 0 on the three decks (`sky130A_mr.drc`, `sky130A.lydrc` with FEOL, Magic; 21 s), LVS
+"Circuits match uniquely", 0 property and 0 pin errors (1.5 s), PEX c + rc 4.5 s; deep n-well 1361 um2
+drawn = 743.9 (ML) + 617.1 (MK) in the benches (tested). The islands cost p-well area, whose DNW junction
+leaks into VREF: islands of one copy (p-well +14 %) read tc_trim 212 ppm/C extracted at ss (limit 210);
+islands of two copies (+4.6 %) read 200.6.
 netgen treats cap_mim_m3_1 as a black box (no W/L comparison); the extracted netlist has
 `sky130_fd_pr__cap_mim_m3_1 l=16 w=16` on VX/VSS.
 Layout check (`tests/test_vref_layout.py`): every gate inside a contacted tap ring; nine matched rows
