@@ -71,3 +71,18 @@ def test_clock_coupling_and_filters():
     added = diag.add_caps(NET, [("a", "b", 1e-15)])
     dsm = added.split(".ends")[0]
     assert "Cdiag0 a b 1e-15" in dsm
+
+
+def test_pair_imbalance_sums_all_but_the_mutual_c():
+    text = (".subckt dsm a b x\nC1 a vss 10f\nC2 b vss 12f\nC3 a b 50f\nC4 x a 1f\nC5 b x 0.5f\n"
+            "Xm1 a b x vss n\n.ends\nC9 a vss 1p\n")
+    ca, cb = diag.pair_imbalance(text, "a", "b")
+    assert ca == pytest.approx(11e-15) and cb == pytest.approx(12.5e-15)
+
+
+@pytest.mark.parametrize("d_ff,ok", [(2.0, True), (2.0 + 1e-6, False), (-2.0 - 1e-6, False)])
+def test_matched_plates_gate_just_past(d_ff, ok):
+    from blocks.dsm.layout import MATCH_FF
+    text = f".subckt dsm a b\nC1 a vss 50f\nC2 b vss {50 + d_ff!r}f\n.ends\n"
+    ca, cb = diag.pair_imbalance(text, "a", "b")
+    assert (abs(1e15 * (ca - cb)) <= MATCH_FF + 1e-9) == ok

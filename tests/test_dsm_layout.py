@@ -149,6 +149,19 @@ def test_pex_counts_each_mim_once(results):
     assert not gaps.judge_named("mim_once", "dsm_ci1", left <= CI1_MIM_LIMIT, f"{100 * left:.2f} % of Ci1")
 
 
+def test_pex_matched_plates(results):
+    """The A / B halves of the mid-rail capacitor pairs (layout.MATCHED) carry extracted parasitic C
+    within layout.MATCH_FF of each other (their difference x VDD/2 moves an integrator's DC each
+    cycle; unmatched routes gave s2ra 61.9 / s2rb 93.5 fF and 33.6 dB extracted SNDR)."""
+    from blocks.dsm.diag import pair_imbalance
+    text = (OUT / "pex" / "pex_c" / "dsm.pex_c.spice").read_text()
+    for a, b in dl.MATCHED["dsm"]:
+        ca, cb = (1e15 * c for c in pair_imbalance(text, a, b))
+        print(f"{a} {ca:.2f} fF  {b} {cb:.2f} fF")
+        assert ca > 20 and cb > 20, (a, ca, b, cb)       # the nets are there and routed
+        assert abs(ca - cb) <= dl.MATCH_FF, (a, ca, b, cb)
+
+
 def test_gds_common_centroid(results):
     """Every array of the drawn modulator holding two capacitors (Cs1A/Cs1B) has one centroid,
     read from the GDS (somni.layout.centroid): within a tenth of a unit pitch (it was 0.74 before

@@ -149,6 +149,18 @@ def add_caps(text: str, caps, subckt: str = "dsm") -> str:
     return "\n".join(l for l, _ in out) + "\n"
 
 
+def pair_imbalance(text: str, a: str, b: str, subckt: str = "dsm") -> tuple[float, float]:
+    """Parasitic C (farads) of nets a and b of ``subckt``, each summed over every C line except the
+    one between a and b (a charge the two plates share does not split them).  Pure."""
+    tot = {a: 0.0, b: 0.0}
+    for line, inside in _subckt_lines(text, subckt):
+        c = _cap(line) if inside else None
+        if c and {c[0], c[1]} != {a, b}:
+            for n in {c[0], c[1]} & {a, b}:
+                tot[n] += c[2]
+    return tot[a], tot[b]
+
+
 def clock_coupling(text: str, subckt: str = "dsm") -> dict:
     """Parasitic C from switching nets (is_clock) to every other net of ``subckt`` except the
     supplies: {net: {clock net: farads}}.  Pure."""

@@ -81,6 +81,15 @@ GUARD = {"dsm_comp": "vss", "dsm_int1inv": "VSS", "dsm_int2inv": "VSS", "dsm": "
 # static C (s2ra 86.0 / s2rb 75.1 fF): x1 moved +40 mV and the extracted 4096-cycle SNDR at
 # tt/27 C/0.6 V fell from 77.87 to 74.36 dB (README).  Off until the A/B plate routes are matched.
 GUARD_COLUMNS = False
+# A / B halves of the mid-rail capacitor pairs: their right (TOP) plates carry (Cp_A - Cp_B) VDD/2 into
+# the virtual ground each cycle, so the routes of each pair are length-matched: equal met2 track length
+# (the shorter net's own guarded lines run on, dangling) and equal met3 trunk length.  Unmatched, the
+# present floorplan gave s2ra 61.9 / s2rb 93.5 fF (extracted): x1 moved -65 mV and the extracted SNDR
+# fell to 33.6 dB (README).
+MATCHED = {"dsm": (("s2ra", "s2rb"), ("s2la", "s2lb"), ("s1ra", "s1rb"))}
+# Extracted parasitic C of the two nets of a matched pair: at most this far apart (fF).  2 fF x VDD/2
+# over Cs2 (0.1 pF) is 6 mV of x1 at 0.6 V (design margin; tests/test_dsm_layout.py)
+MATCH_FF = 2.0
 # row length per block (nm), chosen by `python -m blocks.dsm.layout --search` (smallest bbox area)
 ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(60), "dsm_comp": um(70), "dsm_int1inv": um(130),
                               "dsm_int2inv": um(60), "dsm": um(150)}
@@ -456,6 +465,26 @@ def _cell_plan(ly, cc) -> dict:
     return plan
 
 
+def match_spans(spans: list[dict], a: str, b: str, xmin: int, xmax: int) -> None:
+    """Equalise the summed channel-track lengths of nets a and b (``spans``: per channel {net: (lo,
+    hi)} in nm, edited in place): the shorter net's tracks are extended, channel by channel, first
+    down to ``xmin`` then up to ``xmax``.  Raises when the room does not hold the difference."""
+    tot = {n: sum(sp[n][1] - sp[n][0] for sp in spans if n in sp) for n in (a, b)}
+    short = a if tot[a] < tot[b] else b
+    need = abs(tot[a] - tot[b])
+    for sp in spans:
+        if need <= 0 or short not in sp:
+            continue
+        lo, hi = sp[short]
+        d = min(need, max(0, lo - xmin))
+        lo, need = lo - d, need - d
+        d = min(need, max(0, xmax - hi))
+        hi, need = hi + d, need - d
+        sp[short] = (snap(lo), snap(hi, up=True))
+    if need > 0:
+        raise RuntimeError(f"route of {short} cannot be lengthened to match its pair by {need} nm")
+
+
 # ----------------------------------------------------------------------------- drawing of stacks
 def _stack(top: Drawer, a: Access) -> None:
     """Via stack from the terminal's layer up to met3 at (a.x, a.y) (met3 pad left to the stub)."""
@@ -606,16 +635,21 @@ def assemble(ctx: Ctx, name: str):
             if n in quiet:
                 kk[side] += 1
             prev_quiet = n if q else None
+    spans = []
     for ch in chans:
-        iv = []
+        sp = {}
         for n, xs in ch["nets"].items():
             lo, hi = min(xs), max(xs)
             if n in trunk_x:
                 lo, hi = min(lo, trunk_x[n]), max(hi, trunk_x[n])
             if n in top_ports and n not in trunk_x:
                 lo = min(lo, hi - um(2))
-            iv.append((lo - M2P // 2, hi + M2P // 2, n))
-        iv.sort()
+            sp[n] = (lo - M2P // 2, hi + M2P // 2)
+        spans.append(sp)
+    for a, b in MATCHED.get(name, ()):
+        match_spans(spans, a, b, 0, width)
+    for ch, sp in zip(chans, spans):
+        iv = sorted((lo, hi, n) for n, (lo, hi) in sp.items())
         ends: list[int] = []
         assign = {}
         for lo, hi, n in [v for v in iv if v[2] not in quiet]:
@@ -637,6 +671,9 @@ def assemble(ctx: Ctx, name: str):
             if not ch["guards"] or ch["guards"][-1][0] != len(ends) - 1:
                 ends.append(hi)
                 ch["guards"].append((len(ends) - 1, lo, hi))
+            else:       # the line below is the previous sensitive net's upper guard: cover both spans
+                t, glo, ghi = ch["guards"][-1]
+                ch["guards"][-1] = (t, min(glo, lo), max(ghi, hi))
             ends.append(hi)
             assign[n] = (len(ends) - 1, *[v[:2] for v in iv if v[2] == n][0])
             ends.append(hi)
@@ -701,9 +738,14 @@ def assemble(ctx: Ctx, name: str):
         for ty in taps:
             dr.rect("via2", _sq(gx, ty, V2))
     port_xy = {}
+    trunk_extra = {}        # matched nets: the shorter trunk runs on (dangling) to the longer one's length
+    for a, b in MATCHED.get(name, ()):
+        if a in trunk_x and b in trunk_x:
+            la, lb = (max(track_y[n]) - min(track_y[n]) for n in (a, b))
+            trunk_extra[a if la < lb else b] = abs(la - lb)
     for n, x in trunk_x.items():
         ys = track_y[n]
-        y1 = max(ys) + M3W // 2
+        y1 = max(ys) + M3W // 2 + trunk_extra.get(n, 0)
         if not is_top and n in ports:
             y1 = y_top
         dr.rect("met3", Box(x - M3W // 2, min(ys) - M3W // 2, x + M3W // 2, y1))
