@@ -127,26 +127,47 @@ CI1_MIM_LIMIT = 0.02      # issue 16: the plate-to-plate C left beside Ci1's dev
 
 def test_pex_counts_each_mim_once(results):
     """C extraction takes Magic's duplicate plate-to-plate capacitor off each MiM (somni.flow.mim):
-    on Ci1 (vx1 - x1) the removed part is 25 units' duplicate, and what stays between the plates
-    beside the devices (array wiring over the bottom plate) is held against 2 % of the devices'
-    capacitance (kit model) or listed in spec/gaps.toml (mim_once @ dsm_ci1)."""
+    the Ci1 array (cell dsm_mim_x1 of the drawn modulator, extracted alone) keeps 25 devices, the
+    removed part is 25 units' duplicate, and what stays between its plates (the array's own wiring:
+    top-plate tracks and stubs, dummy ring) is held against 2 % of the devices' capacitance (kit
+    model).  In the modulator the integrator inverter's own IN-OUT wiring adds to it (printed)."""
     import json
     from somni.flow.mim import unit_duplicate
     from tests.test_layout_mimcap import kit_mim_coeffs
-    rep = json.loads((OUT / "pex" / "pex_c" / "mim_once.json").read_text())
-    ci1 = rep["vx1 x1"]
-    text = (OUT / "pex" / "pex_c" / "dsm.pex_c.spice").read_text()
-    units = [ln for ln in text.splitlines() if "cap_mim_m3_1" in ln and {"vx1", "x1"} == set(ln.split()[1:3])]
+    built, _, _ = results["pex"]
+    work = OUT / "pex" / "ci1_alone"
+    cell = "dsm_mim_x1"
+    ref = work / "ref.spice"
+    work.mkdir(parents=True, exist_ok=True)
+    ref.write_text(f".subckt {cell} G0 BOT\n.ends\n")
+    res = pex(built.gds, cell, ref, cell, work, "c", once=True)
+    rep = json.loads((work / "mim_once.json").read_text())
+    (ci1,) = rep.values()
+    text = res.netlist.read_text()
+    units = [ln for ln in text.splitlines() if "cap_mim_m3_1" in ln and {"G0", "BOT"} == set(ln.split()[1:3])]
     assert len(units) == 25, len(units)
     w = float(units[0].split("w=")[1].split()[0])
     assert abs(ci1["removed_fF"] - 25 * unit_duplicate(w, w) * 1e15) < 0.01, ci1
     ca, dw = kit_mim_coeffs()
     c_dev = 25 * ca * (w + dw) ** 2
     left = (ci1["extracted_fF"] - ci1["removed_fF"]) / c_dev
-    print(f"Ci1: extracted {ci1['extracted_fF']:.2f} fF between the plates, removed {ci1['removed_fF']:.2f}, "
-          f"left {100 * left:.2f} % of {c_dev:.0f} fF")
-    assert 0 <= left
-    assert not gaps.judge_named("mim_once", "dsm_ci1", left <= CI1_MIM_LIMIT, f"{100 * left:.2f} % of Ci1")
+    ctx = json.loads((OUT / "pex" / "pex_c" / "mim_once.json").read_text())["vx1 x1"]
+    print(f"Ci1 array: extracted {ci1['extracted_fF']:.2f} fF between the plates, removed {ci1['removed_fF']:.2f}, "
+          f"left {100 * left:.2f} % of {c_dev:.0f} fF; in the modulator (vx1 - x1, all wiring) "
+          f"{100 * (ctx['extracted_fF'] - ctx['removed_fF']) / c_dev:.2f} %")
+    assert ci1_left_ok(left), f"{100 * left:.2f} % of Ci1"
+
+
+def ci1_left_ok(left: float) -> bool:
+    return 0 <= left <= CI1_MIM_LIMIT
+
+
+@pytest.mark.parametrize("left,ok", [(0.0, True), (CI1_MIM_LIMIT, True), (CI1_MIM_LIMIT * (1 + 1e-6), False),
+                                     (-1e-6, False)])
+def test_mim_once_gate_just_past(left, ok):
+    """The MiM-once gate: passes at 0 and at the limit, fails just above it and below zero (more
+    removed than Magic extracted: a duplicate over-subtracted)."""
+    assert ci1_left_ok(left) == ok
 
 
 def test_pex_matched_plates(results):

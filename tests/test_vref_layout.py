@@ -117,6 +117,28 @@ def test_replicas_common_centroid():
         assert a == b_
 
 
+def test_replicas_common_centroid_on_gds(tmp_path):
+    """Read from the drawn GDS (replica markers, somni.layout.centroid.check_markers): the ML and MK
+    copies' replicas and the MH grid's replicas and trim segments each share one centroid within a
+    tenth of a unit pitch.  Planted: one MH unit of replica A swapped with a neighbouring seg4 unit
+    (S2; a real rewiring, the unit counts unchanged) fails."""
+    from somni.layout.centroid import MAX_SPREAD, check_markers
+    built = vl.build(tmp_path / "ok")
+    res = check_markers(built.gds, built.top)
+    assert set(res) == {"ml", "mk", "mh"}, res
+    assert res["mh"]["units"] == {"A": 7, "B": 7, "C": 7, "D": 7, "S0": 1, "S1": 2, "S2": 4}, res
+    assert res["ml"]["units"] == {g: 2 for g in "ABCD"} == res["mk"]["units"], res
+    assert all(v["ok"] for v in res.values()), res
+    grid = [row[:] for row in vl.mh_map()]
+    cells = [(j, i) for j, row in enumerate(grid) for i, _ in enumerate(row)]
+    a, s2 = next((p, q) for p in cells for q in cells if grid[p[0]][p[1]] == "A" and grid[q[0]][q[1]] == "S2"
+                 and abs(p[0] - q[0]) + abs(p[1] - q[1]) == 1)
+    grid[a[0]][a[1]], grid[s2[0]][s2[1]] = "S2", "A"
+    bad = vl.build(tmp_path / "swap", mh_grid=grid)
+    res = check_markers(bad.gds, bad.top)
+    assert res["mh"]["units"]["A"] == 7 and not res["mh"]["ok"] and res["mh"]["spread"] > MAX_SPREAD, res["mh"]
+
+
 def _resim(tag):
     """tt/27 C/0.6 V: VREF at all codes, then the trimmed code's figures; schematic vs extracted.
     The C-only extraction is used: at picoamps the wiring resistance is irrelevant (all 8 codes of the

@@ -113,6 +113,11 @@ def _strip_pins(ly: kdb.Layout, cell: kdb.Cell) -> None:
             cell.shapes(_li(ly, name)).clear()
 
 
+def _mark(cell: kdb.Cell, text: str, x: int, y: int) -> None:
+    """Replica marker (somni.layout.centroid): a text on the marker layer, ignored by Magic and DRC."""
+    cell.shapes(_li(cell.layout(), "marker")).insert(kdb.Text(text, kdb.Trans(x, y)))
+
+
 def _mv(b: Box, dx: int, dy: int) -> Box:
     return Box(b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy)
 
@@ -151,6 +156,12 @@ def ml_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool, tag: str = "ml",
     dy1 = (top + 300 - s.y0 + 4) // 5 * 5              # row 1 above row 0: poly and implants well apart
     _put(cell, row, 0, 0)
     _put(cell, row, 0, dy1)
+    L = round(ts.ll * NM)
+    for rr in range(2):         # replica markers: one text per copy at its gates' centre
+        for c in range(per_row):
+            gx = row.params["gates"][c * ts.nf_l:(c + 1) * ts.nf_l]
+            x = (gx[0] + gx[-1] + L) // 2
+            _mark(cell, f"{tag}:{ML_MAP[rr][c]}", x, rr * dy1 + round(ts.wl / ts.nf_l * NM) // 2)
     # row-0 gate strap to row-1 source bus: one VREF met1 plate (G = S = VREF)
     # G = S = VREF in both rows: a met1 strip beyond the last (source) column, bottom bus to top strap
     xe = s.x1 + r("m1.2") + 60
@@ -179,8 +190,8 @@ def ml_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool, tag: str = "ml",
 
 
 # ----------------------------------------------------------------------------- MH grid + switches
-def mh_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dict]:
-    grid = mh_map()
+def mh_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool, grid: list[list[str]] | None = None) -> tuple[Prim, dict]:
+    grid = grid or mh_map()
     unit = mos(ly, "nfet_01v8", ts.wu, ts.lh, nf=1, tap=True, name="vref_mh_unit")
     sw = mos(ly, "nfet_01v8", ts.sw_w, ts.sw_l, nf=1, tap=True, name="vref_sw_unit")
     assert ts.lseg == ts.lh, "segments are MH units"
@@ -221,6 +232,7 @@ def mh_array(ly: kdb.Layout, ts: d.TrimSizing, dummies: bool) -> tuple[Prim, dic
         for i in range(GRID_COLS):
             x0 = i * P
             _put(cell, unit, x0, y0)
+            _mark(cell, f"mh:{grid[j][i]}", x0 + finger_x0 + round(L * NM) // 2, y0 + udiff.cy)
             net = net_of[grid[j][i]]
             dxc = x0 + dx_col
             if net == "VREF":        # diode: drain pad -> met2 stub -> via1 on the gate strap
@@ -358,7 +370,8 @@ def dnw_geometry_of(ts: d.TrimSizing) -> dict:
 
 # ----------------------------------------------------------------------------- block
 def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str = d.DNW_TIE,
-          ts: d.TrimSizing = d.DESIGN) -> Built:
+          ts: d.TrimSizing = d.DESIGN, mh_grid: list[list[str]] | None = None) -> Built:
+    """``mh_grid``: the MH / segment placement (default mh_map()); the tests plant a swapped unit."""
     if dnw_tie not in ("VREF", "VDD"):
         raise ValueError("dnw_tie is VREF or VDD")
     out_dir = Path(out_dir)
@@ -375,7 +388,7 @@ def build(out_dir: Path, guard: bool = True, dummies: bool = True, dnw_tie: str 
     clear = r("difftap.3") + r("sdm.enc")
 
     # ---- MH array, switches and guard ring
-    mh, mhi = mh_array(ly, ts, dummies)
+    mh, mhi = mh_array(ly, ts, dummies, mh_grid)
     if guard:
         ring = guard_ring(ly, "p", content=mh, name="vref_mhring")
         rc = ring.cell

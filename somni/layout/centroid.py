@@ -6,6 +6,10 @@ tracks and bus), and a met4 polygon belongs to the group whose pin text (met4 pi
 it.  Units whose met4 carries no pin (dummies, tied to the bottom plate) are no group.  The spread
 is the largest distance between two groups' centroids, in unit pitches (the smallest centre
 distance between units in x).
+
+Devices wired in parallel (the reference's replicas) cannot be told apart by their nets: their
+generator puts a text "<array>:<group>" on the marker layer (rules.LAYERS["marker"], which Magic
+and the DRC decks ignore) at each unit's centre, and :func:`check_markers` reads those.
 """
 from __future__ import annotations
 
@@ -73,4 +77,34 @@ def check_gds(gds: Path) -> dict[str, dict]:
         s, pitch = spread(groups)
         out[cell.name] = {"units": {g: len(v) for g, v in groups.items()}, "spread": s, "pitch_um": pitch,
                           "ok": s <= MAX_SPREAD}
+    return out
+
+
+def marker_groups(ly: kdb.Layout, cell: kdb.Cell) -> dict[str, dict[str, list[tuple[float, float]]]]:
+    """{array: {group: [unit centre (um)]}} from the marker texts "<array>:<group>" under ``cell``
+    (through the hierarchy)."""
+    out: dict = {}
+    it = cell.begin_shapes_rec(_layer(ly, "marker"))
+    while not it.at_end():
+        sh = it.shape()
+        if sh.is_text():
+            arr, sep, grp = sh.text.string.partition(":")
+            if not sep:
+                raise ValueError(f"{cell.name}: marker text {sh.text.string!r} is not <array>:<group>")
+            p = it.trans() * kdb.Point(sh.text.x, sh.text.y)
+            out.setdefault(arr, {}).setdefault(grp, []).append((p.x * ly.dbu, p.y * ly.dbu))
+        it.next()
+    return out
+
+
+def check_markers(gds: Path, top: str) -> dict[str, dict]:
+    """Per marked array of ``top``: its groups' unit counts, the spread in unit pitches and whether
+    it is within MAX_SPREAD."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    out = {}
+    for arr, groups in marker_groups(ly, ly.cell(top)).items():
+        s, pitch = spread(groups)
+        out[arr] = {"units": {g: len(v) for g, v in groups.items()}, "spread": s, "pitch_um": pitch,
+                    "ok": s <= MAX_SPREAD}
     return out

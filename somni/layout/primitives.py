@@ -231,7 +231,7 @@ def mos(layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, m: int =
     bbox = Box(min(b.x0 for b in bb), min(b.y0 for b in bb), max(b.x1 for b in bb), max(b.y1 for b in bb))
     return Prim(cell, name, pins, "\n".join(lines) + "\n", bbox,
                 dict(kind=kind, w=w, l=l, nf=nf, m=m, dummies=dummies, tap=tap, dummy_tie=dummy_tie,
-                     island=island))
+                     island=island, gates=gx))
 
 
 def island_fingers(l: float, step: int = 1) -> int:
@@ -451,7 +451,9 @@ def common_centroid(counts: dict[str, int], rows: int | None = None, cols: int |
 def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
               dummy_ring: bool = True, assignment: list[list[str]] | None = None,
               gap: float | None = None, name: str | None = None) -> Prim:
-    """Ratioed MiM capacitors from w x l unit caps on one common met3 bottom plate (pin BOT).
+    """Ratioed MiM capacitors from w x l unit caps on a common met3 bottom plate (pin BOT): one
+    strip per row joined at the right end of each row gap (the top-plate tracks run in the gaps;
+    units under 2.7 um on one plate).
 
     counts: units per group, at most two groups (e.g. {"A": 4, "B": 8}); each group's
     top plates join on met4: the first group's per-row track runs above each row and
@@ -480,6 +482,12 @@ def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
     layout.delete_cell(probe.cell.cell_index())
     # row gap holds: [row r plates] A-track(row r) , B-track(row r+1) [row r+1 plates]
     rowgap = max(r("capm.2a"), -inset_hi - inset_lo + 3 * m4s + 2 * trk)
+    # bottom plate split into row strips (below) where a strip is wide metal (m3.3ab: a narrow strip
+    # joined to a wide bridge is a zero-distance pair); the strips are then separate plates to capm.2b
+    e3 = r("capm.3")
+    split = L + 2 * e3 > 3000 + r("m3.1")
+    if split:
+        rowgap = max(rowgap, r("capm.2b") + 2 * e3)
     rowgap = snap(rowgap, up=True)
     px, py = W + G, L + rowgap
     # first row's B track is below row 0 / last row's A track above the last row
@@ -558,7 +566,6 @@ def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
         bus = d.rect("met4", Box(bx.x0, min(t.y0 for t in ys[g]), bx.x1, max(t.y1 for t in ys[g])))
         d.pin("met4", bus, g)
         pins[g] = ("met4", bus)
-    e3 = r("capm.3")
     strip = 2 * r("m3.1")
     # BOT reached from met4: a via3 on the bottom plate above every met4 of the array, so that no
     # narrow met3 joins the plate (wider than 3 um: m3.3ab, as m4.5ab for the top plates)
@@ -571,9 +578,24 @@ def mim_array(layout: kdb.Layout, counts: dict[str, int], w: float, l: float,
     side = 2 * snap(max(vs + 2 * r("m4.3"), area_nm2("m4.4a") ** 0.5 + GRID_NM) / 2, up=True)
     botv = d.rect("met4", Box(vx0 + vs // 2 - side // 2, vy0 - r("m4.3"), vx0 + vs // 2 - side // 2 + side,
                               vy0 - r("m4.3") + side))       # grows up and out: met4 min area (m4.4a)
-    m3 = d.rect("met3", Box(-e3, -e3 - strip, (cols - 1) * px + W + e3,
-                            max((rows - 1) * py + L + e3, vy0 + vs + r("via3.5"))))
-    botpin = Box(m3.x0, m3.y0, m3.x1, m3.y0 + strip)
+    # the bottom plate: one met3 strip per row joined by a bridge at the right end of each row gap,
+    # so the met4 tracks in the gaps do not run over it (on one common plate they coupled Ci1's top
+    # net to its bottom by 32 fF beside 2.4 pF).  The bridge is wider than 3 um (m3.3ab) and crosses
+    # under the tracks over its width only.  Strips narrower than 3 um: one common plate.
+    xr = (cols - 1) * px + W + e3
+    y_hi = max((rows - 1) * py + L + e3, vy0 + vs + r("via3.5"))
+    if split:
+        bw = snap(3000 + r("m3.1"), up=True)            # bridge: 3 um + one met3 width
+        for j in range(rows):
+            y0 = j * py
+            m3 = d.rect("met3", Box(-e3, -e3 - strip if j == 0 else y0 - e3, xr,
+                                    y_hi if j == rows - 1 else y0 + L + e3))
+            m3_0 = m3 if j == 0 else m3_0
+            if j < rows - 1:
+                d.rect("met3", Box(xr - bw, y0 + L + e3 - 2 * GRID_NM, xr, y0 + py - e3 + 2 * GRID_NM))
+    else:
+        m3_0 = d.rect("met3", Box(-e3, -e3 - strip, xr, y_hi))
+    botpin = Box(m3_0.x0, m3_0.y0, m3_0.x1, m3_0.y0 + strip)
     d.pin("met3", botpin, "BOT")
     pins["BOT"] = ("met3", botpin)
     spice = f".subckt {name} {' '.join(pins)}\n" + "\n".join(lines) + "\n.ends\n"

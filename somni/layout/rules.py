@@ -23,6 +23,10 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met3": (70, 20), "met3.label": (70, 5), "met3.pin": (70, 16), "via3": (70, 44),
     "met4": (71, 20), "met4.label": (71, 5), "met4.pin": (71, 16),
     "capm": (89, 44), "prBoundary": (235, 4),
+    # replica markers (texts "<array>:<group>" at each matched unit's centre, read by
+    # somni.layout.centroid): the kit's OUTLINE layer, which Magic's GDS input ignores and no DRC
+    # deck reads, so the markers change neither extraction nor DRC
+    "marker": (236, 0),
 }
 
 # name -> (value in um, source)

@@ -29,7 +29,11 @@
   3 + 6) it searches small grids, dummy cells inside allowed, for placements with equal centroids;
   1 + 1 cannot have one. `somni/layout/centroid.py` reads each group's centroid from the drawn GDS
   (a unit's group is the pin on the met4 polygon over its capm) and fails a spread above 0.1 unit
-  pitch; a planted swap of one unit fails it (`tests/test_layout_centroid.py`).
+  pitch; a planted swap of one unit fails it (`tests/test_layout_centroid.py`). Devices wired in
+  parallel (the reference's ML / MK copies and MH replicas) carry a marker text
+  `<array>:<group>` at each unit's centre on `LAYERS["marker"]` (236/0, the kit's OUTLINE: Magic's
+  GDS input ignores it, no DRC deck reads it); `centroid.check_markers` reads those
+  (`tests/test_vref_layout.py`, planted: an A unit swapped with a neighbouring trim-segment unit).
 - MiM: pins `TOP` (met4, the top spine of the plate's ladder) and `BOT` (met3 strip below the
   plate); `params["m4"]` is the whole ladder's outline. `mim_array`: up to two
   groups on one common met3 bottom plate; group 1 on a met4 track above each row to a bus
@@ -70,9 +74,15 @@
   between the plates on top of the device, although the capm plate (at the top plate's potential)
   lies between them. The duplicate of a w x l unit is measured on a lone `mim(w, l)` (4.81 fF for
   6.92 um, 9.08 fF for 10 um) and taken off, per device, from the capacitor between its nets; the
-  removed figures are in `pex_c/mim_once.json`. What stays is wiring coupling (Ci1: 108.85 fF of
-  229.05, 4.36 % of the devices: the group tracks run over the common bottom plate;
-  `spec/gaps.toml`).
+  removed figures are in `pex_c/mim_once.json`. What stays is wiring coupling. The Ci1 array
+  extracted alone (25 units of 6.92 um, dummy ring): 158.65 fF between the plates, 120.20 removed,
+  38.45 fF left = 1.54 % of the devices (limit 2 %, `tests/test_dsm_layout.py`; 63.2 fF, 2.53 %, on
+  one common bottom plate, under the met4 tracks: hence the row strips below). In the modulator the
+  integrator inverter's own gate-to-drain wiring adds 44.7 fF between vx1 and x1 (3.36 % in all).
+- `mim_array` bottom plate: where a row's met3 strip is wider than 3 um (units from 2.72 um) the
+  plate is one strip per row, joined by one 3.3 um met3 bridge at the right end of each row gap
+  (wide metal, m3.3ab), the gaps at least capm.2b + 2 capm.3 (separate plates to the deck); the
+  top-plate tracks run in the gaps, not over met3. Smaller units stay on one plate.
 - LVS: Magic `ext2spice lvs`, netgen with `sky130A_setup.tcl`; verdict from the report:
   "Circuits match uniquely", property-error lines (`w circuit1: … circuit2: …`), and
   `(no matching pin)` / "failed pin matching" counts.
