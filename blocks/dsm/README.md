@@ -322,7 +322,12 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
   inner dummies, placed by `common_centroid`'s search so that both halves have one centroid, read
   back from the GDS by `somni/layout/centroid.py` (`test_gds_common_centroid`; 0.74 unit pitch apart
   before: point-symmetric pairs cannot split two odd counts). **Ci1** is 25 units of 6.92 um in a 5 x 5 array inside a dummy ring. Cs2A, Cs2B
-  and Ci2, the summer halves, Cb and Ch are each their own array with a ring.
+  and Ci2, the summer halves, Cb and Ch are each their own array with a ring. The bottom plate of
+  an array of units from 2.72 um is one met3 strip per row joined by a bridge, so that the
+  top-plate tracks do not run over it: the Ci1 array alone keeps 38.45 fF between its plates
+  beside 2.5 pF (1.54 %; 63.2 fF on one plate) after the MiM duplicate is removed; with the
+  integrator inverter's own IN-OUT wiring (44.7 fF) vx1 - x1 is 84.1 fF beside Ci1 in the
+  modulator (3.36 %; 108.9 fF, 4.36 %, before).
 - **Dummies in LVS.** netgen does not drop shorted dummy caps. The LVS reference is therefore the
   xschem netlist plus one shorted `cap_mim_m3_1` line per dummy unit, placed in the subckt that
   owns it (70 in `dsm`, 26 in `dsm_boost`, 48 in `dsm_comp`). `build(dummies=False)` draws no
@@ -340,6 +345,12 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
       via3 pad on the bottom plate (above the array's met4), carried up on met4 to the same height:
       a met3 wire joined to the plate (wider than 3 um) is m3.3ab on `sky130A.lydrc`.
   - A net in more than one channel gets a vertical met3 trunk left or right of the rows.
+  - **Matched pairs** (`MATCHED`: s2ra / s2rb, s2la / s2lb, s1ra / s1rb, the A / B halves of the
+    mid-rail capacitors): equal summed met2 track length and equal met3 trunk length, the shorter
+    net's own guarded lines and trunk running on past its last stub. A static parasitic difference
+    on the right plates puts (Cp_A - Cp_B) VDD/2 into the virtual ground each cycle. Extracted
+    (pair C without the C between the two): s2ra / s2rb 61.9 / 93.5 fF before, 93.1 / 91.8 fF after;
+    held within `MATCH_FF` = 2 fF (6 mV of x1 at 0.6 V) by `test_pex_matched_plates`.
   - Sub-block ports are trunks run up to the block's top edge, with pins in subckt order.
   - Top ports are met2 pins. Internal top nets carry met2 labels, so the bench probe `x1.p1`
     exists in the extracted netlist.
@@ -351,14 +362,14 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
 ## Floorplan and area (measured from the GDS)
 | cell | w x h (um) | area (um2) |
 |---|---|---|
-| **dsm (whole modulator)** | **185.1 x 358.2** | **66 306 = 0.0663 mm2** |
+| **dsm (whole modulator)** | **185.1 x 358.6** | **66 380 = 0.0664 mm2** |
 | dsm_comp (summer, switches, 3 cells) | 87.4 x 94.2 | 8 233 |
 | dsm_int1inv (integrator 1 inverter + trim, L = 0.7 um) | 143.7 x 41.1 | 5 905 |
 | dsm_boost (x3) | 63.9 x 54.1 | 3 456 |
 | dsm_int2inv | 71.1 x 36.4 | 2 588 |
 
-Issue 16 (5.6 um fingers, BOT via pads, the 5 + 5 Cs1 array) grew it from 185.3 x 342.3 um
-(0.0634 mm2); row lengths were not searched again. The modulator takes 44.2 % of the 0.15 mm2 tile
+Issue 16 (5.6 um fingers, BOT via pads, the 5 + 5 Cs1 array, row-strip bottom plates) grew it from
+185.3 x 342.3 um (0.0634 mm2); row lengths were not searched again. The modulator takes 44.2 % of the 0.15 mm2 tile
 budget (`tests/test_dsm_layout.py` holds it under
 0.07 mm2; it was 0.0598 mm2 before the integrators grew 1.5x for settling at ss/0.55 V). Row lengths
 from `python -m blocks.dsm.layout --search` (smallest bounding box) after that change. capm covers
