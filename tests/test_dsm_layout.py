@@ -133,6 +133,7 @@ def test_pex_counts_each_mim_once(results):
     model).  In the modulator the integrator inverter's own IN-OUT wiring adds to it (printed)."""
     import json
     from somni.flow.mim import unit_duplicate
+    from somni.sim import spice_number
     from tests.test_layout_mimcap import kit_mim_coeffs
     built, _, _ = results["pex"]
     work = OUT / "pex" / "ci1_alone"
@@ -156,6 +157,12 @@ def test_pex_counts_each_mim_once(results):
           f"left {100 * left:.2f} % of {c_dev:.0f} fF; in the modulator (vx1 - x1, all wiring) "
           f"{100 * (ctx['extracted_fF'] - ctx['removed_fF']) / c_dev:.2f} %")
     assert ci1_left_ok(left), f"{100 * left:.2f} % of Ci1"
+    # planted: the same array extracted without the correction (Magic's duplicate left in) fails
+    raw = pex(built.gds, cell, ref, cell, work / "twice", "c", once=False)
+    twice = sum(1e15 * spice_number(ln.split()[3]) for ln in raw.netlist.read_text().splitlines()
+                if ln[:1] in "cC" and {"G0", "BOT"} == set(ln.split()[1:3]))
+    assert abs(twice - ci1["extracted_fF"]) < 0.01, (twice, ci1)
+    assert not ci1_left_ok(twice / c_dev), f"uncorrected: {100 * twice / c_dev:.2f} % of Ci1"
 
 
 def ci1_left_ok(left: float) -> bool:

@@ -462,8 +462,32 @@ charge over Cs2 (0.1 pF). The guards give the right plates 59-67 fF to vss: s2ra
 against s2rb 75.1 fF, 11 fF x 0.3 V = 3.3 fC, about 33 mV (measured +39.8 mV); with the guard lines
 only the two were within 2 fF (+5 mV). x1 + x2 stays near zero (the summer weights them equally).
 A 512-cycle record with the missing C added to s2rb and s1rb (`diag.add_caps`) brought x1 to
-+12.7 mV. Matching the right-plate parasitics of the A and B halves (mirrored routes) is the open
-fix; the committed layout is balanced within 2 fF by the placement, not by construction.
++12.7 mV. The A / B routes are now length-matched by construction (`MATCHED`, above).
+
+**The present layout (issue 16): booster load, not coupling.** 512-cycle records of the extracted
+netlist at tt / 27 C / 0.6 V, codes 3 / 2 (`python -m blocks.dsm.diag --n 512 --codes 3,2 --netlist
+...`, variants by `diag.filter_caps`; "load" = clock C to supplies and to other clocks, "coupling" =
+clock C onto signal nets, "boosted" = p1h, p2h, d1h and the booster internals):
+
+| extracted netlist (512 cycles) | vin coef. | residual (uV rms) | HD2 / HD3 (dBc) | x1 / x2 mean (mV) |
+|---|---|---|---|---|
+| as extracted (A / B routes matched) | 0.1639 | 1210.1 | -31.6 / -40.0 | +5.0 / -1.9 |
+| no parasitic C | 0.1801 | 79.4 | -77.7 / -89.1 | +3.6 / -4.6 |
+| without clock-net C | 0.1844 | 62.0 | -83.7 / -85.4 | +16.4 / -14.3 |
+| clock-net C only | 0.1662 | 932.4 | -38.7 / -43.6 | +11.8 / -12.3 |
+| non-clock C + clock load | 0.1772 | 853.6 | -36.5 / -52.2 | +8.7 / -6.0 |
+| non-clock C + clock coupling | 0.1844 | 55.2 | -77.5 / -83.5 | +28.5 / -30.9 |
+| non-clock C + load of the boosted nets only | 0.1774 | 808.7 | -37.5 / -51.2 | +7.7 / -6.6 |
+| non-clock C + load of the unboosted clocks only | 0.1843 | 60.8 | -102.0 / -80.9 | +15.0 / -13.1 |
+| as extracted, booster Cb x 3 (9 units; diagnosis) | 0.1843 | 50.7 | -96.1 / -83.5 | +27.3 / -25.7 |
+
+The boosters were sized for about 10 um of switch gates (`circuit.CB_UNITS` = 3, 0.3 pF: high level
+VDD (1 + Cb / (Cb + Cload))); the routed boosted nets carry 86 (p1h), 158 (p2h) and 107 fF (d1h) of
+wiring, p2h 26.7 fF of it to its antiphase p2b. The boosted level drops, the input switches' on
+resistance rises and turns signal dependent, and the sampled input loses 4 % of its weight (vin
+coefficient 0.184 -> 0.177) with HD2 at -37 dBc. Tripling Cb in the extracted netlist restores the
+schematic's stage-1 figures. Sizing Cb for gate plus wiring load is a circuit change (schematic,
+every dsm figure re-measured): spec/gaps.toml, issue 7.
 
 ## Sign-off (this session, `make drc|lvs|pex BLOCK=dsm`, shared machine)
 - **DRC:** KLayout `sky130A_mr.drc` with feol, beol, offgrid and floating_met gives 0. Magic
@@ -516,17 +540,13 @@ fix; the committed layout is balanced within 2 fF by the placement, not by const
   `mim_array` makes common-bottom arrays only. A mixed-net common-centroid array would need a new
   primitive.
 - No guard rings around the integrators or the comparator. Each device has its own tap.
-- **Extracted SNDR at tt: 33.60 dB** on the present layout (4096 cycles, `make dsm-pex`, 2026-12-17;
-  power 1.074 uW, swing 143.3 mV, x1 / x2 mean -65 / +71 mV, HD2 -33.6 dBc). The A / B halves of Cs2
-  lost their parasitic balance when the integrators grew for issue 23 (s2ra 62 vs s2rb 94 fF, s2la
-  98 vs s2lb 61 fF, the difference mostly to vss); 77.87 dB was the layout before that, with the
-  plate guards (66.89 dB without; section "Extracted distortion" above). The layout just before
-  issues 14 and 16 (4eeb1ad) read 44.48 dB, swing 150.07 mV, 0.998 uW in the same record: the split
-  was there; the MiM, finger and Cs1-array changes of issue 16 moved the SNDR a further 10.9 dB down. The 4096-cycle extracted record (~3800-4500 s with 2 threads) does not fit
-  CI: CI runs 512 extracted cycles (power and swing rows, toggling), `make dsm-pex` the full record.
-  Not run after extraction: ss / ff, 0.55 / 0.8 V.
-- The Cs1 / Cs2 right-plate parasitics of the A and B halves are not matched by construction (a
-  static imbalance moves the integrator DC by (Cp_A - Cp_B) VDD/2 / Cs); mirrored A / B routes
-  would let the guard columns back in.
+- **Extracted SNDR at tt: 32.99 dB** on the present layout (4096 cycles, `make dsm-pex`, 2026-12-17,
+  after issue 16; power 1.064 uW, swing 84.4 mV). With the A / B routes matched the x1 / x2 split is
+  gone (swing 143.3 -> 87.8 mV, 33.49 dB before the row-strip plates), but the SNDR is not back: the
+  boosters are loaded by their wiring (section "Extracted distortion" above; Cb sized for gate plus
+  wiring load is the fix, issue 7). 77.87 dB was the layout before issue 23, 44.48 dB the layout
+  before issues 14 and 16 (4eeb1ad). The 4096-cycle extracted record (~73 min of one core) does not
+  fit CI: CI runs 512 extracted cycles (power and swing rows, toggling), `make dsm-pex` the full
+  record. Not run after extraction: ss / ff, 0.55 / 0.8 V.
 - Extracted power +40 % (vddd, clock wiring, above); a floorplan with the clock generator next to
   the switches would cut it.
