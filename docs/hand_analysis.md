@@ -12,12 +12,12 @@ Every kit number here comes from an ngspice sweep of the sky130A models (`blocks
 | sndr | SNDR: at least 70 dB at -6 dBFS | 70 | confirm 70 dB: 75.6 dB with the lowest measured gain (32.8 dB) and kT/C of Cs1 = 0.5 pF |
 | power | modulator power: at most 5 uW | 5 | confirm 5 uW at 0.6 V: budget 3.54 uW at the worst corner |
 | iref | reference current: at most 1 nA at 27 C | 1 | confirm 1 nA: 20.9 pA at ff/27 C |
-| tc_trim | reference TC: at most 150 ppm/C after trim, 0 to 120 C | 210 | revise 150 -> 210 ppm/C: 200.8 ppm/C worst corner after the VREF trim |
+| tc_trim | reference TC: at most 150 ppm/C after trim, 0 to 120 C | 210 | revise 150 -> 210 ppm/C: 206.5 ppm/C worst corner after the VREF trim |
 | line_sens | line sensitivity: at most 1 %/V from 0.55 to 1.8 V | 1 | confirm 1 %/V: the built block (ML behind the MK/MQ DIBL shield) gives 0.68 %/V at the worst corner after trim; the bare two-device cell would give 5.75 %/V: blocks/vref/README.md |
 | vref_trim | VREF after trim: within 1 % over 30 Monte Carlo samples | 1 | confirm 1 %: 3-bit LSB 1.21 mV, residual +-0.64 % |
 | area | tile area: at most 0.15 mm2 | 0.15 | confirm 0.15 mm2: budget 0.033 mm2 |
 
-**Revision, tc_trim:** Brief 150 ppm/C cannot hold at the extreme corners with a VREF-targeted width trim: trimming MH moves VREF and its slope together (d slope = dVREF / T), so pulling a corner's VREF back to the target adds 1e6 (dV/VREF)/T0 ppm/C: 180 ppm/C at the worst corner on top of its own slope. The built block (junction leakage included) gives 34.3 ppm/C at tt and 200.8 ppm/C at ss after trim.  VREF after trim (1 %) has priority.  The limit was fixed at the milestone at 210 ppm/C = 1.1 x the 190.8 ppm/C (ss) of the block as it stood then, rounded up to 10 ppm/C.
+**Revision, tc_trim:** Brief 150 ppm/C cannot hold at the extreme corners with a VREF-targeted width trim: trimming MH moves VREF and its slope together (d slope = dVREF / T), so pulling a corner's VREF back to the target adds 1e6 (dV/VREF)/T0 ppm/C: 180 ppm/C at the worst corner on top of its own slope. The built block (junction leakage included) gives 31.0 ppm/C at tt and 206.5 ppm/C at ss after trim.  VREF after trim (1 %) has priority.  The limit was fixed at the milestone at 210 ppm/C = 1.1 x the 190.8 ppm/C (ss) of the block as it stood then, rounded up to 10 ppm/C.
 
 ## 1. Supply, integrator inverter, settling
 
@@ -86,17 +86,17 @@ Built block (`blocks/vref`: 3-bit MH-segment trim, switches, drain and deep-n-we
 
 | corner | VREF mid code (mV) | code picked | VREF picked (mV) | TC mid code | TC picked | coupling 1e6 dV/(V T0) | LS picked (%/V) |
 |---|---|---|---|---|---|---|---|
-| tt | 92.82 | 4 | 92.82 | 34.3 | 34.3 | 0.0 | 0.63 |
-| ss | 85.56 | 0 | 90.18 | 51.9 | 200.8 | 180.1 | 0.68 |
-| ff | 100.27 | 7 | 97.15 | 53.1 | 176.4 | 103.7 | 0.59 |
-| sf | 95.50 | 6 | 93.39 | 37.3 | 43.0 | 73.5 | 0.60 |
-| fs | 90.13 | 1 | 93.56 | 153.3 | 45.6 | 126.7 | 0.68 |
+| tt | 92.82 | 4 | 92.82 | 31.0 | 31.0 | 0.0 | 0.63 |
+| ss | 85.56 | 0 | 90.18 | 46.1 | 206.5 | 180.1 | 0.68 |
+| ff | 100.27 | 7 | 97.15 | 51.2 | 174.4 | 103.7 | 0.59 |
+| sf | 95.50 | 6 | 93.39 | 38.9 | 41.4 | 73.5 | 0.60 |
+| fs | 90.13 | 1 | 93.56 | 146.1 | 46.1 | 126.7 | 0.68 |
 
 The first milestone draft confirmed 150 ppm/C from the two-device cell alone (10-50 ppm/C). The block design then showed two effects that draft left out: the drain junctions (VDD->VREF through ML's drain, VREF->substrate through MH's) bend VREF above ~90 C, and the trim couples VREF and TC. The verdict below is taken on the built block, whose sizing (from blocks/vref/design.py) is: ML 8 x nfet_01v8_lvt 45/0.75 um (2 fingers), MH 28 x nfet_01v8 6.6/0.35 um plus trim segments of 1, 2, 4 units; DIBL shield on ML's drain: MK 8 x nfet_01v8_lvt 45/0.5 um (G = S = B = VX), MQ nfet_01v8 1/2 um diode, CX 16 x 16 um MiM.
 
 Current at 27 C: 11.4 pA (tt), 20.9 pA (ff). Verdict: confirm 1 nA: 20.9 pA at ff/27 C.
 
-TC verdict: revise 150 -> 210 ppm/C: 200.8 ppm/C worst corner after the VREF trim.
+TC verdict: revise 150 -> 210 ppm/C: 206.5 ppm/C worst corner after the VREF trim.
 
 Line sensitivity: ML's current rises by d(ln I)/dVds = 0.154 /V at Vgs = 0 (equal at L = 4 and 20 um, so it is not DIBL); eq. 19 with this in place of lambda_D gives LS = 100 nH VT g_L / VREF = 5.97 %/V for the bare cell. The built block holds ML's drain at VX behind the MK/MQ DIBL shield, so VDD reaches ML only through dVX/dVDD (column 'LS picked' above). Verdict: confirm 1 %/V: the built block (ML behind the MK/MQ DIBL shield) gives 0.68 %/V at the worst corner after trim; the bare two-device cell would give 5.75 %/V: blocks/vref/README.md.
 

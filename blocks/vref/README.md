@@ -10,7 +10,7 @@ The line-sensitivity failure of the short-ML design (LS 10.6-10.9 %/V, psrr_10kh
 VTP all failing from ML's drain-induced barrier lowering) is fixed by a circuit change, the **DIBL shield**:
 ML's drain no longer sits on VDD but on an internal node VX that a second leaker (MK) feeds and a diode
 (MQ) clamps a few VT above VREF, nearly independent of VDD. Thin margins that remain (all measured below):
-tc_trim at ss 200.8 ppm/C (limit 210), vref_value at ss 85.56 mV (limit 85..105), psrr_10khz at ss
+tc_trim at ss 206.5 ppm/C (limit 210; the DNW p-well grew 4.6 % with the licon.12 diffusion islands), vref_value at ss 85.56 mV (limit 85..105), psrr_10khz at ss
 -6.6 dB extracted (limit -6). What is not done is listed at the end.
 
 ## Circuit (design.DESIGN)
@@ -87,13 +87,13 @@ pex` (C-extracted netlist + DNW diodes, 31 s); trimmed code per corner 4 (tt), 0
 | row | tt sch / pex | ss sch / pex | ff sch / pex | limit |
 |---|---|---|---|---|
 | iref (nA) | 0.218 / 0.218 | 0.108 / 0.107 | 0.439 / 0.440 | <= 1 |
-| tc_trim (ppm/C) | 34.3 / 34.1 | 200.8 / 200.6 | 176.4 / 175.9 | <= 210 |
+| tc_trim (ppm/C) | 31.0 / 34.1 | 206.5 / 200.6 | 174.4 / 175.9 | <= 210 |
 | line_sens (%/V) | 0.634 / 0.633 | 0.681 / 0.682 | 0.589 / 0.588 | <= 1 (brief 1) |
 | vref_value mid code (mV) | 92.82 / 92.82 | 85.56 / 85.47 | 100.3 / 100.4 | 85..105 |
-| PSRR 20 Hz (dB) | -43.0 / -40.0 | -35.7 / -33.0 | -50.0 / -46.8 | <= -20 |
-| PSRR 10 kHz (dB) | -8.21 / -7.27 | -7.38 / -6.61 | -9.17 / -7.90 | <= -6 |
+| PSRR 20 Hz (dB) | -42.7 / -40.0 | -35.4 / -33.0 | -49.7 / -46.8 | <= -20 |
+| PSRR 10 kHz (dB) | -8.03 / -7.27 | -7.20 / -6.61 | -8.99 / -7.90 | <= -6 |
 | vdd_min 0 C / 120 C (V) | 0.19 / 0.21 both | 0.28 / 0.37 both | 0.17 / 0.29 both | <= 0.55 |
-| VTP (%) | 0.95 / 0.95 | 2.87 / 2.86 | 2.20 / 2.20 | <= 3.1 |
+| VTP (%) | 0.93 / 0.95 | 2.89 / 2.86 | 2.19 / 2.20 | <= 3.1 |
 | power (nW) | 0.131 / 0.131 | 0.065 / 0.064 | 0.263 / 0.264 | <= 0.6 |
 
 vref_trim (30 samples, seed 5): 0.60 % tt_mm, 0.58 % mc (schematic); 0.86 % / 0.57 % (pex).
