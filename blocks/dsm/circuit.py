@@ -94,7 +94,11 @@ CU1 = 50e-15         # Cs1 half-cap unit (Cs1 = 2 x 5 units)
 # 0 -> ~2 VDD.  Unboosted, a 4 um lvt TG at 0.6 V is 0.72 MOhm at 0.25 V (tt), 4.3 MOhm (ss):
 # the input sampling network (TG + Cs1 + TG) settled only 5.4 tau (tt) / ~1 tau (ss) in a
 # half period, a signal-dependent error that gave HD3 -43 dBc (tt) and -27 dBc (ss).
-CB_UNITS = 3         # booster capacitor, 0.1 pF units (load: <= ~10 um of switch gates)
+# Booster capacitor, 0.1 pF units.  High level VDD (1 + Cb / (Cb + Cload)), Cload = switch gates plus
+# the routed boosted net: extracted 86 (p1h), 158 (p2h), 107 fF (d1h) of wiring beside ~30 fF of gates.
+# Sized for 1.09 V at 0.6 V with Cload = 200 fF: Cb >= 0.9 pF.  At 3 units (gates only) the extracted
+# loop's input switches turned signal dependent: HD2 -31.6 dBc in the stage-1 fit, 33 dB SNDR (README).
+CB_UNITS = 9
 W_KN, W_KP = 4.0, 2.0      # kick inverter driving Cb
 W_PRE = 2.0                # cross-coupled precharge nMOS
 W_DRN, W_DRP = 3.0, 2.0    # boosted-gate driver

@@ -90,9 +90,12 @@ MATCHED = {"dsm": (("s2ra", "s2rb"), ("s2la", "s2lb"), ("s1ra", "s1rb"))}
 # Extracted parasitic C of the two nets of a matched pair: at most this far apart (fF).  2 fF x VDD/2
 # over Cs2 (0.1 pF) is 6 mV of x1 at 0.6 V (design margin; tests/test_dsm_layout.py)
 MATCH_FF = 2.0
+# Blocks whose MiM arrays set a level, not a ratio (the boosters' pump capacitors Cb, Ch): no dummy
+# ring (it took 16 unit slots around Cb's 9)
+NO_DUMMY_RING = {"dsm_boost"}
 # row length per block (nm), chosen by `python -m blocks.dsm.layout --search` (smallest bbox area)
-ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(60), "dsm_comp": um(70), "dsm_int1inv": um(130),
-                              "dsm_int2inv": um(60), "dsm": um(150)}
+ROW_WIDTHS: dict[str, int] = {"dsm_boost": um(40), "dsm_comp": um(70), "dsm_int1inv": um(150),
+                              "dsm_int2inv": um(130), "dsm": um(160)}
 # widest finger (um) by L: sets the row height.  Below licon.12 (5.7 um): sky130A.lydrc flags a gate's
 # diffusion 5.7 um wide in both directions (8 um fingers of the integrators gave 5 licon.12)
 WMAX = {0.35: 4.0, 0.7: 5.6, 1.0: 5.6}
@@ -568,7 +571,7 @@ def assemble(ctx: Ctx, name: str):
     subs_ = [d for d in devs if d.kind == "sub"]
     rows_spec = [
         ("subs", sorted(sub_slots(ctx, dr, subs_), key=lambda s: -s.h)),
-        ("caps", sorted(cap_slots(ly, dr, caps, ctx.dummies, dum_lines, name,
+        ("caps", sorted(cap_slots(ly, dr, caps, ctx.dummies and name not in NO_DUMMY_RING, dum_lines, name,
                                    "s1l" if fault == "mim_space" and is_top else None), key=lambda s: -s.h)),
         ("int", [s for d in big for s in mos_slots(ly, dr, d, name)]),
         ("sw", [s for d in small for s in mos_slots(ly, dr, d, name)]),

@@ -40,7 +40,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 0 0 0 {name=Cb
 model=cap_mim_m3_1
 W=6.921
 L=6.921
-MF=3
+MF=9
 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l20 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1820 30 0 0 {name=l21 sig_type=std_logic lab=K}
