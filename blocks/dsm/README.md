@@ -108,11 +108,15 @@ committed files match).
     vdda (A) / vss (B) in p1, vx2 in p2: charge Cs2 (x1 - VDD + vx2).
   - Summer Cf0/Cf1/Cf2, each in halves: plates at vin/x1/x2 in p1, vdda/vss in p2.
 - **Clock boosters** (`dsm_boost.sch`, one per phase p1, p2, d1): cross-coupled charge pump
-  (G kicked by IN through 0.3 pF, H by INB through 60 fF, each precharged by an nMOS gated by
-  the other) and a driver whose pMOS (source and n-well on G) is gated by H. The nMOS of every
-  signal-path switch gets a gate at ~2 VDD: measured alone with a 10 um gate load, 1.09 V high
-  at tt/27 C/0.6 V and 1.01 V at ss/27 C/0.55 V; rise 19 ns, fall 44 ns at ss/0.55 V. No device
-  sees more than 2 VDD (1.6 V at 0.8 V).
+  (G kicked by IN through Cb = 0.9 pF, H by INB through 60 fF, each precharged by an nMOS gated
+  by the other) and a driver whose pMOS (source and n-well on G) is gated by H. The nMOS of every
+  signal-path switch gets a gate at ~2 VDD. Cb is sized for the switch gates plus the routed
+  boosted net (`circuit.CB_UNITS`; the extracted wiring is 43-172 fF): at 0.3 pF, sized for the
+  gates alone, the extracted loop lost 40 dB (section "Extracted distortion"). Highest level in
+  the loop (`bench.clock_edges`, 8 cycles, p1h / p2h / d1h): schematic 1.226 / 1.182 / 1.214 V at
+  tt/27 C/0.6 V, 1.125 / 1.065 / 1.098 V at ss/27 C/0.55 V, 1.579 / 1.545 / 1.551 V at tt/0.8 V
+  (1.581 at ff/0.8 V: inside the 1.8 V rating); extracted 1.081 / 0.863 / 1.006 V at tt/0.6 V,
+  against 0.878 / 0.604 / 0.696 V with the 0.3 pF Cb (schematic 1.213 / 1.104 / 1.173 V).
 - Integrators: lvt inverters at L = 0.7 um. Mid-code widths are Wn = 290 um for integrator 1
   and 48 um for integrator 2, set by settling at ss/0.55 V (section "Supply range" below; the
   hand analysis's 195 um at L = 1 um left out the inverter's own gate capacitance). P/N ratio
@@ -326,11 +330,12 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
   an array of units from 2.72 um is one met3 strip per row joined by a bridge, so that the
   top-plate tracks do not run over it: the Ci1 array alone keeps 38.45 fF between its plates
   beside 2.5 pF (1.54 %; 63.2 fF on one plate) after the MiM duplicate is removed; with the
-  integrator inverter's own IN-OUT wiring (44.7 fF) vx1 - x1 is 84.1 fF beside Ci1 in the
-  modulator (3.36 %; 108.9 fF, 4.36 %, before).
+  integrator inverter's own IN-OUT wiring (44.7 fF) vx1 - x1 is 85 fF beside Ci1 in the
+  modulator (3.40 %; 108.9 fF, 4.36 %, before).
 - **Dummies in LVS.** netgen does not drop shorted dummy caps. The LVS reference is therefore the
   xschem netlist plus one shorted `cap_mim_m3_1` line per dummy unit, placed in the subckt that
-  owns it (70 in `dsm`, 26 in `dsm_boost`, 48 in `dsm_comp`). `build(dummies=False)` draws no
+  owns it (70 in `dsm`, 48 in `dsm_comp`; the boosters' pump capacitors set a level, not a
+  ratio, and have no ring: `NO_DUMMY_RING`). `build(dummies=False)` draws no
   dummies and adds no lines.
 - **Placement.** Slots (a device with its pin field, an array, a cell, a sub-block) are placed by
   first-fit-decreasing height into rows. Each block has its own row length, chosen by
@@ -349,7 +354,8 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
     mid-rail capacitors): equal summed met2 track length and equal met3 trunk length, the shorter
     net's own guarded lines and trunk running on past its last stub. A static parasitic difference
     on the right plates puts (Cp_A - Cp_B) VDD/2 into the virtual ground each cycle. Extracted
-    (pair C without the C between the two): s2ra / s2rb 61.9 / 93.5 fF before, 93.1 / 91.8 fF after;
+    (pair C without the C between the two): s2ra / s2rb 61.9 / 93.5 fF before, 93.1 / 91.8 fF after
+    (79.2 / 79.8 fF on the present floorplan);
     held within `MATCH_FF` = 2 fF (6 mV of x1 at 0.6 V) by `test_pex_matched_plates`.
   - Sub-block ports are trunks run up to the block's top edge, with pins in subckt order.
   - Top ports are met2 pins. Internal top nets carry met2 labels, so the bench probe `x1.p1`
@@ -362,17 +368,16 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
 ## Floorplan and area (measured from the GDS)
 | cell | w x h (um) | area (um2) |
 |---|---|---|
-| **dsm (whole modulator)** | **185.1 x 358.6** | **66 380 = 0.0664 mm2** |
+| **dsm (whole modulator)** | **201.6 x 293.0** | **59 084 = 0.0591 mm2** |
 | dsm_comp (summer, switches, 3 cells) | 87.4 x 94.2 | 8 233 |
-| dsm_int1inv (integrator 1 inverter + trim, L = 0.7 um) | 143.7 x 41.1 | 5 905 |
-| dsm_boost (x3) | 63.9 x 54.1 | 3 456 |
-| dsm_int2inv | 71.1 x 36.4 | 2 588 |
+| dsm_int1inv (integrator 1 inverter + trim, L = 0.7 um) | 159.3 x 30.0 | 4 785 |
+| dsm_boost (x3; Cb 3 x 3 units, no ring) | 47.5 x 43.9 | 2 086 |
+| dsm_int2inv | 130.5 x 16.5 | 2 159 |
 
-Issue 16 (5.6 um fingers, BOT via pads, the 5 + 5 Cs1 array, row-strip bottom plates) grew it from
-185.3 x 342.3 um (0.0634 mm2); row lengths were not searched again. The modulator takes 44.2 % of the 0.15 mm2 tile
-budget (`tests/test_dsm_layout.py` holds it under
-0.07 mm2; it was 0.0598 mm2 before the integrators grew 1.5x for settling at ss/0.55 V). Row lengths
-from `python -m blocks.dsm.layout --search` (smallest bounding box) after that change. capm covers
+Row lengths from `python -m blocks.dsm.layout --search` (smallest bounding box), searched again
+after the boosters' Cb grew to 9 units and lost their dummy ring (0.0664 mm2 before, 0.0728 mm2 with
+the ringed 9-unit Cb on the old row lengths). The modulator takes 39.4 % of the 0.15 mm2 tile budget
+(`tests/test_dsm_layout.py` holds it under 0.07 mm2). capm covers
 about 8 600 um2; most of the rest is routing: the one-track-per-net channels and the trunks.
 
 ## Sensitive nets: guard lines (found on the extracted comparator)
