@@ -485,14 +485,15 @@ clock C onto signal nets, "boosted" = p1h, p2h, d1h and the booster internals):
 | non-clock C + load of the boosted nets only | 0.1774 | 808.7 | -37.5 / -51.2 | +7.7 / -6.6 |
 | non-clock C + load of the unboosted clocks only | 0.1843 | 60.8 | -102.0 / -80.9 | +15.0 / -13.1 |
 | as extracted, booster Cb x 3 (9 units; diagnosis) | 0.1843 | 50.7 | -96.1 / -83.5 | +27.3 / -25.7 |
+| **present layout: Cb 9 units, no ring, rows searched again** | 0.1849 | 51.6 | -99.2 / -86.2 | +29.1 / -26.8 |
 
 The boosters were sized for about 10 um of switch gates (`circuit.CB_UNITS` = 3, 0.3 pF: high level
 VDD (1 + Cb / (Cb + Cload))); the routed boosted nets carry 86 (p1h), 158 (p2h) and 107 fF (d1h) of
 wiring, p2h 26.7 fF of it to its antiphase p2b. The boosted level drops, the input switches' on
 resistance rises and turns signal dependent, and the sampled input loses 4 % of its weight (vin
 coefficient 0.184 -> 0.177) with HD2 at -37 dBc. Tripling Cb in the extracted netlist restores the
-schematic's stage-1 figures. Sizing Cb for gate plus wiring load is a circuit change (schematic,
-every dsm figure re-measured): spec/gaps.toml, issue 7.
+schematic's stage-1 figures. `circuit.CB_UNITS` is now 9 (0.9 pF, sized for gates plus 200 fF of
+wiring): the 4096-cycle extracted record reads 79.22 dB (below).
 
 ## Sign-off (this session, `make drc|lvs|pex BLOCK=dsm`, shared machine)
 - **DRC:** KLayout `sky130A_mr.drc` with feol, beol, offgrid and floating_met gives 0. Magic
@@ -545,13 +546,12 @@ every dsm figure re-measured): spec/gaps.toml, issue 7.
   `mim_array` makes common-bottom arrays only. A mixed-net common-centroid array would need a new
   primitive.
 - No guard rings around the integrators or the comparator. Each device has its own tap.
-- **Extracted SNDR at tt: 32.99 dB** on the present layout (4096 cycles, `make dsm-pex`, 2026-12-17,
-  after issue 16; power 1.064 uW, swing 84.4 mV). With the A / B routes matched the x1 / x2 split is
-  gone (swing 143.3 -> 87.8 mV, 33.49 dB before the row-strip plates), but the SNDR is not back: the
-  boosters are loaded by their wiring (section "Extracted distortion" above; Cb sized for gate plus
-  wiring load is the fix, issue 7). 77.87 dB was the layout before issue 23, 44.48 dB the layout
-  before issues 14 and 16 (4eeb1ad). The 4096-cycle extracted record (~73 min of one core) does not
-  fit CI: CI runs 512 extracted cycles (power and swing rows, toggling), `make dsm-pex` the full
-  record. Not run after extraction: ss / ff, 0.55 / 0.8 V.
+- **Extracted SNDR at tt: 79.22 dB** (4096 cycles, `make dsm-pex`, 2026-12-17; power 1.067 uW,
+  swing 111.6 mV; schematic at tt/0.6 V in the table above). With the 0.3 pF booster capacitors the
+  same record read 32.99 dB (boosted nets loaded by their wiring, section "Extracted distortion");
+  33.60 dB before the A / B routes were matched, 44.48 dB before issues 14 and 16, 77.87 dB before
+  issue 23. The 4096-cycle extracted record (~55 min of one core) does not fit CI: CI runs 256
+  extracted cycles (power and swing rows, toggling), `make dsm-pex` the full record. Not run after
+  extraction: ss / ff, 0.55 / 0.8 V.
 - Extracted power +40 % (vddd, clock wiring, above); a floorplan with the clock generator next to
   the switches would cut it.
