@@ -194,7 +194,7 @@ seconds: `bench.POINTS_PER_CYCLE` x cycles accepted timepoints (`stop after N`; 
 takes 173 a cycle); a record that reaches it is a failed check naming the deck and N.
 
 ## Results (measured, 4096-cycle records, -6 dBFS, 27 C)
-4096-cycle records (`make check BLOCK=dsm`, the same `check.cached_loop` path; committed netlist,
+4096-cycle records (`make check BLOCK=dsm`, 2026-12-17, booster Cb 0.9 pF; the same `check.cached_loop` path; committed netlist,
 reltol 2e-4, KLU, trim codes from `bench.trim_search` at each condition; 1500-1700 s of ngspice per
 record with 7-9 records at once on 8 cores). **CI form** (`tests/test_dsm_loop.py`, for the 60-minute,
 2-core budget): 4096 cycles at tt at 0.6 and 0.8 V (the SNDR row's two supplies), 256 at ss and ff
@@ -208,22 +208,24 @@ ahead of two cores, past the 60-minute budget.
 
 | condition | trim codes | SNDR / SNR / THD (dB) | HD2 (dBc) | power (uW): vdda / vddd / vrefp (nA) | swing x1 / x2 (mV) |
 |---|---|---|---|---|---|
-| tt/0.55 V | 3 / 3 | **76.07** / 81.52 / -77.54 | -77.6 | 0.421: 601 / 147 / 19 | 77.4 / 46.8 |
-| tt/0.60 V | 3 / 3 | **75.23** / 82.10 / -76.23 | -77.3 | **0.771**: 1073 / 192 / 21 | 81.5 / 52.5 |
-| tt/0.80 V | 5 / 5 | **74.31** / 86.23 / -74.60 | -75.2 | 8.499: 9907 / 689 / 27 | 108.5 / 73.9 |
-| ss/0.55 V | 6 / 6 | **79.02** / 87.69 / -79.65 | -80.6 | 0.142: 160 / 83 / 16 | 72.2 / 54.6 |
-| ss/0.60 V | 6 / 6 | **79.50** / 86.08 / -80.58 | -86.4 | 0.237: 280 / 98 / 18 | 82.0 / 46.4 |
-| ss/0.80 V | 7 / 7 | **77.16** / 80.96 / -79.50 | -78.5 | 2.241: 2525 / 253 / 23 | 110.0 / 68.5 |
-| ff/0.55 V | 1 / 0 | **73.56** / 84.10 / -73.96 | -74.1 | 1.375: 1755 / 692 / 54 | 73.6 / 41.8 |
-| ff/0.60 V | 1 / 1 | **73.55** / 80.74 / -74.47 | -75.1 | **2.397**: 3076 / 860 / 58 | 83.5 / 46.4 |
-| ff/0.80 V | 3 / 3 | **79.47** / 83.92 / -81.40 | -90.4 | 23.149: 26633 / 2230 / 73 | 111.8 / 75.9 |
+| tt/0.55 V | 3 / 3 | **77.08** / 79.65 / -80.58 | -88.8 | 0.423: 601 / 150 / 19 | 79.1 / 45.8 |
+| tt/0.60 V | 3 / 3 | **79.18** / 90.31 / -79.52 | -80.6 | **0.773**: 1073 / 196 / 21 | 79.5 / 50.0 |
+| tt/0.80 V | 5 / 5 | **76.04** / 81.84 / -77.37 | -78.6 | 8.504: 9907 / 696 / 27 | 113.2 / 74.1 |
+| ss/0.55 V | 6 / 6 | **77.85** / 82.87 / -79.50 | -83.3 | 0.144: 160 / 85 / 16 | 71.6 / 54.7 |
+| ss/0.60 V | 6 / 6 | **83.85** / 84.30 / -93.91 | -91.2 | 0.239: 280 / 101 / 18 | 82.8 / 49.0 |
+| ss/0.80 V | 7 / 7 | **77.71** / 86.03 / -78.41 | -81.3 | 2.247: 2525 / 260 / 23 | 110.5 / 68.0 |
+| ff/0.55 V | 1 / 0 | **77.98** / 84.14 / -79.19 | -88.3 | 1.377: 1755 / 695 / 54 | 72.9 / 48.3 |
+| ff/0.60 V | 1 / 1 | **82.07** / 87.46 / -83.55 | -89.9 | **2.399**: 3076 / 865 / 58 | 82.9 / 48.2 |
+| ff/0.80 V | 3 / 3 | **79.29** / 82.10 / -82.50 | -84.1 | 23.15: 26635 / 2230 / 73 | 114.5 / 76.8 |
 
 HD2 from the three Hann bins at twice the signal bin. The power row is held at 0.6 V (its `note` in
 `spec/table.toml` gives the 0.8 V figures): at 0.8 V the integrator inverters leave weak inversion
 and draw ~9x their 0.6 V current. The lowest supply with SNDR >= 70 dB is 0.55 V at tt, ss and ff.
 
-- Schreier FOM at tt/0.6 V: 75.23 + 10 log10(1 kHz / 0.771 uW) = **166.4 dB** (no thermal noise in
-  the transient: issue 18). Worst condition: ff/0.6 V, 73.55 dB at 2.397 uW (FOM 159.8 dB).
+- Schreier FOM at tt/0.6 V: 79.18 + 10 log10(1 kHz / 0.773 uW) = **170.3 dB** (no thermal noise in
+  the transient: issue 18). Lowest SNDR: tt/0.8 V, 76.04 dB; at 0.6 V the worst FOM is ff, 82.07 dB at
+  2.399 uW (168.3 dB). With the 0.3 pF booster capacitors (before 2026-12-17) the same records read
+  75.23 (tt), 79.50 (ss), 73.55 dB (ff) at 0.6 V and 74.31 / 77.16 / 79.47 dB at 0.8 V.
 - Behavioural loop with the netlist's caps and the measured inverter gain (2^16 samples):
   `test_behavioural_agrees` holds the tt/0.6 V record against it (within `behav.MARGIN_DB`).
 
@@ -293,7 +295,8 @@ History of the loop figures (tt / ss / ff SNDR, dB; same bench):
 3. L = 1 um pMOS on the charge-holding nodes, nMOS-only vx switches: THD -57 dB at every corner
    (56.96 / 57.24 / 62.05).
 4. TG with L = 1 um pMOS on the vx nodes, DAC enabled by p2h: 80.54 / 82.57 / 79.40 at 0.6 V.
-5. Break before make on the boosted phases, integrators at L = 0.7 um: the table above.
+5. Break before make on the boosted phases, integrators at L = 0.7 um: 75.23 / 79.50 / 73.55.
+6. Booster Cb 0.3 -> 0.9 pF (sized for its routed wiring, found on the extracted layout): the table above.
 
 Not done: records at sf / fs and the temperature extremes (the rows' full conditions,
 `make dsm-full`); transistor-level peak SNDR (`make dsm-dr`, 5 amplitudes at tt).
