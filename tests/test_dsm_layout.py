@@ -132,8 +132,7 @@ def test_pex_counts_each_mim_once(results):
     top-plate tracks and stubs, dummy ring) is held against 2 % of the devices' capacitance (kit
     model).  In the modulator the integrator inverter's own IN-OUT wiring adds to it (printed)."""
     import json
-    from somni.flow.mim import unit_duplicate
-    from somni.sim import spice_number
+    from somni.flow.mim import parse_caps, unit_duplicate
     from tests.test_layout_mimcap import kit_mim_coeffs
     built, _, _ = results["pex"]
     work = OUT / "pex" / "ci1_alone"
@@ -159,8 +158,7 @@ def test_pex_counts_each_mim_once(results):
     assert ci1_left_ok(left), f"{100 * left:.2f} % of Ci1"
     # planted: the same array extracted without the correction (Magic's duplicate left in) fails
     raw = pex(built.gds, cell, ref, cell, work / "twice", "c", once=False)
-    twice = sum(1e15 * spice_number(ln.split()[3]) for ln in raw.netlist.read_text().splitlines()
-                if ln[:1] in "cC" and {"G0", "BOT"} == set(ln.split()[1:3]))
+    twice = 1e15 * sum(v for (a, b), v in parse_caps(raw.netlist.read_text()).items() if {a, b} == {"G0", "BOT"})
     assert abs(twice - ci1["extracted_fF"]) < 0.01, (twice, ci1)
     assert not ci1_left_ok(twice / c_dev), f"uncorrected: {100 * twice / c_dev:.2f} % of Ci1"
 
