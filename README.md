@@ -20,12 +20,11 @@ CI (`.ci/run`) installs what it uses (Debian packages only when missing, the pin
 EDA tool the tests call, then runs `make test`; it passes with an empty HOME. The suite runs every ngspice
 deck with one thread (one run per core, `SOMNI_JOBS` to change the count), bounds transients by a count
 of accepted timepoints, never by seconds, and ends with the run's transistor-level budget as counts
-(modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). The project's CI ran the present
-modulator form (4096-cycle tt records at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) in 3263 s
-(54.4 min) on its two cores (`issues ci`, 193 of 194 passed; the one failure, a clock figure rounded finer
-than its record resolves, is fixed). On this 8-core machine with other work on the remaining six cores,
-a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 5157 s, 208 passed
-(its tt loop records 2887 s against CI's 2054 s): the shared memory system slows it about 1.4x. CI's limit is 60 min on 2 cores.
+(modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). CI's run of commit 8bd113e (4096-cycle tt
+records at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) took 3467 s (57.8 min) on its two cores. On an 8-core
+machine with other work on the remaining six cores, a clean clone of fa14cf7 pinned to two cores (`taskset -c 0,1
+bash .ci/run`, empty HOME) took 5157 s, 208 passed: the shared memory system slows it about 1.4x. CI's limit is
+60 min on 2 cores.
 `make` prints PENDING (and still passes) for a block without a bench whose rows `spec/gaps.toml` lists:
 today the tile's area.
 

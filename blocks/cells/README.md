@@ -401,7 +401,7 @@ Findings:
   A first template (1.4 um fingers, bottom-aligned n row, a 3-track channel between the contact
   rows) had INV/NAND2/NOR2 FO4 +22/+32/+37 %; the 2.71 um finger
   limit (only NAND2 folds, 2.1 um fingers) is why the row is 6.5 um tall.
-- DFF, second pass (this session): clock-to-Q into 4 INV X1 10.89 / 10.24 -> **10.57 / 10.09 ns**
+- DFF, second pass (commit 6e1e731): clock-to-Q into 4 INV X1 10.89 / 10.24 -> **10.57 / 10.09 ns**
   (+14.0 % / +8.7 %, rise/fall skew 6.09 -> 4.66 %); CLK -> Q arc worst +19.1 -> +14.9 % (at the
   small load). Measured with `build`-only scripts (extract the DFF, clock-to-Q at tt / 25 C / 0.6 V
   into 4 extracted INV X1, many DFF variants per ngspice deck). Sensitivity of the old layout to
@@ -447,7 +447,7 @@ short) failing lydrc on the lvt NAND2 while Magic passes it and failing Magic to
 catching a 20 % W error, committed LEF equal to the generated one, and PEX re-characterisation of
 INV/NAND2/NOR2 X1 (arc within 15 %, extracted Cin above the schematic's, FO4 within 25 %); DFF:
 no p-side gate contact left and clock met1 under 12 um (`test_dff_pairs_share_gates`), extracted
-clock-to-Q slower than the schematic and within the issue's 15 % on both edges and on the CLK->Q
+clock-to-Q slower than the schematic and within the `cells_pex_delay` row's 15 % on both edges and on the CLK->Q
 arc, extracted rise/fall skew within 5 % (`test_dff_pex_clock_to_q`), low-p template and met2 clock
 (`test_dff_low_p_template_and_met2_clock`), abutment DRC (`test_dff_abuts_both_sides`).
 12 tests in 128 s on a loaded machine (SOMNI_JOBS=2).

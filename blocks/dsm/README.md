@@ -498,7 +498,7 @@ coefficient 0.184 -> 0.177) with HD2 at -37 dBc. Tripling Cb in the extracted ne
 schematic's stage-1 figures. `circuit.CB_UNITS` is now 9 (0.9 pF, sized for gates plus 200 fF of
 wiring): the 4096-cycle extracted record reads 79.22 dB (below).
 
-## Sign-off (this session, `make drc|lvs|pex BLOCK=dsm`, shared machine)
+## Sign-off (`make drc|lvs|pex BLOCK=dsm` at commit e2cbcea, shared machine)
 - **DRC:** KLayout `sky130A_mr.drc` with feol, beol, offgrid and floating_met gives 0. Magic
   `drc(full)` gives 0. No rule is waived. Run time 21-26 s, 30 s through make.
 - **LVS:** "Circuits match uniquely" for dsm, the four own sub-blocks and the four cells, with 0
@@ -535,8 +535,8 @@ wiring): the 4096-cycle extracted record reads 79.22 dB (below).
     - One x1 stub left out: no match.
   - The jobs run in processes: with threads the cell planner (blocks/cells) produced a clean LVS
     failure on one run.
-- **Cell-set changes under the generator.** The DFF in the working tree (another engineer's
-  uncommitted change, this session) routes its cc net on met2 and boxes D in between two tracks.
+- **Cell-set changes under the generator.** The DFF in the working tree (the cell-set change
+  that landed beside commit 6157f65) routes its cc net on met2 and boxes D in between two tracks.
   The pin planner therefore:
   - treats a cell's own met2 as an obstacle for its pads and jogs (a met2 jog shorted cc to Q
     before this);
