@@ -16,7 +16,7 @@ the digital parts are built from. The customer's brief is `../shared/BRIEF.md`.
 `make dsm-long` (16384 cycles), `make mc` (500-run Monte Carlo), `make characterize` (full cell grid);
 `make test-all` runs the suite and then all of them.
 
-CI (`.ci/run`) installs what it uses (Debian packages only when missing, the pinned venv), checks every
+CI (`.ci/run`) installs what it uses (Debian packages, EDA tools among them, only when missing; the pinned venv), checks every
 EDA tool the tests call, then runs `make test`; it passes with an empty HOME. The suite runs every ngspice
 deck with one thread (one run per core, `SOMNI_JOBS` to change the count), bounds transients by a count
 of accepted timepoints, never by seconds, and ends with the run's transistor-level budget as counts
