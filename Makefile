@@ -84,7 +84,7 @@ dsm-pex: venv tools ## extracted modulator, 4096-cycle record at tt/27C/0.6V (ab
 	$(PY) -m blocks.dsm.longform pex
 
 dsm-ci1: venv tools ## planted fault Ci1 halved: SNDR drop against nominal, 4096-cycle records at tt
-	$(PY) -m blocks.dsm.longform ci1
+	$(PY) -m tests.faults sndr-drop
 
 dsm-dr: venv tools ## transistor-level dynamic range (5 amplitudes, tt) into the datasheet plot (long)
 	$(PY) -m blocks.dsm.plots --dr

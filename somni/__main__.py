@@ -14,11 +14,11 @@ from .errors import SomniError
 
 def cmd_spec(args) -> int:
     rows = spec.load(args.table)
-    print(f"{'id':<12} {'block':<8} {'limit':<16} {'unit':<7} brief figure")
+    print(f"{'id':<18} {'block':<8} {'limit':<16} {'unit':<7} brief figure")
     for r in rows:
-        lim = r.limit_text() + (" *" if r.revised else "")
-        print(f"{r.id:<12} {r.block:<8} {lim:<16} {r.unit:<7} {r.brief or '(project row)'}")
-    print("* revised at the first milestone; reason in spec/table.toml and docs/hand_analysis.md")
+        held = f"  [held by {', '.join(r.held_by)}]" if r.held_by else ""
+        print(f"{r.id:<18} {r.block:<8} {r.limit_text():<16} {r.unit:<7} {r.brief or '(project row)'}{held}")
+    print("A brief row holds the brief's figure (or a tighter one); a figure not met yet is in spec/gaps.toml.")
     return 0
 
 
@@ -36,10 +36,15 @@ def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
 
     def gap_note(r) -> str:
         g = gap_of(r)
-        return f"listed in spec/gaps.toml (issue {g.issue})" if g else "NOT listed in spec/gaps.toml"
+        return f"listed in spec/gaps.toml ({g.owner()})" if g else "NOT listed in spec/gaps.toml"
 
     for block in blocks:
-        rows = rows_by_block[block]
+        held = [r for r in rows_by_block[block] if r.held_by]
+        rows = [r for r in rows_by_block[block] if not r.held_by]
+        for r in held:        # measured and judged by the suite's tests (layout geometry, extraction)
+            print(f"HELD     {block}.{r.id:<18} limit {r.limit_text()} {r.unit}: by {', '.join(r.held_by)} (make test)")
+        if not rows:
+            continue
         if not chk.has_bench(block):          # not measured: PENDING if listed in spec/gaps.toml, else a FAIL
             print(f"== {block} ==")
             for r in rows:

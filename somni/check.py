@@ -32,7 +32,7 @@ class RowResult:
     def as_json(self) -> dict:
         r = self.row
         out = {"param": r.param, "id": r.id, "unit": r.unit, "brief": r.brief or None, "origin": r.origin,
-               "limit": r.limit_text(), "revised": r.revised, "reason": r.reason or None,
+               "limit": r.limit_text(),
                "measured": {k: _num(v) for k, v in self.measured.items()}, "worst": _num(self.worst),
                "pass": self.ok, "source": self.source}
         if self.monte_carlo is not None:
@@ -91,9 +91,8 @@ def report(block: str, results: list[RowResult]) -> str:
         r = x.row
         meas = "  ".join(f"{k}={fmt(v)}" for k, v in x.measured.items())
         brief = f"brief: {r.brief}" if r.brief else "project row"
-        rev = " (revised)" if r.revised else ""
         mc = f" (Monte Carlo: seed {x.monte_carlo[0]}, {x.monte_carlo[1]} samples)" if x.monte_carlo else ""
-        lines.append(f"{'PASS' if x.ok else 'FAIL'}  {r.id:<18} {r.param} [{r.unit}]  limit {r.limit_text()}{rev}"
+        lines.append(f"{'PASS' if x.ok else 'FAIL'}  {r.id:<18} {r.param} [{r.unit}]  limit {r.limit_text()}"
                      f"  | {brief}\n      measured: {meas}{mc}\n      worst {fmt(x.worst)}")
     return "\n".join(lines)
 

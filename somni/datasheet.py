@@ -28,15 +28,12 @@ def render(block: str) -> str:
            f"Source netlist: {doc.get('source', 'n/a')}.", "",
            "| parameter | unit | brief | limit | worst | pass | measured |", "|---|---|---|---|---|---|---|"]
     for r in rows:
-        lim = r["limit"] + (" (revised)" if r.get("revised") else "")
+        lim = r["limit"]
         meas = "; ".join(f"{k}: {_fmt(v)}" for k, v in r["measured"].items())
         if r.get("monte_carlo"):
             meas += f" (Monte Carlo: seed {r['monte_carlo']['seed']}, {r['monte_carlo']['samples']} samples)"
         out.append(f"| {_cell(r['param'])} | {r['unit']} | {_cell(r['brief'] or 'project row')} | {lim} | {_fmt(r['worst'])} | "
                    f"{'PASS' if r['pass'] else 'FAIL'} | {meas} |")
-    revised = [r for r in rows if r.get("revised")]
-    if revised:
-        out += ["", "## Revised limits", ""] + [f"- **{r['param']}**: {r['reason']}" for r in revised]
     for key in ("drc", "lvs", "pex"):
         if key in doc:
             out += ["", f"## {key.upper()}", "", "```", _pretty(doc[key]), "```"]

@@ -1,14 +1,20 @@
 """The one list of figures not yet met: spec/gaps.toml.
 
-Each [[gap]] names what is not met and why:
-  row       a spec row id (or a list of them), or a named proof, fault or check (then `limit` is given)
+Each [[gap]] names what is not met, or not built yet, and why:
+  row       a spec row id (or a list of them), or a named item: a block, view, proof, planted fault or
+            check not built or not met yet (then `limit` is given)
   conds     condition labels the entry covers, fnmatch patterns ("tt/27C/0.80V", "sf/*", "*")
   source    "schematic" (default) or "pex" (spec rows)
-  measured  what was measured and where, or "not run"
-  limit     named entries only: the limit as text (a spec row's limit is read from spec/table.toml)
+  measured  what was measured and where, or what exists so far ("not built", "not run")
+  limit     named entries only: what must hold, as text (a spec row's limit is read from spec/table.toml)
+  brief     named entries: the brief's words for the item, verbatim (optional: a proof the project's own
+            rules ask for has none)
   why       the reason it is not met
-  issue     the issue that owns it (number)
-  make      the make target that measures it
+  issue     the issue that owns it (number; optional where none is filed yet: then `make` says so)
+  make      the make target that measures or builds it (or "none yet")
+
+Every item of the brief (build step, row, proof, planted fault, view) maps in spec/brief.toml either to
+the checks that hold it or to entries of this list (tests/test_brief.py holds the mapping).
 
 CI prints the list at the start and the end of every run (tests/conftest.py) and `make` prints it
 after the sign-off table.  `judge` holds it true in both directions on what a check measured: a
@@ -25,7 +31,7 @@ from . import ROOT
 from .errors import SpecError
 
 GAPS = ROOT / "spec" / "gaps.toml"
-FIELDS = ("row", "conds", "measured", "why", "issue", "make")
+FIELDS = ("row", "conds", "measured", "why", "make")
 SOURCES = ("schematic", "pex")
 
 
@@ -35,10 +41,14 @@ class Gap:
     conds: tuple[str, ...]
     measured: str
     why: str
-    issue: int
+    issue: int | None
     make: str
     source: str = "schematic"
     limit: str = ""
+    brief: str = ""
+
+    def owner(self) -> str:
+        return f"issue {self.issue}" if self.issue else "no issue filed yet"
 
     def covers(self, row: str, label: str, source: str = "schematic") -> bool:
         return (row in self.rows and source == self.source
@@ -81,13 +91,19 @@ def load(path: Path = GAPS, table: Path | None = None) -> list[Gap]:
         source = g.get("source", "schematic")
         if source not in SOURCES:
             raise bad("source", f"must be one of {SOURCES}")
-        if not isinstance(g["issue"], int) or isinstance(g["issue"], bool) or g["issue"] < 1:
+        issue = g.get("issue")
+        if issue is not None and (not isinstance(issue, int) or isinstance(issue, bool) or issue < 1):
             raise bad("issue", "must be an issue number")
+        if "brief" in g and (all(known) or not str(g["brief"]).strip()):
+            raise bad("brief", "quotes the brief for a named entry only, and is not empty")
         for f in ("measured", "why", "make"):
             if not str(g[f]).strip():
                 raise bad(f, "is empty")
-        out.append(Gap(ids, tuple(g["conds"]), str(g["measured"]), str(g["why"]), g["issue"], str(g["make"]),
-                       source, str(g.get("limit", ""))))
+        unknown = sorted(set(g) - set(FIELDS) - {"issue", "source", "limit", "brief"})
+        if unknown:
+            raise bad(unknown[0], "is not a field of an entry")
+        out.append(Gap(ids, tuple(g["conds"]), str(g["measured"]), str(g["why"]), issue, str(g["make"]),
+                       source, str(g.get("limit", "")), str(g.get("brief", ""))))
     return out
 
 
@@ -111,7 +127,7 @@ def judge(row, measured: dict[str, float], source: str = "schematic", gaps: list
             out.append(f"FAIL {row.id} {label} ({source}): {v:.4g} vs {row.limit_text()}, not in spec/gaps.toml")
         elif ok and g is not None:
             out.append(f"{row.id} {label} ({source}) meets its limit now ({v:.4g} vs {row.limit_text()}): "
-                       f"remove it from spec/gaps.toml (issue {g.issue})")
+                       f"remove it from spec/gaps.toml ({g.owner()})")
     return out
 
 
@@ -121,7 +137,7 @@ def judge_named(name: str, label: str, ok: bool, value: str, gaps: list[Gap] | N
     if not ok and g is None:
         return [f"FAIL {name} {label}: {value}, not in spec/gaps.toml"]
     if ok and g is not None:
-        return [f"{name} {label} meets its limit now ({value}): remove it from spec/gaps.toml (issue {g.issue})"]
+        return [f"{name} {label} meets its limit now ({value}): remove it from spec/gaps.toml ({g.owner()})"]
     return []
 
 
@@ -131,15 +147,15 @@ def render(gaps: list[Gap] | None = None, table: Path | None = None) -> str:
 
     gaps = gaps if gaps is not None else load()
     rows = {r.id: r for r in spec.load(table or spec.TABLE)}
-    lines = [f"spec/gaps.toml: {len(gaps)} figure(s) not yet met (no release while this list holds an entry)"]
+    lines = [f"spec/gaps.toml: {len(gaps)} entries not yet met or built (no release while this list holds an entry)"]
     for g in gaps:
         if g.rows[0] in rows:
             lims = "; ".join(f"{x} {rows[x].limit_text()} {rows[x].unit}".rstrip()
                              + (f" (brief: {rows[x].brief})" if rows[x].brief else "") for x in g.rows)
         else:
-            lims = g.limit
+            lims = g.limit + (f" (brief: {g.brief})" if g.brief else "")
         src = "" if g.source == "schematic" else f" [{g.source}]"
-        lines.append(f"  GAP {', '.join(g.rows)}{src} @ {', '.join(g.conds)}  (issue {g.issue})\n"
+        lines.append(f"  GAP {', '.join(g.rows)}{src} @ {', '.join(g.conds)}  ({g.owner()})\n"
                      f"      limit: {lims}\n      measured: {g.measured}\n      why: {g.why}\n"
                      f"      measure: {g.make}")
     return "\n".join(lines)

@@ -2,9 +2,10 @@
 models by small ngspice sweeps (blocks/devices/bench.py, blocks/vref/design.py) and the behavioural
 loop (blocks/dsm).  `python -m somni.hand` writes docs/hand_analysis.md and build/hand_analysis.json.
 
-The verdict of each brief row (`LIMITS`) is the figure the specification table must carry;
-tests/test_hand_analysis.py fails if spec/table.toml differs from it, and re-runs the analysis to
-check that the numbers behind each verdict still hold.
+Each brief row holds the brief's figure (spec/table.toml, read here, never typed again): the
+analysis says whether the numbers support it.  A row they do not support is listed in
+spec/gaps.toml; tests/test_hand_analysis.py re-runs the analysis and fails on an unsupported row
+that the list does not hold.
 """
 from __future__ import annotations
 
@@ -21,30 +22,13 @@ K_B = 1.380649e-23
 Q = 1.602176634e-19
 
 # ---------------------------------------------------------------- verdicts ---
-# The limit each brief row carries after this milestone (id -> limit).  Confirmed rows keep the
-# brief's figure; a revised row's reason is written in REVISIONS and in docs/hand_analysis.md.
-LIMITS = {
-    "supply": 0.55,           # V, lowest supply the modulator rows hold at (they are also checked at 0.8 V)
-    "bandwidth": 1000.0,      # Hz
-    "osr": 128.0,
-    "sndr": 70.0,             # dB at -6 dBFS
-    "power": 5.0,             # uW
-    "iref": 1.0,              # nA at 27 C
-    "tc_trim": 210.0,         # ppm/C, 0..120 C  (revised from 150 ppm/C)
-    "line_sens": 1.0,         # %/V, 0.55..1.8 V  (the brief's figure: the built block's DIBL shield meets it)
-    "vref_trim": 1.0,         # %, 30 Monte Carlo samples
-    "area": 0.15,             # mm2
-}
-REVISIONS = {
-    "tc_trim": "Brief 150 ppm/C cannot hold at the extreme corners with a VREF-targeted width trim: trimming MH moves "
-               "VREF and its slope together (d slope = dVREF / T), so pulling a corner's VREF back to the target adds "
-               "1e6 (dV/VREF)/T0 ppm/C: {coupling_worst:.0f} ppm/C at the worst corner on top of its own slope. The built "
-               "block (junction leakage included) gives {tc_tt:.1f} ppm/C at tt and {tc_worst:.1f} ppm/C at {worst_corner} "
-               "after trim.  VREF after trim (1 %) has priority.  The limit was fixed at the milestone at 210 ppm/C = "
-               "1.1 x the 190.8 ppm/C (ss) of the block as it stood then, rounded up to 10 ppm/C.",
-}
-# A revised limit stays within a factor of 2 of the brief's figure (tests/test_hand_analysis.py).
-MAX_REVISION_FACTOR = 2.0
+BRIEF_IDS = ("supply", "bandwidth", "osr", "sndr", "power", "iref", "tc_trim", "line_sens", "vref_trim", "area")
+
+
+def limits() -> dict:
+    """The limit each brief row holds: the table's (the brief's figure), read, never typed here."""
+    from .spec import load
+    return {r.id: r.limit for r in load() if r.id in BRIEF_IDS}
 
 
 # ------------------------------------------------------------- the pieces ---
@@ -233,27 +217,7 @@ def analyse() -> dict:
     trim = trim_plan(ref)
     area = area_budget(caps, ref, integ)
     return {"dsm": dsm_summary, "inverter": inv, "integrator": integ, "power": power, "loop": loop,
-            "reference": ref, "trim": trim, "area": area, "limits": LIMITS}
-
-
-def revision_reason(key: str, a: dict) -> str:
-    r = a["reference"]
-    tcs = r["tc_trimmed"]
-    worst = max(tcs, key=lambda c: tcs[c]["tc_pick"])
-    return REVISIONS[key].format(g_L=r["g_L"], ls_pred=r["ls_pred"], vref_mv=1e3 * r["vref_27"],
-                                 ls_tt=r["corners"]["tt"]["ls"],
-                                 ls_worst=max(c["ls"] for c in r["corners"].values()),
-                                 coupling_worst=tcs[worst]["coupling_ppm"], tc_tt=tcs["tt"]["tc_pick"],
-                                 tc_worst=tcs[worst]["tc_pick"], worst_corner=worst)
-
-
-def derived_limits(a: dict) -> dict:
-    """Limits as the analysis derives them (the test holds LIMITS against these)."""
-    r = a["reference"]
-    out = dict(LIMITS)
-    # tc_trim: fixed at the milestone from the block as it stood (190.8 ppm/C worst, x 1.1, up to 10 ppm/C)
-    out["tc_trim"] = math.ceil(190.8 * 1.1 / 10) * 10
-    return out
+            "reference": ref, "trim": trim, "area": area, "limits": limits()}
 
 
 def verdicts(a: dict) -> dict:
@@ -261,7 +225,10 @@ def verdicts(a: dict) -> dict:
     inv, ref, pw, trim = a["inverter"], a["reference"], a["power"], a["trim"]
     g055 = min(v["gain_db"] for k, v in inv["points"].items() if k.endswith("0.55V"))
     p_worst = max(v["total"] for v in pw.values())
-    tc_trim_worst = max(c["tc_pick"] for c in ref["tc_trimmed"].values())
+    lim = limits()
+    tcs = ref["tc_trimmed"]
+    tc_worst_corner = max(tcs, key=lambda c: tcs[c]["tc_pick"])
+    tc_trim_worst = tcs[tc_worst_corner]["tc_pick"]
     ls_worst = max(c["ls"] for c in ref["corners"].values())
     ls_block = max(c["ls_pick"] for c in ref["tc_trimmed"].values())
     return {
@@ -273,11 +240,13 @@ def verdicts(a: dict) -> dict:
                  f"({a['loop']['worst']['gain_db']:.1f} dB) and kT/C of Cs1 = 0.5 pF", a["loop"]["worst"]["sndr_db"] >= 70),
         "power": (f"confirm 5 uW at 0.6 V: budget {p_worst * 1e6:.2f} uW at the worst corner", p_worst <= 5e-6),
         "iref": (f"confirm 1 nA: {ref['iref']['ff'] * 1e12:.1f} pA at ff/27 C", ref["iref"]["ff"] <= 1e-9),
-        "tc_trim": (f"revise 150 -> {LIMITS['tc_trim']:g} ppm/C: {tc_trim_worst:.1f} ppm/C worst corner after the VREF trim",
-                    False),
+        "tc_trim": ((f"confirm {lim['tc_trim']:g} ppm/C: " if tc_trim_worst <= lim["tc_trim"] else
+                     f"not met, listed in spec/gaps.toml: {lim['tc_trim']:g} ppm/C holds at tt ({tcs['tt']['tc_pick']:.1f}); ")
+                    + f"{tc_trim_worst:.1f} ppm/C at {tc_worst_corner} after the VREF trim (coupling "
+                      f"{tcs[tc_worst_corner]['coupling_ppm']:.0f} ppm/C)", tc_trim_worst <= lim["tc_trim"]),
         "line_sens": (f"confirm 1 %/V: the built block (ML behind the MK/MQ DIBL shield) gives {ls_block:.2f} %/V at the "
                       f"worst corner after trim; the bare two-device cell would give {ls_worst:.2f} %/V: blocks/vref/README.md",
-                      ls_block <= LIMITS["line_sens"]),
+                      ls_block <= lim["line_sens"]),
         "vref_trim": (f"confirm 1 %: 3-bit LSB {trim['lsb_V'] * 1e3:.2f} mV, residual +-{trim['residual_pct']:.2f} %",
                       trim["residual_pct"] < 1.0),
         "area": (f"confirm 0.15 mm2: budget {a['area']['total_mm2']:.3f} mm2", a["area"]["total_mm2"] <= 0.15),
@@ -321,11 +290,12 @@ def render(a: dict) -> str:
     w("| brief row | brief figure | limit in force | verdict |\n|---|---|---|---|")
     from .spec import load as load_spec
     brief = {r.id: r.brief for r in load_spec()}
+    lim = limits()
     for k, (text, ok) in v.items():
-        w(f"| {k} | {brief[k]} | {LIMITS[k]:g} | {text} |")
+        w(f"| {k} | {brief[k]} | {lim[k]:g} | {text} |")
     w("")
-    for k in REVISIONS:
-        w(f"**Revision, {k}:** {revision_reason(k, a)}\n")
+    w("Every brief row holds the brief's figure: no limit of the brief's table is eased. A row the numbers do not "
+      "support is listed in `spec/gaps.toml` with its measured figures.\n")
     w("## 1. Supply, integrator inverter, settling\n")
     w(f"Integrator inverter nfet_01v8_lvt / pfet_01v8_lvt, L = {inv['l'][0]:g} / {inv['l'][1]:g} um. "
       f"Trip point at VDD/2 (0.6 V, tt) needs Wp/Wn = {inv['ratio_p_over_n']:.3f}: the lvt pMOS is the stronger "

@@ -7,13 +7,15 @@ Each [[row]] has:
   origin    "brief" (a row of the customer's table) or "project" (our own row)
   brief     the brief's figure verbatim (brief rows; "" for project rows)
   kind      "min" (measured >= limit), "max" (measured <= limit) or "range" ([lo, hi])
-  limit     number, or [lo, hi] for kind = "range"
-  revised   true if the limit differs from the brief's figure; then `reason` is required, and the
-            limit stays within MAX_REVISION of the brief's figure (the first number after its colon)
-  reason    the engineering reason for a revision (hand analysis, with numbers)
+  limit     number, or [lo, hi] for kind = "range".  A brief row's limit is the brief's figure or
+            tighter, never looser (no limit of the brief's table is eased): ``load`` refuses a looser one
   corners   process corners the CI check covers (typical plus at least two extremes)
   temps     temperatures in C;  supplies: supply voltages in V
   full_corners  optional wider corner set for the full (non-CI) sign-off
+  note      optional: the reason for a project row's limit, or how a row is held
+  held_by   optional: the test(s) that measure and judge the row ("tests/<file>.py::<test>"), for a
+            row no bench of blocks/<block>/check.py measures (layout geometry, extraction); `make
+            check` lists such a row as held by its tests instead of measuring it
 """
 from __future__ import annotations
 
@@ -29,9 +31,10 @@ from .errors import SpecError
 from .sim import Cond
 
 TABLE = ROOT / "spec" / "table.toml"
-MAX_REVISION = 2.0      # a limit changes once, for a written reason, by a factor of 2 at most
 KINDS = ("min", "max", "range")
 REQUIRED = ("id", "block", "param", "unit", "origin", "brief", "kind", "limit", "corners", "temps", "supplies")
+OPTIONAL = ("full_corners", "note", "held_by")
+PREFIX = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
 @dataclass(frozen=True)
@@ -47,10 +50,9 @@ class Row:
     corners: tuple[str, ...]
     temps: tuple[float, ...]
     supplies: tuple[float, ...]
-    revised: bool = False
-    reason: str = ""
     full_corners: tuple[str, ...] = ()
     note: str = ""
+    held_by: tuple[str, ...] = ()
 
     def conds(self, full: bool = False) -> list[Cond]:
         corners = self.full_corners if (full and self.full_corners) else self.corners
@@ -87,11 +89,38 @@ class Row:
         return f"{self.limit[0]:g} .. {self.limit[1]:g}"
 
 
-def brief_figure(brief: str) -> float | None:
-    """The brief's number for a row: the first number after the colon ("reference TC: at most 150
-    ppm/C ..." -> 150); None if there is none."""
-    m = re.search(r":\s*(?:at most|at least|within)?\s*(-?\d+(?:\.\d+)?)", brief)
-    return float(m.group(1)) if m else None
+def brief_figure(brief: str, kind: str, unit: str) -> float:
+    """The brief's figure for a row, in the row's unit, read from its verbatim quote: "at most N"
+    (kind max), "within N" (max), "at least N" (min); else a range "A to B" (max: A, the row holds
+    the low end; min: B); else the first number after the colon ("OSR: 128", "1 kHz" -> 1000 Hz).
+    ValueError if the quote has no figure, or its phrase or unit does not fit the row."""
+    body = brief.split(":", 1)[1] if ":" in brief else brief
+    num = r"(-?\d+(?:\.\d+)?)"
+    m = re.search(rf"\b(at most|at least|within)\s+{num}\s*(\S*)", body)
+    if m:
+        want = "min" if m.group(1) == "at least" else "max"
+        if kind != want:
+            raise ValueError(f"'{m.group(1)} {m.group(2)}' is a {want} figure, the row's kind is '{kind}'")
+        value, tok = float(m.group(2)), m.group(3)
+    elif (m := re.search(rf"{num}\s+to\s+{num}\s*(\S*)", body)):
+        value, tok = float(m.group(1) if kind == "max" else m.group(2)), m.group(3)
+    elif (m := re.search(rf"{num}\s*(\S*)", body)):
+        value, tok = float(m.group(1)), m.group(2)
+    else:
+        raise ValueError("holds no figure")
+    tok = tok.rstrip(",;.")
+    if not unit or tok == unit or not tok or not re.match(r"[A-Za-z%]", tok):
+        return value
+    if tok[:1] in PREFIX and tok[1:] == unit:
+        return value * PREFIX[tok[:1]]
+    if unit[:1] in PREFIX and unit[1:] == tok:
+        return value / PREFIX[unit[:1]]
+    raise ValueError(f"figure {value:g} {tok} is not in the row's unit '{unit}'")
+
+
+def looser_than_brief(kind: str, limit: float, figure: float) -> bool:
+    """True when a brief row's limit is looser than the brief's figure (a tighter one is allowed)."""
+    return limit > figure if kind == "max" else limit < figure
 
 
 def _bad(path: Path, i: int, rid: str, field_: str, why: str) -> SpecError:
@@ -139,15 +168,26 @@ def load(path: Path = TABLE) -> list[Row]:
             raise _bad(path, i, rid, "limit", "must be a number")
         else:
             lim = float(lim)
-        if r.get("revised", False) and not str(r.get("reason", "")).strip():
-            raise _bad(path, i, rid, "reason", "is required for a revised row")
-        if r.get("revised", False) and r["kind"] != "range":
-            fig = brief_figure(str(r["brief"]))
-            if fig is None or fig == 0:
-                raise _bad(path, i, rid, "brief", "has no figure to hold a revised limit against")
-            if not (1 / MAX_REVISION <= lim / fig <= MAX_REVISION):
-                raise _bad(path, i, rid, "limit", f"{lim:g} is {max(lim / fig, fig / lim):.2f}x the brief's "
-                           f"{fig:g}: a revision may change a limit by a factor of {MAX_REVISION:g} at most")
+        unknown = sorted(set(r) - set(REQUIRED) - set(OPTIONAL))
+        if unknown:
+            why = (" (no limit of the brief's table is eased: a brief row holds the brief's figure or a tighter one)"
+                   if {"revised", "reason"} & set(unknown) else "")
+            raise _bad(path, i, rid, unknown[0], f"is not a field of a row{why}")
+        if r["origin"] == "brief":
+            if r["kind"] == "range":
+                raise _bad(path, i, rid, "kind", "must be 'min' or 'max' for a brief row")
+            try:
+                fig = brief_figure(str(r["brief"]), r["kind"], str(r["unit"]))
+            except ValueError as e:
+                raise _bad(path, i, rid, "brief", str(e)) from None
+            if looser_than_brief(r["kind"], lim, fig):
+                raise _bad(path, i, rid, "limit", f"{lim:.10g} is looser than the brief's {fig:.10g} {r['unit']}: no limit "
+                           "of the brief's table is eased")
+        held = r.get("held_by", [])
+        held = [held] if isinstance(held, str) else held
+        if not isinstance(held, list) or not all(isinstance(x, str) and re.fullmatch(r"tests/\w+\.py::\w+", x)
+                                                 for x in held):
+            raise _bad(path, i, rid, "held_by", "must be 'tests/<file>.py::<test>' or a list of them")
         for f in ("corners", "full_corners"):
             for c in r.get(f, []):
                 section(c, f"{path}: row {i} ({rid}): field '{f}'")
@@ -161,9 +201,9 @@ def load(path: Path = TABLE) -> list[Row]:
         out.append(Row(id=rid, block=r["block"], param=r["param"], unit=r["unit"], origin=r["origin"],
                        brief=str(r["brief"]), kind=r["kind"], limit=lim, corners=tuple(r["corners"]),
                        temps=tuple(float(t) for t in r["temps"]),
-                       supplies=tuple(float(v) for v in r["supplies"]), revised=bool(r.get("revised", False)),
-                       reason=str(r.get("reason", "")), full_corners=tuple(r.get("full_corners", ())),
-                       note=str(r.get("note", ""))))
+                       supplies=tuple(float(v) for v in r["supplies"]),
+                       full_corners=tuple(r.get("full_corners", ())), note=str(r.get("note", "")),
+                       held_by=tuple(held)))
     return out
 
 
@@ -172,3 +212,11 @@ def by_block(rows: list[Row]) -> dict[str, list[Row]]:
     for r in rows:
         out.setdefault(r.block, []).append(r)
     return out
+
+
+def row(rid: str, path: Path = TABLE) -> Row:
+    """One row of the table by id (a test or a layout check reads its limit here, never types it)."""
+    for r in load(path):
+        if r.id == rid:
+            return r
+    raise SpecError(f"{path}: no row '{rid}'")

@@ -1,11 +1,10 @@
-"""Planted fault: one inverter's P/N ratio skewed far past equal rise/fall is caught by the
-cells_rf_tt spec row through the same check code `make check BLOCK=cells` runs."""
-from dataclasses import replace
-
-from blocks.cells import check, sizing, xschem
-from blocks.cells.topology import widths
+"""Planted fault tests/faults/cells_inv_skew: one inverter's P/N ratio skewed far past equal rise/fall
+(a copy of its netlist) is caught by the cells_rf_tt spec row through the same check code `make check
+BLOCK=cells` runs."""
+from blocks.cells import check, netlists, sizing
 from somni import gaps, spec
 from somni.check import measure_block
+from tests.faults import faulted_netlist
 
 ROW = next(r for r in spec.load() if r.id == "cells_rf_tt")
 
@@ -15,14 +14,12 @@ def _rf(override=None):
     return vals[ROW.id]
 
 
-def test_skewed_inverter_caught(tmp_path):
-    k = sizing.load()["cells"]["inv_x1"]["ratio"] * 8        # 8x the equal rise/fall ratio
-    wn, wp = widths(k)
-    sch = xschem.write_cell("inv", wn, wp, 1, tmp_path, name="somni_inv_x1")
-    bad = xschem.netlist(sch, tmp_path / "net")
+def test_skewed_inverter_caught():
+    bad = faulted_netlist("cells_inv_skew", netlists.schematic("somni_inv_x1"))
     got = _rf({"somni_inv_x1": bad})
     (label, v), = got.items()
-    assert not ROW.passes(v), f"skewed inverter (Wp/Wn = {k:.2f}) not caught: {v:.1f} %"
+    k = sizing.load()["cells"]["inv_x1"]["ratio"]
+    assert not ROW.passes(v), f"skewed inverter (8 x Wp/Wn = {8 * k:.2f}) not caught: {v:.1f} %"
     assert v > 30
 
 

@@ -1,6 +1,6 @@
 """Cell layouts (issue 4, item 4): one row template, DRC clean on three decks, LVS against the xschem
 schematics (pins and sizes), LEF per cell, Liberty area from the layout, and re-characterisation
-from the C-extracted netlist at tt / 25 C / 0.6 V (delay within 15 % of the schematic).
+from the C-extracted netlist at tt / 25 C / 0.6 V (rows cells_pex_delay and cells_pex_fo4).
 
 About 1 min on 2 cores (DRC of the abutted row, LVS of 11 cells, PEX + 12 transient runs).
 """
@@ -16,8 +16,10 @@ from blocks.cells import layout as L
 from blocks.cells import lef, liberty
 from somni import BUILD
 from somni.flow.drc import drc
+from somni.spec import row as spec_row
 from somni.flow.lvs import lvs
-from somni.layout.rules import LAYERS
+from somni.layout.rules import GRID_NM, LAYERS, r
+from tests.faults import patched_tree, planted, run_in
 
 OUT = BUILD / "tests" / "cells_layout"
 CELLS = L.all_cell_names()
@@ -118,12 +120,9 @@ def test_pex_recharacterisation():
         # parasitics were extracted and simulated: the input capacitance grows, delays do not shrink
         assert v["cin_ff"]["pex"] > v["cin_ff"]["schematic"] * 1.02, (c, v["cin_ff"])
         assert min(v["arc_mid_ns"]["pex"][k] / v["arc_mid_ns"]["schematic"][k] for k in (0, 1)) > 0.98, (c, v)
-        assert v["worst_arc"] <= L.PEX_TOL, (c, v)
-        assert v["fo4"] <= 0.25, (c, v["fo4_ns"])
-
-
-DFF_PEX_TOL = L.PEX_TOL   # the issue's 15 %: measured +14.0 % / +8.7 % (clock-to-Q), CLK->Q arc +14.9 % worst
-DFF_SKEW_MAX = 0.05        # cells_rf_tt limit: extracted rise/fall skew 4.66 % (was 6.09 %)
+        assert spec_row("cells_pex_delay").passes(100 * v["worst_arc"]), (c, v)
+        assert spec_row("cells_pex_fo4").passes(100 * v["fo4"]), (c, v["fo4_ns"])
+        assert v["pass"], (c, v)
 
 
 def test_dff_pairs_share_gates():
@@ -141,9 +140,12 @@ def test_dff_pex_clock_to_q():
     v = L.recharacterise(["somni_dff_x1"])["somni_dff_x1"]
     s, p = v["fo4_ns"]["schematic"], v["fo4_ns"]["pex"]
     assert min(b / a for a, b in zip(s, p)) > 1.0, v          # parasitics slow it, never speed it
-    assert v["fo4"] <= DFF_PEX_TOL, v
-    assert v["worst_arc"] <= DFF_PEX_TOL, v                   # CLK -> Q, 3 slews x 3 loads
-    assert abs(p[0] - p[1]) / (0.5 * (p[0] + p[1])) <= DFF_SKEW_MAX, v
+    delay = spec_row("cells_pex_delay")       # measured +14.0 % / +8.7 % (clock-to-Q), CLK->Q arc +14.99 % worst
+    assert delay.passes(100 * v["fo4"]), v
+    assert delay.passes(100 * v["worst_arc"]), v              # CLK -> Q, 3 slews x 3 loads
+    assert v["pass"], v
+    # the equal rise/fall row holds on the extracted DFF too (4.66 %; 6.09 % before its second pass)
+    assert spec_row("cells_rf_tt").passes(100 * abs(p[0] - p[1]) / (0.5 * (p[0] + p[1]))), v
 
 
 def test_dff_low_p_template_and_met2_clock():
@@ -216,32 +218,36 @@ def test_flipped_rows_share_rails(tmp_path):
     _zero_on_three_decks(drc(g, "flipped_rows", tmp_path / "drc", 2))
 
 
-def _nand2_gds(path, sd_len: int, lvt: bool = True):
-    """somni_nand2_x1 drawn with its fingers' source/drain length ``sd_len`` (nm); ``lvt=False``
-    deletes the lvtn layer, so the same geometry is plain nfet_01v8 / pfet_01v8."""
-    old = L.SD_LEN
-    L.SD_LEN = sd_len
-    try:
+def _nand2_gds(path, lvt: bool = True, tree=None):
+    """somni_nand2_x1 drawn by the product (``tree`` None) or by a patched copy of the tree; ``lvt=False``
+    deletes the lvtn layer from the written GDS, so the same geometry is plain nfet_01v8 / pfet_01v8."""
+    if tree is None:
         ly = kdb.Layout()
         ly.dbu = 0.001
-        c = L.draw(ly, "somni_nand2_x1")
-        if not lvt:
-            ly.clear_layer(ly.layer(*LAYERS["lvtn"]))
+        L.draw(ly, "somni_nand2_x1")
         ly.write(str(path))
-    finally:
-        L.SD_LEN = old
+        return path
+    out = run_in(tree, "import klayout.db as kdb\nfrom blocks.cells import layout as L\nly = kdb.Layout()\n"
+                       f"ly.dbu = 0.001\nL.draw(ly, 'somni_nand2_x1')\nly.write({str(path)!r})\n", path.parent / "build")
+    assert planted(out) == [f"poly7_short SD_LEN {L.SD_LEN - GRID_NM} nm"], out
+    if not lvt:
+        ly = kdb.Layout()
+        ly.read(str(path))
+        ly.clear_layer(ly.layer(*LAYERS["lvtn"]))
+        ly.write(str(path))
     return path
 
 
 def test_planted_poly7_fails_drc(tmp_path):
-    """poly.7 (source/drain length 0.25 um) one grid step short on the NAND2's folded fingers, whose
-    widths differ by 5 nm: the lvt cell fails on sky130A.lydrc with FEOL although sky130A_mr.drc and
-    Magic pass it (Magic checks poly.7 on nfet/pfet only); the same geometry without lvtn fails on
-    Magic too.  At the rule's exact value the cell is clean on all three decks."""
-    assert L.SD_LEN == 250
-    short = L.SD_LEN - 5
-    gds = {"ok": _nand2_gds(tmp_path / "ok.gds", L.SD_LEN), "lvt": _nand2_gds(tmp_path / "lvt.gds", short),
-           "plain": _nand2_gds(tmp_path / "plain.gds", short, lvt=False)}
+    """Planted fault tests/faults/cells_poly7_short (a patch on a copy of the tree): poly.7 (source/drain
+    length 0.25 um) one grid step short on the NAND2's folded fingers, whose widths differ by 5 nm: the
+    lvt cell fails on sky130A.lydrc with FEOL although sky130A_mr.drc and Magic pass it (Magic checks
+    poly.7 on nfet/pfet only); the same geometry without lvtn fails on Magic too.  The product's cell,
+    at the rule's exact value, is clean on all three decks."""
+    assert L.SD_LEN == r("poly.7")
+    tree = patched_tree("cells_poly7_short", tmp_path / "tree")
+    gds = {"ok": _nand2_gds(tmp_path / "ok.gds"), "lvt": _nand2_gds(tmp_path / "lvt.gds", tree=tree),
+           "plain": _nand2_gds(tmp_path / "plain.gds", lvt=False, tree=tree)}
     with cf.ThreadPoolExecutor(2) as ex:        # the decks are subprocesses
         ok, lvt, plain = ex.map(lambda k: drc(gds[k], "somni_nand2_x1", tmp_path / k, 1), ("ok", "lvt", "plain"))
     _zero_on_three_decks(ok)

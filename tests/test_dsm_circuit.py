@@ -3,9 +3,10 @@ from dataclasses import replace
 
 import pytest
 
-from blocks.dsm import behav, check, circuit, design, faults, model
+from blocks.dsm import behav, check, circuit, design, model
 from somni import gaps, spec
 from somni.errors import SomniError
+from tests.faults import faulted_netlist
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 
@@ -80,7 +81,7 @@ def test_fault_pn_skew_fails_trip(netlist, trim_rows):
     """One integrator inverter's P/N ratio skewed past the trim range: int_trip fails at every corner
     (the mismatch Monte Carlo of int_trip_mc caught it too, 33.6 mV; it runs on the good netlist in
     test_trim_and_gain_meet_spec and is left out here for the CI budget)."""
-    bad = faults.pn_skewed(netlist)
+    bad = faulted_netlist("dsm_pn_skew", netlist)
     rows = [ROWS["int_trip"]]
     got = check.measure(rows, netlist=bad)
     for row in rows:

@@ -4,8 +4,9 @@ non-overlap feedback from the unboosted d1 / p2) that overlapped at tt/0.8 V."""
 import numpy as np
 import pytest
 
-from blocks.dsm import bench, circuit, diag, faults
+from blocks.dsm import bench, circuit, diag
 from somni.sim import Cond, parallel
+from tests.faults import faulted_netlist
 
 N_CYC = 5          # cycles of the edge transient; the first SETTLE are the supply ramp and reset
 SETTLE = 3
@@ -61,8 +62,8 @@ def test_block_breaks_before_make(netlist):
 
 
 def test_fault_unboosted_nonoverlap_overlaps(netlist):
-    """The planted fault (feedback from d1 and p2, as before issue 23) overlaps at tt/0.8 V: the vx
+    """The planted fault tests/faults/dsm_nonovl_unboosted (feedback from d1 and p2) overlaps at tt/0.8 V: the vx
     switches and the DAC turn on while the input switch's boosted gate d1h is still up."""
-    bad = _overlaps(faults.unboosted_nonoverlap(netlist), Cond("tt", 27.0, 0.8))
+    bad = _overlaps(faulted_netlist("dsm_nonovl_unboosted", netlist), Cond("tt", 27.0, 0.8))
     assert any("p2b on while d1h on" in b for b in bad), bad
     assert any("p1b on while p2h on" in b for b in bad), bad

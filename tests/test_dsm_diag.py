@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from blocks.dsm import diag
+from somni import spec
 
 T = 1 / 256e3
 VDD = 0.6
@@ -80,9 +81,14 @@ def test_pair_imbalance_sums_all_but_the_mutual_c():
     assert ca == pytest.approx(11e-15) and cb == pytest.approx(12.5e-15)
 
 
-@pytest.mark.parametrize("d_ff,ok", [(2.0, True), (2.0 + 1e-6, False), (-2.0 - 1e-6, False)])
+MATCH = spec.row("dsm_match_ff")
+
+
+@pytest.mark.parametrize("d_ff,ok", [(MATCH.limit, True), (MATCH.limit * (1 + 1e-6), False),
+                                     (-MATCH.limit * (1 + 1e-6), False), (-MATCH.limit, True)])
 def test_matched_plates_gate_just_past(d_ff, ok):
-    from blocks.dsm.layout import MATCH_FF
+    """The dsm_match_ff gate on a made-up pair: at the limit either way passes, one part in 1e6
+    past it fails, whichever net is the larger."""
     text = f".subckt dsm a b\nC1 a vss 50f\nC2 b vss {50 + d_ff!r}f\n.ends\n"
     ca, cb = diag.pair_imbalance(text, "a", "b")
-    assert (abs(1e15 * (ca - cb)) <= MATCH_FF + 1e-9) == ok
+    assert MATCH.passes(round(abs(1e15 * (ca - cb)), 9)) == ok

@@ -1,8 +1,9 @@
 """Modulator layout (issue 7): the whole dsm block is DRC clean on the three decks (sky130A_mr.drc
 with every rule group, sky130A.lydrc with FEOL, Magic drc(full)), matches its xschem netlist in LVS hierarchically through the cell-set
-cells and its own sub-blocks, fits the area budget, and planted layout faults fail the check that
-must catch them: a cut MiM spacing (DRC), a mis-sized device (LVS property error), a short and an
-open (LVS).  Each build + check is one job; two run at a time (processes)."""
+cells and its own sub-blocks, fits the dsm_area row, and the planted layout faults (tests/faults/
+dsm_layout_*.patch, each applied to a copy of the tree whose generator then draws the layout) fail the
+check that must catch them: a cut MiM spacing (DRC), a mis-sized device (LVS property error), a short
+and an open (LVS).  Each build + check is one job; two run at a time (processes)."""
 from __future__ import annotations
 
 import concurrent.futures as cf
@@ -11,21 +12,21 @@ import shutil
 import pytest
 
 from blocks.dsm import layout as dl
-from somni import BUILD, gaps
+from somni import BUILD, gaps, spec
 from somni.flow.drc import drc
 from somni.flow.lvs import lvs
 from somni.flow.pex import pex
+from tests import faults
 
 OUT = BUILD / "tests" / "dsm_layout"
-AREA_BUDGET_UM2 = 70000.0      # the modulator under half the 0.15 mm2 tile (aim 0.06 mm2 until the integrators grew 1.5x for settling at ss/0.55 V: 0.063)
 
-JOBS = {  # tag: (fault, check)
+JOBS = {  # tag: (planted fault of tests/faults or None, check)
     "clean_drc": (None, "drc"),
     "clean_lvs": (None, "lvs"),
-    "mim_space": ("mim_space", "drc"),
-    "mos_size": ("mos_size", "lvs"),
-    "short": ("short", "lvs"),
-    "open": ("open", "lvs"),
+    "mim_space": ("dsm_layout_mim_space", "drc"),
+    "mos_size": ("dsm_layout_mos_size", "lvs"),
+    "short": ("dsm_layout_short", "lvs"),
+    "open": ("dsm_layout_open", "lvs"),
     "pex": (None, "pex"),
 }
 
@@ -33,8 +34,15 @@ JOBS = {  # tag: (fault, check)
 def _job(tag):
     fault, check = JOBS[tag]
     work = OUT / tag
-    built = dl.build(work, fault=fault)
-    planted = (work / "planted.txt").read_text().split("\n")[:-1]
+    planted_ = []
+    if fault is None:
+        built = dl.build(work)
+    else:       # the patched generator of a copy of the tree draws the layout; the product's checks judge it
+        tree = faults.patched_tree(fault, work / "tree")
+        out = faults.run_in(tree, f"from blocks.dsm import layout as dl\ndl.build({str(work)!r})\n", work / "build")
+        planted_ = faults.planted(out)
+        built = dl.Built(gds=work / f"{dl.TOP}.gds", top=dl.TOP, ref_spice=work / f"{dl.TOP}.ref.spice",
+                         ref_subckt=dl.TOP)
     if check == "pex":
         c = pex(built.gds, built.top, built.ref_spice, built.ref_subckt, work / "pex_c", "c", flat=dl.PEX_FLAT)
         res = dl.bench_netlist(built, c.netlist, "c", work, work / "dsm_pex.spice")
@@ -42,7 +50,7 @@ def _job(tag):
         res = drc(built.gds, built.top, work / "drc", threads=1)
     else:
         res = lvs(built.gds, built.top, built.ref_spice, built.ref_subckt, work / "lvs")
-    return tag, (built, res, planted)
+    return tag, (built, res, planted_)
 
 
 @pytest.fixture(scope="module")
@@ -76,20 +84,23 @@ def test_lvs_clean_hierarchical(results):
 
 
 def test_area_under_budget(results):
+    """The drawn modulator's bounding box against the dsm_area row (0.0591 mm2 drawn)."""
     built, _, _ = results["clean_lvs"]
     w, h, a = dl.area_um2(built)
-    assert 0 < a < AREA_BUDGET_UM2, (w, h, a)
+    assert a > 0 and spec.row("dsm_area").passes(a / 1e6), (w, h, a)
 
 
 def test_fault_mim_spacing_cut_fails_drc(results):
-    _, res, _ = results["mim_space"]
+    _, res, planted = results["mim_space"]
+    assert planted and planted[0].startswith("mim_space dsm_mim_s1l"), planted
     assert not res.clean
     assert res.klayout.by_rule.get("capm.2a", 0) > 0, res.klayout.by_rule
     assert any("capm.2a" in k for k in res.magic.by_rule), res.magic.by_rule
 
 
 def test_fault_missized_device_property_error(results):
-    _, res, _ = results["mos_size"]
+    _, res, planted = results["mos_size"]
+    assert planted and planted[0].startswith("mos_size XMNS1I"), planted
     assert not res.clean
     assert res.property_errors > 0, res.summary()
 
@@ -122,15 +133,13 @@ def test_pex_bench_netlist_pins(results):
     assert sum(1 for t in top_lines if t[0].startswith("C")) > 100
 
 
-CI1_MIM_LIMIT = 0.02      # issue 16: the plate-to-plate C left beside Ci1's devices, fraction of their C
-
-
 def test_pex_counts_each_mim_once(results):
     """C extraction takes Magic's duplicate plate-to-plate capacitor off each MiM (somni.flow.mim):
     the Ci1 array (cell dsm_mim_x1 of the drawn modulator, extracted alone) keeps 25 devices, the
     removed part is 25 units' duplicate, and what stays between its plates (the array's own wiring:
     top-plate tracks and stubs, dummy ring) is held against 2 % of the devices' capacitance (kit
-    model).  In the modulator the integrator inverter's own IN-OUT wiring adds to it (printed)."""
+    model: row dsm_ci1_mim_left).  In the modulator the integrator inverter's own IN-OUT wiring adds to
+    it (printed)."""
     import json
     from somni.flow.mim import parse_caps, unit_duplicate
     from tests.test_layout_mimcap import kit_mim_coeffs
@@ -163,21 +172,25 @@ def test_pex_counts_each_mim_once(results):
     assert not ci1_left_ok(twice / c_dev), f"uncorrected: {100 * twice / c_dev:.2f} % of Ci1"
 
 
+MIM_LEFT = spec.row("dsm_ci1_mim_left")
+
+
 def ci1_left_ok(left: float) -> bool:
-    return 0 <= left <= CI1_MIM_LIMIT
+    """``left``: the fraction of Ci1's device C left between its plates; the row is in per cent."""
+    return MIM_LEFT.passes(100 * left)
 
 
-@pytest.mark.parametrize("left,ok", [(0.0, True), (CI1_MIM_LIMIT, True), (CI1_MIM_LIMIT * (1 + 1e-6), False),
-                                     (-1e-6, False)])
-def test_mim_once_gate_just_past(left, ok):
+@pytest.mark.parametrize("pct,ok", [(MIM_LEFT.limit[0], True), (MIM_LEFT.limit[1], True),
+                                    (MIM_LEFT.limit[1] * (1 + 1e-6), False), (-1e-6, False)])
+def test_mim_once_gate_just_past(pct, ok):
     """The MiM-once gate: passes at 0 and at the limit, fails just above it and below zero (more
     removed than Magic extracted: a duplicate over-subtracted)."""
-    assert ci1_left_ok(left) == ok
+    assert ci1_left_ok(pct / 100) == ok
 
 
 def test_pex_matched_plates(results):
     """The A / B halves of the mid-rail capacitor pairs (layout.MATCHED) carry extracted parasitic C
-    within layout.MATCH_FF of each other (their difference x VDD/2 moves an integrator's DC each
+    within the dsm_match_ff row of each other (their difference x VDD/2 moves an integrator's DC each
     cycle; unmatched routes gave s2ra 61.9 / s2rb 93.5 fF and 33.6 dB extracted SNDR)."""
     from blocks.dsm.diag import pair_imbalance
     text = (OUT / "pex" / "pex_c" / "dsm.pex_c.spice").read_text()
@@ -185,7 +198,7 @@ def test_pex_matched_plates(results):
         ca, cb = (1e15 * c for c in pair_imbalance(text, a, b))
         print(f"{a} {ca:.2f} fF  {b} {cb:.2f} fF")
         assert ca > 20 and cb > 20, (a, ca, b, cb)       # the nets are there and routed
-        assert abs(ca - cb) <= dl.MATCH_FF, (a, ca, b, cb)
+        assert spec.row("dsm_match_ff").passes(abs(ca - cb)), (a, ca, b, cb)
 
 
 def test_gds_common_centroid(results):

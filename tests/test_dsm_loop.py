@@ -16,9 +16,10 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from blocks.dsm import behav, bench, check, circuit, faults
+from blocks.dsm import behav, bench, check, circuit
 from somni import gaps, spec
 from somni.sim import Cond, parallel
+from tests.faults import faulted_netlist
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr", "supply")
@@ -70,7 +71,7 @@ def primed(netlist, pex_netlist):
     loop faults.
     The 4096-cycle extracted record does not fit the CI budget (about 75 min of one core): it is
     `make dsm-pex`, listed in spec/gaps.toml."""
-    ci1, x1s = faults.ci1_halved(netlist), faults.x1_shorted(netlist)
+    ci1, x1s = faulted_netlist("dsm_ci1_half", netlist), faulted_netlist("dsm_x1_short", netlist)
     # longest first, so that the pool's two cores finish together
     jobs = [(netlist, Cond("tt", 27.0, v), _n("tt")) for v in sorted(tt_supplies(), reverse=True)]
     jobs += [(pex_netlist, TT, N_PEX_CI), (ci1, TT08, N_CI1), (x1s, TT, N_X1)]

@@ -20,7 +20,7 @@ def test_list_loads_and_prints():
     listed = gaps.load()
     assert listed, "spec/gaps.toml is empty: remove this assertion together with the last entry"
     text = gaps.render(listed)
-    assert text.startswith(f"spec/gaps.toml: {len(listed)} figure(s) not yet met")
+    assert text.startswith(f"spec/gaps.toml: {len(listed)} entries not yet met or built")
     # a spec row's limit is printed from the table, beside the brief's figure
     assert "sndr >= 70 dB (brief: SNDR: at least 70 dB at -6 dBFS)" in text
 
@@ -78,10 +78,15 @@ def test_bad_entries_are_one_line_errors(tmp_path):
         GOOD + 'source = "nosource"\n': r"field 'source' must be one of",
         GOOD.replace('row = "sndr"', 'row = ["sndr", "named_thing"]'): r"mixes spec rows and named entries",
         GOOD.replace('measured = "69.61 dB"', 'measured = ""'): r"field 'measured' is empty",
+        GOOD + 'isue = 3\n': r"field 'isue' is not a field of an entry",
+        GOOD + 'brief = "SNDR"\n': r"field 'brief' quotes the brief for a named entry only",
     }
     for text, msg in cases.items():
         with pytest.raises(SpecError, match=msg):
             gaps.load(_bad(tmp_path, text))
+    named = GOOD.replace('row = "sndr"', 'row = "named_thing"').replace('issue = 23\n', '') + 'limit = "x"\n'
+    (g,) = gaps.load(_bad(tmp_path, named))          # no issue filed yet: allowed, and said so
+    assert g.issue is None and g.owner() == "no issue filed yet"
     with pytest.raises(SpecError, match="not valid TOML"):
         gaps.load(_bad(tmp_path, "[[gap]\n"))
 
@@ -100,7 +105,7 @@ def test_unmeasured_block_rows_are_listed():
     """A block without a bench (the tile) has every row listed; `make` would otherwise hide it."""
     from somni import check
     for r in spec.load():
-        if not check.has_bench(r.block):
+        if not check.has_bench(r.block) and not r.held_by:      # a held_by row is measured by its tests
             assert all(gaps.listed(r.id, c.label) for c in r.conds()), f"{r.id}: no bench and not in spec/gaps.toml"
 
 

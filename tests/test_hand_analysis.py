@@ -6,10 +6,10 @@ import re
 
 import pytest
 
-from somni import ROOT, hand, spec
+from somni import ROOT, gaps, hand, spec
 from somni.errors import SpecError
 
-BRIEF_IDS = ("supply", "bandwidth", "osr", "sndr", "power", "iref", "tc_trim", "line_sens", "vref_trim", "area")
+BRIEF_IDS = hand.BRIEF_IDS
 
 
 @pytest.fixture(scope="module")
@@ -17,16 +17,15 @@ def analysis():
     return hand.analyse()
 
 
-def test_table_limits_equal_hand_analysis_limits():
+def test_brief_rows_hold_the_brief_figure():
+    """Every brief row's limit is the brief's figure or tighter (no limit of the brief's table is eased)."""
     rows = {r.id: r for r in spec.load()}
+    assert set(BRIEF_IDS) == {r.id for r in rows.values() if r.origin == "brief"}
     for rid in BRIEF_IDS:
-        assert rows[rid].limit == pytest.approx(hand.LIMITS[rid]), rid
-        assert rows[rid].revised == (rid in hand.REVISIONS), rid
-
-
-def test_only_the_analysed_rows_are_revised():
-    revised = {r.id for r in spec.load() if r.revised}
-    assert revised == set(hand.REVISIONS)
+        r = rows[rid]
+        fig = spec.brief_figure(r.brief, r.kind, r.unit)
+        assert not spec.looser_than_brief(r.kind, r.limit, fig), (rid, r.limit, fig)
+    assert hand.limits() == {rid: rows[rid].limit for rid in BRIEF_IDS}
 
 
 def test_brief_figures_are_verbatim():
@@ -38,25 +37,24 @@ def test_brief_figures_are_verbatim():
             assert r.brief in text, r.id
 
 
-def test_analysis_supports_every_verdict(analysis):
+def test_analysis_supports_every_verdict_or_lists_it(analysis):
+    """A row the hand analysis does not support is listed in spec/gaps.toml (at some condition)."""
     verdicts = hand.verdicts(analysis)
     assert set(verdicts) == set(BRIEF_IDS)
+    rows = {r.id: r for r in spec.load()}
+    listed = gaps.load()
     for rid, (text, ok) in verdicts.items():
-        if rid in hand.REVISIONS:
-            assert text.startswith("revise"), rid
-        else:
-            assert ok, f"{rid}: {text}"      # a confirmed row must be supported by the numbers
+        on_list = any(gaps.listed(rid, c.label, "schematic", listed) for c in rows[rid].conds(full=True))
+        assert ok or on_list, f"{rid}: {text}"
 
 
-def test_revised_limits_follow_from_the_numbers(analysis):
-    derived = hand.derived_limits(analysis)
-    for rid in BRIEF_IDS:
-        assert derived[rid] == pytest.approx(hand.LIMITS[rid]), rid
-
-
-def test_tc_revision_is_met_by_the_built_block(analysis):
-    worst = max(c["tc_pick"] for c in analysis["reference"]["tc_trimmed"].values())
-    assert worst <= hand.LIMITS["tc_trim"]
+def test_tc_after_trim_per_corner_met_or_listed(analysis):
+    """The analysis's TC after trim at each corner meets tc_trim (150 ppm/C) or the corner is listed."""
+    row = spec.row("tc_trim")
+    listed = gaps.load()
+    for corner, c in analysis["reference"]["tc_trimmed"].items():
+        label = f"{corner}/27C/0.60V"
+        assert row.passes(c["tc_pick"]) or gaps.listed("tc_trim", label, "schematic", listed), (corner, c["tc_pick"])
 
 
 def test_reference_numbers_are_physical(analysis):
@@ -74,50 +72,63 @@ def test_committed_document_matches_analysis(analysis):
     assert table(doc) == table(fresh), "docs/hand_analysis.md is stale: run make hand"
 
 
-def test_revised_limits_within_a_factor_of_two(tmp_path):
-    """Every revised brief row stays within 2x of the brief's figure; a planted 2.1x revision fails."""
-    for r in spec.load():
-        if r.revised:
-            fig = spec.brief_figure(r.brief)
-            assert 0.5 <= r.limit / fig <= 2.0, (r.id, r.limit, fig)
+def _planted(tmp_path, rid: str, limit: str):
+    """The table with row ``rid``'s limit line replaced (a copy; the product table is untouched)."""
     text = spec.TABLE.read_text()
-    planted = text.replace('brief = "line sensitivity: at most 1 %/V from 0.55 to 1.8 V"\nkind = "max"\nlimit = 1\n',
-                           'brief = "line sensitivity: at most 1 %/V from 0.55 to 1.8 V"\nkind = "max"\nlimit = 2.1\n'
-                           'revised = true\nreason = "planted"\n')
-    assert planted != text
+    pat = rf'(id = "{rid}"\n(?:(?!\[\[row\]\]).)*?\nlimit = )[^\n]+'
+    new, n = re.subn(pat, lambda m: m.group(1) + limit, text, count=1, flags=re.S)
+    assert n == 1, rid
+    p = tmp_path / f"{rid}_{limit}.toml"
+    p.write_text(new)
+    return p
+
+
+@pytest.mark.parametrize("rid,limit,ok", [
+    ("sndr", "70", True), ("sndr", "69.99993", False), ("sndr", "70.5", True),          # min: 1e-6 below fails
+    ("power", "5", True), ("power", "5.000005", False), ("power", "4.9", True),         # max: 1e-6 above fails
+    ("tc_trim", "150.00015", False), ("tc_trim", "210", False),
+    ("bandwidth", "999.999", False), ("bandwidth", "1000", True),                     # 1 kHz read as 1000 Hz
+    ("supply", "0.5500006", False), ("supply", "0.55", True),                         # "0.55 to 0.8 V": the low end
+])
+def test_brief_row_looser_than_the_brief_fails_to_load(tmp_path, rid, limit, ok):
+    """A brief row looser than the brief's figure by one part in 1e6 (each kind) does not load; the
+    brief's figure itself and a tighter one load."""
+    p = _planted(tmp_path, rid, limit)
+    if ok:
+        assert next(r for r in spec.load(p) if r.id == rid).limit == float(limit)
+    else:
+        with pytest.raises(SpecError, match=rf"\({rid}\): field 'limit' {limit} is looser than the brief's"):
+            spec.load(p)
+
+
+def test_revised_field_is_refused(tmp_path):
+    """The old escape hatch (revised = true with a reason) is not a field of a row."""
+    text = spec.TABLE.read_text().replace('id = "tc_trim"\n', 'id = "tc_trim"\nrevised = true\n', 1)
     p = tmp_path / "table.toml"
-    p.write_text(planted)
-    with pytest.raises(SpecError, match=r"row \d+ \(line_sens\): field 'limit' 2.1 is 2.10x the brief's 1"):
+    p.write_text(text)
+    with pytest.raises(SpecError, match=r"\(tc_trim\): field 'revised' is not a field of a row \(no limit of the brief"):
         spec.load(p)
-    p.write_text(planted.replace("limit = 2.1\n", "limit = 2\n"))          # at the factor: allowed
-    assert next(r for r in spec.load(p) if r.id == "line_sens").limit == 2.0
-    p.write_text(planted.replace("limit = 2.1\n", "limit = 0.49\n"))       # the other side: 1/2.04
-    with pytest.raises(SpecError, match=r"\(line_sens\): field 'limit' 0.49 is 2.04x the brief's 1"):
-        spec.load(p)
-    p.write_text(planted.replace("limit = 2.1\n", "limit = 0.5\n"))        # at the factor: allowed
-    assert next(r for r in spec.load(p) if r.id == "line_sens").limit == 0.5
 
 
-def test_revision_reasons_quote_the_hand_analysis():
-    """Every figure a revised row's reason quotes appears in docs/hand_analysis.md."""
-    doc = (ROOT / "docs" / "hand_analysis.md").read_text()
-    for r in spec.load():
-        if r.revised:
-            figures = re.findall(r"(?<![\w.])\d+\.\d+|(?<![\w.])\d{2,}(?![\w.])", r.reason)
-            assert figures, r.id
-            missing = [x for x in figures if not re.search(rf"(?<![\d.]){re.escape(x)}(?![\d])", doc)]
-            assert not missing, f"{r.id}: reason quotes {missing}, not in docs/hand_analysis.md"
+@pytest.mark.parametrize("brief,kind,unit,fig", [
+    ("SNDR: at least 70 dB at -6 dBFS", "min", "dB", 70), ("modulator power: at most 5 uW", "max", "uW", 5),
+    ("signal bandwidth: 1 kHz", "min", "Hz", 1000), ("OSR: 128", "min", "", 128),
+    ("supply: 0.6 V nominal, 0.55 to 0.8 V", "max", "V", 0.55), ("supply: 0.6 V nominal, 0.55 to 0.8 V", "min", "V", 0.8),
+    ("VREF after trim: within 1 % over 30 Monte Carlo samples", "max", "%", 1)])
+def test_brief_figure_parser(brief, kind, unit, fig):
+    assert spec.brief_figure(brief, kind, unit) == pytest.approx(fig)
+
+
+@pytest.mark.parametrize("brief,kind,unit,why", [
+    ("SNDR: at least 70 dB", "max", "dB", "is a min figure"), ("power: at most 5 uW", "max", "nW", "not in the row's unit"),
+    ("power: none", "max", "uW", "holds no figure")])
+def test_brief_figure_parser_refuses(brief, kind, unit, why):
+    with pytest.raises(ValueError, match=why):
+        spec.brief_figure(brief, kind, unit)
 
 
 def test_line_sensitivity_holds_the_brief_figure():
     rows = {r.id: r for r in spec.load()}
-    assert rows["line_sens"].limit == 1.0 and not rows["line_sens"].revised
+    assert rows["line_sens"].limit == 1.0
     # vref_vtp is derived, not typed: line_sens x 1 V + tc_trim x 100 C (ppm/C -> %)
     assert rows["vref_vtp"].limit == pytest.approx(rows["line_sens"].limit * 1.0 + rows["tc_trim"].limit * 100 / 1e4)
-
-
-def test_readme_counts_the_revised_rows():
-    revised = [r.id for r in spec.load() if r.revised]
-    m = re.search(r"Revised brief rows: (\d+) \(([^)]*)\)", (ROOT / "README.md").read_text())
-    assert m and int(m.group(1)) == len(revised), "README: 'Revised brief rows: N (ids ...)' is stale"
-    assert all(rid in m.group(2) for rid in revised)

@@ -185,9 +185,9 @@ def test_spec_unknown_corner_names_file_and_field(tmp_path):
         spec.load(p)
 
 
-def test_spec_revised_row_needs_reason(tmp_path):
-    p = _table_without(tmp_path, r'^reason = ".*"\n')
-    with pytest.raises(SpecError, match="field 'reason' is required"):
+def test_spec_unknown_field_names_file_and_field(tmp_path):
+    p = _table_without(tmp_path, r'^kind = "max"', 'kind = "max"\nlimmit = 3')
+    with pytest.raises(SpecError, match=r"row 1 \(supply\): field 'limmit' is not a field of a row$"):
         spec.load(p)
 
 

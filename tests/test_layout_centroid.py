@@ -6,7 +6,10 @@ import klayout.db as kdb
 import pytest
 
 from somni import BUILD
-from somni.layout.centroid import MAX_SPREAD, check_gds
+from somni.layout.centroid import check_gds, within
+from somni.spec import row
+
+MAX_SPREAD = row("centroid_spread").limit
 from somni.layout.primitives import centroid_spread, common_centroid, mim_array
 
 OUT = BUILD / "tests" / "layout_centroid"
@@ -51,12 +54,15 @@ def test_gds_check_and_planted_swap():
 
 def test_spread_just_past_its_limit():
     """somni.layout.centroid.spread on made-up unit centres (x pitch 5 um): group B's centroid
-    0.09 pitch from A's passes MAX_SPREAD, 0.11 pitch fails, shifted in y and in x."""
+    shifted in y at the centroid_spread row's limit passes and one part in 1e6 past it fails; shifted
+    in x (the shifted units then set the pitch, 5 - d, on a 0.1 nm grid) 0.9x the limit passes and
+    1.1x fails."""
     from somni.layout.centroid import spread
-    for frac, ok in ((0.09, True), (0.11, False)):
+    for frac, ok in ((MAX_SPREAD, True), (MAX_SPREAD * (1 + 1e-6), False), (0.0, True)):
         d = frac * 5.0
         s, pitch = spread({"A": [(0.0, 0.0), (10.0, 0.0)], "B": [(5.0, 5.0 + d), (5.0, -5.0 + d)]})
-        assert pitch == 5.0 and abs(s - frac) < 1e-9 and (s <= MAX_SPREAD) == ok, (frac, s, pitch)
-        # in x the shifted units also set the pitch (5 - d): the figure still sits on the same side
+        assert pitch == 5.0 and abs(s - frac) < 1e-12 and within(s) == ok, (frac, s, pitch)
+    for frac, ok in ((0.9 * MAX_SPREAD, True), (1.1 * MAX_SPREAD, False)):
+        d = frac * 5.0
         s, pitch = spread({"A": [(0.0, 0.0), (10.0, 0.0)], "B": [(5.0 + d, 5.0), (5.0 + d, -5.0)]})
-        assert abs(pitch - (5.0 - d)) < 1e-9 and (s <= MAX_SPREAD) == ok, (frac, s, pitch)
+        assert abs(pitch - (5.0 - d)) < 1e-9 and within(s) == ok, (frac, s, pitch)

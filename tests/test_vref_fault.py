@@ -1,13 +1,13 @@
-"""Planted fault: MH (the high-threshold diode) at half width must break TC and fail the vref check,
-through the same measure() code; the unmodified schematic passes the same rows at tt (control)."""
+"""Planted fault tests/faults/vref_mh_half (the brief's "high-threshold reference device mis-sized,
+which breaks TC"): MH at half width must break TC and fail the vref check through the same measure()
+code, applied to a copy of the netlist; the unmodified schematic passes the same rows at tt (control)."""
 import dataclasses
-import re
 
 from blocks.vref import bench as b
 from blocks.vref import check
 from blocks.vref import schematic as sch
-from somni import BUILD
 from somni.spec import load
+from tests.faults import faulted_netlist
 
 ROWS = ("tc_trim", "vref_value")
 
@@ -16,22 +16,9 @@ def _rows():
     return [dataclasses.replace(r, corners=("tt",), full_corners=()) for r in load() if r.id in ROWS]
 
 
-def _half_mh(text: str) -> str:
-    out, hit = [], 0
-    for ln in text.splitlines():
-        if ln.startswith(("XMH ", "XMS")):
-            ln, n = re.subn(r"\bW=([\d.]+)", lambda m: f"W={float(m.group(1)) / 2:g}", ln)
-            hit += n
-        out.append(ln)
-    assert hit == 4
-    return "\n".join(out) + "\n"
-
-
 def test_mh_half_width_fails_check():
     good = sch.netlist()
-    bad = BUILD / "vref" / "faults" / "vref_mh_half.spice"
-    bad.parent.mkdir(parents=True, exist_ok=True)
-    bad.write_text(_half_mh(good.read_text()))
+    bad = faulted_netlist("vref_mh_half", good)
     rows = _rows()
     ok = check.measure(rows, block=b.from_file(good))
     ko = check.measure(rows, block=b.from_file(bad))

@@ -122,7 +122,9 @@ def test_replicas_common_centroid_on_gds(tmp_path):
     copies' replicas and the MH grid's replicas and trim segments each share one centroid within a
     tenth of a unit pitch.  Planted: one MH unit of replica A swapped with a neighbouring seg4 unit
     (S2; a real rewiring, the unit counts unchanged) fails."""
-    from somni.layout.centroid import MAX_SPREAD, check_markers
+    from somni.layout.centroid import check_markers
+    from somni.spec import row
+    max_spread = row("centroid_spread").limit
     built = vl.build(tmp_path / "ok")
     res = check_markers(built.gds, built.top)
     assert set(res) == {"ml", "mk", "mh"}, res
@@ -136,7 +138,7 @@ def test_replicas_common_centroid_on_gds(tmp_path):
     grid[a[0]][a[1]], grid[s2[0]][s2[1]] = "S2", "A"
     bad = vl.build(tmp_path / "swap", mh_grid=grid)
     res = check_markers(bad.gds, bad.top)
-    assert res["mh"]["units"]["A"] == 7 and not res["mh"]["ok"] and res["mh"]["spread"] > MAX_SPREAD, res["mh"]
+    assert res["mh"]["units"]["A"] == 7 and not res["mh"]["ok"] and res["mh"]["spread"] > max_spread, res["mh"]
 
 
 def _resim(tag):

@@ -71,7 +71,8 @@ M1_END = r("ct.1") // 2 + r("m1.5")      # met1 beyond an mcon centre along a tr
 LI_PAD = r("li.5")              # li1 beyond a licon, vertical direction
 SITE = PITCH
 # Source/drain length a finger keeps at its own width on each side of its gate (poly.7).  A shared
-# S/D column is only PITCH - L/2 = 0.185 um from the gate; tests plant a shorter value (poly.7 faults).
+# S/D column is only PITCH - L/2 = 0.185 um from the gate (tests/faults/cells_poly7_short.patch plants a
+# shorter one on a copy).
 SD_LEN = r("poly.7")
 
 
@@ -1201,19 +1202,19 @@ def png(path: Path = HERE / "layout.png", width: int = 1800) -> Path:
     return path
 
 
-PEX_TOL = 0.15        # extracted delay within 15 % of the schematic (issue 4)
-
-
 def recharacterise(cells: list[str] | None = None, cond=None) -> dict:
     """Re-characterise cells from the C-extracted netlist against the xschem netlist at
     tt / 25 C / 0.6 V.  Per cell and source: the characterisation arc of the cell's switched
     input (characterize.comb_arc: 3 slews x 3 loads, rise and fall), its input capacitance, and
     the FO4 delays (bench.fo4_delays, loads of the same netlist; DFF: clock-to-Q into 4 INV X1).
     Returns {cell: {...}}; ``worst_arc`` is the largest |pex / schematic - 1| over the 18 arc
-    delays (the criterion), ``fo4`` the same for the FO4 rise/fall (reported, includes the extracted
-    input capacitance of the four loads).  Needs pex_cells() first."""
+    delays (the criterion, spec row cells_pex_delay), ``fo4`` the same for the FO4 rise/fall (row
+    cells_pex_fo4: it includes the extracted input capacitance of the four loads; the DFF's
+    clock-to-Q into 4 INV X1 is held by cells_pex_delay).  Needs pex_cells() first."""
     from somni.sim import Cond, parallel
+    from somni.spec import row
     from . import check, characterize, netlists
+    arc_row, fo4_row = row("cells_pex_delay"), row("cells_pex_fo4")
     cond = cond or Cond("tt", 25.0, 0.6)
     cells = cells or ["somni_inv_x1", "somni_nand2_x1", "somni_nor2_x1"]
     jobs = [(c, src, kind) for c in cells for src in ("schematic", "pex") for kind in ("arc", "fo4")]
@@ -1251,8 +1252,10 @@ def recharacterise(cells: list[str] | None = None, cond=None) -> dict:
                 rec["cin_ff"] = {"schematic": s_a["cin"] * 1e15, "pex": p_a["cin"] * 1e15}
         else:
             rec["worst_arc"] = rec["fo4"]
-        # the DFF: its clock-to-Q into 4 INV X1 (the spec row's bench) must hold the bound too
-        rec["pass"] = rec["worst_arc"] <= PEX_TOL and (not TOPOS[netlists.topo_of(c)].seq or rec["fo4"] <= PEX_TOL)
+        # the DFF: its clock-to-Q into 4 INV X1 (the spec row's bench) must hold the arc's bound too
+        seq = TOPOS[netlists.topo_of(c)].seq
+        rec["pass"] = (arc_row.passes(100 * rec["worst_arc"])
+                       and (fo4_row if not seq else arc_row).passes(100 * rec["fo4"]))
         out[c] = rec
     LAYOUT_DIR.mkdir(parents=True, exist_ok=True)
     (LAYOUT_DIR / "pex_char.json").write_text(json.dumps(out, indent=1))
@@ -1289,8 +1292,10 @@ def main(argv: list[str] | None = None) -> int:
         for c, p in pex_cells(cells).items():
             print(f"pex {c}: {p}")
     if a.char:
+        from somni.spec import row
         for c, v in recharacterise(a.cells).items():
-            print(f"char {c}: worst arc delay change {100 * v['worst_arc']:+.1f} % (limit {100 * PEX_TOL:.0f} %), "
+            print(f"char {c}: worst arc delay change {100 * v['worst_arc']:+.1f} % (cells_pex_delay "
+                  f"{row('cells_pex_delay').limit_text()} %), "
                   f"FO4 change {100 * v['fo4']:.1f} %, {json.dumps({k: v[k] for k in v if k.endswith(('_ns', '_ff'))})}")
             rc |= not v["pass"]
     return int(rc)

@@ -87,9 +87,7 @@ GUARD_COLUMNS = False
 # present floorplan gave s2ra 61.9 / s2rb 93.5 fF (extracted): x1 moved -65 mV and the extracted SNDR
 # fell to 33.6 dB (README).
 MATCHED = {"dsm": (("s2ra", "s2rb"), ("s2la", "s2lb"), ("s1ra", "s1rb"))}
-# Extracted parasitic C of the two nets of a matched pair: at most this far apart (fF).  2 fF x VDD/2
-# over Cs2 (0.1 pF) is 6 mV of x1 at 0.6 V (design margin; tests/test_dsm_layout.py)
-MATCH_FF = 2.0
+# The extracted parasitic C of the two nets of a matched pair is held by the spec row dsm_match_ff.
 # Blocks whose MiM arrays set a level, not a ratio (the boosters' pump capacitors Cb, Ch): no dummy
 # ring (it took 16 unit slots around Cb's 9)
 NO_DUMMY_RING = {"dsm_boost"}
@@ -281,8 +279,7 @@ def mos_slots(ly, top: Drawer, d: Dev, block: str = TOP) -> list[Slot]:
     return out
 
 
-def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[str], block: str,
-              cut: str | None = None) -> list[Slot]:
+def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[str], block: str) -> list[Slot]:
     """One mim_array per (bottom net, unit size); at most two top nets per array."""
     groups: dict[tuple, list[Dev]] = {}
     for c in caps:
@@ -298,8 +295,7 @@ def cap_slots(ly, top: Drawer, caps: list[Dev], dummies: bool, dum_lines: list[s
         grid = common_centroid(counts, dummy_ring=dummies)
         if not dummies:
             grid = [[g for g in row] for row in grid]
-        gap = (r("capm.2a") - GRID_NM) / 1000 if bot == cut else None     # planted fault: plates one grid step too close
-        p = mim_array(ly, counts, w, l, dummy_ring=dummies, assignment=grid, gap=gap,
+        p = mim_array(ly, counts, w, l, dummy_ring=dummies, assignment=grid,
                       name=f"{block}_mim_{bot}".replace(".", "_"))
         ndum = sum(row.count(".") for row in grid)
         for k in range(ndum):
@@ -518,11 +514,9 @@ class Ctx:
     ly: kdb.Layout
     subs: dict
     dummies: bool
-    fault: str | None
     cells: dict = field(default_factory=dict)
     blocks: dict = field(default_factory=dict)      # own subckt -> (cell, ports {pin: (x, y)}, bbox)
     dum: dict = field(default_factory=dict)         # subckt -> dummy MiM lines
-    done: set = field(default_factory=set)
     row_w: dict = field(default_factory=dict)       # block -> row length (nm), overrides ROW_WIDTHS
 
     def cell_of(self, name):
@@ -552,14 +546,10 @@ def assemble(ctx: Ctx, name: str):
     every port net gets a met3 trunk run up to the block's top edge (the parent's stub lands
     there; port = met3 pin shape + text, written in the subckt's pin order); for the top, ports
     are met2 pin shapes on a track."""
-    ly, fault = ctx.ly, ctx.fault
+    ly = ctx.ly
     is_top = name == TOP
     ports = ctx.subs[name][0]
     devs = block_devices(ctx.subs, name)
-    if fault == "mos_size" and is_top:
-        for d in devs:
-            if d.kind == "mos" and d.name == "XMNS1I":
-                d.w = round(d.w * 1.2, 3)
     top = ly.create_cell(name)
     dr = Drawer(ly, top)
     dum_lines = ctx.dum.setdefault(name, [])
@@ -571,8 +561,8 @@ def assemble(ctx: Ctx, name: str):
     subs_ = [d for d in devs if d.kind == "sub"]
     rows_spec = [
         ("subs", sorted(sub_slots(ctx, dr, subs_), key=lambda s: -s.h)),
-        ("caps", sorted(cap_slots(ly, dr, caps, ctx.dummies and name not in NO_DUMMY_RING, dum_lines, name,
-                                   "s1l" if fault == "mim_space" and is_top else None), key=lambda s: -s.h)),
+        ("caps", sorted(cap_slots(ly, dr, caps, ctx.dummies and name not in NO_DUMMY_RING, dum_lines, name),
+                        key=lambda s: -s.h)),
         ("int", [s for d in big for s in mos_slots(ly, dr, d, name)]),
         ("sw", [s for d in small for s in mos_slots(ly, dr, d, name)]),
         ("cells", cell_slots(ly, dr, cells, ctx.cell_of)),
@@ -696,7 +686,6 @@ def assemble(ctx: Ctx, name: str):
         y = y + h + 2 * CH_MARGIN + chans[ri]["ntr"] * TRACK_P
     y_top = y
     track_y: dict[str, list[int]] = {}
-    open_done = False
     labelled, pinned = set(), set()
     for ri, row in enumerate(rows):
         ch = chans[ri]
@@ -720,10 +709,6 @@ def assemble(ctx: Ctx, name: str):
         for s in row:
             for a in s.acc:
                 _stack(dr, a)
-                if fault == "open" and is_top and not open_done and a.net == "x1" and s.kind == "mos":
-                    ctx.done.add(f"open {a.net} at {s.name}")
-                    open_done = True
-                    continue
                 ty = ch["ty"][a.net]
                 dr.rect("met3", Box(a.x - M3W // 2, a.y - M3W // 2, a.x + M3W // 2, ty + M3W // 2))
                 dr.rect("via2", _sq(a.x, ty, V2))
@@ -764,40 +749,21 @@ def assemble(ctx: Ctx, name: str):
                 x = trunk_x[n]
             dr.pin("met3", Box(x - M3W // 2, y_top - M3W, x + M3W // 2, y_top), n)
             port_xy[n] = (x, y_top - M3W // 2)
-    if fault == "short" and is_top:       # two nets on neighbouring tracks of one channel joined by a met2 bar
-        for ch in chans:
-            by_t = {t: (lo, hi, n) for n, (t, lo, hi) in ch["assign"].items()}
-            pair = next(((by_t[t], by_t[t + 1]) for t in sorted(by_t) if t + 1 in by_t
-                         and min(by_t[t][1], by_t[t + 1][1]) - max(by_t[t][0], by_t[t + 1][0]) > um(3)), None)
-            if pair:
-                (lo0, hi0, n0), (lo1, hi1, n1) = pair
-                xm = snap((max(lo0, lo1) + min(hi0, hi1)) / 2)
-                y0, y1 = ch["ty"][n0], ch["ty"][n1]
-                dr.rect("met2", Box(xm - M2P // 2, y0, xm + M2P // 2, y1))
-                ctx.done.add(f"short {n0}-{n1}")
-                break
     bb = top.bbox()
     return top, port_xy, Box(bb.left, bb.bottom, bb.right, bb.top)
 
 
-def build(out_dir: Path, dummies: bool = True, fault: str | None = None) -> Built:
-    """Write <out_dir>/dsm.gds and the LVS reference.  ``fault`` plants a layout fault for the
-    tests: "mim_space" (the Cs1 array drawn with its plates capm.2a - 5 nm apart), "mos_size"
-    (switch XMNS1I drawn 20 % wide), "short" (two nets on neighbouring tracks of a channel joined
-    by a met2 bar), "open" (the stub of one MOS terminal on x1 left out).  ``build.planted``
-    names the short and the open."""
+def build(out_dir: Path, dummies: bool = True) -> Built:
+    """Write <out_dir>/dsm.gds and the LVS reference (the planted layout faults are patches of this
+    module applied to a copy of the tree: tests/faults/)."""
     t0 = time.time()
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     refnet = reference_netlist(out_dir / "dsm.lvs.spice")
     ly = kdb.Layout()
     ly.dbu = 0.001
-    ctx = Ctx(ly, parse_subckts(refnet.read_text()), dummies, fault)
+    ctx = Ctx(ly, parse_subckts(refnet.read_text()), dummies)
     assemble(ctx, TOP)
-    if fault:
-        assert ctx.done or fault in ("mos_size", "mim_space"), f"fault {fault} not planted"
-    build.planted = sorted(ctx.done)
-    (out_dir / "planted.txt").write_text("".join(f"{x}\n" for x in sorted(ctx.done)))
     gds = out_dir / f"{TOP}.gds"
     ly.write(str(gds))
     ref = out_dir / f"{TOP}.ref.spice"
@@ -899,7 +865,7 @@ def search(cands=None) -> dict[str, int]:
         for w in (cands or {}).get(name, range(40, 241, 10)):
             ly = kdb.Layout()
             ly.dbu = 0.001
-            ctx = Ctx(ly, subs, True, None, row_w={**best, name: um(w)})
+            ctx = Ctx(ly, subs, True, row_w={**best, name: um(w)})
             try:
                 _, _, bb = assemble(ctx, name)
             except RuntimeError:

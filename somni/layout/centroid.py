@@ -20,7 +20,12 @@ import klayout.db as kdb
 
 from .rules import LAYERS
 
-MAX_SPREAD = 0.1      # unit pitches: two groups that must match (issue 16)
+
+
+def within(s: float) -> bool:
+    """A spread (unit pitches) within the centroid_spread row of spec/table.toml."""
+    from ..spec import row
+    return row("centroid_spread").passes(s)
 
 
 def _layer(ly: kdb.Layout, name: str) -> int:
@@ -64,7 +69,7 @@ def spread(groups: dict[str, list[tuple[float, float]]]) -> tuple[float, float]:
 
 def check_gds(gds: Path) -> dict[str, dict]:
     """Every cell of the GDS with capm units of two or more groups: its groups' unit counts, the
-    spread in unit pitches and whether it is within MAX_SPREAD."""
+    spread in unit pitches and whether it is within the centroid_spread row."""
     ly = kdb.Layout()
     ly.read(str(gds))
     out = {}
@@ -76,7 +81,7 @@ def check_gds(gds: Path) -> dict[str, dict]:
             continue
         s, pitch = spread(groups)
         out[cell.name] = {"units": {g: len(v) for g, v in groups.items()}, "spread": s, "pitch_um": pitch,
-                          "ok": s <= MAX_SPREAD}
+                          "ok": within(s)}
     return out
 
 
@@ -99,12 +104,12 @@ def marker_groups(ly: kdb.Layout, cell: kdb.Cell) -> dict[str, dict[str, list[tu
 
 def check_markers(gds: Path, top: str) -> dict[str, dict]:
     """Per marked array of ``top``: its groups' unit counts, the spread in unit pitches and whether
-    it is within MAX_SPREAD."""
+    it is within the centroid_spread row."""
     ly = kdb.Layout()
     ly.read(str(gds))
     out = {}
     for arr, groups in marker_groups(ly, ly.cell(top)).items():
         s, pitch = spread(groups)
         out[arr] = {"units": {g: len(v) for g, v in groups.items()}, "spread": s, "pitch_um": pitch,
-                    "ok": s <= MAX_SPREAD}
+                    "ok": within(s)}
     return out

@@ -3,14 +3,21 @@
 ## Layout of the tree
 - `blocks/<name>/`: everything about one block: xschem schematic(s) and symbol(s), benches, `check.py`
   (spec measurements), `layout.py` (generator), `design.py` (sizing as code), README.md.
-- `spec/table.toml`: the ONLY place a limit is written (see `somni/spec.py` for fields). Brief rows were fixed
-  at the first milestone (`docs/hand_analysis.md`); a block issue may ADD project rows for its block.
+- `spec/table.toml`: the ONLY place a limit is written (see `somni/spec.py` for fields). A brief row holds the
+  brief's figure or a tighter one, never a looser one (the loader refuses it); a block issue may ADD project
+  rows for its block, each with its reason (`note`). A limit that code or a test judges is read from the
+  table (`somni.spec.row(id)`), never typed again; a row only layout or extraction measures names its tests
+  in `held_by`.
 - `somni/`: shared code. `sim.py` (ngspice harness), `corners.py` (corner -> .lib section; the one place),
   `spec.py`, `check.py`, `signoff.py`, `datasheet.py`, `spectrum.py`, `layout/` (rules, primitives, routing),
   `flow/` (DRC, LVS, PEX).
 - `tests/`: pytest; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+  Planted faults live in `tests/faults/` (the fixed list `FAULTS`): each a patch of the code or an edit of a
+  copied netlist whose first line says it is a deliberate test bug, applied to a copy, never a parameter
+  of the product.
   Nothing is skipped or xfailed: a figure not yet met goes into `spec/gaps.toml` (row, conditions, measured,
-  why, owning issue, the make target that measures it) and the test holds it with `somni.gaps.judge`; a long
+  why, owning issue, the make target that measures it), as does every brief item not built yet
+  (`spec/brief.toml` maps each to its checks or entries), and the test holds it with `somni.gaps.judge`; a long
   form (long record, full corner grid, 500-run Monte Carlo) is a make target, not a skipped test.
 - Generated output goes under `build/` only (git-ignored). Never commit GDS, .raw, .ext, .mag, extracted netlists.
 

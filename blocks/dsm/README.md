@@ -90,7 +90,7 @@ Cp = 0.19 fF/µm) is available as `model="rescap"`.
 
 Files: `circuit.py` (sizing as code; writes `xschem/*.sch|*.sym`, netlists with xschem),
 `xsch.py` (label-per-pin xschem writer), `bench.py` (trim DC, loop transient, comparator
-Monte Carlo), `check.py` (`measure()` for the dsm rows), `faults.py` (planted faults),
+Monte Carlo), `check.py` (`measure()` for the dsm rows; its planted faults are in `tests/faults/dsm_*`),
 `behav.py` (behavioural loop on the netlist's caps), `plots.py` (datasheet PNGs).
 Tests: `tests/test_dsm_circuit.py` (fast), `tests/test_dsm_loop.py` (transistor records).
 Regenerate the schematics with `python -m blocks.dsm.circuit` (a test checks that the
@@ -359,7 +359,7 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
     on the right plates puts (Cp_A - Cp_B) VDD/2 into the virtual ground each cycle. Extracted
     (pair C without the C between the two): s2ra / s2rb 61.9 / 93.5 fF before, 93.1 / 91.8 fF after
     (79.2 / 79.8 fF on the present floorplan);
-    held within `MATCH_FF` = 2 fF (6 mV of x1 at 0.6 V) by `test_pex_matched_plates`.
+    held within the `dsm_match_ff` row, 2 fF (6 mV of x1 at 0.6 V), by `test_pex_matched_plates`.
   - Sub-block ports are trunks run up to the block's top edge, with pins in subckt order.
   - Top ports are met2 pins. Internal top nets carry met2 labels, so the bench probe `x1.p1`
     exists in the extracted netlist.
@@ -528,7 +528,7 @@ wiring): the 4096-cycle extracted record reads 79.22 dB (below).
   - Area is < 0.06 mm2.
   - The C-only bench netlist has the reference pin order for dsm, dsm_int1inv, dsm_int2inv and
     dsm_comp, and node p1 exists; `PEX_OUT` is check.py `PEX_NETLIST`.
-  - The planted faults fail:
+  - The planted faults fail (`tests/faults/dsm_layout_*.patch`, each applied to a copy of the tree):
     - Cs1 array plates capm.2a - 5 nm apart: capm.2a on both decks.
     - XMNS1I drawn 20 % wide: property error.
     - A met2 bar between neighbouring tracks (vddd-p1): no match.

@@ -5,12 +5,12 @@ zero-TC numbers), `schematic.py` (writes `vref.sch`/`vref.sym` from `design.devi
 netlists them with xschem), `bench.py` (decks; same for schematic and extracted netlists), `check.py`
 (`measure()`), `mc.py` (`python -m blocks.vref.mc --count 500`), `layout.py`, `plot_trim.py`.
 
-## STATUS: `make check BLOCK=vref` passes on the schematic and on the extracted netlist (tt/ss/ff, and sf/fs with `--full`)
+## STATUS: `make check BLOCK=vref` fails tc_trim at ss and ff (the brief's 150 ppm/C; listed in spec/gaps.toml) and vref_vtp at ss; every other row passes on the schematic and on the extracted netlist (tt/ss/ff, and sf/fs with `--full`)
 The line-sensitivity failure of the short-ML design (LS 10.6-10.9 %/V, psrr_10khz, vdd_min 0.60-0.64 V and
 VTP all failing from ML's drain-induced barrier lowering) is fixed by a circuit change, the **DIBL shield**:
 ML's drain no longer sits on VDD but on an internal node VX that a second leaker (MK) feeds and a diode
 (MQ) clamps a few VT above VREF, nearly independent of VDD. Thin margins that remain (all measured below):
-tc_trim at ss 206.5 ppm/C (limit 210; the DNW p-well grew 4.6 % with the licon.12 diffusion islands), vref_value at ss 85.56 mV (limit 85..105), psrr_10khz at ss
+tc_trim at ss 206.5 and ff 174.4 ppm/C against the brief's 150 (unmet, spec/gaps.toml; the DNW p-well grew 4.6 % with the licon.12 diffusion islands), vref_value at ss 85.56 mV (limit 85..105), psrr_10khz at ss
 -6.6 dB extracted (limit -6). What is not done is listed at the end.
 
 ## Circuit (design.DESIGN)
@@ -87,13 +87,13 @@ pex` (C-extracted netlist + DNW diodes, 31 s); trimmed code per corner 4 (tt), 0
 | row | tt sch / pex | ss sch / pex | ff sch / pex | limit |
 |---|---|---|---|---|
 | iref (nA) | 0.218 / 0.218 | 0.108 / 0.107 | 0.439 / 0.440 | <= 1 |
-| tc_trim (ppm/C) | 31.0 / 34.1 | 206.5 / 200.6 | 174.4 / 175.9 | <= 210 |
+| tc_trim (ppm/C) | 31.0 / 34.1 | 206.5 / 200.6 (FAIL) | 174.4 / 175.9 (FAIL) | <= 150 (brief 150) |
 | line_sens (%/V) | 0.634 / 0.633 | 0.681 / 0.682 | 0.589 / 0.588 | <= 1 (brief 1) |
 | vref_value mid code (mV) | 92.82 / 92.82 | 85.56 / 85.47 | 100.3 / 100.4 | 85..105 |
 | PSRR 20 Hz (dB) | -42.7 / -40.0 | -35.4 / -33.0 | -49.7 / -46.8 | <= -20 |
 | PSRR 10 kHz (dB) | -8.03 / -7.27 | -7.20 / -6.61 | -8.99 / -7.90 | <= -6 |
 | vdd_min 0 C / 120 C (V) | 0.19 / 0.21 both | 0.28 / 0.37 both | 0.17 / 0.29 both | <= 0.55 |
-| VTP (%) | 0.93 / 0.95 | 2.89 / 2.86 | 2.19 / 2.20 | <= 3.1 |
+| VTP (%) | 0.93 / 0.95 | 2.89 / 2.86 (FAIL) | 2.19 / 2.20 | <= 2.5 |
 | power (nW) | 0.131 / 0.131 | 0.065 / 0.064 | 0.263 / 0.264 | <= 0.6 |
 
 vref_trim (30 samples, seed 5): 0.60 % tt_mm, 0.58 % mc (schematic); 0.86 % / 0.57 % (pex).
@@ -118,8 +118,8 @@ junctions and MK's drain junction, VDD -> VSS). The iref row is specified at 27 
    ~ W L against channel current ~ W/L). Shielded, ML's drain junction sees VX - VREF (about 0.18 V), and
    only the ML well's pw2dn still leaks VDD -> VREF.
 3. **Trim moves TC.** Moving VREF by one LSB moves the slope by LSB/(T VREF), about 40 ppm/C per code; ss
-   and ff trim to the ends of the range (codes 0 and 7), which is why their tc_trim is near the 210 limit
-   while tt is 34 ppm/C. MH width 6.6 balances ss (200.8) against ff (176.4); with MQ 1/1, 6.7 um gave ss 162.6 /
+   and ff trim to the ends of the range (codes 0 and 7), which is why their tc_trim misses the brief's 150
+   ppm/C while tt is 34 ppm/C. MH width 6.6 balances ss (200.8) against ff (176.4); with MQ 1/1, 6.7 um gave ss 162.6 /
    ff 210.8 and put ss's mid-code VREF at 84.95 mV (below 85).
 4. **Magic tap-area lumping** (old MC compensator) no longer applies: there is no p-type terminal on VSS.
 
@@ -136,7 +136,7 @@ like the switches) so the switch row is not a matched row needing end dummies.
 Sign-off: DRC 0 on the three decks (`sky130A_mr.drc`, `sky130A.lydrc` with FEOL, Magic; 21 s), LVS
 "Circuits match uniquely", 0 property and 0 pin errors (1.5 s), PEX c + rc 4.5 s; deep n-well 1361 um2
 drawn = 743.9 (ML) + 617.1 (MK) in the benches (tested). The islands cost p-well area, whose DNW junction
-leaks into VREF: islands of one copy (p-well +14 %) read tc_trim 212 ppm/C extracted at ss (limit 210);
+leaks into VREF: islands of one copy (p-well +14 %) read tc_trim 212 ppm/C extracted at ss;
 islands of two copies (+4.6 %) read 200.6.
 netgen treats cap_mim_m3_1 as a black box (no W/L comparison); the extracted netlist has
 `sky130_fd_pr__cap_mim_m3_1 l=16 w=16` on VX/VSS.
