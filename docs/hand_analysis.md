@@ -12,12 +12,12 @@ Every kit number here comes from an ngspice sweep of the sky130A models (`blocks
 | sndr | SNDR: at least 70 dB at -6 dBFS | 70 | confirm 70 dB: 75.6 dB with the lowest measured gain (32.8 dB) and kT/C of Cs1 = 0.5 pF |
 | power | modulator power: at most 5 uW | 5 | confirm 5 uW at 0.6 V: budget 3.54 uW at the worst corner |
 | iref | reference current: at most 1 nA at 27 C | 1 | confirm 1 nA: 20.9 pA at ff/27 C |
-| tc_trim | reference TC: at most 150 ppm/C after trim, 0 to 120 C | 210 | revise 150 -> 210 ppm/C: 206.5 ppm/C worst corner after the VREF trim |
+| tc_trim | reference TC: at most 150 ppm/C after trim, 0 to 120 C | 150 | not met, listed in spec/gaps.toml: 150 ppm/C holds at tt (31.0); 206.5 ppm/C at ss after the VREF trim (coupling 180 ppm/C) |
 | line_sens | line sensitivity: at most 1 %/V from 0.55 to 1.8 V | 1 | confirm 1 %/V: the built block (ML behind the MK/MQ DIBL shield) gives 0.68 %/V at the worst corner after trim; the bare two-device cell would give 5.75 %/V: blocks/vref/README.md |
 | vref_trim | VREF after trim: within 1 % over 30 Monte Carlo samples | 1 | confirm 1 %: 3-bit LSB 1.21 mV, residual +-0.64 % |
 | area | tile area: at most 0.15 mm2 | 0.15 | confirm 0.15 mm2: budget 0.033 mm2 |
 
-**Revision, tc_trim:** Brief 150 ppm/C cannot hold at the extreme corners with a VREF-targeted width trim: trimming MH moves VREF and its slope together (d slope = dVREF / T), so pulling a corner's VREF back to the target adds 1e6 (dV/VREF)/T0 ppm/C: 180 ppm/C at the worst corner on top of its own slope. The built block (junction leakage included) gives 31.0 ppm/C at tt and 206.5 ppm/C at ss after trim.  VREF after trim (1 %) has priority.  The limit was fixed at the milestone at 210 ppm/C = 1.1 x the 190.8 ppm/C (ss) of the block as it stood then, rounded up to 10 ppm/C.
+Every brief row holds the brief's figure: no limit of the brief's table is eased. A row the numbers do not support is listed in `spec/gaps.toml` with its measured figures.
 
 ## 1. Supply, integrator inverter, settling
 
@@ -96,7 +96,7 @@ The first milestone draft confirmed 150 ppm/C from the two-device cell alone (10
 
 Current at 27 C: 11.4 pA (tt), 20.9 pA (ff). Verdict: confirm 1 nA: 20.9 pA at ff/27 C.
 
-TC verdict: revise 150 -> 210 ppm/C: 206.5 ppm/C worst corner after the VREF trim.
+TC verdict: not met, listed in spec/gaps.toml: 150 ppm/C holds at tt (31.0); 206.5 ppm/C at ss after the VREF trim (coupling 180 ppm/C).
 
 Line sensitivity: ML's current rises by d(ln I)/dVds = 0.154 /V at Vgs = 0 (equal at L = 4 and 20 um, so it is not DIBL); eq. 19 with this in place of lambda_D gives LS = 100 nH VT g_L / VREF = 5.97 %/V for the bare cell. The built block holds ML's drain at VX behind the MK/MQ DIBL shield, so VDD reaches ML only through dVX/dVDD (column 'LS picked' above). Verdict: confirm 1 %/V: the built block (ML behind the MK/MQ DIBL shield) gives 0.68 %/V at the worst corner after trim; the bare two-device cell would give 5.75 %/V: blocks/vref/README.md.
 
