@@ -61,6 +61,15 @@ def test_mapping_holds():
     assert not problems(items(), gaps.load(), rows)
 
 
+def test_held_by_rows_name_tests_of_the_suite():
+    """A row of spec/table.toml that names its tests (held_by) names tests that exist, and each of those
+    tests' files names that row, so the limit is judged where it is declared to be."""
+    for r in spec.load():
+        for ref in r.held_by:
+            assert test_exists(ref), (r.id, ref)
+            assert re.search(rf"\b{r.id}\b", (ROOT / ref.split("::")[0]).read_text()), (r.id, ref)
+
+
 def test_every_item_quotes_the_brief():
     """Items of spec/brief.toml and the `brief` field of spec/gaps.toml's entries are verbatim."""
     text = " ".join(brief_text().split())

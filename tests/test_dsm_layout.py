@@ -203,8 +203,8 @@ def test_pex_matched_plates(results):
 
 def test_gds_common_centroid(results):
     """Every array of the drawn modulator holding two capacitors (Cs1A/Cs1B) has one centroid,
-    read from the GDS (somni.layout.centroid): within a tenth of a unit pitch (it was 0.74 before
-    common_centroid searched 5 + 5)."""
+    read from the GDS (somni.layout.centroid): within the centroid_spread row, a tenth of a unit pitch
+    (it was 0.74 before common_centroid searched 5 + 5)."""
     from somni.layout.centroid import check_gds
     built, _, _ = results["clean_drc"]
     res = check_gds(built.gds)

@@ -191,6 +191,12 @@ def test_spec_unknown_field_names_file_and_field(tmp_path):
         spec.load(p)
 
 
+def test_spec_bad_held_by_names_file_and_field(tmp_path):
+    p = _table_without(tmp_path, r'^kind = "max"', 'kind = "max"\nheld_by = "test_x"')
+    with pytest.raises(SpecError, match=r"row 1 \(supply\): field 'held_by' must be 'tests/<file>.py::<test>'"):
+        spec.load(p)
+
+
 def test_spec_bad_kind_and_limit(tmp_path):
     with pytest.raises(SpecError, match="field 'kind'"):
         spec.load(_table_without(tmp_path, r'^kind = "max"', 'kind = "most"'))

@@ -21,7 +21,6 @@ import klayout.db as kdb
 from .rules import LAYERS
 
 
-
 def within(s: float) -> bool:
     """A spread (unit pitches) within the centroid_spread row of spec/table.toml."""
     from ..spec import row
