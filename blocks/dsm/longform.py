@@ -44,18 +44,24 @@ def pex(n: int) -> int:
     return 1 if bad else 0
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m blocks.dsm.longform")
-    ap.add_argument("form", choices=["pex"])
+def cli(forms: dict, argv=None, prog: str = "python -m blocks.dsm.longform") -> int:
+    """Run one long form by name: {name: fn(cycles) -> exit code}; bad input or a failed simulation is a
+    one-line error and exit 2."""
+    ap = argparse.ArgumentParser(prog=prog)
+    ap.add_argument("form", choices=sorted(forms))
     ap.add_argument("--cycles", type=int, default=check.N_DEFAULT, help="record length (clock cycles)")
     a = ap.parse_args(argv)
     try:
         if a.cycles < check.N_DEFAULT:
             raise SomniError(f"--cycles={a.cycles}: the long form needs at least {check.N_DEFAULT} cycles")
-        return {"pex": pex}[a.form](a.cycles)
+        return forms[a.form](a.cycles)
     except SomniError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+
+
+def main(argv=None) -> int:
+    return cli({"pex": pex}, argv)
 
 
 if __name__ == "__main__":

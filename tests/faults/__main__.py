@@ -4,12 +4,10 @@ against the good netlist, same record length (4096 cycles), tt/27 C/0.6 V.  Prin
 the drop; exits 1 when the drop is not more than CI1_DROP_DB (2 on a failed simulation)."""
 from __future__ import annotations
 
-import argparse
 import sys
 
 from blocks.dsm import check, circuit
-from blocks.dsm.longform import TT, rows_at_tt
-from somni.errors import SomniError
+from blocks.dsm.longform import TT, cli, rows_at_tt
 from tests.faults import faulted_netlist
 
 # The brief says only that the halved feedback capacitor "drops SNDR": a drop of more than this counts
@@ -30,17 +28,7 @@ def sndr_drop(n: int) -> int:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m tests.faults")
-    ap.add_argument("form", choices=["sndr-drop"])
-    ap.add_argument("--cycles", type=int, default=check.N_DEFAULT, help="record length (clock cycles)")
-    a = ap.parse_args(argv)
-    try:
-        if a.cycles < check.N_DEFAULT:
-            raise SomniError(f"--cycles={a.cycles}: the long form needs at least {check.N_DEFAULT} cycles")
-        return sndr_drop(a.cycles)
-    except SomniError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
+    return cli({"sndr-drop": sndr_drop}, argv, prog="python -m tests.faults")
 
 
 if __name__ == "__main__":
