@@ -21,10 +21,13 @@ EDA tool the tests call, then runs `make test`; it passes with an empty HOME. Th
 deck with one thread (one run per core, `SOMNI_JOBS` to change the count), bounds transients by a count
 of accepted timepoints, never by seconds, and ends with the run's transistor-level budget as counts
 (modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). CI's run of commit 8bd113e (4096-cycle tt
-records at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) took 3467 s (57.8 min) on its two cores. On an 8-core
-machine with other work on the remaining six cores, a clean clone of fa14cf7 pinned to two cores (`taskset -c 0,1
-bash .ci/run`, empty HOME) took 5157 s, 208 passed: the shared memory system slows it about 1.4x. CI's limit is
-60 min on 2 cores.
+records at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) took 3467 s (57.8 min) on its two cores. On this 8-core machine a
+clean clone of 31ad7cd pinned to two cores (`taskset -c 0,1`, empty HOME, nothing else running) passed 271 in
+7660 s: a 96-cycle tt record of the modulator took 83 s of one core here (0.87 s a cycle) against about 0.5 s
+a cycle in CI's run of 8bd113e (2054 s for its 4096-cycle tt records), so the machine, not the suite, is the
+slower. The tests added at 31ad7cd (spec loader, list, mapping, planted-fault registry) run in under 2 s; the
+planted layout faults now draw from patched copies of the tree (the dsm layout fixture: 107 s here). CI's
+limit is 60 min on 2 cores.
 `make` prints PENDING (and still passes) for a block without a bench whose rows `spec/gaps.toml` lists:
 today the tile's area.
 
