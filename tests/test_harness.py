@@ -197,6 +197,37 @@ def test_spec_bad_held_by_names_file_and_field(tmp_path):
         spec.load(p)
 
 
+def test_spec_garbled_brief_quote_or_kind_fails_to_load(tmp_path):
+    """A brief row whose quote holds no figure, or whose kind is a range, does not load (one line)."""
+    p = _table_without(tmp_path, r'^brief = "supply: 0.6 V nominal, 0.55 to 0.8 V"', 'brief = "supply: nominal"')
+    with pytest.raises(SpecError, match=r"row 1 \(supply\): field 'brief' holds no figure"):
+        spec.load(p)
+    p = _table_without(tmp_path, r'^kind = "max"\nlimit = 0.55', 'kind = "range"\nlimit = [0.5, 0.55]')
+    with pytest.raises(SpecError, match=r"row 1 \(supply\): field 'kind' must be 'min' or 'max' for a brief row"):
+        spec.load(p)
+
+
+HELD = [r for r in spec.load() if r.held_by]
+
+
+@pytest.mark.parametrize("row", HELD, ids=[r.id for r in HELD])
+def test_held_row_just_past_each_side(row):
+    """Every row its tests hold (held_by): passes at its limit, fails one part in 1e6 past it on each side
+    that exists, and fails on a value that is not a number."""
+    lims = [row.limit] if row.kind != "range" else list(row.limit)
+    for lim in lims:
+        assert row.passes(lim), (row.id, lim)
+    if row.kind == "max":
+        past = [row.limit * (1 + 1e-6) + 1e-12]
+    elif row.kind == "min":
+        past = [row.limit * (1 - 1e-6) - 1e-12]
+    else:
+        past = [row.limit[0] - 1e-6 * abs(row.limit[1]) - 1e-12, row.limit[1] * (1 + 1e-6) + 1e-12]
+    for v in past:
+        assert not row.passes(v), (row.id, v)
+    assert not row.passes(float("nan"))
+
+
 def test_spec_bad_kind_and_limit(tmp_path):
     with pytest.raises(SpecError, match="field 'kind'"):
         spec.load(_table_without(tmp_path, r'^kind = "max"', 'kind = "most"'))
