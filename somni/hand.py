@@ -220,6 +220,12 @@ def analyse() -> dict:
             "reference": ref, "trim": trim, "area": area, "limits": limits()}
 
 
+def worst_tc(tcs: dict) -> tuple[str, float]:
+    """(corner, TC after trim) of the corner with the largest TC after trim (the tc_trim row is a max)."""
+    corner = max(tcs, key=lambda c: tcs[c]["tc_pick"])
+    return corner, tcs[corner]["tc_pick"]
+
+
 def verdicts(a: dict) -> dict:
     """id -> (verdict text, holds?) for the ten brief rows."""
     inv, ref, pw, trim = a["inverter"], a["reference"], a["power"], a["trim"]
@@ -227,8 +233,7 @@ def verdicts(a: dict) -> dict:
     p_worst = max(v["total"] for v in pw.values())
     lim = limits()
     tcs = ref["tc_trimmed"]
-    tc_worst_corner = max(tcs, key=lambda c: tcs[c]["tc_pick"])
-    tc_trim_worst = tcs[tc_worst_corner]["tc_pick"]
+    tc_worst_corner, tc_trim_worst = worst_tc(tcs)
     ls_worst = max(c["ls"] for c in ref["corners"].values())
     ls_block = max(c["ls_pick"] for c in ref["tc_trimmed"].values())
     return {

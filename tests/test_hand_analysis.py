@@ -57,6 +57,13 @@ def test_tc_after_trim_per_corner_met_or_listed(analysis):
         assert row.passes(c["tc_pick"]) or gaps.listed("tc_trim", label, "schematic", listed), (corner, c["tc_pick"])
 
 
+@pytest.mark.parametrize("order", [("tt", "ss", "ff"), ("ff", "ss", "tt")])
+def test_worst_tc_is_the_largest_in_either_order(order):
+    """hand.worst_tc on unequal made-up figures, given in both orders: the largest TC, never the least."""
+    vals = {"tt": 31.0, "ss": 206.5, "ff": 174.4}
+    assert hand.worst_tc({c: {"tc_pick": vals[c]} for c in order}) == ("ss", 206.5)
+
+
 def test_reference_numbers_are_physical(analysis):
     ref = analysis["reference"]
     # the paper: predicted and simulated zero-TC ratios agree within ~10-20 %; here within a factor 1.5
