@@ -2,7 +2,10 @@
 
 A block takes part by providing blocks/<block>/check.py with
     measure(rows: list[Row], source: str, full: bool) -> {row_id: {cond_label: value}}
-where cond_label is Cond.label for each of row.conds(full).  A missing value is a FAIL.
+where cond_label is Cond.label for each of row.conds(full).  A missing value is a FAIL.  A value may
+be a pair (figure, spread): the figure's estimator spread (1 sigma, e.g. an SNDR from a finite
+record); the row then judges the figure SPREAD_SIGMAS spreads toward its failing side (Row.judged),
+and signoff.json and the report carry the spread and the judged figure beside it.
 A row measured by Monte Carlo is named in the module's MONTE_CARLO = {row_id: (seed, samples)}:
 its seed and sample count go into signoff.json and the datasheet beside the figure.
 """
@@ -15,7 +18,7 @@ from dataclasses import dataclass
 from . import BLOCKS
 from .errors import SpecError
 from .signoff import load as load_signoff, update_section
-from .spec import Row
+from .spec import SPREAD_SIGMAS, Row
 
 SOURCES = ("schematic", "pex")
 
@@ -28,6 +31,8 @@ class RowResult:
     ok: bool
     source: str
     monte_carlo: tuple[int, int] | None = None      # (seed, samples) of a Monte Carlo figure
+    spread: dict[str, float] | None = None           # cond label -> estimator spread (1 sigma)
+    judged: dict[str, float] | None = None           # cond label -> the figure the row judged
 
     def as_json(self) -> dict:
         r = self.row
@@ -35,6 +40,10 @@ class RowResult:
                "limit": r.limit_text(),
                "measured": {k: _num(v) for k, v in self.measured.items()}, "worst": _num(self.worst),
                "pass": self.ok, "source": self.source}
+        if self.spread:
+            out["spread"] = {k: _num(v) for k, v in self.spread.items()}
+            out["judged"] = {k: _num(v) for k, v in self.judged.items()}
+            out["spread_sigmas"] = SPREAD_SIGMAS
         if self.monte_carlo is not None:
             out["monte_carlo"] = {"seed": self.monte_carlo[0], "samples": self.monte_carlo[1]}
         return out
@@ -60,13 +69,25 @@ def measure_block(block: str, rows: list[Row], source: str = "schematic", full: 
     mod = importlib.import_module(f"blocks.{block}.check")
     got = mod.measure(rows, source=source, full=full)
     mc = getattr(mod, "MONTE_CARLO", {})
-    out = []
-    for r in rows:
-        vals = got.get(r.id, {})
-        measured = {c.label: vals.get(c.label, float("nan")) for c in r.conds(full)}
-        worst = r.worst(list(measured.values()))
-        out.append(RowResult(r, measured, worst, r.passes(worst), source, mc.get(r.id)))
-    return out
+    return [judge(r, got.get(r.id, {}), full, source, mc.get(r.id)) for r in rows]
+
+
+def judge(r: Row, vals: dict, full: bool = False, source: str = "schematic", monte_carlo=None) -> RowResult:
+    """One row's verdict from {cond_label: value or (value, spread)} (pure): every condition of
+    r.conds(full) must be there; the worst judged figure must meet the limit."""
+    measured, spread, judged = {}, {}, {}
+    for c in r.conds(full):
+        v = vals.get(c.label, float("nan"))
+        if isinstance(v, tuple):
+            v, sd = v
+            spread[c.label] = sd
+            judged[c.label] = r.judged(v, sd)
+        else:
+            judged[c.label] = v
+        measured[c.label] = v
+    worst = r.worst(list(judged.values()))
+    return RowResult(r, measured, worst, r.passes(worst), source, monte_carlo, spread or None,
+                     judged if spread else None)
 
 
 def _typical(r: Row) -> Row:
@@ -89,7 +110,9 @@ def report(block: str, results: list[RowResult]) -> str:
     lines = [f"== {block} =="]
     for x in results:
         r = x.row
-        meas = "  ".join(f"{k}={fmt(v)}" for k, v in x.measured.items())
+        sd = x.spread or {}
+        meas = "  ".join(f"{k}={fmt(v)}" + (f" +-{sd[k]:.2f} (1 sigma; judged {fmt(x.judged[k])})" if k in sd else "")
+                         for k, v in x.measured.items())
         brief = f"brief: {r.brief}" if r.brief else "project row"
         mc = f" (Monte Carlo: seed {x.monte_carlo[0]}, {x.monte_carlo[1]} samples)" if x.monte_carlo else ""
         lines.append(f"{'PASS' if x.ok else 'FAIL'}  {r.id:<18} {r.param} [{r.unit}]  limit {r.limit_text()}"

@@ -29,7 +29,10 @@ def render(block: str) -> str:
            "| parameter | unit | brief | limit | worst | pass | measured |", "|---|---|---|---|---|---|---|"]
     for r in rows:
         lim = r["limit"]
-        meas = "; ".join(f"{k}: {_fmt(v)}" for k, v in r["measured"].items())
+        sd = r.get("spread") or {}
+        meas = "; ".join(f"{k}: {_fmt(v)}" + (f" +-{sd[k]:.2f} (1 sigma of the estimator; judged "
+                                              f"{_fmt(r['judged'][k])}, {r['spread_sigmas']} sigma)" if sd.get(k) is not None else "")
+                         for k, v in r["measured"].items())
         if r.get("monte_carlo"):
             meas += f" (Monte Carlo: seed {r['monte_carlo']['seed']}, {r['monte_carlo']['samples']} samples)"
         out.append(f"| {_cell(r['param'])} | {r['unit']} | {_cell(r['brief'] or 'project row')} | {lim} | {_fmt(r['worst'])} | "

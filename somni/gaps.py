@@ -117,12 +117,22 @@ def listed(row: str, label: str, source: str = "schematic", gaps: list[Gap] | No
 
 def judge(row, measured: dict[str, float], source: str = "schematic", gaps: list[Gap] | None = None) -> list[str]:
     """Problems of one spec row's measured figures against the table and the list (empty: all true).
-    A failing figure must be listed; a listed figure must still fail."""
+    A failing figure must be listed; a listed figure must still fail.  A figure given as (value,
+    spread) is judged by Row.judged (SPREAD_SIGMAS spreads toward the failing side)."""
     gaps = gaps if gaps is not None else load()
     out = []
     for label, v in measured.items():
         g = listed(row.id, label, source, gaps)
+        if isinstance(v, tuple):
+            fig, sd = v
+            v = row.judged(fig, sd)
+            label_v = f"{fig:.4g} +-{sd:.2f} (1 sigma), judged {v:.4g}"
+        else:
+            label_v = None
         ok = row.passes(v)
+        if label_v and not ok and g is None:
+            out.append(f"FAIL {row.id} {label} ({source}): {label_v} vs {row.limit_text()}, not in spec/gaps.toml")
+            continue
         if not ok and g is None:
             out.append(f"FAIL {row.id} {label} ({source}): {v:.4g} vs {row.limit_text()}, not in spec/gaps.toml")
         elif ok and g is not None:

@@ -35,6 +35,9 @@ KINDS = ("min", "max", "range")
 REQUIRED = ("id", "block", "param", "unit", "origin", "brief", "kind", "limit", "corners", "temps", "supplies")
 OPTIONAL = ("full_corners", "note", "held_by")
 PREFIX = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+# A figure measured with a stated estimator spread (one standard deviation, e.g. the SNDR of a
+# finite record) is judged this many spreads toward the failing side of its limit.
+SPREAD_SIGMAS = 2
 
 
 @dataclass(frozen=True)
@@ -67,6 +70,22 @@ class Row:
             return value <= self.limit
         lo, hi = self.limit
         return lo <= value <= hi
+
+    def judged(self, value: float, spread: float = 0.0) -> float:
+        """The figure a measurement with estimator spread ``spread`` (1 sigma, >= 0) is judged by:
+        SPREAD_SIGMAS spreads toward the failing side (min: lower, max: higher, range: further
+        from the middle)."""
+        if spread != spread or value != value:        # an unknown spread or figure judges nothing: NaN fails
+            return float("nan")
+        if spread < 0:
+            raise ValueError(f"row {self.id}: spread {spread!r} must be >= 0")
+        d = SPREAD_SIGMAS * spread
+        if self.kind == "min":
+            return value - d
+        if self.kind == "max":
+            return value + d
+        mid = 0.5 * (self.limit[0] + self.limit[1])
+        return value + d if value >= mid else value - d
 
     def worst(self, values: list[float]) -> float:
         """The measured value furthest on the failing side of the limit."""

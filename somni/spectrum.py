@@ -102,6 +102,34 @@ def _fold(k: int, n: int) -> int:
     return n - k if k > n // 2 else k
 
 
+def power_bins(v, window_name: str = "hann") -> np.ndarray:
+    """Per-bin power of a real record (mean removed, window ``window_name``), scaled so that a sine
+    of amplitude A gives A^2/2 summed over its bins (rfft bins 0 .. n/2)."""
+    v = np.asarray(v, dtype=float)
+    n = v.size
+    w = window(window_name, n)
+    x = np.fft.rfft((v - v.mean()) * w)
+    return (np.abs(x) ** 2) * 2.0 / (n * np.sum(w ** 2))
+
+
+def harmonic_bins(ks: int, n: int, kbw: int, h: int, n_harmonics: int = 5) -> dict[int, np.ndarray]:
+    """{m: bins} of the harmonics m = 2 .. n_harmonics of a tone on bin ks, folded about fs/2, that land
+    in band (1 .. kbw) clear of the tone's own bins; each takes its window's half-width h either side."""
+    out = {}
+    for m in range(2, n_harmonics + 1):
+        kh = _fold(m * ks, n)
+        if kh <= kbw and abs(kh - ks) > 2 * h:
+            out[m] = np.arange(max(0, kh - h), kh + h + 1)
+    return out
+
+
+def separable(p_record: np.ndarray, p_noise: np.ndarray, bins: np.ndarray, margin_db: float = 10.0) -> bool:
+    """Whether a harmonic's bins of a record can be told from noise: their power stands ``margin_db``
+    above the expected noise power in the same bins (``p_noise``: e.g. the mean per-bin power of an
+    ensemble of records of the same length without the tone's harmonics; pure)."""
+    return float(p_record[bins].sum()) >= 10 ** (margin_db / 10) * float(p_noise[bins].sum())
+
+
 def analyze(v, fs: float = FS_DEFAULT, bw: float = BW_DEFAULT, signal_bin: int | None = None,
             window_name: str = "hann", n_harmonics: int = 5) -> Spectrum:
     """In-band SNDR/SNR/THD of a real record ``v`` sampled at ``fs``.
@@ -112,11 +140,8 @@ def analyze(v, fs: float = FS_DEFAULT, bw: float = BW_DEFAULT, signal_bin: int |
     """
     v = np.asarray(v, dtype=float)
     n = v.size
-    w = window(window_name, n)
     h = _WINDOW_HALFWIDTH[window_name]
-    x = np.fft.rfft((v - v.mean()) * w)
-    # scale so that a sine of amplitude A gives total power A^2/2 over its bins
-    p = (np.abs(x) ** 2) * 2.0 / (n * np.sum(w ** 2))
+    p = power_bins(v, window_name)
     kbw = int(np.floor(bw * n / fs))
     if kbw < 4 * h + 4:
         raise ValueError("record too short for the bandwidth")
@@ -131,10 +156,8 @@ def analyze(v, fs: float = FS_DEFAULT, bw: float = BW_DEFAULT, signal_bin: int |
     sig[max(0, ks - h):ks + h + 1] = True
     used &= ~sig
     harm = np.zeros(p.size, bool)
-    for m in range(2, n_harmonics + 1):
-        kh = _fold(m * ks, n)
-        if kh <= kbw and abs(kh - ks) > 2 * h:
-            harm[max(0, kh - h):kh + h + 1] = True
+    for b in harmonic_bins(ks, n, kbw, h, n_harmonics).values():
+        harm[b] = True
     harm &= used
     ps = float(p[sig].sum())
     noise_bins = used & ~harm

@@ -1,58 +1,56 @@
-"""Transistor-level modulator loop: spec rows at tt/ss/ff, behavioural agreement, planted
-faults, comparator mismatch Monte Carlo.
+"""Transistor-level modulator loop: spec rows at tt/ss/ff, thermal noise in the record, behavioural
+agreement, planted faults, comparator mismatch Monte Carlo.
 
-CI form: 4096-cycle records at tt at both supplies of the SNDR row (0.6 and 0.8 V, the top of the
-brief's range), N_CORNER-cycle records at ss and ff (0.6 V), the Ci1-halved (N_CI1 cycles) and
-shorted-integrator (N_X1 cycles) faults and an N_PEX_CI-cycle record of the extracted layout, all in
-ONE pool (the `primed` fixture fills check.cached_loop's cache, the tests then read it) so that 2
-cores stay busy.  An SNDR needs 4096 cycles (bench.SPECTRUM_MIN_N): at ss and ff CI holds power,
-swing and bandwidth.  A third 4096-cycle tt record, the supply row's 0.55 V, brought a 2-core run
-past 60 min: it is `make check BLOCK=dsm` (and `make`), listed in spec/gaps.toml with the ss/ff SNDR,
-the full corner set, the 4096-cycle extracted record and the Ci1-halved SNDR drop (make dsm-full,
-make dsm-pex, make dsm-ci1).
+CI form, all in ONE pool (the `primed` fixture fills check's caches, the tests then read them) so
+that 2 cores stay busy:
+* tt/27 C/0.6 V, 4096 cycles WITH integrator 1's thermal noise (blocks/dsm/noise.py): the SNDR row,
+  judged with the estimator's spread at that length (SNDR - 2 sigma), and power, swing, bandwidth, OSR;
+* the same record WITHOUT noise: the noise is really in the record (its floor rises by kT/C);
+* N_CORNER-cycle records (noiseless: too short for an SNDR) at tt/0.8 V, ss and ff (0.6 V) for power,
+  swing and bandwidth; the Ci1-halved (N_CI1) and shorted-integrator (N_X1) faults; an N_PEX_CI-cycle
+  record of the extracted layout.
+Not in CI (spec/gaps.toml, with the target that measures each): the SNDR at tt/0.8 V (a third
+4096-cycle record does not fit 60 min on 2 cores), at ss/ff, over the full corner set, the supply
+row's 0.55 V records, the 4096-cycle extracted record and the Ci1-halved SNDR drop.
 """
+import math
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from blocks.dsm import behav, bench, check, circuit
+from blocks.dsm import behav, bench, check, circuit, noise
 from somni import gaps, spec
 from somni.sim import Cond, parallel
+from somni.spec import SPREAD_SIGMAS
 from tests.faults import faulted_netlist
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr", "supply")
 SHORT_IDS = ("power", "int_swing", "bandwidth")        # what an N_CORNER-cycle record measures
-NOT_IN_CI = ("supply",)     # its 0.55 V record does not fit the 2-core budget (spec/gaps.toml)
+NOT_IN_CI = ("supply",)     # its 0.55 V records do not fit the 2-core budget (spec/gaps.toml)
+
+TT = Cond("tt", 27.0, 0.6)
+TT08 = Cond("tt", 27.0, 0.8)
+N_CORNER = 256      # tt/0.8 V, ss, ff in CI: power, swing and bandwidth (an SNDR needs 4096 cycles)
+N_CI1 = 256         # Ci1 halved at tt/0.8 V: caught on integrator swing (189.0 mV in 512 cycles, 190.3 in 1024; row 150)
+N_X1 = 128          # x1 shorted to vx1: the bitstream sticks (one toggle 18 cycles in, of 512): SNDR -inf
+N_PEX_CI = 256      # extracted-layout record in CI: power and swing only (too short for SNDR)
+# (corners, supply, record length) of each CI group; the first is the one SNDR record
+GROUPS = ((("tt", "tt_mm"), 0.6, None), (("tt",), 0.8, N_CORNER), (("ss",), 0.6, N_CORNER), (("ff",), 0.6, N_CORNER))
 
 
-def ci_form(r, corners):
-    """The row at the given corners of its own; at ss/ff only the rows a short record measures,
-    at 0.6 V (limits unchanged; what CI leaves out is listed in spec/gaps.toml)."""
-    cs = tuple(c for c in r.corners if c in corners) if r.id not in NOT_IN_CI else ()
-    if corners[0] != "tt":
-        cs = cs if r.id in SHORT_IDS else ()
-        return replace(r, corners=cs, supplies=tuple(v for v in r.supplies if v == 0.6) or r.supplies)
-    return replace(r, corners=cs)
-
-
-def tt_supplies() -> list[float]:
-    """Every supply the table holds a loop row at that CI measures, at tt: CI's tt records."""
-    return sorted({v for i in LOOP_IDS if i not in NOT_IN_CI for v in ROWS[i].supplies})
+def ci_form(r, corners, supply, n):
+    """The row at the group's corners and supply; from a record too short for an SNDR only the rows a
+    short record measures (limits unchanged; what CI leaves out is listed in spec/gaps.toml)."""
+    if r.id in NOT_IN_CI or (n < bench.SPECTRUM_MIN_N and r.id not in SHORT_IDS) or supply not in r.supplies:
+        return replace(r, corners=())
+    return replace(r, corners=tuple(c for c in r.corners if c in corners), supplies=(supply,))
 
 
 @pytest.fixture(scope="module")
 def netlist():
     return circuit.netlist()
-
-
-TT = Cond("tt", 27.0, 0.6)
-TT08 = Cond("tt", 27.0, 0.8)
-N_CORNER = 256      # ss, ff in CI: power, swing and bandwidth; their SNDR needs 4096 cycles (spec/gaps.toml)
-N_CI1 = 256         # Ci1 halved at tt/0.8 V: caught on integrator swing (189.0 mV in 512 cycles, 190.3 in 1024; row 150)
-N_X1 = 128          # x1 shorted to vx1: the bitstream sticks (one toggle 18 cycles in, of 512): SNDR -inf
-N_PEX_CI = 256      # extracted-layout record in CI: power and swing only (too short for SNDR)
 
 
 @pytest.fixture(scope="module")
@@ -64,53 +62,49 @@ def pex_netlist():
     return check.PEX_NETLIST
 
 
+def _n(n):
+    return check.record_length() if n is None else n
+
+
 @pytest.fixture(scope="module")
 def primed(netlist, pex_netlist):
-    """Every CI transient of this file in one parallel pool (results land in the cache): the
-    schematic at tt at 0.6 / 0.8 V and at ss/ff, a short record of the extracted layout at tt, the two
-    loop faults.
+    """Every CI transient of this file in one parallel pool (results land in the caches): the
+    schematic at tt/0.6 V with and without noise, the short records, the two loop faults.
     The 4096-cycle extracted record does not fit the CI budget (about 75 min of one core): it is
     `make dsm-pex`, listed in spec/gaps.toml."""
     ci1, x1s = faulted_netlist("dsm_ci1_half", netlist), faulted_netlist("dsm_x1_short", netlist)
+    n_tt = check.record_length()
     # longest first, so that the pool's two cores finish together
-    jobs = [(netlist, Cond("tt", 27.0, v), _n("tt")) for v in sorted(tt_supplies(), reverse=True)]
-    jobs += [(pex_netlist, TT, N_PEX_CI), (ci1, TT08, N_CI1), (x1s, TT, N_X1)]
-    jobs += [(netlist, Cond(c, 27.0, 0.6), _n(c)) for c in ROWS["sndr"].corners if c != "tt"]
+    jobs = [("noisy", netlist, TT, n_tt), ("quiet", netlist, TT, n_tt)]
+    jobs += [("quiet", netlist, Cond(g[0][0], 27.0, g[1]), g[2]) for g in GROUPS[1:]]
+    jobs += [("quiet", pex_netlist, TT, N_PEX_CI), ("quiet", ci1, TT08, N_CI1), ("quiet", x1s, TT, N_X1)]
 
     def one(job):
-        nl, c, n = job
+        kind, nl, c, n = job
         t = bench.trim_search(nl, c)
+        if kind == "noisy":
+            return check.noisy_loop(nl, c, n, t)
         return check.cached_loop(nl, c, n, (t.code[1], t.code[2]))
 
-    parallel(one, jobs)
-    return {"ci1": ci1, "x1": x1s}
-
-
-def _n(corner: str) -> int:
-    return check.record_length() if corner.startswith("tt") else N_CORNER
+    out = dict(zip([j[0] for j in jobs[:2]], parallel(one, jobs)[:2]))
+    return {"ci1": ci1, "x1": x1s, "noisy": out["noisy"], "quiet": out["quiet"]}
 
 
 @pytest.fixture(scope="module")
 def nominal(netlist, primed):
-    """The loop rows in their CI form and the comparator MC, measured per corner with that corner's
+    """The loop rows in their CI form and the comparator MC, measured per group with that group's
     record length (the records come from primed's cache)."""
     rows = [ROWS[i] for i in LOOP_IDS] + [ROWS["comp_offset"]]
     got, log = {r.id: {} for r in rows}, {}
-    for group in (("tt", "tt_mm"), ("ss",), ("ff",)):
-        # no SNDR from a record too short for one (ss/ff in CI: listed in spec/gaps.toml, NaN here)
-        sub = [r for r in (ci_form(r, group) for r in rows) if r.corners]
+    for corners, supply, n in GROUPS:
+        sub = [r for r in (ci_form(r, corners, supply, _n(n)) for r in rows) if r.corners]
         lg = {}
-        g = check.measure(sub, netlist=netlist, n=_n(group[0]), log=lg)
+        g = check.measure(sub, netlist=netlist, n=_n(n), log=lg)
         for rid, vals in g.items():
             got[rid].update(vals)
-        for k in ("loops", "trims", "mc"):
+        for k in ("loops", "trims", "mc", "noise", "spread"):
             log.setdefault(k, {}).update(lg.get(k, {}))
     return rows, got, log
-
-
-def _fails(row, got):
-    vals = [got[row.id].get(c.label, float("nan")) for c in row.conds()]
-    return not row.passes(row.worst(vals))
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -135,13 +129,55 @@ def test_record_is_long_enough(nominal):
 
 
 def test_behavioural_agrees(nominal, netlist):
-    """2^16-sample behavioural loop with the netlist's caps and the measured inverter gain
-    agrees with the transistor-level SNDR at tt within behav.MARGIN_DB."""
+    """2^16-sample behavioural loop with the netlist's caps, the measured inverter gain and the
+    measured noise factor agrees with the transistor-level SNDR (with noise) at tt within
+    behav.MARGIN_DB."""
     _, got, log = nominal
-    c = Cond("tt", 27.0, 0.6)
-    gain = min(log["trims"][c].gain_db.values())
-    res = behav.compare(netlist, got["sndr"][c.label], gain_db=gain)
+    gain = min(log["trims"][TT].gain_db.values())
+    res = behav.compare(netlist, got["sndr"][TT.label][0], gain_db=gain, noise_total=log["noise"][TT.label]["total"])
     assert res["agree"], res
+
+
+def test_sndr_counts_thermal_noise_and_states_its_spread(nominal, primed):
+    """tt/0.6 V: the row's SNDR is the noisy record's, given with the estimator's spread at its length
+    (behavioural ensemble, behav.SPREAD_COUNT records), judged SNDR - SPREAD_SIGMAS spreads; the
+    noise factor is the measured one (both phases)."""
+    _, got, log = nominal
+    v, sd = got["sndr"][TT.label]
+    r, fac, spread = primed["noisy"]
+    assert v == pytest.approx(check.sndr_of(r)) and sd == pytest.approx(spread)
+    assert 0.2 < sd < 4.0, sd
+    assert log["noise"][TT.label] == fac and fac["total"] == pytest.approx(fac["r1"] + fac["a2"])
+    row = replace(ROWS["sndr"], supplies=(0.6,), corners=("tt",))
+    assert row.passes(row.judged(v, sd)) == (v - SPREAD_SIGMAS * sd >= row.limit)
+
+
+def test_noise_is_in_the_transistor_record(nominal, primed, netlist):
+    """tt/0.6 V at the CI length: the record with noise reads a higher floor over the lower half of the
+    band (noise.low_band_bins, where the white thermal noise stands above the shaped quantisation
+    noise) than the same bench without noise, by what F kT/Cs1 predicts, within SPREAD_SIGMAS spreads
+    of that statistic (40 behavioural pairs of the same length, same gain and noise factor).  The
+    predicted rise exceeds that tolerance, and the noiseless record compared with itself fails it."""
+    from somni import spectrum as sp
+    _, _, log = nominal
+    r, fac, _ = primed["noisy"]
+    q = primed["quiet"]
+    vfs = TT.vdd / 2
+    var = fac["total"] * fac["ktc_v2"]
+    bins = noise.low_band_bins(r.n, r.signal_bin)
+    pn, pq = sp.power_bins(r.bits * vfs), sp.power_bins(q.bits * vfs)
+    stat = noise.floor_rise(pn, pq, var, bins)
+    caps = behav.caps_from_netlist(netlist)
+    gain = log["trims"][TT].gain_db[1]
+    _, rn = behav.records(caps, r.n, fac["total"], gain_db=gain, count=40)
+    _, rq = behav.records(caps, r.n, 0.0, gain_db=gain, count=40)
+    ens = [noise.floor_rise(sp.power_bins(a), sp.power_bins(b), var, bins) for a, b in zip(rn, rq)]
+    tol = SPREAD_SIGMAS * float(np.std(ens, ddof=1))
+    predicted = -noise.floor_rise(pq, pq, var, bins)
+    print(f"floor rise - prediction {stat:+.2f} dB (tolerance {tol:.2f}; predicted rise {predicted:.2f} dB over "
+          f"{bins.size} bins; behavioural mean {np.mean(ens):+.2f})")
+    assert predicted > tol, (predicted, tol)
+    assert abs(stat) <= tol, (stat, tol)
 
 
 def test_comparator_mc_reproducible(nominal, netlist):
@@ -192,13 +228,16 @@ def test_pex_short_record_tt(primed):
 
 
 def test_ci_holds_the_supply_range(nominal):
-    """CI measures SNDR at tt at both supplies of its row, 0.6 V and the top of the brief's range
-    (0.8 V), not only at 0.6 V: `make` can no longer fail there while CI passes.  The supply row's
-    0.55 V record is not in CI: spec/gaps.toml lists it at every corner with the target that runs it."""
+    """CI measures the SNDR (with noise) at tt/0.6 V and power, swing and bandwidth at tt/0.8 V; the
+    SNDR at 0.8 V (the top of the brief's range) and the supply row's 0.55 V records are not in CI:
+    spec/gaps.toml lists each with the target that runs it, so `make check` stays the one that can
+    fail there."""
     _, got, _ = nominal
-    assert tt_supplies() == [0.6, 0.8] == sorted(ROWS["sndr"].supplies)
-    for v in (0.6, 0.8):
-        assert np.isfinite(got["sndr"][Cond("tt", 27.0, v).label]), got["sndr"]
+    assert sorted(ROWS["sndr"].supplies) == [0.6, 0.8]
+    assert np.isfinite(got["sndr"][TT.label][0]), got["sndr"]
+    assert np.isfinite(got["int_swing"][TT08.label]) and TT08.label not in got["sndr"]
+    g = gaps.listed("sndr", TT08.label)
+    assert g is not None and "make check BLOCK=dsm" in g.make
     for c in ROWS["supply"].conds():
         g = gaps.listed("supply", c.label)
         assert g is not None and "make check BLOCK=dsm" in g.make, c.label

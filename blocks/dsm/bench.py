@@ -21,6 +21,8 @@ import numpy as np
 from somni import budget, spectrum as sp
 from somni.sim import Cond, run, monte_carlo, mc_values
 
+from . import noise as nz
+
 BLOCK = "dsm"
 FS = 256e3
 T = 1 / FS
@@ -37,6 +39,8 @@ SPECTRUM_MIN_N = 4096
 # 16658 (173 a cycle, 20431 with the rejected ones); 1000 leaves room for the extracted netlist
 # and the corners, and a loop that crawls fails its check instead of running on.
 POINTS_PER_CYCLE = 1000
+# Truncation-error tolerance of the loop transient (ngspice's default 7).  Part of a cached record's key.
+TRTOL = 7
 # Matrix solver of the loop transient.  KLU against ngspice's default Sparse, 4096-cycle tt/27C/0.6V
 # record, codes 3/3, one thread: SNDR 80.52 / 80.54 dB, power 0.5483 / 0.5482 uW, swing 86.12 / 86.10 mV,
 # 1219 / 1372 s of one core.  Part of a cached record's key (blocks/dsm/check.py).
@@ -165,9 +169,14 @@ def tone(n: int, amp_dbfs: float, vfs: float, f_target: float = 1000 / 3):
     return f, j, vfs * 10 ** (amp_dbfs / 20)
 
 
-def loop_net(cond: Cond, amp: float, freq: float, t0: float, codes, subckt: str = "dsm") -> str:
+def loop_net(cond: Cond, amp: float, freq: float, t0: float, codes, subckt: str = "dsm",
+             noise: str = "") -> str:
     """The loop bench's sources and the block instance: supplies ramped over one period, the clock,
-    the reset, the input tone (amplitude ``amp`` V, phase 0 at ``t0``) and the trim levels."""
+    the reset, the input tone (amplitude ``amp`` V, phase 0 at ``t0``) and the trim levels.
+    ``noise``: PWL text (blocks/dsm/noise.py: pwl) of a source in series with the tone, integrator
+    1's thermal noise referred to the input; "" for none."""
+    tone_src = f"SIN({{vdd/2}} {amp:.6g} {freq:.8g} {t0:g} 0 0)"
+    vin = f"Vin vin0 0 {tone_src}\nVnoise vin vin0 {noise}" if noise else f"Vin vin 0 {tone_src}"
     return f"""
 Vdda vdda 0 PWL(0 0 {T:g} {{vdd}})
 Vddd vddd 0 PWL(0 0 {T:g} {{vdd}})
@@ -175,13 +184,13 @@ Vrefp vrefp 0 PWL(0 0 {T:g} {{vdd}})
 Vss vss 0 0
 Vclk clk 0 PULSE(0 {{vdd}} {T:g} {TR:g} {TR:g} {T / 2 - TR:g} {T:g})
 Vrst rstn 0 PULSE(0 {{vdd}} {2 * T:g} {TR:g} {TR:g} 1 2)
-Vin vin 0 SIN({{vdd/2}} {amp:.6g} {freq:.8g} {t0:g} 0 0)
+{vin}
 {_bits('t1', codes[0], ramp=f'{T:g}')}
 {_bits('t2', codes[1], ramp=f'{T:g}')}
 X1 vin clk rstn t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout x1 x2 vdda vddd vrefp vss {subckt}
 * Newton tolerance: the default reltol 1e-3 (300 uV at 0.3 V per step) left an in-band error
 * floor of SNR ~61 dB at tt; 2e-4 gave SNDR 76.2 dB on the same netlist (README).
-.option reltol={RELTOL:g}
+.option reltol={RELTOL:g} trtol={TRTOL:g}
 .options {SOLVER}
 """
 
@@ -206,9 +215,12 @@ def clock_edges(netlist: Path, cond: Cond, n: int = 12, codes=(3, 3), step: floa
 
 
 def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes=(3, 3), skip: int = 32,
-         tmax: float = TMAX, subckt: str = "dsm", tag: str = "", probes: tuple = ()) -> LoopRun:
+         tmax: float = TMAX, subckt: str = "dsm", tag: str = "", probes: tuple = (), noise_v: float = 0.0,
+         noise_seed: int = 1) -> LoopRun:
     """``probes``: extra node voltages (e.g. ``("x1.vx1",)``) to keep; the run then returns its
     waveforms (16 points per cycle) in ``LoopRun.table`` (diagnostics, blocks/dsm/diag.py).
+    ``noise_v``: per-cycle rms (V) of the input-referred thermal noise source (blocks/dsm/noise.py),
+    a new draw each cycle from ``noise_seed``; 0 for a noiseless record.
     The transient is bounded by count: POINTS_PER_CYCLE x (skip + n) accepted timepoints."""
     extra = "".join(f" v({p})" for p in probes)
     vfs = cond.vdd / 2
@@ -216,7 +228,8 @@ def loop(netlist: Path, cond: Cond, n: int = 4096, amp_dbfs: float = -6.0, codes
     t0 = skip * T               # the record starts here; tone phase 0 at t0
     tstop = (skip + n) * T
     sub = 16                    # output points per clock cycle (linearize)
-    net = loop_net(cond, a, f, t0, codes, subckt) + f"""
+    src = nz.pwl(nz.held(skip + n + 1, noise_v, noise_seed), T) if noise_v > 0 else ""
+    net = loop_net(cond, a, f, t0, codes, subckt, noise=src) + f"""
 * keep only what the record reads: all node voltages of a 4096-cycle record took 3-3.7 GB per
 * ngspice process (nine at once ran this 24 GB machine out of memory)
 .save v(dout) v(x1) v(x2) v(x1.p1) {" ".join(f"i(V{s[1:]})" for s in SUPPLIES)}{extra}

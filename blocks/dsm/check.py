@@ -38,9 +38,10 @@ import numpy as np
 
 from somni import BUILD
 from somni.errors import SomniError
+from somni.spec import SPREAD_SIGMAS
 from somni.sim import Cond, parallel
 
-from . import bench, circuit
+from . import behav, bench, circuit, noise
 
 N_DEFAULT = 4096
 SEED = 1
@@ -68,7 +69,8 @@ def _key(netlist: Path, *parts) -> str:
 
 def cached_loop(netlist: Path, cond: Cond, n: int, codes, amp_dbfs: float = -6.0, use_cache: bool = True,
                 **kw) -> bench.LoopRun:
-    key = _key(netlist, cond.label, n, tuple(codes), amp_dbfs, sorted(kw.items()), bench.SOLVER, bench.PERIOD_EDGES)
+    key = _key(netlist, cond.label, n, tuple(codes), amp_dbfs, sorted(kw.items()), bench.SOLVER, bench.PERIOD_EDGES,
+               bench.RELTOL, bench.TRTOL, bench.TMAX)
     f = CACHE / f"loop_{key}.npz"
     if use_cache and f.exists():
         z = np.load(f, allow_pickle=False)
@@ -83,6 +85,36 @@ def cached_loop(netlist: Path, cond: Cond, n: int, codes, amp_dbfs: float = -6.0
     meta = dict(period=r.period, currents=r.currents, seconds=r.seconds, signal_bin=r.signal_bin)
     np.savez(f, bits=r.bits, x1=r.x1, x2=r.x2, meta=json.dumps(meta))
     return r
+
+
+def noise_factor(netlist: Path, cond: Cond, code: int, count: int = noise.BRANCH_COUNT) -> dict:
+    """Integrator 1's thermal noise at ``cond`` (blocks/dsm/noise.py), cached like a loop record:
+    r1 = sampled p1 variance of the branch transient over kT/Cs1, a1_noise = the same from .noise,
+    a2 = p2 from .noise, total = r1 + a2 (the bench's per-cycle input-referred variance over kT/Cs1)."""
+    f = CACHE / f"noise_{_key(netlist, cond.label, code, count, noise.SEED)}.json"
+    if f.exists():
+        return json.loads(f.read_text())
+    b = noise.branch_ktc(netlist, cond, count)
+    p1, p2 = noise.phase_noise(netlist, cond, 1, code), noise.phase_noise(netlist, cond, 2, code)
+    out = dict(cond=cond.label, code=code, r1=b.ratio, count=count, ron={k: float(v) for k, v in b.ron.items()},
+               a1_noise=p1.ratio, a2=p2.ratio, flicker_v2=p1.flicker_v2 + p2.flicker_v2, total=b.ratio + p2.ratio,
+               ktc_v2=b.ktc_v2)
+    CACHE.mkdir(parents=True, exist_ok=True)
+    f.write_text(json.dumps(out, indent=1))
+    return out
+
+
+def noisy_loop(netlist: Path, cond: Cond, n: int, trim: bench.Trim, noise_netlist: Path | None = None) -> tuple:
+    """The record with integrator 1's thermal noise (the row's SNDR), its noise factor and the
+    estimator's spread (dB) at this length: (LoopRun, factor dict, spread).  ``noise_netlist``: the
+    netlist whose devices give the noise factor (the schematic's for an extracted record)."""
+    codes = (trim.code[1], trim.code[2])
+    fac = noise_factor(noise_netlist or netlist, cond, trim.code[1])
+    sigma = noise.sigma_v(noise_netlist or netlist, cond, fac["total"])
+    r = cached_loop(netlist, cond, n, codes, noise_v=sigma, noise_seed=noise.SEED)
+    ens = behav.ensemble(behav.caps_from_netlist(noise_netlist or netlist), n, fac["total"], gain_db=trim.gain_db[1],
+                         vdd=cond.vdd, temp_c=cond.temp)
+    return r, fac, behav.spread_db(ens)
 
 
 def _netlist(source: str, netlist: Path | None) -> Path:
@@ -133,10 +165,12 @@ def _sndr_limit(rows) -> float:
 
 
 def measure(rows, source: str = "schematic", full: bool = False, netlist: Path | None = None,
-            n: int | None = None, log=None) -> dict:
+            n: int | None = None, log=None, with_noise: bool = True) -> dict:
     """Measure the dsm rows.  ``netlist``: a (possibly faulted) netlist to measure instead of
     the xschem netlist of blocks/dsm/xschem/dsm.sch (same path otherwise).  ``log``: a dict
-    that receives the raw runs (trim results, LoopRuns, MC offsets)."""
+    that receives the raw runs (trim results, LoopRuns, MC offsets, noise factors, spreads).
+    A record long enough for an SNDR carries integrator 1's thermal noise (``with_noise``), and
+    its SNDR comes with the estimator's spread at that length: (SNDR, spread) in dB."""
     nl = _netlist(source, netlist)
     n = n or record_length()
     rows = [r for r in rows if r.block == "dsm"]
@@ -148,9 +182,15 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
                         key=lambda c: c.label)
     trims = dict(zip(trim_conds, parallel(lambda c: bench.trim_search(nl, c), trim_conds)))
 
+    schematic = circuit.netlist() if source == "pex" else nl
+    spread, factors = {}, {}
+
     def do_loop(c):
         t = trims[c]
-        return cached_loop(nl, c, n, (t.code[1], t.code[2]))
+        if n < bench.SPECTRUM_MIN_N or not with_noise:     # no SNDR from it: a noiseless record
+            return cached_loop(nl, c, n, (t.code[1], t.code[2]))
+        r, factors[c.label], spread[c.label] = noisy_loop(nl, c, n, t, schematic)
+        return r
 
     jobs = [("loop", c) for c in loop_conds]
     if "comp_offset" in want:
@@ -176,7 +216,7 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
     for c, r in loops.items():
         lab = c.label
         if c in want.get("sndr", []):
-            out["sndr"][lab] = sndr_of(r)
+            out["sndr"][lab] = (sndr_of(r), spread[lab]) if lab in spread else sndr_of(r)
         if c in want.get("power", []):
             out["power"][lab] = r.power_w * 1e6
         if c in want.get("int_swing", []):
@@ -195,10 +235,10 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
                 cc = replace(c, vdd=v)
                 r = loops.get(cc)
                 if r is None:
-                    t = bench.trim_search(nl, cc)
-                    r = cached_loop(nl, cc, n, (t.code[1], t.code[2]))
+                    trims[cc] = bench.trim_search(nl, cc)
+                    r = do_loop(cc)
                     loops[cc] = r
-                if sndr_of(r) >= lim:
+                if sndr_of(r) - SPREAD_SIGMAS * spread.get(cc.label, 0.0) >= lim:
                     val = v
                     break
             out["supply"][c.label] = val
@@ -214,6 +254,7 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
             if log is not None:
                 log.setdefault("mc", {})[c.label] = o
     if log is not None:
+        log["noise"], log["spread"] = factors, spread
         log["trims"] = trims
         log["loops"] = loops
         log["netlist"] = nl
