@@ -5,13 +5,15 @@ CI form, all in ONE pool (the `primed` fixture fills check's caches, the tests t
 that 2 cores stay busy:
 * tt/27 C/0.6 V, 4096 cycles WITH integrator 1's thermal noise (blocks/dsm/noise.py): the SNDR row,
   judged with the estimator's spread at that length (SNDR - 2 sigma), and power, swing, bandwidth, OSR;
-* the same record WITHOUT noise: the noise is really in the record (its floor rises by kT/C);
+* an N_FIT-cycle record at tt/0.6 V with the noise and Cs1's plates probed: the noise the bench drew
+  is on the sampling capacitor, all of it (noise.on_cs1);
 * N_CORNER-cycle records (noiseless: too short for an SNDR) at tt/0.8 V, ss and ff (0.6 V) for power,
   swing and bandwidth; the Ci1-halved (N_CI1) and shorted-integrator (N_X1) faults; an N_PEX_CI-cycle
   record of the extracted layout.
-Not in CI (spec/gaps.toml, with the target that measures each): the SNDR at tt/0.8 V (a third
-4096-cycle record does not fit 60 min on 2 cores), at ss/ff, over the full corner set, the supply
-row's 0.55 V records, the 4096-cycle extracted record and the Ci1-halved SNDR drop.
+Not in CI (spec/gaps.toml, with the target that measures each): the SNDR at tt/0.8 V, at ss/ff, over
+the full corner set, the supply row's 0.55 V records, the in-band floor of a transistor-level record
+with and without noise (make dsm-long: a second long record does not fit 60 min on 2 cores), the
+4096-cycle extracted record and the Ci1-halved SNDR drop.
 """
 import math
 from dataclasses import replace
@@ -36,6 +38,7 @@ N_CORNER = 256      # tt/0.8 V, ss, ff in CI: power, swing and bandwidth (an SND
 N_CI1 = 256         # Ci1 halved at tt/0.8 V: caught on integrator swing (189.0 mV in 512 cycles, 190.3 in 1024; row 150)
 N_X1 = 128          # x1 shorted to vx1: the bitstream sticks (one toggle 18 cycles in, of 512): SNDR -inf
 N_PEX_CI = 256      # extracted-layout record in CI: power and swing only (too short for SNDR)
+N_FIT = 256         # the noise on Cs1: the share regressed from N_FIT cycles (about 0.5 % standard error)
 # (corners, supply, record length) of each CI group; the first is the one SNDR record
 GROUPS = ((("tt", "tt_mm"), 0.6, None), (("tt",), 0.8, N_CORNER), (("ss",), 0.6, N_CORNER), (("ff",), 0.6, N_CORNER))
 
@@ -74,20 +77,28 @@ def primed(netlist, pex_netlist):
     `make dsm-pex`, listed in spec/gaps.toml."""
     ci1, x1s = faulted_netlist("dsm_ci1_half", netlist), faulted_netlist("dsm_x1_short", netlist)
     n_tt = check.record_length()
-    # longest first, so that the pool's two cores finish together
-    jobs = [("noisy", netlist, TT, n_tt), ("quiet", netlist, TT, n_tt)]
+    # longest first, so that the pool's two cores finish together; the noisy short record last, when the
+    # long record's job has measured the noise factor they share (check.noise_factor)
+    jobs = [("noisy", netlist, TT, n_tt)]
     jobs += [("quiet", netlist, Cond(g[0][0], 27.0, g[1]), g[2]) for g in GROUPS[1:]]
     jobs += [("quiet", pex_netlist, TT, N_PEX_CI), ("quiet", ci1, TT08, N_CI1), ("quiet", x1s, TT, N_X1)]
+    jobs += [("cs1_noisy", netlist, TT, N_FIT)]
 
     def one(job):
         kind, nl, c, n = job
         t = bench.trim_search(nl, c)
+        codes = (t.code[1], t.code[2])
         if kind == "noisy":
             return check.noisy_loop(nl, c, n, t)
-        return check.cached_loop(nl, c, n, (t.code[1], t.code[2]))
+        if kind == "cs1_noisy":
+            sigma = noise.sigma_v(nl, c, check.noise_factor(nl, c, t.code[1])["total"])
+            return bench.loop(nl, c, n=n, codes=codes, probes=noise.CS1_PROBES, tag="_cs1", noise_v=sigma,
+                              noise_seed=noise.SEED), sigma
+        return check.cached_loop(nl, c, n, codes)
 
-    out = dict(zip([j[0] for j in jobs[:2]], parallel(one, jobs)[:2]))
-    return {"ci1": ci1, "x1": x1s, "noisy": out["noisy"], "quiet": out["quiet"]}
+    res = parallel(one, jobs)
+    out = {j[0]: v for j, v in zip(jobs, res) if j[0] in ("noisy", "cs1_noisy")}
+    return {"ci1": ci1, "x1": x1s, **out}
 
 
 @pytest.fixture(scope="module")
@@ -152,32 +163,21 @@ def test_sndr_counts_thermal_noise_and_states_its_spread(nominal, primed):
     assert row.passes(row.judged(v, sd)) == (v - SPREAD_SIGMAS * sd >= row.limit)
 
 
-def test_noise_is_in_the_transistor_record(nominal, primed, netlist):
-    """tt/0.6 V at the CI length: the record with noise reads a higher floor over the lower half of the
-    band (noise.low_band_bins, where the white thermal noise stands above the shaped quantisation
-    noise) than the same bench without noise, by what F kT/Cs1 predicts, within SPREAD_SIGMAS spreads
-    of that statistic (40 behavioural pairs of the same length, same gain and noise factor).  The
-    predicted rise exceeds that tolerance, and the noiseless record compared with itself fails it."""
-    from somni import spectrum as sp
-    _, _, log = nominal
-    r, fac, _ = primed["noisy"]
-    q = primed["quiet"]
-    vfs = TT.vdd / 2
-    var = fac["total"] * fac["ktc_v2"]
-    bins = noise.low_band_bins(r.n, r.signal_bin)
-    pn, pq = sp.power_bins(r.bits * vfs), sp.power_bins(q.bits * vfs)
-    stat = noise.floor_rise(pn, pq, var, bins)
-    caps = behav.caps_from_netlist(netlist)
-    gain = log["trims"][TT].gain_db[1]
-    _, rn = behav.records(caps, r.n, fac["total"], gain_db=gain, count=40)
-    _, rq = behav.records(caps, r.n, 0.0, gain_db=gain, count=40)
-    ens = [noise.floor_rise(sp.power_bins(a), sp.power_bins(b), var, bins) for a, b in zip(rn, rq)]
-    tol = SPREAD_SIGMAS * float(np.std(ens, ddof=1))
-    predicted = -noise.floor_rise(pq, pq, var, bins)
-    print(f"floor rise - prediction {stat:+.2f} dB (tolerance {tol:.2f}; predicted rise {predicted:.2f} dB over "
-          f"{bins.size} bins; behavioural mean {np.mean(ens):+.2f})")
-    assert predicted > tol, (predicted, tol)
-    assert abs(stat) <= tol, (stat, tol)
+def test_noise_is_in_the_transistor_record(primed):
+    """Row dsm_noise_on_cs1, tt/0.6 V, an N_FIT-cycle record with the thermal-noise source: the voltage
+    across Cs1 late in p1 carries the noise the bench drew for each cycle (noise.on_cs1), all of it;
+    read against another seed's draws (the noise garbled) the share is near 0 and fails."""
+    r, sigma = primed["cs1_noisy"]
+    f, _, a = bench.tone(N_FIT, -6.0, TT.vdd / 2)
+    kw = dict(period=bench.T, skip=32, n=N_FIT, amp=a, freq=f)
+    drawn = noise.held(32 + N_FIT + 1, sigma, noise.SEED)
+    share, resid = noise.on_cs1(r.table, drawn=drawn, **kw)
+    other, _ = noise.on_cs1(r.table, drawn=noise.held(32 + N_FIT + 1, sigma, noise.SEED + 1), **kw)
+    row = spec.row("dsm_noise_on_cs1")
+    print(f"share of the bench noise on Cs1 {share:.4f} (rms {sigma * 1e6:.1f} uV a cycle; residual {resid * 1e6:.1f} uV); "
+          f"against other draws {other:.4f}")
+    assert row.passes(share), (share, resid)
+    assert not row.passes(other), other
 
 
 def test_comparator_mc_reproducible(nominal, netlist):

@@ -31,6 +31,7 @@ import hashlib
 import json
 import math
 import os
+import threading
 from dataclasses import replace
 from pathlib import Path
 
@@ -91,9 +92,19 @@ def noise_factor(netlist: Path, cond: Cond, code: int, count: int = noise.BRANCH
     """Integrator 1's thermal noise at ``cond`` (blocks/dsm/noise.py), cached like a loop record:
     r1 = sampled p1 variance of the branch transient over kT/Cs1, a1_noise = the same from .noise,
     a2 = p2 from .noise, total = r1 + a2 (the bench's per-cycle input-referred variance over kT/Cs1)."""
-    f = CACHE / f"noise_{_key(netlist, cond.label, code, count, noise.SEED)}.json"
-    if f.exists():
-        return json.loads(f.read_text())
+    f = CACHE / f"noise_{_key(netlist, cond.label, code, count, noise.SEED, noise.METHOD)}.json"
+    with _GUARD:
+        lock = _LOCKS.setdefault(f, threading.Lock())
+    with lock:                    # two records of one condition in a pool measure it once
+        if f.exists():
+            return json.loads(f.read_text())
+        return _noise_factor(netlist, cond, code, count, f)
+
+
+_GUARD, _LOCKS = threading.Lock(), {}
+
+
+def _noise_factor(netlist: Path, cond: Cond, code: int, count: int, f: Path) -> dict:
     b = noise.branch_ktc(netlist, cond, count)
     p1, p2 = noise.phase_noise(netlist, cond, 1, code), noise.phase_noise(netlist, cond, 2, code)
     out = dict(cond=cond.label, code=code, r1=b.ratio, count=count, ron={k: float(v) for k, v in b.ron.items()},

@@ -41,6 +41,7 @@ K_B = m.K_B
 BRANCH = ("XMNS1I", "XMPS1I", "XMPS1A", "XMNS1B", "XCs1A", "XCs1B")
 PHASE2 = ("XMNS1H", "XMPS1H", "XMNS1VA", "XMPS1VA", "XMNS1VB", "XMPS1VB", "XCs1A", "XCs1B", "XCi1", "xI1")
 SEED = 1                 # the loop bench's noise draws
+METHOD = "branch-filesource, p2-noise"   # part of a cached noise factor's key (blocks/dsm/check.py)
 BRANCH_COUNT = 800       # openings of the branch check: the variance is known to sqrt(2/count) = 5 %
 STEP_FRAC = 0.75         # the noise source steps at this fraction of each cycle (middle of p2)
 F_HI = 10e9              # .noise upper bound (Hz); x1's closed-loop bandwidth is a few MHz
@@ -312,3 +313,25 @@ def floor_rise(p_noisy: np.ndarray, p_quiet: np.ndarray, var_cycle: float, bins:
     if not (pn > 0 and pq > 0):
         return float("nan")
     return 10 * math.log10(pn / pq) - 10 * math.log10((pq + add) / pq)
+
+
+CS1_PROBES = ("x1.s1ra", "x1.s1rb", "x1.s1l")
+
+
+def on_cs1(table: dict, *, period: float, skip: int, n: int, amp: float, freq: float, drawn: np.ndarray,
+           frac: float = 7 / 16) -> tuple[float, float]:
+    """How much of the bench's noise a loop record carries on Cs1 (pure): the voltage across Cs1,
+    q = (v(s1ra) + v(s1rb)) / 2 - v(s1l), at ``frac`` of each cycle m (late in p1, the input still on),
+    regressed on the tone (sin, cos: the input network's lag), a constant and the noise value the
+    bench drew for the cycle, ``drawn[m]``.  q follows -(vin + noise): returns (minus the noise
+    coefficient, so 1 when all of it is there; the rms residual in V).  ``table``: bench.loop's
+    waveforms with CS1_PROBES."""
+    t = table["time"]
+    m = np.arange(skip, skip + n)
+    tr = (m + frac) * period
+    v = {p: np.interp(tr, t, table[f"v({p})"]) for p in CS1_PROBES}
+    q = (v["x1.s1ra"] + v["x1.s1rb"]) / 2 - v["x1.s1l"]
+    ph = 2 * np.pi * freq * (tr - skip * period)
+    a = np.column_stack([amp * np.sin(ph), amp * np.cos(ph), np.ones_like(ph), drawn[m]])
+    c, *_ = np.linalg.lstsq(a, q, rcond=None)
+    return float(-c[3]), float(np.sqrt(np.mean((q - a @ c) ** 2)))

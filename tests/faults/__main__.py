@@ -15,11 +15,16 @@ from tests.faults import faulted_netlist
 CI1_DROP_DB = 3.0
 
 
+def _fig(v):
+    return v[0] if isinstance(v, tuple) else v
+
+
 def sndr_drop(n: int) -> int:
     rows = [r for r in rows_at_tt() if r.id == "sndr"]
     good = circuit.netlist()
-    nominal = check.measure(rows, netlist=good, n=n)["sndr"][TT.label]
-    halved = check.measure(rows, netlist=faulted_netlist("dsm_ci1_half", good), n=n)["sndr"][TT.label]
+    # both records carry the same thermal noise (the good netlist's factor); the figures, not their spreads
+    nominal = _fig(check.measure(rows, netlist=good, n=n)["sndr"][TT.label])
+    halved = _fig(check.measure(rows, netlist=faulted_netlist("dsm_ci1_half", good), n=n)["sndr"][TT.label])
     drop = nominal - halved
     ok = drop > CI1_DROP_DB
     print(f"{'PASS' if ok else 'FAIL'}  fault_ci1_sndr_drop {TT.label} {n} cycles: nominal {nominal:.2f} dB, "
