@@ -37,6 +37,8 @@ def render(block: str) -> str:
             meas += f" (Monte Carlo: seed {r['monte_carlo']['seed']}, {r['monte_carlo']['samples']} samples)"
         out.append(f"| {_cell(r['param'])} | {r['unit']} | {_cell(r['brief'] or 'project row')} | {lim} | {_fmt(r['worst'])} | "
                    f"{'PASS' if r['pass'] else 'FAIL'} | {meas} |")
+    if doc.get("long"):
+        out += long_table(doc["long"])
     for key in ("drc", "lvs", "pex"):
         if key in doc:
             out += ["", f"## {key.upper()}", "", "```", _pretty(doc[key]), "```"]
@@ -44,6 +46,23 @@ def render(block: str) -> str:
     if plots:
         out += ["", "## Plots", ""] + [f"![{p.stem}]({p.name})" for p in plots]
     return "\n".join(out) + "\n"
+
+
+def long_table(lg: dict) -> list[str]:
+    """The long-record section (a block's long form writes it, e.g. `make dsm-long`): one line per
+    record, SNDR with its estimator spread and the judged figure, SNR/THD where told from noise, FoM."""
+    out = ["", f"## Long records ({lg['cycles']} cycles)", "",
+           "| condition | thermal noise | SNDR (dB) | spread, 1 sigma (dB) | judged (dB) | SNR / THD | power (uW) | FoM (dB) |",
+           "|---|---|---|---|---|---|---|---|"]
+    for r in lg["records"]:
+        out.append(f"| {r['cond']} | {'yes' if r['noise'] else 'no'} | {r['sndr_db']:.2f} | {_fmt(r.get('spread_db'))} | "
+                   f"{_fmt(r.get('judged_db'))} | {_cell(r.get('split', 'n/a'))} | {r['power_uw']:.4f} | {r['fom_db']:.1f} |")
+    if lg.get("floor"):
+        f = lg["floor"]
+        out += ["", f"Floor with noise against without (tt, lower half of the band, {f['bins']} bins): "
+                    f"{f['stat_db']:+.2f} dB off the kT/C prediction of a {f['predicted_db']:.2f} dB rise, "
+                    f"tolerance {f['tol_db']:.2f} dB: {'PASS' if f['pass'] else 'FAIL'}."]
+    return out
 
 
 def _pretty(d) -> str:

@@ -5,7 +5,7 @@ spec/gaps.toml lists what they measure).
     python -m blocks.dsm.longform long --cycles 16384
                                         # make dsm-long: the datasheet's SNDR with thermal noise at
                                         # tt/ss/ff/sf/fs, 27 C, 0.6 V, -6 dBFS (and tt without noise),
-                                        # records in parallel on the cores; FoM; build/dsm/long.json
+                                        # records in parallel on the cores; FoM; signoff.json 'long'
 
 (`make dsm-ci1`, the planted Ci1-halved fault's SNDR drop, is ``python -m tests.faults sndr-drop``: a
 planted fault lives under tests/, never in the product.)
@@ -20,12 +20,11 @@ import argparse
 import sys
 from dataclasses import replace
 
-import json
 import math
 
 import numpy as np
 
-from somni import spec, spectrum as sp
+from somni import signoff, spec, spectrum as sp
 from somni.check import judge
 from somni.errors import SomniError
 from somni.sim import Cond, parallel
@@ -68,7 +67,8 @@ def long(n: int) -> int:
     """The datasheet's SNDR: records of ``n`` cycles WITH integrator 1's thermal noise at each corner of
     LONG_CORNERS (27 C, 0.6 V, -6 dBFS), and tt without noise, all in parallel (SOMNI_JOBS or the
     cores this process may use).  Prints SNDR +- its spread, the judged figure, SNR/THD where the
-    harmonics can be told from the shaped noise, power and the Schreier FoM; writes build/dsm/long.json."""
+    harmonics can be told from the shaped noise, power and the Schreier FoM; writes them into
+    build/dsm/signoff.json (section 'long'), which the datasheet prints."""
     rows = {r.id: r for r in spec.load()}
     sndr = rows["sndr"]
     nl = circuit.netlist()
@@ -109,10 +109,8 @@ def long(n: int) -> int:
         print(f"{TT.label} {n} cycles, floor with noise against without, lower half of the band: "
               f"{fl['stat_db']:+.2f} dB off the kT/C prediction ({fl['predicted_db']:.2f} dB rise), tolerance "
               f"{fl['tol_db']:.2f} dB ({spec.SPREAD_SIGMAS} spreads): {'PASS' if fl['pass'] else 'FAIL'}")
-    f = check.BUILD / "dsm" / "long.json"
-    f.parent.mkdir(parents=True, exist_ok=True)
-    f.write_text(json.dumps(out, indent=1))
-    print(f"wrote {f}")
+    f = signoff.update_section("dsm", "long", out)
+    print(f"wrote the section 'long' of {f} (the datasheet's long-record table)")
     return 1 if bad else 0
 
 

@@ -33,8 +33,9 @@ Non-idealities:
 - Cap-ratio errors come from `perturb_caps`.
 
 The design point `DESIGN_NI` is A0 = 30 dB, vknee = 0.2 V, vclip = 0.25 V (50 mV from the
-rails), T = 300 K and noise_factor = 2. The factor of 2 stands for the inverter and
-switch noise on top of kT/C; it is an assumption, not yet taken from simulation.
+rails), T = 300 K and noise_factor = 2. The factor of 2 stood for the inverter and switch noise on
+top of kT/C, an assumption; the transistor level measures 0.75-0.86 (F = 1.5-1.7 kT/Cs1 per cycle,
+section "Thermal noise in the record" below), and `behav` runs the loop with the measured one.
 
 `read_caps(netlist, names)` reads `X.. sky130_fd_pr__cap_mim_m3_1 W= L= [MF=] m=` lines
 (the xschem format) and plain `C` elements. It uses the kit's current model from
@@ -82,8 +83,7 @@ Cp = 0.19 fF/µm) is available as `model="rescap"`.
 
 ## Open
 - The supply range (0.55-0.8 V changes vref and swing) has not been swept.
-- noise_factor and A(x) are assumed. Fit them to the transistor-level integrator once it
-  exists.
+- A(x) is assumed (the noise factor is measured at the transistor level, see below).
 - Settling is not modelled: there is no finite-bandwidth term for the inverter.
 
 # Transistor level (issue 6)
@@ -228,6 +228,63 @@ and draw ~9x their 0.6 V current. The lowest supply with SNDR >= 70 dB is 0.55 V
   75.23 (tt), 79.50 (ss), 73.55 dB (ff) at 0.6 V and 74.31 / 77.16 / 79.47 dB at 0.8 V.
 - Behavioural loop with the netlist's caps and the measured inverter gain (2^16 samples):
   `test_behavioural_agrees` holds the tt/0.6 V record against it (within `behav.MARGIN_DB`).
+
+## Thermal noise in the record, and the SNDR's uncertainty (issue 18)
+
+The figures of the table above are of noiseless transients: quantisation noise and distortion only.
+Every SNDR the check reports now comes from a record that carries integrator 1's thermal noise, with
+the spread of its estimate beside it (`blocks/dsm/noise.py`, `check.noisy_loop`, `behav.ensemble`).
+
+**Where the noise arises, measured** (`check.noise_factor`, 27 C, 0.6 V, trim codes of the check):
+per cycle Cs1 is left with two independent charge errors, referred to the input as a voltage variance
+F kT/Cs1 (Cs1 = 0.5 pF, kT/Cs1 = (91.0 uV)^2 at 27 C).
+- p1, sampling: the branch's own devices (S1I, MPS1A, MNS1B, Cs1A/B copied from the netlist), a
+  white 4kT Ron source in series with each switch (Ron measured at the operating point; numpy draws,
+  fixed seed, read by ngspice's filesource: ngspice's own trnoise draws from an unseeded generator
+  and gave a different number on every run), 800 openings: sampled variance / kT/Cs1 = r1.
+  ngspice `.noise` of the same branch reads lower (a1, 0.72-0.80): the kit's holistic channel-noise
+  model (tnoimod = 1) gives less than 4kT/Ron at Vds = 0, where kT/C is exact; the bench takes r1.
+- p2, integration: `.noise` of integrator 1 in its p2 configuration (DAC switch, vx1 switches, Ci1,
+  the trimmed inverter), of the charge left on Cs1 when the vx1 switches open, 1 kHz to 10 GHz: a2.
+  Below 1 kHz (flicker, in band as it is) the same analysis gives the `flicker` column.
+
+| corner | trim code | Ron S1I / MPS1A / MNS1B (kOhm) | r1 (p1, transient) | a1 (p1, .noise) | a2 (p2, .noise) | F = r1 + a2 | flicker in band (V^2) |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 1.2 / 121.8 / 27.6 | 1.048 | 0.779 | 0.623 | 1.671 | 2.6e-12 |
+| ss | 6 | 1.4 / 225.1 / 36.0 | 0.931 | 0.745 | 0.567 | 1.498 | 5.3e-12 |
+| ff | 1 | 1.1 / 81.0 / 21.8 | 0.927 | 0.799 | 0.656 | 1.583 | 1.0e-12 |
+| sf | 7 | 1.2 / 383.7 / 21.1 | 1.029 | 0.719 | 0.519 | 1.549 | 1.1e-11 |
+| fs | 0 | 1.4 / 71.4 / 38.4 | 1.043 | 0.800 | 0.675 | 1.719 | 4.6e-13 |
+
+(`make dsm-long` measured these on its way, build/dsm/cache/noise_*.json; the row `dsm_ktc_branch`
+holds r1 within 10 % of kT/C at tt in CI.)  The design assumed 2 x 2kT/C per cycle (F = 4,
+`design.DESIGN_NI`, thermal SNR 76.4 dB); the circuit has F = 1.5-1.7 (thermal SNR 80.2 dB at tt).
+Flicker is not in the record: in band it is 2-3 % of the white part at tt, 10 % at sf (0.4 dB).
+Integrator 2's and the summer's noise are shaped by the loop and not in the record either
+(`model.simulate` counts them: about 0.1 dB).
+
+**How the record carries it**: a bench voltage source in series with vin whose value is a new
+Gaussian draw each cycle (rms sqrt(F kT/Cs1), fixed seed `noise.SEED`), stepping at 3/4 of the cycle
+(mid p2, while vin is disconnected), so Cs1 samples it as it samples the switch noise.  The block
+netlist is unchanged.  CI holds that the noise lands on Cs1 (`dsm_noise_on_cs1`: the voltage across
+Cs1 late in p1 regressed on the tone and the drawn values, 0.987 of the draws in a 64-cycle record).
+
+**The estimator's spread**: the SNDR of one finite record is one draw.  `behav.ensemble` runs
+`behav.SPREAD_COUNT` = 100 behavioural records with the netlist's caps, the trimmed gain and the
+measured F (own noise seed and tone phase each), analysed exactly as the transistor record is;
+`python -m blocks.dsm.longform spread --cycles 16384` (tt, F = 1.655 from an earlier factor run,
+gain 30.86 dB):
+
+| record (cycles) | without noise: mean +- spread (dB) | with noise: mean +- spread (dB) |
+|---|---|---|
+| 2048 | 78.88 +- 4.41 | 76.08 +- 3.98 |
+| 4096 | 81.70 +- 2.17 | 77.81 +- 1.58 |
+| 16384 | 82.36 +- 1.16 | 77.98 +- 0.74 |
+
+A row judges SNDR - 2 spreads (`spec.SPREAD_SIGMAS`, `Row.judged`); `make check`, `signoff.json`
+and the datasheet print the spread and the judged figure beside every SNDR.  SNR and THD are
+reported only where each in-band harmonic stands 10 dB above the mean noise in its bins of 40
+behavioural records of the same length (`longform.split`); else the report says which is hidden.
 
 ## Supply range 0.55-0.8 V (issue 23)
 `make` on a fresh clone failed the SNDR row at tt/0.8 V (69.61 dB, HD2 -72.5 dBc, swings 128.7 /
