@@ -70,8 +70,8 @@ cells-vmin: venv tools ## lowest supply with every cell functional at ss/-40 C
 cells-layout: venv tools ## cell layouts: per-cell DRC/LVS, extraction, re-characterisation at tt/25C/0.6V, LEF, picture
 	$(PY) -m blocks.cells.layout --drc --lvs --pex --char --png && $(PY) -m blocks.cells.lef
 
-dsm-long: venv tools ## modulator check with 16384-cycle transistor-level records
-	DSM_N=16384 $(PY) -m somni check --block dsm
+dsm-long: venv tools ## datasheet SNDR with thermal noise, 16384-cycle records at tt/ss/ff/sf/fs (parallel), FoM
+	$(PY) -m blocks.dsm.longform long --cycles 16384
 
 dsm-full: venv tools ## every dsm row at every condition of the table, full corners (slow)
 	$(PY) -m somni check --block dsm --full
