@@ -22,6 +22,16 @@ def pytest_sessionstart(session):
     _START["budget"] = budget.mark()
 
 
+def pytest_collection_finish(session):
+    """The suite's one long transient (tests/test_dsm_loop.py: start_early) starts as soon as the
+    session holds its tests, and runs beside the rest of the suite."""
+    if session.config.option.collectonly:
+        return
+    item = next((i for i in session.items if i.nodeid.startswith("tests/test_dsm_loop.py")), None)
+    if item is not None:
+        item.module.start_early()          # the module object pytest runs (its _EARLY holds the future)
+
+
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
     tr = terminalreporter
     tr.section("transistor-level budget of this run (counts, this machine's cache aside)")

@@ -16,6 +16,7 @@ with and without noise (make dsm-long: a second long record does not fit 60 min 
 4096-cycle extracted record and the Ci1-halved SNDR drop.
 """
 import math
+import threading
 from dataclasses import replace
 
 import numpy as np
@@ -69,6 +70,37 @@ def _n(n):
     return check.record_length() if n is None else n
 
 
+_EARLY = {}
+
+
+def start_early():
+    """Start this file's one long transient (the noisy 4096-cycle tt record, with its trim search and
+    noise factor) in a background thread; tests/conftest.py calls it when the session collects these
+    tests, so that it runs beside the rest of the suite, whose tests mostly keep one core busy at a
+    time.  `primed` waits for it; an error in it is raised there.  (A daemon thread: a session that
+    stops before `primed` does not wait for it.)"""
+    box = {}
+
+    def job():
+        try:
+            nl = circuit.netlist()
+            box["value"] = check.noisy_loop(nl, TT, check.record_length(), bench.trim_search(nl, TT))
+        except BaseException as e:            # raised again in primed: a crash is a failed check
+            box["error"] = e
+
+    th = threading.Thread(target=job, name="dsm-early", daemon=True)    # a session that stops early exits
+    th.start()
+    _EARLY["noisy"] = (th, box)
+
+
+def _early_result():
+    th, box = _EARLY["noisy"]
+    th.join()
+    if "error" in box:
+        raise box["error"]
+    return box["value"]
+
+
 @pytest.fixture(scope="module")
 def primed(netlist, pex_netlist):
     """Every CI transient of this file in one parallel pool (results land in the caches): the
@@ -78,8 +110,9 @@ def primed(netlist, pex_netlist):
     ci1, x1s = faulted_netlist("dsm_ci1_half", netlist), faulted_netlist("dsm_x1_short", netlist)
     n_tt = check.record_length()
     # longest first, so that the pool's two cores finish together; the noisy short record last, when the
-    # long record's job has measured the noise factor they share (check.noise_factor)
-    jobs = [("noisy", netlist, TT, n_tt)]
+    # long record's job has measured the noise factor they share (check.noise_factor).  The long record
+    # itself runs here only if conftest did not start it early.
+    jobs = [] if "noisy" in _EARLY else [("noisy", netlist, TT, n_tt)]
     jobs += [("quiet", netlist, Cond(g[0][0], 27.0, g[1]), g[2]) for g in GROUPS[1:]]
     jobs += [("quiet", pex_netlist, TT, N_PEX_CI), ("quiet", ci1, TT08, N_CI1), ("quiet", x1s, TT, N_X1)]
     jobs += [("cs1_noisy", netlist, TT, N_FIT)]
@@ -98,6 +131,8 @@ def primed(netlist, pex_netlist):
 
     res = parallel(one, jobs)
     out = {j[0]: v for j, v in zip(jobs, res) if j[0] in ("noisy", "cs1_noisy")}
+    if "noisy" in _EARLY:
+        out["noisy"] = _early_result()
     return {"ci1": ci1, "x1": x1s, **out}
 
 
