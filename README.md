@@ -20,8 +20,12 @@ CI (`.ci/run`) installs what it uses (Debian packages, EDA tools among them, onl
 EDA tool the tests call, then runs `make test`; it passes with an empty HOME. The suite runs every ngspice
 deck with one thread (one run per core, `SOMNI_JOBS` to change the count), bounds transients by a count
 of accepted timepoints, never by seconds, and ends with the run's transistor-level budget as counts
-(modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). CI's run of commit 8bd113e (4096-cycle tt
-records at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) took 3467 s (57.8 min) on its two cores. On this 8-core machine a
+(modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). The suite holds ONE 4096-cycle
+transistor-level record of the modulator (tt/0.6 V, with thermal noise: the SNDR row), started as the
+session begins so that it runs beside the rest; the SNDR at 0.8 V and at ss/ff is `make check BLOCK=dsm`,
+the datasheet's long records `make dsm-long` (`spec/gaps.toml`). CI's run of commit 8bd113e (4096-cycle tt
+records at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) took 3467 s (57.8 min) on its two cores, and
+its run of 7f7a7a2 (the same records) 6102 s. On this 8-core machine a
 clean clone of 31ad7cd pinned to two cores (`taskset -c 0,1`, empty HOME, nothing else running) passed 271 in
 7660 s: a 96-cycle tt record of the modulator took 83 s of one core here (0.87 s a cycle) against about 0.5 s
 a cycle in CI's run of 8bd113e (2054 s for its 4096-cycle tt records), so the machine, not the suite, is the

@@ -196,9 +196,11 @@ takes 173 a cycle); a record that reaches it is a failed check naming the deck a
 ## Results (measured, 4096-cycle records, -6 dBFS, 27 C)
 4096-cycle records (`make check BLOCK=dsm`, 2026-12-17, booster Cb 0.9 pF; the same `check.cached_loop` path; committed netlist,
 reltol 2e-4, KLU, trim codes from `bench.trim_search` at each condition; 1500-1700 s of ngspice per
-record with 7-9 records at once on 8 cores). **CI form** (`tests/test_dsm_loop.py`, for the 60-minute,
-2-core budget): 4096 cycles at tt at 0.6 and 0.8 V (the SNDR row's two supplies), 256 at ss and ff
-(0.6 V: power, swing, bandwidth), Ci1 halved 256 at 0.8 V, x1 shorted 128, extracted layout 256. An SNDR needs
+record with 7-9 records at once on 8 cores). These records carry no thermal noise (section "Thermal noise in the
+record" below: every SNDR the check reports now does). **CI form** (`tests/test_dsm_loop.py`, for the 60-minute,
+2-core budget): 4096 cycles at tt/0.6 V with thermal noise (started when the session begins, beside the
+rest of the suite), 256 at tt/0.8 V, ss and ff (power, swing, bandwidth), 256 at tt/0.6 V with noise and
+Cs1's plates probed, Ci1 halved 256 at 0.8 V, x1 shorted 128, extracted layout 256. An SNDR needs
 4096 cycles (`bench.SPECTRUM_MIN_N`: a 2048-cycle record leaves one in-band noise bin, and ss read
 67.99 dB with KLU against 82.29 dB with Sparse on one circuit); the ss/ff SNDR and the supply row
 (0.55 V at every corner) stay in `make check BLOCK=dsm` (`make` holds tt at 0.55 V), listed in
@@ -218,7 +220,10 @@ ahead of two cores, past the 60-minute budget.
 | ff/0.60 V | 1 / 1 | **82.07** / 87.46 / -83.55 | -89.9 | **2.399**: 3076 / 865 / 58 | 82.9 / 48.2 |
 | ff/0.80 V | 3 / 3 | **79.29** / 82.10 / -82.50 | -84.1 | 23.15: 26635 / 2230 / 73 | 114.5 / 76.8 |
 
-HD2 from the three Hann bins at twice the signal bin. The power row is held at 0.6 V (its `note` in
+HD2 from the three Hann bins at twice the signal bin. The SNR / THD split of these noiseless 4096-cycle
+records is not a measurement of distortion: HD3 (bin 15 of 16) lies at the band edge where the shaped
+noise peaks, and only HD2 stands clear of it; the long form reports SNR / THD only where each in-band
+harmonic stands 10 dB above the noise in its bins. The power row is held at 0.6 V (its `note` in
 `spec/table.toml` gives the 0.8 V figures): at 0.8 V the integrator inverters leave weak inversion
 and draw ~9x their 0.6 V current. The lowest supply with SNDR >= 70 dB is 0.55 V at tt, ss and ff.
 
