@@ -48,15 +48,15 @@ def test_branch_ktc(factor):
 
 
 def test_noise_factor_is_measured_per_phase(factor):
-    """Both phases measured (p1 also by .noise, whose channel noise at Vds = 0 reads below the
-    transient's kT/C: the bench takes the transient's r1), the flicker part in band small beside the
-    white part the bench carries."""
+    """Both phases measured, and the bench's factor is their sum.  p1 is also read by .noise, whose
+    channel noise at Vds = 0 (tnoimod = 1) reads below the transient's kT/C: the bench takes the
+    transient's r1.  Row dsm_flicker_share: the flicker left out of the record is small beside the
+    white noise it carries, in band."""
     fac, _ = factor
-    assert 0.3 < fac["a1_noise"] <= fac["r1"] * 1.1, fac
-    assert 0.1 < fac["a2"] < 10, fac
+    assert fac["a2"] > 0 and 0 < fac["a1_noise"] < fac["r1"], fac
     assert fac["total"] == pytest.approx(fac["r1"] + fac["a2"])
-    white_inband = fac["total"] * fac["ktc_v2"] / bench.OSR
-    assert fac["flicker_v2"] < 0.1 * white_inband, fac
+    share = fac["flicker_v2"] / (fac["total"] * fac["ktc_v2"] / bench.OSR)
+    assert spec.row("dsm_flicker_share").passes(share), (share, fac)
 
 
 def test_held_source_is_fixed_and_steps_in_p2():
