@@ -276,15 +276,22 @@ Cs1 late in p1 regressed on the tone and the drawn values, 0.987 of the draws in
 
 **The estimator's spread**: the SNDR of one finite record is one draw.  `behav.ensemble` runs
 `behav.SPREAD_COUNT` = 100 behavioural records with the netlist's caps, the trimmed gain and the
-measured F (own noise seed and tone phase each), analysed exactly as the transistor record is;
-`python -m blocks.dsm.longform spread --cycles 16384` (tt, F = 1.655 from an earlier factor run,
-gain 30.86 dB):
+measured F (own noise seed and tone phase each), analysed exactly as the transistor record is
+(computed at 24dec50 with `behav.ensemble`, the code `python -m blocks.dsm.longform spread` runs; tt,
+F = 1.671, gain 30.86 dB):
 
 | record (cycles) | without noise: mean +- spread (dB) | with noise: mean +- spread (dB) |
 |---|---|---|
-| 2048 | 78.88 +- 4.41 | 76.08 +- 3.98 |
-| 4096 | 81.70 +- 2.17 | 77.81 +- 1.58 |
-| 16384 | 82.36 +- 1.16 | 77.98 +- 0.74 |
+| 2048 | 78.95 +- 4.38 | 76.18 +- 3.89 |
+| 4096 | 81.76 +- 2.19 | 77.83 +- 1.61 |
+| 16384 | 82.38 +- 1.17 | 78.01 +- 0.73 |
+
+**Measured with noise** (4096 cycles, 27 C, 0.6 V, -6 dBFS):
+- tt: **80.29 dB +- 1.61** (judged 77.07 dB, row >= 70: pass); power 0.7735 uW; FoM 171.4 dB.
+  CI's record of a clean clone of 24dec50 (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`, its
+  `build/dsm/cache`), 5808 s of wall time beside the rest of the suite. The noiseless record of the
+  same circuit read 79.18 dB (table above): the two differ by less than one spread.
+- ss, ff, sf, fs: see the closing rows below when measured (`make check BLOCK=dsm`, `make dsm-long`).
 
 A row judges SNDR - 2 spreads (`spec.SPREAD_SIGMAS`, `Row.judged`); `make check`, `signoff.json`
 and the datasheet print the spread and the judged figure beside every SNDR.  SNR and THD are
