@@ -25,7 +25,11 @@ transistor-level record of the modulator (tt/0.6 V, with thermal noise: the SNDR
 session begins so that it runs beside the rest; the SNDR at 0.8 V and at ss/ff is `make check BLOCK=dsm`,
 the datasheet's long records `make dsm-long` (`spec/gaps.toml`). CI's run of commit 8bd113e (4096-cycle tt
 records at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) took 3467 s (57.8 min) on its two cores, and
-its run of 7f7a7a2 (the same records) 6102 s. On this 8-core machine a
+its run of 7f7a7a2 (the same records) 6102 s. A clean clone of 24dec50 (one noisy 4096-cycle record started
+early) passed 302 in 8614 s here on two pinned cores (`taskset -c 6,7`) while six other ngspice runs
+kept the machine's other cores busy; its noisy 4096-cycle record took 5808 s of wall time (about 0.9 s of
+one core a cycle against 0.67 s without the noise source). Past 60 min on this machine: not yet within
+CI's budget. On this 8-core machine a
 clean clone of 31ad7cd pinned to two cores (`taskset -c 0,1`, empty HOME, nothing else running) passed 271 in
 7660 s: a 96-cycle tt record of the modulator took 83 s of one core here (0.87 s a cycle) against about 0.5 s
 a cycle in CI's run of 8bd113e (2054 s for its 4096-cycle tt records), so the machine, not the suite, is the
