@@ -39,7 +39,7 @@ def test_noise_analysis_integrates_to_ktc_of_an_rc():
 
 
 def test_branch_ktc(factor):
-    """Row dsm_ktc_branch: Cs1's p1 branch (its own devices, trnoise of 4kT Ron in series with each
+    """Row dsm_ktc_branch: Cs1's p1 branch (its own devices, white 4kT Ron sources in series with each
     switch, BRANCH_COUNT openings) samples kT/C within 10 %."""
     fac, _ = factor
     row = spec.row("dsm_ktc_branch")

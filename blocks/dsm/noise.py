@@ -5,21 +5,24 @@ comparator are shaped by the loop).  Each clock cycle leaves two independent cha
 
 * p1 (sampling): Cs1 (halves A and B) is charged through S1I and the rail switches MPS1A / MNS1B;
   the charge on the right plates freezes when the rail switches open (bottom-plate sampling).
-  :func:`branch_ktc` measures it: the branch's own devices (copied from the netlist), a trnoise
-  source of 4kT Ron in series with each of the three switches (Ron measured at its operating point
-  by :func:`switch_ron`, per corner, temperature and supply), ``count`` openings; the variance of
-  the sampled charge over kT Cs1 is ``r1`` (kT/C gives 1).
-* p2 (integration): the DAC switch, the vx1 switches and the inverter's channel noise settle onto
-  Ci1.  :func:`phase2_factor` measures it by ngspice ``.noise`` of integrator 1 in its p2
-  configuration (the same devices, DC at the trimmed code): x1's noise from BW to 10 GHz (it
-  aliases to a white floor), referred to the input by (Ci1/Cs1)^2, over kT/Cs1: ``a2``.
+  :func:`branch_ktc` measures it: the branch's own devices (copied from the netlist), a white
+  4kT Ron source in series with each of the three switches (Ron measured at its operating point by
+  :func:`switch_ron`, per corner, temperature and supply; numpy draws with a fixed seed, read by
+  ngspice's filesource: :func:`white_file`), ``count`` openings; the variance of the sampled charge
+  over kT Cs1 is ``r1`` (kT/C gives 1).  ``.noise`` of the same branch (:func:`phase_noise`, phase 1)
+  reads lower: the kit's channel-noise model at Vds = 0 is below 4kT/Ron; the bench takes r1.
+* p2 (integration): the DAC switch, the vx1 switches and the inverter's channel noise.
+  :func:`phase_noise` (phase 2) measures it by ngspice ``.noise`` of integrator 1 in its p2
+  configuration (the same devices, DC at the trimmed code): the noise of the charge left on Cs1,
+  q = (v(s1ra) + v(s1rb))/2 - v(s1l), from BW to 10 GHz (it aliases to a white floor), over
+  kT/Cs1: ``a2``.
 
 The loop bench (bench.loop, ``noise_v``) adds a voltage source in series with vin whose value is a
 new Gaussian draw each cycle (fixed seed), changed in the middle of p2 while vin is disconnected
 from every capacitor: it is sampled by Cs1 as the switch noise is, per-cycle variance
 (r1 + a2) kT/Cs1.  The block netlist stays free of ideal elements; the source belongs to the bench.
 Not counted: integrator 2 and the summer (shaped, model.simulate counts them: about 0.1 dB), the
-inverter's flicker noise (its in-band part is printed by :func:`phase2_factor` as ``flicker``).
+inverter's flicker noise (its in-band part is :func:`phase_noise`'s ``flicker_v2``; row dsm_flicker_share).
 """
 from __future__ import annotations
 
@@ -127,7 +130,7 @@ class Branch:
     count: int
     var_v2: float          # variance of the sampled charge / Cs1 (V^2)
     ktc_v2: float          # kT / Cs1
-    nt: float              # trnoise sample step (s)
+    nt: float              # noise sample step (s)
 
     @property
     def ratio(self) -> float:
