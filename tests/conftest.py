@@ -22,12 +22,22 @@ def pytest_sessionstart(session):
     _START["budget"] = budget.mark()
 
 
+LAST = "tests/test_dsm_loop.py"
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The tests that read the long transient run last, so the rest of the suite runs while it does
+    (a clean-clone run of ba20699, in file order, waited 1115 s for it at test_dsm_loop, 35 % into
+    the suite)."""
+    items.sort(key=lambda i: i.nodeid.startswith(LAST))
+
+
 def pytest_collection_finish(session):
     """The suite's one long transient (tests/test_dsm_loop.py: start_early) starts as soon as the
     session holds its tests, and runs beside the rest of the suite."""
     if session.config.option.collectonly:
         return
-    item = next((i for i in session.items if i.nodeid.startswith("tests/test_dsm_loop.py")), None)
+    item = next((i for i in session.items if i.nodeid.startswith(LAST)), None)
     if item is not None:
         item.module.start_early()          # the module object pytest runs (its _EARLY holds the future)
 
