@@ -25,7 +25,7 @@ def render(block: str) -> str:
     rows = doc.get("rows", [])
     out = [f"# {block}: datasheet", "",
            f"Generated from `build/{block}/signoff.json` by `python -m somni datasheet --block {block}`. "
-           f"Source netlist: {doc.get('source', 'n/a')}.", "",
+           f"Source netlist: {doc.get('source', 'n/a')}. {_run(doc, 'rows')}", "",
            "| parameter | unit | brief | limit | worst | pass | measured |", "|---|---|---|---|---|---|---|"]
     for r in rows:
         lim = r["limit"]
@@ -38,7 +38,7 @@ def render(block: str) -> str:
         out.append(f"| {_cell(r['param'])} | {r['unit']} | {_cell(r['brief'] or 'project row')} | {lim} | {_fmt(r['worst'])} | "
                    f"{'PASS' if r['pass'] else 'FAIL'} | {meas} |")
     if doc.get("long"):
-        out += long_table(doc["long"])
+        out += long_table(doc["long"], doc)
     for key in ("drc", "lvs", "pex"):
         if key in doc:
             out += ["", f"## {key.upper()}", "", "```", _pretty(doc[key]), "```"]
@@ -48,10 +48,10 @@ def render(block: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def long_table(lg: dict) -> list[str]:
+def long_table(lg: dict, doc: dict | None = None) -> list[str]:
     """The long-record section (a block's long form writes it, e.g. `make dsm-long`): one line per
     record, SNDR with its estimator spread and the judged figure, SNR/THD where told from noise, FoM."""
-    out = ["", f"## Long records ({lg['cycles']} cycles)", "",
+    out = ["", f"## Long records ({lg['cycles']} cycles)", "", _run(doc, "long"), "",
            "| condition | thermal noise | SNDR (dB) | spread, 1 sigma (dB) | judged (dB) | SNR / THD | power (uW) | FoM (dB) |",
            "|---|---|---|---|---|---|---|---|"]
     for r in lg["records"]:
@@ -63,6 +63,12 @@ def long_table(lg: dict) -> list[str]:
                     f"{f['stat_db']:+.2f} dB off the kT/C prediction of a {f['predicted_db']:.2f} dB rise, "
                     f"tolerance {f['tol_db']:.2f} dB: {'PASS' if f['pass'] else 'FAIL'}."]
     return out
+
+
+def _run(doc: dict | None, key: str) -> str:
+    """What wrote section ``key`` (signoff.runs), or that it was not recorded."""
+    r = ((doc or {}).get("runs") or {}).get(key)
+    return f"Run: `{r['command']}` at commit {r['commit']}." if r else "Run: not recorded."
 
 
 def _pretty(d) -> str:

@@ -5,14 +5,17 @@ One file per block.  Top-level keys:
   source  -- "schematic" or "pex" (the netlist the rows were measured on)
   rows    -- list of spec rows (param, unit, brief, limit, measured{corner: value}, worst, pass, source)
   drc/lvs/pex -- sections filled by the layout flow when a layout exists
+  runs    -- {section: {"command", "commit"}}: what wrote each section (the datasheet names it)
 Sections are merged: each writer replaces only its own key.
 """
 from __future__ import annotations
 
 import json
+import subprocess
+import sys
 from pathlib import Path
 
-from . import BUILD
+from . import BUILD, ROOT
 
 
 def path(block: str) -> Path:
@@ -31,9 +34,21 @@ def update_section(block: str, key: str, data) -> Path:
     doc = load(block)
     doc["block"] = block
     doc[key] = data
+    doc.setdefault("runs", {})[key] = run_id()
     p = path(block)
     p.parent.mkdir(parents=True, exist_ok=True)
     tmp = p.with_suffix(".tmp")
     tmp.write_text(json.dumps(doc, indent=2, sort_keys=False) + "\n")
     tmp.replace(p)
     return p
+
+
+def run_id() -> dict:
+    """The command line and the commit of this run (``git describe --always --dirty``; a tree with
+    uncommitted changes reads ``-dirty``).  Words for the datasheet, never a gate."""
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "not a git checkout"
+    return {"command": " ".join(["python"] + sys.argv), "commit": commit}
