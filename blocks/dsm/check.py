@@ -31,6 +31,7 @@ import hashlib
 import json
 import math
 import os
+import sys
 import threading
 from dataclasses import replace
 from pathlib import Path
@@ -196,11 +197,20 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
     schematic = circuit.netlist() if source == "pex" else nl
     spread, factors = {}, {}
 
+    errors: dict[str, str] = {}
+
     def do_loop(c):
+        """The record at ``c``; None if a simulation of it failed (its rows read n/a and fail: the
+        error is printed as one line, the other conditions are still measured)."""
         t = trims[c]
-        if n < bench.SPECTRUM_MIN_N or not with_noise:     # no SNDR from it: a noiseless record
-            return cached_loop(nl, c, n, (t.code[1], t.code[2]))
-        r, factors[c.label], spread[c.label] = noisy_loop(nl, c, n, t, schematic)
+        try:
+            if n < bench.SPECTRUM_MIN_N or not with_noise:     # no SNDR from it: a noiseless record
+                return cached_loop(nl, c, n, (t.code[1], t.code[2]))
+            r, factors[c.label], spread[c.label] = noisy_loop(nl, c, n, t, schematic)
+        except SomniError as e:
+            errors[c.label] = str(e)
+            print(f"error: dsm record at {c.label} could not run, its rows fail: {e}", file=sys.stderr, flush=True)
+            return None
         return r
 
     jobs = [("loop", c) for c in loop_conds]
@@ -226,6 +236,11 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
             out[rid][c.label] = max(t.trip_err_mv.values()) if rid == "int_trip" else min(t.gain_db.values())
     for c, r in loops.items():
         lab = c.label
+        if r is None:                       # failed to run: n/a, which fails every row it judges
+            for rid in LOOP_ROWS:
+                if c in want.get(rid, []) and rid != "supply":
+                    out[rid][lab] = float("nan")
+            continue
         if c in want.get("sndr", []):
             out["sndr"][lab] = (sndr_of(r), spread[lab]) if lab in spread else sndr_of(r)
         if c in want.get("power", []):
@@ -244,11 +259,12 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
                 if v < c.vdd:
                     continue
                 cc = replace(c, vdd=v)
-                r = loops.get(cc)
-                if r is None:
+                if cc not in loops:
                     trims[cc] = bench.trim_search(nl, cc)
-                    r = do_loop(cc)
-                    loops[cc] = r
+                    loops[cc] = do_loop(cc)
+                r = loops[cc]
+                if r is None:                   # that record failed: the search stops at n/a
+                    break
                 if sndr_of(r) - SPREAD_SIGMAS * spread.get(cc.label, 0.0) >= lim:
                     val = v
                     break
@@ -265,7 +281,7 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
             if log is not None:
                 log.setdefault("mc", {})[c.label] = o
     if log is not None:
-        log["noise"], log["spread"] = factors, spread
+        log["noise"], log["spread"], log["errors"] = factors, spread, errors
         log["trims"] = trims
         log["loops"] = loops
         log["netlist"] = nl
