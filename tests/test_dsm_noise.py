@@ -111,3 +111,42 @@ def test_spread_needs_finite_records():
     s[0].sndr_db = float("-inf")
     with pytest.raises(ValueError):
         behav.spread_db(s)
+
+
+def test_white_file_later_part_is_the_same_draws(tmp_path):
+    """The split branch run (noise.branch_ktc) reads the same draws: a file from t0 on equals the
+    whole file's values at t0 + its times (synthetic, no simulation)."""
+    nt, t0 = 1e-9, 7.3e-9
+    full = np.loadtxt(noise.white_file(tmp_path / "a.txt", 40e-9, nt, [1.0, 2.0], seed=5))
+    part = np.loadtxt(noise.white_file(tmp_path / "b.txt", 40e-9, nt, [1.0, 2.0], seed=5, t0=t0))
+    assert part[0, 0] == 0.0 and np.all(np.diff(part[:, 0]) > 0)
+    for j in (1, 2):
+        assert np.allclose(part[:, j], np.interp(part[:, 0] + t0, full[:, 0], full[:, j]), atol=1e-6)
+    assert part[-1, 0] == pytest.approx(full[-1, 0] - t0)
+    same = np.loadtxt(noise.white_file(tmp_path / "c.txt", 40e-9, nt, [1.0, 2.0], seed=5, t0=0.0))
+    assert np.array_equal(same, full)
+
+
+def test_branch_split_only_on_timestep_failure(monkeypatch, tmp_path):
+    """branch_ktc runs the two halves only where ngspice stops the whole record with "Timestep too
+    small"; any other failure stands (stubs, no simulation)."""
+    from somni.errors import SimError
+    monkeypatch.setattr(noise, "boost_level", lambda *a, **k: 1.5)
+    monkeypatch.setattr(noise, "switch_ron", lambda *a, **k: {"s1i": 1e3, "ps1a": 1e5, "ns1b": 3e4})
+    monkeypatch.setattr(noise, "caps", lambda nl: (0.5e-12, 2.5e-12))
+    calls = []
+
+    def openings(nl, cond, count, seed, boost, ron, cs1, first, n, fail="Timestep too small"):
+        calls.append((first, n))
+        if (first, n) == (0, count):
+            raise SimError(f"deck.spice: ngspice failed: {fail}")
+        return np.full(n, 1e-4 * (1 + first))
+
+    monkeypatch.setattr(noise, "_openings", openings)
+    c = Cond("tt", 27.0, 0.8)
+    b = noise.branch_ktc(tmp_path / "n.spice", c, count=10)
+    assert calls == [(0, 10), (0, 5), (5, 5)] and b.count == 10
+    assert b.var_v2 == pytest.approx(np.var([1e-4] * 5 + [6e-4] * 5, ddof=1))
+    monkeypatch.setattr(noise, "_openings", lambda *a: openings(*a, fail="no convergence"))
+    with pytest.raises(SimError, match="no convergence"):
+        noise.branch_ktc(tmp_path / "n.spice", c, count=10)

@@ -34,6 +34,7 @@ import numpy as np
 
 from somni import BUILD, budget
 from somni import spectrum as sp
+from somni.errors import SimError
 from somni.sim import Cond, run
 
 from . import design as dsn
@@ -149,34 +150,63 @@ def time_constants(r_i: float, r_a: float, r_b: float, c_a: float, c_b: float) -
     return float(1 / ev.max()), float(1 / ev.min())
 
 
-def white_file(path: Path, tstop: float, nt: float, amps, seed: int) -> Path:
+def white_file(path: Path, tstop: float, nt: float, amps, seed: int, t0: float = 0.0) -> Path:
     """A filesource table (time, one column per source) of independent Gaussian samples every ``nt``
     seconds, rms ``amps`` (V), from numpy's generator with ``seed``: linear interpolation between
     samples gives a one-sided PSD of 2 amp^2 nt at low frequency (ngspice's trnoise does the same, but
-    draws its numbers from an unseeded generator, so its records cannot be repeated)."""
+    draws its numbers from an unseeded generator, so its records cannot be repeated).  ``t0`` > 0:
+    the same draws from time t0 on, moved to start at 0 (a later part of the record, run on its own;
+    the first row is the record interpolated at t0)."""
     k = int(math.ceil(tstop / nt)) + 2
     rng = np.random.default_rng(seed)
     data = np.column_stack([np.arange(k) * nt] + [a * rng.standard_normal(k) for a in amps])
+    if t0 > 0:
+        i0 = int(t0 // nt)
+        first = [0.0] + [float(np.interp(t0, data[i0:i0 + 2, 0], data[i0:i0 + 2, j])) for j in range(1, data.shape[1])]
+        data = np.vstack([first, data[i0 + 1:]])
+        data[1:, 0] -= t0
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savetxt(path, data, fmt="%.7e")
     return path
 
 
 def branch_ktc(netlist: Path, cond: Cond, count: int = BRANCH_COUNT, seed: int = SEED) -> Branch:
-    """Sampled kT/C of Cs1's p1 branch, by transient noise (see the module text)."""
+    """Sampled kT/C of Cs1's p1 branch, by transient noise (see the module text): one transient of
+    ``count`` openings.  Where ngspice stops it with "Timestep too small" (tt/0.8 V: at 122.304 us,
+    the start of d1h's rising edge in opening 797, the same with gmin 1e-15 or 1e-12, itl4 50, gear,
+    minbreak, exact pulse widths or another seed, and at 61.23 us with half the time step: an event of
+    the time-step control, not of the circuit), the same openings with the same draws run as two
+    transients of half the count each (the second reads the draws from its start time on)."""
     boost = boost_level(netlist, cond, "d1h")
     ron = switch_ron(netlist, cond, boost)
     cs1, _ = caps(netlist)
+    try:
+        v = _openings(netlist, cond, count, seed, boost, ron, cs1, 0, count)
+    except SimError as e:
+        if "Timestep too small" not in str(e):
+            raise
+        half = count // 2
+        v = np.concatenate([_openings(netlist, cond, count, seed, boost, ron, cs1, 0, half),
+                            _openings(netlist, cond, count, seed, boost, ron, cs1, half, count - half)])
+    nt = time_constants(ron["s1i"], ron["ps1a"], ron["ns1b"], cs1 / 2, cs1 / 2)[0] / 10
+    return Branch(cond, ron, count, float(np.var(v, ddof=1)), ktc(cs1, cond.temp), nt)
+
+
+def _openings(netlist: Path, cond: Cond, count: int, seed: int, boost: float, ron: dict, cs1: float,
+              first: int, n: int) -> np.ndarray:
+    """Openings first .. first + n - 1 of the ``count``-opening branch record: the charge sampled
+    on Cs1 at each (V, charge / Cs1)."""
     tau_min, tau_max = time_constants(ron["s1i"], ron["ps1a"], ron["ns1b"], cs1 / 2, cs1 / 2)
     nt = tau_min / 10
     track = 8 * tau_max
     ts = track + 40 * nt + 40e-9                 # one opening per ts: track, open, read, reset
     t_open = track
     kt = K_B * (cond.temp + 273.15)
-    tstop = count * ts + t_open + 10e-9
+    tstop = n * ts + t_open + 10e-9
     amp = [math.sqrt(2 * kt * ron[k] / nt) for k in ("s1i", "ps1a", "ns1b")]   # white 4kTR up to 1/(2 nt)
-    src = white_file(BUILD / BLOCK / "noise" / f"branch_{cond.corner}_{cond.temp:g}C_{cond.vdd:.3f}V_c{count}_s{seed}.txt",
-                     tstop, nt, amp, seed)
+    part = "" if (first, n) == (0, count) else f"_f{first}_n{n}"
+    src = white_file(BUILD / BLOCK / "noise" / f"branch_{cond.corner}_{cond.temp:g}C_{cond.vdd:.3f}V_c{count}_s{seed}{part}.txt",
+                     count * ts + t_open + 10e-9, nt, amp, seed, t0=first * ts)
     ln = instance_lines(netlist, BRANCH)
     edge = 2e-9
     p1 = f"PULSE({{vdd}} 0 {t_open:g} {edge:g} {edge:g} {ts - t_open - 2 * edge:g} {ts:g})"
@@ -194,15 +224,14 @@ def branch_ktc(netlist: Path, cond: Cond, count: int = BRANCH_COUNT, seed: int =
         ln["XCs1A"], ln["XCs1B"]])
     ctl = (f"tran {nt:g} {tstop:g} 0 {nt:g}\n"
            f"linearize v(s1ra) v(s1rb) v(s1l)\nwrdata branch.txt v(s1ra) v(s1rb) v(s1l)")
-    res = run("ktc_branch", net, ctl, cond, block=BLOCK, includes=[netlist], tag=f"_c{count}_s{seed}",
+    res = run("ktc_branch", net, ctl, cond, block=BLOCK, includes=[netlist], tag=f"_c{count}_s{seed}{part}",
               max_points=int(10 * tstop / nt))
-    budget.add("kT/C branch openings", count)
+    budget.add("kT/C branch openings", n)
     tab = res.table("branch.txt")
     tt = tab["time"]
-    t_read = np.arange(count) * ts + t_open + 10e-9                # rail switches open, S1I still on
+    t_read = np.arange(n) * ts + t_open + 10e-9                # rail switches open, S1I still on
     q = [np.interp(t_read, tt, tab[f"v({r})"] - tab["v(s1l)"]) for r in ("s1ra", "s1rb")]
-    v = (q[0] + q[1]) / 2                       # equal halves: charge / Cs1
-    return Branch(cond, ron, count, float(np.var(v, ddof=1)), ktc(cs1, cond.temp), nt)
+    return (q[0] + q[1]) / 2                    # equal halves: charge / Cs1
 
 
 @dataclass
