@@ -21,21 +21,13 @@ EDA tool the tests call, then runs `make test`; it passes with an empty HOME. Th
 deck with one thread (one run per core, `SOMNI_JOBS` to change the count), bounds transients by a count
 of accepted timepoints, never by seconds, and ends with the run's transistor-level budget as counts
 (modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). The suite holds ONE 4096-cycle
-transistor-level record of the modulator (tt/0.6 V, with thermal noise: the SNDR row), started as the
-session begins so that it runs beside the rest; the SNDR at 0.8 V and at ss/ff is `make check BLOCK=dsm`,
-the datasheet's long records `make dsm-long` (`spec/gaps.toml`). CI's run of commit 8bd113e (4096-cycle tt
-records at 0.6 and 0.8 V, 256-cycle ss/ff and fault records) took 3467 s (57.8 min) on its two cores, and
-its run of 7f7a7a2 (the same records) 6102 s. A clean clone of 24dec50 (one noisy 4096-cycle record started
-early) passed 302 in 8614 s here on two pinned cores (`taskset -c 6,7`) while six other ngspice runs
-kept the machine's other cores busy; its noisy 4096-cycle record took 5808 s of wall time (about 0.9 s of
-one core a cycle against 0.67 s without the noise source). Past 60 min on this machine: not yet within
-CI's budget. On this 8-core machine a
-clean clone of 31ad7cd pinned to two cores (`taskset -c 0,1`, empty HOME, nothing else running) passed 271 in
-7660 s: a 96-cycle tt record of the modulator took 83 s of one core here (0.87 s a cycle) against about 0.5 s
-a cycle in CI's run of 8bd113e (2054 s for its 4096-cycle tt records), so the machine, not the suite, is the
-slower. The tests added at 31ad7cd (spec loader, list, mapping, planted-fault registry) run in under 2 s; the
-planted layout faults now draw from patched copies of the tree (the dsm layout fixture: 107 s here). CI's
-limit is 60 min on 2 cores.
+transistor-level record of the modulator (tt/0.6 V, with thermal noise: the SNDR row), started as soon as
+the tests are collected; the tests that read it run last, so the rest of the suite runs beside it. The
+SNDR at 0.8 V and at ss/ff is `make check BLOCK=dsm`, the datasheet's long records `make dsm-long`
+(`spec/gaps.toml`). CI's limit is 60 min on 2 cores. Time on this 8-core machine, clean clone, empty HOME,
+`taskset -c 0,1`, the other six cores running `make dsm-long`: baa0aff passed 305 in 2367 s (its noisy
+record about 2100 s of one core); ba20699, in file order, 302 in 3041 s (it waited 1115 s for the record at
+test_dsm_loop). CI's own run of ba20699 took 4636 s.
 `make` prints PENDING (and still passes) for a block without a bench whose rows `spec/gaps.toml` lists:
 today the tile's area.
 
