@@ -51,4 +51,14 @@ def run_id() -> dict:
                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "not a git checkout"
-    return {"command": " ".join(["python"] + sys.argv), "commit": commit}
+    return {"command": command(sys.argv), "commit": commit}
+
+
+def command(argv: list[str]) -> str:
+    """``python -m package.module args`` for a module of this tree run by ``-m``, else the argv as given."""
+    try:
+        rel = Path(argv[0]).resolve().relative_to(ROOT.resolve()).with_suffix("")
+    except (ValueError, IndexError, OSError):
+        return " ".join(["python"] + list(argv))
+    parts = [x for x in rel.parts if x != "__main__"]
+    return " ".join(["python", "-m", ".".join(parts)] + list(argv[1:]))

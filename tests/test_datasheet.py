@@ -30,3 +30,11 @@ def test_long_table_prints_spread_and_judged():
 def test_run_id_names_command_and_commit():
     r = signoff.run_id()
     assert r["command"].startswith("python") and r["commit"]
+
+
+def test_command_names_the_module_not_the_path():
+    from somni import ROOT
+    assert signoff.command([str(ROOT / "somni" / "__main__.py"), "check", "--block", "dsm"]) == \
+        "python -m somni check --block dsm"
+    assert signoff.command([str(ROOT / "blocks" / "dsm" / "longform.py"), "long"]) == "python -m blocks.dsm.longform long"
+    assert signoff.command(["/elsewhere/tool.py", "x"]) == "python /elsewhere/tool.py x"

@@ -286,12 +286,45 @@ F = 1.671, gain 30.86 dB):
 | 4096 | 81.76 +- 2.19 | 77.83 +- 1.61 |
 | 16384 | 82.38 +- 1.17 | 78.01 +- 0.73 |
 
-**Measured with noise** (4096 cycles, 27 C, 0.6 V, -6 dBFS):
-- tt: **80.29 dB +- 1.61** (judged 77.07 dB, row >= 70: pass); power 0.7735 uW; FoM 171.4 dB.
-  CI's record of a clean clone of 24dec50 (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`, its
-  `build/dsm/cache`), 5808 s of wall time beside the rest of the suite. The noiseless record of the
-  same circuit read 79.18 dB (table above): the two differ by less than one spread.
-- ss, ff, sf, fs: see the closing rows below when measured (`make check BLOCK=dsm`, `make dsm-long`).
+**Measured with noise, 4096 cycles** (`make check BLOCK=dsm` at 2229b46, 27 C, -6 dBFS; SNDR +- 1-sigma
+spread, judged = SNDR - 2 spreads, row >= 70 dB; every row of the block passed). The tt/0.6 V record is CI's
+of a clean clone of ba20699 (the same cache key; 2086 s of ngspice on one core of this machine):
+
+| condition | trim codes | F | SNDR (dB) | judged (dB) | power (uW) | swing x1 (mV) |
+|---|---|---|---|---|---|---|
+| tt/0.60 V | 3 / 3 | 1.671 | **80.29 +- 1.60** | 77.08 | 0.7735 | 83.2 |
+| tt/0.80 V | 5 / 5 | 1.721 | 78.56 +- 1.66 | 75.24 | | 109.7 |
+| ss/0.60 V | 6 / 6 | 1.498 | 82.14 +- 1.90 | 78.34 | 0.2395 | 85.1 |
+| ss/0.80 V | 7 / 7 | 1.575 | 80.36 +- 1.84 | 76.67 | | 110.2 |
+| ff/0.60 V | 1 / 1 | 1.583 | 78.20 +- 1.59 | 75.03 | 2.399 | 87.8 |
+| ff/0.80 V | 3 / 3 | 1.665 | 77.78 +- 1.84 | 74.11 | | 115.3 |
+
+The supply row reads 0.55 V at tt, ss and ff (the 0.55 V records meet 70 dB after two spreads; F 1.536 /
+1.536 / 1.714). The noiseless tt/0.6 V record of the table above read 79.18 dB: with and without noise
+differ by less than one spread at this length. At tt/0.8 V ngspice stops the 800-opening branch record
+(`noise.branch_ktc`) with "Timestep too small" at 122.304 us; the same openings and draws run as two
+halves there (r1 = 1.051), and the full record elsewhere (its decks unchanged).
+
+**Long records, 16384 cycles, with noise** (`make dsm-long`, records at 2229b46's code, section 'long' of
+`build/dsm/signoff.json` written at d39ea28; 27 C, 0.6 V, -6 dBFS; six records in parallel, about 0.5 s of
+one core a cycle with eight runs on the machine):
+
+| corner | SNDR (dB) | judged (dB) | power (uW) | FoM (dB) |
+|---|---|---|---|---|
+| tt | **77.50 +- 0.73** | 76.04 | 0.7735 | 168.6 |
+| ss | 79.13 +- 0.82 | 77.49 | 0.2395 | 175.3 |
+| ff | 76.90 +- 0.77 | 75.36 | 2.3995 | 163.1 |
+| sf | 74.98 +- 0.84 | 73.30 | 0.2156 | 171.6 |
+| fs | **72.83 +- 0.78** | 71.27 | 2.8974 | 158.2 |
+| tt, no noise | 79.90 | | 0.7735 | 171.0 |
+
+FoM = SNDR + 10 log10(1 kHz / power) (Schreier). Floor check (`longform.floor`, tt, lower half of the band,
+28 bins): the record with noise reads 0.42 dB below the kT/C prediction of a 7.81 dB rise over the same
+bench without noise, tolerance 2.29 dB (2 spreads of 40 behavioural pairs): pass. SNR / THD are not
+reported: HD3 (and HD2 at tt/ss/ff) do not stand 10 dB above the shaped noise in their bins even at
+16384 cycles. fs is the worst corner (distortion-limited without noise too: 73.70 dB at 4096 cycles, 8bd113e).
+Flicker is not in the record: at sf it is 0.105 of the white noise in band (`dsm_flicker_share`, listed),
+about 0.4 dB.
 
 A row judges SNDR - 2 spreads (`spec.SPREAD_SIGMAS`, `Row.judged`); `make check`, `signoff.json`
 and the datasheet print the spread and the judged figure beside every SNDR.  SNR and THD are
