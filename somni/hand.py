@@ -201,6 +201,36 @@ def area_budget(caps: dict, ref: dict, integ: dict) -> dict:
     return {"parts_um2": parts, "total_mm2": total / 1e6}
 
 
+# ------------------------------------------------- 0 to 120 C: integrators' bias ---
+TILE_CORNERS, TILE_TEMPS, TILE_SUPPLIES = ("tt", "ss", "ff", "sf", "fs"), (0.0, 27.0, 120.0), (0.55, 0.6, 0.8)
+TRIM_REACH_MV = 36.0      # the present 3-bit trip trim's reach around mid-rail (blocks/dsm/bench.py TRIM window)
+
+
+def integrators_over_temperature() -> dict:
+    """Section 6: the self-biased integrator inverters over corner x 0/27/120 C x 0.55/0.6/0.8 V (one
+    deck per corner), integrator 1's gm per ampere and input capacitance at the slowest condition, and
+    the bounds on the integrators' current they give (blocks/bias/design.py bounds)."""
+    from blocks.bias import design as bd
+    from blocks.dsm import bench as db, circuit, design as dd
+
+    nl = circuit.netlist()
+    sb = {}
+    for part in parallel(lambda k: db.self_biased(nl, k, TILE_TEMPS, TILE_SUPPLIES), TILE_CORNERS):
+        sb.update(part)
+    for lab, e in sb.items():
+        e["p"] = (e["i1"] + e["i2"]) * float(lab.split("/")[2][:-1])
+    cold = Cond("ss", 0.0, 0.55)
+    ss = db.small_signal(nl, cold)
+    b = bd.bounds(ss["gm_per_i"], ss["cin"], dd.design().as_dict())
+    return {"self_biased": sb, "cold": cold.label, "small_signal": ss, "bounds": b}
+
+
+def extreme(sb: dict, key, pick=max) -> tuple[str, float]:
+    """(condition, value) of the condition whose ``key(entry)`` is greatest (``pick=max``) or least."""
+    lab = pick(sb, key=lambda k: key(sb[k]))
+    return lab, key(sb[lab])
+
+
 # ------------------------------------------------------------------ driver ---
 def analyse() -> dict:
     from blocks.dsm import design as d
@@ -216,8 +246,9 @@ def analyse() -> dict:
     ref = reference()
     trim = trim_plan(ref)
     area = area_budget(caps, ref, integ)
+    hot = integrators_over_temperature()
     return {"dsm": dsm_summary, "inverter": inv, "integrator": integ, "power": power, "loop": loop,
-            "reference": ref, "trim": trim, "area": area, "limits": limits()}
+            "reference": ref, "trim": trim, "area": area, "limits": limits(), "temperature": hot}
 
 
 def worst_tc(tcs: dict) -> tuple[str, float]:
@@ -243,7 +274,7 @@ def verdicts(a: dict) -> dict:
                 a["loop"]["tt"]["ideal_sndr_db"] >= 80),
         "sndr": (f"confirm 70 dB: {a['loop']['worst']['sndr_db']:.1f} dB with the lowest measured gain "
                  f"({a['loop']['worst']['gain_db']:.1f} dB) and kT/C of Cs1 = 0.5 pF", a["loop"]["worst"]["sndr_db"] >= 70),
-        "power": (f"confirm 5 uW at 0.6 V: budget {p_worst * 1e6:.2f} uW at the worst corner", p_worst <= 5e-6),
+        "power": _power_verdict(a, p_worst, lim["power"]),
         "iref": (f"confirm 1 nA: {ref['iref']['ff'] * 1e12:.1f} pA at ff/27 C", ref["iref"]["ff"] <= 1e-9),
         "tc_trim": ((f"confirm {lim['tc_trim']:g} ppm/C: " if tc_trim_worst <= lim["tc_trim"] else
                      f"not met, listed in spec/gaps.toml: {lim['tc_trim']:g} ppm/C holds at tt ({tcs['tt']['tc_pick']:.1f}); ")
@@ -256,6 +287,17 @@ def verdicts(a: dict) -> dict:
                       trim["residual_pct"] < 1.0),
         "area": (f"confirm 0.15 mm2: budget {a['area']['total_mm2']:.3f} mm2", a["area"]["total_mm2"] <= 0.15),
     }
+
+
+def _power_verdict(a: dict, p_worst_27: float, limit_uw: float) -> tuple[str, bool]:
+    """The power row over corner x 0/27/120 C x 0.55..0.8 V: the budget at 27 C / 0.6 V (section 3) and
+    what the self-biased integrators alone draw at the worst condition of the range (section 6)."""
+    sb = a["temperature"]["self_biased"]
+    lab, p = extreme(sb, lambda e: e["p"])
+    ok = p_worst_27 <= limit_uw * 1e-6 and p <= limit_uw * 1e-6
+    head = f"confirm {limit_uw:g} uW: " if ok else "not met, listed in spec/gaps.toml: "
+    return (head + f"budget {p_worst_27 * 1e6:.2f} uW at the worst corner at 27 C / 0.6 V; the self-biased integrators "
+            f"alone draw {p * 1e6:.1f} uW at {lab} (section 6: a bias generator bounds them)", ok)
 
 
 def write(a: dict, md: Path = ROOT / "docs" / "hand_analysis.md") -> None:
@@ -378,7 +420,67 @@ def render(a: dict) -> str:
     for k, x in a["area"]["parts_um2"].items():
         w(f"| {k} | {x:.0f} |")
     w(f"\nWith 30 % routing: {a['area']['total_mm2']:.3f} mm2 (pads are peers, outside the tile). Verdict: {v['area'][0]}.\n")
+    L += render_temperature(a["temperature"])
     return "\n".join(L) + "\n"
+
+
+def render_temperature(t: dict) -> list[str]:
+    """Section 6 of docs/hand_analysis.md (the integrators over 0 to 120 C and the bias they need)."""
+    from blocks.bias import design as bd
+    sb, b, ss = t["self_biased"], t["bounds"], t["small_signal"]
+    cols = ("0C/0.55V", "0C/0.80V", "27C/0.60V", "120C/0.55V", "120C/0.80V")
+    L = ["## 6. The modulator over 0 to 120 C: the integrators' bias\n",
+         "Both integrator inverters self-biased (input tied to output) at trim code 3, one `.op` deck per corner "
+         "(`blocks/dsm/bench.py self_biased`); power is VDD x (I1 + I2), trip is integrator 1's trip from mid-rail.\n",
+         "| corner | " + " | ".join(f"{c} uW" for c in cols) + " | " + " | ".join(f"{c} trip mV" for c in cols[::2]) + " |",
+         "|---|" + "---|" * (len(cols) + 3)]
+    for k in TILE_CORNERS:
+        e = [sb[f"{k}/{c}"] for c in cols]
+        L.append(f"| {k} | " + " | ".join(f"{x['p'] * 1e6:.3g}" for x in e) + " | "
+                 + " | ".join(f"{sb[f'{k}/{c}']['trip1'] * 1e3:+.0f}" for c in cols[::2]) + " |")
+    lo_lab, lo = extreme(sb, lambda e: e["p"], min)
+    hi_lab, hi = extreme(sb, lambda e: e["p"])
+    tlo_lab, tlo = extreme(sb, lambda e: e["trip1"], min)
+    thi_lab, thi = extreme(sb, lambda e: e["trip1"])
+    m1, m2 = b["mirror"]["int1"], b["mirror"]["int2"]
+    L += ["",
+          f"**Why the self-biased inverter fails at both ends.** Its current is that of two devices in weak inversion "
+          f"with VGS = VDD/2: I ~ exp((VDD/2 - Vth)/(n VT)). Over the range it spans {hi / lo:.0f}x, from {lo * 1e6:.3g} uW "
+          f"({lo_lab}) to {hi * 1e6:.3g} uW ({hi_lab}): the thresholds fall by 0.8-1.9 mV/C (TOOLCHAIN, nlvt and plvt at "
+          f"0/27/120 C) and VDD/2 rises with the supply, each acting through the exponent. Hot and fast, the "
+          f"integrators alone exceed the power row; cold and slow, their gm no longer settles the charge transfer in "
+          f"half a clock period. The trip point follows the two thresholds' difference, which the temperature moves "
+          f"too: integrator 1's trip spans {tlo * 1e3:+.0f} mV ({tlo_lab}) to {thi * 1e3:+.0f} mV ({thi_lab}) from mid-rail "
+          f"against the present trim's reach of about +-{TRIM_REACH_MV:.0f} mV.\n",
+          f"**Lower bound (settling and gain at {t['cold']}).** Integrator 1's inverter there: gm = {ss['gm'] * 1e6:.2f} uS "
+          f"at {ss['i'] * 1e9:.1f} nA (gm/I = {ss['gm_per_i']:.1f} /V, weak inversion), input capacitance "
+          f"{ss['cin'] * 1e12:.2f} pF (`small_signal`). With it the feedback factor is Ci1/(Ci1 + Cs1 + Cin) = "
+          f"{b['beta']:.3f} and the load Ci1 (Cs1 + Cin)/(Ci1 + Cs1 + Cin) + Cf1 + Cs2 = {b['c_load'] * 1e12:.3f} pF; "
+          f"{bd.SETTLE_TAU:g} time constants in T/2 need gm = {b['gm_need'] * 1e6:.2f} uS, i.e. "
+          f"**{b['i_int1_min'] * 1e9:.1f} nA** in integrator 1, {b['i_int1_min'] / ss['i']:.1f}x what the self-biased "
+          f"inverter draws there. In weak inversion the inverter's intrinsic gain gm/gds does not depend on its "
+          f"current, so a bounded current keeps the int_gain row; the current cannot exceed what the devices "
+          f"carry at VGS = VDD/2, so at this condition the inverter itself must be made stronger (part 2).\n",
+          f"**Upper bound (power at ff/120 C/0.8 V).** The integrators are allotted {bd.INT_SHARE:.0%} of the power row "
+          f"at the top supply: **{b['i_int_max'] * 1e6:.3f} uA**; the clock generator, boosters, comparator, "
+          f"switching, this bias and the reference share the rest (measured at ff/120 C/0.8 V their digital supply alone "
+          f"draws more: spec/gaps.toml, power). Held there the devices stay in weak inversion, where the trip point is "
+          f"set by the threshold difference and not by the current: the trims must reach the spread above (part 2).\n",
+          "**The bias chosen.** Of the three candidates, a replica loop that sets the inverters' supply or well "
+          "moves the single-ended inverter's trip with the supply it sets (and the well's body effect spans far less "
+          "than the 200+ mV of gate drive the current range asks for); a floating-reservoir dynamic inverter has no "
+          "common-mode reference when single-ended; an on-tile bias current fed to current-limited inverters keeps "
+          "the integrators inverter-based and their current bounded. Its source is a constant-gm loop whose resistor "
+          "is a switched MiM capacitor on the modulator's own clock (`blocks/bias`): I = n VT ln K fs CR, so a "
+          "weak-inversion device fed a copy of it has gm = I/(n VT) = ln K fs CR: capacitor and clock set the "
+          "integrators' settling, not the corner or the temperature. No resistor is among the devices, and a MOS "
+          "in triode is no resistor at 0.55 V and 0 C (VGS - Vth near zero at ss). "
+          f"The integrators take {m1}x (integrator 1) and {m2}x (integrator 2) of the unit current, so the unit must lie in "
+          f"**[{b['unit_min'] * 1e9:.2f}, {b['unit_max'] * 1e9:.1f}] nA** at every condition (row bias_iout, rounded inward). "
+          "The pfet_01v8_lvt mirror is W/L = 2: at 0 C ss it needs VSG near 0.45 V, while at 120 C its current at VSG = 0 "
+          "already reaches tens of nA per square, so a wider mirror leaks past the loop's current hot (68 nA at fs/120 C "
+          "with W/L = 8).\n"]
+    return L
 
 
 if __name__ == "__main__":

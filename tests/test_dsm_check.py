@@ -24,6 +24,7 @@ def _loop(nl, c, n, codes, **kw):
 
 
 def test_failed_record_fails_its_rows_only(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(bench, "trims", lambda nl, conds, tag="": {c: _trim(nl, c) for c in conds})
     monkeypatch.setattr(bench, "trim_search", _trim)
     monkeypatch.setattr(check, "cached_loop", _loop)
     nl = tmp_path / "n.spice"

@@ -7,11 +7,11 @@ that 2 cores stay busy:
   judged with the estimator's spread at that length (SNDR - 2 sigma), and power, swing, bandwidth, OSR;
 * an N_FIT-cycle record at tt/0.6 V with the noise and Cs1's plates probed: the noise the bench drew
   is on the sampling capacitor, all of it (noise.on_cs1);
-* N_CORNER-cycle records (noiseless: too short for an SNDR) at tt/0.8 V, ss and ff (0.6 V) for power,
-  swing and bandwidth; the Ci1-halved (N_CI1) and shorted-integrator (N_X1) faults; an N_PEX_CI-cycle
+* N_CORNER-cycle records (noiseless: too short for an SNDR) at tt/27 C/0.8 V and at the cold and hot
+  extremes, ss/0 C/0.55 V and ff/120 C/0.8 V, for power and swing; the Ci1-halved (N_CI1) and shorted-integrator (N_X1) faults; an N_PEX_CI-cycle
   record of the extracted layout.
-Not in CI (spec/gaps.toml, with the target that measures each): the SNDR at tt/0.8 V, at ss/ff, over
-the full corner set, the supply row's 0.55 V records, the in-band floor of a transistor-level record
+Not in CI (spec/gaps.toml, with the target that measures each): the SNDR at tt/0.8 V, at ss/ff, at 0
+and 120 C, over the full corner set, the short records at ss/ff at 27 C, the supply row's 0.55 V records, the in-band floor of a transistor-level record
 with and without noise (make dsm-long: a second long record does not fit 60 min on 2 cores), the
 4096-cycle extracted record and the Ci1-halved SNDR drop.
 """
@@ -35,21 +35,24 @@ NOT_IN_CI = ("supply",)     # its 0.55 V records do not fit the 2-core budget (s
 
 TT = Cond("tt", 27.0, 0.6)
 TT08 = Cond("tt", 27.0, 0.8)
-N_CORNER = 256      # tt/0.8 V, ss, ff in CI: power, swing and bandwidth (an SNDR needs 4096 cycles)
+N_CORNER = 256      # tt/0.8 V and the extremes in CI: power and swing (an SNDR needs 4096 cycles)
 N_CI1 = 256         # Ci1 halved at tt/0.8 V: caught on integrator swing (189.0 mV in 512 cycles, 190.3 in 1024; row 150)
 N_X1 = 128          # x1 shorted to vx1: the bitstream sticks (one toggle 18 cycles in, of 512): SNDR -inf
 N_PEX_CI = 256      # extracted-layout record in CI: power and swing only (too short for SNDR)
 N_FIT = 256         # the noise on Cs1: the share regressed from N_FIT cycles (about 0.5 % standard error)
-# (corners, supply, record length) of each CI group; the first is the one SNDR record
-GROUPS = ((("tt", "tt_mm"), 0.6, None), (("tt",), 0.8, N_CORNER), (("ss",), 0.6, N_CORNER), (("ff",), 0.6, N_CORNER))
+# (corners, temperature, supply, record length) of each CI group; the first is the one SNDR record.  The
+# cold and hot extremes of the tile's range: ss/0 C/0.55 V (least current) and ff/120 C/0.8 V (most).
+GROUPS = ((("tt", "tt_mm"), 27.0, 0.6, None), (("tt",), 27.0, 0.8, N_CORNER), (("ss",), 0.0, 0.55, N_CORNER),
+          (("ff",), 120.0, 0.8, N_CORNER))
 
 
-def ci_form(r, corners, supply, n):
-    """The row at the group's corners and supply; from a record too short for an SNDR only the rows a
-    short record measures (limits unchanged; what CI leaves out is listed in spec/gaps.toml)."""
-    if r.id in NOT_IN_CI or (n < bench.SPECTRUM_MIN_N and r.id not in SHORT_IDS) or supply not in r.supplies:
+def ci_form(r, corners, temp, supply, n):
+    """The row at the group's corners, temperature and supply; from a record too short for an SNDR only
+    the rows a short record measures (limits unchanged; what CI leaves out is listed in spec/gaps.toml)."""
+    if (r.id in NOT_IN_CI or (n < bench.SPECTRUM_MIN_N and r.id not in SHORT_IDS) or supply not in r.supplies
+            or temp not in r.temps):
         return replace(r, corners=())
-    return replace(r, corners=tuple(c for c in r.corners if c in corners), supplies=(supply,))
+    return replace(r, corners=tuple(c for c in r.corners if c in corners), temps=(temp,), supplies=(supply,))
 
 
 @pytest.fixture(scope="module")
@@ -113,7 +116,7 @@ def primed(netlist, pex_netlist):
     # long record's job has measured the noise factor they share (check.noise_factor).  The long record
     # itself runs here only if conftest did not start it early.
     jobs = [] if "noisy" in _EARLY else [("noisy", netlist, TT, n_tt)]
-    jobs += [("quiet", netlist, Cond(g[0][0], 27.0, g[1]), g[2]) for g in GROUPS[1:]]
+    jobs += [("quiet", netlist, Cond(g[0][0], g[1], g[2]), g[3]) for g in GROUPS[1:]]
     jobs += [("quiet", pex_netlist, TT, N_PEX_CI), ("quiet", ci1, TT08, N_CI1), ("quiet", x1s, TT, N_X1)]
     jobs += [("cs1_noisy", netlist, TT, N_FIT)]
 
@@ -142,8 +145,8 @@ def nominal(netlist, primed):
     record length (the records come from primed's cache)."""
     rows = [ROWS[i] for i in LOOP_IDS] + [ROWS["comp_offset"]]
     got, log = {r.id: {} for r in rows}, {}
-    for corners, supply, n in GROUPS:
-        sub = [r for r in (ci_form(r, corners, supply, _n(n)) for r in rows) if r.corners]
+    for corners, temp, supply, n in GROUPS:
+        sub = [r for r in (ci_form(r, corners, temp, supply, _n(n)) for r in rows) if r.corners]
         lg = {}
         g = check.measure(sub, netlist=netlist, n=_n(n), log=lg)
         for rid, vals in g.items():

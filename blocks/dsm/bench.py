@@ -1,6 +1,7 @@
 """ngspice benches of the transistor-level modulator (netlist from blocks/dsm/circuit.py).
 
-* :func:`trim_search` -- DC sweep of both integrator inverters at all 8 trim codes: trip
+* :func:`trims` (:func:`trim_search` for one condition) -- DC sweep of both integrator inverters at
+  all 8 trim codes, one deck per corner: trip
   points, the code nearest mid-rail, and the DC gain at that code's trip point.
 * :func:`loop` -- transient of the whole modulator (bench sources only: supplies, clock,
   input, trim/reset levels) over ``skip + n`` clock cycles; returns the bitstream (one
@@ -11,6 +12,7 @@
 """
 from __future__ import annotations
 
+import hashlib
 import math
 import time
 from dataclasses import dataclass, field
@@ -70,19 +72,9 @@ class Trim:
     gain_db: dict          # integrator -> DC gain at the trip point (best code)
 
 
-def trim_search(netlist: Path, cond: Cond, tag: str = "") -> Trim:
-    lines = ["Vdd vdd 0 {vdd}", "Vin in 0 0"]
-    for k in range(8):
-        for kk in range(3):
-            lines.append(f"Vb{k}_{kk} b{k}_{kk} 0 {'{vdd}' if k >> kk & 1 else 0}")
-        for i in (1, 2):
-            lines.append(f"xI{i}c{k} in o{i}_{k} b{k}_0 b{k}_1 b{k}_2 vdd 0 dsm_int{i}inv")
-    step, half = 0.5e-3, 0.09      # the trim range is about +-36 mV around mid-rail
-    vecs = " ".join(f"v(o{i}_{k})" for i in (1, 2) for k in range(8))
-    ctl = (f"dc Vin {cond.vdd / 2 - half:.4f} {cond.vdd / 2 + half:.4f} {step}\n"
-           f"wrdata trim.txt {vecs}")
-    res = run("trim", "\n".join(lines), ctl, cond, block=BLOCK, includes=[netlist], tag=tag)
-    t = res.table("trim.txt")
+def _trim_from(cond: Cond, t: dict) -> Trim:
+    """The Trim of one DC table (columns v-sweep and v(o<i>_<code>)): trip per code by the crossing of
+    out = in, the code nearest mid-rail, and the gain at its trip."""
     vin = t["v-sweep"] if "v-sweep" in t else t[next(iter(t))]
     trips, code, err, gain = {}, {}, {}, {}
     for i in (1, 2):
@@ -103,6 +95,52 @@ def trim_search(netlist: Path, cond: Cond, tag: str = "") -> Trim:
         trips[i], code[i], err[i] = tr, best, 1e3 * abs(tr[best] - cond.vdd / 2)
         gain[i] = float(20 * np.log10(g[max(0, j - 2):j + 3].max()))
     return Trim(cond, trips, code, err, gain)
+
+
+TRIM_HALF, TRIM_STEP = 0.09, 0.5e-3      # DC window around mid-rail (the trim range is about +-36 mV)
+
+
+def trim_grid(netlist: Path, corner: str, conds, tag: str = "") -> dict:
+    """DC sweep of both integrator inverters at all 8 trim codes at every condition of ``conds`` (one
+    corner), in ONE deck: per temperature and supply the parameter and temperature are set and the
+    sweep re-run.  {Cond: Trim}."""
+    conds = sorted(conds, key=lambda c: (c.temp, c.vdd))
+    lines = ["Vdd vdd 0 {vdd}", "Vin in 0 0"]
+    for k in range(8):
+        for kk in range(3):
+            lines.append(f"Vb{k}_{kk} b{k}_{kk} 0 {'{vdd}' if k >> kk & 1 else 0}")
+        for i in (1, 2):
+            lines.append(f"xI{i}c{k} in o{i}_{k} b{k}_0 b{k}_1 b{k}_2 vdd 0 dsm_int{i}inv")
+    vecs = " ".join(f"v(o{i}_{k})" for i in (1, 2) for k in range(8))
+    body = []
+    for j, c in enumerate(conds):
+        body += [f"alterparam vdd={c.vdd:g}", "reset", f"option temp={c.temp:g}",
+                 f"dc Vin {c.vdd / 2 - TRIM_HALF:.4f} {c.vdd / 2 + TRIM_HALF:.4f} {TRIM_STEP}",
+                 f"wrdata trim{j}.txt {vecs}"]
+    res = run("trim", "\n".join(lines), "\n".join(body), Cond(corner, conds[0].temp, conds[0].vdd), block=BLOCK,
+              includes=[netlist], tag=f"_grid{len(conds)}{tag}")
+    return {c: _trim_from(c, res.table(f"trim{j}.txt")) for j, c in enumerate(conds)}
+
+
+_TRIMS: dict = {}          # (netlist text digest, cond, tag) -> Trim: each condition's deck runs once a process
+
+
+def trims(netlist: Path, conds, tag: str = "") -> dict:
+    """The trim search at each condition of ``conds``: one deck per corner (trim_grid) for the
+    conditions this process has not measured on this netlist text yet.  {Cond: Trim}."""
+    from somni.sim import parallel
+    key = hashlib.sha1(Path(netlist).read_bytes()).hexdigest()
+    todo = sorted({c for c in conds if (key, c, tag) not in _TRIMS}, key=lambda c: c.label)
+    corners = sorted({c.corner for c in todo})
+    for part in parallel(lambda k: trim_grid(netlist, k, [c for c in todo if c.corner == k], tag), corners):
+        for c, t in part.items():
+            _TRIMS[(key, c, tag)] = t
+    return {c: _TRIMS[(key, c, tag)] for c in conds}
+
+
+def trim_search(netlist: Path, cond: Cond, tag: str = "") -> Trim:
+    """The trim search at one condition (see trims)."""
+    return trims(netlist, [cond], tag)[cond]
 
 
 def trim_mc(netlist: Path, cond: Cond, seed: int = 1, count: int = 10, half: float = 0.12,
@@ -327,3 +365,44 @@ def comparator_offset_nominal(netlist: Path, cond: Cond, n: int = 32, span: floa
     tf = r.value("tflip")
     k = np.floor((tf - 0.5 * T) / T)
     return float(-span + slope * (k * T + 0.5 * T - HOLD * T))
+
+
+# ------------------------------------------------ integrator inverters alone ---
+def self_biased(netlist: Path, corner: str, temps, supplies, code: int = 3) -> dict:
+    """Both integrator inverters self-biased (input tied to output) at trim ``code``, one deck per
+    corner: {Cond.label: {"i1", "i2": supply current (A), "trip1", "trip2": trip - VDD/2 (V)}}."""
+    bits = " ".join(f"b{k}" for k in range(3))
+    net = "\n".join([*(f"Vb{k} b{k} 0 {'{vdd}' if code >> k & 1 else 0}" for k in range(3)),
+                     "Vdd1 vdd1 0 {vdd}", "Vdd2 vdd2 0 {vdd}",
+                     f"xI1 o1 o1 {bits} vdd1 0 dsm_int1inv", f"xI2 o2 o2 {bits} vdd2 0 dsm_int2inv"])
+    body, keys = [], {}
+    for t in temps:
+        for v in supplies:
+            k = f"t{t:g}_v{round(v * 1000)}"
+            keys[Cond(corner, float(t), float(v)).label] = (k, v)
+            body += [f"alterparam vdd={v:g}", "reset", f"option temp={t:g}", "op",
+                     f"let i1_{k} = -i(Vdd1)", f"let i2_{k} = -i(Vdd2)", f"let o1_{k} = v(o1)", f"let o2_{k} = v(o2)",
+                     f"print i1_{k} i2_{k} o1_{k} o2_{k}"]
+    res = run("selfbias", net, "\n".join(body), Cond(corner, 27.0, 0.6), block=BLOCK, includes=[netlist])
+    return {lab: {"i1": res.value(f"i1_{k}"), "i2": res.value(f"i2_{k}"),
+                  "trip1": res.value(f"o1_{k}") - v / 2, "trip2": res.value(f"o2_{k}") - v / 2}
+            for lab, (k, v) in keys.items()}
+
+
+def small_signal(netlist: Path, cond: Cond, code: int = 3, f: float = 1e5) -> dict:
+    """Integrator 1's inverter at its own trip point (a self-biased copy sets it; the measured copy's
+    output is held there; Cac holds the trip at AC ground): gm (S), supply current (A), gm per ampere and input capacitance (F, from
+    the input admittance at ``f``)."""
+    bits = " ".join(f"b{k}" for k in range(3))
+    net = "\n".join([*(f"Vb{k} b{k} 0 {'{vdd}' if code >> k & 1 else 0}" for k in range(3)),
+                     "Vdd vdd 0 {vdd}", "Vdd2 vdd2 0 {vdd}", f"xR o1 o1 {bits} vdd 0 dsm_int1inv",
+                     "Cac o1 0 1", "Vstep in o1 DC 0 AC 1", "Eo out 0 o1 0 1", f"xI in out {bits} vdd2 0 dsm_int1inv"])
+    ctl = (f"dc Vstep -1m 1m 0.25m\nwrdata gm.txt i(Eo) i(Vdd2)\nac lin 1 {f:g} {f:g}\n"
+           f"let cin = imag(-i(Vstep)) / (2 * pi * {f:g})\nprint cin")
+    res = run("smallsignal", net, ctl, cond, block=BLOCK, includes=[netlist])
+    t = res.table("gm.txt")
+    v = t["v-sweep"] if "v-sweep" in t else t[next(iter(t))]
+    j = int(np.argmin(np.abs(v)))
+    gm = float(abs(np.gradient(t["i(eo)"], v)[j]))
+    i = float(-t["i(vdd2)"][j])
+    return {"gm": gm, "i": i, "gm_per_i": gm / i, "cin": res.value("cin")}

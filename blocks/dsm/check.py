@@ -192,7 +192,7 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
         pass
     trim_conds = sorted({c for rid in TRIM_ROWS for c in want.get(rid, [])} | set(loop_conds),
                         key=lambda c: c.label)
-    trims = dict(zip(trim_conds, parallel(lambda c: bench.trim_search(nl, c), trim_conds)))
+    trims = bench.trims(nl, trim_conds)
 
     schematic = circuit.netlist() if source == "pex" else nl
     spread, factors = {}, {}

@@ -1,0 +1,113 @@
+"""Bias generator of the integrators (blocks/bias): schematic, every row at every condition in CI (one
+deck per corner, 30-sample Monte Carlo), the bounds the rows hold, the start-up gate and its fault."""
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from blocks.bias import bench, check, design, schematic
+from blocks.dsm import design as dsm_design
+from somni import gaps, spec
+from somni.sim import Cond
+from tests.faults import faulted_netlist
+
+ROWS = [r for r in spec.load() if r.block == "bias"]
+COLD = Cond("ss", 0.0, 0.55)
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return schematic.netlist()
+
+
+@pytest.fixture(scope="module")
+def measured(netlist):
+    log = {}
+    got = check.measure(ROWS, netlist=netlist, log=log)
+    return got, log
+
+
+def test_schematic_matches_generator():
+    for name, text in schematic.texts().items():
+        assert (schematic.XDIR / name).read_text() == text, f"blocks/bias/xschem/{name} is stale: " \
+                                                               "run python -m blocks.bias.schematic"
+
+
+def test_netlist_devices_only(netlist):
+    """Kit devices only (no ideal element), L >= 0.35 um, the pins in design order."""
+    lines = [ln for ln in netlist.read_text().splitlines() if ln and ln[0] not in "*.+"]
+    assert lines and all(ln[0].upper() == "X" for ln in lines), lines
+    import re
+    models = re.findall(r"sky130_fd_pr__(\w+)(?: L=(\S+))?", netlist.read_text())
+    assert {m for m, _ in models} <= {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt", "cap_mim_m3_1"}
+    assert all(float(l) >= 0.35 for m, l in models if l)
+    assert schematic.netlist().read_text().splitlines()[1].split()[2:] == [p for p, _ in design.PINS]
+
+
+@pytest.mark.parametrize("rid", [r.id for r in ROWS])
+def test_rows_meet_spec_at_every_condition(measured, rid):
+    """Every condition of the row (5 corners x 0/27/120 C x 0.55/0.6/0.8 V; the Monte Carlo at tt_mm)
+    meets it, or is listed in spec/gaps.toml."""
+    got, _ = measured
+    r = next(x for x in ROWS if x.id == rid)
+    vals = {c.label: got[rid].get(c.label, float("nan")) for c in r.conds()}
+    assert len(vals) == len(r.conds()) and not gaps.judge(r, vals), gaps.judge(r, vals)
+
+
+def test_monte_carlo_is_30_fixed_seed_samples(measured, netlist):
+    _, log = measured
+    (lab, first), = log["mc"].items()
+    assert lab == "tt_mm/27C/0.60V" and first.size == check.MC_COUNT == 30
+    assert np.unique(first).size == first.size, "mismatch draws give one value: no variation"
+
+
+def test_bounds_hold_the_table():
+    """The table's bias_iout limits lie inside the bounds design.bounds gives for the measured inputs the
+    hand analysis prints (docs/hand_analysis.md section 6); the bounds move the right way."""
+    caps = dsm_design.design().as_dict()
+    b = design.bounds(59.62, 1.204e-12, caps)
+    lo, hi = spec.row("bias_iout").limit
+    assert b["unit_min"] * 1e9 <= lo < 1.05 * b["unit_min"] * 1e9
+    assert 0.95 * b["unit_max"] * 1e9 < hi <= b["unit_max"] * 1e9
+    assert spec.row("bias_iout_mc").limit == spec.row("bias_iout").limit
+    more_c = design.bounds(59.62, 2 * 1.204e-12, caps)
+    less_gm = design.bounds(30.0, 1.204e-12, caps)
+    assert more_c["i_int1_min"] > b["i_int1_min"] and less_gm["i_int1_min"] > b["i_int1_min"]
+    assert design.bounds(59.62, 1.204e-12, caps, vdd_top=0.55)["i_int_max"] > b["i_int_max"]
+
+
+def test_startup_time_on_synthetic_waveforms():
+    """Pure: settled at once -> 0; settles at 20 periods -> 20 T; a ripple inside each period is averaged
+    out; a final current below the floor (stuck) -> inf; NaN -> inf."""
+    T = bench.T
+    t = np.arange(0, 100 * T, T / 50)
+    ripple = 0.3 * np.sin(2 * np.pi * t / T)
+    assert bench.startup_time(t, 1.0 + ripple, 1.0, 0.5) == 0.0
+    i = np.where(t < 20 * T, 3.0, 1.0) + ripple
+    assert bench.startup_time(t, i, 1.0, 0.5) == pytest.approx(20 * T)
+    assert bench.startup_time(t, i * 0.01, 0.01, 0.5) == float("inf")
+    assert bench.startup_time(t, i, float("nan"), 0.5) == float("inf")
+
+
+def test_fault_no_startup_stuck(netlist):
+    """Planted fault bias_no_startup (CSU removed): at ss/0 C/0.55 V the loop stays at zero current from
+    the supply ramp, so bias_startup reads inf and bias_iout falls below its range; the good netlist's
+    figures there pass (test_rows_meet_spec_at_every_condition)."""
+    bad = faulted_netlist("bias_no_startup", netlist)
+    got = bench.sweep(bad, COLD.corner, [COLD.temp], [COLD.vdd], run_tag="_fault")[COLD]
+    lo = spec.row("bias_iout").limit[0] * 1e-9
+    t = bench.startup_time(got["t"], got["i"], got["iout"], lo)
+    assert t == float("inf") and not spec.row("bias_startup").passes(t * 1e6)
+    assert not spec.row("bias_iout").passes(got["iout"] * 1e9)
+
+
+def test_one_bad_condition_fails_the_row(measured):
+    """A row judged over 45 conditions: one planted figure just past each side fails it, the rest pass."""
+    got, _ = measured
+    r = spec.row("bias_iout")
+    vals = dict(got["bias_iout"])
+    lab = sorted(vals)[7]
+    for bad in (r.limit[0] * (1 - 1e-6), r.limit[1] * (1 + 1e-6)):
+        v = dict(vals, **{lab: bad})
+        assert not r.passes(r.worst(list(v.values())))
+        assert r.passes(r.worst([x for k, x in v.items() if k != lab]))
