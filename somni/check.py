@@ -91,8 +91,11 @@ def judge(r: Row, vals: dict, full: bool = False, source: str = "schematic", mon
 
 
 def _typical(r: Row) -> Row:
+    """The row at typical: the tt corner (else its first), and 27 C where the row holds it (a row held
+    over 0..120 C is signed off at typical at the nominal temperature; the full range is make check)."""
     from dataclasses import replace
-    return replace(r, corners=tuple(c for c in r.corners if c == "tt") or r.corners[:1], full_corners=())
+    temps = (27.0,) if 27.0 in r.temps else r.temps
+    return replace(r, corners=tuple(c for c in r.corners if c == "tt") or r.corners[:1], temps=temps, full_corners=())
 
 
 def record(block: str, results: list[RowResult], source: str) -> None:

@@ -10,7 +10,7 @@ Every kit number here comes from an ngspice sweep of the sky130A models (`blocks
 | bandwidth | signal bandwidth: 1 kHz | 1000 | confirm 1 kHz: fs = 2 x 128 x 1 kHz = 256 kHz, half period 1.95 us |
 | osr | OSR: 128 | 128 | confirm 128: ideal 2nd-order loop gives 84.2 dB at -6 dBFS |
 | sndr | SNDR: at least 70 dB at -6 dBFS | 70 | confirm 70 dB: 75.6 dB with the lowest measured gain (32.8 dB) and kT/C of Cs1 = 0.5 pF |
-| power | modulator power: at most 5 uW | 5 | confirm 5 uW at 0.6 V: budget 3.54 uW at the worst corner |
+| power | modulator power: at most 5 uW | 5 | not met, listed in spec/gaps.toml: budget 3.54 uW at the worst corner at 27 C / 0.6 V; the self-biased integrators alone draw 97.1 uW at fs/120C/0.80V (section 6: a bias generator bounds them) |
 | iref | reference current: at most 1 nA at 27 C | 1 | confirm 1 nA: 20.9 pA at ff/27 C |
 | tc_trim | reference TC: at most 150 ppm/C after trim, 0 to 120 C | 150 | not met, listed in spec/gaps.toml: 150 ppm/C holds at tt (31.0); 206.5 ppm/C at ss after the VREF trim (coupling 180 ppm/C) |
 | line_sens | line sensitivity: at most 1 %/V from 0.55 to 1.8 V | 1 | confirm 1 %/V: the built block (ML behind the MK/MQ DIBL shield) gives 0.68 %/V at the worst corner after trim; the bare two-device cell would give 5.75 %/V: blocks/vref/README.md |
@@ -62,7 +62,7 @@ Verdict: confirm 70 dB: 75.6 dB with the lowest measured gain (32.8 dB) and kT/C
 
 At 0.8 V the same inverters draw 24.3 uW at ff (subthreshold current grows exponentially with supply), so the power row is held at the nominal 0.6 V; SNDR is held over 0.55..0.8 V.
 
-Verdict: confirm 5 uW at 0.6 V: budget 3.54 uW at the worst corner.
+Verdict: not met, listed in spec/gaps.toml: budget 3.54 uW at the worst corner at 27 C / 0.6 V; the self-biased integrators alone draw 97.1 uW at fs/120C/0.80V (section 6: a bias generator bounds them).
 
 ## 4. Two-nMOS reference
 
@@ -113,4 +113,24 @@ Mismatch (tt_mm, 30 runs, seed 1): VREF = 94.53 mV, sigma = 0.563 mV (0.60 %). T
 | mux | 2000 |
 
 With 30 % routing: 0.033 mm2 (pads are peers, outside the tile). Verdict: confirm 0.15 mm2: budget 0.033 mm2.
+
+## 6. The modulator over 0 to 120 C: the integrators' bias
+
+Both integrator inverters self-biased (input tied to output) at trim code 3, one `.op` deck per corner (`blocks/dsm/bench.py self_biased`); power is VDD x (I1 + I2), trip is integrator 1's trip from mid-rail.
+
+| corner | 0C/0.55V uW | 0C/0.80V uW | 27C/0.60V uW | 120C/0.55V uW | 120C/0.80V uW | 0C/0.55V trip mV | 27C/0.60V trip mV | 120C/0.80V trip mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.089 | 3.26 | 0.618 | 5.48 | 50.7 | -6 | -4 | -9 |
+| ss | 0.0176 | 0.879 | 0.156 | 2.02 | 24 | -34 | -29 | -26 |
+| ff | 0.407 | 10.6 | 2.21 | 13.9 | 95.6 | +18 | +19 | +4 |
+| sf | 0.017 | 0.873 | 0.154 | 2.02 | 24.4 | -88 | -83 | -80 |
+| fs | 0.502 | 11.2 | 2.5 | 14.8 | 97.1 | +75 | +75 | +60 |
+
+**Why the self-biased inverter fails at both ends.** Its current is that of two devices in weak inversion with VGS = VDD/2: I ~ exp((VDD/2 - Vth)/(n VT)). Over the range it spans 5701x, from 0.017 uW (sf/0C/0.55V) to 97.1 uW (fs/120C/0.80V): the thresholds fall by 0.8-1.9 mV/C (TOOLCHAIN, nlvt and plvt at 0/27/120 C) and VDD/2 rises with the supply, each acting through the exponent. Hot and fast, the integrators alone exceed the power row; cold and slow, their gm no longer settles the charge transfer in half a clock period. The trip point follows the two thresholds' difference, which the temperature moves too: integrator 1's trip spans -102 mV (sf/0C/0.80V) to +105 mV (fs/120C/0.55V) from mid-rail against the present trim's reach of about +-36 mV.
+
+**Lower bound (settling and gain at ss/0C/0.55V).** Integrator 1's inverter there: gm = 1.60 uS at 26.9 nA (gm/I = 59.6 /V, weak inversion), input capacitance 1.20 pF (`small_signal`). With it the feedback factor is Ci1/(Ci1 + Cs1 + Cin) = 0.595 and the load Ci1 (Cs1 + Cin)/(Ci1 + Cs1 + Cin) + Cf1 + Cs2 = 1.313 pF; 5 time constants in T/2 need gm = 5.65 uS, i.e. **94.8 nA** in integrator 1, 3.5x what the self-biased inverter draws there. In weak inversion the inverter's intrinsic gain gm/gds does not depend on its current, so a bounded current keeps the int_gain row; the current cannot exceed what the devices carry at VGS = VDD/2, so at this condition the inverter itself must be made stronger (part 2).
+
+**Upper bound (power at ff/120 C/0.8 V).** The integrators are allotted 50% of the power row at the top supply: **3.125 uA**; the clock generator, boosters, comparator, switching, this bias and the reference share the rest (measured at ff/120 C/0.8 V their digital supply alone draws more: spec/gaps.toml, power). Held there the devices stay in weak inversion, where the trip point is set by the threshold difference and not by the current: the trims must reach the spread above (part 2).
+
+**The bias chosen.** Of the three candidates, a replica loop that sets the inverters' supply or well moves the single-ended inverter's trip with the supply it sets (and the well's body effect spans far less than the 200+ mV of gate drive the current range asks for); a floating-reservoir dynamic inverter has no common-mode reference when single-ended; an on-tile bias current fed to current-limited inverters keeps the integrators inverter-based and their current bounded. Its source is a constant-gm loop whose resistor is a switched MiM capacitor on the modulator's own clock (`blocks/bias`): I = n VT ln K fs CR, so a weak-inversion device fed a copy of it has gm = I/(n VT) = ln K fs CR: capacitor and clock set the integrators' settling, not the corner or the temperature. No resistor is among the devices, and a MOS in triode is no resistor at 0.55 V and 0 C (VGS - Vth near zero at ss). The integrators take 20x (integrator 1) and 3x (integrator 2) of the unit current, so the unit must lie in **[4.74, 135.9] nA** at every condition (row bias_iout, rounded inward). The pfet_01v8_lvt mirror is W/L = 2: at 0 C ss it needs VSG near 0.45 V, while at 120 C its current at VSG = 0 already reaches tens of nA per square, so a wider mirror leaks past the loop's current hot (68 nA at fs/120 C with W/L = 8).
 
