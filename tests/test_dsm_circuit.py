@@ -67,7 +67,9 @@ def test_pex_source_missing_netlist_is_one_line_error(monkeypatch, tmp_path):
 
 @pytest.fixture(scope="module")
 def trim_rows():
-    return [ROWS["int_trip"], ROWS["int_gain"], ROWS["int_trip_mc"]]
+    """int_trip and int_gain at every condition (one DC deck per corner); int_trip_mc at 27 C (its 0 and
+    120 C Monte Carlo is make check's: spec/gaps.toml)."""
+    return [ROWS["int_trip"], ROWS["int_gain"], replace(ROWS["int_trip_mc"], temps=(27.0,))]
 
 
 def test_trim_and_gain_meet_spec(netlist, trim_rows):
