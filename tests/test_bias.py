@@ -111,3 +111,19 @@ def test_one_bad_condition_fails_the_row(measured):
         v = dict(vals, **{lab: bad})
         assert not r.passes(r.worst(list(v.values())))
         assert r.passes(r.worst([x for k, x in v.items() if k != lab]))
+
+
+def test_output_current_agrees_with_the_switched_capacitor_law(measured):
+    """Independent of the output mirror: the loop's current is what CR carries from node x, V(x) fs CR.
+    At 27 C (every corner and supply) the mirrored output agrees within 10 %; a factor of 2, a wrong
+    sign or a wrong clock would not.  Hot, the pfet_01v8_lvt mirror's current at small VSG adds to the
+    copy (README), so 0 and 120 C are not compared."""
+    _, log = measured
+    seen = 0
+    for c, m in log["sweep"].items():
+        if c.temp != 27.0:
+            continue
+        law = design.unit_current(m["vx"])
+        assert m["iout"] == pytest.approx(law, rel=0.10), (c.label, m["iout"], law)
+        seen += 1
+    assert seen == 15

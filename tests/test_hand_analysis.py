@@ -139,3 +139,20 @@ def test_line_sensitivity_holds_the_brief_figure():
     assert rows["line_sens"].limit == 1.0
     # vref_vtp is derived, not typed: line_sens x 1 V + tc_trim x 100 C (ppm/C -> %)
     assert rows["vref_vtp"].limit == pytest.approx(rows["line_sens"].limit * 1.0 + rows["tc_trim"].limit * 100 / 1e4)
+
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_extreme_picks_greatest_and_least_in_either_order(order):
+    """hand.extreme (section 6's widest spans) on unequal made-up entries in both orders: max is the
+    greatest, min the least, never swapped."""
+    vals = {"a": 0.1, "b": 97.1, "c": -3.0}
+    sb = {k: {"p": vals[k]} for k in order}
+    assert hand.extreme(sb, lambda e: e["p"]) == ("b", 97.1)
+    assert hand.extreme(sb, lambda e: e["p"], min) == ("c", -3.0)
+
+
+def test_section_6_bounds_are_the_table_rows(analysis):
+    """The bias bounds the analysis derives contain the bias_iout row's limits (rounded inward)."""
+    b = analysis["temperature"]["bounds"]
+    lo, hi = spec.row("bias_iout").limit
+    assert b["unit_min"] * 1e9 <= lo and hi <= b["unit_max"] * 1e9

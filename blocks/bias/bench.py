@@ -47,6 +47,7 @@ def _tran(tag: str) -> str:
     return (f"tran {TSTEP:g} {TSTOP:g} 0 {TMAX:g} uic\n"
             f"meas tran iout_{tag} avg i(Vout) from={t0:g} to={TSTOP:g}\n"
             f"meas tran idd_{tag} avg i(Vdd) from={t0:g} to={TSTOP:g}\n"
+            f"meas tran vx_{tag} avg v(xb.x) from={t0:g} to={TSTOP:g}\n"
             f"linearize i(Vout)\nwrdata start_{tag}.txt i(Vout)")
 
 
@@ -55,7 +56,8 @@ def tag_of(temp: float, vdd: float) -> str:
 
 
 def sweep(netlist: Path, corner: str, temps, supplies, run_tag: str = "") -> dict:
-    """{Cond: {"iout": A, "idd": A (own, output excluded), "t": s, "i": A (output current)}}."""
+    """{Cond: {"iout": A, "idd": A (own, output excluded), "vx": V (node x, mean), "t": s, "i": A (output
+    current)}}."""
     body = []
     for t in temps:
         for v in supplies:
@@ -69,7 +71,8 @@ def sweep(netlist: Path, corner: str, temps, supplies, run_tag: str = "") -> dic
             iout = res.value(f"iout_{k}")        # the mirror drives current into the held output
             tab = res.table(f"start_{k}.txt")
             out[Cond(corner, float(t), float(v))] = {
-                "iout": iout, "idd": -res.value(f"idd_{k}") - iout, "t": tab["time"], "i": tab["i(vout)"]}
+                "iout": iout, "idd": -res.value(f"idd_{k}") - iout, "vx": res.value(f"vx_{k}"), "t": tab["time"],
+                "i": tab["i(vout)"]}
     return out
 
 
