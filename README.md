@@ -23,8 +23,10 @@ of accepted timepoints, never by seconds, and ends with the run's transistor-lev
 (modulator cycles, Monte Carlo samples, ngspice runs, layouts checked). The suite holds ONE 4096-cycle
 transistor-level record of the modulator (tt/0.6 V, with thermal noise: the SNDR row), started as soon as
 the tests are collected; the tests that read it run last, so the rest of the suite runs beside it. The
-SNDR at 0.8 V and at ss/ff is `make check BLOCK=dsm`, the datasheet's long records `make dsm-long`
-(`spec/gaps.toml`). CI's limit is 60 min on 2 cores. Time on this 8-core machine, clean clone, empty HOME,
+modulator's rows are held over 0, 27 and 120 C (power over 0.55 to 0.8 V): CI measures power and swing in
+256-cycle records at tt/27 C/0.8 V and at the cold and hot extremes (ss/0 C/0.55 V, ff/120 C/0.8 V), and
+trip and gain at every condition. The SNDR at 0.8 V, at ss/ff and at 0 and 120 C is `make check BLOCK=dsm`,
+the datasheet's long records `make dsm-long` (`spec/gaps.toml`). `make` signs off at tt and 27 C. CI's limit is 60 min on 2 cores. Time on this 8-core machine, clean clone, empty HOME,
 `taskset -c 0,1`, the other six cores running `make dsm-long`: baa0aff passed 305 in 2367 s (its noisy
 record about 2100 s of one core); ba20699, in file order, 302 in 3041 s (it waited 1115 s for the record at
 test_dsm_loop). CI's own run of ba20699 took 4636 s.
@@ -58,7 +60,9 @@ served by PyPI, so no substitute is used.
   entries of `spec/gaps.toml` (`tests/test_brief.py`).
 - `tests/faults/`: the planted faults, a fixed list run by CI: each a patch of the code or an edit of a
   netlist, applied to a copy (never to the product), whose first line says it is a deliberate test bug.
-- `blocks/<name>/`: one folder per block (schematics, benches, `check.py`, layout generator, design code).
+- `blocks/<name>/`: one folder per block (schematics, benches, `check.py`, layout generator, design code):
+  `cells` (near-threshold cell set), `dsm` (modulator), `vref` (reference), `bias` (the integrators' bias
+  generator: a constant-gm loop on a switched MiM capacitor, `blocks/bias/README.md`), `devices`, `prim`.
 - `somni/`: shared harness: `sim.py` (ngspice), `corners.py` (corner names -> kit `.lib` sections),
   `spec.py`, `check.py`, `signoff.py` (`build/<block>/signoff.json`), `datasheet.py`, `spectrum.py`,
   `layout/` (rule table, primitives), `flow/` (DRC, LVS, PEX).
