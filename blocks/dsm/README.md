@@ -410,6 +410,32 @@ tests in `tests/test_dsm_layout.py`. `make drc|lvs|pex BLOCK=dsm`; `python -m bl
 
 ![layout](layout.png)
 
+## Over 0 to 120 C, the self-biased integrators (issue 44)
+
+The rows are held at 0, 27 and 120 C since issue 44, power over 0.55 to 0.8 V. Power (uW) and largest
+integrator swing (mV) of noiseless 256-cycle records at every condition, trim codes from the trim search at
+each (`blocks.dsm.check.measure` with the power/int_swing/int_trip/int_gain rows at 5 corners x 0/27/120 C
+x 0.55/0.6/0.8 V, n=256, with_noise=False, at 580fe7d):
+
+| corner | 0 C 0.55 V | 0 C 0.60 V | 0 C 0.80 V | 27 C 0.55 V | 27 C 0.60 V | 27 C 0.80 V | 120 C 0.55 V | 120 C 0.60 V | 120 C 0.80 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt power | 0.175 | 0.309 | 3.59 | 0.423 | 0.773 | 8.51 | 5.68 | 9.54 | 55.7 |
+| ss power | 0.0855 | 0.121 | 0.927 | 0.144 | 0.24 | 2.25 | 2.25 | 3.84 | 25.9 |
+| ff power | 0.519 | 0.947 | 12.1 | 1.38 | 2.4 | 23.1 | 13 | 17.9 | 96.7 |
+| sf power | 0.0859 | 0.122 | 0.901 | 0.133 | 0.216 | 2.2 | 1.77 | 3.02 | 21.9 |
+| fs power | 0.771 | 1.17 | 8.21 | 1.97 | 2.9 | 16.1 | 11.3 | 14.3 | 39.5 |
+| tt swing | 67 | 73 | 105 | 67 | 78 | 95 | 77 | 97 | 129 |
+| ss swing | 114 | 72 | 101 | 68 | 79 | 100 | 68 | 76 | 93 |
+| ff swing | 73 | 71 | 96 | 67 | 78 | 105 | 216 | 240 | 274 |
+| sf swing | 106 | 121 | 154 | 102 | 112 | 150 | 62 | 76 | 113 |
+| fs swing | 125 | 122 | 105 | 129 | 122 | 101 | 274 | 298 | 399 |
+
+Every condition above 5 uW fails the power row, and ff/fs at 120 C swing past the 150 mV row (integrator 1
+at the rail at fs): `spec/gaps.toml` lists each with these figures; `docs/hand_analysis.md` section 6 gives
+why and the bias generator (`blocks/bias`) the integrators move onto in issue 45. The trim search reaches
+within 25 mV of mid-rail at tt/ss/ff at every temperature and supply (best code per condition; the gain at
+ff/120C/0.55V is 29.77 dB, listed).
+
 ## How it is built
 - **Netlist-driven.** The generator netlists `xschem/dsm.sch` in LVS form (no ad/as/pd/ps) and draws
   every line of it: MOS with `somni.layout.primitives.mos` (own body tap; every pMOS in its own
