@@ -10,7 +10,7 @@ from somni.spec import load
 
 def test_trim_converges_over_30_mc_samples():
     r = check.mc_trim(Cond("tt_mm", 27, 0.6), b.schematic_block(), seed=check.MC_SEED, count=30)
-    v = b.mc_codes(Cond("tt_mm", 27, 0.6), b.schematic_block(), check.MC_SEED, 30)
+    v = r["v"]          # the same 30 samples at every code (one Monte Carlo, not a second draw)
     # the search lands every sample on its best code ...
     best = np.abs(v - d.TARGET_V).argmin(axis=1)
     assert (r["codes"] == best).all()

@@ -25,13 +25,14 @@ ROWS = {"iref", "tc_trim", "line_sens", "vref_trim", "vref_value", "vref_psrr_20
 
 
 def mc_trim(cond: Cond, blk: b.Block, seed: int = MC_SEED, count: int = MC_COUNT) -> dict:
-    """Monte Carlo with per-sample trim search: VREF before (mid code) and after trim."""
+    """Monte Carlo with per-sample trim search: VREF at every code (v, samples x codes), before (mid
+    code) and after trim."""
     v = b.mc_codes(cond, blk, seed, count)
     picked = [d.trim_search(row) for row in v]
     codes = np.array([c for c, _ in picked])
     after = np.array([x for _, x in picked])
     before = v[:, MID_CODE]
-    return {"before": before, "after": after, "codes": codes,
+    return {"v": v, "before": before, "after": after, "codes": codes,
             "err_pct": 100 * np.abs(after - d.TARGET_V) / d.TARGET_V,
             "sigma_mu_before": float(before.std(ddof=1) / before.mean()),
             "sigma_mu_after": float(after.std(ddof=1) / after.mean())}
