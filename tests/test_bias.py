@@ -127,3 +127,13 @@ def test_output_current_agrees_with_the_switched_capacitor_law(measured):
         assert m["iout"] == pytest.approx(law, rel=0.10), (c.label, m["iout"], law)
         seen += 1
     assert seen == 15
+
+
+def test_garbled_netlist_is_a_failed_check(tmp_path):
+    """A netlist without the bias subcircuit: the check raises (one line naming the deck), never a figure."""
+    from somni.errors import SimError
+    bad = tmp_path / "bias.spice"
+    bad.write_text("* garbled: no .subckt bias here\n")
+    row = replace(spec.row("bias_iout"), corners=("tt",), temps=(27.0,), supplies=(0.6,))
+    with pytest.raises(SimError, match="deck.spice"):
+        check.measure([row], netlist=bad)

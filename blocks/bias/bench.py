@@ -27,13 +27,13 @@ POINTS = 40000          # accepted timepoints a transient may take (count bound;
 SETTLE_TOL = 0.05       # start-up: within 5 % of the settled output current for good
 
 
-def bench_net(subckt: str = "bias") -> str:
+def bench_net(subckt: str = "bias", ramp: float = RAMP) -> str:
     """Supply ramp, ideal non-overlapping phases at 2 VDD (the modulator's boosted p1h/p2h), the
     output held at VDD/2."""
     g = 0.05 * T
     w = T / 2 - 2 * g - TR
     return f"""
-Vdd vdd 0 PWL(0 0 {RAMP:g} {{vdd}})
+Vdd vdd 0 PWL(0 0 {ramp:g} {{vdd}})
 Vph1 ph1 0 PULSE(0 {{2*vdd}} {g:g} {TR:g} {TR:g} {w:g} {T:g})
 Vph2 ph2 0 PULSE(0 {{2*vdd}} {T / 2 + g:g} {TR:g} {TR:g} {w:g} {T:g})
 Vout out 0 {{vdd/2}}
@@ -42,12 +42,12 @@ XB ph1 ph2 vbp vbn out vdd 0 {subckt}
 """
 
 
-def _tran(tag: str) -> str:
-    t0 = TSTOP - AVG_WINDOW
-    return (f"tran {TSTEP:g} {TSTOP:g} 0 {TMAX:g} uic\n"
-            f"meas tran iout_{tag} avg i(Vout) from={t0:g} to={TSTOP:g}\n"
-            f"meas tran idd_{tag} avg i(Vdd) from={t0:g} to={TSTOP:g}\n"
-            f"meas tran vx_{tag} avg v(xb.x) from={t0:g} to={TSTOP:g}\n"
+def _tran(tag: str, tstop: float = TSTOP) -> str:
+    t0 = tstop - AVG_WINDOW
+    return (f"tran {TSTEP:g} {tstop:g} 0 {TMAX:g} uic\n"
+            f"meas tran iout_{tag} avg i(Vout) from={t0:g} to={tstop:g}\n"
+            f"meas tran idd_{tag} avg i(Vdd) from={t0:g} to={tstop:g}\n"
+            f"meas tran vx_{tag} avg v(xb.x) from={t0:g} to={tstop:g}\n"
             f"linearize i(Vout)\nwrdata start_{tag}.txt i(Vout)")
 
 
@@ -55,15 +55,15 @@ def tag_of(temp: float, vdd: float) -> str:
     return f"t{temp:g}_v{round(vdd * 1000):d}"
 
 
-def sweep(netlist: Path, corner: str, temps, supplies, run_tag: str = "") -> dict:
+def sweep(netlist: Path, corner: str, temps, supplies, run_tag: str = "", ramp: float = RAMP) -> dict:
     """{Cond: {"iout": A, "idd": A (own, output excluded), "vx": V (node x, mean), "t": s, "i": A (output
     current)}}."""
     body = []
     for t in temps:
         for v in supplies:
-            body += [f"alterparam vdd={v:g}", "reset", f"option temp={t:g}", _tran(tag_of(t, v))]
-    res = run("sweep", bench_net(), "\n".join(body), Cond(corner, 27.0, 0.6), block=BLOCK,
-              includes=[netlist], max_points=POINTS, tag=run_tag)
+            body += [f"alterparam vdd={v:g}", "reset", f"option temp={t:g}", _tran(tag_of(t, v), TSTOP - RAMP + ramp)]
+    res = run("sweep", bench_net(ramp=ramp), "\n".join(body), Cond(corner, 27.0, 0.6), block=BLOCK,
+              includes=[netlist], max_points=int(POINTS * (TSTOP - RAMP + ramp) / TSTOP), tag=run_tag)
     out = {}
     for t in temps:
         for v in supplies:
@@ -101,3 +101,17 @@ def monte_carlo(netlist: Path, cond: Cond, seed: int, count: int) -> np.ndarray:
            f"meas tran iout avg i(Vout) from={t0:g} to={TSTOP:g}")
     res = mc_run("bias_mc", bench_net(), ctl, cond, seed=seed, count=count, block=BLOCK, includes=[netlist])
     return mc_values(res, "iout")
+
+
+if __name__ == "__main__":        # python -m blocks.bias.bench [ramp_s]: start-up from a slower ramp
+    import sys
+    from somni.sim import parallel
+    from . import schematic
+    ramp = float(sys.argv[1]) if len(sys.argv) > 1 else RAMP
+    nl = schematic.netlist()
+    for part in parallel(lambda k: sweep(nl, k, [0.0, 120.0], [0.55, 0.8], run_tag=f"_ramp{ramp:g}", ramp=ramp),
+                         ["tt", "ss", "ff", "sf", "fs"]):
+        for c, m in part.items():
+            t = startup_time(m["t"], m["i"], m["iout"], 0.0)
+            print(f"{c.label}: {m['iout'] * 1e9:.2f} nA, within 5 % from {max(t - ramp, 0.0) * 1e6:.1f} us after "
+                  f"the {ramp * 1e6:g} us ramp")
