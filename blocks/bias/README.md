@@ -39,6 +39,9 @@ start-up at most 70.3 us (ss/0C/0.55V) from the start of a 20 us ramp; own power
 Monte Carlo (tt_mm, seed 7, 30 samples) worst 7.04 nA. The 4x spread is the loop's PTAT slope (0 to 120 C:
 x1.44) and, hot, the pfet_01v8_lvt mirror's current at small VSG.
 
+A 1 ms supply ramp (`python -m blocks.bias.bench 1e-3` at 5180eb4; 5 corners x 0/120 C x 0.55/0.8 V): the
+same settled currents, within 5 % at most 23.4 us after the ramp's end (ss/0C and sf/0C/0.8V).
+
 Mirror width, tried in the same bench (explorations before this block's first commit): W/L = 1 left MN2
 about 45 mV of drain-source voltage at ss/0C/0.55V (vbp 0.091 V); W/L = 8 read 68 nA at fs/120C/0.55V
 (the pMOS mirror's current at small VSG), W/L = 4 read 39 nA there, W/L = 2 reads 25.6 nA.
