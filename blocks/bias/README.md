@@ -33,8 +33,8 @@ Rows (spec/table.toml, block bias): bias_iout, bias_startup, bias_power at 5 cor
 0.55/0.6/0.8 V, bias_iout_mc at tt_mm (30 fixed-seed samples). All of them run in CI
 (`tests/test_bias.py`, one deck per corner) and in `make check BLOCK=bias`.
 
-Measured by `python -m somni check --block bias` (schematic, the circuit of this commit's parent's
-design, 2026-12-19): unit current 5.78 nA (sf/0C/0.55V) to 25.6 nA (fs/120C/0.8V), 8.57 nA at tt/27C/0.6V;
+Measured by `python -m somni check --block bias` (`make check BLOCK=bias`, schematic, at 3e64172; the
+datasheet `docs/datasheets/bias.md` prints every condition): unit current 5.78 nA (sf/0C/0.55V) to 25.6 nA (fs/120C/0.8V), 8.57 nA at tt/27C/0.6V;
 start-up at most 70.3 us (ss/0C/0.55V) from the start of a 20 us ramp; own power at most 0.033 uW;
 Monte Carlo (tt_mm, seed 7, 30 samples) worst 7.04 nA. The 4x spread is the loop's PTAT slope (0 to 120 C:
 x1.44) and, hot, the pfet_01v8_lvt mirror's current at small VSG.
