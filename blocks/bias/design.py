@@ -35,12 +35,12 @@ SETTLE_TAU = 5.0              # time constants of integrator 1 in half a clock p
 
 @dataclass(frozen=True)
 class Sizing:
-    wp: float = 8.0           # um, MP1/MP2/MPO (W/L = 2: a wider mirror leaked 68 nA at fs/120 C)
+    wp: float = 12.0          # um, MP1/MP2/MPO (W/L = 3: README, mirror width)
     lp: float = 4.0
     wn: float = 4.0           # um, MN1 (MN2 = K copies)
     ln: float = 2.0
-    k: int = 8
-    cr: float = 0.6e-12       # F, switched capacitor
+    k: int = 4                # K = 4 keeps V(x) ~ n VT ln 4 small: headroom for MN2 at 0 C / 0.55 V
+    cr: float = 1.2e-12       # F, switched capacitor
     cx: float = 2e-12         # F, filter on x
     csu: float = 2e-12        # F, start-up capacitor on vbp
     ws: float = 1.0           # um, switches (nfet_01v8: an lvt switch leaks into x at 120 C)

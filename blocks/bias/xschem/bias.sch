@@ -14,7 +14,7 @@ C {iopin.sym} 1300 0 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 1560 0 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 0 0 {name=MP1
 L=4.0
-W=8.0
+W=12.0
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -25,7 +25,7 @@ C {lab_pin.sym} 1840 -30 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 0 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 0 0 0 {name=MP2
 L=4.0
-W=8.0
+W=12.0
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -49,7 +49,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MN2
 L=2.0
 W=4.0
 nf=1
-mult=8
+mult=4
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l23 sig_type=std_logic lab=vbp}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 540 290 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 260 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 260 0 0 {name=MPO
 L=4.0
-W=8.0
+W=12.0
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -91,8 +91,8 @@ C {lab_pin.sym} 800 230 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 260 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 260 0 0 {name=CR
 model=cap_mim_m3_1
-W=17.171
-L=17.171
+W=24.345
+L=24.345
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 1040 230 0 0 {name=l43 sig_type=std_logic lab=cr}
