@@ -477,9 +477,8 @@ def render_temperature(t: dict) -> list[str]:
           "in triode is no resistor at 0.55 V and 0 C (VGS - Vth near zero at ss). "
           f"The integrators take {m1}x (integrator 1) and {m2}x (integrator 2) of the unit current, so the unit must lie in "
           f"**[{b['unit_min'] * 1e9:.2f}, {b['unit_max'] * 1e9:.1f}] nA** at every condition (row bias_iout, rounded inward). "
-          "The pfet_01v8_lvt mirror is W/L = 2 (8/4 um), a compromise measured in the block's bench: at W/L = 1 its "
-          "VSG left MN2 about 45 mV at ss/0 C/0.55 V, and at W/L = 8 the output read 68 nA at fs/120 C, against "
-          "25.6 nA at W/L = 2 (blocks/bias/README.md).\n"]
+          "The mirror's width and K are a compromise measured in the block's bench: the headroom of MN2 at 0 C and "
+          "0.55 V against the pfet_01v8_lvt mirror's current at small VSG at 120 C (blocks/bias/README.md).\n"]
     return L
 
 

@@ -132,5 +132,5 @@ Both integrator inverters self-biased (input tied to output) at trim code 3, one
 
 **Upper bound (power at ff/120 C/0.8 V).** The integrators are allotted 50% of the power row at the top supply: **3.125 uA**; the clock generator, boosters, comparator, switching, this bias and the reference share the rest (measured at ff/120 C/0.8 V their digital supply alone draws more: spec/gaps.toml, power). Held there the devices stay in weak inversion, where the trip point is set by the threshold difference and not by the current: the trims must reach the spread above (part 2).
 
-**The bias chosen.** Of the three candidates, a replica loop that sets the inverters' supply or well moves the single-ended inverter's trip with the supply it sets (and the well's body effect spans far less than the 200+ mV of gate drive the current range asks for); a floating-reservoir dynamic inverter has no common-mode reference when single-ended; an on-tile bias current fed to current-limited inverters keeps the integrators inverter-based and their current bounded. Its source is a constant-gm loop whose resistor is a switched MiM capacitor on the modulator's own clock (`blocks/bias`): I = n VT ln K fs CR, so a weak-inversion device fed a copy of it has gm = I/(n VT) = ln K fs CR: capacitor and clock set the integrators' settling, not the corner or the temperature. No resistor is among the devices, and a MOS in triode is no resistor at 0.55 V and 0 C (VGS - Vth near zero at ss). The integrators take 20x (integrator 1) and 3x (integrator 2) of the unit current, so the unit must lie in **[4.74, 135.9] nA** at every condition (row bias_iout, rounded inward). The pfet_01v8_lvt mirror is W/L = 2 (8/4 um), a compromise measured in the block's bench: at W/L = 1 its VSG left MN2 about 45 mV at ss/0 C/0.55 V, and at W/L = 8 the output read 68 nA at fs/120 C, against 25.6 nA at W/L = 2 (blocks/bias/README.md).
+**The bias chosen.** Of the three candidates, a replica loop that sets the inverters' supply or well moves the single-ended inverter's trip with the supply it sets (and the well's body effect spans far less than the 200+ mV of gate drive the current range asks for); a floating-reservoir dynamic inverter has no common-mode reference when single-ended; an on-tile bias current fed to current-limited inverters keeps the integrators inverter-based and their current bounded. Its source is a constant-gm loop whose resistor is a switched MiM capacitor on the modulator's own clock (`blocks/bias`): I = n VT ln K fs CR, so a weak-inversion device fed a copy of it has gm = I/(n VT) = ln K fs CR: capacitor and clock set the integrators' settling, not the corner or the temperature. No resistor is among the devices, and a MOS in triode is no resistor at 0.55 V and 0 C (VGS - Vth near zero at ss). The integrators take 20x (integrator 1) and 3x (integrator 2) of the unit current, so the unit must lie in **[4.74, 135.9] nA** at every condition (row bias_iout, rounded inward). The mirror's width and K are a compromise measured in the block's bench: the headroom of MN2 at 0 C and 0.55 V against the pfet_01v8_lvt mirror's current at small VSG at 120 C (blocks/bias/README.md).
 
