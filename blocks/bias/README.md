@@ -52,7 +52,8 @@ switched-capacitor law V(x) fs CR the output agrees within 10 % at 27 C (`tests/
 Mismatch at the cold and hot extremes (30 samples, seed 7, `bench.monte_carlo`, at 8b993db; not a row):
 sf_mm/0C/0.55V 6.62 .. 9.30 nA (sigma 0.61), ss_mm/0C/0.55V 7.19 .. 10.65, ff_mm/120C/0.8V 20.65 .. 25.28.
 
-A 1 ms supply ramp (`python -m blocks.bias.bench 1e-3`, 5 corners x 0/120 C x 0.55/0.8 V): see below.
+A 1 ms supply ramp (`python -m blocks.bias.bench 1e-3` at 8b993db, 5 corners x 0/120 C x 0.55/0.8 V): the
+same settled currents, within 5 % at most 19.5 us after the ramp's end.
 
 Sizing, tried in the same bench before this sizing (explorations, not kept): with K = 8, CR = 0.6 pF and
 a W/L = 2 mirror the unit read 5.78 nA at sf/0C/0.55V and its Monte Carlo there reached 4.93 nA, at the
