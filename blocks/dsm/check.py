@@ -3,7 +3,7 @@
 measure(rows, source, full) -> {row_id: {Cond.label: value}} for each row.conds(full).
 
 * int_trip / int_gain: DC sweep of both integrator inverters at all 8 trim codes
-  (bench.trim_search); the code nearest mid-rail is the trim result; trip = worst
+  (bench.trims: one DC deck per corner); the code nearest mid-rail is the trim result; trip = worst
   |trip - VDD/2| of the two inverters (mV), gain = the lower DC gain at that trip (dB).
 * sndr, power, int_swing, bandwidth, osr, supply: one transistor-level transient of the
   whole modulator per condition (bench.loop) with the trim codes found above, a -6 dBFS
