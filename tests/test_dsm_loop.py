@@ -197,7 +197,7 @@ def test_sndr_counts_thermal_noise_and_states_its_spread(nominal, primed):
     assert v == pytest.approx(check.sndr_of(r)) and sd == pytest.approx(spread)
     assert 0.2 < sd < 4.0, sd
     assert log["noise"][TT.label] == fac and fac["total"] == pytest.approx(fac["r1"] + fac["a2"])
-    row = replace(ROWS["sndr"], supplies=(0.6,), corners=("tt",))
+    row = replace(ROWS["sndr"], supplies=(0.6,), corners=("tt",), temps=(27.0,))
     assert row.passes(row.judged(v, sd)) == (v - SPREAD_SIGMAS * sd >= row.limit)
 
 
@@ -232,7 +232,7 @@ def test_fault_ci1_halved_fails_check(primed):
     """Ci1 halved: the dsm check fails on the integrator swing row at tt/0.8 V.  CI form: an
     N_CI1-cycle record.  (At 0.6 V the L = 0.7 um integrators swung 145.1 mV in 1024 cycles, inside the
     150 mV row: the fault is caught where the row holds at 0.8 V.)"""
-    row = replace(ROWS["int_swing"], corners=("tt",), supplies=(0.8,))
+    row = replace(ROWS["int_swing"], corners=("tt",), temps=(27.0,), supplies=(0.8,))
     got = check.measure([row], netlist=primed["ci1"], n=N_CI1)
     val = got[row.id][TT08.label]
     assert np.isfinite(val) and not row.passes(val), got
@@ -243,7 +243,7 @@ def test_fault_x1_shorted(primed):
     the loop and the bitstream sticks at one level (1 toggle in 512 cycles; a good loop toggles on
     about half its cycles), so the SNDR row reads -inf dB and fails.  (Its swing no longer catches it:
     x2 saturates at -128.7 mV with the L = 0.7 um integrators, under the 150 mV row.)"""
-    row = replace(ROWS["sndr"], corners=("tt",), supplies=(0.6,))
+    row = replace(ROWS["sndr"], corners=("tt",), temps=(27.0,), supplies=(0.6,))
     log = {}
     got = check.measure([row], netlist=primed["x1"], n=N_X1, log=log)
     val = got[row.id][TT.label]
@@ -255,7 +255,7 @@ def test_fault_x1_shorted(primed):
 def test_pex_short_record_tt(primed):
     """Extracted layout, tt/27 C/0.6 V, N_PEX_CI cycles (CI form): the loop runs (the bitstream
     toggles), power and integrator swing meet their rows."""
-    rows = [replace(ROWS[i], corners=("tt",), supplies=(0.6,)) for i in ("power", "int_swing")]
+    rows = [replace(ROWS[i], corners=("tt",), temps=(27.0,), supplies=(0.6,)) for i in ("power", "int_swing")]
     log = {}
     got = check.measure(rows, source="pex", n=N_PEX_CI, log=log)
     run = next(iter(log["loops"].values()))
