@@ -430,6 +430,18 @@ x 0.55/0.6/0.8 V, n=256, with_noise=False, at 580fe7d):
 | sf swing | 106 | 121 | 154 | 102 | 112 | 150 | 62 | 76 | 113 |
 | fs swing | 125 | 122 | 105 | 129 | 122 | 101 | 274 | 298 | 399 |
 
+SNDR of noiseless 4096-cycle records at 0 and 120 C (`blocks.dsm.check.measure` with the sndr row at tt/ss/ff
+x 0/120 C x 0.6/0.8 V, n=4096, with_noise=False, at 1b2baf7; dB, THD in brackets):
+
+| corner | 0 C 0.6 V | 0 C 0.8 V | 120 C 0.6 V | 120 C 0.8 V |
+|---|---|---|---|---|
+| tt | 81.91 (-84.2) | 79.84 (-82.9) | 69.77 (-70.2) | 71.25 (-72.9) |
+| ss | 60.28 (-60.3) | 77.56 (-81.6) | 80.34 (-82.3) | 76.51 (-78.0) |
+| ff | 78.11 (-80.1) | 75.63 (-77.5) | 55.40 (-55.6) | 59.55 (-59.8) |
+
+ss/0C/0.6V distorts (integrator 1 too slow to settle, section 6 of the hand analysis); hot, tt/ff fall with
+the trip and the swing (ff/120C/0.6V: 32.5 % ones).
+
 Every condition above 5 uW fails the power row, and ff/fs at 120 C swing past the 150 mV row (integrator 1
 at the rail at fs): `spec/gaps.toml` lists each with these figures; `docs/hand_analysis.md` section 6 gives
 why and the bias generator (`blocks/bias`) the integrators move onto in issue 45. The trim search reaches
