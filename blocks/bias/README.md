@@ -46,7 +46,7 @@ datasheet `docs/datasheets/bias.md` prints every row at every condition). Unit o
 
 Start-up at most 62.5 us (ss/0C/0.55V) from the start of a 20 us ramp; own power at most 0.049 uW
 (fs/120C/0.8V); Monte Carlo (tt_mm, seed 7, 30 samples) furthest sample 9.21 nA. The spread is the loop's
-PTAT slope (0 to 120 C: x1.44), at 0.55 V and 0 C the headroom of MN2 (the mirror's VSG and V(x) take most
+PTAT slope (absolute temperature alone gives x1.44 from 0 to 120 C; tt/0.6 V reads x1.70), at 0.55 V and 0 C the headroom of MN2 (the mirror's VSG and V(x) take most
 of the supply), and hot the pfet_01v8_lvt mirror's current at small VSG (fs/120C). Against the
 switched-capacitor law V(x) fs CR the output agrees within 10 % at 27 C (`tests/test_bias.py`).
 Mismatch at the cold and hot extremes (30 samples, seed 7, `bench.monte_carlo`, at 8b993db; not a row):
