@@ -7,7 +7,7 @@ BLOCK ?=
 SOURCE ?= schematic
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all help venv tools spec gaps signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin cells-layout dsm-long dsm-full dsm-plots dsm-pex dsm-ci1 dsm-dr datasheets clean
+.PHONY: all help venv tools spec gaps signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin cells-layout dsm-long dsm-full dsm-plots dsm-pex dsm-ci1 dsm-dr datasheets ci-time clean
 
 all: signoff ## sign-off of every block with a bench at typical; datasheets and reports under build/
 
@@ -91,6 +91,9 @@ dsm-dr: venv tools ## transistor-level dynamic range (5 amplitudes, tt) into the
 
 datasheets: venv ## publish build/<block>/datasheet.md into docs/datasheets/
 	@for f in build/*/signoff.json; do b=$$(basename $$(dirname $$f)); $(PY) -m somni datasheet --block $$b --publish; done
+
+ci-time: venv ## CI's time: .ci/run on a clean clone pinned to 2 cores, recorded in spec/ci_time.toml (row ci_time)
+	$(PY) -m somni.citime
 
 test: venv tools ## the test suite (CI short forms)
 	$(PY) -m pytest

@@ -203,7 +203,6 @@ def area_budget(caps: dict, ref: dict, integ: dict) -> dict:
 
 # ------------------------------------------------- 0 to 120 C: integrators' bias ---
 TILE_CORNERS, TILE_TEMPS, TILE_SUPPLIES = ("tt", "ss", "ff", "sf", "fs"), (0.0, 27.0, 120.0), (0.55, 0.6, 0.8)
-TRIM_REACH_MV = 36.0      # the present 3-bit trip trim's reach around mid-rail (blocks/dsm/bench.py TRIM window)
 
 
 def integrators_over_temperature() -> dict:
@@ -222,7 +221,9 @@ def integrators_over_temperature() -> dict:
     cold = Cond("ss", 0.0, 0.55)
     ss = db.small_signal(nl, cold)
     b = bd.bounds(ss["gm_per_i"], ss["cin"], dd.design().as_dict())
-    return {"self_biased": sb, "cold": cold.label, "small_signal": ss, "bounds": b}
+    trips = db.trim_search(nl, Cond("tt", 27.0, 0.6)).trips[1]      # integrator 1's trip at each code
+    reach = 1e3 * (max(trips) - min(trips)) / 2
+    return {"self_biased": sb, "cold": cold.label, "small_signal": ss, "bounds": b, "trim_reach_mv": reach}
 
 
 def extreme(sb: dict, key, pick=max) -> tuple[str, float]:
@@ -451,7 +452,8 @@ def render_temperature(t: dict) -> list[str]:
           f"integrators alone exceed the power row; cold and slow, their gm no longer settles the charge transfer in "
           f"half a clock period. The trip point follows the two thresholds' difference, which the temperature moves "
           f"too: integrator 1's trip spans {tlo * 1e3:+.0f} mV ({tlo_lab}) to {thi * 1e3:+.0f} mV ({thi_lab}) from mid-rail "
-          f"against the present trim's reach of about +-{TRIM_REACH_MV:.0f} mV.\n",
+          f"against the present trim's reach of +-{t['trim_reach_mv']:.0f} mV (half the span of its eight codes' trips, "
+          f"tt/27C/0.6V).\n",
           f"**Lower bound (settling and gain at {t['cold']}).** Integrator 1's inverter there: gm = {ss['gm'] * 1e6:.2f} uS "
           f"at {ss['i'] * 1e9:.1f} nA (gm/I = {ss['gm_per_i']:.1f} /V, weak inversion), input capacitance "
           f"{ss['cin'] * 1e12:.2f} pF (`small_signal`). With it the feedback factor is Ci1/(Ci1 + Cs1 + Cin) = "

@@ -196,6 +196,13 @@ def run(title: str, netlist: str, control: str, cond: Cond = Cond(), *, block: s
     return res
 
 
+def at_condition(temp: float, vdd: float) -> list[str]:
+    """Control lines that move a running deck to another temperature and supply: the `vdd` parameter is
+    altered and re-evaluated (`reset`), then the temperature set (after `reset`, which undoes it), so one
+    deck of one corner sweeps its temperatures and supplies."""
+    return [f"alterparam vdd={vdd:g}", "reset", f"option temp={temp:g}"]
+
+
 def write_spiceinit(rundir: Path) -> Path:
     """The kit's spinit (ngbehavior=hsa) plus one OpenMP thread: the .spiceinit of every run folder."""
     f = Path(rundir) / ".spiceinit"

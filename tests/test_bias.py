@@ -101,16 +101,35 @@ def test_fault_no_startup_stuck(netlist):
     assert not spec.row("bias_iout").passes(got["iout"] * 1e9)
 
 
-def test_one_bad_condition_fails_the_row(measured):
-    """A row judged over 45 conditions: one planted figure just past each side fails it, the rest pass."""
+@pytest.mark.parametrize("rid", ["bias_iout", "bias_startup", "bias_power"])
+def test_one_bad_condition_fails_the_row(measured, rid):
+    """A row judged over 45 conditions: one planted figure one part in 1e6 past each side of its limit
+    fails it while the other 44 pass; the same figure at the limit passes."""
     got, _ = measured
-    r = spec.row("bias_iout")
-    vals = dict(got["bias_iout"])
+    r = spec.row(rid)
+    vals = dict(got[rid])
     lab = sorted(vals)[7]
-    for bad in (r.limit[0] * (1 - 1e-6), r.limit[1] * (1 + 1e-6)):
-        v = dict(vals, **{lab: bad})
+    edges = [(r.limit[0], 1 - 1e-6), (r.limit[1], 1 + 1e-6)] if r.kind == "range" else [(r.limit, 1 + 1e-6)]
+    for edge, past in edges:
+        v = dict(vals, **{lab: edge * past})
         assert not r.passes(r.worst(list(v.values())))
         assert r.passes(r.worst([x for k, x in v.items() if k != lab]))
+        assert r.passes(r.worst(list(dict(vals, **{lab: edge}).values())))
+
+
+def test_own_power_against_the_branch_currents(measured):
+    """Independent of the supply-current bookkeeping: the block's own current is its two mirror branches
+    (MP1, MP2), each a copy of the unit output, so at 27 C VDD x own current lies between 1.5 and 2.5 x
+    VDD x iout (a forgotten output subtraction reads 3x, a lost branch 1x)."""
+    got, log = measured
+    seen = 0
+    for c, m in log["sweep"].items():
+        if c.temp != 27.0:
+            continue
+        ratio = got["bias_power"][c.label] / (c.vdd * m["iout"] * 1e6)
+        assert 1.5 < ratio < 2.5, (c.label, ratio)
+        seen += 1
+    assert seen == 15
 
 
 def test_output_current_agrees_with_the_switched_capacitor_law(measured):

@@ -18,3 +18,37 @@ def test_add_and_since(tmp_path, monkeypatch):
     budget.add("layouts DRC-checked")
     assert budget.since(mark) == {"ngspice runs": 3, "layouts DRC-checked": 1}
     assert budget.since(0) == {"ngspice runs": 5, "layouts DRC-checked": 1}
+
+
+def test_ci_time_record_meets_its_row_or_is_listed():
+    """Row ci_time (the brief's 'ends within 60 minutes'): the recorded clean-clone run on 2 cores
+    (spec/ci_time.toml, make ci-time) meets the row, or spec/gaps.toml lists it with that time."""
+    from somni import citime, gaps, spec
+    rec = citime.load()
+    row = spec.row("ci_time")
+    (label,) = [c.label for c in row.conds()]
+    assert not gaps.judge(row, {label: citime.minutes(rec)}), (rec, row.limit_text())
+
+
+def test_ci_time_record_garbled_or_not_a_pass(tmp_path):
+    """A record without a field, or with a mistyped one, is a one-line error; a failed, summary-less or
+    wider-than-2-cores run gives no figure (NaN), which the row fails."""
+    import pytest
+    from somni import citime, spec
+    from somni.errors import SpecError
+    good = dict(commit="abc", command="c", cores=2, seconds=3000.0, exit=0, summary="300 passed in 2990s")
+    p = tmp_path / "r.toml"
+    citime.write(good, p)
+    assert citime.load(p) == good and citime.minutes(good) == 50.0
+    p.write_text("commit = \"abc\"\n")
+    with pytest.raises(SpecError, match="field 'command' is missing"):
+        citime.load(p)
+    citime.write(dict(good, cores="two"), p)
+    with pytest.raises(SpecError, match="field 'cores'"):
+        citime.load(p)
+    row = spec.row("ci_time")
+    for bad in (dict(good, exit=1), dict(good, cores=8), dict(good, summary="no pytest summary line"),
+                dict(good, summary="299 passed, 1 failed in 2990s")):
+        assert citime.minutes(bad) != citime.minutes(bad) and not row.passes(citime.minutes(bad)), bad
+    assert row.passes(citime.minutes(dict(good, seconds=60 * row.limit)))
+    assert not row.passes(citime.minutes(dict(good, seconds=60 * row.limit * (1 + 1e-6))))

@@ -156,3 +156,17 @@ def test_section_6_bounds_are_the_table_rows(analysis):
     b = analysis["temperature"]["bounds"]
     lo, hi = spec.row("bias_iout").limit
     assert b["unit_min"] * 1e9 <= lo and hi <= b["unit_max"] * 1e9
+
+
+def test_section_6_small_signal_is_physical(analysis):
+    """Integrator 1's inverter at ss/0C/0.55V, checked against device physics rather than the bench: in
+    weak inversion both devices carry the current, gm/I = 2/(n VT) with 1 < n < 1.6; the input capacitance
+    lies between a tenth and all of Cox x (sum of gate areas) (Cox 8.4 fF/um2 for 4.1 nm of oxide)."""
+    from blocks.dsm import circuit
+    ss = analysis["temperature"]["small_signal"]
+    vt = hand.K_B * 273.15 / hand.Q
+    assert 2 / (1.6 * vt) < ss["gm_per_i"] < 2 / (1.0 * vt), ss
+    sz = circuit.inv_size(circuit.WN1_MID)
+    area = circuit.L_INT * (sz.wn0 + sz.wp0 + sum(sz.wn_seg) + sum(sz.wp_seg))
+    cox = 8.4e-15
+    assert 0.1 * cox * area < ss["cin"] < cox * area, (ss["cin"], cox * area)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from somni.sim import Cond, mc_values, monte_carlo as mc_run, run
+from somni.sim import Cond, at_condition, mc_values, monte_carlo as mc_run, run
 
 from . import design as d
 
@@ -61,7 +61,7 @@ def sweep(netlist: Path, corner: str, temps, supplies, run_tag: str = "", ramp: 
     body = []
     for t in temps:
         for v in supplies:
-            body += [f"alterparam vdd={v:g}", "reset", f"option temp={t:g}", _tran(tag_of(t, v), TSTOP - RAMP + ramp)]
+            body += [*at_condition(t, v), _tran(tag_of(t, v), TSTOP - RAMP + ramp)]
     res = run("sweep", bench_net(ramp=ramp), "\n".join(body), Cond(corner, 27.0, 0.6), block=BLOCK,
               includes=[netlist], max_points=int(POINTS * (TSTOP - RAMP + ramp) / TSTOP), tag=run_tag)
     out = {}

@@ -16,11 +16,12 @@ neither the corner nor the temperature moves (docs/hand_analysis.md, section 6).
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
+from blocks.dsm.bench import FS            # the modulator's clock: the switched capacitor runs on it
+from blocks.dsm.circuit import mim_side    # one MiM sizing rule for the tile
+
 N, P, NS = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8"
-FS = 256e3                    # the modulator's clock (blocks/dsm/bench.py FS)
 PINS = (("ph1", "in"), ("ph2", "in"), ("vbp", "out"), ("vbn", "out"), ("iout", "out"), ("vdd", "inout"),
         ("vss", "inout"))
 # Output mirror ratios the integrators take from the unit current (part 2 of the 0..120 C work):
@@ -48,11 +49,6 @@ class Sizing:
 
 
 DESIGN = Sizing()
-
-
-def mim_side(c: float) -> float:
-    """Side (um) of a square cap_mim_m3_1 of capacitance c (2 fF/um2, the kit's edge term aside)."""
-    return round(math.sqrt(c / 2e-15) - 0.15, 3)
 
 
 def devices(s: Sizing = DESIGN) -> list[tuple]:

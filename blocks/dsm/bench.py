@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from somni import budget, spectrum as sp
-from somni.sim import Cond, run, monte_carlo, mc_values
+from somni.sim import Cond, at_condition, run, monte_carlo, mc_values
 
 from . import noise as nz
 
@@ -114,7 +114,7 @@ def trim_grid(netlist: Path, corner: str, conds, tag: str = "") -> dict:
     vecs = " ".join(f"v(o{i}_{k})" for i in (1, 2) for k in range(8))
     body = []
     for j, c in enumerate(conds):
-        body += [f"alterparam vdd={c.vdd:g}", "reset", f"option temp={c.temp:g}",
+        body += [*at_condition(c.temp, c.vdd),
                  f"dc Vin {c.vdd / 2 - TRIM_HALF:.4f} {c.vdd / 2 + TRIM_HALF:.4f} {TRIM_STEP}",
                  f"wrdata trim{j}.txt {vecs}"]
     res = run("trim", "\n".join(lines), "\n".join(body), Cond(corner, conds[0].temp, conds[0].vdd), block=BLOCK,
@@ -380,7 +380,7 @@ def self_biased(netlist: Path, corner: str, temps, supplies, code: int = 3) -> d
         for v in supplies:
             k = f"t{t:g}_v{round(v * 1000)}"
             keys[Cond(corner, float(t), float(v)).label] = (k, v)
-            body += [f"alterparam vdd={v:g}", "reset", f"option temp={t:g}", "op",
+            body += [*at_condition(t, v), "op",
                      f"let i1_{k} = -i(Vdd1)", f"let i2_{k} = -i(Vdd2)", f"let o1_{k} = v(o1)", f"let o2_{k} = v(o2)",
                      f"print i1_{k} i2_{k} o1_{k} o2_{k}"]
     res = run("selfbias", net, "\n".join(body), Cond(corner, 27.0, 0.6), block=BLOCK, includes=[netlist])

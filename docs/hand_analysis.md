@@ -126,7 +126,7 @@ Both integrator inverters self-biased (input tied to output) at trim code 3, one
 | sf | 0.017 | 0.873 | 0.154 | 2.02 | 24.4 | -88 | -83 | -80 |
 | fs | 0.502 | 11.2 | 2.5 | 14.8 | 97.1 | +75 | +75 | +60 |
 
-**Why the self-biased inverter fails at both ends.** Its current is that of two devices in weak inversion with VGS = VDD/2: I ~ exp((VDD/2 - Vth)/(n VT)). Over the range it spans 5701x, from 0.017 uW (sf/0C/0.55V) to 97.1 uW (fs/120C/0.80V): the thresholds fall by 0.8-1.9 mV/C (TOOLCHAIN, nlvt and plvt at 0/27/120 C) and VDD/2 rises with the supply, each acting through the exponent. Hot and fast, the integrators alone exceed the power row; cold and slow, their gm no longer settles the charge transfer in half a clock period. The trip point follows the two thresholds' difference, which the temperature moves too: integrator 1's trip spans -102 mV (sf/0C/0.80V) to +105 mV (fs/120C/0.55V) from mid-rail against the present trim's reach of about +-36 mV.
+**Why the self-biased inverter fails at both ends.** Its current is that of two devices in weak inversion with VGS = VDD/2: I ~ exp((VDD/2 - Vth)/(n VT)). Over the range it spans 5701x, from 0.017 uW (sf/0C/0.55V) to 97.1 uW (fs/120C/0.80V): the thresholds fall by 0.8-1.9 mV/C (TOOLCHAIN, nlvt and plvt at 0/27/120 C) and VDD/2 rises with the supply, each acting through the exponent. Hot and fast, the integrators alone exceed the power row; cold and slow, their gm no longer settles the charge transfer in half a clock period. The trip point follows the two thresholds' difference, which the temperature moves too: integrator 1's trip spans -102 mV (sf/0C/0.80V) to +105 mV (fs/120C/0.55V) from mid-rail against the present trim's reach of +-35 mV (half the span of its eight codes' trips, tt/27C/0.6V).
 
 **Lower bound (settling and gain at ss/0C/0.55V).** Integrator 1's inverter there: gm = 1.60 uS at 26.9 nA (gm/I = 59.6 /V, weak inversion), input capacitance 1.20 pF (`small_signal`). With it the feedback factor is Ci1/(Ci1 + Cs1 + Cin) = 0.595 and the load Ci1 (Cs1 + Cin)/(Ci1 + Cs1 + Cin) + Cf1 + Cs2 = 1.313 pF; 5 time constants in T/2 need gm = 5.65 uS, i.e. **94.8 nA** in integrator 1, 3.5x what the self-biased inverter draws there. In weak inversion the inverter's intrinsic gain gm/gds does not depend on its current, so a bounded current keeps the int_gain row; the current cannot exceed what the devices carry at VGS = VDD/2, so at this condition the inverter itself must be made stronger (part 2).
 
