@@ -7,7 +7,7 @@ import pytest
 
 from blocks.bias import bench, check, design, schematic
 from blocks.dsm import design as dsm_design
-from somni import gaps, spec
+from somni import BUILD, gaps, spec
 from somni.sim import Cond
 from tests.faults import faulted_netlist
 
@@ -156,3 +156,59 @@ def test_garbled_netlist_is_a_failed_check(tmp_path):
     row = replace(spec.row("bias_iout"), corners=("tt",), temps=(27.0,), supplies=(0.6,))
     with pytest.raises(SimError, match="deck.spice"):
         check.measure([row], netlist=bad)
+
+
+# The start-up time cross-checked by a deck written apart from blocks/bias/bench.py: its own supply ramp and
+# phase sources (gap 2 % of the period, 10 ns edges), its own settled value (the last 20 periods), and a
+# sliding one-period mean instead of bench.startup_time's period bins.  The two definitions differ by at
+# most about one period at the end of the band, so agreement within 1.5 periods + 10 % holds; a factor of
+# 2, a window read from the wrong end or a stuck loop read as settled does not.
+START_CONDS = (Cond("ss", 0.0, 0.55), Cond("ff", 120.0, 0.8))     # the row's slowest and a fast one
+
+
+def _own_startup(netlist, c: Cond, out) -> float:
+    import subprocess
+    from somni import budget
+    from somni.corners import model_lib
+    from somni.sim import write_spiceinit
+    per = 1 / design.FS                                           # the modulator's clock
+    gap, edge, stop, ramp = 0.02 * per, 10e-9, 100 * per, 20e-6
+    high = per / 2 - 2 * gap - edge
+    deck = f"""* start-up cross-check, {c.label}
+.lib {model_lib()} {c.corner}
+.include {netlist}
+.temp {c.temp:g}
+VS s 0 PWL(0 0 {ramp:g} {c.vdd:g})
+VA a 0 PULSE(0 {2 * c.vdd:g} {gap:g} {edge:g} {edge:g} {high:g} {per:g})
+VB b 0 PULSE(0 {2 * c.vdd:g} {per / 2 + gap:g} {edge:g} {edge:g} {high:g} {per:g})
+VO o 0 {c.vdd / 2:g}
+X1 a b p n o s 0 bias
+.control
+tran 20n {stop:g} 0 100n uic
+linearize i(VO)
+wrdata own.txt i(VO)
+.endc
+.end
+"""
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "deck.spice").write_text(deck)
+    write_spiceinit(out)
+    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=out, capture_output=True, text=True)
+    budget.add("ngspice runs", 1)
+    assert p.returncode == 0 and (out / "own.txt").exists(), p.stdout[-1500:] + p.stderr[-1500:]
+    t, i = np.loadtxt(out / "own.txt", usecols=(0, 1), unpack=True)
+    dt = t[1] - t[0]
+    n = int(round(per / dt))
+    mean = np.convolve(i, np.ones(n) / n, mode="valid")         # mean over the period ending at t[n-1:]
+    final = i[t >= stop - 20 * per].mean()
+    out_of_band = np.nonzero(np.abs(mean - final) > 0.05 * abs(final))[0]
+    return float(t[n - 1 + out_of_band[-1]]) if out_of_band.size else 0.0
+
+
+@pytest.mark.parametrize("c", START_CONDS, ids=lambda c: c.label)
+def test_startup_time_against_an_own_deck(measured, netlist, c):
+    got, _ = measured
+    ours = got["bias_startup"][c.label] * 1e-6
+    own = _own_startup(netlist, c, BUILD / "tests" / "bias_startup" / c.label.replace("/", "_"))
+    print(f"bias start-up {c.label}: check {ours * 1e6:.2f} us, own deck {own * 1e6:.2f} us")
+    assert abs(ours - own) <= 1.5 * bench.T + 0.10 * own, (c.label, ours, own)

@@ -81,3 +81,15 @@ def test_gaps_judge_reads_the_spread():
     bad = {labs[0]: (lim + 2 * SPREAD_SIGMAS - EPS, 2.0), labs[1]: (lim + 10, 0.1)}
     out = gaps.judge(row, bad, gaps=[])
     assert len(out) == 1 and labs[0] in out[0] and "judged" in out[0]
+
+
+def test_typical_takes_tt_at_27c_and_keeps_the_supplies():
+    """`make`'s sign-off at typical (somni.check._typical, pure): tt where the row holds it, else its first
+    corner; 27 C where the row holds it, else its temperatures; every supply; no full-corner set."""
+    r = replace(spec.row("power"), corners=("ss", "tt", "ff"), temps=(0.0, 27.0, 120.0), supplies=(0.55, 0.8),
+                full_corners=("ss", "tt", "ff", "sf", "fs"))
+    t = check._typical(r)
+    assert (t.corners, t.temps, t.supplies, t.full_corners) == (("tt",), (27.0,), (0.55, 0.8), ())
+    assert {c.label for c in t.conds(full=True)} == {"tt/27C/0.55V", "tt/27C/0.80V"}
+    u = check._typical(replace(r, corners=("ss_mm", "ff_mm"), temps=(0.0, 120.0)))
+    assert (u.corners, u.temps) == (("ss_mm",), (0.0, 120.0))
