@@ -169,13 +169,13 @@ START_CONDS = (Cond("ss", 0.0, 0.55), Cond("ff", 120.0, 0.8))     # the row's sl
 def _own_startup(netlist, c: Cond, out) -> float:
     import subprocess
     from somni import budget
-    from somni.corners import model_lib
+    from somni.corners import SECTIONS, model_lib
     from somni.sim import write_spiceinit
     per = 1 / design.FS                                           # the modulator's clock
-    gap, edge, stop, ramp = 0.02 * per, 10e-9, 100 * per, 20e-6
+    gap, edge, stop, ramp = 0.02 * per, 10e-9, 100 * per, bench.RAMP    # the row's 20 us ramp
     high = per / 2 - 2 * gap - edge
     deck = f"""* start-up cross-check, {c.label}
-.lib {model_lib()} {c.corner}
+.lib {model_lib()} {SECTIONS[c.corner]}
 .include {netlist}
 .temp {c.temp:g}
 VS s 0 PWL(0 0 {ramp:g} {c.vdd:g})
@@ -201,7 +201,7 @@ wrdata own.txt i(VO)
     n = int(round(per / dt))
     mean = np.convolve(i, np.ones(n) / n, mode="valid")         # mean over the period ending at t[n-1:]
     final = i[t >= stop - 20 * per].mean()
-    out_of_band = np.nonzero(np.abs(mean - final) > 0.05 * abs(final))[0]
+    out_of_band = np.nonzero(np.abs(mean - final) > bench.SETTLE_TOL * abs(final))[0]   # the row's 5 % band
     return float(t[n - 1 + out_of_band[-1]]) if out_of_band.size else 0.0
 
 
