@@ -8,7 +8,7 @@ import argparse
 import sys
 
 from . import check as chk
-from . import datasheet, gaps, spec
+from . import datasheet, gaps, sim, spec
 from .errors import SomniError
 
 
@@ -28,7 +28,7 @@ def cmd_gaps(args) -> int:
 
 
 def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
-    failed, pendings = [], []
+    failed, pendings, measured_rows = [], [], []
     listed = gaps.load(table=args.table)
 
     def gap_of(r):
@@ -56,7 +56,12 @@ def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
                 else:
                     pendings.append(f"{block}.{r.id}")
             continue
+        where = "at typical (tt; 27 C where the row holds it)" if typical_only else ("over the full corner set" if args.full else
+                                                                 "at its corners")
+        print(f"== {block}: measuring {len(rows)} row(s) {where} on the {args.source} netlist "
+              f"(progress on stderr) ==", flush=True)
         results = chk.measure_block(block, rows, args.source, args.full, typical_only)
+        measured_rows += results
         chk.record(block, results, args.source)
         datasheet.write(block, publish=getattr(args, "publish", False))
         print(chk.report(block, results))
@@ -67,7 +72,7 @@ def _run(blocks, rows_by_block, args, typical_only: bool) -> int:
         failed += chk.layout_verdict(block)
     print()
     if failed:
-        print(f"FAIL: {', '.join(failed)}")
+        print(chk.verdict(failed, measured_rows, listed), flush=True)
         return 1
     measured = [b for b in blocks if chk.has_bench(b)]
     print(f"PASS: {len(measured)} block(s) measured" + (f"; PENDING (no bench yet, listed in spec/gaps.toml): "
@@ -120,6 +125,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     from pathlib import Path
     args.table = Path(args.table)
+    sim.PROGRESS = args.cmd in ("check", "signoff")
     try:
         return {"spec": cmd_spec, "gaps": cmd_gaps, "check": cmd_check, "signoff": cmd_signoff,
                 "datasheet": cmd_datasheet}[args.cmd](args)

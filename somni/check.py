@@ -123,6 +123,37 @@ def report(block: str, results: list[RowResult]) -> str:
     return "\n".join(lines)
 
 
+def failing_conds(x: RowResult) -> list[str]:
+    """The condition labels at which a row's judged figure misses its limit (or was not measured)."""
+    return [k for k, v in (x.judged or x.measured).items() if not x.row.passes(v)]
+
+
+def verdict(failed: list[str], results: list[RowResult], listed) -> str:
+    """The closing lines of a failed check or sign-off (pure): which failures spec/gaps.toml lists (every
+    failing condition of the row listed) and which it does not.  ``failed`` names 'block.row' for spec rows
+    (their RowResults in ``results``) and holds free text for layout problems, which count as not listed
+    here (a listed DRC deck never reaches ``failed``)."""
+    from . import gaps
+
+    by_name = {f"{x.row.block}.{x.row.id}": x for x in results}
+
+    def known(f: str) -> bool:
+        x = by_name.get(f)
+        return x is not None and all(gaps.listed(x.row.id, k, x.source, listed) for k in failing_conds(x))
+
+    def name(f: str) -> str:
+        x = by_name.get(f)
+        return f"{f} @ {', '.join(failing_conds(x))}" if x is not None else f
+
+    yes = [name(f) for f in failed if known(f)]
+    no = [name(f) for f in failed if not known(f)]
+    return (f"FAIL: {', '.join(failed)}\n"
+            f"Exit status 1: a sign-off or check fails while any row fails, listed in spec/gaps.toml or not (the "
+            f"tile does not meet its specification there). Listed misses: {'; '.join(yes) or 'none'}. Not listed: "
+            f"{'; '.join(no) or 'none'}. `make test` (CI) passes on listed misses only (README.md, 'What `make` "
+            f"does today').")
+
+
 def layout_verdict(block: str) -> list[str]:
     """Failures recorded by the layout flow in build/<block>/signoff.json (layout_problems)."""
     return layout_problems(block, load_signoff(block))

@@ -18,6 +18,8 @@ import hashlib
 import os
 import re
 import subprocess
+import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -115,6 +117,17 @@ def jobs() -> int:
         return os.cpu_count() or 2
 
 
+# Progress lines on stderr (`python -m somni check|signoff` turns them on): one line when a transient
+# bounded by a point count starts (the long records) and one when any run ends, with its seconds, so a
+# sign-off that runs for hours shows what it is doing.  Off under the test suite.
+PROGRESS = False
+
+
+def _progress(text: str) -> None:
+    if PROGRESS:
+        print(f"[{time.strftime('%H:%M:%S')}] {text}", file=sys.stderr, flush=True)
+
+
 # Newton iteration bounds (ngspice's defaults, written into every deck so that the bound is stated).
 ITL1 = 100   # DC operating point
 ITL4 = 10    # one transient timepoint
@@ -177,8 +190,13 @@ def run(title: str, netlist: str, control: str, cond: Cond = Cond(), *, block: s
     deck = rundir / "deck.spice"
     deck.write_text(text)
     budget.add("ngspice runs", 1)
+    what = f"ngspice {title} {cond.label}{tag}"
+    if max_points is not None:
+        _progress(f"{what}: started (transient, at most {max_points} timepoints)")
+    t0 = time.monotonic()
     proc = subprocess.run([exe, "-b", deck.name], cwd=rundir, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
+    _progress(f"{what}: ended after {time.monotonic() - t0:.0f} s")
     log = proc.stdout + "\n" + proc.stderr
     (rundir / "ngspice.log").write_text(log)
     if max_points is not None and _STOPPED.search(log):

@@ -93,3 +93,40 @@ def test_typical_takes_tt_at_27c_and_keeps_the_supplies():
     assert {c.label for c in t.conds(full=True)} == {"tt/27C/0.55V", "tt/27C/0.80V"}
     u = check._typical(replace(r, corners=("ss_mm", "ff_mm"), temps=(0.0, 120.0)))
     assert (u.corners, u.temps) == (("ss_mm",), (0.0, 120.0))
+
+
+def _power_at(vals: dict):
+    r = replace(POWER, corners=("tt",), temps=(27.0,), supplies=(0.6, 0.8), full_corners=())
+    return check.judge(r, vals)
+
+
+def _gap(conds):
+    return gaps.Gap(("power",), tuple(conds), "synthetic", "synthetic", 45, "none")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_verdict_names_listed_and_unlisted_misses(order):
+    """A failed sign-off's closing lines (somni.check.verdict, pure): a row whose every failing condition
+    is listed is a listed miss; a row failing at a condition the list does not hold is not listed; the
+    failing condition is named, whichever of the two supplies fails."""
+    lim = POWER.limit
+    bad, good = lim * 1.7, lim * 0.2
+    labs = ["tt/27C/0.60V", "tt/27C/0.80V"]
+    vals = dict(zip(labs, (good, bad) if order == 0 else (bad, good)))
+    failing = labs[1] if order == 0 else labs[0]
+    res = _power_at(vals)
+    assert check.failing_conds(res) == [failing]
+    listed = check.verdict(["dsm.power"], [res], [_gap([failing])])
+    assert f"Listed misses: dsm.power @ {failing}. Not listed: none." in listed
+    other = labs[0] if failing == labs[1] else labs[1]
+    unlisted = check.verdict(["dsm.power"], [res], [_gap([other])])
+    assert f"Listed misses: none. Not listed: dsm.power @ {failing}." in unlisted
+    assert "Exit status 1" in listed and unlisted.startswith("FAIL: dsm.power")
+
+
+def test_verdict_counts_layout_problems_and_unmeasured_rows_as_not_listed():
+    res = _power_at({"tt/27C/0.60V": POWER.limit * 2, "tt/27C/0.80V": float("nan")})
+    assert check.failing_conds(res) == ["tt/27C/0.60V", "tt/27C/0.80V"]
+    half = check.verdict(["dsm.power", "dsm: drc deck magic invalid (x)"], [res], [_gap(["tt/27C/0.60V"])])
+    assert "Listed misses: none." in half
+    assert "dsm.power @ tt/27C/0.60V, tt/27C/0.80V; dsm: drc deck magic invalid (x)." in half
