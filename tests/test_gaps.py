@@ -162,3 +162,28 @@ def test_layout_problems_each_deck_both_directions():
     assert layout_problems("dsm", doc(lvs=False), listed) == ["dsm: lvs failed"]
     assert layout_problems("dsm", {"drc": {"clean": False, "error": "magic crashed"}}, listed) == \
         ["dsm: drc failed (magic crashed)"]
+
+
+def test_readme_names_what_make_fails_today():
+    """README.md's 'What `make` does today' names each row `make` (the sign-off at typical) fails on as
+    'block.row @ condition': each must be a row of that block, the condition one `make` measures
+    (somni.check._typical), and the miss listed in spec/gaps.toml; the count in words matches."""
+    import re
+
+    from somni import check
+
+    text = (ROOT / "README.md").read_text()
+    sec = text.split("### What `make` does today", 1)
+    assert len(sec) == 2, "README.md has no section 'What `make` does today'"
+    sec = sec[1].split("\n#", 1)[0]
+    m = re.search(r"\*\*Today `make` fails, on (\w+) rows?:\*\*(.*?)\n\n", sec, re.S)
+    assert m, "README.md: 'What `make` does today' does not say what `make` fails on"
+    named = re.findall(r"(\w+)\.(\w+) @ (\S+?/\S+?/[\d.]+V)", m.group(2))
+    words = {"one": 1, "two": 2, "three": 3, "four": 4, "five": 5}
+    assert named and words.get(m.group(1)) == len(named), (m.group(1), named)
+    listed = gaps.load()
+    for block, rid, label in named:
+        r = ROWS.get(rid)
+        assert r is not None and r.block == block, f"README.md: {block}.{rid} is not a row of block {block}"
+        assert label in {c.label for c in check._typical(r).conds()}, f"README.md: {label} is not typical for {rid}"
+        assert gaps.listed(rid, label, "schematic", listed), f"README.md: {rid} @ {label} is not in spec/gaps.toml"

@@ -7,8 +7,31 @@ the digital parts are built from. The customer's brief is `../shared/BRIEF.md`.
 
 ## Set up and run (fresh machine)
 
-    make          # creates .venv if missing, then sign-off of every block at typical (reports under build/)
+    make          # creates .venv if missing, then sign-off of every block at typical (reports under build/);
+                  # today it ends in "Error 1": the modulator misses its power row at 0.8 V (below)
     make test     # same set-up, then the test suite (what CI runs, via .ci/run)
+
+### What `make` does today
+
+`make` measures every row of every block with a bench at typical (the tt corner; 27 C where the row holds
+it; every supply of the row) and exits non-zero (`make: *** [Makefile:...: signoff] Error 1`, status 2)
+while any row fails there, whether `spec/gaps.toml` lists the miss or not: a sign-off that passed with a
+row missed would be a release, and there is none while the list holds an entry. `make test` (CI) differs
+on purpose: it passes on a miss the list holds and fails on one it does not.
+
+**Today `make` fails, on one row:** dsm.power @ tt/27C/0.80V, 8.505 uW against the brief's 5 uW
+(modulator power: at most 5 uW, over the 0.55 to 0.8 V supply). The self-biased integrator inverters
+leave weak inversion at 0.8 V and draw about nine times their 0.6 V current; the miss is listed in
+`spec/gaps.toml` (issue 45, which ended without a redesign). Every other measured row passes at typical;
+the tile's area reads PENDING (no tile yet; a block without a bench whose rows the list holds does not
+fail the run). How long: `HOME=$(mktemp -d) make` on a clean clone of
+22b5300, on 4 cores shared with other runs, ended with exit status 2 after 12757 s (3.5 h); most of it
+is the modulator's three 4096-cycle records with thermal noise (0.55, 0.6 and 0.8 V).
+
+While it runs, `make` prints a line on stderr when each long transient starts and when every ngspice
+run ends (with its seconds); its closing lines name each failing row and condition and say whether
+`spec/gaps.toml` lists it. `make check BLOCK=<name>` runs one block (`make check BLOCK=vref` takes
+minutes; `BLOCK=dsm` holds the long modulator records).
 
 `make help` lists every other target (`check BLOCK=<name> [SOURCE=schematic|pex]`, `check-full`, `hand`,
 `drc|lvs|pex BLOCK=<name>`, `datasheets`, `gaps`, ...). Long forms are make targets, never skipped tests:
@@ -30,8 +53,6 @@ the datasheet's long records `make dsm-long` (`spec/gaps.toml`). `make` signs of
 `taskset -c 0,1`, the other six cores running `make dsm-long`: baa0aff passed 305 in 2367 s (its noisy
 record about 2100 s of one core); ba20699, in file order, 302 in 3041 s (it waited 1115 s for the record at
 test_dsm_loop). CI's own run of ba20699 took 4636 s.
-`make` prints PENDING (and still passes) for a block without a bench whose rows `spec/gaps.toml` lists:
-today the tile's area.
 
 ## Tools
 
