@@ -89,3 +89,51 @@ def test_fault_pn_skew_fails_trip(netlist, trim_rows):
     for row in rows:
         vals = [got[row.id][c.label] for c in row.conds()]
         assert not row.passes(row.worst(vals)), (row.id, vals)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_trim_from_takes_the_code_nearest_mid_rail_in_both_orders(order):
+    """bench.trim_from (pure, synthetic trips): the code nearest VDD/2 wins whichever side of mid-rail it
+    lies and whatever the code order; its error and its own gain (not the largest) are reported."""
+    from blocks.dsm import bench
+    from somni.sim import Cond
+
+    c = Cond("tt", 27.0, 0.6)
+    trips = [0.262, 0.271, 0.2985, 0.309, 0.318, 0.327, 0.336, 0.345]     # 0.2985: 1.5 mV below mid-rail
+    gains = [40.0, 50.0, 31.0, 60.0, 70.0, 80.0, 90.0, 100.0]            # linear gains; the best code's is 31
+    if order:
+        trips, gains = trips[::-1], gains[::-1]
+    t = bench.trim_from(c, {1: trips, 2: [x + 0.0025 for x in trips]}, {1: gains, 2: gains})
+    best = 5 if order else 2
+    assert t.code == {1: best, 2: best}
+    assert t.trip_err_mv[1] == pytest.approx(1.5) and t.trip_err_mv[2] == pytest.approx(1.0)
+    assert t.gain_db[1] == pytest.approx(20 * __import__("math").log10(31.0))
+
+
+def test_trim_bench_against_an_own_fine_sweep(netlist):
+    """The trim bench (each inverter tied out-to-in: op for the trip, one AC point for the gain) against a
+    deck written here: integrator 2 alone at its picked code, its input swept 4 mV either side of the
+    bench's trip in 20 uV steps; the crossing out = in and the slope there.  At tt/120C/0.55V, where the
+    slope's peak lies about 2 mV from the trip and 0.85 dB above the slope at the trip."""
+    import numpy as np
+
+    from blocks.dsm import bench
+    from somni.sim import Cond, run
+
+    c = Cond("tt", 120.0, 0.55)
+    t = bench.trim_search(netlist, c)
+    k, trip = t.code[2], t.trips[2][t.code[2]]
+    lines = ["Vdd vdd 0 {vdd}", "Vin in 0 0", *(f"Vb{j} b{j} 0 {'{vdd}' if k >> j & 1 else 0}" for j in range(3)),
+             "xI in o b0 b1 b2 vdd 0 dsm_int2inv"]
+    r = run("trim_fine", "\n".join(lines), f"dc Vin {trip - 4e-3:.6f} {trip + 4e-3:.6f} 2e-5\nwrdata fine.txt v(o)",
+            c, block="dsm", includes=[netlist])
+    tab = r.table("fine.txt")
+    vin, vo = tab["v-sweep"], tab["v(o)"]
+    d = vo - vin
+    j = int(np.where(np.diff(np.sign(d)) != 0)[0][0])
+    own_trip = vin[j] - d[j] * (vin[j + 1] - vin[j]) / (d[j + 1] - d[j])
+    slope = np.abs(np.gradient(vo, vin))
+    own_gain = 20 * np.log10(np.interp(own_trip, vin, slope))
+    assert abs(own_trip - trip) < 50e-6, (own_trip, trip)
+    assert abs(own_gain - t.gain_db[2]) < 0.1, (own_gain, t.gain_db[2])
+    assert 20 * np.log10(slope.max()) - own_gain > 0.3      # the peak is not the gain at the trip

@@ -1,8 +1,8 @@
 """ngspice benches of the transistor-level modulator (netlist from blocks/dsm/circuit.py).
 
-* :func:`trims` (:func:`trim_search` for one condition) -- DC sweep of both integrator inverters at
-  all 8 trim codes, one deck per corner: trip
-  points, the code nearest mid-rail, and the DC gain at that code's trip point.
+* :func:`trims` (:func:`trim_search` for one condition) -- both integrator inverters at all 8 trim
+  codes, each tied out-to-in, one deck per corner: trip points (one operating point), the code
+  nearest mid-rail, and the small-signal gain at that code's trip point (one AC point).
 * :func:`loop` -- transient of the whole modulator (bench sources only: supplies, clock,
   input, trim/reset levels) over ``skip + n`` clock cycles; returns the bitstream (one
   sample per cycle, coherent tone), sampled integrator outputs, clock period measured from
@@ -72,54 +72,53 @@ class Trim:
     gain_db: dict          # integrator -> DC gain at the trip point (best code)
 
 
-def _trim_from(cond: Cond, t: dict) -> Trim:
-    """The Trim of one DC table (columns v-sweep and v(o<i>_<code>)): trip per code by the crossing of
-    out = in, the code nearest mid-rail, and the gain at its trip."""
-    vin = t["v-sweep"] if "v-sweep" in t else t[next(iter(t))]
-    trips, code, err, gain = {}, {}, {}, {}
+def trim_from(cond: Cond, trips: dict, gains: dict) -> Trim:
+    """The Trim of one condition (pure): {integrator: [trip V per code]} and {integrator: [|gain| per code]}
+    give the code nearest mid-rail, its |trip - VDD/2| (mV) and the gain there (dB)."""
+    code, err, gain = {}, {}, {}
     for i in (1, 2):
-        tr = []
-        for k in range(8):
-            vo = t[f"v(o{i}_{k})"]
-            d = vo - vin
-            cross = np.where(np.diff(np.sign(d)) != 0)[0]
-            if not cross.size:      # trip outside the window: report the window edge it lies beyond
-                tr.append(float(vin[0] if d[0] < 0 else vin[-1]))
-                continue
-            j = int(cross[0])
-            tr.append(float(vin[j] - d[j] * (vin[j + 1] - vin[j]) / (d[j + 1] - d[j])))
-        best = int(np.argmin([abs(x - cond.vdd / 2) for x in tr]))
-        vo = t[f"v(o{i}_{best})"]
-        g = np.abs(np.gradient(vo, vin))
-        j = int(np.argmin(np.abs(vin - tr[best])))
-        trips[i], code[i], err[i] = tr, best, 1e3 * abs(tr[best] - cond.vdd / 2)
-        gain[i] = float(20 * np.log10(g[max(0, j - 2):j + 3].max()))
-    return Trim(cond, trips, code, err, gain)
+        best = int(np.argmin([abs(x - cond.vdd / 2) for x in trips[i]]))
+        code[i], err[i] = best, 1e3 * abs(trips[i][best] - cond.vdd / 2)
+        gain[i] = float(20 * np.log10(gains[i][best]))
+    return Trim(cond, {i: [float(x) for x in trips[i]] for i in (1, 2)}, code, err, gain)
 
 
-TRIM_HALF, TRIM_STEP = 0.09, 0.5e-3      # DC window around mid-rail (the trim range is about +-36 mV)
+# The trip point of an inverter is the input at which out = in: the operating point of the inverter with
+# its output tied to its input.  Each copy is tied through L_TIE (a short at DC, open at F_GAIN) and driven
+# through C_DRIVE (open at DC, a short at F_GAIN) from one AC source, so one `op` gives every trip and one
+# AC point gives each copy's small-signal gain |v(out)/v(in)| at its own trip (the output pole is above
+# 100 kHz at every condition, F_GAIN far below it).
+L_TIE, C_DRIVE, F_GAIN = 1e15, 1.0, 1.0
+
+
+def _tied(i: int, k: int, bits: str) -> list[str]:
+    return [f"xI{i}c{k} n{i}_{k} o{i}_{k} {bits} vdd 0 dsm_int{i}inv",
+            f"L{i}_{k} o{i}_{k} n{i}_{k} {L_TIE:g}", f"C{i}_{k} n{i}_{k} s {C_DRIVE:g}"]
 
 
 def trim_grid(netlist: Path, corner: str, conds, tag: str = "") -> dict:
-    """DC sweep of both integrator inverters at all 8 trim codes at every condition of ``conds`` (one
-    corner), in ONE deck: per temperature and supply the parameter and temperature are set and the
-    sweep re-run.  {Cond: Trim}."""
+    """Trip point and gain of both integrator inverters at all 8 trim codes at every condition of ``conds``
+    (one corner), in ONE deck: 16 copies, each tied out-to-in; per temperature and supply the parameter and
+    temperature are set, then one `op` (the trips) and one AC point (the gains).  {Cond: Trim}."""
     conds = sorted(conds, key=lambda c: (c.temp, c.vdd))
-    lines = ["Vdd vdd 0 {vdd}", "Vin in 0 0"]
+    lines = ["Vdd vdd 0 {vdd}", "Vs s 0 dc 0 ac 1"]
     for k in range(8):
         for kk in range(3):
             lines.append(f"Vb{k}_{kk} b{k}_{kk} 0 {'{vdd}' if k >> kk & 1 else 0}")
         for i in (1, 2):
-            lines.append(f"xI{i}c{k} in o{i}_{k} b{k}_0 b{k}_1 b{k}_2 vdd 0 dsm_int{i}inv")
-    vecs = " ".join(f"v(o{i}_{k})" for i in (1, 2) for k in range(8))
+            lines += _tied(i, k, f"b{k}_0 b{k}_1 b{k}_2")
+    names = [f"{i}_{k}" for i in (1, 2) for k in range(8)]
     body = []
     for j, c in enumerate(conds):
-        body += [*at_condition(c.temp, c.vdd),
-                 f"dc Vin {c.vdd / 2 - TRIM_HALF:.4f} {c.vdd / 2 + TRIM_HALF:.4f} {TRIM_STEP}",
-                 f"wrdata trim{j}.txt {vecs}"]
+        body += [*at_condition(c.temp, c.vdd), "op", *(f"let t{j}_{n} = v(o{n})" for n in names),
+                 "print " + " ".join(f"t{j}_{n}" for n in names), f"ac lin 1 {F_GAIN:g} {F_GAIN:g}",
+                 *(f"let g{j}_{n} = mag(v(o{n})/v(n{n}))" for n in names),
+                 "print " + " ".join(f"g{j}_{n}" for n in names)]
     res = run("trim", "\n".join(lines), "\n".join(body), Cond(corner, conds[0].temp, conds[0].vdd), block=BLOCK,
-              includes=[netlist], tag=f"_grid{len(conds)}{tag}")
-    return {c: _trim_from(c, res.table(f"trim{j}.txt")) for j, c in enumerate(conds)}
+              includes=[netlist], tag=f"_op{len(conds)}{tag}")
+    return {c: trim_from(c, {i: [res.value(f"t{j}_{i}_{k}") for k in range(8)] for i in (1, 2)},
+                         {i: [res.value(f"g{j}_{i}_{k}") for k in range(8)] for i in (1, 2)})
+            for j, c in enumerate(conds)}
 
 
 _TRIMS: dict = {}          # (netlist text digest, cond, tag) -> Trim: each condition's deck runs once a process
@@ -143,23 +142,22 @@ def trim_search(netlist: Path, cond: Cond, tag: str = "") -> Trim:
     return trims(netlist, [cond], tag)[cond]
 
 
-def trim_mc(netlist: Path, cond: Cond, seed: int = 1, count: int = 10, half: float = 0.12,
-            step: float = 1e-3) -> np.ndarray:
+def trim_mc(netlist: Path, cond: Cond, seed: int = 1, count: int = 10) -> np.ndarray:
     """Trip points (V) of both integrator inverters at all 8 trim codes over ``count``
     mismatch samples (cond.corner *_mm or mc): shape (count, 2, 8).
 
-    Unlike :func:`trim_search` (one instance per code, fine without variation), each
-    integrator is ONE instance whose trim bits are switched by ``alter`` between DC sweeps,
-    so that every code of a sample sees the same mismatched devices, as on silicon."""
+    Unlike :func:`trims` (one copy per code, fine without variation), each integrator is ONE
+    copy, tied out-to-in as in :func:`trim_grid`, whose trim bits are switched by ``alter`` between
+    operating points, so that every code of a sample sees the same mismatched devices, as on silicon."""
     v = cond.vdd
-    lines = ["Vdd vdd 0 {vdd}", "Vin in 0 0"]
+    lines = ["Vdd vdd 0 {vdd}", "Vs s 0 0"]
     lines += [f"Vb_{k} b_{k} 0 0" for k in range(3)]
-    lines += [f"xI{i} in o{i} b_0 b_1 b_2 vdd 0 dsm_int{i}inv" for i in (1, 2)]
+    lines += [x for i in (1, 2) for x in _tied(i, 0, "b_0 b_1 b_2")]
     body = []
     for code in range(8):
         body += [f"alter Vb_{k} = {v if code >> k & 1 else 0:g}" for k in range(3)]
-        body.append(f"dc Vin {v / 2 - half:.4f} {v / 2 + half:.4f} {step:g}")
-        body += [f"meas dc trip{i}_{code} when v(o{i})=v(in)" for i in (1, 2)]
+        body += ["op", *(f"let trip{i}_{code} = v(o{i}_0)" for i in (1, 2)),
+                 f"print trip1_{code} trip2_{code}"]
     ctl = "\n".join(body)
     res = monte_carlo("trim_mc", "\n".join(lines), ctl, cond, seed=seed, count=count, block=BLOCK,
                       includes=[netlist])

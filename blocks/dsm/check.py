@@ -2,9 +2,10 @@
 
 measure(rows, source, full) -> {row_id: {Cond.label: value}} for each row.conds(full).
 
-* int_trip / int_gain: DC sweep of both integrator inverters at all 8 trim codes
-  (bench.trims: one DC deck per corner); the code nearest mid-rail is the trim result; trip = worst
-  |trip - VDD/2| of the two inverters (mV), gain = the lower DC gain at that trip (dB).
+* int_trip / int_gain: both integrator inverters at all 8 trim codes, each tied out-to-in
+  (bench.trims: one deck per corner, an operating point and one AC point per condition); the code
+  nearest mid-rail is the trim result; trip = worst |trip - VDD/2| of the two inverters (mV), gain =
+  the lower small-signal gain at that trip (dB).
 * sndr, power, int_swing, bandwidth, osr, supply: one transistor-level transient of the
   whole modulator per condition (bench.loop) with the trim codes found above, a -6 dBFS
   coherent tone, ``n`` clock cycles recorded after 32 settling cycles.

@@ -380,7 +380,10 @@ behavioural loop with the netlist's caps and its kT/C noise reads 75.8 dB at 34.
 at 30.85 dB (2^16 samples), so its noise floor hides a gain effect, and a 4096-cycle record reads an
 ideal loop to about +-2.5 dB (issue 18): the split of the loss is not resolved. Every condition keeps
 at least 3.5 dB over the 70 dB row; the lowest DC gain, 30.49 dB at tt/0.55 V, is 0.5 dB over the
-int_gain row.
+int_gain row. (Those gains are the largest slope within 1 mV of the trip in a 0.5 mV DC sweep, the trim
+bench of that time. The bench now ties each inverter out-to-in and reads the trip from one operating point
+and the gain at the trip from one AC point, which reads 0.2 to 0.55 dB lower: at 27 C the lowest is
+30.23 dB at tt/0.55 V, and four 120 C conditions fall under 30 dB, listed in `spec/gaps.toml`.)
 
 Faults and mismatch (figures of the L = 1 um integrators, not re-run since except in CI):
 - Ci1 halved: SNDR dropped by 2.9 dB only (the behavioural model predicts 6.3 dB); the check
