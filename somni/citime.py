@@ -43,6 +43,18 @@ def minutes(rec: dict) -> float:
     return rec["seconds"] / 60.0 if ok else float("nan")
 
 
+def sentence(rec: dict, limit_min: float) -> str:
+    """The README's words for a record (pure): commit, command, pytest's line, the minutes and whether they
+    are within the row's limit.  README.md must hold this sentence for the current record (tests/test_budget.py),
+    so a new record cannot leave an older figure standing there."""
+    m = minutes(rec)
+    verdict = ("no figure: the run did not pass on 2 cores" if m != m else
+               f"within the {limit_min:g} min of row ci_time" if m <= limit_min else
+               f"over the {limit_min:g} min of row ci_time, listed in spec/gaps.toml")
+    return (f"at {rec['commit']}, `{rec['command']}`: \"{rec['summary']}\", {rec['seconds']:.0f} s from start to end, "
+            f"{rec['seconds'] / 60:.1f} min on {rec['cores']} cores: {verdict}.")
+
+
 def measure(cores: str = CORES) -> dict:
     """Clone the committed tree into a temporary folder with ../shared beside it, run .ci/run there with an
     empty HOME on ``cores``, and return the record."""
@@ -74,6 +86,8 @@ def write(rec: dict, path: Path = RECORD) -> None:
 if __name__ == "__main__":
     r = measure()
     write(r)
+    from .spec import row
+    print("README.md, 'CI's time', must now read: " + sentence(r, row("ci_time").limit))
     print(f"ci_time: {r['seconds'] / 60:.1f} min on {r['cores']} cores at {r['commit']}: {r['summary']} "
           f"(exit {r['exit']}); written to {RECORD}")
     sys.exit(0 if r["exit"] == 0 else 1)

@@ -52,3 +52,22 @@ def test_ci_time_record_garbled_or_not_a_pass(tmp_path):
         assert citime.minutes(bad) != citime.minutes(bad) and not row.passes(citime.minutes(bad)), bad
     assert row.passes(citime.minutes(dict(good, seconds=60 * row.limit)))
     assert not row.passes(citime.minutes(dict(good, seconds=60 * row.limit * (1 + 1e-6))))
+
+
+def test_readme_quotes_the_current_ci_time_record():
+    """README.md states CI's time as the current record of spec/ci_time.toml says it (somni.citime.sentence:
+    commit, command, pytest's line, minutes, within or over the row), not an older or shorter run."""
+    import re
+
+    from somni import ROOT, citime, spec
+    want = citime.sentence(citime.load(), spec.row("ci_time").limit)
+    text = re.sub(r"\s+", " ", (ROOT / "README.md").read_text())
+    assert want in text, f"README.md must quote the current CI time record: {want}"
+
+
+def test_ci_time_sentence_says_over_within_or_no_figure():
+    from somni import citime
+    good = dict(commit="abc", command="c", cores=2, seconds=3600.0, exit=0, summary="300 passed in 3590s")
+    assert "within the 60 min" in citime.sentence(good, 60)
+    assert "over the 60 min" in citime.sentence(dict(good, seconds=3600.6), 60)
+    assert "no figure" in citime.sentence(dict(good, exit=1), 60)

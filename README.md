@@ -49,10 +49,13 @@ the tests are collected; the tests that read it run last, so the rest of the sui
 modulator's rows are held over 0, 27 and 120 C (power over 0.55 to 0.8 V): CI measures power and swing in
 256-cycle records at tt/27 C/0.8 V and at the cold and hot extremes (ss/0 C/0.55 V, ff/120 C/0.8 V), and
 trip and gain at every condition. The SNDR at 0.8 V, at ss/ff and at 0 and 120 C is `make check BLOCK=dsm`,
-the datasheet's long records `make dsm-long` (`spec/gaps.toml`). `make` signs off at tt and 27 C. CI's limit is 60 min on 2 cores. Time on this 8-core machine, clean clone, empty HOME,
-`taskset -c 0,1`, the other six cores running `make dsm-long`: baa0aff passed 305 in 2367 s (its noisy
-record about 2100 s of one core); ba20699, in file order, 302 in 3041 s (it waited 1115 s for the record at
-test_dsm_loop). CI's own run of ba20699 took 4636 s.
+the datasheet's long records `make dsm-long` (`spec/gaps.toml`). `make` signs off at tt and 27 C.
+
+**CI's time.** The brief asks CI to end within 60 minutes (row `ci_time`: a clean clone, empty HOME,
+pinned to 2 cores). The latest record, written by `make ci-time` into `spec/ci_time.toml`: 
+at e9543ce, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run (clean clone, ../shared beside it)`: "333 passed in 5462.07s (1:31:02)", 5505 s from start to end, 91.7 min on 2 cores: over the 60 min of row ci_time, listed in spec/gaps.toml.
+The same counts take longer on a machine whose other cores are busy: a clean clone of 22b5300 with six
+other cores loaded (load 10 to 27) took 8474 s, and a run past 120 minutes does not land.
 
 ## Tools
 
