@@ -220,3 +220,36 @@ def test_bench_dnw_diodes_match_drawn_dnw(signoff):
     assert abs(drawn["perim"] - g["perim"] - gk["perim"]) < 0.01
     text = b.schematic_block().path.read_text()
     assert f"area={g['area']:.5g}" in text and f"area={gk['area']:.5g}" in text
+
+
+def test_readme_dnw_figures_are_the_bench_diodes():
+    """blocks/vref/README.md's DNW junction figures (area um2, perimeter um, in the order ML pw2dn, ML ps2dn,
+    MK pw2dn, MK ps2dn) are the ones design.dnw_diodes() puts in every bench."""
+    from somni import ROOT
+    text = (ROOT / "blocks" / "vref" / "README.md").read_text()
+    part = text.split("DNW junctions (Magic does not extract them)", 1)[1].split("\n- ", 1)[0]
+    said = [(float(a), float(p)) for a, p in re.findall(r"\(([\d.]+) um2, ([\d.]+) um", part)]
+    bench = [(float(a), float(p)) for a, p in re.findall(r"area=([\d.]+) perim=([\d.]+)", d.dnw_diodes())]
+    assert said == bench, (said, bench)
+
+
+def test_lvs_compares_mim_size(signoff):
+    """netgen with the kit's setup compares cap_mim_m3_1's W and L: the reference with CX drawn 8 x 8 um
+    instead of 16 x 16 against the extracted layout is a property error (LVS fails), the reference itself
+    is clean."""
+    from somni.flow import lvs
+    assert signoff["lvs"][0] == 0, signoff["lvs"][1]
+    lay = BUILD / "vref" / "layout"
+    ref = (lay / "vref.ref.spice").read_text()
+    line = re.search(r"^(X\S*\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+W=)16(\s+L=)16\b", ref, re.M | re.I)
+    assert line, "vref.ref.spice: no 16 x 16 um cap_mim_m3_1"
+    work = (BUILD / "vref" / "lvs_mim8").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    bad = work / "ref_mim8.spice"
+    bad.write_text("* deliberate test bug: CX drawn 8 x 8 um in a copy of the reference\n"
+                   + ref.replace(line.group(0), f"{line.group(1)}8{line.group(2)}8", 1))
+    ext = (lay / "lvs" / "vref.ext.spice").resolve()
+    res = lvs.netgen_compare(ext, "vref", bad, "vref", work)
+    assert not res.clean and res.property_errors >= 2, res.summary()
+    good = lvs.netgen_compare(ext, "vref", (lay / "vref.ref.spice").resolve(), "vref", work)
+    assert good.clean, good.summary()

@@ -223,9 +223,10 @@ ahead of two cores, past the 60-minute budget.
 HD2 from the three Hann bins at twice the signal bin. The SNR / THD split of these noiseless 4096-cycle
 records is not a measurement of distortion: HD3 (bin 15 of 16) lies at the band edge where the shaped
 noise peaks, and only HD2 stands clear of it; the long form reports SNR / THD only where each in-band
-harmonic stands 10 dB above the noise in its bins. The power row is held at 0.6 V (its `note` in
-`spec/table.toml` gives the 0.8 V figures): at 0.8 V the integrator inverters leave weak inversion
-and draw ~9x their 0.6 V current. The lowest supply with SNDR >= 70 dB is 0.55 V at tt, ss and ff.
+harmonic stands 10 dB above the noise in its bins. The power row is held at 0.55, 0.6 and 0.8 V
+(`spec/table.toml`; CI measures it at 0.6 V in the 4096-cycle record and at 0.55 and 0.8 V in 256-cycle
+records): at 0.8 V the integrator inverters leave weak inversion and draw ~9x their 0.6 V current, so it
+fails there (8.5 uW at tt, listed in `spec/gaps.toml`). The lowest supply with SNDR >= 70 dB is 0.55 V at tt, ss and ff.
 
 - Schreier FOM at tt/0.6 V: 79.18 + 10 log10(1 kHz / 0.773 uW) = **170.3 dB** (no thermal noise in
   the transient: issue 18). Lowest SNDR: tt/0.8 V, 76.04 dB; at 0.6 V the worst FOM is ff, 82.07 dB at

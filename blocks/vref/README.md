@@ -27,9 +27,10 @@ tc_trim at ss 206.5 and ff 174.4 ppm/C against the brief's 150 (unmet, spec/gaps
   VREF, LSB 3.2 % of MH, about 1.1 mV). Trim search (`design.trim_search`): the code whose VREF is
   closest to `TARGET_V` = 93.3 mV (mean of codes 3 and 4 at tt).
 - DNW junctions (Magic does not extract them) are added in every bench **inside** the block subckt
-  (`design.with_dnw_text`, they need the internal node VX), with the area/perimeter `layout.ml_dnw` draws:
-  ML well pw2dn VREF->VDD (586 um2 p-well) and ps2dn VSS->VDD (715.5 um2 DNW); MK well pw2dn VX->VDD
-  (465 um2, feeds VX) and ps2dn VSS->VDD (588.7 um2). The kit diodes are copied with rs = 0 (`dnw_models`:
+  (`design.with_dnw_text`, they need the internal node VX), with the area/perimeter `layout.ml_dnw` draws
+  (`design.dnw_diodes()`; tests/test_vref_layout.py holds these figures to it): ML well pw2dn VREF->VDD
+  (613.48 um2, 122.52 um of isolated p-well) and ps2dn VSS->VDD (743.92 um2, 130.76 um of DNW); MK well
+  pw2dn VX->VDD (491.85 um2, 117.52 um; feeds VX) and ps2dn VSS->VDD (617.14 um2, 125.76 um). The kit diodes are copied with rs = 0 (`dnw_models`:
   the kit's 900e-12 ohm made a numerical short and false operating points).
 
 ## Hand analysis of the shield (numbers from `ngspice` sweeps of the block netlist at code 4, 27 C)
@@ -138,8 +139,9 @@ Sign-off: DRC 0 on the three decks (`sky130A_mr.drc`, `sky130A.lydrc` with FEOL,
 drawn = 743.9 (ML) + 617.1 (MK) in the benches (tested). The islands cost p-well area, whose DNW junction
 leaks into VREF: islands of one copy (p-well +14 %) read tc_trim 212 ppm/C extracted at ss;
 islands of two copies (+4.6 %) read 200.6.
-netgen treats cap_mim_m3_1 as a black box (no W/L comparison); the extracted netlist has
-`sky130_fd_pr__cap_mim_m3_1 l=16 w=16` on VX/VSS.
+netgen compares cap_mim_m3_1's W and L as it does a MOSFET's (1 % tolerance): the extracted netlist has
+`sky130_fd_pr__cap_mim_m3_1 l=16 w=16` on VX/VSS, and a reference with CX drawn 8 x 8 um reads two property
+errors ("w circuit1: 16 circuit2: 8 (delta=66.7%, cutoff=1%)" and the same for l; tests/test_vref_layout.py).
 Layout check (`tests/test_vref_layout.py`): every gate inside a contacted tap ring; nine matched rows
 (2 ML, 2 MK, 5 MH/segment) with end dummies; the no-ring variant leaves 39 gates outside rings, the
 no-dummy variant 18 row ends without dummies.
