@@ -212,3 +212,47 @@ def test_startup_time_against_an_own_deck(measured, netlist, c):
     own = _own_startup(netlist, c, BUILD / "tests" / "bias_startup" / c.label.replace("/", "_"))
     print(f"bias start-up {c.label}: check {ours * 1e6:.2f} us, own deck {own * 1e6:.2f} us")
     assert abs(ours - own) <= 1.5 * bench.T + 0.10 * own, (c.label, ours, own)
+
+
+def _datasheet_currents() -> dict:
+    import re
+    from somni import ROOT
+    line = next(l for l in (ROOT / "docs" / "datasheets" / "bias.md").read_text().splitlines()
+                if l.startswith("| Unit output current (pin iout"))
+    return {k: float(v) for k, v in re.findall(r"(\w+/-?\d+C/[\d.]+V): ([\d.]+)", line)}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_gm_relative_in_both_orders(order):
+    """design.gm_relative (pure): I/I_ref times T_ref/T; the hottest, largest current is the largest gm
+    and the cold, small one the least, whichever order the conditions come in."""
+    from blocks.bias import design as bd
+    cur = {"tt/27C/0.60V": 10.0, "ss/0C/0.55V": 8.0, "fs/120C/0.80V": 40.0}
+    items = list(cur.items())
+    g = bd.gm_relative(dict(items if order == 0 else items[::-1]))
+    assert g["tt/27C/0.60V"] == pytest.approx(1.0)
+    assert g["fs/120C/0.80V"] == pytest.approx(4.0 * 300.15 / 393.15)
+    assert g["ss/0C/0.55V"] == pytest.approx(0.8 * 300.15 / 273.15)
+    assert max(g, key=g.get) == "fs/120C/0.80V" and min(g, key=g.get) == "ss/0C/0.55V"
+    with pytest.raises(ValueError, match="not 'corner"):
+        bd.gm_relative({"tt/27C/0.60V": 1.0, "tt/warm": 1.0})
+
+
+def test_readme_gm_span_is_the_datasheets():
+    """blocks/bias/README.md's gm span (lowest, highest, ratio; at 27 C; per corner) is design.gm_relative on
+    the published datasheet's unit currents, to the digits it prints."""
+    import re
+    from blocks.bias import design as bd
+    from somni import ROOT
+    g = bd.gm_relative(_datasheet_currents())
+    assert len(g) == 45
+    text = re.sub(r"\s+", " ", (ROOT / "blocks" / "bias" / "README.md").read_text())
+    lo, hi = min(g, key=g.get), max(g, key=g.get)
+    assert f"{g[lo]:.3f} ({lo}) to {g[hi]:.3f} ({hi}), a {g[hi] / g[lo]:.2f}x span" in text
+    w = {k: v for k, v in g.items() if "/27C/" in k}
+    lo27, hi27 = min(w, key=w.get), max(w, key=w.get)
+    assert f"at 27 C alone {w[lo27]:.3f} ({lo27}) to {w[hi27]:.3f} ({hi27})" in text
+    for c in ("tt", "ss", "ff", "sf", "fs"):
+        v = [x for k, x in g.items() if k.startswith(c + "/")]
+        assert f"{c} {min(v):.3f} .. {max(v):.3f}" in text, c
+    assert f"spans {g[hi] / g[lo]:.1f}x over corner x temperature x supply" in text

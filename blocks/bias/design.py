@@ -73,6 +73,22 @@ def unit_current(vx: float, s: Sizing = DESIGN, fs: float = FS) -> float:
     return vx * fs * s.cr
 
 
+def gm_relative(currents: dict, ref: str = "tt/27C/0.60V") -> dict:
+    """gm of a weak-inversion copy at each condition relative to ``ref`` (pure): gm = I / (n VT) with one n,
+    so gm / gm_ref = (I / I_ref) (T_ref / T).  ``currents``: {condition label 'corner/<t>C/<v>V': unit
+    current}.  The loop would hold this at 1 everywhere (gm = ln K fs CR) were its mirror and devices ideal."""
+    import re
+
+    def kelvin(label: str) -> float:
+        m = re.fullmatch(r"[^/]+/(-?[\d.]+)C/[\d.]+V", label)
+        if not m:
+            raise ValueError(f"gm_relative: condition label {label!r} is not 'corner/<t>C/<v>V'")
+        return float(m.group(1)) + 273.15
+
+    i_ref, t_ref = currents[ref], kelvin(ref)
+    return {k: (i / i_ref) * (t_ref / kelvin(k)) for k, i in currents.items()}
+
+
 def bounds(gm_per_i: float, cin: float, caps_dsm: dict, vdd_top: float = 0.8, p_limit: float = 5e-6,
            settle_tau: float = SETTLE_TAU, share: float = INT_SHARE, fs: float = FS,
            mirror: dict = MIRROR) -> dict:

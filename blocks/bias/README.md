@@ -1,8 +1,10 @@
 # bias: constant-gm bias generator of the integrators
 
-A unit current for the modulator's integrators whose copies give a weak-inversion device the same gm at
-every corner and temperature: a beta-multiplier (MN1 : MN2 = 1 : K) whose resistor is a switched MiM
-capacitor CR on the modulator's boosted clock phases, so I = n VT ln K fs CR and gm = I/(n VT) = ln K fs CR.
+A unit current for the modulator's integrators: a beta-multiplier (MN1 : MN2 = 1 : K) whose resistor is a
+switched MiM capacitor CR on the modulator's boosted clock phases. Ideally I = n VT ln K fs CR, so a
+weak-inversion copy's gm = I/(n VT) = ln K fs CR would not move with corner or temperature. **It does:**
+measured, that gm spans 3.3x over corner x temperature x supply (section 'gm over corner, temperature
+and supply' below); no row holds gm, the rows bound the current (bias_iout, 4.8 .. 135 nA).
 Why this bias and the bounds its rows hold: `docs/hand_analysis.md`, section 6. Sizing as code:
 `design.py`; schematic `xschem/bias.sch` (written by `python -m blocks.bias.schematic`); benches `bench.py`;
 rows `check.py`.
@@ -51,6 +53,15 @@ of the supply), and hot the pfet_01v8_lvt mirror's current at small VSG (fs/120C
 switched-capacitor law V(x) fs CR the output agrees within 10 % at 27 C (`tests/test_bias.py`).
 Mismatch at the cold and hot extremes (30 samples, seed 7, `bench.monte_carlo`, at 8b993db; not a row):
 sf_mm/0C/0.55V 6.62 .. 9.30 nA (sigma 0.61), ss_mm/0C/0.55V 7.19 .. 10.65, ff_mm/120C/0.8V 20.65 .. 25.28.
+
+### gm over corner, temperature and supply
+
+gm of a weak-inversion copy, I/(n VT) with one n, relative to tt/27C/0.6V (`design.gm_relative` on the
+unit currents of the datasheet `docs/datasheets/bias.md`, make check BLOCK=bias at 8b993db; tests/test_bias.py
+holds these figures to it): **0.782 (sf/0C/0.55V) to 2.561 (fs/120C/0.80V), a 3.27x span**; at 27 C
+alone 0.902 (sf/27C/0.55V) to 1.164 (fs/27C/0.80V). By corner (lowest .. highest over 0/27/120 C and
+0.55/0.6/0.8 V): tt 0.942 .. 1.212, ss 0.878 .. 1.133, ff 0.999 .. 1.550, sf 0.782 .. 1.121,
+fs 1.013 .. 2.561. The slope factor n also moves with corner and temperature (not counted here).
 
 A 1 ms supply ramp (`python -m blocks.bias.bench 1e-3` at 8b993db, 5 corners x 0/120 C x 0.55/0.8 V): the
 same settled currents, within 5 % at most 19.5 us after the ramp's end.
