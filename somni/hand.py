@@ -143,7 +143,7 @@ def trim_coupling(corners=("tt", "ss", "ff", "sf", "fs")) -> dict:
         mid = vb.at_code(cond, blk, vd.CODES // 2, tag="_hand")
         pick = vb.at_code(cond, blk, code, tag="_hand") if code != vd.CODES // 2 else mid
         return {"code": code, "vref_mid": float(v[vd.CODES // 2]), "vref_pick": float(vpick),
-                "tc_mid": mid["tc"], "tc_pick": pick["tc"], "ls_pick": pick["ls"],
+                "tc_mid": mid["tc"], "tc_pick": pick["tc"], "ls_pick": pick["ls"], "iref_pick": pick["iref"],
                 "coupling_ppm": 1e6 * abs(vpick - v[vd.CODES // 2]) / v[vd.CODES // 2] / 300.15}
 
     return dict(zip(corners, parallel(one, corners)))
@@ -268,6 +268,7 @@ def verdicts(a: dict) -> dict:
     tc_worst_corner, tc_trim_worst = worst_tc(tcs)
     ls_worst = max(c["ls"] for c in ref["corners"].values())
     ls_block = max(c["ls_pick"] for c in ref["tc_trimmed"].values())
+    i_corner, i_worst = extreme(ref["tc_trimmed"], lambda r: r["iref_pick"])
     return {
         "supply": (f"confirm 0.55..0.8 V: inverter gain >= {g055:.1f} dB at 0.55 V (tt/ss/ff)", g055 >= 26),
         "bandwidth": ("confirm 1 kHz: fs = 2 x 128 x 1 kHz = 256 kHz, half period 1.95 us", True),
@@ -276,7 +277,8 @@ def verdicts(a: dict) -> dict:
         "sndr": (f"confirm 70 dB: {a['loop']['worst']['sndr_db']:.1f} dB with the lowest measured gain "
                  f"({a['loop']['worst']['gain_db']:.1f} dB) and kT/C of Cs1 = 0.5 pF", a["loop"]["worst"]["sndr_db"] >= 70),
         "power": _power_verdict(a, p_worst, lim["power"]),
-        "iref": (f"confirm 1 nA: {ref['iref']['ff'] * 1e12:.1f} pA at ff/27 C", ref["iref"]["ff"] <= 1e-9),
+        "iref": (f"confirm 1 nA: the built block draws {i_worst * 1e12:.1f} pA at {i_corner}/27 C at its picked code",
+                 i_worst <= 1e-9),
         "tc_trim": ((f"confirm {lim['tc_trim']:g} ppm/C: " if tc_trim_worst <= lim["tc_trim"] else
                      f"not met, listed in spec/gaps.toml: {lim['tc_trim']:g} ppm/C holds at tt ({tcs['tt']['tc_pick']:.1f}); ")
                     + f"{tc_trim_worst:.1f} ppm/C at {tc_worst_corner} after the VREF trim (coupling "
@@ -406,7 +408,11 @@ def render(a: dict) -> str:
       "design then showed two effects that draft left out: the drain junctions (VDD->VREF through ML's drain, "
       "VREF->substrate through MH's) bend VREF above ~90 C, and the trim couples VREF and TC. The verdict below "
       "is taken on the built block, whose sizing (from blocks/vref/design.py) is: " + _block_sizing() + ".")
-    w(f"\nCurrent at 27 C: {ref['iref']['tt'] * 1e12:.1f} pA (tt), {ref['iref']['ff'] * 1e12:.1f} pA (ff). Verdict: {v['iref'][0]}.\n")
+    w("\nSupply current at 27 C / 0.6 V (the quantity of row iref), the built block at its picked code: "
+      + ", ".join(f"{r['iref_pick'] * 1e12:.1f} pA ({c})" for c, r in ref["tc_trimmed"].items())
+      + f". The bare two-device cell of the sizing above draws {ref['iref']['tt'] * 1e12:.1f} pA (tt) and "
+        f"{ref['iref']['ff'] * 1e12:.1f} pA (ff): the block's junctions, DIBL shield and trim segments draw the rest. "
+        f"Verdict: {v['iref'][0]}.\n")
     w(f"TC verdict: {v['tc_trim'][0]}.\n")
     w(f"Line sensitivity: ML's current rises by d(ln I)/dVds = {ref['g_L']:.3f} /V at Vgs = 0 (equal at L = 4 and 20 um, "
       f"so it is not DIBL); eq. 19 with this in place of lambda_D gives LS = 100 nH VT g_L / VREF = {ref['ls_pred']:.2f} %/V "

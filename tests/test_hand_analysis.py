@@ -72,11 +72,44 @@ def test_reference_numbers_are_physical(analysis):
     assert ref["tc_tt"] < 50
 
 
+_NUM = re.compile(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
+
+
+def same_document(doc: str, fresh: str) -> list[str]:
+    """Lines of a generated document that differ from a fresh rendering (pure): the words must be equal, and
+    each number equal to within one unit of its last printed digit (a last-digit rounding flip between hosts
+    is not a stale figure; any other change is)."""
+    bad = []
+    a, b = doc.splitlines(), fresh.splitlines()
+    if len(a) != len(b):
+        return [f"{len(a)} lines, a fresh rendering has {len(b)}"]
+    for i, (x, y) in enumerate(zip(a, b), 1):
+        if _NUM.sub("#", x) != _NUM.sub("#", y):
+            bad.append(f"line {i}: {x[:120]!r} != {y[:120]!r}")
+            continue
+        for u, v in zip(_NUM.findall(x), _NUM.findall(y)):
+            mant, _, exp = u.lower().partition("e")
+            unit = 10.0 ** (int(exp or 0) - (len(mant.split(".")[1]) if "." in mant else 0))
+            if abs(float(u) - float(v)) > 1.0001 * unit:
+                bad.append(f"line {i}: {u} != {v}: {x[:120]!r}")
+                break
+    return bad
+
+
+def test_same_document_catches_a_stale_figure():
+    doc = "| iref | confirm 1 nA: 20.9 pA at ff/27 C |\nCurrent 11.4 pA (tt)."
+    assert same_document(doc, doc) == []
+    assert same_document(doc, doc.replace("20.9", "21.0")) == []                  # one unit of the last digit
+    assert same_document(doc, doc.replace("20.9", "578.1"))                       # a figure changed
+    assert same_document(doc, doc.replace("(tt)", "(ff)"))                        # words changed
+    assert same_document(doc, doc + "\nmore")                                    # a line added
+
+
 def test_committed_document_matches_analysis(analysis):
+    """docs/hand_analysis.md is the analysis's rendering, every line of it (not only the verdict table)."""
     doc = (ROOT / "docs" / "hand_analysis.md").read_text()
-    fresh = hand.render(analysis)
-    table = lambda t: [l for l in t.splitlines() if re.match(r"\| (supply|bandwidth|osr|sndr|power|iref|tc_trim|line_sens|vref_trim|area) \|", l)]
-    assert table(doc) == table(fresh), "docs/hand_analysis.md is stale: run make hand"
+    bad = same_document(doc, hand.render(analysis))
+    assert not bad, "docs/hand_analysis.md is stale (run make hand): " + "; ".join(bad[:5])
 
 
 def _planted(tmp_path, rid: str, limit: str):

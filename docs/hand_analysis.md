@@ -11,7 +11,7 @@ Every kit number here comes from an ngspice sweep of the sky130A models (`blocks
 | osr | OSR: 128 | 128 | confirm 128: ideal 2nd-order loop gives 84.2 dB at -6 dBFS |
 | sndr | SNDR: at least 70 dB at -6 dBFS | 70 | confirm 70 dB: 75.6 dB with the lowest measured gain (32.8 dB) and kT/C of Cs1 = 0.5 pF |
 | power | modulator power: at most 5 uW | 5 | not met, listed in spec/gaps.toml: budget 3.54 uW at the worst corner at 27 C / 0.6 V; the self-biased integrators alone draw 97.1 uW at fs/120C/0.80V (section 6: a bias generator bounds them) |
-| iref | reference current: at most 1 nA at 27 C | 1 | confirm 1 nA: 20.9 pA at ff/27 C |
+| iref | reference current: at most 1 nA at 27 C | 1 | confirm 1 nA: the built block draws 578.1 pA at sf/27 C at its picked code |
 | tc_trim | reference TC: at most 150 ppm/C after trim, 0 to 120 C | 150 | not met, listed in spec/gaps.toml: 150 ppm/C holds at tt (31.0); 206.5 ppm/C at ss after the VREF trim (coupling 180 ppm/C) |
 | line_sens | line sensitivity: at most 1 %/V from 0.55 to 1.8 V | 1 | confirm 1 %/V: the built block (ML behind the MK/MQ DIBL shield) gives 0.68 %/V at the worst corner after trim; the bare two-device cell would give 5.75 %/V: blocks/vref/README.md |
 | vref_trim | VREF after trim: within 1 % over 30 Monte Carlo samples | 1 | confirm 1 %: 3-bit LSB 1.21 mV, residual +-0.64 % |
@@ -94,7 +94,7 @@ Built block (`blocks/vref`: 3-bit MH-segment trim, switches, drain and deep-n-we
 
 The first milestone draft confirmed 150 ppm/C from the two-device cell alone (10-50 ppm/C). The block design then showed two effects that draft left out: the drain junctions (VDD->VREF through ML's drain, VREF->substrate through MH's) bend VREF above ~90 C, and the trim couples VREF and TC. The verdict below is taken on the built block, whose sizing (from blocks/vref/design.py) is: ML 8 x nfet_01v8_lvt 45/0.75 um (2 fingers), MH 28 x nfet_01v8 6.6/0.35 um plus trim segments of 1, 2, 4 units; DIBL shield on ML's drain: MK 8 x nfet_01v8_lvt 45/0.5 um (G = S = B = VX), MQ nfet_01v8 1/2 um diode, CX 16 x 16 um MiM.
 
-Current at 27 C: 11.4 pA (tt), 20.9 pA (ff). Verdict: confirm 1 nA: 20.9 pA at ff/27 C.
+Supply current at 27 C / 0.6 V (the quantity of row iref), the built block at its picked code: 217.7 pA (tt), 107.7 pA (ss), 438.6 pA (ff), 578.1 pA (sf), 81.9 pA (fs). The bare two-device cell of the sizing above draws 11.4 pA (tt) and 20.9 pA (ff): the block's junctions, DIBL shield and trim segments draw the rest. Verdict: confirm 1 nA: the built block draws 578.1 pA at sf/27 C at its picked code.
 
 TC verdict: not met, listed in spec/gaps.toml: 150 ppm/C holds at tt (31.0); 206.5 ppm/C at ss after the VREF trim (coupling 180 ppm/C).
 
