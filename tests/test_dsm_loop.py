@@ -23,9 +23,10 @@ import numpy as np
 import pytest
 
 from blocks.dsm import behav, bench, check, circuit, noise
-from somni import gaps, spec
+from somni import BUILD, gaps, spec
 from somni.sim import Cond, parallel
 from somni.spec import SPREAD_SIGMAS
+from tests import dsm_own_bench
 from tests.faults import faulted_netlist
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
@@ -119,11 +120,14 @@ def primed(netlist, pex_netlist):
     jobs += [("quiet", netlist, Cond(g[0][0], g[1], g[2]), g[3]) for g in GROUPS[1:]]
     jobs += [("quiet", pex_netlist, TT, N_PEX_CI), ("quiet", ci1, TT08, N_CI1), ("quiet", x1s, TT, N_X1)]
     jobs += [("cs1_noisy", netlist, TT, N_FIT)]
+    jobs += [("own", netlist, Cond(g[0][0], g[1], g[2]), None) for g in GROUPS]   # tests/dsm_own_bench.py
 
     def one(job):
         kind, nl, c, n = job
         t = bench.trim_search(nl, c)
         codes = (t.code[1], t.code[2])
+        if kind == "own":
+            return dsm_own_bench.run(nl, c, codes, BUILD / "tests" / "dsm_own" / c.label.replace("/", "_"))
         if kind == "noisy":
             return check.noisy_loop(nl, c, n, t)
         if kind == "cs1_noisy":
@@ -134,6 +138,7 @@ def primed(netlist, pex_netlist):
 
     res = parallel(one, jobs)
     out = {j[0]: v for j, v in zip(jobs, res) if j[0] in ("noisy", "cs1_noisy")}
+    out["own"] = {j[2]: v for j, v in zip(jobs, res) if j[0] == "own"}
     if "noisy" in _EARLY:
         out["noisy"] = _early_result()
     return {"ci1": ci1, "x1": x1s, **out}
@@ -279,3 +284,49 @@ def test_ci_holds_the_supply_range(nominal):
     for c in ROWS["supply"].conds():
         g = gaps.listed("supply", c.label)
         assert g is not None and "make check BLOCK=dsm" in g.make, c.label
+
+
+
+@pytest.mark.parametrize("g", GROUPS, ids=lambda g: f"{g[0][0]}/{g[1]:g}C/{g[2]:.2f}V")
+def test_reported_figures_against_an_own_bench(nominal, primed, g):
+    """Power (and each supply's current in it), integrator swing and bandwidth as the check reports them at
+    each CI condition, against the own bench (tests/dsm_own_bench.py) at the same condition and trim codes;
+    the power row is also held to the sum of all three supplies of its own record."""
+    _, got, log = nominal
+    c = Cond(g[0][0], g[1], g[2])
+    own, run = primed["own"][c], log["loops"][c]
+    reported = {k: got[k][c.label] for k in ("power", "int_swing", "bandwidth") if c.label in got[k]}
+    print(dsm_own_bench.describe(reported, run.currents, own))
+    bad = dsm_own_bench.compare(reported, run.currents, run.codes, own, spec.row("osr").limit)
+    assert not bad, bad
+
+
+def _case_rows(name: str) -> list[list[str]]:
+    """The table rows of ../shared/cases/<name>/README.md (a missing case is a failure, not a skip)."""
+    from somni import ROOT
+    f = ROOT.parent / "shared" / "cases" / name / "README.md"
+    assert f.exists(), f"{f} is missing: clone the project beside shared/ (README)"
+    rows = [[x.strip() for x in l.strip().strip("|").split("|")] for l in f.read_text().splitlines()
+            if l.startswith("|") and not l.startswith("|---")]
+    assert len(rows) > 1, f"{f}: no table"
+    return rows[1:]
+
+
+def test_case_c_dsm_power(nominal, primed):
+    """shared/cases/c-dsm-power: another bench's supply currents at tt/27C/0.6V and ff/120C/0.8V (trim code 3
+    on both integrators, the code the trim search picks there): the own bench reads them again, and the power
+    row as the check reports it agrees with the case's sum within dsm_own_bench.TOL_POWER."""
+    _, got, _ = nominal
+    rows = _case_rows("c-dsm-power")
+    assert len(rows) == 2
+    for cells in rows:
+        corner, temp, vdd = [x.strip() for x in cells[0].split("/")]
+        c = Cond(corner, float(temp.rstrip(" C")), float(vdd.rstrip(" V")))
+        cur = dict(zip(dsm_own_bench.SUPPLIES, (float(x) * 1e-6 for x in cells[1:4])))
+        power = float(cells[4])
+        own = primed["own"][c]
+        assert own.codes == (3, 3), own.codes
+        for s, tol in dsm_own_bench.TOL_CURRENT.items():
+            assert abs(own.currents[s] / cur[s] - 1) <= tol, (c.label, s, own.currents[s], cur[s])
+        assert abs(own.power_w * 1e6 / power - 1) <= dsm_own_bench.TOL_POWER, (c.label, own.power_w, power)
+        assert abs(got["power"][c.label] / power - 1) <= dsm_own_bench.TOL_POWER, (c.label, got["power"][c.label])
