@@ -161,6 +161,10 @@ BITS = 3
 CODES = 2 ** BITS
 TRIM_PINS = tuple(f"T{k}" for k in range(BITS))
 PINS = ("VDD", "VREF") + TRIM_PINS + ("VSS",)
+# The block's interface: the pin order of its symbol (vref.sym, schematic.sym_text: VREF alone on the
+# right), i.e. the order a parent instantiates vref by and the xschem netlist's .subckt line.  The LVS
+# reference (trim_netlist) lists its ports in this order; LVS fails any other order (somni.flow.lvs).
+PORTS = tuple(p for p in PINS if p != "VREF") + ("VREF",)
 SUBCKT = "vref"
 
 
@@ -256,8 +260,8 @@ def junctions(w: float, nf: int = 1) -> str:
 
 
 def trim_netlist(ts: TrimSizing = DESIGN, name: str = SUBCKT) -> str:
-    """The block as a .subckt (same devices and nets as the xschem schematic)."""
-    lines = [f".subckt {name} {' '.join(PINS)}"]
+    """The block as a .subckt (same devices and nets as the xschem schematic), ports in PORTS order."""
+    lines = [f".subckt {name} {' '.join(PORTS)}"]
     for n, model, d, g, s, b, w, l, m, nf in devices(ts):
         lines.append(f"X{n} {d} {g} {s} {b} {model} w={w:.4f} l={l:.4f} nf={nf} {junctions(w, nf)} "
                      f"mult={m} m={m}")
@@ -386,12 +390,12 @@ def with_dnw_text(text: str, name: str = SUBCKT, ts: TrimSizing = None, tie: str
 
 def bench_subckt(inner: str, inner_name: str = SUBCKT, name: str = "vref_dnw", ts: TrimSizing = None,
                  tie: str = None, models: bool = True, inner_pins=None) -> str:
-    """Bench-level subckt: the block netlist (inner: file path, or subckt text) with the DNW junction
-    diodes inside it, wrapped as subckt name with pins PINS."""
+    """Bench-level subckt: the block netlist (inner: file path, or subckt text; its ports inner_pins,
+    by default PORTS) with the DNW junction diodes inside it, wrapped as subckt name with pins PINS."""
     pins = " ".join(PINS)
     text = Path(inner).read_text() if "\n" not in inner else inner
     head = with_dnw_text(text, inner_name, ts, tie, models)
-    ipins = " ".join(inner_pins) if inner_pins else pins
+    ipins = " ".join(inner_pins or PORTS)
     return f"{head}\n.subckt {name} {pins}\nXB {ipins} {inner_name}\n.ends"
 
 

@@ -2,6 +2,8 @@
 
 Imports blocks.NAME.layout, calls build(build/NAME/layout/), runs the step, prints one
 verdict line, records the result in build/NAME/signoff.json and exits non-zero on failure.
+LVS also holds the reference's top .subckt ports to the block's interface (the pin order of the
+symbol named after the top, under blocks/): port_order=ok|wrong|unchecked (no such symbol).
 """
 from __future__ import annotations
 
@@ -58,7 +60,7 @@ def main(argv: list[str] | None = None) -> int:
             update_section(a.block, "lvs", s)
             ok = res.clean
             print(f"lvs {a.block}: {'PASS' if ok else 'FAIL'} match={res.match} "
-                  f"property_errors={res.property_errors} pin_errors={res.pin_errors}"
+                  f"property_errors={res.property_errors} pin_errors={res.pin_errors} port_order={res.port_order}"
                   f"{' ' + '; '.join(res.notes) if res.notes else ''} [{res.seconds:.1f}s]")
         else:
             from .pex import pex

@@ -86,6 +86,11 @@
 - LVS: Magic `ext2spice lvs`, netgen with `sky130A_setup.tcl`; verdict from the report:
   "Circuits match uniquely", property-error lines (`w circuit1: … circuit2: …`), and
   `(no matching pin)` / "failed pin matching" counts.
+  netgen pairs a top cell's pins by name, so the flow also holds the reference's top `.subckt` ports
+  to the block's interface (the pin order of the symbol `<top>.sym` under blocks/) and compares the two
+  tops inside a one-instance parent that connects them by position; a top without a symbol reads
+  `port_order=unchecked` (the test arrays prim_top and somni_cells). A missing or garbled top `.subckt`
+  line is a one-line failure.
 - PEX: `build/<block>/layout/pex_c/<ref>.pex_c.spice` (C only, cthresh 0) and
   `pex_rc/<ref>.pex_rc.spice` (extresist). The top subckt is renamed to the reference
   subckt with its pin order, and Magic's `VSUBS` is tied to node 0 in the top subckt, so a

@@ -142,6 +142,8 @@ islands of two copies (+4.6 %) read 200.6.
 netgen compares cap_mim_m3_1's W and L as it does a MOSFET's (1 % tolerance): the extracted netlist has
 `sky130_fd_pr__cap_mim_m3_1 l=16 w=16` on VX/VSS, and a reference with CX drawn 8 x 8 um reads two property
 errors ("w circuit1: 16 circuit2: 8 (delta=66.7%, cutoff=1%)" and the same for l; tests/test_vref_layout.py).
+The LVS reference lists its ports in the symbol's order, `VDD T0 T1 T2 VSS VREF` (`design.PORTS`, as the
+xschem netlist of vref.sch); LVS fails any other order (tests/test_lvs_ports.py).
 Layout check (`tests/test_vref_layout.py`): every gate inside a contacted tap ring; nine matched rows
 (2 ML, 2 MK, 5 MH/segment) with end dummies; the no-ring variant leaves 39 gates outside rings, the
 no-dummy variant 18 row ends without dummies.
