@@ -561,25 +561,6 @@ def dnw_junctions(gds: Path) -> dict:
     return {"area": reg.area() / 1e6, "perim": reg.perimeter() / 1e3}
 
 
-def dnw_wrapper(netlist: Path, gds: Path, tie: str, out: Path):
-    """A bench block = the extracted netlist plus the deep-n-well junction Magic does not extract
-    (kit models sky130_fd_pr__model__parasitic__diode_ps2dn / _pw2dn, area and perimeter of the
-    drawn dnwell): tie VREF -> psub/DNW diode from VSS to VREF; tie VDD -> p-well/DNW diode from
-    VREF (p-well) to VDD.  Returns a bench.Block."""
-    from . import bench as bb
-    j = dnw_junctions(gds)
-    # (a 0 V probe in series: without it ngspice's op converged to a false VREF = 0 with the pw2dn line)
-    if tie == "VREF":
-        dline = (f"VDNW VREF dnw 0\n"
-                 f"XDNW VSS dnw sky130_fd_pr__model__parasitic__diode_ps2dn area={j['area']:.4g} perim={j['perim']:.4g}")
-    else:
-        dline = (f"VDNW VREF pw 0\n"
-                 f"XDNW pw VDD sky130_fd_pr__model__parasitic__diode_pw2dn area={j['area']:.4g} perim={j['perim']:.4g}")
-    pins = " ".join(d.PINS)
-    out.write_text(f".include {netlist}\n.subckt vref_dnw {pins}\nXB {pins} {d.SUBCKT}\n{dline}\n.ends\n")
-    return bb.Block(out, "vref_dnw", d.PINS)
-
-
 def save_png(gds: Path, png: Path, width: int = 900, height: int = 600) -> Path:
     """Datasheet picture of the layout (kit layer colours)."""
     import os
