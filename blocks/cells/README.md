@@ -233,6 +233,23 @@ the A = 1 state, where the pMOS is off.
 A hold of exactly 0 is where the hold search's bracket closed on 0 (its resolution there; not
 looked into). Plots (tt / 25 C, every cell): ![delay](delay_vs_vdd.png) ![energy](energy_vs_vdd.png)
 
+## Liberty views against an independent simulation (`tests/test_liberty_xcheck.py`)
+
+Own decks (`tests/liberty_bench.py`, on xschem's netlists of the committed schematics; nothing of
+`characterize.py` or `bench.py`) simulate every row of the case c-liberty-arcs and, at tt/25C/0.6V and
+ss/-40C/0.45V, one or more points of each entry type: INV/NAND2/NOR2 X1 arcs at the three diagonal table
+points (delay, transition, internal energy, pin capacitance), every `when` leakage state, the DFF's
+clock-to-Q table, CLK energy, clear arc, pin capacitances, setup/hold for both D edges and leakage
+(operating points of four held states). Tolerances: 5 % delay/transition, 15 % capacitance/leakage, energy
+15 % of the larger edge energy, setup/hold 0.07 x clock-to-Q. 394 of 413 figures agree, most within 0.5 %
+and all within 3 % (`pytest tests/test_liberty_xcheck.py`). The misses are listed in spec/gaps.toml
+(liberty_xcheck): the OAI21 B arc at A1=1 A2=0 (11-16 % optimistic: the arc has no `when`), NAND2's B-arc
+energies (side input on the measured supply), DFF leakage (transient samples) and the clear delay (0.9 ns
+RN ramp, not the documented middle slew). Planted copies of the views (cell_rise/cell_fall or the
+transitions exchanged, an entry doubled) fail. Not compared: the arcs of the X2, OAI21 (but the case's
+point) and AOI22 cells; a doubled hold closer than 0.07 x clock-to-Q or a doubled falling-output energy
+(about 0.1 fJ) is under the comparison's resolution.
+
 ## Spec rows (spec/table.toml, block "cells") and their limits
 
 Measured on the xschem netlists (FO4 chains, the same bench as the sizing):
