@@ -24,9 +24,13 @@ on purpose: it passes on a miss the list holds and fails on one it does not.
 leave weak inversion at 0.8 V and draw about nine times their 0.6 V current; the miss is listed in
 `spec/gaps.toml` (issue 45, which ended without a redesign). Every other measured row passes at typical;
 the tile's area reads PENDING (no tile yet; a block without a bench whose rows the list holds does not
-fail the run). How long: `HOME=$(mktemp -d) make` on a clean clone of
-22b5300, on 4 cores shared with other runs, ended with exit status 2 after 12757 s (3.5 h); most of it
-is the modulator's three 4096-cycle records with thermal noise (0.55, 0.6 and 0.8 V).
+fail the run). How long: `HOME=$(mktemp -d) taskset -c 0,1 make` on a clean
+clone of 22b5300 (2 cores of an 8-core machine whose other cores ran other work) ended with exit status 2
+after 7356 s (2.0 h): 110 min of it are the modulator's three 4096-cycle records with thermal noise at tt
+and 27 C (0.55 and 0.6 V side by side, 50 min each, then 0.8 V alone, 60 min), 8 min the other blocks.
+Another clean clone of 22b5300 on 4 cores shared with other runs took 12757 s. (Since 22b5300 the trim
+bench reads the integrator gain at the trip, 30.23 dB at worst at typical, still passing; the records'
+figures are unchanged.)
 
 While it runs, `make` prints a line on stderr when each long transient starts and when every ngspice
 run ends (with its seconds); its closing lines name each failing row and condition and say whether
@@ -48,7 +52,11 @@ transistor-level record of the modulator (tt/0.6 V, with thermal noise: the SNDR
 the tests are collected; the tests that read it run last, so the rest of the suite runs beside it. The
 modulator's rows are held over 0, 27 and 120 C (power over 0.55 to 0.8 V): CI measures power and swing in
 256-cycle records at tt/27 C/0.8 V and at the cold and hot extremes (ss/0 C/0.55 V, ff/120 C/0.8 V), and
-trip and gain at every condition. The SNDR at 0.8 V, at ss/ff and at 0 and 120 C is `make check BLOCK=dsm`,
+trip and gain at every condition. At the four conditions it records (tt/27 C at 0.6 and 0.8 V and the two
+extremes) CI holds the reported power (each supply's
+current in it), swing and bandwidth against an own bench written apart from the product's
+(`tests/dsm_own_bench.py`); the SNDR is not held against an own bench in CI (`spec/gaps.toml`,
+independent_crosschecks). The SNDR at 0.8 V, at ss/ff and at 0 and 120 C is `make check BLOCK=dsm`,
 the datasheet's long records `make dsm-long` (`spec/gaps.toml`). `make` signs off at tt and 27 C.
 
 **CI's time.** The brief asks CI to end within 60 minutes (row `ci_time`: a clean clone, empty HOME,
