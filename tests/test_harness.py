@@ -260,3 +260,28 @@ def test_missing_tool_is_one_line_error(tmp_path):
                          cwd=ROOT, env=env)
     assert out.returncode == 2
     assert out.stderr.strip() == "error: required tool 'ngspice' is not on PATH (see README: Tools)"
+
+
+def test_xschem_runs_started_together_in_an_empty_home(tmp_path, monkeypatch):
+    """Twelve netlistings started at once with an empty HOME (as CI runs): every one writes its netlist
+    (somni.xschem makes HOME/.xschem and keeps the undo buffer in memory; without both, some exit 1 with
+    no netlist)."""
+    import threading
+    from blocks.bias import schematic
+    from blocks.dsm import xsch
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    (tmp_path / "home").mkdir()
+    res = {}
+
+    def one(i):
+        try:
+            res[i] = xsch.netlist(schematic.SCH, tmp_path / str(i) / "bias.spice", top_subckt=True).exists()
+        except Exception as e:           # noqa: BLE001 - any failure is the finding
+            res[i] = repr(e)
+
+    th = [threading.Thread(target=one, args=(i,)) for i in range(12)]
+    for t in th:
+        t.start()
+    for t in th:
+        t.join()
+    assert all(v is True for v in res.values()) and len(res) == 12, res

@@ -13,13 +13,11 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from somni import BUILD
-from somni.corners import pdk_root
-from somni.errors import SimError, require_tool
+from somni import BUILD, xschem
+from somni.errors import SimError
 
 from .topology import COMB, DRIVES, LEN, NMOS, PMOS, TOPOS, cell_name, dev_width
 
@@ -126,7 +124,6 @@ def write_all(sizing: dict | None = None, folder: Path = SCH_DIR) -> list[Path]:
 def netlist(sch: Path, out_dir: Path | None = None, lvs: bool = False) -> Path:
     """Netlist one schematic with xschem as a .subckt (top_subckt); returns the SPICE path.
     ERC errors (exit 10) or a missing netlist raise SimError."""
-    exe = require_tool("xschem")
     sch = Path(sch).resolve()
     out_dir = Path(out_dir or BUILD / "cells" / "netlist" / ("lvs" if lvs else "sim"))
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -134,12 +131,8 @@ def netlist(sch: Path, out_dir: Path | None = None, lvs: bool = False) -> Path:
     out = out_dir / f"{name}.spice"
     if out.exists():
         out.unlink()
-    rc = pdk_root() / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
     tcl = "set top_subckt 1; set spiceprefix 1" + ("; set lvs_netlist 1" if lvs else "")
-    log = out_dir / f"{name}.log"
-    cmd = [exe, "-n", "-s", "-x", "-q", "--rcfile", str(rc), "--tcl", tcl, "-o", str(out_dir), "-N",
-           out.name, "-l", str(log), str(sch)]
-    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=sch.parent, stdin=subprocess.DEVNULL)
+    proc = xschem.run(sch, out_dir, out.name, out_dir / f"{name}.log", tcl, cwd=sch.parent)
     if proc.returncode != 0 or not out.exists():
         raise SimError(f"{sch}: xschem netlisting failed (exit {proc.returncode}): "
                        f"{(proc.stderr or proc.stdout).strip()[:300]}")

@@ -9,19 +9,14 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import threading
 from pathlib import Path
 
-from somni import ROOT
+from somni import ROOT, xschem
 from somni.corners import pdk_root
 from somni.errors import SomniError, require_tool
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\n"
-def _xschemrc() -> Path:
-    return pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
-
-
 def _sym_dirs(extra=()) -> list[Path]:
     pdk = pdk_root() / "sky130A/libs.tech/xschem"
     xs = require_tool("xschem")
@@ -133,7 +128,6 @@ def symbol_text(pins: list[tuple[str, str]], label: str) -> str:
 
 def netlist(sch: Path, out: Path, lib_dirs=(), lvs: bool = False, top_subckt: bool = False) -> Path:
     """Netlist ``sch`` with xschem into ``out`` (raises on a missing file, not on ERC warnings)."""
-    xs = require_tool("xschem")
     out.parent.mkdir(parents=True, exist_ok=True)
     tcl = "".join(f"append XSCHEM_LIBRARY_PATH :{Path(d).resolve()}; " for d in (*lib_dirs, ROOT / "blocks"))
     if lvs:
@@ -141,9 +135,7 @@ def netlist(sch: Path, out: Path, lib_dirs=(), lvs: bool = False, top_subckt: bo
     if top_subckt:
         tcl += "set top_is_subckt 1; "
     tmp = out.with_name(f".{out.stem}.{os.getpid()}.{threading.get_ident()}.spice")   # atomic: runs share build/
-    cmd = [xs, "-n", "-s", "-x", "-q", "--rcfile", str(_xschemrc()), "--tcl", tcl, "-o", str(out.parent),
-           "-N", tmp.name, "-l", str(tmp.with_suffix(".log")), str(sch)]
-    p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    p = xschem.run(sch, out.parent, tmp.name, tmp.with_suffix(".log"), tcl)
     if not tmp.exists() or p.returncode not in (0, 10):
         raise SomniError(f"xschem netlisting of {sch} failed (exit {p.returncode}): {p.stderr[-400:]}")
     os.replace(tmp, out)

@@ -9,12 +9,10 @@ equal labels); ports are ipin/iopin symbols.
 """
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
-from somni import BUILD
-from somni.corners import pdk_root
-from somni.errors import SimError, require_tool
+from somni import BUILD, xschem
+from somni.errors import SimError
 
 from . import design as d
 
@@ -86,15 +84,11 @@ def write() -> None:
 
 def netlist(lvs: bool = False, sch: Path = SCH, out_dir: Path | None = None) -> Path:
     """Netlist the schematic with xschem as a .subckt vref; lvs=True drops ad/as/pd/ps (LVS form)."""
-    exe = require_tool("xschem")
     out_dir = out_dir or BUILD / "vref" / "xschem"
     out_dir.mkdir(parents=True, exist_ok=True)
     name = "vref_lvs.spice" if lvs else "vref.spice"
-    rc = pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
     tcl = "set top_subckt 1" + ("; set lvs_netlist 1" if lvs else "")
-    cmd = [exe, "-n", "-s", "-x", "-q", "--rcfile", str(rc), "--tcl", tcl, "-o", str(out_dir), "-N", name,
-           "-l", str(out_dir / "xschem.log"), str(sch)]
-    p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    p = xschem.run(sch, out_dir, name, out_dir / "xschem.log", tcl)
     out = out_dir / name
     if p.returncode not in (0,) or not out.exists():
         raise SimError(f"xschem netlisting of {sch} failed (exit {p.returncode}): {p.stderr[-400:]}")
