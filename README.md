@@ -60,10 +60,13 @@ independent_crosschecks). The SNDR at 0.8 V, at ss/ff and at 0 and 120 C is `mak
 the datasheet's long records `make dsm-long` (`spec/gaps.toml`). `make` signs off at tt and 27 C.
 
 **CI's time.** The brief asks CI to end within 60 minutes (row `ci_time`: a clean clone, empty HOME,
-pinned to 2 cores). The latest record, written by `make ci-time` into `spec/ci_time.toml`: 
-at e9543ce, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run (clean clone, ../shared beside it)`: "333 passed in 5462.07s (1:31:02)", 5505 s from start to end, 91.7 min on 2 cores: over the 60 min of row ci_time, listed in spec/gaps.toml.
-The same counts take longer on a machine whose other cores are busy: a clean clone of 22b5300 with six
-other cores loaded (load 10 to 27) took 8474 s, and a run past 120 minutes does not land.
+pinned to 2 cores). The latest record, written by `make ci-time` into `spec/ci_time.toml`:
+at 9ba7c0a, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run (clean clone, ../shared beside it)`: "399 passed in 3871.51s (1:04:31)", 3913 s from start to end, 65.2 min on 2 cores: over the 60 min of row ci_time, listed in spec/gaps.toml.
+The slowest (pytest's durations in that run): the 4096-cycle record's set-up 819 s (the wait for it at
+test_dsm_loop), the hand analysis 439 s, the cell grid edges 205 s, vref's rows on the extracted netlist 202 s.
+The same tests take longer on a machine whose other cores are busy: a clean clone of 22b5300 (before the
+trim bench moved from DC sweeps to operating points: its test took 1331-2743 s then, 45 s now) with six other cores
+loaded (load 10 to 27) took 8474 s, and a run past 120 minutes does not land.
 
 ## Tools
 
