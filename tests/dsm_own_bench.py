@@ -18,11 +18,11 @@ from pathlib import Path
 
 import numpy as np
 
-from somni import budget
+from somni import budget, spec
 from somni.corners import SECTIONS, model_lib
 from somni.sim import Cond, write_spiceinit
 
-FS = 256e3               # the brief's 1 kHz x 2 x OSR 128
+FS = 2 * spec.row("bandwidth").limit * spec.row("osr").limit    # the clock the table's rows imply (256 kHz)
 RAMP_PERIODS, RESET_PERIODS = 2, 3
 FIRST, LAST = 16, 80     # the clock periods the figures are taken over
 EDGE = 4e-9

@@ -51,3 +51,14 @@ def test_least_swing_for_greatest_fails_and_nan_fails():
     rep = dict(_reported(), power=float("nan"), int_swing=float("nan"))
     bad = ob.compare(rep, CUR, (7, 7), OWN, OSR)
     assert any(b.startswith("power") for b in bad) and any(b.startswith("int_swing") for b in bad), bad
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_power_just_past_its_tolerance_fails_on_each_side(side):
+    """The own-bench power tolerance, one part in 1e4 inside and outside it, above and below: inside passes,
+    outside fails (the record's own supply sum moves with it, so only the own-bench term decides)."""
+    for past, ok in ((1 - 1e-4, True), (1 + 1e-4, False)):
+        k = 1 + side * ob.TOL_POWER * past
+        cur = {s: v * k for s, v in CUR.items()}
+        bad = [b for b in ob.compare(_reported(cur), cur, (7, 7), OWN, OSR) if b.startswith("power")]
+        assert (not bad) == ok, (side, past, bad)
