@@ -9,7 +9,10 @@ measure(rows, source, full) -> {row_id: {Cond.label: value}} for each row.conds(
 * sndr, power, int_swing, bandwidth, osr, supply: one transistor-level transient of the
   whole modulator per condition (bench.loop) with the trim codes found above, a -6 dBFS
   coherent tone, ``n`` clock cycles recorded after 32 settling cycles.
-  - sndr: somni.spectrum.analyze of the bitstream (Hann, in-band 0..fs/2/OSR);
+  - sndr: somni.spectrum.analyze of the bitstream (Hann, in-band 0..fs/2/OSR), with integrator 1's
+    thermal noise in the record; from a record shorter than bench.SPECTRUM_MIN_N (CI's 256 cycles):
+    the loop fitted to that record (blocks/dsm/calib.py), FIT_COUNT runs of FIT_N cycles with the
+    thermal noise measured at that condition, their mean SNDR and the spread of one run;
   - power: VDD x (average current of vdda + vddd + vrefp) over the record (uW);
   - int_swing: largest |x1|, |x2| from VDD/2 at the end of each phase (mV);
   - bandwidth: fs/(2 OSR) with fs from the simulated p1 period (Hz, rounded to what the record resolves: resolved);
@@ -44,7 +47,7 @@ from somni.errors import SomniError
 from somni.spec import SPREAD_SIGMAS
 from somni.sim import Cond, parallel
 
-from . import behav, bench, circuit, noise
+from . import behav, bench, calib, circuit, noise
 
 N_DEFAULT = 4096
 SEED = 1
@@ -54,6 +57,7 @@ TRIM_ROWS = ("int_trip", "int_gain")
 MC_TRIM_COUNT = 10
 MONTE_CARLO = {"comp_offset": (SEED, MC_COUNT), "int_trip_mc": (SEED, MC_TRIM_COUNT)}   # somni.check contract
 CACHE = BUILD / "dsm" / "cache"
+FIT_N, FIT_COUNT, FIT_SEED = 16384, 8, 1     # the fitted loop's runs (fitted_sndr)
 PEX_NETLIST = BUILD / "dsm" / "pex" / "dsm_pex.spice"
 
 
@@ -155,18 +159,52 @@ def resolved(x: float, n: int, tmax: float = bench.TMAX) -> float:
     return float(f"{round(x / 10 ** e) * 10 ** e:.{max(0, -e)}f}")
 
 
+def sndr_of_stuck(r: bench.LoopRun) -> float | None:
+    """-inf if the bitstream is stuck at one level over the second half of the record, else None."""
+    tail = r.bits[r.bits.size // 2:]
+    return float("-inf") if tail.size and np.all(tail == tail[0]) else None
+
+
 def sndr_of(r: bench.LoopRun) -> float:
     """The record's SNDR (dB); SomniError if the record is too short to give one (bench.SPECTRUM_MIN_N).
     A bitstream stuck at one level over the second half of the record has no signal at any length:
     -inf dB (a working loop at -6 dBFS toggles on about half its cycles; the shorted-integrator fault
     toggled once, 18 cycles into its record, then stuck)."""
-    tail = r.bits[r.bits.size // 2:]
-    if tail.size and np.all(tail == tail[0]):
+    if sndr_of_stuck(r) is not None:
         return float("-inf")
     if r.n < bench.SPECTRUM_MIN_N or r.spectrum is None:
         raise SomniError(f"dsm: a {r.n}-cycle record at {r.cond.label} is too short for an SNDR "
                          f"(bench.SPECTRUM_MIN_N = {bench.SPECTRUM_MIN_N} cycles)")
     return r.spectrum.sndr_db
+
+
+def fitted_sndr(r: bench.LoopRun, weights: tuple, noise_v: float, extra: np.ndarray | None = None) -> tuple:
+    """(mean SNDR, spread of one run, calib.Fitted) of the loop fitted to record ``r`` (calib.fit), run
+    FIT_COUNT times for FIT_N cycles with a -6 dBFS coherent tone and ``noise_v`` rms of input noise a
+    cycle (each run its own tone phase and draws).  ``weights``: the summer's weights of (vin, x1, x2);
+    ``extra``: what the bench added to the input each cycle of the record (its noise draws), None for a
+    quiet record.  SomniError if the fit does not stand for the record (calib.stands, calib.records)."""
+    vfs = r.cond.vdd / 2
+    f, _, a = bench.tone(r.n, r.amp_dbfs, vfs)
+    u, du = calib.tone_samples(r.n, a, f, bench.T, extra=extra)
+    try:
+        fm = calib.fit(calib.samples(r.bits, r.x1[:r.n], r.x2[:r.n], u, du, vfs), weights)
+        bad = calib.stands(fm)
+        if bad:
+            raise calib.ModelError("; ".join(bad))
+        f2, j2, a2 = bench.tone(FIT_N, r.amp_dbfs, vfs)
+        bits = calib.records(fm, FIT_N, a2, f2, bench.T, FIT_COUNT, noise_v=noise_v, seed=FIT_SEED)
+    except calib.ModelError as e:
+        raise SomniError(f"dsm: no SNDR from the loop fitted to the {r.n}-cycle record at {r.cond.label}: {e}") from None
+    mean, sd = calib.sndr(bits, bench.FS, bench.BW, j2)
+    return mean, sd, fm
+
+
+def summer_weights(netlist: Path) -> tuple:
+    """The comparator summer's weights of (vin, x1, x2): Cf0, Cf1, Cf2 over their sum (netlist caps)."""
+    c = behav.caps_from_netlist(netlist)
+    s = c.cf0 + c.cf1 + c.cf2
+    return c.cf0 / s, c.cf1 / s, c.cf2 / s
 
 
 def _sndr_limit(rows) -> float:
@@ -196,7 +234,7 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
     trims = bench.trims(nl, trim_conds)
 
     schematic = circuit.netlist() if source == "pex" else nl
-    spread, factors = {}, {}
+    spread, factors, fits = {}, {}, {}
 
     errors: dict[str, str] = {}
 
@@ -243,7 +281,19 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
                     out[rid][lab] = float("nan")
             continue
         if c in want.get("sndr", []):
-            out["sndr"][lab] = (sndr_of(r), spread[lab]) if lab in spread else sndr_of(r)
+            if r.n < bench.SPECTRUM_MIN_N and sndr_of_stuck(r) is None:     # the loop fitted to the record
+                t = trims[c]
+                fac = factors[lab] = noise_factor(schematic, c, t.code[1])
+                sigma = noise.sigma_v(schematic, c, fac["total"]) if with_noise else 0.0
+                try:
+                    mean, sd, fits[lab] = fitted_sndr(r, summer_weights(schematic), sigma)
+                    out["sndr"][lab] = (mean, sd)
+                except SomniError as e:
+                    errors[lab] = str(e)
+                    print(f"error: {e}", file=sys.stderr, flush=True)
+                    out["sndr"][lab] = float("nan")
+            else:
+                out["sndr"][lab] = (sndr_of(r), spread[lab]) if lab in spread else sndr_of(r)
         if c in want.get("power", []):
             out["power"][lab] = r.power_w * 1e6
         if c in want.get("int_swing", []):
@@ -282,7 +332,7 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
             if log is not None:
                 log.setdefault("mc", {})[c.label] = o
     if log is not None:
-        log["noise"], log["spread"], log["errors"] = factors, spread, errors
+        log["noise"], log["spread"], log["errors"], log["fits"] = factors, spread, errors, fits
         log["trims"] = trims
         log["loops"] = loops
         log["netlist"] = nl
