@@ -17,9 +17,9 @@ A1, A2 = 0.2, 0.5
 W = (0.05, 0.475, 0.475)       # summer weights of (u, x1, x2): the CIFF loop (Cf1 a1 : Cf2 a1 a2 = 2 : 1)
 
 
-def loop(u, gain=40.0, k3=0.0, offset=0.0, delay=0.0, du=None):
-    """A second-order CIFF loop (the model's equations) with finite integrator gain, an input cubic
-    term k3 (u + k3 u^3 / VREF^2 reaches integrator 1) and a comparator offset: bits, x1, x2 at each
+def loop(u, gain=40.0, k2=0.0, offset=0.0, delay=0.0, du=None):
+    """A second-order CIFF loop (the model's equations) with finite integrator gain, an input square
+    term k2 (u + k2 u^2 / VREF reaches integrator 1) and a comparator offset: bits, x1, x2 at each
     decision.  ``delay``: the input is sampled ``delay`` periods late (u + delay du)."""
     u = np.asarray(u, float) + (0.0 if du is None else delay * np.asarray(du, float))
     x1 = x2 = 0.0
@@ -28,7 +28,7 @@ def loop(u, gain=40.0, k3=0.0, offset=0.0, delay=0.0, du=None):
     for i in range(u.size):
         v = 1.0 if W[0] * u[i] + W[1] * x1 + W[2] * x2 - offset >= 0 else -1.0
         bits[i], s1[i], s2[i] = v, x1, x2
-        x1, x2 = leak * x1 + A1 * (u[i] + k3 * u[i] ** 3 / VREF ** 2 - v * VREF), leak * x2 + A2 * x1
+        x1, x2 = leak * x1 + A1 * (u[i] + k2 * u[i] ** 2 / VREF - v * VREF), leak * x2 + A2 * x1
     return bits, s1, s2
 
 
@@ -69,10 +69,10 @@ def test_fitted_loop_gives_the_loops_sndr(kw):
 
 
 def test_fitted_loop_sees_distortion_below_the_row():
-    """A loop whose input reaches integrator 1 with a cubic term (HD3 about -56 dBc) reads below 70 dB; the
+    """A loop whose input reaches integrator 1 with a square term (HD2 about -56 dBc) reads below 70 dB; the
     fitted loop reads the same to 1.5 dB, and the clean loop stands 10 dB and more above it."""
-    got, _ = fitted(k3=0.02)
-    want = long_sndr(k3=0.02)
+    got, _ = fitted(k2=0.006)
+    want = long_sndr(k2=0.006)
     clean, _ = fitted()
     assert want < 70 and abs(got - want) <= 1.5, (got, want)
     assert clean > got + 10, (clean, got)
@@ -88,7 +88,7 @@ def test_a_record_the_fit_cannot_stand_for_gives_no_sndr():
     noisy = calib.samples(s.v, s.x1 + 0.05 * rng.standard_normal(s.x1.size), s.x2, s.u, s.du, VREF)
     assert any("residual" in b for b in calib.stands(calib.fit(noisy, W)))
     with pytest.raises(calib.ModelError):
-        calib.fit(calib.samples(s.v[:64], s.x1[:64], s.x2[:64], s.u[:64], s.du[:64], VREF), W)
+        calib.fit(calib.samples(s.v[:32], s.x1[:32], s.x2[:32], s.u[:32], s.du[:32], VREF), W)
     with pytest.raises(calib.ModelError):
         calib.samples(s.v[:-1], s.x1, s.x2, s.u, s.du, VREF)
 

@@ -7,13 +7,17 @@ that 2 cores stay busy:
   judged with the estimator's spread at that length (SNDR - 2 sigma), and power, swing, bandwidth, OSR;
 * an N_FIT-cycle record at tt/0.6 V with the noise and Cs1's plates probed: the noise the bench drew
   is on the sampling capacitor, all of it (noise.on_cs1);
-* N_CORNER-cycle records (noiseless: too short for an SNDR) at tt/27 C/0.8 V and at the cold and hot
-  extremes, ss/0 C/0.55 V and ff/120 C/0.8 V, for power and swing; the Ci1-halved (N_CI1) and shorted-integrator (N_X1) faults; an N_PEX_CI-cycle
-  record of the extracted layout.
-Not in CI (spec/gaps.toml, with the target that measures each): the SNDR at tt/0.8 V, at ss/ff, at 0
-and 120 C, over the full corner set, the short records at ss/ff at 27 C, the supply row's 0.55 V records, the in-band floor of a transistor-level record
-with and without noise (make dsm-long: a second long record does not fit 60 min on 2 cores), the
-4096-cycle extracted record and the Ci1-halved SNDR drop.
+* N_CORNER-cycle records (noiseless) at tt/27 C/0.8 V, at the cold and hot extremes ss/0 C/0.55 V,
+  ss/0 C/0.8 V and ff/120 C/0.8 V, and at ff/27 C/0.6 V (shared/cases/c-dsm-sndr-corners), for power,
+  swing and the SNDR of the loop fitted to each record (blocks/dsm/calib.py, with the thermal noise
+  measured at that condition); the fitted loop is held against the 4096-cycle record at tt/0.6 V;
+  the Ci1-halved (N_CI1) and shorted-integrator (N_X1) faults; an N_PEX_CI-cycle record of the
+  extracted layout.
+Not in CI (spec/gaps.toml, with the target that measures each): the transistor-level SNDR (4096-cycle
+records) away from tt/27 C/0.6 V, the SNDR at the other conditions of the row, the full corner set,
+the supply row's 0.55 V records, the in-band floor of a transistor-level record with and without
+noise (make dsm-long: a second long record does not fit 60 min on 2 cores), the 4096-cycle extracted
+record and the Ci1-halved SNDR drop.
 """
 import math
 import threading
@@ -22,7 +26,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from blocks.dsm import behav, bench, check, circuit, noise
+from blocks.dsm import behav, bench, calib, check, circuit, noise
 from somni import BUILD, gaps, spec
 from somni.sim import Cond, parallel
 from somni.spec import SPREAD_SIGMAS
@@ -31,20 +35,24 @@ from tests.faults import faulted_netlist
 
 ROWS = {r.id: r for r in spec.load() if r.block == "dsm"}
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr", "supply")
-SHORT_IDS = ("power", "int_swing", "bandwidth")        # what an N_CORNER-cycle record measures
+SHORT_IDS = ("power", "int_swing", "bandwidth", "sndr")   # what an N_CORNER-cycle record measures (sndr: calib)
 NOT_IN_CI = ("supply",)     # its 0.55 V records do not fit the 2-core budget (spec/gaps.toml)
 
 TT = Cond("tt", 27.0, 0.6)
 TT08 = Cond("tt", 27.0, 0.8)
-N_CORNER = 256      # tt/0.8 V and the extremes in CI: power and swing (an SNDR needs 4096 cycles)
+FF27 = Cond("ff", 27.0, 0.6)
+N_CORNER = 256      # tt/0.8 V and the extremes in CI: power, swing and the fitted loop's SNDR
 N_CI1 = 256         # Ci1 halved at tt/0.8 V: caught on integrator swing (189.0 mV in 512 cycles, 190.3 in 1024; row 150)
 N_X1 = 128          # x1 shorted to vx1: the bitstream sticks (one toggle 18 cycles in, of 512): SNDR -inf
 N_PEX_CI = 256      # extracted-layout record in CI: power and swing only (too short for SNDR)
+CASE_RUNS = 16      # tone phases of the fitted loop against the case c-dsm-sndr-corners
 N_FIT = 256         # the noise on Cs1: the share regressed from N_FIT cycles (about 0.5 % standard error)
-# (corners, temperature, supply, record length) of each CI group; the first is the one SNDR record.  The
-# cold and hot extremes of the tile's range: ss/0 C/0.55 V (least current) and ff/120 C/0.8 V (most).
+# (corners, temperature, supply, record length) of each CI group; the first is the one 4096-cycle record.
+# The cold and hot extremes of the tile's range: ss/0 C/0.55 V (least current), ss/0 C/0.8 V (the cold,
+# slow end of the SNDR row's conditions that meets it) and ff/120 C/0.8 V (most current; the hot, fast
+# end); ff/27 C/0.6 V is the case c-dsm-sndr-corners'.
 GROUPS = ((("tt", "tt_mm"), 27.0, 0.6, None), (("tt",), 27.0, 0.8, N_CORNER), (("ss",), 0.0, 0.55, N_CORNER),
-          (("ff",), 120.0, 0.8, N_CORNER))
+          (("ff",), 120.0, 0.8, N_CORNER), (("ss",), 0.0, 0.8, N_CORNER), (("ff",), 27.0, 0.6, N_CORNER))
 
 
 def ci_form(r, corners, temp, supply, n):
@@ -112,6 +120,7 @@ def primed(netlist, pex_netlist):
     The 4096-cycle extracted record does not fit the CI budget (about 75 min of one core): it is
     `make dsm-pex`, listed in spec/gaps.toml."""
     ci1, x1s = faulted_netlist("dsm_ci1_half", netlist), faulted_netlist("dsm_x1_short", netlist)
+    leak = faulted_netlist("dsm_vx1_leak", netlist)
     n_tt = check.record_length()
     # longest first, so that the pool's two cores finish together; the noisy short record last, when the
     # long record's job has measured the noise factor they share (check.noise_factor).  The long record
@@ -119,8 +128,12 @@ def primed(netlist, pex_netlist):
     jobs = [] if "noisy" in _EARLY else [("noisy", netlist, TT, n_tt)]
     jobs += [("quiet", netlist, Cond(g[0][0], g[1], g[2]), g[3]) for g in GROUPS[1:]]
     jobs += [("quiet", pex_netlist, TT, N_PEX_CI), ("quiet", ci1, TT08, N_CI1), ("quiet", x1s, TT, N_X1)]
+    jobs += [("quiet", leak, FF27, N_CORNER)]
     jobs += [("cs1_noisy", netlist, TT, N_FIT)]
     jobs += [("own", netlist, Cond(g[0][0], g[1], g[2]), None) for g in GROUPS]   # tests/dsm_own_bench.py
+    # the thermal noise the fitted loops carry (check.measure reads it from the cache)
+    jobs += [("factor", netlist, Cond(g[0][0], g[1], g[2]), None) for g in GROUPS[1:]
+             if g[2] in ROWS["sndr"].supplies and g[1] in ROWS["sndr"].temps]
 
     def one(job):
         kind, nl, c, n = job
@@ -128,6 +141,8 @@ def primed(netlist, pex_netlist):
         codes = (t.code[1], t.code[2])
         if kind == "own":
             return dsm_own_bench.run(nl, c, codes, BUILD / "tests" / "dsm_own" / c.label.replace("/", "_"))
+        if kind == "factor":
+            return check.noise_factor(nl, c, t.code[1])
         if kind == "noisy":
             return check.noisy_loop(nl, c, n, t)
         if kind == "cs1_noisy":
@@ -141,7 +156,7 @@ def primed(netlist, pex_netlist):
     out["own"] = {j[2]: v for j, v in zip(jobs, res) if j[0] == "own"}
     if "noisy" in _EARLY:
         out["noisy"] = _early_result()
-    return {"ci1": ci1, "x1": x1s, **out}
+    return {"ci1": ci1, "x1": x1s, "leak": leak, **out}
 
 
 @pytest.fixture(scope="module")
@@ -206,6 +221,53 @@ def test_sndr_counts_thermal_noise_and_states_its_spread(nominal, primed):
     assert row.passes(row.judged(v, sd)) == (v - SPREAD_SIGMAS * sd >= row.limit)
 
 
+def _fitted_tt(primed, netlist, noise_v=None):
+    """The loop fitted to the N_FIT-cycle tt/0.6 V record (the bench's noise draws added to its input),
+    run with ``noise_v`` of input noise a cycle (None: the record's own sigma)."""
+    r, sigma = primed["cs1_noisy"]
+    drawn = noise.held(32 + N_FIT + 1, sigma, noise.SEED)[32:32 + N_FIT]
+    return check.fitted_sndr(r, check.summer_weights(netlist), sigma if noise_v is None else noise_v, extra=drawn)
+
+
+def test_fitted_loop_against_the_long_record(nominal, primed, netlist):
+    """The loop fitted to a 256-cycle record gives the SNDR of the conditions CI holds without a 4096-cycle
+    record; here it is held against the one it has: fitted to the N_FIT-cycle tt/0.6 V record and run with
+    the same thermal noise, its SNDR and the 4096-cycle record's agree within SPREAD_SIGMAS times their
+    spreads combined (the record's, from the behavioural ensemble; one fitted run's)."""
+    _, got, _ = nominal
+    v, sd = got["sndr"][TT.label]
+    mean, msd, fm = _fitted_tt(primed, netlist)
+    tol = SPREAD_SIGMAS * math.hypot(sd, msd)
+    print(f"tt/27C/0.6V: 4096-cycle record {v:.2f} +- {sd:.2f} dB; fitted loop {mean:.2f} +- {msd:.2f} dB "
+          f"(residual {fm.resid:.4f}, comparator {fm.agree:.3f}); tolerance {tol:.2f} dB")
+    assert not calib.stands(fm)
+    assert abs(mean - v) <= tol, (mean, v, tol)
+
+
+def test_sndr_is_held_at_typical_and_the_extremes(nominal):
+    """The brief's CI check: the SNDR row judged at typical and at two extreme corners at least.  CI holds it
+    at tt (27 C, 0.6 and 0.8 V), ss/0 C/0.8 V, ff/27 C/0.6 V and ff/120 C/0.8 V; each figure is judged
+    (gaps.judge: SNDR - SPREAD_SIGMAS spreads against the row, a listed miss stays listed), and a figure
+    moved just past the limit at ONE condition fails that condition alone, on either side."""
+    rows, got, log = nominal
+    row = ROWS["sndr"]
+    held = {lab: v for lab, v in got["sndr"].items()}
+    corners = {lab.split("/")[0] for lab in held}
+    assert {"tt", "ss", "ff"} <= corners, held
+    assert {"ss/0C/0.80V", "ff/120C/0.80V", "ff/27C/0.60V", "tt/27C/0.80V", TT.label} <= set(held), held
+    for lab, (v, sd) in held.items():
+        assert np.isfinite(v) and 0 < sd < 4, (lab, v, sd)
+    assert set(log["fits"]) == set(held) - {TT.label}, sorted(log["fits"])
+    passing = [lab for lab, x in held.items() if row.passes(row.judged(*x))]
+    assert len(passing) >= 3, held
+    for lab in passing:
+        for eps, fails in ((-0.01, True), (0.01, False)):
+            sd = held[lab][1]
+            moved = dict(held, **{lab: (row.limit + SPREAD_SIGMAS * sd + eps, sd)})
+            bad = gaps.judge(row, moved)
+            assert len(bad) == (1 if fails else 0) and all(lab in b for b in bad), (lab, eps, bad)
+
+
 def test_noise_is_in_the_transistor_record(primed):
     """Row dsm_noise_on_cs1, tt/0.6 V, an N_FIT-cycle record with the thermal-noise source: the voltage
     across Cs1 late in p1 carries the noise the bench drew for each cycle (noise.on_cs1), all of it;
@@ -257,6 +319,20 @@ def test_fault_x1_shorted(primed):
     assert np.count_nonzero(np.diff(run.bits)) < N_X1 // 8, "shorted integrator still toggles"
 
 
+def test_fault_vx1_leak_fails_sndr_at_ff_alone(nominal, primed):
+    """The planted fault tests/faults/dsm_vx1_leak (a leaky "off" pMOS on integrator 1's virtual ground:
+    16 nA at ff, 0.86 nA at tt, 27 C) fails the SNDR row at ff/27 C/0.6 V, a condition the good netlist
+    meets there (the loop fitted to an N_CORNER-cycle record, without thermal noise: the fault alone)."""
+    _, got, _ = nominal
+    row = replace(ROWS["sndr"], corners=("ff",), temps=(27.0,), supplies=(0.6,))
+    log = {}
+    bad = check.measure([row], netlist=primed["leak"], n=N_CORNER, log=log, with_noise=False)[row.id][FF27.label]
+    good = got["sndr"][FF27.label]
+    print(f"ff/27C/0.6V: good netlist {good[0]:.2f} +- {good[1]:.2f} dB, with the leak {bad[0]:.2f} +- {bad[1]:.2f} dB")
+    assert row.passes(row.judged(*good)) and not row.passes(row.judged(*bad)), (good, bad)
+    assert not gaps.judge(row, {FF27.label: good}) and gaps.judge(row, {FF27.label: bad})
+
+
 def test_pex_short_record_tt(primed):
     """Extracted layout, tt/27 C/0.6 V, N_PEX_CI cycles (CI form): the loop runs (the bitstream
     toggles), power and integrator swing meet their rows."""
@@ -271,20 +347,18 @@ def test_pex_short_record_tt(primed):
 
 
 def test_ci_holds_the_supply_range(nominal):
-    """CI measures the SNDR (with noise) at tt/0.6 V and power, swing and bandwidth at tt/0.8 V; the
-    SNDR at 0.8 V (the top of the brief's range) and the supply row's 0.55 V records are not in CI:
-    spec/gaps.toml lists each with the target that runs it, so `make check` stays the one that can
-    fail there."""
-    _, got, _ = nominal
+    """CI measures the SNDR (with noise) at tt/0.6 V in a 4096-cycle record and at tt/0.8 V (the top of the
+    brief's range) from the loop fitted to a 256-cycle record, and power, swing and bandwidth at tt/0.8 V;
+    the supply row's 0.55 V records are not in CI: spec/gaps.toml lists each with the target that runs
+    it, so `make check` stays the one that can fail there."""
+    _, got, log = nominal
     assert sorted(ROWS["sndr"].supplies) == [0.6, 0.8]
     assert np.isfinite(got["sndr"][TT.label][0]), got["sndr"]
-    assert np.isfinite(got["int_swing"][TT08.label]) and TT08.label not in got["sndr"]
-    g = gaps.listed("sndr", TT08.label)
-    assert g is not None and "make check BLOCK=dsm" in g.make
+    assert np.isfinite(got["int_swing"][TT08.label]) and np.isfinite(got["sndr"][TT08.label][0])
+    assert TT08.label in log["fits"] and TT.label not in log["fits"]
     for c in ROWS["supply"].conds():
         g = gaps.listed("supply", c.label)
         assert g is not None and "make check BLOCK=dsm" in g.make, c.label
-
 
 
 @pytest.mark.parametrize("g", GROUPS, ids=lambda g: f"{g[0][0]}/{g[1]:g}C/{g[2]:.2f}V")
@@ -330,3 +404,33 @@ def test_case_c_dsm_power(nominal, primed):
             assert abs(own.currents[s] / cur[s] - 1) <= tol, (c.label, s, own.currents[s], cur[s])
         assert abs(own.power_w * 1e6 / power - 1) <= dsm_own_bench.TOL_POWER, (c.label, own.power_w, power)
         assert abs(got["power"][c.label] / power - 1) <= dsm_own_bench.TOL_POWER, (c.label, got["power"][c.label])
+
+
+def test_case_c_dsm_sndr_corners(nominal, primed, netlist):
+    """shared/cases/c-dsm-sndr-corners: another bench's noiseless SNDR (Hann) at ff/27C/0.6V and tt/27C/0.6V
+    with a tone at bin 7 of 4096 (its third harmonic out of band).  CI picks the case's trim codes there,
+    holds the SNDR row at both (judged, with thermal noise: the 4096-cycle record at tt, the fitted loop at
+    ff), reads the case's power within dsm_own_bench.TOL_POWER, and the loop fitted at each condition, run
+    noiseless at the case's tone (CASE_RUNS tone phases, 4096 cycles after 64), reads the case's SNDR within
+    SPREAD_SIGMAS spreads of one such 4096-cycle run."""
+    _, got, log = nominal
+    rows = _case_rows("c-dsm-sndr-corners")
+    assert len(rows) == 2
+    row = ROWS["sndr"]
+    for cells in rows:
+        corner, temp, vdd = [x.strip() for x in cells[0].split("/")]
+        c = Cond(corner, float(temp.rstrip(" C")), float(vdd.rstrip(" V")))
+        codes = tuple(int(x) for x in cells[1].split("/"))
+        sndr_case, power_case = float(cells[2]), float(cells[4])
+        assert (log["trims"][c].code[1], log["trims"][c].code[2]) == codes, (c.label, log["trims"][c].code)
+        v, sd = got["sndr"][c.label]
+        assert row.passes(row.judged(v, sd)) and not gaps.judge(row, {c.label: (v, sd)}), (c.label, v, sd)
+        assert abs(got["power"][c.label] / power_case - 1) <= dsm_own_bench.TOL_POWER, (c.label, got["power"][c.label])
+        fm = _fitted_tt(primed, netlist)[2] if c == TT else log["fits"][c.label]
+        n, j = 4096, 7
+        a = c.vdd / 2 * 10 ** (-6 / 20)
+        mean, spread = calib.sndr(calib.records(fm, n, a, j / n * bench.FS, bench.T, CASE_RUNS, settle=64),
+                                  bench.FS, bench.BW, j)
+        print(f"{c.label}: case {sndr_case:.2f} dB; the fitted loop at its tone {mean:.2f} +- {spread:.2f} dB "
+              f"(row's figure {v:.2f} +- {sd:.2f})")
+        assert abs(mean - sndr_case) <= SPREAD_SIGMAS * spread, (c.label, mean, spread, sndr_case)

@@ -30,7 +30,7 @@ import numpy as np
 
 from somni import spectrum as sp
 
-DEG = 3               # polynomial degree of the per-cycle maps
+DEG = 2               # polynomial degree of the per-cycle maps (chosen on 4096-cycle records: README)
 SETTLE = 8            # first cycles of a record left out of the fit (after the bench's reset)
 P1_END = 0.504        # p1's falling edge, fraction of the clock period (tt/27C/0.6V; 0.502-0.509 over corners,
 #                       the slope term takes up the rest)

@@ -282,9 +282,10 @@ def measure(rows, source: str = "schematic", full: bool = False, netlist: Path |
             continue
         if c in want.get("sndr", []):
             if r.n < bench.SPECTRUM_MIN_N and sndr_of_stuck(r) is None:     # the loop fitted to the record
-                t = trims[c]
-                fac = factors[lab] = noise_factor(schematic, c, t.code[1])
-                sigma = noise.sigma_v(schematic, c, fac["total"]) if with_noise else 0.0
+                sigma = 0.0
+                if with_noise:
+                    fac = factors[lab] = noise_factor(schematic, c, trims[c].code[1])
+                    sigma = noise.sigma_v(schematic, c, fac["total"])
                 try:
                     mean, sd, fits[lab] = fitted_sndr(r, summer_weights(schematic), sigma)
                     out["sndr"][lab] = (mean, sd)
