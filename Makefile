@@ -7,7 +7,7 @@ BLOCK ?=
 SOURCE ?= schematic
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all help venv tools spec gaps signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin cells-layout dsm-long dsm-full dsm-plots dsm-pex dsm-ci1 dsm-dr datasheets ci-time clean
+.PHONY: all help venv tools spec gaps signoff check check-full hand test test-all drc lvs pex mc vref-design vref-plot vref-sch characterize cells-sizing cells-vmin cells-layout dsm-long dsm-full dsm-plots dsm-pex dsm-fitted dsm-ci1 dsm-dr datasheets ci-time clean
 
 all: signoff ## sign-off of every block with a bench at typical; datasheets and reports under build/
 
@@ -83,6 +83,9 @@ dsm-pex: venv tools ## extracted modulator, 4096-cycle record at tt/27C/0.6V (ab
 	$(PY) -m somni.flow pex --block dsm --mode c
 	$(PY) -m blocks.dsm.longform pex
 
+dsm-fitted: venv tools ## the loop CI fits to 256-cycle records against noiseless 4096-cycle records at 8 conditions (about 60 min on 8 cores)
+	$(PY) -m blocks.dsm.longform fitted
+
 dsm-ci1: venv tools ## planted fault Ci1 halved: SNDR drop against nominal, 4096-cycle records at tt
 	$(PY) -m tests.faults sndr-drop
 
@@ -98,7 +101,7 @@ ci-time: venv ## CI's time: .ci/run on a clean clone pinned to 2 cores, recorded
 test: venv tools ## the test suite (CI short forms)
 	$(PY) -m pytest
 
-test-all: test check-full dsm-pex dsm-ci1 mc ## the suite, then every long form (many hours)
+test-all: test check-full dsm-pex dsm-fitted dsm-ci1 mc ## the suite, then every long form (many hours)
 
 clean: ## remove build/
 	rm -rf build

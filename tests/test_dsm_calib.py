@@ -134,3 +134,11 @@ def test_thermal_noise_lowers_the_fitted_loops_sndr_as_the_loops():
         want.append(sp.analyze(loop(u, gain=40.0)[0][64:], bench.FS, bench.BW, signal_bin=j).sndr_db)
     quiet = calib.sndr(calib.records(fm, n, a, f, bench.T, count), bench.FS, bench.BW, j)[0]
     assert abs(got - np.mean(want)) <= 1.5 and got < quiet - 3, (got, np.mean(want), quiet)
+
+
+@pytest.mark.parametrize("d,ok", [(0.99, True), (1.01, False), (-1.0 - calib.LOW_BIAS_DB + 0.01, True),
+                                  (-1.0 - calib.LOW_BIAS_DB - 0.01, False), (0.0, True)])
+def test_agreement_is_one_sided_by_the_floor_bias(d, ok):
+    """calib.agrees with a 1 dB tolerance: just inside and just past each side; a fitted figure above the
+    record is held to the tolerance alone (it must not read the SNDR high), one below to it plus LOW_BIAS_DB."""
+    assert calib.agrees(80.0 + d, 80.0, 1.0) == ok

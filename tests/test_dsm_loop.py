@@ -232,8 +232,9 @@ def _fitted_tt(primed, netlist, noise_v=None):
 def test_fitted_loop_against_the_long_record(nominal, primed, netlist):
     """The loop fitted to a 256-cycle record gives the SNDR of the conditions CI holds without a 4096-cycle
     record; here it is held against the one it has: fitted to the N_FIT-cycle tt/0.6 V record and run with
-    the same thermal noise, its SNDR and the 4096-cycle record's agree within SPREAD_SIGMAS times their
-    spreads combined (the record's, from the behavioural ensemble; one fitted run's)."""
+    the same thermal noise, its SNDR is at most SPREAD_SIGMAS times their spreads combined (the record's,
+    from the behavioural ensemble; one fitted run's) above the 4096-cycle record's, and at most that and
+    calib.LOW_BIAS_DB below it (calib.agrees: the fitted loop's floor stands above the transistor's)."""
     _, got, _ = nominal
     v, sd = got["sndr"][TT.label]
     mean, msd, fm = _fitted_tt(primed, netlist)
@@ -241,7 +242,7 @@ def test_fitted_loop_against_the_long_record(nominal, primed, netlist):
     print(f"tt/27C/0.6V: 4096-cycle record {v:.2f} +- {sd:.2f} dB; fitted loop {mean:.2f} +- {msd:.2f} dB "
           f"(residual {fm.resid:.4f}, comparator {fm.agree:.3f}); tolerance {tol:.2f} dB")
     assert not calib.stands(fm)
-    assert abs(mean - v) <= tol, (mean, v, tol)
+    assert calib.agrees(mean, v, tol), (mean, v, tol)
 
 
 def test_sndr_is_held_at_typical_and_the_extremes(nominal):
@@ -411,8 +412,8 @@ def test_case_c_dsm_sndr_corners(nominal, primed, netlist):
     with a tone at bin 7 of 4096 (its third harmonic out of band).  CI picks the case's trim codes there,
     holds the SNDR row at both (judged, with thermal noise: the 4096-cycle record at tt, the fitted loop at
     ff), reads the case's power within dsm_own_bench.TOL_POWER, and the loop fitted at each condition, run
-    noiseless at the case's tone (CASE_RUNS tone phases, 4096 cycles after 64), reads the case's SNDR within
-    SPREAD_SIGMAS spreads of one such 4096-cycle run."""
+    noiseless at the case's tone (CASE_RUNS tone phases, 4096 cycles after 64), reads the case's SNDR as
+    calib.agrees holds it to a record, with SPREAD_SIGMAS spreads of one such 4096-cycle run."""
     _, got, log = nominal
     rows = _case_rows("c-dsm-sndr-corners")
     assert len(rows) == 2
@@ -433,4 +434,4 @@ def test_case_c_dsm_sndr_corners(nominal, primed, netlist):
                                   bench.FS, bench.BW, j)
         print(f"{c.label}: case {sndr_case:.2f} dB; the fitted loop at its tone {mean:.2f} +- {spread:.2f} dB "
               f"(row's figure {v:.2f} +- {sd:.2f})")
-        assert abs(mean - sndr_case) <= SPREAD_SIGMAS * spread, (c.label, mean, spread, sndr_case)
+        assert calib.agrees(mean, sndr_case, SPREAD_SIGMAS * spread), (c.label, mean, spread, sndr_case)

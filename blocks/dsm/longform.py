@@ -7,6 +7,11 @@ spec/gaps.toml lists what they measure).
                                         # tt/ss/ff/sf/fs, 27 C, 0.6 V, -6 dBFS (and tt without noise),
                                         # records in parallel on the cores; FoM; signoff.json 'long'
 
+    python -m blocks.dsm.longform fitted
+                                        # make dsm-fitted: the loop fitted to a 256-cycle record (what CI
+                                        # holds the SNDR row with away from tt/27 C/0.6 V) against
+                                        # noiseless 4096-cycle records at FITTED_CONDS
+
 (`make dsm-ci1`, the planted Ci1-halved fault's SNDR drop, is ``python -m tests.faults sndr-drop``: a
 planted fault lives under tests/, never in the product.)
 
@@ -29,7 +34,7 @@ from somni.check import judge
 from somni.errors import SomniError
 from somni.sim import Cond, parallel
 
-from . import behav, bench, check, circuit, noise
+from . import behav, bench, calib, check, circuit, noise
 
 TT = Cond("tt", 27.0, 0.6)
 LOOP_IDS = ("sndr", "power", "int_swing", "bandwidth", "osr")
@@ -185,8 +190,47 @@ def spread(n: int) -> int:
     return 0
 
 
+# the conditions the fitted loop is held at: CI's four and the row's failing extremes at 0.6 V, ss/27 C
+FITTED_CONDS = tuple(Cond(*x) for x in (("tt", 27.0, 0.6), ("ff", 27.0, 0.6), ("ss", 0.0, 0.6), ("ff", 120.0, 0.6),
+                                        ("tt", 27.0, 0.8), ("ss", 0.0, 0.8), ("ff", 120.0, 0.8), ("ss", 27.0, 0.6)))
+FIT_RECORD = 256          # cycles of the record the loop is fitted to (CI's)
+FIT_RUNS = 16             # tone phases of the fitted loop at the long record's length
+
+
+def fitted(n: int) -> int:
+    """At each of FITTED_CONDS, noiseless: a transistor-level record of ``n`` cycles (its SNDR from the FFT)
+    and the loop fitted to a FIT_RECORD-cycle record (check.fitted_sndr, the figure CI uses), which must
+    read the record's SNDR as calib.agrees holds it, with SPREAD_SIGMAS spreads of a fitted run of ``n``
+    cycles (FIT_RUNS tone phases).  All records in parallel."""
+    nl = circuit.netlist()
+    conds = list(FITTED_CONDS)
+    trims = bench.trims(nl, conds)
+    jobs = [(c, m) for c in conds for m in (n, FIT_RECORD)]
+    recs = dict(zip(jobs, parallel(lambda j: check.cached_loop(nl, j[0], j[1], (trims[j[0]].code[1], trims[j[0]].code[2])),
+                                   jobs)))
+    w, bad = check.summer_weights(nl), 0
+    print(f"{'condition':<15} {'codes':>6} {'record':>9} {'fitted':>15} {'diff':>6} {'tolerance':>9}")
+    for c in conds:
+        r = recs[(c, n)]
+        want = check.sndr_of(r)
+        try:
+            mean, _, fm = check.fitted_sndr(recs[(c, FIT_RECORD)], w, 0.0)
+            f, j, a = bench.tone(n, -6.0, c.vdd / 2)
+            _, sd = calib.sndr(calib.records(fm, n, a, f, bench.T, FIT_RUNS), bench.FS, bench.BW, j)
+        except SomniError as e:
+            print(f"{c.label:<15} FAIL {e}")
+            bad += 1
+            continue
+        tol = spec.SPREAD_SIGMAS * sd
+        ok = calib.agrees(mean, want, tol)
+        bad += not ok
+        print(f"{c.label:<15} {r.codes[0]:>2}/{r.codes[1]:<3} {want:>9.2f} {mean:>9.2f} (fit) {mean - want:>+6.2f} "
+              f"{tol:>9.2f}  {'PASS' if ok else 'FAIL'}")
+    return 1 if bad else 0
+
+
 def main(argv=None) -> int:
-    return cli({"pex": pex, "long": long, "spread": spread}, argv)
+    return cli({"pex": pex, "long": long, "spread": spread, "fitted": fitted}, argv)
 
 
 if __name__ == "__main__":

@@ -51,13 +51,23 @@ of accepted timepoints, never by seconds, and ends with the run's transistor-lev
 transistor-level record of the modulator (tt/0.6 V, with thermal noise: the SNDR row), started as soon as
 the tests are collected; the tests that read it run last, so the rest of the suite runs beside it. The
 modulator's rows are held over 0, 27 and 120 C (power over 0.55 to 0.8 V): CI measures power and swing in
-256-cycle records at tt/27 C/0.8 V and at the cold and hot extremes (ss/0 C/0.55 V, ff/120 C/0.8 V), and
-trip and gain at every condition. At the four conditions it records (tt/27 C at 0.6 and 0.8 V and the two
-extremes) CI holds the reported power (each supply's
-current in it), swing and bandwidth against an own bench written apart from the product's
-(`tests/dsm_own_bench.py`); the SNDR is not held against an own bench in CI (`spec/gaps.toml`,
-independent_crosschecks). The SNDR at 0.8 V, at ss/ff and at 0 and 120 C is `make check BLOCK=dsm`,
-the datasheet's long records `make dsm-long` (`spec/gaps.toml`). `make` signs off at tt and 27 C.
+256-cycle records at tt/27 C/0.8 V, at the cold and hot extremes (ss/0 C/0.55 V, ss/0 C/0.8 V,
+ff/120 C/0.8 V) and at ff/27 C/0.6 V, and trip and gain at every condition. At each of these conditions
+CI holds the reported power (each supply's current in it), swing and bandwidth against an own bench
+written apart from the product's (`tests/dsm_own_bench.py`).
+
+**What CI does not do: a transistor-level SNDR away from tt/27 C/0.6 V.** A 4096-cycle record takes about
+50 minutes of one core, so CI judges the SNDR row at tt/27 C/0.8 V, ss/0 C/0.8 V, ff/27 C/0.6 V and
+ff/120 C/0.8 V from a model: the loop fitted to each condition's 256-cycle transistor record
+(`blocks/dsm/calib.py`: the next cycle's integrator outputs as polynomials of the present ones, the
+input and the bit, with that condition's thermal noise), run for 8 x 16384 cycles. It is held against
+the 4096-cycle tt record in CI and against noiseless 4096-cycle records at eight conditions by
+`make dsm-fitted` (`blocks/dsm/README.md`, "The loop fitted to a short record"): within 2.5 dB where
+distortion or overload sets the SNDR, but up to 5 dB low where the in-band noise floor does (its floor
+stands above the transistor records'). A copy with a leaky device on integrator 1's virtual ground
+(planted fault `dsm_vx1_leak`) fails the row at ff/27 C/0.6 V alone. The transistor-level SNDR at every
+condition of the row is `make check BLOCK=dsm` (tt, ss, ff) and `make dsm-full`; the SNDR is not held
+against an own bench in CI (`spec/gaps.toml`, independent_crosschecks). `make` signs off at tt and 27 C.
 
 **CI's time.** The brief asks CI to end within 60 minutes (row `ci_time`: a clean clone, empty HOME,
 pinned to 2 cores). The latest record, written by `make ci-time` into `spec/ci_time.toml`:
