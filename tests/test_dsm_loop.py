@@ -171,7 +171,7 @@ def nominal(netlist, primed):
         g = check.measure(sub, netlist=netlist, n=_n(n), log=lg)
         for rid, vals in g.items():
             got[rid].update(vals)
-        for k in ("loops", "trims", "mc", "noise", "spread"):
+        for k in ("loops", "trims", "mc", "noise", "spread", "fits"):
             log.setdefault(k, {}).update(lg.get(k, {}))
     return rows, got, log
 
