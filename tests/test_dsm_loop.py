@@ -259,6 +259,9 @@ def test_sndr_is_held_at_typical_and_the_extremes(nominal):
     for lab, (v, sd) in held.items():
         assert np.isfinite(v) and 0 < sd < 4, (lab, v, sd)
     assert set(log["fits"]) == set(held) - {TT.label}, sorted(log["fits"])
+    for lab, (v, sd) in sorted(held.items()):
+        print(f"sndr {lab}: {v:.2f} +- {sd:.2f} dB, judged {row.judged(v, sd):.2f} "
+              f"({'fitted loop' if lab in log['fits'] else '4096-cycle record'})")
     passing = [lab for lab, x in held.items() if row.passes(row.judged(*x))]
     assert len(passing) >= 3, held
     for lab in passing:

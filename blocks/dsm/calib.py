@@ -38,7 +38,7 @@ RESID_MAX = 0.01      # rms one-cycle residual of x1 over the rms of x1's step
 AGREE_MIN = 0.95      # share of the record's bits the fitted comparator must reproduce
 RANGE_MARGIN = 0.25   # a run may leave the record's range of x1 / x2 by this share of the span ...
 OUTSIDE_MAX = 0.001   # ... on at most this share of its cycles
-# The fitted loop's in-band noise floor stands above the transistor records' (SNR 82-85 dB against 84-90 dB
+# The fitted loop's in-band noise floor stands above the transistor records' (SNR 80-82 dB against 84-90 dB
 # at 27 C, 0.6 V): where that floor sets the SNDR it reads low, by up to 5.1 dB (ss/27C/0.6V: 78.79 against
 # 83.85 dB); where distortion or overload sets it, within 1.5 dB either way (make dsm-fitted, README).  A
 # fitted figure is held to a record from above within the spreads, from below within the spreads and this.

@@ -199,8 +199,9 @@ reltol 2e-4, KLU, trim codes from `bench.trim_search` at each condition; 1500-17
 record with 7-9 records at once on 8 cores). These records carry no thermal noise (section "Thermal noise in the
 record" below: every SNDR the check reports now does). **CI form** (`tests/test_dsm_loop.py`, for the 60-minute,
 2-core budget): 4096 cycles at tt/0.6 V with thermal noise (started when the session begins, beside the
-rest of the suite), 256 at tt/0.8 V, ss and ff (power, swing, bandwidth), 256 at tt/0.6 V with noise and
-Cs1's plates probed, Ci1 halved 256 at 0.8 V, x1 shorted 128, extracted layout 256. An SNDR needs
+rest of the suite), 256 at tt/0.8 V, ss/0 C at 0.55 and 0.8 V, ff/27 C/0.6 V and ff/120 C/0.8 V (power,
+swing, bandwidth, and the SNDR of the loop fitted to each: next section), 256 at tt/0.6 V with noise and
+Cs1's plates probed, Ci1 halved 256 at 0.8 V, x1 shorted 128, extracted layout 256. A transistor-level SNDR needs
 4096 cycles (`bench.SPECTRUM_MIN_N`: a 2048-cycle record leaves one in-band noise bin, and ss read
 67.99 dB with KLU against 82.29 dB with Sparse on one circuit); the ss/ff SNDR and the supply row
 (0.55 V at every corner) stay in `make check BLOCK=dsm` (`make` holds tt at 0.55 V), listed in
@@ -234,6 +235,67 @@ fails there (8.5 uW at tt, listed in `spec/gaps.toml`). The lowest supply with S
   75.23 (tt), 79.50 (ss), 73.55 dB (ff) at 0.6 V and 74.31 / 77.16 / 79.47 dB at 0.8 V.
 - Behavioural loop with the netlist's caps and the measured inverter gain (2^16 samples):
   `test_behavioural_agrees` holds the tt/0.6 V record against it (within `behav.MARGIN_DB`).
+
+## The loop fitted to a short record: CI's SNDR away from tt/27 C/0.6 V (issue 56)
+
+A 4096-cycle record takes about 50 minutes of one core (3343-4530 s each for the records below, eight
+at once on 8 cores), so CI holds one, at tt/27 C/0.6 V. Elsewhere CI judges the SNDR row from a model
+fitted to the condition's 256-cycle transistor record (`calib.py`, `check.fitted_sndr`):
+
+- per cycle, at the end of p1: the input u (the bench's tone, its slope for the sampling instant), the
+  bit, x1 and x2 (the record's samples at 7/16 of the period);
+- the next cycle's x1 and x2 as polynomials of degree 2 in (u, x1, x2) and the bit, least squares over
+  cycles 8..255;
+- the comparator: the summer's cap weights, the threshold that best reproduces the record's bits;
+- the fitted loop is run 8 times for 16384 cycles (-6 dBFS, coherent, each run its own tone phase), with
+  integrator 1's thermal noise as the transistor bench draws it (the noise factor measured at that
+  condition);
+- the figure is the mean SNDR with the spread of one run; the row judges it as a record's
+  (SNDR - 2 spreads).
+
+No figure comes from a fit that does not stand for its record: x1's one-cycle residual above 1 % of its
+step, fewer than 95 % of the bits reproduced, or a run that leaves the record's states.
+
+Against noiseless 4096-cycle records at eight conditions (`make dsm-fitted`, at 561b823; the fitted
+loop noiseless; tolerance: 2 spreads of a fitted 4096-cycle run, 16 tone phases):
+
+| condition | codes | record (dB) | fitted loop (dB) | difference |
+|---|---|---|---|---|
+| tt/27C/0.60V | 3/3 | 79.18 | 80.67 | +1.49 |
+| ff/27C/0.60V | 1/1 | 82.07 | 80.80 | -1.27 |
+| ss/0C/0.60V | 7/7 | 60.28 | 60.72 | +0.44 |
+| ff/120C/0.60V | 0/0 | 55.40 | 53.87 | -1.53 |
+| tt/27C/0.80V | 5/5 | 76.04 | 76.46 | +0.42 |
+| ss/0C/0.80V | 7/7 | 77.56 | 78.17 | +0.61 |
+| ff/120C/0.80V | 3/3 | 59.55 | 58.39 | -1.17 |
+| ss/27C/0.60V | 6/6 | 83.85 | 78.79 | -5.05 |
+
+Where distortion or overload sets the SNDR, the fitted loop reads within 1.5 dB either way: ss/0 C/0.6 V
+(THD -60.3 dBc), ff/120 C (a third of the bits one), tt at 0.8 V.
+
+Where the in-band noise floor sets it, it reads low, by up to 5.05 dB (ss/27 C/0.6 V: SNR 84.3, THD
+-93.9 dBc). Its floor stands above the transistor records' (SNR 80-82 against 84-90 dB at 27 C, 0.6 V).
+Two things were tried and did not bring the floor down:
+- a degree-3 map (ss/0 C/0.6 V read 54.8 dB);
+- the integrators' leak fixed from the trim bench's gain (the loop then read 49-61 dB).
+
+`calib.agrees` therefore holds a fitted figure to a record one-sidedly:
+- above it, within the spreads;
+- below it, within the spreads and `calib.LOW_BIAS_DB` (6 dB).
+
+A fitted figure that passes the row is a pass with the model's error stated here. One that fails may be
+up to 6 dB pessimistic: the transistor record (`make check BLOCK=dsm`) decides.
+
+Held in CI (`tests/test_dsm_loop.py`):
+- the fitted loop at tt/27 C/0.6 V, with the record's noise, against the 4096-cycle record (76.81 against
+  80.29 dB, tolerance 3.24 dB above, 9.24 dB below);
+- at ff/27 C/0.6 V and tt/27 C/0.6 V, the case c-dsm-sndr-corners' figures of another bench (noiseless,
+  tone at bin 7 of 4096): 84.11 against the fitted loop's 81.05 +- 2.40 dB, and 85.81 against 80.87 +-
+  1.73 dB at the case's tone;
+- the planted fault `tests/faults/dsm_vx1_leak` (an "off" L = 0.35 um pMOS from vdda onto vx1: 16 nA at
+  ff, 0.86 nA at tt, 27 C) takes ff/27 C/0.6 V from 77.50 +- 0.48 to 61.13 +- 0.21 dB, below the row,
+  while tt/27 C/0.6 V reads 78.7 dB with it;
+- a figure moved just past the limit at one condition fails that condition alone, on either side.
 
 ## Thermal noise in the record, and the SNDR's uncertainty (issue 18)
 
