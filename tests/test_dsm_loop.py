@@ -45,6 +45,7 @@ N_CORNER = 256      # tt/0.8 V and the extremes in CI: power, swing and the fitt
 N_CI1 = 256         # Ci1 halved at tt/0.8 V: caught on integrator swing (189.0 mV in 512 cycles, 190.3 in 1024; row 150)
 N_X1 = 128          # x1 shorted to vx1: the bitstream sticks (one toggle 18 cycles in, of 512): SNDR -inf
 N_PEX_CI = 256      # extracted-layout record in CI: power and swing only (too short for SNDR)
+OWN_FFT_DB = 1.5    # the row's SNDR against an own FFT of the same record (test_sndr_against_an_own_fft)
 CASE_RUNS = 16      # tone phases of the fitted loop against the case c-dsm-sndr-corners
 N_FIT = 256         # the noise on Cs1: the share regressed from N_FIT cycles (about 0.5 % standard error)
 # (corners, temperature, supply, record length) of each CI group; the first is the one 4096-cycle record.
@@ -270,6 +271,40 @@ def test_sndr_is_held_at_typical_and_the_extremes(nominal):
             moved = dict(held, **{lab: (row.limit + SPREAD_SIGMAS * sd + eps, sd)})
             bad = gaps.judge(row, moved)
             assert len(bad) == (1 if fails else 0) and all(lab in b for b in bad), (lab, eps, bad)
+
+
+def own_fft_sndr(bits: np.ndarray, j: int, osr: int) -> float:
+    """SNDR (dB) of a bitstream by an FFT written apart from somni.spectrum: periodic Hann window, mean
+    removed; signal = bins j-1..j+1; noise = the mean of every other in-band bin from 2 up (harmonics
+    included) times the in-band bin count."""
+    n = bits.size
+    w = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / n)
+    p = np.abs(np.fft.rfft((bits - bits.mean()) * w)) ** 2
+    kbw = n // (2 * osr)
+    others = [k for k in range(2, kbw + 1) if abs(k - j) > 1]
+    return float(10 * np.log10(p[j - 1:j + 2].sum() / (p[others].mean() * kbw)))
+
+
+def test_sndr_against_an_own_fft(nominal, primed):
+    """The tt/0.6 V row's SNDR against an FFT of the same bitstream written apart from the product's
+    estimator (own_fft_sndr): within OWN_FFT_DB.  The two weight in-band harmonics differently (the own one
+    averages them into the noise of 12 bins and scales to 16: at most 10 log10(16/12) = 1.25 dB apart); a
+    factor of 2 in the noise power (3 dB) is past it.  On synthetic figures the check fails a doubled
+    noise and a signal bin off by one."""
+    _, got, _ = nominal
+    r = primed["noisy"][0]
+    v = got["sndr"][TT.label][0]
+    osr = int(ROWS["osr"].limit)
+    own = own_fft_sndr(r.bits, r.signal_bin, osr)
+    print(f"tt/27C/0.6V: reported {v:.2f} dB, own FFT {own:.2f} dB")
+    assert abs(own - v) <= OWN_FFT_DB, (own, v)
+    rng = np.random.default_rng(2)
+    n, j = r.bits.size, r.signal_bin
+    tone = 0.5 * np.sin(2 * np.pi * j * np.arange(n) / n)
+    white = 1e-4 * rng.standard_normal(n)
+    quiet, loud = tone + white, tone + np.sqrt(2) * white        # the same draws, twice the power
+    assert abs(own_fft_sndr(quiet, j, osr) - own_fft_sndr(loud, j, osr) - 10 * np.log10(2)) < 0.01
+    assert own_fft_sndr(quiet, j + 2, osr) < own_fft_sndr(quiet, j, osr) - 20
 
 
 def test_noise_is_in_the_transistor_record(primed):
