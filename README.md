@@ -62,12 +62,13 @@ ff/120 C/0.8 V from a model: the loop fitted to each condition's 256-cycle trans
 (`blocks/dsm/calib.py`: the next cycle's integrator outputs as polynomials of the present ones, the
 input and the bit, with that condition's thermal noise), run for 8 x 16384 cycles. It is held against
 the 4096-cycle tt record in CI and against noiseless 4096-cycle records at eight conditions by
-`make dsm-fitted` (`blocks/dsm/README.md`, "The loop fitted to a short record"): within 2.5 dB where
-distortion or overload sets the SNDR, but up to 5 dB low where the in-band noise floor does (its floor
+`make dsm-fitted` (`blocks/dsm/README.md`, "The loop fitted to a short record"): within 1.6 dB where
+distortion or overload sets the SNDR, but up to 5.1 dB low where the in-band noise floor does (its floor
 stands above the transistor records'). A copy with a leaky device on integrator 1's virtual ground
 (planted fault `dsm_vx1_leak`) fails the row at ff/27 C/0.6 V alone. The transistor-level SNDR at every
-condition of the row is `make check BLOCK=dsm` (tt, ss, ff) and `make dsm-full`; the SNDR is not held
-against an own bench in CI (`spec/gaps.toml`, independent_crosschecks). `make` signs off at tt and 27 C.
+condition of the row is `make check BLOCK=dsm` (tt, ss, ff) and `make dsm-full`; the SNDR of the tt record is held against an FFT
+written apart from the product's estimator (within 1.5 dB), but not against an own bench's record in CI
+(a second 4096-cycle record: `spec/gaps.toml`, independent_crosschecks). `make` signs off at tt and 27 C.
 
 **CI's time.** The brief asks CI to end within 60 minutes (row `ci_time`: a clean clone, empty HOME,
 pinned to 2 cores). The latest record, written by `make ci-time` into `spec/ci_time.toml`:
