@@ -286,15 +286,15 @@ Two things were tried and did not bring the floor down:
 A fitted figure that passes the row is a pass with the model's error stated here. One that fails may be
 up to 6 dB pessimistic: the transistor record (`make check BLOCK=dsm`) decides.
 
-Held in CI (`tests/test_dsm_loop.py`):
+Held in CI (`tests/test_dsm_loop.py`; figures from `python -m pytest tests/test_dsm_loop.py` at 5d9598e):
 - the fitted loop at tt/27 C/0.6 V, with the record's noise, against the 4096-cycle record (76.81 against
   80.29 dB, tolerance 3.24 dB above, 9.24 dB below);
 - at ff/27 C/0.6 V and tt/27 C/0.6 V, the case c-dsm-sndr-corners' figures of another bench (noiseless,
   tone at bin 7 of 4096): 84.11 against the fitted loop's 81.05 +- 2.40 dB, and 85.81 against 80.87 +-
   1.73 dB at the case's tone;
 - the planted fault `tests/faults/dsm_vx1_leak` (an "off" L = 0.35 um pMOS from vdda onto vx1: 16 nA at
-  ff, 0.86 nA at tt, 27 C) takes ff/27 C/0.6 V from 77.50 +- 0.48 to 61.13 +- 0.21 dB, below the row,
-  while tt/27 C/0.6 V reads 78.7 dB with it;
+  ff, 0.86 nA at tt, 27 C: an input offset of about 125 and 7 mV) takes ff/27 C/0.6 V from 77.50 +- 0.48
+  to 61.13 +- 0.21 dB, below the row (CI runs the faulted copy at ff only);
 - a figure moved just past the limit at one condition fails that condition alone, on either side.
 
 ## Thermal noise in the record, and the SNDR's uncertainty (issue 18)
