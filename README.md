@@ -72,9 +72,11 @@ written apart from the product's estimator (within 1.5 dB), but not against an o
 
 **CI's time.** The brief asks CI to end within 60 minutes (row `ci_time`: a clean clone, empty HOME,
 pinned to 2 cores). The latest record, written by `make ci-time` into `spec/ci_time.toml`:
-at 9ba7c0a, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run (clean clone, ../shared beside it)`: "399 passed in 3871.51s (1:04:31)", 3913 s from start to end, 65.2 min on 2 cores: over the 60 min of row ci_time, listed in spec/gaps.toml.
-The slowest (pytest's durations in that run): the 4096-cycle record's set-up 819 s (the wait for it at
-test_dsm_loop), the hand analysis 439 s, the cell grid edges 205 s, vref's rows on the extracted netlist 202 s.
+at aa0c122, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run (clean clone, ../shared beside it)`: "421 passed in 5615.59s (1:33:35)", 5647 s from start to end, 94.1 min on 2 cores: over the 60 min of row ci_time, listed in spec/gaps.toml.
+The slowest (pytest's durations in that run): the modulator loop's set-up 1950 s (the wait for the
+4096-cycle record, then the pool of short records: 819 s at 9ba7c0a, 65.2 min in all; the SNDR at four
+more conditions added two 256-cycle records, a faulted copy's record, two own-bench runs and four noise
+factors), the hand analysis 468 s, vref's rows on the extracted netlist 297 s, the Liberty set-up 272 s.
 The same tests take longer on a machine whose other cores are busy: a clean clone of 22b5300 (before the
 trim bench moved from DC sweeps to operating points: its test took 1331-2743 s then, 45 s now) with six other cores
 loaded (load 10 to 27) took 8474 s, and a run past 120 minutes does not land.
