@@ -286,6 +286,12 @@ Two things were tried and did not bring the floor down:
 A fitted figure that passes the row is a pass with the model's error stated here. One that fails may be
 up to 6 dB pessimistic: the transistor record (`make check BLOCK=dsm`) decides.
 
+The row as CI judges it (with thermal noise, SNDR +- one run's spread, judged = SNDR - 2 spreads;
+`python -m pytest tests/test_dsm_loop.py -rA` at ea55011): tt/27 C/0.6 V 80.29 +- 1.44 dB (judged 77.41;
+the 4096-cycle record), and from fitted loops tt/27 C/0.8 V 75.32 +- 0.81 (73.70), ss/0 C/0.8 V
+77.15 +- 0.85 (75.45), ff/27 C/0.6 V 77.50 +- 0.48 (76.53), ff/120 C/0.8 V 58.27 +- 0.47 (57.32, below the
+row: listed in `spec/gaps.toml`).
+
 Held in CI (`tests/test_dsm_loop.py`; figures from `python -m pytest tests/test_dsm_loop.py` at 5d9598e):
 - the fitted loop at tt/27 C/0.6 V, with the record's noise, against the 4096-cycle record (76.81 against
   80.29 dB, tolerance 3.24 dB above, 9.24 dB below);
