@@ -133,3 +133,29 @@ def test_dff_clkq_table_negative_at_slow_clock(monkeypatch):
     # middle slew and load: the spec-bench figures (check.clkq 1.36 / 0.64 ns into 4 INV X1)
     assert 0.3e-9 < tcr[1, 1] < 3e-9 and 0.2e-9 < tcf[1, 1] < 2e-9, (tcr[1, 1], tcf[1, 1])
     assert tr.min() > 0 and tf.min() > 0
+
+
+def test_sides_are_every_sensitising_state():
+    """AOI22's A1 passes to Y at three side states, OAI21's B at three, NAND2's A at one."""
+    assert characterize.sensitise("aoi22", "A1") == [{"A2": 1, "B1": 0, "B2": 0}, {"A2": 1, "B1": 0, "B2": 1},
+                                                      {"A2": 1, "B1": 1, "B2": 0}]
+    assert len(characterize.sensitise("oai21", "B")) == 3 and characterize.sensitise("nand2", "A") == [{"B": 1}]
+
+
+def test_worst_arc_takes_the_largest_entry_in_either_order():
+    """characterize.worst on two side states' unequal tables, both orders: each entry the larger,
+    never the smaller (an arc without `when` is never optimistic)."""
+    import numpy as np
+    one = lambda *v: np.array(v, dtype=float).reshape(1, 2)
+    a = characterize.Arc("A1", [1e-9], [1e-15, 2e-15], one(2, 1), one(1, 3), one(5, 5), one(0.5, 2),
+                         one(1, 1), one(3, 0), 2e-15, ({"B1": 0},))
+    b = characterize.Arc("A1", [1e-9], [1e-15, 2e-15], one(1, 2), one(4, 2), one(6, 4), one(0.4, 1),
+                         one(2, 0), one(1, 1), 1e-15, ({"B1": 1},))
+    for arcs in ([a, b], [b, a]):
+        w = characterize.worst(arcs)
+        for n in ("tplh", "tphl", "trise", "tfall", "e_rise", "e_fall"):
+            assert (getattr(w, n) == np.maximum(getattr(a, n), getattr(b, n))).all(), n
+        assert w.cin == 2e-15 and {s["B1"] for s in w.sides} == {0, 1}
+    c = characterize.Arc("A2", [1e-9], [1e-15, 2e-15], *([one(1, 1)] * 6), 1e-15)
+    with pytest.raises(ValueError):
+        characterize.worst([a, c])

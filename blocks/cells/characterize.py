@@ -1,9 +1,9 @@
 """Characterisation of the cell set in ngspice and Liberty output.
 
 Per condition (corner, temperature, supply):
-  combinational arcs (every input -> Y, side inputs at a sensitising level): delay and output
-  transition (20-80 %) over a table of input slews x loads, switching energy per transition,
-  input capacitance; leakage per input state (DC operating point);
+  combinational arcs (every input -> Y, at every sensitising level of the side inputs, each table
+  entry the worst of them): delay and output transition (20-80 %) over a table of input slews x
+  loads, switching energy per transition, input capacitance; leakage per input state (DC operating point);
   DFF: CLK -> Q (rise / fall) over slews x loads, RN -> Q (clear), setup and hold (D rise and
   D fall, the latter after a first edge that captures a 1; at the middle clock slew), leakage in four held states.
 One Liberty file per condition: build/cells/lib/somni_cells_<corner>_<T>C_<V>V.lib.
@@ -53,15 +53,18 @@ LOADS_FF = (2.0, 10.0, 40.0)           # fF
 LO, HI = 0.2, 0.8                      # slew thresholds (fraction of VDD)
 
 
-def sensitise(topo: str, pin: str) -> dict[str, int]:
-    """Levels of the other inputs for which Y follows `pin` (first such vector)."""
+def sensitise(topo: str, pin: str) -> list[dict[str, int]]:
+    """Every level of the other inputs at which Y follows `pin` (the arc's side states)."""
     t = TOPOS[topo]
     others = [p for p in t.inputs if p != pin]
+    out = []
     for bits in itertools.product((0, 1), repeat=len(others)):
         v = dict(zip(others, bits))
         if t.logic({**v, pin: 0}) != t.logic({**v, pin: 1}):
-            return v
-    raise ValueError(f"{topo}: pin {pin} never controls Y")
+            out.append(v)
+    if not out:
+        raise ValueError(f"{topo}: pin {pin} never controls Y")
+    return out
 
 
 def _pins(topo, conn):
@@ -80,12 +83,31 @@ class Arc:
     e_rise: np.ndarray   # J drawn from VDD per output rising transition (incl. load charge C V^2)
     e_fall: np.ndarray
     cin: float           # F, input pin capacitance (charge over the rising edge / VDD)
+    sides: tuple = ()    # the side states the tables hold the worst of ({pin: level}, ...)
 
 
 def comb_arc(cell: str, pin: str, cond: Cond, text: str) -> Arc:
+    """The arc pin -> Y: every sensitising side state simulated, each table entry the worst (largest)
+    of them, so that an arc written without `when` is never optimistic for any state that passes it."""
+    topo = netlists.topo_of(cell)
+    return worst([_comb_arc_at(cell, pin, cond, text, side) for side in sensitise(topo, pin)])
+
+
+def worst(arcs: list[Arc]) -> Arc:
+    """One arc whose every delay, transition, energy and capacitance is the largest of `arcs` (one
+    pin, one table) at that entry."""
+    a = arcs[0]
+    if any(b.pin != a.pin or b.slews != a.slews or b.loads != a.loads for b in arcs):
+        raise ValueError(f"arcs of pin {a.pin}: not one table")
+    big = lambda n: np.max([getattr(b, n) for b in arcs], axis=0)
+    return Arc(a.pin, a.slews, a.loads, big("tplh"), big("tphl"), big("trise"), big("tfall"),
+               big("e_rise"), big("e_fall"), float(max(b.cin for b in arcs)),
+               tuple(s for b in arcs for s in b.sides))
+
+
+def _comb_arc_at(cell: str, pin: str, cond: Cond, text: str, side: dict[str, int]) -> Arc:
     topo = netlists.topo_of(cell)
     t = TOPOS[topo]
-    side = sensitise(topo, pin)
     v = cond.vdd
     slews = [f * t_guess(cond) for f in SLEW_F]
     loads = [c * 1e-15 for c in LOADS_FF]
@@ -113,7 +135,7 @@ def comb_arc(cell: str, pin: str, cond: Cond, text: str) -> Arc:
                      f"meas tran ih{k} find i(Vdd{k}) at={4.9 * T:g}",
                      f"meas tran qi{k} integ i(Vin{k}) from={0.9 * T:g} to={2.9 * T:g}"]
         tmax = min(T / 400, min(slews) / 10)
-        res = run(f"char_{cell}_{pin}", "\n".join(net), f"tran {T / 400:g} {5 * T:g} 0 {tmax:g}\n" + "\n".join(meas),
+        res = run(f"char_{cell}_{pin}_" + "".join(map(str, side.values())), "\n".join(net), f"tran {T / 400:g} {5 * T:g} 0 {tmax:g}\n" + "\n".join(meas),
                   cond, block=BLOCK)
         g = lambda n: np.array([res.value(f"{n}{k}") for k in range(len(grid))])
         tphl, tplh, tf, tr = g("tphl"), g("tplh"), g("tf"), g("tr")
@@ -128,7 +150,7 @@ def comb_arc(cell: str, pin: str, cond: Cond, text: str) -> Arc:
         cin = float(np.median(np.abs(g("qi")) / v))
         shp = (len(slews), len(loads))
         return Arc(pin, slews, loads, tplh.reshape(shp), tphl.reshape(shp), tr.reshape(shp), tf.reshape(shp),
-                   er.reshape(shp), ef.reshape(shp), cin)
+                   er.reshape(shp), ef.reshape(shp), cin, (dict(side),))
 
     T0 = 20 * t_guess(cond) + max(slews) / (HI - LO)
 
@@ -413,11 +435,16 @@ def _cached_run(cond: Cond, cell: str, source: str) -> dict:
 
 def characterize(full: bool = False, source: str = "schematic", verbose: bool = True,
                  cells: list[str] | None = None, lib_dir: Path = LIB_DIR, only: list[str] | None = None,
-                 missing: bool = False) -> list[Path]:
+                 missing: bool = False, splice: bool = False) -> list[Path]:
+    """splice: write only `cells`' groups again, into copies of the committed views (the views'
+    other cells stand as they are); conditions without a committed view or without those cells
+    are left out."""
     from . import liberty
     t0 = time.time()
     conds = conditions(full, cells, only, missing)
-    part = bool(only or missing)    # a part of the grid: summaries are merged, plots left alone
+    if splice:
+        conds = [(c, s) for c, s in conds if s and (VIEWS_DIR / f"{liberty.lib_name(c)}.lib").exists()]
+    part = bool(only or missing or splice)    # a part of the grid: summaries are merged, plots left alone
     if verbose and part:
         print(f"{len(conds)} condition(s): {', '.join(c.label for c, _ in conds)}", flush=True)
     if not full:
@@ -447,8 +474,11 @@ def characterize(full: bool = False, source: str = "schematic", verbose: bool = 
                     print(f"{cond.label} {cell}: FAILED {str(e).splitlines()[0]}", flush=True)
                     continue
                 if set(by[cond]) == need[cond]:
-                    liberty.write(cond, by[cond], lib_dir)
-                    summary[cond.label] = liberty.summary(by[cond])
+                    if splice:
+                        liberty.splice(cond, by[cond], VIEWS_DIR / f"{liberty.lib_name(cond)}.lib", lib_dir)
+                    else:
+                        liberty.write(cond, by[cond], lib_dir)
+                    summary[cond.label] = {**summary.get(cond.label, {}), **liberty.summary(by[cond])}
                     timing[cond.label] = {"cells": len(need[cond]),
                                           "run_s_sum": sum(r.get("seconds", 0.0) for r in by[cond].values()),
                                           "run_s_max": max(r.get("seconds", 0.0) for r in by[cond].values()),
@@ -463,8 +493,11 @@ def characterize(full: bool = False, source: str = "schematic", verbose: bool = 
     DATA_DIR.mkdir(parents=True, exist_ok=True)
     summary = _load(DATA_DIR / "summary_full.json") if (full and part) else {}
     for cond, res in by.items():
-        libs.append(liberty.write(cond, res, lib_dir))
-        summary[cond.label] = liberty.summary(res)
+        if splice:
+            libs.append(liberty.splice(cond, res, VIEWS_DIR / f"{liberty.lib_name(cond)}.lib", lib_dir))
+        else:
+            libs.append(liberty.write(cond, res, lib_dir))
+        summary[cond.label] = {**summary.get(cond.label, {}), **liberty.summary(res)}
     if cells is None:
         (DATA_DIR / ("summary_full.json" if full else "summary_short.json")).write_text(json.dumps(summary, indent=1))
     if verbose:
@@ -491,10 +524,16 @@ def main(argv=None) -> int:
                          "matches GLOB, e.g. 'ss/*/1.80V' or 'sf/*'; repeatable")
     ap.add_argument("--missing", action="store_true",
                     help="with --full: skip conditions whose Liberty view is already in blocks/cells/lib/")
+    ap.add_argument("--cells", metavar="NAMES",
+                    help="with --full: only these cells (comma-separated), written into copies of the "
+                         "committed views (the other cells stand as they are)")
     a = ap.parse_args(argv)
-    if (a.only or a.missing) and not a.full:
-        ap.error("--only / --missing select conditions of the --full grid")
-    characterize(a.full, a.source, only=a.only, missing=a.missing)
+    if (a.only or a.missing or a.cells) and not a.full:
+        ap.error("--only / --missing / --cells select conditions of the --full grid")
+    cells = a.cells.split(",") if a.cells else None
+    if cells and set(cells) - set(netlists.cell_names()):
+        ap.error(f"--cells: not a cell of the set: {sorted(set(cells) - set(netlists.cell_names()))}")
+    characterize(a.full, a.source, only=a.only, missing=a.missing, cells=cells, splice=bool(cells))
     return 0
 
 

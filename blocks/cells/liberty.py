@@ -64,7 +64,9 @@ def _comb_cell(cell: str, r: dict, v: float) -> str:
     out.append(f'    pin ({t.output}) {{\n      direction : output;\n      function : "{_func(topo)}";\n')
     for a in r["arcs"]:
         loads = np.array(a.loads)
-        out.append(f'      timing () {{\n        related_pin : "{a.pin}";\n        timing_sense : negative_unate;\n')
+        sides = ", ".join("&".join(p if b else f"!{p}" for p, b in sd.items()) for sd in a.sides)
+        out.append(f'      timing () {{\n        /* the worst of the side states {sides} */\n'
+                   f'        related_pin : "{a.pin}";\n        timing_sense : negative_unate;\n')
         out.append(_table("cell_rise", "delay_tpl", a.slews, a.loads, a.tplh, NS))
         out.append(_table("rise_transition", "delay_tpl", a.slews, a.loads, a.trise, NS))
         out.append(_table("cell_fall", "delay_tpl", a.slews, a.loads, a.tphl, NS))
@@ -191,3 +193,32 @@ def summary(results: dict) -> dict:
                          "cin_ff": float(np.mean([x.cin for x in r["arcs"]]) * 1e15),
                          "leak_na": float(np.mean(list(r["leak"].values())) * 1e9)}
     return out
+
+
+def _group_span(text: str, cell: str) -> tuple[int, int]:
+    """[start, end) of the `cell (name) { ... }` group in a Liberty text (braces matched)."""
+    start = text.find(f"  cell ({cell}) {{")
+    if start < 0:
+        raise ValueError(f"Liberty: no cell ({cell}) group")
+    depth, i = 0, text.index("{", start)
+    while True:
+        c = text[i]
+        depth += c == "{"
+        depth -= c == "}"
+        i += 1
+        if depth == 0:
+            return start, text.index("\n", i) + 1
+
+
+def splice(cond: Cond, results: dict, base: Path, folder: Path) -> Path:
+    """The committed view `base` with the cell groups of `results` written again (the other cells and
+    the header as they stand); the file goes to folder, named as the view."""
+    text = base.read_text()
+    v = cond.vdd
+    for cell, r in results.items():
+        a, b = _group_span(text, cell)
+        text = text[:a] + (_dff_cell if "dff" in r else _comb_cell)(cell, r, v) + text[b:]
+    folder.mkdir(parents=True, exist_ok=True)
+    p = folder / base.name
+    p.write_text(text)
+    return p
