@@ -238,13 +238,20 @@ class ArcPoint:
     settle: float          # s after each input ramp (the output settles well inside it)
 
 
-def comb_arcs(cond: Cond, points: list[ArcPoint], title: str) -> dict[ArcPoint, dict[str, float]]:
+def comb_arcs(cond: Cond, points: list[ArcPoint], title: str, dff: tuple | None = None) -> dict:
     """One transient: each point its own copy of the cell, supply, ramp source and load; the input
-    rises (output falls), then falls (output rises).  Figures in ns, pF and pJ."""
+    rises (output falls), then falls (output rises).  Figures in ns, pF and pJ, by point.  dff =
+    (slew ns, load pF, w s): a DFF copy in the same deck (dff_timing's clock-to-Q copy), its figures
+    under the key "dff"."""
     v, mid = cond.vdd, 0.5 * cond.vdd
     # side inputs at 1 on a source of their own (not the cell's supply)
-    net = [subckt(c)[0] for c in sorted({p.cell for p in points})] + [f"Vhi hi 0 {v:g}"]
+    net = [subckt(c)[0] for c in sorted({p.cell for p in points} | ({DFF} if dff else set()))]
+    net.append(f"Vhi hi 0 {v:g}")
     meas, win = [], {}
+    if dff:
+        n, m = _clkq_copy("x", *dff, v)
+        net += n
+        meas += m
     for k, p in enumerate(points):
         r = p.slew * NS / (HI - LO)
         t0, t1 = r, 2 * r + p.settle
@@ -264,8 +271,8 @@ def comb_arcs(cond: Cond, points: list[ArcPoint], title: str) -> dict[ArcPoint, 
                  f"meas tran qr{k} integ i(Vdd{k}) from={t1:g} to={t2:g}",
                  f"meas tran ir{k} find i(Vdd{k}) at={t2:g}",
                  f"meas tran qi{k} integ i(Vin{k}) from={t0:g} to={t1:g}"]
-    tstop = max(w[2] for w in win.values())
-    tmax = min(p.slew * NS / (HI - LO) for p in points) / STEPS_PER_RAMP
+    tstop = max([w[2] for w in win.values()] + ([4 * dff[2]] if dff else []))
+    tmax = min([p.slew * NS / (HI - LO) for p in points] + ([dff[0] * NS / (HI - LO)] if dff else [])) / STEPS_PER_RAMP
     res = run(title, "\n".join(net), f"tran {tmax:g} {tstop:g} 0 {tmax:g}\n" + "\n".join(meas), cond,
               block=BLOCK, max_points=MAX_POINTS)
     out = {}
@@ -278,6 +285,8 @@ def comb_arcs(cond: Cond, points: list[ArcPoint], title: str) -> dict[ArcPoint, 
         out[p] = {"cell_fall": g("df") / NS, "cell_rise": g("dr") / NS, "fall_transition": g("tf") / NS,
                   "rise_transition": g("tr") / NS, "fall_power": e_fall * 1e12, "rise_power": e_rise * 1e12,
                   "capacitance": -g("qi") / v / PF}
+    if dff:
+        out["dff"] = _clkq_figures(res, "x", dff[1], dff[2], v)
     return out
 
 
@@ -324,6 +333,33 @@ def _edges(levels: list[tuple[float, int]], v: float, r: float) -> str:
     return _pwl(pts)
 
 
+def _clkq_copy(i, s: float, c: float, w: float, v: float) -> tuple[list[str], list[str]]:
+    """(netlist lines, measures) of DFF copy i at (slew ns, load pF), phases of w seconds: RN rises at
+    w/4, D at w/2, CLK rises at w (Q rises), D and CLK fall at 2w, CLK rises at 3w (Q falls)."""
+    half = 0.5 * v
+    r = s * NS / (HI - LO)
+    net = [f"Vdd{i} vd{i} 0 {v:g}", f"Vrn{i} rn{i} 0 {_edges([(0, 0), (0.25 * w, 1)], v, r)}",
+           f"Vd{i} d{i} 0 {_edges([(0, 0), (0.5 * w, 1), (2 * w, 0)], v, r)}",
+           f"Vck{i} ck{i} 0 {_edges([(0, 0), (w, 1), (2 * w, 0), (3 * w, 1)], v, r)}",
+           _dff(i, f"d{i}", f"ck{i}", f"rn{i}", f"q{i}", f"vd{i}"), f"Cl{i} q{i} 0 {c * PF:g}"]
+    meas = [f"meas tran cqr{i} trig v(ck{i}) val={half:g} rise=1 targ v(q{i}) val={half:g} rise=1",
+            f"meas tran cqf{i} trig v(ck{i}) val={half:g} rise=2 targ v(q{i}) val={half:g} fall=1",
+            f"meas tran tr{i} trig v(q{i}) val={LO * v:g} rise=1 targ v(q{i}) val={HI * v:g} rise=1",
+            f"meas tran tf{i} trig v(q{i}) val={HI * v:g} fall=1 targ v(q{i}) val={LO * v:g} fall=1",
+            f"meas tran qa{i} integ i(Vdd{i}) from={w:g} to={2 * w:g}",
+            f"meas tran ia{i} find i(Vdd{i}) at={2 * w:g}",
+            f"meas tran qb{i} integ i(Vdd{i}) from={3 * w:g} to={4 * w:g}",
+            f"meas tran ib{i} find i(Vdd{i}) at={4 * w:g}"]
+    return net, meas
+
+
+def _clkq_figures(res, i, c: float, w: float, v: float) -> dict:
+    g = lambda n: res.value(f"{n}{i}")
+    e = 0.5 * ((-g("qa") + g("ia") * w) + (-g("qb") + g("ib") * w)) * v
+    return {"cell_rise": g("cqr") / NS, "cell_fall": g("cqf") / NS, "rise_transition": g("tr") / NS,
+            "fall_transition": g("tf") / NS, "power": (e - 0.5 * c * PF * v * v) * 1e12}
+
+
 def dff_timing(cond: Cond, diag: list[tuple[float, float]], mid: tuple[float, float], w: float,
                title: str) -> dict:
     """Clock-to-Q (rise, fall), Q transitions and CLK internal energy at each (slew ns, load pF) of
@@ -335,19 +371,9 @@ def dff_timing(cond: Cond, diag: list[tuple[float, float]], mid: tuple[float, fl
     v, half = cond.vdd, 0.5 * cond.vdd
     net, meas = [subckt(DFF)[0]], []
     for i, (s, c) in enumerate(diag):
-        r = s * NS / (HI - LO)
-        net += [f"Vdd{i} vd{i} 0 {v:g}", f"Vrn{i} rn{i} 0 {_edges([(0, 0), (0.25 * w, 1)], v, r)}",
-                f"Vd{i} d{i} 0 {_edges([(0, 0), (0.5 * w, 1), (2 * w, 0)], v, r)}",
-                f"Vck{i} ck{i} 0 {_edges([(0, 0), (w, 1), (2 * w, 0), (3 * w, 1)], v, r)}",
-                _dff(i, f"d{i}", f"ck{i}", f"rn{i}", f"q{i}", f"vd{i}"), f"Cl{i} q{i} 0 {c * PF:g}"]
-        meas += [f"meas tran cqr{i} trig v(ck{i}) val={half:g} rise=1 targ v(q{i}) val={half:g} rise=1",
-                 f"meas tran cqf{i} trig v(ck{i}) val={half:g} rise=2 targ v(q{i}) val={half:g} fall=1",
-                 f"meas tran tr{i} trig v(q{i}) val={LO * v:g} rise=1 targ v(q{i}) val={HI * v:g} rise=1",
-                 f"meas tran tf{i} trig v(q{i}) val={HI * v:g} fall=1 targ v(q{i}) val={LO * v:g} fall=1",
-                 f"meas tran qa{i} integ i(Vdd{i}) from={w:g} to={2 * w:g}",
-                 f"meas tran ia{i} find i(Vdd{i}) at={2 * w:g}",
-                 f"meas tran qb{i} integ i(Vdd{i}) from={3 * w:g} to={4 * w:g}",
-                 f"meas tran ib{i} find i(Vdd{i}) at={4 * w:g}"]
+        n, m = _clkq_copy(i, s, c, w, v)
+        net += n
+        meas += m
     s, c = mid
     r = s * NS / (HI - LO)
     net += [f"Vddm vdm 0 {v:g}", f"Vrnm rnm 0 {_edges([(0, 0), (0.25 * w, 1), (3 * w, 0)], v, r)}",
@@ -362,12 +388,7 @@ def dff_timing(cond: Cond, diag: list[tuple[float, float]], mid: tuple[float, fl
     tmax = min(s for s, _ in diag) * NS / (HI - LO) / STEPS_PER_RAMP
     res = run(title, "\n".join(net), f"tran {tmax:g} {4 * w:g} 0 {tmax:g}\n" + "\n".join(meas), cond,
               block=BLOCK, max_points=MAX_POINTS)
-    out = {}
-    for i, (s, c) in enumerate(diag):
-        g = lambda n: res.value(f"{n}{i}")
-        e = 0.5 * ((-g("qa") + g("ia") * w) + (-g("qb") + g("ib") * w)) * v
-        out[(s, c)] = {"cell_rise": g("cqr") / NS, "cell_fall": g("cqf") / NS, "rise_transition": g("tr") / NS,
-                       "fall_transition": g("tf") / NS, "power": (e - 0.5 * c * PF * v * v) * 1e12}
+    out = {(s, c): _clkq_figures(res, i, c, w, v) for i, (s, c) in enumerate(diag)}
     out["clear"] = {"cell_fall": res.value("clr") / NS, "fall_transition": res.value("clrtf") / NS}
     out["capacitance"] = {p: -res.value(f"cin{n}") / v / PF for p, n in (("RN", "rn"), ("D", "d"), ("CLK", "ck"))}
     return out
