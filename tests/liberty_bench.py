@@ -42,6 +42,7 @@ BLOCK = "liberty_xcheck"
 LO, HI = 0.2, 0.8          # transition thresholds (fraction of VDD)
 NS, PF = 1e-9, 1e-12
 STEPS_PER_RAMP = 20       # largest timestep: the shortest input ramp of a deck / this
+STEPS_PER_EDGE = 8        # ... and the shortest output transition expected (comb_arcs' edge) / this
 MAX_POINTS = 200_000       # accepted timepoints of one transient (count bound; a run at it fails)
 # Settling after an input ramp, x the cell's largest delay or transition in the view: a gate's output
 # must come within about 1 mV of its rail before an energy window closes (NOR2 X1's rise at 12 ns /
@@ -238,11 +239,13 @@ class ArcPoint:
     settle: float          # s after each input ramp (the output settles well inside it)
 
 
-def comb_arcs(cond: Cond, points: list[ArcPoint], title: str, dff: tuple | None = None) -> dict:
+def comb_arcs(cond: Cond, points: list[ArcPoint], title: str, dff: tuple | None = None,
+              edge: float | None = None) -> dict:
     """One transient: each point its own copy of the cell, supply, ramp source and load; the input
     rises (output falls), then falls (output rises).  Figures in ns, pF and pJ, by point.  dff =
     (slew ns, load pF, w s): a DFF copy in the same deck (dff_timing's clock-to-Q copy), its figures
-    under the key "dff"."""
+    under the key "dff".  edge: the shortest output transition expected (s); the largest timestep
+    is also at most edge / STEPS_PER_RAMP (an output edge much faster than its input ramp)."""
     v, mid = cond.vdd, 0.5 * cond.vdd
     # side inputs at 1 on a source of their own (not the cell's supply)
     net = [subckt(c)[0] for c in sorted({p.cell for p in points} | ({DFF} if dff else set()))]
@@ -271,8 +274,10 @@ def comb_arcs(cond: Cond, points: list[ArcPoint], title: str, dff: tuple | None 
                  f"meas tran qr{k} integ i(Vdd{k}) from={t1:g} to={t2:g}",
                  f"meas tran ir{k} find i(Vdd{k}) at={t2:g}",
                  f"meas tran qi{k} integ i(Vin{k}) from={t0:g} to={t1:g}"]
-    tstop = max([w[2] for w in win.values()] + ([4 * dff[2]] if dff else []))
-    tmax = min([p.slew * NS / (HI - LO) for p in points] + ([dff[0] * NS / (HI - LO)] if dff else [])) / STEPS_PER_RAMP
+    # a little past the last window's end: a `find ... at=` on the very last timepoint can read out of interval
+    tstop = 1.01 * max([w[2] for w in win.values()] + ([4 * dff[2]] if dff else []))
+    tmax = min([p.slew * NS / (HI - LO) / STEPS_PER_RAMP for p in points]
+               + ([dff[0] * NS / (HI - LO) / STEPS_PER_RAMP] if dff else []) + ([edge / STEPS_PER_EDGE] if edge else []))
     res = run(title, "\n".join(net), f"tran {tmax:g} {tstop:g} 0 {tmax:g}\n" + "\n".join(meas), cond,
               block=BLOCK, max_points=MAX_POINTS)
     out = {}

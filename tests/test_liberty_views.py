@@ -24,13 +24,12 @@ import itertools
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 import liberty_bench as lb
 from somni import ROOT, gaps
 from somni.errors import SimError
-from somni.sim import Cond, parallel
+from somni.sim import parallel
 from test_liberty_xcheck import (CASE_TOL, GAP, TIMING, TIMING_TOL, Cmp, _diag, _lib, _rel, _slowest,
                                  exchanged, planted, problems, side_states)
 
@@ -96,7 +95,7 @@ def plan(name: str, rows: list) -> dict:
         ins = [p.args[0] for p in cell.sub("pin") if p.attrs["direction"] == ["input"]]
         y = next(p for p in cell.sub("pin") if p.attrs["direction"] == ["output"])
         i1, i2, _ = lb.table(y.sub("timing")[0].one("cell_rise"))
-        settle = SETTLE * _slowest(cell)
+        settle = SETTLE * _span(y.sub("timing"), float(i1[1]), float(i2[1]))
         for pin in ins:
             arcs[(cname, pin)] = [lb.ArcPoint(cname, pin, side, float(i1[1]), float(i2[1]), settle)
                                   for side in side_states(cell, pin)]
@@ -104,18 +103,42 @@ def plan(name: str, rows: list) -> dict:
     case = []
     for f, (cname, pin, side, s, c), figs in rows:
         if f == name:
-            p = lb.ArcPoint(cname, pin, side, s, c, SETTLE * _slowest(lib.cell(cname)))
+            p = lb.ArcPoint(cname, pin, side, s, c, SETTLE * _slowest(lib.cell(cname)))   # any point of the tables
             case.append((p, figs))
             pts.append(p)
     dff = lib.cell(lb.DFF)
-    mid = _diag(dff.pin("Q").one("timing", related_pin="CLK").one("cell_rise"))[1]
+    ck = dff.pin("Q").one("timing", related_pin="CLK")
+    mid = _diag(ck.one("cell_rise"))[1]
     return {"view": name, "cond": cond, "arcs": arcs, "points": list(dict.fromkeys(pts)), "case": case,
-            "mid": mid, "w": lb.DFF_PHASE * _slowest(dff)}
+            "mid": mid, "w": lb.DFF_PHASE * _span([ck], *mid), "edge": _fastest_edge(lib, pts, mid)}
+
+
+def _span(tgs: list, s: float, c: float) -> float:
+    """The longest delay plus transition of these timing groups at (s ns, c pF), in s: the time an
+    output takes to settle at the compared point (the window of each phase is a multiple of it)."""
+    at = lambda tg, e: abs(lb.lookup(tg.one(e), s, c))
+    return max(max(at(tg, "cell_rise"), at(tg, "cell_fall")) + max(at(tg, "rise_transition"),
+                                                                   at(tg, "fall_transition")) for tg in tgs) * lb.NS
+
+
+def _fastest_edge(lib: lb.Group, pts: list, mid: tuple) -> float:
+    """The shortest output transition the view gives at the compared points (s): the time scale the
+    own bench's timestep must resolve (at fast conditions an output edge is several times shorter than
+    its input ramp).  A view without these tables gives none (the comparison then fails on them)."""
+    got = []
+    for q in pts:
+        for e in ("rise_transition", "fall_transition"):
+            got.append(_lib(lambda: lb.lookup(lib.cell(q.cell).pin("Y").one("timing", related_pin=q.pin).one(e),
+                                              q.slew, q.load)))
+    for e in ("rise_transition", "fall_transition"):
+        got.append(_lib(lambda: lb.lookup(lib.cell(lb.DFF).pin("Q").one("timing", related_pin="CLK").one(e), *mid)))
+    got = [x for x in got if x > 0]
+    return min(got) * lb.NS if got else None
 
 
 def _deck(p: dict) -> dict:
     tag = p["view"][len("somni_cells_"):-len(".lib")]
-    return lb.comb_arcs(p["cond"], p["points"], f"views_{tag}", dff=(*p["mid"], p["w"]))
+    return lb.comb_arcs(p["cond"], p["points"], f"views_{tag}", dff=(*p["mid"], p["w"]), edge=p["edge"])
 
 
 def own_figures(names: list[str], rows: list) -> dict:
@@ -131,6 +154,17 @@ def worst(figs: list[dict]) -> dict:
     return {e: max(f[e] for f in figs) for e in TIMING}
 
 
+# A delay is judged against the larger of itself and its output edge's transition: where the input
+# ramp is slow beside the cell, the output crosses 50 % close to when the input does and the delay
+# is near zero (INV X2 at fs/125C/1.8V: 0.0034 ns in the view, 0.00024 ns own, both ~0.3 % of the
+# 1.1 ns ramp), which no relative tolerance of the delay alone can judge.
+EDGE_OF = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
+
+
+def _scale(own: dict, e: str) -> float:
+    return max(abs(own[e]), abs(own[EDGE_OF[e]])) if e in EDGE_OF else abs(own[e])
+
+
 def compare(lib: lb.Group, p: dict, o: dict) -> list[Cmp]:
     """Every compared figure of one view (lib: the view or a planted copy of it)."""
     cond = p["cond"].label
@@ -141,12 +175,12 @@ def compare(lib: lb.Group, p: dict, o: dict) -> list[Cmp]:
         for e in TIMING:
             x = _lib(lambda: lb.lookup(lib.cell(cell).pin("Y").one("timing", related_pin=pin).one(e), s, c))
             out.append(_rel(f"{cond} {cell} {pin} (worst of {len(pts)} side states) {s:g}ns {c:g}pF {e}",
-                            x, own[e], TIMING_TOL))
+                            x, own[e], TIMING_TOL, _scale(own, e)))
     ck = lambda: lib.cell(lb.DFF).pin("Q").one("timing", related_pin="CLK")
     s, c = p["mid"]
     for e in TIMING:
         out.append(_rel(f"{cond} {lb.DFF} CLK->Q {s:g}ns {c:g}pF {e}", _lib(lambda: lb.lookup(ck().one(e), s, c)),
-                        o["dff"][e], TIMING_TOL))
+                        o["dff"][e], TIMING_TOL, _scale(o["dff"], e)))
     return out
 
 
@@ -236,13 +270,18 @@ def _new_failures(lib: lb.Group, v: str, own: dict) -> list[str]:
 @pytest.mark.parametrize("which", ["somni_cells_ff_125C_1p80V.lib", "somni_cells_tt_25C_0p60V.lib",
                                    "somni_cells_ss_m40C_0p45V.lib", "somni_cells_fs_125C_1p80V.lib"])
 def test_planted_one_view_with_edges_exchanged_fails_alone(own, which):
-    """cell_rise / cell_fall exchanged in every cell of one view: that view fails, in every cell's
-    arcs, and no other view does."""
+    """cell_rise / cell_fall exchanged in every cell of one view: that view fails, in every cell whose
+    own rise and fall delays differ by more than twice the tolerance at some compared arc, and no
+    other view does."""
     lib = planted(f"views_{which[:-4]}_edges", "cell_rise and cell_fall exchanged in every cell",
                   exchanged((lb.LIB_DIR / which).read_text(), "cell_rise", "cell_fall"))
     got = _new_failures(lib, which, own)
-    cells = {c.args[0] for c in lib.sub("cell")}
-    assert {c for c in cells if any(f" {c} " in m for m in got)} == cells, got
+    p, o = own[which]
+    figs = [(cell, worst([o["arcs"][q] for q in pts])) for (cell, _), pts in p["arcs"].items()]
+    figs.append((lb.DFF, o["dff"]))
+    apart = {cell for cell, f in figs
+             if abs(f["cell_rise"] - f["cell_fall"]) > 2 * TIMING_TOL * max(_scale(f, "cell_rise"), _scale(f, "cell_fall"))}
+    assert apart and {c for c in apart if any(f" {c} " in m for m in got)} == apart, (apart, got)
     others = [c for v, (p, o) in own.items() if v != which for c in compare(view(v), p, o) if not c.ok]
     assert not problems(others), problems(others)
 
