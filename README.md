@@ -70,6 +70,14 @@ condition of the row is `make check BLOCK=dsm` (tt, ss, ff) and `make dsm-full`;
 written apart from the product's estimator (within 1.5 dB), but not against an own bench's record in CI
 (a second 4096-cycle record: `spec/gaps.toml`, independent_crosschecks). `make` signs off at tt and 27 C.
 
+**What CI does not do: every Liberty entry at every view.** CI compares the delays and transitions of
+every cell of every committed view (`blocks/cells/lib/`, 101 files) with an own bench at the middle
+point of its tables, each arc against the slowest side state that passes its pin
+(`tests/test_liberty_views.py`). The other table points, internal power, pin capacitance, leakage,
+setup / hold and the clear arc are compared at two views only, tt/25 C/0.6 V and ss/-40 C/0.45 V
+(`tests/test_liberty_xcheck.py`; `blocks/cells/README.md`, "Liberty views against an independent
+simulation"). The arcs carry no `when`: each holds the slowest of its side states.
+
 **CI's time.** The brief asks CI to end within 60 minutes (row `ci_time`: a clean clone, empty HOME,
 pinned to 2 cores). The latest record, written by `make ci-time` into `spec/ci_time.toml`:
 at aa0c122, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run (clean clone, ../shared beside it)`: "421 passed in 5615.59s (1:33:35)", 5647 s from start to end, 94.1 min on 2 cores: over the 60 min of row ci_time, listed in spec/gaps.toml.

@@ -61,11 +61,22 @@ weak-inversion currents at Vgs = VDD/2.
 | INV X2 | 2.47 | 2.95 | 11.49 | 1.25 |
 | NAND2 X1 | 3.47 | 2.79 | 8.92 | 0.62 |
 | NOR2 X1 | 4.11 | 2.35 | 3.18 | 0.63 |
-| OAI21 X1 | 4.66 | 3.32 | 4.85 | 0.78 |
-| AOI22 X1 | 4.59 | 3.18 | 5.91 | 0.88 |
+| OAI21 X1 | 4.69 | 3.32 | 4.85 | 0.78 |
+| AOI22 X1 | 6.04 | 3.92 | 5.91 | 0.88 |
 | DFF X1 | CLK->Q 9.91, setup 2.48, hold -1.24, clear 9.34 | 9.51 per Q toggle | D 15.0 / CLK 5.7 / RN 10.2 | 7.0 |
 
-(`python -m blocks.cells.characterize`, 11 cells in 433 s on a loaded 8-core machine.)
+(`python -m blocks.cells.characterize`, 11 cells in 433 s on a loaded 8-core machine; the OAI21 X1 and
+AOI22 X1 rows from the `--cells` run below, worst side state.)
+
+An arc is written without `when`, so each entry of its tables is the largest over every side state
+that passes its pin (`characterize.worst`; AOI22: three states for each pin, OAI21: three for B, one
+for A1 and A2; NAND2 and NOR2: one), and a comment in the arc names them: a timer reading it is never
+optimistic for any of them. Until e264346 the first such state was taken, the fastest for AOI22: its
+X1 A1 rise at tt / 25 C / 0.6 V, 3 ns / 10 fF, read 5.07 ns against 7.64 ns at B1 = 1 B2 = 0 (case
+c-liberty-side-states). The four cells with more than one state (OAI21 X1/X2, AOI22 X1/X2) were
+characterised again at all 63 tt/ss/ff conditions and written into the committed views in place
+(`python -m blocks.cells.characterize --full --cells somni_aoi22_x1,somni_aoi22_x2,somni_oai21_x1,somni_oai21_x2`;
+the other cells of each view stand as they were).
 Setup/hold are measured for both D edges (`characterize.dff_setup_hold`): a rising D into a reset
 flop (setup of a 1, hold of a 0) and a falling D into a flop preset to 1 by a first clock edge with
 D = 1 (setup of a 0, judged against the falling clock-to-Q; hold of a 1). Liberty: setup_rising /
@@ -136,17 +147,18 @@ Three grid bugs were found and fixed on the way (the first two are tested by
 The Liberty files are committed as views in `lib/` (about 54 kB for an 11-cell file, 13 kB for a
 3-cell sf/fs file). Negative entries occur in slow-slew rows (see above).
 
-tt / 25 C (10 fF, middle slew; the slews scale with the condition's speed, 0.5/2/8 x a speed guess):
+tt / 25 C (10 fF, middle slew; the slews scale with the condition's speed, 0.5/2/8 x a speed guess); OAI21 and AOI22
+with each entry the worst side state, from the `--cells` run above):
 
 | VDD (V) | INV X1 tpd (ns) / E (fJ) | NAND2 X1 | NOR2 X1 | OAI21 X1 | AOI22 X1 | DFF CLK->Q (ns) / E (fJ) | DFF setup / hold (ns) | INV X1 leak (nA) |
 |---|---|---|---|---|---|---|---|---|
-| 0.45 | 26.2 / 1.32 | 30.7 | 35.4 | 40.4 | 39.1 | 80.7 / 5.13 | 13.4 / 3.36 | 0.506 |
-| 0.50 | 12.0 / 1.64 | 13.9 | 15.8 | 17.6 | 17.3 | 35.8 / 6.4 | 5.97 / 0 | 0.545 |
-| 0.60 | 2.88 / 2.41 | 3.47 | 4.11 | 4.66 | 4.59 | 9.91 / 9.51 | 2.48 / -1.24 | 0.624 |
-| 0.80 | 0.871 / 4.32 | 1.17 | 1.39 | 1.64 | 1.59 | 3.13 / 17.8 | 0.782 / -0.261 | 0.78 |
-| 1.00 | 0.55 / 6.69 | 0.751 | 0.862 | 1.04 | 0.998 | 1.79 / 28.6 | 0.165 / 0 | 0.935 |
-| 1.20 | 0.386 / 9.7 | 0.535 | 0.6 | 0.74 | 0.7 | 1.2 / 42.3 | 0.0572 / 0 | 1.09 |
-| 1.80 | 0.194 / 23.5 | 0.28 | 0.303 | 0.382 | 0.357 | 0.586 / 104 | 0.0299 / 0 | 1.56 |
+| 0.45 | 26.2 / 1.32 | 30.7 | 35.4 | 40.8 | 41.8 | 80.7 / 5.13 | 13.4 / 3.36 | 0.506 |
+| 0.50 | 12.0 / 1.64 | 13.9 | 15.8 | 17.8 | 19.1 | 35.8 / 6.4 | 5.97 / 0 | 0.545 |
+| 0.60 | 2.88 / 2.41 | 3.47 | 4.11 | 4.69 | 6.04 | 9.91 / 9.51 | 2.48 / -1.24 | 0.624 |
+| 0.80 | 0.871 / 4.32 | 1.17 | 1.39 | 1.64 | 2.50 | 3.13 / 17.8 | 0.782 / -0.261 | 0.78 |
+| 1.00 | 0.55 / 6.69 | 0.751 | 0.862 | 1.05 | 1.62 | 1.79 / 28.6 | 0.165 / 0 | 0.935 |
+| 1.20 | 0.386 / 9.7 | 0.535 | 0.6 | 0.743 | 1.16 | 1.2 / 42.3 | 0.0572 / 0 | 1.09 |
+| 1.80 | 0.194 / 23.5 | 0.28 | 0.303 | 0.384 | 0.606 | 0.586 / 104 | 0.0299 / 0 | 1.56 |
 
 tt, three temperatures:
 
@@ -233,21 +245,39 @@ the A = 1 state, where the pMOS is off.
 A hold of exactly 0 is where the hold search's bracket closed on 0 (its resolution there; not
 looked into). Plots (tt / 25 C, every cell): ![delay](delay_vs_vdd.png) ![energy](energy_vs_vdd.png)
 
-## Liberty views against an independent simulation (`tests/test_liberty_xcheck.py`)
+## Liberty views against an independent simulation
 
 Own decks (`tests/liberty_bench.py`, on xschem's netlists of the committed schematics; nothing of
-`characterize.py` or `bench.py`) simulate every row of the case c-liberty-arcs and, at tt/25C/0.6V and
-ss/-40C/0.45V, one or more points of each entry type: INV/NAND2/NOR2 X1 arcs at the three diagonal table
-points (delay, transition, internal energy, pin capacitance), every `when` leakage state, the DFF's
-clock-to-Q table, CLK energy, clear arc, pin capacitances, setup/hold for both D edges and leakage
-(operating points of four held states). Tolerances: 5 % delay/transition, 15 % capacitance/leakage, energy
-15 % of the larger edge energy, setup/hold 0.07 x clock-to-Q. 394 of 413 figures agree, most within 0.5 %
-and all within 3 % (`pytest tests/test_liberty_xcheck.py`). The misses are listed in spec/gaps.toml
-(liberty_xcheck): the OAI21 B arc at A1=1 A2=0 (11-16 % optimistic: the arc has no `when`), NAND2's B-arc
+`characterize.py` or `bench.py`) check the views in two ways.
+
+**Every view, every cell (`tests/test_liberty_views.py`).** For each of the 101 files in `lib/`, one
+deck holds every cell of the file at the middle point of its tables (slew index_1[1], load
+index_2[1]): each combinational arc at every side state that passes its pin (44 copies in an 11-cell
+view), and the DFF's clock-to-Q. The view's cell_rise, cell_fall, rise_transition and fall_transition
+must lie within 5 % of the largest own figure over the side states (a delay within 5 % of the larger
+of itself and its output edge's transition: a delay near zero, where the output crosses 50 % as the
+slow input does, is judged on that scale). The test also holds that a view exists for every grid
+condition but the four listed (liberty_grid) and that each holds the condition's cells, and it runs
+the case c-liberty-side-states: the own bench reproduces the case's ten rows within 2 %, and each view
+the case names holds the slowest of its rows. Planted copies fail: one view with cell_rise and
+cell_fall exchanged in every cell (tried at four views: ff/125C/1.8V, tt/25C/0.6V, ss/-40C/0.45V,
+fs/125C/1.8V; each fails in every cell, and no other view does), and a typical view whose AOI22 X1/X2
+or OAI21 X1/X2 arc holds its fastest side state at the compared point. Not compared here: the other
+table points, internal power, pin capacitance, leakage, setup / hold and the clear arc; these are
+compared at two views only (below).
+
+**Each entry type at two views (`tests/test_liberty_xcheck.py`).** The own decks simulate every row
+of the case c-liberty-arcs and, at tt/25C/0.6V and ss/-40C/0.45V, one or more points of each entry
+type: INV/NAND2/NOR2 X1 arcs at the three diagonal table points (delay, transition, internal energy,
+pin capacitance), every `when` leakage state, the DFF's clock-to-Q table, CLK energy, clear arc, pin
+capacitances, setup/hold for both D edges and leakage (operating points of four held states).
+Tolerances: 5 % delay/transition, 15 % capacitance/leakage, energy 15 % of the larger edge energy,
+setup/hold 0.07 x clock-to-Q. The misses are listed in spec/gaps.toml (liberty_xcheck): NAND2's B-arc
 energies (side input on the measured supply), DFF leakage (transient samples) and the clear delay (0.9 ns
 RN ramp, not the documented middle slew). Planted copies of the views (cell_rise/cell_fall or the
-transitions exchanged, an entry doubled) fail. Not compared: the arcs of the X2, OAI21 (but the case's
-point) and AOI22 cells; a doubled hold closer than 0.07 x clock-to-Q or a doubled falling-output energy
+transitions exchanged, an entry doubled) fail. Not compared: the energies, capacitances and other
+table points of the X2, OAI21 and AOI22 cells (their delays and transitions at the middle point are, in
+every view, above); a doubled hold closer than 0.07 x clock-to-Q or a doubled falling-output energy
 (about 0.1 fJ) is under the comparison's resolution.
 
 ## Spec rows (spec/table.toml, block "cells") and their limits
