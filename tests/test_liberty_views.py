@@ -64,18 +64,24 @@ def views() -> list[str]:
 
 
 # ----------------------------------------------------------------------------- the case
-def case_rows(path: Path = CASE) -> list[tuple[str, lb.ArcPoint, dict]]:
-    """(view file, point, figures ns) of each row of the case's table."""
+def case_rows(path: Path = CASE) -> list[tuple[str, tuple, dict]]:
+    """(view file, (cell, pin, side, slew ns, load pF), figures ns) of each row of the case's table;
+    a row that does not parse is a SimError naming the file and the row."""
     if not path.exists():
         raise SimError(f"{path}: the case c-liberty-side-states is missing")
     out = []
     for line in path.read_text().splitlines():
         c = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(c) != 10 or not c[0].endswith(".lib"):
+        if not line.startswith("|") or c[0] in ("view", "") or set(c[0]) <= set("-"):
             continue
-        side = tuple((k, int(v)) for k, v in (s.split("=") for s in c[3].replace("(=)", "").split()))
-        figs = dict(zip(("cell_rise", "rise_transition", "cell_fall", "fall_transition"), map(float, c[6:10])))
-        out.append((c[0], (c[1], c[2], side, float(c[4]), float(c[5])), figs))
+        try:
+            if len(c) != 10 or not re.fullmatch(r"somni_cells_\w+\.lib", c[0]):
+                raise ValueError("not 10 columns naming a view")
+            side = tuple((k, int(v)) for k, v in (x.split("=") for x in c[3].replace("(=)", "").split()))
+            figs = dict(zip(("cell_rise", "rise_transition", "cell_fall", "fall_transition"), map(float, c[6:10])))
+            out.append((c[0], (c[1], c[2], side, float(c[4]), float(c[5])), figs))
+        except ValueError as e:
+            raise SimError(f"{path}: table row '{line.strip()[:60]}...' does not parse ({e})") from None
     if not out:
         raise SimError(f"{path}: no table rows")
     return out
@@ -333,6 +339,11 @@ def test_a_missing_or_garbled_case_fails(tmp_path):
     with pytest.raises(SimError):
         case_rows(tmp_path / "none.md")
     f = tmp_path / "README.md"
-    f.write_text(CASE.read_text().replace("| somni_cells", "| garbled"))
+    for bad in (("| somni_cells", "| garbled"), ("| 0.01 |", "| 0.01 pF |"), ("| 3 | 0.01 |", "| 3 |")):
+        assert bad[0] in CASE.read_text(), bad
+        f.write_text(CASE.read_text().replace(bad[0], bad[1], 1))
+        with pytest.raises(SimError):
+            case_rows(f)
+    f.write_text("\n".join(x for x in CASE.read_text().splitlines() if ".lib |" not in x))
     with pytest.raises(SimError):
         case_rows(f)

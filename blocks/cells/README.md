@@ -76,7 +76,8 @@ X1 A1 rise at tt / 25 C / 0.6 V, 3 ns / 10 fF, read 5.07 ns against 7.64 ns at B
 c-liberty-side-states). The four cells with more than one state (OAI21 X1/X2, AOI22 X1/X2) were
 characterised again at all 63 tt/ss/ff conditions and written into the committed views in place
 (`python -m blocks.cells.characterize --full --cells somni_aoi22_x1,somni_aoi22_x2,somni_oai21_x1,somni_oai21_x2`;
-the other cells of each view stand as they were).
+the other cells of each view stand as they were; 252 cell runs, 5619 s wall on 8 cores with code as at
+6d674c3, an AOI22 cell taking 140 s of one core at tt/25 C/0.6 V and up to 560 s at ff/-40 C).
 Setup/hold are measured for both D edges (`characterize.dff_setup_hold`): a rising D into a reset
 flop (setup of a 1, hold of a 0) and a falling D into a flop preset to 1 by a first clock edge with
 D = 1 (setup of a 0, judged against the falling clock-to-Q; hold of a 1). Liberty: setup_rising /
@@ -264,7 +265,10 @@ cell_fall exchanged in every cell (tried at four views: ff/125C/1.8V, tt/25C/0.6
 fs/125C/1.8V; each fails in every cell, and no other view does), and a typical view whose AOI22 X1/X2
 or OAI21 X1/X2 arc holds its fastest side state at the compared point. Not compared here: the other
 table points, internal power, pin capacitance, leakage, setup / hold and the clear arc; these are
-compared at two views only (below).
+compared at two views only (below). Agreement (`SOMNI_JOBS=6 python -m pytest tests/test_liberty_views.py
+-rA` with the views of 78d6bf3, 545 s of set-up on 6 cores, about 1300 s on 2): 6756 figures, median
+deviation 0.02 %, 6623 within 1 %, all but one within 4 %; the one miss, the DFF's CLK->Q
+fall_transition at ss/-40C/1.8V (0.1147 against 0.1087 ns, 1.056x), is listed under liberty_xcheck.
 
 **Each entry type at two views (`tests/test_liberty_xcheck.py`).** The own decks simulate every row
 of the case c-liberty-arcs and, at tt/25C/0.6V and ss/-40C/0.45V, one or more points of each entry
