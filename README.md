@@ -80,14 +80,18 @@ simulation"). The arcs carry no `when`: each holds the slowest of its side state
 
 **CI's time.** The brief asks CI to end within 60 minutes (row `ci_time`: a clean clone, empty HOME,
 pinned to 2 cores). The latest record, written by `make ci-time` into `spec/ci_time.toml`:
-at aa0c122, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run (clean clone, ../shared beside it)`: "421 passed in 5615.59s (1:33:35)", 5647 s from start to end, 94.1 min on 2 cores: over the 60 min of row ci_time, listed in spec/gaps.toml.
-The slowest (pytest's durations in that run): the modulator loop's set-up 1950 s (the wait for the
-4096-cycle record, then the pool of short records: 819 s at 9ba7c0a, 65.2 min in all; the SNDR at four
-more conditions added two 256-cycle records, a faulted copy's record, two own-bench runs and four noise
-factors), the hand analysis 468 s, vref's rows on the extracted netlist 297 s, the Liberty set-up 272 s.
+at 4acb4c5, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run (clean clone, ../shared beside it)`: "443 passed in 8383.45s (2:19:43)", 8430 s from start to end, 140.5 min on 2 cores: over the 60 min of row ci_time, listed in spec/gaps.toml.
+This is past the 120 minutes after which a run does not land, on this machine (the previous record, 94.1 min
+at aa0c122, landed in 3708 s on the landing machine). The slowest (pytest's durations in that run): the
+modulator loop's set-up 2523 s (the wait for the 4096-cycle record, then the pool of short records; 1950 s
+at aa0c122), the every-view Liberty check's set-up 1963 s (101 decks, one a view, new at e264346; about
+1300 s alone on 2 cores, most of it ngspice reading the kit's library, about 10 s a deck), the hand
+analysis 479 s, the short characterisation 344 s, vref's rows on the extracted netlist 184 s. Not cut yet:
+the every-view decks could share the library load (several views of one corner and temperature in one
+deck), and the modulator pool's four noise factors (about 100 s each) could be measured once.
 The same tests take longer on a machine whose other cores are busy: a clean clone of 22b5300 (before the
 trim bench moved from DC sweeps to operating points: its test took 1331-2743 s then, 45 s now) with six other cores
-loaded (load 10 to 27) took 8474 s, and a run past 120 minutes does not land.
+loaded (load 10 to 27) took 8474 s.
 
 ## Tools
 
