@@ -20,43 +20,28 @@ state at the compared point.
 """
 from __future__ import annotations
 
-import itertools
 import re
 from pathlib import Path
 
 import pytest
 
 import liberty_bench as lb
+from blocks.cells import characterize
+from blocks.cells.liberty import lib_name
 from somni import ROOT, gaps
 from somni.errors import SimError
 from somni.sim import parallel
 from test_liberty_xcheck import (CASE_TOL, GAP, TIMING, TIMING_TOL, Cmp, _diag, _lib, _rel, _slowest,
                                  exchanged, planted, problems, side_states)
 
+HEAD_BUG = "/* deliberate test bug (tests/test_liberty_views.py): a cell removed */\n"
 CASE = ROOT.parent / "shared" / "cases" / "c-liberty-side-states" / "README.md"
-# The grid the views are delivered on (blocks/cells/README.md): corners x temperatures x supplies;
-# sf / fs hold INV X1, INV X2 and the DFF only.  A condition without a view is listed under GRID_GAP.
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-TEMPS = (-40, 25, 125)
-SUPPLIES = (0.45, 0.5, 0.6, 0.8, 1.0, 1.2, 1.8)
-FEW = ("somni_inv_x1", "somni_inv_x2", lb.DFF)
+# The grid the views are delivered on and each condition's cells: blocks.cells.characterize.conditions
+# (sf / fs hold INV X1, INV X2 and the DFF only).  A condition without a view is listed under GRID_GAP.
 GRID_GAP = "liberty_grid"
 # Settling after each input ramp, x the cell's largest delay or transition in the view: the output
 # ends its transition well inside it (timing only; no energy window here).
 SETTLE = 3.0
-
-
-def label(corner: str, temp: float, vdd: float) -> str:
-    return f"{corner}/{temp:g}C/{vdd:.2f}V"
-
-
-def file_of(corner: str, temp: float, vdd: float) -> str:
-    return f"somni_cells_{corner}_{temp:g}C_{vdd:.2f}V".replace(".", "p").replace("-", "m") + ".lib"
-
-
-def cells_of(corner: str) -> set[str]:
-    every = {p.stem for p in (ROOT / "blocks" / "cells" / "xschem").glob("somni_*.sch")}
-    return every if corner in ("tt", "ss", "ff") else set(FEW)
 
 
 def views() -> list[str]:
@@ -211,9 +196,9 @@ def test_every_grid_view_is_delivered_with_its_cells():
     condition's cells, and no view besides."""
     listed = gaps.load()
     want, bad = set(), []
-    for corner, temp, vdd in itertools.product(CORNERS, TEMPS, SUPPLIES):
-        f = file_of(corner, temp, vdd)
-        if gaps.listed(GRID_GAP, label(corner, temp, vdd), "schematic", listed) is not None:
+    for cond, cells in characterize.conditions(full=True):
+        f = f"{lib_name(cond)}.lib"
+        if gaps.listed(GRID_GAP, cond.label, "schematic", listed) is not None:
             if (lb.LIB_DIR / f).exists():
                 bad.append(f"{f}: delivered, but listed under {GRID_GAP}")
             continue
@@ -222,8 +207,8 @@ def test_every_grid_view_is_delivered_with_its_cells():
             bad.append(f"{f}: missing")
             continue
         got = {c.args[0] for c in view(f).sub("cell")}
-        if got != cells_of(corner):
-            bad.append(f"{f}: cells {sorted(got ^ cells_of(corner))} differ from the grid's")
+        if got != set(cells):
+            bad.append(f"{f}: cells {sorted(got ^ set(cells))} differ from the grid's")
     bad += [f"{f}: not a grid condition" for f in set(views()) - want]
     assert len(want) > 90 and not bad, bad
 
@@ -347,3 +332,19 @@ def test_a_missing_or_garbled_case_fails(tmp_path):
     f.write_text("\n".join(x for x in CASE.read_text().splitlines() if ".lib |" not in x))
     with pytest.raises(SimError):
         case_rows(f)
+
+
+def test_a_missing_view_or_cell_fails(tmp_path, monkeypatch):
+    """A copy of lib/ without one view, and one whose view lacks a cell: the delivery check fails on it."""
+    for f in lb.LIB_DIR.glob("*.lib"):
+        (tmp_path / f.name).write_text(f.read_text())
+    monkeypatch.setattr(lb, "LIB_DIR", tmp_path)
+    (tmp_path / "somni_cells_ff_125C_1p80V.lib").unlink()
+    with pytest.raises(AssertionError, match="ff_125C_1p80V.lib: missing"):
+        test_every_grid_view_is_delivered_with_its_cells()
+    text = (ROOT / "blocks" / "cells" / "lib" / "somni_cells_ff_125C_1p80V.lib").read_text()
+    start = text.index("  cell (somni_nor2_x2) {")
+    end = text.index("\n  cell (", start + 1) + 1
+    (tmp_path / "somni_cells_ff_125C_1p80V.lib").write_text(HEAD_BUG + text[:start] + text[end:])
+    with pytest.raises(AssertionError, match="somni_nor2_x2"):
+        test_every_grid_view_is_delivered_with_its_cells()
